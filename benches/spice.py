@@ -1,0 +1,97 @@
+"""ngspice runs for the benches: run folders, corner headers and the finished-run check."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DONE = "ECPLL_RUN_FINISHED"
+
+# Corner table for runs outside sign-off; sign-off writes its own header.
+CORNERS = {
+    "tt": dict(model="TT", vdd=0.70, temp=25, rspread=1.0, cspread=1.0),
+    "ss": dict(model="SS", vdd=0.665, temp=125, rspread=1.15, cspread=1.10),
+    "ff": dict(model="FF", vdd=0.735, temp=-40, rspread=0.85, cspread=0.90),
+}
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corner_header(name, wire=1.0):
+    if name not in CORNERS:
+        raise SimError(f"unknown corner '{name}' (known: {', '.join(CORNERS)})")
+    c = CORNERS[name]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return (f"* {name}\n.include {pdk}/asap7/models/ngspice/7nm_{c['model']}.pm\n"
+            f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param rspread={c['rspread']}\n"
+            f".param cspread={c['cspread']}\n.param wire={wire}\n")
+
+
+def cell_netlist(patterns=("*",)):
+    """Leaf cells netlisted from xschem by make, those whose names match the patterns."""
+    folder = ROOT / "build" / "netlist"
+    files = sorted({f for p in patterns for f in folder.glob(f"{p}.spice")})
+    if not files:
+        raise SimError(f"no netlists in {folder}: run 'make netlists' first")
+    return "".join(f.read_text() + "\n" for f in files)
+
+
+def corner_from_env():
+    """Header and netlist paths under sign-off, else the dev corner named by ECPLL_CORNER."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return dict(name=os.environ["SIGNOFF_CORNER"],
+                    vdd=float(os.environ["SIGNOFF_VDD"]),
+                    temp=float(os.environ["SIGNOFF_TEMP"]),
+                    header=Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                    netlist=Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                    folder=Path(os.environ["SIGNOFF_DIR"]))
+    name = os.environ.get("ECPLL_CORNER", "tt")
+    wire = float(os.environ.get("ECPLL_WIRE", "1"))
+    return dict(name=name, vdd=CORNERS.get(name, {}).get("vdd"),
+                temp=CORNERS.get(name, {}).get("temp"),
+                header=corner_header(name, wire),
+                netlist=cell_netlist(os.environ.get("ECPLL_CELLS", "*").split(",")),
+                folder=ROOT / "build" / "runs" / name)
+
+
+def fill(template, values):
+    """Replace @key@ in a deck; every placeholder must be given."""
+    text = template
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Za-z_][A-Za-z0-9_]*@", text)
+    if left:
+        raise SimError(f"unfilled placeholder {left[0]} in deck")
+    return text
+
+
+def run(deck, folder, corner):
+    """Run one deck in its own folder and return (log text, CPU seconds).
+
+    The run fails unless ngspice reached the end of its control block, because
+    ngspice can stop on a time-step error with exit code 0."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / ".spiceinit").write_text((ROOT / "benches" / "spiceinit").read_text().replace("@PDK_ROOT@", pdk))
+    (folder / "header.spice").write_text(corner["header"])
+    (folder / "cells.spice").write_text(corner["netlist"])
+    (folder / "blocks").symlink_to(ROOT / "blocks")
+    (folder / "deck.sp").write_text(deck)
+    with open(folder / "ngspice.log", "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(proc.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if code != 0 or DONE not in text:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise SimError(f"ngspice did not finish in {folder} (exit {code}):\n{tail}")
+    return text, cpu
