@@ -1,0 +1,104 @@
+* pfd: nine-NAND phase-frequency detector with delayed reset and PERR window flip-flops
+
+.subckt pfd REF FB UP UPB DN DNB PERR VDD VSS
+
+* input buffers, the core fires on the falling edge of refn and fbn
+Xrefin REF refn VDD VSS pfd_inv          $ unit inverter, one gate of load on REF
+Xfbin FB fbn VDD VSS pfd_inv             $ same as REF so both paths match
+Xrefck REF refck VDD VSS pfd_inv         $ own clock buffer for the PERR retiming, so refn and fbn see equal loads
+Xfbck FB fbck VDD VSS pfd_inv            $ dummy, matches the load on FB to that on REF
+
+* reference side
+Xra refn upn ra VDD VSS pfd_nand2        $ input gate
+Xrl ra rc rl VDD VSS pfd_nand2           $ latch
+Xrc rl rstd rc VDD VSS pfd_nand2         $ latch, cleared by the delayed reset
+Xru ra rl rstd upn VDD VSS pfd_nand3     $ UP, active low
+
+* feedback side
+Xfa fbn dnn fa VDD VSS pfd_nand2         $ same cells as the reference side
+Xfl fa fc fl VDD VSS pfd_nand2
+Xfc fl rstd fc VDD VSS pfd_nand2
+Xfd fa fl rstd dnn VDD VSS pfd_nand3
+
+* reset and its delay
+Xrst1 ra rl fa fl rst VDD VSS pfd_nand4   $ two gates in parallel with mirrored input order, so that ra and fa
+Xrst2 fa fl ra rl rst VDD VSS pfd_nand4   $ see the same stack positions and load
+Xrd1 rst rst1 VDD VSS pfd_dly            $ two long-channel stages stretch the reset to about 80 ps
+Xrd2 rst1 rstd VDD VSS pfd_dly            $ even count keeps the reset active low
+
+* outputs, each complement through a pass gate matched to the inverter
+Xup upn UP VDD VSS pfd_inv               $ two fins for the switch gate load
+Xupb upn UPB VDD VSS pfd_pass            $ one-fin pass gate, delay matched to Xup
+Xdn dnn DN VDD VSS pfd_inv
+Xdnb dnn DNB VDD VSS pfd_pass
+
+* window clocks, nine stages from refn and fbn
+Xwr1 refn wr1 VDD VSS pfd_dly            $ nine long-channel stages make the 200 ps window
+Xwr2 wr1 wr2 VDD VSS pfd_dly
+Xwr3 wr2 wr3 VDD VSS pfd_dly
+Xwr4 wr3 wr4 VDD VSS pfd_dly
+Xwr5 wr4 wr5 VDD VSS pfd_dly
+Xwr6 wr5 wr6 VDD VSS pfd_dly
+Xwr7 wr6 wr7 VDD VSS pfd_dly
+Xwr8 wr7 wr8 VDD VSS pfd_dly
+Xwr9 wr8 upclk VDD VSS pfd_dly           $ odd count, so upclk rises with REF
+Xwf1 fbn wf1 VDD VSS pfd_dly
+Xwf2 wf1 wf2 VDD VSS pfd_dly
+Xwf3 wf2 wf3 VDD VSS pfd_dly
+Xwf4 wf3 wf4 VDD VSS pfd_dly
+Xwf5 wf4 wf5 VDD VSS pfd_dly
+Xwf6 wf5 wf6 VDD VSS pfd_dly
+Xwf7 wf6 wf7 VDD VSS pfd_dly
+Xwf8 wf7 wf8 VDD VSS pfd_dly
+Xwf9 wf8 dnclk VDD VSS pfd_dly
+
+* window flip-flops, Q low when the pulse outlasted the window
+Xupff upn upclk upok upokn VDD VSS pfd_dff
+Xdnff dnn dnclk dnok dnokn VDD VSS pfd_dff
+Xlate upok dnok late VDD VSS pfd_nand2   $ high when either pulse was long
+
+* PERR is retimed on the falling edge of REF so that it never moves near a REF rising edge
+Xperr late refck PERR perrn VDD VSS pfd_dff
+
+* wire loads
+Crefn refn VSS {0.15f*wire*cspread}
+Cfbn fbn VSS {0.15f*wire*cspread}
+Crefck refck VSS {0.15f*wire*cspread}
+Cfbck fbck VSS {0.15f*wire*cspread}
+Cra ra VSS {0.15f*wire*cspread}
+Crl rl VSS {0.15f*wire*cspread}
+Crc rc VSS {0.15f*wire*cspread}
+Cupn upn VSS {0.15f*wire*cspread}
+Cfa fa VSS {0.15f*wire*cspread}
+Cfl fl VSS {0.15f*wire*cspread}
+Cfc fc VSS {0.15f*wire*cspread}
+Cdnn dnn VSS {0.15f*wire*cspread}
+Crst rst VSS {0.15f*wire*cspread}
+Crst1 rst1 VSS {0.15f*wire*cspread}
+Crstd rstd VSS {0.15f*wire*cspread}
+Cwr1 wr1 VSS {0.15f*wire*cspread}
+Cwr2 wr2 VSS {0.15f*wire*cspread}
+Cwr3 wr3 VSS {0.15f*wire*cspread}
+Cwr4 wr4 VSS {0.15f*wire*cspread}
+Cwr5 wr5 VSS {0.15f*wire*cspread}
+Cwr6 wr6 VSS {0.15f*wire*cspread}
+Cwr7 wr7 VSS {0.15f*wire*cspread}
+Cwr8 wr8 VSS {0.15f*wire*cspread}
+Cupclk upclk VSS {0.15f*wire*cspread}
+Cwf1 wf1 VSS {0.15f*wire*cspread}
+Cwf2 wf2 VSS {0.15f*wire*cspread}
+Cwf3 wf3 VSS {0.15f*wire*cspread}
+Cwf4 wf4 VSS {0.15f*wire*cspread}
+Cwf5 wf5 VSS {0.15f*wire*cspread}
+Cwf6 wf6 VSS {0.15f*wire*cspread}
+Cwf7 wf7 VSS {0.15f*wire*cspread}
+Cwf8 wf8 VSS {0.15f*wire*cspread}
+Cdnclk dnclk VSS {0.15f*wire*cspread}
+Cupok upok VSS {0.15f*wire*cspread}
+Cupokn upokn VSS {0.15f*wire*cspread}
+Cdnok dnok VSS {0.15f*wire*cspread}
+Cdnokn dnokn VSS {0.15f*wire*cspread}
+Clate late VSS {0.15f*wire*cspread}
+Cperrn perrn VSS {0.15f*wire*cspread}
+
+.ends pfd

@@ -1,0 +1,63 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=A}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=B}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=C}
+C {ipin.sym} -200 120 0 0 {name=p4 lab=D}
+C {opin.sym} -200 160 0 0 {name=p5 lab=Y}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=VSS}
+C {asap7/nfet.sym} 120 0 0 0 {name=Nn1 model=nmos_lvt l=20n nfin=4 nf=1 m=1}
+C {lab_pin.sym} 140 -30 0 0 {name=l1 lab=Y}
+C {lab_pin.sym} 100 0 0 0 {name=l2 lab=A}
+C {lab_pin.sym} 140 30 0 0 {name=l3 lab=s1}
+C {lab_pin.sym} 140 0 0 0 {name=l4 lab=VSS}
+C {asap7/nfet.sym} 320 0 0 0 {name=Nn2 model=nmos_lvt l=20n nfin=4 nf=1 m=1}
+C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=s1}
+C {lab_pin.sym} 300 0 0 0 {name=l6 lab=B}
+C {lab_pin.sym} 340 30 0 0 {name=l7 lab=s2}
+C {lab_pin.sym} 340 0 0 0 {name=l8 lab=VSS}
+C {asap7/nfet.sym} 520 0 0 0 {name=Nn3 model=nmos_lvt l=20n nfin=4 nf=1 m=1}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=s2}
+C {lab_pin.sym} 500 0 0 0 {name=l10 lab=C}
+C {lab_pin.sym} 540 30 0 0 {name=l11 lab=s3}
+C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VSS}
+C {asap7/nfet.sym} 720 0 0 0 {name=Nn4 model=nmos_lvt l=20n nfin=4 nf=1 m=1}
+C {lab_pin.sym} 740 -30 0 0 {name=l13 lab=s3}
+C {lab_pin.sym} 700 0 0 0 {name=l14 lab=D}
+C {lab_pin.sym} 740 30 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 740 0 0 0 {name=l16 lab=VSS}
+C {asap7/pfet.sym} 120 160 0 0 {name=Np1 model=pmos_lvt l=20n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 140 130 0 0 {name=l17 lab=Y}
+C {lab_pin.sym} 100 160 0 0 {name=l18 lab=A}
+C {lab_pin.sym} 140 190 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 140 160 0 0 {name=l20 lab=VDD}
+C {asap7/pfet.sym} 320 160 0 0 {name=Np2 model=pmos_lvt l=20n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 340 130 0 0 {name=l21 lab=Y}
+C {lab_pin.sym} 300 160 0 0 {name=l22 lab=B}
+C {lab_pin.sym} 340 190 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 340 160 0 0 {name=l24 lab=VDD}
+C {asap7/pfet.sym} 520 160 0 0 {name=Np3 model=pmos_lvt l=20n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 540 130 0 0 {name=l25 lab=Y}
+C {lab_pin.sym} 500 160 0 0 {name=l26 lab=C}
+C {lab_pin.sym} 540 190 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 540 160 0 0 {name=l28 lab=VDD}
+C {asap7/pfet.sym} 720 160 0 0 {name=Np4 model=pmos_lvt l=20n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 740 130 0 0 {name=l29 lab=Y}
+C {lab_pin.sym} 700 160 0 0 {name=l30 lab=D}
+C {lab_pin.sym} 740 190 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 740 160 0 0 {name=l32 lab=VDD}
+C {capa.sym} 120 400 0 0 {name=Cs1 value=\{0.15f*wire*cspread\} m=1}
+C {lab_pin.sym} 120 370 0 0 {name=l33 lab=s1}
+C {lab_pin.sym} 120 430 0 0 {name=l34 lab=VSS}
+C {capa.sym} 240 400 0 0 {name=Cs2 value=\{0.15f*wire*cspread\} m=1}
+C {lab_pin.sym} 240 370 0 0 {name=l35 lab=s2}
+C {lab_pin.sym} 240 430 0 0 {name=l36 lab=VSS}
+C {capa.sym} 360 400 0 0 {name=Cs3 value=\{0.15f*wire*cspread\} m=1}
+C {lab_pin.sym} 360 370 0 0 {name=l37 lab=s3}
+C {lab_pin.sym} 360 430 0 0 {name=l38 lab=VSS}
+T {Four fins in the stack of four hold the falling edge near that of pfd_nand2} -200 520 0 0 0.3 0.3 {}

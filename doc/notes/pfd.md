@@ -1,0 +1,103 @@
+# PFD
+
+The phase-frequency detector is the classic nine-NAND detector. Each input has an input gate and a set-reset latch, a four-input NAND resets both sides once both have fired, and a three-input NAND on each side gives the active-low UP or DN. The nine-NAND circuit fires on falling edges, so REF and FB each pass through one inverter first and the block responds to their rising edges. Two long-channel stages in the reset path stretch the shortest UP and DN pulses to about 76 ps at tt, so both pump switches turn fully on every cycle and there is no dead zone. Everything is schematic transistors on the low-threshold devices.
+
+## Ports
+
+| Pin | Dir | Function |
+|---|---|---|
+| REF | in | reference, rising edge active |
+| FB | in | divider output, rising edge active |
+| UP, UPB | out | pump up switch and its complement, UP high while REF leads |
+| DN, DNB | out | pump down switch and its complement, DN high while FB leads |
+| PERR | out | phase error flag, retimed on the REF falling edge |
+| VDD, VSS | supply | |
+
+REF and FB each drive two inverter inputs (the detector input and either the PERR clock buffer or its dummy), so both pins present the same load.
+
+## Cells and sizes
+
+| Cell | Devices | Reason |
+|---|---|---|
+| pfd_inv | 2 fins each way, 20 nm | drives a pump switch gate and its wire (about 1.2 fF) in a few ps |
+| pfd_pass | 1 fin each way, gates tied on | delay close to pfd_inv, so UPB crosses near UP |
+| pfd_nand2 | 2 fins stack, 2 fins pull-up | near an inverter delay on both edges |
+| pfd_nand3, pfd_nand4 | 3 and 4 fins stack, 2 fins pull-up | falling edge near that of pfd_nand2 |
+| pfd_dly | 1 fin each way, 120 nm | about 22 ps a stage with a small gate load |
+| pfd_dff | 1 fin (2 in the three-input gate) | six-NAND edge-triggered flip-flop, speed is not critical at 100 MHz |
+
+The reset NAND4 is placed twice in parallel with its inputs in mirrored order. With one gate, REF entered at the top of the stack and FB near the bottom, which made the last pulse about 3 ps longer when FB came last than when REF did.
+
+UPB is taken from the internal active-low node through an always-on pass gate, and UP from the same node through an inverter. Both outputs therefore switch from one node with nearly the same delay, and they cross within 4.3 ps of each other at tt.
+
+## PERR
+
+PERR tells the logic that a cycle had a phase error of more than the window. We sample each pulse at the end of its own window:
+
+1. A chain of nine pfd_dly stages delays the REF rising edge by about 200 ps, and a flip-flop samples the internal active-low UP on that edge. Its output is low when UP was still high, that is when the UP pulse outlasted the window.
+2. The same chain and flip-flop on FB sample DN.
+3. A NAND2 of the two outputs is high when either pulse was long.
+4. A third flip-flop samples that NAND on the REF falling edge and drives PERR.
+
+PERR therefore changes one clock-to-output delay after the REF falling edge (29 ps at tt, 42 ps at ss and 21 ps at ff, from REF at VDD/2) and then holds for a full REF period. The logic samples it on the next REF rising edge, half a period later, and sees the pulses that started at the previous REF rising edge. The window flip-flops clock on REF or FB and can change at any time relative to REF, which is why the last flip-flop is needed. The sampled value is correct while the DN window edge lands before the REF falling edge, which by the delays above holds for FB leading by up to about 5 ns or lagging by up to about 4.7 ns. Outside that range the pulse is far longer than the window and PERR is high in every cycle anyway. Note that the retiming assumes a REF duty cycle near 50 %.
+
+Because UP or DN lasts the reset width (about 76 ps) longer than the phase offset, PERR rises for an offset of about 200 ps less the reset width. The measured threshold is given in the results.
+
+## Results
+
+All figures come from schematic transistors in benches/pfd_tb.sp, with REF at 100 MHz, FB offset by a fixed time, 20 ps source ramps into kit inverters, 1.15 fF on each of UP, UPB, DN and DNB, and 0.65 fF on PERR. The deck runs one transient per offset (OFFSETS), three REF cycles each (STOP=32.2n) with a 2 ps maximum step (STEP=2p). Widths are means over the second and later cycles, measured at VDD/2, and PERR is read 2 ps before the third and later REF rising edges. Power is the mean over the second REF period and includes charging the output loads. Rerun at tt with a 1 ps step (runs half-0 and half-300, 123 s and 116 s), the widths at 0 and +300 ps moved by 0.1 ps at most.
+
+| Run | Corner | Offsets | CPU time |
+|---|---|---|---|
+| tt2-a | tt | −1 ns to 0 | 335 s |
+| tt2-b | tt | +20 ps to +1 ns | 269 s |
+| ss | ss | all nine | 556 s |
+| ff | ff | all nine | 544 s |
+| thr-pos, thr-neg | tt | ±110, ±130, ±150 ps (STOP=22.2n) | 134 s, 131 s |
+| thr-ss | ss | +150, +200, −150 ps (STOP=22.2n) | 127 s |
+| thr-ff | ff | +60, +80, −60 ps (STOP=22.2n) | 122 s |
+
+| Offset of FB (ps) | UP − DN at tt (ps) | PERR at tt | UP − DN at ss (ps) | PERR at ss | UP − DN at ff (ps) | PERR at ff |
+|---|---|---|---|---|---|---|
+| −1000 | −1001.6 | 1 | −1002.4 | 1 | −1001.0 | 1 |
+| −300 | −301.5 | 1 | −302.3 | 1 | −301.0 | 1 |
+| −100 | −101.4 | 0 | −102.2 | 0 | −101.0 | 1 |
+| −20 | −21.3 | 0 | −21.8 | 0 | −20.9 | 0 |
+| 0 | 0.2 | 0 | 0.2 | 0 | 0.1 | 0 |
+| +20 | 21.6 | 0 | 22.1 | 0 | 21.1 | 0 |
+| +100 | 101.7 | 0 | 102.5 | 0 | 101.2 | 1 |
+| +300 | 301.8 | 1 | 302.6 | 1 | 301.2 | 1 |
+| +1000 | 1001.8 | 1 | 1002.6 | 1 | 1001.2 | 1 |
+
+A negative offset means that FB leads, so DN is the long pulse.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Shortest UP or DN pulse at zero offset | 76.3 ps | 107.5 ps | 56.3 ps |
+| Shortest pulse at any offset | 74.2 ps | 104.4 ps | 54.9 ps |
+| UP to UPB crossing skew, worst | 4.3 ps | 5.8 ps | 3.2 ps |
+| Supply power | 1.8 µW | 1.7 µW | 2.1 µW |
+| PERR threshold, UP or DN width | 187 to 207 ps | 259 to 309 ps | 137 to 157 ps |
+| PERR threshold, FB offset | 110 to 130 ps | 150 to 200 ps | 80 to 100 ps |
+
+The transfer has unit gain with no dead zone. Every nonzero offset reads larger in magnitude than it is, by about 1.5 ps at tt (2.2 ps at ss and 1.1 ps at ff), which makes a step of about 3 ps across zero. We think the input that arrives second is slowed because it also switches the reset stack, but this has not been confirmed.
+
+## Design failures
+
+**Capacitor values lost in the netlist.** The wire capacitors first netlisted as 1p. The brace expression in the schematic attribute must be escaped as `\{0.15f*wire*cspread\}`, after which the netlist carries the expression.
+
+**Net name equal to a port.** The FB-side latch node was first called fb, which SPICE reads as the FB port because names are case-insensitive. It was renamed fl (and the REF side rl) before the first run.
+
+**UPB ahead of UP.** With two fins in the pass gate, UPB switched about 10 ps before UP. One fin each way brings the skew to about 4 ps.
+
+**UP and DN offset by REF-side loading.** The PERR retiming clock was first taken from the REF input inverter, which loaded it more than the FB one and gave a 1.8 ps static offset at zero. The retiming clock now has its own inverter on REF, and FB drives a matching dummy.
+
+**Stack position in the reset gate.** With a single NAND4, REF and FB entered the reset stack at different positions, and the transfer read about 1.4 ps high for positive offsets but only 0.4 ps low for negative ones. Two NAND4 gates with mirrored input order make the error equal on both sides. The remaining step is listed under open items.
+
+## Open items
+
+The 3 ps step across zero has not been removed. Feeding the reset gate from buffered copies of the input-gate outputs would isolate the detector path from the reset stack.
+
+The window is a plain chain of gate delays, so it follows the corner. It is about 200 ps at tt but about 285 ps at ss and 145 ps at ff, which moves the offset at which PERR rises from about 120 ps to about 175 ps (ss) and 90 ps (ff). A window referred to a bias current, or one trimmed per corner, would hold it closer.
+
+Mismatch has not been run, so the static offset of UP against DN and the difference between the two window chains from device mismatch are not known.
