@@ -1,13 +1,23 @@
 # ecpll: netlists, benches, tests and sign-off
 
-PYTHON ?= python3
 XSCHEM ?= xschem
+VENV := build/venv
+PY := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 CELLS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlists demo test unit signoff loop-full clean
+.PHONY: all setup netlists demo test unit signoff loop-full plots clean
 
 all: netlists
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -16,6 +26,23 @@ build/netlist/%.spice: cells/%.sch xschemrc $(wildcard cells/asap7/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/netlist $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# main job: the closed loop at the typical corner
+demo: setup netlists
+	ECPLL_CORNER=tt $(PY) benches/loop.py
+
+unit: setup
+	$(PY) -m pytest -q tests
+
+test: netlists unit
+	signoff run signoff/ecpll.toml
+
+# whole transistor loop settling at tt, outside CI
+loop-full: setup netlists
+	ECPLL_CORNER=tt $(PY) benches/loop_full.py
+
+plots: setup netlists
+	$(PY) doc/plots/make_plots.py
 
 clean:
 	rm -rf build

@@ -123,10 +123,13 @@ def read_wrdata(path, names):
         raise MeasureError(f"cannot read {path}: {exc}") from exc
     if data.shape[1] != 2 * len(names):
         raise MeasureError(f"{path}: {data.shape[1]} columns, {2 * len(names)} expected for {names}")
-    t = data[:, 0]
     for k in range(1, len(names)):
-        if not np.allclose(data[:, 2 * k], t, rtol=0, atol=1e-18):
+        if not np.allclose(data[:, 2 * k], data[:, 0], rtol=0, atol=1e-18):
             raise MeasureError(f"{path}: time columns differ")
+    # ngspice writes a time point twice at some breakpoints; the later copy is kept
+    keep = np.append(np.diff(data[:, 0]) != 0, True)
+    data = data[keep]
+    t = data[:, 0]
     out = {"time": t}
     for k, name in enumerate(names):
         out[name] = data[:, 2 * k + 1]

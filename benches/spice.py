@@ -8,6 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DONE = "ECPLL_RUN_FINISHED"
+# ngspice goes on through the control block after an aborted analysis, so these void a run
+FAILED = ("simulation(s) aborted", "Timestep too small", "Error:", "no simulations run")
 
 # Corner table for runs outside sign-off; sign-off writes its own header.
 CORNERS = {
@@ -40,8 +42,9 @@ def cell_netlist(patterns=("*",)):
     return "".join(f.read_text() + "\n" for f in files)
 
 
-def corner_from_env():
-    """Header and netlist paths under sign-off, else the dev corner named by ECPLL_CORNER."""
+def corner_from_env(bench="dev"):
+    """Header, netlist and work folder under sign-off, else for the corner named by ECPLL_CORNER
+    with the work folder build/runs/BENCH-CORNER."""
     if os.environ.get("SIGNOFF_HEADER"):
         return dict(name=os.environ["SIGNOFF_CORNER"],
                     vdd=float(os.environ["SIGNOFF_VDD"]),
@@ -55,7 +58,7 @@ def corner_from_env():
                 temp=CORNERS.get(name, {}).get("temp"),
                 header=corner_header(name, wire),
                 netlist=cell_netlist(os.environ.get("ECPLL_CELLS", "*").split(",")),
-                folder=ROOT / "build" / "runs" / name)
+                folder=ROOT / "build" / "runs" / f"{bench}-{name}")
 
 
 def fill(template, values):
@@ -83,6 +86,7 @@ def run(deck, folder, corner):
     (folder / "header.spice").write_text(corner["header"])
     (folder / "cells.spice").write_text(corner["netlist"])
     (folder / "blocks").symlink_to(ROOT / "blocks")
+    (folder / "benches").symlink_to(ROOT / "benches")
     (folder / "deck.sp").write_text(deck)
     with open(folder / "ngspice.log", "w") as log:
         proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
@@ -91,7 +95,8 @@ def run(deck, folder, corner):
     code = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     text = (folder / "ngspice.log").read_text(errors="replace")
-    if code != 0 or DONE not in text:
-        tail = "\n".join(text.splitlines()[-15:])
+    failed = [line for line in text.splitlines() if any(f in line for f in FAILED)]
+    if code != 0 or DONE not in text or failed:
+        tail = "\n".join((failed or text.splitlines())[-8:])
         raise SimError(f"ngspice did not finish in {folder} (exit {code}):\n{tail}")
     return text, cpu

@@ -1,0 +1,76 @@
+"""Band figures of the ring: cover, overlap, reach from VMID and oscillator gain."""
+
+import numpy as np
+
+VLOW, VMID, VHIGH = 0.20, 0.35, 0.50
+
+
+class BandError(ValueError):
+    pass
+
+
+def table(f020, f035, f050):
+    """Check a band table (one entry per code, code 0 first) and return it as float arrays."""
+    columns = [np.asarray(f, dtype=float) for f in (f020, f035, f050)]
+    sizes = {c.shape for c in columns}
+    if len(sizes) != 1 or columns[0].ndim != 1:
+        raise BandError("band columns must be 1-D and of equal length")
+    if columns[0].size < 2:
+        raise BandError("need at least two bands")
+    for c in columns:
+        if not np.all(np.isfinite(c)) or np.any(c <= 0):
+            raise BandError("band frequencies must be finite and positive")
+    return columns
+
+
+def cover_pct(f020, f035, f050, target):
+    """Margin of the best band around target, in percent of target (>= 0 means covered)."""
+    low, _, high = table(f020, f035, f050)
+    margin = np.minimum(high - target, target - low) / target * 100
+    return float(np.max(margin))
+
+
+def overlap_pct(f020, f035, f050):
+    """Worst overlap of adjacent bands, in percent of the step between their VMID frequencies."""
+    low, mid, high = table(f020, f035, f050)
+    overlap = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    step = np.abs(np.diff(mid))
+    if np.any(step == 0):
+        raise BandError("two adjacent bands have the same VMID frequency")
+    return float(np.min(overlap / step * 100))
+
+
+def local_step_pct(f035, code):
+    """Larger step from band code to its neighbours, in percent of its own VMID frequency."""
+    mid = np.asarray(f035, dtype=float)
+    steps = [abs(mid[code] - mid[k]) for k in (code - 1, code + 1) if 0 <= k < mid.size]
+    return max(steps) / mid[code] * 100
+
+
+def reach_pct(f020, f035, f050, target, ratio):
+    """Reach from VMID of the band nearest target, less half its step and two counts, in percent."""
+    low, mid, high = table(f020, f035, f050)
+    code = int(np.argmin(np.abs(mid - target)))
+    reach = min(high[code] - mid[code], mid[code] - low[code]) / mid[code] * 100
+    need = local_step_pct(mid, code) / 2 + 2 / (32 * ratio) * 100
+    return float(reach - need)
+
+
+def lock_point(f020, f035, f050, target):
+    """Band that covers target best, and VCTRL, Kvco (Hz/V) and Kvco/f (1/V) at its lock point.
+
+    f(VCTRL) is the parabola through the three measured points of that band."""
+    low, mid, high = table(f020, f035, f050)
+    margin = np.minimum(high - target, target - low)
+    code = int(np.argmax(margin))
+    if margin[code] < 0:
+        raise BandError(f"no band covers {target / 1e6:.1f} MHz")
+    a, b, c = np.polyfit([VLOW, VMID, VHIGH], [low[code], mid[code], high[code]], 2)
+    roots = np.roots([a, b, c - target])
+    roots = roots[np.isreal(roots)].real
+    roots = roots[(roots >= VLOW - 1e-9) & (roots <= VHIGH + 1e-9)]
+    if roots.size != 1:
+        raise BandError(f"band {code} has no single lock point for {target / 1e6:.1f} MHz")
+    vlock = float(roots[0])
+    kvco = 2 * a * vlock + b
+    return code, vlock, float(kvco), float(kvco / target)

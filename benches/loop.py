@@ -1,0 +1,282 @@
+#!/usr/bin/env python3
+"""Closed-loop bench: block runs at the corner, the settling run and two ten-cycle runs."""
+
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+REF_PERIOD = 10e-9
+RATIO = 5
+FNOM = RATIO / REF_PERIOD
+VMID = 0.35
+VLOW, VHIGH = 0.20, 0.50
+NSEL = {3: 0, 4: 1, 5: 2}
+
+# Loop gain Icp*R*Kvco/N is held at its nominal 40 uA * 11 k * 150 MHz/V / 4.
+ICP_NOMINAL = 40e-6
+KVCO_NOMINAL = 150e6
+ICP_STEP = 2.5e-6
+
+T_RELEASE = 2e-9
+# The settling run is held to a 5 ps step: above that, ngspice with the OSDI BSIM-CMG
+# model aborts with "timestep too small" on the detector's edges.
+STEP_CYCLE = 3
+STEP = 1e-9
+SETTLE_STOP = 1.4e-6
+TEN_CYCLES = 10
+RING_PREFIX = "xring"
+
+
+def bits(code, names):
+    return {name: f"{{vdd*{(code >> k) & 1}}}" for k, name in enumerate(names)}
+
+
+def band_bits(code):
+    return bits(code, ["B0", "B1", "B2", "B3", "B4"])
+
+
+def nsel_bits(ratio):
+    return bits(NSEL[ratio], ["NSEL0", "NSEL1"])
+
+
+def icp_bits(code):
+    return bits(code, ["ICP0", "ICP1", "ICP2", "ICP3", "ICP4"])
+
+
+def ring_ic(prefix, vdd):
+    """Hold two adjacent ring nodes apart in the operating point, so the ring starts at once
+    instead of from its metastable point."""
+    return f".ic v({prefix}.r0)=0 v({prefix}.r1)={vdd}"
+
+
+def run_deck(name, values, folder, corner):
+    deck = spice.fill((BENCHES / name).read_text(), values)
+    return spice.run(deck, folder, corner)
+
+
+def ring_run(corner, folder, band, vctrl_pwl, stop, tmax, release=T_RELEASE):
+    values = dict(band_bits(band), **nsel_bits(RATIO), T_RELEASE=release, VCTRL_PWL=vctrl_pwl,
+                  TSTOP=stop, TMAX=tmax, RING_IC=ring_ic(RING_PREFIX, corner["vdd"]))
+    _, cpu = run_deck("loop_ring.sp", values, folder, corner)
+    data = measure.read_wrdata(Path(folder) / "ring.txt", ["ckr", "fb", "vctrl", "iddr"])
+    return data, cpu
+
+
+def window_frequency(data, vdd, start, stop):
+    t, v = data["time"], data["ckr"]
+    edges = measure.crossings(t, v, vdd / 2, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise measure.MeasureError(f"fewer than two periods between {start:.2e} and {stop:.2e} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def band_frequency(job):
+    corner, folder, band, stop = job
+    data, cpu = ring_run(corner, folder, band, f"0 {VMID} {stop} {VMID}", stop, "2p")
+    return window_frequency(data, corner["vdd"], 2e-9, stop), cpu
+
+
+def fit_band(job):
+    """f(VCTRL) through VLOW, VMID and VHIGH at one band, as a quadratic about VMID."""
+    corner, folder, band = job
+    hold = 8e-9
+    points = [VLOW, VMID, VHIGH]
+    pwl = []
+    for k, v in enumerate(points):
+        pwl += [f"{k * hold + (20e-12 if k else 0):.4g}", f"{v}", f"{(k + 1) * hold:.4g}", f"{v}"]
+    data, cpu = ring_run(corner, folder, band, " ".join(pwl), len(points) * hold, "2p")
+    freqs = [window_frequency(data, corner["vdd"], k * hold + 2e-9, (k + 1) * hold)
+             for k in range(len(points))]
+    coeff = np.polyfit(np.array(points) - VMID, freqs, 2)[::-1]
+    return coeff, freqs, cpu
+
+
+def pick_band(corner, folder, pool):
+    """The band nearest FNOM at VMID. The end codes are run first; a ring's period grows about
+    linearly with its bank capacitance, so 1/f is interpolated to the likely code, which is
+    fitted with its two neighbours, and the nearest of the three is kept."""
+    ends = list(pool.map(band_frequency, [(corner, Path(folder) / "band00", 0, 12e-9),
+                                          (corner, Path(folder) / "band31", 31, 30e-9)]))
+    (f0, cpu0), (f31, cpu31) = ends
+    guess = 31 * (1 / FNOM - 1 / f0) / (1 / f31 - 1 / f0)
+    centre = int(min(30, max(1, round(guess))))
+    codes = [centre - 1, centre, centre + 1]
+    fits = list(pool.map(fit_band, [(corner, Path(folder) / f"fit{c:02d}", c) for c in codes]))
+    best = min(range(3), key=lambda k: abs(fits[k][1][1] - FNOM))
+    cpu = cpu0 + cpu31 + sum(f[2] for f in fits)
+    table = {0: f0, 31: f31, **{c: f[1][1] for c, f in zip(codes, fits)}}
+    return codes[best], fits[best][0], fits[best][1], table, cpu
+
+
+def lock_voltage(coeff):
+    a0, a1, a2 = coeff
+    roots = np.roots([a2, a1, a0 - FNOM]).real + VMID
+    roots = roots[(roots >= VLOW - 0.05) & (roots <= VHIGH + 0.05)]
+    if roots.size == 0:
+        raise measure.MeasureError(f"no VCTRL between {VLOW} and {VHIGH} V gives {FNOM / 1e6:.0f} MHz")
+    return float(roots[np.argmin(np.abs(roots - VMID))])
+
+
+def pump_code(kvco):
+    icp = ICP_NOMINAL * (KVCO_NOMINAL / kvco) * (RATIO / 4)
+    return int(min(31, max(1, round(icp / ICP_STEP))))
+
+
+def settle_values(coeff, vlock, icp):
+    # feedback edges are preset at 5 ns + k*10 ns; the reference comes 1 ns later
+    return dict(icp_bits(icp), A0=f"{coeff[0]:.6e}", A1=f"{coeff[1]:.6e}", A2=f"{coeff[2]:.6e}",
+                FNOM=f"{FNOM:.6e}", N=RATIO, THETA0=f"{5e-9 * FNOM:.6f}",
+                REF_DELAY=f"{5e-9 + STEP - 10e-12:.6e}", VLOCK=f"{vlock:.5f}",
+                TSTOP=f"{SETTLE_STOP:.3e}", TMAX="5p")
+
+
+def ref_pwl(first_edge, cycles, step_at=None):
+    """Reference rising edges every 10 ns from first_edge, 20 ps edges, and a 1 ns late step
+    from cycle step_at on."""
+    points = [(0.0, 0.0)]
+    for k in range(cycles + 2):
+        t = first_edge + k * REF_PERIOD
+        if step_at is not None and k >= step_at:
+            t += STEP
+        points += [(t - 10e-12, 0.0), (t + 10e-12, 1.0), (t + REF_PERIOD / 2 - 10e-12, 1.0),
+                   (t + REF_PERIOD / 2 + 10e-12, 0.0)]
+    points = [p for p in points if p[0] >= 0]
+    return " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in points)
+
+
+def ten_values(band, icp, vlock, first_edge, step, vdd):
+    stop = first_edge + (TEN_CYCLES + 0.5) * REF_PERIOD
+    return dict(band_bits(band), **nsel_bits(RATIO), **icp_bits(icp), VLOCK=f"{vlock:.5f}",
+                REF_PWL=ref_pwl(first_edge, TEN_CYCLES, STEP_CYCLE if step else None),
+                T_RELEASE=T_RELEASE, TSTOP=f"{stop:.4e}", TMAX="2p",
+                RING_IC=ring_ic("xa." + RING_PREFIX, vdd))
+
+
+def ten_cycle_verdict(counts_ref, counts_fb, dvctrl, fb_shift, ratio=RATIO):
+    """Count and correction sign of the two ten-cycle runs.
+
+    counts_ref: ring cycles in each reference period of the run without the step;
+    counts_fb: ring cycles between successive feedback edges of both runs;
+    dvctrl, fb_shift: VCTRL and last feedback edge of the stepped run less those of the
+    other. A late reference must slow the ring, so VCTRL falls and the edges move later."""
+    counts_ref = np.asarray(counts_ref)
+    counts_fb = np.asarray(counts_fb)
+    if counts_ref.size == 0 or counts_fb.size == 0:
+        raise measure.MeasureError("no whole cycle to count")
+    if not (np.isfinite(dvctrl) and np.isfinite(fb_shift)):
+        raise measure.MeasureError("correction is not a finite number")
+    count_ok = bool(np.all(counts_ref == ratio) and np.all(counts_fb == ratio))
+    sign_ok = bool(dvctrl < 0 and fb_shift > 0)
+    return count_ok, sign_ok
+
+
+def _job(args):
+    name, values, folder, corner = args
+    _, cpu = run_deck(name, values, folder, corner)
+    return cpu
+
+
+def edges(data, name, vdd):
+    return measure.crossings(data["time"], data[name], vdd / 2, "rise")
+
+
+def main():
+    corner = spice.corner_from_env("loop")
+    folder = Path(corner["folder"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner["vdd"]
+    cpu = {}
+    figures = {}
+
+    workers = int(os.environ.get("ECPLL_JOBS", os.cpu_count() or 1))
+    pool = ProcessPoolExecutor(max_workers=max(1, min(3, workers)))
+
+    # block runs at the corner: band, fit, phase of the first feedback edge
+    band, coeff, freqs, searched, cpu["ring_fit"] = pick_band(corner, folder / "bands", pool)
+    vlock = lock_voltage(coeff)
+    kvco = coeff[1] + 2 * coeff[2] * (vlock - VMID)
+    icp = pump_code(kvco)
+    pre, cpu["prerun"] = ring_run(corner, folder / "prerun", band, f"0 {vlock:.5f} 30n {vlock:.5f}",
+                                  30e-9, "2p")
+    fb_pre = edges(pre, "fb", vdd)
+    if fb_pre.size < 2:
+        raise measure.MeasureError("the divider gave fewer than two feedback edges in the pre-run")
+    first_edge = float(fb_pre[1])
+
+    # settling run and the two ten-cycle runs, side by side
+    jobs = [("loop_settle.sp", settle_values(coeff, vlock, icp), folder / "settle", corner),
+            ("loop_ten.sp", ten_values(band, icp, vlock, first_edge, False, vdd), folder / "ten", corner),
+            ("loop_ten.sp", ten_values(band, icp, vlock, first_edge, True, vdd), folder / "ten_step", corner)]
+    with pool:
+        cpu["settle"], cpu["ten"], cpu["ten_step"] = pool.map(_job, jobs)
+
+    # settling run: phase error at the detector inputs
+    settle = measure.read_wrdata(folder / "settle" / "settle.txt", ["ref", "fb", "vctrl", "perr"])
+    ref_e, fb_e = edges(settle, "ref", vdd), edges(settle, "fb", vdd)
+    settle_locked, settle_worst = measure.lock_decision(ref_e, fb_e)
+    first_error = measure.phase_errors(ref_e[:2], fb_e)[0]
+
+    # ten-cycle runs: count, correction sign and power
+    names = ["ref", "fb", "ckr", "vctrl", "clkout", "idda", "iddr", "iddd", "iddc", "iddo"]
+    ten = measure.read_wrdata(folder / "ten" / "ten.txt", names)
+    step = measure.read_wrdata(folder / "ten_step" / "ten.txt", names)
+    ref_ten = edges(ten, "ref", vdd)
+    counts = measure.count_per_cycle(ref_ten, edges(ten, "ckr", vdd))
+    fb_ten, fb_step = edges(ten, "fb", vdd), edges(step, "fb", vdd)
+    per_fb = np.concatenate((measure.count_per_cycle(fb_ten, edges(ten, "ckr", vdd)),
+                             measure.count_per_cycle(fb_step, edges(step, "ckr", vdd))))
+    dv = float(step["vctrl"][-1] - np.interp(step["time"][-1], ten["time"], ten["vctrl"]))
+    shared = min(fb_ten.size, fb_step.size)
+    fb_shift = float(fb_step[shared - 1] - fb_ten[shared - 1])
+    count_ok, sign_ok = ten_cycle_verdict(counts, per_fb, dv, fb_shift)
+
+    stop = ten["time"][-1]
+    start = stop - 5 * REF_PERIOD
+    power = {}
+    for block, column in (("analog", "idda"), ("ring", "iddr"), ("divider", "iddd"),
+                          ("combiner", "iddc"), ("outbuf", "iddo")):
+        # ngspice gives the current into the source's positive node, so supply draw is negative
+        power[block] = measure.average_power(ten["time"], -ten[column], vdd, start, stop)
+
+    figures["locked"] = int(settle_locked and count_ok and sign_ok)
+    figures["power_mw"] = sum(power.values()) * 1e3
+    for block, value in power.items():
+        figures[f"power_{block}_mw"] = value * 1e3
+    figures["settle_locked"] = int(settle_locked)
+    figures["settle_worst_error_ps"] = settle_worst * 1e12
+    figures["settle_first_error_ps"] = first_error * 1e12
+    figures["ten_count_ok"] = int(count_ok)
+    figures["ten_sign_ok"] = int(sign_ok)
+    figures["ten_dvctrl_mv"] = dv * 1e3
+    figures["ten_fb_shift_ps"] = fb_shift * 1e12
+    figures["band"] = band
+    figures["icp_code"] = icp
+    figures["vlock_v"] = vlock
+    figures["kvco_mhz_per_v"] = kvco / 1e6
+    figures["kvco_per_v"] = kvco / FNOM
+    for name, value in cpu.items():
+        figures[f"cpu_{name}_s"] = value
+
+    with open(folder / "loop_summary.txt", "w") as out:
+        out.write(f"f at VMID by band {sorted(searched.items())}\nfit f(0.2,0.35,0.5) = {freqs}\n")
+        out.write(f"counts per REF {counts.tolist()}\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, measure.MeasureError, OSError) as exc:
+        print(f"loop bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,43 @@
+ring stage and tap buffer edge delay under threshold mismatch
+.include header.spice
+.include cells.spice
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Iref vdd bref {20u/rspread}
+Nref bref bref 0 0 nmos_lvt l=40n nfin=4 nf=1 m=2
+Nsink iring bref 0 0 nmos_lvt l=40n nfin=4 nf=1 m=2
+Cref bref 0 {0.15f*wire*cspread}
+Vctrl vctrl 0 {@VCTRL@}
+Xvi vctrl iring vbp vbn vdd 0 ring_vi
+
+* band code
+Vb0 b0 0 {@B0@*vdd}
+Vb1 b1 0 {@B1@*vdd}
+Vb2 b2 0 {@B2@*vdd}
+Vb3 b3 0 {@B3@*vdd}
+Vb4 b4 0 {@B4@*vdd}
+
+* input edge, 20 ps ramps into a kit-device inverter
+Vin src 0 pwl(0 0 100p 0 120p {vdd} 1.6n {vdd} 1.62n 0)
+Nin1 drv src 0 0 nmos_lvt l=20n nfin=4 nf=1 m=4
+Nin2 drv src vdd vdd pmos_lvt l=20n nfin=4 nf=1 m=4
+
+* combiner NAND2 input, kit device gates
+.subckt ring_load IN VDD VSS
+N1 OUT IN VSS VSS nmos_lvt l=20n nfin=4 nf=1 m=2
+N2 OUT IN VDD VDD pmos_lvt l=20n nfin=4 nf=1 m=2
+C1 IN VSS {1f*cspread}
+C2 OUT VSS {0.15f*wire*cspread}
+.ends
+
+* one chain per seed: shaping stage, stage under test, next stage, taps
+@CHAINS@
+
+.control
+option method=trap
+tran 1p 3.2n
+wrdata ring_mismatch.txt @VECTORS@
+echo ECPLL_RUN_FINISHED
+.endc
+.end

@@ -1,0 +1,69 @@
+* ecpll ring oscillator
+.subckt ring VCTRL IRING B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 T5 T6 T7 T8 CKDIV VDD VSS
+
+* bias and V-to-I
+Xvi VCTRL IRING VBP VBN VDD VSS ring_vi $ one bias for all nine stages
+
+* stages, node k driven from node k-1
+Xs0 R8 R0 VBP VBN B0 B1 B2 B3 B4 VDD VSS ring_stage $ identical stages, no NAND in the loop
+Xs1 R0 R1 VBP VBN B0 B1 B2 B3 B4 VDD VSS ring_stage $ identical stages, no NAND in the loop
+Xs2 R1 R2 VBP VBN B0 B1 B2 B3 B4 VDD VSS ring_stage $ identical stages, no NAND in the loop
+Xs3 R2 R3 VBP VBN B0 B1 B2 B3 B4 VDD VSS ring_stage $ identical stages, no NAND in the loop
+Xs4 R3 R4 VBP VBN B0 B1 B2 B3 B4 VDD VSS ring_stage $ identical stages, no NAND in the loop
+Xs5 R4 R5 VBP VBN B0 B1 B2 B3 B4 VDD VSS ring_stage $ identical stages, no NAND in the loop
+Xs6 R5 R6 VBP VBN B0 B1 B2 B3 B4 VDD VSS ring_stage $ identical stages, no NAND in the loop
+Xs7 R6 R7 VBP VBN B0 B1 B2 B3 B4 VDD VSS ring_stage $ identical stages, no NAND in the loop
+Xs8 R7 R8 VBP VBN B0 B1 B2 B3 B4 VDD VSS ring_stage $ identical stages, no NAND in the loop
+
+* taps into the combiner
+Xt0 R0 T0 VDD VSS ring_tap $ same buffer on every node
+Xt1 R1 T1 VDD VSS ring_tap $ same buffer on every node
+Xt2 R2 T2 VDD VSS ring_tap $ same buffer on every node
+Xt3 R3 T3 VDD VSS ring_tap $ same buffer on every node
+Xt4 R4 T4 VDD VSS ring_tap $ same buffer on every node
+Xt5 R5 T5 VDD VSS ring_tap $ same buffer on every node
+Xt6 R6 T6 VDD VSS ring_tap $ same buffer on every node
+Xt7 R7 T7 VDD VSS ring_tap $ same buffer on every node
+Xt8 R8 T8 VDD VSS ring_tap $ same buffer on every node
+
+* second buffer on every node
+* Tap 0 drives the divider and band counter, the others a 2 fF dummy that matches that load.
+Xa0 R0 CKDIV VDD VSS ring_tap $ CKDIV load given as 2 fF
+Xa1 R1 D1 VDD VSS ring_tap $ dummy, balances node 1
+Xa2 R2 D2 VDD VSS ring_tap $ dummy, balances node 2
+Xa3 R3 D3 VDD VSS ring_tap $ dummy, balances node 3
+Xa4 R4 D4 VDD VSS ring_tap $ dummy, balances node 4
+Xa5 R5 D5 VDD VSS ring_tap $ dummy, balances node 5
+Xa6 R6 D6 VDD VSS ring_tap $ dummy, balances node 6
+Xa7 R7 D7 VDD VSS ring_tap $ dummy, balances node 7
+Xa8 R8 D8 VDD VSS ring_tap $ dummy, balances node 8
+Cd1 D1 VSS {2f*cspread} $ same as the CKDIV load
+Cd2 D2 VSS {2f*cspread} $ same as the CKDIV load
+Cd3 D3 VSS {2f*cspread} $ same as the CKDIV load
+Cd4 D4 VSS {2f*cspread} $ same as the CKDIV load
+Cd5 D5 VSS {2f*cspread} $ same as the CKDIV load
+Cd6 D6 VSS {2f*cspread} $ same as the CKDIV load
+Cd7 D7 VSS {2f*cspread} $ same as the CKDIV load
+Cd8 D8 VSS {2f*cspread} $ same as the CKDIV load
+
+* wire loads
+CwR0 R0 VSS {0.15f*wire*cspread}
+CwR1 R1 VSS {0.15f*wire*cspread}
+CwR2 R2 VSS {0.15f*wire*cspread}
+CwR3 R3 VSS {0.15f*wire*cspread}
+CwR4 R4 VSS {0.15f*wire*cspread}
+CwR5 R5 VSS {0.15f*wire*cspread}
+CwR6 R6 VSS {0.15f*wire*cspread}
+CwR7 R7 VSS {0.15f*wire*cspread}
+CwR8 R8 VSS {0.15f*wire*cspread}
+CwVBN VBN VSS {0.15f*wire*cspread}
+CwVBP VBP VSS {0.15f*wire*cspread}
+CwD1 D1 VSS {0.15f*wire*cspread}
+CwD2 D2 VSS {0.15f*wire*cspread}
+CwD3 D3 VSS {0.15f*wire*cspread}
+CwD4 D4 VSS {0.15f*wire*cspread}
+CwD5 D5 VSS {0.15f*wire*cspread}
+CwD6 D6 VSS {0.15f*wire*cspread}
+CwD7 D7 VSS {0.15f*wire*cspread}
+CwD8 D8 VSS {0.15f*wire*cspread}
+.ends ring

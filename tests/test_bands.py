@@ -1,0 +1,99 @@
+import numpy as np
+import pytest
+
+import bands
+
+# three bands, frequencies in MHz at VCTRL 0.20, 0.35, 0.50
+LOW = [560.0, 500.0, 450.0]
+MID = [600.0, 535.0, 480.0]
+HIGH = [640.0, 570.0, 510.0]
+
+
+def test_cover_known_answer():
+    # band 1 holds 520 MHz: min(570 - 520, 520 - 500) = 20, so 3.846 %
+    assert bands.cover_pct(LOW, MID, HIGH, 520.0) == pytest.approx(20 / 520 * 100, abs=1e-9)
+
+
+def test_cover_negative_outside_every_band():
+    # 700 MHz is 60 above the fastest band's top
+    assert bands.cover_pct(LOW, MID, HIGH, 700.0) == pytest.approx(-60 / 700 * 100, abs=1e-9)
+
+
+def test_cover_picks_best_band_in_either_order():
+    # 507 MHz: band 1 gives min(63, 7) = 7, band 2 only min(3, 57) = 3
+    expected = 7 / 507 * 100
+    assert bands.cover_pct(LOW, MID, HIGH, 507.0) == pytest.approx(expected, abs=1e-9)
+    assert bands.cover_pct(LOW[::-1], MID[::-1], HIGH[::-1], 507.0) == pytest.approx(expected, abs=1e-9)
+
+
+def test_overlap_known_answer():
+    # pair 0-1: overlap 570 - 560 = 10 over step 65, pair 1-2: 510 - 500 = 10 over step 55
+    assert bands.overlap_pct(LOW, MID, HIGH) == pytest.approx(10 / 65 * 100, abs=1e-9)
+
+
+def test_overlap_worst_pair_in_either_order():
+    assert bands.overlap_pct(LOW[::-1], MID[::-1], HIGH[::-1]) == pytest.approx(10 / 65 * 100, abs=1e-9)
+    high = [640.0, 570.0, 505.0]
+    assert bands.overlap_pct(LOW, MID, high) == pytest.approx(5 / 55 * 100, abs=1e-9)
+    assert bands.overlap_pct(LOW[::-1], MID[::-1], high[::-1]) == pytest.approx(5 / 55 * 100, abs=1e-9)
+
+
+def test_overlap_negative_for_a_gap():
+    low = [575.0, 500.0, 450.0]
+    assert bands.overlap_pct(low, MID, HIGH) == pytest.approx(-5 / 65 * 100, abs=1e-9)
+
+
+def test_reach_known_answer():
+    # nearest band to 530 is band 1: reach min(35, 35) / 535, larger step 65 / 535, N = 4
+    expected = 35 / 535 * 100 - (65 / 535 * 100 / 2 + 2 / 128 * 100)
+    assert bands.reach_pct(LOW, MID, HIGH, 530.0, 4) == pytest.approx(expected, abs=1e-9)
+
+
+def test_reach_takes_the_shorter_side():
+    low = [560.0, 520.0, 450.0]
+    expected = 15 / 535 * 100 - (65 / 535 * 100 / 2 + 2 / 96 * 100)
+    assert bands.reach_pct(low, MID, HIGH, 530.0, 3) == pytest.approx(expected, abs=1e-9)
+    high = [640.0, 550.0, 510.0]
+    expected = 15 / 535 * 100 - (65 / 535 * 100 / 2 + 2 / 96 * 100)
+    assert bands.reach_pct(LOW, MID, high, 530.0, 3) == pytest.approx(expected, abs=1e-9)
+
+
+def test_reach_end_band_has_one_neighbour():
+    expected = 40 / 600 * 100 - (65 / 600 * 100 / 2 + 2 / 160 * 100)
+    assert bands.reach_pct(LOW, MID, HIGH, 610.0, 5) == pytest.approx(expected, abs=1e-9)
+
+
+def test_lock_point_linear_band():
+    code, vlock, kvco, kvco_per_f = bands.lock_point(LOW, MID, HIGH, 520.0)
+    # band 1 is linear at 70/0.3 MHz per volt, 520 MHz sits at 0.20 + 20/70*0.3 V
+    assert code == 1
+    assert vlock == pytest.approx(0.20 + 20 / 70 * 0.3, abs=1e-9)
+    assert kvco == pytest.approx(70 / 0.3, rel=1e-9)
+    assert kvco_per_f == pytest.approx(70 / 0.3 / 520, rel=1e-9)
+
+
+def test_lock_point_uncovered_raises():
+    with pytest.raises(bands.BandError):
+        bands.lock_point(LOW, MID, HIGH, 700.0)
+
+
+@pytest.mark.parametrize("column", [0, 1, 2])
+def test_nan_raises(column):
+    data = [list(LOW), list(MID), list(HIGH)]
+    data[column][1] = float("nan")
+    with pytest.raises(bands.BandError):
+        bands.overlap_pct(*data)
+    with pytest.raises(bands.BandError):
+        bands.cover_pct(*data, 520.0)
+
+
+def test_wrong_length_raises():
+    with pytest.raises(bands.BandError):
+        bands.reach_pct(LOW, MID[:2], HIGH, 520.0, 4)
+
+
+def test_empty_raises():
+    with pytest.raises(bands.BandError):
+        bands.cover_pct([], [], [], 520.0)
+    with pytest.raises(bands.BandError):
+        bands.overlap_pct(np.array([]), np.array([]), np.array([]))

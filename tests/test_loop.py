@@ -1,0 +1,53 @@
+import numpy as np
+import pytest
+
+import loop
+import measure
+
+
+def test_verdict_right_count_and_sign():
+    assert loop.ten_cycle_verdict([5] * 10, [5] * 18, -2e-3, 30e-12) == (True, True)
+
+
+@pytest.mark.parametrize("dv, shift", [(2e-3, 30e-12), (-2e-3, -30e-12), (2e-3, -30e-12)])
+def test_verdict_wrong_sign(dv, shift):
+    assert loop.ten_cycle_verdict([5] * 10, [5] * 18, dv, shift) == (True, False)
+
+
+@pytest.mark.parametrize("counts", [[5, 5, 4, 5], [5, 10, 5], [6, 5, 5]])
+def test_verdict_wrong_count_either_place(counts):
+    assert loop.ten_cycle_verdict(counts, [5] * 9, -1e-3, 1e-12)[0] is False
+    assert loop.ten_cycle_verdict([5] * 9, counts, -1e-3, 1e-12)[0] is False
+
+
+def test_verdict_garbled():
+    with pytest.raises(measure.MeasureError):
+        loop.ten_cycle_verdict([], [5], -1e-3, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.ten_cycle_verdict([5], [5], float("nan"), 1e-12)
+
+
+def test_lock_voltage_solves_the_fit():
+    # 480 MHz at VMID, 150 MHz/V: 500 MHz at 0.35 + 20/150 V
+    assert loop.lock_voltage([480e6, 150e6, 0.0]) == pytest.approx(0.35 + 20 / 150, abs=1e-6)
+    assert loop.lock_voltage([520e6, 150e6, 0.0]) == pytest.approx(0.35 - 20 / 150, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.lock_voltage([300e6, 150e6, 0.0])
+
+
+def test_pump_code_holds_loop_gain():
+    assert loop.pump_code(150e6) == 20   # 50 uA at N = 5
+    assert loop.pump_code(300e6) == 10
+    assert loop.pump_code(1e12) == 1
+    assert loop.pump_code(1e6) == 31
+
+
+def test_reference_edges_and_step():
+    text = loop.ref_pwl(5e-9, 4, step_at=2)
+    t = np.array([float(x) for x in text.split()[0::2]])
+    v = np.array([x for x in text.split()[1::2]])
+    rises = t[1::4][:6] + 10e-12
+    assert rises[:2] == pytest.approx([5e-9, 15e-9])
+    assert rises[2] == pytest.approx(26e-9)
+    assert np.all(np.diff(t) > 0)
+    assert v[0] == "{vdd*0}"
