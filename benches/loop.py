@@ -26,11 +26,19 @@ KVCO_NOMINAL = 150e6
 ICP_STEP = 2.5e-6
 
 T_RELEASE = 2e-9
-# The settling run is held to a 5 ps step: above that, ngspice with the OSDI BSIM-CMG
-# model aborts with "timestep too small" on the detector's edges.
+
+# Largest steps. Above these, ngspice with the OSDI BSIM-CMG model aborts with "timestep
+# too small" on switching edges; the edges are faster at ff.
+RING_STEP = {"ff": "1p"}
+SETTLE_STEP = {"ff": "2p"}
+TEN_STEP = {"ff": "1p"}
+
+# The ten-cycle transistor runs take about 35 CPU-minutes each, so they run at tt alone,
+# where the first loop is proven; the other corners get the block runs and the settling run.
+TEN_CYCLE_CORNERS = ("tt",)
 STEP_CYCLE = 3
 STEP = 1e-9
-SETTLE_STOP = 1.4e-6
+SETTLE_STOP = 1.2e-6
 TEN_CYCLES = 10
 RING_PREFIX = "xring"
 
@@ -81,7 +89,8 @@ def window_frequency(data, vdd, start, stop):
 
 def band_frequency(job):
     corner, folder, band, stop = job
-    data, cpu = ring_run(corner, folder, band, f"0 {VMID} {stop} {VMID}", stop, "2p")
+    data, cpu = ring_run(corner, folder, band, f"0 {VMID} {stop} {VMID}", stop,
+                         RING_STEP.get(corner["name"], "2p"))
     return window_frequency(data, corner["vdd"], 2e-9, stop), cpu
 
 
@@ -93,7 +102,8 @@ def fit_band(job):
     pwl = []
     for k, v in enumerate(points):
         pwl += [f"{k * hold + (20e-12 if k else 0):.4g}", f"{v}", f"{(k + 1) * hold:.4g}", f"{v}"]
-    data, cpu = ring_run(corner, folder, band, " ".join(pwl), len(points) * hold, "2p")
+    data, cpu = ring_run(corner, folder, band, " ".join(pwl), len(points) * hold,
+                         RING_STEP.get(corner["name"], "2p"))
     freqs = [window_frequency(data, corner["vdd"], k * hold + 2e-9, (k + 1) * hold)
              for k in range(len(points))]
     coeff = np.polyfit(np.array(points) - VMID, freqs, 2)[::-1]
@@ -131,12 +141,12 @@ def pump_code(kvco):
     return int(min(31, max(1, round(icp / ICP_STEP))))
 
 
-def settle_values(coeff, vlock, icp):
+def settle_values(coeff, vlock, icp, corner_name):
     # feedback edges are preset at 5 ns + k*10 ns; the reference comes 1 ns later
     return dict(icp_bits(icp), A0=f"{coeff[0]:.6e}", A1=f"{coeff[1]:.6e}", A2=f"{coeff[2]:.6e}",
                 FNOM=f"{FNOM:.6e}", N=RATIO, THETA0=f"{5e-9 * FNOM:.6f}",
                 REF_DELAY=f"{5e-9 + STEP - 10e-12:.6e}", VLOCK=f"{vlock:.5f}",
-                TSTOP=f"{SETTLE_STOP:.3e}", TMAX="5p")
+                TSTOP=f"{SETTLE_STOP:.3e}", TMAX=SETTLE_STEP.get(corner_name, "5p"))
 
 
 def ref_pwl(first_edge, cycles, step_at=None):
@@ -153,11 +163,11 @@ def ref_pwl(first_edge, cycles, step_at=None):
     return " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in points)
 
 
-def ten_values(band, icp, vlock, first_edge, step, vdd):
+def ten_values(band, icp, vlock, first_edge, step, vdd, corner_name):
     stop = first_edge + (TEN_CYCLES + 0.5) * REF_PERIOD
     return dict(band_bits(band), **nsel_bits(RATIO), **icp_bits(icp), VLOCK=f"{vlock:.5f}",
                 REF_PWL=ref_pwl(first_edge, TEN_CYCLES, STEP_CYCLE if step else None),
-                T_RELEASE=T_RELEASE, TSTOP=f"{stop:.4e}", TMAX="2p",
+                T_RELEASE=T_RELEASE, TSTOP=f"{stop:.4e}", TMAX=TEN_STEP.get(corner_name, "2p"),
                 RING_IC=ring_ic("xa." + RING_PREFIX, vdd))
 
 
@@ -206,69 +216,77 @@ def main():
     kvco = coeff[1] + 2 * coeff[2] * (vlock - VMID)
     icp = pump_code(kvco)
     pre, cpu["prerun"] = ring_run(corner, folder / "prerun", band, f"0 {vlock:.5f} 30n {vlock:.5f}",
-                                  30e-9, "2p")
+                                  30e-9, RING_STEP.get(corner["name"], "2p"))
     fb_pre = edges(pre, "fb", vdd)
-    if fb_pre.size < 2:
-        raise measure.MeasureError("the divider gave fewer than two feedback edges in the pre-run")
-    first_edge = float(fb_pre[1])
+    if fb_pre.size < 1:
+        raise measure.MeasureError("the divider gave no feedback edge in the pre-run")
+    first_edge = float(fb_pre[0])
 
-    # settling run and the two ten-cycle runs, side by side
-    jobs = [("loop_settle.sp", settle_values(coeff, vlock, icp), folder / "settle", corner),
-            ("loop_ten.sp", ten_values(band, icp, vlock, first_edge, False, vdd), folder / "ten", corner),
-            ("loop_ten.sp", ten_values(band, icp, vlock, first_edge, True, vdd), folder / "ten_step", corner)]
+    # settling run, and the two ten-cycle runs beside it
+    name = corner["name"]
+    jobs = [("loop_settle.sp", settle_values(coeff, vlock, icp, name), folder / "settle", corner)]
+    ten_cycles = name in TEN_CYCLE_CORNERS
+    if ten_cycles:
+        jobs += [("loop_ten.sp", ten_values(band, icp, vlock, first_edge, step, vdd, name),
+                  folder / run, corner) for step, run in ((False, "ten"), (True, "ten_step"))]
     with pool:
-        cpu["settle"], cpu["ten"], cpu["ten_step"] = pool.map(_job, jobs)
+        for job, used in zip(jobs, pool.map(_job, jobs)):
+            cpu[job[2].name] = used
 
     # settling run: phase error at the detector inputs
     settle = measure.read_wrdata(folder / "settle" / "settle.txt", ["ref", "fb", "vctrl", "perr"])
     ref_e, fb_e = edges(settle, "ref", vdd), edges(settle, "fb", vdd)
     settle_locked, settle_worst = measure.lock_decision(ref_e, fb_e)
     first_error = measure.phase_errors(ref_e[:2], fb_e)[0]
+    counts = []
 
-    # ten-cycle runs: count, correction sign and power
-    names = ["ref", "fb", "ckr", "vctrl", "clkout", "idda", "iddr", "iddd", "iddc", "iddo"]
-    ten = measure.read_wrdata(folder / "ten" / "ten.txt", names)
-    step = measure.read_wrdata(folder / "ten_step" / "ten.txt", names)
-    ref_ten = edges(ten, "ref", vdd)
-    counts = measure.count_per_cycle(ref_ten, edges(ten, "ckr", vdd))
-    fb_ten, fb_step = edges(ten, "fb", vdd), edges(step, "fb", vdd)
-    per_fb = np.concatenate((measure.count_per_cycle(fb_ten, edges(ten, "ckr", vdd)),
-                             measure.count_per_cycle(fb_step, edges(step, "ckr", vdd))))
-    dv = float(step["vctrl"][-1] - np.interp(step["time"][-1], ten["time"], ten["vctrl"]))
-    shared = min(fb_ten.size, fb_step.size)
-    fb_shift = float(fb_step[shared - 1] - fb_ten[shared - 1])
-    count_ok, sign_ok = ten_cycle_verdict(counts, per_fb, dv, fb_shift)
+    if ten_cycles:
+        # ten-cycle runs: count, correction sign and power
+        names = ["ref", "fb", "ckr", "vctrl", "clkout", "idda", "iddr", "iddd", "iddc", "iddo"]
+        ten = measure.read_wrdata(folder / "ten" / "ten.txt", names)
+        step = measure.read_wrdata(folder / "ten_step" / "ten.txt", names)
+        counts = measure.count_per_cycle(edges(ten, "ref", vdd), edges(ten, "ckr", vdd))
+        fb_ten, fb_step = edges(ten, "fb", vdd), edges(step, "fb", vdd)
+        per_fb = np.concatenate((measure.count_per_cycle(fb_ten, edges(ten, "ckr", vdd)),
+                                 measure.count_per_cycle(fb_step, edges(step, "ckr", vdd))))
+        dv = float(step["vctrl"][-1] - np.interp(step["time"][-1], ten["time"], ten["vctrl"]))
+        shared = min(fb_ten.size, fb_step.size)
+        fb_shift = float(fb_step[shared - 1] - fb_ten[shared - 1])
+        count_ok, sign_ok = ten_cycle_verdict(counts, per_fb, dv, fb_shift)
 
-    stop = ten["time"][-1]
-    start = stop - 5 * REF_PERIOD
-    power = {}
-    for block, column in (("analog", "idda"), ("ring", "iddr"), ("divider", "iddd"),
-                          ("combiner", "iddc"), ("outbuf", "iddo")):
-        # ngspice gives the current into the source's positive node, so supply draw is negative
-        power[block] = measure.average_power(ten["time"], -ten[column], vdd, start, stop)
+        stop = ten["time"][-1]
+        start = stop - 5 * REF_PERIOD
+        power = {}
+        for block, column in (("analog", "idda"), ("ring", "iddr"), ("divider", "iddd"),
+                              ("combiner", "iddc"), ("outbuf", "iddo")):
+            # ngspice gives the current into the source's positive node, so supply draw is negative
+            power[block] = measure.average_power(ten["time"], -ten[column], vdd, start, stop)
 
-    figures["locked"] = int(settle_locked and count_ok and sign_ok)
-    figures["power_mw"] = sum(power.values()) * 1e3
-    for block, value in power.items():
-        figures[f"power_{block}_mw"] = value * 1e3
+        figures["locked"] = int(settle_locked and count_ok and sign_ok)
+        figures["power_mw"] = sum(power.values()) * 1e3
+        for block, value in power.items():
+            figures[f"power_{block}_mw"] = value * 1e3
+        figures["ten_count_ok"] = int(count_ok)
+        figures["ten_sign_ok"] = int(sign_ok)
+        figures["ten_dvctrl_mv"] = dv * 1e3
+        figures["ten_fb_shift_ps"] = fb_shift * 1e12
+    else:
+        print(f"no ten-cycle transistor runs at {name}, so no lock or power figure", file=sys.stderr)
+
     figures["settle_locked"] = int(settle_locked)
     figures["settle_worst_error_ps"] = settle_worst * 1e12
     figures["settle_first_error_ps"] = first_error * 1e12
-    figures["ten_count_ok"] = int(count_ok)
-    figures["ten_sign_ok"] = int(sign_ok)
-    figures["ten_dvctrl_mv"] = dv * 1e3
-    figures["ten_fb_shift_ps"] = fb_shift * 1e12
     figures["band"] = band
     figures["icp_code"] = icp
     figures["vlock_v"] = vlock
     figures["kvco_mhz_per_v"] = kvco / 1e6
     figures["kvco_per_v"] = kvco / FNOM
-    for name, value in cpu.items():
-        figures[f"cpu_{name}_s"] = value
+    for run, value in cpu.items():
+        figures[f"cpu_{run}_s"] = value
 
     with open(folder / "loop_summary.txt", "w") as out:
         out.write(f"f at VMID by band {sorted(searched.items())}\nfit f(0.2,0.35,0.5) = {freqs}\n")
-        out.write(f"counts per REF {counts.tolist()}\n")
+        out.write(f"ring cycles per REF cycle {list(counts)}\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -79,7 +79,7 @@ def main():
     vlock = loop.lock_voltage(coeff)
     icp = loop.pump_code(coeff[1] + 2 * coeff[2] * (vlock - loop.VMID))
     pre, _ = loop.ring_run(corner, folder / "prerun", band, f"0 {vlock:.5f} 30n {vlock:.5f}", 30e-9, "2p")
-    first_edge = float(measure.crossings(pre["time"], pre["fb"], corner["vdd"] / 2, "rise")[1])
+    first_edge = float(measure.crossings(pre["time"], pre["fb"], corner["vdd"] / 2, "rise")[0])
 
     cycles = int(STOP / loop.REF_PERIOD)
     values = loop.ten_values(band, icp, vlock, first_edge, False, corner["vdd"])

@@ -50,8 +50,8 @@ cw_fb fb 0 {1.15f*wire*cspread}
 
 @RING_IC@
 * the operating point of the whole loop needs more iterations than the default,
-* and rshunt keeps the bias mirrors' idle legs solvable at ff
-.options method=trap reltol=1e-4 rshunt=1e10 itl1=1000 itl2=1000
+* and rshunt (1 GOhm on every node) keeps the output buffer and the bias mirrors' idle legs solvable
+.options method=trap reltol=1e-4 rshunt=1e9 itl1=1000 itl2=1000
 .control
 tran 2p @TSTOP@ 0 @TMAX@
 wrdata ring.txt v(ckr) v(fb) v(vctrl) i(vddr)

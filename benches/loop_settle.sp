@@ -41,8 +41,8 @@ xdfb fbi fb vdd 0 bench_drv
 
 .ic v(vctrl)=@VLOCK@ v(vc1)=@VLOCK@ v(theta)=0
 * the operating point of the whole loop needs more iterations than the default,
-* and rshunt keeps the bias mirrors' idle legs solvable at ff
-.options method=trap reltol=1e-4 rshunt=1e10 itl1=1000 itl2=1000
+* and rshunt (1 GOhm on every node) keeps the output buffer and the bias mirrors' idle legs solvable
+.options method=trap reltol=1e-4 rshunt=1e9 itl1=1000 itl2=1000
 .control
 tran 2p @TSTOP@ 0 @TMAX@
 wrdata settle.txt v(ref) v(fb) v(vctrl) v(perr)

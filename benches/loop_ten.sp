@@ -62,8 +62,8 @@ cl_ckr ckr 0 0.5f
 .ic v(vctrl)=@VLOCK@ v(xa.vc1)=@VLOCK@
 @RING_IC@
 * the operating point of the whole loop needs more iterations than the default,
-* and rshunt keeps the bias mirrors' idle legs solvable at ff
-.options method=trap reltol=1e-4 rshunt=1e10 itl1=1000 itl2=1000
+* and rshunt (1 GOhm on every node) keeps the output buffer and the bias mirrors' idle legs solvable
+.options method=trap reltol=1e-4 rshunt=1e9 itl1=1000 itl2=1000
 .control
 tran 1p @TSTOP@ 0 @TMAX@
 wrdata ten.txt v(ref) v(fb) v(ckr) v(vctrl) v(clkout) i(vdda) i(vddr) i(vddd) i(vddc) i(vddo)

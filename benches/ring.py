@@ -17,7 +17,8 @@ import spice  # noqa: E402
 CODES = range(32)
 LEVELS = (bands.VLOW, bands.VMID, bands.VHIGH)
 TARGETS = {"2g7": (300e6, 3), "3g6": (400e6, 4), "4g5": (500e6, 5)}
-STEP = "2p"
+# Largest step. At ff the faster edges abort a run on "timestep too small" at 2 ps.
+STEP = {"ff": "1p"}
 
 # ASAP7 runs can stop with "timestep too small" at a source breakpoint. A failed band is run once
 # more with its levels held 10 ps longer, which moves the breakpoints off the ring edges.
@@ -47,7 +48,7 @@ def run_band(job, shift=0.0):
     hold = hold_time(code, corner["name"]) + shift
     values = {f"B{k}": (code >> k) & 1 for k in range(5)}
     values.update(V1=LEVELS[0], V2=LEVELS[1], V3=LEVELS[2], T1=f"{hold:.4e}", T2=f"{2 * hold:.4e}",
-                  TSTOP=f"{3 * hold:.4e}", STEP=STEP)
+                  TSTOP=f"{3 * hold:.4e}", STEP=STEP.get(corner["name"], "2p"))
     deck = spice.fill((spice.ROOT / "benches" / "ring_osc.sp").read_text(), values)
     _, cpu = spice.run(deck, folder, corner)
 
@@ -73,6 +74,8 @@ def run_band(job, shift=0.0):
 
 
 def main():
+    # the bands yield to the loop bench's long transistor runs when both run at once
+    os.nice(5)
     corner = spice.corner_from_env()
     if os.environ.get("SIGNOFF_DIR"):
         work = corner["folder"]

@@ -50,6 +50,7 @@ Cdiv ckdiv 0 {2f*cspread}
 * kick the ring off its metastable point
 .ic v(xring.r0)=0 v(xring.r1)={vdd}
 
+.options rshunt=1e9 itl1=1000 itl2=1000
 .control
 option method=trap
 tran @STEP@ @TSTOP@
