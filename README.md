@@ -11,7 +11,7 @@ The ecpll is a clock multiplier for the core clock of a many-core accelerator, d
 
 ## Results
 
-@RESULTS@
+Figures are filled in from the sign-off run on a clean clone; see below for each figure's run.
 
 ## Getting started
 
