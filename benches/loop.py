@@ -171,6 +171,16 @@ def ten_values(band, icp, vlock, first_edge, step, vdd, corner_name):
                 RING_IC=ring_ic("xa." + RING_PREFIX, vdd))
 
 
+def ring_cycles_per_reference(ref_edges, ck_edges):
+    """Ring cycles in each reference period. In lock a ring edge sits at each reference edge,
+    so the periods are moved by half a ring period to keep those edges off the boundaries."""
+    ck = np.asarray(ck_edges, dtype=float)
+    if ck.size < 2:
+        raise measure.MeasureError("fewer than two ring edges")
+    half = 0.5 * float(np.median(np.diff(ck)))
+    return measure.count_per_cycle(np.asarray(ref_edges, dtype=float) + half, ck)
+
+
 def ten_cycle_verdict(counts_ref, counts_fb, dvctrl, fb_shift, ratio=RATIO):
     """Count and correction sign of the two ten-cycle runs.
 
@@ -245,9 +255,10 @@ def main():
         names = ["ref", "fb", "ckr", "vctrl", "clkout", "idda", "iddr", "iddd", "iddc", "iddo"]
         ten = measure.read_wrdata(folder / "ten" / "ten.txt", names)
         step = measure.read_wrdata(folder / "ten_step" / "ten.txt", names)
-        counts = measure.count_per_cycle(edges(ten, "ref", vdd), edges(ten, "ckr", vdd))
+        ck_ten = edges(ten, "ckr", vdd)
+        counts = ring_cycles_per_reference(edges(ten, "ref", vdd), ck_ten)
         fb_ten, fb_step = edges(ten, "fb", vdd), edges(step, "fb", vdd)
-        per_fb = np.concatenate((measure.count_per_cycle(fb_ten, edges(ten, "ckr", vdd)),
+        per_fb = np.concatenate((measure.count_per_cycle(fb_ten, ck_ten),
                                  measure.count_per_cycle(fb_step, edges(step, "ckr", vdd))))
         dv = float(step["vctrl"][-1] - np.interp(step["time"][-1], ten["time"], ten["vctrl"]))
         shared = min(fb_ten.size, fb_step.size)

@@ -51,3 +51,15 @@ def test_reference_edges_and_step():
     assert rises[2] == pytest.approx(26e-9)
     assert np.all(np.diff(t) > 0)
     assert v[0] == "{vdd*0}"
+
+
+@pytest.mark.parametrize("offset", [-42e-12, 30e-12])
+def test_ring_cycles_per_reference_either_side_of_lock(offset):
+    ref = np.arange(11) * 10e-9
+    ck = np.arange(56) * 2e-9 + offset
+    assert list(loop.ring_cycles_per_reference(ref, ck)) == [5] * 10
+    # the ring at 4 cycles a period shows as a short count, not a pass
+    slow = np.arange(45) * 2.5e-9 + offset
+    assert list(loop.ring_cycles_per_reference(ref, slow)) == [4] * 10
+    with pytest.raises(measure.MeasureError):
+        loop.ring_cycles_per_reference(ref, ck[:1])

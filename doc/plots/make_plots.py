@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""Plots for the documents, made from the dev runs of the ring and loop benches at tt.
+"""Plots for the documents, made from runs of the ring and loop benches at tt.
 
   ECPLL_CORNER=tt python3 benches/ring.py    writes build/runs/ring-tt/ring_bands.csv
   ECPLL_CORNER=tt python3 benches/loop.py    writes build/runs/loop-tt/settle/settle.txt
   python3 doc/plots/make_plots.py            writes doc/plots/tuning_tt.png and lock_tt.png
+
+--ring and --loop take the work folders of a sign-off run instead, for example
+build/signoff/ecpll/spec/ring/tt and build/signoff/ecpll/spec/loop/tt.
 """
 
+import argparse
 import csv
 import sys
 from pathlib import Path
@@ -66,8 +70,12 @@ def lock(settle_path, png, vdd=0.7):
 
 
 def main():
-    tuning(RUNS / "ring-tt" / "ring_bands.csv", OUT / "tuning_tt.png")
-    lock(RUNS / "loop-tt" / "settle" / "settle.txt", OUT / "lock_tt.png")
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--ring", type=Path, default=RUNS / "ring-tt")
+    parser.add_argument("--loop", type=Path, default=RUNS / "loop-tt")
+    args = parser.parse_args()
+    tuning(args.ring / "ring_bands.csv", OUT / "tuning_tt.png")
+    lock(args.loop / "settle" / "settle.txt", OUT / "lock_tt.png")
     return 0
 
 
