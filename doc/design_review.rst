@@ -123,4 +123,7 @@ Cases of the second reading
      - The detector's worst RC and the wait before each set of decisions (longer
        after CLKEN) are stated in the output buffer's description, and the logic
        bench models the slow-corner RC starting from a stopped clock.
-     - Pending (detector_settling): the logic bench is not built yet.
+     - The waits are stated in the output buffer's notes (8 REF cycles after CLKEN
+       rises, 6 after each TRIM change, both for ss passives). The logic-bench case
+       from a stopped clock: pending (detector_settling), the logic bench is not
+       built yet.

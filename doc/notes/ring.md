@@ -70,6 +70,10 @@ The power figures are from earlier dev runs of benches/ring_osc.sp with the same
 
 A dev run at ss (benches/ring_osc.sp, code 0, 4 ns per level) gave about 572, 592 and 604 MHz at 0.20, 0.35 and 0.50 V. Kvco/f there is only about 0.18 /V, half of tt, so reach and Kvco/f are expected to fail at ss. A dev run at ff (code 31) ran at 312 MHz at 0.20 V before it stopped on a time-step error at the first VCTRL step, so the slowest band does not reach 300 MHz at ff and the bank needs about 10 % more range. The whole bench has not been run at ss or ff.
 
+## Drift after the band search
+
+The band is chosen once, at start-up, and is not searched again while the loop runs. Its fine range must therefore cover the residual error of the search (up to half a band step plus one count) and also the drift of the ring with temperature and supply after the search. For example, a band found cold at 0.735 V must still hold its target with VCTRL inside 0.20 to 0.50 V at 125 C and 0.665 V. The ring bench does not yet check this: it picks its band afresh at each corner, so a ring that fails this case passes every row. The check (keep the band found at one extreme, cover the target at the other) is on the open list as band_drift.
+
 ## Failures and fixes
 
 **Tuning too weak.** The first stage with a 40 kohm NMOS converter tuned code 0 by only 1.7 % over the whole VCTRL range (Kvco/f of 0.06 /V), because a lightly starved stage follows its current only partly. The converter was rebuilt as the complementary pair and its degeneration lowered until Kvco/f came to about 0.35 /V.
