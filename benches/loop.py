@@ -29,10 +29,10 @@ T_RELEASE = 2e-9
 
 # Largest steps. Above these, ngspice with the OSDI BSIM-CMG model aborts with "timestep
 # too small" on switching edges; the edges are faster at ff.
-# The settling run keeps 5 ps at ff too, because at 2 ps it alone would take longer than the
-# whole of CI; should it abort there, only the open row for lock at every corner is affected.
+# The settling run aborts at 5 ps at ff and passes at 3 ps; 2 ps would take longer there than
+# the whole of CI allows.
 RING_STEP = {"ff": "1p"}
-SETTLE_STEP = {}
+SETTLE_STEP = {"ff": "3p"}
 TEN_STEP = {"ff": "1p"}
 
 # The ten-cycle transistor runs take about 35 CPU-minutes each, so they run at tt alone,
