@@ -72,7 +72,7 @@ Findings of the first review
      - medium
      - At most 0.8 ps per stage edge and 0.6 ps per tap-and-combiner path (1 sigma,
        ss), devices sized by gm/Id at ss.
-     - One-stage mismatch bench at ss, run before the ring was drawn, with its
+     - One-stage mismatch bench at ss, used to size the stage and tap devices, with its
        result in the ring's notes: built. Spacing bench over five seeds: pending.
    * - R7
      - A ten-cycle transistor run from a fitted preset mostly measures the preset,
