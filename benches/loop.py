@@ -201,6 +201,23 @@ def ten_cycle_verdict(counts_ref, counts_fb, dvctrl, fb_shift, ratio=RATIO):
     return count_ok, sign_ok
 
 
+def preset_from_block_runs(corner, folder, pool):
+    """Band, fit, lock voltage, Kvco and pump code from the ring block runs at the corner, and
+    the time of the first feedback edge after the divider's release at the lock voltage."""
+    band, coeff, freqs, searched, cpu_fit = pick_band(corner, Path(folder) / "bands", pool)
+    vlock = lock_voltage(coeff)
+    kvco = coeff[1] + 2 * coeff[2] * (vlock - VMID)
+    pre, cpu_prerun = ring_run(corner, Path(folder) / "prerun", band,
+                               f"0 {vlock:.5f} 30n {vlock:.5f}", 30e-9,
+                               RING_STEP.get(corner["name"], "2p"))
+    fb_pre = edges(pre, "fb", corner["vdd"])
+    if fb_pre.size < 1:
+        raise measure.MeasureError("the divider gave no feedback edge in the pre-run")
+    return dict(band=band, coeff=coeff, freqs=freqs, searched=searched, vlock=vlock, kvco=kvco,
+                icp=pump_code(kvco), first_edge=float(fb_pre[0]), cpu_fit=cpu_fit,
+                cpu_prerun=cpu_prerun)
+
+
 def _job(args):
     name, values, folder, corner = args
     _, cpu = run_deck(name, values, folder, corner)
@@ -222,17 +239,11 @@ def main():
     workers = int(os.environ.get("ECPLL_JOBS", os.cpu_count() or 1))
     pool = ProcessPoolExecutor(max_workers=max(1, min(3, workers)))
 
-    # block runs at the corner: band, fit, phase of the first feedback edge
-    band, coeff, freqs, searched, cpu["ring_fit"] = pick_band(corner, folder / "bands", pool)
-    vlock = lock_voltage(coeff)
-    kvco = coeff[1] + 2 * coeff[2] * (vlock - VMID)
-    icp = pump_code(kvco)
-    pre, cpu["prerun"] = ring_run(corner, folder / "prerun", band, f"0 {vlock:.5f} 30n {vlock:.5f}",
-                                  30e-9, RING_STEP.get(corner["name"], "2p"))
-    fb_pre = edges(pre, "fb", vdd)
-    if fb_pre.size < 1:
-        raise measure.MeasureError("the divider gave no feedback edge in the pre-run")
-    first_edge = float(fb_pre[0])
+    preset = preset_from_block_runs(corner, folder, pool)
+    band, coeff, vlock, kvco, icp, first_edge = (preset[k] for k in (
+        "band", "coeff", "vlock", "kvco", "icp", "first_edge"))
+    freqs, searched = preset["freqs"], preset["searched"]
+    cpu["ring_fit"], cpu["prerun"] = preset["cpu_fit"], preset["cpu_prerun"]
 
     # settling run, and the two ten-cycle runs beside it
     name = corner["name"]

@@ -9,7 +9,6 @@ raw file, so a run that is stopped early still shows how far it got:
 """
 
 import argparse
-import os
 import re
 import resource
 import subprocess
@@ -75,30 +74,19 @@ def main():
 
     folder.mkdir(parents=True, exist_ok=True)
     with ProcessPoolExecutor(max_workers=3) as pool:
-        band, coeff, _, _, _ = loop.pick_band(corner, folder / "bands", pool)
-    vlock = loop.lock_voltage(coeff)
-    icp = loop.pump_code(coeff[1] + 2 * coeff[2] * (vlock - loop.VMID))
-    pre, _ = loop.ring_run(corner, folder / "prerun", band, f"0 {vlock:.5f} 30n {vlock:.5f}", 30e-9, "2p")
-    first_edge = float(measure.crossings(pre["time"], pre["fb"], corner["vdd"] / 2, "rise")[0])
+        preset = loop.preset_from_block_runs(corner, folder, pool)
 
     cycles = int(STOP / loop.REF_PERIOD)
-    values = loop.ten_values(band, icp, vlock, first_edge, False, corner["vdd"])
-    values["REF_PWL"] = loop.ref_pwl(first_edge + loop.STEP, cycles)
+    values = loop.ten_values(preset["band"], preset["icp"], preset["vlock"], preset["first_edge"],
+                             False, corner["vdd"], corner["name"])
+    values["REF_PWL"] = loop.ref_pwl(preset["first_edge"] + loop.STEP, cycles)
     values["TSTOP"] = f"{STOP:.4e}"
     deck = spice.fill((loop.BENCHES / "loop_ten.sp").read_text(), values)
     deck = re.sub(r"\.control.*?\.endc\n", "", deck, flags=re.S)
-    deck = deck.replace(".end\n", f".save {' '.join(SAVED)}\n.tran 1p {STOP:.4e} 0 2p\n.end\n")
+    step = loop.TEN_STEP.get(corner["name"], "2p")
+    deck = deck.replace(".end\n", f".save {' '.join(SAVED)}\n.tran 1p {STOP:.4e} 0 {step}\n.end\n")
 
-    run = folder / "run"
-    run.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (run / ".spiceinit").write_text((spice.ROOT / "benches" / "spiceinit").read_text().replace("@PDK_ROOT@", pdk))
-    (run / "header.spice").write_text(corner["header"])
-    (run / "cells.spice").write_text(corner["netlist"])
-    for name in ("blocks", "benches"):
-        if not (run / name).exists():
-            (run / name).symlink_to(spice.ROOT / name)
-    (run / "deck.sp").write_text(deck)
+    run = spice.prepare(deck, folder / "run", corner)
     started = time.time()
     with open(run / "ngspice.log", "w") as log:
         code = subprocess.call(["ngspice", "-b", "-r", "full.raw", "deck.sp"], cwd=run, stdout=log,

@@ -52,15 +52,8 @@ def run_band(job, shift=0.0):
     deck = spice.fill((spice.ROOT / "benches" / "ring_osc.sp").read_text(), values)
     _, cpu = spice.run(deck, folder, corner)
 
-    # ngspice repeats a time point at some breakpoints, which read_wrdata refuses
-    try:
-        data = np.loadtxt(folder / "ring_osc.txt", ndmin=2)
-    except (OSError, ValueError) as exc:
-        raise measure.MeasureError(f"band {code}: cannot read its waveforms: {exc}") from exc
-    if data.shape[1] != 8:
-        raise measure.MeasureError(f"band {code}: {data.shape[1]} columns in its waveforms, 8 expected")
-    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
-    t, tap = data[keep, 0], data[keep, 1]
+    data = measure.read_wrdata(folder / "ring_osc.txt", ["t0", "ckdiv", "idd", "vctrl"])
+    t, tap = data["time"], data["t0"]
 
     # ngspice echoes the end marker after an aborted transient too
     if t[-1] < 0.999 * 3 * hold:
@@ -76,11 +69,8 @@ def run_band(job, shift=0.0):
 def main():
     # the bands yield to the loop bench's long transistor runs when both run at once
     os.nice(5)
-    corner = spice.corner_from_env()
-    if os.environ.get("SIGNOFF_DIR"):
-        work = corner["folder"]
-    else:
-        work = spice.ROOT / "build" / "runs" / f"ring-{corner['name']}"
+    corner = spice.corner_from_env("ring")
+    work = Path(corner["folder"])
     work.mkdir(parents=True, exist_ok=True)
     workers = int(os.environ.get("ECPLL_JOBS", os.cpu_count() or 1))
     jobs = [(code, corner, work / f"band{code:02d}") for code in CODES]

@@ -72,11 +72,8 @@ def fill(template, values):
     return text
 
 
-def run(deck, folder, corner):
-    """Run one deck in its own folder and return (log text, CPU seconds).
-
-    The run fails unless ngspice reached the end of its control block, because
-    ngspice can stop on a time-step error with exit code 0."""
+def prepare(deck, folder, corner):
+    """A fresh run folder holding the deck, .spiceinit, the corner header and the cell netlists."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -88,6 +85,15 @@ def run(deck, folder, corner):
     (folder / "blocks").symlink_to(ROOT / "blocks")
     (folder / "benches").symlink_to(ROOT / "benches")
     (folder / "deck.sp").write_text(deck)
+    return folder
+
+
+def run(deck, folder, corner):
+    """Run one deck in its own folder and return (log text, CPU seconds).
+
+    The run fails unless ngspice reached the end of its control block, because
+    ngspice can stop on a time-step error with exit code 0."""
+    folder = prepare(deck, folder, corner)
     with open(folder / "ngspice.log", "w") as log:
         proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
