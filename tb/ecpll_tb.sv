@@ -1,0 +1,532 @@
+// Self-checking testbench of the ecpll logic in its loops around the real-number models.
+`timescale 1ns/1fs
+module ecpll_tb;
+  import ecpll_corners::*;
+
+  // logic pins
+  logic       ref_clk = 1'b0;
+  logic       rstn = 1'b0;
+  logic [3:0] reg_addr = 4'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  logic       reg_we = 1'b0;
+  logic [7:0] reg_rdata;
+  logic       lock, lol, ready;
+  logic       ckr, perr, dhi, vhi, vlo;
+  logic [4:0] band, icp;
+  logic [7:0] ctr;
+  logic [1:0] nsel;
+  logic [5:0] trim;
+  logic       preset, presetb, chop, clken, rstb;
+
+  // analog nets
+  logic up, dn, fb;
+  real  vctrl;
+
+  ecpll_logic dut (
+    .REF(ref_clk), .RSTN(rstn),
+    .REG_ADDR(reg_addr), .REG_WDATA(reg_wdata), .REG_WE(reg_we), .REG_RDATA(reg_rdata),
+    .LOCK(lock), .LOL(lol), .READY(ready),
+    .CKR(ckr), .PERR(perr), .DHI(dhi), .VHI(vhi), .VLO(vlo),
+    .BAND(band), .CTR(ctr), .NSEL(nsel), .ICP(icp), .TRIM(trim),
+    .PRESET(preset), .PRESETB(presetb), .CHOP(chop), .CLKEN(clken), .RSTB(rstb)
+  );
+
+  ecpll_ring_rnm        ring     (.band(band), .ctr(ctr), .vctrl(vctrl), .ckr(ckr));
+  ecpll_divider_rnm     divider  (.ck(ckr), .rstb(rstb), .nsel(nsel), .fb(fb));
+  ecpll_pfd_rnm         pfd      (.ref_clk(ref_clk), .fb(fb), .up(up), .dn(dn), .perr(perr));
+  ecpll_pump_filter_rnm pump     (.up(up), .dn(dn), .preset(preset), .icp(icp), .vctrl(vctrl));
+  ecpll_vwin_rnm        vwin     (.ref_clk(ref_clk), .vctrl(vctrl), .vhi(vhi), .vlo(vlo));
+  ecpll_duty_rnm        detector (.ref_clk(ref_clk), .clken(clken), .trim(trim), .chop(chop), .dhi(dhi));
+
+  always #5 ref_clk = ~ref_clk;
+
+  // bookkeeping
+  int    failures = 0;
+  int    cases = 0;
+  string case_name = "none";
+  int    case_failures;
+  real   case_start;
+
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      failures++;
+      case_failures++;
+      $display("  FAIL %s: %s (t = %0.3f us)", case_name, what, $realtime / 1000.0);
+    end
+  endtask
+
+  // no trim step while CLKEN is low (design review R1), watched in every case
+  logic [5:0] trim_before = 6'd32;
+  logic       clken_before = 1'b0;
+  int         gated_trim_steps = 0;
+
+  always @(posedge ref_clk) begin
+    #1;
+    if (trim !== trim_before && !clken_before) begin
+      gated_trim_steps++;
+      failures++;
+      $display("  FAIL %s: TRIM moved from %b to %b with CLKEN low", case_name, trim_before, trim);
+    end
+    trim_before  = trim;
+    clken_before = clken;
+  end
+
+  // what a case watches after LOCK
+  bit  watch = 0;
+  int  perr_after_lock, lock_drops, lol_rises, ctr_steps;
+  real worst_phase_ns;
+  logic lock_before, lol_before;
+  logic [7:0] ctr_before;
+
+  always @(posedge ref_clk) begin
+    #2;
+    if (watch) begin
+      if (perr) perr_after_lock++;
+      if (lock_before && !lock) lock_drops++;
+      if (!lol_before && lol) lol_rises++;
+      if (ctr !== ctr_before) ctr_steps++;
+      if (pfd.phase_error_ns > worst_phase_ns) worst_phase_ns = pfd.phase_error_ns;
+      if (-pfd.phase_error_ns > worst_phase_ns) worst_phase_ns = -pfd.phase_error_ns;
+    end
+    lock_before = lock;
+    lol_before  = lol;
+    ctr_before  = ctr;
+  end
+
+  task automatic start_watch();
+    perr_after_lock = 0;
+    lock_drops = 0;
+    lol_rises = 0;
+    ctr_steps = 0;
+    worst_phase_ns = 0.0;
+    watch = 1;
+  endtask
+
+  // register access between REF edges
+  task automatic write_reg(input logic [3:0] addr, input logic [7:0] data);
+    @(negedge ref_clk);
+    reg_addr  = addr;
+    reg_wdata = data;
+    reg_we    = 1'b1;
+    @(negedge ref_clk);
+    reg_we    = 1'b0;
+    reg_addr  = 4'd0;
+
+    // the write takes effect through registered restart and clear strobes
+    @(posedge ref_clk);
+    #1;
+  endtask
+
+  task automatic read_reg(input logic [3:0] addr, output logic [7:0] data);
+    @(negedge ref_clk);
+    reg_addr = addr;
+    #1 data = reg_rdata;
+    reg_addr = 4'd0;
+  endtask
+
+  // models and logic from reset at one corner
+  task automatic start_case(input string name, input int corner);
+    case_name = name;
+    case_failures = 0;
+    cases++;
+    watch = 0;
+    rstn = 1'b0;
+    ring.load(corner);
+    pump.load(corner);
+    pfd.load(corner);
+    detector.load(corner);
+    repeat (3) @(posedge ref_clk);
+    @(negedge ref_clk);
+    rstn = 1'b1;
+    case_start = $realtime;
+    $display("case %s", name);
+  endtask
+
+  task automatic end_case();
+    watch = 0;
+    $display("  %s: %0d failed checks", case_name, case_failures);
+  endtask
+
+  task automatic wait_ns(input real span);
+    #(span);
+  endtask
+
+  // LOCK within a limit from a start time; returns the time taken in us, or -1
+  task automatic wait_lock(input real from_ns, input real limit_us, output real taken_us);
+    taken_us = -1.0;
+    while (($realtime - from_ns) < limit_us * 1000.0) begin
+      @(posedge ref_clk);
+      if (lock) begin
+        taken_us = ($realtime - from_ns) / 1000.0;
+        break;
+      end
+    end
+  endtask
+
+  task automatic wait_ready(input real limit_us, output real taken_us);
+    real from_ns;
+    from_ns = $realtime;
+    taken_us = -1.0;
+    while (($realtime - from_ns) < limit_us * 1000.0) begin
+      @(posedge ref_clk);
+      if (ready || (dut.trim_search.done && dut.trim_search.fail)) begin
+        taken_us = ($realtime - from_ns) / 1000.0;
+        break;
+      end
+    end
+  endtask
+
+  // the band search is right when the band at VMID is within the reach of the target:
+  // half the local step plus two counts of the 32-cycle window
+  function automatic real band_vmid_mhz(input int code);
+    return ring.scale * ring.band_mhz(code) * (1.0 + ring.kvf * (vmid_now() - ring.vctrl_mid))
+           * (1.0 + ring.kt * (ring.temp - 25.0) + ring.kv * (ring.supply - 0.70));
+  endfunction
+
+  function automatic real vmid_now();
+    return pump.vmid_v;
+  endfunction
+
+  function automatic int nearest_band(input real target_mhz);
+    int best;
+    real error, best_error;
+    best = 0;
+    best_error = 1.0e9;
+    for (int code = 0; code < 32; code++) begin
+      error = band_vmid_mhz(code) > target_mhz ? band_vmid_mhz(code) - target_mhz
+                                                : target_mhz - band_vmid_mhz(code);
+      if (error < best_error) begin
+        best = code;
+        best_error = error;
+      end
+    end
+    return best;
+  endfunction
+
+  task automatic check_band(input int ratio);
+    real target, found, error, step, allowed;
+    int  code;
+    target = 100.0 * ratio;
+    code = band;
+    found = band_vmid_mhz(code);
+    error = found > target ? found - target : target - found;
+    step = code < 31 ? band_vmid_mhz(code) - band_vmid_mhz(code + 1)
+                     : band_vmid_mhz(30) - band_vmid_mhz(31);
+    allowed = step / 2.0 + 2.0 * target / (32.0 * ratio);
+    $display("  band %0d at VMID %0.1f MHz for %0.0f MHz, nearest %0d, error %0.2f %% (allowed %0.2f %%)",
+             code, found, target, nearest_band(target), 100.0 * error / target,
+             100.0 * allowed / target);
+    check(error <= allowed, $sformatf("band %0d is %0.2f MHz from the target", code, error));
+  endtask
+
+  // duty of CLKOUT after the trim against the best code of the model
+  task automatic check_trim_result();
+    real best, reached;
+    best = 1.0;
+    for (int code = -31; code <= 31; code++) begin
+      reached = detector.duty0 + detector.trim_step * code - 0.5;
+      if (reached < 0.0) reached = -reached;
+      if (reached < best) best = reached;
+    end
+    reached = detector.duty - 0.5;
+    if (reached < 0.0) reached = -reached;
+    $display("  TRIM %b, duty %0.2f %%, best code gives %0.2f %% off 50 %%",
+             trim, 100.0 * detector.duty, 100.0 * best);
+    check(reached <= best + detector.trim_step + 1.0e-9,
+          $sformatf("trimmed duty %0.2f %% is more than a step worse than the best code",
+                    100.0 * detector.duty));
+  endtask
+
+  // a normal start-up at one ratio: band, lock time, clock enable, trim, and lock held
+  task automatic lock_and_trim(input int ratio, input real from_ns, output real lock_us);
+    real ready_us;
+    wait_lock(from_ns, 8.0, lock_us);
+    $display("  LOCK after %0.2f us, VCTRL %0.3f V", lock_us, vctrl);
+    check(lock_us > 0.0, "LOCK did not rise within 8 us");
+    check(lock_us > 0.0 && lock_us <= 5.0, $sformatf("LOCK after %0.2f us, over 5 us", lock_us));
+    check(nsel == ratio - 3, "NSEL does not match the ratio");
+    if (lock_us > 0.0) begin
+      check_band(ratio);
+      #2;
+      check(clken === 1'b1, "CLKEN is not high at LOCK");
+      start_watch();
+      wait_ready(8.0, ready_us);
+      $display("  trim done %0.2f us after LOCK", ready_us);
+      check(ready_us > 0.0 && ready_us <= 6.0, "trim not done within 6 us after LOCK");
+    end
+  endtask
+
+  // ring scale that puts the target between two bands at VMID, at their geometric mean
+  function automatic real scale_between(input int code, input real target_mhz);
+    return target_mhz / $sqrt(ring.band_mhz(code) * ring.band_mhz(code + 1)
+                              * (1.0 + ring.kvf * (vmid_now() - ring.vctrl_mid))
+                              * (1.0 + ring.kvf * (vmid_now() - ring.vctrl_mid)));
+  endfunction
+
+  // the band whose frequency at VMID is just above the target
+  function automatic int band_above(input real target_mhz);
+    int found;
+    found = 0;
+    for (int code = 0; code < 32; code++)
+      if (ring.scale * ring.band_mhz(code) > target_mhz) found = code;
+    return found;
+  endfunction
+
+  // cases
+  real lock_us, ready_us, from_ns, t_write;
+  logic [7:0] value, snapshot [0:7];
+  int   code;
+
+  initial begin
+    #0.5;
+
+    // start-up at each ratio; N = 5 is the reset ratio
+    for (int ratio = 3; ratio <= 5; ratio++) begin
+      start_case($sformatf("startup_n%0d", ratio), TT);
+      from_ns = $realtime;
+      if (ratio != 5) begin
+        write_reg(4'h0, 8'(ratio - 3));
+        from_ns = $realtime;
+      end
+      lock_and_trim(ratio, from_ns, lock_us);
+      check(ready === 1'b1, "READY is not high after the trim");
+      check_trim_result();
+      wait_ns(3000.0);
+      check(lock_drops == 0 && lol_rises == 0 && lol === 1'b0, "lock lost after the trim");
+      $display("  worst phase error after LOCK %0.1f ps, PERR cycles %0d", 1000.0 * worst_phase_ns,
+               perr_after_lock);
+      end_case();
+    end
+
+    // target below the lowest band: BAND_FAIL, no LOCK, and a ratio write clears the timers
+    start_case("below_lowest_band", TT);
+    write_reg(4'h0, 8'd0);
+    ring.scale = 1.6;
+    wait_ns(4000.0);
+    check(dut.band_fail === 1'b1, "BAND_FAIL not set for a target below the lowest band");
+    check(band == 5'd31, $sformatf("band %0d, expected the slowest (31)", band));
+    check(preset === 1'b1 && clken === 1'b0, "loop released or clock enabled after BAND_FAIL");
+    t_write = $realtime;
+    write_reg(4'h0, 8'd0);
+    check(dut.band_fail === 1'b0, "BAND_FAIL not cleared by the ratio write");
+    wait_ns(case_start + 8200.0 - $realtime);
+    check(dut.lock_timeout === 1'b0, "LOCK_TIMEOUT counted from reset, not from the ratio write");
+    wait_ns(t_write + 8200.0 - $realtime);
+    check(dut.lock_timeout === 1'b1 && lol === 1'b1, "LOCK_TIMEOUT and LOL not set 8 us after the write");
+    check(dut.band_fail === 1'b1, "BAND_FAIL not set again");
+    read_reg(4'h4, value);
+    check(value[0] == 1'b0 && value[1] && value[3] && value[4],
+          $sformatf("status reads %b", value));
+    check(lock === 1'b0 && clken === 1'b0, "LOCK or CLKEN rose");
+    end_case();
+
+    // target above the highest band
+    start_case("above_highest_band", TT);
+    ring.scale = 0.5;
+    wait_ns(8200.0);
+    check(dut.band_fail === 1'b1, "BAND_FAIL not set for a target above the highest band");
+    check(band == 5'd0, $sformatf("band %0d, expected the fastest (0)", band));
+    check(lock === 1'b0 && clken === 1'b0, "LOCK or CLKEN rose");
+    check(dut.lock_timeout === 1'b1 && lol === 1'b1, "LOCK_TIMEOUT and LOL not set at 8 us");
+    end_case();
+
+    // target half way across the largest band step inside 300 to 500 MHz (design review R2)
+    for (int ratio = 3; ratio <= 5; ratio += 2) begin
+      start_case($sformatf("band_edge_n%0d", ratio), TT);
+      code = band_above(100.0 * ratio);
+      ring.scale = scale_between(code, 100.0 * ratio);
+      $display("  target %0d MHz between bands %0d and %0d at VMID (%0.1f and %0.1f MHz)",
+               100 * ratio, code, code + 1, band_vmid_mhz(code), band_vmid_mhz(code + 1));
+      from_ns = $realtime;
+      if (ratio != 5) begin
+        write_reg(4'h0, 8'(ratio - 3));
+        from_ns = $realtime;
+      end
+      lock_and_trim(ratio, from_ns, lock_us);
+      check(band == code || band == code + 1, "band is neither of the two around the target");
+      wait_ns(3000.0);
+      check(lock_drops == 0 && lol === 1'b0, "lock lost");
+      end_case();
+    end
+
+    // a trim that cannot succeed (design review V2)
+    start_case("trim_fail", TT);
+    detector.duty0 = 0.63;
+    lock_and_trim(5, case_start, lock_us);
+    check(dut.trim_search.fail === 1'b1, "TRIM_FAIL not set");
+    check(trim == 6'b011111, $sformatf("TRIM %b, expected the end code -31", trim));
+    check(ready === 1'b0, "READY high after a failed trim");
+    wait_ns(2000.0);
+    check(clken === 1'b1 && lock === 1'b1, "clock stopped or lock lost after TRIM_FAIL");
+    check(detector.running === 1'b1, "CLKOUT not running after TRIM_FAIL");
+    read_reg(4'h4, value);
+    check(value[5] == 1'b1 && value[2] == 1'b0, $sformatf("status reads %b", value));
+    end_case();
+
+    // loss of lock and its clearing
+    start_case("loss_of_lock", TT);
+    write_reg(4'h0, 8'd1);
+    from_ns = $realtime;
+    lock_and_trim(4, from_ns, lock_us);
+    ring.kick = 1.03;
+    wait_ns(500.0);
+    ring.kick = 1.0;
+    check(lol === 1'b1 && lol_rises == 1, "LOL not set by a 3 % frequency kick");
+    check(lock_drops == 1, "LOCK did not fall");
+    wait_lock($realtime, 6.0, lock_us);
+    $display("  LOCK again %0.2f us after the kick ended", lock_us);
+    check(lock_us > 0.0, "LOCK did not return");
+    check(lol === 1'b1, "LOL not sticky");
+    write_reg(4'h4, 8'h02);
+    #2;
+    check(lol === 1'b0, "LOL not cleared by the status write");
+    check(lock === 1'b1 && clken === 1'b1, "the clearing write disturbed the loop");
+    wait_ns(2000.0);
+    check(lol === 1'b0 && lock === 1'b1, "LOL set again or lock lost after clearing");
+    end_case();
+
+    // ratio write after LOCK restarts the whole sequence (second reading, S2)
+    start_case("ratio_after_lock", TT);
+    write_reg(4'h0, 8'd1);
+    from_ns = $realtime;
+    lock_and_trim(4, from_ns, lock_us);
+    check(ready === 1'b1, "READY not high before the write");
+    t_write = $realtime;
+    write_reg(4'h0, 8'd2);
+    check(clken === 1'b0 && preset === 1'b1 && rstb === 1'b0, "CLKEN, PRESET or RSTB not restarted");
+    check(ctr == 8'd128 && trim == 6'b100000 && band == 5'b10000, "CTR, TRIM or BAND not at mid-scale");
+    check(lock === 1'b0 && ready === 1'b0 && lol === 1'b0, "flags not cleared by the restart");
+    check(dut.sequencer.timer == 10'd0, "lock timer not cleared");
+    lock_and_trim(5, t_write, lock_us);
+    end_case();
+
+    // ratio write during the band search
+    start_case("ratio_during_search", TT);
+    wait_ns(1000.0);
+    check(preset === 1'b1 && dut.sequencer.state == 3'd1, "not searching at 1 us");
+    t_write = $realtime;
+    write_reg(4'h0, 8'd0);
+    check(band == 5'b10000 && preset === 1'b1 && dut.sequencer.timer == 10'd0,
+          "search not restarted");
+    lock_and_trim(3, t_write, lock_us);
+    end_case();
+
+    // writes that must change nothing
+    start_case("illegal_writes", TT);
+    lock_and_trim(5, case_start, lock_us);
+    for (int addr = 0; addr < 8; addr++) read_reg(4'(addr), snapshot[addr]);
+    for (int attempt = 0; attempt < 14; attempt++) begin
+      case (attempt)
+        0, 1, 2, 3, 4, 5, 6, 7: write_reg(4'(8 + attempt), 8'h01);
+        8:  write_reg(4'h0, 8'd3);
+        9:  write_reg(4'h1, 8'd0);
+        10: write_reg(4'h3, 8'd32);
+        11: write_reg(4'h5, 8'd3);
+        12: write_reg(4'h7, 8'd0);
+        default: write_reg(4'h4, 8'h01);
+      endcase
+      #1;
+      check(dut.regs.bad_write === 1'b1, $sformatf("write %0d did not set BAD_WRITE", attempt));
+      check(lock === 1'b1 && preset === 1'b0 && clken === 1'b1, $sformatf("write %0d restarted", attempt));
+      for (int addr = 0; addr < 8; addr++) begin
+        read_reg(4'(addr), value);
+        if (addr == 4) value[6] = 1'b0;
+        if (addr != 6)
+          check(value == snapshot[addr], $sformatf("write %0d changed register %0d", attempt, addr));
+      end
+      write_reg(4'h4, 8'h40);
+      #1;
+      check(dut.regs.bad_write === 1'b0, "BAD_WRITE not cleared");
+    end
+    write_reg(4'h1, 8'd21);
+    read_reg(4'h1, value);
+    check(value == 8'd21 && icp == 5'd20 && dut.regs.bad_write === 1'b0 && lock === 1'b1,
+          "a legal pump code write for ratio 3 failed or disturbed ratio 5");
+    end_case();
+
+    // the detector from a stopped clock at the ss passives (second reading, S3)
+    start_case("detector_ss_stopped_clock", TT);
+    detector.load(SS);
+    $display("  detector at ss: untrimmed duty %0.2f %%, slow filters start at 0 V and %0.3f V",
+             100.0 * detector.duty0, detector.supply);
+    lock_and_trim(5, case_start, lock_us);
+    check(ready === 1'b1 && dut.trim_search.fail === 1'b0, "trim did not finish at the ss detector");
+    check_trim_result();
+    end_case();
+
+    // a ratio write while the trim runs: the clock is gated and no trim step follows (R1)
+    start_case("no_trim_while_gated", TT);
+    wait_lock(case_start, 8.0, lock_us);
+    wait_ns(1200.0);
+    check(clken === 1'b1 && ready === 1'b0 && trim !== 6'b100000, "the trim is not under way");
+    t_write = $realtime;
+    write_reg(4'h0, 8'd2);
+    check(clken === 1'b0 && trim == 6'b100000 && chop === 1'b0, "trim not stopped at the restart");
+    lock_and_trim(5, t_write, lock_us);
+    check(gated_trim_steps == 0, "a trim step ran while CLKEN was low");
+    end_case();
+
+    // one CTR step at loop gain 0.8 and the narrowest PERR window (design review V1)
+    start_case("ctr_step_gain_0p8", TT);
+    pump.gain = 0.8;
+    pfd.window_ns = 0.150;
+    ring.step_ctr = 0.0025;
+    code = band_above(500.0 / (1.0 + ring.kvf * (0.4205 - 0.35)) * 1.01);
+    ring.scale = 500.0 / (ring.band_mhz(code + 1) * (1.0 + ring.kvf * (0.4205 - 0.35)));
+    lock_and_trim(5, case_start, lock_us);
+    wait_ns(15000.0);
+    $display("  VCTRL %0.4f V, CTR %0d, %0d CTR steps, %0d PERR cycles, worst phase error %0.1f ps",
+             vctrl, ctr, ctr_steps, perr_after_lock, 1000.0 * worst_phase_ns);
+    check(ctr_steps >= 1, "no CTR step was taken");
+    check(perr_after_lock == 0, "PERR set after LOCK");
+    check(lol === 1'b0 && lock_drops == 0, "LOL set or lock lost by a CTR step");
+    end_case();
+
+    // temperature and supply over the whole range after LOCK (design review L1)
+    start_case("drift_ramp", TT);
+    ring.temp = -40.0;
+    ring.supply = 0.735;
+    lock_and_trim(5, case_start, lock_us);
+    start_watch();
+    for (int point = 1; point <= 4000; point++) begin
+      #100;
+      ring.temp = -40.0 + 165.0 * point / 4000.0;
+      ring.supply = 0.735 - 0.070 * point / 4000.0;
+    end
+    wait_ns(10000.0);
+    $display("  after the ramp to 125 C and 0.665 V: CTR %0d, VCTRL %0.3f V, %0d CTR steps",
+             ctr, vctrl, ctr_steps);
+    check(lock === 1'b1 && lock_drops == 0, "LOCK fell during the ramp");
+    check(lol === 1'b0 && lol_rises == 0, "LOL set during the ramp");
+    check(vctrl > 0.28 && vctrl < 0.42, "VCTRL not back inside the window after the ramp");
+    for (int point = 1; point <= 4000; point++) begin
+      #100;
+      ring.temp = 125.0 - 165.0 * point / 4000.0;
+      ring.supply = 0.665 + 0.070 * point / 4000.0;
+    end
+    wait_ns(10000.0);
+    $display("  after the ramp back to -40 C and 0.735 V: CTR %0d, VCTRL %0.3f V", ctr, vctrl);
+    check(lock === 1'b1 && lock_drops == 0, "LOCK fell during the ramp back");
+    check(lol === 1'b0 && lol_rises == 0, "LOL set during the ramp back");
+    end_case();
+
+    // CTR at its end with VCTRL still out of the window: LOL while the loop holds
+    start_case("ctr_at_end", TT);
+    lock_and_trim(5, case_start, lock_us);
+    for (int point = 1; point <= 2500; point++) begin
+      #100;
+      ring.scale = 1.0 - 0.30 * point / 2500.0;
+      if (lol) break;
+    end
+    $display("  LOL at ring scale %0.3f with CTR %0d and VCTRL %0.3f V", ring.scale, ctr, vctrl);
+    check(lol === 1'b1 && ctr == 8'd255, "LOL not set with CTR at its top end");
+    check(vctrl < 0.50, "VCTRL reached the compliance limit before LOL");
+    end_case();
+
+    check(gated_trim_steps == 0, "trim steps with CLKEN low in some case");
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish;
+  end
+
+endmodule
