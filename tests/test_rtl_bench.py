@@ -1,0 +1,69 @@
+from pathlib import Path
+
+import pytest
+
+import rtl
+
+CASES = Path(__file__).parent / "cases"
+
+
+def known():
+    return (CASES / "rtl_bench_ok.log").read_text()
+
+
+def test_known_output():
+    assert rtl.bench_figures(known()) == {"failures": 2, "cases": 3}
+
+
+def test_zero_failures():
+    text = known().replace("  FAIL", "  note").replace("failures = 2", "failures = 0")
+    assert rtl.bench_figures(text)["failures"] == 0
+
+
+@pytest.mark.parametrize("line", ["failures = 2\n", "cases = 3\n"])
+def test_missing_line_fails(line):
+    with pytest.raises(rtl.BenchError):
+        rtl.bench_figures(known().replace(line, ""))
+
+
+@pytest.mark.parametrize("garbled", ["failures = two", "failures = -2", "failures = 2.0",
+                                     "failures = 2 3", "failures ="])
+def test_garbled_line_fails(garbled):
+    with pytest.raises(rtl.BenchError):
+        rtl.bench_figures(known().replace("failures = 2", garbled))
+
+
+def test_repeated_line_fails():
+    with pytest.raises(rtl.BenchError):
+        rtl.bench_figures(known() + "failures = 0\n")
+
+
+def test_summary_must_match_the_fail_lines():
+    # a summary of fewer failures than FAIL lines, and of more
+    with pytest.raises(rtl.BenchError):
+        rtl.bench_figures(known().replace("failures = 2", "failures = 1"))
+    with pytest.raises(rtl.BenchError):
+        rtl.bench_figures(known().replace("failures = 2", "failures = 3"))
+
+
+def test_summary_must_match_the_cases():
+    with pytest.raises(rtl.BenchError):
+        rtl.bench_figures(known().replace("cases = 3", "cases = 4"))
+    with pytest.raises(rtl.BenchError):
+        rtl.bench_figures(known().replace("cases = 3", "cases = 2"))
+
+
+def test_empty_output_fails():
+    with pytest.raises(rtl.BenchError):
+        rtl.bench_figures("")
+
+
+def test_reset_figures():
+    text = "reset_checks = 3\nreset_unknowns = 2\n"
+    assert rtl.reset_figures(text) == {"reset_checks": 3, "reset_unknowns": 2}
+    with pytest.raises(rtl.BenchError):
+        rtl.reset_figures("reset_checks = 3\n")
+    with pytest.raises(rtl.BenchError):
+        rtl.reset_figures("reset_checks = 0\nreset_unknowns = 0\n")
+    with pytest.raises(rtl.BenchError):
+        rtl.reset_figures("reset_checks = 3\nreset_unknowns = X\n")
