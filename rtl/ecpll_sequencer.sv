@@ -17,7 +17,7 @@ module ecpll_sequencer #(
   input  logic       restart,
   input  logic [1:0] nsel,
 
-  // band counter
+  // band counter; count_clear is a flop because it resets the counter asynchronously
   output logic       count_clear,
   output logic       count_gate,
   input  logic [9:0] count,
@@ -77,7 +77,6 @@ module ecpll_sequencer #(
   assign count_error = count > target ? count - target : target - count;
   assign last_error  = last_count > target32 ? last_count - target32 : target32 - last_count;
 
-  assign count_clear = window == WIN_CLEAR;
 
   // loss of lock
   logic window_bad, perr_lost, lol_set, timeout_set;
@@ -98,6 +97,7 @@ module ecpll_sequencer #(
       window_cycles <= '0;
       window_long   <= 1'b0;
       count_gate    <= 1'b0;
+      count_clear   <= 1'b0;
       settle_cycles <= '0;
       sar_bit       <= 3'd4;
       band          <= 5'b10000;
@@ -119,6 +119,7 @@ module ecpll_sequencer #(
       window_cycles <= '0;
       window_long   <= 1'b0;
       count_gate    <= 1'b0;
+      count_clear   <= 1'b0;
       settle_cycles <= '0;
       sar_bit       <= 3'd4;
       band          <= 5'b10000;
@@ -140,6 +141,7 @@ module ecpll_sequencer #(
       case (window)
         WIN_CLEAR: begin
           window        <= WIN_OPEN;
+          count_clear   <= 1'b0;
           count_gate    <= 1'b1;
           window_cycles <= window_long ? 6'd31 : 6'd15;
         end
@@ -167,6 +169,7 @@ module ecpll_sequencer #(
           if (settle_cycles == 5'(BIAS_WAIT - 1)) begin
             state       <= ST_SEARCH;
             window      <= WIN_CLEAR;
+            count_clear <= 1'b1;
             window_long <= 1'b0;
           end else
             settle_cycles <= settle_cycles + 5'd1;
@@ -187,16 +190,19 @@ module ecpll_sequencer #(
                   preset      <= 1'b0;
                   div_rstb    <= 1'b1;
                   window      <= WIN_CLEAR;
+                  count_clear <= 1'b1;
                 end
               end else begin
                 state       <= ST_NEIGHBOUR;
                 band        <= faster ? band + 5'd1 : band - 5'd1;
                 window      <= WIN_CLEAR;
+                count_clear <= 1'b1;
               end
             end else begin
               band          <= (faster ? band : band & ~(5'd1 << sar_bit)) | (5'd1 << (sar_bit - 3'd1));
               sar_bit       <= sar_bit - 3'd1;
               window        <= WIN_CLEAR;
+              count_clear <= 1'b1;
               window_long   <= sar_bit <= 3'd2;
             end
           end
@@ -213,6 +219,7 @@ module ecpll_sequencer #(
                 preset   <= 1'b0;
                 div_rstb <= 1'b1;
                 window   <= WIN_CLEAR;
+                count_clear <= 1'b1;
               end
             end else begin
               band <= last_code;
@@ -224,14 +231,17 @@ module ecpll_sequencer #(
                 preset   <= 1'b0;
                 div_rstb <= 1'b1;
                 window   <= WIN_CLEAR;
+                count_clear <= 1'b1;
               end
             end
           end
 
         // loop released: lock and loss of lock
         ST_TRACK: begin
-          if (window_done)
-            window <= WIN_CLEAR;
+          if (window_done) begin
+            window      <= WIN_CLEAR;
+            count_clear <= 1'b1;
+          end
 
           if (perr_q) begin
             clear_cycles <= '0;
