@@ -44,13 +44,16 @@ def summary(text, names):
 
 def bench_figures(text):
     """Failures and cases of the testbench, checked against its own case and FAIL lines."""
-    figures = summary(text, ["failures", "cases"])
+    figures = summary(text, ["failures", "cases", "listed_misses"])
     started = len(re.findall(r"^case \S+", text, flags=re.M))
     failed = len(re.findall(r"^\s+FAIL ", text, flags=re.M))
+    missed = len(re.findall(r"^\s+MISS ", text, flags=re.M))
     if started != figures["cases"]:
         raise BenchError(f"{started} cases started but the summary says {figures['cases']}")
     if failed != figures["failures"]:
         raise BenchError(f"{failed} FAIL lines but the summary says {figures['failures']}")
+    if missed != figures["listed_misses"]:
+        raise BenchError(f"{missed} MISS lines but the summary says {figures['listed_misses']}")
     if figures["cases"] == 0:
         raise BenchError("no case ran")
     return figures
@@ -109,6 +112,7 @@ def main():
 
     print(f"failures = {bench['failures']}")
     print(f"cases = {bench['cases']}")
+    print(f"listed_misses = {bench['listed_misses']}")
     print(f"reset_unknowns = {reset['reset_unknowns']}")
     print(f"cpu_s = {cpu:.1f}")
 

@@ -47,12 +47,25 @@ module ecpll_tb;
   int    case_failures;
   real   case_start;
 
+  // a case that is known to miss is kept and printed, and its misses are counted apart
+  int    listed_misses = 0;
+  bit    listed_miss;
+
   task automatic check(input bit condition, input string what);
-    if (!condition) begin
+    if (!condition && listed_miss) begin
+      listed_misses++;
+      case_failures++;
+      $display("  MISS %s: %s (t = %0.3f us)", case_name, what, $realtime / 1000.0);
+    end else if (!condition) begin
       failures++;
       case_failures++;
       $display("  FAIL %s: %s (t = %0.3f us)", case_name, what, $realtime / 1000.0);
     end
+  endtask
+
+  task automatic list_as_miss(input string reason);
+    listed_miss = 1;
+    $display("  listed miss: %s", reason);
   endtask
 
   // no trim step while CLKEN is low (design review R1), watched in every case
@@ -128,6 +141,7 @@ module ecpll_tb;
   task automatic start_case(input string name, input int corner);
     case_name = name;
     case_failures = 0;
+    listed_miss = 0;
     cases++;
     watch = 0;
     rstn = 1'b0;
@@ -298,6 +312,34 @@ module ecpll_tb;
       end_case();
     end
 
+    // start-up at the slow and fast corners of the ring, pump, PFD and detector; a target
+    // further from every band than the reach must end in BAND_FAIL instead
+    for (int k = 0; k < 6; k++) begin
+      int corner, ratio;
+      real nearest_error;
+      corner = k < 3 ? SS : FF;
+      ratio = 3 + k % 3;
+      start_case($sformatf("startup_%s_n%0d", corner == SS ? "ss" : "ff", ratio), corner);
+      code = nearest_band(100.0 * ratio);
+      nearest_error = band_vmid_mhz(code) / (100.0 * ratio) - 1.0;
+      if (nearest_error < 0.0) nearest_error = -nearest_error;
+      from_ns = $realtime;
+      if (ratio != 5) begin
+        write_reg(4'h0, 8'(ratio - 3));
+        from_ns = $realtime;
+      end
+      if (nearest_error <= 14.0 / 256.0) begin
+        lock_and_trim(ratio, from_ns, lock_us);
+        check(ready === 1'b1 || dut.trim_search.fail === 1'b1, "trim did not finish");
+      end else begin
+        $display("  nearest band %0d is %0.1f %% from %0d MHz, beyond the reach",
+                 code, 100.0 * nearest_error, 100 * ratio);
+        wait_ns(4000.0);
+        check(dut.band_fail === 1'b1 && lock === 1'b0, "BAND_FAIL not set");
+      end
+      end_case();
+    end
+
     // target below the lowest band: BAND_FAIL, no LOCK, and a ratio write clears the timers
     start_case("below_lowest_band", TT);
     write_reg(4'h0, 8'd0);
@@ -330,9 +372,11 @@ module ecpll_tb;
     check(dut.lock_timeout === 1'b1 && lol === 1'b1, "LOCK_TIMEOUT and LOL not set at 8 us");
     end_case();
 
-    // target half way across the largest band step inside 300 to 500 MHz (design review R2)
+    // target half way across the largest band step inside 300 to 500 MHz (design review R2),
+    // at the low end of the loop gain (design review R5)
     for (int ratio = 3; ratio <= 5; ratio += 2) begin
       start_case($sformatf("band_edge_n%0d", ratio), TT);
+      pump.gain = 0.8;
       code = band_above(100.0 * ratio);
       ring.scale = scale_between(code, 100.0 * ratio);
       $display("  target %0d MHz between bands %0d and %0d at VMID (%0.1f and %0.1f MHz)",
@@ -348,6 +392,18 @@ module ecpll_tb;
       check(lock_drops == 0 && lol === 1'b0, "lock lost");
       end_case();
     end
+
+    // the same at the slow corner, N = 5, where the band step is largest against the reach
+    start_case("band_edge_ss_n5", SS);
+    list_as_miss("the ring's reach from VMID at ss is short of half a band step plus two counts");
+    pump.gain = 0.8;
+    code = band_above(500.0);
+    ring.scale = scale_between(code, 500.0);
+    $display("  target 500 MHz between bands %0d and %0d at VMID (%0.1f and %0.1f MHz)",
+             code, code + 1, band_vmid_mhz(code), band_vmid_mhz(code + 1));
+    lock_and_trim(5, case_start, lock_us);
+    check(band == code || band == code + 1, "band is neither of the two around the target");
+    end_case();
 
     // a trim that cannot succeed (design review V2)
     start_case("trim_fail", TT);
@@ -526,6 +582,7 @@ module ecpll_tb;
     check(gated_trim_steps == 0, "trim steps with CLKEN low in some case");
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
+    $display("listed_misses = %0d", listed_misses);
     $finish;
   end
 

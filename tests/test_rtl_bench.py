@@ -12,7 +12,7 @@ def known():
 
 
 def test_known_output():
-    assert rtl.bench_figures(known()) == {"failures": 2, "cases": 3}
+    assert rtl.bench_figures(known()) == {"failures": 2, "cases": 4, "listed_misses": 1}
 
 
 def test_zero_failures():
@@ -20,7 +20,7 @@ def test_zero_failures():
     assert rtl.bench_figures(text)["failures"] == 0
 
 
-@pytest.mark.parametrize("line", ["failures = 2\n", "cases = 3\n"])
+@pytest.mark.parametrize("line", ["failures = 2\n", "cases = 4\n", "listed_misses = 1\n"])
 def test_missing_line_fails(line):
     with pytest.raises(rtl.BenchError):
         rtl.bench_figures(known().replace(line, ""))
@@ -48,9 +48,21 @@ def test_summary_must_match_the_fail_lines():
 
 def test_summary_must_match_the_cases():
     with pytest.raises(rtl.BenchError):
-        rtl.bench_figures(known().replace("cases = 3", "cases = 4"))
+        rtl.bench_figures(known().replace("cases = 4", "cases = 5"))
     with pytest.raises(rtl.BenchError):
-        rtl.bench_figures(known().replace("cases = 3", "cases = 2"))
+        rtl.bench_figures(known().replace("cases = 4", "cases = 3"))
+
+
+def test_listed_misses_must_match_the_miss_lines():
+    with pytest.raises(rtl.BenchError):
+        rtl.bench_figures(known().replace("listed_misses = 1", "listed_misses = 0"))
+    with pytest.raises(rtl.BenchError):
+        rtl.bench_figures(known().replace("listed_misses = 1", "listed_misses = 2"))
+
+
+def test_a_miss_is_not_a_failure():
+    text = known().replace("  FAIL", "  note").replace("failures = 2", "failures = 0")
+    assert rtl.bench_figures(text) == {"failures": 0, "cases": 4, "listed_misses": 1}
 
 
 def test_empty_output_fails():
