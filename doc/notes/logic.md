@@ -1,0 +1,140 @@
+# Logic
+
+The logic is synthesisable SystemVerilog in rtl/, clocked by REF at 100 MHz, with one counter on the ring clock CKR. It finds the ring band with the loop preset, releases the loop, raises LOCK, enables the clock, trims the duty cycle on the running clock and then keeps VCTRL centred with CTR while the chip drifts. The top is `ecpll_logic`.
+
+| Module | Function |
+|---|---|
+| ecpll_logic | top, CLKEN, PRESETB and READY |
+| ecpll_regs | register block, write checks, restart and clear strobes |
+| ecpll_band_counter | ring-cycle counter on CKR with its synchronised gate |
+| ecpll_sequencer | start-up, band search, neighbour check, release, LOCK, LOL, BAND_FAIL, LOCK_TIMEOUT |
+| ecpll_trim | chopped duty-trim search, TRIM_FAIL |
+| ecpll_centring | CTR steps from VHI and VLO |
+
+## Ports
+
+| Port | Dir | Function |
+|---|---|---|
+| REF | in | 100 MHz reference, clocks everything but the band counter |
+| RSTN | in | asynchronous reset, active low |
+| REG_ADDR[3:0], REG_WDATA[7:0], REG_WE | in | register writes, synchronous to REF |
+| REG_RDATA[7:0] | out | read data of REG_ADDR, combinational |
+| LOCK, LOL, READY | out | lock, sticky loss of lock, clock trimmed and locked |
+| CKR | in | ring clock (tap 0) for the band counter |
+| PERR | in | phase error flag, retimed by the PFD on the REF falling edge |
+| DHI | in | duty decision, valid about 70 ps after the REF rising edge |
+| VHI, VLO | in | VCTRL above 0.42 V or below 0.28 V, sampled on REF |
+| BAND[4:0] | out | ring band, code 0 is the fastest |
+| CTR[7:0] | out | centring DAC, 128 at mid-scale |
+| NSEL[1:0], ICP[4:0] | out | feedback ratio (0, 1, 2 for N = 3, 4, 5) and the pump code of that ratio |
+| TRIM[5:0], CHOP | out | duty trim (TRIM5 is the sign, 1 lengthens the high time) and detector chop |
+| PRESET, PRESETB | out | VCTRL and C1 tied to VMID |
+| CLKEN | out | clock enable, high from the first LOCK until a restart |
+| RSTB | out | divider reset, active low, released on the same REF edge as PRESET |
+
+## Register map
+
+| Address | Name | Access | Bits | Reset | Legal writes |
+|---|---|---|---|---|---|
+| 0x0 | RATIO | read, write | [1:0] NSEL: 0, 1, 2 for N = 3, 4, 5 | 2 (N = 5) | 0 to 2; every legal write restarts the whole sequence |
+| 0x1 | ICP_N3 | read, write | [4:0] pump code at N = 3, Icp = code x IREF/4 | 20 | 1 to 31 |
+| 0x2 | ICP_N4 | read, write | [4:0] pump code at N = 4 | 20 | 1 to 31 |
+| 0x3 | ICP_N5 | read, write | [4:0] pump code at N = 5 | 20 | 1 to 31 |
+| 0x4 | STATUS | read, write 1 to clear | [0] LOCK, [1] LOL, [2] READY, [3] BAND_FAIL, [4] LOCK_TIMEOUT, [5] TRIM_FAIL, [6] BAD_WRITE | 0 | only bits 1 and 6 may be set |
+| 0x5 | BAND | read | [4:0] band in use | 16 | none |
+| 0x6 | CTR | read | [7:0] centring code | 128 | none |
+| 0x7 | TRIM | read | [5:0] trim code on the pins | 0x20 (code 0) | none |
+| 0x8 to 0xF | | | read as 0 | | none |
+
+A write to an address that does not exist, to a read-only register or of a value outside the legal range changes nothing and sets BAD_WRITE, which stays set until a one is written to it. LOL is cleared the same way, and a clearing write loses to an event that sets LOL in the same cycle. A restart clears LOCK, LOL, READY, BAND_FAIL, LOCK_TIMEOUT and TRIM_FAIL, but not BAD_WRITE. The pump codes are the ones in the loop model's register table (model/registers.py), and tests/test_rtl_registers.py checks that both hold the same values.
+
+## Sequence
+
+After reset, or after a write of the ratio, the sequencer starts again from the top with CLKEN low, PRESET on, RSTB low, CTR at 128, TRIM at code 0 and the lock timer at zero. A ratio write in the middle of the search or after LOCK is handled the same way.
+
+| Step | Rule | REF cycles | Time |
+|---|---|---|---|
+| Bias wait | PRESET on, CTR 128, BAND 16 | 30 | 0.30 us |
+| Band search | five successive-approximation decisions on BAND; windows of 16 REF cycles against 16 N for bits 4 to 2, 32 against 32 N for bits 1 and 0 | 3 x 19 + 2 x 35 | 1.27 us |
+| Neighbour check | one 32-cycle count on the band next to the last one counted; the nearer of the two to 32 N is kept | 35 | 0.35 us |
+| Release | PRESET off and RSTB high on the same REF edge | 1 | |
+| Lock | PERR clear for 32 REF cycles in a row, with 32-cycle count windows running; a window off by more than 2 restarts the 32 | 32 or more | |
+| Clock enable | CLKEN rises with the first LOCK | | |
+| Trim | 8 REF cycles of wait, then 2 polarities x 6 decisions x (16 samples + 6 of wait) | 268 | 2.68 us |
+| Centring | from the first LOCK on | continuous | |
+
+Each count window is one cycle of clear, the gate open for 16 or 32 REF cycles, and two cycles of flush before the count is read. The bench run below gives LOCK 2.46 to 3.58 us after the start at tt, so the phase lock and lock flag take about 0.6 to 1.7 us after the release at 1.93 us.
+
+### Band search
+
+Code 0 is the fastest band. A decision keeps its trial bit when the count is above the target (the ring is still too fast). The search therefore ends on a code c at which the ring is above the target while c + 1 is at or below it. The neighbour check counts the one of c and c + 1 that the last decision did not count, so both counts are 32-cycle counts and code 0 is counted when the target is above every band. When the last trial is code 31 and it is still too fast, there is no slower neighbour and the last count is judged alone.
+
+BAND_FAIL is set when the kept count is further from 32 N than the reach of a band, 14/8 of a count per unit of N (5, 7 and 8 counts at N = 3, 4 and 5, about 5.5 % of 32 N). That is the reach from VMID that the ring must have at the fast end (design review, R2). After BAND_FAIL the loop stays preset, the clock stays off and LOCK never rises, and the lock timer then also sets LOCK_TIMEOUT and LOL 8 us after the start.
+
+### Band counter
+
+The counter counts CKR rising edges while its gate is high. The gate comes from a REF flip-flop and is brought into the CKR domain by two flip-flops, so both ends of the window are delayed alike and the count is 16 N or 32 N within one count. The counter is cleared asynchronously by a REF flip-flop (count_clear) while the gate is low, and it is read two REF cycles after the gate falls. By then the synchroniser has passed the closing edge for any ring above 100 MHz (the slowest band is 143 MHz at ss), so the read is a false path for timing. A ring that has stopped counts zero, which ends the search at code 0 with BAND_FAIL.
+
+### Lock and loss of lock
+
+PERR, VHI, VLO and DHI are all made on REF edges, so they are sampled without synchronisers. LOL is set, and LOCK falls, when PERR is set in four REF cycles in a row, when a 32-cycle count window is off 32 N by more than 2, or when a CTR step is due with CTR already at its end. LOL is also set with LOCK_TIMEOUT when LOCK has not risen 8 us after the start. After a loss of lock the loop keeps running, and LOCK rises again after 32 clear cycles, while LOL stays set until it is cleared.
+
+### Trim
+
+The trim runs only while CLKEN is high, and any fall of CLKEN returns it to code 0 with CHOP low (design review R1). The search is a successive approximation on the offset-binary form of the code (32 is code 0, 0 is -32, 63 is +31), first with CHOP low and then with CHOP high. A decision is the majority of 16 samples of DHI XOR CHOP, which reads "duty above 50 %" in both polarities. Each polarity ends on the largest code whose duty is below 50 % as the comparator sees it, and the comparator's offset moves the two results in opposite directions, so their mean (rounded up) cancels it. A polarity that ends at either end of the scale (offset-binary 0 or 63) is saturated. TRIM then keeps that end code (-31 or +31), TRIM_FAIL is set, READY stays low and the clock keeps running (design review V2).
+
+The waits of 8 REF cycles after CLKEN and 6 after each change of TRIM or CHOP come from the detector's slow pole at ss passives (9.7 ns, output buffer notes). With 16 samples per decision they are not critical in the model. A trial build with waits of 1 cycle still trimmed the ss case to the same code, because the filters cross over well inside the 16 samples.
+
+### Centring
+
+From the first LOCK on, CTR is stepped up when VHI has held for 64 REF cycles and down when VLO has, and steps are at least 128 REF cycles apart. The ring sees CTR through a 5 us low-pass, so a step arrives as a ramp over several step intervals, and a long drift can take a few steps more than needed. With a 0.25 % step that overshoot is small against the window of 0.28 to 0.42 V.
+
+## Testbench
+
+tb/ecpll_tb.sv closes the loops around the real-number models in rnm/ (ring with CTR and drift, divider, PFD with PERR, pump and filter, window comparator, output duty and detector), whose figures and sources are listed in rnm/README.md. tb/ecpll_reset_tb.sv holds RSTN low with every input known and counts the output bits that are X or Z, on every REG_RDATA address, with RSTN low and 2 and 40 REF cycles after release. benches/rtl.py compiles and runs both in Icarus and prints the figures:
+
+```
+python3 benches/rtl.py      # work folder build/runs/rtl, or $SIGNOFF_DIR under sign-off
+```
+
+A case that is known to miss for a reason outside the logic is kept and printed with MISS instead of FAIL, and counted as listed_misses apart from failures.
+
+The figures below are from the models (not transistors), printed by `python3 benches/rtl.py` and by `signoff sim signoff/ecpll.toml rtl`: failures = 0, cases = 24, listed_misses = 1, reset_unknowns = 0, 29 to 37 s of CPU for the compiles and both runs. Lock times are from the start (reset or ratio write).
+
+| Case | Corner of the models | What is checked | Result |
+|---|---|---|---|
+| startup_n3, _n4, _n5 | tt | band within half a step plus two counts of the target, LOCK within 5 us, CLKEN at LOCK, trim within 6 us, duty within a step of the best code, lock held 3 us | LOCK 3.30, 3.10, 2.62 us; bands 20, 13, 8; worst phase error after LOCK 48 ps, no PERR |
+| startup_ss_n3 to _n5 | ss | as above, with 59 % untrimmed duty | LOCK 2.82, 2.79, 3.40 us; trimmed |
+| startup_ff_n3 to _n5 | ff | as above, or BAND_FAIL where no band is within the reach | N = 3: the slowest band is 12.3 % above 300 MHz, BAND_FAIL; LOCK 2.96, 2.88 us at N = 4, 5 |
+| below_lowest_band | tt, ring x 1.6 | BAND_FAIL, band 31, loop preset, no CLKEN; a ratio write clears the timers (no LOCK_TIMEOUT 8 us after reset), LOCK_TIMEOUT and LOL 8 us after the write | pass |
+| above_highest_band | tt, ring x 0.5 | BAND_FAIL, band 0, LOCK_TIMEOUT and LOL at 8 us | pass |
+| band_edge_n3, _n5 | tt, gain 0.8 | target at the geometric mean of the two bands of the largest step near it, LOCK within 5 us | LOCK 2.93 and 3.58 us, VCTRL 0.394 and 0.252 V at LOCK |
+| band_edge_ss_n5 | ss, gain 0.8 | as above | listed miss: LOCK at 5.46 us with VCTRL at 0.490 V |
+| trim_fail | tt, untrimmed duty 63 % | TRIM_FAIL, TRIM at -31, READY low, CLKEN and LOCK high 2 us later | pass |
+| loss_of_lock | tt, N = 4 | a 3 % frequency kick for 0.5 us sets LOL once and drops LOCK; LOCK returns, LOL stays until the status write clears it | LOCK again 1.70 us after the kick |
+| ratio_after_lock | tt, N = 4 then 5 | CLKEN low, PRESET on, RSTB low, CTR 128, TRIM and BAND at mid-scale, flags and timer cleared; new band, LOCK within 5 us of the write | LOCK 2.52 us after the write |
+| ratio_during_search | tt, N = 5 then 3 | search restarted at 1 us, band for 300 MHz, LOCK within 5 us of the write | LOCK 3.40 us after the write |
+| illegal_writes | tt | addresses 8 to 15, ratio 3, pump codes 0 and 32, read-only registers, a status write of bit 0: each sets BAD_WRITE and changes no register and no state; a legal pump-code write of another ratio | pass |
+| detector_ss_stopped_clock | tt loop, ss detector and duty | trim from a stopped clock at the ss RC with 59 % untrimmed duty | TRIM -27, 50.08 % |
+| no_trim_while_gated | tt | ratio write in the middle of the trim: TRIM back at code 0 and CHOP low as CLKEN falls, no trim step while CLKEN is low | pass (the same rule is watched in every case) |
+| ctr_step_gain_0p8 | tt, gain 0.8, PERR window 150 ps, CTR step 0.25 % | one CTR step from a lock point just above the window, no PERR and no LOL after LOCK | 1 step, no PERR, worst phase error 25.6 ps |
+| drift_ramp | tt ring from -40 C and 0.735 V | ramp to 125 C and 0.665 V over 400 us and back: LOCK stays up, LOL stays clear, VCTRL back in the window | CTR 128 to 231 (103 steps), then 145; pass |
+| ctr_at_end | tt | ring slowed by up to 30 % after LOCK: LOL when CTR is at 255 with VHI held, before VCTRL reaches 0.50 V | LOL at CTR 255, VCTRL 0.458 V |
+
+The ss band-edge case is the design review's worst release (R5) with the slow corner's ring table. The fitted step between bands 1 and 2 at ss is 8.3 %, so the kept band is 4.05 % from the target, while Kvco/f of 0.265 /V reaches only 4.0 % in 0.15 V. VCTRL therefore settles at 0.49 V, near the pump's compliance limit, and the slow approach takes LOCK past 5 us. This is the ring's reach margin at ss (ring bench, reach_4g5 at ss -2.38 %), not a logic fault, so the case is listed. The plan's fallback, a VCTRL preset from the last count error, has no path in the analog top, where PRESET ties VCTRL to VMID only, and a CTR preset would reach the ring only through the 5 us low-pass. Attempt 1, recorded: logic as built, 5.46 us at ss against 5 us.
+
+## Lint and synthesis
+
+`verilator --lint-only -Wall --top-module ecpll_logic rtl/*.sv` gives no warning. `yosys -p "read_slang rtl/*.sv --top ecpll_logic; synth -top ecpll_logic; stat"` builds with no error, warning or latch: 1280 generic cells, of which 172 are flip-flops with asynchronous reset or set. The flow has not been run on the logic yet.
+
+## Failures met
+
+**Register writes checked one cycle early.** The first bench read the state straight after the write cycle and found no restart and LOL not cleared. The restart and LOL-clear strobes are registered, so a write acts on the REF edge after the one that takes it. The bench's write task now returns after that edge.
+
+**Glitch on the counter's clear.** count_clear was first decoded from the two-bit window state, and it drives the counter's asynchronous reset. A decode can glitch when the state goes from flush (11) to idle (00) just after the count is read. count_clear is now a flip-flop of its own.
+
+**Counter held in clear.** When count_clear became a flop, one assignment in the tracking state lost its begin and end, so count_clear was set every cycle and every window counted zero after release (29 failed checks, LOCK never rose). Verilator's MISINDENT warning pointed at the line, and the block was fixed.
+
+**CTR step case counted from the wrong time.** The V1 case first restarted its counters after the trim and missed the step, which comes about 64 REF cycles after LOCK. It now counts from LOCK.
+
+**Count tie at N = 4.** At tt the search keeps band 13 (389.6 MHz at VMID) for 400 MHz though band 12 (407.0 MHz) is nearer, because both counts are 3 off 128 and a tie keeps the band that was counted first. The error is still within half a step plus two counts, and the loop locks at 0.427 V, so this is the expected quantisation and no change was made.
