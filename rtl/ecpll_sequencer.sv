@@ -3,7 +3,8 @@
 // ring cycles against 16*N (first three decisions) or 32*N (last two), then one more 32-cycle
 // count on the neighbouring band keeps the nearer of the two. The loop is then released together
 // with the divider reset, and count windows keep running while PERR is watched: LOCK rises after
-// 32 clear cycles, and LOL is sticky until a register write clears it.
+// 32 clear cycles once a count window has come within two counts, and LOL is sticky until a
+// register write clears it.
 module ecpll_sequencer #(
   parameter int BIAS_WAIT      = 30,   // REF cycles of bias settling and VCTRL preset
   parameter int LOCK_CYCLES    = 32,   // PERR clear before LOCK
@@ -56,6 +57,7 @@ module ecpll_sequencer #(
   logic [2:0] perr_run;
   logic [9:0] timer;
   logic       perr_q;
+  logic       window_good;
 
   // targets for the ratio in use
   logic [2:0]  ratio;
@@ -111,6 +113,7 @@ module ecpll_sequencer #(
       band_fail     <= 1'b0;
       lock_timeout  <= 1'b0;
       clear_cycles  <= '0;
+      window_good   <= 1'b0;
       perr_run      <= '0;
       timer         <= '0;
     end else if (restart) begin
@@ -133,6 +136,7 @@ module ecpll_sequencer #(
       band_fail     <= 1'b0;
       lock_timeout  <= 1'b0;
       clear_cycles  <= '0;
+      window_good   <= 1'b0;
       perr_run      <= '0;
       timer         <= '0;
     end else begin
@@ -251,12 +255,17 @@ module ecpll_sequencer #(
             if (clear_cycles != 6'(LOCK_CYCLES)) clear_cycles <= clear_cycles + 6'd1;
           end
 
+          if (window_done)
+            window_good <= !window_bad;
+
+          // LOCK also needs the last count window within the slack
           if (lol_set) begin
             lock         <= 1'b0;
             clear_cycles <= '0;
           end else if (window_bad)
             clear_cycles <= '0;
-          else if (!lock && !perr_q && clear_cycles == 6'(LOCK_CYCLES - 1)) begin
+          else if (!lock && !perr_q && clear_cycles == 6'(LOCK_CYCLES - 1) &&
+                   (window_good || window_done)) begin
             lock        <= 1'b1;
             locked_once <= 1'b1;
           end

@@ -441,6 +441,21 @@ module ecpll_tb;
     check(lol === 1'b0 && lock === 1'b1, "LOL set again or lock lost after clearing");
     end_case();
 
+    // loss of lock seen by the count windows alone, with PERR held low and the ring pushed
+    // beyond the reach of VCTRL
+    start_case("lol_from_count_window", TT);
+    lock_and_trim(5, case_start, lock_us);
+    force pfd.perr = 1'b0;
+    ring.kick = 0.90;
+    wait_ns(2000.0);
+    $display("  VCTRL %0.3f V with the ring 10 %% slow", vctrl);
+    check(lol === 1'b1 && lock_drops == 1, "a frequency error beyond the reach did not set LOL");
+    ring.kick = 1.0;
+    release pfd.perr;
+    wait_lock($realtime, 6.0, lock_us);
+    check(lock_us > 0.0, "LOCK did not return");
+    end_case();
+
     // ratio write after LOCK restarts the whole sequence (second reading, S2)
     start_case("ratio_after_lock", TT);
     write_reg(4'h0, 8'd1);

@@ -58,7 +58,7 @@ After reset, or after a write of the ratio, the sequencer starts again from the 
 | Band search | five successive-approximation decisions on BAND; windows of 16 REF cycles against 16 N for bits 4 to 2, 32 against 32 N for bits 1 and 0 | 3 x 19 + 2 x 35 | 1.27 us |
 | Neighbour check | one 32-cycle count on the band next to the last one counted; the nearer of the two to 32 N is kept | 35 | 0.35 us |
 | Release | PRESET off and RSTB high on the same REF edge | 1 | |
-| Lock | PERR clear for 32 REF cycles in a row, with 32-cycle count windows running; a window off by more than 2 restarts the 32 | 32 or more | |
+| Lock | PERR clear for 32 REF cycles in a row, with 32-cycle count windows running; the last window must be within 2 counts of 32 N, and a window off by more than 2 restarts the 32 | 32 or more | |
 | Clock enable | CLKEN rises with the first LOCK | | |
 | Trim | 8 REF cycles of wait, then 2 polarities x 6 decisions x (16 samples + 6 of wait) | 268 | 2.68 us |
 | Centring | from the first LOCK on | continuous | |
@@ -77,7 +77,7 @@ The counter counts CKR rising edges while its gate is high. The gate comes from 
 
 ### Lock and loss of lock
 
-PERR, VHI, VLO and DHI are all made on REF edges, so they are sampled without synchronisers. LOL is set, and LOCK falls, when PERR is set in four REF cycles in a row, when a 32-cycle count window is off 32 N by more than 2, or when a CTR step is due with CTR already at its end. LOL is also set with LOCK_TIMEOUT when LOCK has not risen 8 us after the start. After a loss of lock the loop keeps running, and LOCK rises again after 32 clear cycles, while LOL stays set until it is cleared.
+PERR, VHI, VLO and DHI are all made on REF edges, so they are sampled without synchronisers. LOL is set, and LOCK falls, when PERR is set in four REF cycles in a row, when a 32-cycle count window is off 32 N by more than 2, or when a CTR step is due with CTR already at its end. LOL is also set with LOCK_TIMEOUT when LOCK has not risen 8 us after the start. After a loss of lock the loop keeps running, and LOCK rises again after 32 clear cycles with a good count window, while LOL stays set until it is cleared.
 
 ### Trim
 
@@ -99,7 +99,7 @@ python3 benches/rtl.py      # work folder build/runs/rtl, or $SIGNOFF_DIR under 
 
 A case that is known to miss for a reason outside the logic is kept and printed with MISS instead of FAIL, and counted as listed_misses apart from failures.
 
-The figures below are from the models (not transistors), printed by `python3 benches/rtl.py` and by `signoff sim signoff/ecpll.toml rtl`: failures = 0, cases = 24, listed_misses = 1, reset_unknowns = 0, 29 to 37 s of CPU for the compiles and both runs. Lock times are from the start (reset or ratio write).
+The figures below are from the models (not transistors), printed by `python3 benches/rtl.py` and by `signoff sim signoff/ecpll.toml rtl`: failures = 0, cases = 25, listed_misses = 1, reset_unknowns = 0, 29 to 39 s of CPU for the compiles and both runs. Lock times are from the start (reset or ratio write).
 
 | Case | Corner of the models | What is checked | Result |
 |---|---|---|---|
@@ -112,6 +112,7 @@ The figures below are from the models (not transistors), printed by `python3 ben
 | band_edge_ss_n5 | ss, gain 0.8 | as above | listed miss: LOCK at 5.46 us with VCTRL at 0.490 V |
 | trim_fail | tt, untrimmed duty 63 % | TRIM_FAIL, TRIM at -31, READY low, CLKEN and LOCK high 2 us later | pass |
 | loss_of_lock | tt, N = 4 | a 3 % frequency kick for 0.5 us sets LOL once and drops LOCK; LOCK returns, LOL stays until the status write clears it | LOCK again 1.70 us after the kick |
+| lol_from_count_window | tt, PERR held low | the ring made 10 % slower for 2 us, beyond the reach of VCTRL: the count windows alone set LOL and drop LOCK; LOCK returns once the ring is restored | pass |
 | ratio_after_lock | tt, N = 4 then 5 | CLKEN low, PRESET on, RSTB low, CTR 128, TRIM and BAND at mid-scale, flags and timer cleared; new band, LOCK within 5 us of the write | LOCK 2.52 us after the write |
 | ratio_during_search | tt, N = 5 then 3 | search restarted at 1 us, band for 300 MHz, LOCK within 5 us of the write | LOCK 3.40 us after the write |
 | illegal_writes | tt | addresses 8 to 15, ratio 3, pump codes 0 and 32, read-only registers, a status write of bit 0: each sets BAD_WRITE and changes no register and no state; a legal pump-code write of another ratio | pass |
@@ -125,7 +126,7 @@ The ss band-edge case is the design review's worst release (R5) with the slow co
 
 ## Lint and synthesis
 
-`verilator --lint-only -Wall --top-module ecpll_logic rtl/*.sv` gives no warning. `yosys -p "read_slang rtl/*.sv --top ecpll_logic; synth -top ecpll_logic; stat"` builds with no error, warning or latch: 1280 generic cells, of which 172 are flip-flops with asynchronous reset or set. The flow has not been run on the logic yet.
+`verilator --lint-only -Wall --top-module ecpll_logic rtl/*.sv` gives no warning. `yosys -p "read_slang rtl/*.sv --top ecpll_logic; synth -top ecpll_logic; stat"` builds with no error, warning or latch: 1293 generic cells, of which 173 are flip-flops with asynchronous reset or set. The flow has not been run on the logic yet.
 
 ## Failures met
 
@@ -134,6 +135,8 @@ The ss band-edge case is the design review's worst release (R5) with the slow co
 **Glitch on the counter's clear.** count_clear was first decoded from the two-bit window state, and it drives the counter's asynchronous reset. A decode can glitch when the state goes from flush (11) to idle (00) just after the count is read. count_clear is now a flip-flop of its own.
 
 **Counter held in clear.** When count_clear became a flop, one assignment in the tracking state lost its begin and end, so count_clear was set every cycle and every window counted zero after release (29 failed checks, LOCK never rose). Verilator's MISINDENT warning pointed at the line, and the block was fixed.
+
+**LOCK back inside a bad window.** The case with PERR held low and the ring pushed beyond the reach showed LOL set but LOCK high again 32 cycles later, because a window is 35 cycles long and LOCK only watched PERR. LOCK now also needs the last count window within two counts.
 
 **CTR step case counted from the wrong time.** The V1 case first restarted its counters after the trim and missed the step, which comes about 64 REF cycles after LOCK. It now counts from LOCK.
 
