@@ -1,3 +1,4 @@
+import sys
 from pathlib import Path
 
 import pytest
@@ -79,3 +80,15 @@ def test_reset_figures():
         rtl.reset_figures("reset_checks = 0\nreset_unknowns = 0\n")
     with pytest.raises(rtl.BenchError):
         rtl.reset_figures("reset_checks = 3\nreset_unknowns = X\n")
+
+
+def test_missing_tool_fails(monkeypatch):
+    monkeypatch.setattr(rtl.shutil, "which", lambda tool: None)
+    with pytest.raises(rtl.BenchError, match="not found"):
+        rtl.main()
+
+
+def test_failed_tool_run_fails(tmp_path):
+    with pytest.raises(rtl.BenchError, match="exited with 3"):
+        rtl.run([sys.executable, "-c", "raise SystemExit(3)"], tmp_path, "tool.log")
+    assert rtl.run([sys.executable, "-c", "print('ok')"], tmp_path, "tool.log").strip() == "ok"
