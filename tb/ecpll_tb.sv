@@ -300,7 +300,6 @@ module ecpll_tb;
       from_ns = $realtime;
       if (ratio != 5) begin
         write_reg(4'h0, 8'(ratio - 3));
-        from_ns = $realtime;
       end
       lock_and_trim(ratio, from_ns, lock_us);
       check(ready === 1'b1, "READY is not high after the trim");
@@ -326,7 +325,6 @@ module ecpll_tb;
       from_ns = $realtime;
       if (ratio != 5) begin
         write_reg(4'h0, 8'(ratio - 3));
-        from_ns = $realtime;
       end
       if (nearest_error <= 14.0 / 256.0) begin
         lock_and_trim(ratio, from_ns, lock_us);
@@ -384,7 +382,6 @@ module ecpll_tb;
       from_ns = $realtime;
       if (ratio != 5) begin
         write_reg(4'h0, 8'(ratio - 3));
-        from_ns = $realtime;
       end
       lock_and_trim(ratio, from_ns, lock_us);
       check(band == code || band == code + 1, "band is neither of the two around the target");
@@ -421,8 +418,8 @@ module ecpll_tb;
 
     // loss of lock and its clearing
     start_case("loss_of_lock", TT);
-    write_reg(4'h0, 8'd1);
     from_ns = $realtime;
+    write_reg(4'h0, 8'd1);
     lock_and_trim(4, from_ns, lock_us);
     ring.kick = 1.03;
     wait_ns(500.0);
@@ -458,8 +455,8 @@ module ecpll_tb;
 
     // ratio write after LOCK restarts the whole sequence (second reading, S2)
     start_case("ratio_after_lock", TT);
-    write_reg(4'h0, 8'd1);
     from_ns = $realtime;
+    write_reg(4'h0, 8'd1);
     lock_and_trim(4, from_ns, lock_us);
     check(ready === 1'b1, "READY not high before the write");
     t_write = $realtime;

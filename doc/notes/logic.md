@@ -99,21 +99,21 @@ python3 benches/rtl.py      # work folder build/runs/rtl, or $SIGNOFF_DIR under 
 
 A case that is known to miss for a reason outside the logic is kept and printed with MISS instead of FAIL, and counted as listed_misses apart from failures.
 
-The figures below are from the models (not transistors), printed by `python3 benches/rtl.py` and by `signoff sim signoff/ecpll.toml rtl`: failures = 0, cases = 25, listed_misses = 1, reset_unknowns = 0, 29 to 39 s of CPU for the compiles and both runs. Lock times are from the start (reset or ratio write).
+The figures below are from the models (not transistors), printed by `python3 benches/rtl.py` and by `signoff sim signoff/ecpll.toml rtl`: failures = 0, cases = 25, listed_misses = 1, reset_unknowns = 0, about 30 to 39 s of CPU for the compiles and both runs. Lock times are from the start (reset or ratio write).
 
 | Case | Corner of the models | What is checked | Result |
 |---|---|---|---|
-| startup_n3, _n4, _n5 | tt | band within half a step plus two counts of the target, LOCK within 5 us, CLKEN at LOCK, trim within 6 us, duty within a step of the best code, lock held 3 us | LOCK 3.30, 3.10, 2.62 us; bands 20, 13, 8; worst phase error after LOCK 48 ps, no PERR |
-| startup_ss_n3 to _n5 | ss | as above, with 59 % untrimmed duty | LOCK 2.82, 2.79, 3.40 us; trimmed |
-| startup_ff_n3 to _n5 | ff | as above, or BAND_FAIL where no band is within the reach | N = 3: the slowest band is 12.3 % above 300 MHz, BAND_FAIL; LOCK 2.96, 2.88 us at N = 4, 5 |
+| startup_n3, _n4, _n5 | tt | band within half a step plus two counts of the target, LOCK within 5 us, CLKEN at LOCK, trim within 6 us, duty within a step of the best code, lock held 3 us | LOCK 3.33, 3.12, 2.62 us; bands 20, 13, 8; worst phase error after LOCK 48 ps, no PERR |
+| startup_ss_n3 to _n5 | ss | as above, with 59 % untrimmed duty | LOCK 2.85, 2.81, 3.40 us; trimmed |
+| startup_ff_n3 to _n5 | ff | as above, or BAND_FAIL where no band is within the reach | N = 3: the slowest band is 12.3 % above 300 MHz, BAND_FAIL; LOCK 2.98, 2.88 us at N = 4, 5 |
 | below_lowest_band | tt, ring x 1.6 | BAND_FAIL, band 31, loop preset, no CLKEN; a ratio write clears the timers (no LOCK_TIMEOUT 8 us after reset), LOCK_TIMEOUT and LOL 8 us after the write | pass |
 | above_highest_band | tt, ring x 0.5 | BAND_FAIL, band 0, LOCK_TIMEOUT and LOL at 8 us | pass |
-| band_edge_n3, _n5 | tt, gain 0.8 | target at the geometric mean of the two bands of the largest step near it, LOCK within 5 us | LOCK 2.93 and 3.58 us, VCTRL 0.394 and 0.252 V at LOCK |
+| band_edge_n3, _n5 | tt, gain 0.8 | target at the geometric mean of the two bands of the largest step near it, LOCK within 5 us | LOCK 2.96 and 3.58 us, VCTRL 0.394 and 0.252 V at LOCK |
 | band_edge_ss_n5 | ss, gain 0.8 | as above | listed miss: LOCK at 5.46 us with VCTRL at 0.490 V |
 | trim_fail | tt, untrimmed duty 63 % | TRIM_FAIL, TRIM at -31, READY low, CLKEN and LOCK high 2 us later | pass |
 | loss_of_lock | tt, N = 4 | a 3 % frequency kick for 0.5 us sets LOL once and drops LOCK; LOCK returns, LOL stays until the status write clears it | LOCK again 1.70 us after the kick |
 | lol_from_count_window | tt, PERR held low | the ring made 10 % slower for 2 us, beyond the reach of VCTRL: the count windows alone set LOL and drop LOCK; LOCK returns once the ring is restored | pass |
-| ratio_after_lock | tt, N = 4 then 5 | CLKEN low, PRESET on, RSTB low, CTR 128, TRIM and BAND at mid-scale, flags and timer cleared; new band, LOCK within 5 us of the write | LOCK 2.52 us after the write |
+| ratio_after_lock | tt, N = 4 then 5 | CLKEN low, PRESET on, RSTB low, CTR 128, TRIM and BAND at mid-scale, flags and timer cleared; new band, LOCK within 5 us of the write | LOCK 2.73 us after the write |
 | ratio_during_search | tt, N = 5 then 3 | search restarted at 1 us, band for 300 MHz, LOCK within 5 us of the write | LOCK 3.40 us after the write |
 | illegal_writes | tt | addresses 8 to 15, ratio 3, pump codes 0 and 32, read-only registers, a status write of bit 0: each sets BAD_WRITE and changes no register and no state; a legal pump-code write of another ratio | pass |
 | detector_ss_stopped_clock | tt loop, ss detector and duty | trim from a stopped clock at the ss RC with 59 % untrimmed duty | TRIM -27, 50.08 % |
