@@ -75,6 +75,8 @@ BAND_FAIL is set when the kept count is further from 32 N than the reach of a ba
 
 The counter counts CKR rising edges while its gate is high. The gate comes from a REF flip-flop and is brought into the CKR domain by two flip-flops, so both ends of the window are delayed alike and the count is 16 N or 32 N within one count. The counter is cleared asynchronously by a REF flip-flop (count_clear) while the gate is low, and it is read two REF cycles after the gate falls. By then the synchroniser has passed the closing edge for any ring above 100 MHz (the slowest band is 143 MHz at ss), so the read is a false path for timing. A ring that has stopped counts zero, which ends the search at code 0 with BAND_FAIL.
 
+The clear is released on the same REF edge that opens the gate. The first CKR edge after it cannot count, because the gate is still two flip-flops away, so a recovery violation at that edge changes nothing. For timing, CKR is a clock of its own, asynchronous to REF, and it runs up to the fastest band: 914 MHz at tt, 607 MHz at ss and 1358 MHz at ff (ring bench spans). The CKR domain holds only the two synchroniser flip-flops and the 10-bit saturating counter.
+
 ### Lock and loss of lock
 
 PERR, VHI, VLO and DHI are all made on REF edges, so they are sampled without synchronisers. LOL is set, and LOCK falls, when PERR is set in four REF cycles in a row, when a 32-cycle count window is off 32 N by more than 2, or when a CTR step is due with CTR already at its end. LOL is also set with LOCK_TIMEOUT when LOCK has not risen 8 us after the start. After a loss of lock the loop keeps running, and LOCK rises again after 32 clear cycles with a good count window, while LOL stays set until it is cleared.
