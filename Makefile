@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlists demo test unit signoff loop-full plots clean
+.PHONY: all setup netlists demo test unit rtl signoff loop-full plots clean
 
 all: netlists
 
@@ -33,6 +33,10 @@ demo: setup netlists
 
 unit: setup
 	$(PY) -m pytest -q tests
+
+# logic bench around the real-number models, and the reset test
+rtl: setup
+	$(PY) benches/rtl.py
 
 test: netlists unit
 	signoff run signoff/ecpll.toml
