@@ -4,95 +4,135 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=VCTRL}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=IRING}
-C {opin.sym} -200 80 0 0 {name=p3 lab=VBP}
-C {opin.sym} -200 120 0 0 {name=p4 lab=VBN}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=VSS}
-C {asap7/pfet.sym} 200 0 0 0 {name=N1 model=pmos_lvt l=40n nfin=4 nf=1 m=4}
-C {lab_pin.sym} 220 -30 0 0 {name=l0_d sig_type=std_logic lab=IRING}
-C {lab_pin.sym} 180 0 0 0 {name=l0_g sig_type=std_logic lab=IRING}
-C {lab_pin.sym} 220 30 0 0 {name=l0_s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 0 0 0 {name=l0_b sig_type=std_logic lab=VDD}
-T {16 fins hold IRING near 0.37 V for the bias sink} 240 40 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 500 0 0 0 {name=N2 model=pmos_lvt l=40n nfin=4 nf=1 m=32}
-C {lab_pin.sym} 520 -30 0 0 {name=l1_d sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 480 0 0 0 {name=l1_g sig_type=std_logic lab=IRING}
-C {lab_pin.sym} 520 30 0 0 {name=l1_s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 0 0 0 {name=l1_b sig_type=std_logic lab=VDD}
-T {fixed part, 8 x IRING} 540 40 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 800 0 0 0 {name=N3 model=nmos_lvt l=40n nfin=4 nf=1 m=4}
-C {lab_pin.sym} 820 -30 0 0 {name=l2_d sig_type=std_logic lab=DN}
-C {lab_pin.sym} 780 0 0 0 {name=l2_g sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 820 30 0 0 {name=l2_s sig_type=std_logic lab=SN}
-C {lab_pin.sym} 820 0 0 0 {name=l2_b sig_type=std_logic lab=VSS}
-T {rising half of the V-to-I} 840 40 0 0 0.2 0.2 {}
-C {res.sym} 1100 0 0 0 {name=R1 value=\{14k*rspread\} m=1}
-C {lab_pin.sym} 1100 -30 0 0 {name=l3_P sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1100 30 0 0 {name=l3_M sig_type=std_logic lab=VSS}
-T {degeneration, sets Kvco with R2 and tracks IREF} 1140 40 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1400 0 0 0 {name=N4 model=pmos_lvt l=40n nfin=4 nf=1 m=2}
-C {lab_pin.sym} 1420 -30 0 0 {name=l4_d sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1380 0 0 0 {name=l4_g sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1420 30 0 0 {name=l4_s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 0 0 0 {name=l4_b sig_type=std_logic lab=VDD}
-T {diode of the rising half} 1440 40 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1700 0 0 0 {name=N5 model=pmos_lvt l=40n nfin=4 nf=1 m=4}
-C {lab_pin.sym} 1720 -30 0 0 {name=l5_d sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1680 0 0 0 {name=l5_g sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1720 30 0 0 {name=l5_s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1720 0 0 0 {name=l5_b sig_type=std_logic lab=VDD}
-T {adds twice the rising half to VBN} 1740 40 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 200 200 0 0 {name=N6 model=pmos_lvt l=40n nfin=4 nf=1 m=4}
-C {lab_pin.sym} 220 170 0 0 {name=l6_d sig_type=std_logic lab=DP}
-C {lab_pin.sym} 180 200 0 0 {name=l6_g sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 220 230 0 0 {name=l6_s sig_type=std_logic lab=SP}
-C {lab_pin.sym} 220 200 0 0 {name=l6_b sig_type=std_logic lab=VDD}
-T {falling half of the V-to-I} 240 240 0 0 0.2 0.2 {}
-C {res.sym} 500 200 0 0 {name=R2 value=\{14k*rspread\} m=1}
-C {lab_pin.sym} 500 170 0 0 {name=l7_P sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 500 230 0 0 {name=l7_M sig_type=std_logic lab=SP}
-T {degeneration, sets Kvco with R1 and tracks IREF} 540 240 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 800 200 0 0 {name=N7 model=nmos_lvt l=40n nfin=4 nf=1 m=2}
-C {lab_pin.sym} 820 170 0 0 {name=l8_d sig_type=std_logic lab=DP}
-C {lab_pin.sym} 780 200 0 0 {name=l8_g sig_type=std_logic lab=DP}
-C {lab_pin.sym} 820 230 0 0 {name=l8_s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 200 0 0 {name=l8_b sig_type=std_logic lab=VSS}
-T {diode of the falling half} 840 240 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1100 200 0 0 {name=N8 model=nmos_lvt l=40n nfin=4 nf=1 m=4}
-C {lab_pin.sym} 1120 170 0 0 {name=l9_d sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1080 200 0 0 {name=l9_g sig_type=std_logic lab=DP}
-C {lab_pin.sym} 1120 230 0 0 {name=l9_s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 200 0 0 {name=l9_b sig_type=std_logic lab=VSS}
-T {takes twice the falling half from VBN} 1140 240 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1400 200 0 0 {name=N9 model=nmos_lvt l=40n nfin=4 nf=1 m=4}
-C {lab_pin.sym} 1420 170 0 0 {name=l10_d sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1380 200 0 0 {name=l10_g sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1420 230 0 0 {name=l10_s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 200 0 0 {name=l10_b sig_type=std_logic lab=VSS}
-T {1:48 reference of the starve NMOS} 1440 240 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1700 200 0 0 {name=N10 model=nmos_lvt l=40n nfin=4 nf=1 m=4}
-C {lab_pin.sym} 1720 170 0 0 {name=l11_d sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1680 200 0 0 {name=l11_g sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1720 230 0 0 {name=l11_s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1720 200 0 0 {name=l11_b sig_type=std_logic lab=VSS}
-T {copies the total to the PMOS side} 1740 240 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 200 400 0 0 {name=N11 model=pmos_lvt l=40n nfin=4 nf=1 m=4}
-C {lab_pin.sym} 220 370 0 0 {name=l12_d sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 180 400 0 0 {name=l12_g sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 220 430 0 0 {name=l12_s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 400 0 0 {name=l12_b sig_type=std_logic lab=VDD}
-T {1:48 reference of the starve PMOS} 240 440 0 0 0.2 0.2 {}
-C {capa.sym} 500 400 0 0 {name=C1 value=\{0.15f*wire*cspread\} m=1}
-C {lab_pin.sym} 500 370 0 0 {name=l13_p sig_type=std_logic lab=SN}
-C {lab_pin.sym} 500 430 0 0 {name=l13_m sig_type=std_logic lab=VSS}
-C {capa.sym} 800 400 0 0 {name=C2 value=\{0.15f*wire*cspread\} m=1}
-C {lab_pin.sym} 800 370 0 0 {name=l14_p sig_type=std_logic lab=DN}
-C {lab_pin.sym} 800 430 0 0 {name=l14_m sig_type=std_logic lab=VSS}
-C {capa.sym} 1100 400 0 0 {name=C3 value=\{0.15f*wire*cspread\} m=1}
-C {lab_pin.sym} 1100 370 0 0 {name=l15_p sig_type=std_logic lab=SP}
-C {lab_pin.sym} 1100 430 0 0 {name=l15_m sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 400 0 0 {name=C4 value=\{0.15f*wire*cspread\} m=1}
-C {lab_pin.sym} 1400 370 0 0 {name=l16_p sig_type=std_logic lab=DP}
-C {lab_pin.sym} 1400 430 0 0 {name=l16_m sig_type=std_logic lab=VSS}
+T {Ring bias and V-to-I: VBN carries a fixed part, a part that rises with VDD, and the difference of two degenerated converters} -300 -460 0 0 0.35 0.35 {}
+T {The VDD part (R3) lowers the gain where the switches are strong (ff, high VDD), so Kvco/f holds over corners.} -300 -420 0 0 0.2 0.2 {}
+N -300 -300 20 -300 {lab=VDD}
+N 20 -300 220 -300 {lab=VDD}
+N 220 -300 420 -300 {lab=VDD}
+N 420 -300 620 -300 {lab=VDD}
+N 620 -300 820 -300 {lab=VDD}
+N 820 -300 1220 -300 {lab=VDD}
+N 1220 -300 1420 -300 {lab=VDD}
+N 20 -300 20 -230 {lab=VDD}
+N 220 -300 220 -230 {lab=VDD}
+N 420 -300 420 -230 {lab=VDD}
+N 620 -300 620 -230 {lab=VDD}
+N 820 -300 820 -260 {lab=VDD}
+N 1220 -300 1220 -130 {lab=VDD}
+N 1420 -300 1420 -130 {lab=VDD}
+N -300 300 1020 300 {lab=VSS}
+N 1020 300 1220 300 {lab=VSS}
+N 1220 300 1420 300 {lab=VSS}
+N 1020 230 1020 300 {lab=VSS}
+N 1220 230 1220 300 {lab=VSS}
+N 1420 230 1420 300 {lab=VSS}
+N -300 -150 -40 -150 {lab=IRING}
+N -40 -150 20 -150 {lab=IRING}
+N 20 -170 20 -150 {lab=IRING}
+N -40 -200 -40 -150 {lab=IRING}
+N -40 -200 -20 -200 {lab=IRING}
+N 20 -150 160 -150 {lab=IRING}
+N 160 -150 160 -200 {lab=IRING}
+N 160 -200 180 -200 {lab=IRING}
+N 220 -170 220 100 {lab=VBN}
+N 420 -170 420 -150 {lab=DN}
+N 420 -150 420 -130 {lab=DN}
+N 420 -150 360 -150 {lab=DN}
+N 360 -150 360 -200 {lab=DN}
+N 360 -200 380 -200 {lab=DN}
+N 420 -150 480 -150 {lab=DN}
+N 480 -150 540 -150 {lab=DN}
+N 540 -150 540 -200 {lab=DN}
+N 540 -200 580 -200 {lab=DN}
+N 420 -70 480 -70 {lab=SN}
+N 620 -170 620 100 {lab=VBN}
+N -300 -100 340 -100 {lab=VCTRL}
+N 340 -100 380 -100 {lab=VCTRL}
+N 340 -100 340 -270 {lab=VCTRL}
+N 340 -270 740 -270 {lab=VCTRL}
+N 740 -270 740 -170 {lab=VCTRL}
+N 740 -170 780 -170 {lab=VCTRL}
+N 820 -200 880 -200 {lab=SP}
+N 820 -140 820 -125 {lab=DP}
+N 820 -125 820 -110 {lab=DP}
+N 820 -125 880 -125 {lab=DP}
+N 820 -125 760 -125 {lab=DP}
+N 760 -125 760 -80 {lab=DP}
+N 760 -80 780 -80 {lab=DP}
+N 760 -80 760 200 {lab=DP}
+N 760 200 980 200 {lab=DP}
+N 1020 170 1020 100 {lab=VBN}
+N 220 100 620 100 {lab=VBN}
+N 620 100 1020 100 {lab=VBN}
+N 1020 100 1220 100 {lab=VBN}
+N 1220 100 1360 100 {lab=VBN}
+N 1360 100 1600 100 {lab=VBN}
+N 1220 -70 1220 100 {lab=VBN}
+N 1220 170 1220 140 {lab=VBN}
+N 1220 140 1220 100 {lab=VBN}
+N 1220 140 1160 140 {lab=VBN}
+N 1160 140 1160 200 {lab=VBN}
+N 1160 200 1180 200 {lab=VBN}
+N 1360 100 1360 200 {lab=VBN}
+N 1360 200 1380 200 {lab=VBN}
+N 1420 170 1420 0 {lab=VBP}
+N 1420 0 1420 -70 {lab=VBP}
+N 1420 0 1340 0 {lab=VBP}
+N 1340 0 1340 -100 {lab=VBP}
+N 1340 -100 1380 -100 {lab=VBP}
+N 1420 0 1600 0 {lab=VBP}
+C {ipin.sym} -300 -100 0 0 {name=p1 lab=VCTRL}
+C {iopin.sym} -300 -150 2 0 {name=p2 lab=IRING}
+C {opin.sym} 1600 0 0 0 {name=p3 lab=VBP}
+C {opin.sym} 1600 100 0 0 {name=p4 lab=VBN}
+C {iopin.sym} -300 -300 2 0 {name=p5 lab=VDD}
+C {iopin.sym} -300 300 2 0 {name=p6 lab=VSS}
+C {asap7/pfet.sym} 0 -200 2 1 {name=N1 model=pmos_lvt l=40n nfin=4 nf=1 m=4}
+C {lab_pin.sym} 20 -200 2 0 {name=l1 lab=VDD}
+T {16 fins: holds IRING near 0.39 V for the bias sink} -260 -250 0 0 0.18 0.18 {}
+C {asap7/pfet.sym} 200 -200 2 1 {name=N2 model=pmos_lvt l=40n nfin=4 nf=1 m=11}
+C {lab_pin.sym} 220 -200 2 0 {name=l2 lab=VDD}
+T {fixed part, 2.75 x IRING} 240 -250 0 0 0.18 0.18 {}
+C {asap7/pfet.sym} 400 -200 2 1 {name=N4 model=pmos_lvt l=40n nfin=4 nf=1 m=2}
+C {lab_pin.sym} 420 -200 2 0 {name=l3 lab=VDD}
+T {diode of the rising half} 440 -250 0 0 0.18 0.18 {}
+C {asap7/nfet.sym} 400 -100 0 0 {name=N3 model=nmos_lvt l=40n nfin=4 nf=1 m=16}
+C {lab_pin.sym} 420 -100 2 0 {name=l4 lab=VSS}
+T {64 fins: low Vgs leaves R1 most of the swing} 250 -60 0 0 0.18 0.18 {}
+C {res.sym} 420 -40 0 0 {name=R1 value=\{26k*rspread\} m=1}
+C {lab_pin.sym} 420 -10 0 0 {name=l5 lab=VSS}
+T {sets the gain with R2, tracks IREF} 300 10 0 0 0.18 0.18 {}
+C {capa.sym} 480 -120 0 0 {name=C2 value=\{0.15f*wire*cspread\} m=1}
+C {lab_pin.sym} 480 -90 0 0 {name=l6 lab=VSS}
+C {capa.sym} 480 -40 0 0 {name=C1 value=\{0.15f*wire*cspread\} m=1}
+C {lab_pin.sym} 480 -10 0 0 {name=l7 lab=VSS}
+C {asap7/pfet.sym} 600 -200 2 1 {name=N5 model=pmos_lvt l=40n nfin=4 nf=1 m=2}
+C {lab_pin.sym} 620 -200 2 0 {name=l8 lab=VDD}
+T {adds the rising half to VBN} 640 -250 0 0 0.18 0.18 {}
+C {res.sym} 820 -230 0 0 {name=R2 value=\{26k*rspread\} m=1}
+T {sets the gain with R1, tracks IREF} 860 -270 0 0 0.18 0.18 {}
+C {asap7/pfet.sym} 800 -170 2 1 {name=N6 model=pmos_lvt l=40n nfin=4 nf=1 m=32}
+C {lab_pin.sym} 820 -170 2 0 {name=l9 lab=VDD}
+T {128 fins: keeps the falling half alive at VCTRL 0.42 V, ss and -40 C} 900 -180 0 0 0.18 0.18 {}
+C {capa.sym} 880 -170 0 0 {name=C3 value=\{0.15f*wire*cspread\} m=1}
+C {lab_pin.sym} 880 -140 0 0 {name=l10 lab=VSS}
+C {asap7/nfet.sym} 800 -80 0 0 {name=N7 model=nmos_lvt l=40n nfin=4 nf=1 m=2}
+C {lab_pin.sym} 820 -80 2 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 820 -50 0 0 {name=l12 lab=VSS}
+T {diode of the falling half} 840 -60 0 0 0.18 0.18 {}
+C {capa.sym} 880 -95 0 0 {name=C4 value=\{0.15f*wire*cspread\} m=1}
+C {lab_pin.sym} 880 -65 0 0 {name=l13 lab=VSS}
+C {asap7/nfet.sym} 1000 200 0 0 {name=N8 model=nmos_lvt l=40n nfin=4 nf=1 m=2}
+C {lab_pin.sym} 1020 200 2 0 {name=l14 lab=VSS}
+T {takes the falling half from VBN} 900 240 0 0 0.18 0.18 {}
+C {res.sym} 1220 -100 0 0 {name=R3 value=\{8.2k*rspread\} m=1}
+T {VDD part: about 36 uA at tt, 27 uA at ss, 50 uA at ff} 1240 -160 0 0 0.18 0.18 {}
+C {asap7/nfet.sym} 1200 200 0 0 {name=N9 model=nmos_lvt l=40n nfin=4 nf=1 m=4}
+C {lab_pin.sym} 1220 200 2 0 {name=l15 lab=VSS}
+T {1:48 reference of the starve NMOS} 1100 250 0 0 0.18 0.18 {}
+C {asap7/nfet.sym} 1400 200 0 0 {name=N10 model=nmos_lvt l=40n nfin=4 nf=1 m=4}
+C {lab_pin.sym} 1420 200 2 0 {name=l16 lab=VSS}
+T {copies VBN to the PMOS side} 1440 230 0 0 0.18 0.18 {}
+C {asap7/pfet.sym} 1400 -100 2 1 {name=N11 model=pmos_lvt l=40n nfin=4 nf=1 m=4}
+C {lab_pin.sym} 1420 -100 2 0 {name=l17 lab=VDD}
+T {1:48 reference of the starve PMOS} 1440 -150 0 0 0.18 0.18 {}
