@@ -74,3 +74,43 @@ def lock_point(f020, f035, f050, target):
     vlock = float(roots[0])
     kvco = 2 * a * vlock + b
     return code, vlock, float(kvco), float(kvco / target)
+
+
+def tap_frequency(t, taps, level, start, stop):
+    """Frequency from every whole period of every tap between start and stop.
+
+    A period runs from one rising crossing of a tap to its next, so with nine taps a whole
+    period fits in little more than one period of time."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 3 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise BandError("time must be 1-D, finite and strictly increasing")
+    periods = []
+    for tap in taps:
+        v = np.asarray(tap, dtype=float)
+        if v.shape != t.shape or not np.all(np.isfinite(v)):
+            raise BandError("each tap must be finite and as long as time")
+        above = v > level
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+        edges = t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+        edges = edges[(edges >= start) & (edges <= stop)]
+        periods.extend(np.diff(edges))
+    if not periods:
+        raise BandError(f"no whole period between {start:.3e} and {stop:.3e} s")
+    return 1 / float(np.mean(periods))
+
+
+def kvco_per_f(v_low, f_low, v_high, f_high):
+    """Kvco/f (1/V) from two nearby points, taken at their mid-voltage."""
+    if not v_high > v_low:
+        raise BandError("the second point must be at the higher VCTRL")
+    if not (np.isfinite(f_low) and np.isfinite(f_high) and f_low > 0 and f_high > 0):
+        raise BandError("frequencies must be finite and positive")
+    return float((f_high - f_low) / (v_high - v_low) / np.sqrt(f_low * f_high))
+
+
+def nearest_band(f035, target):
+    """Band whose VMID frequency is nearest target."""
+    mid = np.asarray(f035, dtype=float)
+    if mid.ndim != 1 or mid.size < 1 or not np.all(np.isfinite(mid)):
+        raise BandError("VMID frequencies must be a finite 1-D list")
+    return int(np.argmin(np.abs(mid - target)))

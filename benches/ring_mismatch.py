@@ -66,7 +66,8 @@ def main():
             f"Xn{k} y{k} z{k} vbp vbn {bits} vdd 0 ring_stage",
             f"Xt{k} y{k} t{k} vdd 0 ring_tap_mc {tp}",
             f"Xa{k} y{k} w{k} vdd 0 ring_tap",
-            f"Xl{k} t{k} vdd 0 ring_load",
+            f"Cl{k} t{k} 0 {{6.3f*cspread}}",
+            f"Cwt{k} t{k} 0 {{1f*wire*cspread}}",
             f"Cw{k} w{k} 0 {{2f*cspread}}",
         ] + [f"C{net}{k} {net}{k} 0 {{0.15f*wire*cspread}}" for net in ("a", "y", "z", "pt", "pa")]
         vectors += [f"v(a{k})", f"v(y{k})", f"v(t{k})"]

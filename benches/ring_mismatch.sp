@@ -18,18 +18,10 @@ Vb2 b2 0 {@B2@*vdd}
 Vb3 b3 0 {@B3@*vdd}
 Vb4 b4 0 {@B4@*vdd}
 
-* input edge, 20 ps ramps into a kit-device inverter
+* input edge, 20 ps ramps into a kit-device inverter sized for 21 shaping stages
 Vin src 0 pwl(0 0 100p 0 120p {vdd} 1.6n {vdd} 1.62n 0)
-Nin1 drv src 0 0 nmos_lvt l=20n nfin=4 nf=1 m=4
-Nin2 drv src vdd vdd pmos_lvt l=20n nfin=4 nf=1 m=4
-
-* combiner NAND2 input, kit device gates
-.subckt ring_load IN VDD VSS
-N1 OUT IN VSS VSS nmos_lvt l=20n nfin=4 nf=1 m=2
-N2 OUT IN VDD VDD pmos_lvt l=20n nfin=4 nf=1 m=2
-C1 IN VSS {1f*cspread}
-C2 OUT VSS {0.15f*wire*cspread}
-.ends
+Nin1 drv src 0 0 nmos_lvt l=20n nfin=4 nf=1 m=24
+Nin2 drv src vdd vdd pmos_lvt l=20n nfin=4 nf=1 m=24
 
 * one chain per seed: shaping stage, stage under test, next stage, taps
 @CHAINS@

@@ -1,15 +1,7 @@
-ring oscillator, one band with VCTRL stepped through three levels
+ring oscillator, one band with VCTRL stepped through its levels
 .include header.spice
 .include cells.spice
 .include blocks/ring.sp
-
-* combiner NAND2 input, kit device gates
-.subckt ring_load IN VDD VSS
-N1 OUT IN VSS VSS nmos_lvt l=20n nfin=4 nf=1 m=2
-N2 OUT IN VDD VDD pmos_lvt l=20n nfin=4 nf=1 m=2
-C1 IN VSS {1f*cspread}
-C2 OUT VSS {0.15f*wire*cspread}
-.ends
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -17,7 +9,7 @@ Iref vdd bref {20u/rspread}
 Nref bref bref 0 0 nmos_lvt l=40n nfin=4 nf=1 m=2
 Nsink iring bref 0 0 nmos_lvt l=40n nfin=4 nf=1 m=2
 Cref bref 0 {100f*cspread}
-Vctrl vsrc 0 pwl(0 @V1@ @T1@ @V1@ {@T1@+0.2n} @V2@ @T2@ @V2@ {@T2@+0.2n} @V3@)
+Vctrl vsrc 0 pwl(@VCTRL_PWL@)
 
 * VCTRL through the filter's shunt capacitor, so the ring sees no source corner
 Rctrl vsrc vctrl {200*rspread}
@@ -36,25 +28,39 @@ Vb4 bs4 0 {@B4@*vdd}
 Rb4 bs4 b4 {1k*rspread}
 
 Xring vctrl iring b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 t5 t6 t7 t8 ckdiv vdd 0 ring
-Xl0 t0 vdd 0 ring_load
-Xl1 t1 vdd 0 ring_load
-Xl2 t2 vdd 0 ring_load
-Xl3 t3 vdd 0 ring_load
-Xl4 t4 vdd 0 ring_load
-Xl5 t5 vdd 0 ring_load
-Xl6 t6 vdd 0 ring_load
-Xl7 t7 vdd 0 ring_load
-Xl8 t8 vdd 0 ring_load
+
+* combiner inputs, 6.3 fF a tap as measured on the combiner, and the 1 fF tap wire
+Cl0 t0 0 {6.3f*cspread}
+Cl1 t1 0 {6.3f*cspread}
+Cl2 t2 0 {6.3f*cspread}
+Cl3 t3 0 {6.3f*cspread}
+Cl4 t4 0 {6.3f*cspread}
+Cl5 t5 0 {6.3f*cspread}
+Cl6 t6 0 {6.3f*cspread}
+Cl7 t7 0 {6.3f*cspread}
+Cl8 t8 0 {6.3f*cspread}
+Cw0 t0 0 {1f*wire*cspread}
+Cw1 t1 0 {1f*wire*cspread}
+Cw2 t2 0 {1f*wire*cspread}
+Cw3 t3 0 {1f*wire*cspread}
+Cw4 t4 0 {1f*wire*cspread}
+Cw5 t5 0 {1f*wire*cspread}
+Cw6 t6 0 {1f*wire*cspread}
+Cw7 t7 0 {1f*wire*cspread}
+Cw8 t8 0 {1f*wire*cspread}
 Cdiv ckdiv 0 {2f*cspread}
 
-* kick the ring off its metastable point
-.ic v(xring.r0)=0 v(xring.r1)={vdd}
-
-.options rshunt=1e9 itl1=1000 itl2=1000
+* No .ic kick: holding two nodes apart stops the operating point at ff, and the ring
+* leaves its metastable point within about 2 ns on its own. The operating point at -40 C
+* needs the bias lines guessed.
+.nodeset v(bref)=0.3 v(iring)=0.35 v(xring.vbn)=0.42 v(xring.vbp)=0.25
+.nodeset v(xring.r0)=0.34 v(xring.r1)=0.34 v(xring.r2)=0.34 v(xring.r3)=0.34 v(xring.r4)=0.34
+.nodeset v(xring.r5)=0.34 v(xring.r6)=0.34 v(xring.r7)=0.34 v(xring.r8)=0.34
+.options rshunt=@RSHUNT@ itl1=1000 itl2=1000
 .control
 option method=trap
 tran @STEP@ @TSTOP@
-wrdata ring_osc.txt v(t0) v(ckdiv) i(vdd) v(vctrl)
+wrdata ring_osc.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) i(vdd) v(vctrl)
 echo ECPLL_RUN_FINISHED
 .endc
 .end

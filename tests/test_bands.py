@@ -97,3 +97,58 @@ def test_empty_raises():
         bands.cover_pct([], [], [], 520.0)
     with pytest.raises(bands.BandError):
         bands.overlap_pct(np.array([]), np.array([]), np.array([]))
+
+
+def _taps(period, phases, stop=10e-9, points=20001):
+    t = np.linspace(0, stop, points)
+    return t, [np.sin(2 * np.pi * (t / period - p)) for p in phases]
+
+
+def test_tap_frequency_known_answer():
+    # 2 ns period, nine taps a ninth of a period apart
+    t, taps = _taps(2e-9, [k / 9 for k in range(9)])
+    assert bands.tap_frequency(t, taps, 0.0, 1e-9, 9e-9) == pytest.approx(500e6, rel=1e-4)
+
+
+def test_tap_frequency_needs_little_more_than_one_period():
+    # 2.3 ns of window on a 2 ns ring: one tap alone could miss a whole period
+    t, taps = _taps(2e-9, [k / 9 for k in range(9)])
+    assert bands.tap_frequency(t, taps, 0.0, 3.05e-9, 5.35e-9) == pytest.approx(500e6, rel=1e-4)
+
+
+def test_tap_frequency_no_whole_period_raises():
+    t, taps = _taps(2e-9, [0.0])
+    with pytest.raises(bands.BandError):
+        bands.tap_frequency(t, taps, 0.0, 3.1e-9, 4.9e-9)
+
+
+def test_tap_frequency_garbled_input_raises():
+    t, taps = _taps(2e-9, [0.0, 0.5])
+    taps[1] = taps[1][:-1]
+    with pytest.raises(bands.BandError):
+        bands.tap_frequency(t, taps, 0.0, 1e-9, 9e-9)
+    t2, taps2 = _taps(2e-9, [0.0])
+    taps2[0][100] = np.nan
+    with pytest.raises(bands.BandError):
+        bands.tap_frequency(t2, taps2, 0.0, 1e-9, 9e-9)
+
+
+def test_kvco_per_f_known_answer_and_sign():
+    # 400 to 410 MHz over 40 mV: 250 MHz/V at sqrt(400*410) MHz
+    expected = 10e6 / 0.04 / np.sqrt(400e6 * 410e6)
+    assert bands.kvco_per_f(0.26, 400e6, 0.30, 410e6) == pytest.approx(expected, rel=1e-12)
+    assert bands.kvco_per_f(0.26, 410e6, 0.30, 400e6) == pytest.approx(-expected, rel=1e-12)
+
+
+def test_kvco_per_f_swapped_voltages_raise():
+    with pytest.raises(bands.BandError):
+        bands.kvco_per_f(0.30, 400e6, 0.26, 410e6)
+    with pytest.raises(bands.BandError):
+        bands.kvco_per_f(0.26, float("nan"), 0.30, 410e6)
+
+
+def test_nearest_band_either_order():
+    assert bands.nearest_band(MID, 530.0) == 1
+    assert bands.nearest_band(MID[::-1], 530.0) == 1
+    assert bands.nearest_band(MID, 610.0) == 0
+    assert bands.nearest_band(MID[::-1], 610.0) == 2
