@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Ring sign-off bench: every band at VCTRL 0.20, 0.35 and 0.50 V, then the bands nearest
-300, 400 and 500 MHz at 0.26, 0.30, 0.40 and 0.44 V for Kvco/f; figures as name = value."""
+300, 400 and 500 MHz at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f; figures as name = value."""
 
 import csv
 import multiprocessing
@@ -17,19 +17,20 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 CODES = range(32)
-BAND_LEVELS = (bands.VLOW, bands.VMID, bands.VHIGH)
-KVCO_LEVELS = (0.26, 0.30, 0.40, 0.44)
-KVCO_POINTS = {"lo": (0, 1), "hi": (2, 3)}
 TARGETS = {"2g7": (300e6, 3), "3g6": (400e6, 4), "4g5": (500e6, 5)}
 TAPS = [f"t{k}" for k in range(9)]
 
 # Largest step. At ff a 2 ps limit aborts on "timestep too small".
 STEP = {"ff": "1.5p"}
 
-# The first level also holds the ring's start from its metastable point, which takes up to
-# about 2 ns at ff. Later levels wait for VCTRL and the bias lines to settle.
-START = 3.0e-9
-SETTLE = 1.5e-9
+# Each level waits for the ring to settle before its periods count. The first level also
+# holds the ring's start from its metastable point (about 2 ns). After a VCTRL step the
+# frequency settles with a time constant near 1 ns (VCTRL filter, then VBN, then VBP): 2.5 ns
+# leaves about 0.2 % of a 150 mV step, which the band rows can carry, and the Kvco levels,
+# 80 mV apart, wait 4 ns for 0.05 %.
+BAND_PLAN = dict(levels=(bands.VLOW, bands.VMID, bands.VHIGH), start=5.5e-9, settle=2.5e-9)
+KVCO_PLAN = dict(levels=(0.24, 0.32, 0.38, 0.46), start=6.5e-9, settle=4.0e-9)
+KVCO_POINTS = {"lo": (0, 1), "hi": (2, 3)}
 RAMP = 0.2e-9
 
 # Expected frequency of a code at VMID is F_CODE0 / (1 + SPREAD * code / 31). A level holds
@@ -55,13 +56,13 @@ def expected_frequency(code, corner_name):
     return F_CODE0.get(corner_name, min(F_CODE0.values())) / (1 + SPREAD * code / 31)
 
 
-def level_windows(levels, code, corner_name, stretch=1.0):
+def level_windows(plan, code, corner_name, stretch=1.0):
     """(start, settled, stop) of each level, and the VCTRL source's PWL points."""
     hold = stretch * MARGIN * WHOLE / expected_frequency(code, corner_name)
     windows, points = [], []
     t = 0.0
-    for k, level in enumerate(levels):
-        settle = START if k == 0 else SETTLE
+    for k, level in enumerate(plan["levels"]):
+        settle = plan["start"] if k == 0 else plan["settle"]
         stop = t + settle + hold
         windows.append((t, t + settle, stop))
         if k == 0:
@@ -74,8 +75,8 @@ def level_windows(levels, code, corner_name, stretch=1.0):
 
 
 def run_levels(job, stretch=1.0, rshunt=RSHUNT[0]):
-    code, levels, corner, folder = job
-    windows, points = level_windows(levels, code, corner["name"], stretch)
+    code, plan, corner, folder = job
+    windows, points = level_windows(plan, code, corner["name"], stretch)
     values = {f"B{k}": (code >> k) & 1 for k in range(5)}
     values.update(VCTRL_PWL=" ".join(f"{t:.4e} {v}" for t, v in points),
                   TSTOP=f"{windows[-1][2]:.4e}", STEP=STEP.get(corner["name"], "2p"), RSHUNT=rshunt)
@@ -148,7 +149,7 @@ def main():
     log(f"ring bench at {corner['name']}, {workers} workers")
 
     # slowest bands first, so the pool ends evenly
-    band_jobs = [(code, BAND_LEVELS, corner, work / f"band{code:02d}") for code in reversed(CODES)]
+    band_jobs = [(code, BAND_PLAN, corner, work / f"band{code:02d}") for code in reversed(CODES)]
     pool = multiprocessing.Pool(workers)
     try:
         table, failed = run_all(pool, band_jobs)
@@ -157,7 +158,7 @@ def main():
         f020, f035, f050 = (np.array([table[code][0][k] for code in CODES]) for k in range(3))
 
         picks = {name: bands.nearest_band(f035, target) for name, (target, _) in TARGETS.items()}
-        kvco_jobs = [(code, KVCO_LEVELS, corner, work / f"kvco{code:02d}")
+        kvco_jobs = [(code, KVCO_PLAN, corner, work / f"kvco{code:02d}")
                      for code in sorted(set(picks.values()), reverse=True)]
         slopes, failed = run_all(pool, kvco_jobs)
         if failed:
@@ -173,7 +174,7 @@ def main():
             writer.writerow([code] + [f"{f:.6e}" for f in table[code][0]] + [f"{table[code][1][1]:.6e}"])
     with open(work / "ring_kvco.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code"] + [f"f{round(v * 100):03d}_hz" for v in KVCO_LEVELS])
+        writer.writerow(["code"] + [f"f{round(v * 100):03d}_hz" for v in KVCO_PLAN["levels"]])
         for code, (freqs, _) in sorted(slopes.items()):
             writer.writerow([code] + [f"{f:.6e}" for f in freqs])
 
@@ -193,7 +194,8 @@ def main():
             freqs = slopes[code][0]
             figures[f"band_{name}"] = code
             for side, (a, b) in KVCO_POINTS.items():
-                value = bands.kvco_per_f(KVCO_LEVELS[a], freqs[a], KVCO_LEVELS[b], freqs[b])
+                levels = KVCO_PLAN["levels"]
+                value = bands.kvco_per_f(levels[a], freqs[a], levels[b], freqs[b])
                 figures[f"kvco_f_{name}_{side}"] = value
                 gains.append(value)
         figures["kvco_f_ratio"] = max(gains) / min(gains)

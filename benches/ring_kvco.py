@@ -18,7 +18,8 @@ CROSSINGS = {
     "ss_cold": ("ss", dict(temp=-40)),
     "ff_hot_low": ("ff", dict(temp=125, vdd=0.665)),
 }
-LEVELS = (bands.VLOW,) + ring.KVCO_LEVELS + (bands.VHIGH,)
+PLAN = dict(ring.KVCO_PLAN, levels=(bands.VLOW,) + ring.KVCO_PLAN["levels"] + (bands.VHIGH,))
+LEVELS = PLAN["levels"]
 
 
 def corner_for(name):
@@ -43,7 +44,7 @@ def main():
     os.nice(5)
     corner = corner_for(args.corner)
     work = spice.ROOT / "build" / "runs" / f"ring_kvco-{args.corner}"
-    jobs = [(code, LEVELS, corner, work / f"band{code:02d}") for code in args.codes]
+    jobs = [(code, PLAN, corner, work / f"band{code:02d}") for code in args.codes]
     workers = max(1, min(len(jobs), int(os.environ.get("ECPLL_JOBS", "2"))))
     with multiprocessing.Pool(workers) as pool:
         results = pool.map(ring.run_safe, jobs)
