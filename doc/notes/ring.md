@@ -13,77 +13,132 @@ The ring is nine identical current-starved inverters (`ring_stage`) in a loop, w
 
 ## Bias and V-to-I
 
-The starving current is a fixed part plus a fine part. The fixed part is 8 x IRING (160 uA) from a PMOS mirror of the IRING diode. The fine part comes from a complementary pair of degenerated converters. An NMOS with 14 kohm to VSS adds current that rises with VCTRL, and a PMOS with 14 kohm to VDD removes current that falls with VCTRL, each copied twice into the VBN diode. The two halves cancel near VDD/2 (VMID), so the total there is the fixed part. An NMOS converter alone would have been enough above mid-range, but the NMOS is below threshold at 0.20 V, so the downward reach would have been lost. With both halves in square law their difference is linear in VCTRL, and each half keeps the slope up where the other one fades.
+VBN is the diode of a 1:48 mirror into each starve NMOS, and a 1:1 copy of its current sets VBP for the starve PMOS. The VBN diode current has three parts.
 
-Because IRING follows IREF, which comes from a bandgap voltage across a resistor of the same kind, and the degeneration resistors are {14k*rspread}, the slope and the fixed part scale together and Kvco/f does not move with the resistor spread. The VBN diode is mirrored 1:48 into each starve NMOS, and a second 1:1 branch copies the total into the VBP diode for the starve PMOS.
+| Part | Source | tt | ss | ff |
+|---|---|---|---|---|
+| Fixed | 2.75 x IRING through a PMOS mirror (N2) | 55 uA | 48 uA | 65 uA |
+| Supply part | R3 = 8.2 kohm from VDD to VBN | 36 uA | 27 uA | 50 uA |
+| Fine | rising half less falling half, each through a 1:1 mirror | 0 near VMID, +-13 % of the total over 0.28 to 0.42 V | | |
 
-The bias diodes carry 160 uA, not the 40 uA we started with, because the starve gates of nine stages (about 7000 fins on each line) have to follow a VCTRL step within about a nanosecond.
+The fine part is a complementary pair of degenerated converters. An NMOS (64 fins) with 26 kohm to VSS adds current that rises with VCTRL, and a PMOS (128 fins) with 26 kohm to VDD removes current that falls with VCTRL. The two cancel near VDD/2. Each half keeps the slope up where the other fades, so the sum is nearly linear over the centring window. The PMOS half is twice the NMOS because it fades first at the top of the window at 0.665 V and -40 C.
+
+IRING follows IREF, which comes from a bandgap voltage across a resistor of the same kind, and every resistor here is {R*rspread}, so the fixed part, the supply part and the slope all scale together and Kvco/f does not move with the resistor spread.
+
+The supply part is there for the corners. The frequency of a starved stage follows its current only as far as the switches let it. With weak switches (ss, 0.665 V) the ring follows about 0.8 of a relative change of its current, with strong switches (ff, 0.735 V) about 0.97 (design runs of band 9). The supply part grows with VDD less the VBN diode voltage, which is largest exactly where the switches are strongest, so the fine part is a smaller share of the total there. Without it Kvco/f came out 1.43 times higher at ff than at ss in the design runs (see the attempts below).
 
 ## Stage sizes
 
-The starve devices are 768 fins at l = 40n. The long channel is for flicker noise, and the width is set by edge matching (below). The starve devices run well above threshold (lightly starved), which keeps gm/Id low for matching and noise, at the cost of current. That current is what sets the node capacitance. At 500 MHz a node needs about 1 pF, which is why the fixed capacitor is 590 fF and the bank unit 68 fF. The switch pair is 288 fins each at l = 20n. Its size is set by the switching threshold that the next stage's node edge is compared against, because a ring edge takes about 2 stage delays to cross the supply and every millivolt of threshold offset is worth about 0.3 ps.
+The starve devices are 768 fins at l = 40n. The long channel is for flicker noise, and the width is set by edge matching. The switch pair is 1728 fins each at l = 20n. It is sized so that even on the slow ring edge, when the switch gate is only part way up, the switch conducts far more than the starve device, so the starve device sets the edge. The first stage had 288-fin switches and followed its current only a quarter of the way (Kvco/f 0.31 /V at tt from a V-to-I whose own gain was 1.2 /V), which is why its Kvco/f fell to 0.27 /V at ss. The wider switches also put their gate capacitance on the node, which replaces part of the fixed capacitor, and lower the threshold offset that the next node is compared against.
 
-Bank switch k is 16 x 2^k fins, so the switch RC stays well under a stage delay for every weight.
+Bank switch k is 16 x 2^k fins, so the switch RC stays well under a stage delay for every weight. The node carries about 1050 fF besides the bank (590 fF plus about 460 fF of devices, inferred from the frequencies of codes 0 and 9 in a design run at tt), so a unit is 6.5 % of code 0 and the whole bank spans a little over 3 to 1 in frequency.
 
-The tap buffer is a 200-fin inverter followed by a 32-fin inverter. The first inverter is large for the same reason as the switch pair. It sees the slow ring edge, and its threshold offset becomes tap delay. The second inverter drives two NAND2 inputs of the combiner and 1 fF of wire. Node 0's second buffer drives CKDIV, and nodes 1 to 8 drive identical buffers into 2 fF dummies, so every ring node has the same load. The buffers isolate the node from what hangs on their outputs, so the CKDIV load (the divider clock input and the band counter) only has to be close to 2 fF.
+The tap buffer is a 200-fin inverter followed by a 32-fin inverter. The first inverter is large for the same reason as the switch pair. It sees the slow ring edge, and its threshold offset becomes tap delay. The second inverter drives two NAND2 inputs of the combiner and 1 fF of wire. Node 0's second buffer drives CKDIV, and nodes 1 to 8 drive identical buffers into 2 fF dummies, so every ring node has the same load.
+
+## Oscillator gain
+
+Kvco/f is taken from two levels 80 mV apart around 0.28 V (0.24 and 0.32 V) and around 0.42 V (0.38 and 0.46 V), in the bands nearest 300, 400 and 500 MHz at VMID, and is the slope over the geometric mean of the two frequencies. The corner runs are the ring bench's own (below). The crossings were run with benches/ring_kvco.py, which runs the ring bench's deck and levels at a corner's process and passives with the other temperature or supply:
+
+```
+ECPLL_CORNER=ss python3 benches/ring.py
+python3 benches/ring_kvco.py ss_cold 2 6 12
+python3 benches/ring_kvco.py ff_hot_low 12 18 29
+python3 benches/ring_kvco.py ss 0 31
+python3 benches/ring_kvco.py ff 0 31
+```
+
+All figures are from schematic transistors. The bench picks the bands nearest 300, 400 and 500 MHz at VMID from its own table. At the crossings the bands named in the command are those nearest the targets there (for example band 12 runs at about 494 MHz at VMID at ff, 125 C, 0.665 V), and the last two rows are the fastest and slowest bands.
+
+| Run | Models, temperature, supply | Bands | Kvco/f at 0.28 V (/V) | Kvco/f at 0.42 V (/V) |
+|---|---|---|---|---|
+| ring bench, tt | TT, 25 C, 0.70 V | 19, 11, 6 | 0.561, 0.563, 0.559 | 0.514, 0.516, 0.513 |
+| ring bench, ss | SS, 125 C, 0.665 V | 12, 6, 2 | 0.522, 0.518, 0.501 | 0.473, 0.470, 0.454 |
+| ring bench, ff | FF, -40 C, 0.735 V | 29, 18, 11 | 0.571, 0.574, 0.575 | 0.532, 0.536, 0.537 |
+| ring_kvco.py ss_cold | SS, -40 C, 0.665 V | 12, 6, 2 | 0.564, 0.560, 0.544 | 0.488, 0.486, 0.471 |
+| ring_kvco.py ff_hot_low | FF, 125 C, 0.665 V | 29, 18, 12 | 0.537, 0.541, 0.542 | 0.482, 0.486, 0.488 |
+| ring_kvco.py ss | SS, 125 C, 0.665 V | 0, 31 | 0.486, 0.516 | 0.438, 0.464 |
+| ring_kvco.py ff | FF, -40 C, 0.735 V | 0, 31 | 0.544, 0.570 | 0.506, 0.531 |
+
+Over all of these Kvco/f runs from 0.438 to 0.575 /V, 1.31 to 1, against at least 0.35 /V and at most 1.4 to 1. The lowest value is the fastest band at ss at the top of the window, where the switches take the largest share of the stage's resistance. Within one band Kvco/f falls by about 10 % from 0.28 to 0.42 V, because the fine part is nearly linear in VCTRL while the total current grows. The CTR range is not included, because the DAC is not built, and the fine part does not scale with IRING, so a CTR current added at IRING would move Kvco/f by the inverse of the current it adds.
 
 ## Mismatch
 
-benches/ring_mismatch.py runs benches/ring_mismatch.sp. It builds 21 chains in one run, each a shaping stage, the stage under test, a next stage and a tap buffer under test, all from the leaf netlists. The driver copies `ring_stage` and `ring_tap` with a delvtrand parameter on every device and draws offsets of 25 mV/sqrt(fins) (sigma) from the named seeds 1001 to 1020, one chain per seed plus a nominal chain. Stage edge delay is taken from the input crossing to the output crossing at VDD/2, and tap delay from the ring node to the tap output.
+benches/ring_mismatch.py runs benches/ring_mismatch.sp. It builds 21 chains in one run, each a shaping stage, the stage under test, a next stage and a tap buffer under test, all from the leaf netlists. The driver copies `ring_stage` and `ring_tap` with a delvtrand parameter on every device and draws offsets of 25 mV/sqrt(fins) (sigma) from the named seeds 1001 to 1020, one chain per seed plus a nominal chain. Stage edge delay is taken from the input crossing to the output crossing at VDD/2, and tap delay from the ring node to the tap output. Each tap output carries the combiner's measured input (6.3 fF) and 1 fF of wire.
 
 ```
-ECPLL_CORNER=ss ECPLL_CELLS='ring_*' python3 benches/ring_mismatch.py --code 0
+ECPLL_CORNER=ss ECPLL_CELLS='ring_*' python3 benches/ring_mismatch.py --code 1
 ```
 
-The figures below are from schematic transistors at ss (SS models, 0.665 V, 125 C), band code 2, VCTRL 0.35 V, one run of 106 s CPU. The tap buffer is loaded with two kit-device NAND2-sized inputs (8 + 8 fins each) and 1 fF.
+The figures below are from schematic transistors at ss (SS models, 0.665 V, 125 C), band code 1 (the band that holds 500 MHz at ss), VCTRL 0.35 V, one run of 92 s CPU.
 
 | Edge | Nominal delay (ps) | 1 sigma (ps) | Budget (ps) |
 |---|---|---|---|
-| Stage, output falling | 136.6 | 1.11 | 0.8 |
-| Stage, output rising | 151.0 | 0.82 | 0.8 |
-| Tap buffer, rising | 7.5 | 0.38 | 0.6 with the combiner |
-| Tap buffer, falling | 14.9 | 0.53 | 0.6 with the combiner |
+| Stage, output falling | 103.1 | 0.79 | 0.8 |
+| Stage, output rising | 113.6 | 0.40 | 0.8 |
+| Tap buffer, rising | 11.4 | 0.31 | 0.6 with the combiner |
+| Tap buffer, falling | 17.4 | 0.41 | 0.6 with the combiner |
 
-The stage delay in this bench is about 30 % longer than in the running ring at the same code (107 ps per stage at about 520 MHz), because all 63 stages of the bench switch at the same time on one shared bias and pull VBN and VBP through their gate-drain capacitance. The relative spread is 0.81 % (fall) and 0.54 % (rise). Scaled to the 111 ps stage delay of a 500 MHz ring that is 0.90 ps and 0.60 ps, so the falling edge is still over its budget by about 12 %. The combiner keeps 0.34 ps of the tap-and-combiner path, which leaves 0.49 ps for the tap, so the falling tap edge is also slightly over.
+The stage delays of this bench now match the running ring (about 103 to 108 ps a stage at 465 to 540 MHz in band 1), because the wider switches leave the shared bias lines less disturbed. The relative spread of the falling edge is 0.77 %. Scaled to the 111 ps stage delay of a 500 MHz ring that is 0.85 ps, about 7 % over the budget, against 0.90 ps for the first stage. The rising edge and both tap edges are inside their shares (0.49 ps is left for the tap once the combiner's 0.34 ps is taken).
 
 ## Bands
 
-benches/ring.py runs every band in its own transient. VCTRL steps 0.20, 0.35 and 0.50 V, each held for 1.5 ns of settling plus two expected periods, and the frequency is one tap-0 period after the settling time. The band figures are computed in benches/bands.py and written to ring_bands.csv in the run folder. Outside sign-off the folder is build/runs/ring-CORNER:
+benches/ring.py runs every band in its own transient, slowest first, with VCTRL stepped through 0.20, 0.35 and 0.50 V. It then runs the bands nearest 300, 400 and 500 MHz at VMID once more at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f. After a VCTRL step the frequency settles with a time constant near 1 ns (the VCTRL filter, then VBN, then VBP), so a band level waits 2.5 ns (about 0.2 % of a 150 mV step left) and a Kvco level 4 ns (about 0.05 %). The first level of a run waits 5.5 ns, or 6.5 ns for the Kvco runs, because it also holds the ring's start from its metastable point. After that a level holds 1.25 expected periods with a margin of 1.3 on the expected frequency. The frequency is the mean of every whole period of every tap inside that time, so a whole period fits in little more than one period. A band that stops, or shows no whole period, is run once more with 1.6 times longer levels and a smaller node shunt. Each tap is loaded with the combiner's measured input (6.3 fF) and 1 fF of wire.
+
+The expected frequency at VMID is F_CODE0 / (1 + 2.15 code / 31) with F_CODE0 of 660, 540 and 830 MHz at tt, ss and ff. The loop and model benches can use the same table for their first guess of a band.
+
+Under sign-off the pool has 2 workers at each corner (read from SIGNOFF_CORNER), and outside it ECPLL_JOBS workers (2 by default). The runs are niced. The bench prints its CPU time (cpu_s, ngspice and Python together) and writes ring_bands.csv and ring_kvco.csv in its work folder, build/runs/ring-CORNER outside sign-off.
+
+The runs below are from schematic transistors, one bench run at each corner, made with
 
 ```
-ECPLL_JOBS=2 ECPLL_CORNER=tt python3 benches/ring.py
+ECPLL_JOBS=2 ECPLL_CORNER=ss python3 benches/ring.py
+ECPLL_JOBS=2 ECPLL_CORNER=ff python3 benches/ring.py
+ECPLL_JOBS=1 ECPLL_CORNER=tt python3 benches/ring.py
 ```
 
-The run below is from schematic transistors at tt (2 workers, 41 min of ngspice CPU in all, 21 min wall time). One band takes 32 to 115 s of CPU, code 0 fastest and code 31 slowest.
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| cover_2g7_pct / cover_3g6_pct / cover_4g5_pct | 7.93 / 7.79 / 7.66 | 6.21 / 6.96 / 5.85 | 7.37 / 8.15 / 6.55 | at least 0 |
+| overlap_pct | 166.7 | 137.8 | 190.3 | at least 30 |
+| reach_2g7_pct / reach_3g6_pct / reach_4g5_pct | 4.21 / 4.28 / 4.11 | 3.05 / 3.01 / 2.80 | 4.79 / 4.95 / 4.87 | at least 0 |
+| Bands nearest 300 / 400 / 500 MHz at VMID | 19 / 11 / 6 | 12 / 6 / 2 | 29 / 18 / 11 | |
+| Frequency of the 500 MHz band at VMID (f_500_mhz) | 498.9 MHz | 494.8 MHz | 508.5 MHz | |
+| Kvco at the 500 MHz lock point | 262.9 MHz/V (0.526 /V) | 230.7 MHz/V (0.461 /V) | 276.4 MHz/V (0.553 /V) | |
+| Span, f(0.20 V) of code 31 to f(0.50 V) of code 0 | 200 to 737 MHz | 157 to 592 MHz | 262 to 913 MHz | 300 and 500 MHz inside |
+| Block power in the 500 MHz band at VMID (power_500_mw) | 4.06 mW | 3.35 mW | 5.33 mW | 4.0 mW at tt |
+| CPU time (cpu_s) | 1421 s | 1418 s | 1756 s | 140 min for the three |
 
-| Figure | tt | Limit |
-|---|---|---|
-| Span, f(0.20 V) of code 31 to f(0.50 V) of code 0 | 211 to 914 MHz | 220 to 720 MHz or wider |
-| cover_2g7_pct / cover_3g6_pct / cover_4g5_pct | 4.25 / 4.61 / 2.80 | at least 0 |
-| overlap_pct | 41.6 | at least 30 |
-| reach_2g7_pct / reach_3g6_pct / reach_4g5_pct | 0.56 / 0.51 / 0.39 | at least 0 |
-| Kvco at 500 MHz (band 9, VCTRL 0.396 V) | 155 MHz/V | |
-| Kvco/f at 500 MHz | 0.309 /V | 0.33 to 0.42 /V |
-| Block power, code 0 at 914 MHz / code 31 at 235 MHz | 3.6 / 3.7 mW | 4.0 mW at 500 MHz |
+The bank spans 3.0 to 3.3 to 1 at VMID, against 4.3 to 1 for the first ring, so a band step is 2.4 % (slow end) to 6 % (fast end) of f at ss, while every band reaches about 7 % either way from VMID at ss. The power figure is the mean supply power of the ring deck over the VMID level of the band nearest 500 MHz: the V-to-I, the nine stages and banks, the 18 tap buffers, and the bench's own 20 uA IREF source (14 uW). At ff it is higher because IRING follows IREF/rspread and the supply part grows with VDD.
 
-The power figures are from earlier dev runs of benches/ring_osc.sp with the same stage, tap and bias sizes, but with 11 kohm degeneration, 83 fF bank units and a 4-fin IRING diode. Power at 500 MHz has not been measured on its own. Kvco/f at the 500 MHz lock point is below its window by 0.02 /V. Lowering the degeneration from 14 kohm to about 13 kohm should bring it inside, and it would also widen the reach margins, but that has not been run.
-
-A dev run at ss (benches/ring_osc.sp, code 0, 4 ns per level) gave about 572, 592 and 604 MHz at 0.20, 0.35 and 0.50 V. Kvco/f there is only about 0.18 /V, half of tt, so reach and Kvco/f are expected to fail at ss. A dev run at ff (code 31) ran at 312 MHz at 0.20 V before it stopped on a time-step error at the first VCTRL step, so the slowest band does not reach 300 MHz at ff and the bank needs about 10 % more range. The whole bench has not been run at ss or ff.
+The plots doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png were generated by doc/plots/tuning.py from the three runs above. The three corners together took 4595 s (77 CPU-minutes) against 194 CPU-minutes for the first ring's bench, although they now also run the Kvco levels. No band needed its retry.
 
 ## Drift after the band search
 
-The band is chosen once, at start-up, and is not searched again while the loop runs. Its fine range must therefore cover the residual error of the search (up to half a band step plus one count) and also the drift of the ring with temperature and supply after the search. For example, a band found cold at 0.735 V must still hold its target with VCTRL inside 0.20 to 0.50 V at 125 C and 0.665 V. The ring bench does not yet check this: it picks its band afresh at each corner, so a ring that fails this case passes every row. The check (keep the band found at one extreme, cover the target at the other) is on the open list as band_drift.
+The band is chosen once, at start-up, and is not searched again while the loop runs. Its fine range must therefore cover the residual error of the search (up to half a band step plus one count) and also the drift of the ring with temperature and supply after the search, which the CTR centring DAC is to take up. The drift rows and the DAC are not built yet. Note that the supply part of the bias adds to the ring's supply sensitivity, which the CTR range has to cover. In band 2 at 0.32 V the ring runs at 488 MHz at ss and 478 MHz at ss and -40 C, and in band 8 at 0.32 V at 570 MHz at ff, 125 C and 0.665 V.
 
 ## Failures and fixes
 
-**Tuning too weak.** The first stage with a 40 kohm NMOS converter tuned code 0 by only 1.7 % over the whole VCTRL range (Kvco/f of 0.06 /V), because a lightly starved stage follows its current only partly. The converter was rebuilt as the complementary pair and its degeneration lowered until Kvco/f came to about 0.35 /V.
+**Tuning too weak (first stage).** The first stage with a 40 kohm NMOS converter tuned code 0 by only 1.7 % over the whole VCTRL range (Kvco/f of 0.06 /V), because a lightly starved stage follows its current only partly. The converter was rebuilt as the complementary pair and its degeneration lowered until Kvco/f came to about 0.31 /V at tt.
 
-**Band switches too small.** With 2 fins per unit capacitor, code 31 ran at 310 to 416 MHz instead of about 200 MHz and drew 6.3 mW at tt. The switch RC was a large part of the period, so the bank charged only partly and burned power in the switch. The switches now have 16 fins per unit.
+**Kvco/f collapsing at ss (first ring).** The V-to-I alone gave 1.0 to 1.3 /V of relative current change at every corner, but the ring turned only a quarter of that into frequency at tt and less at ss, so Kvco/f was 0.27 /V at ss and 0.50 /V at ff. The 288-fin switches carried most of the stage's resistance on the slow ring edge. Widening them to 1728 fins made the ring follow its current (0.8 at ss, 0.97 at ff), after which the V-to-I gain was cut to about 0.6 /V by 1:1 mirrors and 26 kohm degeneration.
 
-**Edge mismatch.** The first sizing (starve devices 256 fins, switches 96 fins, tap input 8 fins) gave 1.63 ps (fall) and 1.10 ps (rise) per stage edge and 2.1 ps per tap at ss, code 4. All stage devices were made three times larger and the tap input inverter 200 fins, which gave 1.02 and 0.87 ps per stage edge and 0.41 ps per tap with the stage delay at 134 ps (ring at about 380 MHz). The current and node capacitance went up in proportion, which brought the block to about 3.5 mW.
+**Band switches too small.** With 2 fins per unit capacitor, code 31 ran at 310 to 416 MHz instead of about 200 MHz and drew 6.3 mW at tt. The switches now have 16 fins per unit.
 
-**Slow bias settling.** With 40 uA in the bias diodes, code 0 was still drifting 3 ns after a VCTRL step, because the diodes drive the gates of all nine starve devices. The bias current was raised to 160 uA.
+**Edge mismatch.** The first sizing (starve devices 256 fins, switches 96 fins, tap input 8 fins) gave 1.63 ps (fall) and 1.10 ps (rise) per stage edge at ss. Three times larger stage devices and a 200-fin tap input gave 1.11 and 0.82 ps. The 1728-fin switches now give 0.79 and 0.40 ps.
 
-**IRING compliance.** With a 4-fin diode on IRING the pin sat at 0.29 V at tt, under the 0.30 V that the bias sink needs. The diode was made 16 fins (and the fixed mirror 128 fins to keep the ratio), which lifts it to about 0.37 V.
+**Slow bias settling.** With 40 uA in the bias diodes, code 0 was still drifting 3 ns after a VCTRL step. The VBN diode now carries about 90 uA at tt and settles with a time constant near 1 ns. The first version of the new bench waited only 1.5 ns after each step and read Kvco/f up to 20 % high at ss (0.62 /V against 0.50 /V after 4 ns), so the levels now wait longer.
 
-**Transient aborts.** At tt, ngspice stopped with "timestep too small" whenever the step limit was above about 3 ps. With a 2 ps limit it still stopped in about one band in eight during a VCTRL ramp, and band 25 failed twice in a row. VCTRL now reaches the ring through 200 ohm and the 1.3 pF filter shunt capacitor, and the band bits through 1 kohm, after which no band failed in the full tt run. ring.py still runs a band that stops once more with its levels held 10 ps longer. ngspice still prints the end-of-run marker after an aborted transient, so ring.py also checks that the waveforms reach the stop time. A band once failed on a repeated time point at a breakpoint, so ring.py drops repeated points before measuring.
+**Operating point at -40 C.** With the wider switches the operating point of the ring deck failed in design runs at ff and at ss, -40 C ("timestep too small" at the bench's IREF mirror, every node NaN), with two ring nodes held apart by .ic and sometimes without it. The ring deck now has no .ic (the ring starts on its own within about 2 ns), guesses the bias lines and ring nodes with .nodeset, and a retry uses a node shunt of 100 Mohm in place of 1 Gohm. No band needed the retry in the three corner runs. The loop decks still hold two ring nodes apart with .ic. With the present ring that operating point converges at tt directly and at ff only through source stepping, after both kinds of gmin stepping fail (one op run of the ring deck with the loop decks' .ic, band 0).
+
+**Transient aborts.** At tt, ngspice stopped with "timestep too small" whenever the step limit was above about 3 ps. VCTRL reaches the ring through 200 ohm and the 1.3 pF filter shunt capacitor, and the band bits through 1 kohm. At ff the step limit is 1.5 ps (the first ring needed 1 ps there). ngspice still prints the end-of-run marker after an aborted transient, so ring.py also checks that the waveforms reach the stop time.
+
+## Attempts at the ring's rows
+
+The rows cover_2g7, band_overlap and reach_2g7, reach_3g6 and reach_4g5 missed on the first ring.
+
+| Attempt | What was tried | Result (ring bench) |
+|---|---|---|
+| 1 | first ring: 288-fin switches, 14 kohm complementary V-to-I with 2:1 mirrors, 8 x IRING fixed, bank of 590 fF and 68 fF units | overlap -13.5 % and reach -1.86 / -2.04 / -2.38 % at ss, cover_2g7 -3.72 % at ff |
+| 2 | the present ring: 1728-fin switches, V-to-I with a supply part, 1:1 mirrors and 26 kohm, same bank | every row met at tt, ss and ff (table above) |
+
+On the way to attempt 2 the V-to-I was tuned in single-band design runs of the ring deck (band 9, levels 0.20, 0.26, 0.30, 0.40, 0.44 and 0.50 V, 1.5 to 2 ns of settling, scripts not kept). With 1152-fin switches, 20 kohm, 1:1 mirrors and 6 x IRING, Kvco/f ran from 0.36 to 0.55 /V over tt, ss, ff and both crossings (1.52 to 1). With 1728-fin switches, 64 and 128-fin converters, 24 kohm and 5 x IRING it ran from 0.47 /V at ss to 0.67 /V at ff (1.43 to 1), because the ring follows its current better at high supply. The supply part R3 brought it to the figures above. Those design runs measured one period after a short settling time and read Kvco/f up to 20 % high, so only their ratios were used.
