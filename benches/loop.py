@@ -1,18 +1,22 @@
 #!/usr/bin/env python3
 """Closed-loop bench: block runs at the corner, the settling run and two ten-cycle runs."""
 
+import json
 import os
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES.parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+from model import registers  # noqa: E402
 
-BENCHES = Path(__file__).resolve().parent
 REF_PERIOD = 10e-9
 RATIO = 5
 FNOM = RATIO / REF_PERIOD
@@ -20,10 +24,12 @@ VMID = 0.35
 VLOW, VHIGH = 0.20, 0.50
 NSEL = {3: 0, 4: 1, 5: 2}
 
-# Loop gain Icp*R*Kvco/N is held at its nominal 40 uA * 11 k * 150 MHz/V / 4.
+# Loop gain Icp*R*Kvco/N against its nominal 40 uA * 11 k * 150 MHz/V / 4. IREF scales with
+# 1/rspread, so Icp*R does not move with the resistor spread.
 ICP_NOMINAL = 40e-6
 KVCO_NOMINAL = 150e6
-ICP_STEP = 2.5e-6
+ICP_CODE = registers.ICP_CODE[RATIO]
+ICP_STEP = registers.ICP_STEP_A
 
 T_RELEASE = 2e-9
 
@@ -35,10 +41,8 @@ RING_STEP = {"ff": "1p"}
 SETTLE_STEP = {"ff": "3p"}
 TEN_STEP = {"ff": "1p"}
 
-# The ten-cycle transistor runs take about 35 CPU-minutes each, so they run at tt alone,
-# where the first loop is proven; the other corners get the block runs and the settling run.
-TEN_CYCLE_CORNERS = ("tt",)
-STEP_CYCLE = 3
+TEN_CYCLE_CORNERS = ("tt", "ss", "ff")
+STEP_CYCLE = 0
 STEP = 1e-9
 SETTLE_STOP = 1.2e-6
 TEN_CYCLES = 10
@@ -67,9 +71,25 @@ def ring_ic(prefix, vdd):
     return f".ic v({prefix}.r0)=0 v({prefix}.r1)={vdd}"
 
 
+# Processes at once by corner. Sign-off starts the three corners together, and the ff
+# ten-cycle runs are the longest chain of CI, so they get their own processes un-niced and
+# every other run of the bench is niced.
+JOBS = {"tt": 2, "ss": 2, "ff": 3}
+OWN_PROCESS_CORNERS = ("ff",)
+NICE = 10
+
+
+def progress(text):
+    print(f"{time.strftime('%H:%M:%S')} loop: {text}", file=sys.stderr, flush=True)
+
+
 def run_deck(name, values, folder, corner):
     deck = spice.fill((BENCHES / name).read_text(), values)
-    return spice.run(deck, folder, corner)
+    label = f"{corner['name']} {Path(folder).name}"
+    progress(f"{label} started")
+    text, cpu = spice.run(deck, folder, corner)
+    progress(f"{label} finished, {cpu:.0f} CPU-s")
+    return text, cpu
 
 
 def ring_run(corner, folder, band, vctrl_pwl, stop, tmax, release=T_RELEASE):
@@ -124,7 +144,7 @@ def pick_band(corner, folder, pool):
     codes = [centre - 1, centre, centre + 1]
     fits = list(pool.map(fit_band, [(corner, Path(folder) / f"fit{c:02d}", c) for c in codes]))
     best = min(range(3), key=lambda k: abs(fits[k][1][1] - FNOM))
-    cpu = cpu0 + cpu31 + sum(f[2] for f in fits)
+    cpu = {"band00": cpu0, "band31": cpu31, **{f"fit{k + 1}": f[2] for k, f in enumerate(fits)}}
     table = {0: f0, 31: f31, **{c: f[1][1] for c, f in zip(codes, fits)}}
     return codes[best], fits[best][0], fits[best][1], table, cpu
 
@@ -138,9 +158,9 @@ def lock_voltage(coeff):
     return float(roots[np.argmin(np.abs(roots - VMID))])
 
 
-def pump_code(kvco):
-    icp = ICP_NOMINAL * (KVCO_NOMINAL / kvco) * (RATIO / 4)
-    return int(min(31, max(1, round(icp / ICP_STEP))))
+def loop_gain_ratio(icp_code, kvco):
+    """Icp*Kvco/N with the code's nominal Icp, against the nominal loop gain."""
+    return (icp_code * ICP_STEP * kvco / RATIO) / (ICP_NOMINAL * KVCO_NOMINAL / 4)
 
 
 def settle_values(coeff, vlock, icp, corner_name):
@@ -201,21 +221,33 @@ def ten_cycle_verdict(counts_ref, counts_fb, dvctrl, fb_shift, ratio=RATIO):
     return count_ok, sign_ok
 
 
-def preset_from_block_runs(corner, folder, pool):
-    """Band, fit, lock voltage, Kvco and pump code from the ring block runs at the corner, and
-    the time of the first feedback edge after the divider's release at the lock voltage."""
-    band, coeff, freqs, searched, cpu_fit = pick_band(corner, Path(folder) / "bands", pool)
+def band_preset(corner, folder, pool):
+    """Band, fit, lock voltage and Kvco from the ring block runs at the corner, with the
+    register block's pump code for the ratio."""
+    band, coeff, freqs, searched, cpu = pick_band(corner, Path(folder) / "bands", pool)
     vlock = lock_voltage(coeff)
     kvco = coeff[1] + 2 * coeff[2] * (vlock - VMID)
-    pre, cpu_prerun = ring_run(corner, Path(folder) / "prerun", band,
-                               f"0 {vlock:.5f} 30n {vlock:.5f}", 30e-9,
-                               RING_STEP.get(corner["name"], "2p"))
+    return dict(band=band, coeff=coeff, freqs=freqs, searched=searched, vlock=vlock, kvco=kvco,
+                icp=ICP_CODE, cpu=cpu)
+
+
+def prerun(job):
+    """First feedback edge after the divider's release, at the lock voltage."""
+    corner, folder, band, vlock = job
+    pre, cpu = ring_run(corner, folder, band, f"0 {vlock:.5f} 30n {vlock:.5f}", 30e-9,
+                        RING_STEP.get(corner["name"], "2p"))
     fb_pre = edges(pre, "fb", corner["vdd"])
     if fb_pre.size < 1:
         raise measure.MeasureError("the divider gave no feedback edge in the pre-run")
-    return dict(band=band, coeff=coeff, freqs=freqs, searched=searched, vlock=vlock, kvco=kvco,
-                icp=pump_code(kvco), first_edge=float(fb_pre[0]), cpu_fit=cpu_fit,
-                cpu_prerun=cpu_prerun)
+    return float(fb_pre[0]), cpu
+
+
+def preset_from_block_runs(corner, folder, pool):
+    """Band preset and the first feedback edge of the pre-run."""
+    preset = band_preset(corner, folder, pool)
+    first_edge, cpu = prerun((corner, Path(folder) / "prerun", preset["band"], preset["vlock"]))
+    preset["cpu"]["prerun"] = cpu
+    return dict(preset, first_edge=first_edge)
 
 
 def _job(args):
@@ -228,33 +260,59 @@ def edges(data, name, vdd):
     return measure.crossings(data["time"], data[name], vdd / 2, "rise")
 
 
-def main():
-    corner = spice.corner_from_env("loop")
-    folder = Path(corner["folder"])
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = corner["vdd"]
-    cpu = {}
+def job_count(name):
+    if "ECPLL_JOBS" in os.environ:
+        return max(1, int(os.environ["ECPLL_JOBS"]))
+    return JOBS.get(name, 2)
+
+
+def simulate(corner, folder):
+    """Every run of the bench at the corner. Returns the preset and the CPU seconds by run."""
+    name, vdd = corner["name"], corner["vdd"]
+    jobs = job_count(name)
+    own = name in OWN_PROCESS_CORNERS and name in TEN_CYCLE_CORNERS and jobs >= 3
+    niced = ProcessPoolExecutor(max_workers=jobs, initializer=os.nice, initargs=(NICE,))
+    with niced:
+        preset = band_preset(corner, folder, niced)
+        cpu = dict(preset["cpu"])
+
+        # the settling run needs no feedback edge time, so it starts beside the pre-run
+        settle = ("loop_settle.sp", settle_values(preset["coeff"], preset["vlock"], preset["icp"], name),
+                  folder / "settle", corner)
+        pre = niced.submit(prerun, (corner, folder / "prerun", preset["band"], preset["vlock"]))
+        settle_run = niced.submit(_job, settle) if own else None
+        first_edge, cpu["prerun"] = pre.result()
+        preset["first_edge"] = first_edge
+
+        ten = []
+        if name in TEN_CYCLE_CORNERS:
+            ten = [("loop_ten.sp", ten_values(preset["band"], preset["icp"], preset["vlock"],
+                                              first_edge, step, vdd, name), folder / run, corner)
+                   for step, run in ((False, "ten"), (True, "ten_step"))]
+        if own:
+            # the ten-cycle runs, each in its own un-niced process
+            with ProcessPoolExecutor(max_workers=len(ten)) as alone:
+                for job, used in zip(ten, alone.map(_job, ten)):
+                    cpu[job[2].name] = used
+            cpu["settle"] = settle_run.result()
+        else:
+            # longest first
+            long_runs = ten + [settle]
+            for job, used in zip(long_runs, niced.map(_job, long_runs)):
+                cpu[job[2].name] = used
+
+    # kept for --report
+    kept = {k: v for k, v in preset.items() if k not in ("searched", "cpu")}
+    (folder / "preset.json").write_text(json.dumps(dict(
+        kept, cpu=cpu, coeff=[float(c) for c in preset["coeff"]],
+        searched={str(k): v for k, v in preset["searched"].items()}), indent=1))
+    return preset, cpu
+
+
+def evaluate(corner, folder, preset):
+    """Figures from the settling and ten-cycle runs in the corner's folder."""
+    name, vdd = corner["name"], corner["vdd"]
     figures = {}
-
-    workers = int(os.environ.get("ECPLL_JOBS", os.cpu_count() or 1))
-    pool = ProcessPoolExecutor(max_workers=max(1, min(3, workers)))
-
-    preset = preset_from_block_runs(corner, folder, pool)
-    band, coeff, vlock, kvco, icp, first_edge = (preset[k] for k in (
-        "band", "coeff", "vlock", "kvco", "icp", "first_edge"))
-    freqs, searched = preset["freqs"], preset["searched"]
-    cpu["ring_fit"], cpu["prerun"] = preset["cpu_fit"], preset["cpu_prerun"]
-
-    # settling run, and the two ten-cycle runs beside it
-    name = corner["name"]
-    jobs = [("loop_settle.sp", settle_values(coeff, vlock, icp, name), folder / "settle", corner)]
-    ten_cycles = name in TEN_CYCLE_CORNERS
-    if ten_cycles:
-        jobs += [("loop_ten.sp", ten_values(band, icp, vlock, first_edge, step, vdd, name),
-                  folder / run, corner) for step, run in ((False, "ten"), (True, "ten_step"))]
-    with pool:
-        for job, used in zip(jobs, pool.map(_job, jobs)):
-            cpu[job[2].name] = used
 
     # settling run: phase error at the detector inputs
     settle = measure.read_wrdata(folder / "settle" / "settle.txt", ["ref", "fb", "vctrl", "perr"])
@@ -263,7 +321,7 @@ def main():
     first_error = measure.phase_errors(ref_e[:2], fb_e)[0]
     counts = []
 
-    if ten_cycles:
+    if name in TEN_CYCLE_CORNERS:
         # ten-cycle runs: count, correction sign and power
         names = ["ref", "fb", "ckr", "vctrl", "clkout", "idda", "iddr", "iddd", "iddc", "iddo"]
         ten = measure.read_wrdata(folder / "ten" / "ten.txt", names)
@@ -300,17 +358,39 @@ def main():
     figures["settle_locked"] = int(settle_locked)
     figures["settle_worst_error_ps"] = settle_worst * 1e12
     figures["settle_first_error_ps"] = first_error * 1e12
-    figures["band"] = band
-    figures["icp_code"] = icp
-    figures["vlock_v"] = vlock
-    figures["kvco_mhz_per_v"] = kvco / 1e6
-    figures["kvco_per_v"] = kvco / FNOM
-    for run, value in cpu.items():
-        figures[f"cpu_{run}_s"] = value
+    figures["band"] = preset["band"]
+    figures["icp_code"] = preset["icp"]
+    figures["loop_gain_ratio"] = loop_gain_ratio(preset["icp"], preset["kvco"])
+    figures["vlock_v"] = preset["vlock"]
+    figures["kvco_mhz_per_v"] = preset["kvco"] / 1e6
+    figures["kvco_per_v"] = preset["kvco"] / FNOM
 
     with open(folder / "loop_summary.txt", "w") as out:
-        out.write(f"f at VMID by band {sorted(searched.items())}\nfit f(0.2,0.35,0.5) = {freqs}\n")
+        out.write(f"f at VMID by band {sorted(preset['searched'].items())}\n"
+                  f"fit f(0.2,0.35,0.5) = {preset['freqs']}\n")
         out.write(f"ring cycles per REF cycle {list(counts)}\n")
+    return figures
+
+
+def main():
+    corner = spice.corner_from_env("loop")
+    folder = Path(corner["folder"])
+    started = time.time()
+
+    # --report judges the runs already in the corner's folder, without simulating
+    if sys.argv[1:] == ["--report"]:
+        preset = json.loads((folder / "preset.json").read_text())
+        preset["searched"] = {int(k): v for k, v in preset["searched"].items()}
+        cpu = preset["cpu"]
+    else:
+        folder.mkdir(parents=True, exist_ok=True)
+        preset, cpu = simulate(corner, folder)
+    figures = evaluate(corner, folder, preset)
+    for run, value in cpu.items():
+        figures[f"cpu_{run}_s"] = value
+    figures["cpu_s"] = sum(cpu.values())
+    figures["wall_s"] = time.time() - started
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

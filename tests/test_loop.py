@@ -35,11 +35,16 @@ def test_lock_voltage_solves_the_fit():
         loop.lock_voltage([300e6, 150e6, 0.0])
 
 
-def test_pump_code_holds_loop_gain():
-    assert loop.pump_code(150e6) == 20   # 50 uA at N = 5
-    assert loop.pump_code(300e6) == 10
-    assert loop.pump_code(1e12) == 1
-    assert loop.pump_code(1e6) == 31
+def test_loop_gain_ratio():
+    # 50 uA at N = 5 and 150 MHz/V is the nominal gain; it scales with code and Kvco
+    assert loop.loop_gain_ratio(20, 150e6) == pytest.approx(1.0)
+    assert loop.loop_gain_ratio(20, 300e6) == pytest.approx(2.0)
+    assert loop.loop_gain_ratio(10, 150e6) == pytest.approx(0.5)
+
+
+def test_register_pump_code_at_every_corner():
+    assert loop.ICP_CODE == loop.registers.ICP_CODE[5]
+    assert set(loop.TEN_CYCLE_CORNERS) == {"tt", "ss", "ff"}
 
 
 def test_reference_edges_and_step():
