@@ -9,7 +9,7 @@ ecpll ring and divider block run: bias, ring and divider on transistors, VCTRL f
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}
 xiref iref vdd 0 bench_iref
-* band bits through a driver's resistance
+* band and ratio bits through a driver's resistance
 vb0 bs0 0 @B0@
 rb0 bs0 b0 {1k*rspread}
 vb1 bs1 0 @B1@
@@ -20,8 +20,10 @@ vb3 bs3 0 @B3@
 rb3 bs3 b3 {1k*rspread}
 vb4 bs4 0 @B4@
 rb4 bs4 b4 {1k*rspread}
-vns0 nsel0 0 @NSEL0@
-vns1 nsel1 0 @NSEL1@
+vns0 nsels0 0 @NSEL0@
+rns0 nsels0 nsel0 {1k*rspread}
+vns1 nsels1 0 @NSEL1@
+rns1 nsels1 nsel1 {1k*rspread}
 vrst rsti 0 pwl(0 0 @T_RELEASE@ 0 '@T_RELEASE@+20p' {vdd})
 xdrst rsti rstb vdd 0 bench_drv
 * VCTRL held by the bench in place of the pump, through the filter's shunt capacitor

@@ -14,14 +14,21 @@ vref refi 0 pulse(0 {vdd} @REF_DELAY@ 20p 20p 4.98n 10n)
 xdref refi ref vdd 0 bench_drv
 xiref iref vdd 0 bench_iref
 
-* codes from the corner's block runs
-vicp0 icp0 0 @ICP0@
-vicp1 icp1 0 @ICP1@
-vicp2 icp2 0 @ICP2@
-vicp3 icp3 0 @ICP3@
-vicp4 icp4 0 @ICP4@
-vpre preset 0 0
-vpreb presetb 0 {vdd}
+* pump code and preset, each through a driver's resistance
+vicp0 icp0s 0 @ICP0@
+ricp0 icp0s icp0 {1k*rspread}
+vicp1 icp1s 0 @ICP1@
+ricp1 icp1s icp1 {1k*rspread}
+vicp2 icp2s 0 @ICP2@
+ricp2 icp2s icp2 {1k*rspread}
+vicp3 icp3s 0 @ICP3@
+ricp3 icp3s icp3 {1k*rspread}
+vicp4 icp4s 0 @ICP4@
+ricp4 icp4s icp4 {1k*rspread}
+vpreset presets 0 0
+rpreset presets preset {1k*rspread}
+vpresetb presetbs 0 {vdd}
+rpresetb presetbs presetb {1k*rspread}
 
 xbias iref icp0 icp1 icp2 icp3 icp4 ipump iring vmid vdda 0 bias
 xpfd ref fb up upb dn dnb perr vdda 0 pfd

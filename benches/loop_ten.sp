@@ -25,29 +25,52 @@ vrst rsti 0 pwl(0 0 @T_RELEASE@ 0 '@T_RELEASE@+20p' {vdd})
 xdrst rsti rstb vdd 0 bench_drv
 xiref iref vdd 0 bench_iref
 
-vb0 b0 0 @B0@
-vb1 b1 0 @B1@
-vb2 b2 0 @B2@
-vb3 b3 0 @B3@
-vb4 b4 0 @B4@
-vns0 nsel0 0 @NSEL0@
-vns1 nsel1 0 @NSEL1@
-vicp0 icp0 0 @ICP0@
-vicp1 icp1 0 @ICP1@
-vicp2 icp2 0 @ICP2@
-vicp3 icp3 0 @ICP3@
-vicp4 icp4 0 @ICP4@
-* trim at mid-scale, clock enabled, loop released
-vtr0 trim0 0 0
-vtr1 trim1 0 0
-vtr2 trim2 0 0
-vtr3 trim3 0 0
-vtr4 trim4 0 0
-vtr5 trim5 0 0
-vchop chop 0 0
-vclken clken 0 {vdd}
-vpre preset 0 0
-vpreb presetb 0 {vdd}
+* static codes, each through a driver's resistance
+vb0 b0s 0 @B0@
+rb0 b0s b0 {1k*rspread}
+vb1 b1s 0 @B1@
+rb1 b1s b1 {1k*rspread}
+vb2 b2s 0 @B2@
+rb2 b2s b2 {1k*rspread}
+vb3 b3s 0 @B3@
+rb3 b3s b3 {1k*rspread}
+vb4 b4s 0 @B4@
+rb4 b4s b4 {1k*rspread}
+vnsel0 nsel0s 0 @NSEL0@
+rnsel0 nsel0s nsel0 {1k*rspread}
+vnsel1 nsel1s 0 @NSEL1@
+rnsel1 nsel1s nsel1 {1k*rspread}
+vicp0 icp0s 0 @ICP0@
+ricp0 icp0s icp0 {1k*rspread}
+vicp1 icp1s 0 @ICP1@
+ricp1 icp1s icp1 {1k*rspread}
+vicp2 icp2s 0 @ICP2@
+ricp2 icp2s icp2 {1k*rspread}
+vicp3 icp3s 0 @ICP3@
+ricp3 icp3s icp3 {1k*rspread}
+vicp4 icp4s 0 @ICP4@
+ricp4 icp4s icp4 {1k*rspread}
+* trim at zero, clock enabled, loop released
+vtrim0 trim0s 0 0
+rtrim0 trim0s trim0 {1k*rspread}
+vtrim1 trim1s 0 0
+rtrim1 trim1s trim1 {1k*rspread}
+vtrim2 trim2s 0 0
+rtrim2 trim2s trim2 {1k*rspread}
+vtrim3 trim3s 0 0
+rtrim3 trim3s trim3 {1k*rspread}
+vtrim4 trim4s 0 0
+rtrim4 trim4s trim4 {1k*rspread}
+vtrim5 trim5s 0 0
+rtrim5 trim5s trim5 {1k*rspread}
+vchop chops 0 0
+rchop chops chop {1k*rspread}
+vclken clkens 0 {vdd}
+rclken clkens clken {1k*rspread}
+vpreset presets 0 0
+rpreset presets preset {1k*rspread}
+vpresetb presetbs 0 {vdd}
+rpresetb presetbs presetb {1k*rspread}
 
 xa ref rstb iref b0 b1 b2 b3 b4 nsel0 nsel1 icp0 icp1 icp2 icp3 icp4
 + trim0 trim1 trim2 trim3 trim4 trim5 preset presetb chop clken
