@@ -46,6 +46,8 @@ STEP_CYCLE = 0
 STEP = 1e-9
 SETTLE_STOP = 1.2e-6
 TEN_CYCLES = 10
+SETTLE_WINDOW = 1.2e-6
+TEN_WINDOW = 100e-9
 RING_PREFIX = "xring"
 
 
@@ -250,6 +252,56 @@ def preset_from_block_runs(corner, folder, pool):
     return dict(preset, first_edge=first_edge)
 
 
+def corner_spread(name):
+    if os.environ.get("SIGNOFF_HEADER"):
+        return float(os.environ["SIGNOFF_RSPREAD"]), float(os.environ["SIGNOFF_CSPREAD"])
+    return spice.CORNERS[name]["rspread"], spice.CORNERS[name]["cspread"]
+
+
+def model_deviation(times, measured, response):
+    """Largest deviation from the model's response, in percent of the step."""
+    return measure.step_deviation_pct(times, measured, response(times), STEP)
+
+
+def model_response(preset, rspread, cspread):
+    """The loop model's phase step response at the preset, as a function of time.
+
+    IREF is 10 uA/rspread, so the pump current of the register code moves with 1/rspread."""
+    from model import pll
+
+    icp = preset["icp"] * ICP_STEP / rspread
+
+    def response(times):
+        out = pll.phase_step_response(np.asarray(times, dtype=float), STEP, icp, preset["kvco"],
+                                      RATIO, rspread=rspread, cspread=cspread, fref_hz=1 / REF_PERIOD)
+        return np.asarray(out, dtype=float)
+    return response
+
+
+def model_figures(corner, folder, preset, settle, ten, step):
+    """Settling run against the model, and the difference of the ten-cycle runs against it."""
+    vdd = corner["vdd"]
+    response = model_response(preset, *corner_spread(corner["name"]))
+    figures = {}
+
+    ref = edges(settle, "ref", vdd)
+    error = measure.detector_errors(ref, edges(settle, "fb", vdd))
+    times, error = measure.step_response_at_edges(ref, error, SETTLE_WINDOW)
+    figures["model_error_settle_pct"] = model_deviation(times, error, response)
+
+    if ten is not None:
+        ref_ten, ref_step = edges(ten, "ref", vdd), edges(step, "ref", vdd)
+        shared = min(ref_ten.size, ref_step.size)
+        ref_ten, ref_step = ref_ten[:shared], ref_step[:shared]
+        difference = (measure.detector_errors(ref_step, edges(step, "fb", vdd))
+                      - measure.detector_errors(ref_ten, edges(ten, "fb", vdd)))
+        times, difference = measure.step_response_at_edges(ref_step, difference, TEN_WINDOW)
+        figures["model_error_ten_pct"] = model_deviation(times, difference, response)
+        figures["model_error_pct"] = max(figures["model_error_settle_pct"],
+                                         figures["model_error_ten_pct"])
+    return figures
+
+
 def _job(args):
     name, values, folder, corner = args
     _, cpu = run_deck(name, values, folder, corner)
@@ -320,6 +372,7 @@ def evaluate(corner, folder, preset):
     settle_locked, settle_worst = measure.lock_decision(ref_e, fb_e)
     first_error = measure.phase_errors(ref_e[:2], fb_e)[0]
     counts = []
+    ten = step = None
 
     if name in TEN_CYCLE_CORNERS:
         # ten-cycle runs: count, correction sign and power
@@ -365,11 +418,19 @@ def evaluate(corner, folder, preset):
     figures["kvco_mhz_per_v"] = preset["kvco"] / 1e6
     figures["kvco_per_v"] = preset["kvco"] / FNOM
 
+    # Any failure of the model or of its comparison is reported after the other figures and
+    # fails the bench, so a missing model never shows as agreement.
+    try:
+        figures.update(model_figures(corner, folder, preset, settle, ten, step))
+        model_failure = None
+    except Exception as exc:
+        model_failure = f"{type(exc).__name__}: {exc}"
+
     with open(folder / "loop_summary.txt", "w") as out:
         out.write(f"f at VMID by band {sorted(preset['searched'].items())}\n"
                   f"fit f(0.2,0.35,0.5) = {preset['freqs']}\n")
         out.write(f"ring cycles per REF cycle {list(counts)}\n")
-    return figures
+    return figures, model_failure
 
 
 def main():
@@ -385,7 +446,7 @@ def main():
     else:
         folder.mkdir(parents=True, exist_ok=True)
         preset, cpu = simulate(corner, folder)
-    figures = evaluate(corner, folder, preset)
+    figures, model_failure = evaluate(corner, folder, preset)
     for run, value in cpu.items():
         figures[f"cpu_{run}_s"] = value
     figures["cpu_s"] = sum(cpu.values())
@@ -393,6 +454,10 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if model_failure:
+        print(f"loop bench failed: no model_error_pct, the model comparison did not run ({model_failure})",
+              file=sys.stderr)
+        return 1
     return 0
 
 

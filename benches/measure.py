@@ -135,3 +135,46 @@ def read_wrdata(path, names):
         out[name] = data[:, 2 * k + 1]
     _check(t, out[names[0]])
     return out
+
+
+def detector_errors(ref_edges, fb_edges):
+    """Phase error at the detector, reference edge time minus feedback edge time, at each
+    reference edge (the opposite sign of phase_errors)."""
+    return -phase_errors(ref_edges, fb_edges)
+
+
+def step_deviation_pct(times, measured, modelled, step):
+    """Largest |measured - modelled| over the samples, in percent of the step."""
+    times = np.asarray(times, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if times.ndim != 1 or times.size < 2:
+        raise MeasureError("need at least two sample times")
+    if measured.shape != times.shape or modelled.shape != times.shape:
+        raise MeasureError(f"{times.size} times, {measured.size} measured and {modelled.size} "
+                           "modelled samples")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise MeasureError("a response holds NaN or infinite samples")
+    if not (np.isfinite(step) and step != 0):
+        raise MeasureError(f"step must be finite and non-zero, not {step}")
+    return float(np.max(np.abs(measured - modelled)) / abs(step) * 100)
+
+
+def step_response_at_edges(ref_edges, error, window, skip_first=True):
+    """Times after the first stepped reference edge and the error there, over window seconds.
+
+    The first edge carries the applied step alone and is left out by default, because a
+    step applied at t = 0 has no single value there."""
+    ref = np.asarray(ref_edges, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if ref.shape != error.shape or ref.size < 3:
+        raise MeasureError("need an error at each of at least three reference edges")
+    times = ref - ref[0]
+    keep = times <= window * (1 + 1e-9)
+    if skip_first:
+        keep[0] = False
+    if times[keep].size < 2:
+        raise MeasureError(f"fewer than two reference edges within {window:.3e} s of the step")
+    if times[-1] < window * (1 - 1e-3) - float(np.median(np.diff(ref))):
+        raise MeasureError(f"the run covers {times[-1]:.3e} s after the step, {window:.3e} s wanted")
+    return times[keep], error[keep]

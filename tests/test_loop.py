@@ -68,3 +68,28 @@ def test_ring_cycles_per_reference_either_side_of_lock(offset):
     assert list(loop.ring_cycles_per_reference(ref, slow)) == [4] * 10
     with pytest.raises(measure.MeasureError):
         loop.ring_cycles_per_reference(ref, ck[:1])
+
+
+def test_model_deviation_first_order():
+    t = np.arange(1, 11) * 10e-9
+    measured = 1e-9 * np.exp(-t / 50e-9)
+    assert loop.model_deviation(t, measured, lambda x: 1e-9 * np.exp(-x / 50e-9)) == pytest.approx(0, abs=1e-9)
+    # 10 ps off everywhere is 1 % of the 1 ns step
+    assert loop.model_deviation(t, measured + 10e-12, lambda x: 1e-9 * np.exp(-x / 50e-9)) == pytest.approx(1.0)
+
+
+def test_missing_model_fails(monkeypatch):
+    import sys
+    monkeypatch.setitem(sys.modules, "model.pll", None)
+    preset = dict(icp=20, kvco=150e6)
+    with pytest.raises(ImportError):
+        loop.model_response(preset, 1.0, 1.0)
+
+
+def test_corner_spread(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert loop.corner_spread("ss") == (1.15, 1.10)
+    monkeypatch.setenv("SIGNOFF_HEADER", "x")
+    monkeypatch.setenv("SIGNOFF_RSPREAD", "0.85")
+    monkeypatch.setenv("SIGNOFF_CSPREAD", "0.9")
+    assert loop.corner_spread("tt") == (0.85, 0.9)

@@ -137,3 +137,54 @@ def test_read_wrdata_drops_repeated_breakpoint(tmp_path):
     path.write_text("0 0\n2e-12 1\n1e-12 2\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["a"])
+
+
+def first_order(times, step=1e-9, tau=200e-9):
+    return step * np.exp(-np.asarray(times) / tau)
+
+
+def test_step_deviation_known_decay():
+    t = np.arange(1, 101) * 10e-9
+    assert measure.step_deviation_pct(t, first_order(t), first_order(t), 1e-9) == pytest.approx(0, abs=1e-9)
+    # tau 200 ns against 400 ns: largest gap exp(-t/400n) - exp(-t/200n) is 25 % at t = 400n ln 2
+    gap = measure.step_deviation_pct(t, first_order(t), first_order(t, tau=400e-9), 1e-9)
+    assert gap == pytest.approx(25.0, abs=0.1)
+    assert measure.step_deviation_pct(t, first_order(t, tau=400e-9), first_order(t), 1e-9) == pytest.approx(gap)
+    # a response of the wrong sign is twice its own size off
+    assert measure.step_deviation_pct(t, -first_order(t), first_order(t), 1e-9) == pytest.approx(
+        200 * np.exp(-0.05), rel=1e-6)
+    # a halved step doubles the figure
+    assert measure.step_deviation_pct(t, first_order(t), first_order(t, tau=400e-9), 0.5e-9) == pytest.approx(2 * gap)
+
+
+def test_step_deviation_garbled():
+    t = np.arange(1, 11) * 10e-9
+    with pytest.raises(measure.MeasureError):
+        measure.step_deviation_pct(t, first_order(t)[:-1], first_order(t), 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_deviation_pct(t, np.full(t.size, np.nan), first_order(t), 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_deviation_pct(t, first_order(t), first_order(t), 0.0)
+
+
+def test_detector_errors_sign():
+    ref = np.arange(5) * 10e-9 + 6e-9
+    fb = ref - 1e-9
+    # a late reference is a positive error at the detector
+    assert measure.detector_errors(ref, fb) == pytest.approx([1e-9] * 5)
+    assert measure.detector_errors(ref, ref + 0.3e-9) == pytest.approx([-0.3e-9] * 5)
+
+
+def test_step_response_at_edges_window():
+    ref = 6e-9 + np.arange(12) * 10e-9
+    error = first_order(ref - ref[0])
+    times, kept = measure.step_response_at_edges(ref, error, 100e-9)
+    assert times == pytest.approx(np.arange(1, 11) * 10e-9)
+    assert kept == pytest.approx(first_order(times))
+    times, _ = measure.step_response_at_edges(ref, error, 100e-9, skip_first=False)
+    assert times[0] == 0
+    # a run shorter than the window fails
+    with pytest.raises(measure.MeasureError):
+        measure.step_response_at_edges(ref, error, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.step_response_at_edges(ref, error[:-1], 100e-9)
