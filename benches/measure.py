@@ -178,3 +178,38 @@ def step_response_at_edges(ref_edges, error, window, skip_first=True):
     if times[-1] < window * (1 - 1e-3) - float(np.median(np.diff(ref))):
         raise MeasureError(f"the run covers {times[-1]:.3e} s after the step, {window:.3e} s wanted")
     return times[keep], error[keep]
+
+
+def pulse_widths(t, v, level, starts, span):
+    """Width of the high pulse of v that rises within span after each start time, 0 where none
+    rises. A pulse still high at the end of the run raises."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    widths = []
+    for start in np.asarray(starts, dtype=float):
+        inside = rises[(rises >= start) & (rises < start + span)]
+        if inside.size == 0:
+            widths.append(0.0)
+            continue
+        after = falls[falls > inside[0]]
+        if after.size == 0:
+            raise MeasureError(f"the pulse rising at {inside[0]:.4e} s never falls")
+        widths.append(float(after[0] - inside[0]))
+    return np.array(widths)
+
+
+def window_threshold(widths, flags):
+    """Pulse widths either side of a flag's threshold: the longest width that left the flag
+    clear and the shortest that set it. Raises unless both occur and every clear width is
+    shorter than every set width."""
+    widths = np.asarray(widths, dtype=float)
+    flags = np.asarray(flags, dtype=bool)
+    if widths.shape != flags.shape or widths.size == 0:
+        raise MeasureError("need a flag for each pulse width")
+    clear, set_ = widths[~flags], widths[flags]
+    if clear.size == 0 or set_.size == 0:
+        raise MeasureError("the widths do not bracket the threshold")
+    if clear.max() >= set_.min():
+        raise MeasureError(f"the flag is not monotonic in width: clear at {clear.max():.4e} s, "
+                           f"set at {set_.min():.4e} s")
+    return float(clear.max()), float(set_.min())

@@ -188,3 +188,29 @@ def test_step_response_at_edges_window():
         measure.step_response_at_edges(ref, error, 1e-6)
     with pytest.raises(measure.MeasureError):
         measure.step_response_at_edges(ref, error[:-1], 100e-9)
+
+
+def test_pulse_widths_known_pulses():
+    t = np.arange(0, 40e-9, 1e-12)
+    v = np.zeros_like(t)
+    for start, width in ((1e-9, 150e-12), (11e-9, 230e-12), (31e-9, 80e-12)):
+        v[(t >= start) & (t < start + width)] = 0.7
+    widths = measure.pulse_widths(t, v, 0.35, [0.5e-9, 10.5e-9, 20.5e-9, 30.5e-9], 2e-9)
+    assert widths == pytest.approx([150e-12, 230e-12, 0, 80e-12], abs=2e-12)
+    v[t > 39e-9] = 0.7
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_widths(t, v, 0.35, [38.5e-9], 2e-9)
+
+
+def test_window_threshold_brackets():
+    widths = np.array([120, 140, 160, 180, 200, 220]) * 1e-12
+    flags = widths > 170e-12
+    assert measure.window_threshold(widths, flags) == pytest.approx((160e-12, 180e-12))
+    # order of the cycles does not matter
+    assert measure.window_threshold(widths[::-1], flags[::-1]) == pytest.approx((160e-12, 180e-12))
+
+
+@pytest.mark.parametrize("flags", [[0, 0, 0], [1, 1, 1], [0, 1, 0]])
+def test_window_threshold_fails_unless_bracketed(flags):
+    with pytest.raises(measure.MeasureError):
+        measure.window_threshold([100e-12, 150e-12, 200e-12], np.array(flags, dtype=bool))

@@ -1,6 +1,6 @@
 # Whole transistor loop at tt
 
-`make loop-full` (which runs `ECPLL_CORNER=tt python3 benches/loop_full.py`) settles the whole loop with every analog block on transistors at tt, N = 5, from the band, pump code and VCTRL that the loop bench's block runs give, with the reference 1 ns late. It is a make target outside CI because of its length.
+`make loop-full` (which runs `ECPLL_CORNER=tt python3 benches/loop_full.py`) settles the whole loop with every analog block on transistors at tt, N = 5, from the band and VCTRL that the loop bench's block runs give and the register block's pump code, with the reference 1 ns late. It is a make target outside CI because of its length.
 
 ## Record of the run made so far
 

@@ -1,10 +1,12 @@
 # Closed loop
 
-The loop bench (benches/loop.py) proves the loop at one ratio, N = 5, where the output is 4.5 GHz and the ring runs at 500 MHz. It works in three steps at each corner.
+The loop bench (benches/loop.py) proves the loop at one ratio, N = 5, where the output is 4.5 GHz and the ring runs at 500 MHz. It works in three steps at each corner, tt, ss and ff.
 
 ## Block runs
 
-The bias, ring and divider are run together on transistors with VCTRL forced through the filter's shunt capacitor (benches/loop_ring.sp). The end codes 0 and 31 are run at VMID first. A ring's period grows about linearly with its bank capacitance, so 1/f is interpolated to the code nearest 500 MHz, and that code and its two neighbours are each run at VCTRL = 0.20, 0.35 and 0.50 V. The band whose frequency at VMID is nearest 500 MHz is kept, with a quadratic fit of f(VCTRL) through its three points. The fit gives the lock voltage and Kvco there. The pump code holds the loop gain Icp·R·Kvco/N at its nominal value (40 µA, 11 kΩ, 150 MHz/V at N = 4), in steps of IREF/4. A last run at the lock voltage gives the time of the first feedback edge after the divider's reset is released, and the reference of the ten-cycle runs is placed on it.
+The bias, ring and divider are run together on transistors with VCTRL forced through the filter's shunt capacitor (benches/loop_ring.sp). The end codes 0 and 31 are run at VMID first. A ring's period grows about linearly with its bank capacitance, so 1/f is interpolated to the code nearest 500 MHz, and that code and its two neighbours are each run at VCTRL = 0.20, 0.35 and 0.50 V. The band whose frequency at VMID is nearest 500 MHz is kept, with a quadratic fit of f(VCTRL) through its three points. The fit gives the lock voltage and Kvco there. None of this is fixed in the bench, so it follows the ring as it is redesigned. A last run at the lock voltage gives the time of the first feedback edge after the divider's reset is released, and the reference of the ten-cycle runs is placed on it.
+
+The pump code is the register block's reset code for the ratio (ICP_CODE in model/registers.py, 20 at N = 5, 50 µA), at every corner. The chip does not know its corner, so the bench must not pick a code for it. The bench prints the loop gain that this code gives against the nominal 40 µA · 11 kΩ · 150 MHz/V / 4 as `loop_gain_ratio`, from the code's nominal current and the Kvco of the fit. The architecture asks for 0.8 to 1.25.
 
 ## Settling run
 
@@ -12,15 +14,36 @@ The detector, pump, filter and bias are transistors (benches/loop_settle.sp). Th
 
 ## Ten-cycle runs
 
-Every analog block is transistors (blocks/ecpll_analog.sp with benches/loop_ten.sp), from the same band, codes and VCTRL, with the clock enabled and TRIM at zero. One run has the reference 1 ns late from its third cycle on, the other has no step. Both must show five ring cycles in every feedback period, and the run without the step five ring cycles in every reference period. The difference of the two runs must be a correction of the right sign: a late reference has to lower VCTRL and move the feedback edges later. Supply power is read from the run without the step, averaged over its last five reference cycles, block by block from separate supply sources.
+Every analog block is transistors (blocks/ecpll_analog.sp with benches/loop_ten.sp), from the same band, codes and VCTRL, with the clock enabled and TRIM at zero. One run has the reference 1 ns late from its first cycle on, the other has no step. Both must show five ring cycles in every feedback period, and the run without the step five ring cycles in every reference period. The difference of the two runs must be a correction of the right sign: a late reference has to lower VCTRL and move the feedback edges later. Supply power is read from the run without the step, averaged over its last five reference cycles, block by block from separate supply sources.
 
-`locked` is 1 only when the settling run is locked and both ten-cycle checks hold. Each run's CPU time is printed as cpu_NAME_s.
+`locked` is 1 only when the settling run is locked and both ten-cycle checks hold.
 
-## Scope of the first cut
+Every static code of the loop decks (BAND, NSEL, ICP, TRIM, CHOP, CLKEN, PRESET and PRESETB) is driven through 1 kΩ·rspread, as the ring decks drive BAND, so no block input hangs on an ideal source.
 
-The ten-cycle runs take about 35 CPU-minutes each at tt, so they run at tt alone. At ss and ff the bench makes its block runs and the settling run and prints their figures, but no `locked` or power figure, and the row for lock at every corner stays open.
+There is no CTR input yet. The ring rework adds the centring DAC, and until then the decks cannot set it to mid-scale, so the figures are for a ring without it.
+
+## Comparison with the loop model
+
+The loop model (model/pll.py, `phase_step_response`) gives the phase error at the detector, REF edge time less FB edge time, after a reference phase step applied to a loop in lock. The bench compares it with two transistor responses, each sampled at the reference edges:
+
+| Figure | Transistor response | Window |
+|---|---|---|
+| model_error_settle_pct | settling run, REF less FB at each REF edge | 1.2 µs |
+| model_error_ten_pct | stepped ten-cycle run less the other, REF less FB at each REF edge | 100 ns |
+| model_error_pct | the worse of the two | |
+
+Each figure is the largest deviation from the model in percent of the 1 ns step. Time zero is the first late reference edge, and that edge itself is left out because it carries the applied step alone. The model gets the corner's rspread and cspread (from sign-off, or the bench's own corner table outside it), the register code's pump current at the corner (IREF is 10 µA/rspread, so Icp is 2.5 µA · code / rspread), and the Kvco of the fit at the ring rate. The model is imported only when the figures are computed. If it cannot be imported or run, the bench prints its other figures, then the error, and exits non-zero.
+
+The architecture compares the settling run over 2 µs. The run lasts 1.2 µs, and a 2 µs run would add about 17 CPU-minutes at each of tt and ss (from the 26 minutes that 1.2 µs takes there) and more at ff, which the bench's 400 CPU-minute budget does not hold with a ten-cycle pair at every corner. We therefore compare over the 1.2 µs that the run holds. By then the slow pole (about 0.46 µs at tt and 0.58 µs at ss) has taken the error below about 10 % of the step, so the part left out can move the figure by at most that much.
+
+## Processes and CPU
+
+`signoff run` starts the three corners at once. The ff ten-cycle runs are the longest chain of CI, so at ff they start as soon as the pre-run has given the feedback edge, each in its own process at normal priority. Every other run of the bench (block runs, the settling run, and every run at tt and ss) runs in a pool at nice 10. The pool holds at most 2 processes at tt and at ss and 3 at ff (ECPLL_JOBS overrides it), so the three corners use at most 7 processes at once, and 6 once the first settling run is done. At tt and ss the two ten-cycle runs start first and the settling run follows in the first free process. At ff the settling run starts beside the pre-run.
+
+Every run prints its start and end, with its CPU time, on stderr, so `make demo` shows where it is, and the bench prints each run's CPU time as cpu_NAME_s, their sum as cpu_s and its own wall time as wall_s.
 
 ## Design failures met
 
 - The first ten-cycle decks found no operating point, and ngspice went on from NaN node voltages. The output buffer in the whole top was the cause. Setting rshunt to 1e9 fixed it (see the simulator notes).
 - The first band search copied the start-up sequencer's binary search, six ring runs one after the other, about 11 CPU-minutes before any loop run could start. The interpolated pick needs two rounds of parallel runs.
+- The first cut picked the pump code at each corner from the measured Kvco, which hid the spread of the loop gain over the corners (second design review, V3). The bench now uses the register block's code.
