@@ -210,7 +210,7 @@ def ten_cycle_verdict(counts_ref, counts_fb, dvctrl, fb_shift, ratio=RATIO):
 
     counts_ref: ring cycles in each reference period of the run without the step;
     counts_fb: ring cycles between successive feedback edges of both runs;
-    dvctrl, fb_shift: VCTRL and last feedback edge of the stepped run less those of the
+    dvctrl, fb_shift: mean VCTRL and last feedback edge of the stepped run less those of the
     other. A late reference must slow the ring, so VCTRL falls and the edges move later."""
     counts_ref = np.asarray(counts_ref)
     counts_fb = np.asarray(counts_fb)
@@ -302,6 +302,17 @@ def model_figures(corner, folder, preset, settle, ten, step):
     return figures
 
 
+def mean_difference(a, b, start):
+    """Time average of a["vctrl"] less b["vctrl"] from start to the end of a."""
+    t = a["time"]
+    keep = t >= start
+    if np.count_nonzero(keep) < 2:
+        raise measure.MeasureError(f"no samples after {start:.3e} s")
+    t = t[keep]
+    difference = a["vctrl"][keep] - np.interp(t, b["time"], b["vctrl"])
+    return float(np.trapezoid(difference, t) / (t[-1] - t[0]))
+
+
 def _job(args):
     name, values, folder, corner = args
     _, cpu = run_deck(name, values, folder, corner)
@@ -384,7 +395,10 @@ def evaluate(corner, folder, preset):
         fb_ten, fb_step = edges(ten, "fb", vdd), edges(step, "fb", vdd)
         per_fb = np.concatenate((measure.count_per_cycle(fb_ten, ck_ten),
                                  measure.count_per_cycle(fb_step, edges(step, "ckr", vdd))))
-        dv = float(step["vctrl"][-1] - np.interp(step["time"][-1], ten["time"], ten["vctrl"]))
+        # The loop can overshoot within the ten cycles (at ff the stepped run's VCTRL ends above
+        # the other's), so the sign is judged on the mean over the run after the step.
+        dv_end = float(step["vctrl"][-1] - np.interp(step["time"][-1], ten["time"], ten["vctrl"]))
+        dv = mean_difference(step, ten, edges(step, "ref", vdd)[0])
         shared = min(fb_ten.size, fb_step.size)
         fb_shift = float(fb_step[shared - 1] - fb_ten[shared - 1])
         count_ok, sign_ok = ten_cycle_verdict(counts, per_fb, dv, fb_shift)
@@ -403,7 +417,8 @@ def evaluate(corner, folder, preset):
             figures[f"power_{block}_mw"] = value * 1e3
         figures["ten_count_ok"] = int(count_ok)
         figures["ten_sign_ok"] = int(sign_ok)
-        figures["ten_dvctrl_mv"] = dv * 1e3
+        figures["ten_dvctrl_mean_mv"] = dv * 1e3
+        figures["ten_dvctrl_end_mv"] = dv_end * 1e3
         figures["ten_fb_shift_ps"] = fb_shift * 1e12
     else:
         print(f"no ten-cycle transistor runs at {name}, so no lock or power figure", file=sys.stderr)
@@ -450,7 +465,8 @@ def main():
     for run, value in cpu.items():
         figures[f"cpu_{run}_s"] = value
     figures["cpu_s"] = sum(cpu.values())
-    figures["wall_s"] = time.time() - started
+    if sys.argv[1:] != ["--report"]:
+        figures["wall_s"] = time.time() - started
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -93,3 +93,17 @@ def test_corner_spread(monkeypatch):
     monkeypatch.setenv("SIGNOFF_RSPREAD", "0.85")
     monkeypatch.setenv("SIGNOFF_CSPREAD", "0.9")
     assert loop.corner_spread("tt") == (0.85, 0.9)
+
+
+def test_mean_difference_sign_and_size():
+    t = np.linspace(0, 100e-9, 1001)
+    base = dict(time=t, vctrl=np.full_like(t, 0.35))
+    # a dip of 20 mV that overshoots by 2 mV at the end still averages below the other run
+    dip = 0.35 - 0.02 * np.exp(-t / 20e-9) + 0.002 * (t / 100e-9) ** 4
+    stepped = dict(time=t, vctrl=dip)
+    assert stepped["vctrl"][-1] > 0.35
+    mean = loop.mean_difference(stepped, base, 0.0)
+    assert mean == pytest.approx(-0.02 * 20e-9 * (1 - np.exp(-5)) / 100e-9 + 0.002 / 5, rel=1e-3)
+    assert loop.mean_difference(base, stepped, 0.0) == pytest.approx(-mean)
+    with pytest.raises(measure.MeasureError):
+        loop.mean_difference(stepped, base, 200e-9)
