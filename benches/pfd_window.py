@@ -18,16 +18,18 @@ PERIOD = 10e-9
 START = 2e-9
 # FB offsets in turn, one a REF cycle; positive lags REF, so UP is the long pulse
 OFFSETS_PS = np.arange(20, 261, 10)
-STEP = "5p"
+# largest step; at ff a 5 ps step aborts on the REF falling edge
+STEP = {"ff": "2p"}
 
 
 def fb_pwl(offsets):
-    """Inverted FB source: a 20 ps fall at each REF edge plus its offset, and back at half period."""
+    """Inverted FB source: a 20 ps fall centred on each REF edge plus its offset, and back at
+    half period."""
     points = [(0.0, 1.0)]
     for k, offset in enumerate(offsets):
         edge = START + k * PERIOD + offset
-        points += [(edge, 1.0), (edge + 20e-12, 0.0), (edge + PERIOD / 2, 0.0),
-                   (edge + PERIOD / 2 + 20e-12, 1.0)]
+        points += [(edge - 10e-12, 1.0), (edge + 10e-12, 0.0), (edge + PERIOD / 2 - 10e-12, 0.0),
+                   (edge + PERIOD / 2 + 10e-12, 1.0)]
     return " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in points)
 
 
@@ -35,7 +37,7 @@ def run(job):
     corner, folder, offsets = job
     deck = spice.fill((BENCHES / "pfd_window.sp").read_text(), dict(
         START=f"{START - 10e-12:.4e}", FB_PWL=fb_pwl(offsets),
-        STOP=f"{START + (len(offsets) + 0.5) * PERIOD:.4e}", STEP=STEP))
+        STOP=f"{START + (len(offsets) + 0.5) * PERIOD:.4e}", STEP=STEP.get(corner["name"], "5p")))
     _, cpu = spice.run(deck, folder, corner)
     names = ["ref", "up", "dn", "perr"]
     return measure.read_wrdata(Path(folder) / "window.txt", names), cpu

@@ -32,25 +32,24 @@ Xupb upn UPB VDD VSS pfd_pass            $ one-fin pass gate, delay matched to X
 Xdn dnn DN VDD VSS pfd_inv
 Xdnb dnn DNB VDD VSS pfd_pass
 
-* window clocks, nine stages from refn and fbn
-Xwr1 refn wr1 VDD VSS pfd_dly            $ nine long-channel stages make the 200 ps window
-Xwr2 wr1 wr2 VDD VSS pfd_dly
+* Window clocks. A chain of plain gates alone moved the window from 145 ps (ff) to 285 ps (ss).
+* A stage starved by a device biased near threshold runs the other way, because that current
+* rises with temperature, and with four plain stages it holds the window near 190 ps.
+Xwr1 refn wr1 VDD VSS pfd_dly            $ same first stage as before, so refn and fbn keep their load
+Xwr2 wr1 vb wr2 VDD VSS pfd_starve       $ slow falling edge, set by the current of its bias device
 Xwr3 wr2 wr3 VDD VSS pfd_dly
 Xwr4 wr3 wr4 VDD VSS pfd_dly
-Xwr5 wr4 wr5 VDD VSS pfd_dly
-Xwr6 wr5 wr6 VDD VSS pfd_dly
-Xwr7 wr6 wr7 VDD VSS pfd_dly
-Xwr8 wr7 wr8 VDD VSS pfd_dly
-Xwr9 wr8 upclk VDD VSS pfd_dly           $ odd count, so upclk rises with REF
+Xwr5 wr4 upclk VDD VSS pfd_dly           $ odd count, so upclk rises with REF
 Xwf1 fbn wf1 VDD VSS pfd_dly
-Xwf2 wf1 wf2 VDD VSS pfd_dly
+Xwf2 wf1 vb wf2 VDD VSS pfd_starve
 Xwf3 wf2 wf3 VDD VSS pfd_dly
 Xwf4 wf3 wf4 VDD VSS pfd_dly
-Xwf5 wf4 wf5 VDD VSS pfd_dly
-Xwf6 wf5 wf6 VDD VSS pfd_dly
-Xwf7 wf6 wf7 VDD VSS pfd_dly
-Xwf8 wf7 wf8 VDD VSS pfd_dly
-Xwf9 wf8 dnclk VDD VSS pfd_dly
+Xwf5 wf4 dnclk VDD VSS pfd_dly
+
+* window bias, a fixed fraction of VDD shared by both chains
+Rvb1 VDD vb {1.3e6*rspread}              $ with Rvb2 sets VB to 0.35 VDD, 0.35 uA from the supply
+Rvb2 vb VSS {0.7e6*rspread}              $ the ratio alone sets VB, so rspread does not move it
+Cvb vb VSS {20f*cspread}                 $ holds VB against the kick of each starved edge
 
 * window flip-flops, Q low when the pulse outlasted the window
 Xupff upn upclk upok upokn VDD VSS pfd_dff
@@ -80,19 +79,11 @@ Cwr1 wr1 VSS {0.15f*wire*cspread}
 Cwr2 wr2 VSS {0.15f*wire*cspread}
 Cwr3 wr3 VSS {0.15f*wire*cspread}
 Cwr4 wr4 VSS {0.15f*wire*cspread}
-Cwr5 wr5 VSS {0.15f*wire*cspread}
-Cwr6 wr6 VSS {0.15f*wire*cspread}
-Cwr7 wr7 VSS {0.15f*wire*cspread}
-Cwr8 wr8 VSS {0.15f*wire*cspread}
 Cupclk upclk VSS {0.15f*wire*cspread}
 Cwf1 wf1 VSS {0.15f*wire*cspread}
 Cwf2 wf2 VSS {0.15f*wire*cspread}
 Cwf3 wf3 VSS {0.15f*wire*cspread}
 Cwf4 wf4 VSS {0.15f*wire*cspread}
-Cwf5 wf5 VSS {0.15f*wire*cspread}
-Cwf6 wf6 VSS {0.15f*wire*cspread}
-Cwf7 wf7 VSS {0.15f*wire*cspread}
-Cwf8 wf8 VSS {0.15f*wire*cspread}
 Cdnclk dnclk VSS {0.15f*wire*cspread}
 Cupok upok VSS {0.15f*wire*cspread}
 Cupokn upokn VSS {0.15f*wire*cspread}

@@ -10,9 +10,9 @@ def test_fb_edges_follow_the_offsets():
     text = pfd_window.fb_pwl(offsets).split()
     t = np.array([float(x) for x in text[0::2]])
     assert np.all(np.diff(t) > 0)
-    # the source falls (FB rises) at each REF edge plus its offset
-    falls = t[2::4]
-    assert falls == pytest.approx(pfd_window.START + np.arange(3) * pfd_window.PERIOD + offsets + 20e-12)
+    # the source falls (FB rises) centred on each REF edge plus its offset
+    falls = 0.5 * (t[1::4] + t[2::4])
+    assert falls == pytest.approx(pfd_window.START + np.arange(3) * pfd_window.PERIOD + offsets)
 
 
 def synthetic(widths, window, vdd=0.7, step=1e-12):

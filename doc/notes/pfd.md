@@ -25,6 +25,7 @@ REF and FB each drive two inverter inputs (the detector input and either the PER
 | pfd_nand3, pfd_nand4 | 3 and 4 fins stack, 2 fins pull-up | falling edge near that of pfd_nand2 |
 | pfd_dly | 1 fin each way, 120 nm | about 22 ps a stage with a small gate load |
 | pfd_dff | 1 fin (2 in the three-input gate) | six-NAND edge-triggered flip-flop, speed is not critical at 100 MHz |
+| pfd_starve | pull-up 1 fin, switch 2 fins at 20 nm, bias device 12 fins at 120 nm | window stage whose falling edge is set by the near-threshold current of the bias device |
 
 The reset NAND4 is placed twice in parallel with its inputs in mirrored order. With one gate, REF entered at the top of the stack and FB near the bottom, which made the last pulse about 3 ps longer when FB came last than when REF did.
 
@@ -34,16 +35,28 @@ UPB is taken from the internal active-low node through an always-on pass gate, a
 
 PERR tells the logic that a cycle had a phase error of more than the window. We sample each pulse at the end of its own window:
 
-1. A chain of nine pfd_dly stages delays the REF rising edge by about 200 ps, and a flip-flop samples the internal active-low UP on that edge. Its output is low when UP was still high, that is when the UP pulse outlasted the window.
+1. A window chain delays the REF rising edge by about 190 ps, and a flip-flop samples the internal active-low UP on that edge. Its output is low when UP was still high, that is when the UP pulse outlasted the window.
 2. The same chain and flip-flop on FB sample DN.
 3. A NAND2 of the two outputs is high when either pulse was long.
 4. A third flip-flop samples that NAND on the REF falling edge and drives PERR.
 
-PERR therefore changes one clock-to-output delay after the REF falling edge (29 ps at tt, 42 ps at ss and 21 ps at ff, from REF at VDD/2) and then holds for a full REF period. The logic samples it on the next REF rising edge, half a period later, and sees the pulses that started at the previous REF rising edge. The window flip-flops clock on REF or FB and can change at any time relative to REF, which is why the last flip-flop is needed. The sampled value is correct while the DN window edge lands before the REF falling edge, which by the delays above holds for FB leading by up to about 5 ns or lagging by up to about 4.7 ns. Outside that range the pulse is far longer than the window and PERR is high in every cycle anyway. Note that the retiming assumes a REF duty cycle near 50 %.
+PERR therefore changes one clock-to-output delay after the REF falling edge (29 ps at tt, 42 ps at ss and 21 ps at ff, from REF at VDD/2) and then holds for a full REF period. The logic samples it on the next REF rising edge, half a period later, and sees the pulses that started at the previous REF rising edge. The window flip-flops clock on REF or FB and can change at any time relative to REF, which is why the last flip-flop is needed. The sampled value is correct while the DN window edge lands before the REF falling edge, which holds for FB leading by up to about 5 ns or lagging by up to about 4.7 ns. Outside that range the pulse is far longer than the window and PERR is high in every cycle anyway. Note that the retiming assumes a REF duty cycle near 50 %.
 
-Because UP or DN lasts the reset width (about 76 ps) longer than the phase offset, PERR rises for an offset of about 200 ps less the reset width. The measured threshold is given in the results.
+The window must stay within 150 to 250 ps at every corner. A chain of plain gates cannot hold that, because gate delay moves by about 2 to 1 between ff and ss. Each window chain is therefore four pfd_dly stages and one pfd_starve stage. The falling edge of pfd_starve is starved by a long NMOS whose gate (VB) sits at 0.35·VDD, about 0.245 V, just below threshold. Its current rises with temperature there, so the stage is faster at ss (125 C) and slower at ff (−40 C), against the plain stages. VB comes from a resistive divider (1.3 MΩ and 0.7 MΩ, 0.35 µA) with 20 fF on the node, shared by both chains. The divider's ratio, not its value, sets VB, so the resistor spread does not move it.
+
+| Part of the window clock after UP rises | tt | ss | ff |
+|---|---|---|---|
+| Plain stages alone (VB tied to VDD) | 68 ps | 101 ps | 47 ps |
+| With the starved stage, 4 bias fins | 465 ps | 366 ps | 524 ps |
+| With the starved stage, 12 bias fins (as built) | 187 ps | 175 ps | 190 ps |
+
+These come from a single edge pair at a 300 ps offset, read from the upclk node, and guided the sizing. The window figures below come from the window bench.
+
+Because UP or DN lasts the reset width (about 75 ps) longer than the phase offset, PERR rises for an offset of about the window less the reset width.
 
 ## Results
+
+These runs were made with the first window chain of nine plain stages. The UP and DN figures hold for the present detector, whose UP and DN paths are unchanged (see the window bench below), but the PERR columns and thresholds are those of the first chain.
 
 All figures come from schematic transistors in benches/pfd_tb.sp, with REF at 100 MHz, FB offset by a fixed time, 20 ps source ramps into kit inverters, 1.15 fF on each of UP, UPB, DN and DNB, and 0.65 fF on PERR. The deck runs one transient per offset (OFFSETS), three REF cycles each (STOP=32.2n) with a 2 ps maximum step (STEP=2p). Widths are means over the second and later cycles, measured at VDD/2, and PERR is read 2 ps before the third and later REF rising edges. Power is the mean over the second REF period and includes charging the output loads. Rerun at tt with a 1 ps step (runs half-0 and half-300, 123 s and 116 s), the widths at 0 and +300 ps moved by 0.1 ps at most.
 
@@ -77,10 +90,24 @@ A negative offset means that FB leads, so DN is the long pulse.
 | Shortest pulse at any offset | 74.2 ps | 104.4 ps | 54.9 ps |
 | UP to UPB crossing skew, worst | 4.3 ps | 5.8 ps | 3.2 ps |
 | Supply power | 1.8 µW | 1.7 µW | 2.1 µW |
-| PERR threshold, UP or DN width | 187 to 207 ps | 259 to 309 ps | 137 to 157 ps |
-| PERR threshold, FB offset | 110 to 130 ps | 150 to 200 ps | 80 to 100 ps |
+| PERR threshold, UP or DN width (first window chain) | 187 to 207 ps | 259 to 309 ps | 137 to 157 ps |
+| PERR threshold, FB offset (first window chain) | 110 to 130 ps | 150 to 200 ps | 80 to 100 ps |
 
 The transfer has unit gain with no dead zone. Every nonzero offset reads larger in magnitude than it is, by about 1.5 ps at tt (2.2 ps at ss and 1.1 ps at ff), which makes a step of about 3 ps across zero. We think the input that arrives second is slowed because it also switches the reset stack, but this has not been confirmed.
+
+## PERR window
+
+The window bench (benches/pfd_window.py with benches/pfd_window.sp) steps the FB offset by 10 ps in each REF cycle, from 20 to 260 ps in one run (UP long) and from −20 to −260 ps in the other (DN long), and reads PERR 2 ps before the next REF rising edge. The window is the midpoint between the longest UP or DN pulse that left PERR clear and the shortest that set it, so it is known to ±5 ps. The runs used a 5 ps maximum step (2 ps at ff, where 5 ps aborts on the REF falling edge), with the command `ECPLL_CORNER=CORNER ECPLL_JOBS=1 ECPLL_CELLS='pfd_*' python3 benches/pfd_window.py`, schematic transistors.
+
+| Corner | UP window | DN window | CPU time (UP run, DN run) |
+|---|---|---|---|
+| tt | 192.1 ps | 191.8 ps | 114 s, 125 s |
+| ss | 183.5 ps | 183.2 ps | 115 s, 105 s |
+| ff | 191.7 ps | 191.5 ps | 319 s, 275 s |
+
+Every corner is within 150 to 250 ps, with at least 33 ps to spare. The plain-gate chain gave 187 to 207 ps at tt, 259 to 309 ps at ss and 137 to 157 ps at ff (transfer bench, below). The tt and ss runs were made with the FB source's ramp starting at the nominal edge rather than centred on it, which moves every offset by 10 ps but not the pulse widths that the window is read from.
+
+The reset pulse and the transfer did not change, because the UP and DN paths and the loads on refn and fbn are as before. The same runs give the short pulse (the reset width) as 73.4 to 75.6 ps at tt, 103.5 to 106.7 ps at ss and 54.4 to 55.5 ps at ff, against 74.2 to 76.3, 104.4 to 107.5 and 54.9 to 56.3 ps before, and UP or DN width less the offset stays flat within 2 ps over the sweep.
 
 ## Design failures
 
@@ -94,10 +121,14 @@ The transfer has unit gain with no dead zone. Every nonzero offset reads larger 
 
 **Stack position in the reset gate.** With a single NAND4, REF and FB entered the reset stack at different positions, and the transfer read about 1.4 ps high for positive offsets but only 0.4 ps low for negative ones. Two NAND4 gates with mirrored input order make the error equal on both sides. The remaining step is listed under open items.
 
+**PERR window moved with the corner.** The first window chain was nine pfd_dly stages, and the window came to about 197 ps at tt, 285 ps at ss and 147 ps at ff, outside 150 to 250 ps at ss. Plain gates cannot fix this, since their delay moves by about 2 to 1 between ff and ss. Five of the nine stages were replaced by one stage starved by a near-threshold device, whose current rises with temperature. The window is now 183 to 192 ps at the three corners.
+
 ## Open items
 
 The 3 ps step across zero has not been removed. Feeding the reset gate from buffered copies of the input-gate outputs would isolate the detector path from the reset stack.
 
-The window is a plain chain of gate delays, so it follows the corner. It is about 200 ps at tt but about 285 ps at ss and 145 ps at ff, which moves the offset at which PERR rises from about 120 ps to about 175 ps (ss) and 90 ps (ff). A window referred to a bias current, or one trimmed per corner, would hold it closer.
+The window is held at the three corners because process and temperature move together there (ss is hot, ff is cold). At a crossing of the ranges, slow and cold or fast and hot, the starved stage and the plain stages move the same way, so the window will move further than at the corners. The crossings are recorded below as they are run.
+
+Mismatch of the bias device sets part of the window. Twelve fins at 120 nm give about 7 mV of threshold spread (25 mV/√fins), about 20 % of its near-threshold current, so the window may spread by up to about 25 ps from one chain to the other.
 
 Mismatch has not been run, so the static offset of UP against DN and the difference between the two window chains from device mismatch are not known.
