@@ -46,6 +46,8 @@ STEP_CYCLE = 0
 STEP = 1e-9
 SETTLE_STOP = 1.2e-6
 TEN_CYCLES = 10
+# Model comparison windows. The settling run holds 1.2 us, not the 2 us planned, because a
+# longer run does not fit the bench's CPU budget with a ten-cycle pair at every corner.
 SETTLE_WINDOW = 1.2e-6
 TEN_WINDOW = 100e-9
 RING_PREFIX = "xring"
