@@ -18,7 +18,8 @@ PERIOD = 10e-9
 START = 2e-9
 # FB offsets in turn, one a REF cycle; positive lags REF, so UP is the long pulse
 OFFSETS_PS = np.arange(20, 261, 10)
-# largest step; at ff a 5 ps step aborts on the REF falling edge
+# Largest step by process; at ff a 5 ps step aborts on the REF falling edge. A crossing is
+# named after its process corner (ff_hot).
 STEP = {"ff": "2p"}
 
 
@@ -37,7 +38,7 @@ def run(job):
     corner, folder, offsets = job
     deck = spice.fill((BENCHES / "pfd_window.sp").read_text(), dict(
         START=f"{START - 10e-12:.4e}", FB_PWL=fb_pwl(offsets),
-        STOP=f"{START + (len(offsets) + 0.5) * PERIOD:.4e}", STEP=STEP.get(corner["name"], "5p")))
+        STOP=f"{START + (len(offsets) + 0.5) * PERIOD:.4e}", STEP=STEP.get(corner["name"].split("_")[0], "5p")))
     _, cpu = spice.run(deck, folder, corner)
     names = ["ref", "up", "dn", "perr"]
     return measure.read_wrdata(Path(folder) / "window.txt", names), cpu
