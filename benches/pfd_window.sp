@@ -26,7 +26,8 @@ Cdn dn 0 {1f*cspread+0.15f*wire*cspread}
 Cdnb dnb 0 {1f*cspread+0.15f*wire*cspread}
 Cperr perr 0 {0.5f*cspread+0.15f*wire*cspread}
 
-.options method=trap
+* at ss and -40 C the operating point needs more iterations and rshunt, as in the loop decks
+.options method=trap itl1=1000 itl2=1000 rshunt=1e9
 .control
 tran 1p @STOP@ 0 @STEP@
 wrdata window.txt v(ref) v(up) v(dn) v(perr)
