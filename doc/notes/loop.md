@@ -36,6 +36,37 @@ Each figure is the largest deviation from the model in percent of the 1 ns step.
 
 The architecture compares the settling run over 2 µs. The run lasts 1.2 µs, and a 2 µs run would add about 17 CPU-minutes at each of tt and ss (from the 26 minutes that 1.2 µs takes there) and more at ff, which the bench's 400 CPU-minute budget does not hold with a ten-cycle pair at every corner. We therefore compare over the 1.2 µs that the run holds. By then the slow pole (about 0.46 µs at tt and 0.58 µs at ss) has taken the error below about 10 % of the step, so the part left out can move the figure by at most that much.
 
+## Results
+
+Schematic transistors, runs of `ECPLL_CORNER=CORNER ECPLL_JOBS=3 python3 benches/loop.py` outside sign-off, one corner at a time on a shared 8-core machine. The ff run was made before the sign check moved to the mean VCTRL difference and was judged again with `--report` from its own waveforms. Neither run could compare with the loop model, which was not in the tree, so both exited non-zero after their other figures.
+
+| Figure | ss | ff |
+|---|---|---|
+| locked | 1 | 1 |
+| Settling run: worst phase error over the last 20 REF cycles | 37.9 ps | 16.2 ps |
+| Ten-cycle runs: ring cycles per REF cycle | 5 in all 10 | 5 in all 10 |
+| Ten-cycle runs: mean VCTRL difference, stepped run less the other | −31.4 mV | −18.4 mV |
+| Ten-cycle runs: VCTRL difference at the end of the run | −14.1 mV | +0.33 mV |
+| Ten-cycle runs: last feedback edge, stepped run less the other | +934 ps | +1091 ps |
+| Supply power at 4.5 GHz, run without the step | 2.98 mW | 6.00 mW |
+| Band, pump code, lock VCTRL | 2, 20, 0.317 V | 18, 20, 0.366 V |
+| Kvco at lock (ring rate) | 133.1 MHz/V (0.266 /V) | 251.4 MHz/V (0.503 /V) |
+| loop_gain_ratio (register code 20) | 0.89 | 1.68 |
+
+| Run (CPU seconds) | ss | ff |
+|---|---|---|
+| band00, band31 | 124, 121 | 77, 144 |
+| fit1, fit2, fit3 | 96, 95, 97 | 146, 137, 145 |
+| prerun | 93 | 175 |
+| settle | 754 | 1370 |
+| ten, ten_step | 1142, 1121 | 2445, 2376 |
+| whole bench (cpu_s) | 3644 (61 min) | 7014 (117 min) |
+| wall time | 24.4 min | 48.7 min |
+
+The ff ten-cycle runs took about 40 CPU-minutes each at a 1 ps step, not the 70 estimated from tt, and the ff bench took 49 minutes of wall time with both of them in their own processes. The first tt figures (before this change, 111 CPU-minutes in all) and these give about 290 CPU-minutes for the three corners, inside the 400 budgeted.
+
+At ff the register code gives a loop gain of 1.68 against the nominal, outside the 0.8 to 1.25 that the architecture asks for, because the ring's Kvco/f is 0.50 /V there against 0.27 /V at ss. The ring rework is to hold Kvco/f within 1.4 to 1 (design review V3), and this figure will follow it.
+
 ## Processes and CPU
 
 `signoff run` starts the three corners at once. The ff ten-cycle runs are the longest chain of CI, so at ff they start as soon as the pre-run has given the feedback edge, each in its own process at normal priority. Every other run of the bench (block runs, the settling run, and every run at tt and ss) runs in a pool at nice 10. The pool holds at most 2 processes at tt and at ss and 3 at ff (ECPLL_JOBS overrides it), so the three corners use at most 7 processes at once, and 6 once the first settling run is done. At tt and ss the two ten-cycle runs start first and the settling run follows in the first free process. At ff the settling run starts beside the pre-run.
@@ -46,4 +77,5 @@ Every run prints its start and end, with its CPU time, on stderr, so `make demo`
 
 - The first ten-cycle decks found no operating point, and ngspice went on from NaN node voltages. The output buffer in the whole top was the cause. Setting rshunt to 1e9 fixed it (see the simulator notes).
 - The first band search copied the start-up sequencer's binary search, six ring runs one after the other, about 11 CPU-minutes before any loop run could start. The interpolated pick needs two rounds of parallel runs.
+- At ff the stepped ten-cycle run ended with VCTRL 0.33 mV above the other run, so the first sign check (VCTRL at the last time point) failed although the feedback edges had moved 1091 ps later. The loop gain at ff is 1.68, and the phase error crossed zero at the seventh cycle and overshot to −86 ps, so the last UP pulses had lifted VCTRL through the zero resistor. VCTRL at the end of a short run is not the sign of the correction. The check now takes the mean VCTRL difference over the run after the step (−18.4 mV at ff), and the end value is still printed.
 - The first cut picked the pump code at each corner from the measured Kvco, which hid the spread of the loop gain over the corners (second design review, V3). The bench now uses the register block's code.
