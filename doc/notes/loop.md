@@ -38,7 +38,7 @@ The architecture compares the settling run over 2 µs. The run lasts 1.2 µs, an
 
 ## Results
 
-Schematic transistors, runs of `ECPLL_CORNER=CORNER ECPLL_JOBS=3 python3 benches/loop.py` outside sign-off, one corner at a time on a shared 8-core machine. The ff run was made before the sign check moved to the mean VCTRL difference and was judged again with `--report` from its own waveforms. Neither run could compare with the loop model, which was not in the tree, so both exited non-zero after their other figures.
+Schematic transistors, runs of `ECPLL_CORNER=CORNER ECPLL_JOBS=3 python3 benches/loop.py` outside sign-off, one corner at a time on a shared 8-core machine. The ff run was made before the sign check moved to the mean VCTRL difference and was judged again with `--report` from its own waveforms. It also ran with the first PERR window chain of the detector, whose UP and DN paths are those of the present one (doc/notes/pfd.md). Neither run could compare with the loop model, which was not in the tree, so both exited non-zero after their other figures.
 
 | Figure | ss | ff |
 |---|---|---|
