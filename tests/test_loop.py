@@ -35,11 +35,16 @@ def test_lock_voltage_solves_the_fit():
         loop.lock_voltage([300e6, 150e6, 0.0])
 
 
-def test_pump_code_holds_loop_gain():
-    assert loop.pump_code(150e6) == 20   # 50 uA at N = 5
-    assert loop.pump_code(300e6) == 10
-    assert loop.pump_code(1e12) == 1
-    assert loop.pump_code(1e6) == 31
+def test_loop_gain_ratio():
+    # 50 uA at N = 5 and 150 MHz/V is the nominal gain; it scales with code and Kvco
+    assert loop.loop_gain_ratio(20, 150e6) == pytest.approx(1.0)
+    assert loop.loop_gain_ratio(20, 300e6) == pytest.approx(2.0)
+    assert loop.loop_gain_ratio(10, 150e6) == pytest.approx(0.5)
+
+
+def test_register_pump_code_at_every_corner():
+    assert loop.ICP_CODE == loop.registers.ICP_CODE[5]
+    assert set(loop.TEN_CYCLE_CORNERS) == {"tt", "ss", "ff"}
 
 
 def test_reference_edges_and_step():
@@ -63,3 +68,42 @@ def test_ring_cycles_per_reference_either_side_of_lock(offset):
     assert list(loop.ring_cycles_per_reference(ref, slow)) == [4] * 10
     with pytest.raises(measure.MeasureError):
         loop.ring_cycles_per_reference(ref, ck[:1])
+
+
+def test_model_deviation_first_order():
+    t = np.arange(1, 11) * 10e-9
+    measured = 1e-9 * np.exp(-t / 50e-9)
+    assert loop.model_deviation(t, measured, lambda x: 1e-9 * np.exp(-x / 50e-9)) == pytest.approx(0, abs=1e-9)
+    # 10 ps off everywhere is 1 % of the 1 ns step
+    assert loop.model_deviation(t, measured + 10e-12, lambda x: 1e-9 * np.exp(-x / 50e-9)) == pytest.approx(1.0)
+
+
+def test_missing_model_fails(monkeypatch):
+    import sys
+    monkeypatch.setitem(sys.modules, "model.pll", None)
+    preset = dict(icp=20, kvco=150e6)
+    with pytest.raises(ImportError):
+        loop.model_response(preset, 1.0, 1.0)
+
+
+def test_corner_spread(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert loop.corner_spread("ss") == (1.15, 1.10)
+    monkeypatch.setenv("SIGNOFF_HEADER", "x")
+    monkeypatch.setenv("SIGNOFF_RSPREAD", "0.85")
+    monkeypatch.setenv("SIGNOFF_CSPREAD", "0.9")
+    assert loop.corner_spread("tt") == (0.85, 0.9)
+
+
+def test_mean_difference_sign_and_size():
+    t = np.linspace(0, 100e-9, 1001)
+    base = dict(time=t, vctrl=np.full_like(t, 0.35))
+    # a dip of 20 mV that overshoots by 2 mV at the end still averages below the other run
+    dip = 0.35 - 0.02 * np.exp(-t / 20e-9) + 0.002 * (t / 100e-9) ** 4
+    stepped = dict(time=t, vctrl=dip)
+    assert stepped["vctrl"][-1] > 0.35
+    mean = loop.mean_difference(stepped, base, 0.0)
+    assert mean == pytest.approx(-0.02 * 20e-9 * (1 - np.exp(-5)) / 100e-9 + 0.002 / 5, rel=1e-3)
+    assert loop.mean_difference(base, stepped, 0.0) == pytest.approx(-mean)
+    with pytest.raises(measure.MeasureError):
+        loop.mean_difference(stepped, base, 200e-9)
