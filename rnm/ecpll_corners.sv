@@ -9,30 +9,30 @@ package ecpll_corners;
   // ring: span of the 32 bands, ring bench
   function automatic real ring_fmax_mhz(input int corner);   // code 0 at VCTRL 0.50 V
     case (corner)
-      SS:      return 607.0;
-      FF:      return 1358.0;
-      default: return 914.0;
+      SS:      return 592.0;
+      FF:      return 913.0;
+      default: return 737.0;
     endcase
   endfunction
 
   function automatic real ring_fmin_mhz(input int corner);   // code 31 at VCTRL 0.20 V
     case (corner)
-      SS:      return 143.0;
-      FF:      return 311.0;
-      default: return 211.0;
+      SS:      return 157.0;
+      FF:      return 262.0;
+      default: return 200.0;
     endcase
   endfunction
 
   // Kvco/f at the 500 MHz lock point, ring bench
   function automatic real ring_kvf(input int corner);
     case (corner)
-      SS:      return 0.265;
-      FF:      return 0.501;
-      default: return 0.309;
+      SS:      return 0.461;
+      FF:      return 0.553;
+      default: return 0.526;
     endcase
   endfunction
 
-  // drift with temperature (per C) and supply (per V), linear through band 9's three runs at tt
+  // drift with temperature (per C) and supply (per V), linear through band 9's three runs at tt of the first ring
   function automatic real ring_kt(input int corner);
     return 3.34e-4;
   endfunction
@@ -84,7 +84,7 @@ package ecpll_corners;
     endcase
   endfunction
 
-  // PFD: shortest UP or DN pulse and the PERR width threshold, PFD bench
+  // PFD: shortest UP or DN pulse (PFD bench) and the PERR window (window bench)
   function automatic real pfd_reset_ns(input int corner);
     case (corner)
       SS:      return 0.1075;
@@ -95,9 +95,9 @@ package ecpll_corners;
 
   function automatic real pfd_window_ns(input int corner);
     case (corner)
-      SS:      return 0.284;
-      FF:      return 0.147;
-      default: return 0.197;
+      SS:      return 0.183;
+      FF:      return 0.192;
+      default: return 0.192;
     endcase
   endfunction
 

@@ -39,9 +39,9 @@ module ecpll_regs (
 
   // reset values, kept equal to the loop model's register table
   localparam logic [1:0] NSEL_RESET   = 2'd2;
-  localparam logic [4:0] ICP_RESET_N3 = 5'd20;
-  localparam logic [4:0] ICP_RESET_N4 = 5'd20;
-  localparam logic [4:0] ICP_RESET_N5 = 5'd20;
+  localparam logic [4:0] ICP_RESET_N3 = 5'd12;
+  localparam logic [4:0] ICP_RESET_N4 = 5'd12;
+  localparam logic [4:0] ICP_RESET_N5 = 5'd12;
 
   localparam logic [7:0] STATUS_CLEARABLE = 8'b0100_0010;
 

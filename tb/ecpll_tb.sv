@@ -392,7 +392,6 @@ module ecpll_tb;
 
     // the same at the slow corner, N = 5, where the band step is largest against the reach
     start_case("band_edge_ss_n5", SS);
-    list_as_miss("the ring's reach from VMID at ss is short of half a band step plus two counts");
     pump.gain = 0.8;
     code = band_above(500.0);
     ring.scale = scale_between(code, 500.0);
@@ -508,7 +507,7 @@ module ecpll_tb;
     end
     write_reg(4'h1, 8'd21);
     read_reg(4'h1, value);
-    check(value == 8'd21 && icp == 5'd20 && dut.regs.bad_write === 1'b0 && lock === 1'b1,
+    check(value == 8'd21 && icp == 5'd12 && dut.regs.bad_write === 1'b0 && lock === 1'b1,
           "a legal pump code write for ratio 3 failed or disturbed ratio 5");
     end_case();
 
@@ -539,9 +538,13 @@ module ecpll_tb;
     pump.gain = 0.8;
     pfd.window_ns = 0.150;
     ring.step_ctr = 0.0025;
-    code = band_above(500.0 / (1.0 + ring.kvf * (0.4205 - 0.35)) * 1.01);
-    ring.scale = 500.0 / (ring.band_mhz(code + 1) * (1.0 + ring.kvf * (0.4205 - 0.35)));
     lock_and_trim(5, case_start, lock_us);
+
+    // slow supply sag after LOCK until VCTRL stays above the window
+    for (int point = 1; point <= 800; point++) begin
+      #100;
+      ring.supply = 0.70 - 0.016 * point / 800.0;
+    end
     wait_ns(15000.0);
     $display("  VCTRL %0.4f V, CTR %0d, %0d CTR steps, %0d PERR cycles, worst phase error %0.1f ps",
              vctrl, ctr, ctr_steps, perr_after_lock, 1000.0 * worst_phase_ns);

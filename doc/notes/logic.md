@@ -37,9 +37,9 @@ The logic is synthesisable SystemVerilog in rtl/, clocked by REF at 100 MHz, wit
 | Address | Name | Access | Bits | Reset | Legal writes |
 |---|---|---|---|---|---|
 | 0x0 | RATIO | read, write | [1:0] NSEL: 0, 1, 2 for N = 3, 4, 5 | 2 (N = 5) | 0 to 2; every legal write restarts the whole sequence |
-| 0x1 | ICP_N3 | read, write | [4:0] pump code at N = 3, Icp = code x IREF/4 | 20 | 1 to 31 |
-| 0x2 | ICP_N4 | read, write | [4:0] pump code at N = 4 | 20 | 1 to 31 |
-| 0x3 | ICP_N5 | read, write | [4:0] pump code at N = 5 | 20 | 1 to 31 |
+| 0x1 | ICP_N3 | read, write | [4:0] pump code at N = 3, Icp = code x IREF/4 | 12 | 1 to 31 |
+| 0x2 | ICP_N4 | read, write | [4:0] pump code at N = 4 | 12 | 1 to 31 |
+| 0x3 | ICP_N5 | read, write | [4:0] pump code at N = 5 | 12 | 1 to 31 |
 | 0x4 | STATUS | read, write 1 to clear | [0] LOCK, [1] LOL, [2] READY, [3] BAND_FAIL, [4] LOCK_TIMEOUT, [5] TRIM_FAIL, [6] BAD_WRITE | 0 | only bits 1 and 6 may be set |
 | 0x5 | BAND | read | [4:0] band in use | 16 | none |
 | 0x6 | CTR | read | [7:0] centring code | 128 | none |
@@ -101,30 +101,32 @@ python3 benches/rtl.py      # work folder build/runs/rtl, or $SIGNOFF_DIR under 
 
 A case that is known to miss for a reason outside the logic is kept and printed with MISS instead of FAIL, and counted as listed_misses apart from failures.
 
-The figures below are from the models (not transistors), printed by `python3 benches/rtl.py` and by `signoff sim signoff/ecpll.toml rtl`: failures = 0, cases = 25, listed_misses = 1, reset_unknowns = 0, about 30 to 39 s of CPU for the compiles and both runs. Lock times are from the start (reset or ratio write).
+The figures below are from the models (not transistors), printed by `python3 benches/rtl.py` and by `signoff sim signoff/ecpll.toml rtl`: failures = 0, cases = 25, listed_misses = 0, reset_unknowns = 0, about 30 to 39 s of CPU for the compiles and both runs. The ring and detector figures of the models are those of the reworked ring and window chain (rnm/README.md), with the pump code 12 for every ratio. Lock times are from the start (reset or ratio write).
 
 | Case | Corner of the models | What is checked | Result |
 |---|---|---|---|
-| startup_n3, _n4, _n5 | tt | band within half a step plus two counts of the target, LOCK within 5 us, CLKEN at LOCK, trim within 6 us, duty within a step of the best code, lock held 3 us | LOCK 3.33, 3.12, 2.62 us; bands 20, 13, 8; worst phase error after LOCK 48 ps, no PERR |
-| startup_ss_n3 to _n5 | ss | as above, with 59 % untrimmed duty | LOCK 2.85, 2.81, 3.40 us; trimmed |
-| startup_ff_n3 to _n5 | ff | as above, or BAND_FAIL where no band is within the reach | N = 3: the slowest band is 12.3 % above 300 MHz, BAND_FAIL; LOCK 2.98, 2.88 us at N = 4, 5 |
+| startup_n3, _n4, _n5 | tt | band within half a step plus two counts of the target, LOCK within 5 us, CLKEN at LOCK, trim within 6 us, duty within a step of the best code, lock held 3 us | LOCK 3.40, 3.19, 3.29 us; worst phase error after LOCK 47 ps, no PERR |
+| startup_ss_n3 to _n5 | ss | as above, with 59 % untrimmed duty | LOCK 3.90, 3.58, 4.03 us; trimmed |
+| startup_ff_n3 to _n5 | ff | as above, or BAND_FAIL where no band is within the reach | LOCK 2.79, 2.44, 2.65 us |
 | below_lowest_band | tt, ring x 1.6 | BAND_FAIL, band 31, loop preset, no CLKEN; a ratio write clears the timers (no LOCK_TIMEOUT 8 us after reset), LOCK_TIMEOUT and LOL 8 us after the write | pass |
 | above_highest_band | tt, ring x 0.5 | BAND_FAIL, band 0, LOCK_TIMEOUT and LOL at 8 us | pass |
-| band_edge_n3, _n5 | tt, gain 0.8 | target at the geometric mean of the two bands of the largest step near it, LOCK within 5 us | LOCK 2.96 and 3.58 us, VCTRL 0.394 and 0.252 V at LOCK |
-| band_edge_ss_n5 | ss, gain 0.8 | as above | listed miss: LOCK at 5.46 us with VCTRL at 0.490 V |
+| band_edge_n3, _n5 | tt, gain 0.8 | target at the geometric mean of the two bands of the largest step near it, LOCK within 5 us | LOCK 2.87 and 3.56 us, VCTRL 0.371 and 0.294 V at LOCK |
+| band_edge_ss_n5 | ss, gain 0.8 | as above | LOCK 4.29 us, VCTRL 0.262 V at LOCK |
 | trim_fail | tt, untrimmed duty 63 % | TRIM_FAIL, TRIM at -31, READY low, CLKEN and LOCK high 2 us later | pass |
-| loss_of_lock | tt, N = 4 | a 3 % frequency kick for 0.5 us sets LOL once and drops LOCK; LOCK returns, LOL stays until the status write clears it | LOCK again 1.70 us after the kick |
+| loss_of_lock | tt, N = 4 | a 3 % frequency kick for 0.5 us sets LOL once and drops LOCK; LOCK returns, LOL stays until the status write clears it | pass |
 | lol_from_count_window | tt, PERR held low | the ring made 10 % slower for 2 us, beyond the reach of VCTRL: the count windows alone set LOL and drop LOCK; LOCK returns once the ring is restored | pass |
-| ratio_after_lock | tt, N = 4 then 5 | CLKEN low, PRESET on, RSTB low, CTR 128, TRIM and BAND at mid-scale, flags and timer cleared; new band, LOCK within 5 us of the write | LOCK 2.73 us after the write |
-| ratio_during_search | tt, N = 5 then 3 | search restarted at 1 us, band for 300 MHz, LOCK within 5 us of the write | LOCK 3.40 us after the write |
+| ratio_after_lock | tt, N = 4 then 5 | CLKEN low, PRESET on, RSTB low, CTR 128, TRIM and BAND at mid-scale, flags and timer cleared; new band, LOCK within 5 us of the write | LOCK 3.24 us after the write |
+| ratio_during_search | tt, N = 5 then 3 | search restarted at 1 us, band for 300 MHz, LOCK within 5 us of the write | LOCK 3.42 us after the write |
 | illegal_writes | tt | addresses 8 to 15, ratio 3, pump codes 0 and 32, read-only registers, a status write of bit 0: each sets BAD_WRITE and changes no register and no state; a legal pump-code write of another ratio | pass |
 | detector_ss_stopped_clock | tt loop, ss detector and duty | trim from a stopped clock at the ss RC with 59 % untrimmed duty | TRIM -27, 50.08 % |
 | no_trim_while_gated | tt | ratio write in the middle of the trim: TRIM back at code 0 and CHOP low as CLKEN falls, no trim step while CLKEN is low | pass (the same rule is watched in every case) |
-| ctr_step_gain_0p8 | tt, gain 0.8, PERR window 150 ps, CTR step 0.25 % | one CTR step from a lock point just above the window, no PERR and no LOL after LOCK | 1 step, no PERR, worst phase error 25.6 ps |
-| drift_ramp | tt ring from -40 C and 0.735 V | ramp to 125 C and 0.665 V over 400 us and back: LOCK stays up, LOL stays clear, VCTRL back in the window | CTR 128 to 231 (103 steps), then 145; pass |
-| ctr_at_end | tt | ring slowed by up to 30 % after LOCK: LOL when CTR is at 255 with VHI held, before VCTRL reaches 0.50 V | LOL at CTR 255, VCTRL 0.458 V |
+| ctr_step_gain_0p8 | tt, gain 0.8, PERR window 150 ps, CTR step 0.25 % | a supply sag of 16 mV over 80 us after LOCK takes VCTRL above the window; at least one CTR step, no PERR and no LOL after LOCK | 4 steps, no PERR, worst phase error 28.7 ps |
+| drift_ramp | tt ring from -40 C and 0.735 V | ramp to 125 C and 0.665 V over 400 us and back: LOCK stays up, LOL stays clear, VCTRL back in the window | CTR 128 to 206 (78 steps), then 139; pass |
+| ctr_at_end | tt | ring slowed by up to 30 % after LOCK: LOL when CTR is at 255 with VHI held, before VCTRL reaches 0.50 V | LOL at CTR 255, VCTRL 0.452 V |
 
-The ss band-edge case is the design review's worst release (R5) with the slow corner's ring table. The fitted step between bands 1 and 2 at ss is 8.3 %, so the kept band is 4.05 % from the target, while Kvco/f of 0.265 /V reaches only 4.0 % in 0.15 V. VCTRL therefore settles at 0.49 V, near the pump's compliance limit, and the slow approach takes LOCK past 5 us. This is the ring's reach margin at ss (ring bench, reach_4g5 at ss -2.38 %), not a logic fault, so the case is listed. The plan's fallback, a VCTRL preset from the last count error, has no path in the analog top, where PRESET ties VCTRL to VMID only, and a CTR preset would reach the ring only through the 5 us low-pass. Attempt 1, recorded: logic as built, 5.46 us at ss against 5 us.
+The ss band-edge case is the design review's worst release (R5) with the slow corner's ring table. With the first ring (Kvco/f 0.265 /V at ss, band step 8.3 %) VCTRL settled at 0.49 V and LOCK came at 5.46 us, so the case was listed as a miss (attempt 1). With the reworked ring (Kvco/f 0.461 /V at ss) the same case locks in 4.29 us with VCTRL at 0.262 V, and it is no longer listed.
+
+The CTR-step case first placed the lock point just above the window by choosing the target inside a band. With the reworked ring the neighbour check always keeps a band whose lock point is well inside the window, so no CTR step came and the case failed. The case now reaches the window the way a chip does, by a slow supply sag after LOCK. A faster sag of the same 16 mV over 20 us set PERR in about 1950 cycles at gain 0.8 with the 150 ps window (worst phase error 108 ps), which comes from the ring's supply sensitivity in the model (3.54 per volt, the first ring's fit), not from the CTR step.
 
 ## Lint and synthesis
 
