@@ -4,7 +4,7 @@ These models surround the logic in its testbench (tb/). They are plain SystemVer
 
 | Model | What it models | Figures and their source |
 |---|---|---|
-| ecpll_ring_rnm | ring and tap 0 (CKR) | span of the 32 bands and Kvco/f at 500 MHz from the ring bench (schematic) of the reworked ring at tt, ss and ff: 200 to 737 MHz and 0.526 /V at tt, 157 to 592 MHz and 0.461 /V at ss, 262 to 913 MHz and 0.553 /V at ff; 1/f is taken as linear in the bank code through the two ends of the span. Drift of 3.34e-4 per C and 3.54 per V, the linear fit through band 9's three runs at tt of the first ring (the reworked ring has not been run over temperature and supply at tt) (542.8, 492.4 and 447.8 MHz at -40 C and 0.735 V, 25 C and 0.70 V, 125 C and 0.665 V), which does not separate temperature from supply. CTR step 0.2 % of f per LSB (0.25 %, the largest allowed, in the bench's CTR-step case) and the 5 us low-pass are the architecture's budget, because the CTR DAC is not built. |
+| ecpll_ring_rnm | ring and tap 0 (CKR) | span of the 32 bands and Kvco/f at 500 MHz from the ring bench (schematic) of the reworked ring at tt, ss and ff: 200 to 737 MHz and 0.526 /V at tt, 157 to 592 MHz and 0.461 /V at ss, 262 to 913 MHz and 0.553 /V at ff; 1/f is taken as linear in the bank code through the two ends of the span. Drift of 3.34e-4 per C and 3.54 per V, the linear fit through the first ring's band 9 runs at tt (542.8, 492.4 and 447.8 MHz at -40 C and 0.735 V, 25 C and 0.70 V, 125 C and 0.665 V), which does not separate temperature from supply. The reworked ring has not been run over temperature and supply at tt. CTR step 0.2 % of f per LSB (0.25 %, the largest allowed, in the bench's CTR-step case) and the 5 us low-pass are the architecture's budget, because the CTR DAC is not built. |
 | ecpll_pump_filter_rnm | pump and loop filter | R 11 kOhm, C1 42 pF, C2 1.3 pF from the architecture, scaled by rspread and cspread; Icp = ICP x 2.5 uA / rspread (IREF/4 steps, IREF fed as 10 uA / rspread). Solved exactly between pump events. |
 | ecpll_pfd_rnm | PFD and PERR | shortest UP or DN pulse (76, 108, 56 ps) at tt, ss, ff from the PFD bench, and the PERR window (192, 183, 192 ps) from the window bench (benches/pfd_window.py), both schematic |
 | ecpll_divider_rnm | divider | the transistor divider's shift counter and RSTB retiming, as logic |
