@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
 specification and the plan. Each finding below carries the case that fails, its
 severity, the fix taken into the plan, and the test or run that covers it with that
 test's state. A second reading of the plan and the specification, with no simulation,
-added the cases S1 to S3.
+added the cases S1 to S3. The review of the first closed loop added L1 to L7, and the
+review of the revised plan V1 to V4.
 
 Findings of the first review
 ----------------------------
@@ -27,18 +28,19 @@ Findings of the first review
      - A glitch-free enable ahead of the corrector opens at LOCK, the trim runs on the
        running clock, READY marks the trimmed clock, and TRIM_FAIL leaves TRIM at
        mid-scale with the clock running.
-     - Logic-bench case with the detector model on the gated output: pending, the
-       logic is not built yet. The enable is in the output buffer's path in the
-       ten-cycle loop runs (built, clock enabled from the start).
+     - Logic-bench case no_trim_while_gated, and a watch in every case that no trim
+       step runs while CLKEN is low: built, passing. The enable is in the output
+       buffer's path in the ten-cycle loop runs (built, clock enabled from the start).
    * - R2
      - ss, N = 5: the band search can end one step plus a count from the target,
        beyond what VCTRL reaches from VMID, and no flag is raised.
      - high
      - A neighbour count keeps the nearer band; the ring reaches half a step plus
        two counts from VMID; BAND_FAIL on the final count; LOCK_TIMEOUT at 8 us.
-     - Ring bench rows reach_2g7, reach_3g6 and reach_4g5 (margin at least 0) at
-       every corner: built. Logic-bench cases at the band edges: pending, the logic
-       is not built yet.
+     - Ring bench rows reach_2g7, reach_3g6 and reach_4g5 (margin at least 0): met
+       at tt, ss and ff by the reworked ring (2.80 % worst, at ss). Logic-bench cases
+       band_edge_n3, band_edge_n5, band_edge_ss_n5, below_lowest_band and
+       above_highest_band: built, passing.
    * - R3
      - The duty bench with the full trim search at the REF rate would take 12 to 20
        core-hours against 3 for the whole of CI.
@@ -63,26 +65,29 @@ Findings of the first review
      - Shorter first count windows, divider reset on REF at release, count windows
        running while PERR is watched; preset VCTRL from the last count if the
        model shows more than 4.5 us.
-     - Model-bench lock time and logic-bench assertion: pending, the model and the
-       logic are not built yet. The divider is released in step with REF in the
-       loop runs (built).
+     - Model-bench lock_time at every corner (worst release, gain at its low end):
+       built. The logic bench asserts LOCK within 5 us in every lock case: built,
+       passing (4.29 us worst, ss band edge). The divider is released in step with
+       REF in the loop runs (built).
    * - R6
      - Edge spacing at ss, 4.5 GHz: 2.3 to 3 ps of stage-delay mismatch per edge
        gives a worst spacing error of 8.1 ps against 6 ps.
      - medium
      - At most 0.8 ps per stage edge and 0.6 ps per tap-and-combiner path (1 sigma,
        ss), devices sized by gm/Id at ss.
-     - One-stage mismatch bench at ss, used to size the stage and tap devices, with its
-       result in the ring's notes: built. Spacing bench over five seeds: pending.
+     - One-stage mismatch bench at ss, with its result in the ring's notes: built.
+       The reworked ring gives 0.79 ps (0.85 ps scaled to 500 MHz) on the falling
+       stage edge against 0.8 ps, still open (tap_path_mismatch). Spacing bench over
+       five seeds: pending.
    * - R7
      - A ten-cycle transistor run from a fitted preset mostly measures the preset,
        not the response to the 1 ns step.
      - medium
      - Two ten-cycle runs from the same preset, one with the step and one without;
        their difference is what is compared.
-     - Loop bench runs both and prints the difference in VCTRL and in feedback edge
-       time, and the count in each: built. The comparison with the model: pending,
-       the model is not built yet.
+     - Loop bench runs both at every corner and prints the difference in VCTRL and in
+       feedback edge time, the count in each, and model_error_pct against the loop
+       model: built; the row model_agreement is judged by sign-off.
 
 Cases of the second reading
 ---------------------------
@@ -106,7 +111,9 @@ Cases of the second reading
        temperature drift after the search, with Kvco and Icp rescaled to keep the
        loop gain. A ring check keeps the band found at one extreme and requires the
        target to be covered at the other.
-     - Pending (band_drift): the ring check is not built yet.
+     - Pending (band_drift, ctr_dac): the ring check and the CTR DAC are not built
+       yet. The logic-bench case drift_ramp (real-number models) holds LOCK over the
+       whole range with centring.
    * - S2
      - A ratio written after LOCK changes NSEL but not BAND, so the ring cannot reach
        the new target, and nothing restarts the search.
@@ -114,7 +121,7 @@ Cases of the second reading
      - A ratio write restarts the whole sequence with CLKEN low, PRESET on and the
        timers cleared; the logic bench changes the ratio after LOCK and during the
        search.
-     - Pending (ratio_restart): the logic is not built yet.
+     - Logic-bench cases ratio_after_lock and ratio_during_search: built, passing.
    * - S3
      - The duty detector's filters start at the rails while the clock is gated, and
        16 decisions after CLKEN come before the filters have crossed over, so one
@@ -124,6 +131,114 @@ Cases of the second reading
        after CLKEN) are stated in the output buffer's description, and the logic
        bench models the slow-corner RC starting from a stopped clock.
      - The waits are stated in the output buffer's notes (8 REF cycles after CLKEN
-       rises, 6 after each TRIM change, both for ss passives). The logic-bench case
-       from a stopped clock: pending (detector_settling), the logic bench is not
-       built yet.
+       rises, 6 after each TRIM change, both for ss passives). Logic-bench case
+       detector_ss_stopped_clock: built, passing (TRIM -27, 50.08 %).
+
+Findings of the first closed loop
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - L1
+     - tt, N = 5, band 9: the ring moves from 542.8 to 447.8 MHz between -40 C at
+       0.735 V and 125 C at 0.665 V, more than its fine range, so a band found cold
+       loses lock hot.
+     - high
+     - Background centring: an 8-bit CTR current DAC on the starving current,
+       stepped from a VCTRL window comparator after LOCK.
+     - Logic-bench case drift_ramp: built, passing on the real-number models. The
+       CTR DAC and the ring bench's drift and ctr_step rows: pending (ctr_dac). The
+       window comparator vwin: built as a block of its own, not yet in the analog
+       top.
+   * - L2
+     - Kvco/f fell to 0.265 /V at ss and 0.20 /V at ss and -40 C, so adjacent bands
+       no longer overlapped and the reach margins were negative.
+     - high
+     - Wider ring switches so the stage follows its starving current, and a V-to-I
+       with a supply part; Kvco/f held within 1.4 to 1.
+     - Ring bench at every corner: band_overlap and reach rows met at tt, ss and ff;
+       own rows kvco_f_* (at least 0.35 /V) and kvco_ratio. Kvco/f runs from 0.438
+       to 0.575 /V over the corners, both crossings and bands 0 to 31 (ring notes).
+       The CTR range is not covered yet.
+   * - L3
+     - At ff the slowest band ran at 311 MHz, so 2.7 GHz was not covered.
+     - medium
+     - The bank and bias set so that 300 and 500 MHz are inside at every corner.
+     - cover_2g7 at ff: met, 7.37 %.
+   * - L4
+     - Leaf cells were device symbols joined by labels, with no wire.
+     - medium
+     - Each leaf cell drawn by hand with wires.
+     - ring_stage, ring_vi, ring_tap, bias_vmid, pfd_starve, lpf and the vwin cells
+       are drawn with wires. The other cells are still to be drawn (cells_drawn).
+   * - L5
+     - The ring and loop benches alone took 74 of the 120 minutes of CI.
+     - medium
+     - A CPU budget per bench, printed CPU time, fewer and shorter runs.
+     - Every bench prints cpu_s. The ring bench came down from 194 to 77
+       CPU-minutes. The CI time of the clean-clone run is in the README.
+   * - L6
+     - The settling run ends about 20 ps off zero with a ripple at the reference
+       rate, and the pump's UP/DN mismatch is 7 to 12.5 % sigma.
+     - medium
+     - The model states the static phase offset and the reference spur.
+     - Model bench figures (static phase offset and reference spur from the pump's
+       mismatch seeds): built.
+   * - L7
+     - The whole transistor loop has never settled.
+     - low
+     - make loop-full runs 0.6 us at tt and compares with the settling run.
+     - Pending: not run in this round.
+
+Findings of the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - V1
+     - An abrupt 0.25 % CTR step moves the ring phase by up to 176 ps and fires
+       PERR, and four in a row set LOL.
+     - high
+     - The CTR current reaches the ring through a 5 us low-pass; the PERR window is
+       held within 150 to 250 ps at every corner.
+     - PERR window 183 to 192 ps at tt, ss and ff (window bench, detector notes):
+       met. Model figure ctr_kick_ps: built. Logic-bench case ctr_step_gain_0p8 with
+       the 150 ps window: built, passing. The DAC's low-pass itself: pending
+       (ctr_dac).
+   * - V2
+     - A saturated trim leaves CLKOUT at 59 %.
+     - high
+     - Trim range of at least +-10 % in steps of at most 0.4 %; a saturated search
+       keeps its end code and sets TRIM_FAIL.
+     - Logic-bench case trim_fail: built, passing. The output buffer's trim range
+       and the duty bench: pending (outbuf_trim, duty rows).
+   * - V3
+     - One pump code per ratio cannot hold the loop gain when Kvco/f spreads 1.57
+       to 1; the benches hid it by picking the code at each corner.
+     - medium
+     - Kvco/f held within 1.4 to 1; the model and loop benches use the register
+       block's code.
+     - The register block resets every ratio to pump code 12, and the model and
+       loop benches use that code at every corner: built. Bandwidth and peaking
+       rows are judged by sign-off at every corner.
+   * - V4
+     - CI would need about 101 minutes on 8 cores.
+     - medium
+     - Budgets restated from measured costs; VCTRL stepped inside one transient;
+       the longest runs first.
+     - Every bench prints its CPU time; the loop bench starts the ff ten-cycle runs
+       first. The CI time of the clean-clone run is in the README.
