@@ -1,0 +1,81 @@
+# VCTRL window comparator
+
+The window comparator tells the centring logic whether VCTRL has left the window of 0.28 to 0.42 V. It compares VCTRL with two taps of a resistor ladder in two continuous-time comparators, and two flip-flops sample the decisions on the REF rising edge, so VHI and VLO are full logic levels that hold for the whole REF cycle. The block is `vwin` in blocks/vwin.sp, built from the `vwin_*` cells. It is not yet wired into the analog top (blocks/ecpll_analog.sp), which still has no VHI or VLO; that wiring is left for the next round together with the CTR DAC.
+
+## Ports
+
+| Port | Dir | Function |
+|---|---|---|
+| VCTRL | in | loop filter node, loaded by two PMOS gates of 32 fins and 0.15 fF of wire |
+| REF | in | 100 MHz reference, one one-fin inverter of load |
+| VHI | out | high when VCTRL was above 0.6 VDD (0.42 V at 0.70 V) at the last REF rising edge |
+| VLO | out | high when VCTRL was below 0.4 VDD (0.28 V at 0.70 V) at the last REF rising edge |
+| VDD, VSS | supply | |
+
+The block takes neither VMID nor an IREF-derived current. Its thresholds are a ratio of its own supply and its bias current only sets the comparators' speed, so it needs no input from the bias block.
+
+## Thresholds
+
+The ladder (cell vwin_bias) is three ideal resistors of 280, 140 and 280 kohm from VDD to VSS, which draws 1 uA and puts the taps at 0.6 and 0.4 of VDD with 120 kohm at each tap. Resistor spread cancels in the ratio. The taps move with the supply by 5 % either way, so at 0.665 V the window is 0.266 to 0.399 V and at 0.735 V it is 0.294 to 0.441 V. We chose this on purpose. The pump's upper compliance is set by the headroom of its PMOS source below VDD and so moves with the supply too, and a ratio window keeps its margin to both compliance ends.
+
+An absolute window (IREF times a resistor of the same kind, which cancels the resistor spread) was considered and rejected. The mirror that copies a sub-microamp current into the ladder works near threshold, where 25 mV/sqrt(fins) of device offset becomes tens of percent of current and so tens of millivolts of threshold. That is an estimate from gm/Id, not a simulation.
+
+## Comparators
+
+Each comparator (cell vwin_comp) is a two-stage amplifier with no compensation, used open loop:
+
+- a PMOS input pair of 32 fins each, with a 0.5 uA tail mirrored from the bias diode;
+- an NMOS current-mirror load of 32 fins at 200n;
+- an NMOS common-source second stage sized as the mirror, with a 0.25 uA PMOS load.
+
+Because the second-stage device matches the diode of the mirror and its load carries exactly half the tail current, the amplifier balances at zero input, and the systematic offset is under 0.3 mV at tt. The PMOS pair sits in deep subthreshold, which keeps the common source low enough for the tail to stay saturated with the upper tap at 0.42 V and VDD at 0.665 V. Both comparators use the same cell: the upper one takes VCTRL on its true input and the upper tap on the other, and the lower one takes them the other way round. A one-fin inverter squares each output before the flip-flop.
+
+The bias (also in vwin_bias) is a PMOS diode of 4 fins at 500n with 700 kohm to VSS, which gives about 0.5 uA from VDD less the diode's VSG. The long diode stays well above threshold, so the tail copies match far better than a subthreshold mirror would. Its current moves with the corner, which changes only the comparators' speed.
+
+## Sampling and timing
+
+The flip-flops are the six-NAND edge-triggered type (vwin_nand2, vwin_nand3), clocked by REF through two one-fin inverters. VHI and VLO change a few tens of picoseconds after the REF rising edge. The centring logic registers VHI and VLO on the same edge, so it sees the decision of the previous edge, one REF cycle later than the sample. That cycle is small against the 64 cycles that VCTRL must stay out before a CTR step.
+
+The comparators are continuous in time. A large overdrive is resolved within a few nanoseconds, but at 4 mV of overdrive the output may need more than one REF cycle, because the first stage has about 0.25 uA to charge the 32-fin second-stage gate. In the transient bench the first REF edge after a 4 mV step (9 ns after it) is right at some corners and wrong at others, and every later edge is right. VCTRL moves far more slowly than this in lock, and near a threshold a late or uncertain decision only restarts the 64-cycle count.
+
+## Kickback and input current
+
+Nothing clocked reaches VCTRL. The REF edges drive only the flip-flops, which sit behind the second stage and the squaring inverter, so the input gates see no edge. The bench reads the current into the VCTRL pin through a 0 V source while the pin sits at 0.35 V on the loop filter (cell lpf, with 100 ohm to the staircase source). The charge over each half of the REF cycle is a few zeptocoulombs, and it has the same sign in both halves, so it is the gate leakage of the input devices and no edge-related kick can be told from it. Against the pump's charge per cycle in lock (40 uA for the 80 ps overlap, 3.2 fC) it is under 10^-6, and on C2 alone it would move VCTRL by a few nanovolts.
+
+## Results
+
+All figures come from schematic transistors (ASAP7 models, ideal R and C, wire loads of 0.15 fF on every local net), run with `ECPLL_CORNER=C build/venv/bin/python benches/vwin.py` for C = tt, ss, ff and the two crossings ss_cold and ff_hot. Thresholds are taken from a DC sweep of VCTRL in 0.5 mV steps, with the decision read at the squaring inverter (benches/vwin_dc.sp). The random offset is the sample sigma over 20 named seeds (7101 to 7120), each a copy of the block with delvtrand on every one of its 75 devices at 25 mV/sqrt(fins), swept in its own deck. The transient (benches/vwin_tb.sp) drives REF through a two-fin inverter with 20 ps edges, loads VHI and VLO with a two-fin inverter input and 0.15 fF each, and steps VCTRL through the filter to 4 mV on each side of the two thresholds found by the sweep, three REF cycles a level.
+
+@RESULTS@
+
+Each threshold is within 0.3 mV of its ratio of VDD at every corner, and the error against 0.28 and 0.42 V is the supply alone. The ff and ss_cold thresholds are those of 0.735 V and 0.665 V.
+
+## What the window needs
+
+The window only has to keep VCTRL in the middle of its range. We hold it to three rules at every corner, with each threshold taken at its worst seed or at three sigma from its nominal value, whichever is further:
+
+- both thresholds stay inside the pump compliance of 0.20 to 0.50 V with at least 20 mV to spare;
+- the window never closes, and stays at least 60 mV wide, about eight CTR steps of VCTRL (one step of 0.25 % of f moves VCTRL by about 7 mV at 0.35 /V);
+- the lower threshold stays below VMID and the upper one above it, so the preset point lies inside the window.
+
+@RULES@
+
+## Power
+
+The block draws 1 uA in the ladder, 0.5 uA in the bias diode and 0.75 uA in each comparator, about 3 uA in all. The flip-flops and the REF buffer add little at 100 MHz. The power row above is the average over one REF cycle with VCTRL at 0.35 V, including the REF buffer.
+
+## Design failures
+
+**StrongARM kickback through the preamplifier.** The first version was a resistor-loaded PMOS preamplifier (400 kohm loads, 0.5 uA) followed by a PMOS-input StrongARM latch and a NOR latch on each threshold. At tt, each REF edge kicked the preamplifier outputs by 0.39 V, because the StrongARM tail swings its input pair's gates through their gate-source capacitance, and the kick reached the ladder taps through the preamplifier's own 16-fin input devices, moving the upper tap from 0.42 to 0.60 V for about a nanosecond. A bigger capacitor on those nodes would have slowed them into the next sample and left a memory of the last decision. The fix was to drop the clocked comparator altogether: the comparators are continuous and only the flip-flops see REF.
+
+**Threshold spread of the first sizing.** With a 16-fin input pair and a 4-fin mirror, the lower threshold spread 15.9 mV (sigma over the same 20 seeds at tt) and the upper 11.1 mV, because in subthreshold the mirror's offset counts as much as the pair's. Going to 32 fins for the pair, the mirror and the second stage brought this to 11.3 and 7.9 mV.
+
+**DC sweeps that lost convergence.** A DC sweep that held the nominal block and ten mismatch copies side by side failed where one of the comparators flipped (gmin and source stepping both gave up, at a 0.25 mV step). Each copy now has its own deck, and a sweep that fails at 0.5 mV is run again at 0.2 and then 0.1 mV. A run that fails at all three steps fails the bench.
+
+**Time step.** As with the other blocks, the transient aborts at the first REF edge with any largest step above 2 ps, so the transient is kept to 15 REF cycles. The output flip-flops start undefined and are given a state by .ic in the bench, because an operating point with both sides of the flip-flop at mid-supply stalls the first step.
+
+## Open items
+
+- vwin is not in the analog top yet, and the loop benches do not include it.
+- The crossings were run with this block's own bench only.
+- The CPU time of the bench is about 2 to 3 minutes a corner on one core, most of it the transient.
