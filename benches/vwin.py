@@ -16,8 +16,11 @@ import spice  # noqa: E402
 
 SEEDS = [7101 + k for k in range(20)]
 SIGMA_FIN = 25e-3
-# a sweep that loses convergence where a comparator flips is run again with a finer step
-DC_STEPS = ["0.5m", "0.2m", "0.1m"]
+# A sweep that loses convergence is run again with the shunt and longer limits (at -40 C the idle
+# nodes of a copy can leave its operating point undefined), then with a finer step where a
+# comparator flips. The shunt is left out of the first try because it slows every point.
+SHUNT = ".options rshunt=1e10 itl1=1000 itl2=1000"
+DC_TRIES = [("0.5m", ""), ("0.5m", SHUNT), ("0.2m", SHUNT), ("0.1m", SHUNT)]
 STEP_MV = 4.0
 LEVELS_PER_STEP = 3
 PERIOD = 10e-9
@@ -150,14 +153,14 @@ def run_dc(corner, folder):
             copy, count = mismatch_block(block, cells, seed)
             cell = f"vwin_s{seed}"
         run_folder = folder / ("nominal" if seed is None else f"seed{seed}")
-        for k, step in enumerate(DC_STEPS):
-            deck = spice.fill(template, dict(MISMATCH=copy, CELL=cell, STEP=step))
+        for k, (step, options) in enumerate(DC_TRIES):
+            deck = spice.fill(template, dict(MISMATCH=copy, CELL=cell, STEP=step, OPTIONS=options))
             try:
                 _, used = spice.run(deck, run_folder, corner)
                 cpu += used
                 break
             except spice.SimError:
-                if k == len(DC_STEPS) - 1:
+                if k == len(DC_TRIES) - 1:
                     raise
         data = measure.read_wrdata(run_folder / "vwin_dc.txt", ["hd", "ld"])
         highs.append(threshold(data["time"], data["hd"], half, "rise"))

@@ -9,8 +9,7 @@ Vref ref 0 0
 Vctrl vctrl 0 0.35
 Xdut vctrl ref vhi vlo vvw 0 @CELL@
 
-* at -40 C the idle nodes of a copy may leave the operating point undefined without the shunt
-.options rshunt=1e10 itl1=1000 itl2=1000
+@OPTIONS@
 
 .control
 dc Vctrl 0.15 0.55 @STEP@

@@ -34,7 +34,7 @@ The bias (also in vwin_bias) is a PMOS diode of 4 fins at 500n with 700 kohm to 
 
 ## Sampling and timing
 
-The flip-flops are the six-NAND edge-triggered type (vwin_nand2, vwin_nand3), clocked by REF through two one-fin inverters. VHI and VLO change a few tens of picoseconds after the REF rising edge. The centring logic registers VHI and VLO on the same edge, so it sees the decision of the previous edge, one REF cycle later than the sample. That cycle is small against the 64 cycles that VCTRL must stay out before a CTR step.
+The flip-flops are the six-NAND edge-triggered type (vwin_nand2, vwin_nand3), clocked by REF through two one-fin inverters. At tt, VHI and VLO change 32 to 44 ps after the REF rising edge (50 % crossings, transient bench). The centring logic registers VHI and VLO on the same edge, so it sees the decision of the previous edge, one REF cycle later than the sample. That cycle is small against the 64 cycles that VCTRL must stay out before a CTR step.
 
 The comparators are continuous in time. A large overdrive is resolved within a few nanoseconds, but at 4 mV of overdrive the output may need more than one REF cycle, because the first stage has about 0.25 uA to charge the 32-fin second-stage gate. In the transient bench the first REF edge after a 4 mV step (9 ns after it) is right at some corners and wrong at others, and every later edge is right. VCTRL moves far more slowly than this in lock, and near a threshold a late or uncertain decision only restarts the 64-cycle count.
 
@@ -70,7 +70,7 @@ The block draws 1 uA in the ladder, 0.5 uA in the bias diode and 0.75 uA in each
 
 **Threshold spread of the first sizing.** With a 16-fin input pair and a 4-fin mirror, the lower threshold spread 15.9 mV (sigma over the same 20 seeds at tt) and the upper 11.1 mV, because in subthreshold the mirror's offset counts as much as the pair's. Going to 32 fins for the pair, the mirror and the second stage brought this to 11.3 and 7.9 mV.
 
-**DC sweeps that lost convergence.** A DC sweep that held the nominal block and ten mismatch copies side by side failed where one of the comparators flipped (gmin and source stepping both gave up, at a 0.25 mV step). Each copy now has its own deck, and a sweep that fails at 0.5 mV is run again at 0.2 and then 0.1 mV. A run that fails at all three steps fails the bench.
+**DC sweeps that lost convergence.** A DC sweep that held the nominal block and ten mismatch copies side by side failed where one of the comparators flipped (gmin and source stepping both gave up, at a 0.25 mV step). Each copy now has its own deck. At ff (-40 C) one copy also failed its first operating point at the bias node, as the bias block's decks do without a shunt. A sweep that fails at 0.5 mV is therefore run again with `.options rshunt=1e10 itl1=1000 itl2=1000`, then at 0.2 and 0.1 mV with the same options. The shunt is not in the first try because it made every sweep about six times slower. A copy that fails all four tries fails the bench. In a DC sweep VCTRL comes from a voltage source, so the shunt's 35 pA does not move a threshold.
 
 **Time step.** As with the other blocks, the transient aborts at the first REF edge with any largest step above 2 ps, so the transient is kept to 15 REF cycles. The output flip-flops start undefined and are given a state by .ic in the bench, because an operating point with both sides of the flip-flop at mid-supply stalls the first step.
 
