@@ -2,11 +2,11 @@
 
 .subckt vwin VCTRL REF VHI VLO VDD VSS
 * ladder taps and the comparator bias
-Xbias thh thl pb VDD VSS vwin_bias
+Xbias thh thl pb VDD VSS vwin_bias      $ 1 uA ladder, 0.5 uA bias diode
 
 * REF buffer, one small gate on REF
-Xref1 REF refb VDD VSS vwin_inv
-Xref2 refb ck VDD VSS vwin_inv
+Xref1 REF refb VDD VSS vwin_inv          $ one-fin gate, the only load on REF
+Xref2 refb ck VDD VSS vwin_inv           $ drives the four clock inputs of the flip-flops
 
 * VCTRL above the upper tap
 Xcmph VCTRL thh hc pb VDD VSS vwin_comp   $ VCTRL on the true input, so hc falls when VCTRL is high
@@ -17,7 +17,7 @@ Xcmpl thl VCTRL lc pb VDD VSS vwin_comp   $ inputs swapped, so lc falls when VCT
 Xsql lc ld VDD VSS vwin_inv
 
 * output flip-flops on the REF rising edge, six-gate edge-triggered type
-Xh1 h4 h2 h1 VDD VSS vwin_nand2
+Xh1 h4 h2 h1 VDD VSS vwin_nand2          $ one-fin gates are enough at 100 MHz
 Xh2 h1 ck h2 VDD VSS vwin_nand2
 Xh3 h2 ck h4 h3 VDD VSS vwin_nand3
 Xh4 h3 hd h4 VDD VSS vwin_nand2

@@ -40,15 +40,30 @@ The comparators are continuous in time. A large overdrive is resolved within a f
 
 ## Kickback and input current
 
-Nothing clocked reaches VCTRL. The REF edges drive only the flip-flops, which sit behind the second stage and the squaring inverter, so the input gates see no edge. The bench reads the current into the VCTRL pin through a 0 V source while the pin sits at 0.35 V on the loop filter (cell lpf, with 100 ohm to the staircase source). The charge over each half of the REF cycle is a few zeptocoulombs, and it has the same sign in both halves, so it is the gate leakage of the input devices and no edge-related kick can be told from it. Against the pump's charge per cycle in lock (40 uA for the 80 ps overlap, 3.2 fC) it is under 10^-6, and on C2 alone it would move VCTRL by a few nanovolts.
+Nothing clocked reaches VCTRL. The REF edges drive only the flip-flops, which sit behind the second stage and the squaring inverter, so the input gates see no edge. The bench reads the current into the VCTRL pin through a 0 V source while the pin sits at 0.35 V on the loop filter (cell lpf, with 100 ohm to the staircase source). The charge over each half of the REF cycle is a few zeptocoulombs, and it has the same sign in both halves, so it is the gate leakage of the input devices and no edge-related kick can be told from it. At most 6.5 zC was seen (ff at 125 C). Against the pump's charge per cycle in lock (40 uA for the 80 ps overlap, 3.2 fC) that is 2 x 10^-6. On C2 alone it would move VCTRL by 5.6 nV, and spread over the whole filter (43.3 pF) by 0.17 nV. The leakage of at most 1.3 pA would need a static phase offset of 1.3 pA / 40 uA of the 10 ns period, 0.3 fs, to be cancelled by the pump.
 
 ## Results
 
-All figures come from schematic transistors (ASAP7 models, ideal R and C, wire loads of 0.15 fF on every local net), run with `ECPLL_CORNER=C build/venv/bin/python benches/vwin.py` for C = tt, ss, ff and the two crossings ss_cold and ff_hot. Thresholds are taken from a DC sweep of VCTRL in 0.5 mV steps, with the decision read at the squaring inverter (benches/vwin_dc.sp). The random offset is the sample sigma over 20 named seeds (7101 to 7120), each a copy of the block with delvtrand on every one of its 75 devices at 25 mV/sqrt(fins), swept in its own deck. The transient (benches/vwin_tb.sp) drives REF through a two-fin inverter with 20 ps edges, loads VHI and VLO with a two-fin inverter input and 0.15 fF each, and steps VCTRL through the filter to 4 mV on each side of the two thresholds found by the sweep, three REF cycles a level.
+All figures come from schematic transistors (ASAP7 models, ideal R and C, wire loads of 0.15 fF on every local net), run with `ECPLL_CORNER=C build/venv/bin/python benches/vwin.py` for C = tt, ss, ff and the two crossings ss_cold (ss models, 0.665 V, -40 C, slow passives) and ff_hot (ff models, 0.665 V, 125 C, fast passives), which the script defines for runs outside sign-off. Thresholds are taken from a DC sweep of VCTRL in 0.5 mV steps, with the decision read at the squaring inverter (benches/vwin_dc.sp). The random offset is the sample sigma over 20 named seeds (7101 to 7120), each a copy of the block with delvtrand on every one of its 75 devices at 25 mV/sqrt(fins), swept in its own deck. The transient (benches/vwin_tb.sp) drives REF through a two-fin inverter with 20 ps edges, loads VHI and VLO with a two-fin inverter input and 0.15 fF each, and steps VCTRL through the filter to 4 mV on each side of the two thresholds found by the sweep, three REF cycles a level.
 
-@RESULTS@
+| Figure | tt, 0.70 V, 25 C | ss, 0.665 V, 125 C | ff, 0.735 V, -40 C | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
+|---|---|---|---|---|---|
+| Lower threshold (V) | 0.2802 | 0.2662 | 0.2942 | 0.2657 | 0.2662 |
+| Upper threshold (V) | 0.4202 | 0.3988 | 0.4412 | 0.3992 | 0.3987 |
+| Ratio to VDD, lower / upper | 0.4003 / 0.6003 | 0.4004 / 0.5996 | 0.4003 / 0.6003 | 0.3996 / 0.6004 | 0.4004 / 0.5996 |
+| Error against 0.28 / 0.42 V (mV) | +0.2 / +0.2 | -13.8 / -21.2 | +14.2 / +21.2 | -14.2 / -20.8 | -13.7 / -21.2 |
+| Random offset sigma, lower / upper (mV) | 11.3 / 7.9 | 11.5 / 7.8 | 11.3 / 7.9 | 11.3 / 7.9 | 11.6 / 7.7 |
+| Worst seed, lower / upper (V) | 0.3083 / 0.4382 | 0.2948 / 0.4168 | 0.3222 / 0.4597 | 0.2938 / 0.4178 | 0.2954 / 0.4162 |
+| Narrowest window over the seeds (mV) | 107.5 | 100.0 | 114.5 | 101.0 | 99.3 |
+| Sampled decisions right, later edges | 11 of 11 | 11 of 11 | 11 of 11 | 11 of 11 | 11 of 11 |
+| Sampled decisions right, first edge at 4 mV | 2 of 4 | 2 of 4 | 3 of 4 | 2 of 4 | 4 of 4 |
+| Outputs held through each cycle | yes | yes | yes | yes | yes |
+| Charge into VCTRL, rising / falling half cycle (zC) | -3.4 / -3.5 | 5.2 / 5.2 | -5.0 / -4.3 | -3.5 / -3.5 | 6.4 / 6.5 |
+| DC current into VCTRL (pA) | -0.68 | 1.05 | -0.93 | -0.70 | 1.29 |
+| Power at 100 MHz (uW) | 1.97 | 1.70 | 2.50 | 1.44 | 2.36 |
+| CPU time of the bench (s) | 132 | 118 | 266 | 452 | 136 |
 
-Each threshold is within 0.3 mV of its ratio of VDD at every corner, and the error against 0.28 and 0.42 V is the supply alone. The ff and ss_cold thresholds are those of 0.735 V and 0.665 V.
+Each threshold is within 0.3 mV of its ratio of VDD at every corner, so the error against 0.28 and 0.42 V is the supply alone: 0.4 and 0.6 of 0.665 V are 0.266 and 0.399 V, and of 0.735 V 0.294 and 0.441 V. The random sigma hardly moves with the corner, because both the input pair and the mirror stay in subthreshold, where the offset is the threshold difference itself. The charge rows are the integral of the VCTRL pin current over each half of cycle 1 (VCTRL at 0.35 V), and the power row is the block's own supply over that cycle.
 
 ## What the window needs
 
@@ -58,7 +73,16 @@ The window only has to keep VCTRL in the middle of its range. We hold it to thre
 - the window never closes, and stays at least 60 mV wide, about eight CTR steps of VCTRL (one step of 0.25 % of f moves VCTRL by about 7 mV at 0.35 /V);
 - the lower threshold stays below VMID and the upper one above it, so the preset point lies inside the window.
 
-@RULES@
+All three hold at every corner and crossing that was run (the 0.20 and 0.50 V limits are held at 0.735 V too, where the pump has more room):
+
+| Rule | tt, 0.70 V, 25 C | ss, 0.665 V, 125 C | ff, 0.735 V, -40 C | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
+|---|---|---|---|---|---|
+| Lowest lower threshold, margin above 0.20 V (mV) | 0.246 V, 46 | 0.232 V, 32 | 0.260 V, 60 | 0.232 V, 32 | 0.231 V, 31 |
+| Highest upper threshold, margin below 0.50 V (mV) | 0.444 V, 56 | 0.422 V, 78 | 0.465 V, 35 | 0.423 V, 77 | 0.422 V, 78 |
+| Narrowest window, both thresholds moved inward (mV) | 82 | 75 | 89 | 76 | 75 |
+| Highest lower / lowest upper threshold (V) | 0.314 / 0.397 | 0.301 / 0.375 | 0.328 / 0.418 | 0.300 / 0.376 | 0.301 / 0.376 |
+
+VMID from the bias block is 0.342, 0.333 and 0.354 V at tt, ss and ff, so it lies inside the narrowest window at each corner.
 
 ## Power
 
@@ -78,4 +102,4 @@ The block draws 1 uA in the ladder, 0.5 uA in the bias diode and 0.75 uA in each
 
 - vwin is not in the analog top yet, and the loop benches do not include it.
 - The crossings were run with this block's own bench only.
-- The CPU time of the bench is about 2 to 3 minutes a corner on one core, most of it the transient.
+- The CPU time of the bench is 2 to 4.5 minutes a corner on one core (table above). The 21 DC sweeps at ss and -40 C take most of the 452 s there, because most copies need the retry with the shunt.
