@@ -28,15 +28,15 @@ Each comparator (cell vwin_comp) is a two-stage amplifier with no compensation, 
 - an NMOS current-mirror load of 32 fins at 200n;
 - an NMOS common-source second stage sized as the mirror, with a 0.25 uA PMOS load.
 
-Because the second-stage device matches the diode of the mirror and its load carries exactly half the tail current, the amplifier balances at zero input, and the systematic offset is under 0.3 mV at tt. The PMOS pair sits in deep subthreshold, which keeps the common source low enough for the tail to stay saturated with the upper tap at 0.42 V and VDD at 0.665 V. Both comparators use the same cell: the upper one takes VCTRL on its true input and the upper tap on the other, and the lower one takes them the other way round. A one-fin inverter squares each output before the flip-flop.
+Because the second-stage device matches the diode of the mirror and its load carries exactly half the tail current, the amplifier balances at zero input, and the systematic offset is under 0.3 mV at every corner run (within the 0.5 mV step of the sweep). The PMOS pair runs in deep subthreshold, where its VSG is small, which leaves the tail room below VDD with the upper tap near 0.42 V. Both comparators use the same cell: the upper one takes VCTRL on its true input and the upper tap on the other, and the lower one takes them the other way round. A one-fin inverter squares each output before the flip-flop.
 
-The bias (also in vwin_bias) is a PMOS diode of 4 fins at 500n with 700 kohm to VSS, which gives about 0.5 uA from VDD less the diode's VSG. The long diode stays well above threshold, so the tail copies match far better than a subthreshold mirror would. Its current moves with the corner, which changes only the comparators' speed.
+The bias (also in vwin_bias) is a PMOS diode of 4 fins at 500n with 700 kohm to VSS, which gives about 0.5 uA from VDD less the diode's VSG. PB sits at 0.385 V at tt, so the diode runs near threshold. A mismatch between the diode and its copies, or a move of the current with the corner, changes the tail current and so the comparators' speed, but hardly their offset, and the mismatch runs include it.
 
 ## Sampling and timing
 
 The flip-flops are the six-NAND edge-triggered type (vwin_nand2, vwin_nand3), clocked by REF through two one-fin inverters. At tt, VHI and VLO change 32 to 44 ps after the REF rising edge (50 % crossings, transient bench). The centring logic registers VHI and VLO on the same edge, so it sees the decision of the previous edge, one REF cycle later than the sample. That cycle is small against the 64 cycles that VCTRL must stay out before a CTR step.
 
-The comparators are continuous in time. A large overdrive is resolved within a few nanoseconds, but at 4 mV of overdrive the output may need more than one REF cycle, because the first stage has about 0.25 uA to charge the 32-fin second-stage gate. In the transient bench the first REF edge after a 4 mV step (9 ns after it) is right at some corners and wrong at others, and every later edge is right. VCTRL moves far more slowly than this in lock, and near a threshold a late or uncertain decision only restarts the 64-cycle count.
+The comparators are continuous in time. At 4 mV of overdrive the output may need more than one REF cycle, because the first stage has about 0.25 uA to charge the 32-fin second-stage gate. In the transient bench the first REF edge after a 4 mV step (9 ns after it) is right at some corners and wrong at others, and every later edge is right. VCTRL moves far more slowly than this in lock, and near a threshold a late or uncertain decision only restarts the 64-cycle count.
 
 ## Kickback and input current
 
