@@ -6,9 +6,9 @@ S {}
 E {}
 T {Thresholds are 0.6 and 0.4 of VDD, so they move with the supply as the pump compliance does} 40 200 0 0 0.25 0.25 {}
 T {1 uA in the ladder, 120 kohm at each tap} 40 230 0 0 0.25 0.25 {}
-T {diode 4 fins, 500n:
-well above threshold at 0.5 uA,
-so the tail copies match} 260 -180 0 0 0.2 0.2 {}
+T {diode 4 fins, 500n: long so that
+0.5 uA needs about 0.3 V of VSG,
+the tails copy it} 260 -180 0 0 0.2 0.2 {}
 T {0.5 uA from (VDD - VSG)/Rb} 260 -40 0 0 0.2 0.2 {}
 T {2 units} 420 -160 0 0 0.2 0.2 {}
 T {1 unit, sets the width} 420 -60 0 0 0.2 0.2 {}
