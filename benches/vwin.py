@@ -241,11 +241,13 @@ def main():
         ("power_uw", tran["power"] * 1e6),
         ("mismatch_devices", devices), ("seeds", len(SEEDS)),
     ]
-    print(f"corner {corner['name']}: vdd {corner['vdd']} V, {corner['temp']} C; seeds {SEEDS[0]} to {SEEDS[-1]}")
+    print(f"corner {corner['name']}: vdd {corner['vdd']} V, {corner['temp']} C; seeds {SEEDS[0]} to {SEEDS[-1]}",
+          file=sys.stderr)
     print("VCTRL at each REF edge (mV), VHI and VLO sampled: "
-          + " ".join(f"{v * 1e3:.1f}:{int(h)}{int(lo)}" for v, h, lo in zip(tran["seen"], tran["vhi"], tran["vlo"])))
+          + " ".join(f"{v * 1e3:.1f}:{int(h)}{int(lo)}" for v, h, lo in zip(tran["seen"], tran["vhi"], tran["vlo"])),
+          file=sys.stderr)
     for name, value in figures:
-        print(f"vwin.{name} = {value:.5g}")
+        print(f"{name} = {value:.5g}")
     print(f"cpu_s = {cpu_dc + tran['cpu'] + time.process_time() - started:.1f}")
     if right != total or not tran["held"]:
         print("vwin: a sampled decision is wrong or an output moved inside a cycle", file=sys.stderr)
