@@ -1,0 +1,284 @@
+"""Block runs for the loop model: ring f(VCTRL) near each target, pump current and mismatch,
+the detector's reset pulse, the ring's impulse sensitivity and the .noise runs."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+import loop
+import measure
+import spice
+
+BENCHES = Path(__file__).resolve().parent
+VMID = 0.35
+VCTRL_LEVELS = (0.28, 0.35, 0.42)
+# VCTRL settles through 200 ohm and 1.3 pF and the ring bias follows within about 1 ns
+SETTLE = 1.5e-9
+RING_STEP = {"ff": "1p"}
+SEEDS = 20
+
+
+def step_limit(corner):
+    return RING_STEP.get(corner["name"], "2p")
+
+
+# Ring: band nearest each target and f(VCTRL) there
+
+def end_codes(corner, folder, pool):
+    """f at VMID of codes 0 and 31, for the 1/f interpolation of the band code."""
+    jobs = [(corner, Path(folder) / "band00", 0, 8e-9), (corner, Path(folder) / "band31", 31, 18e-9)]
+    (f0, cpu0), (f31, cpu31) = pool.map(loop.band_frequency, jobs)
+    return f0, f31, cpu0 + cpu31
+
+
+def guess_code(f0, f31, target):
+    """Bank code whose period is nearest 1/target, the period taken linear in the code."""
+    if not (f0 > target > f31):
+        raise measure.MeasureError(f"{target / 1e6:.0f} MHz lies outside codes 0 to 31 at VMID "
+                                   f"({f31 / 1e6:.1f} to {f0 / 1e6:.1f} MHz)")
+    return int(np.clip(round(31 * (1 / target - 1 / f0) / (1 / f31 - 1 / f0)), 0, 31))
+
+
+def hold_time(target):
+    return SETTLE + 2.4 / target
+
+
+def levels_pwl(hold, levels=VCTRL_LEVELS):
+    points = []
+    for k, v in enumerate(levels):
+        points += [f"{k * hold + (20e-12 if k else 0):.5g}", f"{v}", f"{(k + 1) * hold:.5g}", f"{v}"]
+    return " ".join(points)
+
+
+def fit_job(job):
+    """f at each VCTRL level of one band, one transient."""
+    corner, folder, code, target = job
+    hold = hold_time(target)
+    data, cpu = loop.ring_run(corner, folder, code, levels_pwl(hold), len(VCTRL_LEVELS) * hold,
+                              step_limit(corner))
+    if data["time"][-1] < 0.999 * len(VCTRL_LEVELS) * hold:
+        raise spice.SimError(f"ring run {folder} stopped at {data['time'][-1]:.3e} s")
+    freqs = [loop.window_frequency(data, corner["vdd"], k * hold + SETTLE, (k + 1) * hold)
+             for k in range(len(VCTRL_LEVELS))]
+    return code, freqs, cpu
+
+
+def nearest_band(corner, folder, pool, targets, f0, f31):
+    """The band nearest each target at VMID. The interpolated code is run first; when its
+    measured period points to another code, that one is run too, twice at most."""
+    period_step = (1 / f31 - 1 / f0) / 31
+    runs = {}
+    cpu = 0.0
+    wanted = {name: guess_code(f0, f31, target) for name, target in targets.items()}
+    for _ in range(3):
+        jobs = sorted({(code, targets[name]) for name, code in wanted.items()
+                       if code not in runs})
+        if not jobs:
+            break
+        found = pool.map(fit_job, [(corner, Path(folder) / f"fit{code:02d}", code, target)
+                                   for code, target in jobs])
+        for code, freqs, used in found:
+            runs[code] = freqs
+            cpu += used
+        for name, target in targets.items():
+            best = min((c for c in runs), key=lambda c: abs(runs[c][1] - target))
+            shift = (1 / target - 1 / runs[best][1]) / period_step
+            wanted[name] = int(np.clip(best + np.sign(shift) * (abs(shift) > 0.5), 0, 31))
+    picked = {}
+    for name, target in targets.items():
+        code = min(runs, key=lambda c: abs(runs[c][1] - target))
+        picked[name] = dict(code=code, freqs=runs[code],
+                            step_pct=100 * period_step * runs[code][1])
+    return picked, cpu
+
+
+def kvco_per_volt(freqs, levels=VCTRL_LEVELS):
+    """Kvco/f at each level from the parabola through the three points."""
+    a, b, c = np.polyfit(levels, freqs, 2)
+    return [float((2 * a * v + b) / np.polyval([a, b, c], v)) for v in levels]
+
+
+def lock_voltage(freqs, target, levels=VCTRL_LEVELS):
+    a, b, c = np.polyfit(levels, freqs, 2)
+    roots = np.roots([a, b, c - target])
+    roots = roots[np.isreal(roots)].real
+    roots = roots[(roots > 0.15) & (roots < 0.55)]
+    if roots.size == 0:
+        raise measure.MeasureError(f"no VCTRL in 0.15 to 0.55 V gives {target / 1e6:.0f} MHz")
+    return float(roots[np.argmin(np.abs(roots - VMID))])
+
+
+# Netlist walking for the mismatch seeds
+
+def subckt_body(text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise spice.SimError(f"subckt {name} not found")
+    return match.group(0).splitlines()[1:-1]
+
+
+def devices(text, name, path):
+    """(flattened name, fins) of every transistor under subckt name, instance path path."""
+    out = []
+    for line in subckt_body(text, name):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        head = words[0].lower()
+        if head.startswith("x"):
+            cell = [w for w in words[1:] if "=" not in w][-1]
+            out += devices(text, cell, path + [head])
+        elif head.startswith("n"):
+            size = dict(w.lower().split("=", 1) for w in words if "=" in w)
+            fins = int(size.get("nfin", 1)) * int(size.get("nf", 1)) * int(size.get("m", 1))
+            out.append(("n." + ".".join(path + [head]), fins))
+    return out
+
+
+def mismatch_alters(text, instances):
+    """ngspice alters giving every device a threshold offset of 25 mV/sqrt(fins) sigma."""
+    lines = []
+    for cell, instance in instances:
+        for device, fins in devices(text, cell, [instance]):
+            lines.append(f"  alter @{device}[delvtrand] = {0.025 / np.sqrt(fins):.6g} * sgauss(0)")
+    return "\n".join(lines)
+
+
+# Pump
+
+def code_bits(code):
+    return {f"ICP{k}": (code >> k) & 1 for k in range(5)}
+
+
+def read_columns(path, columns):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise measure.MeasureError(f"cannot read {path}: {exc}") from exc
+    if data.shape[1] != columns:
+        raise measure.MeasureError(f"{path}: {data.shape[1]} columns, {columns} expected")
+    return data
+
+
+def pump_job(job):
+    """Icp of one code at each VCTRL level, its seeds at vnoise, and the pump's current noise."""
+    corner, folder, code, vnoise = job
+    text = (BENCHES / "model_pump.sp").read_text()
+    cells = corner["netlist"] + (spice.ROOT / "blocks" / "cpump.sp").read_text() + \
+        (spice.ROOT / "blocks" / "bias.sp").read_text()
+    alters = mismatch_alters(cells, [("cpump", "xpump"), ("bias", "xbias")])
+    step = VCTRL_LEVELS[1] - VCTRL_LEVELS[0]
+    deck = spice.fill(text, dict(code_bits(code), VLOW=VCTRL_LEVELS[0], VHIGH=VCTRL_LEVELS[-1],
+                                 VSTEP=f"{step:.4f}", VNOISE=f"{vnoise:.4f}", SEEDS=SEEDS,
+                                 ALTERS=alters))
+    _, cpu = spice.run(deck, folder, corner)
+    folder = Path(folder)
+    up = read_columns(folder / "up.txt", 2)
+    dn = read_columns(folder / "dn.txt", 2)
+    if up.shape[0] != len(VCTRL_LEVELS) or dn.shape[0] != len(VCTRL_LEVELS):
+        raise measure.MeasureError(f"{folder}: pump sweep has the wrong number of points")
+    source, sink = up[:, 1], -dn[:, 1]
+    if np.any(source <= 0) or np.any(sink <= 0):
+        raise measure.MeasureError(f"{folder}: pump current of the wrong sign")
+    seeds_up = read_columns(folder / "seeds_up.txt", 2)[:, 1]
+    seeds_dn = -read_columns(folder / "seeds_dn.txt", 2)[:, 1]
+    if seeds_up.size != SEEDS or seeds_dn.size != SEEDS:
+        raise measure.MeasureError(f"{folder}: {seeds_up.size} seeds read, {SEEDS} expected")
+    noise = read_columns(folder / "noise.txt", 2)
+    return dict(code=code, source=source, sink=sink, seeds_up=seeds_up, seeds_dn=seeds_dn,
+                noise_f=noise[:, 0], noise_a=noise[:, 1], cpu=cpu)
+
+
+# Detector reset pulse
+
+def reset_pulse(corner, folder):
+    """UP and DN widths at zero offset, from the detector's own deck."""
+    deck = spice.fill((BENCHES / "pfd_tb.sp").read_text(),
+                      dict(OFFSETS="0", STOP="22.2n", STEP=step_limit(corner)))
+    _, cpu = spice.run(deck, folder, corner)
+    data = measure.read_wrdata(Path(folder) / "out_0", ["ref", "fb", "up", "upb", "dn", "dnb",
+                                                        "perr"])
+    widths = []
+    for name in ("up", "dn"):
+        t, v = data["time"], data[name]
+        rise = measure.crossings(t, v, corner["vdd"] / 2, "rise")
+        fall = measure.crossings(t, v, corner["vdd"] / 2, "fall")
+        rise = rise[rise > 11e-9]
+        if rise.size < 1:
+            raise measure.MeasureError(f"no {name} pulse in the second cycle")
+        after = fall[fall > rise[0]]
+        if after.size < 1:
+            raise measure.MeasureError(f"{name} pulse does not end")
+        widths.append(float(after[0] - rise[0]))
+    return widths, cpu
+
+
+# Ring with its inner nodes brought out
+
+PROBED = ("R0", "R8", "VBP", "VBN")
+
+
+def ring_probe_text():
+    """The ring block renamed ring_probe with R0, R8, VBP and VBN added to its ports."""
+    text = (spice.ROOT / "blocks" / "ring.sp").read_text()
+    header = re.search(r"^\.subckt\s+ring\s+(.*)$", text, re.M | re.I)
+    if not header:
+        raise spice.SimError("blocks/ring.sp holds no subckt ring")
+    body = text[header.end():]
+    for node in PROBED:
+        if not re.search(rf"\s{node}(\s|$)", body, re.M):
+            raise spice.SimError(f"the ring has no node {node} to probe")
+    text = text[:header.start()] + f".subckt ring_probe {header.group(1)} {' '.join(PROBED)}" + body
+    return re.sub(r"^\.ends\s+ring\s*$", ".ends ring_probe", text, flags=re.M | re.I)
+
+
+def kick_pwl(times, charge, width=10e-12, edge=2e-12):
+    current = charge / (width + edge)
+    points = [(0.0, 0.0)]
+    for t in times:
+        points += [(t, 0.0), (t + edge, current), (t + edge + width, current),
+                   (t + 2 * edge + width, 0.0)]
+    return " ".join(f"{t:.6e} {i:.6e}" for t, i in points)
+
+
+def isf_run(corner, folder, code, vctrl, period, kicks, charge, spacing=2.25):
+    """One transient of the ring at code and VCTRL with `kicks` charge kicks on node R0."""
+    start = SETTLE + 4 * period
+    times = [start + k * spacing * period for k in range(kicks)]
+    stop = times[-1] + 3 * period
+    values = dict(loop.band_bits(code), RING_PROBE=ring_probe_text(), VCTRL=f"{vctrl:.5f}",
+                  KICKS=kick_pwl(times, charge), TSTOP=f"{stop:.5e}", TMAX=step_limit(corner))
+    deck = spice.fill((BENCHES / "model_isf.sp").read_text(), values)
+    _, cpu = spice.run(deck, folder, corner)
+    data = measure.read_wrdata(Path(folder) / "isf.txt", ["r0", "r8", "vbp", "vbn"])
+    if data["time"][-1] < 0.999 * stop:
+        raise spice.SimError(f"ISF run stopped at {data['time'][-1]:.3e} s")
+    return data, np.array(times), cpu
+
+
+def ring_noise_run(corner, folder, code, vctrl, points):
+    """Bias noise referred to VCTRL, then each bias point of the cycle with VBP and VBN held:
+    the short-circuit current noise of the stage driving R0."""
+    values = dict(loop.band_bits(code), RING_PROBE=ring_probe_text(), VCTRL=f"{vctrl:.5f}",
+                  VIN=" ".join(f"{v:.5f}" for v, _ in points),
+                  VOUT=" ".join(f"{v:.5f}" for _, v in points))
+    deck = spice.fill((BENCHES / "model_ringnoise.sp").read_text(), values)
+    _, cpu = spice.run(deck, folder, corner)
+    folder = Path(folder)
+    bias_n = read_columns(folder / "bias_vbn.txt", 2)
+    bias_p = read_columns(folder / "bias_vbp.txt", 2)
+    stage = read_columns(folder / "stage.txt", 2)
+    rows = bias_n.shape[0]
+    if stage.shape[0] != rows * len(points):
+        raise measure.MeasureError(f"{folder}: {stage.shape[0]} stage noise rows, "
+                                   f"{rows * len(points)} expected")
+    return dict(f=bias_n[:, 0], bias_n=bias_n[:, 1], bias_p=bias_p[:, 1],
+                stage=stage[:, 1].reshape(len(points), rows)), cpu
+
+
+def filter_noise(corner, folder):
+    """Norton current noise of the filter at VCTRL (the resistor's thermal noise)."""
+    _, cpu = spice.run((BENCHES / "model_filter.sp").read_text(), folder, corner)
+    data = read_columns(Path(folder) / "filter.txt", 2)
+    return data[:, 0], data[:, 1], cpu

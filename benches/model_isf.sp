@@ -1,0 +1,57 @@
+ecpll ring impulse sensitivity: small charge kicks on ring node 0 in one transient
+.include header.spice
+.include cells.spice
+.include blocks/bias.sp
+.include benches/stimulus.sp
+
+@RING_PROBE@
+
+vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
+xiref iref vdd 0 bench_iref
+
+* band bits through a driver's resistance
+vb0 bs0 0 @B0@
+rb0 bs0 b0 {1k*rspread}
+vb1 bs1 0 @B1@
+rb1 bs1 b1 {1k*rspread}
+vb2 bs2 0 @B2@
+rb2 bs2 b2 {1k*rspread}
+vb3 bs3 0 @B3@
+rb3 bs3 b3 {1k*rspread}
+vb4 bs4 0 @B4@
+rb4 bs4 b4 {1k*rspread}
+
+* VCTRL held at the lock point through the filter's shunt capacitor
+vctrl vsrc 0 @VCTRL@
+rctrl vsrc vctrl {200*rspread}
+cctrl vctrl 0 {1.3p*cspread}
+
+xbias iref 0 0 0 0 0 ipump iring vmid vdd 0 bias
+xring vctrl iring b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 t5 t6 t7 t8 ckr vddr 0 r0 r8 vbp vbn ring_probe
+* IPUMP is idle at code 0; a diode keeps the node defined
+Npumpd ipump ipump vdd vdd pmos_lvt l=20n nfin=4 nf=1 m=1
+
+* taps carry the combiner inputs and 1 fF of wire, CKDIV the divider input
+ct0 t0 0 {7.3f*cspread}
+ct1 t1 0 {7.3f*cspread}
+ct2 t2 0 {7.3f*cspread}
+ct3 t3 0 {7.3f*cspread}
+ct4 t4 0 {7.3f*cspread}
+ct5 t5 0 {7.3f*cspread}
+ct6 t6 0 {7.3f*cspread}
+ct7 t7 0 {7.3f*cspread}
+ct8 t8 0 {7.3f*cspread}
+cckr ckr 0 {2f*cspread}
+
+* charge kicks, each about 10 ps long
+ikick 0 r0 pwl(@KICKS@)
+
+.ic v(r0)=0 v(xring.r1)={vdd}
+.options method=trap reltol=1e-4 rshunt=1e9 itl1=1000 itl2=1000
+.control
+tran 1p @TSTOP@ 0 @TMAX@
+wrdata isf.txt v(r0) v(r8) v(vbp) v(vbn)
+echo ECPLL_RUN_FINISHED
+.endc
+.end

@@ -1,0 +1,91 @@
+ecpll ring noise: bias noise referred to VCTRL, and the stage current noise at points of the cycle
+.include header.spice
+.include cells.spice
+.include blocks/bias.sp
+.include benches/stimulus.sp
+
+@RING_PROBE@
+
+vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
+xiref iref vdd 0 bench_iref
+
+* band bits through a driver's resistance
+vb0 bs0 0 @B0@
+rb0 bs0 b0 {1k*rspread}
+vb1 bs1 0 @B1@
+rb1 bs1 b1 {1k*rspread}
+vb2 bs2 0 @B2@
+rb2 bs2 b2 {1k*rspread}
+vb3 bs3 0 @B3@
+rb3 bs3 b3 {1k*rspread}
+vb4 bs4 0 @B4@
+rb4 bs4 b4 {1k*rspread}
+
+* VCTRL straight from the source, so the bias noise is referred to it
+vctrl vctrl 0 dc @VCTRL@ ac 1
+
+xbias iref 0 0 0 0 0 ipump iring vmid vdd 0 bias
+xring vctrl iring b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 t5 t6 t7 t8 ckr vddr 0 r0 r8 vbp vbn ring_probe
+Npumpd ipump ipump vdd vdd pmos_lvt l=20n nfin=4 nf=1 m=1
+ct0 t0 0 {7.3f*cspread}
+ct1 t1 0 {7.3f*cspread}
+ct2 t2 0 {7.3f*cspread}
+ct3 t3 0 {7.3f*cspread}
+ct4 t4 0 {7.3f*cspread}
+ct5 t5 0 {7.3f*cspread}
+ct6 t6 0 {7.3f*cspread}
+ct7 t7 0 {7.3f*cspread}
+ct8 t8 0 {7.3f*cspread}
+cckr ckr 0 {2f*cspread}
+
+* stage 0 input (R8) and output (R0) held, the output current sensed
+vin r8 0 dc 0 ac 1
+vout r0 0 {vdd}
+hsense sense 0 vout 1
+
+* VBP and VBN held for the stage runs: 1 TOhm while free, 1 mOhm while held
+vhn hn 0 0.3
+rhn hn vbn 1e12
+vhp hp 0 0.3
+rhp hp vbp 1e12
+
+.options rshunt=1e9 itl1=1000 itl2=1000
+.control
+set appendwrite
+op
+let vbn_op = v(vbn)
+let vbp_op = v(vbp)
+set vbnop = "$&vbn_op"
+set vbpop = "$&vbp_op"
+echo "bias_op vbn = $vbnop vbp = $vbpop"
+noise v(vbn) vctrl dec 10 1k 1g
+setplot previous
+wrdata bias_vbn.txt inoise_spectrum
+setplot const
+noise v(vbp) vctrl dec 10 1k 1g
+setplot previous
+wrdata bias_vbp.txt inoise_spectrum
+setplot const
+
+alter vhn dc = $vbnop
+alter vhp dc = $vbpop
+alter rhn 1e-3
+alter rhp 1e-3
+compose vins values @VIN@
+compose vouts values @VOUT@
+let k = 0
+while k < length(vins)
+  let x = vins[k]
+  let y = vouts[k]
+  alter vin dc = $&x
+  alter vout dc = $&y
+  noise v(sense) vin dec 10 1k 1g
+  setplot previous
+  wrdata stage.txt onoise_spectrum
+  setplot const
+  let k = k + 1
+end
+echo ECPLL_RUN_FINISHED
+.endc
+.end
