@@ -152,9 +152,33 @@ def main():
             ring_noise, cpu["ring_noise"] = ring_noise_job.result()
             filter_f, filter_a, cpu["filter"] = filter_job.result()
 
+    if not noise_run:
+        h = phases = point_phases = ring_noise = filter_f = filter_a = None
+    figures.update(model_figures(rings, pumps, widths, rspread, cspread, folder, noise_run,
+                                 (h, phases, point_phases, ring_noise, filter_f, filter_a)))
+
+    cpu["model"] = resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    for run, value in cpu.items():
+        figures[f"cpu_{run}_s"] = value
+    figures["cpu_s"] = sum(cpu.values())
+
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            log(f"{name} is not finite")
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def model_figures(rings, pumps, widths, rspread, cspread, folder, noise_run, noise_inputs):
+    """Every model figure from the block results."""
+    figures = {}
+    fast = rings["4g5"]
     # loop gain, bandwidth and peaking with the register block's codes
     overlap = float(np.mean(widths))
     bandwidths, peakings, locks = [], [], []
+    lows = {}
     for name, ring in rings.items():
         code = registers.ICP_CODE[ring["ratio"]]
         pump = pumps[code]
@@ -179,6 +203,7 @@ def main():
 
         # lock time at the low end of the gain
         low = min(cases, key=lambda c: c.gain)
+        lows[ring["ratio"]] = low
         total, parts = lock.lock_time(low, ring["step_pct"], PERR_WINDOW_S - overlap)
         locks.append(total)
         figures[f"lock_n{ring['ratio']}_us"] = total * 1e6
@@ -220,7 +245,8 @@ def main():
     figures["gain_max"] = max(figures[f"gain_n{r}_max"] for r, _ in TARGETS.values())
 
     if noise_run:
-        spectra = budget(lock_loop, fast, h, phases, point_phases, ring_noise, pump, overlap,
+        h, phases, point_phases, ring_noise, filter_f, filter_a = noise_inputs
+        spectra = budget(lock_loop, h, phases, point_phases, ring_noise, pump, overlap,
                          filter_f, filter_a)
         for source, psd in spectra.items():
             figures[f"jitter_{source}_ps"] = noise.rms_jitter(OFFSETS, psd, *JITTER_BAND) * 1e12
@@ -232,30 +258,19 @@ def main():
         log("jitter is an estimate from simulated sensitivities and device noise: ngspice devices "
             "are silent in transient, so no random jitter was simulated")
     else:
-        log(f"no noise budget at {corner['name']}: jitter is judged at tt")
+        log("no noise budget at this corner: jitter is judged at tt")
 
-    release_loop = min(loop_cases(fast, pump, 0.0, rspread, cspread), key=lambda c: c.gain)
+    release_loop = lows[fast["ratio"]]
     error = lock.residual_error(fast["step_pct"], fast["ratio"])
     _, _, pulse_widths = lock.release(release_loop, error, PERR_WINDOW_S - overlap)
     np.savez(folder / "model_lock.npz", widths=pulse_widths, tref=release_loop.tref,
              threshold=PERR_WINDOW_S - overlap, error=error,
              startup=lock.STARTUP_S + lock.search_time() + lock.neighbour_time())
 
-    cpu["model"] = resource.getrusage(resource.RUSAGE_SELF).ru_utime
-    for run, value in cpu.items():
-        figures[f"cpu_{run}_s"] = value
-    figures["cpu_s"] = sum(cpu.values())
-
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            log(f"{name} is not finite")
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
 
 
-def budget(loop, ring, h, phases, point_phases, ring_noise, pump, overlap, filter_f, filter_a):
+def budget(loop, h, phases, point_phases, ring_noise, pump, overlap, filter_f, filter_a):
     """Time-error spectra at the output by source, loop closed."""
     f = ring_noise["f"]
     white, flicker = zip(*(noise.split_flicker(f, row) for row in ring_noise["stage"]))

@@ -41,7 +41,7 @@ def guess_code(f0, f31, target):
 
 
 def hold_time(target):
-    return SETTLE + 2.4 / target
+    return SETTLE + 3.2 / target
 
 
 def levels_pwl(hold, levels=VCTRL_LEVELS):
@@ -173,6 +173,10 @@ def pump_job(job):
                                  VSTEP=f"{step:.4f}", VNOISE=f"{vnoise:.4f}", SEEDS=SEEDS,
                                  ALTERS=alters))
     _, cpu = spice.run(deck, folder, corner)
+    return dict(read_pump(folder), code=code, cpu=cpu)
+
+
+def read_pump(folder):
     folder = Path(folder)
     up = read_columns(folder / "up.txt", 2)
     dn = read_columns(folder / "dn.txt", 2)
@@ -186,8 +190,8 @@ def pump_job(job):
     if seeds_up.size != SEEDS or seeds_dn.size != SEEDS:
         raise measure.MeasureError(f"{folder}: {seeds_up.size} seeds read, {SEEDS} expected")
     noise = read_columns(folder / "noise.txt", 2)
-    return dict(code=code, source=source, sink=sink, seeds_up=seeds_up, seeds_dn=seeds_dn,
-                noise_f=noise[:, 0], noise_a=noise[:, 1], cpu=cpu)
+    return dict(source=source, sink=sink, seeds_up=seeds_up, seeds_dn=seeds_dn,
+                noise_f=noise[:, 0], noise_a=noise[:, 1])
 
 
 # Detector reset pulse
@@ -197,13 +201,17 @@ def reset_pulse(corner, folder):
     deck = spice.fill((BENCHES / "pfd_tb.sp").read_text(),
                       dict(OFFSETS="0", STOP="22.2n", STEP=step_limit(corner)))
     _, cpu = spice.run(deck, folder, corner)
+    return read_reset_pulse(folder, corner["vdd"]), cpu
+
+
+def read_reset_pulse(folder, vdd):
     data = measure.read_wrdata(Path(folder) / "out_0", ["ref", "fb", "up", "upb", "dn", "dnb",
-                                                        "perr"])
+                                                        "perr", "ipfd"])
     widths = []
     for name in ("up", "dn"):
         t, v = data["time"], data[name]
-        rise = measure.crossings(t, v, corner["vdd"] / 2, "rise")
-        fall = measure.crossings(t, v, corner["vdd"] / 2, "fall")
+        rise = measure.crossings(t, v, vdd / 2, "rise")
+        fall = measure.crossings(t, v, vdd / 2, "fall")
         rise = rise[rise > 11e-9]
         if rise.size < 1:
             raise measure.MeasureError(f"no {name} pulse in the second cycle")
@@ -211,7 +219,7 @@ def reset_pulse(corner, folder):
         if after.size < 1:
             raise measure.MeasureError(f"{name} pulse does not end")
         widths.append(float(after[0] - rise[0]))
-    return widths, cpu
+    return widths
 
 
 # Ring with its inner nodes brought out
@@ -242,11 +250,15 @@ def kick_pwl(times, charge, width=10e-12, edge=2e-12):
     return " ".join(f"{t:.6e} {i:.6e}" for t, i in points)
 
 
-def isf_run(corner, folder, code, vctrl, period, kicks, charge, spacing=2.25):
-    """One transient of the ring at code and VCTRL with `kicks` charge kicks on node R0."""
+def kick_times(period, kicks, spacing):
     start = SETTLE + 4 * period
     times = [start + k * spacing * period for k in range(kicks)]
-    stop = times[-1] + 3 * period
+    return times, times[-1] + 3 * period
+
+
+def isf_run(corner, folder, code, vctrl, period, kicks, charge, spacing=2.25):
+    """One transient of the ring at code and VCTRL with `kicks` charge kicks on node R0."""
+    times, stop = kick_times(period, kicks, spacing)
     values = dict(loop.band_bits(code), RING_PROBE=ring_probe_text(), VCTRL=f"{vctrl:.5f}",
                   KICKS=kick_pwl(times, charge), TSTOP=f"{stop:.5e}", TMAX=step_limit(corner))
     deck = spice.fill((BENCHES / "model_isf.sp").read_text(), values)
@@ -260,9 +272,11 @@ def isf_run(corner, folder, code, vctrl, period, kicks, charge, spacing=2.25):
 def ring_noise_run(corner, folder, code, vctrl, points):
     """Bias noise referred to VCTRL, then each bias point of the cycle with VBP and VBN held:
     the short-circuit current noise of the stage driving R0."""
+    # ngspice reads "a -b" in a list as a difference, so the sub-millivolt overshoots below
+    # ground are clipped to 0
     values = dict(loop.band_bits(code), RING_PROBE=ring_probe_text(), VCTRL=f"{vctrl:.5f}",
-                  VIN=" ".join(f"{v:.5f}" for v, _ in points),
-                  VOUT=" ".join(f"{v:.5f}" for _, v in points))
+                  VIN=" ".join(f"{max(v, 0.0):.5f}" for v, _ in points),
+                  VOUT=" ".join(f"{max(v, 0.0):.5f}" for _, v in points))
     deck = spice.fill((BENCHES / "model_ringnoise.sp").read_text(), values)
     _, cpu = spice.run(deck, folder, corner)
     folder = Path(folder)

@@ -1,10 +1,13 @@
 """Reset values of the register block that the loop benches and the model must use."""
 
 # Pump code by feedback ratio, Icp = code * IREF/4. The chip does not know its corner, so one
-# code per ratio holds Icp * (Kvco/f) near the nominal 40 uA * 0.375 /V (40 uA, 150 MHz/V at
-# N = 4). The codes follow the ring's Kvco/f at each target at tt, and the register block in
-# rtl/ carries the same three values.
-ICP_CODE = {3: 20, 4: 20, 5: 20}
+# code per ratio is set to centre the loop gain Icp*R*Kvco/N on its nominal value (40 uA,
+# 11 kOhm, 150 MHz/V at N = 4, that is Icp * Kvco/f = 15 uA/V) over the centring window.
+# The model bench at tt measured Kvco/f of 0.46 /V at VCTRL 0.28 V and 0.32 /V at 0.42 V at
+# all three targets, and 2.46 uA a step with 4.9 % sigma, so code 16 (39 uA) puts the gain at
+# 0.70 to 1.41 of nominal with the Icp spread, about centred. Code 20 gave 0.87 to 1.77.
+# The register block in rtl/ carries the same three values.
+ICP_CODE = {3: 16, 4: 16, 5: 16}
 ICP_STEP_A = 2.5e-6
 
 # NSEL code by ratio
