@@ -109,6 +109,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     rspread, cspread = corner_spread(corner)
     vdd = corner["vdd"]
+    # at most two runs at once, because every bench starts at every corner together in sign-off
     workers = max(1, min(2, int(os.environ.get("ECPLL_JOBS", "2"))))
     figures, cpu = {}, {}
 
@@ -135,8 +136,9 @@ def main():
         if noise_run:
             isf_job = pool.submit(blocks.isf_run, corner, folder / "isf", fast["code"], fast["vlock"],
                                   1 / fast["target"], KICKS, KICK_CHARGE_C, KICK_SPACING)
-        widths, cpu["pfd"] = blocks.reset_pulse(corner, folder / "pfd")
+        pfd_job = pool.submit(blocks.reset_pulse, corner, folder / "pfd")
         pumps = {code: job.result() for code, job in pump_jobs.items()}
+        widths, cpu["pfd"] = pfd_job.result()
         for code, pump in pumps.items():
             cpu[f"pump{code:02d}"] = pump["cpu"]
         if noise_run:
@@ -203,8 +205,8 @@ def model_figures(rings, pumps, widths, rspread, cspread, folder, noise_run, noi
 
         # lock time at the low end of the gain
         low = min(cases, key=lambda c: c.gain)
-        lows[ring["ratio"]] = low
         total, parts = lock.lock_time(low, ring["step_pct"], PERR_WINDOW_S - overlap)
+        lows[ring["ratio"]] = (low, parts["error"])
         locks.append(total)
         figures[f"lock_n{ring['ratio']}_us"] = total * 1e6
         figures[f"release_n{ring['ratio']}_us"] = parts["phase_lock"] * 1e6
@@ -260,8 +262,7 @@ def model_figures(rings, pumps, widths, rspread, cspread, folder, noise_run, noi
     else:
         log("no noise budget at this corner: jitter is judged at tt")
 
-    release_loop = lows[fast["ratio"]]
-    error = lock.residual_error(fast["step_pct"], fast["ratio"])
+    release_loop, error = lows[fast["ratio"]]
     _, _, pulse_widths = lock.release(release_loop, error, PERR_WINDOW_S - overlap)
     np.savez(folder / "model_lock.npz", widths=pulse_widths, tref=release_loop.tref,
              threshold=PERR_WINDOW_S - overlap, error=error,

@@ -65,7 +65,7 @@ def lock_transient(run, png):
     ax.axhline(-threshold, color="r", linewidth=0.8)
     ax.set_xlabel("time from reset (us)")
     ax.set_ylabel("detector pulse (ps)")
-    ax.set_title(f"Release at 4.5 GHz, {float(data['error']) * 100:.2f} % frequency error, "
+    ax.set_title(f"Release at 4.5 GHz, {float(data['error']) * 100:+.2f} % frequency error, "
                  "lowest loop gain, tt", fontsize=10)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8)
