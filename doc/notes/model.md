@@ -1,0 +1,110 @@
+# Loop model and noise budget
+
+The loop model is a short Python package in model/ (numpy and scipy) that takes its parameters from block runs at the same corner. The model bench, benches/model.py, makes those runs through the sign-off header and netlist and prints the model's figures. Every figure in this note comes from the model, with its oscillator gain, pump current and noise taken from the schematic transistors, unless it says otherwise.
+
+## Linear loop (model/pll.py)
+
+The open-loop gain, with the phase in cycles at the detector, is
+
+    G(s) = Icp Z(s) Kvco / (N s) exp(-s Tref/2)
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
+
+with R = 11 kΩ·rspread, C1 = 42 pF·cspread, C2 = 1.3 pF·cspread, Kvco at the ring rate and Tref = 10 ns. The exponential is the detector's sampling delay of half a reference period. The closed loop G/(1 + G) is the output-to-reference phase transfer. Bandwidth is its lowest −3 dB frequency and peaking its maximum in dB, both found on the exact delay. The nominal loop (40 µA, 150 MHz/V, N = 4) gives 3.97 MHz, 0.94 dB and a phase margin of 65°.
+
+Time responses use a [6/6] Padé form of the delay and the residues of the closed-loop poles, so they can be read at any time. `phase_step_response(times_s, step_s, icp_a, kvco_hz_per_v, ratio, rspread, cspread, fref_hz)` gives REF edge time minus FB edge time after the reference moves late by step_s at t = 0, from e(s) = step/(s (1 + G)). The loop bench compares its transistor runs with it. `ramp_response` gives the error when the ring frequency moves by a fraction of f through a first-order low-pass, e(s) = fraction/(s² (1 + s τ) (1 + G)).
+
+The loop gain is written against nominal as Icp·R·Kvco/N over 40 µA·11 kΩ·150 MHz/V/4. Because Kvco scales with f = N·fref, this is Icp·(Kvco/f)·R·fref, and nominal is Icp·(Kvco/f) = 15 µA/V at every ratio.
+
+## Model bench
+
+| Run | Deck | What it gives |
+|---|---|---|
+| Ring ends | benches/loop_ring.sp, codes 0 and 31 at VMID | 1/f interpolation of the band code for each target |
+| Ring fits | benches/loop_ring.sp, VCTRL 0.28, 0.35, 0.42 V in one transient | f(VCTRL), Kvco/f and the lock voltage at the band nearest 300, 400 and 500 MHz |
+| Pump | benches/model_pump.sp, bias block and pump at the register code | Icp (source and sink) at the three VCTRL levels, 20 mismatch seeds, pump current noise |
+| Detector | benches/pfd_tb.sp at zero offset | UP and DN reset pulse |
+| ISF (tt) | benches/model_isf.sp | 32 charge kicks of 40 fC on ring node R0 |
+| Ring noise (tt) | benches/model_ringnoise.sp | bias noise referred to VCTRL, stage current noise at 16 points of the cycle |
+| Filter noise (tt) | benches/model_filter.sp | Norton current noise of the filter at VCTRL |
+
+The band code is first interpolated between codes 0 and 31 (a ring's period grows about linearly with its bank), then the code that the measured period points to is run as well, at most twice, and the code nearest the target at VMID is kept. The band step used for the lock time comes from the same interpolation. The ring is measured at run time, so a reworked ring with the same ports needs no change here. The ISF and ring noise decks bring the ring's inner nodes R0, R8, VBP and VBN out as ports by renaming a copy of blocks/ring.sp at run time.
+
+At most two runs go at once, niced, and the bench prints the CPU time of every run. It costs about 16 CPU-minutes at tt.
+
+```
+ECPLL_CORNER=tt python3 benches/model.py
+signoff sim signoff/ecpll.toml model --corner tt
+```
+
+## Pump codes (design review V3)
+
+The register block's reset codes are in model/registers.py, and the bench uses them at every corner. It never picks a code for the corner. At tt the ring's Kvco/f is 0.46 /V at VCTRL 0.28 V and 0.32 /V at 0.42 V at all three targets, a ratio of 1.45 across the centring window alone, and the pump gives 2.46 µA a step with 5.4 % sigma (20 seeds, pump and bias mirror) at code 16. With Icp taken at ±3 sigma the loop gain spans 0.69 to 1.44 of nominal, a ratio of 2.1, against the 1.56 of the window 0.8 to 1.25. No single code can hold the window with this ring. Code 16 centres the span and keeps both bandwidth rows near their limits at tt, so the three ratios use it. Code 20, the earlier value, gave 0.87 to 1.77.
+
+## Lock time (model/lock.py)
+
+The sequence follows the architecture: start-up 0.3 µs, band search of five count windows (16, 16, 16, 32, 32 REF cycles), one neighbour check of 32, release, phase lock, and the lock flag after 32 REF cycles with PERR clear. We add two REF cycles after each count window for the band switch to settle and the count to cross to REF, which must match the logic. That gives 1.22 µs of search and 0.34 µs of neighbour check.
+
+The release is the worst case: the residual frequency error is half the local band step plus one count (1/(32N)), with either sign, and the loop gain is the lowest of the bench's cases (VCTRL 0.28 or 0.42 V, Icp at −3 sigma). It is simulated on a nonlinear model with a tri-state detector, so cycle slips are handled. The filter and the feedback phase are integrated exactly between edges, and the pump current is Icp times UP less DN. The ring is linear in VCTRL at the measured Kvco. The phase lock ends at the last REF cycle whose UP or DN pulse outlasts the PERR threshold. We take the threshold as the narrowest window the plan allows (150 ps) less the reset pulse measured at the corner (76 ps at tt), so 74 ps at tt.
+
+## CTR step (design review V1)
+
+ctr_kick_ps is the peak phase error when the ring moves by 0.25 % of f through a first-order low-pass of 5 µs, at loop gain 0.8 with the corner's passives, worst over the three ratios. The same model gives 133 ps for an abrupt step at nominal gain, which agrees with the 135 ps of the review.
+
+## Noise budget (model/noise.py)
+
+Jitter is an estimate from simulated sensitivities and device noise. ngspice devices are silent in transient, so no random jitter is simulated, and the figure must not be read as a measured one. Noise is carried as time error, so the same figure holds for the ring, FB and CLKOUT. The sources, each shaped by the closed loop, are:
+
+| Source | Taken from | Shaping |
+|---|---|---|
+| Ring devices | ISF from the kicks, stage short-circuit current noise at 16 points of the cycle with VBP and VBN held, times nine stages | 1/(1 + G) |
+| Ring bias | .noise of VBN and VBP referred to VCTRL, bias block and V-to-I on transistors | Kvco/f, then 1/(1 + G) |
+| Pump and bias mirror | .noise of the current into VCTRL with UP and DN both on, times the duty of the reset pulse | G/(1 + G)/(Icp fref) |
+| Filter | .noise Norton current of the filter at VCTRL (the resistor's thermal noise) | G/(1 + G)/(Icp fref) |
+| Reference | −150 dBc/Hz at 100 MHz, flat | G/(1 + G) |
+
+The ISF comes from one transient of the ring at the 500 MHz band and lock voltage, with 32 kicks of 40 fC on R0 spaced 2 1/32 periods apart. Each kick's edge shift is fitted by least squares over the clean edges of R0 and R8 (both edges), with a slow drift term. The shift is −7.7 ps on the rising edge of R0 and +6.6 ps on its falling edge, and the fit residual is 0.4 ps. Device noise at each point is split into white and 1/f parts. White noise adds as (1/T)∫h²S dt. The rising and falling halves of the cycle are driven by different devices, so the flicker part is averaged coherently within each sign of h and the two halves add as powers.
+
+The ring bias is taken as one source for all nine stages. VBN and VBP noise referred to VCTRL is treated as fully correlated, with each line carrying half the tuning, which is an upper bound. The pump's noise reaches VCTRL only while both switches conduct, so its spectrum is scaled by the reset pulse over the period. The combiner, divider and output buffer are not in the budget.
+
+## Static phase offset and reference spur
+
+In lock UP and DN overlap for the reset pulse. A mismatch ΔI between them is cancelled by a phase offset of (ΔI/Icp)·t_reset, and the pump current waveform that results (Icp for the offset, ΔI for the overlap) has a first harmonic that ripples VCTRL through Z(j2π·100 MHz). The spur at CLKOUT is 20·log(9·Kvco·V1/fref/2). Both figures take the systematic mismatch at the lock voltage plus three sigma of the seeds.
+
+## Results
+
+From `ECPLL_CORNER=tt python3 benches/model.py` (tt, one worker, 979 s of CPU), with the register block's code 16 at every ratio:
+
+| Figure | tt | Limit |
+|---|---|---|
+| Bandwidth, lowest / highest over ratios, VCTRL 0.28 and 0.42 V, Icp ±3 sigma | 2.60 / **6.10** MHz | 2.5 to 6 MHz |
+| Peaking, worst | 1.21 dB | 1.5 dB |
+| Loop gain against nominal | 0.69 to 1.44 | 0.8 to 1.25 planned |
+| Kvco/f at 300 / 400 / 500 MHz, VCTRL 0.28 V | 0.459 / 0.465 / 0.463 /V | |
+| Kvco/f at 300 / 400 / 500 MHz, VCTRL 0.42 V | 0.318 / 0.315 / 0.318 /V | |
+| Band and lock voltage at 300 / 400 / 500 MHz | 21, 0.375 V / 13, 0.331 V / 9, 0.417 V | |
+| Icp at code 16, VCTRL 0.28 / 0.42 V | 40.1 / 39.1 µA | |
+| Lock time, worst ratio (N = 5, 3.25 % error, release 1.50 µs) | 3.68 µs | 5 µs |
+| CTR step through 5 µs, peak phase error | 14.6 ps | 70 ps |
+| Jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | **9.76 ps** | 5 ps |
+| by source: ring bias / pump / ring devices / filter / reference | 9.67 / 0.94 / 0.60 / 0.60 / 0.15 ps | |
+| Reset pulse at the pump | 76.4 ps | |
+| UP/DN mismatch, systematic / sigma | −0.01 / 9.5 % | |
+| Static phase offset, 3 sigma (1 sigma) | 21.9 ps (7.3 ps) | |
+| Reference spur at CLKOUT, 3 sigma mismatch | −86.7 dBc | |
+
+Figures in bold miss their limit. The plots doc/plots/phase_noise_tt.png and doc/plots/lock_model_tt.png were made by doc/plots/make_model_plots.py from the same block runs.
+
+## Open items
+
+**Jitter (9.76 ps against 5 ps at tt).** Nearly all of it is the ring bias. The starving current of all nine stages is a mirror of the 20 µA IRING leg, scaled eight times, so the relative current noise of that leg and of the fixed mirror becomes frequency noise of the whole ring, coherently. Referred to VCTRL it is about 190 nV/√Hz white at 10 MHz and 1.6 µV/√Hz at 1 kHz, which is large because the V-to-I gain is small. The ring's own devices give only 0.6 ps. The fix belongs in the ring's bias: a low-pass on the gate line of the fixed 8×IRING mirror (which does not need to follow VCTRL), and more current or longer devices in the IRING diode. The bias bound also takes VBN and VBP as fully correlated, so a deck that refers their sum to VCTRL would tighten it. First model figure, with no design change tried yet.
+
+**Bandwidth high (6.10 MHz against 6 MHz at tt).** The gain spread of 2.1 to 1 comes from Kvco/f falling 1.45 to 1 across VCTRL 0.28 to 0.42 V and from ±16 % of Icp at three sigma. A ring that holds Kvco/f within 1.2 to 1 across the window, or a pump with less random spread, brings both bandwidth rows inside with margin. Otherwise the logic must calibrate ICP from a counted Kvco (design review V3). First model figure at code 16. Code 20 gave 7.59 MHz.
+
+The ss and ff corners depend on the reworked ring. Kvco/f at ss was 0.27 /V on the first ring, which would put bw_min well below 2.5 MHz with code 16.
+
+## Design failures met
+
+- **Kicks lost in the solver.** Kicks of 5 fC moved an edge by under 1 ps, close to the 0.2 to 0.8 ps timing scatter of a 2 ps step, and the fitted ISF was noise. Kicks of 40 fC (about 5 % of a node's swing charge) give shifts of up to 8 ps against a fit residual of 0.4 ps.
+- **Fit windows too short.** A window of 2.4 target periods at each VCTRL level held only two edges at the slow end and the frequency could not be read. Each level now holds 1.5 ns of settling and 3.2 target periods.
+- **Negative bias points.** ngspice's compose reads "0.002 -0.0005" as one difference, so a point a fraction of a millivolt below ground dropped one noise run. The bias points are clipped at 0 V and the run checks its row count.
+- **Release loop that did not end.** A feedback edge found by root search left the phase a hair below the next integer, and the event loop found the same edge again. The phase is now set exactly to the edge's count.
