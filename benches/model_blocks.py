@@ -27,7 +27,7 @@ def step_limit(corner):
 
 def end_codes(corner, folder, pool):
     """f at VMID of codes 0 and 31, for the 1/f interpolation of the band code."""
-    jobs = [(corner, Path(folder) / "band00", 0, 8e-9), (corner, Path(folder) / "band31", 31, 18e-9)]
+    jobs = [(corner, Path(folder) / "band00", 0, 10e-9), (corner, Path(folder) / "band31", 31, 26e-9)]
     (f0, cpu0), (f31, cpu31) = pool.map(loop.band_frequency, jobs)
     return f0, f31, cpu0 + cpu31
 

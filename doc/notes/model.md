@@ -106,5 +106,6 @@ The ss and ff corners depend on the reworked ring. Kvco/f at ss was 0.27 /V on t
 
 - **Kicks lost in the solver.** Kicks of 5 fC moved an edge by under 1 ps, close to the 0.2 to 0.8 ps timing scatter of a 2 ps step, and the fitted ISF was noise. Kicks of 40 fC (about 5 % of a node's swing charge) give shifts of up to 8 ps against a fit residual of 0.4 ps.
 - **Fit windows too short.** A window of 2.4 target periods at each VCTRL level held only two edges at the slow end and the frequency could not be read. Each level now holds 1.5 ns of settling and 3.2 target periods.
+- **End codes too short at ss.** The code 31 run of 18 ns held only two edges after its 2 ns start at ss, where that band runs near 150 MHz. The end runs are now 10 ns (code 0) and 26 ns (code 31).
 - **Negative bias points.** ngspice's compose reads "0.002 -0.0005" as one difference, so a point a fraction of a millivolt below ground dropped one noise run. The bias points are clipped at 0 V and the run checks its row count.
 - **Release loop that did not end.** A feedback edge found by root search left the phase a hair below the next integer, and the event loop found the same edge again. The phase is now set exactly to the edge's count.
