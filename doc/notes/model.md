@@ -72,35 +72,41 @@ In lock UP and DN overlap for the reset pulse. A mismatch ΔI between them is ca
 
 ## Results
 
-From `ECPLL_CORNER=tt python3 benches/model.py` (tt, one worker, 979 s of CPU), with the register block's code 16 at every ratio:
+From `ECPLL_CORNER=tt python3 benches/model.py` and the same at ss (one worker each, 979 s and 514 s of CPU), with the register block's code 16 at every ratio. The noise budget runs at tt only. ff was not run.
 
-| Figure | tt | Limit |
-|---|---|---|
-| Bandwidth, lowest / highest over ratios, VCTRL 0.28 and 0.42 V, Icp ±3 sigma | 2.60 / **6.10** MHz | 2.5 to 6 MHz |
-| Peaking, worst | 1.21 dB | 1.5 dB |
-| Loop gain against nominal | 0.69 to 1.44 | 0.8 to 1.25 planned |
-| Kvco/f at 300 / 400 / 500 MHz, VCTRL 0.28 V | 0.459 / 0.465 / 0.463 /V | |
-| Kvco/f at 300 / 400 / 500 MHz, VCTRL 0.42 V | 0.318 / 0.315 / 0.318 /V | |
-| Band and lock voltage at 300 / 400 / 500 MHz | 21, 0.375 V / 13, 0.331 V / 9, 0.417 V | |
-| Icp at code 16, VCTRL 0.28 / 0.42 V | 40.1 / 39.1 µA | |
-| Lock time, worst ratio (N = 5, 3.25 % error, release 1.50 µs) | 3.68 µs | 5 µs |
-| CTR step through 5 µs, peak phase error | 14.6 ps | 70 ps |
-| Jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | **9.76 ps** | 5 ps |
-| by source: ring bias / pump / ring devices / filter / reference | 9.67 / 0.94 / 0.60 / 0.60 / 0.15 ps | |
-| Reset pulse at the pump | 76.4 ps | |
-| UP/DN mismatch, systematic / sigma | −0.01 / 9.5 % | |
-| Static phase offset, 3 sigma (1 sigma) | 21.9 ps (7.3 ps) | |
-| Reference spur at CLKOUT, 3 sigma mismatch | −86.7 dBc | |
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| Bandwidth, lowest over ratios, VCTRL 0.28 and 0.42 V, Icp ±3 sigma | 2.60 MHz | **1.73 MHz** | at least 2.5 MHz |
+| Bandwidth, highest | **6.10 MHz** | 3.53 MHz | at most 6 MHz |
+| Peaking, worst | 1.21 dB | 1.34 dB | 1.5 dB |
+| Loop gain against nominal | 0.69 to 1.44 | 0.47 to 0.89 | 0.8 to 1.25 planned |
+| Kvco/f at 300 / 400 / 500 MHz, VCTRL 0.28 V | 0.459 / 0.465 / 0.463 /V | 0.300 / 0.300 / 0.289 /V | |
+| Kvco/f at 300 / 400 / 500 MHz, VCTRL 0.42 V | 0.318 / 0.315 / 0.318 /V | 0.213 / 0.210 / 0.209 /V | |
+| Band and lock voltage at 300 MHz | 21, 0.375 V | 11, 0.458 V | |
+| Band and lock voltage at 400 MHz | 13, 0.331 V | 5, 0.263 V | |
+| Band and lock voltage at 500 MHz | 9, 0.417 V | 2, 0.317 V | |
+| Local band step at 500 MHz | 5.2 % | 8.3 % | |
+| Icp at code 16, VCTRL 0.28 / 0.42 V | 40.1 / 39.1 µA | 34.6 / 33.3 µA | |
+| Icp sigma, 20 seeds | 5.4 % | 4.1 % | |
+| Lock time, worst ratio (N = 5) | 3.68 µs | 4.55 µs | 5 µs |
+| Release error and phase lock at N = 5 | −3.25 %, 1.50 µs | −4.77 %, 2.37 µs | |
+| CTR step through 5 µs, peak phase error | 14.6 ps | 17.7 ps | 70 ps |
+| Jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | **9.76 ps** | not run | 5 ps at tt |
+| by source: ring bias / pump / ring devices / filter / reference | 9.67 / 0.94 / 0.60 / 0.60 / 0.15 ps | | |
+| Reset pulse at the pump | 76.4 ps | 107.6 ps | |
+| UP/DN mismatch, systematic / sigma | −0.01 / 9.5 % | 0.04 / 7.4 % | |
+| Static phase offset, 3 sigma (1 sigma) | 21.9 ps (7.3 ps) | 23.9 ps (7.9 ps) | |
+| Reference spur at CLKOUT, 3 sigma mismatch | −86.7 dBc | −86.9 dBc | |
 
-Figures in bold miss their limit. The plots doc/plots/phase_noise_tt.png and doc/plots/lock_model_tt.png were made by doc/plots/make_model_plots.py from the same block runs.
+Figures in bold miss their limit. Icp at ss is lower because the bench feeds IREF as 10 µA/rspread, so Icp·R holds while the gain falls with Kvco/f. The plots doc/plots/phase_noise_tt.png and doc/plots/lock_model_tt.png were made by doc/plots/make_model_plots.py from the tt block runs.
 
 ## Open items
 
 **Jitter (9.76 ps against 5 ps at tt).** Nearly all of it is the ring bias. The starving current of all nine stages is a mirror of the 20 µA IRING leg, scaled eight times, so the relative current noise of that leg and of the fixed mirror becomes frequency noise of the whole ring, coherently. Referred to VCTRL it is about 190 nV/√Hz white at 10 MHz and 1.6 µV/√Hz at 1 kHz, which is large because the V-to-I gain is small. The ring's own devices give only 0.6 ps. The fix belongs in the ring's bias: a low-pass on the gate line of the fixed 8×IRING mirror (which does not need to follow VCTRL), and more current or longer devices in the IRING diode. The bias bound also takes VBN and VBP as fully correlated, so a deck that refers their sum to VCTRL would tighten it. First model figure, with no design change tried yet.
 
-**Bandwidth high (6.10 MHz against 6 MHz at tt).** The gain spread of 2.1 to 1 comes from Kvco/f falling 1.45 to 1 across VCTRL 0.28 to 0.42 V and from ±16 % of Icp at three sigma. A ring that holds Kvco/f within 1.2 to 1 across the window, or a pump with less random spread, brings both bandwidth rows inside with margin. Otherwise the logic must calibrate ICP from a counted Kvco (design review V3). First model figure at code 16. Code 20 gave 7.59 MHz.
+**Bandwidth (6.10 MHz at tt against 6, 1.73 MHz at ss against 2.5).** Over both corners the loop gain spans 0.47 to 1.44 with one code, 3.1 to 1. Kvco/f falls 1.45 to 1 across VCTRL 0.28 to 0.42 V at each corner, it is 1.5 times lower at ss than at tt, and Icp at three sigma adds ±12 to 16 %. A ring that holds Kvco/f within 1.4 to 1 over corners and the window, as the plan asks, or a logic calibration of ICP from a counted Kvco (design review V3) is needed. Code 20, the earlier value, gave 7.59 MHz at tt. The model figures of the reworked ring are still to be taken.
 
-The ss and ff corners depend on the reworked ring. Kvco/f at ss was 0.27 /V on the first ring, which would put bw_min well below 2.5 MHz with code 16.
+**Lock time at ss (4.55 µs).** It meets 5 µs but is over the 4.5 µs at which the design review (R5) asks for VCTRL to be preset from the last count error, because the band step at 500 MHz is 8.3 % at ss and the release error 4.8 % at gain 0.47.
 
 ## Design failures met
 
