@@ -115,3 +115,7 @@ Figures in bold miss their limit. Icp at ss is lower because the bench feeds IRE
 - **End codes too short at ss.** The code 31 run of 18 ns held only two edges after its 2 ns start at ss, where that band runs near 150 MHz. The end runs are now 10 ns (code 0) and 26 ns (code 31).
 - **Negative bias points.** ngspice's compose reads "0.002 -0.0005" as one difference, so a point a fraction of a millivolt below ground dropped one noise run. The bias points are clipped at 0 V and the run checks its row count.
 - **Release loop that did not end.** A feedback edge found by root search left the phase a hair below the next integer, and the event loop found the same edge again. The phase is now set exactly to the edge's count.
+
+## Planted fault
+
+tests/faults/bias_icp4_leg_weight.patch draws the ICP4 leg of the bias mirror with m=4, as if the ICP2 leg had been copied without its multiplier raised. Code 16 then gives 10.2 µA instead of 40 µA. Applied to a copy with `make netlists`, the model bench at tt gave bw_min_mhz = 0.74 (2.60 clean), peaking 3.20 dB and lock_us 6.22, so the row bandwidth_low catches it.
