@@ -29,7 +29,7 @@ The loop gain is written against nominal as Icp·R·Kvco/N over 40 µA·11 kΩ·
 
 The band code is first interpolated between codes 0 and 31 (a ring's period grows about linearly with its bank), then the code that the measured period points to is run as well, at most twice, and the code nearest the target at VMID is kept. The band step used for the lock time comes from the same interpolation. The ring is measured at run time, so a reworked ring with the same ports needs no change here. The ISF and ring noise decks bring the ring's inner nodes R0, R8, VBP and VBN out as ports by renaming a copy of blocks/ring.sp at run time.
 
-At most two runs go at once, niced, and the bench prints the CPU time of every run. It costs about 16 CPU-minutes at tt.
+At most two runs go at once, niced, and the bench prints the CPU time of every run. It costs about 18 CPU-minutes at tt (1052 s in its last run) and 9 at ss.
 
 ```
 ECPLL_CORNER=tt python3 benches/model.py
@@ -72,7 +72,7 @@ In lock UP and DN overlap for the reset pulse. A mismatch ΔI between them is ca
 
 ## Results
 
-From `ECPLL_CORNER=tt python3 benches/model.py` and the same at ss (one worker each, 979 s and 514 s of CPU), with the register block's code 16 at every ratio. The noise budget runs at tt only. ff was not run.
+From `ECPLL_CORNER=tt python3 benches/model.py` and the same at ss (one worker each, 979 s and 514 s of CPU; the tt run was made before the end-code runs were lengthened, which picked the same bands), with the register block's code 16 at every ratio. The noise budget runs at tt only. ff was not run.
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
