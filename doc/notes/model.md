@@ -29,7 +29,7 @@ The loop gain is written against nominal as Icp·R·Kvco/N over 40 µA·11 kΩ·
 
 The band code is first interpolated between codes 0 and 31 (a ring's period grows about linearly with its bank), then the code that the measured period points to is run as well, at most twice, and the code nearest the target at VMID is kept. The band step used for the lock time comes from the same interpolation. The ring is measured at run time, so a reworked ring with the same ports needs no change here. The ISF and ring noise decks bring the ring's inner nodes R0, R8, VBP and VBN out as ports by renaming a copy of blocks/ring.sp at run time.
 
-At most two runs go at once, niced, and the bench prints the CPU time of every run. It costs about 18 CPU-minutes at tt (1052 s in its last run) and 9 at ss.
+At most two runs go at once, niced, and the bench prints the CPU time of every run. It costs about 18 CPU-minutes at tt (979 s before the end-code runs were lengthened, 1052 s after, the latter measured on the planted-fault copy) and 9 at ss.
 
 ```
 ECPLL_CORNER=tt python3 benches/model.py
