@@ -80,7 +80,11 @@ def test_model_deviation_first_order():
 
 def test_missing_model_fails(monkeypatch):
     import sys
+
+    import model
     monkeypatch.setitem(sys.modules, "model.pll", None)
+    # an earlier test may have bound the submodule on the package already
+    monkeypatch.delattr(model, "pll", raising=False)
     preset = dict(icp=20, kvco=150e6)
     with pytest.raises(ImportError):
         loop.model_response(preset, 1.0, 1.0)

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
-import model  # noqa: E402
+import model_bench  # noqa: E402
 
 
 def pump(source=(40e-6, 39.5e-6, 39e-6), sink=(40e-6, 39.5e-6, 39e-6)):
@@ -17,21 +17,21 @@ def test_corner_spread_from_header(monkeypatch):
     monkeypatch.delenv("SIGNOFF_RSPREAD", raising=False)
     monkeypatch.delenv("SIGNOFF_CSPREAD", raising=False)
     header = "* ss\n.param vdd=0.665\n.param rspread=1.15\n.param cspread = 1.10\n"
-    assert model.corner_spread(dict(header=header)) == (1.15, 1.10)
+    assert model_bench.corner_spread(dict(header=header)) == (1.15, 1.10)
     monkeypatch.setenv("SIGNOFF_RSPREAD", "0.85")
-    assert model.corner_spread(dict(header=header))[0] == 0.85
+    assert model_bench.corner_spread(dict(header=header))[0] == 0.85
 
 
 def test_corner_spread_missing_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_RSPREAD", raising=False)
     monkeypatch.delenv("SIGNOFF_CSPREAD", raising=False)
     with pytest.raises(measure.MeasureError):
-        model.corner_spread(dict(header="* tt\n.param rspread=1.0\n"))
+        model_bench.corner_spread(dict(header="* tt\n.param rspread=1.0\n"))
 
 
 def test_icp_is_the_mean_of_source_and_sink():
-    assert model.icp_at(pump(sink=(42e-6, 41.5e-6, 41e-6)), 0.35) == pytest.approx(40.5e-6)
-    assert model.icp_at(pump(), 0.315) == pytest.approx(39.75e-6)
+    assert model_bench.icp_at(pump(sink=(42e-6, 41.5e-6, 41e-6)), 0.35) == pytest.approx(40.5e-6)
+    assert model_bench.icp_at(pump(), 0.315) == pytest.approx(39.75e-6)
 
 
 @pytest.mark.parametrize("slope", [+1, -1])
@@ -39,7 +39,7 @@ def test_gain_cases_cover_both_window_ends(slope):
     # Kvco/f larger at 0.28 V or at 0.42 V: the lowest and highest gains follow it either way
     freqs = [500e6 * (1 + 0.35 * (v - 0.35) + slope * (v - 0.35) ** 2) for v in (0.28, 0.35, 0.42)]
     ring = dict(ratio=5, target=500e6, freqs=freqs)
-    cases = model.loop_cases(ring, pump(), 0.1, 1.0, 1.0)
+    cases = model_bench.loop_cases(ring, pump(), 0.1, 1.0, 1.0)
     assert len(cases) == 4
     gains = [c.gain_vs_nominal for c in cases]
     kvco = [c.kvco_hz_per_v for c in cases]
@@ -61,7 +61,7 @@ def test_isf_and_points_on_a_synthetic_ring():
         return vdd / 2 * (1 + np.tanh(8 * np.sin(2 * np.pi * shifted / period)))
 
     data = dict(time=t, r0=wave(0.0), r8=wave(period / 18))
-    phases, h, residual, point_phases, points = model.isf_and_points(data, times, period, 1e-15, vdd)
+    phases, h, residual, point_phases, points = model_bench.isf_and_points(data, times, period, 1e-15, vdd)
     assert h * 1e-15 == pytest.approx(shifts, abs=0.3e-12)
-    assert len(points) == model.BIAS_POINTS
+    assert len(points) == model_bench.BIAS_POINTS
     assert np.all(np.diff(point_phases) > 0)

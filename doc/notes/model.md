@@ -1,6 +1,6 @@
 # Loop model and noise budget
 
-The loop model is a short Python package in model/ (numpy and scipy) that takes its parameters from block runs at the same corner. The model bench, benches/model.py, makes those runs through the sign-off header and netlist and prints the model's figures. Every figure in this note comes from the model, with its oscillator gain, pump current and noise taken from the schematic transistors, unless it says otherwise.
+The loop model is a short Python package in model/ (numpy and scipy) that takes its parameters from block runs at the same corner. The model bench, benches/model_bench.py, makes those runs through the sign-off header and netlist and prints the model's figures. Every figure in this note comes from the model, with its oscillator gain, pump current and noise taken from the schematic transistors, unless it says otherwise.
 
 ## Linear loop (model/pll.py)
 
@@ -32,7 +32,7 @@ The band code is first interpolated between codes 0 and 31 (a ring's period grow
 At most two runs go at once, niced, and the bench prints the CPU time of every run. It costs about 18 CPU-minutes at tt (979 s before the end-code runs were lengthened, 1052 s after, the latter measured on the planted-fault copy) and 9 at ss.
 
 ```
-ECPLL_CORNER=tt python3 benches/model.py
+ECPLL_CORNER=tt python3 benches/model_bench.py
 signoff sim signoff/ecpll.toml model --corner tt
 ```
 
@@ -72,7 +72,7 @@ In lock UP and DN overlap for the reset pulse. A mismatch ΔI between them is ca
 
 ## Results
 
-From `ECPLL_CORNER=tt python3 benches/model.py` and the same at ss (one worker each, 979 s and 514 s of CPU; the tt run was made before the end-code runs were lengthened, which picked the same bands), with the register block's code 16 at every ratio. The noise budget runs at tt only. ff was not run.
+From `ECPLL_CORNER=tt python3 benches/model_bench.py` and the same at ss (one worker each, 979 s and 514 s of CPU; the tt run was made before the end-code runs were lengthened, which picked the same bands), with the register block's code 16 at every ratio. The noise budget runs at tt only. ff was not run.
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
