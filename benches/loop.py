@@ -84,7 +84,9 @@ NICE = 10
 
 
 def progress(text):
-    print(f"{time.strftime('%H:%M:%S')} loop: {text}", file=sys.stderr, flush=True)
+    # one write a line, so that lines from parallel runs do not interleave
+    sys.stderr.write(f"{time.strftime('%H:%M:%S')} loop: {text}\n")
+    sys.stderr.flush()
 
 
 def run_deck(name, values, folder, corner):
