@@ -127,7 +127,7 @@ The reset pulse and the transfer did not change, because the UP and DN paths and
 
 The 3 ps step across zero has not been removed. Feeding the reset gate from buffered copies of the input-gate outputs would isolate the detector path from the reset stack.
 
-The window is held at the three corners only because process and temperature move together there (ss is hot, ff is cold). At a crossing of the ranges the starved stage and the plain stages move the same way, and the window leaves the limits. At fast and hot (FF models, 125 C, 0.735 V, rspread 0.85, cspread 0.90) the window bench gives 99.2 ps (UP) and 98.9 ps (DN), against at least 150 ps, which lets PERR fire on the small phase steps of design review V1 again. Slow and cold (SS models, −40 C, 0.665 V) did not reach an operating point without rshunt, and is given below if it was run. No window built from the detector's own gates and passives can hold both the corners and the crossings, since gate delay and near-threshold current each move by about 2 to 1 or more. A window referred to the locked ring (a replica stage biased like the ring, whose delay the loop pins to the REF period) or to IREF charging a capacitor would need a new input of the block, and is the next step.
+The window is held at the three corners only because process and temperature move together there (ss is hot, ff is cold). At a crossing of the ranges the starved stage and the plain stages move the same way, and the window leaves the limits. At fast and hot (FF models, 125 C, 0.735 V, rspread 0.85, cspread 0.90) the window bench gives 99.2 ps (UP) and 98.9 ps (DN), against at least 150 ps, which lets PERR fire on the small phase steps of design review V1 again. At slow and cold (SS models, −40 C, 0.665 V, rspread 1.15, cspread 1.10) PERR stayed clear for every UP and DN pulse up to 343 ps, the longest in the sweep, so the window is above 343 ps against at most 250 ps. That corner first found no operating point, and the window deck now sets itl1, itl2 and rshunt as the loop decks do. Both crossings were run with the window bench and a corner header written for the crossing, passed in as SIGNOFF_HEADER (CPU 254 s and 276 s for fast and hot). No window built from the detector's own gates and passives can hold both the corners and the crossings, since gate delay and near-threshold current each move by about 2 to 1 or more. A window referred to the locked ring (a replica stage biased like the ring, whose delay the loop pins to the REF period) or to IREF charging a capacitor would need a new input of the block, and is the next step.
 
 Mismatch of the bias device sets part of the window. Twelve fins at 120 nm give about 7 mV of threshold spread (25 mV/√fins), about 20 % of its near-threshold current, so the window may spread by up to about 25 ps from one chain to the other.
 
