@@ -38,32 +38,32 @@ The architecture compares the settling run over 2 µs. The run lasts 1.2 µs, an
 
 ## Results
 
-Schematic transistors, runs of `ECPLL_CORNER=CORNER ECPLL_JOBS=3 python3 benches/loop.py` outside sign-off, one corner at a time on a shared 8-core machine. The ff run was made before the sign check moved to the mean VCTRL difference and was judged again with `--report` from its own waveforms. It also ran with the first PERR window chain of the detector, whose UP and DN paths are those of the present one (doc/notes/pfd.md). Neither run could compare with the loop model, which was not in the tree, so both exited non-zero after their other figures.
+Schematic transistors, runs of `ECPLL_CORNER=CORNER ECPLL_JOBS=3 python3 benches/loop.py` outside sign-off, one corner at a time on a shared 8-core machine, ff first, then ss and tt. The ff run was made before the sign check moved to the mean VCTRL difference and was judged again with `--report` from its own waveforms. It also ran with the first PERR window chain of the detector, whose UP and DN paths are those of the present one (doc/notes/pfd.md). No run could compare with the loop model, which was not in the tree, so each exited non-zero after its other figures.
 
-| Figure | ss | ff |
-|---|---|---|
-| locked | 1 | 1 |
-| Settling run: worst phase error over the last 20 REF cycles | 37.9 ps | 16.2 ps |
-| Ten-cycle runs: ring cycles per REF cycle | 5 in all 10 | 5 in all 10 |
-| Ten-cycle runs: mean VCTRL difference, stepped run less the other | −31.4 mV | −18.4 mV |
-| Ten-cycle runs: VCTRL difference at the end of the run | −14.1 mV | +0.33 mV |
-| Ten-cycle runs: last feedback edge, stepped run less the other | +934 ps | +1091 ps |
-| Supply power at 4.5 GHz, run without the step | 2.98 mW | 6.00 mW |
-| Band, pump code, lock VCTRL | 2, 20, 0.317 V | 18, 20, 0.366 V |
-| Kvco at lock (ring rate) | 133.1 MHz/V (0.266 /V) | 251.4 MHz/V (0.503 /V) |
-| loop_gain_ratio (register code 20) | 0.89 | 1.68 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| Settling run: worst phase error over the last 20 REF cycles | 26.2 ps | 37.9 ps | 16.2 ps |
+| Ten-cycle runs: ring cycles per REF cycle | 5 in all 10 | 5 in all 10 | 5 in all 10 |
+| Ten-cycle runs: mean VCTRL difference, stepped run less the other | −28.9 mV | −31.4 mV | −18.4 mV |
+| Ten-cycle runs: VCTRL difference at the end of the run | −9.5 mV | −14.1 mV | +0.33 mV |
+| Ten-cycle runs: last feedback edge, stepped run less the other | +987 ps | +934 ps | +1091 ps |
+| Supply power at 4.5 GHz, run without the step | 4.29 mW | 2.98 mW | 6.00 mW |
+| Band, pump code, lock VCTRL | 9, 20, 0.420 V | 2, 20, 0.317 V | 18, 20, 0.366 V |
+| Kvco at lock (ring rate) | 153.5 MHz/V (0.307 /V) | 133.1 MHz/V (0.266 /V) | 251.4 MHz/V (0.503 /V) |
+| loop_gain_ratio (register code 20) | 1.02 | 0.89 | 1.68 |
 
-| Run (CPU seconds) | ss | ff |
-|---|---|---|
-| band00, band31 | 124, 121 | 77, 144 |
-| fit1, fit2, fit3 | 96, 95, 97 | 146, 137, 145 |
-| prerun | 93 | 175 |
-| settle | 754 | 1370 |
-| ten, ten_step | 1142, 1121 | 2445, 2376 |
-| whole bench (cpu_s) | 3644 (61 min) | 7014 (117 min) |
-| wall time | 24.4 min | 48.7 min |
+| Run (CPU seconds) | tt | ss | ff |
+|---|---|---|---|
+| band00, band31 | 46, 94 | 124, 121 | 77, 144 |
+| fit1, fit2, fit3 | 83, 85, 81 | 96, 95, 97 | 146, 137, 145 |
+| prerun | 109 | 93 | 175 |
+| settle | 787 | 754 | 1370 |
+| ten, ten_step | 1220, 1227 | 1142, 1121 | 2445, 2376 |
+| whole bench (cpu_s) | 3733 (62 min) | 3644 (61 min) | 7014 (117 min) |
+| wall time | 25.3 min | 24.4 min | 48.7 min |
 
-The ff ten-cycle runs took about 40 CPU-minutes each at a 1 ps step, not the 70 estimated from tt, and the ff bench took 49 minutes of wall time with both of them in their own processes. The first tt figures (before this change, 111 CPU-minutes in all) and these give about 290 CPU-minutes for the three corners, inside the 400 budgeted.
+The ff ten-cycle runs took about 40 CPU-minutes each at a 1 ps step, not the 70 estimated from tt, and the ff bench took 49 minutes of wall time with both of them in their own processes. The three corners took 240 CPU-minutes together, inside the 400 budgeted. Each corner ran alone on three cores, so under sign-off, with every bench at once, the wall times will be longer, most at tt and ss, whose runs are niced.
 
 At ff the register code gives a loop gain of 1.68 against the nominal, outside the 0.8 to 1.25 that the architecture asks for, because the ring's Kvco/f is 0.50 /V there against 0.27 /V at ss. The ring rework is to hold Kvco/f within 1.4 to 1 (design review V3), and this figure will follow it.
 
