@@ -38,7 +38,9 @@ signoff sim signoff/ecpll.toml model --corner tt
 
 ## Pump codes (design review V3)
 
-The register block's reset codes are in model/registers.py, and the bench uses them at every corner. It never picks a code for the corner. At tt the ring's Kvco/f is 0.46 /V at VCTRL 0.28 V and 0.32 /V at 0.42 V at all three targets, a ratio of 1.45 across the centring window alone, and the pump gives 2.46 µA a step with 5.4 % sigma (20 seeds, pump and bias mirror) at code 16. With Icp taken at ±3 sigma the loop gain spans 0.69 to 1.44 of nominal, a ratio of 2.1, against the 1.56 of the window 0.8 to 1.25. No single code can hold the window with this ring. Code 16 centres the span and keeps both bandwidth rows near their limits at tt, so the three ratios use it. Code 20, the earlier value, gave 0.87 to 1.77.
+The register block's reset codes are in model/registers.py, and the bench uses them at every corner. It never picks a code for the corner. With the first ring the model bench at tt measured Kvco/f of 0.46 /V at VCTRL 0.28 V and 0.32 /V at 0.42 V at all three targets, a ratio of 1.45 across the centring window alone, and the pump gave 2.46 µA a step with 5.4 % sigma (20 seeds, pump and bias mirror) at code 16. With Icp taken at ±3 sigma the loop gain spanned 0.69 to 1.44 of nominal, a ratio of 2.1, against the 1.56 of the window 0.8 to 1.25, so no single code could hold the window with that ring. Code 16 centred the span there, and code 20 gave 0.87 to 1.77.
+
+The reworked ring's Kvco/f is nearly flat over the targets and the window (0.51 to 0.56 /V at tt, 0.45 to 0.52 /V at ss, 0.53 to 0.58 /V at ff, ring bench), so the codes were set to 12 (30 µA) for every ratio, which puts the gain at 0.91 to 1.15 of nominal before the Icp spread. The figures in the tables below were made with the first ring and code 16. The sign-off run gives the figures of the reworked ring with code 12.
 
 ## Lock time (model/lock.py)
 
@@ -118,4 +120,4 @@ Figures in bold miss their limit. Icp at ss is lower because the bench feeds IRE
 
 ## Planted fault
 
-tests/faults/bias_icp4_leg_weight.patch draws the ICP4 leg of the bias mirror with m=4, as if the ICP2 leg had been copied without its multiplier raised. Code 16 then gives 10.2 µA instead of 40 µA. Applied to a copy with `make netlists`, the model bench at tt gave bw_min_mhz = 0.74 (2.60 clean), peaking 3.20 dB and lock_us 6.22, so the row bandwidth_low catches it.
+tests/faults/bias_icp3_leg_weight.patch draws the ICP3 leg of the bias mirror with m=4, as if the ICP2 leg had been copied without its multiplier raised. The reset code 12 then gives 8 units (20 µA) instead of 12 (30 µA), so the loop gain falls to two thirds. The row bandwidth_low is meant to catch it, and the sign-off run's fault check applies it to a copy at every corner. An earlier version of the fault, on the ICP4 leg, was checked by hand with the first ring and code 16 (bw_min_mhz 0.74 against 2.60 clean at tt), but code 12 does not use that leg, so it was moved to ICP3.
