@@ -46,7 +46,9 @@ loop-full: setup netlists
 	ECPLL_CORNER=tt $(PY) benches/loop_full.py
 
 plots: setup netlists
+	for corner in tt ss ff; do $(PY) doc/plots/tuning.py $$corner || exit 1; done
 	$(PY) doc/plots/make_plots.py
+	$(PY) doc/plots/make_model_plots.py
 
 clean:
 	rm -rf build
