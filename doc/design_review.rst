@@ -55,9 +55,10 @@ Findings of the first review
      - medium
      - Gain window 0.8 to 1.25, ICP in steps of IREF/4, Kvco/f held to 0.33 to 0.42
        per volt, the model centred on 4 MHz with the sampling delay.
-     - ICP steps of IREF/4 are in the bias block (built). The model bench rows
-       bandwidth and peaking at every corner and ratio: pending, the model is not
-       built yet.
+     - ICP steps of IREF/4 are in the bias block (built). Model bench rows at every
+       corner and ratio with the register block's code: bandwidth_low (3.19 MHz
+       worst, ss) and peaking (1.25 dB worst, ff) met; bandwidth_high met at tt and
+       ss (5.66 MHz) and missed at ff (6.62 MHz), on the pending list.
    * - R5
      - ss, N = 5, low gain: the slow closed-loop pole and a second count window
        push reset to LOCK to 4.4 to 5.1 us.
@@ -66,7 +67,7 @@ Findings of the first review
        running while PERR is watched; preset VCTRL from the last count if the
        model shows more than 4.5 us.
      - Model-bench lock_time at every corner (worst release, gain at its low end):
-       built. The logic bench asserts LOCK within 5 us in every lock case: built,
+       met, 4.48 us worst (ss). The logic bench asserts LOCK within 5 us in every lock case: built,
        passing (4.29 us worst, ss band edge). The divider is released in step with
        REF in the loop runs (built).
    * - R6
@@ -155,8 +156,9 @@ Findings of the first closed loop
        stepped from a VCTRL window comparator after LOCK.
      - Logic-bench case drift_ramp: built, passing on the real-number models. The
        CTR DAC and the ring bench's drift and ctr_step rows: pending (ctr_dac). The
-       window comparator vwin: built as a block of its own, not yet in the analog
-       top.
+       window comparator vwin: built as a block of its own with its bench at every
+       corner (rows vwin_window and vwin_power), not yet in the analog top
+       (vwin_top).
    * - L2
      - Kvco/f fell to 0.265 /V at ss and 0.20 /V at ss and -40 C, so adjacent bands
        no longer overlapped and the reach margins were negative.
@@ -189,8 +191,8 @@ Findings of the first closed loop
        rate, and the pump's UP/DN mismatch is 7 to 12.5 % sigma.
      - medium
      - The model states the static phase offset and the reference spur.
-     - Model bench figures (static phase offset and reference spur from the pump's
-       mismatch seeds): built.
+     - Model bench figures from the pump's mismatch seeds: static phase offset
+       24.0 ps (3 sigma) and reference spur -83.4 dBc at CLKOUT at tt: built.
    * - L7
      - The whole transistor loop has never settled.
      - low
@@ -233,8 +235,9 @@ Findings of the revised plan
      - Kvco/f held within 1.4 to 1; the model and loop benches use the register
        block's code.
      - The register block resets every ratio to pump code 12, and the model and
-       loop benches use that code at every corner: built. Bandwidth and peaking
-       rows are judged by sign-off at every corner.
+       loop benches use that code at every corner: built. With Icp at +-3 sigma the
+       loop gain spans 0.82 to 1.55 of nominal over the corners (model bench), so
+       bandwidth_high is still missed at ff.
    * - V4
      - CI would need about 101 minutes on 8 cores.
      - medium
