@@ -69,14 +69,10 @@ def icp_bits(code):
     return bits(code, ["ICP0", "ICP1", "ICP2", "ICP3", "ICP4"])
 
 
-def ring_start(prefix):
-    """Start the ring at a set time from its metastable point.
-
-    Holding two ring nodes apart with .ic stops the operating point of the reworked ring at ff
-    (and guessing its bias lines stops it at tt), so every node is guessed at the metastable
-    level and a 50 fC kick into node 0 at 20 ps starts the ring at the same phase in every deck."""
-    guess = " ".join(f"v({prefix}.r{k})=0.34" for k in range(9))
-    return f".nodeset {guess}\nikick 0 {prefix}.r0 pulse(0 1m 20p 10p 10p 40p 1)"
+def ring_ic(prefix, vdd):
+    """Hold two adjacent ring nodes apart in the operating point, so the ring starts at once
+    instead of from its metastable point."""
+    return f".ic v({prefix}.r0)=0 v({prefix}.r1)={vdd}"
 
 
 # Processes at once by corner. Sign-off starts the three corners together, and the ff
@@ -104,7 +100,7 @@ def run_deck(name, values, folder, corner):
 
 def ring_run(corner, folder, band, vctrl_pwl, stop, tmax, release=T_RELEASE):
     values = dict(band_bits(band), **nsel_bits(RATIO), T_RELEASE=release, VCTRL_PWL=vctrl_pwl,
-                  TSTOP=stop, TMAX=tmax, RING_IC=ring_start(RING_PREFIX))
+                  TSTOP=stop, TMAX=tmax, RING_IC=ring_ic(RING_PREFIX, corner["vdd"]))
     _, cpu = run_deck("loop_ring.sp", values, folder, corner)
     data = measure.read_wrdata(Path(folder) / "ring.txt", ["ckr", "fb", "vctrl", "iddr"])
     return data, cpu
@@ -200,7 +196,7 @@ def ten_values(band, icp, vlock, first_edge, step, vdd, corner_name):
     return dict(band_bits(band), **nsel_bits(RATIO), **icp_bits(icp), VLOCK=f"{vlock:.5f}",
                 REF_PWL=ref_pwl(first_edge, TEN_CYCLES, STEP_CYCLE if step else None),
                 T_RELEASE=T_RELEASE, TSTOP=f"{stop:.4e}", TMAX=TEN_STEP.get(corner_name, "2p"),
-                RING_IC=ring_start("xa." + RING_PREFIX))
+                RING_IC=ring_ic("xa." + RING_PREFIX, vdd))
 
 
 def ring_cycles_per_reference(ref_edges, ck_edges):
