@@ -81,5 +81,4 @@ Every run prints its start and end, with its CPU time, on stderr, so `make demo`
 - The first band search copied the start-up sequencer's binary search, six ring runs one after the other, about 11 CPU-minutes before any loop run could start. The interpolated pick needs two rounds of parallel runs.
 - At ff the stepped ten-cycle run ended with VCTRL 0.33 mV above the other run, so the first sign check (VCTRL at the last time point) failed although the feedback edges had moved 1091 ps later. The loop gain at ff is 1.68, and the phase error crossed zero at the seventh cycle and overshot to −86 ps, so the last UP pulses had lifted VCTRL through the zero resistor. VCTRL at the end of a short run is not the sign of the correction. The check now takes the mean VCTRL difference over the run after the step (−18.4 mV at ff), and the end value is still printed.
 - The first cut picked the pump code at each corner from the measured Kvco, which hid the spread of the loop gain over the corners (second design review, V3). The bench now uses the register block's code.
-- With the reworked ring, holding two ring nodes apart with .ic stopped the operating point of the block-run deck at ff (every node NaN after gmin and source stepping), and guessing the ring's bias lines stopped it at tt. The decks now guess every ring node at the metastable level (0.34 V) and start the ring with a kick of 1 mA for about 50 ps into node 0 at 20 ps (loop.ring_start), the same in every deck, so the pre-run and the ten-cycle runs start the ring at the same phase. The block runs then work at tt, ss and ff (ring at code 0 and VMID: 678, 545 and 839 MHz), and the ten-cycle deck finds its operating point at tt and ss.
-- The ten-cycle deck at ff still finds no operating point with the reworked ring and the new PERR window chain: every node goes to NaN at -40 C. It was tried with the kick, with .ic on two ring nodes, with neither, with the bias lines guessed, with the REF driver's node guessed, and with transient operating-point options (optran with and without the first iteration, gmin and source stepping, steps of 10 ps and 100 ps). The first ring with the first window chain found it at ff. The block runs and the settling run at ff are not affected, but the loop bench stops with an error at ff when its ten-cycle runs fail, so lock at ff is not shown yet (on the pending list).
+- With the reworked ring, holding two ring nodes apart with .ic stops the operating point of the block-run deck at ff (every node NaN after gmin and source stepping), so the loop bench and the model bench stop in their ring runs at ff. Guessing the ring's bias lines stopped it at tt instead. Guessing every ring node at the metastable level (0.34 V) and starting the ring with a kick of 1 mA for about 50 ps into node 0 found the operating point of the block runs at tt, ss and ff (ring at code 0 and VMID: 678, 545 and 839 MHz), and the model bench then ran at ff (bandwidth 3.40 to 6.62 MHz, peaking 1.25 dB, lock 3.13 us). But the same start moved the Kvco fits of the slow bands at ss by up to 30 % (Kvco/f 0.68 /V at 0.28 V in band 12, against 0.54 /V with .ic and 0.52 /V in the ring bench), which pushed bandwidth_high at ss to 7.07 MHz, so it was taken out again. The whole ten-cycle deck at ff found no operating point with either start, nor without one, with the REF driver's node guessed, or with transient operating-point options (optran with and without the first iteration, gmin and source stepping, steps of 10 ps and 100 ps). The first ring with the first window chain found it at ff. Lock at ff is therefore not shown yet (on the pending list).
