@@ -1,59 +1,105 @@
 # ecpll
 
-The ecpll is a clock multiplier for the core clock of a many-core accelerator, designed pre-layout on the ASAP7 predictive FinFET PDK at 0.7 V. A charge-pump PLL locks a nine-stage current-starved ring to a 100 MHz reference at N = 3, 4 or 5 times the reference, so the ring runs at 300 to 500 MHz. The eighteen edges of the ring are combined by nine NAND2 gates and a balanced merge tree into one clock at nine times the ring rate, 2.7, 3.6 or 4.5 GHz. Only the combiner and the output buffer run at core frequency, so the divider and the detector see at most 720 MHz.
+The ecpll is a clock multiplier for the core clock of a many-core accelerator, designed pre-layout on the ASAP7 predictive FinFET PDK at 0.7 V. A charge-pump PLL locks a nine-stage current-starved ring to a 100 MHz reference at N = 3, 4 or 5 times the reference, so the ring runs at 300 to 500 MHz. The eighteen edges of the ring are combined by nine NAND2 gates and a balanced merge tree into one clock at nine times the ring rate, 2.7, 3.6 or 4.5 GHz. Only the combiner and the output buffer run at core frequency, and the divider and the detector run at the ring rate or below.
 
 ```
  REF ─► pfd ─UP/DN─► cpump ─► lpf ─VCTRL─► ring (9 taps, BAND[4:0]) ─► combiner ─► outbuf ─► CLKOUT (50 fF)
-         ▲   └─PERR─► logic        ▲ PRESET/VMID    │ CKDIV             NAND2 x 9     enable, DCC TRIM[5:0],
-         └──── FB ◄── divider /N ◄─┼────────────────┘                                duty detector ─DHI─► logic
+         ▲   └─PERR─► logic        ▲ PRESET/VMID  │   │ CKDIV           NAND2 x 9     enable, DCC TRIM[5:0],
+         └──── FB ◄── divider /N ◄─┼──────────────┼───┘                              duty detector ─DHI─► logic
                            bias ── IREF mirrors, ICP[4:0] in IREF/4 steps, ring bias, VMID
+                                                  └─► vwin ─VHI/VLO─► logic (centring, CTR[7:0])
 ```
+
+The logic (rtl/) runs on REF. It searches the band by counting ring cycles, releases the loop, raises LOCK, opens the clock and trims its duty cycle, and then keeps VCTRL centred. Its register block holds the ratio and one pump code per ratio, and the chip does not know its corner, so every bench of the loop uses the register block's reset code (12 for every ratio, model/registers.py) and never a code picked for its corner.
 
 ## Results
 
-Every figure below comes from schematic transistors (ASAP7 models, ideal R and C, stated wire loads) unless the row says otherwise, and was printed by `make test` (`signoff run signoff/ecpll.toml`) on a clean clone of commit 9085804. The last line of that run was SIGNOFF OPEN, with every unmet row on the pending list. Nothing comes from the loop model yet, because it is not built.
+Every figure below names the run that made it and whether it comes from schematic transistors (ASAP7 models, ideal R and C, stated wire loads), the loop model (model/, with its parameters from transistor block runs at the same corner) or the real-number models of the logic bench.
 
 ### Closed loop at 4.5 GHz (N = 5), loop bench
 
-| Figure | tt | ss | Limit |
-|---|---|---|---|
-| locked (settling run locked, 5 ring cycles per REF cycle, correction of the right sign) | 1 | not run | at least 1 |
-| Settling run: worst phase error over the last 20 REF cycles, from 1 ns | 26.2 ps | 34.1 ps | under 50 ps |
-| Ten-cycle runs: ring cycles per REF cycle | 5 in all 10 | not run | 5 |
-| Ten-cycle runs: VCTRL and last feedback edge, stepped run less the other | -20.7 mV, +832 ps | not run | negative, positive |
-| Supply power at 4.5 GHz, run without the step | 4.29 mW | not run | at most 12 mW |
-| Band, pump code, lock VCTRL | 9, 20, 0.420 V | 2, 23, 0.317 V | |
-| Kvco at lock (ring rate) | 153.5 MHz/V (0.307 /V) | 133.1 MHz/V (0.266 /V) | 0.33 to 0.42 /V planned |
-
-The settling run has transistor PFD, pump, filter and bias, with the ring and divider as a phase integrator fitted to block runs at the same corner. The ten-cycle runs have every analog block on transistors. At ff the block runs passed but the settling run was stopped before it finished, so no ff figure is given here. Power by block at tt, from the same run: ring with V-to-I, banks and taps 3.70 mW, output buffer with the 50 fF load 0.31 mW, bias, detector and pump 0.22 mW, combiner 0.055 mW, divider 0.001 mW.
-
-### Ring bench, every band at VCTRL 0.20, 0.35 and 0.50 V
+From the loop bench (benches/loop.py) of the sign-off run described under "CI time" below, on schematic transistors. The settling run has transistor PFD, pump, filter and bias, with the ring and divider as a phase integrator fitted to block runs at the same corner. The ten-cycle runs have every analog block on transistors. The pump code is the register block's (12) at every corner.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Cover 2.7 / 3.6 / 4.5 GHz (margin) | 4.25 / 4.61 / 2.79 % | 1.25 / 0.71 / 2.23 % | **-3.72** / 6.21 / 6.51 % | at least 0 |
-| Overlap of adjacent bands (share of a step) | 41.6 % | **-13.5 %** | 117.2 % | at least 30 % |
-| Reach from VMID, margin (design review R2) | 0.56 / 0.51 / 0.39 % | **-1.86 / -2.04 / -2.38 %** | 3.00 / 3.31 / 3.27 % | at least 0 |
-| Kvco at 500 MHz | 154.7 MHz/V (0.309 /V) | 132.5 MHz/V (0.265 /V) | 250.5 MHz/V (0.501 /V) | 0.33 to 0.42 /V planned |
-| Span of the 32 bands | 211 to 914 MHz | 143 to 607 MHz | 311 to 1358 MHz | 300 to 500 MHz covered |
+| locked (settling run locked, 5 ring cycles per REF cycle, correction of the right sign) | 1 | 1 | bench stopped | at least 1 |
+| Settling run: worst phase error over the last 20 REF cycles, from 1 ns | 26.8 ps | 36.1 ps | | under 50 ps |
+| Ten-cycle runs: mean VCTRL and last feedback edge, stepped run less the other | −17.7 mV, +996 ps | −18.5 mV, +976 ps | | negative, positive |
+| Model against transistors, worst of the settling run and the ten-cycle difference | 14.1 % | 13.4 % | | at most 20 % |
+| Supply power at 4.5 GHz, run without the step | 4.59 mW | 3.49 mW | | at most 12 mW at tt |
+| Band, lock VCTRL, Kvco at lock (ring rate) | 6, 0.379 V, 264.8 MHz/V | 1, 0.295 V, 247.3 MHz/V | | |
+| Loop gain with the register code, against nominal | 1.06 | 0.99 | | 0.8 to 1.25 planned |
 
-Figures in bold miss their limit and stand on the pending list.
+Power by block at tt, from the run without the step: ring with V-to-I, banks and taps 4.06 mW, output buffer with the 50 fF load 0.31 mW, bias, detector and pump 0.16 mW, combiner 0.055 mW, divider 0.001 mW. At ff the loop bench stops in its block runs, because the ring deck's operating point is not found at −40 C with the reworked ring (doc/notes/loop.md), so lock at ff is not shown. The first ring locked at ff in this bench (doc/notes/loop.md).
 
-### CPU time of the runs (8-core machine, shared)
+### Loop model, model bench
 
-| Run | tt | ss | ff |
-|---|---|---|---|
-| Ring bench, 32 bands | 2853 s | 3811 s | 4925 s (1 ps step) |
-| Loop bench: band runs and fit | 618 s | 583 s | |
-| Loop bench: pre-run for the feedback phase | 169 s | 158 s | |
-| Loop bench: settling run, 1.2 µs | 1546 s | 1567 s | stopped |
-| Loop bench: ten-cycle runs, without and with the step | 2122 s, 2196 s | not run | not run |
+From the model bench (benches/model_bench.py) of the same sign-off run. The figures come from the loop model, with Kvco, Icp and its spread, the detector's reset pulse and the noise sources taken from transistor block runs at the corner, and the register block's pump code at VCTRL 0.28 and 0.42 V with Icp at ±3 sigma. Jitter is an estimate from simulated sensitivities (the impulse sensitivity from charge kicks) and device noise from .noise, because ngspice devices are silent in transient.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Closed-loop bandwidth, lowest over ratios | 3.47 MHz | 3.19 MHz | bench stopped | at least 2.5 MHz |
+| Closed-loop bandwidth, highest over ratios | 5.66 MHz | 5.12 MHz | bench stopped | at most 6 MHz |
+| Peaking, worst | 1.02 dB | 0.91 dB | bench stopped | at most 1.5 dB |
+| Reset to LOCK, worst ratio and release | 3.62 µs | 4.48 µs | bench stopped | at most 5 µs |
+| Peak phase error of one CTR step through 5 µs, gain 0.8 | 14.6 ps | 17.7 ps | bench stopped | at most 70 ps (own row) |
+| Loop gain against nominal, code 12, Icp ±3 sigma | 0.89 to 1.35 | 0.82 to 1.23 | bench stopped | 0.8 to 1.25 planned |
+| Kvco/f at VCTRL 0.28 / 0.42 V, three targets | 0.57 to 0.59 / 0.52 to 0.54 /V | 0.52 to 0.56 / 0.47 to 0.51 /V | | |
+| Integrated jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | **17.5 ps** | | | at most 5 ps at tt |
+| Jitter by source: ring bias / pump / filter / ring devices / reference | 17.4 / 1.46 / 0.91 / 0.75 / 0.17 ps | | | |
+| UP/DN mismatch (1 sigma), static phase offset (3 sigma), reference spur at CLKOUT | 10.5 %, 24.0 ps, −83.4 dBc | 8.1 %, 26.1 ps, −82.8 dBc | | |
+
+At ff the model bench stops in its ring runs, because the ring deck's operating point is not found at −40 C with the ring started by .ic (doc/notes/loop.md). A model bench run at ff with the ring started by a kick instead gave 3.40 to 6.62 MHz, 1.25 dB and 3.13 µs, so bandwidth_high is missed there. Jitter is dominated by the ring bias: the starving current of all nine stages comes from one mirror of IRING, and its noise moves the whole ring at once.
+
+### Ring bench, every band at VCTRL 0.20, 0.35 and 0.50 V
+
+From the ring bench (benches/ring.py) of the same sign-off run, on schematic transistors, with each tap loaded by the combiner's measured input.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Cover 2.7 / 3.6 / 4.5 GHz (margin) | 7.93 / 7.79 / 7.66 % | 6.21 / 6.96 / 5.85 % | 7.37 / 8.15 / 6.55 % | at least 0 |
+| Overlap of adjacent bands (share of a step) | 166.7 % | 137.8 % | 190.3 % | at least 30 % |
+| Reach from VMID, margin (design review R2) | 4.21 / 4.28 / 4.11 % | 3.05 / 3.01 / 2.80 % | 4.79 / 4.95 / 4.87 % | at least 0 |
+| Kvco/f at the three targets, VCTRL 0.28 V | 0.559 to 0.563 /V | 0.501 to 0.522 /V | 0.571 to 0.575 /V | at least 0.35 /V (own rows) |
+| Kvco/f at the three targets, VCTRL 0.42 V | 0.513 to 0.516 /V | 0.454 to 0.473 /V | 0.532 to 0.537 /V | at least 0.35 /V (own rows) |
+| Largest over smallest Kvco/f at the corner | 1.10 | 1.15 | 1.08 | at most 1.4 (own row) |
+| Kvco at the 500 MHz lock point | 262.9 MHz/V | 230.7 MHz/V | 276.4 MHz/V | |
+| Span of the 32 bands | 200 to 737 MHz | 157 to 592 MHz | 262 to 913 MHz | 300 to 500 MHz covered |
+| Ring block power in the 500 MHz band at VMID | 4.06 mW | 3.35 mW | 5.33 mW | |
+
+Kvco/f at the crossings (ring_kvco.py runs recorded in doc/notes/ring.md, schematic transistors): 0.471 to 0.564 /V at ss and −40 C, 0.482 to 0.542 /V at ff, 125 C and 0.665 V. Over the corners, the crossings and bands 0 to 31 it runs from 0.438 to 0.575 /V, 1.31 to 1. The CTR centring DAC and the drift rows are not built yet.
+
+### Logic, window comparator and detector
+
+| Figure | Result | Run, source |
+|---|---|---|
+| Logic bench: failed checks, cases, listed misses | 0, 25, 0 | rtl bench (benches/rtl.py), real-number models |
+| Reset test: outputs unknown after reset | 0 | rtl bench, Icarus |
+| Lock time in the logic bench, worst lock case | 4.29 µs (ss, gain 0.8, target at the band edge) | rtl bench, real-number models |
+| VCTRL window thresholds, tt / ss / ff | 0.280 and 0.420 / 0.266 and 0.399 / 0.294 and 0.441 V (0.4 and 0.6 of VDD) | vwin bench (benches/vwin.py), schematic transistors |
+| Window comparator: random offset (1 sigma, 20 seeds), narrowest window, power at tt | 11.3 and 7.9 mV, 107.5 mV, 1.97 µW | vwin bench, schematic transistors |
+| PERR window, tt / ss / ff | 192 / 184 / 192 ps (150 to 250 ps planned) | window bench (benches/pfd_window.py, doc/notes/pfd.md), schematic transistors |
+| PERR window at the crossings | 99 ps at ff and 125 C, above 343 ps at ss and −40 C | same bench, on the pending list |
 
 ### Block benches during design
 
-These were run once from each block's own deck in benches/ and are recorded in doc/notes/. One-stage mismatch at ss (design review R6, benches/ring_mismatch.py, 20 seeds): 1.11 ps (falling) and 0.82 ps (rising) per stage edge against 0.8 ps, and 0.38 to 0.53 ps per tap. Combiner path mismatch at ss (benches/combiner_mc.sp, 5 seeds): 0.34 ps. The whole transistor loop over 4 µs (`make loop-full`) reached 96.7 ns before it was stopped (doc/loop_full.md).
+These were run once from each block's own bench and are recorded in the block's notes. One-stage mismatch of the reworked ring at ss (design review R6, benches/ring_mismatch.py, 20 seeds): 0.79 ps (falling) and 0.40 ps (rising) per stage edge at a 103 ps stage delay, 0.85 ps when scaled to 500 MHz, against 0.8 ps, and 0.31 to 0.41 ps per tap. Combiner path mismatch at ss (benches/combiner_mc.sp, 5 seeds): 0.34 ps. The whole transistor loop over 4 µs (`make loop-full`) reached 96.7 ns with the first ring before it was stopped (doc/loop_full.md), and it has not been run with the reworked ring.
 
-The plots doc/plots/tuning_tt.png (tuning curves of all bands at tt) and doc/plots/lock_tt.png (settling run at tt) were generated by doc/plots/make_plots.py from the ring and loop work folders of the same sign-off run.
+The plots doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png (tuning curves of every band) were generated by doc/plots/tuning.py from ring bench runs of the reworked ring. doc/plots/lock_tt.png (settling run) comes from doc/plots/make_plots.py and a loop bench run with the first ring. doc/plots/phase_noise_tt.png and lock_model_tt.png come from doc/plots/make_model_plots.py and a model bench run with the first ring and pump code 16. They have not been made again from the sign-off run.
+
+### CPU time and CI time
+
+| Bench (CPU seconds) | tt | ss | ff |
+|---|---|---|---|
+| Ring bench, 32 bands and the Kvco levels | 1804 | 1781 | 2089 |
+| Model bench: ring ends and fits, pump, detector, noise (tt) | 1343 | 847 | stopped in its ring runs |
+| Loop bench: block runs, pre-run | 514 | 494 | stopped in its block runs |
+| Loop bench: ten-cycle runs | 1478, 1445 | 1424, 1375 | |
+| Loop bench: settling run, 1.2 µs | 755 | 710 | |
+| Window comparator bench | 155 | 122 | 337 |
+| Logic bench and reset test (no corner) | 39 | | |
+
+The clean-clone run of .ci/run on commit 31e9fbf (8 cores, empty HOME) took 73 minutes of wall time. Its spec check ended OPEN (21 of 36 items passed, every other item on the pending list), but the faults check failed: the pump-leg fault could not be judged while bandwidth_low gives no value at ff, so the run ended SIGNOFF FAIL. That fault is now on the pending list with its reason, which is the only change to sign-off since that run; the whole run has not been made again. The specification's aim of 30 minutes for CI is out of reach while lock is shown on transistors at every corner, because the ten-cycle transistor runs alone take about 24 CPU-minutes each at tt and ss and the whole loop bench about an hour of wall time at each corner.
 
 ## Getting started
 
@@ -61,16 +107,18 @@ Two commands do all the set-up on a fresh machine (they build a Python environme
 
 | Command | What it does |
 |---|---|
-| `make demo` | the main job: the closed loop at the typical corner (block runs, the settling run and the two ten-cycle transistor runs), printing its figures |
+| `make demo` | the main job: the closed loop at the typical corner (block runs, the settling run and the two ten-cycle transistor runs, each shown as it starts and ends with its CPU time), printing its figures |
 | `make test` | the unit tests of the measurement scripts, then `signoff run signoff/ecpll.toml` |
 
-The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45 with OSDI, xschem, GNU make and Python 3.11. The last line of `signoff run` gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. While rows are still open the run ends with `SIGNOFF OPEN`, and every open row is listed with its reason in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45 with OSDI, xschem, Icarus Verilog, GNU make and Python 3.11. The last line of `signoff run` gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. While rows are still open the run ends with `SIGNOFF OPEN`, and every open row is listed with its reason in signoff/pending, which CI prints.
 
-Other targets: `make netlists` (xschem to SPICE), `make unit` (tests only), `make plots` (the plots in doc/), `make loop-full` (the whole transistor loop settling at tt, outside CI, about the CPU time noted in doc/loop_full.md).
+Other targets: `make netlists` (xschem to SPICE), `make unit` (tests only), `make rtl` (the logic bench and the reset test), `make plots` (the plots in doc/plots from runs in build/runs), `make loop-full` (the whole transistor loop at tt, outside CI, see doc/loop_full.md).
 
 ## Ports
 
-| Port | Direction | Function |
+The analog top is blocks/ecpll_analog.sp and the logic is rtl/ecpll_logic.sv. They are simulated apart: the logic bench closes the loops around real-number models (rnm/), and the loop benches drive the analog top's codes from the register block's reset values.
+
+| Port of the analog top | Direction | Function |
 |---|---|---|
 | REF | in | 100 MHz reference |
 | RSTB | in | divider reset, released in step with REF by the logic |
@@ -82,7 +130,32 @@ Other targets: `make netlists` (xschem to SPICE), `make unit` (tests only), `mak
 | FB, CKR, PERR, DHI | out | divider output, ring clock for the band counter, phase-error flag, duty decision |
 | VDDA, VDDR, VDDD, VDDC, VDDO, VSS | supply | 0.7 V ±5 %, split by block so that benches read power by block; one net in the product |
 
-The analog top is blocks/ecpll_analog.sp. The logic (start-up sequencer, band search, trim, lock detection and registers) is not built yet.
+The window comparator (blocks/vwin.sp: VCTRL, REF in; VHI, VLO out) is built and measured as a block of its own and is not yet in the analog top. The CTR centring DAC is not built, so the logic's CTR[7:0] has no analog input yet.
+
+| Port of the logic | Direction | Function |
+|---|---|---|
+| REF, RSTN | in | reference clock, asynchronous reset (active low) |
+| REG_ADDR[3:0], REG_WDATA[7:0], REG_WE | in | register writes, synchronous to REF |
+| REG_RDATA[7:0] | out | register reads |
+| LOCK, LOL, READY | out | lock, loss of lock (sticky), clock trimmed and ready |
+| CKR, PERR, DHI, VHI, VLO | in | from the analog top |
+| BAND[4:0], CTR[7:0], NSEL[1:0], ICP[4:0], TRIM[5:0], PRESET, PRESETB, CHOP, CLKEN, RSTB | out | to the analog top |
+
+## Registers
+
+| Address | Name | Access | Bits | Reset | Legal writes |
+|---|---|---|---|---|---|
+| 0x0 | RATIO | read, write | [1:0] NSEL: 0, 1, 2 for N = 3, 4, 5 | 2 (N = 5) | 0 to 2; every legal write restarts the whole sequence |
+| 0x1 | ICP_N3 | read, write | [4:0] pump code at N = 3, Icp = code × IREF/4 | 12 | 1 to 31 |
+| 0x2 | ICP_N4 | read, write | [4:0] pump code at N = 4 | 12 | 1 to 31 |
+| 0x3 | ICP_N5 | read, write | [4:0] pump code at N = 5 | 12 | 1 to 31 |
+| 0x4 | STATUS | read, write 1 to clear | [0] LOCK, [1] LOL, [2] READY, [3] BAND_FAIL, [4] LOCK_TIMEOUT, [5] TRIM_FAIL, [6] BAD_WRITE | 0 | only bits 1 and 6 may be set |
+| 0x5 | BAND | read | [4:0] band in use | 16 | none |
+| 0x6 | CTR | read | [7:0] centring code | 128 | none |
+| 0x7 | TRIM | read | [5:0] trim code on the pins | 0x20 (code 0) | none |
+| 0x8 to 0xF | | | read as 0 | | none |
+
+A write to a missing address, a read-only register or an out-of-range value changes nothing and sets BAD_WRITE. The sequence and its timing are in doc/notes/logic.md.
 
 ## Repository
 
@@ -90,7 +163,11 @@ The analog top is blocks/ecpll_analog.sp. The logic (start-up sequencer, band se
 |---|---|
 | cells/ | xschem leaf cells and the project's ASAP7 device symbols (cells/asap7) |
 | blocks/ | hand-written SPICE of the blocks above the leaf cells, and the analog top |
-| benches/ | ngspice decks, the sign-off bench commands (ring.py, loop.py) and the measurement code |
+| benches/ | ngspice decks, the sign-off bench commands (ring.py, loop.py, model_bench.py, vwin.py, rtl.py) and the measurement code |
+| model/ | the Python loop model, lock sequence and noise budget, and the register block's reset codes |
+| rtl/ | the logic in SystemVerilog |
+| rnm/ | real-number SystemVerilog models of the ring, pump and filter, detector, divider, window comparator and duty detector |
+| tb/ | the self-checking logic bench and the reset test |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code |
+| tests/ | unit tests of the measurement code, with cases/ and faults/ |
 | doc/ | design review table, design notes by block, plots |
