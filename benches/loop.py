@@ -70,9 +70,13 @@ def icp_bits(code):
 
 
 def ring_ic(prefix, vdd):
-    """Hold two adjacent ring nodes apart in the operating point, so the ring starts at once
-    instead of from its metastable point."""
-    return f".ic v({prefix}.r0)=0 v({prefix}.r1)={vdd}"
+    """Every ring node held at alternate rails in the operating point, with one front between
+    nodes 8 and 0, so the ring starts at full swing at once.
+
+    Holding only two nodes apart left the other seven to the solver, which found no
+    operating point at ff (-40 C) with the reworked ring."""
+    levels = " ".join(f"v({prefix}.r{k})={0 if k % 2 == 0 else vdd}" for k in range(9))
+    return f".ic {levels}"
 
 
 # Processes at once by corner. Sign-off starts the three corners together, and the ff

@@ -47,7 +47,9 @@ cckr ckr 0 {2f*cspread}
 * charge kicks, each about 10 ps long
 ikick 0 r0 pwl(@KICKS@)
 
-.ic v(r0)=0 v(xring.r1)={vdd}
+* every ring node at alternate rails, one front between nodes 8 and 0
+.ic v(r0)=0 v(xring.r1)={vdd} v(xring.r2)=0 v(xring.r3)={vdd} v(xring.r4)=0
++ v(xring.r5)={vdd} v(xring.r6)=0 v(xring.r7)={vdd} v(r8)=0
 .options method=trap reltol=1e-4 rshunt=1e9 itl1=1000 itl2=1000
 .control
 tran 1p @TSTOP@ 0 @TMAX@
