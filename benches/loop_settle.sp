@@ -4,6 +4,7 @@ ecpll settling run: transistor detector, pump, filter and bias, fitted ring and 
 .include blocks/bias.sp
 .include blocks/pfd.sp
 .include blocks/cpump.sp
+.include blocks/vwin.sp
 .include benches/stimulus.sp
 
 vdda vdda 0 {vdd}
@@ -34,6 +35,9 @@ xbias iref icp0 icp1 icp2 icp3 icp4 ipump iring vmid vdda 0 bias
 xpfd ref fb up upb dn dnb perr vdda 0 pfd
 xpump up upb dn dnb ipump vctrl vc1 preset presetb vmid vdda 0 cpump
 xlpf vctrl vc1 0 lpf
+xvwin vctrl ref vhi vlo vdda 0 vwin
+cl_vhi vhi 0 0.5f
+cl_vlo vlo 0 0.5f
 * the ring's bias input, as a diode-connected PMOS like the ring's own
 Nringd iring iring vdd vdd pmos_lvt l=40n nfin=8 nf=1 m=1
 cw_perr perr 0 {0.15f*wire*cspread}

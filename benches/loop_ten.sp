@@ -8,6 +8,7 @@ ecpll ten-cycle run: every analog block on transistors, from the preset band, co
 .include blocks/divider.sp
 .include blocks/combiner.sp
 .include blocks/outbuf.sp
+.include blocks/vwin.sp
 .include blocks/ecpll_analog.sp
 .include benches/stimulus.sp
 
@@ -74,12 +75,14 @@ rpresetb presetbs presetb {1k*rspread}
 
 xa ref rstb iref b0 b1 b2 b3 b4 nsel0 nsel1 icp0 icp1 icp2 icp3 icp4
 + trim0 trim1 trim2 trim3 trim4 trim5 preset presetb chop clken
-+ clkout fb ckr perr dhi vctrl
++ clkout fb ckr perr dhi vhi vlo vctrl
 + vdda vddr vddd vddc vddo 0 ecpll_analog
 cload clkout 0 50f
-* PERR, DHI and CKR go to the logic's flip-flops
+* PERR, DHI, VHI, VLO and CKR go to the logic's flip-flops
 cl_perr perr 0 0.5f
 cl_dhi dhi 0 0.5f
+cl_vhi vhi 0 0.5f
+cl_vlo vlo 0 0.5f
 cl_ckr ckr 0 0.5f
 
 .ic v(vctrl)=@VLOCK@ v(xa.vc1)=@VLOCK@

@@ -5,7 +5,7 @@
 .subckt ecpll_analog REF RSTB IREF
 + B0 B1 B2 B3 B4 NSEL0 NSEL1 ICP0 ICP1 ICP2 ICP3 ICP4
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PRESET PRESETB CHOP CLKEN
-+ CLKOUT FB CKR PERR DHI VCTRL
++ CLKOUT FB CKR PERR DHI VHI VLO VCTRL
 + VDDA VDDR VDDD VDDC VDDO VSS
 
 * bias, detector, pump and filter
@@ -13,6 +13,8 @@ xbias IREF ICP0 ICP1 ICP2 ICP3 ICP4 IPUMP IRING VMID VDDA VSS bias
 xpfd REF FB UP UPB DN DNB PERR VDDA VSS pfd
 xpump UP UPB DN DNB IPUMP VCTRL VC1 PRESET PRESETB VMID VDDA VSS cpump
 xlpf VCTRL VC1 VSS lpf
+* VCTRL window for the logic's centring, sampled on REF
+xvwin VCTRL REF VHI VLO VDDA VSS vwin
 
 * ring, divider and edge combiner
 xring VCTRL IRING B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 T5 T6 T7 T8 CKR VDDR VSS ring
@@ -33,6 +35,8 @@ cw_fb FB VSS {0.15f*wire*cspread}
 cw_ckr CKR VSS {0.15f*wire*cspread}
 cw_perr PERR VSS {0.15f*wire*cspread}
 cw_dhi DHI VSS {0.15f*wire*cspread}
+cw_vhi VHI VSS {0.15f*wire*cspread}
+cw_vlo VLO VSS {0.15f*wire*cspread}
 cw_ckc CKC VSS {0.15f*wire*cspread}
 * tap-to-combiner nets carry 1 fF each
 cw_t0 T0 VSS {1f*wire*cspread}
