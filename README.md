@@ -128,9 +128,11 @@ The analog top is blocks/ecpll_analog.sp and the logic is rtl/ecpll_logic.sv. Th
 | PRESET, PRESETB | in | tie VCTRL and the filter capacitor to VMID |
 | CLKOUT | out | core clock into 50 fF |
 | FB, CKR, PERR, DHI | out | divider output, ring clock for the band counter, phase-error flag, duty decision |
+| VHI, VLO | out | VCTRL above 0.6 VDD and below 0.4 VDD, sampled on the REF rising edge (window comparator) |
+| VCTRL | out | loop filter node, for probing only |
 | VDDA, VDDR, VDDD, VDDC, VDDO, VSS | supply | 0.7 V ±5 %, split by block so that benches read power by block; one net in the product |
 
-The window comparator (blocks/vwin.sp: VCTRL, REF in; VHI, VLO out) is built and measured as a block of its own and is not yet in the analog top. The CTR centring DAC is not built, so the logic's CTR[7:0] has no analog input yet.
+The window comparator (blocks/vwin.sp) sits in the analog top on VCTRL and the detector's supply. The CTR centring DAC is not built, so the logic's CTR[7:0] has no analog input yet.
 
 | Port of the logic | Direction | Function |
 |---|---|---|
