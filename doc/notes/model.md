@@ -120,4 +120,4 @@ Figures in bold miss their limit. Icp at ss is lower because the bench feeds IRE
 
 ## Planted fault
 
-tests/faults/bias_icp3_leg_weight.patch draws the ICP3 leg of the bias mirror with m=4, as if the ICP2 leg had been copied without its multiplier raised. The reset code 12 then gives 8 units (20 µA) instead of 12 (30 µA), so the loop gain falls to two thirds. The row bandwidth_low is meant to catch it, and the sign-off run's fault check applies it to a copy at every corner. An earlier version of the fault, on the ICP4 leg, was checked by hand with the first ring and code 16 (bw_min_mhz 0.74 against 2.60 clean at tt), but code 12 does not use that leg, so it was moved to ICP3.
+tests/faults/bias_icp3_leg_weight.patch draws the ICP3 leg of the bias mirror with m=4, as if the ICP2 leg had been copied without its multiplier raised. The reset code 12 then gives 8 units (20 µA) instead of 12 (30 µA), so the loop gain falls to two thirds. The row bandwidth_low is meant to catch it, and the sign-off run's fault check applies it to a copy at every corner. An earlier version of the fault, on the ICP4 leg, was checked by hand with the first ring and code 16 (bw_min_mhz 0.74 against 2.60 clean at tt), but code 12 does not use that leg, so it was moved to ICP3. The ICP3 version, applied to a copy of the reworked ring's tree and run at tt (`ECPLL_CORNER=tt ECPLL_JOBS=2 python3 benches/model_bench.py`, schematic transistors), gave bw_min_mhz 2.18 against 3.47 clean and the loop gain 0.58 to 0.93 of nominal, so bandwidth_low catches it at tt.
