@@ -4,26 +4,26 @@ K {}
 V {}
 S {}
 E {}
-N -200 -140 0 -140 {lab=VDD}
-N 0 -140 0 -80 {lab=VDD}
+N -200 -180 0 -180 {lab=VDD}
+N 0 -180 0 -120 {lab=VDD}
 N -200 0 -80 0 {lab=A}
-N -80 -40 -80 0 {lab=A}
-N -80 0 -80 40 {lab=A}
-N -80 -40 -30 -40 {lab=A}
-N -80 40 -30 40 {lab=A}
-N 30 -40 80 -40 {lab=Y}
-N 30 40 80 40 {lab=Y}
-N 80 -40 80 0 {lab=Y}
-N 80 0 80 40 {lab=Y}
+N -80 -80 -80 0 {lab=A}
+N -80 0 -80 80 {lab=A}
+N -80 -80 -30 -80 {lab=A}
+N -80 80 -30 80 {lab=A}
+N 30 -80 80 -80 {lab=Y}
+N 30 80 80 80 {lab=Y}
+N 80 -80 80 0 {lab=Y}
+N 80 0 80 80 {lab=Y}
 N 80 0 200 0 {lab=Y}
-N 0 80 0 140 {lab=VSS}
-N -200 140 0 140 {lab=VSS}
+N 0 120 0 180 {lab=VSS}
+N -200 180 0 180 {lab=VSS}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=A}
 C {opin.sym} 200 0 0 0 {name=p2 lab=Y}
-C {iopin.sym} -200 -140 2 0 {name=p3 lab=VDD}
-C {iopin.sym} -200 140 2 0 {name=p4 lab=VSS}
-C {asap7/nfet.sym} 0 -60 1 0 {name=Nn model=nmos_lvt l=20n nfin=1 nf=1 m=1}
-C {lab_pin.sym} 0 -40 3 0 {name=l4 lab=VSS}
-C {asap7/pfet.sym} 0 60 1 1 {name=Np model=pmos_lvt l=20n nfin=1 nf=1 m=1}
-C {lab_pin.sym} 0 40 1 0 {name=l8 lab=VDD}
-T {Always on, sized so that its delay matches pfd_inv and the complement crosses with the true output} 100 -130 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -180 2 0 {name=p3 lab=VDD}
+C {iopin.sym} -200 180 2 0 {name=p4 lab=VSS}
+C {asap7/nfet.sym} 0 -100 1 0 {name=Nn model=nmos_lvt l=20n nfin=1 nf=1 m=1}
+C {lab_pin.sym} 0 -80 3 0 {name=l4 lab=VSS}
+C {asap7/pfet.sym} 0 100 1 1 {name=Np model=pmos_lvt l=20n nfin=1 nf=1 m=1}
+C {lab_pin.sym} 0 80 1 0 {name=l8 lab=VDD}
+T {Always on, sized so that its delay matches pfd_inv and the complement crosses with the true output} 120 -120 0 0 0.2 0.2 {}
