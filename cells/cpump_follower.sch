@@ -4,85 +4,119 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -300 0 0 0 {name=p1 lab=VCTRL}
-C {ipin.sym} -300 40 0 0 {name=p2 lab=IPUMP}
-C {ipin.sym} -300 80 0 0 {name=p3 lab=NB}
-C {iopin.sym} -300 120 0 0 {name=p4 lab=DUMMY}
-C {iopin.sym} -300 160 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -300 200 0 0 {name=p6 lab=VSS}
-C {asap7/nfet.sym} 100 0 0 0 {name=Nn1 model=nmos_lvt l=40n nfin=8 nf=2 m=1}
-C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=D1}
-C {lab_pin.sym} 80 0 0 0 {name=l2 lab=VCTRL}
-C {lab_pin.sym} 120 30 0 0 {name=l3 lab=TN}
-C {lab_pin.sym} 120 0 0 0 {name=l4 lab=VSS}
-T {NMOS pair covers the upper half of VCTRL} 160 30 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 520 0 0 0 {name=Nn2 model=nmos_lvt l=40n nfin=8 nf=2 m=1}
-C {lab_pin.sym} 540 -30 0 0 {name=l5 lab=DUMMY}
-C {lab_pin.sym} 500 0 0 0 {name=l6 lab=DUMMY}
-C {lab_pin.sym} 540 30 0 0 {name=l7 lab=TN}
-C {lab_pin.sym} 540 0 0 0 {name=l8 lab=VSS}
-T {matches Nn1} 580 30 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 940 0 0 0 {name=Np3 model=pmos_lvt l=40n nfin=8 nf=2 m=1}
-C {lab_pin.sym} 960 -30 0 0 {name=l9 lab=D1}
-C {lab_pin.sym} 920 0 0 0 {name=l10 lab=D1}
-C {lab_pin.sym} 960 30 0 0 {name=l11 lab=VDD}
-C {lab_pin.sym} 960 0 0 0 {name=l12 lab=VDD}
-T {mirror load} 1000 30 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1360 0 0 0 {name=Np4 model=pmos_lvt l=40n nfin=8 nf=2 m=1}
-C {lab_pin.sym} 1380 -30 0 0 {name=l13 lab=DUMMY}
-C {lab_pin.sym} 1340 0 0 0 {name=l14 lab=D1}
-C {lab_pin.sym} 1380 30 0 0 {name=l15 lab=VDD}
-C {lab_pin.sym} 1380 0 0 0 {name=l16 lab=VDD}
-T {mirror load} 1420 30 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 100 140 0 0 {name=Nntail model=nmos_lvt l=40n nfin=8 nf=4 m=1}
-C {lab_pin.sym} 120 110 0 0 {name=l17 lab=TN}
-C {lab_pin.sym} 80 140 0 0 {name=l18 lab=NB}
-C {lab_pin.sym} 120 170 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 120 140 0 0 {name=l20 lab=VSS}
-T {10 uA tail} 160 170 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 520 140 0 0 {name=Np1 model=pmos_lvt l=40n nfin=8 nf=2 m=1}
-C {lab_pin.sym} 540 110 0 0 {name=l21 lab=D2}
-C {lab_pin.sym} 500 140 0 0 {name=l22 lab=VCTRL}
-C {lab_pin.sym} 540 170 0 0 {name=l23 lab=TP}
-C {lab_pin.sym} 540 140 0 0 {name=l24 lab=VDD}
-T {PMOS pair covers the lower half of VCTRL} 580 170 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 940 140 0 0 {name=Np2 model=pmos_lvt l=40n nfin=8 nf=2 m=1}
-C {lab_pin.sym} 960 110 0 0 {name=l25 lab=DUMMY}
-C {lab_pin.sym} 920 140 0 0 {name=l26 lab=DUMMY}
-C {lab_pin.sym} 960 170 0 0 {name=l27 lab=TP}
-C {lab_pin.sym} 960 140 0 0 {name=l28 lab=VDD}
-T {matches Np1} 1000 170 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1360 140 0 0 {name=Nn3 model=nmos_lvt l=40n nfin=8 nf=2 m=1}
-C {lab_pin.sym} 1380 110 0 0 {name=l29 lab=D2}
-C {lab_pin.sym} 1340 140 0 0 {name=l30 lab=D2}
-C {lab_pin.sym} 1380 170 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 1380 140 0 0 {name=l32 lab=VSS}
-T {mirror load} 1420 170 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 100 280 0 0 {name=Nn4 model=nmos_lvt l=40n nfin=8 nf=2 m=1}
-C {lab_pin.sym} 120 250 0 0 {name=l33 lab=DUMMY}
-C {lab_pin.sym} 80 280 0 0 {name=l34 lab=D2}
-C {lab_pin.sym} 120 310 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 120 280 0 0 {name=l36 lab=VSS}
-T {mirror load} 160 310 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 520 280 0 0 {name=Nptail model=pmos_lvt l=300n nfin=8 nf=8 m=1}
-C {lab_pin.sym} 540 250 0 0 {name=l37 lab=TP}
-C {lab_pin.sym} 500 280 0 0 {name=l38 lab=IPUMP}
-C {lab_pin.sym} 540 310 0 0 {name=l39 lab=VDD}
-C {lab_pin.sym} 540 280 0 0 {name=l40 lab=VDD}
-T {10 uA tail} 580 310 0 0 0.2 0.2 {}
-C {capa.sym} 100 480 0 0 {name=Cdummy m=1 value="\{1p*cspread\}"}
-C {lab_pin.sym} 100 450 0 0 {name=l41 lab=DUMMY}
-C {lab_pin.sym} 100 510 0 0 {name=l42 lab=VSS}
-T {holds DUMMY while a pulse outruns the follower} 120 520 0 0 0.2 0.2 {}
-C {capa.sym} 400 480 0 0 {name=Cwd1 m=1 value="\{0.15f*wire*cspread\}"}
-C {lab_pin.sym} 400 450 0 0 {name=l43 lab=D1}
-C {lab_pin.sym} 400 510 0 0 {name=l44 lab=VSS}
-C {capa.sym} 700 480 0 0 {name=Cwd2 m=1 value="\{0.15f*wire*cspread\}"}
-C {lab_pin.sym} 700 450 0 0 {name=l45 lab=D2}
-C {lab_pin.sym} 700 510 0 0 {name=l46 lab=VSS}
-C {capa.sym} 1000 480 0 0 {name=Cwtn m=1 value="\{0.15f*wire*cspread\}"}
-C {lab_pin.sym} 1000 450 0 0 {name=l47 lab=TN}
-C {lab_pin.sym} 1000 510 0 0 {name=l48 lab=VSS}
-C {capa.sym} 1300 480 0 0 {name=Cwtp m=1 value="\{0.15f*wire*cspread\}"}
-C {lab_pin.sym} 1300 450 0 0 {name=l49 lab=TP}
-C {lab_pin.sym} 1300 510 0 0 {name=l50 lab=VSS}
+N -300 -400 120 -400 {lab=VDD}
+N 120 -400 420 -400 {lab=VDD}
+N 420 -400 820 -400 {lab=VDD}
+N 120 -400 120 -350 {lab=VDD}
+N 420 -400 420 -350 {lab=VDD}
+N 820 -400 820 -370 {lab=VDD}
+N -300 -440 760 -440 {lab=IPUMP}
+N 760 -440 760 -340 {lab=IPUMP}
+N 760 -340 780 -340 {lab=IPUMP}
+N 120 -290 120 -260 {lab=D1}
+N 120 -260 120 -190 {lab=D1}
+N 120 -260 260 -260 {lab=D1}
+N 260 -260 260 -320 {lab=D1}
+N 160 -320 260 -320 {lab=D1}
+N 260 -320 380 -320 {lab=D1}
+N 40 -260 120 -260 {lab=D1}
+N -300 -160 0 -160 {lab=VCTRL}
+N 0 -160 80 -160 {lab=VCTRL}
+N 0 -160 0 60 {lab=VCTRL}
+N 0 60 620 60 {lab=VCTRL}
+N 620 60 620 -160 {lab=VCTRL}
+N 620 -160 680 -160 {lab=VCTRL}
+N 420 -290 420 -240 {lab=DUMMY}
+N 420 -240 420 -190 {lab=DUMMY}
+N 420 -240 500 -240 {lab=DUMMY}
+N 500 -240 500 -160 {lab=DUMMY}
+N 460 -160 500 -160 {lab=DUMMY}
+N 500 -240 500 -280 {lab=DUMMY}
+N 500 -280 1080 -280 {lab=DUMMY}
+N 1080 -280 1080 -160 {lab=DUMMY}
+N 1040 -160 1080 -160 {lab=DUMMY}
+N 1080 -160 1080 -60 {lab=DUMMY}
+N 1000 -130 1000 -60 {lab=DUMMY}
+N 1000 -60 1000 10 {lab=DUMMY}
+N 1000 -60 1080 -60 {lab=DUMMY}
+N 1080 -60 1180 -60 {lab=DUMMY}
+N 1080 -60 1080 20 {lab=DUMMY}
+N 120 -130 120 -100 {lab=TN}
+N 420 -130 420 -100 {lab=TN}
+N 120 -100 270 -100 {lab=TN}
+N 270 -100 420 -100 {lab=TN}
+N 270 -100 270 -70 {lab=TN}
+N 420 -100 520 -100 {lab=TN}
+N -300 -40 230 -40 {lab=NB}
+N 820 -310 820 -250 {lab=TP}
+N 720 -250 820 -250 {lab=TP}
+N 820 -250 1000 -250 {lab=TP}
+N 720 -250 720 -190 {lab=TP}
+N 1000 -250 1000 -190 {lab=TP}
+N 640 -250 720 -250 {lab=TP}
+N 720 -130 720 -80 {lab=D2}
+N 720 -80 720 -20 {lab=D2}
+N 720 -20 720 10 {lab=D2}
+N 660 -80 720 -80 {lab=D2}
+N 720 -20 820 -20 {lab=D2}
+N 820 -20 820 40 {lab=D2}
+N 760 40 820 40 {lab=D2}
+N 820 40 960 40 {lab=D2}
+N 270 -10 270 120 {lab=VSS}
+N 720 70 720 120 {lab=VSS}
+N 1000 70 1000 120 {lab=VSS}
+N 1080 80 1080 120 {lab=VSS}
+N -300 120 270 120 {lab=VSS}
+N 270 120 720 120 {lab=VSS}
+N 720 120 1000 120 {lab=VSS}
+N 1000 120 1080 120 {lab=VSS}
+C {ipin.sym} -300 -160 0 0 {name=p1 lab=VCTRL}
+C {ipin.sym} -300 -440 0 0 {name=p2 lab=IPUMP}
+C {ipin.sym} -300 -40 0 0 {name=p3 lab=NB}
+C {iopin.sym} 1180 -60 0 0 {name=p4 lab=DUMMY}
+C {iopin.sym} -300 -400 2 0 {name=p5 lab=VDD}
+C {iopin.sym} -300 120 2 0 {name=p6 lab=VSS}
+C {asap7/nfet.sym} 100 -160 0 0 {name=Nn1 model=nmos_lvt l=40n nfin=8 nf=2 m=1}
+C {lab_pin.sym} 120 -160 2 0 {name=l4 lab=VSS}
+T {NMOS pair covers the upper half of VCTRL} 140 -235 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 440 -160 0 1 {name=Nn2 model=nmos_lvt l=40n nfin=8 nf=2 m=1}
+C {lab_pin.sym} 420 -160 0 0 {name=l8 lab=VSS}
+T {matches Nn1} 440 -135 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 140 -320 2 0 {name=Np3 model=pmos_lvt l=40n nfin=8 nf=2 m=1}
+C {lab_pin.sym} 120 -320 0 0 {name=l12 lab=VDD}
+T {mirror load} -90 -335 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 400 -320 2 1 {name=Np4 model=pmos_lvt l=40n nfin=8 nf=2 m=1}
+C {lab_pin.sym} 420 -320 2 0 {name=l16 lab=VDD}
+T {mirror load} 440 -385 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 250 -40 0 0 {name=Nntail model=nmos_lvt l=40n nfin=8 nf=4 m=1}
+C {lab_pin.sym} 270 -40 2 0 {name=l20 lab=VSS}
+T {10 uA tail} 300 10 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 700 -160 2 1 {name=Np1 model=pmos_lvt l=40n nfin=8 nf=2 m=1}
+C {lab_pin.sym} 720 -160 2 0 {name=l24 lab=VDD}
+T {PMOS pair covers the lower half of VCTRL} 740 -110 0 0 0.18 0.18 {}
+C {asap7/pfet.sym} 1020 -160 2 0 {name=Np2 model=pmos_lvt l=40n nfin=8 nf=2 m=1}
+C {lab_pin.sym} 1000 -160 0 0 {name=l28 lab=VDD}
+T {matches Np1} 1100 -180 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 740 40 0 1 {name=Nn3 model=nmos_lvt l=40n nfin=8 nf=2 m=1}
+C {lab_pin.sym} 720 40 0 0 {name=l32 lab=VSS}
+T {mirror load} 600 95 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 980 40 0 0 {name=Nn4 model=nmos_lvt l=40n nfin=8 nf=2 m=1}
+C {lab_pin.sym} 1000 40 2 0 {name=l36 lab=VSS}
+T {mirror load} 860 95 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 800 -340 2 1 {name=Nptail model=pmos_lvt l=300n nfin=8 nf=8 m=1}
+C {lab_pin.sym} 820 -340 2 0 {name=l40 lab=VDD}
+T {10 uA tail} 845 -395 0 0 0.2 0.2 {}
+C {capa.sym} 1080 50 0 0 {name=Cdummy m=1 value="\{1p*cspread\}"}
+T {holds DUMMY while a pulse outruns the follower} 1100 90 0 0 0.2 0.2 {}
+C {lab_wire.sym} 40 -260 0 0 {name=l43 lab=D1}
+C {capa.sym} 40 -230 0 0 {name=Cwd1 m=1 value="\{0.15f*wire*cspread\}"}
+C {lab_pin.sym} 40 -200 0 0 {name=l44 lab=VSS}
+C {lab_wire.sym} 660 -80 0 0 {name=l45 lab=D2}
+C {capa.sym} 660 -50 0 0 {name=Cwd2 m=1 value="\{0.15f*wire*cspread\}"}
+C {lab_pin.sym} 660 -20 0 0 {name=l46 lab=VSS}
+C {lab_wire.sym} 520 -100 0 0 {name=l47 lab=TN}
+C {capa.sym} 520 -70 0 0 {name=Cwtn m=1 value="\{0.15f*wire*cspread\}"}
+C {lab_pin.sym} 520 -40 0 0 {name=l48 lab=VSS}
+C {lab_wire.sym} 640 -250 0 0 {name=l49 lab=TP}
+C {capa.sym} 640 -220 0 0 {name=Cwtp m=1 value="\{0.15f*wire*cspread\}"}
+C {lab_pin.sym} 640 -190 0 0 {name=l50 lab=VSS}
