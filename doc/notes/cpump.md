@@ -12,6 +12,8 @@ The dummy node follower is a gm-summing amplifier with both input pair types (10
 
 PRESET/PRESETB close two transmission gates that tie VCTRL and VC1 to VMID. Each gate is 48 fins of each type at minimum length, about 90 ohm at VMID. The 1 kohm VMID source sets most of the preset time, as shown below.
 
+The leaf cells are xschem schematics drawn with wires. The core shows the mirrored source at the top and the sink at the bottom, each steered by its pair of switches into VCTRL (right) or the dummy node (left). The follower is drawn as its two five-transistor amplifiers side by side, and the replica cell as the input low-pass, the PMOS and NMOS error pairs with their folding mirrors, the NG diode, the replica leg and the NB bias, from left to right.
+
 ### Sizes
 
 | Device | Size | Reason |

@@ -44,6 +44,8 @@ After RSTB rises, FB rises on exactly the second CK rising edge at the CK pin, a
 
 Data-path devices are 1 fin, since every internal net carries only a gate or two and 0.15 fF of wire. The flip-flop's Q inverter is 2 fins because Q drives two gates and a wire. The next-state gate has a four-high PMOS stack, and its 2-fin devices still settle in a small fraction of a cycle at ss. The FB inverter is 2 fins for the PFD input (1 fF plus 0.15 fF of wire), which gives edges of 17 ps or less at ss.
 
+The leaf cells are xschem schematics drawn with wires. The flip-flop (divider_dff) has its forward path in the upper row and the two keeper loops and the Q inverter in the lower row, with CKN on a rail along the top and CKP along the bottom.
+
 ## Results
 
 All figures come from schematic transistors in benches/divider_tb.sp. The bench drives CK from a 20 ps edge pulse through a 4-fin kit inverter and RSTB from a PWL source through a 2-fin inverter, and loads FB with 1 fF plus 0.15 fF. Each run releases RSTB twice, at PHASE1 and PHASE2 of a period after a rising edge of the clock source (0.37 and 0.71 here), with RSTB low for several cycles between. The ratio, release count, FB high time and delays are from 50 % crossings, and power is the mean of the divider supply over whole FB periods after the second release. The trap method was used with a maximum step of 2 ps.

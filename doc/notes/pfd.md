@@ -31,6 +31,8 @@ The reset NAND4 is placed twice in parallel with its inputs in mirrored order. W
 
 UPB is taken from the internal active-low node through an always-on pass gate, and UP from the same node through an inverter. Both outputs therefore switch from one node with nearly the same delay, and they cross within 4.3 ps of each other at tt.
 
+Every leaf cell is an xschem schematic drawn with wires, pull-ups above the output and stacks as stacks. The flip-flop (pfd_dff) is drawn as its six gates in a row, g1 to g4 and then the Q and QB latch, and the nets between the gates run on tracks above the VDD rail and below the VSS rail.
+
 ## PERR
 
 PERR tells the logic that a cycle had a phase error of more than the window. We sample each pulse at the end of its own window:
