@@ -178,8 +178,9 @@ Findings of the first closed loop
      - Leaf cells were device symbols joined by labels, with no wire.
      - medium
      - Each leaf cell drawn by hand with wires.
-     - ring_stage, ring_vi, ring_tap, bias_mirror, bias_vmid, pfd_starve, lpf and
-       the vwin cells are drawn with wires. The other cells are still to be drawn
+     - ring_stage, ring_vi, ring_tap, bias_mirror, bias_vmid, pfd_starve, lpf,
+       the vwin cells and the detector, pump and divider cells are drawn with
+       wires. The combiner and output buffer cells are still to be drawn
        (cells_drawn).
    * - L5
      - The ring and loop benches alone took 74 of the 120 minutes of CI.
