@@ -79,9 +79,8 @@ def ring_ic(prefix, vdd):
     return f".ic {levels}"
 
 
-# Processes at once by corner. Sign-off starts the three corners together, and the ff
-# ten-cycle runs are the longest chain of CI, so they get their own processes un-niced and
-# every other run of the bench is niced.
+# Processes at once by corner. The ff runs are the longest chain of CI, so at ff the
+# ten-cycle runs get their own processes and no run is niced; at tt and ss every run is.
 JOBS = {"tt": 2, "ss": 2, "ff": 3}
 OWN_PROCESS_CORNERS = ("ff",)
 NICE = 10
@@ -342,7 +341,8 @@ def simulate(corner, folder):
     name, vdd = corner["name"], corner["vdd"]
     jobs = job_count(name)
     own = name in OWN_PROCESS_CORNERS and name in TEN_CYCLE_CORNERS and jobs >= 3
-    niced = ProcessPoolExecutor(max_workers=jobs, initializer=os.nice, initargs=(NICE,))
+    # at ff every run is on the longest chain of CI, so none of them is niced there
+    niced = ProcessPoolExecutor(max_workers=jobs, initializer=os.nice, initargs=(0 if own else NICE,))
     with niced:
         preset = band_preset(corner, folder, niced)
         cpu = dict(preset["cpu"])

@@ -71,7 +71,7 @@ At ff the register code gives a loop gain of 1.68 against the nominal, outside t
 
 ## Processes and CPU
 
-`signoff run` starts the three corners at once. The ff ten-cycle runs are the longest chain of CI, so at ff they start as soon as the pre-run has given the feedback edge, each in its own process at normal priority. Every other run of the bench (block runs, the settling run, and every run at tt and ss) runs in a pool at nice 10. The pool holds at most 2 processes at tt and at ss and 3 at ff (ECPLL_JOBS overrides it), so the three corners use at most 7 processes at once, and 6 once the first settling run is done. At tt and ss the two ten-cycle runs start first and the settling run follows in the first free process. At ff the settling run starts beside the pre-run.
+`signoff run` starts the three corners at once. The ff ten-cycle runs are the longest chain of CI, so at ff they start as soon as the pre-run has given the feedback edge, each in its own process at normal priority. At ff the block runs and the settling run share a pool at normal priority too, because they lie on the same chain. Every run at tt and ss runs in a pool at nice 10. The pool holds at most 2 processes at tt and at ss and 3 at ff (ECPLL_JOBS overrides it), so the three corners use at most 7 processes at once, and 6 once the first settling run is done. At tt and ss the two ten-cycle runs start first and the settling run follows in the first free process. At ff the settling run starts beside the pre-run.
 
 Every run prints its start and end, with its CPU time, on stderr, so `make demo` shows where it is, and the bench prints each run's CPU time as cpu_NAME_s, their sum as cpu_s and its own wall time as wall_s.
 
