@@ -142,3 +142,16 @@ The rows cover_2g7, band_overlap and reach_2g7, reach_3g6 and reach_4g5 missed o
 | 2 | the present ring: 1728-fin switches, V-to-I with a supply part, 1:1 mirrors and 26 kohm, same bank | every row met at tt, ss and ff (table above) |
 
 On the way to attempt 2 the V-to-I was tuned in single-band design runs of the ring deck (band 9, levels 0.20, 0.26, 0.30, 0.40, 0.44 and 0.50 V, 1.5 to 2 ns of settling, scripts not kept). With 1152-fin switches, 20 kohm, 1:1 mirrors and 6 x IRING, Kvco/f ran from 0.36 to 0.55 /V over tt, ss, ff and both crossings (1.52 to 1). With 1728-fin switches, 64 and 128-fin converters, 24 kohm and 5 x IRING it ran from 0.47 /V at ss to 0.67 /V at ff (1.43 to 1), because the ring follows its current better at high supply. The supply part R3 brought it to the figures above. Those design runs measured one period after a short settling time and read Kvco/f up to 20 % high, so only their ratios were used.
+
+## Centring DAC, not merged
+
+The CTR centring DAC is built on the branch ring-ctr-dac and kept off this tree until its faults are mended. There the whole V-to-I current (fixed, supply and fine parts) is summed in one master diode, VBM, and the DAC copies VBM into the VBP diode with a gain of (392 + CTR)/260, so the fine part scales with CTR. The upper two bits drive three thermometer-coded units of 64 LSB, and each switch gate comes through its own 3.3 Mohm and 2 pF low-pass (6.6 us). The fixed part's mirror gate is filtered too (1.1 Mohm, 6 pF), which removes the bias generator's noise above about 25 kHz.
+
+Ring bench runs of that branch (`ECPLL_CORNER=ss` and `ff python3 benches/ring.py`, schematic transistors) met cover, band overlap, reach, the drift rows (at least 9.2 % margin) and a largest CTR step of 0.240 %. They also showed why it is not merged yet:
+
+- At ss, Kvco/f falls to 0.342 /V at CTR 255 and VCTRL 0.42 V, and its spread at ss is 1.52 to 1. The 1:1 PMOS copy that feeds the VBN diode from VBP has too little drain-source voltage at 0.665 V and 125 C, so the NMOS half gains less with VCTRL. The fix is to feed VBN from its own DAC legs on VBM, or to cascode the copy.
+- The CTR range is -19.7 to +23 % against the planned +-25 %. A linear 8-bit DAC cannot give +-25 % with every step under 0.25 %.
+- The operating point at -40 C needs a second set of guesses for the filtered gates, and no one set converged at every corner.
+- The loop and model benches have not run with it, and the ring bench would take about 157 CPU-minutes over three corners against 140.
+
+The model bench at tt on that branch gave a jitter estimate of 8.96 ps (ring bias 8.78 ps), against 17.5 ps here, because the filters remove the bias generator's noise. A model-only run with the bias diodes at three times the current gave 8.00 ps. The rest is the noise of the diodes after the filters, which a filter cannot reach without a pole in the VCTRL path.
