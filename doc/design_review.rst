@@ -57,8 +57,8 @@ Findings of the first review
        per volt, the model centred on 4 MHz with the sampling delay.
      - ICP steps of IREF/4 are in the bias block (built). Model bench rows at every
        corner and ratio with the register block's code: bandwidth_low (3.19 MHz
-       worst, ss) and peaking (1.25 dB worst, ff) met; bandwidth_high met at tt and
-       ss (5.66 MHz) and missed at ff (6.62 MHz), on the pending list.
+       worst, ss), peaking (1.23 dB worst, ff) and bandwidth_high (5.94 MHz worst,
+       ff) met.
    * - R5
      - ss, N = 5, low gain: the slow closed-loop pole and a second count window
        push reset to LOCK to 4.4 to 5.1 us.
@@ -155,10 +155,10 @@ Findings of the first closed loop
      - Background centring: an 8-bit CTR current DAC on the starving current,
        stepped from a VCTRL window comparator after LOCK.
      - Logic-bench case drift_ramp: built, passing on the real-number models. The
-       CTR DAC and the ring bench's drift and ctr_step rows: pending (ctr_dac). The
-       window comparator vwin: built as a block of its own with its bench at every
-       corner (rows vwin_window and vwin_power), not yet in the analog top
-       (vwin_top).
+       window comparator vwin: built, with its bench at every corner (rows
+       vwin_window and vwin_power), and in the analog top and the loop decks. The
+       CTR DAC and the ring bench's drift and ctr_step figures: built on a branch
+       and not merged, because Kvco/f at ss and CTR 255 misses (ctr_dac).
    * - L2
      - Kvco/f fell to 0.265 /V at ss and 0.20 /V at ss and -40 C, so adjacent bands
        no longer overlapped and the reach margins were negative.
@@ -238,8 +238,9 @@ Findings of the revised plan
        block's code.
      - The register block resets every ratio to pump code 12, and the model and
        loop benches use that code at every corner: built. With Icp at +-3 sigma the
-       loop gain spans 0.82 to 1.55 of nominal over the corners (model bench), so
-       bandwidth_high is still missed at ff.
+       loop gain spans 0.82 to 1.42 of nominal over the corners (model bench), past
+       the planned 1.25 at tt and ff, and bandwidth_high is met at every corner
+       (5.94 MHz worst, ff). The loop bench locks at tt, ss and ff with that code.
    * - V4
      - CI would need about 101 minutes on 8 cores.
      - medium
