@@ -194,7 +194,7 @@ Findings of the first closed loop
      - medium
      - The model states the static phase offset and the reference spur.
      - Model bench figures from the pump's mismatch seeds: static phase offset
-       24.0 ps (3 sigma) and reference spur -83.4 dBc at CLKOUT at tt: built.
+       19.4 ps (3 sigma) and reference spur -85.7 dBc at CLKOUT at tt: built.
    * - L7
      - The whole transistor loop has never settled.
      - low
