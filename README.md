@@ -22,15 +22,15 @@ From the loop bench (benches/loop.py) of the sign-off run described under "CI ti
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| locked (settling run locked, 5 ring cycles per REF cycle, correction of the right sign) | 1 | 1 | bench stopped | at least 1 |
-| Settling run: worst phase error over the last 20 REF cycles, from 1 ns | 26.8 ps | 36.1 ps | | under 50 ps |
-| Ten-cycle runs: mean VCTRL and last feedback edge, stepped run less the other | −17.7 mV, +996 ps | −18.5 mV, +976 ps | | negative, positive |
-| Model against transistors, worst of the settling run and the ten-cycle difference | 14.1 % | 13.4 % | | at most 20 % |
-| Supply power at 4.5 GHz, run without the step | 4.59 mW | 3.49 mW | | at most 12 mW at tt |
-| Band, lock VCTRL, Kvco at lock (ring rate) | 6, 0.379 V, 264.8 MHz/V | 1, 0.295 V, 247.3 MHz/V | | |
-| Loop gain with the register code, against nominal | 1.06 | 0.99 | | 0.8 to 1.25 planned |
+| locked (settling run locked, 5 ring cycles per REF cycle, correction of the right sign) | 1 | 1 | 1 | at least 1 |
+| Settling run: worst phase error over the last 20 REF cycles, from 1 ns | 27.6 ps | 36.6 ps | 20.1 ps | under 50 ps |
+| Ten-cycle runs: mean VCTRL and last feedback edge, stepped run less the other | −17.7 mV, +996 ps | −18.5 mV, +976 ps | −17.0 mV, +1016 ps | negative, positive |
+| Model against transistors, worst of the settling run and the ten-cycle difference | 14.1 % | 13.4 % | 15.5 % | at most 20 % |
+| Supply power at 4.5 GHz, run without the step | 4.59 mW | 3.49 mW | 5.90 mW | at most 12 mW at tt |
+| Band, lock VCTRL, Kvco at lock (ring rate) | 6, 0.379 V, 264.8 MHz/V | 1, 0.295 V, 247.4 MHz/V | 11, 0.339 V, 278.2 MHz/V | |
+| Loop gain with the register code, against nominal | 1.06 | 0.99 | 1.11 | 0.8 to 1.25 planned |
 
-Power by block at tt, from the run without the step: ring with V-to-I, banks and taps 4.06 mW, output buffer with the 50 fF load 0.31 mW, bias, detector and pump 0.16 mW, combiner 0.055 mW, divider 0.001 mW. At ff the loop bench stops in its block runs, because the ring deck's operating point is not found at −40 C with the reworked ring (doc/notes/loop.md), so lock at ff is not shown. The first ring locked at ff in this bench (doc/notes/loop.md).
+Power by block at tt, from the run without the step: ring with V-to-I, banks and taps 4.06 mW, output buffer with the 50 fF load 0.31 mW, bias, detector and pump 0.16 mW, combiner 0.055 mW, divider 0.001 mW. The ring decks hold every ring node at alternate rails in the operating point, which is then found at every corner (doc/notes/loop.md).
 
 ### Loop model, model bench
 
@@ -38,18 +38,18 @@ From the model bench (benches/model_bench.py) of the same sign-off run. The figu
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Closed-loop bandwidth, lowest over ratios | 3.47 MHz | 3.19 MHz | bench stopped | at least 2.5 MHz |
-| Closed-loop bandwidth, highest over ratios | 5.66 MHz | 5.12 MHz | bench stopped | at most 6 MHz |
-| Peaking, worst | 1.02 dB | 0.91 dB | bench stopped | at most 1.5 dB |
-| Reset to LOCK, worst ratio and release | 3.62 µs | 4.48 µs | bench stopped | at most 5 µs |
-| Peak phase error of one CTR step through 5 µs, gain 0.8 | 14.6 ps | 17.7 ps | bench stopped | at most 70 ps (own row) |
-| Loop gain against nominal, code 12, Icp ±3 sigma | 0.89 to 1.35 | 0.82 to 1.23 | bench stopped | 0.8 to 1.25 planned |
-| Kvco/f at VCTRL 0.28 / 0.42 V, three targets | 0.57 to 0.59 / 0.52 to 0.54 /V | 0.52 to 0.56 / 0.47 to 0.51 /V | | |
+| Closed-loop bandwidth, lowest over ratios | 3.48 MHz | 3.20 MHz | 3.52 MHz | at least 2.5 MHz |
+| Closed-loop bandwidth, highest over ratios | 5.64 MHz | 5.10 MHz | 5.92 MHz | at most 6 MHz |
+| Peaking, worst | 1.01 dB | 0.90 dB | 1.22 dB | at most 1.5 dB |
+| Reset to LOCK, worst ratio and release | 3.62 µs | 4.48 µs | 3.13 µs | at most 5 µs |
+| Peak phase error of one CTR step through 5 µs, gain 0.8 | 14.6 ps | 17.7 ps | 11.7 ps | at most 70 ps (own row) |
+| Loop gain against nominal, code 12, Icp ±3 sigma | 0.89 to 1.35 | 0.82 to 1.23 | 0.91 to 1.42 | 0.8 to 1.25 planned |
+| Kvco/f at VCTRL 0.28 / 0.42 V, three targets | 0.57 to 0.59 / 0.52 to 0.54 /V | 0.52 to 0.56 / 0.47 to 0.51 /V | 0.58 to 0.60 / 0.54 to 0.55 /V | |
 | Integrated jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | **17.5 ps** | | | at most 5 ps at tt |
 | Jitter by source: ring bias / pump / filter / ring devices / reference | 17.4 / 1.46 / 0.91 / 0.75 / 0.17 ps | | | |
-| UP/DN mismatch (1 sigma), static phase offset (3 sigma), reference spur at CLKOUT | 10.5 %, 24.0 ps, −83.4 dBc | 8.1 %, 26.1 ps, −82.8 dBc | | |
+| UP/DN mismatch (1 sigma), static phase offset (3 sigma), reference spur at CLKOUT | 8.5 %, 19.4 ps, −85.7 dBc | 6.5 %, 21.1 ps, −84.9 dBc | 10.5 %, 17.7 ps, −85.8 dBc | |
 
-At ff the model bench stops in its ring runs, because the ring deck's operating point is not found at −40 C with the ring started by .ic (doc/notes/loop.md). A model bench run at ff with the ring started by a kick instead gave 3.40 to 6.62 MHz, 1.25 dB and 3.13 µs, so bandwidth_high is missed there. Jitter is dominated by the ring bias: the starving current of all nine stages comes from one mirror of IRING, and its noise moves the whole ring at once.
+Jitter is dominated by the ring bias: the starving current of all nine stages comes from the same two bias lines, so their noise moves the whole ring at once. The mismatch seeds draw in netlist order, so redrawing the pump cells moved the mismatch figures (10.5 %, 24.0 ps and −83.4 dBc at tt before). On the branch ring-ctr-dac, where the bias generator's part of the starving current is filtered, the model bench at tt gave 8.96 ps (doc/notes/ring.md); that branch is not merged.
 
 ### Ring bench, every band at VCTRL 0.20, 0.35 and 0.50 V
 
@@ -67,7 +67,7 @@ From the ring bench (benches/ring.py) of the same sign-off run, on schematic tra
 | Span of the 32 bands | 200 to 737 MHz | 157 to 592 MHz | 262 to 913 MHz | 300 to 500 MHz covered |
 | Ring block power in the 500 MHz band at VMID | 4.06 mW | 3.35 mW | 5.33 mW | |
 
-Kvco/f at the crossings (ring_kvco.py runs recorded in doc/notes/ring.md, schematic transistors): 0.471 to 0.564 /V at ss and −40 C, 0.482 to 0.542 /V at ff, 125 C and 0.665 V. Over the corners, the crossings and bands 0 to 31 it runs from 0.438 to 0.575 /V, 1.31 to 1. The CTR centring DAC and the drift rows are not built yet.
+Kvco/f at the crossings (ring_kvco.py runs recorded in doc/notes/ring.md, schematic transistors): 0.471 to 0.564 /V at ss and −40 C, 0.482 to 0.542 /V at ff, 125 C and 0.665 V. Over the corners, the crossings and bands 0 to 31 it runs from 0.438 to 0.575 /V, 1.31 to 1. The CTR centring DAC and the drift rows are built on the branch ring-ctr-dac and not merged, because Kvco/f at ss falls to 0.342 /V with CTR at full scale (doc/notes/ring.md).
 
 ### Logic, window comparator and detector
 
@@ -85,21 +85,23 @@ Kvco/f at the crossings (ring_kvco.py runs recorded in doc/notes/ring.md, schema
 
 These were run once from each block's own bench and are recorded in the block's notes. One-stage mismatch of the reworked ring at ss (design review R6, benches/ring_mismatch.py, 20 seeds): 0.79 ps (falling) and 0.40 ps (rising) per stage edge at a 103 ps stage delay, 0.85 ps when scaled to 500 MHz, against 0.8 ps, and 0.31 to 0.41 ps per tap. Combiner path mismatch at ss (benches/combiner_mc.sp, 5 seeds): 0.34 ps. The whole transistor loop over 4 µs (`make loop-full`) reached 96.7 ns with the first ring before it was stopped (doc/loop_full.md), and it has not been run with the reworked ring.
 
-The plots doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png (tuning curves of every band) were generated by doc/plots/tuning.py from ring bench runs of the reworked ring. doc/plots/lock_tt.png (settling run) comes from doc/plots/make_plots.py and a loop bench run with the first ring. doc/plots/phase_noise_tt.png and lock_model_tt.png come from doc/plots/make_model_plots.py and a model bench run with the first ring and pump code 16. They have not been made again from the sign-off run.
+The plots doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png (tuning curves of every band) were generated by doc/plots/tuning.py from ring bench runs of the reworked ring. doc/plots/lock_tt.png (settling run, transistor detector, pump and filter with the fitted ring) comes from doc/plots/make_plots.py, and doc/plots/phase_noise_tt.png and lock_model_tt.png (loop model) from doc/plots/make_model_plots.py, both run on the tt folders of the clean-clone sign-off run described below.
 
 ### CPU time and CI time
 
 | Bench (CPU seconds) | tt | ss | ff |
 |---|---|---|---|
-| Ring bench, 32 bands and the Kvco levels | 1804 | 1781 | 2089 |
-| Model bench: ring ends and fits, pump, detector, noise (tt) | 1343 | 847 | stopped in its ring runs |
-| Loop bench: block runs, pre-run | 514 | 494 | stopped in its block runs |
-| Loop bench: ten-cycle runs | 1478, 1445 | 1424, 1375 | |
-| Loop bench: settling run, 1.2 µs | 755 | 710 | |
-| Window comparator bench | 155 | 122 | 337 |
-| Logic bench and reset test (no corner) | 39 | | |
+| Ring bench, 32 bands and the Kvco levels | 1673 | 1647 | 2024 |
+| Model bench: ring ends and fits, pump, detector, noise (tt) | 1286 | 764 | 1124 |
+| Loop bench: block runs, pre-run | 570 | 561 | 987 |
+| Loop bench: ten-cycle runs | 1522, 1560 | 1490, 1454 | 2428, 2506 |
+| Loop bench: settling run, 1.2 µs | 887 | 849 | 1912 |
+| Window comparator bench | 174 | 147 | 308 |
+| Logic bench and reset test (no corner) | 42 | | |
 
-The clean-clone run of .ci/run on commit 31e9fbf (8 cores, empty HOME) took 73 minutes of wall time. Its spec check ended OPEN (21 of 36 items passed, every other item on the pending list), but the faults check failed: the pump-leg fault could not be judged while bandwidth_low gives no value at ff, so the run ended SIGNOFF FAIL. That fault is now on the pending list with its reason, which is the only change to sign-off since that run; the whole run has not been made again. The specification's aim of 30 minutes for CI is out of reach while lock is shown on transistors at every corner, because the ten-cycle transistor runs alone take about 24 CPU-minutes each at tt and ss and the whole loop bench about an hour of wall time at each corner.
+These are the cpu_s figures of the clean-clone run of .ci/run on commit 6b6d401 (8 cores, empty HOME, ../shared beside the clone). That run took 79 minutes of wall time and ended SIGNOFF OPEN with exit code 0. Its spec check passed 28 of 36 items in 66 minutes, and every other item is on the pending list. The faults check passed both planted faults in another 12 minutes. The loop bench took 66, 64 and 52 minutes of wall time at tt, ss and ff. Sign-off runs at most eight bench corners at once, in the order of the locked rows, so the ff loop bench started 12 minutes in, when the first model bench had ended. The ff ten-cycle runs are the longest chain (about 41 CPU-minutes each at a 1 ps step).
+
+The specification's aim of 30 minutes for CI is out of reach while lock is shown on transistors at every corner. The ten-cycle transistor runs alone take 24 to 42 CPU-minutes each, and the loop bench needs about an hour of wall time at each corner.
 
 ## Getting started
 
