@@ -149,7 +149,7 @@ The CTR centring DAC is built on the branch ring-ctr-dac and kept off this tree 
 
 Ring bench runs of that branch (`ECPLL_CORNER=ss` and `ff python3 benches/ring.py`, schematic transistors) met cover, band overlap, reach, the drift rows (at least 9.2 % margin) and a largest CTR step of 0.240 %. They also showed why it is not merged yet:
 
-- At ss, Kvco/f falls to 0.342 /V at CTR 255 and VCTRL 0.42 V, and its spread at ss is 1.52 to 1. The 1:1 PMOS copy that feeds the VBN diode from VBP has too little drain-source voltage at 0.665 V and 125 C, so the NMOS half gains less with VCTRL. The fix is to feed VBN from its own DAC legs on VBM, or to cascode the copy.
+- At ss, Kvco/f falls to 0.342 /V at CTR 255 and VCTRL 0.42 V, and its spread at ss is 1.52 to 1. The 1:1 PMOS copy that feeds the VBN diode from VBP has too little drain-source voltage at 0.665 V and 125 C, so the NMOS half gains less with VCTRL. The fix is to feed VBN from its own DAC legs on VBM, or to cascode the copy. A second attempt on the branch fed VBN from its own DAC legs through a long-channel copy: Kvco/f at ss and CTR 255 rose to 0.373 /V, but the spread at ss is still 1.46 to 1, and at ff the long copy passes the DAC's full step, so the largest CTR step became 0.266 % against 0.25 % (ring bench at ss and ff on the branch).
 - The CTR range at VMID reaches only -19.7 to -22.8 % and +16.9 to +21.2 % over the corners, against the planned +-25 %. A linear 8-bit DAC cannot give +-25 % with every step under 0.25 %.
 - The operating point at -40 C needs a second set of guesses for the filtered gates, and no one set converged at every corner.
 - The loop and model benches have not run with it, and the ring bench would take about 157 CPU-minutes over three corners against 140.
