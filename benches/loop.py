@@ -341,17 +341,16 @@ def simulate(corner, folder):
     name, vdd = corner["name"], corner["vdd"]
     jobs = job_count(name)
     own = name in OWN_PROCESS_CORNERS and name in TEN_CYCLE_CORNERS and jobs >= 3
-    # at ff every run is on the longest chain of CI, so none of them is niced there
-    niced = ProcessPoolExecutor(max_workers=jobs, initializer=os.nice, initargs=(0 if own else NICE,))
-    with niced:
-        preset = band_preset(corner, folder, niced)
+    pool = ProcessPoolExecutor(max_workers=jobs, initializer=os.nice, initargs=(0 if own else NICE,))
+    with pool:
+        preset = band_preset(corner, folder, pool)
         cpu = dict(preset["cpu"])
 
         # the settling run needs no feedback edge time, so it starts beside the pre-run
         settle = ("loop_settle.sp", settle_values(preset["coeff"], preset["vlock"], preset["icp"], name),
                   folder / "settle", corner)
-        pre = niced.submit(prerun, (corner, folder / "prerun", preset["band"], preset["vlock"]))
-        settle_run = niced.submit(_job, settle) if own else None
+        pre = pool.submit(prerun, (corner, folder / "prerun", preset["band"], preset["vlock"]))
+        settle_run = pool.submit(_job, settle) if own else None
         first_edge, cpu["prerun"] = pre.result()
         preset["first_edge"] = first_edge
 
@@ -361,7 +360,7 @@ def simulate(corner, folder):
                                               first_edge, step, vdd, name), folder / run, corner)
                    for step, run in ((False, "ten"), (True, "ten_step"))]
         if own:
-            # the ten-cycle runs, each in its own un-niced process
+            # the ten-cycle runs, each in its own process
             with ProcessPoolExecutor(max_workers=len(ten)) as alone:
                 for job, used in zip(ten, alone.map(_job, ten)):
                     cpu[job[2].name] = used
@@ -369,7 +368,7 @@ def simulate(corner, folder):
         else:
             # longest first
             long_runs = ten + [settle]
-            for job, used in zip(long_runs, niced.map(_job, long_runs)):
+            for job, used in zip(long_runs, pool.map(_job, long_runs)):
                 cpu[job[2].name] = used
 
     # kept for --report
