@@ -114,3 +114,56 @@ def nearest_band(f035, target):
     if mid.ndim != 1 or mid.size < 1 or not np.all(np.isfinite(mid)):
         raise BandError("VMID frequencies must be a finite 1-D list")
     return int(np.argmin(np.abs(mid - target)))
+
+
+def nearest_code(codes, freqs, target):
+    """Of the measured codes, the one whose frequency is nearest target."""
+    codes = list(codes)
+    freqs = np.asarray(freqs, dtype=float)
+    if not codes or freqs.shape != (len(codes),) or not np.all(np.isfinite(freqs)):
+        raise BandError("need one finite frequency for each code")
+    return codes[int(np.argmin(np.abs(freqs - target)))]
+
+
+def ctr_response(f_low, f_high, i_low, i_high):
+    """How far the ring's frequency follows its starving current: d ln f / d ln I between two points."""
+    values = np.array([f_low, f_high, i_low, i_high], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BandError("frequencies and currents must be finite and positive")
+    if i_high == i_low:
+        raise BandError("the two currents must differ")
+    return float(np.log(f_high / f_low) / np.log(i_high / i_low))
+
+
+def ctr_steps_pct(currents, response):
+    """Largest and smallest step of the CTR DAC in percent of f, from the current at each code.
+
+    A smallest step at or below zero means the DAC is not monotonic."""
+    current = np.asarray(currents, dtype=float)
+    if current.ndim != 1 or current.size != 256:
+        raise BandError("need the current at each of the 256 CTR codes")
+    if not np.all(np.isfinite(current)) or np.any(current <= 0):
+        raise BandError("CTR currents must be finite and positive")
+    if not (np.isfinite(response) and response > 0):
+        raise BandError("the ring's response to its current must be positive")
+    steps = (current[1:] / current[:-1] - 1) * 100 * response
+    return float(np.max(steps)), float(np.min(steps))
+
+
+def ctr_range_pct(f_end, f_mid):
+    """Frequency at one CTR end against mid-scale, in percent."""
+    if not (np.isfinite(f_end) and np.isfinite(f_mid) and f_end > 0 and f_mid > 0):
+        raise BandError("frequencies must be finite and positive")
+    return float((f_end / f_mid - 1) * 100)
+
+
+def drift_margin_pct(f_ctr_low, f_ctr_high, target):
+    """Margin by which a band holds target over the CTR range, in percent of target.
+
+    f_ctr_low and f_ctr_high are the band's frequencies at VMID with CTR at 0 and 255."""
+    values = np.array([f_ctr_low, f_ctr_high, target], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BandError("frequencies must be finite and positive")
+    if not f_ctr_high > f_ctr_low:
+        raise BandError("the frequency at CTR 255 must be above that at CTR 0")
+    return float(min(f_ctr_high - target, target - f_ctr_low) / target * 100)

@@ -32,7 +32,25 @@ rctrl vsrc vctrl {200*rspread}
 cctrl vctrl 0 {1.3p*cspread}
 
 xbias iref 0 0 0 0 0 ipump iring vmid vdd 0 bias
-xring vctrl iring b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 t5 t6 t7 t8 ckr vddr 0 ring
+* centring code at mid-scale (128) through driver resistance
+vc0 cs0 0 0
+rc0 cs0 ctr0 {1k*rspread}
+vc1 cs1 0 0
+rc1 cs1 ctr1 {1k*rspread}
+vc2 cs2 0 0
+rc2 cs2 ctr2 {1k*rspread}
+vc3 cs3 0 0
+rc3 cs3 ctr3 {1k*rspread}
+vc4 cs4 0 0
+rc4 cs4 ctr4 {1k*rspread}
+vc5 cs5 0 0
+rc5 cs5 ctr5 {1k*rspread}
+vc6 cs6 0 0
+rc6 cs6 ctr6 {1k*rspread}
+vc7 cs7 0 {vdd}
+rc7 cs7 ctr7 {1k*rspread}
+
+xring vctrl iring b0 b1 b2 b3 b4 ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 ctr6 ctr7 t0 t1 t2 t3 t4 t5 t6 t7 t8 ckr vddr 0 ring
 xdiv ckr rstb nsel0 nsel1 fb vdd 0 divider
 * IPUMP is idle at code 0; a diode keeps the node defined
 Npumpd ipump ipump vdd vdd pmos_lvt l=20n nfin=4 nf=1 m=1

@@ -67,6 +67,23 @@ vchop chops 0 0
 rchop chops chop {1k*rspread}
 vclken clkens 0 {vdd}
 rclken clkens clken {1k*rspread}
+* centring code at mid-scale (128) through driver resistance
+vc0 cs0 0 0
+rc0 cs0 ctr0 {1k*rspread}
+vc1 cs1 0 0
+rc1 cs1 ctr1 {1k*rspread}
+vc2 cs2 0 0
+rc2 cs2 ctr2 {1k*rspread}
+vc3 cs3 0 0
+rc3 cs3 ctr3 {1k*rspread}
+vc4 cs4 0 0
+rc4 cs4 ctr4 {1k*rspread}
+vc5 cs5 0 0
+rc5 cs5 ctr5 {1k*rspread}
+vc6 cs6 0 0
+rc6 cs6 ctr6 {1k*rspread}
+vc7 cs7 0 {vdd}
+rc7 cs7 ctr7 {1k*rspread}
 vpreset presets 0 0
 rpreset presets preset {1k*rspread}
 vpresetb presetbs 0 {vdd}
@@ -74,6 +91,7 @@ rpresetb presetbs presetb {1k*rspread}
 
 xa ref rstb iref b0 b1 b2 b3 b4 nsel0 nsel1 icp0 icp1 icp2 icp3 icp4
 + trim0 trim1 trim2 trim3 trim4 trim5 preset presetb chop clken
++ ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 ctr6 ctr7
 + clkout fb ckr perr dhi vctrl
 + vdda vddr vddd vddc vddo 0 ecpll_analog
 cload clkout 0 50f

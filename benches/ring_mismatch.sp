@@ -1,6 +1,7 @@
 ring stage and tap buffer edge delay under threshold mismatch
 .include header.spice
 .include cells.spice
+.include blocks/ring.sp
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -9,7 +10,15 @@ Nref bref bref 0 0 nmos_lvt l=40n nfin=4 nf=1 m=2
 Nsink iring bref 0 0 nmos_lvt l=40n nfin=4 nf=1 m=2
 Cref bref 0 {0.15f*wire*cspread}
 Vctrl vctrl 0 {@VCTRL@}
-Xvi vctrl iring vbp vbn vdd 0 ring_vi
+Vc7 ctr7 0 {vdd}
+Vc0 ctr0 0 0
+Vc1 ctr1 0 0
+Vc2 ctr2 0 0
+Vc3 ctr3 0 0
+Vc4 ctr4 0 0
+Vc5 ctr5 0 0
+Vc6 ctr6 0 0
+Xbias vctrl iring ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 ctr6 ctr7 vbp vbn vdd 0 ring_bias $ CTR at mid-scale
 
 * band code
 Vb0 b0 0 {@B0@*vdd}

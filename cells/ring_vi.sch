@@ -4,37 +4,35 @@ K {}
 V {}
 S {}
 E {}
-T {Ring bias and V-to-I: VBN carries a fixed part, a part that rises with VDD, and the difference of two degenerated converters} -300 -460 0 0 0.35 0.35 {}
-T {The VDD part (R3) lowers the gain where the switches are strong (ff, high VDD), so Kvco/f holds over corners.} -300 -420 0 0 0.2 0.2 {}
+T {Ring V-to-I: the master diode VBM carries a filtered fixed part, a part that rises with VDD, and the difference of two degenerated converters} -300 -460 0 0 0.35 0.35 {}
+T {The CTR DAC copies VBM, so all three parts scale with CTR. The VDD part (R3) lowers the gain where the switches are strong (ff, high VDD).} -300 -420 0 0 0.2 0.2 {}
 N -300 -300 20 -300 {lab=VDD}
 N 20 -300 220 -300 {lab=VDD}
 N 220 -300 420 -300 {lab=VDD}
 N 420 -300 620 -300 {lab=VDD}
 N 620 -300 820 -300 {lab=VDD}
 N 820 -300 1220 -300 {lab=VDD}
-N 1220 -300 1420 -300 {lab=VDD}
 N 20 -300 20 -230 {lab=VDD}
 N 220 -300 220 -230 {lab=VDD}
 N 420 -300 420 -230 {lab=VDD}
 N 620 -300 620 -230 {lab=VDD}
 N 820 -300 820 -260 {lab=VDD}
 N 1220 -300 1220 -130 {lab=VDD}
-N 1420 -300 1420 -130 {lab=VDD}
 N -300 300 1020 300 {lab=VSS}
 N 1020 300 1220 300 {lab=VSS}
-N 1220 300 1420 300 {lab=VSS}
 N 1020 230 1020 300 {lab=VSS}
 N 1220 230 1220 300 {lab=VSS}
-N 1420 230 1420 300 {lab=VSS}
 N -300 -150 -40 -150 {lab=IRING}
 N -40 -150 20 -150 {lab=IRING}
 N 20 -170 20 -150 {lab=IRING}
 N -40 -200 -40 -150 {lab=IRING}
 N -40 -200 -20 -200 {lab=IRING}
-N 20 -150 160 -150 {lab=IRING}
-N 160 -150 160 -200 {lab=IRING}
-N 160 -200 180 -200 {lab=IRING}
-N 220 -170 220 100 {lab=VBN}
+N 20 -150 60 -150 {lab=IRING}
+N 120 -150 160 -150 {lab=FX}
+N 120 -150 120 -130 {lab=FX}
+N 160 -150 160 -200 {lab=FX}
+N 160 -200 180 -200 {lab=FX}
+N 220 -170 220 100 {lab=VBM}
 N 420 -170 420 -150 {lab=DN}
 N 420 -150 420 -130 {lab=DN}
 N 420 -150 360 -150 {lab=DN}
@@ -45,7 +43,7 @@ N 480 -150 540 -150 {lab=DN}
 N 540 -150 540 -200 {lab=DN}
 N 540 -200 580 -200 {lab=DN}
 N 420 -70 480 -70 {lab=SN}
-N 620 -170 620 100 {lab=VBN}
+N 620 -170 620 100 {lab=VBM}
 N -300 -100 340 -100 {lab=VCTRL}
 N 340 -100 380 -100 {lab=VCTRL}
 N 340 -100 340 -270 {lab=VCTRL}
@@ -61,38 +59,32 @@ N 760 -125 760 -80 {lab=DP}
 N 760 -80 780 -80 {lab=DP}
 N 760 -80 760 200 {lab=DP}
 N 760 200 980 200 {lab=DP}
-N 1020 170 1020 100 {lab=VBN}
-N 220 100 620 100 {lab=VBN}
-N 620 100 1020 100 {lab=VBN}
-N 1020 100 1220 100 {lab=VBN}
-N 1220 100 1360 100 {lab=VBN}
-N 1360 100 1600 100 {lab=VBN}
-N 1220 -70 1220 100 {lab=VBN}
-N 1220 170 1220 140 {lab=VBN}
-N 1220 140 1220 100 {lab=VBN}
-N 1220 140 1160 140 {lab=VBN}
-N 1160 140 1160 200 {lab=VBN}
-N 1160 200 1180 200 {lab=VBN}
-N 1360 100 1360 200 {lab=VBN}
-N 1360 200 1380 200 {lab=VBN}
-N 1420 170 1420 0 {lab=VBP}
-N 1420 0 1420 -70 {lab=VBP}
-N 1420 0 1340 0 {lab=VBP}
-N 1340 0 1340 -100 {lab=VBP}
-N 1340 -100 1380 -100 {lab=VBP}
-N 1420 0 1600 0 {lab=VBP}
+N 1020 170 1020 100 {lab=VBM}
+N 220 100 620 100 {lab=VBM}
+N 620 100 1020 100 {lab=VBM}
+N 1020 100 1220 100 {lab=VBM}
+N 1220 100 1600 100 {lab=VBM}
+N 1220 -70 1220 100 {lab=VBM}
+N 1220 170 1220 140 {lab=VBM}
+N 1220 140 1220 100 {lab=VBM}
+N 1220 140 1160 140 {lab=VBM}
+N 1160 140 1160 200 {lab=VBM}
+N 1160 200 1180 200 {lab=VBM}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=VCTRL}
 C {iopin.sym} -300 -150 2 0 {name=p2 lab=IRING}
-C {opin.sym} 1600 0 0 0 {name=p3 lab=VBP}
-C {opin.sym} 1600 100 0 0 {name=p4 lab=VBN}
-C {iopin.sym} -300 -300 2 0 {name=p5 lab=VDD}
-C {iopin.sym} -300 300 2 0 {name=p6 lab=VSS}
-C {asap7/pfet.sym} 0 -200 2 1 {name=N1 model=pmos_lvt l=40n nfin=4 nf=1 m=4}
+C {opin.sym} 1600 100 0 0 {name=p3 lab=VBM}
+C {iopin.sym} -300 -300 2 0 {name=p4 lab=VDD}
+C {iopin.sym} -300 300 2 0 {name=p5 lab=VSS}
+C {asap7/pfet.sym} 0 -200 2 1 {name=N1 model=pmos_lvt l=160n nfin=4 nf=1 m=4}
 C {lab_pin.sym} 20 -200 2 0 {name=l1 lab=VDD}
-T {16 fins: holds IRING near 0.39 V for the bias sink} -260 -250 0 0 0.18 0.18 {}
-C {asap7/pfet.sym} 200 -200 2 1 {name=N2 model=pmos_lvt l=40n nfin=4 nf=1 m=11}
+T {16 fins, 160n: low gm/I, so N2 adds little noise} -260 -250 0 0 0.18 0.18 {}
+C {res.sym} 90 -150 1 0 {name=R4 value=\{1.1meg*rspread\} m=1}
+T {R4 C5: 6.6 us, filters the bias generator's noise} 40 -120 0 0 0.18 0.18 {}
+C {capa.sym} 120 -100 0 0 {name=C5 value=\{6p*cspread\} m=1}
+C {lab_pin.sym} 120 -70 0 0 {name=l18 lab=VDD}
+C {asap7/pfet.sym} 200 -200 2 1 {name=N2 model=pmos_lvt l=160n nfin=4 nf=1 m=12}
 C {lab_pin.sym} 220 -200 2 0 {name=l2 lab=VDD}
-T {fixed part, 2.75 x IRING} 240 -250 0 0 0.18 0.18 {}
+T {fixed part, 3 x IRING} 240 -250 0 0 0.18 0.18 {}
 C {asap7/pfet.sym} 400 -200 2 1 {name=N4 model=pmos_lvt l=40n nfin=4 nf=1 m=2}
 C {lab_pin.sym} 420 -200 2 0 {name=l3 lab=VDD}
 T {diode of the rising half} 440 -250 0 0 0.18 0.18 {}
@@ -108,7 +100,7 @@ C {capa.sym} 480 -40 0 0 {name=C1 value=\{0.15f*wire*cspread\} m=1}
 C {lab_pin.sym} 480 -10 0 0 {name=l7 lab=VSS}
 C {asap7/pfet.sym} 600 -200 2 1 {name=N5 model=pmos_lvt l=40n nfin=4 nf=1 m=2}
 C {lab_pin.sym} 620 -200 2 0 {name=l8 lab=VDD}
-T {adds the rising half to VBN} 640 -250 0 0 0.18 0.18 {}
+T {adds the rising half to VBM} 640 -250 0 0 0.18 0.18 {}
 C {res.sym} 820 -230 0 0 {name=R2 value=\{26k*rspread\} m=1}
 T {sets the gain with R1, tracks IREF} 860 -270 0 0 0.18 0.18 {}
 C {asap7/pfet.sym} 800 -170 2 1 {name=N6 model=pmos_lvt l=40n nfin=4 nf=1 m=32}
@@ -124,15 +116,9 @@ C {capa.sym} 880 -95 0 0 {name=C4 value=\{0.15f*wire*cspread\} m=1}
 C {lab_pin.sym} 880 -65 0 0 {name=l13 lab=VSS}
 C {asap7/nfet.sym} 1000 200 0 0 {name=N8 model=nmos_lvt l=40n nfin=4 nf=1 m=2}
 C {lab_pin.sym} 1020 200 2 0 {name=l14 lab=VSS}
-T {takes the falling half from VBN} 900 240 0 0 0.18 0.18 {}
+T {takes the falling half from VBM} 900 240 0 0 0.18 0.18 {}
 C {res.sym} 1220 -100 0 0 {name=R3 value=\{8.2k*rspread\} m=1}
-T {VDD part: about 36 uA at tt, 27 uA at ss, 50 uA at ff} 1240 -160 0 0 0.18 0.18 {}
-C {asap7/nfet.sym} 1200 200 0 0 {name=N9 model=nmos_lvt l=40n nfin=4 nf=1 m=4}
+T {VDD part: about 40 uA at tt} 1240 -160 0 0 0.18 0.18 {}
+C {asap7/nfet.sym} 1200 200 0 0 {name=N9 model=nmos_lvt l=1u nfin=4 nf=1 m=65}
 C {lab_pin.sym} 1220 200 2 0 {name=l15 lab=VSS}
-T {1:48 reference of the starve NMOS} 1100 250 0 0 0.18 0.18 {}
-C {asap7/nfet.sym} 1400 200 0 0 {name=N10 model=nmos_lvt l=40n nfin=4 nf=1 m=4}
-C {lab_pin.sym} 1420 200 2 0 {name=l16 lab=VSS}
-T {copies VBN to the PMOS side} 1440 230 0 0 0.18 0.18 {}
-C {asap7/pfet.sym} 1400 -100 2 1 {name=N11 model=pmos_lvt l=40n nfin=4 nf=1 m=4}
-C {lab_pin.sym} 1420 -100 2 0 {name=l17 lab=VDD}
-T {1:48 reference of the starve PMOS} 1440 -150 0 0 0.18 0.18 {}
+T {260 fins, 1u: same density as the DAC legs, long for low gm/I} 1100 250 0 0 0.18 0.18 {}

@@ -152,3 +152,69 @@ def test_nearest_band_either_order():
     assert bands.nearest_band(MID[::-1], 530.0) == 1
     assert bands.nearest_band(MID, 610.0) == 0
     assert bands.nearest_band(MID[::-1], 610.0) == 2
+
+
+def test_nearest_code_of_measured_codes():
+    assert bands.nearest_code([12, 11, 10], [480.0, 495.0, 512.0], 500.0) == 11
+    assert bands.nearest_code([10, 11, 12], [512.0, 495.0, 480.0], 510.0) == 10
+    with pytest.raises(bands.BandError):
+        bands.nearest_code([10, 11], [512.0], 500.0)
+
+
+def test_ctr_response_known_answer():
+    # f rises by 20 % for 44 % more current: ln 1.2 / ln 1.44 = 0.5
+    assert bands.ctr_response(400.0, 480.0, 1.0, 1.44) == pytest.approx(0.5, abs=1e-12)
+    # either order of the two points gives the same response
+    assert bands.ctr_response(480.0, 400.0, 1.44, 1.0) == pytest.approx(0.5, abs=1e-12)
+    with pytest.raises(bands.BandError):
+        bands.ctr_response(400.0, 484.0, 1.0, 1.0)
+    with pytest.raises(bands.BandError):
+        bands.ctr_response(400.0, float("nan"), 1.0, 1.44)
+
+
+def test_ctr_steps_linear_dac():
+    # 392 + code LSB: the largest step is 1/392 at code 0, the smallest 1/646 at the top
+    current = (392 + np.arange(256)) * 1e-6
+    largest, smallest = bands.ctr_steps_pct(current, 0.8)
+    assert largest == pytest.approx(100 / 392 * 0.8, rel=1e-9)
+    assert smallest == pytest.approx(100 / 646 * 0.8, rel=1e-9)
+
+
+def test_ctr_steps_catch_a_backward_step():
+    current = (392 + np.arange(256)) * 1e-6
+    current[128] = current[126]
+    largest, smallest = bands.ctr_steps_pct(current, 1.0)
+    assert smallest < 0
+    assert largest == pytest.approx((current[129] / current[128] - 1) * 100, rel=1e-9)
+
+
+def test_ctr_steps_garbled_input_fails():
+    with pytest.raises(bands.BandError):
+        bands.ctr_steps_pct(np.ones(255), 1.0)
+    current = np.ones(256)
+    current[7] = np.nan
+    with pytest.raises(bands.BandError):
+        bands.ctr_steps_pct(current, 1.0)
+    with pytest.raises(bands.BandError):
+        bands.ctr_steps_pct(np.arange(1, 257.0), -0.5)
+
+
+def test_ctr_range_sign():
+    assert bands.ctr_range_pct(375.0, 500.0) == pytest.approx(-25.0, abs=1e-12)
+    assert bands.ctr_range_pct(625.0, 500.0) == pytest.approx(25.0, abs=1e-12)
+
+
+def test_drift_margin_takes_the_nearer_end():
+    # 500 MHz inside 380 to 610 MHz: margins 110 and 120, so 22 %
+    assert bands.drift_margin_pct(380.0, 610.0, 500.0) == pytest.approx(22.0, abs=1e-12)
+    assert bands.drift_margin_pct(390.0, 610.0, 500.0) == pytest.approx(22.0, abs=1e-12)
+    assert bands.drift_margin_pct(380.0, 590.0, 500.0) == pytest.approx(18.0, abs=1e-12)
+    # out of reach is negative
+    assert bands.drift_margin_pct(520.0, 700.0, 500.0) == pytest.approx(-4.0, abs=1e-12)
+
+
+def test_drift_margin_swapped_ends_fail():
+    with pytest.raises(bands.BandError):
+        bands.drift_margin_pct(610.0, 380.0, 500.0)
+    with pytest.raises(bands.BandError):
+        bands.drift_margin_pct(float("nan"), 610.0, 500.0)

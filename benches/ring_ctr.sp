@@ -1,0 +1,48 @@
+ring centring DAC, operating point of the ring's bias at every CTR code
+.include header.spice
+.include cells.spice
+.include blocks/ring.sp
+
+* supply and bias as in the ring deck
+Vdd vdd 0 {vdd}
+Iref vdd bref {20u/rspread}
+Nref bref bref 0 0 nmos_lvt l=40n nfin=4 nf=1 m=2
+Nsink iring bref 0 0 nmos_lvt l=40n nfin=4 nf=1 m=2
+Vctrl vctrl 0 @VCTRL@
+* CTR bits from one swept code, each through driver resistance
+Vcode code 0 0
+Bc0 cs0 0 V = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+Rc0 cs0 ctr0 {1k*rspread}
+Bc1 cs1 0 V = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+Rc1 cs1 ctr1 {1k*rspread}
+Bc2 cs2 0 V = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+Rc2 cs2 ctr2 {1k*rspread}
+Bc3 cs3 0 V = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+Rc3 cs3 ctr3 {1k*rspread}
+Bc4 cs4 0 V = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+Rc4 cs4 ctr4 {1k*rspread}
+Bc5 cs5 0 V = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+Rc5 cs5 ctr5 {1k*rspread}
+Bc6 cs6 0 V = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+Rc6 cs6 ctr6 {1k*rspread}
+Bc7 cs7 0 V = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
+Rc7 cs7 ctr7 {1k*rspread}
+
+Xbias vctrl iring ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 ctr6 ctr7 vbp vbn vdd 0 ring_bias
+
+* one starve device of each kind on the bias lines, drains at VDD/2, reads the stage current
+Nsn sn vbn 0 0 nmos_lvt l=40n nfin=4 nf=1 m=192
+Vsn hdd sn 0
+Nsp sp vbp vdd vdd pmos_lvt l=40n nfin=4 nf=1 m=192
+Vsp sp hss 0
+Vh hdd 0 {vdd/2}
+Vl hss 0 {vdd/2}
+
+.nodeset v(iring)=0.35 v(xbias.vbm)=0.37 v(vbn)=0.37 v(vbp)=0.29 v(bref)=0.3
+.options rshunt=1e9 itl1=1000 itl2=1000
+.control
+dc vcode 0 255 1
+wrdata ring_ctr.txt i(vsn) i(vsp)
+echo ECPLL_RUN_FINISHED
+.endc
+.end
