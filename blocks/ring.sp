@@ -1,36 +1,5 @@
 * ecpll ring oscillator
 
-* bias lines of the nine stages
-.subckt ring_bias VCTRL IRING CTR0 CTR1 CTR2 CTR3 CTR4 CTR5 CTR6 CTR7 VBP VBN VDD VSS
-* The DAC copies the master VBM, so CTR scales the fine part with the rest and Kvco/f holds.
-Xvi VCTRL IRING VBM VDD VSS ring_vi $ master VBM, all parts of the bias current
-Xdec CTR6 CTR7 TH1 TH3 VDD VSS ring_ctrdec $ upper two bits to three thermometer units
-Xf0 CTR0 G0 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf1 CTR1 G1 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf2 CTR2 G2 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf3 CTR3 G3 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf4 CTR4 G4 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf5 CTR5 G5 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf6 TH1 G6 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf7 CTR7 G7 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf8 TH3 G8 VSS ring_ctrlpf $ one low-pass a DAC line
-Xdac VBM G0 G1 G2 G3 G4 G5 G6 G7 G8 VBP VBN VDD VSS ring_ctrdac $ 392 + CTR LSB, 520 at mid-scale
-
-* wire loads
-CwVBM VBM VSS {0.15f*wire*cspread}
-CwTH1 TH1 VSS {0.15f*wire*cspread}
-CwTH3 TH3 VSS {0.15f*wire*cspread}
-CwG0 G0 VSS {0.15f*wire*cspread}
-CwG1 G1 VSS {0.15f*wire*cspread}
-CwG2 G2 VSS {0.15f*wire*cspread}
-CwG3 G3 VSS {0.15f*wire*cspread}
-CwG4 G4 VSS {0.15f*wire*cspread}
-CwG5 G5 VSS {0.15f*wire*cspread}
-CwG6 G6 VSS {0.15f*wire*cspread}
-CwG7 G7 VSS {0.15f*wire*cspread}
-CwG8 G8 VSS {0.15f*wire*cspread}
-.ends ring_bias
-
 .subckt ring VCTRL IRING B0 B1 B2 B3 B4 CTR0 CTR1 CTR2 CTR3 CTR4 CTR5 CTR6 CTR7 T0 T1 T2 T3 T4 T5 T6 T7 T8 CKDIV VDD VSS
 
 * bias, V-to-I and centring DAC
@@ -99,3 +68,34 @@ CwD6 D6 VSS {0.15f*wire*cspread}
 CwD7 D7 VSS {0.15f*wire*cspread}
 CwD8 D8 VSS {0.15f*wire*cspread}
 .ends ring
+
+* bias lines of the nine stages
+.subckt ring_bias VCTRL IRING CTR0 CTR1 CTR2 CTR3 CTR4 CTR5 CTR6 CTR7 VBP VBN VDD VSS
+* The DAC copies the master VBM, so CTR scales the fine part with the rest and Kvco/f holds.
+Xvi VCTRL IRING VBM VDD VSS ring_vi $ master VBM, all parts of the bias current
+Xdec CTR6 CTR7 TH1 TH3 VDD VSS ring_ctrdec $ upper two bits to three thermometer units
+Xf0 CTR0 G0 VSS ring_ctrlpf $ one low-pass a DAC line
+Xf1 CTR1 G1 VSS ring_ctrlpf $ one low-pass a DAC line
+Xf2 CTR2 G2 VSS ring_ctrlpf $ one low-pass a DAC line
+Xf3 CTR3 G3 VSS ring_ctrlpf $ one low-pass a DAC line
+Xf4 CTR4 G4 VSS ring_ctrlpf $ one low-pass a DAC line
+Xf5 CTR5 G5 VSS ring_ctrlpf $ one low-pass a DAC line
+Xf6 TH1 G6 VSS ring_ctrlpf $ one low-pass a DAC line
+Xf7 CTR7 G7 VSS ring_ctrlpf $ one low-pass a DAC line
+Xf8 TH3 G8 VSS ring_ctrlpf $ one low-pass a DAC line
+Xdac VBM G0 G1 G2 G3 G4 G5 G6 G7 G8 VBP VBN VDD VSS ring_ctrdac $ 392 + CTR LSB, 520 at mid-scale
+
+* wire loads
+CwVBM VBM VSS {0.15f*wire*cspread}
+CwTH1 TH1 VSS {0.15f*wire*cspread}
+CwTH3 TH3 VSS {0.15f*wire*cspread}
+CwG0 G0 VSS {0.15f*wire*cspread}
+CwG1 G1 VSS {0.15f*wire*cspread}
+CwG2 G2 VSS {0.15f*wire*cspread}
+CwG3 G3 VSS {0.15f*wire*cspread}
+CwG4 G4 VSS {0.15f*wire*cspread}
+CwG5 G5 VSS {0.15f*wire*cspread}
+CwG6 G6 VSS {0.15f*wire*cspread}
+CwG7 G7 VSS {0.15f*wire*cspread}
+CwG8 G8 VSS {0.15f*wire*cspread}
+.ends ring_bias

@@ -1,31 +1,50 @@
 # Ring
 
-The ring is nine identical current-starved inverters (`ring_stage`) in a loop, with no NAND stage. Each stage is a starve PMOS, a switch pair and a starve NMOS in one stack, so both edges of every node are set by a starved current. The starve gates hang on two bias lines, VBP and VBN, made by `ring_vi` for all nine stages. Every stage output (ring node k) carries a fixed capacitor of 590 fF, a 5-bit binary bank of 68 fF units switched to VSS by B0 to B4, and two identical tap buffers (`ring_tap`). The hand-written block is blocks/ring.sp.
+The ring is nine identical current-starved inverters (`ring_stage`) in a loop, with no NAND stage. Each stage is a starve PMOS, a switch pair and a starve NMOS in one stack, so both edges of every node are set by a starved current. The starve gates hang on two bias lines, VBP and VBN, made once for all nine stages by `ring_bias` (the V-to-I `ring_vi`, the CTR centring DAC `ring_ctrdac` with its decoder `ring_ctrdec` and nine line filters `ring_ctrlpf`). Every stage output (ring node k) carries a fixed capacitor of 590 fF, a 5-bit binary bank of 68 fF units switched to VSS by B0 to B4, and two identical tap buffers (`ring_tap`). The hand-written block is blocks/ring.sp.
 
 | Port | Direction | Function |
 |---|---|---|
 | VCTRL | in | loop filter voltage, 0.20 to 0.50 V, frequency rises with it |
 | IRING | in | the bias block sinks 20 uA from the diode-connected PMOS on this pin |
 | B0 to B4 | in | band code (B0 is the LSB), code 0 has no bank capacitor and is fastest |
+| CTR0 to CTR7 | in | centring code (CTR0 is the LSB), frequency rises with it, mid-scale is 128 |
 | T0 to T8 | out | tap buffer outputs in phase with ring nodes 0 to 8, one per combiner input pair |
 | CKDIV | out | second buffer on node 0, to the divider clock and the band counter |
 | VDD, VSS | supply | 0.7 V and ground |
 
 ## Bias and V-to-I
 
-VBN is the diode of a 1:48 mirror into each starve NMOS, and a 1:1 copy of its current sets VBP for the starve PMOS. The VBN diode current has three parts.
+Every part of the starving current is first summed in one master diode, VBM (`ring_vi`, N9). The CTR DAC then copies VBM into the VBP diode with a gain of 392 + CTR over 260, and the VBN diode takes a 1:1 PMOS copy of VBP. Each diode carries twice the current of the earlier ring and is 32 fins, so each starve device (768 fins) mirrors it by 24. Because the DAC multiplies the whole master current, the fixed part, the supply part and the fine part all scale with CTR together, and Kvco/f does not move with CTR to first order.
 
-| Part | Source | tt | ss | ff |
-|---|---|---|---|---|
-| Fixed | 2.75 x IRING through a PMOS mirror (N2) | 55 uA | 48 uA | 65 uA |
-| Supply part | R3 = 8.2 kohm from VDD to VBN | 36 uA | 27 uA | 50 uA |
-| Fine | rising half less falling half, each through a 1:1 mirror | 0 near VMID, +-13 % of the total over 0.28 to 0.42 V | | |
+| Part of the master current | Source | tt |
+|---|---|---|
+| Fixed | 3 x IRING through a PMOS mirror (N2) whose gate is filtered by R4 and C5 | 60 uA |
+| Supply part | R3 = 8.2 kohm from VDD to VBM | 38 uA |
+| Fine | rising half less falling half, each through a 1:1 mirror | 0 near VMID, +-13 % of the total over 0.28 to 0.42 V |
 
 The fine part is a complementary pair of degenerated converters. An NMOS (64 fins) with 26 kohm to VSS adds current that rises with VCTRL, and a PMOS (128 fins) with 26 kohm to VDD removes current that falls with VCTRL. The two cancel near VDD/2. Each half keeps the slope up where the other fades, so the sum is nearly linear over the centring window. The PMOS half is twice the NMOS because it fades first at the top of the window at 0.665 V and -40 C.
 
 IRING follows IREF, which comes from a bandgap voltage across a resistor of the same kind, and every resistor here is {R*rspread}, so the fixed part, the supply part and the slope all scale together and Kvco/f does not move with the resistor spread.
 
-The supply part is there for the corners. The frequency of a starved stage follows its current only as far as the switches let it. With weak switches (ss, 0.665 V) the ring follows about 0.8 of a relative change of its current, with strong switches (ff, 0.735 V) about 0.97 (design runs of band 9). The supply part grows with VDD less the VBN diode voltage, which is largest exactly where the switches are strongest, so the fine part is a smaller share of the total there. Without it Kvco/f came out 1.43 times higher at ff than at ss in the design runs (see the attempts below).
+The supply part is there for the corners. The frequency of a starved stage follows its current only as far as the switches let it. With weak switches (ss, 0.665 V) the ring follows about 0.8 of a relative change of its current, with strong switches (ff, 0.735 V) about 0.97 (design runs of band 9). The supply part grows with VDD, which is largest exactly where the switches are strongest, so the fine part is a smaller share of the total there. Without it Kvco/f came out 1.43 times higher at ff than at ss in the design runs (see the attempts below).
+
+The master diode and the DAC legs are l = 1 um. The DAC's LSB is one fin, so the master needs 260 fins for a gain of 2 at mid-scale, and at 0.35 uA a fin the long channel keeps gm/I low (less noise) and VBM near 0.38 V, where the converters and R3 were designed. N1 and N2 are l = 160 nm for the same reason, which leaves IRING at about 0.31 V, still inside the bias sink's range.
+
+## Centring DAC
+
+The DAC (`ring_ctrdac`) is a set of NMOS legs on VBM, each a mirror device (l = 1 um, one fin per LSB) under a switch, all summed into the VBP diode.
+
+| Leg | Weight (LSB) | Switch gate |
+|---|---|---|
+| Fixed | 392 | VDD |
+| CTR0 to CTR5 | 1, 2, 4, 8, 16, 32 | filtered CTR0 to CTR5 |
+| Unit 1 | 64 | filtered TH1 = CTR6 or CTR7 |
+| Unit 2 | 64 | filtered CTR7 |
+| Unit 3 | 64 | filtered TH3 = CTR6 and CTR7 |
+
+The upper two bits are thermometer-coded by `ring_ctrdec`, so the largest carry (63 to 64, 127 to 128, 191 to 192) switches one unit on and the binary legs off, never a binary weight against its sum. The weights give 392 to 647 LSB against 520 at mid-scale, -24.6 % to +24.4 % of the current. The largest relative step is 1/392 of the current at CTR 0, which the ring turns into a little less in frequency because it follows its current by 0.8 to 0.97.
+
+Each switch gate comes through its own RC low-pass (`ring_ctrlpf`, 3.3 Mohm and 2 pF, 6.6 us at nominal passives and 5.05 us at the low passive corner). The DAC sits after the low-pass, not in front of it, because a filter between VBM and the stages would put a pole in the VCTRL path. A CTR step therefore reaches the ring as the slow turn-on of one switch. The nine 2 pF capacitors and the 6 pF of C5 add up to 24 pF, about 1600 um2 as MOS capacitors at roughly 15 fF/um2, a little over half the area of the loop filter's 42 pF.
 
 ## Stage sizes
 
