@@ -60,6 +60,13 @@ MARGIN = 1.3
 RETRY_STRETCH = 1.6
 RSHUNT = ("1e9", "1e8")
 
+# The operating point at -40 C converges from one guess of the bias lines at ff and ss and
+# only from another at tt, so the last retry swaps the deck's guess for the second one.
+BIAS_GUESS = (".nodeset v(bref)=0.3 v(iring)=0.32 v(xring.xbias.vbm)=0.39 v(xring.vbn)=0.38 "
+              "v(xring.vbp)=0.30 v(xring.xbias.xvi.net1)=0.32",
+              ".nodeset v(bref)=0.3 v(iring)=0.33 v(xring.xbias.vbm)=0.40 v(xring.vbn)=0.37 "
+              "v(xring.vbp)=0.32 v(xring.xbias.xvi.net1)=0.33")
+
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
@@ -113,7 +120,7 @@ def step_limit(corner):
     return STEP.get(corner["name"], "2p")
 
 
-def run_levels(job, stretch=1.0, rshunt=RSHUNT[0]):
+def run_levels(job, stretch=1.0, rshunt=RSHUNT[0], guess=0):
     code, plan, corner, folder = job
     windows, points, code_points = level_windows(plan, code, corner["name"], stretch)
     values = band_sources(code_points, corner["vdd"])
@@ -122,7 +129,9 @@ def run_levels(job, stretch=1.0, rshunt=RSHUNT[0]):
     values.update(VCTRL_PWL=" ".join(f"{t:.4e} {v}" for t, v in points),
                   TSTOP=f"{windows[-1][2]:.4e}", STEP=step_limit(corner), RSHUNT=rshunt)
     deck = spice.fill((spice.ROOT / "benches" / "ring_osc.sp").read_text(), values)
-    spice.run(deck, folder, corner)
+    if BIAS_GUESS[0] not in deck:
+        raise spice.SimError("ring_osc.sp no longer holds the first bias guess")
+    spice.run(deck.replace(BIAS_GUESS[0], BIAS_GUESS[guess]), folder, corner)
 
     data = measure.read_wrdata(folder / "ring_osc.txt", TAPS + ["idd", "vctrl"])
     t = data["time"]
@@ -150,6 +159,12 @@ def run_safe(job):
         return f"band {job[0]} failed: {exc}"
     try:
         return run_levels(job, RETRY_STRETCH, RSHUNT[1])
+    except (spice.SimError, bands.BandError) as exc:
+        log(f"band {job[0]} run with the second bias guess: {str(exc).splitlines()[-1]}")
+    except measure.MeasureError as exc:
+        return f"band {job[0]} failed: {exc}"
+    try:
+        return run_levels(job, RETRY_STRETCH, RSHUNT[1], guess=1)
     except (spice.SimError, bands.BandError, measure.MeasureError) as exc:
         return f"band {job[0]} failed: {exc}"
 

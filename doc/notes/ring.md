@@ -46,6 +46,20 @@ The upper two bits are thermometer-coded by `ring_ctrdec`, so the largest carry 
 
 Each switch gate comes through its own RC low-pass (`ring_ctrlpf`, 3.3 Mohm and 2 pF, 6.6 us at nominal passives and 5.05 us at the low passive corner). The DAC sits after the low-pass, not in front of it, because a filter between VBM and the stages would put a pole in the VCTRL path. A CTR step therefore reaches the ring as the slow turn-on of one switch. The nine 2 pF capacitors and the 6 pF of C5 add up to 24 pF, about 1600 um2 as MOS capacitors at roughly 15 fF/um2, a little over half the area of the loop filter's 42 pF.
 
+## Bias noise
+
+Every starve device mirrors the same two bias lines, so any noise current in the bias moves all nine stages at once, and in the model bench it is the largest source of jitter by far. The model bench measures it as the noise at VBN and VBP referred to VCTRL (benches/model_ringnoise.sp). In the earlier ring nearly 90 % of that noise (at 1 MHz, per-device contributions of ngspice .noise at tt) came from ahead of the V-to-I: the bench's own IREF mirror, the bias block's mirrors, and N1 and N2. The VBN diode gave 10 % and the converters and resistors a few percent.
+
+The fixed part now passes R4 and C5 (6.6 us), which removes the IREF and bias-block noise above about 25 kHz. The DAC lines have their own filters. What is left is the noise of everything after the filters, which the filters cannot reach without a pole in the VCTRL path: the master diode N9, the fixed leg, N2, the VBP and VBN diodes and the VBN copy, and the converters. The diodes carry twice the former current for lower relative noise. At 1 MHz the bias noise referred to VCTRL fell from 222 to 140 nV/rtHz at VBN and is 112 nV/rtHz at VBP. The largest parts now are the VBN diode (20 %), the master diode (16 %), the VBN copy (16 %), the VBP diode (13 %), N2 (9 %) and the fixed leg (8 %). The three diodes at l = 40 nm are about 40 % flicker at 1 MHz, the rest mostly thermal.
+
+| Attempt | What was changed | jitter_ps | jitter_bias_ps | Power at tt |
+|---|---|---|---|---|
+| 1 | the reworked ring before the DAC (IRING mirrored by 2.75 into VBN, 1:48 into the stages) | 17.54 | 17.44 | 4.06 mW |
+| 2 | the present ring: filtered fixed part and DAC lines, master diode at l = 1 um, diodes at twice the current (1:24) | 8.96 | 8.78 | @POWER_TT@ |
+| 3 | attempt 2 with the VBP and VBN diodes at three times the former current (1:16), master 172 fins, R3 7 kohm | @TRY3@ | @TRY3B@ | about 0.09 mW more than attempt 2 |
+
+The jitter figures are model estimates from the model bench at tt (`ECPLL_CORNER=tt ECPLL_JOBS=4 python3 benches/model_bench.py`), which takes the ring's sensitivity from its impulse response and the device noise from ngspice .noise at the cycle's bias points. The rest of the budget at tt is unchanged: ring devices 0.73 ps, pump 1.39 ps, filter 0.87 ps and reference 0.16 ps in attempt 2 (0.75, 1.46, 0.91 and 0.17 ps before). Attempt 3 was a model-bench run only, from a copy of the cells with the three changes, and was not run on the ring bench.
+
 ## Stage sizes
 
 The starve devices are 768 fins at l = 40n. The long channel is for flicker noise, and the width is set by edge matching. The switch pair is 1728 fins each at l = 20n. It is sized so that even on the slow ring edge, when the switch gate is only part way up, the switch conducts far more than the starve device, so the starve device sets the edge. The first stage had 288-fin switches and followed its current only a quarter of the way (Kvco/f 0.31 /V at tt from a V-to-I whose own gain was 1.2 /V), which is why its Kvco/f fell to 0.27 /V at ss. The wider switches also put their gate capacitance on the node, which replaces part of the fixed capacitor, and lower the threshold offset that the next node is compared against.
