@@ -3,11 +3,11 @@ ring centring DAC, operating point of the ring's bias at every CTR code
 .include cells.spice
 .include blocks/ring.sp
 
-* supply and bias as in the ring deck
+* supply and bias
 Vdd vdd 0 {vdd}
-Iref vdd bref {20u/rspread}
-Nref bref bref 0 0 nmos_lvt l=40n nfin=4 nf=1 m=2
-Nsink iring bref 0 0 nmos_lvt l=40n nfin=4 nf=1 m=2
+* The bias block's 20 uA sink is a plain current source here, and every node has 100 Mohm to
+* ground: with the bench's own mirror and 1 Gohm the DC sweep lost its operating point at ss.
+Iring iring 0 {20u/rspread}
 Vctrl vctrl 0 @VCTRL@
 * CTR bits from one swept code, each through driver resistance
 Vcode code 0 0
@@ -38,8 +38,8 @@ Vsp sp hss 0
 Vh hdd 0 {vdd/2}
 Vl hss 0 {vdd/2}
 
-.nodeset v(iring)=0.35 v(xbias.vbm)=0.37 v(vbn)=0.37 v(vbp)=0.29 v(bref)=0.3
-.options rshunt=1e9 itl1=1000 itl2=1000
+.nodeset v(iring)=0.35 v(xbias.vbm)=0.37 v(vbn)=0.37 v(vbp)=0.29
+.options rshunt=1e8 itl1=1000 itl2=1000
 .control
 dc vcode 0 255 1
 wrdata ring_ctr.txt i(vsn) i(vsp)
