@@ -147,7 +147,7 @@ The plots doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png were generate
 
 ## Drift after the band search
 
-The band is chosen once, at start-up, and is not searched again while the loop runs. Its fine range must therefore cover the residual error of the search (up to half a band step plus one count) and also the drift of the ring with temperature and supply after the search, which the CTR centring DAC is to take up. The drift rows and the DAC are not built yet. Note that the supply part of the bias adds to the ring's supply sensitivity, which the CTR range has to cover. In band 2 at 0.32 V the ring runs at 488 MHz at ss and 478 MHz at ss and -40 C, and in band 8 at 0.32 V at 570 MHz at ff, 125 C and 0.665 V.
+The band is chosen once, at start-up, with CTR at mid-scale, and is not searched again while the loop runs. Its fine range must cover the residual error of the search (up to half a band step plus one count), and CTR must take up the drift of the ring with temperature and supply after the search. The ring bench checks this at the corner's process and passives. At each extreme (-40 C at 0.735 V, and 125 C at 0.665 V) it runs the three picked bands at VMID, predicts from their drift the band nearest each target there, runs that band and its two neighbours, and keeps the nearest, as the search would. It then runs the kept bands at the other extreme with CTR at 0 and at 255. drift_2g7_pct, drift_3g6_pct and drift_4g5_pct are the margin by which the target lies inside that range, min(f(CTR 255) - target, target - f(CTR 0)) in percent of target, the worse of the two directions.
 
 ## Failures and fixes
 
@@ -164,6 +164,10 @@ The band is chosen once, at start-up, and is not searched again while the loop r
 **Operating point at -40 C.** With the wider switches the operating point of the ring deck failed in design runs at ff and at ss, -40 C ("timestep too small" at the bench's IREF mirror, every node NaN), with two ring nodes held apart by .ic and sometimes without it. The ring deck now has no .ic (the ring starts on its own within about 2 ns), guesses the bias lines and ring nodes with .nodeset, and a retry uses a node shunt of 100 Mohm in place of 1 Gohm. No band needed the retry in the three corner runs. The loop decks still hold two ring nodes apart with .ic. With the present ring that operating point converges at tt directly and at ff only through source stepping, after both kinds of gmin stepping fail (one op run of the ring deck with the loop decks' .ic, band 0).
 
 **Transient aborts.** At tt, ngspice stopped with "timestep too small" whenever the step limit was above about 3 ps. VCTRL reaches the ring through 200 ohm and the 1.3 pF filter shunt capacitor, and the band bits through 1 kohm. At ff the step limit is 1.5 ps (the first ring needed 1 ps there). ngspice still prints the end-of-run marker after an aborted transient, so ring.py also checks that the waveforms reach the stop time.
+
+**Operating point at -40 C with the DAC.** The first bench run of the ring with the DAC stopped at tt, -40 C and 0.735 V: no operating point, with every retry. The fixed part's gate now hangs on 1.1 Mohm and 6 pF, and gmin stepping does not find it from the old guesses. The ring deck now also guesses that gate (net1 of `ring_vi`), but no one set of guesses worked everywhere in design runs of the operating point: one converged at ff and at ss and -40 C but not at tt and -40 C, the other the reverse. The bench keeps the first in the deck and swaps in the second on its last retry.
+
+**CTR sweep without an operating point.** The DC sweep of the bias over every CTR code lost its operating point at ss near code 222 (at the bench's IREF mirror) and, with 1 Gohm shunts, near code 106. The sweep deck now sinks IRING with a current source and shunts every node with 100 Mohm, and it sweeps all 256 codes at tt and ss (design runs) and in the bench runs below.
 
 ## Attempts at the ring's rows
 
