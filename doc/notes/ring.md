@@ -136,30 +136,30 @@ The tt bench run (`ECPLL_CORNER=tt ECPLL_JOBS=2`) finished its band table, Kvco 
 
 | Figure | tt | ss | ff | Limit or budget |
 |---|---|---|---|---|
-| cover_2g7_pct / cover_3g6_pct / cover_4g5_pct | 6.30 / 6.50 / 6.50 | @SS_COVER@ | 7.28 / 7.35 / 6.39 | at least 0 |
-| overlap_pct | 148.7 | @SS_OVERLAP@ | 173.4 | at least 30 |
-| reach_2g7_pct / reach_3g6_pct / reach_4g5_pct | 3.71 / 3.78 / 3.55 | @SS_REACH@ | 4.33 / 4.49 / 4.41 | at least 0 |
-| Bands nearest 300 / 400 / 500 MHz at VMID | 19 / 11 / 6 | @SS_BANDS@ | 30 / 19 / 12 | |
-| f_500_mhz (the 500 MHz band at VMID), and before the DAC | 504.5, was 498.9 MHz | @SS_F500@, was 494.8 MHz | 506.5, was 508.5 MHz | within 3 % |
-| Kvco/f at 0.28 / 0.42 V, the three bands | 0.523 to 0.529 / 0.480 to 0.486 | @SS_KVCO@ | 0.538 to 0.542 / 0.501 to 0.506 | within 10 % of before |
+| cover_2g7_pct / cover_3g6_pct / cover_4g5_pct | 6.30 / 6.50 / 6.50 | 5.35 / 4.02 / 3.86 | 7.28 / 7.35 / 6.39 | at least 0 |
+| overlap_pct | 148.7 | 110.1 | 173.4 | at least 30 |
+| reach_2g7_pct / reach_3g6_pct / reach_4g5_pct | 3.71 / 3.78 / 3.55 | 2.26 / 2.27 / 1.90 | 4.33 / 4.49 / 4.41 | at least 0 |
+| Bands nearest 300 / 400 / 500 MHz at VMID | 19 / 11 / 6 | 12 / 6 / 1 | 30 / 19 / 12 | |
+| f_500_mhz (the 500 MHz band at VMID), and before the DAC | 504.5, was 498.9 MHz | 512.2 (band 1; band 2 is 483.5, -2.3 %), was 494.8 MHz | 506.5, was 508.5 MHz | within 3 % |
+| Kvco/f at 0.28 / 0.42 V, the three bands | 0.523 to 0.529 / 0.480 to 0.486 | 0.445 to 0.473 / 0.400 to 0.422 | 0.538 to 0.542 / 0.501 to 0.506 | within 10 % of before |
 | Kvco/f before the DAC | 0.559 to 0.563 / 0.513 to 0.516 | 0.501 to 0.522 / 0.454 to 0.473 | 0.571 to 0.575 / 0.532 to 0.537 | |
-| Kvco/f at CTR 0, 0.28 / 0.42 V | 0.551 to 0.554 / 0.511 to 0.517 | @SS_K0@ | 0.558 to 0.560 / 0.523 to 0.527 | at least 0.35 |
-| Kvco/f at CTR 255, 0.28 / 0.42 V | 0.495 to 0.501 / 0.449 to 0.453 | @SS_K255@ | 0.517 to 0.523 / 0.480 to 0.487 | at least 0.35 |
-| kvco_f_ratio (mid-scale and both ends) | 1.233 | @SS_RATIO@ | 1.166 | at most 1.4 |
-| ctr_range_lo_pct / ctr_range_hi_pct | -21.9 / +20.0 | @SS_RANGE@ | -22.8 / +21.2 | -25 / +25 |
-| ctr_step_pct / ctr_step_min_pct | 0.232 / 0.123 | @SS_STEP@ | 0.240 / 0.133 | at most 0.25, above 0 |
-| ctr_response | 0.969 | @SS_RESP@ | 0.981 | |
-| drift_2g7_pct / drift_3g6_pct / drift_4g5_pct | 11.05 / 13.21 / 12.05 | @SS_DRIFT@ | 16.37 / 16.49 / 17.73 | at least 0 |
-| power_500_mw | 4.30 mW | @SS_POWER@ | 5.76 mW | 4.0 mW at tt |
-| cpu_s | not run whole | @SS_CPU@ | 3781 s | 140 min for the three |
+| Kvco/f at CTR 0, 0.28 / 0.42 V | 0.551 to 0.554 / 0.511 to 0.517 | 0.492 to 0.520 / 0.458 to 0.474 | 0.558 to 0.560 / 0.523 to 0.527 | at least 0.35 |
+| Kvco/f at CTR 255, 0.28 / 0.42 V | 0.495 to 0.501 / 0.449 to 0.453 | 0.393 to 0.421 / **0.342** to 0.364 | 0.517 to 0.523 / 0.480 to 0.487 | at least 0.35 |
+| kvco_f_ratio (mid-scale and both ends) | 1.233 | **1.518** | 1.166 | at most 1.4 |
+| ctr_range_lo_pct / ctr_range_hi_pct | -21.9 / +20.0 | -19.7 / +16.9 | -22.8 / +21.2 | -25 / +25 |
+| ctr_step_pct / ctr_step_min_pct | 0.232 / 0.123 | 0.226 / 0.107 | 0.240 / 0.133 | at most 0.25, above 0 |
+| ctr_response | 0.969 | 0.969 | 0.981 | |
+| drift_2g7_pct / drift_3g6_pct / drift_4g5_pct | 11.05 / 13.21 / 12.05 | 11.94 / 9.24 / 13.31 | 16.37 / 16.49 / 17.73 | at least 0 |
+| power_500_mw | 4.30 mW | 3.40 mW | 5.76 mW | 4.0 mW at tt |
+| cpu_s | not run whole | 2822 s | 3781 s | 140 min for the three |
 
-Over both CTR ends, both VCTRL levels and the three bands, Kvco/f runs from 0.449 to 0.560 /V over tt, ss and ff (@KVCO_SPAN@). Kvco/f moves by about -6 % at CTR 255 and +5 % at CTR 0 against mid-scale, because the ring follows a larger current a little less closely, not because the bias gain moves. The crossings (ss at -40 C, ff at 125 C and 0.665 V) have not been run with the DAC.
+Over both CTR ends, both VCTRL levels and the three bands, Kvco/f runs over tt, ss and ff from 0.342 to 0.560 /V, 1.64 to 1, against at least 0.35 /V and at most 1.4 to 1, so both are missed at ss. Kvco/f moves by about -6 % at CTR 255 and +5 % at CTR 0 against mid-scale, because the ring follows a larger current a little less closely, not because the bias gain moves. The crossings (ss at -40 C, ff at 125 C and 0.665 V) have not been run with the DAC.
 
-Against the ring before the DAC, the frequency at VMID moved by +1.1 % (tt), @SS_MOVE@ (ss) and -0.4 % (ff) in the 500 MHz band, and by +2.2 to +2.5 % at the ends of the bank at tt. Kvco/f fell by about 6 % at tt and ff. Cover fell by about 1.5 points at tt because of that. The power at tt is 4.30 mW against 4.06 mW before and the 4.0 mW budget. The diodes carry twice the former current, for the noise, which costs about 0.13 mW, and the DAC's legs copy the master current once more.
+Against the ring before the DAC, the frequency at VMID moved by +1.1 % (tt), -2.3 % (band 2) (ss) and -0.4 % (ff) in the 500 MHz band, and by +2.2 to +2.5 % at the ends of the bank at tt. Kvco/f fell by about 6 % at tt and ff and by 9 to 11 % at ss (band 6 at 0.42 V: 0.419 against 0.470 /V), just outside the 10 % that the loop and model benches were made with. Cover fell by about 1.5 points at tt because of that. The power at tt is 4.30 mW against 4.06 mW before and the 4.0 mW budget. The diodes carry twice the former current, for the noise, which costs about 0.13 mW, and the DAC's legs copy the master current once more.
 
 The CTR range reaches -21.9 % to +20.0 % of f at tt, not the planned +-25 %. The DAC's current range is -22.6 % to +21.1 % at tt (the legs span -24.6 % to +24.4 %, less the change of the VBP diode's voltage), and the ring follows 0.97 of it. A linear 8-bit DAC cannot give +-25 % of f with steps under 0.25 % everywhere, because its largest relative step, at CTR 0, is the range over 256 divided by the fraction left at that end: +-25 % of current would give 0.26 % steps. The drift rows, which are what the range is for, are met with 11 % margin or more.
 
-The plot doc/plots/tuning_ff.png was generated by doc/plots/tuning.py from the ff run above, @PLOT_SS@ tuning_tt.png is still from the ring before the DAC, because the tt bench run stopped before it wrote its table.
+The plots doc/plots/tuning_ss.png and tuning_ff.png were generated by doc/plots/tuning.py from the ss and ff runs above. tuning_tt.png is still from the ring before the DAC, because the tt bench run stopped before it wrote its table.
 
 ## Drift after the band search
 
@@ -185,6 +185,8 @@ The band is chosen once, at start-up, with CTR at mid-scale, and is not searched
 
 **CTR sweep without an operating point.** The DC sweep of the bias over every CTR code lost its operating point at ss near code 222 (at the bench's IREF mirror) and, with 1 Gohm shunts, near code 106. The sweep deck now sinks IRING with a current source and shunts every node with 100 Mohm, and it sweeps all 256 codes at tt and ss (design runs) and in the bench runs below.
 
+**Kvco/f low at ss, worst at CTR 255.** At ss the ring's Kvco/f fell by 9 to 11 % against the ring before the DAC, and at CTR 255 and 0.42 V it is 0.342 /V in the fastest picked band, below 0.35 /V, and 1.64 to 1 against ff at CTR 0. The cause is the 1:1 PMOS copy (N22) that feeds the VBN diode from VBP. At 0.665 V and 125 C it has little VSD left, and the more current it carries the less it copies, so the NMOS half of the starving current gains less with VCTRL (a DC design run at ss showed the VBN current's slope over 0.28 to 0.42 V 2.2 % lower than the VBP current's), and more so at CTR 255. Not fixed yet. The fix is to feed the VBN diode from DAC legs of its own on VBM, or to cascode the copy, so that neither starve line depends on a device with a low VSD.
+
 ## Attempts at the ring's rows
 
 The rows cover_2g7, band_overlap and reach_2g7, reach_3g6 and reach_4g5 missed on the first ring.
@@ -193,6 +195,6 @@ The rows cover_2g7, band_overlap and reach_2g7, reach_3g6 and reach_4g5 missed o
 |---|---|---|
 | 1 | first ring: 288-fin switches, 14 kohm complementary V-to-I with 2:1 mirrors, 8 x IRING fixed, bank of 590 fF and 68 fF units | overlap -13.5 % and reach -1.86 / -2.04 / -2.38 % at ss, cover_2g7 -3.72 % at ff |
 | 2 | the reworked ring: 1728-fin switches, V-to-I with a supply part, 1:1 mirrors and 26 kohm, same bank | every row met at tt, ss and ff |
-| 3 | the present ring: attempt 2 with the CTR DAC, the filtered fixed part and the diodes at 1:24 | every row met at ss and ff and, from the first tt run, at tt (results table) |
+| 3 | the present ring: attempt 2 with the CTR DAC, the filtered fixed part and the diodes at 1:24 | cover, overlap, reach and drift met at tt, ss and ff; Kvco/f 0.342 /V and 1.64 to 1 at ss with CTR 255 (results table) |
 
 On the way to attempt 2 the V-to-I was tuned in single-band design runs of the ring deck (band 9, levels 0.20, 0.26, 0.30, 0.40, 0.44 and 0.50 V, 1.5 to 2 ns of settling, scripts not kept). With 1152-fin switches, 20 kohm, 1:1 mirrors and 6 x IRING, Kvco/f ran from 0.36 to 0.55 /V over tt, ss, ff and both crossings (1.52 to 1). With 1728-fin switches, 64 and 128-fin converters, 24 kohm and 5 x IRING it ran from 0.47 /V at ss to 0.67 /V at ff (1.43 to 1), because the ring follows its current better at high supply. The supply part R3 brought it to the figures above. Those design runs measured one period after a short settling time and read Kvco/f up to 20 % high, so only their ratios were used.
