@@ -44,11 +44,11 @@ The DAC (`ring_ctrdac`) is a set of NMOS legs on VBM, each a mirror device (l = 
 
 The upper two bits are thermometer-coded by `ring_ctrdec`, so the largest carry (63 to 64, 127 to 128, 191 to 192) switches one unit on and the binary legs off, never a binary weight against its sum. The weights give 392 to 647 LSB against 520 at mid-scale, -24.6 % to +24.4 % of the current. The largest relative step is 1/392 of the current at CTR 0, which the ring turns into a little less in frequency because it follows its current by 0.8 to 0.97.
 
-Each switch gate comes through its own RC low-pass (`ring_ctrlpf`, 3.3 Mohm and 2 pF, 6.6 us at nominal passives and 5.05 us at the low passive corner). The DAC sits after the low-pass, not in front of it, because a filter between VBM and the stages would put a pole in the VCTRL path. A CTR step therefore reaches the ring as the slow turn-on of one switch. The nine 2 pF capacitors and the 6 pF of C5 add up to 24 pF, about 1600 um2 as MOS capacitors at roughly 15 fF/um2, a little over half the area of the loop filter's 42 pF.
+Each switch gate comes through its own RC low-pass (`ring_ctrlpf`, 3.3 Mohm and 2 pF, 6.6 us at nominal passives and 5.05 us at the low passive corner). The DAC sits after the low-pass, not in front of it, because a filter between VBM and the stages would put a pole in the VCTRL path. A CTR step therefore reaches the ring as the slow turn-on of one switch. The nine 2 pF capacitors and the 6 pF of C5 add up to 24 pF, about 1600 um2 if built as MOS capacitors at an assumed 15 fF/um2 (the kit has no capacitor device), a little over half the area of the loop filter's 42 pF.
 
 ## Bias noise
 
-Every starve device mirrors the same two bias lines, so any noise current in the bias moves all nine stages at once, and in the model bench it is the largest source of jitter by far. The model bench measures it as the noise at VBN and VBP referred to VCTRL (benches/model_ringnoise.sp). In the earlier ring nearly 90 % of that noise (at 1 MHz, per-device contributions of ngspice .noise at tt) came from ahead of the V-to-I: the bench's own IREF mirror, the bias block's mirrors, and N1 and N2. The VBN diode gave 10 % and the converters and resistors a few percent.
+Every starve device mirrors the same two bias lines, so any noise current in the bias moves all nine stages at once, and in the model bench it is the largest source of jitter by far. The model bench measures it as the noise at VBN and VBP referred to VCTRL (benches/model_ringnoise.sp). In the earlier ring nearly 90 % of that noise (at 1 MHz, per-device contributions of ngspice .noise at tt, in design runs of the bias with the bench's IREF mirror whose scripts were not kept) came from ahead of the V-to-I: the bench's own IREF mirror, the bias block's mirrors, and N1 and N2. The VBN diode gave 10 % and the converters and resistors a few percent.
 
 The fixed part now passes R4 and C5 (6.6 us), which removes the IREF and bias-block noise above about 25 kHz. The DAC lines have their own filters. What is left is the noise of everything after the filters, which the filters cannot reach without a pole in the VCTRL path: the master diode N9, the fixed leg, N2, the VBP and VBN diodes and the VBN copy, and the converters. The diodes carry twice the former current for lower relative noise. At 1 MHz the bias noise referred to VCTRL fell from 222 to 140 nV/rtHz at VBN and is 112 nV/rtHz at VBP. The largest parts now are the VBN diode (20 %), the master diode (16 %), the VBN copy (16 %), the VBP diode (13 %), N2 (9 %) and the fixed leg (8 %). The three diodes at l = 40 nm are about 40 % flicker at 1 MHz, the rest mostly thermal.
 
