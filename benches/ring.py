@@ -27,11 +27,11 @@ STEP = {"ff": "1.5p"}
 
 # Each level waits for the ring to settle before its periods count. The first level also
 # holds the ring's start from its metastable point (about 2 ns). After a VCTRL step the
-# frequency settles with a time constant near 1 ns (VCTRL filter, then VBN, then VBP): 2.5 ns
-# leaves about 0.2 % of a 150 mV step, which the band rows can carry, and the Kvco levels,
-# 80 mV apart, wait 4 ns for 0.05 %.
-BAND_PLAN = dict(levels=(bands.VLOW, bands.VMID, bands.VHIGH), start=5.5e-9, settle=2.5e-9)
-KVCO_PLAN = dict(levels=(0.24, 0.32, 0.38, 0.46), start=6.5e-9, settle=4.0e-9)
+# frequency settles with a time constant near 1.5 ns (VCTRL filter, then VBM, then VBP and
+# VBQ): 4.5 ns leaves about 5 % of a 150 mV step (0.2 % of f), which the band rows can carry,
+# and the Kvco levels, 80 mV apart, wait 7 ns for about 1 %.
+BAND_PLAN = dict(levels=(bands.VLOW, bands.VMID, bands.VHIGH), start=5.5e-9, settle=4.5e-9)
+KVCO_PLAN = dict(levels=(0.24, 0.32, 0.38, 0.46), start=6.5e-9, settle=7.0e-9)
 KVCO_POINTS = {"lo": (0, 1), "hi": (2, 3)}
 RAMP = 0.2e-9
 

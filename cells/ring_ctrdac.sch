@@ -88,9 +88,8 @@ N 1580 -200 1560 -200 {lab=VBP}
 N 1560 -200 1560 -100 {lab=VBP}
 N 1560 -100 1620 -100 {lab=VBP}
 N 1620 -100 1740 -100 {lab=VBP}
-N 1740 -100 1740 -200 {lab=VBP}
-N 1740 -200 1780 -200 {lab=VBP}
 N 1740 -100 2100 -100 {lab=VBP}
+N 1780 -200 1700 -200 {lab=VBQ}
 N 1820 -170 1820 40 {lab=VBN}
 N 1820 40 1820 70 {lab=VBN}
 N 1780 100 1760 100 {lab=VBN}
@@ -170,9 +169,147 @@ T {thermometer units, 64 LSB each} 1040 350 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 1600 -200 2 1 {name=N21 model=pmos_lvt l=40n nfin=4 nf=1 m=8}
 C {lab_pin.sym} 1620 -200 2 0 {name=l31 lab=VDD}
 T {32 fins: 1:24 reference of the starve PMOS, twice the current for less noise} 1440 -270 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1800 -200 2 1 {name=N22 model=pmos_lvt l=40n nfin=2 nf=1 m=17}
+C {asap7/pfet.sym} 1800 -200 2 1 {name=N22 model=pmos_lvt l=500n nfin=4 nf=1 m=96}
 C {lab_pin.sym} 1820 -200 2 0 {name=l32 lab=VDD}
-T {34 fins: makes up for its lower VSD} 1850 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1700 -200 0 0 {name=l34 lab=VBQ}
+T {copies VBQ 1:1, l = 500n because its VSD is only VDD - VBN at ss} 1850 -250 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 1800 100 0 0 {name=N23 model=nmos_lvt l=40n nfin=4 nf=1 m=8}
 C {lab_pin.sym} 1820 100 2 0 {name=l33 lab=VSS}
 T {32 fins: 1:24 reference of the starve NMOS} 1850 140 0 0 0.15 0.15 {}
+T {VBN legs: the same weights and switch gates on VBM, summed into the VBQ diode, so VBN scales with CTR without a short-channel copy of VBP} -300 440 0 0 0.2 0.2 {}
+N 20 500 170 500 {lab=VBQ}
+N 170 500 320 500 {lab=VBQ}
+N 320 500 470 500 {lab=VBQ}
+N 470 500 620 500 {lab=VBQ}
+N 620 500 770 500 {lab=VBQ}
+N 770 500 920 500 {lab=VBQ}
+N 920 500 1070 500 {lab=VBQ}
+N 1070 500 1220 500 {lab=VBQ}
+N 1220 500 1370 500 {lab=VBQ}
+N 1370 500 1560 500 {lab=VBQ}
+N 1560 500 1620 500 {lab=VBQ}
+N -100 760 -20 760 {lab=VBM}
+N -20 760 130 760 {lab=VBM}
+N 130 760 280 760 {lab=VBM}
+N 280 760 430 760 {lab=VBM}
+N 430 760 580 760 {lab=VBM}
+N 580 760 730 760 {lab=VBM}
+N 730 760 880 760 {lab=VBM}
+N 880 760 1030 760 {lab=VBM}
+N 1030 760 1180 760 {lab=VBM}
+N 1180 760 1330 760 {lab=VBM}
+N 20 800 170 800 {lab=VSS}
+N 170 800 320 800 {lab=VSS}
+N 320 800 470 800 {lab=VSS}
+N 470 800 620 800 {lab=VSS}
+N 620 800 770 800 {lab=VSS}
+N 770 800 920 800 {lab=VSS}
+N 920 800 1070 800 {lab=VSS}
+N 1070 800 1220 800 {lab=VSS}
+N 1220 800 1370 800 {lab=VSS}
+N 1370 800 1440 800 {lab=VSS}
+N 20 500 20 570 {lab=VBQ}
+N 20 630 20 670 {lab=YF}
+N 20 730 20 800 {lab=VSS}
+N -20 700 -20 760 {lab=VBM}
+N 170 500 170 570 {lab=VBQ}
+N 170 630 170 670 {lab=Y0}
+N 170 730 170 800 {lab=VSS}
+N 130 700 130 760 {lab=VBM}
+N 320 500 320 570 {lab=VBQ}
+N 320 630 320 670 {lab=Y1}
+N 320 730 320 800 {lab=VSS}
+N 280 700 280 760 {lab=VBM}
+N 470 500 470 570 {lab=VBQ}
+N 470 630 470 670 {lab=Y2}
+N 470 730 470 800 {lab=VSS}
+N 430 700 430 760 {lab=VBM}
+N 620 500 620 570 {lab=VBQ}
+N 620 630 620 670 {lab=Y3}
+N 620 730 620 800 {lab=VSS}
+N 580 700 580 760 {lab=VBM}
+N 770 500 770 570 {lab=VBQ}
+N 770 630 770 670 {lab=Y4}
+N 770 730 770 800 {lab=VSS}
+N 730 700 730 760 {lab=VBM}
+N 920 500 920 570 {lab=VBQ}
+N 920 630 920 670 {lab=Y5}
+N 920 730 920 800 {lab=VSS}
+N 880 700 880 760 {lab=VBM}
+N 1070 500 1070 570 {lab=VBQ}
+N 1070 630 1070 670 {lab=Y6}
+N 1070 730 1070 800 {lab=VSS}
+N 1030 700 1030 760 {lab=VBM}
+N 1220 500 1220 570 {lab=VBQ}
+N 1220 630 1220 670 {lab=Y7}
+N 1220 730 1220 800 {lab=VSS}
+N 1180 700 1180 760 {lab=VBM}
+N 1370 500 1370 570 {lab=VBQ}
+N 1370 630 1370 670 {lab=Y8}
+N 1370 730 1370 800 {lab=VSS}
+N 1330 700 1330 760 {lab=VBM}
+N 1620 390 1620 360 {lab=VDD}
+N 1620 450 1620 500 {lab=VBQ}
+N 1580 420 1560 420 {lab=VBQ}
+N 1560 420 1560 500 {lab=VBQ}
+C {lab_pin.sym} -100 760 0 0 {name=l35 lab=VBM}
+C {lab_pin.sym} 1440 800 2 0 {name=l36 lab=VSS}
+C {asap7/nfet.sym} 0 600 0 0 {name=N24 model=nmos_lvt l=40n nfin=1 nf=1 m=392}
+C {lab_pin.sym} -20 600 0 0 {name=l37 lab=VDD}
+C {lab_pin.sym} 20 600 2 0 {name=l38 lab=VSS}
+C {asap7/nfet.sym} 0 700 0 0 {name=N25 model=nmos_lvt l=1u nfin=1 nf=1 m=392}
+C {lab_pin.sym} 20 700 2 0 {name=l39 lab=VSS}
+T {fixed leg, as in the VBP legs} -40 830 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 150 600 0 0 {name=N26 model=nmos_lvt l=40n nfin=1 nf=1 m=1}
+C {lab_pin.sym} 130 600 0 0 {name=l40 lab=G0}
+C {lab_pin.sym} 170 600 2 0 {name=l41 lab=VSS}
+C {asap7/nfet.sym} 150 700 0 0 {name=N27 model=nmos_lvt l=1u nfin=1 nf=1 m=1}
+C {lab_pin.sym} 170 700 2 0 {name=l42 lab=VSS}
+C {asap7/nfet.sym} 300 600 0 0 {name=N28 model=nmos_lvt l=40n nfin=1 nf=1 m=2}
+C {lab_pin.sym} 280 600 0 0 {name=l43 lab=G1}
+C {lab_pin.sym} 320 600 2 0 {name=l44 lab=VSS}
+C {asap7/nfet.sym} 300 700 0 0 {name=N29 model=nmos_lvt l=1u nfin=1 nf=1 m=2}
+C {lab_pin.sym} 320 700 2 0 {name=l45 lab=VSS}
+C {asap7/nfet.sym} 450 600 0 0 {name=N30 model=nmos_lvt l=40n nfin=1 nf=1 m=4}
+C {lab_pin.sym} 430 600 0 0 {name=l46 lab=G2}
+C {lab_pin.sym} 470 600 2 0 {name=l47 lab=VSS}
+C {asap7/nfet.sym} 450 700 0 0 {name=N31 model=nmos_lvt l=1u nfin=1 nf=1 m=4}
+C {lab_pin.sym} 470 700 2 0 {name=l48 lab=VSS}
+C {asap7/nfet.sym} 600 600 0 0 {name=N32 model=nmos_lvt l=40n nfin=1 nf=1 m=8}
+C {lab_pin.sym} 580 600 0 0 {name=l49 lab=G3}
+C {lab_pin.sym} 620 600 2 0 {name=l50 lab=VSS}
+C {asap7/nfet.sym} 600 700 0 0 {name=N33 model=nmos_lvt l=1u nfin=1 nf=1 m=8}
+C {lab_pin.sym} 620 700 2 0 {name=l51 lab=VSS}
+C {asap7/nfet.sym} 750 600 0 0 {name=N34 model=nmos_lvt l=40n nfin=1 nf=1 m=16}
+C {lab_pin.sym} 730 600 0 0 {name=l52 lab=G4}
+C {lab_pin.sym} 770 600 2 0 {name=l53 lab=VSS}
+C {asap7/nfet.sym} 750 700 0 0 {name=N35 model=nmos_lvt l=1u nfin=1 nf=1 m=16}
+C {lab_pin.sym} 770 700 2 0 {name=l54 lab=VSS}
+C {asap7/nfet.sym} 900 600 0 0 {name=N36 model=nmos_lvt l=40n nfin=1 nf=1 m=32}
+C {lab_pin.sym} 880 600 0 0 {name=l55 lab=G5}
+C {lab_pin.sym} 920 600 2 0 {name=l56 lab=VSS}
+C {asap7/nfet.sym} 900 700 0 0 {name=N37 model=nmos_lvt l=1u nfin=1 nf=1 m=32}
+C {lab_pin.sym} 920 700 2 0 {name=l57 lab=VSS}
+T {binary legs, same as above} 560 850 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1050 600 0 0 {name=N38 model=nmos_lvt l=40n nfin=1 nf=1 m=64}
+C {lab_pin.sym} 1030 600 0 0 {name=l58 lab=G6}
+C {lab_pin.sym} 1070 600 2 0 {name=l59 lab=VSS}
+C {asap7/nfet.sym} 1050 700 0 0 {name=N39 model=nmos_lvt l=1u nfin=1 nf=1 m=64}
+C {lab_pin.sym} 1070 700 2 0 {name=l60 lab=VSS}
+C {asap7/nfet.sym} 1200 600 0 0 {name=N40 model=nmos_lvt l=40n nfin=1 nf=1 m=64}
+C {lab_pin.sym} 1180 600 0 0 {name=l61 lab=G7}
+C {lab_pin.sym} 1220 600 2 0 {name=l62 lab=VSS}
+C {asap7/nfet.sym} 1200 700 0 0 {name=N41 model=nmos_lvt l=1u nfin=1 nf=1 m=64}
+C {lab_pin.sym} 1220 700 2 0 {name=l63 lab=VSS}
+C {asap7/nfet.sym} 1350 600 0 0 {name=N42 model=nmos_lvt l=40n nfin=1 nf=1 m=64}
+C {lab_pin.sym} 1330 600 0 0 {name=l64 lab=G8}
+C {lab_pin.sym} 1370 600 2 0 {name=l65 lab=VSS}
+C {asap7/nfet.sym} 1350 700 0 0 {name=N43 model=nmos_lvt l=1u nfin=1 nf=1 m=64}
+C {lab_pin.sym} 1370 700 2 0 {name=l66 lab=VSS}
+T {thermometer units, same as above} 1040 850 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1600 420 2 1 {name=N44 model=pmos_lvt l=500n nfin=4 nf=1 m=96}
+C {lab_pin.sym} 1620 420 2 0 {name=l67 lab=VDD}
+C {lab_pin.sym} 1620 360 2 0 {name=l68 lab=VDD}
+T {VBQ diode, 384 fins at l = 500n: low VSG leaves N22 in saturation at ss, short enough to keep the VBQ pole above the VBM pole} 1660 460 0 0 0.15 0.15 {}
+N 1620 500 1700 500 {lab=VBQ}
+C {lab_pin.sym} 1700 500 2 0 {name=l69 lab=VBQ}

@@ -14,7 +14,7 @@ The ring is nine identical current-starved inverters (`ring_stage`) in a loop, w
 
 ## Bias and V-to-I
 
-Every part of the starving current is first summed in one master diode, VBM (`ring_vi`, N9). The CTR DAC then copies VBM into the VBP diode with a gain of 392 + CTR over 260, and the VBN diode takes a 1:1 PMOS copy of VBP. Each diode carries twice the current of the earlier ring and is 32 fins, so each starve device (768 fins) mirrors it by 24. Because the DAC multiplies the whole master current, the fixed part, the supply part and the fine part all scale with CTR together, and Kvco/f does not move with CTR to first order.
+Every part of the starving current is first summed in one master diode, VBM (`ring_vi`, N9). The CTR DAC then copies VBM into the VBP diode with a gain of 392 + CTR over 260, and a second, identical set of DAC legs copies it into the VBQ diode, whose long-channel PMOS copy (N22) feeds the VBN diode 1:1. Each diode carries twice the current of the earlier ring and is 32 fins, so each starve device (768 fins) mirrors it by 24. Because the DAC multiplies the whole master current, the fixed part, the supply part and the fine part all scale with CTR together, and Kvco/f does not move with CTR to first order.
 
 | Part of the master current | Source | tt |
 |---|---|---|
@@ -32,7 +32,7 @@ The master diode and the DAC legs are l = 1 um. The DAC's LSB is one fin, so the
 
 ## Centring DAC
 
-The DAC (`ring_ctrdac`) is a set of NMOS legs on VBM, each a mirror device (l = 1 um, one fin per LSB) under a switch, all summed into the VBP diode.
+The DAC (`ring_ctrdac`) is two identical sets of NMOS legs on VBM, each leg a mirror device (l = 1 um, one fin per LSB) under a switch. One set is summed into the VBP diode, the other into the VBQ diode. Both sets share the nine filtered switch gates.
 
 | Leg | Weight (LSB) | Switch gate |
 |---|---|---|
@@ -42,7 +42,7 @@ The DAC (`ring_ctrdac`) is a set of NMOS legs on VBM, each a mirror device (l = 
 | Unit 2 | 64 | filtered CTR7 |
 | Unit 3 | 64 | filtered TH3 = CTR6 and CTR7 |
 
-The upper two bits are thermometer-coded by `ring_ctrdec`, so the largest carry (63 to 64, 127 to 128, 191 to 192) switches one unit on and the binary legs off, never a binary weight against its sum. The weights give 392 to 647 LSB against 520 at mid-scale, -24.6 % to +24.4 % of the current. The largest relative step is 1/392 of the current at CTR 0, which the ring turns into a little less in frequency because it follows its current by 0.8 to 0.97.
+The upper two bits are thermometer-coded by `ring_ctrdec`, so the largest carry (63 to 64, 127 to 128, 191 to 192) switches one unit on and the binary legs off, never a binary weight against its sum. VBQ is a PMOS diode of 384 fins at l = 500 nm, and N22 copies it 1:1 into the VBN diode. We use a long channel there because the copy's VSD is only VDD - VBN, which at 0.665 V and 125 C is less than the diode's own VSG. A copy at l = 40 nm loses current as VBN rises with the current (see the failures below), while at l = 500 nm the ratio stays within 1 % over VCTRL and CTR at ss. The weights give 392 to 647 LSB against 520 at mid-scale, -24.6 % to +24.4 % of the current. The largest relative step is 1/392 of the current at CTR 0, which the ring turns into a little less in frequency because it follows its current by 0.8 to 0.97.
 
 Each switch gate comes through its own RC low-pass (`ring_ctrlpf`, 3.3 Mohm and 2 pF, 6.6 us at nominal passives and 5.05 us at the low passive corner). The DAC sits after the low-pass, not in front of it, because a filter between VBM and the stages would put a pole in the VCTRL path. A CTR step therefore reaches the ring as the slow turn-on of one switch. The nine 2 pF capacitors and the 6 pF of C5 add up to 24 pF, about 1600 um2 if built as MOS capacitors at an assumed 15 fF/um2 (the kit has no capacitor device), a little over half the area of the loop filter's 42 pF.
 
@@ -50,7 +50,7 @@ Each switch gate comes through its own RC low-pass (`ring_ctrlpf`, 3.3 Mohm and 
 
 Every starve device mirrors the same two bias lines, so any noise current in the bias moves all nine stages at once, and in the model bench it is the largest source of jitter by far. The model bench measures it as the noise at VBN and VBP referred to VCTRL (benches/model_ringnoise.sp). In the earlier ring nearly 90 % of that noise (at 1 MHz, per-device contributions of ngspice .noise at tt, in design runs of the bias with the bench's IREF mirror whose scripts were not kept) came from ahead of the V-to-I: the bench's own IREF mirror, the bias block's mirrors, and N1 and N2. The VBN diode gave 10 % and the converters and resistors a few percent.
 
-The fixed part now passes R4 and C5 (6.6 us), which removes the IREF and bias-block noise above about 25 kHz. The DAC lines have their own filters. What is left is the noise of everything after the filters, which the filters cannot reach without a pole in the VCTRL path: the master diode N9, the fixed leg, N2, the VBP and VBN diodes and the VBN copy, and the converters. The diodes carry twice the former current for lower relative noise. At 1 MHz the bias noise referred to VCTRL fell from 222 to 140 nV/rtHz at VBN and is 112 nV/rtHz at VBP. The largest parts now are the VBN diode (20 %), the master diode (16 %), the VBN copy (16 %), the VBP diode (13 %), N2 (9 %) and the fixed leg (8 %). The three diodes at l = 40 nm are about 40 % flicker at 1 MHz, the rest mostly thermal.
+The fixed part now passes R4 and C5 (6.6 us), which removes the IREF and bias-block noise above about 25 kHz. The DAC lines have their own filters. What is left is the noise of everything after the filters, which the filters cannot reach without a pole in the VCTRL path: the master diode N9, the fixed legs, N2, the VBP, VBQ and VBN diodes and the VBN copy, and the converters. The diodes carry twice the former current for lower relative noise. At 1 MHz the bias noise referred to VCTRL fell from 222 to 140 nV/rtHz at VBN and is 112 nV/rtHz at VBP. Before the VBN legs of their own, the largest parts were the VBN diode (20 %), the master diode (16 %), the VBN copy (16 %), the VBP diode (13 %), N2 (9 %) and the fixed leg (8 %). The three diodes at l = 40 nm are about 40 % flicker at 1 MHz, the rest mostly thermal.
 
 | Attempt | What was changed | jitter_ps | jitter_bias_ps | Power at tt |
 |---|---|---|---|---|
@@ -117,7 +117,7 @@ With the DAC the same command (one run, 86 s CPU) gives 106.5 ps and 0.850 ps (f
 
 ## Bands
 
-benches/ring.py runs every band in its own transient, slowest first, with VCTRL stepped through 0.20, 0.35 and 0.50 V. It then runs the bands nearest 300, 400 and 500 MHz at VMID once more at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f. After a VCTRL step the frequency settles with a time constant near 1 ns (the VCTRL filter, then VBN, then VBP), so a band level waits 2.5 ns (about 0.2 % of a 150 mV step left) and a Kvco level 4 ns (about 0.05 %). The first level of a run waits 5.5 ns, or 6.5 ns for the Kvco runs, because it also holds the ring's start from its metastable point. After that a level holds 1.25 expected periods with a margin of 1.3 on the expected frequency. The frequency is the mean of every whole period of every tap inside that time, so a whole period fits in little more than one period. A band that stops, or shows no whole period, is run once more with 1.6 times longer levels and a smaller node shunt. Each tap is loaded with the combiner's measured input (6.3 fF) and 1 fF of wire.
+benches/ring.py runs every band in its own transient, slowest first, with VCTRL stepped through 0.20, 0.35 and 0.50 V. It then runs the bands nearest 300, 400 and 500 MHz at VMID once more at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f. After a VCTRL step the frequency settles with a time constant near 1.5 ns (the VCTRL filter, then VBM, then VBP or VBQ and VBN), so a band level waits 4.5 ns (about 5 % of a 150 mV step left, 0.2 % of f) and a Kvco level 7 ns (about 1 %). The second set of DAC legs doubled the leg capacitance on VBM, which moved the bias pole from about 200 MHz to about 110 MHz (ngspice .ac of the bias at ss, VCTRL to the starve currents), so these waits were 2.5 and 4 ns before. The first level of a run waits 5.5 ns, or 6.5 ns for the Kvco runs, because it also holds the ring's start from its metastable point. After that a level holds 1.25 expected periods with a margin of 1.3 on the expected frequency. The frequency is the mean of every whole period of every tap inside that time, so a whole period fits in little more than one period. A band that stops, or shows no whole period, is run once more with 1.6 times longer levels and a smaller node shunt. Each tap is loaded with the combiner's measured input (6.3 fF) and 1 fF of wire.
 
 The expected frequency at VMID is F_CODE0 / (1 + 2.15 code / 31) with F_CODE0 of 660, 540 and 830 MHz at tt, ss and ff. The loop and model benches can use the same table for their first guess of a band.
 
