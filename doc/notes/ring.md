@@ -125,39 +125,40 @@ Under sign-off the pool has 2 workers at each corner (read from SIGNOFF_CORNER),
 
 The bench also runs the CTR ends and the drift check (below) and sweeps the bias alone over every CTR code in DC (benches/ring_ctr.sp). CTR cannot step inside a transient, because of its 6.6 us line filters, so each run holds one code. The ends run once each, with the three picked bands at VMID and at the four Kvco levels in one transient, the band code stepping with VCTRL. The DAC's steps come from the DC sweep as the current of one NMOS and one PMOS starve device on the bias lines (their geometric mean), turned into frequency by the ring's own response to its current between the two ends, d ln f / d ln I (ctr_response, the largest of the three bands). A run that finds no operating point is retried with longer levels and a smaller node shunt, and then with the second bias guess.
 
-The figures below are from schematic transistors with CTR at mid-scale unless named. ss and ff are one bench run each, made with
+The figures below are from schematic transistors with CTR at mid-scale unless named, one bench run at each corner after the VBN legs were added (ss with 6 workers, tt and ff with 3 each):
 
 ```
-ECPLL_CORNER=ss ECPLL_JOBS=2 python3 benches/ring.py
-ECPLL_CORNER=ff ECPLL_JOBS=2 python3 benches/ring.py
+ECPLL_CORNER=ss ECPLL_JOBS=6 python3 benches/ring.py
+ECPLL_CORNER=tt ECPLL_JOBS=3 python3 benches/ring.py
+ECPLL_CORNER=ff ECPLL_JOBS=3 python3 benches/ring.py
 ```
 
-The tt bench run (`ECPLL_CORNER=tt ECPLL_JOBS=2`) finished its band table, Kvco runs and CTR ends, then stopped at the cold extreme before the deck had its second bias guess. Its tt figures below are computed with the bench's own functions from that run's log. The tt drift, CTR step and power figures come from design runs of the bench's own functions after the fix, with that band table (the drift stage, the DC sweep of benches/ring_ctr.sp, and the band 6 run for power). The tt bench has not been run whole since.
+"Before the DAC" is the ring without the CTR DAC, from the same bench at each corner.
 
 | Figure | tt | ss | ff | Limit or budget |
 |---|---|---|---|---|
-| cover_2g7_pct / cover_3g6_pct / cover_4g5_pct | 6.30 / 6.50 / 6.50 | 5.35 / 4.02 / 3.86 | 7.28 / 7.35 / 6.39 | at least 0 |
-| overlap_pct | 148.7 | 110.1 | 173.4 | at least 30 |
-| reach_2g7_pct / reach_3g6_pct / reach_4g5_pct | 3.71 / 3.78 / 3.55 | 2.26 / 2.27 / 1.90 | 4.33 / 4.49 / 4.41 | at least 0 |
-| Bands nearest 300 / 400 / 500 MHz at VMID | 19 / 11 / 6 | 12 / 6 / 1 | 30 / 19 / 12 | |
-| f_500_mhz (the 500 MHz band at VMID), and before the DAC | 504.5, was 498.9 MHz | 512.2 (band 1; band 2 is 483.5, -2.3 %), was 494.8 MHz | 506.5, was 508.5 MHz | within 3 % |
-| Kvco/f at 0.28 / 0.42 V, the three bands | 0.523 to 0.529 / 0.480 to 0.486 | 0.445 to 0.473 / 0.400 to 0.422 | 0.538 to 0.542 / 0.501 to 0.506 | within 10 % of before |
+| cover_2g7_pct / cover_3g6_pct / cover_4g5_pct | @TT_COVER@ | 5.29 / 4.90 / 4.71 | @FF_COVER@ | at least 0 |
+| overlap_pct | @TT_OVERLAP@ | 125.1 | @FF_OVERLAP@ | at least 30 |
+| reach_2g7_pct / reach_3g6_pct / reach_4g5_pct | @TT_REACH@ | 2.71 / 2.56 / 2.33 | @FF_REACH@ | at least 0 |
+| Bands nearest 300 / 400 / 500 MHz at VMID | @TT_BANDS@ | 12 / 5 / 1 | @FF_BANDS@ | |
+| f_500_mhz (the 500 MHz band at VMID), and before the DAC | @TT_F500@ | 510.2 (band 1; band 2 is 481.7, -2.6 %), was 494.8 MHz (band 2) | @FF_F500@ | within 3 % |
+| Kvco/f at 0.28 / 0.42 V, the three bands | @TT_KMID@ | 0.472 to 0.501 / 0.428 to 0.451 | @FF_KMID@ | within 10 % of before |
 | Kvco/f before the DAC | 0.559 to 0.563 / 0.513 to 0.516 | 0.501 to 0.522 / 0.454 to 0.473 | 0.571 to 0.575 / 0.532 to 0.537 | |
-| Kvco/f at CTR 0, 0.28 / 0.42 V | 0.551 to 0.554 / 0.511 to 0.517 | 0.492 to 0.520 / 0.458 to 0.474 | 0.558 to 0.560 / 0.523 to 0.527 | at least 0.35 |
-| Kvco/f at CTR 255, 0.28 / 0.42 V | 0.495 to 0.501 / 0.449 to 0.453 | 0.393 to 0.421 / **0.342** to 0.364 | 0.517 to 0.523 / 0.480 to 0.487 | at least 0.35 |
-| kvco_f_ratio (mid-scale and both ends) | 1.233 | **1.518** | 1.166 | at most 1.4 |
-| ctr_range_lo_pct / ctr_range_hi_pct | -21.9 / +20.0 | -19.7 / +16.9 | -22.8 / +21.2 | -25 / +25 |
-| ctr_step_pct / ctr_step_min_pct | 0.232 / 0.123 | 0.226 / 0.107 | 0.240 / 0.133 | at most 0.25, above 0 |
-| ctr_response | 0.969 | 0.969 | 0.981 | |
-| drift_2g7_pct / drift_3g6_pct / drift_4g5_pct | 11.05 / 13.21 / 12.05 | 11.94 / 9.24 / 13.31 | 16.37 / 16.49 / 17.73 | at least 0 |
-| power_500_mw | 4.30 mW | 3.40 mW | 5.76 mW | 4.0 mW at tt |
-| cpu_s | not run whole | 2822 s | 3781 s | 140 min for the three |
+| Kvco/f at CTR 0, 0.28 / 0.42 V | @TT_K0@ | 0.520 to 0.544 / 0.479 to 0.497 | @FF_K0@ | at least 0.35 |
+| Kvco/f at CTR 255, 0.28 / 0.42 V | @TT_K255@ | 0.428 to 0.455 / 0.373 to 0.398 | @FF_K255@ | at least 0.35 |
+| kvco_f_ratio (mid-scale and both ends) | @TT_RATIO@ | **1.456** | @FF_RATIO@ | at most 1.4 |
+| ctr_range_lo_pct / ctr_range_hi_pct | @TT_RANGE@ | -20.7 / +17.9 | @FF_RANGE@ | -25 / +25 |
+| ctr_step_pct / ctr_step_min_pct | @TT_STEP@ | 0.228 / 0.115 | @FF_STEP@ | at most 0.25, above 0 |
+| ctr_response | @TT_RESP@ | 0.972 | @FF_RESP@ | |
+| drift_2g7_pct / drift_3g6_pct / drift_4g5_pct | @TT_DRIFT@ | 12.61 / 15.42 / 13.95 | @FF_DRIFT@ | at least 0 |
+| power_500_mw | @TT_POWER@ | 3.49 mW | @FF_POWER@ | 4.0 mW at tt |
+| cpu_s | @TT_CPU@ | 3212 s | @FF_CPU@ | 140 min for the three |
 
-Over both CTR ends, both VCTRL levels and the three bands, Kvco/f runs over tt, ss and ff from 0.342 to 0.560 /V, 1.64 to 1, against at least 0.35 /V and at most 1.4 to 1, so both are missed at ss. Kvco/f moves by about -6 % at CTR 255 and +5 % at CTR 0 against mid-scale, because the ring follows a larger current a little less closely, not because the bias gain moves. The crossings (ss at -40 C, ff at 125 C and 0.665 V) have not been run with the DAC.
+With the first DAC (VBN copied from VBP at l = 40 nm) the same bench gave, at tt, ss and ff: Kvco/f at CTR 255 down to 0.449, 0.342 and 0.480 /V, kvco_f_ratio 1.233, 1.518 and 1.166, power 4.30, 3.40 and 5.76 mW, and 2822 s (ss) and 3781 s (ff) of CPU with 2.5 and 4 ns waits.
 
-Against the ring before the DAC, the frequency at VMID moved by +1.1 % (tt), -2.3 % (band 2) (ss) and -0.4 % (ff) in the 500 MHz band, and by +2.2 to +2.5 % at the ends of the bank at tt. Kvco/f fell by about 6 % at tt and ff and by 9 to 11 % at ss (band 6 at 0.42 V: 0.419 against 0.470 /V), just outside the 10 % that the loop and model benches were made with. Cover fell by about 1.5 points at tt because of that. The power at tt is 4.30 mW against 4.06 mW before and the 4.0 mW budget. The diodes carry twice the former current, for the noise, which costs about 0.13 mW, and the DAC's legs copy the master current once more.
+@SUMMARY@
 
-The CTR range reaches -21.9 % to +20.0 % of f at tt, not the planned +-25 %. The DAC's current range is -22.6 % to +21.1 % at tt (the legs span -24.6 % to +24.4 %, less the change of the VBP diode's voltage), and the ring follows 0.97 of it. A linear 8-bit DAC cannot give +-25 % of f with steps under 0.25 % everywhere, because its largest relative step, at CTR 0, is the range over 256 divided by the fraction left at that end: +-25 % of current would give 0.26 % steps. The drift rows, which are what the range is for, are met with 11 % margin or more.
+The CTR range does not reach the planned +-25 % of f. The DAC's current range is about -22.6 % to +21.1 % (the legs span -24.6 % to +24.4 %, less the change of the diodes' voltages), and the ring follows 0.97 of it at tt and less at ss. A linear 8-bit DAC cannot give +-25 % of f with steps under 0.25 % everywhere, because its largest relative step, at CTR 0, is the range over 256 divided by the fraction left at that end: +-25 % of current would give 0.26 % steps. The drift rows, which are what the range is for, are met with more than 11 % margin.
 
 The plots doc/plots/tuning_ss.png and tuning_ff.png were generated by doc/plots/tuning.py from the ss and ff runs above. tuning_tt.png is still from the ring before the DAC, because the tt bench run stopped before it wrote its table.
 
@@ -185,7 +186,9 @@ The band is chosen once, at start-up, with CTR at mid-scale, and is not searched
 
 **CTR sweep without an operating point.** The DC sweep of the bias over every CTR code lost its operating point at ss near code 222 (at the bench's IREF mirror) and, with 1 Gohm shunts, near code 106. The sweep deck now sinks IRING with a current source and shunts every node with 100 Mohm, and it sweeps all 256 codes at tt and ss (design runs) and in the bench runs below.
 
-**Kvco/f low at ss, worst at CTR 255.** At ss the ring's Kvco/f fell by 9 to 11 % against the ring before the DAC, and at CTR 255 and 0.42 V it is 0.342 /V in the fastest picked band, below 0.35 /V, and 1.64 to 1 against ff at CTR 0. The cause is the 1:1 PMOS copy (N22) that feeds the VBN diode from VBP. At 0.665 V and 125 C it has little VSD left, and the more current it carries the less it copies, so the NMOS half of the starving current gains less with VCTRL (a DC design run at ss showed the VBN current's slope over 0.28 to 0.42 V 2.2 % lower than the VBP current's), and more so at CTR 255. Not fixed yet. The fix is to feed the VBN diode from DAC legs of its own on VBM, or to cascode the copy, so that neither starve line depends on a device with a low VSD.
+**Kvco/f low at ss, worst at CTR 255.** With the first DAC the ring's Kvco/f at ss fell by 9 to 11 % against the ring before the DAC, and at CTR 255 and 0.42 V it was 0.342 /V in the fastest picked band, below 0.35 /V. The cause was the 1:1 PMOS copy (N22, l = 40 nm) that fed the VBN diode from VBP. At 0.665 V and 125 C its VSD (VDD - VBN) is less than the VSG of the VBP diode it copies, and as VBN rises with the current the copy loses current, so the NMOS half of the starving current gained less with VCTRL, more so at CTR 255. The relative gain of one starve NMOS's current at ss and CTR 255 was 0.342 /V over 0.38 to 0.46 V against 0.420 /V for the PMOS (DC design run of benches/ring_ctr.sp swept over VCTRL, drains at VDD/2). The VBN diode now takes its current from a second set of DAC legs on VBM through the VBQ diode and a long-channel copy, and the same run gives 0.411 /V against 0.420 /V. Kvco/f at ss and CTR 255 is now 0.373 /V at the lowest (results table).
+
+**Slower bias with the second leg set.** The VBN legs doubled the leg capacitance on VBM, and the first VBQ pair (768 fins each at l = 1 um) added its own pole, so the bias bandwidth from VCTRL to the starve currents fell from about 200 MHz to 84 MHz at ss (ngspice .ac of the bias). Ring runs of the CTR ends with the old 4 ns waits then read Kvco/f at 0.28 V lower than at 0.42 V, the reverse of the settled ring. The VBQ pair is now 384 fins at l = 500 nm, which leaves the VBM pole (about 110 MHz) dominant, and the level waits were raised to 4.5 and 7 ns.
 
 ## Attempts at the ring's rows
 
@@ -196,5 +199,16 @@ The rows cover_2g7, band_overlap and reach_2g7, reach_3g6 and reach_4g5 missed o
 | 1 | first ring: 288-fin switches, 14 kohm complementary V-to-I with 2:1 mirrors, 8 x IRING fixed, bank of 590 fF and 68 fF units | overlap -13.5 % and reach -1.86 / -2.04 / -2.38 % at ss, cover_2g7 -3.72 % at ff |
 | 2 | the reworked ring: 1728-fin switches, V-to-I with a supply part, 1:1 mirrors and 26 kohm, same bank | every row met at tt, ss and ff |
 | 3 | the present ring: attempt 2 with the CTR DAC, the filtered fixed part and the diodes at 1:24 | cover, overlap, reach and drift met at tt, ss and ff; Kvco/f 0.342 /V and 1.64 to 1 at ss with CTR 255 (results table) |
+
+Kvco/f at the CTR ends (at least 0.35 /V) and its spread (kvco_f_ratio, at most 1.4) missed at ss with the first DAC. The DC runs below are design runs of benches/ring_ctr.sp swept over VCTRL at ss with CTR held (scripts not kept), and give the relative gain of one starve device's current over 0.38 to 0.46 V at CTR 255, NMOS against PMOS.
+
+| Attempt | What was tried | Result |
+|---|---|---|
+| 1 | first DAC, VBN diode fed by a 34-fin copy of VBP at l = 40 nm | ring bench at ss: 0.342 /V, ratio 1.518. DC: 0.342 against 0.420 /V |
+| 2 | VBN legs of their own into a VBQ diode, VBQ pair 256 fins at l = 1 um | DC: 0.148 against 0.420 /V, because the copy had too little VSD for its VSG and left saturation |
+| 3 | as 2, VBQ pair 768 fins at l = 1 um | DC: 0.414 against 0.420 /V. Ring runs of the CTR ends with the 4 ns waits read Kvco/f at 0.28 V below that at 0.42 V at CTR 0 at every corner (0.389 against 0.473 /V in band 1 at ss), the reverse of the settled ring, because the bias bandwidth fell to 84 MHz |
+| 4 | as 2, VBQ pair 384 fins at l = 500 nm, waits of 4.5 and 7 ns (the present ring) | DC: 0.411 against 0.420 /V. Ring bench at ss: 0.373 /V, ratio 1.456 (results table) |
+
+The floor is now met at ss. The spread is still missed there, and what is left of it is the ring's own response to its current rather than the bias. At ss both starve currents gain about 15 % less per volt at CTR 255 than at CTR 0 in the DC runs (PMOS 0.420 against 0.492 /V, NMOS 0.411 against 0.486 /V, drains at VDD/2), because the starve devices at 0.665 V and 125 C carry their largest current with little VDS to spare, and the switches take a larger share of the stage's resistance. Holding the spread would need the fine part to grow a little faster than the rest with CTR, for example a few DAC legs of its own on the converters' output, which has not been tried.
 
 On the way to attempt 2 the V-to-I was tuned in single-band design runs of the ring deck (band 9, levels 0.20, 0.26, 0.30, 0.40, 0.44 and 0.50 V, 1.5 to 2 ns of settling, scripts not kept). With 1152-fin switches, 20 kohm, 1:1 mirrors and 6 x IRING, Kvco/f ran from 0.36 to 0.55 /V over tt, ss, ff and both crossings (1.52 to 1). With 1728-fin switches, 64 and 128-fin converters, 24 kohm and 5 x IRING it ran from 0.47 /V at ss to 0.67 /V at ff (1.43 to 1), because the ring follows its current better at high supply. The supply part R3 brought it to the figures above. Those design runs measured one period after a short settling time and read Kvco/f up to 20 % high, so only their ratios were used.
