@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CTR DAC: legs copy the master VBM into the VBP diode, so the whole bias current, fine part included, scales with CTR} -300 -560 0 0 0.35 0.35 {}
+T {CTR DAC: two identical leg sets copy the master VBM into the VBP and VBQ diodes, so the whole bias current, fine part included, scales with CTR} -300 -560 0 0 0.35 0.35 {}
 T {Fixed leg 392 LSB, CTR0 to CTR5 binary, three 64-LSB units thermometer-coded from CTR6 and CTR7. Mid-scale gives 520 LSB, twice VBM.} -300 -520 0 0 0.2 0.2 {}
 T {The switch gates come through 6.6 us low-passes, so a CTR step reaches the ring as a slow ramp.} -300 -490 0 0 0.2 0.2 {}
 N -300 -300 1620 -300 {lab=VDD}

@@ -184,7 +184,7 @@ The band is chosen once, at start-up, with CTR at mid-scale, and is not searched
 
 **Operating point at -40 C with the DAC.** The first bench run of the ring with the DAC stopped at tt, -40 C and 0.735 V: no operating point, with every retry. The fixed part's gate now hangs on 1.1 Mohm and 6 pF, and gmin stepping does not find it from the old guesses. The ring deck now also guesses that gate (net1 of `ring_vi`), but no one set of guesses worked everywhere in design runs of the operating point: one converged at ff and at ss and -40 C but not at tt and -40 C, the other the reverse. The bench keeps the first in the deck and swaps in the second on its last retry.
 
-**CTR sweep without an operating point.** The DC sweep of the bias over every CTR code lost its operating point at ss near code 222 (at the bench's IREF mirror) and, with 1 Gohm shunts, near code 106. The sweep deck now sinks IRING with a current source and shunts every node with 100 Mohm, and it sweeps all 256 codes at tt and ss (design runs) and in the bench runs below.
+**CTR sweep without an operating point.** The DC sweep of the bias over every CTR code lost its operating point at ss near code 222 (at the bench's IREF mirror) and, with 1 Gohm shunts, near code 106. The sweep deck now sinks IRING with a current source and shunts every node with 100 Mohm, and it sweeps all 256 codes at tt and ss (design runs) and in the bench runs below. With the VBN legs the sweep lost its operating point again at tt near code 66 (at IRING), in the tt bench run. It passes from a guess of VBQ as well (one run of the bench's sweep at tt).
 
 **Kvco/f low at ss, worst at CTR 255.** With the first DAC the ring's Kvco/f at ss fell by 9 to 11 % against the ring before the DAC, and at CTR 255 and 0.42 V it was 0.342 /V in the fastest picked band, below 0.35 /V. The cause was the 1:1 PMOS copy (N22, l = 40 nm) that fed the VBN diode from VBP. At 0.665 V and 125 C its VSD (VDD - VBN) is less than the VSG of the VBP diode it copies, and as VBN rises with the current the copy loses current, so the NMOS half of the starving current gained less with VCTRL, more so at CTR 255. The relative gain of one starve NMOS's current at ss and CTR 255 was 0.342 /V over 0.38 to 0.46 V against 0.420 /V for the PMOS (DC design run of benches/ring_ctr.sp swept over VCTRL, drains at VDD/2). The VBN diode now takes its current from a second set of DAC legs on VBM through the VBQ diode and a long-channel copy, and the same run gives 0.411 /V against 0.420 /V. Kvco/f at ss and CTR 255 is now 0.373 /V at the lowest (results table).
 
