@@ -137,32 +137,34 @@ ECPLL_CORNER=ff ECPLL_JOBS=3 python3 benches/ring.py
 
 | Figure | tt | ss | ff | Limit or budget |
 |---|---|---|---|---|
-| cover_2g7_pct / cover_3g6_pct / cover_4g5_pct | 7.40 / 7.23 / 7.08 | 5.29 / 4.90 / 4.71 | 7.33 / 6.75 / 6.98 | at least 0 |
-| overlap_pct | 158.3 | 125.1 | 178.8 | at least 30 |
-| reach_2g7_pct / reach_3g6_pct / reach_4g5_pct | 3.99 / 4.02 / 3.82 | 2.71 / 2.56 / 2.33 | 4.42 / 4.60 / 4.56 | at least 0 |
+| cover_2g7_pct / cover_3g6_pct / cover_4g5_pct | 7.40 / 7.23 / 7.08 | 5.29 / 4.90 / 4.71 | 7.34 / 6.75 / 6.97 | at least 0 |
+| overlap_pct | 158.3 | 125.1 | 178.7 | at least 30 |
+| reach_2g7_pct / reach_3g6_pct / reach_4g5_pct | 3.99 / 4.02 / 3.82 | 2.71 / 2.56 / 2.33 | 4.44 / 4.59 / 4.55 | at least 0 |
 | Bands nearest 300 / 400 / 500 MHz at VMID | 19 / 11 / 6 | 12 / 5 / 1 | 29 / 18 / 12 | |
 | f_500_mhz (the 500 MHz band at VMID), and before the DAC | 497.0, was 498.9 MHz | 510.2 (band 1; band 2 is 481.7, -2.6 %), was 494.8 MHz (band 2) | 495.3, was 508.5 MHz | within 3 % |
-| Kvco/f at 0.28 / 0.42 V, the three bands | 0.543 to 0.548 / 0.499 to 0.502 | 0.472 to 0.501 / 0.428 to 0.451 | 0.547 to 0.552 / 0.515 to 0.520 | within 10 % of before |
+| Kvco/f at 0.28 / 0.42 V, the three bands | 0.543 to 0.548 / 0.499 to 0.502 | 0.472 to 0.501 / 0.428 to 0.451 | 0.549 to 0.552 / 0.513 to 0.518 | within 10 % of before |
 | Kvco/f before the DAC | 0.559 to 0.563 / 0.513 to 0.516 | 0.501 to 0.522 / 0.454 to 0.473 | 0.571 to 0.575 / 0.532 to 0.537 | |
-| Kvco/f at CTR 0, 0.28 / 0.42 V | 0.561 to 0.567 / 0.524 to 0.525 | 0.520 to 0.544 / 0.479 to 0.497 | 0.564 to 0.567 / 0.530 to 0.535 | at least 0.35 |
-| Kvco/f at CTR 255, 0.28 / 0.42 V | 0.519 to 0.527 / 0.476 to 0.481 | 0.428 to 0.455 / 0.373 to 0.398 | 0.519 to 0.525 / 0.487 to 0.491 | at least 0.35 |
-| kvco_f_ratio (mid-scale and both ends) | 1.192 | **1.456** | 1.165 | at most 1.4 |
-| ctr_range_lo_pct / ctr_range_hi_pct | -22.5 / +21.1 | -20.7 / +17.9 | @FF_RANGE@ | -25 / +25 |
-| ctr_step_pct / ctr_step_min_pct | 0.238 / 0.130 | 0.228 / 0.115 | @FF_STEP@ | at most 0.25, above 0 |
-| ctr_response | 0.971 | 0.972 | @FF_RESP@ | |
-| drift_2g7_pct / drift_3g6_pct / drift_4g5_pct | not run | 12.61 / 15.42 / 13.95 | @FF_DRIFT@ | at least 0 |
-| power_500_mw | 4.38 mW | 3.49 mW | @FF_POWER@ | 4.0 mW at tt |
-| cpu_s | not run whole | 3212 s | @FF_CPU@ | 140 min for the three |
+| Kvco/f at CTR 0, 0.28 / 0.42 V | 0.561 to 0.567 / 0.524 to 0.525 | 0.520 to 0.544 / 0.479 to 0.497 | 0.564 to 0.566 / 0.531 to 0.534 | at least 0.35 |
+| Kvco/f at CTR 255, 0.28 / 0.42 V | 0.519 to 0.527 / 0.476 to 0.481 | 0.428 to 0.455 / 0.373 to 0.398 | 0.519 to 0.524 / 0.484 to 0.491 | at least 0.35 |
+| kvco_f_ratio (mid-scale and both ends) | 1.192 | **1.456** | 1.168 | at most 1.4 |
+| ctr_range_lo_pct / ctr_range_hi_pct | -22.5 / +21.1 | -20.7 / +17.9 | -23.1 / +24.4 | -25 / +25 |
+| ctr_step_pct / ctr_step_min_pct | 0.238 / 0.130 | 0.228 / 0.115 | **0.266** / 0.143 | at most 0.25, above 0 |
+| ctr_response | 0.971 | 0.972 | 1.026 | |
+| drift_2g7_pct / drift_3g6_pct / drift_4g5_pct | not run | 12.61 / 15.42 / 13.95 | 18.73 / 19.73 / 17.36 | at least 0 |
+| power_500_mw | 4.38 mW | 3.49 mW | 5.83 mW | 4.0 mW at tt |
+| cpu_s | not run whole | 3212 s | 4483 s | 140 min for the three |
 
 With the first DAC (VBN copied from VBP at l = 40 nm) the same bench gave, at tt, ss and ff: Kvco/f at CTR 255 down to 0.449, 0.342 and 0.480 /V, kvco_f_ratio 1.233, 1.518 and 1.166, power 4.30, 3.40 and 5.76 mW, and 2822 s (ss) and 3781 s (ff) of CPU with 2.5 and 4 ns waits.
 
-Over both CTR ends, both VCTRL levels and the three bands, Kvco/f runs from 0.476 to 0.567 /V at tt (1.19 to 1), 0.373 to 0.544 /V at ss (1.46 to 1) and 0.487 to 0.567 /V at ff (1.17 to 1). The floor of 0.35 /V is met at every corner, and the spread is met at tt and ff and missed at ss (see the attempts below). Kvco/f moves by about -5 % at CTR 255 and +3 to +5 % at CTR 0 against mid-scale at tt and ff, and by -9 to -13 % and +8 to +12 % at ss, because the ring follows a larger current less closely. The crossings (ss at -40 C, ff at 125 C and 0.665 V) have not been run with the DAC.
+Over both CTR ends, both VCTRL levels and the three bands, Kvco/f runs from 0.476 to 0.567 /V at tt (1.19 to 1), 0.373 to 0.544 /V at ss (1.46 to 1) and 0.484 to 0.566 /V at ff (1.17 to 1). The floor of 0.35 /V is met at every corner, and the spread is met at tt and ff and missed at ss (see the attempts below). The CTR step at ff is now 0.266 %, over the 0.25 % it met before (0.240 %). The largest relative step of the DAC is 1/392 of the current at CTR 0, 0.255 %, and the old short-channel copy compressed it a little, because it lost current as the current rose (the same fault that lowered Kvco/f). The long-channel copy passes the whole step to VBN, and at ff the ring follows its current by 1.03 (ctr_response). A fixed leg of 420 LSB with the master at 274 fins would keep mid-scale where it is and bring the step to 1/420 (0.238 %, 0.245 % in frequency at ff), at a range of about -23 % to +23 % of the current, but it has not been run. Kvco/f moves by about -5 % at CTR 255 and +3 to +5 % at CTR 0 against mid-scale at tt and ff, and by -9 to -13 % and +8 to +12 % at ss, because the ring follows a larger current less closely. The crossings (ss at -40 C, ff at 125 C and 0.665 V) have not been run with the DAC.
 
 Against the ring before the DAC, the frequency at VMID of the 500 MHz band moved by -0.4 % (tt), -2.6 % (ss, band 2) and -2.6 % (ff), and Kvco/f at mid-scale by about -3 % at tt, -4 % at ff and -6 % at ss. The power at tt is 4.38 mW against 4.06 mW before the DAC and the 4.0 mW budget. The diodes carry twice the former current, for the noise (about 0.13 mW), the DAC's legs copy the master current once more, and the VBQ branch adds one more copy (about 0.08 mW).
 
 The CTR range does not reach the planned +-25 % of f. The DAC's current range is about -22.6 % to +21.1 % (the legs span -24.6 % to +24.4 %, less the change of the diodes' voltages), and the ring follows 0.97 of it at tt and less at ss. A linear 8-bit DAC cannot give +-25 % of f with steps under 0.25 % everywhere, because its largest relative step, at CTR 0, is the range over 256 divided by the fraction left at that end: +-25 % of current would give 0.26 % steps. The drift rows, which are what the range is for, are met with more than 11 % margin.
 
 The plots doc/plots/tuning_ss.png and tuning_ff.png were generated by doc/plots/tuning.py from the ss and ff runs above. tuning_tt.png is still from the ring before the DAC, because the tt bench run stopped before it wrote its table.
+
+The longer waits raised the bench's CPU time to 3212 s at ss and 4483 s at ff (2822 and 3781 s before), so the three corners are over the 140 min budget, and no run was cut yet. At ss the bench simulates about 1800 ns of ring in all: 1063 ns for the band table, 337 ns for the two CTR ends, 267 ns for the drift runs and 134 ns for the mid-scale Kvco runs. The band table is most of it, and half of each band run is the start and the two waits.
 
 ## Drift after the band search
 
@@ -184,7 +186,7 @@ The band is chosen once, at start-up, with CTR at mid-scale, and is not searched
 
 **Transient aborts.** At tt, ngspice stopped with "timestep too small" whenever the step limit was above about 3 ps. VCTRL reaches the ring through 200 ohm and the 1.3 pF filter shunt capacitor, and the band bits through 1 kohm. At ff the step limit is 1.5 ps (the first ring needed 1 ps there). ngspice still prints the end-of-run marker after an aborted transient, so ring.py also checks that the waveforms reach the stop time.
 
-**Operating point at -40 C with the DAC.** The first bench run of the ring with the DAC stopped at tt, -40 C and 0.735 V: no operating point, with every retry. The fixed part's gate now hangs on 1.1 Mohm and 6 pF, and gmin stepping does not find it from the old guesses. The ring deck now also guesses that gate (net1 of `ring_vi`), but no one set of guesses worked everywhere in design runs of the operating point: one converged at ff and at ss and -40 C but not at tt and -40 C, the other the reverse. The bench keeps the first in the deck and swaps in the second on its last retry. With the VBN legs, the operating point alone (the ring deck with `op` in place of the transient, VCTRL 0.20 V) converged from either set at -40 C at tt, ss and ff, in bands 0, 2 and 12 with CTR at 0, 128 and 255 (design runs). In the three bench runs above no run needed the second set, but two runs at -40 C needed the first retry with the 100 Mohm shunt: the ff run of the CTR 255 end, and the ss run of the bands found at the hot extreme, taken to the cold extreme with CTR at 0. So no single set of guesses with the 1 Gohm shunt is known to converge everywhere at -40 C, and the bench keeps both retries.
+**Operating point at -40 C with the DAC.** The first bench run of the ring with the DAC stopped at tt, -40 C and 0.735 V: no operating point, with every retry. The fixed part's gate now hangs on 1.1 Mohm and 6 pF, and gmin stepping does not find it from the old guesses. The ring deck now also guesses that gate (net1 of `ring_vi`), but no one set of guesses worked everywhere in design runs of the operating point: one converged at ff and at ss and -40 C but not at tt and -40 C, the other the reverse. The bench keeps the first in the deck and swaps in the second on its last retry. With the VBN legs, the operating point alone (the ring deck with `op` in place of the transient, VCTRL 0.20 V) converged from either set at -40 C at tt, ss and ff, in bands 0, 2 and 12 with CTR at 0, 128 and 255 (design runs). In the three bench runs above no run needed the second set, but three runs at -40 C needed the first retry with the 100 Mohm shunt: the ff run of the CTR 255 end, and the runs of the bands found at the hot extreme taken to the cold extreme, at ss with CTR at 0 and at ff with CTR at 255. So no single set of guesses with the 1 Gohm shunt is known to converge everywhere at -40 C, and the bench keeps both retries.
 
 **CTR sweep without an operating point.** The DC sweep of the bias over every CTR code lost its operating point at ss near code 222 (at the bench's IREF mirror) and, with 1 Gohm shunts, near code 106. The sweep deck now sinks IRING with a current source and shunts every node with 100 Mohm, and it sweeps all 256 codes at tt and ss (design runs) and in the bench runs below. With the VBN legs the sweep lost its operating point again at tt near code 66 (at IRING), in the tt bench run. It passes from a guess of VBQ as well (one run of the bench's sweep at tt).
 
