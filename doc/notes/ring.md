@@ -42,7 +42,7 @@ The DAC (`ring_ctrdac`) is two identical sets of NMOS legs on VBM, each leg a mi
 | Unit 2 | 64 | filtered CTR7 |
 | Unit 3 | 64 | filtered TH3 = CTR6 and CTR7 |
 
-The upper two bits are thermometer-coded by `ring_ctrdec`, so the largest carry (63 to 64, 127 to 128, 191 to 192) switches one unit on and the binary legs off, never a binary weight against its sum. VBQ is a PMOS diode of 384 fins at l = 500 nm, and N22 copies it 1:1 into the VBN diode. We use a long channel there because the copy's VSD is only VDD - VBN, which at 0.665 V and 125 C is less than the diode's own VSG. A copy at l = 40 nm loses current as VBN rises with the current (see the failures below), while at l = 500 nm the ratio stays within 1 % over VCTRL and CTR at ss. The weights give 392 to 647 LSB against 520 at mid-scale, -24.6 % to +24.4 % of the current. The largest relative step is 1/392 of the current at CTR 0, which the ring turns into a little less in frequency because it follows its current by 0.8 to 0.97.
+The upper two bits are thermometer-coded by `ring_ctrdec`, so the largest carry (63 to 64, 127 to 128, 191 to 192) switches one unit on and the binary legs off, never a binary weight against its sum. VBQ is a PMOS diode of 384 fins at l = 500 nm, and N22 copies it 1:1 into the VBN diode. We use a long channel there because the copy's VSD is only VDD - VBN, which at 0.665 V and 125 C is less than the diode's own VSG. A copy at l = 40 nm loses current as VBN rises with the current (see the failures below), while at l = 500 nm the ratio stays within 1 % over VCTRL and CTR at ss. The weights give 392 to 647 LSB against 520 at mid-scale, -24.6 % to +24.4 % of the current. The largest relative step is 1/392 of the current at CTR 0 (0.255 %). The ring turns it into 0.97 of that in frequency at tt and ss and 1.03 at ff (ctr_response), so the step is over its 0.25 % limit at ff (results below).
 
 Each switch gate comes through its own RC low-pass (`ring_ctrlpf`, 3.3 Mohm and 2 pF, 6.6 us at nominal passives and 5.05 us at the low passive corner). The DAC sits after the low-pass, not in front of it, because a filter between VBM and the stages would put a pole in the VCTRL path. A CTR step therefore reaches the ring as the slow turn-on of one switch. The nine 2 pF capacitors and the 6 pF of C5 add up to 24 pF, about 1600 um2 if built as MOS capacitors at an assumed 15 fF/um2 (the kit has no capacitor device), a little over half the area of the loop filter's 42 pF.
 
