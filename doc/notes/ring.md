@@ -1,31 +1,64 @@
 # Ring
 
-The ring is nine identical current-starved inverters (`ring_stage`) in a loop, with no NAND stage. Each stage is a starve PMOS, a switch pair and a starve NMOS in one stack, so both edges of every node are set by a starved current. The starve gates hang on two bias lines, VBP and VBN, made by `ring_vi` for all nine stages. Every stage output (ring node k) carries a fixed capacitor of 590 fF, a 5-bit binary bank of 68 fF units switched to VSS by B0 to B4, and two identical tap buffers (`ring_tap`). The hand-written block is blocks/ring.sp.
+The ring is nine identical current-starved inverters (`ring_stage`) in a loop, with no NAND stage. Each stage is a starve PMOS, a switch pair and a starve NMOS in one stack, so both edges of every node are set by a starved current. The starve gates hang on two bias lines, VBP and VBN, made once for all nine stages by `ring_bias` (the V-to-I `ring_vi`, the CTR centring DAC `ring_ctrdac` with its decoder `ring_ctrdec` and nine line filters `ring_ctrlpf`). Every stage output (ring node k) carries a fixed capacitor of 590 fF, a 5-bit binary bank of 68 fF units switched to VSS by B0 to B4, and two identical tap buffers (`ring_tap`). The hand-written block is blocks/ring.sp.
 
 | Port | Direction | Function |
 |---|---|---|
 | VCTRL | in | loop filter voltage, 0.20 to 0.50 V, frequency rises with it |
 | IRING | in | the bias block sinks 20 uA from the diode-connected PMOS on this pin |
 | B0 to B4 | in | band code (B0 is the LSB), code 0 has no bank capacitor and is fastest |
+| CTR0 to CTR7 | in | centring code (CTR0 is the LSB), frequency rises with it, mid-scale is 128 |
 | T0 to T8 | out | tap buffer outputs in phase with ring nodes 0 to 8, one per combiner input pair |
 | CKDIV | out | second buffer on node 0, to the divider clock and the band counter |
 | VDD, VSS | supply | 0.7 V and ground |
 
 ## Bias and V-to-I
 
-VBN is the diode of a 1:48 mirror into each starve NMOS, and a 1:1 copy of its current sets VBP for the starve PMOS. The VBN diode current has three parts.
+Every part of the starving current is first summed in one master diode, VBM (`ring_vi`, N9). The CTR DAC then copies VBM into the VBP diode with a gain of 392 + CTR over 260, and a second, identical set of DAC legs copies it into the VBQ diode, whose long-channel PMOS copy (N22) feeds the VBN diode 1:1. Each diode carries twice the current of the earlier ring and is 32 fins, so each starve device (768 fins) mirrors it by 24. Because the DAC multiplies the whole master current, the fixed part, the supply part and the fine part all scale with CTR together, and Kvco/f does not move with CTR to first order.
 
-| Part | Source | tt | ss | ff |
-|---|---|---|---|---|
-| Fixed | 2.75 x IRING through a PMOS mirror (N2) | 55 uA | 48 uA | 65 uA |
-| Supply part | R3 = 8.2 kohm from VDD to VBN | 36 uA | 27 uA | 50 uA |
-| Fine | rising half less falling half, each through a 1:1 mirror | 0 near VMID, +-13 % of the total over 0.28 to 0.42 V | | |
+| Part of the master current | Source | tt |
+|---|---|---|
+| Fixed | 3 x IRING through a PMOS mirror (N2) whose gate is filtered by R4 and C5 | 60 uA |
+| Supply part | R3 = 8.2 kohm from VDD to VBM | 38 uA |
+| Fine | rising half less falling half, each through a 1:1 mirror | 0 near VMID, +-13 % of the total over 0.28 to 0.42 V |
 
 The fine part is a complementary pair of degenerated converters. An NMOS (64 fins) with 26 kohm to VSS adds current that rises with VCTRL, and a PMOS (128 fins) with 26 kohm to VDD removes current that falls with VCTRL. The two cancel near VDD/2. Each half keeps the slope up where the other fades, so the sum is nearly linear over the centring window. The PMOS half is twice the NMOS because it fades first at the top of the window at 0.665 V and -40 C.
 
 IRING follows IREF, which comes from a bandgap voltage across a resistor of the same kind, and every resistor here is {R*rspread}, so the fixed part, the supply part and the slope all scale together and Kvco/f does not move with the resistor spread.
 
-The supply part is there for the corners. The frequency of a starved stage follows its current only as far as the switches let it. With weak switches (ss, 0.665 V) the ring follows about 0.8 of a relative change of its current, with strong switches (ff, 0.735 V) about 0.97 (design runs of band 9). The supply part grows with VDD less the VBN diode voltage, which is largest exactly where the switches are strongest, so the fine part is a smaller share of the total there. Without it Kvco/f came out 1.43 times higher at ff than at ss in the design runs (see the attempts below).
+The supply part is there for the corners. The frequency of a starved stage follows its current only as far as the switches let it. With weak switches (ss, 0.665 V) the ring follows about 0.8 of a relative change of its current, with strong switches (ff, 0.735 V) about 0.97 (design runs of band 9). The supply part grows with VDD, which is largest exactly where the switches are strongest, so the fine part is a smaller share of the total there. Without it Kvco/f came out 1.43 times higher at ff than at ss in the design runs (see the attempts below).
+
+The master diode and the DAC legs are l = 1 um. The DAC's LSB is one fin, so the master needs 260 fins for a gain of 2 at mid-scale, and at 0.35 uA a fin the long channel keeps gm/I low (less noise) and VBM near 0.38 V, where the converters and R3 were designed. N1 and N2 are l = 160 nm for the same reason, which leaves IRING at about 0.31 V, still inside the bias sink's range.
+
+## Centring DAC
+
+The DAC (`ring_ctrdac`) is two identical sets of NMOS legs on VBM, each leg a mirror device (l = 1 um, one fin per LSB) under a switch. One set is summed into the VBP diode, the other into the VBQ diode. Both sets share the nine filtered switch gates.
+
+| Leg | Weight (LSB) | Switch gate |
+|---|---|---|
+| Fixed | 392 | VDD |
+| CTR0 to CTR5 | 1, 2, 4, 8, 16, 32 | filtered CTR0 to CTR5 |
+| Unit 1 | 64 | filtered TH1 = CTR6 or CTR7 |
+| Unit 2 | 64 | filtered CTR7 |
+| Unit 3 | 64 | filtered TH3 = CTR6 and CTR7 |
+
+The upper two bits are thermometer-coded by `ring_ctrdec`, so the largest carry (63 to 64, 127 to 128, 191 to 192) switches one unit on and the binary legs off, never a binary weight against its sum. VBQ is a PMOS diode of 384 fins at l = 500 nm, and N22 copies it 1:1 into the VBN diode. We use a long channel there because the copy's VSD is only VDD - VBN, which at 0.665 V and 125 C is less than the diode's own VSG. A copy at l = 40 nm loses current as VBN rises with the current (see the failures below), while at l = 500 nm the ratio stays within 1 % over VCTRL and CTR at ss. The weights give 392 to 647 LSB against 520 at mid-scale, -24.6 % to +24.4 % of the current. The largest relative step is 1/392 of the current at CTR 0 (0.255 %). The ring turns it into 0.97 of that in frequency at tt and ss and 1.03 at ff (ctr_response), so the step is over its 0.25 % limit at ff (results below).
+
+Each switch gate comes through its own RC low-pass (`ring_ctrlpf`, 3.3 Mohm and 2 pF, 6.6 us at nominal passives and 5.05 us at the low passive corner). The DAC sits after the low-pass, not in front of it, because a filter between VBM and the stages would put a pole in the VCTRL path. A CTR step therefore reaches the ring as the slow turn-on of one switch. The nine 2 pF capacitors and the 6 pF of C5 add up to 24 pF, about 1600 um2 if built as MOS capacitors at an assumed 15 fF/um2 (the kit has no capacitor device), a little over half the area of the loop filter's 42 pF.
+
+## Bias noise
+
+Every starve device mirrors the same two bias lines, so any noise current in the bias moves all nine stages at once, and in the model bench it is the largest source of jitter by far. The model bench measures it as the noise at VBN and VBP referred to VCTRL (benches/model_ringnoise.sp). In the earlier ring nearly 90 % of that noise (at 1 MHz, per-device contributions of ngspice .noise at tt, in design runs of the bias with the bench's IREF mirror whose scripts were not kept) came from ahead of the V-to-I: the bench's own IREF mirror, the bias block's mirrors, and N1 and N2. The VBN diode gave 10 % and the converters and resistors a few percent.
+
+The fixed part now passes R4 and C5 (6.6 us), which removes the IREF and bias-block noise above about 25 kHz. The DAC lines have their own filters. What is left is the noise of everything after the filters, which the filters cannot reach without a pole in the VCTRL path: the master diode N9, the fixed legs, N2, the VBP, VBQ and VBN diodes and the VBN copy, and the converters. The diodes carry twice the former current for lower relative noise. At 1 MHz the bias noise referred to VCTRL fell from 222 to 140 nV/rtHz at VBN and is 112 nV/rtHz at VBP. Before the VBN legs of their own, the largest parts were the VBN diode (20 %), the master diode (16 %), the VBN copy (16 %), the VBP diode (13 %), N2 (9 %) and the fixed leg (8 %). The three diodes at l = 40 nm are about 40 % flicker at 1 MHz, the rest mostly thermal.
+
+| Attempt | What was changed | jitter_ps | jitter_bias_ps | Power at tt |
+|---|---|---|---|---|
+| 1 | the reworked ring before the DAC (IRING mirrored by 2.75 into VBN, 1:48 into the stages) | 17.54 | 17.44 | 4.06 mW |
+| 2 | the present ring: filtered fixed part and DAC lines, master diode at l = 1 um, diodes at twice the current (1:24) | 8.96 | 8.78 | 4.30 mW |
+| 3 | attempt 2 with the VBP and VBN diodes at three times the former current (1:16), master 172 fins, R3 7 kohm | 8.00 | 7.81 | about 0.09 mW more than attempt 2 |
+
+The jitter figures are model estimates from the model bench at tt (`ECPLL_CORNER=tt ECPLL_JOBS=4 python3 benches/model_bench.py`), which takes the ring's sensitivity from its impulse response and the device noise from ngspice .noise at the cycle's bias points. The rest of the budget at tt is unchanged: ring devices 0.73 ps, pump 1.39 ps, filter 0.87 ps and reference 0.16 ps in attempt 2 (0.75, 1.46, 0.91 and 0.17 ps before). Attempt 3 was a model-bench run only, from a copy of the cells with the three changes, and was not run on the ring bench. It also moved the loop (bandwidth 2.86 to 4.85 MHz against 3.28 to 5.06 MHz for attempt 2), so it is not taken. The row stays missed at 8.96 ps. What is left is the thermal and flicker noise of the diodes that set the common bias, which only more current (power) or a filter inside the VCTRL path would cut further.
 
 ## Stage sizes
 
@@ -37,7 +70,7 @@ The tap buffer is a 200-fin inverter followed by a 32-fin inverter. The first in
 
 ## Oscillator gain
 
-Kvco/f is taken from two levels 80 mV apart around 0.28 V (0.24 and 0.32 V) and around 0.42 V (0.38 and 0.46 V), in the bands nearest 300, 400 and 500 MHz at VMID, and is the slope over the geometric mean of the two frequencies. The corner runs are the ring bench's own (below). The crossings were run with benches/ring_kvco.py, which runs the ring bench's deck and levels at a corner's process and passives with the other temperature or supply:
+Kvco/f is taken from two levels 80 mV apart around 0.28 V (0.24 and 0.32 V) and around 0.42 V (0.38 and 0.46 V), in the bands nearest 300, 400 and 500 MHz at VMID, and is the slope over the geometric mean of the two frequencies. The present ring's figures, with CTR at mid-scale and at both ends, are in the results table under Bands. The table below is from the ring before the DAC, kept for its crossings, which have not been run again. The crossings were run with benches/ring_kvco.py, which runs the ring bench's deck and levels at a corner's process and passives with the other temperature or supply:
 
 ```
 ECPLL_CORNER=ss python3 benches/ring.py
@@ -59,7 +92,7 @@ All figures are from schematic transistors. The bench picks the bands nearest 30
 | ring_kvco.py ss | SS, 125 C, 0.665 V | 0, 31 | 0.486, 0.516 | 0.438, 0.464 |
 | ring_kvco.py ff | FF, -40 C, 0.735 V | 0, 31 | 0.544, 0.570 | 0.506, 0.531 |
 
-Over all of these Kvco/f runs from 0.438 to 0.575 /V, 1.31 to 1, against at least 0.35 /V and at most 1.4 to 1. The lowest value is the fastest band at ss at the top of the window, where the switches take the largest share of the stage's resistance. Within one band Kvco/f falls by about 10 % from 0.28 to 0.42 V, because the fine part is nearly linear in VCTRL while the total current grows. The CTR range is not included, because the DAC is not built, and the fine part does not scale with IRING, so a CTR current added at IRING would move Kvco/f by the inverse of the current it adds.
+Over all of these Kvco/f ran from 0.438 to 0.575 /V, 1.31 to 1, against at least 0.35 /V and at most 1.4 to 1. The lowest value is the fastest band at ss at the top of the window, where the switches take the largest share of the stage's resistance. Within one band Kvco/f falls by about 10 % from 0.28 to 0.42 V, because the fine part is nearly linear in VCTRL while the total current grows. 
 
 ## Mismatch
 
@@ -80,41 +113,62 @@ The figures below are from schematic transistors at ss (SS models, 0.665 V, 125 
 
 The stage delays of this bench now match the running ring (about 103 to 108 ps a stage at 465 to 540 MHz in band 1), because the wider switches leave the shared bias lines less disturbed. The relative spread of the falling edge is 0.77 %. Scaled to the 111 ps stage delay of a 500 MHz ring that is 0.85 ps, about 7 % over the budget, against 0.90 ps for the first stage. The rising edge and both tap edges are inside their shares (0.49 ps is left for the tap once the combiner's 0.34 ps is taken).
 
+With the DAC the same command (one run, 86 s CPU) gives 106.5 ps and 0.850 ps (falling), 114.7 ps and 0.413 ps (rising), and 0.312 and 0.427 ps for the tap edges. The falling edge spreads 0.80 %, 0.89 ps when scaled to 111 ps, a little more than before because the bias lines now sit at other voltages.
+
 ## Bands
 
-benches/ring.py runs every band in its own transient, slowest first, with VCTRL stepped through 0.20, 0.35 and 0.50 V. It then runs the bands nearest 300, 400 and 500 MHz at VMID once more at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f. After a VCTRL step the frequency settles with a time constant near 1 ns (the VCTRL filter, then VBN, then VBP), so a band level waits 2.5 ns (about 0.2 % of a 150 mV step left) and a Kvco level 4 ns (about 0.05 %). The first level of a run waits 5.5 ns, or 6.5 ns for the Kvco runs, because it also holds the ring's start from its metastable point. After that a level holds 1.25 expected periods with a margin of 1.3 on the expected frequency. The frequency is the mean of every whole period of every tap inside that time, so a whole period fits in little more than one period. A band that stops, or shows no whole period, is run once more with 1.6 times longer levels and a smaller node shunt. Each tap is loaded with the combiner's measured input (6.3 fF) and 1 fF of wire.
+benches/ring.py runs every band in its own transient, slowest first, with VCTRL stepped through 0.20, 0.35 and 0.50 V. It then runs the bands nearest 300, 400 and 500 MHz at VMID once more at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f. After a VCTRL step the frequency settles with a time constant near 1.5 ns (the VCTRL filter, then VBM, then VBP or VBQ and VBN), so a band level waits 4.5 ns (about 5 % of a 150 mV step left, 0.2 % of f) and a Kvco level 7 ns (about 1 %). The second set of DAC legs doubled the leg capacitance on VBM, which moved the bias pole from about 200 MHz to about 110 MHz (ngspice .ac of the bias at ss, VCTRL to the starve currents), so these waits were 2.5 and 4 ns before. The first level of a run waits 5.5 ns, or 6.5 ns for the Kvco runs, because it also holds the ring's start from its metastable point. After that a level holds 1.25 expected periods with a margin of 1.3 on the expected frequency. The frequency is the mean of every whole period of every tap inside that time, so a whole period fits in little more than one period. A band that stops, or shows no whole period, is run once more with 1.6 times longer levels and a smaller node shunt. Each tap is loaded with the combiner's measured input (6.3 fF) and 1 fF of wire.
 
 The expected frequency at VMID is F_CODE0 / (1 + 2.15 code / 31) with F_CODE0 of 660, 540 and 830 MHz at tt, ss and ff. The loop and model benches can use the same table for their first guess of a band.
 
 Under sign-off the pool has 2 workers at each corner (read from SIGNOFF_CORNER), and outside it ECPLL_JOBS workers (2 by default). The runs are niced. The bench prints its CPU time (cpu_s, ngspice and Python together) and writes ring_bands.csv and ring_kvco.csv in its work folder, build/runs/ring-CORNER outside sign-off.
 
-The runs below are from schematic transistors, one bench run at each corner, made with
+The bench also runs the CTR ends and the drift check (below) and sweeps the bias alone over every CTR code in DC (benches/ring_ctr.sp). CTR cannot step inside a transient, because of its 6.6 us line filters, so each run holds one code. The ends run once each, with the three picked bands at VMID and at the four Kvco levels in one transient, the band code stepping with VCTRL. The DAC's steps come from the DC sweep as the current of one NMOS and one PMOS starve device on the bias lines (their geometric mean), turned into frequency by the ring's own response to its current between the two ends, d ln f / d ln I (ctr_response, the largest of the three bands). A run that finds no operating point is retried with longer levels and a smaller node shunt, and then with the second bias guess.
+
+The figures below are from schematic transistors with CTR at mid-scale unless named, one bench run at each corner after the VBN legs were added (ss with 6 workers, tt and ff with 3 each):
 
 ```
-ECPLL_JOBS=2 ECPLL_CORNER=ss python3 benches/ring.py
-ECPLL_JOBS=2 ECPLL_CORNER=ff python3 benches/ring.py
-ECPLL_JOBS=1 ECPLL_CORNER=tt python3 benches/ring.py
+ECPLL_CORNER=ss ECPLL_JOBS=6 python3 benches/ring.py
+ECPLL_CORNER=tt ECPLL_JOBS=3 python3 benches/ring.py
+ECPLL_CORNER=ff ECPLL_JOBS=3 python3 benches/ring.py
 ```
 
-| Figure | tt | ss | ff | Limit |
+"Before the DAC" is the ring without the CTR DAC, from the same bench at each corner. The tt run stopped after its second stage, because the DC sweep of the CTR codes found no operating point (fixed since, below), so the bench printed no figures. Its tt figures are computed with the bench's own functions from that run's log (frequencies to 0.1 MHz), with the CTR steps from a sweep of the fixed deck at tt and the power from the band 6 waveform of the same run. The tt drift rows were not run.
+
+| Figure | tt | ss | ff | Limit or budget |
 |---|---|---|---|---|
-| cover_2g7_pct / cover_3g6_pct / cover_4g5_pct | 7.93 / 7.79 / 7.66 | 6.21 / 6.96 / 5.85 | 7.37 / 8.15 / 6.55 | at least 0 |
-| overlap_pct | 166.7 | 137.8 | 190.3 | at least 30 |
-| reach_2g7_pct / reach_3g6_pct / reach_4g5_pct | 4.21 / 4.28 / 4.11 | 3.05 / 3.01 / 2.80 | 4.79 / 4.95 / 4.87 | at least 0 |
-| Bands nearest 300 / 400 / 500 MHz at VMID | 19 / 11 / 6 | 12 / 6 / 2 | 29 / 18 / 11 | |
-| Frequency of the 500 MHz band at VMID (f_500_mhz) | 498.9 MHz | 494.8 MHz | 508.5 MHz | |
-| Kvco at the 500 MHz lock point | 262.9 MHz/V (0.526 /V) | 230.7 MHz/V (0.461 /V) | 276.4 MHz/V (0.553 /V) | |
-| Span, f(0.20 V) of code 31 to f(0.50 V) of code 0 | 200 to 737 MHz | 157 to 592 MHz | 262 to 913 MHz | 300 and 500 MHz inside |
-| Block power in the 500 MHz band at VMID (power_500_mw) | 4.06 mW | 3.35 mW | 5.33 mW | 4.0 mW at tt |
-| CPU time (cpu_s) | 1421 s | 1418 s | 1756 s | 140 min for the three |
+| cover_2g7_pct / cover_3g6_pct / cover_4g5_pct | 7.40 / 7.23 / 7.08 | 5.29 / 4.90 / 4.71 | 7.34 / 6.75 / 6.97 | at least 0 |
+| overlap_pct | 158.3 | 125.1 | 178.7 | at least 30 |
+| reach_2g7_pct / reach_3g6_pct / reach_4g5_pct | 3.99 / 4.02 / 3.82 | 2.71 / 2.56 / 2.33 | 4.44 / 4.59 / 4.55 | at least 0 |
+| Bands nearest 300 / 400 / 500 MHz at VMID | 19 / 11 / 6 | 12 / 5 / 1 | 29 / 18 / 12 | |
+| f_500_mhz (the 500 MHz band at VMID), and before the DAC | 497.0, was 498.9 MHz | 510.2 (band 1; band 2 is 481.7, -2.6 %), was 494.8 MHz (band 2) | 495.3, was 508.5 MHz | within 3 % |
+| Kvco/f at 0.28 / 0.42 V, the three bands | 0.543 to 0.548 / 0.499 to 0.502 | 0.472 to 0.501 / 0.428 to 0.451 | 0.549 to 0.552 / 0.513 to 0.518 | within 10 % of before |
+| Kvco/f before the DAC | 0.559 to 0.563 / 0.513 to 0.516 | 0.501 to 0.522 / 0.454 to 0.473 | 0.571 to 0.575 / 0.532 to 0.537 | |
+| Kvco/f at CTR 0, 0.28 / 0.42 V | 0.561 to 0.567 / 0.524 to 0.525 | 0.520 to 0.544 / 0.479 to 0.497 | 0.564 to 0.566 / 0.531 to 0.534 | at least 0.35 |
+| Kvco/f at CTR 255, 0.28 / 0.42 V | 0.519 to 0.527 / 0.476 to 0.481 | 0.428 to 0.455 / 0.373 to 0.398 | 0.519 to 0.524 / 0.484 to 0.491 | at least 0.35 |
+| kvco_f_ratio (mid-scale and both ends) | 1.192 | **1.456** | 1.168 | at most 1.4 |
+| ctr_range_lo_pct / ctr_range_hi_pct | -22.5 / +21.1 | -20.7 / +17.9 | -23.1 / +24.4 | -25 / +25 |
+| ctr_step_pct / ctr_step_min_pct | 0.238 / 0.130 | 0.228 / 0.115 | **0.266** / 0.143 | at most 0.25, above 0 |
+| ctr_response | 0.971 | 0.972 | 1.026 | |
+| drift_2g7_pct / drift_3g6_pct / drift_4g5_pct | not run | 12.61 / 15.42 / 13.95 | 18.73 / 19.73 / 17.36 | at least 0 |
+| power_500_mw | 4.38 mW | 3.49 mW | 5.83 mW | 4.0 mW at tt |
+| cpu_s | not run whole | 3212 s | 4483 s | 140 min for the three |
 
-The bank spans 3.0 to 3.3 to 1 at VMID, against 4.3 to 1 for the first ring, so a band step is 2.4 % (slow end) to 6 % (fast end) of f at ss, while every band reaches about 7 % either way from VMID at ss. The power figure is the mean supply power of the ring deck over the VMID level of the band nearest 500 MHz: the V-to-I, the nine stages and banks, the 18 tap buffers, and the bench's own 20 uA IREF source (14 uW). At ff it is higher because IRING follows IREF/rspread and the supply part grows with VDD.
+With the first DAC (VBN copied from VBP at l = 40 nm) the same bench gave, at tt, ss and ff: Kvco/f at CTR 255 down to 0.449, 0.342 and 0.480 /V, kvco_f_ratio 1.233, 1.518 and 1.166, power 4.30, 3.40 and 5.76 mW, and 2822 s (ss) and 3781 s (ff) of CPU with 2.5 and 4 ns waits.
 
-The plots doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png were generated by doc/plots/tuning.py from the three runs above. The three corners together took 4595 s (77 CPU-minutes) against 194 CPU-minutes for the first ring's bench, although they now also run the Kvco levels. No band needed its retry.
+Over both CTR ends, both VCTRL levels and the three bands, Kvco/f runs from 0.476 to 0.567 /V at tt (1.19 to 1), 0.373 to 0.544 /V at ss (1.46 to 1) and 0.484 to 0.566 /V at ff (1.17 to 1). The floor of 0.35 /V is met at every corner, and the spread is met at tt and ff and missed at ss (see the attempts below). The CTR step at ff is now 0.266 %, over the 0.25 % it met before (0.240 %). The largest relative step of the DAC is 1/392 of the current at CTR 0, 0.255 %, and the old short-channel copy compressed it a little, because it lost current as the current rose (the same fault that lowered Kvco/f). The long-channel copy passes the whole step to VBN, and at ff the ring follows its current by 1.03 (ctr_response). A fixed leg of 420 LSB with the master at 274 fins would keep mid-scale where it is and bring the step to 1/420 (0.238 %, 0.245 % in frequency at ff), at a range of about -23 % to +23 % of the current, but it has not been run. Kvco/f moves by about -5 % at CTR 255 and +3 to +5 % at CTR 0 against mid-scale at tt and ff, and by -9 to -13 % and +8 to +12 % at ss, because the ring follows a larger current less closely. The crossings (ss at -40 C, ff at 125 C and 0.665 V) have not been run with the DAC.
+
+Against the ring before the DAC, the frequency at VMID of the 500 MHz band moved by -0.4 % (tt), -2.6 % (ss, band 2) and -2.6 % (ff), and Kvco/f at mid-scale by about -3 % at tt, -4 % at ff and -6 % at ss. The power at tt is 4.38 mW against 4.06 mW before the DAC and the 4.0 mW budget. The diodes carry twice the former current, for the noise (about 0.13 mW), the DAC's legs copy the master current once more, and the VBQ branch adds one more copy (about 0.08 mW).
+
+The CTR range does not reach the planned +-25 % of f. The DAC's current range is about -22.6 % to +21.1 % (the legs span -24.6 % to +24.4 %, less the change of the diodes' voltages), and the ring follows 0.97 of it at tt and less at ss. A linear 8-bit DAC cannot give +-25 % of f with steps under 0.25 % everywhere, because its largest relative step, at CTR 0, is the range over 256 divided by the fraction left at that end: +-25 % of current would give 0.26 % steps. The drift rows, which are what the range is for, are met with more than 11 % margin.
+
+The plots doc/plots/tuning_ss.png and tuning_ff.png were generated by doc/plots/tuning.py from the ss and ff runs above. tuning_tt.png is still from the ring before the DAC, because the tt bench run stopped before it wrote its table.
+
+The longer waits raised the bench's CPU time to 3212 s at ss and 4483 s at ff (2822 and 3781 s before), so the three corners are over the 140 min budget, and no run was cut yet. At ss the bench simulates about 1800 ns of ring in all: 1063 ns for the band table, 337 ns for the two CTR ends, 267 ns for the drift runs and 134 ns for the mid-scale Kvco runs. The band table is most of it, and half of each band run is the start and the two waits.
 
 ## Drift after the band search
 
-The band is chosen once, at start-up, and is not searched again while the loop runs. Its fine range must therefore cover the residual error of the search (up to half a band step plus one count) and also the drift of the ring with temperature and supply after the search, which the CTR centring DAC is to take up. The drift rows and the DAC are not built yet. Note that the supply part of the bias adds to the ring's supply sensitivity, which the CTR range has to cover. In band 2 at 0.32 V the ring runs at 488 MHz at ss and 478 MHz at ss and -40 C, and in band 8 at 0.32 V at 570 MHz at ff, 125 C and 0.665 V.
+The band is chosen once, at start-up, with CTR at mid-scale, and is not searched again while the loop runs. Its fine range must cover the residual error of the search (up to half a band step plus one count), and CTR must take up the drift of the ring with temperature and supply after the search. The ring bench checks this at the corner's process and passives. At each extreme (-40 C at 0.735 V, and 125 C at 0.665 V) it runs the three picked bands at VMID, predicts from their drift the band nearest each target there, runs that band and its two neighbours, and keeps the nearest, as the search would. It then runs the kept bands at the other extreme with CTR at 0 and at 255. drift_2g7_pct, drift_3g6_pct and drift_4g5_pct are the margin by which the target lies inside that range, min(f(CTR 255) - target, target - f(CTR 0)) in percent of target, the worse of the two directions.
 
 ## Failures and fixes
 
@@ -132,6 +186,14 @@ The band is chosen once, at start-up, and is not searched again while the loop r
 
 **Transient aborts.** At tt, ngspice stopped with "timestep too small" whenever the step limit was above about 3 ps. VCTRL reaches the ring through 200 ohm and the 1.3 pF filter shunt capacitor, and the band bits through 1 kohm. At ff the step limit is 1.5 ps (the first ring needed 1 ps there). ngspice still prints the end-of-run marker after an aborted transient, so ring.py also checks that the waveforms reach the stop time.
 
+**Operating point at -40 C with the DAC.** The first bench run of the ring with the DAC stopped at tt, -40 C and 0.735 V: no operating point, with every retry. The fixed part's gate now hangs on 1.1 Mohm and 6 pF, and gmin stepping does not find it from the old guesses. The ring deck now also guesses that gate (net1 of `ring_vi`), but no one set of guesses worked everywhere in design runs of the operating point: one converged at ff and at ss and -40 C but not at tt and -40 C, the other the reverse. The bench keeps the first in the deck and swaps in the second on its last retry. With the VBN legs, the operating point alone (the ring deck with `op` in place of the transient, VCTRL 0.20 V) converged from either set at -40 C at tt, ss and ff, in bands 0, 2 and 12 with CTR at 0, 128 and 255 (design runs). In the three bench runs above no run needed the second set, but three runs at -40 C needed the first retry with the 100 Mohm shunt: the ff run of the CTR 255 end, and the runs of the bands found at the hot extreme taken to the cold extreme, at ss with CTR at 0 and at ff with CTR at 255. So no single set of guesses with the 1 Gohm shunt is known to converge everywhere at -40 C, and the bench keeps both retries.
+
+**CTR sweep without an operating point.** The DC sweep of the bias over every CTR code lost its operating point at ss near code 222 (at the bench's IREF mirror) and, with 1 Gohm shunts, near code 106. The sweep deck now sinks IRING with a current source and shunts every node with 100 Mohm, and it sweeps all 256 codes at tt and ss (design runs) and in the bench runs below. With the VBN legs the sweep lost its operating point again at tt near code 66 (at IRING), in the tt bench run. It passes from a guess of VBQ as well (one run of the bench's sweep at tt).
+
+**Kvco/f low at ss, worst at CTR 255.** With the first DAC the ring's Kvco/f at ss fell by 9 to 11 % against the ring before the DAC, and at CTR 255 and 0.42 V it was 0.342 /V in the fastest picked band, below 0.35 /V. The cause was the 1:1 PMOS copy (N22, l = 40 nm) that fed the VBN diode from VBP. At 0.665 V and 125 C its VSD (VDD - VBN) is less than the VSG of the VBP diode it copies, and as VBN rises with the current the copy loses current, so the NMOS half of the starving current gained less with VCTRL, more so at CTR 255. The relative gain of one starve NMOS's current at ss and CTR 255 was 0.342 /V over 0.38 to 0.46 V against 0.420 /V for the PMOS (DC design run of benches/ring_ctr.sp swept over VCTRL, drains at VDD/2). The VBN diode now takes its current from a second set of DAC legs on VBM through the VBQ diode and a long-channel copy, and the same run gives 0.411 /V against 0.420 /V. Kvco/f at ss and CTR 255 is now 0.373 /V at the lowest (results table).
+
+**Slower bias with the second leg set.** The VBN legs doubled the leg capacitance on VBM, and the first VBQ pair (768 fins each at l = 1 um) added its own pole, so the bias bandwidth from VCTRL to the starve currents fell from about 200 MHz to 84 MHz at ss (ngspice .ac of the bias). Ring runs of the CTR ends with the old 4 ns waits then read Kvco/f at 0.28 V lower than at 0.42 V, the reverse of the settled ring. The VBQ pair is now 384 fins at l = 500 nm, which leaves the VBM pole (about 110 MHz) dominant, and the level waits were raised to 4.5 and 7 ns.
+
 ## Attempts at the ring's rows
 
 The rows cover_2g7, band_overlap and reach_2g7, reach_3g6 and reach_4g5 missed on the first ring.
@@ -139,7 +201,19 @@ The rows cover_2g7, band_overlap and reach_2g7, reach_3g6 and reach_4g5 missed o
 | Attempt | What was tried | Result (ring bench) |
 |---|---|---|
 | 1 | first ring: 288-fin switches, 14 kohm complementary V-to-I with 2:1 mirrors, 8 x IRING fixed, bank of 590 fF and 68 fF units | overlap -13.5 % and reach -1.86 / -2.04 / -2.38 % at ss, cover_2g7 -3.72 % at ff |
-| 2 | the present ring: 1728-fin switches, V-to-I with a supply part, 1:1 mirrors and 26 kohm, same bank | every row met at tt, ss and ff (table above) |
+| 2 | the reworked ring: 1728-fin switches, V-to-I with a supply part, 1:1 mirrors and 26 kohm, same bank | every row met at tt, ss and ff |
+| 3 | the present ring: attempt 2 with the CTR DAC, the filtered fixed part and the diodes at 1:24 | cover, overlap, reach and drift met at tt, ss and ff; Kvco/f 0.342 /V and 1.64 to 1 at ss with CTR 255 (results table) |
+
+Kvco/f at the CTR ends (at least 0.35 /V) and its spread (kvco_f_ratio, at most 1.4) missed at ss with the first DAC. The DC runs below are design runs of benches/ring_ctr.sp swept over VCTRL at ss with CTR held (scripts not kept), and give the relative gain of one starve device's current over 0.38 to 0.46 V at CTR 255, NMOS against PMOS.
+
+| Attempt | What was tried | Result |
+|---|---|---|
+| 1 | first DAC, VBN diode fed by a 34-fin copy of VBP at l = 40 nm | ring bench at ss: 0.342 /V, ratio 1.518. DC: 0.342 against 0.420 /V |
+| 2 | VBN legs of their own into a VBQ diode, VBQ pair 256 fins at l = 1 um | DC: 0.148 against 0.420 /V, because the copy had too little VSD for its VSG and left saturation |
+| 3 | as 2, VBQ pair 768 fins at l = 1 um | DC: 0.414 against 0.420 /V. Ring runs of the CTR ends with the 4 ns waits read Kvco/f at 0.28 V below that at 0.42 V at CTR 0 at every corner (0.389 against 0.473 /V in band 1 at ss), the reverse of the settled ring, because the bias bandwidth fell to 84 MHz |
+| 4 | as 2, VBQ pair 384 fins at l = 500 nm, waits of 4.5 and 7 ns (the present ring) | DC: 0.411 against 0.420 /V. Ring bench at ss: 0.373 /V, ratio 1.456 (results table) |
+
+The floor is now met at ss. The spread is still missed there, and what is left of it is the ring's own response to its current rather than the bias. At ss both starve currents gain about 15 % less per volt at CTR 255 than at CTR 0 in the DC runs (PMOS 0.420 against 0.492 /V, NMOS 0.411 against 0.486 /V, drains at VDD/2), because the starve devices at 0.665 V and 125 C carry their largest current with little VDS to spare, and the switches take a larger share of the stage's resistance. Holding the spread would need the fine part to grow a little faster than the rest with CTR, for example a few DAC legs of its own on the converters' output, which has not been tried.
 
 On the way to attempt 2 the V-to-I was tuned in single-band design runs of the ring deck (band 9, levels 0.20, 0.26, 0.30, 0.40, 0.44 and 0.50 V, 1.5 to 2 ns of settling, scripts not kept). With 1152-fin switches, 20 kohm, 1:1 mirrors and 6 x IRING, Kvco/f ran from 0.36 to 0.55 /V over tt, ss, ff and both crossings (1.52 to 1). With 1728-fin switches, 64 and 128-fin converters, 24 kohm and 5 x IRING it ran from 0.47 /V at ss to 0.67 /V at ff (1.43 to 1), because the ring follows its current better at high supply. The supply part R3 brought it to the figures above. Those design runs measured one period after a short settling time and read Kvco/f up to 20 % high, so only their ratios were used.
 
