@@ -74,9 +74,17 @@ def ring_ic(prefix, vdd):
     nodes 8 and 0, so the ring starts at full swing at once.
 
     Holding only two nodes apart left the other seven to the solver, which found no
-    operating point at ff (-40 C) with the reworked ring."""
+    operating point at ff (-40 C) with the reworked ring. With the nodes held, the bias of the
+    CTR DAC needs guesses too: without them gmin stepping stopped at ff in band 30, or found a
+    wrong point (VBP below ground) at tt."""
     levels = " ".join(f"v({prefix}.r{k})={0 if k % 2 == 0 else vdd}" for k in range(9))
-    return f".ic {levels}"
+    guesses = " ".join(f"v({prefix}.{node})={volts}" for node, volts in BIAS_GUESS)
+    return f".ic {levels}\n.nodeset {guesses}"
+
+
+# ring bias nodes and their guesses (V), near their values at tt, ss and ff
+BIAS_GUESS = (("xbias.xvi.net1", 0.31), ("xbias.vbm", 0.39), ("vbp", 0.30),
+              ("xbias.xdac.vbq", 0.30), ("vbn", 0.38))
 
 
 # Processes at once by corner. The ff runs are the longest chain of CI, so at ff the

@@ -65,6 +65,10 @@ cckr ckr 0 {2f*cspread}
 * charge kicks, each about 10 ps long
 ikick 0 r0 pwl(@KICKS@)
 
+* bias guesses: with the ring nodes held at the rails, gmin stepping alone found a wrong
+* operating point of the DAC's bias at tt (VBP at -1 V)
+.nodeset v(iring)=0.31 v(xring.xbias.xvi.net1)=0.31 v(xring.xbias.vbm)=0.39 v(vbp)=0.28
++ v(xring.xbias.xdac.vbq)=0.29 v(vbn)=0.38
 * every ring node at alternate rails, one front between nodes 8 and 0
 .ic v(r0)=0 v(xring.r1)={vdd} v(xring.r2)=0 v(xring.r3)={vdd} v(xring.r4)=0
 + v(xring.r5)={vdd} v(xring.r6)=0 v(xring.r7)={vdd} v(r8)=0

@@ -22,8 +22,11 @@ CODES = range(32)
 TARGETS = {"2g7": (300e6, 3), "3g6": (400e6, 4), "4g5": (500e6, 5)}
 TAPS = [f"t{k}" for k in range(9)]
 
-# Largest step. At ff a 2 ps limit aborts on "timestep too small".
+# Largest step. At ff, and at the cold extreme, a 2 ps limit aborts on "timestep too small".
+# Elsewhere a run whose bands are all expected below SLOW_HZ takes 3 ps: band 20 at tt and ss
+# gave the same level frequencies within 0.02 % at 2, 3 and 4 ps, for 18 to 27 % less CPU at 3 ps.
 STEP = {"ff": "1.5p"}
+SLOW_HZ = 450e6
 
 # Each level waits for the ring to settle before its periods count. The first level also
 # holds the ring's start from its metastable point (about 2 ns). After a VCTRL step the
@@ -113,11 +116,16 @@ def band_sources(code_points, vdd):
     return values
 
 
-def step_limit(corner):
+def step_limit(corner, codes=()):
+    """Largest time step of a run at the corner through the given band codes."""
     # the cold extreme aborts with the same step limit as ff
     if corner.get("temp") is not None and corner["temp"] < 0:
         return STEP["ff"]
-    return STEP.get(corner["name"], "2p")
+    if corner["name"] in STEP:
+        return STEP[corner["name"]]
+    if codes and max(expected_frequency(code, corner["name"]) for code in codes) < SLOW_HZ:
+        return "3p"
+    return "2p"
 
 
 def run_levels(job, stretch=1.0, rshunt=RSHUNT[0], guess=0):
@@ -127,7 +135,8 @@ def run_levels(job, stretch=1.0, rshunt=RSHUNT[0], guess=0):
     ctr = plan.get("ctr", CTR_MID)
     values.update({f"C{k}": (ctr >> k) & 1 for k in range(8)})
     values.update(VCTRL_PWL=" ".join(f"{t:.4e} {v}" for t, v in points),
-                  TSTOP=f"{windows[-1][2]:.4e}", STEP=step_limit(corner), RSHUNT=rshunt)
+                  TSTOP=f"{windows[-1][2]:.4e}", STEP=step_limit(corner, level_codes(plan, code)),
+                  RSHUNT=rshunt)
     deck = spice.fill((spice.ROOT / "benches" / "ring_osc.sp").read_text(), values)
     if BIAS_GUESS[0] not in deck:
         raise spice.SimError("ring_osc.sp no longer holds the first bias guess")

@@ -9,45 +9,68 @@ package ecpll_corners;
   // ring: span of the 32 bands, ring bench
   function automatic real ring_fmax_mhz(input int corner);   // code 0 at VCTRL 0.50 V
     case (corner)
-      SS:      return 592.0;
-      FF:      return 913.0;
-      default: return 737.0;
+      SS:      return 581.5;
+      FF:      return 940.7;
+      default: return 744.5;
     endcase
   endfunction
 
   function automatic real ring_fmin_mhz(input int corner);   // code 31 at VCTRL 0.20 V
     case (corner)
-      SS:      return 157.0;
-      FF:      return 262.0;
-      default: return 200.0;
+      SS:      return 154.9;
+      FF:      return 270.0;
+      default: return 202.5;
     endcase
   endfunction
 
   // Kvco/f at the 500 MHz lock point, ring bench
   function automatic real ring_kvf(input int corner);
     case (corner)
-      SS:      return 0.461;
-      FF:      return 0.553;
-      default: return 0.526;
+      SS:      return 0.433;
+      FF:      return 0.548;
+      default: return 0.529;
     endcase
   endfunction
 
-  // drift with temperature (per C) and supply (per V), linear through band 9's three runs at tt of the first ring
+  // drift with temperature (per C) and supply (per V), linear through the ring bench's runs at tt
+  // of the three picked bands at VMID at -40 C and 0.735 V, 25 C and 0.70 V, 125 C and 0.665 V
   function automatic real ring_kt(input int corner);
-    return 3.34e-4;
+    return 1.94e-4;
   endfunction
 
   function automatic real ring_kv(input int corner);
-    return 3.54;
+    return 0.897;
   endfunction
 
-  // CTR: architecture budget, the DAC is not built
+  // CTR: mean step of the built DAC over its range at VMID, ring bench (schematic)
   function automatic real ctr_step(input int corner);         // fraction of f per LSB
-    return 0.002;
+    case (corner)
+      SS:      return 0.00134;
+      FF:      return 0.00157;
+      default: return 0.00151;
+    endcase
   endfunction
 
+  // each CTR line's low-pass, 3.3 Mohm and 2 pF scaled by the passive spreads
   function automatic real ctr_tau_ns(input int corner);
-    return 5000.0;
+    return 6600.0 * rspread(corner) * cspread(corner);
+  endfunction
+
+  // window comparator thresholds, vwin bench (schematic, nominal devices)
+  function automatic real vwin_low_v(input int corner);
+    case (corner)
+      SS:      return 0.2662;
+      FF:      return 0.2942;
+      default: return 0.2802;
+    endcase
+  endfunction
+
+  function automatic real vwin_high_v(input int corner);
+    case (corner)
+      SS:      return 0.3988;
+      FF:      return 0.4412;
+      default: return 0.4202;
+    endcase
   endfunction
 
   // corner spreads of the ideal passives

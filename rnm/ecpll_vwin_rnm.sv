@@ -6,8 +6,16 @@ module ecpll_vwin_rnm (
   output logic vhi,
   output logic vlo
 );
+  import ecpll_corners::*;
+
   real high_v = 0.42;
   real low_v  = 0.28;
+
+  // thresholds of the built comparator at the corner (vwin bench, nominal devices)
+  task automatic load(input int corner);
+    high_v = vwin_high_v(corner);
+    low_v  = vwin_low_v(corner);
+  endtask
 
   initial begin
     vhi = 1'b0;

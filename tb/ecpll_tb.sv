@@ -149,6 +149,7 @@ module ecpll_tb;
     pump.load(corner);
     pfd.load(corner);
     detector.load(corner);
+    vwin.load(corner);
     repeat (3) @(posedge ref_clk);
     @(negedge ref_clk);
     rstn = 1'b1;
@@ -540,10 +541,12 @@ module ecpll_tb;
     ring.step_ctr = 0.0025;
     lock_and_trim(5, case_start, lock_us);
 
-    // slow supply sag after LOCK until VCTRL stays above the window
+    // slow drift of the ring after LOCK (8 % over 80 us) until VCTRL stays above the window;
+    // the reworked ring drifts only 0.9 /V with supply, so a supply sag inside the range no
+    // longer takes VCTRL out of the window
     for (int point = 1; point <= 800; point++) begin
       #100;
-      ring.supply = 0.70 - 0.016 * point / 800.0;
+      ring.scale = 1.0 - 0.08 * point / 800.0;
     end
     wait_ns(15000.0);
     $display("  VCTRL %0.4f V, CTR %0d, %0d CTR steps, %0d PERR cycles, worst phase error %0.1f ps",
@@ -584,9 +587,11 @@ module ecpll_tb;
     // CTR at its end with VCTRL still out of the window: LOL while the loop holds
     start_case("ctr_at_end", TT);
     lock_and_trim(5, case_start, lock_us);
-    for (int point = 1; point <= 2500; point++) begin
+    // 0.03 % of f a microsecond: the built DAC's mean step is 0.15 %, and each step waits for
+    // VHI over 64 REF cycles and then passes the 6.6 us line filter
+    for (int point = 1; point <= 10000; point++) begin
       #100;
-      ring.scale = 1.0 - 0.30 * point / 2500.0;
+      ring.scale = 1.0 - 0.30 * point / 10000.0;
       if (lol) break;
     end
     $display("  LOL at ring scale %0.3f with CTR %0d and VCTRL %0.3f V", ring.scale, ctr, vctrl);

@@ -87,3 +87,14 @@ def test_extreme_of_a_garbled_header_fails():
     corner = dict(name="tt", vdd=0.7, temp=25, header="* tt\n.param rspread=1.0\n")
     with pytest.raises(ring.spice.SimError):
         ring.at_extreme(corner, "cold")
+
+
+def test_step_limit_by_corner_and_band():
+    # slow bands at tt take 3 ps, a run with one fast band keeps 2 ps
+    assert ring.step_limit(dict(name="tt", temp=25.0), [31]) == "3p"
+    assert ring.step_limit(dict(name="tt", temp=25.0), [31, 0]) == "2p"
+    assert ring.step_limit(dict(name="tt", temp=25.0)) == "2p"
+    # ff and the cold extreme keep their 1.5 ps for every band
+    assert ring.step_limit(dict(name="ff", temp=-40.0), [31]) == "1.5p"
+    assert ring.step_limit(dict(name="ss", temp=-40.0), [31]) == "1.5p"
+    assert ring.step_limit(dict(name="ff", temp=125.0), [31]) == "1.5p"

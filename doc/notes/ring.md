@@ -14,21 +14,21 @@ The ring is nine identical current-starved inverters (`ring_stage`) in a loop, w
 
 ## Bias and V-to-I
 
-Every part of the starving current is first summed in one master diode, VBM (`ring_vi`, N9). The CTR DAC then copies VBM into the VBP diode with a gain of 392 + CTR over 260, and a second, identical set of DAC legs copies it into the VBQ diode, whose long-channel PMOS copy (N22) feeds the VBN diode 1:1. Each diode carries twice the current of the earlier ring and is 32 fins, so each starve device (768 fins) mirrors it by 24. Because the DAC multiplies the whole master current, the fixed part, the supply part and the fine part all scale with CTR together, and Kvco/f does not move with CTR to first order.
+Every part of the starving current is first summed in one master diode, VBM (`ring_vi`, N9). The CTR DAC then copies VBM into the VBP diode with a gain of 320 + CTR over 272, and a second, identical set of DAC legs copies it into the VBQ diode, whose long-channel PMOS copy (N22) feeds the VBN diode 1:1. An 8 kohm resistor from each of the two diodes to VSS (RU1, RU2) adds a part that CTR does not scale. Each diode carries twice the current of the earlier ring and is 32 fins, so each starve device (768 fins) mirrors it by 24. The DAC multiplies the whole master current, so the fixed part, the supply part and the fine part scale with CTR together. The unscaled part makes the fine part's share of the total grow a little with CTR, which holds Kvco/f against the ring's weaker response to a larger current (see the centring DAC below).
 
 | Part of the master current | Source | tt |
 |---|---|---|
 | Fixed | 3 x IRING through a PMOS mirror (N2) whose gate is filtered by R4 and C5 | 60 uA |
 | Supply part | R3 = 8.2 kohm from VDD to VBM | 38 uA |
-| Fine | rising half less falling half, each through a 1:1 mirror | 0 near VMID, +-13 % of the total over 0.28 to 0.42 V |
+| Fine | rising half less falling half, each through a 1:1 mirror | 0 near VMID; at mid-scale and 0.28 V one starve device's current gains 0.51 to 0.52 /V (relative) at ss and 0.57 to 0.58 /V at tt and ff (DC design runs) |
 
-The fine part is a complementary pair of degenerated converters. An NMOS (64 fins) with 26 kohm to VSS adds current that rises with VCTRL, and a PMOS (128 fins) with 26 kohm to VDD removes current that falls with VCTRL. The two cancel near VDD/2. Each half keeps the slope up where the other fades, so the sum is nearly linear over the centring window. The PMOS half is twice the NMOS because it fades first at the top of the window at 0.665 V and -40 C.
+The fine part is a complementary pair of degenerated converters. An NMOS (64 fins) with 19 kohm to VSS adds current that rises with VCTRL, and a PMOS (128 fins) with 19 kohm to VDD removes current that falls with VCTRL. The two cancel near VDD/2. The resistors were 26 kohm before the unscaled part was added; 19 kohm restores the Kvco/f at mid-scale that the unscaled part dilutes. Each half keeps the slope up where the other fades, so the sum is nearly linear over the centring window. The PMOS half is twice the NMOS because it fades first at the top of the window at 0.665 V and -40 C.
 
 IRING follows IREF, which comes from a bandgap voltage across a resistor of the same kind, and every resistor here is {R*rspread}, so the fixed part, the supply part and the slope all scale together and Kvco/f does not move with the resistor spread.
 
 The supply part is there for the corners. The frequency of a starved stage follows its current only as far as the switches let it. With weak switches (ss, 0.665 V) the ring follows about 0.8 of a relative change of its current, with strong switches (ff, 0.735 V) about 0.97 (design runs of band 9). The supply part grows with VDD, which is largest exactly where the switches are strongest, so the fine part is a smaller share of the total there. Without it Kvco/f came out 1.43 times higher at ff than at ss in the design runs (see the attempts below).
 
-The master diode and the DAC legs are l = 1 um. The DAC's LSB is one fin, so the master needs 260 fins for a gain of 2 at mid-scale, and at 0.35 uA a fin the long channel keeps gm/I low (less noise) and VBM near 0.38 V, where the converters and R3 were designed. N1 and N2 are l = 160 nm for the same reason, which leaves IRING at about 0.31 V, still inside the bias sink's range.
+The master diode and the DAC legs are l = 1 um. The DAC's LSB is one fin, and the master is 272 fins, so mid-scale (448 LSB) gives 1.65 times VBM's current, and at 0.35 uA a fin the long channel keeps gm/I low (less noise) and VBM near 0.38 V, where the converters and R3 were designed. N1 and N2 are l = 160 nm for the same reason, which leaves IRING at about 0.31 V, still inside the bias sink's range.
 
 ## Centring DAC
 
@@ -36,13 +36,13 @@ The DAC (`ring_ctrdac`) is two identical sets of NMOS legs on VBM, each leg a mi
 
 | Leg | Weight (LSB) | Switch gate |
 |---|---|---|
-| Fixed | 392 | VDD |
+| Fixed | 320 | VDD |
 | CTR0 to CTR5 | 1, 2, 4, 8, 16, 32 | filtered CTR0 to CTR5 |
 | Unit 1 | 64 | filtered TH1 = CTR6 or CTR7 |
 | Unit 2 | 64 | filtered CTR7 |
 | Unit 3 | 64 | filtered TH3 = CTR6 and CTR7 |
 
-The upper two bits are thermometer-coded by `ring_ctrdec`, so the largest carry (63 to 64, 127 to 128, 191 to 192) switches one unit on and the binary legs off, never a binary weight against its sum. VBQ is a PMOS diode of 384 fins at l = 500 nm, and N22 copies it 1:1 into the VBN diode. We use a long channel there because the copy's VSD is only VDD - VBN, which at 0.665 V and 125 C is less than the diode's own VSG. A copy at l = 40 nm loses current as VBN rises with the current (see the failures below), while at l = 500 nm the ratio stays within 1 % over VCTRL and CTR at ss. The weights give 392 to 647 LSB against 520 at mid-scale, -24.6 % to +24.4 % of the current. The largest relative step is 1/392 of the current at CTR 0 (0.255 %). The ring turns it into 0.97 of that in frequency at tt and ss and 1.03 at ff (ctr_response), so the step is over its 0.25 % limit at ff (results below).
+The upper two bits are thermometer-coded by `ring_ctrdec`, so the largest carry (63 to 64, 127 to 128, 191 to 192) switches one unit on and the binary legs off, never a binary weight against its sum. VBQ is a PMOS diode of 384 fins at l = 500 nm, and N22 copies it 1:1 into the VBN diode. We use a long channel there because the copy's VSD is only VDD - VBN, which at 0.665 V and 125 C is less than the diode's own VSG. A copy at l = 40 nm loses current as VBN rises with the current (see the failures below), while at l = 500 nm the ratio stays within 1 % over VCTRL and CTR at ss. The legs give 320 to 575 LSB against 448 at mid-scale. RU1 and RU2 add a part that CTR does not scale: the current of one starve device at CTR 0, 128 and 255 (VCTRL 0.35 V, drains at VDD/2, DC design runs of the bias, scripts not kept) was 3.59, 4.51 and 5.40 mA at tt, 2.90, 3.58 and 4.19 mA at ss and 4.58, 5.78 and 6.96 mA at ff, so the unscaled part is worth about 180 LSB at tt, 230 at ss and 165 at ff. It acts on the largest relative step as a larger fixed leg would (1/(320 + unscaled) at CTR 0, 0.18 to 0.21 %), and it lets the fine part's share of the total grow from CTR 0 to CTR 255, which holds Kvco/f where the ring follows a larger current less closely (ss). The price is range: about -20 % to +20 % of the current, against -24.6 % to +24.4 % from the earlier 392-LSB fixed leg without the unscaled part.
 
 Each switch gate comes through its own RC low-pass (`ring_ctrlpf`, 3.3 Mohm and 2 pF, 6.6 us at nominal passives and 5.05 us at the low passive corner). The DAC sits after the low-pass, not in front of it, because a filter between VBM and the stages would put a pole in the VCTRL path. A CTR step therefore reaches the ring as the slow turn-on of one switch. The nine 2 pF capacitors and the 6 pF of C5 add up to 24 pF, about 1600 um2 if built as MOS capacitors at an assumed 15 fF/um2 (the kit has no capacitor device), a little over half the area of the loop filter's 42 pF.
 
