@@ -66,6 +66,8 @@ ct6 t6 0 {7.3f*cspread}
 ct7 t7 0 {7.3f*cspread}
 ct8 t8 0 {7.3f*cspread}
 cw_ckr ckr 0 {0.15f*wire*cspread}
+* CKR also goes to the logic's band counter
+cl_ckr ckr 0 0.5f
 cw_fb fb 0 {1.15f*wire*cspread}
 
 @RING_IC@

@@ -55,7 +55,10 @@ ct5 t5 0 {7.3f*cspread}
 ct6 t6 0 {7.3f*cspread}
 ct7 t7 0 {7.3f*cspread}
 ct8 t8 0 {7.3f*cspread}
-cckr ckr 0 {2f*cspread}
+* CKDIV drives the divider's clock input and the band counter's 0.5 fF, as in the loop
+xckin ckr ckrb vddr 0 divider_ckin
+cckr ckr 0 {0.5f*cspread}
+cckrb ckrb 0 {0.15f*wire*cspread}
 
 * stage 0 input (R8) and output (R0) held, the output current sensed
 vin r8 0 dc 0 ac 1

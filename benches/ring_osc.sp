@@ -66,7 +66,10 @@ Cw5 t5 0 {1f*wire*cspread}
 Cw6 t6 0 {1f*wire*cspread}
 Cw7 t7 0 {1f*wire*cspread}
 Cw8 t8 0 {1f*wire*cspread}
-Cdiv ckdiv 0 {2f*cspread}
+* CKDIV drives the divider's clock input and the band counter's 0.5 fF, as in the loop
+Xdiv ckdiv ckdivb vdd 0 divider_ckin
+Cdiv ckdiv 0 {0.5f*cspread}
+Cdivb ckdivb 0 {0.15f*wire*cspread}
 
 * No .ic kick: holding two nodes apart stops the operating point at ff, and the ring
 * leaves its metastable point within about 2 ns on its own. The operating point at -40 C

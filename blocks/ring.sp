@@ -28,8 +28,9 @@ Xt7 R7 T7 VDD VSS ring_tap $ same buffer on every node
 Xt8 R8 T8 VDD VSS ring_tap $ same buffer on every node
 
 * second buffer on every node
-* Tap 0 drives the divider and band counter, the others a 2 fF dummy that matches that load.
-Xa0 R0 CKDIV VDD VSS ring_tap $ CKDIV load given as 2 fF
+* Tap 0 drives the divider's clock input and the logic's band counter; the others drive a copy
+* of the divider's input and the counter's 0.5 fF, so every node carries the same load.
+Xa0 R0 CKDIV VDD VSS ring_tap $ to the divider and the band counter
 Xa1 R1 D1 VDD VSS ring_tap $ dummy, balances node 1
 Xa2 R2 D2 VDD VSS ring_tap $ dummy, balances node 2
 Xa3 R3 D3 VDD VSS ring_tap $ dummy, balances node 3
@@ -38,14 +39,30 @@ Xa5 R5 D5 VDD VSS ring_tap $ dummy, balances node 5
 Xa6 R6 D6 VDD VSS ring_tap $ dummy, balances node 6
 Xa7 R7 D7 VDD VSS ring_tap $ dummy, balances node 7
 Xa8 R8 D8 VDD VSS ring_tap $ dummy, balances node 8
-Cd1 D1 VSS {2f*cspread} $ same as the CKDIV load
-Cd2 D2 VSS {2f*cspread} $ same as the CKDIV load
-Cd3 D3 VSS {2f*cspread} $ same as the CKDIV load
-Cd4 D4 VSS {2f*cspread} $ same as the CKDIV load
-Cd5 D5 VSS {2f*cspread} $ same as the CKDIV load
-Cd6 D6 VSS {2f*cspread} $ same as the CKDIV load
-Cd7 D7 VSS {2f*cspread} $ same as the CKDIV load
-Cd8 D8 VSS {2f*cspread} $ same as the CKDIV load
+Xd1 D1 E1 VDD VSS divider_ckin $ copy of the divider's clock input
+Cd1 D1 VSS {0.5f*cspread} $ the band counter's input, as on CKDIV
+CwE1 E1 VSS {0.15f*wire*cspread} $ the copy's output wire
+Xd2 D2 E2 VDD VSS divider_ckin $ copy of the divider's clock input
+Cd2 D2 VSS {0.5f*cspread} $ the band counter's input, as on CKDIV
+CwE2 E2 VSS {0.15f*wire*cspread} $ the copy's output wire
+Xd3 D3 E3 VDD VSS divider_ckin $ copy of the divider's clock input
+Cd3 D3 VSS {0.5f*cspread} $ the band counter's input, as on CKDIV
+CwE3 E3 VSS {0.15f*wire*cspread} $ the copy's output wire
+Xd4 D4 E4 VDD VSS divider_ckin $ copy of the divider's clock input
+Cd4 D4 VSS {0.5f*cspread} $ the band counter's input, as on CKDIV
+CwE4 E4 VSS {0.15f*wire*cspread} $ the copy's output wire
+Xd5 D5 E5 VDD VSS divider_ckin $ copy of the divider's clock input
+Cd5 D5 VSS {0.5f*cspread} $ the band counter's input, as on CKDIV
+CwE5 E5 VSS {0.15f*wire*cspread} $ the copy's output wire
+Xd6 D6 E6 VDD VSS divider_ckin $ copy of the divider's clock input
+Cd6 D6 VSS {0.5f*cspread} $ the band counter's input, as on CKDIV
+CwE6 E6 VSS {0.15f*wire*cspread} $ the copy's output wire
+Xd7 D7 E7 VDD VSS divider_ckin $ copy of the divider's clock input
+Cd7 D7 VSS {0.5f*cspread} $ the band counter's input, as on CKDIV
+CwE7 E7 VSS {0.15f*wire*cspread} $ the copy's output wire
+Xd8 D8 E8 VDD VSS divider_ckin $ copy of the divider's clock input
+Cd8 D8 VSS {0.5f*cspread} $ the band counter's input, as on CKDIV
+CwE8 E8 VSS {0.15f*wire*cspread} $ the copy's output wire
 
 * wire loads
 CwR0 R0 VSS {0.15f*wire*cspread}

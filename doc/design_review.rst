@@ -154,11 +154,14 @@ Findings of the first closed loop
      - high
      - Background centring: an 8-bit CTR current DAC on the starving current,
        stepped from a VCTRL window comparator after LOCK.
-     - Logic-bench case drift_ramp: built, passing on the real-number models. The
-       window comparator vwin: built, with its bench at every corner (rows
-       vwin_window and vwin_power), and in the analog top and the loop decks. The
-       CTR DAC and the ring bench's drift and ctr_step figures: built on a branch
-       and not merged, because Kvco/f at ss and CTR 255 misses (ctr_dac).
+     - Ring bench rows drift_2g7, drift_3g6 and drift_4g5 (a band picked at one
+       temperature and supply extreme must hold its target at the other over the
+       CTR range): met at tt, ss and ff, at least 9.1 % (development runs, ring
+       notes). ctr_step and ctr_monotonic: met. ctr_range_lo and ctr_range_hi
+       (+-25 %): missed, about -20 % and +19 % (pending, with the reason). Logic-bench
+       case drift_ramp: built, passing on the real-number models refitted to this
+       ring. The window comparator vwin: built, with its bench at every corner
+       (rows vwin_window and vwin_power), and in the analog top and the loop decks.
    * - L2
      - Kvco/f fell to 0.265 /V at ss and 0.20 /V at ss and -40 C, so adjacent bands
        no longer overlapped and the reach margins were negative.
@@ -166,9 +169,11 @@ Findings of the first closed loop
      - Wider ring switches so the stage follows its starving current, and a V-to-I
        with a supply part; Kvco/f held within 1.4 to 1.
      - Ring bench at every corner: band_overlap and reach rows met at tt, ss and ff;
-       own rows kvco_f_* (at least 0.35 /V) and kvco_ratio. Kvco/f runs from 0.438
-       to 0.575 /V over the corners, both crossings and bands 0 to 31 (ring notes).
-       The CTR range is not covered yet.
+       own rows kvco_f_* (at least 0.35 /V), kvco_f_ctr_min and kvco_ratio, with CTR
+       at mid-scale and at both ends: met at tt, ss and ff, spread 1.18 to 1.23
+       (development runs). The crossings were run before the CTR DAC (0.438 to
+       0.575 /V over the corners, both crossings and bands 0 to 31) and not again
+       with it.
    * - L3
      - At ff the slowest band ran at 311 MHz, so 2.7 GHz was not covered.
      - medium
@@ -221,8 +226,8 @@ Findings of the revised plan
        held within 150 to 250 ps at every corner.
      - PERR window 183 to 192 ps at tt, ss and ff (window bench, detector notes):
        met. Model figure ctr_kick_ps: built. Logic-bench case ctr_step_gain_0p8 with
-       the 150 ps window: built, passing. The DAC's low-pass itself: pending
-       (ctr_dac).
+       the 150 ps window: built, passing. The DAC's low-pass: built, 3.3 Mohm and
+       2 pF on every switch gate (6.6 us, 5.05 us at the low passive corner).
    * - V2
      - A saturated trim leaves CLKOUT at 59 %.
      - high

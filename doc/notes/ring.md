@@ -57,8 +57,9 @@ The fixed part now passes R4 and C5 (6.6 us), which removes the IREF and bias-bl
 | 1 | the reworked ring before the DAC (IRING mirrored by 2.75 into VBN, 1:48 into the stages) | 17.54 | 17.44 | 4.06 mW |
 | 2 | the present ring: filtered fixed part and DAC lines, master diode at l = 1 um, diodes at twice the current (1:24) | 8.96 | 8.78 | 4.30 mW |
 | 3 | attempt 2 with the VBP and VBN diodes at three times the former current (1:16), master 172 fins, R3 7 kohm | 8.00 | 7.81 | about 0.09 mW more than attempt 2 |
+| 4 | the present ring: attempt 2 with an unscaled part (8 kohm from VBP and VBQ to VSS), fixed legs of 320 LSB, master 272 fins, converters at 19 kohm | 7.59 | 7.36 | 4.44 mW (ring bench) |
 
-The jitter figures are model estimates from the model bench at tt (`ECPLL_CORNER=tt ECPLL_JOBS=4 python3 benches/model_bench.py`), which takes the ring's sensitivity from its impulse response and the device noise from ngspice .noise at the cycle's bias points. The rest of the budget at tt is unchanged: ring devices 0.73 ps, pump 1.39 ps, filter 0.87 ps and reference 0.16 ps in attempt 2 (0.75, 1.46, 0.91 and 0.17 ps before). Attempt 3 was a model-bench run only, from a copy of the cells with the three changes, and was not run on the ring bench. It also moved the loop (bandwidth 2.86 to 4.85 MHz against 3.28 to 5.06 MHz for attempt 2), so it is not taken. The row stays missed at 8.96 ps. What is left is the thermal and flicker noise of the diodes that set the common bias, which only more current (power) or a filter inside the VCTRL path would cut further.
+The jitter figures are model estimates from the model bench at tt (`ECPLL_CORNER=tt ECPLL_JOBS=4 python3 benches/model_bench.py`), which takes the ring's sensitivity from its impulse response and the device noise from ngspice .noise at the cycle's bias points. The rest of the budget at tt is unchanged: ring devices 0.73 ps, pump 1.39 ps, filter 0.87 ps and reference 0.16 ps in attempt 2 (0.75, 1.46, 0.91 and 0.17 ps before), and 0.72, 1.43, 0.90 and 0.16 ps in attempt 4 (one model bench run at tt, `ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, 1147 s of CPU). Attempt 3 was a model-bench run only, from a copy of the cells with the three changes, and was not run on the ring bench. It also moved the loop (bandwidth 2.86 to 4.85 MHz against 3.28 to 5.06 MHz for attempt 2), so it is not taken. Attempt 4 moved part of the current out of the DAC into two resistors, whose noise current is smaller than that of the legs they replace, and gave 7.59 ps with the loop at 3.19 to 5.47 MHz. The row stays missed at 7.59 ps. What is left is the thermal and flicker noise of the diodes that set the common bias, which only more current (power) or a filter inside the VCTRL path would cut further.
 
 ## Stage sizes
 
@@ -202,7 +203,8 @@ The rows cover_2g7, band_overlap and reach_2g7, reach_3g6 and reach_4g5 missed o
 |---|---|---|
 | 1 | first ring: 288-fin switches, 14 kohm complementary V-to-I with 2:1 mirrors, 8 x IRING fixed, bank of 590 fF and 68 fF units | overlap -13.5 % and reach -1.86 / -2.04 / -2.38 % at ss, cover_2g7 -3.72 % at ff |
 | 2 | the reworked ring: 1728-fin switches, V-to-I with a supply part, 1:1 mirrors and 26 kohm, same bank | every row met at tt, ss and ff |
-| 3 | the present ring: attempt 2 with the CTR DAC, the filtered fixed part and the diodes at 1:24 | cover, overlap, reach and drift met at tt, ss and ff; Kvco/f 0.342 /V and 1.64 to 1 at ss with CTR 255 (results table) |
+| 3 | attempt 2 with the first CTR DAC, the filtered fixed part and the diodes at 1:24 | cover, overlap, reach and drift met at tt, ss and ff; Kvco/f 0.342 /V and a spread of 1.52 to 1 at ss with CTR 255 |
+| 4 | the present ring: the DAC with its unscaled part (attempt 5 below) | cover, overlap, reach, drift, CTR step and Kvco/f (floor and spread) met at tt, ss and ff; the CTR range misses +-25 % (results table) |
 
 Kvco/f at the CTR ends (at least 0.35 /V) and its spread (kvco_f_ratio, at most 1.4) missed at ss with the first DAC. The DC runs below are design runs of benches/ring_ctr.sp swept over VCTRL at ss with CTR held (scripts not kept), and give the relative gain of one starve device's current over 0.38 to 0.46 V at CTR 255, NMOS against PMOS.
 
@@ -211,9 +213,10 @@ Kvco/f at the CTR ends (at least 0.35 /V) and its spread (kvco_f_ratio, at most 
 | 1 | first DAC, VBN diode fed by a 34-fin copy of VBP at l = 40 nm | ring bench at ss: 0.342 /V, ratio 1.518. DC: 0.342 against 0.420 /V |
 | 2 | VBN legs of their own into a VBQ diode, VBQ pair 256 fins at l = 1 um | DC: 0.148 against 0.420 /V, because the copy had too little VSD for its VSG and left saturation |
 | 3 | as 2, VBQ pair 768 fins at l = 1 um | DC: 0.414 against 0.420 /V. Ring runs of the CTR ends with the 4 ns waits read Kvco/f at 0.28 V below that at 0.42 V at CTR 0 at every corner (0.389 against 0.473 /V in band 1 at ss), the reverse of the settled ring, because the bias bandwidth fell to 84 MHz |
-| 4 | as 2, VBQ pair 384 fins at l = 500 nm, waits of 4.5 and 7 ns (the present ring) | DC: 0.411 against 0.420 /V. Ring bench at ss: 0.373 /V, ratio 1.456 (results table) |
+| 4 | as 2, VBQ pair 384 fins at l = 500 nm, waits of 4.5 and 7 ns | DC: 0.411 against 0.420 /V. Ring bench at ss: 0.373 /V, ratio 1.456 (results table) |
+| 5 | as 4, with an unscaled part: 8 kohm from VBP and from VBQ to VSS, fixed legs 320 LSB (from 392), master 272 fins (from 260), converters at 19 kohm (from 26) | DC at CTR 255, 0.38 to 0.46 V: 0.443 (NMOS) and 0.461 /V (PMOS). Ring bench at ss: 0.411 /V, ratio 1.225 (results table) |
 
-The floor is now met at ss. The spread is still missed there, and what is left of it is the ring's own response to its current rather than the bias. At ss both starve currents gain about 15 % less per volt at CTR 255 than at CTR 0 in the DC runs (PMOS 0.420 against 0.492 /V, NMOS 0.411 against 0.486 /V, drains at VDD/2), because the starve devices at 0.665 V and 125 C carry their largest current with little VDS to spare, and the switches take a larger share of the stage's resistance. Holding the spread would need the fine part to grow a little faster than the rest with CTR, for example a few DAC legs of its own on the converters' output, which has not been tried.
+The floor is now met at ss. The spread is still missed there, and what is left of it is the ring's own response to its current rather than the bias. At ss both starve currents gain about 15 % less per volt at CTR 255 than at CTR 0 in the DC runs (PMOS 0.420 against 0.492 /V, NMOS 0.411 against 0.486 /V, drains at VDD/2), because the starve devices at 0.665 V and 125 C carry their largest current with little VDS to spare, and the switches take a larger share of the stage's resistance. Holding the spread needs the fine part to grow a little faster than the rest with CTR. Attempt 5 does it with a part of the current that CTR does not scale: an 8 kohm resistor from each of the VBP and VBQ diodes to VSS. The fine part's share of the total then rises from CTR 0 to CTR 255, by about as much as the ring's response falls at ss. The sizes were chosen in DC design runs of the bias (one starve device of each kind on the bias lines, VCTRL swept from 0.24 to 0.46 V at CTR 0, 128 and 255, at tt, ss and ff; scripts not kept). The resistors were swept from 5 to 8 kohm and the fixed leg from 280 to 330 LSB. The master was set to keep the mid-scale current within 2 % of attempt 4, and the converters' resistors to keep its mid-scale Kvco/f. At 5 kohm with a 280-LSB leg, the relative gain at ss ran from 0.37 /V at CTR 0 to 0.45 /V at CTR 255, which overcompensates. 8 kohm with a 320-LSB leg gave 0.48 and 0.52 /V at 0.28 V. The ring bench then gave a spread of 1.18 to 1.23 at every corner, and its largest CTR step fell to 0.21 % at ff, because the unscaled part acts on the step as a larger fixed leg would. The range fell to about -20 % and +19 % of f at tt.
 
 On the way to attempt 2 the V-to-I was tuned in single-band design runs of the ring deck (band 9, levels 0.20, 0.26, 0.30, 0.40, 0.44 and 0.50 V, 1.5 to 2 ns of settling, scripts not kept). With 1152-fin switches, 20 kohm, 1:1 mirrors and 6 x IRING, Kvco/f ran from 0.36 to 0.55 /V over tt, ss, ff and both crossings (1.52 to 1). With 1728-fin switches, 64 and 128-fin converters, 24 kohm and 5 x IRING it ran from 0.47 /V at ss to 0.67 /V at ff (1.43 to 1), because the ring follows its current better at high supply. The supply part R3 brought it to the figures above. Those design runs measured one period after a short settling time and read Kvco/f up to 20 % high, so only their ratios were used.
 
