@@ -72,7 +72,25 @@ The ring bias is taken as one source for all nine stages. VBN and VBP noise refe
 
 In lock UP and DN overlap for the reset pulse. A mismatch ΔI between them is cancelled by a phase offset of (ΔI/Icp)·t_reset, and the pump current waveform that results (Icp for the offset, ΔI for the overlap) has a first harmonic that ripples VCTRL through Z(j2π·100 MHz). The spur at CLKOUT is 20·log(9·Kvco·V1/fref/2). Both figures take the systematic mismatch at the lock voltage plus three sigma of the seeds.
 
-## Results
+## Results with the CTR DAC
+
+From one development run of the model bench at each corner with the ring's CTR DAC and its unscaled part, before the ring's dummy loads became copies of the divider's input (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, two workers at ff; 1147, 648 and 1029 s of CPU at tt, ss and ff). The pump code is the register block's 12 at every ratio. The figures come from the loop model with its parameters from transistor block runs at the corner; jitter is an estimate. The sign-off run's figures are in the README.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Bandwidth, lowest / highest over ratios | 3.19 / 5.47 MHz | 2.90 / 4.59 MHz | 3.30 / 5.82 MHz | at least 2.5, at most 6 MHz |
+| Peaking, worst | 1.07 dB | 0.96 dB | 1.27 dB | at most 1.5 dB |
+| Lock time, worst ratio | 3.62 µs | 4.50 µs | 3.12 µs | at most 5 µs |
+| Loop gain against nominal | 0.83 to 1.31 | 0.75 to 1.12 | 0.86 to 1.40 | 0.8 to 1.25 planned |
+| Bands at 300 / 400 / 500 MHz | 19 / 11 / 6 | 12 / 5 / 1 | 30 / 19 / 12 | |
+| CTR step through 6.6 µs, peak phase error | 14.6 ps | 17.7 ps | 11.7 ps | at most 70 ps |
+| Jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | **7.59 ps** | not run | not run | 5 ps at tt |
+| by source: ring bias / pump / filter / ring devices / reference | 7.36 / 1.43 / 0.90 / 0.72 / 0.16 ps | | | |
+| UP/DN mismatch sigma, static phase offset (3 sigma), reference spur | 8.4 %, 19.3 ps, −85.9 dBc | 6.5 %, 21.1 ps, −86.6 dBc | 10.5 %, 17.7 ps, −86.1 dBc | |
+
+The low end of the loop gain at ss (0.75) is below the planned 0.8. It comes from Icp at −3 sigma and the lowest Kvco/f of the window, and bandwidth_low still holds with 16 % margin. The highest bandwidth at ff is 5.82 MHz, against 5.92 MHz in the sign-off run of the ring before the DAC; the cause of the change was not separated.
+
+## Results of the first ring
 
 From `ECPLL_CORNER=tt python3 benches/model_bench.py` and the same at ss (one worker each, 979 s and 514 s of CPU; the tt run was made before the end-code runs were lengthened, which picked the same bands), with the register block's code 16 at every ratio. The noise budget runs at tt only. ff was not run.
 
