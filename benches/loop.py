@@ -89,7 +89,10 @@ BIAS_GUESS = (("xbias.xvi.net1", 0.31), ("xbias.vbm", 0.39), ("vbp", 0.30),
 
 # Processes at once by corner. The ff runs are the longest chain of CI, so at ff the
 # ten-cycle runs get their own processes and no run is niced; at tt and ss every run is.
-JOBS = {"tt": 2, "ss": 2, "ff": 3}
+# Three at tt and ss as well, so the settling run starts beside the two ten-cycle runs: with
+# two, it waited for one of them and ended the clean-clone sign-off run of the CTR DAC
+# 17 minutes after the ff chain.
+JOBS = {"tt": 3, "ss": 3, "ff": 3}
 OWN_PROCESS_CORNERS = ("ff",)
 NICE = 10
 

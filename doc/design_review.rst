@@ -112,9 +112,9 @@ Cases of the second reading
        temperature drift after the search, with Kvco and Icp rescaled to keep the
        loop gain. A ring check keeps the band found at one extreme and requires the
        target to be covered at the other.
-     - Pending (band_drift, ctr_dac): the ring check and the CTR DAC are not built
-       yet. The logic-bench case drift_ramp (real-number models) holds LOCK over the
-       whole range with centring.
+     - Ring bench rows drift_2g7, drift_3g6 and drift_4g5 with the CTR DAC: met at
+       tt, ss and ff, at least 9.1 % (sign-off run). The logic-bench case drift_ramp
+       (real-number models refitted to this ring) holds LOCK over the whole range.
    * - S2
      - A ratio written after LOCK changes NSEL but not BAND, so the ring cannot reach
        the new target, and nothing restarts the search.
@@ -156,8 +156,8 @@ Findings of the first closed loop
        stepped from a VCTRL window comparator after LOCK.
      - Ring bench rows drift_2g7, drift_3g6 and drift_4g5 (a band picked at one
        temperature and supply extreme must hold its target at the other over the
-       CTR range): met at tt, ss and ff, at least 9.1 % (development runs, ring
-       notes). ctr_step and ctr_monotonic: met. ctr_range_lo and ctr_range_hi
+       CTR range): met at tt, ss and ff, at least 9.1 % (ring bench of the
+       clean-clone sign-off run in the README). ctr_step and ctr_monotonic: met. ctr_range_lo and ctr_range_hi
        (+-25 %): missed, about -20 % and +19 % (pending, with the reason). Logic-bench
        case drift_ramp: built, passing on the real-number models refitted to this
        ring. The window comparator vwin: built, with its bench at every corner
@@ -170,8 +170,8 @@ Findings of the first closed loop
        with a supply part; Kvco/f held within 1.4 to 1.
      - Ring bench at every corner: band_overlap and reach rows met at tt, ss and ff;
        own rows kvco_f_* (at least 0.35 /V), kvco_f_ctr_min and kvco_ratio, with CTR
-       at mid-scale and at both ends: met at tt, ss and ff, spread 1.18 to 1.23
-       (development runs). The crossings were run before the CTR DAC (0.438 to
+       at mid-scale and at both ends: met at tt, ss and ff, spread 1.18 to 1.22
+       (sign-off run). The crossings were run before the CTR DAC (0.438 to
        0.575 /V over the corners, both crossings and bands 0 to 31) and not again
        with it.
    * - L3
@@ -192,7 +192,11 @@ Findings of the first closed loop
      - medium
      - A CPU budget per bench, printed CPU time, fewer and shorter runs.
      - Every bench prints cpu_s. The ring bench came down from 194 to 77
-       CPU-minutes. The CI time of the clean-clone run is in the README.
+       CPU-minutes, and went up to 206 with the CTR DAC (its ends, the drift runs
+       and the DAC sweep), over its budget of 140 (ci_cost). The clean-clone run
+       took 107 minutes, over the 100 allowed; the loop bench's settling runs at tt
+       and ss now start beside the ten-cycle runs, not yet measured in a whole CI
+       run (README).
    * - L6
      - The settling run ends about 20 ps off zero with a ripple at the reference
        rate, and the pump's UP/DN mismatch is 7 to 12.5 % sigma.
@@ -243,9 +247,11 @@ Findings of the revised plan
        block's code.
      - The register block resets every ratio to pump code 12, and the model and
        loop benches use that code at every corner: built. With Icp at +-3 sigma the
-       loop gain spans 0.82 to 1.42 of nominal over the corners (model bench), past
-       the planned 1.25 at tt and ff, and bandwidth_high is met at every corner
-       (5.94 MHz worst, ff). The loop bench locks at tt, ss and ff with that code.
+       loop gain spans 0.75 to 1.40 of nominal over the corners (model bench of
+       the sign-off run with the CTR DAC), past the planned 0.8 to 1.25 at ss (low
+       end) and at tt and ff (high end), and bandwidth_low and bandwidth_high are
+       met at every corner (2.90 MHz lowest at ss, 5.82 MHz highest at ff). The loop
+       bench locks at tt, ss and ff with that code.
    * - V4
      - CI would need about 101 minutes on 8 cores.
      - medium

@@ -18,19 +18,19 @@ Every figure below names the run that made it and whether it comes from schemati
 
 ### Closed loop at 4.5 GHz (N = 5), loop bench
 
-From the loop bench (benches/loop.py) of the sign-off run described under "CI time" below, on schematic transistors. The settling run has transistor PFD, pump, filter and bias, with the ring and divider as a phase integrator fitted to block runs at the same corner. The ten-cycle runs have every analog block on transistors. The pump code is the register block's (12) at every corner.
+From the loop bench (benches/loop.py) of the sign-off run described under "CPU time and CI time" below, on schematic transistors. The settling run has transistor PFD, pump, filter and bias, with the ring and divider as a phase integrator fitted to block runs at the same corner. The ten-cycle runs have every analog block on transistors, the ring with its CTR DAC at mid-scale. The pump code is the register block's (12) at every corner.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | locked (settling run locked, 5 ring cycles per REF cycle, correction of the right sign) | 1 | 1 | 1 | at least 1 |
-| Settling run: worst phase error over the last 20 REF cycles, from 1 ns | 27.6 ps | 36.6 ps | 20.1 ps | under 50 ps |
-| Ten-cycle runs: mean VCTRL and last feedback edge, stepped run less the other | −17.7 mV, +996 ps | −18.5 mV, +976 ps | −17.0 mV, +1016 ps | negative, positive |
-| Model against transistors, worst of the settling run and the ten-cycle difference | 14.1 % | 13.4 % | 15.5 % | at most 20 % |
-| Supply power at 4.5 GHz, run without the step | 4.59 mW | 3.49 mW | 5.90 mW | at most 12 mW at tt |
-| Band, lock VCTRL, Kvco at lock (ring rate) | 6, 0.379 V, 264.8 MHz/V | 1, 0.295 V, 247.4 MHz/V | 11, 0.339 V, 278.2 MHz/V | |
-| Loop gain with the register code, against nominal | 1.06 | 0.99 | 1.11 | 0.8 to 1.25 planned |
+| Settling run: worst phase error over the last 20 REF cycles, from 1 ns | 28.5 ps | 40.3 ps | 20.3 ps | under 50 ps |
+| Ten-cycle runs: mean VCTRL and last feedback edge, stepped run less the other | −17.8 mV, +1016 ps | −19.4 mV, +968 ps | −17.2 mV, +1022 ps | negative, positive |
+| Model against transistors, worst of the settling run and the ten-cycle difference | 15.3 % | 16.7 % | 16.0 % | at most 20 % |
+| Supply power at 4.5 GHz, run without the step | 4.92 mW | 3.73 mW | 6.50 mW | at most 12 mW at tt |
+| Band, lock VCTRL, Kvco at lock (ring rate) | 6, 0.346 V, 259.8 MHz/V | 1, 0.302 V, 217.7 MHz/V | 12, 0.340 V, 269.1 MHz/V | |
+| Loop gain with the register code, against nominal | 1.04 | 0.87 | 1.08 | 0.8 to 1.25 planned |
 
-Power by block at tt, from the run without the step: ring with V-to-I, banks and taps 4.06 mW, output buffer with the 50 fF load 0.31 mW, bias, detector and pump 0.16 mW, combiner 0.055 mW, divider 0.001 mW. The ring decks hold every ring node at alternate rails in the operating point, which is then found at every corner (doc/notes/loop.md).
+Power by block at tt, from the run without the step: ring with its bias, CTR DAC, banks and taps 4.39 mW, output buffer with the 50 fF load 0.31 mW, bias, detector and pump 0.16 mW, combiner 0.055 mW, divider 0.001 mW. The ring decks hold every ring node at alternate rails in the operating point and guess the DAC's bias nodes, which is then found at every corner (doc/notes/loop.md).
 
 ### Loop model, model bench
 
@@ -38,36 +38,39 @@ From the model bench (benches/model_bench.py) of the same sign-off run. The figu
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Closed-loop bandwidth, lowest over ratios | 3.48 MHz | 3.20 MHz | 3.52 MHz | at least 2.5 MHz |
-| Closed-loop bandwidth, highest over ratios | 5.64 MHz | 5.10 MHz | 5.92 MHz | at most 6 MHz |
-| Peaking, worst | 1.01 dB | 0.90 dB | 1.22 dB | at most 1.5 dB |
-| Reset to LOCK, worst ratio and release | 3.62 µs | 4.48 µs | 3.13 µs | at most 5 µs |
-| Peak phase error of one CTR step through 5 µs, gain 0.8 | 14.6 ps | 17.7 ps | 11.7 ps | at most 70 ps (own row) |
-| Loop gain against nominal, code 12, Icp ±3 sigma | 0.89 to 1.35 | 0.82 to 1.23 | 0.91 to 1.42 | 0.8 to 1.25 planned |
-| Kvco/f at VCTRL 0.28 / 0.42 V, three targets | 0.57 to 0.59 / 0.52 to 0.54 /V | 0.52 to 0.56 / 0.47 to 0.51 /V | 0.58 to 0.60 / 0.54 to 0.55 /V | |
-| Integrated jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | **17.5 ps** | | | at most 5 ps at tt |
-| Jitter by source: ring bias / pump / filter / ring devices / reference | 17.4 / 1.46 / 0.91 / 0.75 / 0.17 ps | | | |
-| UP/DN mismatch (1 sigma), static phase offset (3 sigma), reference spur at CLKOUT | 8.5 %, 19.4 ps, −85.7 dBc | 6.5 %, 21.1 ps, −84.9 dBc | 10.5 %, 17.7 ps, −85.8 dBc | |
+| Closed-loop bandwidth, lowest over ratios | 3.19 MHz | 2.90 MHz | 3.30 MHz | at least 2.5 MHz |
+| Closed-loop bandwidth, highest over ratios | 5.47 MHz | 4.59 MHz | 5.82 MHz | at most 6 MHz |
+| Peaking, worst | 1.07 dB | 0.96 dB | 1.27 dB | at most 1.5 dB |
+| Reset to LOCK, worst ratio and release | 3.62 µs | 4.50 µs | 3.12 µs | at most 5 µs |
+| Peak phase error of one CTR step through the 6.6 µs filter, gain 0.8 | 14.6 ps | 17.7 ps | 11.7 ps | at most 70 ps (own row) |
+| Loop gain against nominal, code 12, Icp ±3 sigma | 0.83 to 1.31 | 0.75 to 1.12 | 0.86 to 1.40 | 0.8 to 1.25 planned |
+| Integrated jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | **7.59 ps** | | | at most 5 ps at tt |
+| Jitter by source: ring bias / pump / filter / ring devices / reference | 7.36 / 1.43 / 0.90 / 0.72 / 0.16 ps | | | |
+| UP/DN mismatch (1 sigma), static phase offset (3 sigma), reference spur at CLKOUT | 8.4 %, 19.3 ps, −85.9 dBc | 6.5 %, 21.1 ps, −86.6 dBc | 10.5 %, 17.7 ps, −86.1 dBc | |
 
-Jitter is dominated by the ring bias: the starving current of all nine stages comes from the same two bias lines, so their noise moves the whole ring at once. The mismatch seeds draw in netlist order, so redrawing the pump cells moved the mismatch figures (10.5 %, 24.0 ps and −83.4 dBc at tt before). On the branch ring-ctr-dac, where the bias generator's part of the starving current is filtered, the model bench at tt gave 8.96 ps (doc/notes/ring.md); that branch is not merged.
+Jitter is dominated by the ring bias: the starving current of all nine stages comes from the same two bias lines, so their noise moves the whole ring at once. The fixed part of the bias and every CTR line are filtered, which took the estimate from 17.5 ps (ring before the DAC) to 7.59 ps; what is left is the noise of the diodes after the filters (four recorded attempts, doc/notes/ring.md).
 
-### Ring bench, every band at VCTRL 0.20, 0.35 and 0.50 V
+### Ring bench, every band at VCTRL 0.20, 0.35 and 0.50 V, the CTR ends and the drift
 
-From the ring bench (benches/ring.py) of the same sign-off run, on schematic transistors, with each tap loaded by the combiner's measured input.
+From the ring bench (benches/ring.py) of the same sign-off run, on schematic transistors, with each tap loaded by the combiner's measured input and every second buffer by a copy of the divider's clock input and the band counter's 0.5 fF. CTR is at mid-scale unless named.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Cover 2.7 / 3.6 / 4.5 GHz (margin) | 7.93 / 7.79 / 7.66 % | 6.21 / 6.96 / 5.85 % | 7.37 / 8.15 / 6.55 % | at least 0 |
-| Overlap of adjacent bands (share of a step) | 166.7 % | 137.8 % | 190.3 % | at least 30 % |
-| Reach from VMID, margin (design review R2) | 4.21 / 4.28 / 4.11 % | 3.05 / 3.01 / 2.80 % | 4.79 / 4.95 / 4.87 % | at least 0 |
-| Kvco/f at the three targets, VCTRL 0.28 V | 0.559 to 0.563 /V | 0.501 to 0.522 /V | 0.571 to 0.575 /V | at least 0.35 /V (own rows) |
-| Kvco/f at the three targets, VCTRL 0.42 V | 0.513 to 0.516 /V | 0.454 to 0.473 /V | 0.532 to 0.537 /V | at least 0.35 /V (own rows) |
-| Largest over smallest Kvco/f at the corner | 1.10 | 1.15 | 1.08 | at most 1.4 (own row) |
-| Kvco at the 500 MHz lock point | 262.9 MHz/V | 230.7 MHz/V | 276.4 MHz/V | |
-| Span of the 32 bands | 200 to 737 MHz | 157 to 592 MHz | 262 to 913 MHz | 300 to 500 MHz covered |
-| Ring block power in the 500 MHz band at VMID | 4.06 mW | 3.35 mW | 5.33 mW | |
+| Cover 2.7 / 3.6 / 4.5 GHz (margin) | 6.92 / 7.11 / 7.10 % | 6.48 / 4.89 / 3.89 % | 7.95 / 8.03 / 7.07 % | at least 0 |
+| Overlap of adjacent bands (share of a step) | 166.5 % | 126.1 % | 190.9 % | at least 30 % |
+| Reach from VMID, margin (design review R2) | 4.21 / 4.26 / 4.07 % | 2.68 / 2.65 / 2.43 % | 4.75 / 4.93 / 4.86 % | at least 0 |
+| Kvco/f at the three targets, VCTRL 0.28 V | 0.557 to 0.561 /V | 0.482 to 0.503 /V | 0.570 to 0.574 /V | at least 0.35 /V (own rows) |
+| Kvco/f at the three targets, VCTRL 0.42 V | 0.514 to 0.517 /V | 0.435 to 0.452 /V | 0.533 to 0.538 /V | at least 0.35 /V (own rows) |
+| Kvco/f over mid-scale and both CTR ends, both levels, three targets | 0.487 to 0.577 /V | 0.412 to 0.503 /V | 0.502 to 0.594 /V | at least 0.35 /V (own row) |
+| Largest over smallest of those | 1.18 | 1.22 | 1.18 | at most 1.4 (own row) |
+| CTR range at VMID, CTR 0 / CTR 255 | **−19.9 / +18.8 %** | **−18.1 / +16.1 %** | **−20.5 / +19.6 %** | −25 / +25 % (own rows) |
+| Largest and smallest CTR step | 0.204 / 0.118 % | 0.195 / 0.104 % | 0.209 / 0.123 % | at most 0.25 %, above 0 (own rows) |
+| Drift margin, band picked at one temperature and supply extreme, 2.7 / 3.6 / 4.5 GHz | 13.7 / 12.5 / 11.3 % | 11.8 / 9.1 / 13.1 % | 15.3 / 15.4 / 16.6 % | at least 0 (own rows) |
+| Kvco at the 500 MHz lock point | 264.7 MHz/V | 215.8 MHz/V | 273.9 MHz/V | |
+| Span of the 32 bands | 202 to 745 MHz | 155 to 581 MHz | 270 to 941 MHz | 300 to 500 MHz covered |
+| Ring block power in the 500 MHz band at VMID | 4.42 mW | 3.57 mW | 5.91 mW | |
 
-Kvco/f at the crossings (ring_kvco.py runs recorded in doc/notes/ring.md, schematic transistors): 0.471 to 0.564 /V at ss and −40 C, 0.482 to 0.542 /V at ff, 125 C and 0.665 V. Over the corners, the crossings and bands 0 to 31 it runs from 0.438 to 0.575 /V, 1.31 to 1. The CTR centring DAC and the drift rows are built on the branch ring-ctr-dac and not merged, because Kvco/f at ss falls to 0.342 /V with CTR at full scale (doc/notes/ring.md).
+Kvco/f at the crossings with the DAC, over CTR 0, 128 and 255 and both levels in the corner's picked bands (benches/ring_kvco.py runs recorded in doc/notes/ring.md, schematic transistors): 0.456 to 0.589 /V at ss and −40 C (1.29 to 1), 0.457 to 0.534 /V at ff, 125 C and 0.665 V (1.17 to 1). The CTR range misses ±25 %: with every step at most 0.25 %, a linear DAC reaches at most −24.2 and +24.1 % of its current, and this one gives part of that up to hold Kvco/f over CTR (doc/notes/ring.md). The drift rows that the range serves are met at every corner.
 
 ### Logic, window comparator and detector
 
@@ -83,25 +86,27 @@ Kvco/f at the crossings (ring_kvco.py runs recorded in doc/notes/ring.md, schema
 
 ### Block benches during design
 
-These were run once from each block's own bench and are recorded in the block's notes. One-stage mismatch of the reworked ring at ss (design review R6, benches/ring_mismatch.py, 20 seeds): 0.79 ps (falling) and 0.40 ps (rising) per stage edge at a 103 ps stage delay, 0.85 ps when scaled to 500 MHz, against 0.8 ps, and 0.31 to 0.41 ps per tap. Combiner path mismatch at ss (benches/combiner_mc.sp, 5 seeds): 0.34 ps. The whole transistor loop over 4 µs (`make loop-full`) reached 96.7 ns with the first ring before it was stopped (doc/loop_full.md), and it has not been run with the reworked ring.
+These were run once from each block's own bench and are recorded in the block's notes. One-stage mismatch of the ring at ss (design review R6, benches/ring_mismatch.py, 20 seeds): 0.79 ps (falling) and 0.40 ps (rising) per stage edge at a 103 ps stage delay before the CTR DAC, 0.85 ps when scaled to 500 MHz, against 0.8 ps, and 0.31 to 0.41 ps per tap; with the first DAC 0.850 and 0.413 ps at 106.5 ps (0.89 ps scaled), not run again with the present DAC. Combiner path mismatch at ss (benches/combiner_mc.sp, 5 seeds): 0.34 ps. The whole transistor loop over 4 µs (`make loop-full`) reached 96.7 ns with the first ring before it was stopped (doc/loop_full.md), and it has not been run with the reworked ring.
 
-The plots doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png (tuning curves of every band) were generated by doc/plots/tuning.py from ring bench runs of the reworked ring. doc/plots/lock_tt.png (settling run, transistor detector, pump and filter with the fitted ring) comes from doc/plots/make_plots.py, and doc/plots/phase_noise_tt.png and lock_model_tt.png (loop model) from doc/plots/make_model_plots.py, both run on the tt folders of the clean-clone sign-off run described below.
+The plots doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png (tuning curves of every band) were generated by doc/plots/tuning.py from the ring bench folders of the clean-clone sign-off run described below. doc/plots/lock_tt.png (settling run, transistor detector, pump and filter with the fitted ring) comes from doc/plots/make_plots.py, and doc/plots/phase_noise_tt.png and lock_model_tt.png (loop model) from doc/plots/make_model_plots.py, both run on the tt folders of the clean-clone sign-off run described below.
 
 ### CPU time and CI time
 
 | Bench (CPU seconds) | tt | ss | ff |
 |---|---|---|---|
-| Ring bench, 32 bands and the Kvco levels | 1673 | 1647 | 2024 |
-| Model bench: ring ends and fits, pump, detector, noise (tt) | 1286 | 764 | 1124 |
-| Loop bench: block runs, pre-run | 570 | 561 | 987 |
-| Loop bench: ten-cycle runs | 1522, 1560 | 1490, 1454 | 2428, 2506 |
-| Loop bench: settling run, 1.2 µs | 887 | 849 | 1912 |
-| Window comparator bench | 174 | 147 | 308 |
-| Logic bench and reset test (no corner) | 42 | | |
+| Ring bench: 32 bands, Kvco levels, CTR ends, DAC sweep, drift runs | 3481 | 3724 | 5133 |
+| Model bench: ring ends and fits, pump, detector, noise (tt) | 1293 | 791 | 1303 |
+| Loop bench: block runs, pre-run | 682 | 656 | 1047 |
+| Loop bench: ten-cycle runs | 1696, 1626 | 1573, 1518 | 2783, 2829 |
+| Loop bench: settling run, 1.2 µs | 1082 | 1050 | 1625 |
+| Window comparator bench | 115 | 94 | 235 |
+| Logic bench and reset test (no corner) | 49 | | |
 
-These are the cpu_s figures of the clean-clone run of .ci/run on commit 6b6d401 (8 cores, empty HOME, ../shared beside the clone). That run took 79 minutes of wall time and ended SIGNOFF OPEN with exit code 0. Its spec check passed 28 of 36 items in 66 minutes, and every other item is on the pending list. The faults check passed both planted faults in another 12 minutes. The loop bench took 66, 64 and 52 minutes of wall time at tt, ss and ff. Sign-off runs at most eight bench corners at once, in the order of the locked rows, so the ff loop bench started 12 minutes in, when the first model bench had ended. The ff ten-cycle runs are the longest chain (about 41 CPU-minutes each at a 1 ps step).
+These are the cpu_s figures of the clean-clone run of .ci/run on commit aabbdf8 (8 cores, empty HOME, ../shared beside the clone). That run took 107 minutes of wall time (6409 s) and ended SIGNOFF OPEN with exit code 0. Its spec check passed 34 of 44 items in 90 minutes, and every other item is on the pending list. The faults check passed both planted faults in another 16 minutes. The loop bench took 90, 87 and 58 minutes of wall time at tt, ss and ff. Sign-off runs at most eight bench corners at once, in the order of the locked rows, so the ff loop bench started 9 minutes into the spec check, when the ss model bench had ended.
 
-The specification's aim of 30 minutes for CI is out of reach while lock is shown on transistors at every corner. The ten-cycle transistor runs alone take 24 to 42 CPU-minutes each, and the loop bench needs about an hour of wall time at each corner.
+That is over the 100 minutes CI may take. The tt and ss loop benches were the last to end: with two workers, their settling runs waited for a ten-cycle run, and their runs at nice 10 gave way to the ring benches at nice 5, which the CTR DAC made 2.3 times longer (206 CPU-minutes in all, against a budget of 140). After this run the loop bench was given three workers at tt and ss, so the settling run starts beside the two ten-cycle runs; a loop bench run at tt alone checked that change (doc/notes/loop.md), and the whole of CI has not been run again with it.
+
+The specification's aim of 30 minutes for CI is out of reach while lock is shown on transistors at every corner. The ten-cycle transistor runs alone take 25 to 47 CPU-minutes each, and the loop bench needs about an hour of wall time at each corner.
 
 ## Getting started
 

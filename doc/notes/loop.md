@@ -71,7 +71,9 @@ At ff the register code gives a loop gain of 1.68 against the nominal, outside t
 
 ## Processes and CPU
 
-`signoff run` starts the three corners at once. The ff ten-cycle runs are the longest chain of CI, so at ff they start as soon as the pre-run has given the feedback edge, each in its own process at normal priority. At ff the block runs and the settling run share a pool at normal priority too, because they lie on the same chain. Every run at tt and ss runs in a pool at nice 10. The pool holds at most 2 processes at tt and at ss and 3 at ff (ECPLL_JOBS overrides it), so the three corners use at most 7 processes at once, and 6 once the first settling run is done. At tt and ss the two ten-cycle runs start first and the settling run follows in the first free process. At ff the settling run starts beside the pre-run.
+`signoff run` starts the three corners at once. The ff ten-cycle runs are the longest chain of CI, so at ff they start as soon as the pre-run has given the feedback edge, each in its own process at normal priority. At ff the block runs and the settling run share a pool at normal priority too, because they lie on the same chain. Every run at tt and ss runs in a pool at nice 10. The pool holds at most 3 processes at each corner (ECPLL_JOBS overrides it), so the three corners use at most 9 processes at once. At tt and ss the two ten-cycle runs and the settling run start together. At ff the settling run starts beside the pre-run.
+
+The pool held 2 processes at tt and ss until the clean-clone sign-off run of aabbdf8. There the settling run waited for a ten-cycle run to end, and the tt and ss benches ended last, after 90 and 87 minutes of wall time, 17 minutes after the ff bench: the ring benches with the CTR DAC run at nice 5 and held most of the machine for the first hour. That run took 107 minutes in all. With 3 processes the settling run overlaps the ten-cycle runs. A loop bench run at tt alone checked the change (`ECPLL_CORNER=tt build/venv/bin/python benches/loop.py`, with the machine shared with five ring_kvco.py runs for its first 17 minutes): the two ten-cycle runs and the settling run started together, the bench took 35 minutes of wall time and 5118 s of CPU, and its figures equal those of the sign-off run (locked, model_error_pct 15.35). The whole of CI has not been run again with it.
 
 Every run prints its start and end, with its CPU time, on stderr, so `make demo` shows where it is, and the bench prints each run's CPU time as cpu_NAME_s, their sum as cpu_s and its own wall time as wall_s.
 

@@ -55,11 +55,11 @@ The fixed part now passes R4 and C5 (6.6 us), which removes the IREF and bias-bl
 | Attempt | What was changed | jitter_ps | jitter_bias_ps | Power at tt |
 |---|---|---|---|---|
 | 1 | the reworked ring before the DAC (IRING mirrored by 2.75 into VBN, 1:48 into the stages) | 17.54 | 17.44 | 4.06 mW |
-| 2 | the present ring: filtered fixed part and DAC lines, master diode at l = 1 um, diodes at twice the current (1:24) | 8.96 | 8.78 | 4.30 mW |
+| 2 | the first ring with the DAC: filtered fixed part and DAC lines, master diode at l = 1 um, diodes at twice the current (1:24) | 8.96 | 8.78 | 4.30 mW |
 | 3 | attempt 2 with the VBP and VBN diodes at three times the former current (1:16), master 172 fins, R3 7 kohm | 8.00 | 7.81 | about 0.09 mW more than attempt 2 |
 | 4 | the present ring: attempt 2 with an unscaled part (8 kohm from VBP and VBQ to VSS), fixed legs of 320 LSB, master 272 fins, converters at 19 kohm | 7.59 | 7.36 | 4.44 mW (ring bench) |
 
-The jitter figures are model estimates from the model bench at tt (`ECPLL_CORNER=tt ECPLL_JOBS=4 python3 benches/model_bench.py`), which takes the ring's sensitivity from its impulse response and the device noise from ngspice .noise at the cycle's bias points. The rest of the budget at tt is unchanged: ring devices 0.73 ps, pump 1.39 ps, filter 0.87 ps and reference 0.16 ps in attempt 2 (0.75, 1.46, 0.91 and 0.17 ps before), and 0.72, 1.43, 0.90 and 0.16 ps in attempt 4 (one model bench run at tt, `ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, 1147 s of CPU). Attempt 3 was a model-bench run only, from a copy of the cells with the three changes, and was not run on the ring bench. It also moved the loop (bandwidth 2.86 to 4.85 MHz against 3.28 to 5.06 MHz for attempt 2), so it is not taken. Attempt 4 moved part of the current out of the DAC into two resistors, whose noise current is smaller than that of the legs they replace, and gave 7.59 ps with the loop at 3.19 to 5.47 MHz. The row stays missed at 7.59 ps. What is left is the thermal and flicker noise of the diodes that set the common bias, which only more current (power) or a filter inside the VCTRL path would cut further.
+The jitter figures are model estimates from the model bench at tt (`ECPLL_CORNER=tt ECPLL_JOBS=4 python3 benches/model_bench.py`), which takes the ring's sensitivity from its impulse response and the device noise from ngspice .noise at the cycle's bias points. The rest of the budget at tt is unchanged: ring devices 0.73 ps, pump 1.39 ps, filter 0.87 ps and reference 0.16 ps in attempt 2 (0.75, 1.46, 0.91 and 0.17 ps before), and 0.72, 1.43, 0.90 and 0.16 ps in attempt 4 (one model bench run at tt, `ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, 1147 s of CPU). Attempt 3 was a model-bench run only, from a copy of the cells with the three changes, and was not run on the ring bench. It also moved the loop (bandwidth 2.86 to 4.85 MHz against 3.28 to 5.06 MHz for attempt 2), so it is not taken. Attempt 4 moved part of the current out of the DAC legs into two resistors and gave 7.59 ps with the loop at 3.19 to 5.47 MHz; its noise was not broken down by device. The row stays missed at 7.59 ps. What is left is the thermal and flicker noise of the diodes that set the common bias, which only more current (power) or a filter inside the VCTRL path would cut further.
 
 ## Stage sizes
 
@@ -126,46 +126,54 @@ Under sign-off the pool has 2 workers at each corner (read from SIGNOFF_CORNER),
 
 The bench also runs the CTR ends and the drift check (below) and sweeps the bias alone over every CTR code in DC (benches/ring_ctr.sp). CTR cannot step inside a transient, because of its 6.6 us line filters, so each run holds one code. The ends run once each, with the three picked bands at VMID and at the four Kvco levels in one transient, the band code stepping with VCTRL. The DAC's steps come from the DC sweep as the current of one NMOS and one PMOS starve device on the bias lines (their geometric mean), turned into frequency by the ring's own response to its current between the two ends, d ln f / d ln I (ctr_response, the largest of the three bands). A run that finds no operating point is retried with longer levels and a smaller node shunt, and then with the second bias guess.
 
-The figures below are from schematic transistors with CTR at mid-scale unless named, one bench run at each corner after the VBN legs were added (ss with 6 workers, tt and ff with 3 each):
+The figures below are from schematic transistors with CTR at mid-scale unless named, one development run of the bench at each corner of the present ring, with the cells cut to the bench's sign-off list (tt and ss with 2 workers, ff with 3):
 
 ```
-ECPLL_CORNER=ss ECPLL_JOBS=6 python3 benches/ring.py
-ECPLL_CORNER=tt ECPLL_JOBS=3 python3 benches/ring.py
-ECPLL_CORNER=ff ECPLL_JOBS=3 python3 benches/ring.py
+ECPLL_CELLS=divider_ckin,ring_ctrdac,ring_ctrdec,ring_ctrlpf,ring_stage,ring_tap,ring_vi ECPLL_CORNER=tt ECPLL_JOBS=2 python3 benches/ring.py
 ```
 
-"Before the DAC" is the ring without the CTR DAC, from the same bench at each corner. The tt run stopped after its second stage, because the DC sweep of the CTR codes found no operating point (fixed since, below), so the bench printed no figures. Its tt figures are computed with the bench's own functions from that run's log (frequencies to 0.1 MHz), with the CTR steps from a sweep of the fixed deck at tt and the power from the band 6 waveform of the same run. The tt drift rows were not run.
+The clean-clone sign-off run of aabbdf8 (README) gave the same figures to the printed digits, with 3481, 3724 and 5133 s of CPU at tt, ss and ff. "Before the unscaled part" is the DAC with the VBN legs and a 392-LSB fixed leg (attempt 4 of the Kvco/f rows below), from the same bench at ss and ff and, at tt, from the bench's functions applied to that run's log.
 
 | Figure | tt | ss | ff | Limit or budget |
 |---|---|---|---|---|
-| cover_2g7_pct / cover_3g6_pct / cover_4g5_pct | 7.40 / 7.23 / 7.08 | 5.29 / 4.90 / 4.71 | 7.34 / 6.75 / 6.97 | at least 0 |
-| overlap_pct | 158.3 | 125.1 | 178.7 | at least 30 |
-| reach_2g7_pct / reach_3g6_pct / reach_4g5_pct | 3.99 / 4.02 / 3.82 | 2.71 / 2.56 / 2.33 | 4.44 / 4.59 / 4.55 | at least 0 |
-| Bands nearest 300 / 400 / 500 MHz at VMID | 19 / 11 / 6 | 12 / 5 / 1 | 29 / 18 / 12 | |
-| f_500_mhz (the 500 MHz band at VMID), and before the DAC | 497.0, was 498.9 MHz | 510.2 (band 1; band 2 is 481.7, -2.6 %), was 494.8 MHz (band 2) | 495.3, was 508.5 MHz | within 3 % |
-| Kvco/f at 0.28 / 0.42 V, the three bands | 0.543 to 0.548 / 0.499 to 0.502 | 0.472 to 0.501 / 0.428 to 0.451 | 0.549 to 0.552 / 0.513 to 0.518 | within 10 % of before |
-| Kvco/f before the DAC | 0.559 to 0.563 / 0.513 to 0.516 | 0.501 to 0.522 / 0.454 to 0.473 | 0.571 to 0.575 / 0.532 to 0.537 | |
-| Kvco/f at CTR 0, 0.28 / 0.42 V | 0.561 to 0.567 / 0.524 to 0.525 | 0.520 to 0.544 / 0.479 to 0.497 | 0.564 to 0.566 / 0.531 to 0.534 | at least 0.35 |
-| Kvco/f at CTR 255, 0.28 / 0.42 V | 0.519 to 0.527 / 0.476 to 0.481 | 0.428 to 0.455 / 0.373 to 0.398 | 0.519 to 0.524 / 0.484 to 0.491 | at least 0.35 |
-| kvco_f_ratio (mid-scale and both ends) | 1.192 | **1.456** | 1.168 | at most 1.4 |
-| ctr_range_lo_pct / ctr_range_hi_pct | -22.5 / +21.1 | -20.7 / +17.9 | -23.1 / +24.4 | -25 / +25 |
-| ctr_step_pct / ctr_step_min_pct | 0.238 / 0.130 | 0.228 / 0.115 | **0.266** / 0.143 | at most 0.25, above 0 |
-| ctr_response | 0.971 | 0.972 | 1.026 | |
-| drift_2g7_pct / drift_3g6_pct / drift_4g5_pct | not run | 12.61 / 15.42 / 13.95 | 18.73 / 19.73 / 17.36 | at least 0 |
-| power_500_mw | 4.38 mW | 3.49 mW | 5.83 mW | 4.0 mW at tt |
-| cpu_s | not run whole | 3212 s | 4483 s | 140 min for the three |
+| cover_2g7_pct / cover_3g6_pct / cover_4g5_pct | 6.92 / 7.11 / 7.10 | 6.48 / 4.89 / 3.89 | 7.95 / 8.03 / 7.07 | at least 0 |
+| overlap_pct | 166.5 | 126.1 | 190.9 | at least 30 |
+| reach_2g7_pct / reach_3g6_pct / reach_4g5_pct | 4.21 / 4.26 / 4.07 | 2.68 / 2.65 / 2.43 | 4.75 / 4.93 / 4.86 | at least 0 |
+| Bands nearest 300 / 400 / 500 MHz at VMID | 19 / 11 / 6 | 12 / 6 / 2 | 30 / 19 / 12 | |
+| f_500_mhz (the 500 MHz band at VMID) | 504.1 MHz | 487.1 MHz | 505.2 MHz | |
+| Kvco/f at mid-scale, 0.28 / 0.42 V, the three bands | 0.557 to 0.561 / 0.514 to 0.517 | 0.482 to 0.503 / 0.435 to 0.452 | 0.570 to 0.574 / 0.533 to 0.538 | at least 0.35 |
+| Kvco/f at CTR 0, 0.28 / 0.42 V | 0.522 to 0.525 / 0.487 to 0.490 | 0.471 to 0.484 / 0.434 to 0.446 | 0.530 to 0.532 / 0.502 to 0.506 | at least 0.35 |
+| Kvco/f at CTR 255, 0.28 / 0.42 V | 0.572 to 0.577 / 0.519 to 0.523 | 0.477 to 0.497 / 0.412 to 0.430 | 0.587 to 0.594 / 0.545 to 0.552 | at least 0.35 |
+| kvco_f_min (mid-scale and both ends) | 0.487 | 0.412 | 0.502 | at least 0.35 |
+| kvco_f_ratio (mid-scale and both ends) | 1.184 | 1.223 | 1.183 | at most 1.4 |
+| kvco_f_ratio before the unscaled part | 1.192 | **1.456** | 1.168 | |
+| ctr_range_lo_pct / ctr_range_hi_pct | **-19.9 / +18.8** | **-18.1 / +16.1** | **-20.5 / +19.6** | -25 / +25 |
+| ctr_step_pct / ctr_step_min_pct | 0.204 / 0.118 | 0.195 / 0.104 | 0.209 / 0.123 | at most 0.25, above 0 |
+| ctr_step_pct before the unscaled part | 0.238 | 0.228 | **0.266** | |
+| ctr_response | 0.963 | 0.962 | 0.976 | |
+| drift_2g7_pct / drift_3g6_pct / drift_4g5_pct | 13.72 / 12.48 / 11.33 | 11.78 / 9.07 / 13.14 | 15.28 / 15.39 / 16.61 | at least 0 |
+| power_500_mw | 4.42 mW | 3.57 mW | 5.91 mW | 4.0 mW at tt (budget) |
+| Span of the 32 bands (code 31 at 0.20 V to code 0 at 0.50 V) | 202.5 to 744.6 MHz | 154.9 to 581.5 MHz | 270.0 to 940.8 MHz | |
+| cpu_s | 3195 s | 3507 s | 4741 s | 140 min for the three |
 
-With the first DAC (VBN copied from VBP at l = 40 nm) the same bench gave, at tt, ss and ff: Kvco/f at CTR 255 down to 0.449, 0.342 and 0.480 /V, kvco_f_ratio 1.233, 1.518 and 1.166, power 4.30, 3.40 and 5.76 mW, and 2822 s (ss) and 3781 s (ff) of CPU with 2.5 and 4 ns waits.
+Over both CTR ends, both VCTRL levels and the three bands, Kvco/f runs from 0.487 to 0.577 /V at tt, 0.412 to 0.503 /V at ss and 0.502 to 0.594 /V at ff, so the floor and the spread are met at every corner. The unscaled part turns the ring's own fall of Kvco/f at a large current into a small rise at tt and ff (+1 to +3 % at CTR 255 against mid-scale, -5 to -7 % at CTR 0) and leaves a small fall at ss (-1 to -5 % at CTR 255, -2 to -4 % at CTR 0). Before it, Kvco/f at ss fell by 9 to 13 % at CTR 255 and rose by 8 to 12 % at CTR 0.
 
-Over both CTR ends, both VCTRL levels and the three bands, Kvco/f runs from 0.476 to 0.567 /V at tt (1.19 to 1), 0.373 to 0.544 /V at ss (1.46 to 1) and 0.484 to 0.566 /V at ff (1.17 to 1). The floor of 0.35 /V is met at every corner, and the spread is met at tt and ff and missed at ss (see the attempts below). The CTR step at ff is now 0.266 %, over the 0.25 % it met before (0.240 %). The largest relative step of the DAC is 1/392 of the current at CTR 0, 0.255 %, and the old short-channel copy compressed it a little, because it lost current as the current rose (the same fault that lowered Kvco/f). The long-channel copy passes the whole step to VBN, and at ff the ring follows its current by 1.03 (ctr_response). A fixed leg of 420 LSB with the master at 274 fins would keep mid-scale where it is and bring the step to 1/420 (0.238 %, 0.245 % in frequency at ff), at a range of about -23 % to +23 % of the current, but it has not been run. Kvco/f moves by about -5 % at CTR 255 and +3 to +5 % at CTR 0 against mid-scale at tt and ff, and by -9 to -13 % and +8 to +12 % at ss, because the ring follows a larger current less closely. The crossings (ss at -40 C, ff at 125 C and 0.665 V) have not been run with the DAC.
+Kvco/f at the crossings with the DAC, from benches/ring_kvco.py with the corner's picked bands (`python3 benches/ring_kvco.py ss_cold 12 6 2 --ctr C` and `ff_hot_low 30 19 12 --ctr C` for C = 0, 128 and 255, one worker each, 517 to 636 s of CPU a run), at 0.28 V and 0.42 V:
 
-Against the ring before the DAC, the frequency at VMID of the 500 MHz band moved by -0.4 % (tt), -2.6 % (ss, band 2) and -2.6 % (ff), and Kvco/f at mid-scale by about -3 % at tt, -4 % at ff and -6 % at ss. The power at tt is 4.38 mW against 4.06 mW before the DAC and the 4.0 mW budget. The diodes carry twice the former current, for the noise (about 0.13 mW), the DAC's legs copy the master current once more, and the VBQ branch adds one more copy (about 0.08 mW).
+| Crossing | CTR 0 | CTR 128 | CTR 255 | All, and largest over smallest |
+|---|---|---|---|---|
+| ss models and passives, -40 C, 0.665 V (bands 12, 6, 2) | 0.522 to 0.537 / 0.456 to 0.468 | 0.555 to 0.574 / 0.477 to 0.495 | 0.565 to 0.589 / 0.480 to 0.501 | 0.456 to 0.589 /V, 1.29 |
+| ff models and passives, 125 C, 0.665 V (bands 30, 19, 12) | 0.503 to 0.505 / 0.457 to 0.461 | 0.528 to 0.533 / 0.471 to 0.477 | 0.527 to 0.534 / 0.461 to 0.468 | 0.457 to 0.534 /V, 1.17 |
 
-The CTR range does not reach the planned +-25 % of f. The DAC's current range is about -22.6 % to +21.1 % (the legs span -24.6 % to +24.4 %, less the change of the diodes' voltages), and the ring follows 0.97 of it at tt and less at ss. A linear 8-bit DAC cannot give +-25 % of f with steps under 0.25 % everywhere, because its largest relative step, at CTR 0, is the range over 256 divided by the fraction left at that end: +-25 % of current would give 0.26 % steps. The drift rows, which are what the range is for, are met with more than 11 % margin.
+Both crossings hold the floor of 0.35 /V and the spread of 1.4 to 1. The bands are those the bench picks at the corner, not those nearest the targets at the crossing, which run at other frequencies (for example band 12 at ss and -40 C runs at about 294 MHz at VMID with CTR 128, against 299 MHz at the ss corner). The crossing table under "Oscillator gain" is from the ring before the DAC.
 
-The plots doc/plots/tuning_ss.png and tuning_ff.png were generated by doc/plots/tuning.py from the ss and ff runs above. tuning_tt.png is still from the ring before the DAC, because the tt bench run stopped before it wrote its table.
+The CTR range misses +-25 % at every corner. The DAC's current range is about -20 % to +19 % at tt (-20.4 to +19.7 % in the DC sweep), and the ring follows 0.96 to 0.98 of it. For a linear DAC the largest relative step, at CTR 0, is one LSB over everything left at CTR 0, so a step of at most 0.25 % needs at least 400 LSB there, and that leaves at most 128 of 528 LSB, -24.2 % and +24.1 % of the current, below and above mid-scale. With the ring's response under 1, +-25 % of f is out of reach for any linear DAC that meets the step row. The unscaled part spends some of that range: it acts as about 490 to 550 LSB at CTR 0 (from the DC sweeps at the three corners), which holds Kvco/f over CTR and leaves the step at 0.21 %. A DAC whose step grows with the code (segments of larger LSB above mid-scale) could reach +-25 % with steps under 0.25 %, and has not been built. The drift rows, which the range is for, are met with at least 9.1 %.
 
-The longer waits raised the bench's CPU time to 3212 s at ss and 4483 s at ff (2822 and 3781 s before), so the three corners are over the 140 min budget, and no run was cut yet. At ss the bench simulates about 1800 ns of ring in all: 1063 ns for the band table, 337 ns for the two CTR ends, 267 ns for the drift runs and 134 ns for the mid-scale Kvco runs. The band table is most of it, and half of each band run is the start and the two waits.
+Against the ring before the DAC, the power at tt is 4.42 mW against 4.06 mW and the 4.0 mW budget. The diodes carry twice the former current, for the noise, the DAC's legs copy the master current once more, and the VBQ branch and the two 8 kohm resistors add their own currents.
+
+The plots doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png were generated by doc/plots/tuning.py from the ring bench folders of the sign-off run named in the README.
+
+At ss the bench simulates about 1800 ns of ring in all, about 1060 ns of it for the band table, 340 ns for the two CTR ends, 270 ns for the drift runs and 130 ns for the mid-scale Kvco runs (counted for the attempt-4 run). The band table is most of it, and half of each band run is the start and the two waits. With a 3 ps step limit for runs whose bands are all expected below 450 MHz (tt and ss only), the bench took 3195 s at tt against 3705 s before (that run also had one retry at -40 C), and 3507 s at ss against 3789 s, although two runs at -40 C needed their retry there. The three corners still take 191 CPU-minutes against the budget of 140.
 
 ## Drift after the band search
 
@@ -187,7 +195,7 @@ The band is chosen once, at start-up, with CTR at mid-scale, and is not searched
 
 **Transient aborts.** At tt, ngspice stopped with "timestep too small" whenever the step limit was above about 3 ps. VCTRL reaches the ring through 200 ohm and the 1.3 pF filter shunt capacitor, and the band bits through 1 kohm. At ff the step limit is 1.5 ps (the first ring needed 1 ps there). ngspice still prints the end-of-run marker after an aborted transient, so ring.py also checks that the waveforms reach the stop time.
 
-**Operating point at -40 C with the DAC.** The first bench run of the ring with the DAC stopped at tt, -40 C and 0.735 V: no operating point, with every retry. The fixed part's gate now hangs on 1.1 Mohm and 6 pF, and gmin stepping does not find it from the old guesses. The ring deck now also guesses that gate (net1 of `ring_vi`), but no one set of guesses worked everywhere in design runs of the operating point: one converged at ff and at ss and -40 C but not at tt and -40 C, the other the reverse. The bench keeps the first in the deck and swaps in the second on its last retry. With the VBN legs, the operating point alone (the ring deck with `op` in place of the transient, VCTRL 0.20 V) converged from either set at -40 C at tt, ss and ff, in bands 0, 2 and 12 with CTR at 0, 128 and 255 (design runs). In the three bench runs above no run needed the second set, but three runs at -40 C needed the first retry with the 100 Mohm shunt: the ff run of the CTR 255 end, and the runs of the bands found at the hot extreme taken to the cold extreme, at ss with CTR at 0 and at ff with CTR at 255. So no single set of guesses with the 1 Gohm shunt is known to converge everywhere at -40 C, and the bench keeps both retries.
+**Operating point at -40 C with the DAC.** The first bench run of the ring with the DAC stopped at tt, -40 C and 0.735 V: no operating point, with every retry. The fixed part's gate now hangs on 1.1 Mohm and 6 pF, and gmin stepping does not find it from the old guesses. The ring deck now also guesses that gate (net1 of `ring_vi`), but no one set of guesses worked everywhere in design runs of the operating point: one converged at ff and at ss and -40 C but not at tt and -40 C, the other the reverse. The bench keeps the first in the deck and swaps in the second on its last retry. With the VBN legs, the operating point alone (the ring deck with `op` in place of the transient, VCTRL 0.20 V) converged from either set at -40 C at tt, ss and ff, in bands 0, 2 and 12 with CTR at 0, 128 and 255 (design runs). In the three bench runs above no run needed the second set, but three runs at -40 C needed the first retry with the 100 Mohm shunt: the ff run of the CTR 255 end, and the runs of the bands found at the hot extreme taken to the cold extreme, at ss with CTR at 0 and at ff with CTR at 255. So no single set of guesses with the 1 Gohm shunt is known to converge everywhere at -40 C, and the bench keeps both retries. With the present DAC, the ss runs of the bands found at the hot extreme taken to the cold extreme needed the first retry in the development run above, and in the clean-clone sign-off run of aabbdf8 the CTR 0 run of them needed the second bias guess as well, after both earlier tries stopped in the operating point. Its figures came out the same as in the development run, but the ss bench then has no retry left for that run.
 
 **CTR sweep without an operating point.** The DC sweep of the bias over every CTR code lost its operating point at ss near code 222 (at the bench's IREF mirror) and, with 1 Gohm shunts, near code 106. The sweep deck now sinks IRING with a current source and shunts every node with 100 Mohm, and it sweeps all 256 codes at tt and ss (design runs) and in the bench runs below. With the VBN legs the sweep lost its operating point again at tt near code 66 (at IRING), in the tt bench run. It passes from a guess of VBQ as well (one run of the bench's sweep at tt).
 
@@ -219,16 +227,3 @@ Kvco/f at the CTR ends (at least 0.35 /V) and its spread (kvco_f_ratio, at most 
 The floor is now met at ss. The spread is still missed there, and what is left of it is the ring's own response to its current rather than the bias. At ss both starve currents gain about 15 % less per volt at CTR 255 than at CTR 0 in the DC runs (PMOS 0.420 against 0.492 /V, NMOS 0.411 against 0.486 /V, drains at VDD/2), because the starve devices at 0.665 V and 125 C carry their largest current with little VDS to spare, and the switches take a larger share of the stage's resistance. Holding the spread needs the fine part to grow a little faster than the rest with CTR. Attempt 5 does it with a part of the current that CTR does not scale: an 8 kohm resistor from each of the VBP and VBQ diodes to VSS. The fine part's share of the total then rises from CTR 0 to CTR 255, by about as much as the ring's response falls at ss. The sizes were chosen in DC design runs of the bias (one starve device of each kind on the bias lines, VCTRL swept from 0.24 to 0.46 V at CTR 0, 128 and 255, at tt, ss and ff; scripts not kept). The resistors were swept from 5 to 8 kohm and the fixed leg from 280 to 330 LSB. The master was set to keep the mid-scale current within 2 % of attempt 4, and the converters' resistors to keep its mid-scale Kvco/f. At 5 kohm with a 280-LSB leg, the relative gain at ss ran from 0.37 /V at CTR 0 to 0.45 /V at CTR 255, which overcompensates. 8 kohm with a 320-LSB leg gave 0.48 and 0.52 /V at 0.28 V. The ring bench then gave a spread of 1.18 to 1.23 at every corner, and its largest CTR step fell to 0.21 % at ff, because the unscaled part acts on the step as a larger fixed leg would. The range fell to about -20 % and +19 % of f at tt.
 
 On the way to attempt 2 the V-to-I was tuned in single-band design runs of the ring deck (band 9, levels 0.20, 0.26, 0.30, 0.40, 0.44 and 0.50 V, 1.5 to 2 ns of settling, scripts not kept). With 1152-fin switches, 20 kohm, 1:1 mirrors and 6 x IRING, Kvco/f ran from 0.36 to 0.55 /V over tt, ss, ff and both crossings (1.52 to 1). With 1728-fin switches, 64 and 128-fin converters, 24 kohm and 5 x IRING it ran from 0.47 /V at ss to 0.67 /V at ff (1.43 to 1), because the ring follows its current better at high supply. The supply part R3 brought it to the figures above. Those design runs measured one period after a short settling time and read Kvco/f up to 20 % high, so only their ratios were used.
-
-## Centring DAC, not merged
-
-The CTR centring DAC is built on the branch ring-ctr-dac and kept off this tree until its faults are mended. There the whole V-to-I current (fixed, supply and fine parts) is summed in one master diode, VBM, and the DAC copies VBM into the VBP diode with a gain of (392 + CTR)/260, so the fine part scales with CTR. The upper two bits drive three thermometer-coded units of 64 LSB, and each switch gate comes through its own 3.3 Mohm and 2 pF low-pass (6.6 us). The fixed part's mirror gate is filtered too (1.1 Mohm, 6 pF), which removes the bias generator's noise above about 25 kHz.
-
-Ring bench runs of that branch (`ECPLL_CORNER=ss` and `ff python3 benches/ring.py`, schematic transistors) met cover, band overlap, reach, the drift rows (at least 9.2 % margin) and a largest CTR step of 0.240 %. They also showed why it is not merged yet:
-
-- At ss, Kvco/f falls to 0.342 /V at CTR 255 and VCTRL 0.42 V, and its spread at ss is 1.52 to 1. The 1:1 PMOS copy that feeds the VBN diode from VBP has too little drain-source voltage at 0.665 V and 125 C, so the NMOS half gains less with VCTRL. The fix is to feed VBN from its own DAC legs on VBM, or to cascode the copy. A second attempt on the branch fed VBN from its own DAC legs through a long-channel copy: Kvco/f at ss and CTR 255 rose to 0.373 /V, but the spread at ss is still 1.46 to 1, and at ff the long copy passes the DAC's full step, so the largest CTR step became 0.266 % against 0.25 % (ring bench at ss and ff on the branch).
-- The CTR range at VMID reaches only -19.7 to -22.8 % and +16.9 to +21.2 % over the corners, against the planned +-25 %. A linear 8-bit DAC cannot give +-25 % with every step under 0.25 %.
-- The operating point at -40 C needs a second set of guesses for the filtered gates, and no one set converged at every corner.
-- The loop and model benches have not run with it, and the ring bench would take about 157 CPU-minutes over three corners against 140.
-
-The model bench at tt on that branch gave a jitter estimate of 8.96 ps (ring bias 8.78 ps), against 17.5 ps here, because the filters remove the bias generator's noise. A model-only run with the bias diodes at three times the current gave 8.00 ps. The rest is the noise of the diodes after the filters, which a filter cannot reach without a pole in the VCTRL path.
