@@ -78,12 +78,12 @@ def ring_ic(prefix, vdd):
     CTR DAC needs guesses too: without them gmin stepping stopped at ff in band 30, or found a
     wrong point (VBP below ground) at tt."""
     levels = " ".join(f"v({prefix}.r{k})={0 if k % 2 == 0 else vdd}" for k in range(9))
-    guesses = " ".join(f"v({prefix}.{node})={volts}" for node, volts in BIAS_GUESS)
+    guesses = " ".join(f"v({prefix}.{node})={volts}" for node, volts in RING_BIAS_NODES)
     return f".ic {levels}\n.nodeset {guesses}"
 
 
 # ring bias nodes and their guesses (V), near their values at tt, ss and ff
-BIAS_GUESS = (("xbias.xvi.net1", 0.31), ("xbias.vbm", 0.39), ("vbp", 0.30),
+RING_BIAS_NODES = (("xbias.xvi.net1", 0.31), ("xbias.vbm", 0.39), ("vbp", 0.30),
               ("xbias.xdac.vbq", 0.30), ("vbn", 0.38))
 
 
