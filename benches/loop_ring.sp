@@ -50,7 +50,7 @@ rc6 cs6 ctr6 {1k*rspread}
 vc7 cs7 0 {vdd}
 rc7 cs7 ctr7 {1k*rspread}
 
-xring vctrl iring b0 b1 b2 b3 b4 ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 ctr6 ctr7 t0 t1 t2 t3 t4 t5 t6 t7 t8 ckr vddr 0 ring
+xring vctrl iring 0 vddr b0 b1 b2 b3 b4 ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 ctr6 ctr7 t0 t1 t2 t3 t4 t5 t6 t7 t8 ckr vddr 0 ring
 xdiv ckr rstb nsel0 nsel1 fb vdd 0 divider
 * IPUMP is idle at code 0; a diode keeps the node defined
 Npumpd ipump ipump vdd vdd pmos_lvt l=20n nfin=4 nf=1 m=1

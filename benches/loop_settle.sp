@@ -32,7 +32,7 @@ vpresetb presetbs 0 {vdd}
 rpresetb presetbs presetb {1k*rspread}
 
 xbias iref icp0 icp1 icp2 icp3 icp4 ipump iring vmid vdda 0 bias
-xpfd ref fb up upb dn dnb perr vdda 0 pfd
+xpfd ref fb vdda up upb dn dnb perr vdda 0 pfd
 xpump up upb dn dnb ipump vctrl vc1 preset presetb vmid vdda 0 cpump
 xlpf vctrl vc1 0 lpf
 xvwin vctrl ref vhi vlo vdda 0 vwin

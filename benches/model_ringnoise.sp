@@ -44,7 +44,7 @@ rc6 cs6 ctr6 {1k*rspread}
 vc7 cs7 0 {vdd}
 rc7 cs7 ctr7 {1k*rspread}
 
-xring vctrl iring b0 b1 b2 b3 b4 ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 ctr6 ctr7 t0 t1 t2 t3 t4 t5 t6 t7 t8 ckr vddr 0 r0 r8 vbp vbn ring_probe
+xring vctrl iring 0 vddr b0 b1 b2 b3 b4 ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 ctr6 ctr7 t0 t1 t2 t3 t4 t5 t6 t7 t8 ckr vddr 0 r0 r8 vbp vbn ring_probe
 Npumpd ipump ipump vdd vdd pmos_lvt l=20n nfin=4 nf=1 m=1
 ct0 t0 0 {7.3f*cspread}
 ct1 t1 0 {7.3f*cspread}

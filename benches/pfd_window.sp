@@ -17,7 +17,7 @@ Nfbp fb fbsrc vdrv vdrv pmos_lvt l=20n nfin=2 nf=1 m=1
 Cref ref 0 {0.15f*wire*cspread}
 Cfb fb 0 {0.15f*wire*cspread}
 
-Xpfd ref fb up upb dn dnb perr vpfd 0 pfd
+Xpfd ref fb vpfd up upb dn dnb perr vpfd 0 pfd
 
 * pump switch gates and their wires, a flip-flop input on PERR
 Cup up 0 {1f*cspread+0.15f*wire*cspread}

@@ -28,7 +28,7 @@ Rc6 cs6 ctr6 {1k*rspread}
 Bc7 cs7 0 V = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
 Rc7 cs7 ctr7 {1k*rspread}
 
-Xbias vctrl iring ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 ctr6 ctr7 vbp vbn vdd 0 ring_bias
+Xbias vctrl iring 0 vdd ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 ctr6 ctr7 vbp vbn vdd 0 ring_bias
 
 * one starve device of each kind on the bias lines, drains at VDD/2, reads the stage current
 Nsn sn vbn 0 0 nmos_lvt l=40n nfin=4 nf=1 m=192

@@ -18,7 +18,7 @@ Vc3 ctr3 0 0
 Vc4 ctr4 0 0
 Vc5 ctr5 0 0
 Vc6 ctr6 0 0
-Xbias vctrl iring ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 ctr6 ctr7 vbp vbn vdd 0 ring_bias $ CTR at mid-scale
+Xbias vctrl iring 0 vdd ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 ctr6 ctr7 vbp vbn vdd 0 ring_bias $ CTR at mid-scale
 
 * band code
 Vb0 b0 0 {@B0@*vdd}

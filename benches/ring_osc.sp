@@ -45,7 +45,7 @@ Rc6 cs6 ctr6 {1k*rspread}
 Vc7 cs7 0 {@C7@*vdd}
 Rc7 cs7 ctr7 {1k*rspread}
 
-Xring vctrl iring b0 b1 b2 b3 b4 ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 ctr6 ctr7 t0 t1 t2 t3 t4 t5 t6 t7 t8 ckdiv vdd 0 ring
+Xring vctrl iring 0 vdd b0 b1 b2 b3 b4 ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 ctr6 ctr7 t0 t1 t2 t3 t4 t5 t6 t7 t8 ckdiv vdd 0 ring
 
 * combiner inputs, 6.3 fF a tap as measured on the combiner, and the 1 fF tap wire
 Cl0 t0 0 {6.3f*cspread}

@@ -11,14 +11,14 @@
 
 * bias, detector, pump and filter
 xbias IREF ICP0 ICP1 ICP2 ICP3 ICP4 IPUMP IRING VMID VDDA VSS bias
-xpfd REF FB UP UPB DN DNB PERR VDDA VSS pfd
+xpfd REF FB RSTB UP UPB DN DNB PERR VDDA VSS pfd
 xpump UP UPB DN DNB IPUMP VCTRL VC1 PRESET PRESETB VMID VDDA VSS cpump
 xlpf VCTRL VC1 VSS lpf
 * VCTRL window for the logic's centring, sampled on REF
 xvwin VCTRL REF VHI VLO VDDA VSS vwin
 
 * ring, divider and edge combiner
-xring VCTRL IRING B0 B1 B2 B3 B4 CTR0 CTR1 CTR2 CTR3 CTR4 CTR5 CTR6 CTR7 T0 T1 T2 T3 T4 T5 T6 T7 T8 CKR VDDR VSS ring
+xring VCTRL IRING PRESET PRESETB B0 B1 B2 B3 B4 CTR0 CTR1 CTR2 CTR3 CTR4 CTR5 CTR6 CTR7 T0 T1 T2 T3 T4 T5 T6 T7 T8 CKR VDDR VSS ring
 xdiv CKR RSTB NSEL0 NSEL1 FB VDDD VSS divider
 xcomb T0 T1 T2 T3 T4 T5 T6 T7 T8 CKC VDDC VSS combiner
 xout CKC CLKEN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CHOP REF CLKOUT DHI VDDO VSS outbuf

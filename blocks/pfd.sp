@@ -1,6 +1,6 @@
 * pfd: nine-NAND phase-frequency detector with delayed reset and PERR window flip-flops
 
-.subckt pfd REF FB UP UPB DN DNB PERR VDD VSS
+.subckt pfd REF FB RSTB UP UPB DN DNB PERR VDD VSS
 
 * input buffers, the core fires on the falling edge of refn and fbn
 Xrefin REF refn VDD VSS pfd_inv          $ unit inverter, one gate of load on REF

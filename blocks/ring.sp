@@ -1,9 +1,9 @@
 * ecpll ring oscillator
 
-.subckt ring VCTRL IRING B0 B1 B2 B3 B4 CTR0 CTR1 CTR2 CTR3 CTR4 CTR5 CTR6 CTR7 T0 T1 T2 T3 T4 T5 T6 T7 T8 CKDIV VDD VSS
+.subckt ring VCTRL IRING PRESET PRESETB B0 B1 B2 B3 B4 CTR0 CTR1 CTR2 CTR3 CTR4 CTR5 CTR6 CTR7 T0 T1 T2 T3 T4 T5 T6 T7 T8 CKDIV VDD VSS
 
 * bias, V-to-I and centring DAC
-Xbias VCTRL IRING CTR0 CTR1 CTR2 CTR3 CTR4 CTR5 CTR6 CTR7 VBP VBN VDD VSS ring_bias $ one bias for all nine stages
+Xbias VCTRL IRING PRESET PRESETB CTR0 CTR1 CTR2 CTR3 CTR4 CTR5 CTR6 CTR7 VBP VBN VDD VSS ring_bias $ one bias for all nine stages
 
 * stages, node k driven from node k-1
 Xs0 R8 R0 VBP VBN B0 B1 B2 B3 B4 VDD VSS ring_stage $ identical stages, no NAND in the loop
@@ -87,7 +87,7 @@ CwD8 D8 VSS {0.15f*wire*cspread}
 .ends ring
 
 * bias lines of the nine stages
-.subckt ring_bias VCTRL IRING CTR0 CTR1 CTR2 CTR3 CTR4 CTR5 CTR6 CTR7 VBP VBN VDD VSS
+.subckt ring_bias VCTRL IRING PRESET PRESETB CTR0 CTR1 CTR2 CTR3 CTR4 CTR5 CTR6 CTR7 VBP VBN VDD VSS
 * The DAC copies the master VBM, so CTR scales the fine part with the rest and Kvco/f holds.
 Xvi VCTRL IRING VBM VDD VSS ring_vi $ master VBM, all parts of the bias current
 Xdec CTR6 CTR7 TH1 TH3 VDD VSS ring_ctrdec $ upper two bits to three thermometer units
