@@ -56,6 +56,12 @@ package ecpll_corners;
     return 6600.0 * rspread(corner) * cspread(corner);
   endfunction
 
+  // the same filter with its bypass switches on while PRESET is on; an assumed figure until the
+  // bias bench gives the settling with the bypass (5.3 tau to 0.5 % is 0.16 us at tt)
+  function automatic real bias_bypass_tau_ns(input int corner);
+    return 30.0 * rspread(corner) * cspread(corner);
+  endfunction
+
   // window comparator thresholds, vwin bench (schematic, nominal devices)
   function automatic real vwin_low_v(input int corner);
     case (corner)

@@ -52,27 +52,38 @@ module ecpll_duty_rnm (
     comp_in = running ? supply * (1.0 - duty) : supply;
   endtask
 
-  // explicit steps of 20 ps, well under the faster pole (1.3 ns)
+  // exact solution of the two-section ladder between events: the deviation from the input
+  // decays as exp(A t), with A's two real eigenvalues l1 and l2 (Sylvester's formula)
   task automatic advance();
-    real span, step, da, db;
+    real span, a11, a12, a21, a22, trace, root, l1, l2, e1, e2, p, q;
+    real m11, m12, m21, m22, da, db;
     span = ($realtime - last_ns) * 1.0e-9;
     last_ns = $realtime;
-    while (span > 0.0) begin
-      if (abs(true_b - true_in) < 1.0e-7 && abs(true_a - true_in) < 1.0e-7 &&
-          abs(comp_b - comp_in) < 1.0e-7 && abs(comp_a - comp_in) < 1.0e-7)
-        span = 0.0;
-      else begin
-        step = span < 20.0e-12 ? span : 20.0e-12;
-        da = ((true_in - true_a) / r1 - (true_a - true_b) / r2) / c1;
-        db = ((true_a - true_b) / r2) / c2;
-        true_a = true_a + da * step;
-        true_b = true_b + db * step;
-        da = ((comp_in - comp_a) / r1 - (comp_a - comp_b) / r2) / c1;
-        db = ((comp_a - comp_b) / r2) / c2;
-        comp_a = comp_a + da * step;
-        comp_b = comp_b + db * step;
-        span = span - step;
-      end
+    if (span > 0.0) begin
+      a11 = -(1.0 / r1 + 1.0 / r2) / c1;
+      a12 = 1.0 / (r2 * c1);
+      a21 = 1.0 / (r2 * c2);
+      a22 = -1.0 / (r2 * c2);
+      trace = a11 + a22;
+      root = $sqrt(trace * trace / 4.0 - (a11 * a22 - a12 * a21));
+      l1 = trace / 2.0 + root;
+      l2 = trace / 2.0 - root;
+      e1 = $exp(l1 * span);
+      e2 = $exp(l2 * span);
+      p = (l1 * e2 - l2 * e1) / (l1 - l2);
+      q = (e1 - e2) / (l1 - l2);
+      m11 = p + q * a11;
+      m12 = q * a12;
+      m21 = q * a21;
+      m22 = p + q * a22;
+      da = true_a - true_in;
+      db = true_b - true_in;
+      true_a = true_in + m11 * da + m12 * db;
+      true_b = true_in + m21 * da + m22 * db;
+      da = comp_a - comp_in;
+      db = comp_b - comp_in;
+      comp_a = comp_in + m11 * da + m12 * db;
+      comp_b = comp_in + m21 * da + m22 * db;
     end
   endtask
 

@@ -1,10 +1,12 @@
 // Phase-frequency detector with its PERR flag as a logic model with real delays.
 // UP and DN are reset together after the reset delay. PERR is set for a REF cycle in which UP or
-// DN lasted longer than the window, and is retimed on the falling edge of REF.
+// DN lasted longer than the window, and is retimed on the falling edge of REF. While RSTB is low
+// the detector is held in reset, and it takes only edges that come after RSTB has risen.
 `timescale 1ns/1fs
 module ecpll_pfd_rnm (
   input  logic ref_clk,
   input  logic fb,
+  input  logic rstb,
   output logic up,
   output logic dn,
   output logic perr
@@ -36,16 +38,23 @@ module ecpll_pfd_rnm (
   end
 
   always @(posedge ref_clk)
-    if (!up) begin
+    if (rstb && !up) begin
       up = 1'b1;
       up_start = $realtime;
     end
 
   always @(posedge fb)
-    if (!dn) begin
+    if (rstb && !dn) begin
       dn = 1'b1;
       dn_start = $realtime;
     end
+
+  always @(negedge rstb) begin
+    up = 1'b0;
+    dn = 1'b0;
+    up_long = 1'b0;
+    dn_long = 1'b0;
+  end
 
   always @(posedge up or posedge dn)
     if (up && dn) begin

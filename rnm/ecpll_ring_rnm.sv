@@ -1,23 +1,25 @@
 // Ring and tap 0 as a real-number model: CKR toggles every half period of a frequency set by
-// BAND, VCTRL, CTR (through its low-pass), temperature and supply.
+// BAND, VCTRL, the starving current, temperature and supply. The starving current (fixed part and
+// CTR DAC) passes one low-pass that starts empty at power-up and is bypassed while PRESET is on.
 `timescale 1ns/1fs
 module ecpll_ring_rnm (
   input  logic [4:0] band,
   input  logic [7:0] ctr,
+  input  logic       preset,
   input  real        vctrl,
   output logic       ckr
 );
   import ecpll_corners::*;
 
   // fitted figures, set by load()
-  real period0_ns, period_step_ns, kvf, kt, kv, step_ctr, tau_ctr_ns;
+  real period0_ns, period_step_ns, kvf, kt, kv, step_ctr, tau_ctr_ns, tau_bypass_ns;
   real vctrl_mid;
 
   // bench settings
   real temp, supply, scale, kick;
 
-  // state
-  real ctr_filtered, last_ns, freq_mhz, vctrl_used;
+  // state; bias is the filtered starving current, 1 at CTR 128
+  real bias, last_ns, freq_mhz, vctrl_used;
 
   // 1/f is linear in the bank code, with Kvco/f about VCTRL 0.35 V; fitted to the two ends
   // of the span (code 0 at 0.50 V, code 31 at 0.20 V)
@@ -30,13 +32,19 @@ module ecpll_ring_rnm (
     kv             = ring_kv(corner);
     step_ctr       = ctr_step(corner);
     tau_ctr_ns     = ctr_tau_ns(corner);
+    tau_bypass_ns  = bias_bypass_tau_ns(corner);
     temp           = 25.0;
     supply         = 0.70;
     scale          = 1.0;
     kick           = 1.0;
-    ctr_filtered   = 128.0;
+    bias           = 0.0;
     last_ns        = $realtime;
   endtask
+
+  // the filter state as the CTR code it stands for
+  function automatic real ctr_equivalent();
+    return 128.0 + (bias - 1.0) / step_ctr;
+  endfunction
 
   // frequency of a band at VCTRL = 0.35 V, CTR at mid-scale, 25 C and 0.70 V
   function automatic real band_mhz(input int code);
@@ -44,26 +52,28 @@ module ecpll_ring_rnm (
   endfunction
 
   function automatic real frequency_now();
-    real now_ns;
+    real now_ns, target;
     now_ns = $realtime;
-    ctr_filtered = ctr_filtered + (real'(ctr) - ctr_filtered) *
-                   (1.0 - $exp(-(now_ns - last_ns) / tau_ctr_ns));
+    target = 1.0 + step_ctr * (real'(ctr) - 128.0);
+    bias = bias + (target - bias) *
+           (1.0 - $exp(-(now_ns - last_ns) / (preset ? tau_bypass_ns : tau_ctr_ns)));
     last_ns = now_ns;
 
     // the pump holds VCTRL inside its compliance range
     vctrl_used = vctrl < 0.20 ? 0.20 : (vctrl > 0.50 ? 0.50 : vctrl);
-    return scale * kick * band_mhz(band) * (1.0 + kvf * (vctrl_used - vctrl_mid))
-           * (1.0 + step_ctr * (ctr_filtered - 128.0))
+    return scale * kick * band_mhz(band) * (1.0 + kvf * (vctrl_used - vctrl_mid)) * bias
            * (1.0 + kt * (temp - 25.0) + kv * (supply - 0.70));
   endfunction
 
+  // a starved ring at power-up is slow, but its half period is capped at 10 ns so that the
+  // model looks at the current again soon
   initial begin
     ckr = 1'b0;
     load(TT);
     #1;
     forever begin
       freq_mhz = frequency_now();
-      #(500.0 / freq_mhz) ckr = ~ckr;
+      #(freq_mhz > 50.0 ? 500.0 / freq_mhz : 10.0) ckr = ~ckr;
     end
   end
 

@@ -1,7 +1,9 @@
 // Background centring of VCTRL through CTR, on REF.
 // Once the loop has locked, CTR is stepped by one LSB when VHI (up) or VLO (down) has held for
 // 64 REF cycles, and steps are at least 128 REF cycles apart, because the ring sees CTR through a
-// 5 us low-pass. A step that is due with CTR already at that end raises ctr_fault for LOL.
+// 5 us low-pass. A step that is due with CTR already at that end raises ctr_fault for LOL, and
+// ctr_fault stays up until VCTRL is back inside the window, so it sets LOL once and again after
+// a clear while it lasts, and never touches LOCK.
 module ecpll_centring #(
   parameter int HOLD_CYCLES    = 64,
   parameter int SPACING_CYCLES = 128
@@ -50,12 +52,12 @@ module ecpll_centring #(
       spacing   <= 8'(SPACING_CYCLES);
       ctr_fault <= 1'b0;
     end else begin
-      ctr_fault <= 1'b0;
 
       // how long VCTRL has stayed out on one side
       if (!(up || down) || up != held_up) begin
-        hold    <= {6'd0, up || down};
-        held_up <= up;
+        hold      <= {6'd0, up || down};
+        held_up   <= up;
+        ctr_fault <= 1'b0;
       end else if (hold != 7'(HOLD_CYCLES))
         hold <= hold + 7'd1;
 

@@ -1,7 +1,9 @@
 // ecpll logic: start-up sequencer, band search, lock detection, duty trim, centring and registers.
-// Everything runs on REF except the band counter, which counts CKR. The sequencer finds the band
-// with PRESET on, releases the loop with the divider reset and raises LOCK; CLKEN follows the
-// first LOCK, the trim then runs on the enabled clock, and centring keeps VCTRL in its window.
+// Everything runs on REF except the band counter, the divider release and the REF-loss detector,
+// which run on CKR. The sequencer finds the band with PRESET on, releases the loop with the
+// divider reset and raises LOCK; CLKEN follows the first LOCK, the trim then runs on the enabled
+// clock, and centring keeps VCTRL in its window. A stopped REF drops LOCK and READY through the
+// CKR side, since no REF flop can act without REF.
 module ecpll_logic (
   input  logic       REF,
   input  logic       RSTN,
@@ -36,12 +38,14 @@ module ecpll_logic (
   output logic       RSTB
 );
 
-  logic       restart, lol_clear;
+  logic       ratio_write, restart, lol_clear;
   logic       count_clear, count_gate;
   logic [9:0] count;
   logic       ctr_fault, locked_once;
   logic       band_fail, lock_timeout;
   logic       trim_done, trim_fail;
+  logic       lock_q, lol_q, ready_q, release_ref;
+  logic       ref_lost, ref_lost_meta, ref_lost_sync, ref_seen;
 
   ecpll_regs regs (
     .ref_clk(REF), .rstn(RSTN),
@@ -49,7 +53,8 @@ module ecpll_logic (
     .lock(LOCK), .lol(LOL), .ready(READY), .band_fail(band_fail),
     .lock_timeout(lock_timeout), .trim_fail(trim_fail),
     .band(BAND), .ctr(CTR), .trim(TRIM),
-    .nsel(NSEL), .icp(ICP), .restart(restart), .lol_clear(lol_clear)
+    .nsel(NSEL), .icp(ICP), .ratio_write(ratio_write), .restart(restart),
+    .lol_clear(lol_clear)
   );
 
   ecpll_band_counter counter (
@@ -59,9 +64,18 @@ module ecpll_logic (
   ecpll_sequencer sequencer (
     .ref_clk(REF), .rstn(RSTN), .restart(restart), .nsel(NSEL),
     .count_clear(count_clear), .count_gate(count_gate), .count(count),
-    .perr(PERR), .ctr_fault(ctr_fault), .lol_clear(lol_clear),
-    .band(BAND), .preset(PRESET), .div_rstb(RSTB), .lock(LOCK), .locked_once(locked_once),
-    .lol(LOL), .band_fail(band_fail), .lock_timeout(lock_timeout)
+    .perr(PERR), .ctr_fault(ctr_fault), .ref_lost(ref_lost_sync), .ratio_write(ratio_write),
+    .lol_clear(lol_clear),
+    .band(BAND), .preset(PRESET), .div_rstb(release_ref), .lock(lock_q),
+    .locked_once(locked_once), .lol(lol_q), .band_fail(band_fail), .lock_timeout(lock_timeout)
+  );
+
+  ecpll_div_release div_release (
+    .ckr(CKR), .rstn(RSTN), .release_ref(release_ref), .nsel(NSEL), .rstb(RSTB)
+  );
+
+  ecpll_ref_loss ref_loss (
+    .ref_clk(REF), .ckr(CKR), .rstn(RSTN), .ref_seen(ref_seen), .ref_lost(ref_lost)
   );
 
   ecpll_trim trim_search (
@@ -79,7 +93,27 @@ module ecpll_logic (
   assign PRESETB = ~PRESET;
 
   always_ff @(posedge REF or negedge RSTN)
-    if (!RSTN) READY <= 1'b0;
-    else       READY <= trim_done && !trim_fail && LOCK && !restart;
+    if (!RSTN) ready_q <= 1'b0;
+    else       ready_q <= trim_done && !trim_fail && lock_q && !restart && !ref_lost_sync;
+
+  // REF loss seen on the REF side once REF runs again; ref_seen rises on the edge at which
+  // lock_q and ready_q fall and lol_q is set
+  always_ff @(posedge REF or negedge RSTN)
+    if (!RSTN) begin
+      ref_lost_meta <= 1'b0;
+      ref_lost_sync <= 1'b0;
+      ref_seen      <= 1'b0;
+    end else begin
+      ref_lost_meta <= ref_lost;
+      ref_lost_sync <= ref_lost_meta;
+      ref_seen      <= ref_lost_sync;
+    end
+
+  // Each output gate joins a REF flop and the CKR flop ref_lost. ref_lost rises only after 64
+  // ring cycles without a REF edge, when the REF flops are still, and falls only after the REF
+  // side has dropped lock_q and ready_q and set lol_q, so no gate input moves against the other.
+  assign LOCK  = lock_q & ~ref_lost;
+  assign READY = ready_q & ~ref_lost;
+  assign LOL   = lol_q | ref_lost;
 
 endmodule

@@ -23,6 +23,7 @@ module ecpll_regs (
 
   output logic [1:0] nsel,
   output logic [4:0] icp,
+  output logic       ratio_write,
   output logic       restart,
   output logic       lol_clear
 );
@@ -59,6 +60,9 @@ module ecpll_regs (
   assign write_status = reg_we && reg_addr == ADDR_STATUS
                         && (reg_wdata & ~STATUS_CLEARABLE) == 8'd0;
   assign write_bad    = reg_we && !write_ratio && !write_icp && !write_status;
+
+  // the sequencer keeps LOCK low on the edge that takes a ratio write
+  assign ratio_write  = write_ratio;
 
   always_ff @(posedge ref_clk or negedge rstn)
     if (!rstn) begin

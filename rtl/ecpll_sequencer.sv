@@ -3,8 +3,10 @@
 // ring cycles against 16*N (first three decisions) or 32*N (last two), then one more 32-cycle
 // count on the neighbouring band keeps the nearer of the two. The loop is then released together
 // with the divider reset, and count windows keep running while PERR is watched: LOCK rises after
-// 32 clear cycles once a count window has come within two counts, and LOL is sticky until a
-// register write clears it.
+// 32 clear cycles once a count window has come within two counts. The PERR and count conditions
+// are armed at the first LOCK after a restart and then hold LOL set for as long as they last, so
+// a clearing write cannot hide them; before that only the lock timer acts, because every
+// acquisition runs through PERR and bad windows.
 module ecpll_sequencer #(
   parameter int BIAS_WAIT      = 30,   // REF cycles of bias settling and VCTRL preset
   parameter int LOCK_CYCLES    = 32,   // PERR clear before LOCK
@@ -25,6 +27,8 @@ module ecpll_sequencer #(
 
   input  logic       perr,
   input  logic       ctr_fault,
+  input  logic       ref_lost,
+  input  logic       ratio_write,
   input  logic       lol_clear,
 
   output logic [4:0] band,
@@ -80,13 +84,20 @@ module ecpll_sequencer #(
   assign last_error  = last_count > target32 ? last_count - target32 : target32 - last_count;
 
 
-  // loss of lock
-  logic window_bad, perr_lost, lol_set, timeout_set;
+  // loss of lock; each condition is a level that lasts as long as its cause
+  logic window_bad, perr_loss, count_loss, phase_loss, lol_set, timeout_set, lock_due;
 
   assign window_bad  = state == ST_TRACK && window_done && count_error > 10'(WINDOW_SLACK);
-  assign perr_lost   = perr_q && perr_run == 3'(LOL_PERR_RUN - 1);
-  assign lol_set     = state == ST_TRACK && ((lock && (perr_lost || window_bad)) || ctr_fault);
+  assign perr_loss   = perr_q && perr_run >= 3'(LOL_PERR_RUN - 1);
+  assign count_loss  = window_done ? window_bad : !window_good;
+  assign phase_loss  = (locked_once && (perr_loss || count_loss)) || ref_lost;
+  assign lol_set     = phase_loss || ctr_fault || timeout_set;
   assign timeout_set = !locked_once && !lock_timeout && timer == 10'(TIMEOUT_CYCLES - 1);
+
+  // LOCK rises at the next edge unless a ratio write is taken on it
+  assign lock_due = state == ST_TRACK && !lock && !perr_q && !ref_lost &&
+                    clear_cycles == 6'(LOCK_CYCLES - 1) && (window_good || window_done) &&
+                    !window_bad;
 
   always_ff @(posedge ref_clk or negedge rstn)
     if (!rstn) perr_q <= 1'b1;
@@ -259,13 +270,12 @@ module ecpll_sequencer #(
             window_good <= !window_bad;
 
           // LOCK also needs the last count window within the slack
-          if (lol_set) begin
+          if (phase_loss) begin
             lock         <= 1'b0;
             clear_cycles <= '0;
           end else if (window_bad)
             clear_cycles <= '0;
-          else if (!lock && !perr_q && clear_cycles == 6'(LOCK_CYCLES - 1) &&
-                   (window_good || window_done)) begin
+          else if (lock_due && !ratio_write) begin
             lock        <= 1'b1;
             locked_once <= 1'b1;
           end

@@ -31,14 +31,16 @@ module ecpll_tb;
     .PRESET(preset), .PRESETB(presetb), .CHOP(chop), .CLKEN(clken), .RSTB(rstb)
   );
 
-  ecpll_ring_rnm        ring     (.band(band), .ctr(ctr), .vctrl(vctrl), .ckr(ckr));
+  ecpll_ring_rnm        ring     (.band(band), .ctr(ctr), .preset(preset), .vctrl(vctrl), .ckr(ckr));
   ecpll_divider_rnm     divider  (.ck(ckr), .rstb(rstb), .nsel(nsel), .fb(fb));
-  ecpll_pfd_rnm         pfd      (.ref_clk(ref_clk), .fb(fb), .up(up), .dn(dn), .perr(perr));
+  ecpll_pfd_rnm         pfd      (.ref_clk(ref_clk), .fb(fb), .rstb(rstb), .up(up), .dn(dn), .perr(perr));
   ecpll_pump_filter_rnm pump     (.up(up), .dn(dn), .preset(preset), .icp(icp), .vctrl(vctrl));
   ecpll_vwin_rnm        vwin     (.ref_clk(ref_clk), .vctrl(vctrl), .vhi(vhi), .vlo(vlo));
   ecpll_duty_rnm        detector (.ref_clk(ref_clk), .clken(clken), .trim(trim), .chop(chop), .dhi(dhi));
 
-  always #5 ref_clk = ~ref_clk;
+  // REF stops low while ref_run is clear, and restarts on its own 5 ns grid
+  bit ref_run = 1'b1;
+  always #5 ref_clk = ref_run ? ~ref_clk : 1'b0;
 
   // bookkeeping
   int    failures = 0;
@@ -86,34 +88,96 @@ module ecpll_tb;
 
   // what a case watches after LOCK
   bit  watch = 0;
-  int  perr_after_lock, lock_drops, lol_rises, ctr_steps;
+  int  perr_after_lock, lock_drops, ready_drops, lol_rises, ctr_steps;
   real worst_phase_ns;
-  logic lock_before, lol_before;
+  logic lock_before, lol_before, ready_before;
   logic [7:0] ctr_before;
+
+  // kept in every case: LOL rises, and PERR cycles and bad count windows before the first LOCK
+  int  case_lol_rises, acquiring_perr, acquiring_bad_windows;
 
   always @(posedge ref_clk) begin
     #2;
     if (watch) begin
       if (perr) perr_after_lock++;
       if (lock_before && !lock) lock_drops++;
+      if (ready_before && !ready) ready_drops++;
       if (!lol_before && lol) lol_rises++;
       if (ctr !== ctr_before) ctr_steps++;
       if (pfd.phase_error_ns > worst_phase_ns) worst_phase_ns = pfd.phase_error_ns;
       if (-pfd.phase_error_ns > worst_phase_ns) worst_phase_ns = -pfd.phase_error_ns;
     end
-    lock_before = lock;
-    lol_before  = lol;
-    ctr_before  = ctr;
+    if (!lol_before && lol) case_lol_rises++;
+    if (dut.sequencer.state == 3'd3 && !dut.sequencer.locked_once) begin
+      if (perr) acquiring_perr++;
+      if (dut.sequencer.window_bad) acquiring_bad_windows++;
+    end
+
+    // acquisition never sets LOL; only the lock timer may before the first LOCK (N3)
+    if (rstn && lol === 1'b1 && lol_before === 1'b0 && !dut.sequencer.locked_once &&
+        !dut.lock_timeout) begin
+      failures++;
+      case_failures++;
+      $display("  FAIL %s: LOL set before the first LOCK without LOCK_TIMEOUT (t = %0.3f us)",
+               case_name, $realtime / 1000.0);
+    end
+    lock_before  = lock;
+    lol_before   = lol;
+    ready_before = ready;
+    ctr_before   = ctr;
   end
 
   task automatic start_watch();
     perr_after_lock = 0;
     lock_drops = 0;
+    ready_drops = 0;
     lol_rises = 0;
     ctr_steps = 0;
     worst_phase_ns = 0.0;
     watch = 1;
   endtask
+
+  // the detector is held while RSTB is low (M6), watched in every case
+  always @(posedge up or posedge dn)
+    if (rstb !== 1'b1) begin
+      failures++;
+      case_failures++;
+      $display("  FAIL %s: UP or DN rose with RSTB low (t = %0.3f us)", case_name, $realtime / 1000.0);
+    end
+
+  // FB's first edge after each release against the next REF edge, checked in every case: it
+  // must come within one ring period after that edge, with 0.7 ns of slack for the ring's
+  // frequency error at release (up to 5.5 % of the 10 ns)
+  real release_ns, release_error_ns, release_period_ns;
+  bit  release_pending = 1'b0;
+  int  releases = 0;
+
+  always @(preset)
+    if (preset === 1'b0 && rstn === 1'b1) begin
+      release_ns = $realtime;
+      release_pending = 1'b1;
+    end else
+      release_pending = 1'b0;
+
+  always @(posedge fb)
+    if (release_pending) begin
+      release_pending = 1'b0;
+      releases++;
+      release_period_ns = 1000.0 / ring.freq_mhz;
+      release_error_ns = $realtime - (release_ns + 10.0);
+      if (release_error_ns < -0.7 || release_error_ns > release_period_ns + 0.7) begin
+        failures++;
+        case_failures++;
+        $display("  FAIL %s: first FB edge %0.2f ns from the next REF edge, ring period %0.2f ns (t = %0.3f us)",
+                 case_name, release_error_ns, release_period_ns, $realtime / 1000.0);
+      end
+    end
+
+  // every change of LOCK, READY and LOL, zero-width glitches included
+  int lock_edges = 0, ready_edges = 0, lol_edges = 0;
+  always @(lock)  lock_edges++;
+  always @(ready) ready_edges++;
+  always @(lol)   lol_edges++;
 
   // register access between REF edges
   task automatic write_reg(input logic [3:0] addr, input logic [7:0] data);
@@ -144,6 +208,7 @@ module ecpll_tb;
     listed_miss = 0;
     cases++;
     watch = 0;
+    ref_run = 1'b1;
     rstn = 1'b0;
     ring.load(corner);
     pump.load(corner);
@@ -154,7 +219,43 @@ module ecpll_tb;
     @(negedge ref_clk);
     rstn = 1'b1;
     case_start = $realtime;
+    case_lol_rises = 0;
+    acquiring_perr = 0;
+    acquiring_bad_windows = 0;
     $display("case %s", name);
+  endtask
+
+  // a case that goes on from the state the previous case left
+  task automatic continue_case(input string name);
+    case_name = name;
+    case_failures = 0;
+    listed_miss = 0;
+    cases++;
+    $display("case %s", name);
+  endtask
+
+  // from a restart to the release: PRESET on, RSTB low and CTR at its reset code at every REF
+  // edge, and the ring's bias within 0.5 % of its final value when the search starts
+  task automatic watch_search(input real from_ns);
+    bit  searching;
+    real bias_error;
+    searching = 0;
+    while (dut.sequencer.state <= 3'd2 && ($realtime - from_ns) < 5000.0) begin
+      @(posedge ref_clk);
+      #1;
+      if (dut.sequencer.state > 3'd2) break;
+      check(preset === 1'b1 && rstb === 1'b0 && ctr == 8'd128,
+            $sformatf("PRESET %b, RSTB %b, CTR %0d before the release", preset, rstb, ctr));
+      if (!searching && dut.sequencer.state == 3'd1) begin
+        searching = 1;
+        bias_error = ring.bias - 1.0;
+        if (bias_error < 0.0) bias_error = -bias_error;
+        $display("  search starts %0.2f us after the restart, ring bias %0.4f of its final value",
+                 ($realtime - from_ns) / 1000.0, ring.bias);
+        check(bias_error <= 0.005, "ring bias not within 0.5 % when the search starts");
+      end
+    end
+    check(searching, "the band search did not run");
   endtask
 
   task automatic end_case();
@@ -443,9 +544,9 @@ module ecpll_tb;
     start_case("lol_from_count_window", TT);
     lock_and_trim(5, case_start, lock_us);
     force pfd.perr = 1'b0;
-    ring.kick = 0.90;
+    ring.kick = 0.88;
     wait_ns(2000.0);
-    $display("  VCTRL %0.3f V with the ring 10 %% slow", vctrl);
+    $display("  VCTRL %0.3f V with the ring 12 %% slow", vctrl);
     check(lol === 1'b1 && lock_drops == 1, "a frequency error beyond the reach did not set LOL");
     ring.kick = 1.0;
     release pfd.perr;
@@ -597,6 +698,175 @@ module ecpll_tb;
     $display("  LOL at ring scale %0.3f with CTR %0d and VCTRL %0.3f V", ring.scale, ctr, vctrl);
     check(lol === 1'b1 && ctr == 8'd255, "LOL not set with CTR at its top end");
     check(vctrl < 0.50, "VCTRL reached the compliance limit before LOL");
+    end_case();
+
+    // drift past the CTR range: LOL once, LOCK and READY steady (M3 b), and a clear that loses
+    // to the held CTR-end condition (M3 a); goes on from ctr_at_end
+    continue_case("ctr_past_end");
+    begin
+      real scale_at_lol;
+      scale_at_lol = ring.scale;
+      check(ready === 1'b1 && lock === 1'b1, "LOCK or READY not high at the CTR end");
+      for (int point = 1; point <= 400; point++) begin
+        #100;
+        ring.scale = scale_at_lol - 0.02 * point / 400.0;
+      end
+      write_reg(4'h4, 8'h02);
+      #2;
+      check(lol === 1'b1, "LOL cleared while CTR is held at its end with VHI");
+      wait_ns(3000.0);
+      $display("  ring scale %0.3f, CTR %0d, VCTRL %0.3f V, LOL rises %0d, LOCK drops %0d, READY drops %0d",
+               ring.scale, ctr, vctrl, lol_rises, lock_drops, ready_drops);
+      check(lol === 1'b1 && lol_rises == 1, "LOL not set exactly once");
+      check(lock_drops == 0 && ready_drops == 0 && lock === 1'b1 && ready === 1'b1,
+            "LOCK or READY toggled with CTR at its end");
+      check(ctr == 8'd255 && vctrl < 0.50, "CTR left its end or VCTRL reached 0.50 V");
+    end
+    end_case();
+
+    // LOL stays clear through start-up at each ratio and through ratio writes after LOCK (N3),
+    // at the slow corner and loop gain 0.8, where acquisition runs through PERR
+    start_case("no_lol_through_restarts", SS);
+    pump.gain = 0.8;
+    lock_and_trim(5, case_start, lock_us);
+    $display("  before LOCK: %0d PERR cycles, %0d bad count windows", acquiring_perr,
+             acquiring_bad_windows);
+    for (int ratio = 3; ratio <= 4; ratio++) begin
+      t_write = $realtime;
+      acquiring_perr = 0;
+      acquiring_bad_windows = 0;
+      write_reg(4'h0, 8'(ratio - 3));
+      lock_and_trim(ratio, t_write, lock_us);
+      $display("  before LOCK: %0d PERR cycles, %0d bad count windows", acquiring_perr,
+               acquiring_bad_windows);
+    end
+    check(case_lol_rises == 0 && lol === 1'b0, "LOL set through a start-up or a ratio write");
+    end_case();
+
+    // a clear of LOL while the ring is out of reach is taken back at once (M3 a)
+    start_case("lol_clear_out_of_reach", TT);
+    lock_and_trim(5, case_start, lock_us);
+    ring.kick = 0.88;
+    wait_ns(1000.0);
+    check(lol === 1'b1 && lock === 1'b0, "LOL not set or LOCK high with the ring 12 % slow");
+    write_reg(4'h4, 8'h02);
+    #2;
+    check(lol === 1'b1, "LOL cleared while the ring is out of reach");
+    wait_ns(1000.0);
+    check(lol === 1'b1, "LOL clear 1 us after the write with the ring out of reach");
+    ring.kick = 1.0;
+    wait_lock($realtime, 8.0, lock_us);
+    $display("  LOCK again %0.2f us after the ring was restored", lock_us);
+    check(lock_us > 0.0, "LOCK did not return");
+    write_reg(4'h4, 8'h02);
+    #2;
+    check(lol === 1'b0, "LOL not cleared once the loop is back");
+    wait_ns(1000.0);
+    check(lol === 1'b0 && lock === 1'b1, "LOL set again or LOCK lost after the clear");
+    end_case();
+
+    // a ratio write taken on the REF edge at which LOCK would rise (M3 c)
+    start_case("ratio_write_at_lock_edge", TT);
+    begin
+      bit due;
+      due = 0;
+      while (!due && ($realtime - case_start) < 8000.0) begin
+        @(negedge ref_clk);
+        due = dut.sequencer.lock_due;
+      end
+      check(due, "LOCK never became due");
+      reg_addr  = 4'h0;
+      reg_wdata = 8'd1;
+      reg_we    = 1'b1;
+      @(posedge ref_clk);
+      t_write = $realtime;
+      #1;
+      check(lock === 1'b0 && clken === 1'b0, "LOCK or CLKEN rose on the edge that took the write");
+      @(negedge ref_clk);
+      reg_we   = 1'b0;
+      reg_addr = 4'd0;
+      @(posedge ref_clk);
+      #1;
+      check(lock === 1'b0 && clken === 1'b0 && preset === 1'b1 && rstb === 1'b0 && nsel == 2'd1,
+            "the write did not restart the loop");
+      lock_and_trim(4, t_write, lock_us);
+    end
+    end_case();
+
+    // REF stopped for 2 us after READY, then back (M3 d)
+    start_case("ref_stop", TT);
+    begin
+      int lock_at_stop, ready_at_stop, lol_at_stop;
+      lock_and_trim(5, case_start, lock_us);
+      check(ready === 1'b1 && lol === 1'b0, "not READY before the stop");
+      @(negedge ref_clk);
+      ref_run = 1'b0;
+      lock_at_stop = lock_edges;
+      ready_at_stop = ready_edges;
+      lol_at_stop = lol_edges;
+      wait_ns(1000.0);
+      check(lock === 1'b0 && ready === 1'b0 && lol === 1'b1,
+            "LOCK or READY high, or LOL clear, 1 us into the stop");
+      wait_ns(1000.0);
+      check(lock_edges == lock_at_stop + 1 && ready_edges == ready_at_stop + 1 &&
+            lol_edges == lol_at_stop + 1, "LOCK, READY or LOL moved more than once in the stop");
+      $display("  VCTRL %0.3f V, ring %0.1f MHz after 2 us without REF", vctrl, ring.freq_mhz);
+      ref_run = 1'b1;
+      t_write = $realtime;
+      wait_lock(t_write, 8.0, lock_us);
+      $display("  LOCK again %0.2f us after REF returned", lock_us);
+      check(lock_us > 0.0, "LOCK did not return after REF came back");
+      check(lock_edges == lock_at_stop + 2 && lol === 1'b1,
+            "LOCK glitched before the relock, or LOL cleared");
+      wait_ready(8.0, ready_us);
+      check(ready === 1'b1 && ready_edges == ready_at_stop + 2, "READY did not return cleanly");
+      wait_ns(1000.0);
+      check(lock === 1'b1 && ready === 1'b1, "lock lost after the relock");
+    end
+    end_case();
+
+    // a ratio write after centring has moved CTR: CTR back to 128 with PRESET on, the ring's
+    // filter starts from the old code's state and settles through the bypass (N1, M2)
+    start_case("ratio_after_centring", TT);
+    lock_and_trim(5, case_start, lock_us);
+    for (int point = 1; point <= 1000; point++) begin
+      #100;
+      ring.scale = 1.0 + 0.085 * point / 1000.0;
+    end
+    wait_ns(5000.0);
+    $display("  ring 8.5 %% fast: CTR %0d, filter at code %0.1f, VCTRL %0.3f V, LOL %b",
+             ctr, ring.ctr_equivalent(), vctrl, lol);
+    check(ctr <= 8'd85, "centring did not take CTR down to about 78");
+    t_write = $realtime;
+    write_reg(4'h0, 8'd1);
+    $display("  after the write: CTR %0d, filter at code %0.1f", ctr, ring.ctr_equivalent());
+    check(ring.ctr_equivalent() < 90.0, "the ring's filter did not hold the old code's state");
+    watch_search(t_write);
+    lock_and_trim(4, t_write, lock_us);
+    end_case();
+
+    // power-up with the ring's filters empty (M2)
+    start_case("powerup_empty_filters", SS);
+    watch_search(case_start);
+    lock_and_trim(5, case_start, lock_us);
+    end_case();
+
+    // release timing at each ratio: detector held while RSTB is low, first FB edge with the
+    // next REF edge (M6)
+    start_case("release_timing", TT);
+    begin
+      int releases_before;
+      releases_before = releases;
+      for (int ratio = 5; ratio >= 3; ratio--) begin
+        t_write = $realtime;
+        if (ratio != 5) write_reg(4'h0, 8'(ratio - 3));
+        wait_lock(t_write, 8.0, lock_us);
+        check(lock_us > 0.0, $sformatf("no LOCK at N = %0d", ratio));
+        $display("  N = %0d: first FB edge %0.2f ns after the next REF edge, ring period %0.2f ns",
+                 ratio, release_error_ns, release_period_ns);
+      end
+      check(releases == releases_before + 3, "a release was not timed");
+    end
     end_case();
 
     check(gated_trim_steps == 0, "trim steps with CLKEN low in some case");
