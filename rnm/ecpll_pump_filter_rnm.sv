@@ -56,10 +56,11 @@ module ecpll_pump_filter_rnm (
     current_a = gain * icp_unit_a * real'(icp) * (real'(up) - real'(dn));
   end
 
-  // keep VCTRL current for the ring between pump events
+  // keep VCTRL current for the ring between pump events; the ring reads it once a half period,
+  // and between events VCTRL only relaxes with a 14 ns time constant
   initial begin
     load(TT);
-    forever #0.5 advance();
+    forever #1 advance();
   end
 
 endmodule
