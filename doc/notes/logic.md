@@ -1,12 +1,14 @@
 # Logic
 
-The logic is synthesisable SystemVerilog in rtl/, clocked by REF at 100 MHz, with one counter on the ring clock CKR. It finds the ring band with the loop preset, releases the loop, raises LOCK, enables the clock, trims the duty cycle on the running clock and then keeps VCTRL centred with CTR while the chip drifts. The top is `ecpll_logic`.
+The logic is synthesisable SystemVerilog in rtl/, clocked by REF at 100 MHz, with three small parts on the ring clock CKR: the band counter, the divider release and the REF-loss detector. It finds the ring band with the loop preset, releases the loop, raises LOCK, enables the clock, trims the duty cycle on the running clock and then keeps VCTRL centred with CTR while the chip drifts. The top is `ecpll_logic`.
 
 | Module | Function |
 |---|---|
 | ecpll_logic | top, CLKEN, PRESETB and READY |
 | ecpll_regs | register block, write checks, restart and clear strobes |
 | ecpll_band_counter | ring-cycle counter on CKR with its synchronised gate |
+| ecpll_div_release | RSTB, released on CKR so that the first FB edge comes with the next REF edge |
+| ecpll_ref_loss | REF-loss detector on CKR |
 | ecpll_sequencer | start-up, band search, neighbour check, release, LOCK, LOL, BAND_FAIL, LOCK_TIMEOUT |
 | ecpll_trim | chopped duty-trim search, TRIM_FAIL |
 | ecpll_centring | CTR steps from VHI and VLO |
@@ -19,8 +21,8 @@ The logic is synthesisable SystemVerilog in rtl/, clocked by REF at 100 MHz, wit
 | RSTN | in | asynchronous reset, active low |
 | REG_ADDR[3:0], REG_WDATA[7:0], REG_WE | in | register writes, synchronous to REF |
 | REG_RDATA[7:0] | out | read data of REG_ADDR, combinational |
-| LOCK, LOL, READY | out | lock, sticky loss of lock, clock trimmed and locked |
-| CKR | in | ring clock (tap 0) for the band counter |
+| LOCK, LOL, READY | out | lock, sticky loss of lock, clock trimmed and locked; each is a REF flop gated by the REF-loss detector |
+| CKR | in | ring clock (tap 0) for the band counter, the divider release and the REF-loss detector |
 | PERR | in | phase error flag, retimed by the PFD on the REF falling edge |
 | DHI | in | duty decision, valid about 70 ps after the REF rising edge |
 | VHI, VLO | in | VCTRL above 0.42 V or below 0.28 V, sampled on REF |
@@ -28,9 +30,9 @@ The logic is synthesisable SystemVerilog in rtl/, clocked by REF at 100 MHz, wit
 | CTR[7:0] | out | centring DAC, 128 at mid-scale |
 | NSEL[1:0], ICP[4:0] | out | feedback ratio (0, 1, 2 for N = 3, 4, 5) and the pump code of that ratio |
 | TRIM[5:0], CHOP | out | duty trim (TRIM5 is the sign, 1 lengthens the high time) and detector chop |
-| PRESET, PRESETB | out | VCTRL and C1 tied to VMID |
+| PRESET, PRESETB | out | VCTRL and C1 tied to VMID, and the ring's bias filters bypassed |
 | CLKEN | out | clock enable, high from the first LOCK until a restart |
-| RSTB | out | divider reset, active low, released on the same REF edge as PRESET |
+| RSTB | out | divider and detector reset, active low; falls with PRESET and rises N - 1 CKR edges after the REF edge that turns PRESET off |
 
 ## Register map
 
@@ -46,24 +48,24 @@ The logic is synthesisable SystemVerilog in rtl/, clocked by REF at 100 MHz, wit
 | 0x7 | TRIM | read | [5:0] trim code on the pins | 0x20 (code 0) | none |
 | 0x8 to 0xF | | | read as 0 | | none |
 
-A write to an address that does not exist, to a read-only register or of a value outside the legal range changes nothing and sets BAD_WRITE, which stays set until a one is written to it. LOL is cleared the same way, and a clearing write loses to an event that sets LOL in the same cycle. A restart clears LOCK, LOL, READY, BAND_FAIL, LOCK_TIMEOUT and TRIM_FAIL, but not BAD_WRITE. The pump codes are the ones in the loop model's register table (model/registers.py), and tests/test_rtl_registers.py checks that both hold the same values.
+A write to an address that does not exist, to a read-only register or of a value outside the legal range changes nothing and sets BAD_WRITE, which stays set until a one is written to it. LOL is cleared the same way, and a clearing write loses to any cause of LOL that still holds in that cycle, so LOL stays set. A restart clears LOCK, LOL, READY, BAND_FAIL, LOCK_TIMEOUT and TRIM_FAIL, but not BAD_WRITE. The pump codes are the ones in the loop model's register table (model/registers.py), and tests/test_rtl_registers.py checks that both hold the same values.
 
 ## Sequence
 
-After reset, or after a write of the ratio, the sequencer starts again from the top with CLKEN low, PRESET on, RSTB low, CTR at 128, TRIM at code 0 and the lock timer at zero. A ratio write in the middle of the search or after LOCK is handled the same way.
+After reset, or after a write of the ratio, the sequencer starts again from the top with CLKEN low, PRESET on, RSTB low, CTR at 128, TRIM at code 0 and the lock timer at zero. A ratio write in the middle of the search or after LOCK is handled the same way. PRESET also bypasses the ring's bias filters, so the step of CTR back to 128 and the empty filters after power-up settle during the bias wait (design review M2 and N1). A ratio write taken on the edge at which LOCK would rise keeps LOCK and CLKEN low, and the restart follows one cycle later.
 
 | Step | Rule | REF cycles | Time |
 |---|---|---|---|
-| Bias wait | PRESET on, CTR 128, BAND 16 | 30 | 0.30 us |
+| Bias wait | PRESET on (VCTRL at VMID, bias filters bypassed), CTR 128, BAND 16 | 30 | 0.30 us |
 | Band search | five successive-approximation decisions on BAND; windows of 16 REF cycles against 16 N for bits 4 to 2, 32 against 32 N for bits 1 and 0 | 3 x 19 + 2 x 35 | 1.27 us |
 | Neighbour check | one 32-cycle count on the band next to the last one counted; the nearer of the two to 32 N is kept | 35 | 0.35 us |
-| Release | PRESET off and RSTB high on the same REF edge | 1 | |
+| Release | PRESET off on a REF edge, RSTB high N - 1 ring edges later | 1 | |
 | Lock | PERR clear for 32 REF cycles in a row, with 32-cycle count windows running; the last window must be within 2 counts of 32 N, and a window off by more than 2 restarts the 32 | 32 or more | |
 | Clock enable | CLKEN rises with the first LOCK | | |
 | Trim | 8 REF cycles of wait, then 2 polarities x 6 decisions x (16 samples + 6 of wait) | 268 | 2.68 us |
 | Centring | from the first LOCK on | continuous | |
 
-Each count window is one cycle of clear, the gate open for 16 or 32 REF cycles, and two cycles of flush before the count is read. The bench run below gives LOCK 2.46 to 3.58 us after the start at tt, so the phase lock and lock flag take about 0.6 to 1.7 us after the release at 1.93 us.
+Each count window is one cycle of clear, the gate open for 16 or 32 REF cycles, and two cycles of flush before the count is read. The bench run below gives LOCK 2.50 to 3.63 us after the start at tt (loop gain 0.8 included), so the phase lock and lock flag take about 0.6 to 1.7 us after the release at 1.93 us.
 
 ### Band search
 
@@ -75,11 +77,38 @@ BAND_FAIL is set when the kept count is further from 32 N than the reach of a ba
 
 The counter counts CKR rising edges while its gate is high. The gate comes from a REF flip-flop and is brought into the CKR domain by two flip-flops, so both ends of the window are delayed alike and the count is 16 N or 32 N within one count. The counter is cleared asynchronously by a REF flip-flop (count_clear) while the gate is low, and it is read two REF cycles after the gate falls. By then the synchroniser has passed the closing edge for any ring above 100 MHz (the slowest band is 143 MHz at ss), so the read is a false path for timing. A ring that has stopped counts zero, which ends the search at code 0 with BAND_FAIL.
 
-The clear is released on the same REF edge that opens the gate. The first CKR edge after it cannot count, because the gate is still two flip-flops away, so a recovery violation at that edge changes nothing. For timing, CKR is a clock of its own, asynchronous to REF, and it runs up to the fastest band: 914 MHz at tt, 607 MHz at ss and 1358 MHz at ff (ring bench spans). The CKR domain holds only the two synchroniser flip-flops and the 10-bit saturating counter.
+The clear is released on the same REF edge that opens the gate. The first CKR edge after it cannot count, because the gate is still two flip-flops away, so a recovery violation at that edge changes nothing. For timing, CKR is a clock of its own, asynchronous to REF, and it runs up to the fastest band: 914 MHz at tt, 607 MHz at ss and 1358 MHz at ff (ring bench spans). Besides the counter's two synchroniser flip-flops and its 10-bit saturating counter, the CKR domain holds the divider release (four flip-flops) and the REF-loss detector (seven flip-flops and a 7-bit counter), both described below.
 
 ### Lock and loss of lock
 
-PERR, VHI, VLO and DHI are all made on REF edges, so they are sampled without synchronisers. LOL is set, and LOCK falls, when PERR is set in four REF cycles in a row, when a 32-cycle count window is off 32 N by more than 2, or when a CTR step is due with CTR already at its end. LOL is also set with LOCK_TIMEOUT when LOCK has not risen 8 us after the start. After a loss of lock the loop keeps running, and LOCK rises again after 32 clear cycles with a good count window, while LOL stays set until it is cleared.
+PERR, VHI, VLO and DHI are all made on REF edges, so they are sampled without synchronisers. LOCK rises after 32 PERR-free REF cycles once the last 32-cycle count window is within 2 counts of 32 N. LOL has four causes:
+
+| Cause | Condition | Armed | LOCK and READY |
+|---|---|---|---|
+| PERR | PERR in four or more REF cycles in a row | from the first LOCK after a restart | drop |
+| count | the last count window more than 2 counts off 32 N | from the first LOCK after a restart | drop |
+| REF loss | no REF edge for 64 ring cycles, seen on CKR | always | drop at once, without a REF edge |
+| CTR end | a CTR step due with CTR at that end, until VCTRL is back inside the window | while centring runs | unchanged |
+
+Each cause is a level that lasts as long as the condition, not a pulse. LOL is set while any cause holds, so a clearing write made while the ring is still out of reach is taken back at once. The lock timer adds a fifth cause: LOL and LOCK_TIMEOUT are set when LOCK has not risen 8 us after the start.
+
+The PERR and count conditions are armed at the first LOCK after a reset or a ratio write and stay armed, with LOCK high or low, until the next restart. Before that first LOCK only the lock timer acts, because every acquisition runs through PERR and count errors. At ss, N = 5 and loop gain 0.8, for example, PERR is set in 143 REF cycles before LOCK (case no_lol_through_restarts below). Once armed, a loss drops LOCK and holds it low until the loop is back, and LOCK then rises again after 32 clear cycles with a good count window, while LOL stays set until it is cleared. The loop keeps running through a loss, and CLKEN stays high.
+
+The CTR-end condition only tells software that the drift has outrun the centring range. The loop is still locked, with VCTRL above the window but inside the pump's range, so LOCK and READY are left alone.
+
+### REF-loss detector
+
+Every flop but three small groups runs on REF, so a stopped REF freezes LOCK and READY at their last value. The detector therefore sits in the CKR domain. A REF flop toggles on every REF edge, the toggle reaches CKR through two flops, and a 7-bit counter counts ring cycles since its last change. A normal gap is 3 to 5 ring cycles (1.4 at the slowest band at ss), and 64 cycles without a change (128 to 213 ns at 300 to 500 MHz) sets ref_lost.
+
+ref_lost goes straight to the outputs: LOCK is lock_q AND NOT ref_lost, READY is ready_q AND NOT ref_lost, and LOL is lol_q OR ref_lost. These gates cannot glitch, because their inputs never move against each other. ref_lost rises only after 64 ring cycles without a REF edge, when every REF flop is still. When REF returns, ref_lost reaches the REF side through two flops, lock_q and ready_q fall and lol_q is set on the next edge, and a flop (ref_seen) rises on that same edge. ref_lost falls only after ref_seen has crossed back into CKR and REF edges are coming again, so by then the REF flops already hold the loss. This handshake also means that a stop of any length is seen on the REF side. The loop then relocks by itself through the normal lock rule.
+
+For timing, ref_lost is a CKR flop whose path to the LOCK, READY and LOL pins is a false path with a glitch-free combination, and the toggle, ref_lost and ref_seen crossings are two-flop synchronisers.
+
+### Divider release
+
+While RSTB is low, the divider holds FB low and the detector is held in reset, so UP stays off through the preset (design review M6). The divider's first FB edge comes on the second ring edge after RSTB rises (divider notes). If RSTB rose on the REF edge that releases the loop, that FB edge would come one to two ring periods later, 6 to 8 ns ahead of the next REF edge, and the loop would start with most of a period of phase error. RSTB is therefore made on CKR. It falls with the REF release flop, which resets the CKR chain asynchronously, and rises on the (N - 1)th ring edge after it, the first of these in a synchroniser flop. The first FB edge then comes N ring periods after the first ring edge that follows the release, which puts it within one ring period after the next REF edge at every ratio (0.5 to 2.3 ns in the release_timing case below).
+
+RSTB now changes just after a CKR rising edge, so it meets the divider's release window by construction. The path from the logic's CKR flop to the divider's re-timing flop is a hold path on the same ring tap, and layout must keep the skew between the two below the flop's clock-to-output delay.
 
 ### Trim
 
@@ -93,7 +122,7 @@ From the first LOCK on, CTR is stepped up when VHI has held for 64 REF cycles an
 
 ## Testbench
 
-tb/ecpll_tb.sv closes the loops around the real-number models in rnm/ (ring with CTR and drift, divider, PFD with PERR, pump and filter, window comparator, output duty and detector), whose figures and sources are listed in rnm/README.md. tb/ecpll_reset_tb.sv holds RSTN low with every input known and counts the output bits that are X or Z, on every REG_RDATA address, with RSTN low and 2 and 40 REF cycles after release. benches/rtl.py compiles and runs both in Icarus and prints the figures:
+tb/ecpll_tb.sv closes the loops around the real-number models in rnm/ (ring with its bias filter, CTR and drift, divider, PFD with PERR and RSTB, pump and filter, window comparator, output duty and detector), whose figures and sources are listed in rnm/README.md. tb/ecpll_reset_tb.sv holds RSTN low with every input known and counts the output bits that are X or Z, on every REG_RDATA address, with RSTN low and 2 and 40 REF cycles after release. benches/rtl.py compiles and runs both in Icarus and prints the figures:
 
 ```
 python3 benches/rtl.py      # work folder build/runs/rtl, or $SIGNOFF_DIR under sign-off
@@ -101,30 +130,40 @@ python3 benches/rtl.py      # work folder build/runs/rtl, or $SIGNOFF_DIR under 
 
 A case that is known to miss for a reason outside the logic is kept and printed with MISS instead of FAIL, and counted as listed_misses apart from failures.
 
-The figures below are from the models (not transistors), printed by `python3 benches/rtl.py` and by `signoff sim signoff/ecpll.toml rtl`: failures = 0, cases = 25, listed_misses = 0, reset_unknowns = 0, about 30 to 39 s of CPU for the compiles and both runs. The ring and detector figures of the models are those of the reworked ring and window chain (rnm/README.md), with the pump code 12 for every ratio. Lock times are from the start (reset or ratio write).
+The figures below are from the models (not transistors), printed by `python3 benches/rtl.py` (the logic bench has no transistor corner; the models' corner is given by each case): failures = 0, cases = 33, listed_misses = 0, reset_unknowns = 0, cpu_s = 74.7 for the compiles and both runs on a machine loaded with other runs. The ring and detector figures of the models are those of the reworked ring and window chain (rnm/README.md), with the pump code 12 for every ratio. Lock times are from the start (reset or ratio write).
+
+Every case starts from power-up, with the ring's bias filter empty. Four rules are watched in every case, and a breach fails the case: no TRIM step while CLKEN is low, no LOL before the first LOCK unless LOCK_TIMEOUT is set with it, no UP or DN while RSTB is low, and the first FB edge after each release within one ring period after the next REF edge (with 0.7 ns of slack for the ring's frequency error at release).
 
 | Case | Corner of the models | What is checked | Result |
 |---|---|---|---|
-| startup_n3, _n4, _n5 | tt | band within half a step plus two counts of the target, LOCK within 5 us, CLKEN at LOCK, trim within 6 us, duty within a step of the best code, lock held 3 us | LOCK 3.40, 3.19, 3.29 us; worst phase error after LOCK 47 ps, no PERR |
-| startup_ss_n3 to _n5 | ss | as above, with 59 % untrimmed duty | LOCK 3.90, 3.58, 4.03 us; trimmed |
-| startup_ff_n3 to _n5 | ff | as above, or BAND_FAIL where no band is within the reach | LOCK 2.79, 2.44, 2.65 us |
+| startup_n3, _n4, _n5 | tt | band within half a step plus two counts of the target, LOCK within 5 us, CLKEN at LOCK, trim within 6 us, duty within a step of the best code, lock held 3 us | LOCK 2.50, 3.33, 3.38 us; worst phase error after LOCK 49.5 ps, no PERR |
+| startup_ss_n3 to _n5 | ss | as above, with 59 % untrimmed duty | LOCK 2.52, 3.44, 3.54 us; trimmed |
+| startup_ff_n3 to _n5 | ff | as above, or BAND_FAIL where no band is within the reach | LOCK 2.73, 2.67, 2.46 us |
 | below_lowest_band | tt, ring x 1.6 | BAND_FAIL, band 31, loop preset, no CLKEN; a ratio write clears the timers (no LOCK_TIMEOUT 8 us after reset), LOCK_TIMEOUT and LOL 8 us after the write | pass |
 | above_highest_band | tt, ring x 0.5 | BAND_FAIL, band 0, LOCK_TIMEOUT and LOL at 8 us | pass |
-| band_edge_n3, _n5 | tt, gain 0.8 | target at the geometric mean of the two bands of the largest step near it, LOCK within 5 us | LOCK 2.87 and 3.56 us, VCTRL 0.371 and 0.294 V at LOCK |
-| band_edge_ss_n5 | ss, gain 0.8 | as above | LOCK 4.29 us, VCTRL 0.262 V at LOCK |
+| band_edge_n3, _n5 | tt, gain 0.8 | target at the geometric mean of the two bands of the largest step near it, LOCK within 5 us | LOCK 3.21 and 3.52 us, VCTRL 0.371 and 0.295 V at LOCK |
+| band_edge_ss_n5 | ss, gain 0.8 | as above | LOCK 4.20 us, VCTRL 0.411 V at LOCK |
 | trim_fail | tt, untrimmed duty 63 % | TRIM_FAIL, TRIM at -31, READY low, CLKEN and LOCK high 2 us later | pass |
 | loss_of_lock | tt, N = 4 | a 3 % frequency kick for 0.5 us sets LOL once and drops LOCK; LOCK returns, LOL stays until the status write clears it | pass |
-| lol_from_count_window | tt, PERR held low | the ring made 10 % slower for 2 us, beyond the reach of VCTRL: the count windows alone set LOL and drop LOCK; LOCK returns once the ring is restored | pass |
-| ratio_after_lock | tt, N = 4 then 5 | CLKEN low, PRESET on, RSTB low, CTR 128, TRIM and BAND at mid-scale, flags and timer cleared; new band, LOCK within 5 us of the write | LOCK 3.24 us after the write |
-| ratio_during_search | tt, N = 5 then 3 | search restarted at 1 us, band for 300 MHz, LOCK within 5 us of the write | LOCK 3.42 us after the write |
+| lol_from_count_window | tt, PERR held low | the ring made 12 % slower for 2 us, beyond the reach of VCTRL: the count windows alone set LOL and drop LOCK; LOCK returns once the ring is restored | pass |
+| ratio_after_lock | tt, N = 4 then 5 | CLKEN low, PRESET on, RSTB low, CTR 128, TRIM and BAND at mid-scale, flags and timer cleared; new band, LOCK within 5 us of the write | LOCK 3.40 us after the write |
+| ratio_during_search | tt, N = 5 then 3 | search restarted at 1 us, band for 300 MHz, LOCK within 5 us of the write | LOCK 2.50 us after the write |
 | illegal_writes | tt | addresses 8 to 15, ratio 3, pump codes 0 and 32, read-only registers, a status write of bit 0: each sets BAD_WRITE and changes no register and no state; a legal pump-code write of another ratio | pass |
 | detector_ss_stopped_clock | tt loop, ss detector and duty | trim from a stopped clock at the ss RC with 59 % untrimmed duty | TRIM -27, 50.08 % |
 | no_trim_while_gated | tt | ratio write in the middle of the trim: TRIM back at code 0 and CHOP low as CLKEN falls, no trim step while CLKEN is low | pass (the same rule is watched in every case) |
 | ctr_step_gain_0p8 | tt, gain 0.8, PERR window 150 ps, CTR step 0.25 % | the ring slowed by 8 % over 80 us after LOCK takes VCTRL above the window; at least one CTR step, no PERR and no LOL after LOCK | 11 steps, no PERR, worst phase error 38.2 ps |
 | drift_ramp | tt ring from -40 C and 0.735 V | ramp to 125 C and 0.665 V over 400 us and back: LOCK stays up, LOL stays clear, VCTRL back in the window | VCTRL 0.361 to 0.420 V with no CTR step, then back to 0.361 V; pass |
 | ctr_at_end | tt | ring slowed by up to 30 % over 1 ms after LOCK: LOL when CTR is at 255 with VHI held, before VCTRL reaches 0.50 V | LOL at CTR 255, VCTRL 0.420 V, ring scale 0.790 |
+| ctr_past_end | tt, from where ctr_at_end ends | the drift goes on by 2 % over 40 us with CTR at 255: LOL set exactly once, LOCK and READY never fall, a clearing write loses to the held CTR-end condition (M3 a, b) | VCTRL 0.468 V, ring scale 0.770, no LOCK or READY drop |
+| no_lol_through_restarts | ss, gain 0.8 | start-up at N = 5, then ratio writes to N = 3 and 4 after each LOCK: LOL never rises, and each start-up runs through PERR before LOCK (N3) | LOCK 3.71, 2.61, 3.62 us; 144, 32 and 133 PERR cycles before LOCK |
+| lol_clear_out_of_reach | tt | ring 12 % slow after LOCK; a clearing write leaves LOL set and it is still set 1 us later; ring restored, LOCK returns, a clear then holds (M3 a) | LOCK again 2.49 us after the ring was restored |
+| ratio_write_at_lock_edge | tt, N = 5 then 4 | a ratio write driven on the REF edge at which LOCK is due: LOCK and CLKEN stay low on that edge and the next, the restart follows, LOCK at the new ratio (M3 c) | LOCK 3.26 us after the write |
+| ref_stop | tt | REF stopped low for 2 us after READY: LOCK and READY low and LOL set 1 us into the stop, each of them changed exactly once during it; REF back: LOCK rises once with no glitch before it, READY follows, LOL stays set (M3 d) | VCTRL 0 V and ring 472 MHz at the end of the stop; LOCK again 2.34 us after REF returned |
+| ratio_after_centring | tt, ring made 8.5 % faster over 100 us after LOCK, N = 5 then 4 | centring takes CTR to 80; the write sets CTR to 128 while the ring's filter still holds code 83; PRESET on, RSTB low and CTR 128 at every edge up to the release; bias within 0.5 % when the search starts; band within reach, LOCK within 5 us (N1, M2) | bias at 1.0000 of its final value 0.32 us after the write; band 13 for 400 MHz; LOCK 3.23 us after the write |
+| powerup_empty_filters | ss, N = 5 | from the empty filter at power-up: the same checks from reset (M2) | bias at 0.9998 at 0.30 us; band 1; LOCK 3.54 us |
+| release_timing | tt, N = 5, 4, 3 | first FB edge after each release against the next REF edge, detector held while RSTB is low (M6) | 1.05, 2.32 and 0.47 ns after the REF edge, ring periods 1.93, 2.50 and 3.36 ns |
 
-The ss band-edge case is the design review's worst release (R5) with the slow corner's ring table. With the first ring (Kvco/f 0.265 /V at ss, band step 8.3 %) VCTRL settled at 0.49 V and LOCK came at 5.46 us, so the case was listed as a miss (attempt 1). With the reworked ring (Kvco/f 0.461 /V at ss) the same case locks in 4.29 us with VCTRL at 0.262 V, and it is no longer listed.
+The ss band-edge case is the design review's worst release (R5) with the slow corner's ring table. With the first ring (Kvco/f 0.265 /V at ss, band step 8.3 %) VCTRL settled at 0.49 V and LOCK came at 5.46 us, so the case was listed as a miss (attempt 1). With the reworked ring (Kvco/f 0.461 /V at ss) the same case locked in 4.29 us with VCTRL at 0.262 V, and it is no longer listed. With the release timed on CKR and the ring's bias filter from empty, the search keeps the other band of the two around the target, and the case locks in 4.20 us with VCTRL at 0.411 V.
 
 The CTR-step case first placed the lock point just above the window by choosing the target inside a band. With the reworked ring the neighbour check always keeps a band whose lock point is well inside the window, so no CTR step came and the case failed. The case now reaches the window the way a chip does, by a slow supply sag after LOCK. A faster sag of the same 16 mV over 20 us set PERR in about 1950 cycles at gain 0.8 with the 150 ps window (worst phase error 108 ps), which comes from the ring's supply sensitivity in the model (3.54 per volt, the first ring's fit), not from the CTR step.
 
@@ -132,7 +171,7 @@ With the models refitted to the ring with the CTR DAC (drift 1.94e-4 per C and 0
 
 ## Lint and synthesis
 
-`verilator --lint-only -Wall --top-module ecpll_logic rtl/*.sv` gives no warning. `yosys -p "read_slang rtl/*.sv --top ecpll_logic; synth -top ecpll_logic; stat"` builds with no error, warning or latch: 1293 generic cells, of which 173 are flip-flops with asynchronous reset or set. The flow has not been run on the logic yet.
+`verilator --lint-only -Wall --top-module ecpll_logic rtl/*.sv` gives no warning. `yosys -p "read_slang rtl/*.sv --top ecpll_logic; synth -top ecpll_logic; stat"` builds with no error or latch, and the only warning is ABC's note that one network is combinational: 1347 generic cells, of which 194 are flip-flops with asynchronous reset or set. The flow has not been run on the logic yet.
 
 ## Failures met
 
@@ -147,3 +186,17 @@ With the models refitted to the ring with the CTR DAC (drift 1.94e-4 per C and 0
 **CTR step case counted from the wrong time.** The V1 case first restarted its counters after the trim and missed the step, which comes about 64 REF cycles after LOCK. It now counts from LOCK.
 
 **Count tie at N = 4.** At tt the search keeps band 13 (389.6 MHz at VMID) for 400 MHz though band 12 (407.0 MHz) is nearer, because both counts are 3 off 128 and a tie keeps the band that was counted first. The error is still within half a step plus two counts, and the loop locks at 0.427 V, so this is the expected quantisation and no change was made.
+
+**LOL cleared for good while the ring was out of reach (design review M3 a).** PERR runs and bad count windows set LOL only while LOCK was high, and both were single-cycle events, so a clearing write made after LOCK had fallen was never undone. Each loss condition is now a level that holds while its cause lasts, and the PERR and count conditions are armed from the first LOCK to the next restart whatever LOCK does. A trial build with the old rule fails lol_clear_out_of_reach on both of its LOL checks.
+
+**LOCK and READY toggling with CTR at its end (M3 b).** The CTR-end flag fired again every 128 REF cycles and counted as a loss of lock, so LOCK fell and rose every 1.28 us. The flag now only sets LOL, and it is held from the first due step at the end until VCTRL is back inside the window. ctr_past_end checks that LOCK and READY never fall.
+
+**LOCK through a ratio write (M3 c).** The restart strobe is registered, so a ratio write taken on the edge at which LOCK rose let LOCK and CLKEN through for one REF cycle at the new NSEL and the old band. The register block now passes the write itself to the sequencer, which blocks the LOCK rise on that edge. A trial build without the block fails ratio_write_at_lock_edge.
+
+**LOCK and READY held through a stopped REF (M3 d).** Every flop ran on REF, so with REF stopped nothing could change. The REF-loss detector on CKR gates the outputs directly, as described above. The first draft of its handshake let ref_lost fall as soon as the REF side had synchronised it, one REF edge before lock_q and ready_q fell, which would have let LOCK and READY back up for a few nanoseconds. ref_lost now falls only after ref_seen, which rises on the edge at which the REF side acts, and ready_q is cleared on that edge too. A trial build with the outputs ungated fails ref_stop on every check made after REF stops.
+
+**First FB edge far ahead of REF (M6).** With RSTB released on the REF edge, the first FB edge came one to two ring periods later, 3.3 to 8 ns ahead of the next REF edge depending on N, and the detector, never reset, held UP through the preset. The detector model now follows RSTB, and RSTB is released on CKR (see Divider release). A trial build with RSTB taken straight from the REF flop put the first FB edge 7.4 to 7.8 ns before the next REF edge at N = 5 and failed the release check in every case.
+
+**Models started with a settled bias (M2).** The ring model's CTR filter started settled at code 128 and moved with its 6.6 us time constant during the search, so the bench could not see a search on an unsettled bias. It now starts empty and is bypassed while PRESET is on. A trial run with the bypass removed from the model leaves the bias at 0.038 of its final value when the search starts, and powerup_empty_filters fails with no LOCK.
+
+**Count-window case at the edge of reach.** lol_from_count_window made the ring 10 % slow, but at the tt lock point (VCTRL 0.301 V) the ring at the 0.50 V rail is only about 0.3 % slow then, so the windows came back within 2 counts. With the level rules LOCK rose again during the kick, and the case failed its single-drop check. The ring is now made 12 % slow, which is beyond the reach as the case intends.
