@@ -109,11 +109,13 @@ module ecpll_logic (
       ref_seen      <= ref_lost_sync;
     end
 
-  // Each output gate joins a REF flop and the CKR flop ref_lost. ref_lost rises only after 64
+  // Each output gate joins REF flops and the CKR flop ref_lost. ref_lost rises only after 64
   // ring cycles without a REF edge, when the REF flops are still, and falls only after the REF
   // side has dropped lock_q and ready_q and set lol_q, so no gate input moves against the other.
+  // Like the other loss conditions, REF loss sets LOL only from the first LOCK on, because a ring
+  // still starved at power-up could alias the REF toggle.
   assign LOCK  = lock_q & ~ref_lost;
   assign READY = ready_q & ~ref_lost;
-  assign LOL   = lol_q | ref_lost;
+  assign LOL   = lol_q | (ref_lost & locked_once);
 
 endmodule

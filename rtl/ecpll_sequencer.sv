@@ -3,9 +3,9 @@
 // ring cycles against 16*N (first three decisions) or 32*N (last two), then one more 32-cycle
 // count on the neighbouring band keeps the nearer of the two. The loop is then released together
 // with the divider reset, and count windows keep running while PERR is watched: LOCK rises after
-// 32 clear cycles once a count window has come within two counts. The PERR and count conditions
-// are armed at the first LOCK after a restart and then hold LOL set for as long as they last, so
-// a clearing write cannot hide them; before that only the lock timer acts, because every
+// 32 clear cycles once a count window has come within two counts. The PERR, count and REF-loss
+// conditions are armed at the first LOCK after a restart and then hold LOL set for as long as they
+// last, so a clearing write cannot hide them; before that only the lock timer acts, because every
 // acquisition runs through PERR and bad windows.
 module ecpll_sequencer #(
   parameter int BIAS_WAIT      = 30,   // REF cycles of bias settling and VCTRL preset
@@ -90,7 +90,7 @@ module ecpll_sequencer #(
   assign window_bad  = state == ST_TRACK && window_done && count_error > 10'(WINDOW_SLACK);
   assign perr_loss   = perr_q && perr_run >= 3'(LOL_PERR_RUN - 1);
   assign count_loss  = window_done ? window_bad : !window_good;
-  assign phase_loss  = (locked_once && (perr_loss || count_loss)) || ref_lost;
+  assign phase_loss  = locked_once && (perr_loss || count_loss || ref_lost);
   assign lol_set     = phase_loss || ctr_fault || timeout_set;
   assign timeout_set = !locked_once && !lock_timeout && timer == 10'(TIMEOUT_CYCLES - 1);
 

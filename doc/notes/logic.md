@@ -87,12 +87,12 @@ PERR, VHI, VLO and DHI are all made on REF edges, so they are sampled without sy
 |---|---|---|---|
 | PERR | PERR in four or more REF cycles in a row | from the first LOCK after a restart | drop |
 | count | the last count window more than 2 counts off 32 N | from the first LOCK after a restart | drop |
-| REF loss | no REF edge for 64 ring cycles, seen on CKR | always | drop at once, without a REF edge |
+| REF loss | no REF edge for 64 ring cycles, seen on CKR | from the first LOCK after a restart | drop at once, without a REF edge |
 | CTR end | a CTR step due with CTR at that end, until VCTRL is back inside the window | while centring runs | unchanged |
 
 Each cause is a level that lasts as long as the condition, not a pulse. LOL is set while any cause holds, so a clearing write made while the ring is still out of reach is taken back at once. The lock timer adds a fifth cause: LOL and LOCK_TIMEOUT are set when LOCK has not risen 8 us after the start.
 
-The PERR and count conditions are armed at the first LOCK after a reset or a ratio write and stay armed, with LOCK high or low, until the next restart. Before that first LOCK only the lock timer acts, because every acquisition runs through PERR and count errors. At ss, N = 5 and loop gain 0.8, for example, PERR is set in 143 REF cycles before LOCK (case no_lol_through_restarts below). Once armed, a loss drops LOCK and holds it low until the loop is back, and LOCK then rises again after 32 clear cycles with a good count window, while LOL stays set until it is cleared. The loop keeps running through a loss, and CLKEN stays high.
+The PERR, count and REF-loss conditions are armed at the first LOCK after a reset or a ratio write and stay armed, with LOCK high or low, until the next restart. Before that first LOCK only the lock timer acts, because every acquisition runs through PERR and count errors. At ss, N = 5 and loop gain 0.8, for example, PERR is set in 143 REF cycles before LOCK (case no_lol_through_restarts below). Once armed, a loss drops LOCK and holds it low until the loop is back, and LOCK then rises again after 32 clear cycles with a good count window, while LOL stays set until it is cleared. The loop keeps running through a loss, and CLKEN stays high.
 
 The CTR-end condition only tells software that the drift has outrun the centring range. The loop is still locked, with VCTRL above the window but inside the pump's range, so LOCK and READY are left alone.
 
@@ -100,7 +100,7 @@ The CTR-end condition only tells software that the drift has outrun the centring
 
 Every flop but three small groups runs on REF, so a stopped REF freezes LOCK and READY at their last value. The detector therefore sits in the CKR domain. A REF flop toggles on every REF edge, the toggle reaches CKR through two flops, and a 7-bit counter counts ring cycles since its last change. A normal gap is 3 to 5 ring cycles (1.4 at the slowest band at ss), and 64 cycles without a change (128 to 213 ns at 300 to 500 MHz) sets ref_lost.
 
-ref_lost goes straight to the outputs: LOCK is lock_q AND NOT ref_lost, READY is ready_q AND NOT ref_lost, and LOL is lol_q OR ref_lost. These gates cannot glitch, because their inputs never move against each other. ref_lost rises only after 64 ring cycles without a REF edge, when every REF flop is still. When REF returns, ref_lost reaches the REF side through two flops, lock_q and ready_q fall and lol_q is set on the next edge, and a flop (ref_seen) rises on that same edge. ref_lost falls only after ref_seen has crossed back into CKR and REF edges are coming again, so by then the REF flops already hold the loss. This handshake also means that a stop of any length is seen on the REF side. The loop then relocks by itself through the normal lock rule.
+ref_lost goes straight to the outputs: LOCK is lock_q AND NOT ref_lost, READY is ready_q AND NOT ref_lost, and LOL is lol_q OR (ref_lost AND locked_once). Before the first LOCK the detector has no visible effect, since LOCK and READY are low anyway. That also keeps a ring still starved at power-up, whose slow samples could alias the 50 MHz REF toggle, from setting LOL. These gates cannot glitch, because their inputs never move against each other. ref_lost rises only after 64 ring cycles without a REF edge, when every REF flop is still. When REF returns, ref_lost reaches the REF side through two flops, lock_q and ready_q fall and lol_q is set on the next edge, and a flop (ref_seen) rises on that same edge. ref_lost falls only after ref_seen has crossed back into CKR and REF edges are coming again, so by then the REF flops already hold the loss. This handshake also means that a stop of any length is seen on the REF side. The loop then relocks by itself through the normal lock rule.
 
 For timing, ref_lost is a CKR flop whose path to the LOCK, READY and LOL pins is a false path with a glitch-free combination, and the toggle, ref_lost and ref_seen crossings are two-flop synchronisers.
 
