@@ -130,7 +130,7 @@ python3 benches/rtl.py      # work folder build/runs/rtl, or $SIGNOFF_DIR under 
 
 A case that is known to miss for a reason outside the logic is kept and printed with MISS instead of FAIL, and counted as listed_misses apart from failures.
 
-The figures below are from the models (not transistors), printed by `python3 benches/rtl.py` (the logic bench has no transistor corner; the models' corner is given by each case): failures = 0, cases = 33, listed_misses = 0, reset_unknowns = 0, cpu_s = 74.7 for the compiles and both runs on a machine loaded with other runs. The ring and detector figures of the models are those of the reworked ring and window chain (rnm/README.md), with the pump code 12 for every ratio. Lock times are from the start (reset or ratio write).
+The figures below are from the models (not transistors), printed by `make rtl` (benches/rtl.py; the logic bench has no transistor corner, and the models' corner is given by each case): failures = 0, cases = 33, listed_misses = 0, reset_unknowns = 0, cpu_s = 78.8 for the compiles and both runs, on a machine loaded with other runs (load average about 7 on 8 cores). The ring and detector figures of the models are those of the reworked ring and window chain (rnm/README.md), with the pump code 12 for every ratio. Lock times are from the start (reset or ratio write).
 
 Every case starts from power-up, with the ring's bias filter empty. Four rules are watched in every case, and a breach fails the case: no TRIM step while CLKEN is low, no LOL before the first LOCK unless LOCK_TIMEOUT is set with it, no UP or DN while RSTB is low, and the first FB edge after each release within one ring period after the next REF edge (with 0.7 ns of slack for the ring's frequency error at release).
 
@@ -171,7 +171,7 @@ With the models refitted to the ring with the CTR DAC (drift 1.94e-4 per C and 0
 
 ## Lint and synthesis
 
-`verilator --lint-only -Wall --top-module ecpll_logic rtl/*.sv` gives no warning. `yosys -p "read_slang rtl/*.sv --top ecpll_logic; synth -top ecpll_logic; stat"` builds with no error or latch, and the only warning is ABC's note that one network is combinational: 1347 generic cells, of which 194 are flip-flops with asynchronous reset or set. The flow has not been run on the logic yet.
+`verilator --lint-only -Wall --top-module ecpll_logic rtl/*.sv` gives no warning. `yosys -p "read_slang rtl/*.sv --top ecpll_logic; synth -top ecpll_logic; stat"` builds with no error or latch, and the only warning is ABC's note that one network is combinational: 1355 generic cells, of which 194 are flip-flops with asynchronous reset or set. The flow has not been run on the logic yet.
 
 ## Failures met
 
