@@ -77,7 +77,7 @@ BAND_FAIL is set when the kept count is further from 32 N than the reach of a ba
 
 The counter counts CKR rising edges while its gate is high. The gate comes from a REF flip-flop and is brought into the CKR domain by two flip-flops, so both ends of the window are delayed alike and the count is 16 N or 32 N within one count. The counter is cleared asynchronously by a REF flip-flop (count_clear) while the gate is low, and it is read two REF cycles after the gate falls. By then the synchroniser has passed the closing edge for any ring above 100 MHz (the slowest band is 143 MHz at ss), so the read is a false path for timing. A ring that has stopped counts zero, which ends the search at code 0 with BAND_FAIL.
 
-The clear is released on the same REF edge that opens the gate. The first CKR edge after it cannot count, because the gate is still two flip-flops away, so a recovery violation at that edge changes nothing. For timing, CKR is a clock of its own, asynchronous to REF, and it runs up to the fastest band: 914 MHz at tt, 607 MHz at ss and 1358 MHz at ff (ring bench spans). Besides the counter's two synchroniser flip-flops and its 10-bit saturating counter, the CKR domain holds the divider release (four flip-flops) and the REF-loss detector (seven flip-flops and a 7-bit counter), both described below.
+The clear is released on the same REF edge that opens the gate. The first CKR edge after it cannot count, because the gate is still two flip-flops away, so a recovery violation at that edge changes nothing. For timing, CKR is a clock of its own, asynchronous to REF, and it runs up to the fastest band: 914 MHz at tt, 607 MHz at ss and 1358 MHz at ff (ring bench spans). Besides the counter's two synchroniser flip-flops and its 10-bit saturating counter, the CKR domain holds the divider release (four flip-flops) and the REF-loss detector (six flip-flops and a 7-bit counter), both described below.
 
 ### Lock and loss of lock
 
@@ -92,7 +92,7 @@ PERR, VHI, VLO and DHI are all made on REF edges, so they are sampled without sy
 
 Each cause is a level that lasts as long as the condition, not a pulse. LOL is set while any cause holds, so a clearing write made while the ring is still out of reach is taken back at once. The lock timer adds a fifth cause: LOL and LOCK_TIMEOUT are set when LOCK has not risen 8 us after the start.
 
-The PERR, count and REF-loss conditions are armed at the first LOCK after a reset or a ratio write and stay armed, with LOCK high or low, until the next restart. Before that first LOCK only the lock timer acts, because every acquisition runs through PERR and count errors. At ss, N = 5 and loop gain 0.8, for example, PERR is set in 143 REF cycles before LOCK (case no_lol_through_restarts below). Once armed, a loss drops LOCK and holds it low until the loop is back, and LOCK then rises again after 32 clear cycles with a good count window, while LOL stays set until it is cleared. The loop keeps running through a loss, and CLKEN stays high.
+The PERR, count and REF-loss conditions are armed at the first LOCK after a reset or a ratio write and stay armed, with LOCK high or low, until the next restart. Before that first LOCK only the lock timer acts, because every acquisition runs through PERR and count errors. At ss, N = 5 and loop gain 0.8, for example, PERR is set in 144 REF cycles before LOCK (case no_lol_through_restarts below). Once armed, a loss drops LOCK and holds it low until the loop is back, and LOCK then rises again after 32 clear cycles with a good count window, while LOL stays set until it is cleared. The loop keeps running through a loss, and CLKEN stays high.
 
 The CTR-end condition only tells software that the drift has outrun the centring range. The loop is still locked, with VCTRL above the window but inside the pump's range, so LOCK and READY are left alone.
 
@@ -106,7 +106,7 @@ For timing, ref_lost is a CKR flop whose path to the LOCK, READY and LOL pins is
 
 ### Divider release
 
-While RSTB is low, the divider holds FB low and the detector is held in reset, so UP stays off through the preset (design review M6). The divider's first FB edge comes on the second ring edge after RSTB rises (divider notes). If RSTB rose on the REF edge that releases the loop, that FB edge would come one to two ring periods later, 6 to 8 ns ahead of the next REF edge, and the loop would start with most of a period of phase error. RSTB is therefore made on CKR. It falls with the REF release flop, which resets the CKR chain asynchronously, and rises on the (N - 1)th ring edge after it, the first of these in a synchroniser flop. The first FB edge then comes N ring periods after the first ring edge that follows the release, which puts it within one ring period after the next REF edge at every ratio (0.5 to 2.3 ns in the release_timing case below).
+While RSTB is low, the divider holds FB low and the detector is held in reset, so UP stays off through the preset (design review M6). The divider's first FB edge comes on the second ring edge after RSTB rises (divider notes). If RSTB rose on the REF edge that releases the loop, that FB edge would come one to two ring periods later, 3.3 to 8 ns ahead of the next REF edge depending on N, and the loop would start with up to 80 % of a period of phase error. RSTB is therefore made on CKR. It falls with the REF release flop, which resets the CKR chain asynchronously, and rises on the (N - 1)th ring edge after it, the first of these in a synchroniser flop. The first FB edge then comes N ring periods after the first ring edge that follows the release, which puts it within one ring period after the next REF edge at every ratio (0.5 to 2.3 ns in the release_timing case below).
 
 RSTB now changes just after a CKR rising edge, so it meets the divider's release window by construction. The path from the logic's CKR flop to the divider's re-timing flop is a hold path on the same ring tap, and layout must keep the skew between the two below the flop's clock-to-output delay.
 
