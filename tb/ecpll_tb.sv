@@ -113,7 +113,7 @@ module ecpll_tb;
       if (dut.sequencer.window_bad) acquiring_bad_windows++;
     end
 
-    // acquisition never sets LOL; only the lock timer may before the first LOCK (N3)
+    // acquisition never sets LOL; only the lock timer may before the first LOCK (design review N3)
     if (rstn && lol === 1'b1 && lol_before === 1'b0 && !dut.sequencer.locked_once &&
         !dut.lock_timeout) begin
       failures++;
@@ -137,7 +137,7 @@ module ecpll_tb;
     watch = 1;
   endtask
 
-  // the detector is held while RSTB is low (M6), watched in every case
+  // the detector is held while RSTB is low (design review M6), watched in every case
   always @(posedge up or posedge dn)
     if (rstb !== 1'b1) begin
       failures++;
@@ -700,8 +700,8 @@ module ecpll_tb;
     check(vctrl < 0.50, "VCTRL reached the compliance limit before LOL");
     end_case();
 
-    // drift past the CTR range: LOL once, LOCK and READY steady (M3 b), and a clear that loses
-    // to the held CTR-end condition (M3 a); goes on from ctr_at_end
+    // drift past the CTR range: LOL once, LOCK and READY steady (design review M3 b), and a
+    // clear that loses to the held CTR-end condition (M3 a); goes on from ctr_at_end
     continue_case("ctr_past_end");
     begin
       real scale_at_lol;
@@ -724,8 +724,8 @@ module ecpll_tb;
     end
     end_case();
 
-    // LOL stays clear through start-up at each ratio and through ratio writes after LOCK (N3),
-    // at the slow corner and loop gain 0.8, where acquisition runs through PERR
+    // LOL stays clear through start-up at each ratio and through ratio writes after LOCK
+    // (design review N3), at the slow corner and loop gain 0.8, where acquisition runs through PERR
     start_case("no_lol_through_restarts", SS);
     pump.gain = 0.8;
     lock_and_trim(5, case_start, lock_us);
@@ -743,7 +743,7 @@ module ecpll_tb;
     check(case_lol_rises == 0 && lol === 1'b0, "LOL set through a start-up or a ratio write");
     end_case();
 
-    // a clear of LOL while the ring is out of reach is taken back at once (M3 a)
+    // a clear of LOL while the ring is out of reach is taken back at once (design review M3 a)
     start_case("lol_clear_out_of_reach", TT);
     lock_and_trim(5, case_start, lock_us);
     ring.kick = 0.88;
@@ -765,7 +765,7 @@ module ecpll_tb;
     check(lol === 1'b0 && lock === 1'b1, "LOL set again or LOCK lost after the clear");
     end_case();
 
-    // a ratio write taken on the REF edge at which LOCK would rise (M3 c)
+    // a ratio write taken on the REF edge at which LOCK would rise (design review M3 c)
     start_case("ratio_write_at_lock_edge", TT);
     begin
       bit due;
@@ -793,7 +793,7 @@ module ecpll_tb;
     end
     end_case();
 
-    // REF stopped for 2 us after READY, then back (M3 d)
+    // REF stopped for 2 us after READY, then back (design review M3 d)
     start_case("ref_stop", TT);
     begin
       int lock_at_stop, ready_at_stop, lol_at_stop;
@@ -825,8 +825,8 @@ module ecpll_tb;
     end
     end_case();
 
-    // a ratio write after centring has moved CTR: CTR back to 128 with PRESET on, the ring's
-    // filter starts from the old code's state and settles through the bypass (N1, M2)
+    // a ratio write after centring has moved CTR: CTR back to 128 with PRESET on, the ring's filter
+    // starts from the old code's state and settles through the bypass (design review N1 and M2)
     start_case("ratio_after_centring", TT);
     lock_and_trim(5, case_start, lock_us);
     for (int point = 1; point <= 1000; point++) begin
@@ -845,14 +845,14 @@ module ecpll_tb;
     lock_and_trim(4, t_write, lock_us);
     end_case();
 
-    // power-up with the ring's filters empty (M2)
+    // power-up with the ring's filters empty (design review M2)
     start_case("powerup_empty_filters", SS);
     watch_search(case_start);
     lock_and_trim(5, case_start, lock_us);
     end_case();
 
     // release timing at each ratio: detector held while RSTB is low, first FB edge with the
-    // next REF edge (M6)
+    // next REF edge (design review M6)
     start_case("release_timing", TT);
     begin
       int releases_before;
