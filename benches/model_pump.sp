@@ -71,11 +71,12 @@ alter vdnbsel dc 1
 dc vctrl @VLOW@ @VHIGH@ @VSTEP@
 wrdata dn.txt i(vctrl)
 
-* both on, as during the reset pulse in lock: current noise into VCTRL
+* both on, as during the reset pulse in lock: current noise into VCTRL, up to 100 GHz,
+* beyond where the reset pulse's window cuts it
 alter vupsel dc 0
 alter vupbsel dc 1
 alter vctrl dc @VNOISE@
-noise v(sense) vctrl dec 10 1k 1g
+noise v(sense) vctrl dec 10 1k 100g
 setplot previous
 wrdata noise.txt onoise_spectrum
 setplot const

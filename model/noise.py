@@ -123,6 +123,45 @@ def vctrl_noise_psd(offsets_hz, volts_sq_per_hz, kvco_per_v):
     return kvco_per_v ** 2 * np.asarray(volts_sq_per_hz) / (2 * np.pi * f) ** 2
 
 
+def supply_psd(offsets_hz, pushing_per_v, volts_per_rthz, loop):
+    """Output time error from white supply noise through the ring's pushing (relative change
+    of f per volt), high-passed by the loop like the ring's own noise."""
+    f = _finite("offsets", offsets_hz)
+    volts_sq = np.full_like(f, float(volts_per_rthz) ** 2)
+    return closed_ring(f, vctrl_noise_psd(f, volts_sq, pushing_per_v), loop)
+
+
+def gated_current_psd(offsets_hz, f_hz, amplitude, on_time_s, fref_hz):
+    """Noise current that reaches VCTRL only during an on-time window once a reference period.
+
+    Each window passes the charge of the current over t_on, so at offset f the density is
+    d^2 sum_k S(|f + k fref|) sinc^2((f + k fref) t_on) with d = t_on fref: the spectrum folded
+    through sinc^2 of the on-time from every harmonic of fref. A white part sums to d W over
+    the harmonics (Poisson's sum, exact while t_on < Tref), while a flicker part, slow against
+    the window, comes through the k = 0 term as d^2 K/f. The spectrum must reach past 5/t_on,
+    where sinc^2 has cut it, and is taken as zero above its last point."""
+    duty = on_time_s * fref_hz
+    if not (np.isfinite(duty) and 0 < duty < 1):
+        raise NoiseError(f"on-time {on_time_s:.3g} s is not inside a reference period")
+    f_src = _finite("frequency", f_hz)
+    s_src = _finite("noise", amplitude) ** 2
+    if f_src.shape != s_src.shape or f_src.size < 3 or np.any(np.diff(f_src) <= 0) or f_src[0] <= 0:
+        raise NoiseError("noise spectrum needs rising positive frequencies, one value each")
+    if f_src[-1] < 5 / on_time_s:
+        raise NoiseError(f"noise spectrum ends at {f_src[-1]:.3g} Hz, below 5/t_on "
+                         f"({5 / on_time_s:.3g} Hz)")
+    f = _finite("offsets", offsets_hz)
+    harmonics = np.arange(-int(np.ceil(f_src[-1] / fref_hz)), int(np.ceil(f_src[-1] / fref_hz)) + 1)
+    folded = np.empty_like(f)
+    log_f, log_s = np.log(f_src), np.log(s_src)
+    for n, x in enumerate(f):
+        at = x + harmonics * fref_hz
+        level = np.exp(np.interp(np.log(np.maximum(np.abs(at), f_src[0])), log_f, log_s,
+                                 right=-np.inf))
+        folded[n] = duty ** 2 * np.sum(level * np.sinc(at * on_time_s) ** 2)
+    return folded
+
+
 def closed_ring(offsets_hz, free_psd, loop):
     """The ring's own noise with the loop closed, high-passed by 1 / (1 + G)."""
     return np.abs(pll.error_transfer(loop, offsets_hz)) ** 2 * free_psd

@@ -137,3 +137,63 @@ def test_reference_spur_against_small_pulses():
     assert noise.reference_spur_dbc(0.2, overlap, loop) > noise.reference_spur_dbc(0.1, overlap, loop)
     assert noise.reference_spur_dbc(-0.1, overlap, loop) == pytest.approx(
         noise.reference_spur_dbc(0.1, overlap, loop), abs=0.01)
+
+
+def test_gated_white_noise_is_scaled_by_the_duty():
+    # white noise out to 1 THz, gated by a 76 ps window at 100 MHz: d W at every offset
+    on_time, fref, white = 76e-12, 100e6, 1e-22
+    duty = on_time * fref
+    spectrum = np.logspace(3, 12, 91)
+    f = np.array([1e5, 1e6, 2.5e7])
+    got = noise.gated_current_psd(f, spectrum, np.full(91, np.sqrt(white)), on_time, fref)
+    assert got == pytest.approx(duty * white, rel=0.01)
+
+
+def test_gated_flicker_noise_is_scaled_by_the_duty_squared():
+    on_time, fref, flicker = 76e-12, 100e6, 1e-16
+    duty = on_time * fref
+    spectrum = np.logspace(3, 11, 81)
+    f = np.array([1e5, 1e6])
+    got = noise.gated_current_psd(f, spectrum, np.sqrt(flicker / spectrum), on_time, fref)
+    assert got == pytest.approx(duty ** 2 * flicker / f, rel=0.02)
+    # twice the on-time passes four times the flicker
+    long = noise.gated_current_psd(f, spectrum, np.sqrt(flicker / spectrum), 2 * on_time, fref)
+    assert long == pytest.approx(4 * got, rel=0.02)
+
+
+def test_gated_noise_of_a_band_below_fref():
+    # noise only below 10 MHz is slow against the window: d^2 S at offsets inside that band
+    on_time, fref = 76e-12, 100e6
+    spectrum = np.logspace(3, 11, 81)
+    amplitude = np.where(spectrum < 1e7, 1e-11, 1e-30)
+    got = noise.gated_current_psd(np.array([1e6]), spectrum, amplitude, on_time, fref)
+    assert got[0] == pytest.approx((on_time * fref) ** 2 * 1e-22, rel=0.01)
+
+
+def test_gated_noise_needs_an_on_time_inside_the_period():
+    spectrum = np.logspace(3, 11, 81)
+    for on_time in (0.0, -76e-12, 10e-9, np.nan):
+        with pytest.raises(noise.NoiseError):
+            noise.gated_current_psd([1e6], spectrum, np.full(81, 1e-11), on_time, 100e6)
+    with pytest.raises(noise.NoiseError):
+        noise.gated_current_psd([1e6], spectrum[:2], [1e-11, 1e-11], 76e-12, 100e6)
+    # a spectrum that stops at 1 GHz leaves most of the fold out
+    short = np.logspace(3, 9, 61)
+    with pytest.raises(noise.NoiseError):
+        noise.gated_current_psd([1e6], short, np.full(61, 1e-11), 76e-12, 100e6)
+    with pytest.raises(noise.NoiseError):
+        noise.gated_current_psd([1e6], spectrum[::-1], np.full(81, 1e-11), 76e-12, 100e6)
+
+
+def test_supply_noise_through_the_pushing():
+    # far above the loop's bandwidth the ring runs free: (K v)^2 / (2 pi f)^2 of time error
+    loop = pll.Loop(40e-6, 150e6, 4)
+    f = np.array([5e8])
+    got = noise.supply_psd(f, 0.5, 1e-9, loop)
+    assert got[0] == pytest.approx((0.5 * 1e-9) ** 2 / (2 * np.pi * 5e8) ** 2, rel=0.01)
+    # twice the pushing gives four times the power, and its sign does not matter
+    assert noise.supply_psd(f, 1.0, 1e-9, loop)[0] == pytest.approx(4 * got[0], rel=1e-9)
+    assert noise.supply_psd(f, -0.5, 1e-9, loop)[0] == pytest.approx(got[0], rel=1e-9)
+    # and the loop removes it well inside the band
+    assert noise.supply_psd(np.array([1e4]), 0.5, 1e-9, loop)[0] < 1e-3 * (
+        (0.5e-9) ** 2 / (2 * np.pi * 1e4) ** 2)
