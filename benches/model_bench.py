@@ -26,13 +26,10 @@ TARGETS = {"2g7": (3, 300e6), "3g6": (4, 400e6), "4g5": (5, 500e6)}
 WINDOW_LEVELS = (0.28, 0.42)
 # Icp spread taken as three sigma of the mismatch seeds
 SPREAD_SIGMAS = 3.0
-CTR_STEP = 0.0025
-CTR_TAU_S = 5e-6
-CTR_GAIN = 0.8
 # the plan's narrowest PERR window; the reset pulse at the corner is taken off it
 PERR_WINDOW_S = 150e-12
 STAGES = 9
-KICKS = 32
+KICKS = 16
 KICK_CHARGE_C = 40e-15
 KICK_SPACING = 2 + 1 / KICKS
 BIAS_POINTS = 16
@@ -40,6 +37,8 @@ NOISE_CORNERS = ("tt",)
 JITTER_BAND = (100e3, 25e6)
 OFFSETS = np.logspace(4, 8, 401)
 CLKOUT_HZ = 4.5e9
+# white supply noise for the jitter per nV/rtHz
+SUPPLY_NOISE_V = 1e-9
 
 
 def log(text):
@@ -79,12 +78,13 @@ def loop_cases(ring, pump, spread, rspread, cspread):
     return cases
 
 
-def isf_and_points(data, times, period, charge, vdd):
-    """Sensitivity h (s per C) at each kick phase, and the bias points of one quiet cycle."""
+def isf_and_points(data, times, period, charge, vdd, stop=np.inf):
+    """Sensitivity h (s per C) at each kick phase, and the bias points of one quiet cycle.
+    Edges after stop (the supply step) are left out."""
     t = data["time"]
     series = [measure.crossings(t, data[node], vdd / 2, edge)
               for node in ("r0", "r8") for edge in ("rise", "fall")]
-    series = [s[s > blocks.SETTLE] for s in series]
+    series = [s[(s > blocks.SETTLE) & (s < stop)] for s in series]
     shifts, residual = noise.kick_shifts(series, times, period)
     phases = noise.kick_phases(series[0], times, period)
     quiet = series[0][series[0] < times[0]]
@@ -142,9 +142,11 @@ def main():
         for code, pump in pumps.items():
             cpu[f"pump{code:02d}"] = pump["cpu"]
         if noise_run:
-            data, kick_times, cpu["isf"] = isf_job.result()
+            data, kick_times, windows, cpu["isf"] = isf_job.result()
             phases, h, residual, point_phases, points = isf_and_points(
-                data, kick_times, 1 / fast["target"], KICK_CHARGE_C, vdd)
+                data, kick_times, 1 / fast["target"], KICK_CHARGE_C, vdd, windows["before"][1])
+            pushing = blocks.supply_pushing(data, windows, vdd)
+            log(f"supply pushing {pushing * 10e-3 * 100:.3f} % per 10 mV")
             log(f"ISF from {KICKS} kicks of {KICK_CHARGE_C * 1e15:.0f} fC, fit residual "
                 f"{residual * 1e12:.2f} ps, shifts {h.min() * KICK_CHARGE_C * 1e12:.2f} to "
                 f"{h.max() * KICK_CHARGE_C * 1e12:.2f} ps")
@@ -155,9 +157,10 @@ def main():
             filter_f, filter_a, cpu["filter"] = filter_job.result()
 
     if not noise_run:
-        h = phases = point_phases = ring_noise = filter_f = filter_a = None
+        h = phases = point_phases = ring_noise = filter_f = filter_a = pushing = None
     figures.update(model_figures(rings, pumps, widths, rspread, cspread, folder, noise_run,
-                                 (h, phases, point_phases, ring_noise, filter_f, filter_a)))
+                                 (h, phases, point_phases, ring_noise, filter_f, filter_a,
+                                  pushing)))
 
     cpu["model"] = resource.getrusage(resource.RUSAGE_SELF).ru_utime
     for run, value in cpu.items():
@@ -212,15 +215,6 @@ def model_figures(rings, pumps, widths, rspread, cspread, folder, noise_run, noi
         figures[f"release_n{ring['ratio']}_us"] = parts["phase_lock"] * 1e6
         figures[f"release_error_n{ring['ratio']}_pct"] = parts["error"] * 100
 
-    # CTR step through its low-pass, at loop gain 0.8 with the corner's passives
-    times = np.linspace(0, 6 * CTR_TAU_S, 6001)
-    kicks = []
-    for name, ring in rings.items():
-        nominal = pll.Loop(pll.ICP_NOMINAL_A, pll.KVCO_NOMINAL_HZ_PER_V * ring["target"] / 400e6,
-                           ring["ratio"], rspread, cspread)
-        response = pll.ramp_response(times, CTR_STEP, CTR_TAU_S, pll.scaled(nominal, CTR_GAIN))
-        kicks.append(float(np.max(np.abs(response))))
-
     # pump mismatch at the 4.5 GHz lock point: systematic plus three sigma of the seeds
     pump = pumps[registers.ICP_CODE[fast["ratio"]]]
     icp_lock = float(np.interp(fast["vlock"], blocks.VCTRL_LEVELS, (pump["source"] + pump["sink"]) / 2))
@@ -242,18 +236,26 @@ def model_figures(rings, pumps, widths, rspread, cspread, folder, noise_run, noi
     figures["bw_max_mhz"] = max(bandwidths) / 1e6
     figures["peaking_db"] = max(peakings)
     figures["lock_us"] = max(locks) * 1e6
-    figures["ctr_kick_ps"] = max(kicks) * 1e12
     figures["gain_min"] = min(figures[f"gain_n{r}_min"] for r, _ in TARGETS.values())
     figures["gain_max"] = max(figures[f"gain_n{r}_max"] for r, _ in TARGETS.values())
 
     if noise_run:
-        h, phases, point_phases, ring_noise, filter_f, filter_a = noise_inputs
+        h, phases, point_phases, ring_noise, filter_f, filter_a, pushing = noise_inputs
         spectra = budget(lock_loop, h, phases, point_phases, ring_noise, pump, overlap,
                          filter_f, filter_a)
         for source, psd in spectra.items():
             figures[f"jitter_{source}_ps"] = noise.rms_jitter(OFFSETS, psd, *JITTER_BAND) * 1e12
         total = sum(spectra.values())
         figures["jitter_ps"] = noise.rms_jitter(OFFSETS, total, *JITTER_BAND) * 1e12
+        figures["bias_noise_1mhz_nv"] = float(np.interp(np.log(1e6), np.log(ring_noise["f"]),
+                                                        ring_noise["bias"])) * 1e9
+        figures["bias_part_p_per_v"] = ring_noise["gains"]["part_p"]
+        figures["bias_part_n_per_v"] = ring_noise["gains"]["part_n"]
+
+        # supply noise is outside the jitter figure: jitter per nV/rtHz of white supply noise
+        supply = noise.supply_psd(OFFSETS, pushing, SUPPLY_NOISE_V, lock_loop)
+        figures["pushing_pct_per_10mv"] = pushing * 10e-3 * 100
+        figures["jitter_supply_ps_per_nv"] = noise.rms_jitter(OFFSETS, supply, *JITTER_BAND) * 1e12
         figures["pn_1mhz_dbc"] = float(noise.dbc_per_hz(np.interp(1e6, OFFSETS, total), CLKOUT_HZ))
         np.savez(folder / "model_noise.npz", offsets=OFFSETS, clkout_hz=CLKOUT_HZ,
                  **{name: psd for name, psd in spectra.items()})
@@ -278,14 +280,14 @@ def budget(loop, h, phases, point_phases, ring_noise, pump, overlap, filter_f, f
     ring_free = noise.ring_free_psd(OFFSETS, phases, h, point_phases, np.array(white),
                                     np.array(flicker), STAGES)
 
-    # VBN and VBP noise referred to VCTRL, taken as fully correlated, each carrying half the tuning
-    bias_v = spectrum_at(f, (ring_noise["bias_n"] + ring_noise["bias_p"]) / 2, OFFSETS)
+    # both bias lines through one output, referred to VCTRL
+    bias_v = spectrum_at(f, ring_noise["bias"], OFFSETS)
     kvco_per_v = loop.kvco_hz_per_v / (loop.ratio * loop.fref_hz)
     bias_free = noise.vctrl_noise_psd(OFFSETS, bias_v, kvco_per_v)
 
     # the pump's noise reaches VCTRL only while both switches conduct
-    duty = overlap * loop.fref_hz
-    pump_i = spectrum_at(pump["noise_f"], pump["noise_a"], OFFSETS) * duty
+    pump_i = noise.gated_current_psd(OFFSETS, pump["noise_f"], pump["noise_a"], overlap,
+                                     loop.fref_hz)
     filter_i = spectrum_at(filter_f, filter_a, OFFSETS)
     return dict(ring=noise.closed_ring(OFFSETS, ring_free, loop),
                 bias=noise.closed_ring(OFFSETS, bias_free, loop),

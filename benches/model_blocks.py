@@ -16,7 +16,18 @@ VCTRL_LEVELS = (0.28, 0.35, 0.42)
 # VCTRL settles through 200 ohm and 1.3 pF and the ring bias follows within about 1 ns
 SETTLE = 1.5e-9
 RING_STEP = {"ff": "1p"}
+# Each VCTRL level of a fit run holds SETTLE, then LEVEL_PERIODS target periods read from both
+# edges of CKR. A neighbour band at 0.28 V runs up to 15 % below the target at ss, and the
+# window must still hold two edges of each kind.
+LEVEL_PERIODS = 2.5
+# end code runs, read after END_START, when the ring has started at full swing from its .ic;
+# code 31 runs near 150 MHz at ss, and 16 ns hold 2.4 of its periods
+END_START = 2e-9
+END_STOP = {0: 6.5e-9, 31: 18e-9}
 SEEDS = 20
+# supply step of the pushing run, and its ramp
+SUPPLY_STEP = 0.01
+SUPPLY_RAMP = 100e-12
 
 
 def step_limit(corner):
@@ -25,10 +36,33 @@ def step_limit(corner):
 
 # Ring: band nearest each target and f(VCTRL) there
 
+def ring_run(corner, folder, code, vctrl_pwl, stop):
+    """One transient of the bias and ring at a band code, VCTRL forced; CKR read back."""
+    values = dict(loop.band_bits(code), VCTRL_PWL=vctrl_pwl, TSTOP=f"{stop:.5e}",
+                  TMAX=step_limit(corner), RING_IC=loop.ring_ic(loop.RING_PREFIX, corner["vdd"]))
+    _, cpu = loop.run_deck("model_ring.sp", values, folder, corner)
+    data = measure.read_wrdata(Path(folder) / "ring.txt", ["ckr"])
+    if data["time"][-1] < 0.999 * stop:
+        raise spice.SimError(f"ring run {folder} stopped at {data['time'][-1]:.3e} s")
+    return data, cpu
+
+
+def ckr_frequency(data, vdd, start, stop):
+    """f of CKR from both edges; a window of two periods or more holds one whole period of each."""
+    return series_frequency(data["time"], [data["ckr"]], vdd / 2, start, stop, periods=1)
+
+
+def end_job(job):
+    corner, folder, code, stop = job
+    data, cpu = ring_run(corner, folder, code, f"0 {VMID} {stop:.5g} {VMID}", stop)
+    return ckr_frequency(data, corner["vdd"], END_START, stop), cpu
+
+
 def end_codes(corner, folder, pool):
     """f at VMID of codes 0 and 31, for the 1/f interpolation of the band code."""
-    jobs = [(corner, Path(folder) / "band00", 0, 10e-9), (corner, Path(folder) / "band31", 31, 26e-9)]
-    (f0, cpu0), (f31, cpu31) = pool.map(loop.band_frequency, jobs)
+    jobs = [(corner, Path(folder) / "band00", 0, END_STOP[0]),
+            (corner, Path(folder) / "band31", 31, END_STOP[31])]
+    (f0, cpu0), (f31, cpu31) = pool.map(end_job, jobs)
     return f0, f31, cpu0 + cpu31
 
 
@@ -41,7 +75,7 @@ def guess_code(f0, f31, target):
 
 
 def hold_time(target):
-    return SETTLE + 3.2 / target
+    return SETTLE + LEVEL_PERIODS / target
 
 
 def levels_pwl(hold, levels=VCTRL_LEVELS):
@@ -55,11 +89,8 @@ def fit_job(job):
     """f at each VCTRL level of one band, one transient."""
     corner, folder, code, target = job
     hold = hold_time(target)
-    data, cpu = loop.ring_run(corner, folder, code, levels_pwl(hold), len(VCTRL_LEVELS) * hold,
-                              step_limit(corner))
-    if data["time"][-1] < 0.999 * len(VCTRL_LEVELS) * hold:
-        raise spice.SimError(f"ring run {folder} stopped at {data['time'][-1]:.3e} s")
-    freqs = [loop.window_frequency(data, corner["vdd"], k * hold + SETTLE, (k + 1) * hold)
+    data, cpu = ring_run(corner, folder, code, levels_pwl(hold), len(VCTRL_LEVELS) * hold)
+    freqs = [ckr_frequency(data, corner["vdd"], k * hold + SETTLE, (k + 1) * hold)
              for k in range(len(VCTRL_LEVELS))]
     return code, freqs, cpu
 
@@ -256,22 +287,62 @@ def kick_times(period, kicks, spacing):
     return times, times[-1] + 3 * period
 
 
+def supply_step_times(last_kick, period):
+    """Window before the supply step, the step, and the window after it settles."""
+    before = (last_kick + 1.25 * period, last_kick + 4.5 * period)
+    step = before[1]
+    after = (step + SUPPLY_RAMP + SETTLE, step + SUPPLY_RAMP + SETTLE + 3.2 * period)
+    return before, step, after
+
+
 def isf_run(corner, folder, code, vctrl, period, kicks, charge, spacing=2.25):
-    """One transient of the ring at code and VCTRL with `kicks` charge kicks on node R0."""
-    times, stop = kick_times(period, kicks, spacing)
+    """One transient of the ring at code and VCTRL with `kicks` charge kicks on node R0, then
+    the supply of the bias and the ring stepped down by SUPPLY_STEP."""
+    times, _ = kick_times(period, kicks, spacing)
+    before, step, after = supply_step_times(times[-1], period)
+    stop = after[1] + 0.1 * period
     values = dict(loop.band_bits(code), RING_PROBE=ring_probe_text(), VCTRL=f"{vctrl:.5f}",
-                  KICKS=kick_pwl(times, charge), TSTOP=f"{stop:.5e}", TMAX=step_limit(corner))
+                  KICKS=kick_pwl(times, charge), TSTOP=f"{stop:.5e}", TMAX=step_limit(corner),
+                  TSUPPLY=f"{step:.5e}", TSUPPLY_END=f"{step + SUPPLY_RAMP:.5e}",
+                  DVDD=f"{SUPPLY_STEP:g}")
     deck = spice.fill((BENCHES / "model_isf.sp").read_text(), values)
     _, cpu = spice.run(deck, folder, corner)
-    data = measure.read_wrdata(Path(folder) / "isf.txt", ["r0", "r8", "vbp", "vbn"])
+    data = measure.read_wrdata(Path(folder) / "isf.txt", ["r0", "r8"])
     if data["time"][-1] < 0.999 * stop:
         raise spice.SimError(f"ISF run stopped at {data['time'][-1]:.3e} s")
-    return data, np.array(times), cpu
+    return data, np.array(times), dict(before=before, after=after), cpu
+
+
+def series_frequency(t, signals, level, start, stop, periods=2):
+    """Mean frequency over a window from the rising and falling crossings of every signal,
+    each series taken from its own first to last edge, which must span `periods` at least."""
+    rates = []
+    for v in signals:
+        for edge in ("rise", "fall"):
+            edges = measure.crossings(t, v, level, edge)
+            edges = edges[(edges >= start) & (edges <= stop)]
+            if edges.size < periods + 1:
+                raise measure.MeasureError(f"fewer than {periods} periods of {edge} edges "
+                                           f"between {start:.3e} and {stop:.3e} s")
+            rates.append((edges.size - 1) / (edges[-1] - edges[0]))
+    return float(np.mean(rates))
+
+
+def supply_pushing(data, windows, vdd, step=None):
+    """Relative change of f per volt of supply, from the windows before and after a step
+    down of the supply by `step` volts. Positive when f rises with the supply."""
+    step = SUPPLY_STEP if step is None else step
+    if step <= 0:
+        raise measure.MeasureError("the supply step must be a positive drop")
+    signals = [data["r0"], data["r8"]]
+    before = series_frequency(data["time"], signals, vdd / 2, *windows["before"])
+    after = series_frequency(data["time"], signals, vdd / 2, *windows["after"])
+    return (before - after) / before / step
 
 
 def ring_noise_run(corner, folder, code, vctrl, points):
-    """Bias noise referred to VCTRL, then each bias point of the cycle with VBP and VBN held:
-    the short-circuit current noise of the stage driving R0."""
+    """Bias noise of both lines as one output referred to VCTRL, then each bias point of the
+    cycle with VBP and VBN held: the short-circuit current noise of the stage driving R0."""
     # ngspice reads "a -b" in a list as a difference, so the sub-millivolt overshoots below
     # ground are clipped to 0
     values = dict(loop.band_bits(code), RING_PROBE=ring_probe_text(), VCTRL=f"{vctrl:.5f}",
@@ -280,15 +351,38 @@ def ring_noise_run(corner, folder, code, vctrl, points):
     deck = spice.fill((BENCHES / "model_ringnoise.sp").read_text(), values)
     _, cpu = spice.run(deck, folder, corner)
     folder = Path(folder)
-    bias_n = read_columns(folder / "bias_vbn.txt", 2)
-    bias_p = read_columns(folder / "bias_vbp.txt", 2)
+    gains = read_bias_gains(folder / "bias_gains.txt")
+    bias = read_columns(folder / "bias.txt", 2)
     stage = read_columns(folder / "stage.txt", 2)
-    rows = bias_n.shape[0]
+    rows = bias.shape[0]
     if stage.shape[0] != rows * len(points):
         raise measure.MeasureError(f"{folder}: {stage.shape[0]} stage noise rows, "
                                    f"{rows * len(points)} expected")
-    return dict(f=bias_n[:, 0], bias_n=bias_n[:, 1], bias_p=bias_p[:, 1],
+    if np.any(bias[:, 1] <= 0):
+        raise measure.MeasureError(f"{folder}: bias noise not positive")
+    return dict(f=bias[:, 0], bias=bias[:, 1], gains=gains,
                 stage=stage[:, 1].reshape(len(points), rows)), cpu
+
+
+def read_bias_gains(path):
+    """Each line's gain on the stage current and its transfer from VCTRL, from the noise deck.
+
+    The deck writes (scale, value) pairs: PMOS current, its relative gain per volt of VBP,
+    NMOS current, its relative gain per volt of VBN, then VBP and VBN per volt of VCTRL.
+    A rise of VCTRL must raise both parts of the stage current, or the two lines would
+    cancel in the combined output."""
+    row = read_columns(path, 12)
+    if row.shape[0] != 1:
+        raise measure.MeasureError(f"{path}: {row.shape[0]} rows, one expected")
+    ip, kp, i_n, kn, hvbp, hvbn = row[0, 1::2]
+    gains = dict(kp=kp, kn=kn, part_p=0.5 * kp * hvbp, part_n=0.5 * kn * hvbn)
+    if not (kp < 0 < kn):
+        raise measure.MeasureError(f"{path}: stage current gains of the wrong sign "
+                                   f"(VBP {kp:.3g} /V, VBN {kn:.3g} /V)")
+    if not (gains["part_p"] > 0 and gains["part_n"] > 0):
+        raise measure.MeasureError(f"{path}: a line moves the stage current against VCTRL "
+                                   f"(PMOS {gains['part_p']:.3g} /V, NMOS {gains['part_n']:.3g} /V)")
+    return gains
 
 
 def filter_noise(corner, folder):

@@ -1,4 +1,4 @@
-ecpll ring impulse sensitivity: small charge kicks on ring node 0 in one transient
+ecpll ring impulse sensitivity: small charge kicks on ring node 0 in one transient, then a supply step
 .include header.spice
 .include cells.spice
 .include blocks/bias.sp
@@ -6,9 +6,12 @@ ecpll ring impulse sensitivity: small charge kicks on ring node 0 in one transie
 
 @RING_PROBE@
 
-vdd vdd 0 {vdd}
-vddr vddr 0 {vdd}
-xiref iref vdd 0 bench_iref
+* supply of the bias and the ring, stepped down after the kicks for the pushing; the bench's
+* IREF mirror stands in for the SoC's reference and keeps its own supply
+vdd vdd 0 pwl(0 {vdd} @TSUPPLY@ {vdd} @TSUPPLY_END@ {vdd-@DVDD@})
+vddr vddr 0 pwl(0 {vdd} @TSUPPLY@ {vdd} @TSUPPLY_END@ {vdd-@DVDD@})
+vref vref 0 {vdd}
+xiref iref vref 0 bench_iref
 
 * band bits through a driver's resistance
 vb0 bs0 0 @B0@
@@ -68,17 +71,17 @@ cckrb ckrb 0 {0.15f*wire*cspread}
 * charge kicks, each about 10 ps long
 ikick 0 r0 pwl(@KICKS@)
 
-* bias guesses: with the ring nodes held at the rails, gmin stepping alone found a wrong
-* operating point of the DAC's bias at tt (VBP at -1 V)
-.nodeset v(iring)=0.31 v(xring.xbias.xvi.net1)=0.31 v(xring.xbias.vbm)=0.39 v(vbp)=0.28
-+ v(xring.xbias.xdac.vbq)=0.29 v(vbn)=0.38
+* bias line guesses on the ring's ports: with the ring nodes held at the rails, gmin stepping
+* alone found a wrong operating point of the DAC's bias at tt (VBP at -1 V)
+.nodeset v(iring)=0.31 v(vbp)=0.28 v(vbn)=0.38
 * every ring node at alternate rails, one front between nodes 8 and 0
 .ic v(r0)=0 v(xring.r1)={vdd} v(xring.r2)=0 v(xring.r3)={vdd} v(xring.r4)=0
 + v(xring.r5)={vdd} v(xring.r6)=0 v(xring.r7)={vdd} v(r8)=0
 .options method=trap reltol=1e-4 rshunt=1e9 itl1=1000 itl2=1000
 .control
+save v(r0) v(r8)
 tran 1p @TSTOP@ 0 @TMAX@
-wrdata isf.txt v(r0) v(r8) v(vbp) v(vbn)
+wrdata isf.txt v(r0) v(r8)
 echo ECPLL_RUN_FINISHED
 .endc
 .end

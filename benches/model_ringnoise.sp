@@ -1,4 +1,4 @@
-ecpll ring noise: bias noise referred to VCTRL, and the stage current noise at points of the cycle
+ecpll ring noise: bias noise of both lines referred to VCTRL, and the stage current noise at points of the cycle
 .include header.spice
 .include cells.spice
 .include blocks/bias.sp
@@ -65,12 +65,36 @@ vin r8 0 dc 0 ac 1
 vout r0 0 {vdd}
 hsense sense 0 vout 1
 
+* Replicas of one stage, the PMOS path (input low) and the NMOS path (input high), drain at
+* VDD/2. They sit on copies of VBP and VBN, so they neither load the lines nor add noise,
+* and give each line's gain on the stage current.
+ecpbp rbp0 0 vbp 0 1
+vdbp rbp rbp0 dc 0 ac 0
+ecpbn rbn0 0 vbn 0 1
+vdbn rbn rbn0 dc 0 ac 0
+vrpin rpin 0 0
+vrnin rnin 0 {vdd}
+vrpout rpout 0 {vdd/2}
+vrnout rnout 0 {vdd/2}
+xrepp rpin rpout rbp rbn 0 0 0 0 0 vddr 0 ring_stage
+xrepn rnin rnout rbp rbn 0 0 0 0 0 vddr 0 ring_stage
+
+* Relative change of the stage current caused by both lines together, the mean of the PMOS
+* and NMOS parts, since a starved stage's rising and falling delays are about equal. The
+* gains are set from the replicas before the noise run.
+eprn probe_n 0 vbn 0 0
+eprp probe probe_n vbp 0 0
+
 * VBP and VBN held for the stage runs: 1 TOhm while free, 1 mOhm while held
 vhn hn 0 0.3
 rhn hn vbn 1e12
 vhp hp 0 0.3
 rhp hp vbp 1e12
 
+* Ring nodes guessed at alternate rails from the held R0. Without the guesses each operating
+* point failed gmin stepping and took source stepping, about five times the CPU.
+.nodeset v(xring.r1)=0 v(xring.r2)={vdd} v(xring.r3)=0 v(xring.r4)={vdd} v(xring.r5)=0
++ v(xring.r6)={vdd} v(xring.r7)=0
 .options rshunt=1e9 itl1=1000 itl2=1000
 .control
 set appendwrite
@@ -80,15 +104,42 @@ let vbp_op = v(vbp)
 set vbnop = "$&vbn_op"
 set vbpop = "$&vbp_op"
 echo "bias_op vbn = $vbnop vbp = $vbpop"
-noise v(vbn) vctrl dec 10 1k 1g
-setplot previous
-wrdata bias_vbn.txt inoise_spectrum
+let ip_op = vrpout#branch
+let in_op = vrnout#branch
 setplot const
-noise v(vbp) vctrl dec 10 1k 1g
-setplot previous
-wrdata bias_vbp.txt inoise_spectrum
+let ip = op1.ip_op
+let in = op1.in_op
+
+* each line's gain on the stage current (relative, per volt of the line), and each line's
+* transfer from VCTRL
+alter vin acmag = 0
+alter vctrl acmag = 0
+alter vdbp acmag = 1
+alter vdbn acmag = 1
+ac lin 1 1k 1k
+let kp = real(vrpout#branch) / const.ip
+let kn = real(vrnout#branch) / const.in
+setplot const
+alter vdbp acmag = 0
+alter vdbn acmag = 0
+alter vctrl acmag = 1
+ac lin 1 1k 1k
+let hvbp = real(v(vbp))
+let hvbn = real(v(vbn))
+wrdata bias_gains.txt const.ip ac1.kp const.in ac1.kn hvbp hvbn
 setplot const
 
+* the mean of the two relative parts as one output, its noise referred to VCTRL
+let gp = 0.5 * ac1.kp
+let gn = 0.5 * ac1.kn
+alter @eprp[gain] = $&gp
+alter @eprn[gain] = $&gn
+noise v(probe) vctrl dec 10 1k 1g
+setplot previous
+wrdata bias.txt inoise_spectrum
+setplot const
+
+alter vin acmag = 1
 alter vhn dc = $vbnop
 alter vhp dc = $vbpop
 alter rhn 1e-3

@@ -65,3 +65,22 @@ def test_isf_and_points_on_a_synthetic_ring():
     assert h * 1e-15 == pytest.approx(shifts, abs=0.3e-12)
     assert len(points) == model_bench.BIAS_POINTS
     assert np.all(np.diff(point_phases) > 0)
+
+
+def test_isf_leaves_out_the_edges_after_the_supply_step():
+    # the ring slows by 2 % at 26 ns; with the fit stopped there the kicks read as before
+    period, vdd, step_at = 2e-9, 0.7, 26e-9
+    times = np.array([8.1e-9, 12.6e-9, 17.1e-9])
+    shifts = np.array([1e-12, -2e-12, 3e-12])
+    t = np.arange(0, 36e-9, 2e-12)
+
+    def wave(delay):
+        shifted = t - delay - np.array([shifts[times < x].sum() for x in t])
+        shifted = np.where(t < step_at, shifted, step_at + (shifted - step_at) / 1.02)
+        return vdd / 2 * (1 + np.tanh(8 * np.sin(2 * np.pi * shifted / period)))
+
+    data = dict(time=t, r0=wave(0.0), r8=wave(period / 18))
+    _, h, _, _, _ = model_bench.isf_and_points(data, times, period, 1e-15, vdd, step_at)
+    assert h * 1e-15 == pytest.approx(shifts, abs=0.3e-12)
+    _, h, _, _, _ = model_bench.isf_and_points(data, times, period, 1e-15, vdd)
+    assert np.max(np.abs(h * 1e-15 - shifts)) > 0.3e-12

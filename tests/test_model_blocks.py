@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -117,3 +119,75 @@ def test_nearest_band_moves_to_the_nearer_code(monkeypatch, reverse):
                                       f_of(0), f_of(31.0 * 1.08))
     assert picked["a"]["code"] == 12 and picked["b"]["code"] == 20
     assert picked["a"]["step_pct"] > 0
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_bias_gains_of_a_tt_run():
+    gains = blocks.read_bias_gains(CASES / "model_bias_gains_tt.txt")
+    assert gains["kp"] == pytest.approx(-8.5928, rel=1e-4)
+    assert gains["kn"] == pytest.approx(11.4975, rel=1e-4)
+    # each line carries half of the stage current's tuning
+    assert gains["part_p"] == pytest.approx(0.5 * 8.5928 * 0.0650157, rel=1e-4)
+    assert gains["part_n"] == pytest.approx(0.5 * 11.4975 * 0.0491918, rel=1e-4)
+
+
+@pytest.mark.parametrize("name", ["against", "sign", "cut"])
+def test_bias_gains_garbled_fail(name):
+    with pytest.raises(measure.MeasureError):
+        blocks.read_bias_gains(CASES / f"model_bias_gains_{name}.txt")
+
+
+def test_bias_gains_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        blocks.read_bias_gains(tmp_path / "bias_gains.txt")
+    (tmp_path / "two.txt").write_text((CASES / "model_bias_gains_tt.txt").read_text() * 2)
+    with pytest.raises(measure.MeasureError):
+        blocks.read_bias_gains(tmp_path / "two.txt")
+
+
+def ring_wave(t, f_before, f_after, step, vdd=0.7, delay=0.0):
+    # phase runs at f_before up to the step and at f_after from it on
+    phase = np.where(t < step, f_before * t, f_before * step + f_after * (t - step))
+    return vdd / 2 * (1 + np.tanh(6 * np.sin(2 * np.pi * (phase - delay))))
+
+
+@pytest.mark.parametrize("f_after, want", [(497.5e6, 0.5), (501e6, -0.2)])
+def test_supply_pushing_of_a_known_step(f_after, want):
+    period = 2e-9
+    before, step, after = blocks.supply_step_times(20e-9, period)
+    assert before[0] < before[1] == step < after[0] < after[1]
+    t = np.arange(0, after[1] + 1e-9, 1e-12)
+    data = dict(time=t, r0=ring_wave(t, 500e6, f_after, step),
+                r8=ring_wave(t, 500e6, f_after, step, delay=1 / 18))
+    windows = dict(before=before, after=after)
+    assert blocks.supply_pushing(data, windows, 0.7) == pytest.approx(want, rel=0.01)
+    # the same change read for a 20 mV step is half the pushing
+    assert blocks.supply_pushing(data, windows, 0.7, 0.02) == pytest.approx(want / 2, rel=0.01)
+
+
+def test_supply_pushing_needs_edges():
+    t = np.arange(0, 40e-9, 1e-12)
+    flat = np.full_like(t, 0.1)
+    data = dict(time=t, r0=flat, r8=flat)
+    windows = dict(before=(20e-9, 29e-9), after=(31e-9, 39e-9))
+    with pytest.raises(measure.MeasureError):
+        blocks.supply_pushing(data, windows, 0.7)
+    with pytest.raises(measure.MeasureError):
+        blocks.supply_pushing(dict(time=t, r0=ring_wave(t, 5e8, 5e8, 30e-9),
+                                   r8=ring_wave(t, 5e8, 5e8, 30e-9)), windows, 0.7, 0.0)
+
+
+def test_ckr_frequency_from_both_edges():
+    # a 30 % duty clock at 400 MHz read over 2.5 periods, at either phase
+    t = np.arange(0, 20e-9, 1e-12)
+    for delay in (0.0, 0.4):
+        ckr = 0.7 * ((400e6 * t - delay) % 1 < 0.3)
+        data = dict(time=t, ckr=ckr.astype(float))
+        start = 5e-9
+        got = blocks.ckr_frequency(data, 0.7, start, start + 2.5 / 400e6)
+        assert got == pytest.approx(400e6, rel=2e-3)
+    # one period and a half holds a single edge of one kind
+    with pytest.raises(measure.MeasureError):
+        blocks.ckr_frequency(data, 0.7, 5e-9, 5e-9 + 1.5 / 400e6)
