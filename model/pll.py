@@ -223,3 +223,10 @@ def scaled(loop, gain_vs_nominal):
     """The same loop with Icp set for a given loop gain against nominal."""
     return Loop(loop.icp_a * gain_vs_nominal / loop.gain_vs_nominal, loop.kvco_hz_per_v,
                 loop.ratio, loop.rspread, loop.cspread, loop.fref_hz)
+
+
+if __name__ == "__main__":
+    nominal = Loop(ICP_NOMINAL_A, KVCO_NOMINAL_HZ_PER_V, RATIO_NOMINAL)
+    print(f"bandwidth_mhz = {bandwidth_hz(nominal) / 1e6:.3f}")
+    print(f"peaking_db = {peaking_db(nominal):.3f}")
+    print(f"phase_margin_deg = {phase_margin_deg(nominal):.1f}")
