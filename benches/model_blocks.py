@@ -15,7 +15,13 @@ VMID = 0.35
 VCTRL_LEVELS = (0.28, 0.35, 0.42)
 # VCTRL settles through 200 ohm and 1.3 pF and the ring bias follows within about 1 ns
 SETTLE = 1.5e-9
-RING_STEP = {"ff": "1p"}
+# Time step limits of the ring runs, as in the ring bench: 1.5 ps at ff, and 3 ps for bands
+# below SLOW_HZ at tt and ss. The detector deck keeps 1 ps at ff.
+RING_STEP = {"ff": "1.5p"}
+SLOW_HZ = 450e6
+PFD_STEP = {"ff": "1p"}
+# the detector run ends after the second cycle's reset pulse, which starts near 12 ns
+PFD_STOP = "13n"
 # Each VCTRL level of a fit run holds SETTLE, then LEVEL_PERIODS target periods read from both
 # edges of CKR. A neighbour band at 0.28 V runs up to 15 % below the target at ss, and the
 # window must still hold two edges of each kind.
@@ -30,16 +36,20 @@ SUPPLY_STEP = 0.01
 SUPPLY_RAMP = 100e-12
 
 
-def step_limit(corner):
-    return RING_STEP.get(corner["name"], "2p")
+def step_limit(corner, slow=False):
+    """Largest time step of a ring run at the corner, for a band below SLOW_HZ if slow."""
+    if corner["name"] in RING_STEP:
+        return RING_STEP[corner["name"]]
+    return "3p" if slow else "2p"
 
 
 # Ring: band nearest each target and f(VCTRL) there
 
-def ring_run(corner, folder, code, vctrl_pwl, stop):
+def ring_run(corner, folder, code, vctrl_pwl, stop, slow):
     """One transient of the bias and ring at a band code, VCTRL forced; CKR read back."""
     values = dict(loop.band_bits(code), VCTRL_PWL=vctrl_pwl, TSTOP=f"{stop:.5e}",
-                  TMAX=step_limit(corner), RING_IC=loop.ring_ic(loop.RING_PREFIX, corner["vdd"]))
+                  TMAX=step_limit(corner, slow),
+                  RING_IC=loop.ring_ic(loop.RING_PREFIX, corner["vdd"]))
     _, cpu = loop.run_deck("model_ring.sp", values, folder, corner)
     data = measure.read_wrdata(Path(folder) / "ring.txt", ["ckr"])
     if data["time"][-1] < 0.999 * stop:
@@ -54,7 +64,7 @@ def ckr_frequency(data, vdd, start, stop):
 
 def end_job(job):
     corner, folder, code, stop = job
-    data, cpu = ring_run(corner, folder, code, f"0 {VMID} {stop:.5g} {VMID}", stop)
+    data, cpu = ring_run(corner, folder, code, f"0 {VMID} {stop:.5g} {VMID}", stop, code == 31)
     return ckr_frequency(data, corner["vdd"], END_START, stop), cpu
 
 
@@ -89,7 +99,8 @@ def fit_job(job):
     """f at each VCTRL level of one band, one transient."""
     corner, folder, code, target = job
     hold = hold_time(target)
-    data, cpu = ring_run(corner, folder, code, levels_pwl(hold), len(VCTRL_LEVELS) * hold)
+    data, cpu = ring_run(corner, folder, code, levels_pwl(hold), len(VCTRL_LEVELS) * hold,
+                         target < SLOW_HZ)
     freqs = [ckr_frequency(data, corner["vdd"], k * hold + SETTLE, (k + 1) * hold)
              for k in range(len(VCTRL_LEVELS))]
     return code, freqs, cpu
@@ -230,7 +241,7 @@ def read_pump(folder):
 def reset_pulse(corner, folder):
     """UP and DN widths at zero offset, from the detector's own deck."""
     deck = spice.fill((BENCHES / "pfd_tb.sp").read_text(),
-                      dict(OFFSETS="0", STOP="22.2n", STEP=step_limit(corner)))
+                      dict(OFFSETS="0", STOP=PFD_STOP, STEP=PFD_STEP.get(corner["name"], "2p")))
     _, cpu = spice.run(deck, folder, corner)
     return read_reset_pulse(folder, corner["vdd"]), cpu
 
@@ -341,27 +352,45 @@ def supply_pushing(data, windows, vdd, step=None):
 
 
 def ring_noise_run(corner, folder, code, vctrl, points):
-    """Bias noise of both lines as one output referred to VCTRL, then each bias point of the
-    cycle with VBP and VBN held: the short-circuit current noise of the stage driving R0."""
+    """Bias noise of both lines as one output referred to VCTRL, from the ring at code and
+    VCTRL; then one stage with the bias lines held at that operating point, its input and
+    output held at each point of the cycle: the short-circuit current noise of a stage."""
+    folder = Path(folder)
+    values = dict(loop.band_bits(code), RING_PROBE=ring_probe_text(), VCTRL=f"{vctrl:.5f}")
+    _, cpu_bias = spice.run(spice.fill((BENCHES / "model_ringnoise.sp").read_text(), values),
+                            folder / "bias", corner)
+    gains = read_bias_gains(folder / "bias" / "bias_gains.txt")
+    bias = read_columns(folder / "bias" / "bias.txt", 2)
+    if np.any(bias[:, 1] <= 0):
+        raise measure.MeasureError(f"{folder}: bias noise not positive")
+    vbp, vbn = read_bias_op(folder / "bias" / "bias_op.txt", corner["vdd"])
+
     # ngspice reads "a -b" in a list as a difference, so the sub-millivolt overshoots below
     # ground are clipped to 0
-    values = dict(loop.band_bits(code), RING_PROBE=ring_probe_text(), VCTRL=f"{vctrl:.5f}",
+    values = dict(loop.band_bits(code), VBP=f"{vbp:.6f}", VBN=f"{vbn:.6f}",
                   VIN=" ".join(f"{max(v, 0.0):.5f}" for v, _ in points),
                   VOUT=" ".join(f"{max(v, 0.0):.5f}" for _, v in points))
-    deck = spice.fill((BENCHES / "model_ringnoise.sp").read_text(), values)
-    _, cpu = spice.run(deck, folder, corner)
-    folder = Path(folder)
-    gains = read_bias_gains(folder / "bias_gains.txt")
-    bias = read_columns(folder / "bias.txt", 2)
-    stage = read_columns(folder / "stage.txt", 2)
+    _, cpu_stage = spice.run(spice.fill((BENCHES / "model_stage.sp").read_text(), values),
+                             folder / "stage", corner)
+    stage = read_columns(folder / "stage" / "stage.txt", 2)
     rows = bias.shape[0]
     if stage.shape[0] != rows * len(points):
         raise measure.MeasureError(f"{folder}: {stage.shape[0]} stage noise rows, "
                                    f"{rows * len(points)} expected")
-    if np.any(bias[:, 1] <= 0):
-        raise measure.MeasureError(f"{folder}: bias noise not positive")
     return dict(f=bias[:, 0], bias=bias[:, 1], gains=gains,
-                stage=stage[:, 1].reshape(len(points), rows)), cpu
+                stage=stage[:, 1].reshape(len(points), rows)), cpu_bias + cpu_stage
+
+
+def read_bias_op(path, vdd):
+    """VBP and VBN at the operating point of the noise deck."""
+    row = read_columns(path, 4)
+    if row.shape[0] != 1:
+        raise measure.MeasureError(f"{path}: {row.shape[0]} rows, one expected")
+    vbp, vbn = row[0, 1], row[0, 3]
+    if not (0 < vbp < vdd and 0 < vbn < vdd):
+        raise measure.MeasureError(f"{path}: bias lines outside the supply (VBP {vbp:.3f} V, "
+                                   f"VBN {vbn:.3f} V)")
+    return float(vbp), float(vbn)
 
 
 def read_bias_gains(path):

@@ -1,4 +1,4 @@
-ecpll ring noise: bias noise of both lines referred to VCTRL, and the stage current noise at points of the cycle
+ecpll ring bias noise: both lines as one output, referred to VCTRL
 .include header.spice
 .include cells.spice
 .include blocks/bias.sp
@@ -60,10 +60,9 @@ xckin ckr ckrb vddr 0 divider_ckin
 cckr ckr 0 {0.5f*cspread}
 cckrb ckrb 0 {0.15f*wire*cspread}
 
-* stage 0 input (R8) and output (R0) held, the output current sensed
-vin r8 0 dc 0 ac 1
+* ring nodes 8 and 0 held, as in the stage noise deck
+vin r8 0 0
 vout r0 0 {vdd}
-hsense sense 0 vout 1
 
 * Replicas of one stage, the PMOS path (input low) and the NMOS path (input high), drain at
 * VDD/2. They sit on copies of VBP and VBN, so they neither load the lines nor add noise,
@@ -85,34 +84,22 @@ xrepn rnin rnout rbp rbn 0 0 0 0 0 vddr 0 ring_stage
 eprn probe_n 0 vbn 0 0
 eprp probe probe_n vbp 0 0
 
-* VBP and VBN held for the stage runs: 1 TOhm while free, 1 mOhm while held
-vhn hn 0 0.3
-rhn hn vbn 1e12
-vhp hp 0 0.3
-rhp hp vbp 1e12
-
 * Ring nodes guessed at alternate rails from the held R0. Without the guesses each operating
-* point failed gmin stepping and took source stepping, about five times the CPU.
+* point failed gmin stepping and took source stepping, five times the CPU.
 .nodeset v(xring.r1)=0 v(xring.r2)={vdd} v(xring.r3)=0 v(xring.r4)={vdd} v(xring.r5)=0
 + v(xring.r6)={vdd} v(xring.r7)=0
 .options rshunt=1e9 itl1=1000 itl2=1000
 .control
-set appendwrite
 op
-let vbn_op = v(vbn)
-let vbp_op = v(vbp)
-set vbnop = "$&vbn_op"
-set vbpop = "$&vbp_op"
-echo "bias_op vbn = $vbnop vbp = $vbpop"
 let ip_op = vrpout#branch
 let in_op = vrnout#branch
+wrdata bias_op.txt v(vbp) v(vbn)
 setplot const
 let ip = op1.ip_op
 let in = op1.in_op
 
 * each line's gain on the stage current (relative, per volt of the line), and each line's
 * transfer from VCTRL
-alter vin acmag = 0
 alter vctrl acmag = 0
 alter vdbp acmag = 1
 alter vdbn acmag = 1
@@ -137,27 +124,6 @@ alter @eprn[gain] = $&gn
 noise v(probe) vctrl dec 10 1k 1g
 setplot previous
 wrdata bias.txt inoise_spectrum
-setplot const
-
-alter vin acmag = 1
-alter vhn dc = $vbnop
-alter vhp dc = $vbpop
-alter rhn 1e-3
-alter rhp 1e-3
-compose vins values @VIN@
-compose vouts values @VOUT@
-let k = 0
-while k < length(vins)
-  let x = vins[k]
-  let y = vouts[k]
-  alter vin dc = $&x
-  alter vout dc = $&y
-  noise v(sense) vin dec 10 1k 1g
-  setplot previous
-  wrdata stage.txt onoise_spectrum
-  setplot const
-  let k = k + 1
-end
 echo ECPLL_RUN_FINISHED
 .endc
 .end

@@ -35,11 +35,12 @@ def kick_shifts(edge_series, kick_times, period, exclude=1.0, drift_terms=2):
     kicks = _finite("kick times", kick_times)
     if period <= 0:
         raise NoiseError("period must be positive")
+    edge_series = [_finite("edges", edges) for edges in edge_series]
+    counts = [np.round((edges - edges[0]) / period) for edges in edge_series]
+    # one scale for every series, so that they share one period and drift
+    scale = max(max(count[-1] for count in counts), 1.0)
     rows, times = [], []
-    for s, edges in enumerate(edge_series):
-        edges = _finite("edges", edges)
-        count = np.round((edges - edges[0]) / period)
-        scale = max(count[-1], 1.0)
+    for s, (edges, count) in enumerate(zip(edge_series, counts)):
         for t, n in zip(edges, count):
             if np.any((t > kicks) & (t < kicks + exclude * period)):
                 continue

@@ -191,3 +191,9 @@ def test_ckr_frequency_from_both_edges():
     # one period and a half holds a single edge of one kind
     with pytest.raises(measure.MeasureError):
         blocks.ckr_frequency(data, 0.7, 5e-9, 5e-9 + 1.5 / 400e6)
+
+
+def test_step_limit_by_corner_and_band():
+    assert blocks.step_limit(dict(name="tt")) == "2p"
+    assert blocks.step_limit(dict(name="ss"), slow=True) == "3p"
+    assert blocks.step_limit(dict(name="ff"), slow=True) == blocks.step_limit(dict(name="ff")) == "1.5p"

@@ -197,3 +197,17 @@ def test_supply_noise_through_the_pushing():
     # and the loop removes it well inside the band
     assert noise.supply_psd(np.array([1e4]), 0.5, 1e-9, loop)[0] < 1e-3 * (
         (0.5e-9) ** 2 / (2 * np.pi * 1e4) ** 2)
+
+
+def test_kick_shifts_from_series_of_unequal_length():
+    # the series end on different edges, so their cycle counts differ by one
+    period = 1.99e-9
+    kicks = 10.1e-9 + np.arange(4) * 2.0625 * 2e-9
+    shifts = np.array([0.5e-12, -7e-12, 6e-12, 1e-12])
+    series = []
+    for offset, cycles in ((0.0, 40), (1e-9, 39), (0.3e-9, 39), (1.3e-9, 40)):
+        edges = 1e-9 + offset + np.arange(cycles) * period
+        series.append(edges + np.array([shifts[kicks < t].sum() for t in edges]))
+    got, residual = noise.kick_shifts(series, kicks, 2e-9)
+    assert got == pytest.approx(shifts, abs=1e-15)
+    assert residual < 1e-15
