@@ -89,18 +89,18 @@ CwD8 D8 VSS {0.15f*wire*cspread}
 * bias lines of the nine stages
 .subckt ring_bias VCTRL IRING PRESET PRESETB CTR0 CTR1 CTR2 CTR3 CTR4 CTR5 CTR6 CTR7 VBP VBN VDD VSS
 * The DAC copies the master VBM, so CTR scales the fine part with the rest and Kvco/f holds.
-Xvi VCTRL IRING VBM VDD VSS ring_vi $ master VBM, all parts of the bias current
+Xvi VCTRL IRING PRESET PRESETB VBM VDD VSS ring_vi $ master VBM, all parts of the bias current
 Xdec CTR6 CTR7 TH1 TH3 VDD VSS ring_ctrdec $ upper two bits to three thermometer units
-Xf0 CTR0 G0 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf1 CTR1 G1 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf2 CTR2 G2 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf3 CTR3 G3 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf4 CTR4 G4 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf5 CTR5 G5 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf6 TH1 G6 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf7 CTR7 G7 VSS ring_ctrlpf $ one low-pass a DAC line
-Xf8 TH3 G8 VSS ring_ctrlpf $ one low-pass a DAC line
-Xdac VBM G0 G1 G2 G3 G4 G5 G6 G7 G8 VBP VBN VDD VSS ring_ctrdac $ 392 + CTR LSB, 520 at mid-scale
+Xf0 CTR0 G0 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
+Xf1 CTR1 G1 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
+Xf2 CTR2 G2 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
+Xf3 CTR3 G3 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
+Xf4 CTR4 G4 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
+Xf5 CTR5 G5 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
+Xf6 TH1 G6 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
+Xf7 CTR7 G7 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
+Xf8 TH3 G8 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
+Xdac VBM G0 G1 G2 G3 G4 G5 G6 G7 G8 VBP VBN VDD VSS ring_ctrdac $ 320 + CTR LSB, 448 at mid-scale
 
 * wire loads
 CwVBM VBM VSS {0.15f*wire*cspread}

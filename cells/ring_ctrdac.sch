@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {CTR DAC: two identical leg sets copy the master VBM into the VBP and VBQ diodes, so the whole bias current, fine part included, scales with CTR} -300 -560 0 0 0.35 0.35 {}
-T {Fixed leg 320 LSB, CTR0 to CTR5 binary, three 64-LSB units thermometer-coded from CTR6 and CTR7. Mid-scale gives 448 LSB. RU1 and RU2 add a part that CTR does not scale.} -300 -520 0 0 0.2 0.2 {}
+T {Every device carries four times the current of the first DAC, for the bias noise. Fixed leg 320 LSB, CTR0 to CTR5 binary, three 64-LSB units thermometer-coded from CTR6 and CTR7. Mid-scale gives 448 LSB. RU1 and RU2 add a part that CTR does not scale.} -300 -520 0 0 0.2 0.2 {}
 T {The switch gates come through 6.6 us low-passes, so a CTR step reaches the ring as a slow ramp.} -300 -490 0 0 0.2 0.2 {}
 N -300 -300 1620 -300 {lab=VDD}
 N 1620 -300 1820 -300 {lab=VDD}
@@ -112,71 +112,71 @@ C {opin.sym} 2100 -100 0 0 {name=p11 lab=VBP}
 C {opin.sym} 2100 40 0 0 {name=p12 lab=VBN}
 C {iopin.sym} -300 -300 2 0 {name=p13 lab=VDD}
 C {iopin.sym} -300 300 2 0 {name=p14 lab=VSS}
-C {asap7/nfet.sym} 0 100 0 0 {name=N1 model=nmos_lvt l=40n nfin=1 nf=1 m=320}
+C {asap7/nfet.sym} 0 100 0 0 {name=N1 model=nmos_lvt l=40n nfin=1 nf=1 m=1280}
 C {lab_pin.sym} -20 100 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 100 2 0 {name=l2 lab=VSS}
 T {always on, matches the CTR switches} -40 30 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 200 0 0 {name=N2 model=nmos_lvt l=1u nfin=1 nf=1 m=320}
+C {asap7/nfet.sym} 0 200 0 0 {name=N2 model=nmos_lvt l=1u nfin=1 nf=1 m=1280}
 C {lab_pin.sym} 20 200 2 0 {name=l3 lab=VSS}
 T {fixed leg, 320 LSB: with RU1 it keeps steps under 0.25 % at CTR 0} -40 330 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 150 100 0 0 {name=N3 model=nmos_lvt l=40n nfin=1 nf=1 m=1}
+C {asap7/nfet.sym} 150 100 0 0 {name=N3 model=nmos_lvt l=40n nfin=1 nf=1 m=4}
 C {lab_pin.sym} 130 100 0 0 {name=l4 lab=G0}
 C {lab_pin.sym} 170 100 2 0 {name=l5 lab=VSS}
-C {asap7/nfet.sym} 150 200 0 0 {name=N4 model=nmos_lvt l=1u nfin=1 nf=1 m=1}
+C {asap7/nfet.sym} 150 200 0 0 {name=N4 model=nmos_lvt l=1u nfin=1 nf=1 m=4}
 C {lab_pin.sym} 170 200 2 0 {name=l6 lab=VSS}
-T {LSB: one fin, 1u for low gm/I} 110 350 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 300 100 0 0 {name=N5 model=nmos_lvt l=40n nfin=1 nf=1 m=2}
+T {LSB: four fins (one at the first current), 1u for low gm/I} 110 350 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 300 100 0 0 {name=N5 model=nmos_lvt l=40n nfin=1 nf=1 m=8}
 C {lab_pin.sym} 280 100 0 0 {name=l7 lab=G1}
 C {lab_pin.sym} 320 100 2 0 {name=l8 lab=VSS}
-C {asap7/nfet.sym} 300 200 0 0 {name=N6 model=nmos_lvt l=1u nfin=1 nf=1 m=2}
+C {asap7/nfet.sym} 300 200 0 0 {name=N6 model=nmos_lvt l=1u nfin=1 nf=1 m=8}
 C {lab_pin.sym} 320 200 2 0 {name=l9 lab=VSS}
-C {asap7/nfet.sym} 450 100 0 0 {name=N7 model=nmos_lvt l=40n nfin=1 nf=1 m=4}
+C {asap7/nfet.sym} 450 100 0 0 {name=N7 model=nmos_lvt l=40n nfin=1 nf=1 m=16}
 C {lab_pin.sym} 430 100 0 0 {name=l10 lab=G2}
 C {lab_pin.sym} 470 100 2 0 {name=l11 lab=VSS}
-C {asap7/nfet.sym} 450 200 0 0 {name=N8 model=nmos_lvt l=1u nfin=1 nf=1 m=4}
+C {asap7/nfet.sym} 450 200 0 0 {name=N8 model=nmos_lvt l=1u nfin=1 nf=1 m=16}
 C {lab_pin.sym} 470 200 2 0 {name=l12 lab=VSS}
-C {asap7/nfet.sym} 600 100 0 0 {name=N9 model=nmos_lvt l=40n nfin=1 nf=1 m=8}
+C {asap7/nfet.sym} 600 100 0 0 {name=N9 model=nmos_lvt l=40n nfin=1 nf=1 m=32}
 C {lab_pin.sym} 580 100 0 0 {name=l13 lab=G3}
 C {lab_pin.sym} 620 100 2 0 {name=l14 lab=VSS}
-C {asap7/nfet.sym} 600 200 0 0 {name=N10 model=nmos_lvt l=1u nfin=1 nf=1 m=8}
+C {asap7/nfet.sym} 600 200 0 0 {name=N10 model=nmos_lvt l=1u nfin=1 nf=1 m=32}
 C {lab_pin.sym} 620 200 2 0 {name=l15 lab=VSS}
-C {asap7/nfet.sym} 750 100 0 0 {name=N11 model=nmos_lvt l=40n nfin=1 nf=1 m=16}
+C {asap7/nfet.sym} 750 100 0 0 {name=N11 model=nmos_lvt l=40n nfin=1 nf=1 m=64}
 C {lab_pin.sym} 730 100 0 0 {name=l16 lab=G4}
 C {lab_pin.sym} 770 100 2 0 {name=l17 lab=VSS}
-C {asap7/nfet.sym} 750 200 0 0 {name=N12 model=nmos_lvt l=1u nfin=1 nf=1 m=16}
+C {asap7/nfet.sym} 750 200 0 0 {name=N12 model=nmos_lvt l=1u nfin=1 nf=1 m=64}
 C {lab_pin.sym} 770 200 2 0 {name=l18 lab=VSS}
-C {asap7/nfet.sym} 900 100 0 0 {name=N13 model=nmos_lvt l=40n nfin=1 nf=1 m=32}
+C {asap7/nfet.sym} 900 100 0 0 {name=N13 model=nmos_lvt l=40n nfin=1 nf=1 m=128}
 C {lab_pin.sym} 880 100 0 0 {name=l19 lab=G5}
 C {lab_pin.sym} 920 100 2 0 {name=l20 lab=VSS}
-C {asap7/nfet.sym} 900 200 0 0 {name=N14 model=nmos_lvt l=1u nfin=1 nf=1 m=32}
+C {asap7/nfet.sym} 900 200 0 0 {name=N14 model=nmos_lvt l=1u nfin=1 nf=1 m=128}
 C {lab_pin.sym} 920 200 2 0 {name=l21 lab=VSS}
 T {binary legs 1 to 32 LSB, each switch as wide as its leg} 560 350 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1050 100 0 0 {name=N15 model=nmos_lvt l=40n nfin=1 nf=1 m=64}
+C {asap7/nfet.sym} 1050 100 0 0 {name=N15 model=nmos_lvt l=40n nfin=1 nf=1 m=256}
 C {lab_pin.sym} 1030 100 0 0 {name=l22 lab=G6}
 C {lab_pin.sym} 1070 100 2 0 {name=l23 lab=VSS}
-C {asap7/nfet.sym} 1050 200 0 0 {name=N16 model=nmos_lvt l=1u nfin=1 nf=1 m=64}
+C {asap7/nfet.sym} 1050 200 0 0 {name=N16 model=nmos_lvt l=1u nfin=1 nf=1 m=256}
 C {lab_pin.sym} 1070 200 2 0 {name=l24 lab=VSS}
-C {asap7/nfet.sym} 1200 100 0 0 {name=N17 model=nmos_lvt l=40n nfin=1 nf=1 m=64}
+C {asap7/nfet.sym} 1200 100 0 0 {name=N17 model=nmos_lvt l=40n nfin=1 nf=1 m=256}
 C {lab_pin.sym} 1180 100 0 0 {name=l25 lab=G7}
 C {lab_pin.sym} 1220 100 2 0 {name=l26 lab=VSS}
-C {asap7/nfet.sym} 1200 200 0 0 {name=N18 model=nmos_lvt l=1u nfin=1 nf=1 m=64}
+C {asap7/nfet.sym} 1200 200 0 0 {name=N18 model=nmos_lvt l=1u nfin=1 nf=1 m=256}
 C {lab_pin.sym} 1220 200 2 0 {name=l27 lab=VSS}
-C {asap7/nfet.sym} 1350 100 0 0 {name=N19 model=nmos_lvt l=40n nfin=1 nf=1 m=64}
+C {asap7/nfet.sym} 1350 100 0 0 {name=N19 model=nmos_lvt l=40n nfin=1 nf=1 m=256}
 C {lab_pin.sym} 1330 100 0 0 {name=l28 lab=G8}
 C {lab_pin.sym} 1370 100 2 0 {name=l29 lab=VSS}
-C {asap7/nfet.sym} 1350 200 0 0 {name=N20 model=nmos_lvt l=1u nfin=1 nf=1 m=64}
+C {asap7/nfet.sym} 1350 200 0 0 {name=N20 model=nmos_lvt l=1u nfin=1 nf=1 m=256}
 C {lab_pin.sym} 1370 200 2 0 {name=l30 lab=VSS}
 T {thermometer units, 64 LSB each} 1040 350 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1600 -200 2 1 {name=N21 model=pmos_lvt l=40n nfin=4 nf=1 m=8}
+C {asap7/pfet.sym} 1600 -200 2 1 {name=N21 model=pmos_lvt l=40n nfin=4 nf=1 m=32}
 C {lab_pin.sym} 1620 -200 2 0 {name=l31 lab=VDD}
-T {32 fins: 1:24 reference of the starve PMOS, twice the current for less noise} 1440 -270 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1800 -200 2 1 {name=N22 model=pmos_lvt l=500n nfin=4 nf=1 m=96}
+T {128 fins: 1:6 reference of the starve PMOS, eight times the first current for less noise} 1440 -270 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1800 -200 2 1 {name=N22 model=pmos_lvt l=500n nfin=4 nf=1 m=384}
 C {lab_pin.sym} 1820 -200 2 0 {name=l32 lab=VDD}
 C {lab_pin.sym} 1700 -200 0 0 {name=l34 lab=VBQ}
 T {copies VBQ 1:1, l = 500n because its VSD is only VDD - VBN at ss} 1850 -250 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1800 100 0 0 {name=N23 model=nmos_lvt l=40n nfin=4 nf=1 m=8}
+C {asap7/nfet.sym} 1800 100 0 0 {name=N23 model=nmos_lvt l=40n nfin=4 nf=1 m=32}
 C {lab_pin.sym} 1820 100 2 0 {name=l33 lab=VSS}
-T {32 fins: 1:24 reference of the starve NMOS} 1850 140 0 0 0.15 0.15 {}
+T {128 fins: 1:6 reference of the starve NMOS} 1850 140 0 0 0.15 0.15 {}
 T {VBN legs: the same weights and switch gates on VBM, summed into the VBQ diode, so VBN scales with CTR without a short-channel copy of VBP} -300 440 0 0 0.2 0.2 {}
 N 20 500 170 500 {lab=VBQ}
 N 170 500 320 500 {lab=VBQ}
@@ -256,71 +256,71 @@ N 1580 420 1560 420 {lab=VBQ}
 N 1560 420 1560 500 {lab=VBQ}
 C {lab_pin.sym} -100 760 0 0 {name=l35 lab=VBM}
 C {lab_pin.sym} 1440 800 2 0 {name=l36 lab=VSS}
-C {asap7/nfet.sym} 0 600 0 0 {name=N24 model=nmos_lvt l=40n nfin=1 nf=1 m=320}
+C {asap7/nfet.sym} 0 600 0 0 {name=N24 model=nmos_lvt l=40n nfin=1 nf=1 m=1280}
 C {lab_pin.sym} -20 600 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 20 600 2 0 {name=l38 lab=VSS}
-C {asap7/nfet.sym} 0 700 0 0 {name=N25 model=nmos_lvt l=1u nfin=1 nf=1 m=320}
+C {asap7/nfet.sym} 0 700 0 0 {name=N25 model=nmos_lvt l=1u nfin=1 nf=1 m=1280}
 C {lab_pin.sym} 20 700 2 0 {name=l39 lab=VSS}
 T {fixed leg, as in the VBP legs} -40 830 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 150 600 0 0 {name=N26 model=nmos_lvt l=40n nfin=1 nf=1 m=1}
+C {asap7/nfet.sym} 150 600 0 0 {name=N26 model=nmos_lvt l=40n nfin=1 nf=1 m=4}
 C {lab_pin.sym} 130 600 0 0 {name=l40 lab=G0}
 C {lab_pin.sym} 170 600 2 0 {name=l41 lab=VSS}
-C {asap7/nfet.sym} 150 700 0 0 {name=N27 model=nmos_lvt l=1u nfin=1 nf=1 m=1}
+C {asap7/nfet.sym} 150 700 0 0 {name=N27 model=nmos_lvt l=1u nfin=1 nf=1 m=4}
 C {lab_pin.sym} 170 700 2 0 {name=l42 lab=VSS}
-C {asap7/nfet.sym} 300 600 0 0 {name=N28 model=nmos_lvt l=40n nfin=1 nf=1 m=2}
+C {asap7/nfet.sym} 300 600 0 0 {name=N28 model=nmos_lvt l=40n nfin=1 nf=1 m=8}
 C {lab_pin.sym} 280 600 0 0 {name=l43 lab=G1}
 C {lab_pin.sym} 320 600 2 0 {name=l44 lab=VSS}
-C {asap7/nfet.sym} 300 700 0 0 {name=N29 model=nmos_lvt l=1u nfin=1 nf=1 m=2}
+C {asap7/nfet.sym} 300 700 0 0 {name=N29 model=nmos_lvt l=1u nfin=1 nf=1 m=8}
 C {lab_pin.sym} 320 700 2 0 {name=l45 lab=VSS}
-C {asap7/nfet.sym} 450 600 0 0 {name=N30 model=nmos_lvt l=40n nfin=1 nf=1 m=4}
+C {asap7/nfet.sym} 450 600 0 0 {name=N30 model=nmos_lvt l=40n nfin=1 nf=1 m=16}
 C {lab_pin.sym} 430 600 0 0 {name=l46 lab=G2}
 C {lab_pin.sym} 470 600 2 0 {name=l47 lab=VSS}
-C {asap7/nfet.sym} 450 700 0 0 {name=N31 model=nmos_lvt l=1u nfin=1 nf=1 m=4}
+C {asap7/nfet.sym} 450 700 0 0 {name=N31 model=nmos_lvt l=1u nfin=1 nf=1 m=16}
 C {lab_pin.sym} 470 700 2 0 {name=l48 lab=VSS}
-C {asap7/nfet.sym} 600 600 0 0 {name=N32 model=nmos_lvt l=40n nfin=1 nf=1 m=8}
+C {asap7/nfet.sym} 600 600 0 0 {name=N32 model=nmos_lvt l=40n nfin=1 nf=1 m=32}
 C {lab_pin.sym} 580 600 0 0 {name=l49 lab=G3}
 C {lab_pin.sym} 620 600 2 0 {name=l50 lab=VSS}
-C {asap7/nfet.sym} 600 700 0 0 {name=N33 model=nmos_lvt l=1u nfin=1 nf=1 m=8}
+C {asap7/nfet.sym} 600 700 0 0 {name=N33 model=nmos_lvt l=1u nfin=1 nf=1 m=32}
 C {lab_pin.sym} 620 700 2 0 {name=l51 lab=VSS}
-C {asap7/nfet.sym} 750 600 0 0 {name=N34 model=nmos_lvt l=40n nfin=1 nf=1 m=16}
+C {asap7/nfet.sym} 750 600 0 0 {name=N34 model=nmos_lvt l=40n nfin=1 nf=1 m=64}
 C {lab_pin.sym} 730 600 0 0 {name=l52 lab=G4}
 C {lab_pin.sym} 770 600 2 0 {name=l53 lab=VSS}
-C {asap7/nfet.sym} 750 700 0 0 {name=N35 model=nmos_lvt l=1u nfin=1 nf=1 m=16}
+C {asap7/nfet.sym} 750 700 0 0 {name=N35 model=nmos_lvt l=1u nfin=1 nf=1 m=64}
 C {lab_pin.sym} 770 700 2 0 {name=l54 lab=VSS}
-C {asap7/nfet.sym} 900 600 0 0 {name=N36 model=nmos_lvt l=40n nfin=1 nf=1 m=32}
+C {asap7/nfet.sym} 900 600 0 0 {name=N36 model=nmos_lvt l=40n nfin=1 nf=1 m=128}
 C {lab_pin.sym} 880 600 0 0 {name=l55 lab=G5}
 C {lab_pin.sym} 920 600 2 0 {name=l56 lab=VSS}
-C {asap7/nfet.sym} 900 700 0 0 {name=N37 model=nmos_lvt l=1u nfin=1 nf=1 m=32}
+C {asap7/nfet.sym} 900 700 0 0 {name=N37 model=nmos_lvt l=1u nfin=1 nf=1 m=128}
 C {lab_pin.sym} 920 700 2 0 {name=l57 lab=VSS}
 T {binary legs, same as above} 560 850 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1050 600 0 0 {name=N38 model=nmos_lvt l=40n nfin=1 nf=1 m=64}
+C {asap7/nfet.sym} 1050 600 0 0 {name=N38 model=nmos_lvt l=40n nfin=1 nf=1 m=256}
 C {lab_pin.sym} 1030 600 0 0 {name=l58 lab=G6}
 C {lab_pin.sym} 1070 600 2 0 {name=l59 lab=VSS}
-C {asap7/nfet.sym} 1050 700 0 0 {name=N39 model=nmos_lvt l=1u nfin=1 nf=1 m=64}
+C {asap7/nfet.sym} 1050 700 0 0 {name=N39 model=nmos_lvt l=1u nfin=1 nf=1 m=256}
 C {lab_pin.sym} 1070 700 2 0 {name=l60 lab=VSS}
-C {asap7/nfet.sym} 1200 600 0 0 {name=N40 model=nmos_lvt l=40n nfin=1 nf=1 m=64}
+C {asap7/nfet.sym} 1200 600 0 0 {name=N40 model=nmos_lvt l=40n nfin=1 nf=1 m=256}
 C {lab_pin.sym} 1180 600 0 0 {name=l61 lab=G7}
 C {lab_pin.sym} 1220 600 2 0 {name=l62 lab=VSS}
-C {asap7/nfet.sym} 1200 700 0 0 {name=N41 model=nmos_lvt l=1u nfin=1 nf=1 m=64}
+C {asap7/nfet.sym} 1200 700 0 0 {name=N41 model=nmos_lvt l=1u nfin=1 nf=1 m=256}
 C {lab_pin.sym} 1220 700 2 0 {name=l63 lab=VSS}
-C {asap7/nfet.sym} 1350 600 0 0 {name=N42 model=nmos_lvt l=40n nfin=1 nf=1 m=64}
+C {asap7/nfet.sym} 1350 600 0 0 {name=N42 model=nmos_lvt l=40n nfin=1 nf=1 m=256}
 C {lab_pin.sym} 1330 600 0 0 {name=l64 lab=G8}
 C {lab_pin.sym} 1370 600 2 0 {name=l65 lab=VSS}
-C {asap7/nfet.sym} 1350 700 0 0 {name=N43 model=nmos_lvt l=1u nfin=1 nf=1 m=64}
+C {asap7/nfet.sym} 1350 700 0 0 {name=N43 model=nmos_lvt l=1u nfin=1 nf=1 m=256}
 C {lab_pin.sym} 1370 700 2 0 {name=l66 lab=VSS}
 T {thermometer units, same as above} 1040 850 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1600 420 2 1 {name=N44 model=pmos_lvt l=500n nfin=4 nf=1 m=96}
+C {asap7/pfet.sym} 1600 420 2 1 {name=N44 model=pmos_lvt l=500n nfin=4 nf=1 m=384}
 C {lab_pin.sym} 1620 420 2 0 {name=l67 lab=VDD}
 C {lab_pin.sym} 1620 360 2 0 {name=l68 lab=VDD}
-T {VBQ diode, 384 fins at l = 500n: low VSG leaves N22 in saturation at ss, short enough to keep the VBQ pole above the VBM pole} 1660 460 0 0 0.15 0.15 {}
+T {VBQ diode, 1536 fins at l = 500n: low VSG leaves N22 in saturation at ss, short enough to keep the VBQ pole above the VBM pole} 1660 460 0 0 0.15 0.15 {}
 N 1620 500 1700 500 {lab=VBQ}
 C {lab_pin.sym} 1700 500 2 0 {name=l69 lab=VBQ}
 N 1620 0 1700 0 {lab=VBP}
 N 1700 0 1700 120 {lab=VBP}
 N 1700 180 1700 300 {lab=VSS}
-C {res.sym} 1700 150 0 0 {name=RU1 value=\{8k*rspread\} m=1}
+C {res.sym} 1700 150 0 0 {name=RU1 value=\{2k*rspread\} m=1}
 T {unscaled part, about 90 LSB: the fine part's share grows with CTR, against the ring's weaker response at high current (ss)} 1730 120 0 0 0.15 0.15 {}
 N 1700 500 1700 620 {lab=VBQ}
 N 1700 680 1700 800 {lab=VSS}
-C {res.sym} 1700 650 0 0 {name=RU2 value=\{8k*rspread\} m=1}
+C {res.sym} 1700 650 0 0 {name=RU2 value=\{2k*rspread\} m=1}
 T {the same unscaled part for VBN} 1730 640 0 0 0.15 0.15 {}

@@ -18,7 +18,9 @@ N 140 130 140 300 {lab=VSS}
 N 300 130 300 300 {lab=VSS}
 N -300 -200 -20 -200 {lab=CTR6}
 N -300 -100 -20 -100 {lab=CTR7}
-N 20 -170 20 -130 {lab=X1}
+N 20 -170 20 -150 {lab=X1}
+N 20 -150 20 -130 {lab=X1}
+N 20 -150 60 -150 {lab=X1}
 N 20 -70 20 0 {lab=NR}
 N 20 0 20 70 {lab=NR}
 N 20 0 140 0 {lab=NR}
@@ -54,7 +56,9 @@ N 240 700 240 800 {lab=ND}
 N 240 800 240 900 {lab=ND}
 N 240 700 260 700 {lab=ND}
 N 240 900 260 900 {lab=ND}
-N 20 930 20 970 {lab=Y1}
+N 20 930 20 950 {lab=Y1}
+N 20 950 20 970 {lab=Y1}
+N 20 950 60 950 {lab=Y1}
 N 300 730 300 800 {lab=TH3}
 N 300 800 300 870 {lab=TH3}
 N 300 800 460 800 {lab=TH3}
@@ -108,3 +112,8 @@ C {asap7/nfet.sym} 280 900 0 0 {name=N12 model=nmos_lvt l=20n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 300 900 2 0 {name=l26 lab=VSS}
 C {capa.sym} 460 860 0 0 {name=C4 value=\{0.15f*wire*cspread\} m=1}
 C {lab_pin.sym} 460 890 0 0 {name=l28 lab=VSS}
+C {capa.sym} 60 -120 0 0 {name=C5 value=\{0.15f*wire*cspread\} m=1}
+C {lab_pin.sym} 60 -90 0 0 {name=l29 lab=VSS}
+T {wire load of the stack node} 80 -170 0 0 0.15 0.15 {}
+C {capa.sym} 60 980 0 0 {name=C6 value=\{0.15f*wire*cspread\} m=1}
+C {lab_pin.sym} 60 1010 0 0 {name=l30 lab=VSS}

@@ -14,21 +14,40 @@ The ring is nine identical current-starved inverters (`ring_stage`) in a loop, w
 
 ## Bias and V-to-I
 
-Every part of the starving current is first summed in one master diode, VBM (`ring_vi`, N9). The CTR DAC then copies VBM into the VBP diode with a gain of 320 + CTR over 272, and a second, identical set of DAC legs copies it into the VBQ diode, whose long-channel PMOS copy (N22) feeds the VBN diode 1:1. An 8 kohm resistor from each of the two diodes to VSS (RU1, RU2) adds a part that CTR does not scale. Each diode carries twice the current of the earlier ring and is 32 fins, so each starve device (768 fins) mirrors it by 24. The DAC multiplies the whole master current, so the fixed part, the supply part and the fine part scale with CTR together. The unscaled part makes the fine part's share of the total grow a little with CTR, which holds Kvco/f against the ring's weaker response to a larger current (see the centring DAC below).
+Every part of the starving current is first summed in one master diode, VBM (`ring_vi`, N9). The CTR DAC then copies VBM into the VBP diode with a gain of 320 + CTR over 272, and a second, identical set of DAC legs copies it into the VBQ diode, whose long-channel PMOS copy (N22) feeds the VBN diode 1:1. A 2 kohm resistor from each of the two diodes to VSS (RU1, RU2) adds a part that CTR does not scale. Each diode carries eight times the current of the earlier ring and is 128 fins, so each starve device (768 fins) mirrors it by 6. The DAC multiplies the whole master current, so the fixed part, the supply part and the fine part scale with CTR together. The unscaled part makes the fine part's share of the total grow a little with CTR, which holds Kvco/f against the ring's weaker response to a larger current (see the centring DAC below).
 
 | Part of the master current | Source | tt |
 |---|---|---|
-| Fixed | 3 x IRING through a PMOS mirror (N2) whose gate is filtered by R4 and C5 | 60 uA |
-| Supply part | R3 = 8.2 kohm from VDD to VBM | 38 uA |
+| Fixed | 12 x IRING through a PMOS mirror (N2) whose gate is filtered by R4 and C5 | 240 uA |
+| Supply part | R3 = 2.05 kohm from VDD to VBM | 150 uA |
 | Fine | rising half less falling half, each through a 1:1 mirror | 0 near VMID; at mid-scale and 0.28 V one starve device's current gains 0.51 to 0.52 /V (relative) at ss and 0.57 to 0.58 /V at tt and ff (DC design runs) |
 
-The fine part is a complementary pair of degenerated converters. An NMOS (64 fins) with 19 kohm to VSS adds current that rises with VCTRL, and a PMOS (128 fins) with 19 kohm to VDD removes current that falls with VCTRL. The two cancel near VDD/2. The resistors were 26 kohm before the unscaled part was added; 19 kohm restores the Kvco/f at mid-scale that the unscaled part dilutes. Each half keeps the slope up where the other fades, so the sum is nearly linear over the centring window. The PMOS half is twice the NMOS because it fades first at the top of the window at 0.665 V and -40 C.
+The fine part is a complementary pair of degenerated converters. An NMOS (256 fins) with 4.75 kohm to VSS adds current that rises with VCTRL, and a PMOS (512 fins) with 4.75 kohm to VDD removes current that falls with VCTRL. The two cancel near VDD/2. The resistors were 26 kohm (at a quarter of the present current) before the unscaled part was added; 19 kohm at that current restores the Kvco/f at mid-scale that the unscaled part dilutes. Each half keeps the slope up where the other fades, so the sum is nearly linear over the centring window. The PMOS half is twice the NMOS because it fades first at the top of the window at 0.665 V and -40 C.
 
 IRING follows IREF, which comes from a bandgap voltage across a resistor of the same kind, and every resistor here is {R*rspread}, so the fixed part, the supply part and the slope all scale together and Kvco/f does not move with the resistor spread.
 
 The supply part is there for the corners. The frequency of a starved stage follows its current only as far as the switches let it. With weak switches (ss, 0.665 V) the ring follows about 0.8 of a relative change of its current, with strong switches (ff, 0.735 V) about 0.97 (design runs of band 9). The supply part grows with VDD, which is largest exactly where the switches are strongest, so the fine part is a smaller share of the total there. Without it Kvco/f came out 1.43 times higher at ff than at ss in the design runs (see the attempts below).
 
-The master diode and the DAC legs are l = 1 um. The DAC's LSB is one fin, and the master is 272 fins, so mid-scale (448 LSB) gives 1.65 times VBM's current, and at 0.35 uA a fin the long channel keeps gm/I low (less noise) and VBM near 0.38 V, where the converters and R3 were designed. N1 and N2 are l = 160 nm for the same reason, which leaves IRING at about 0.31 V, still inside the bias sink's range.
+The master diode and the DAC legs are l = 1 um. The DAC's LSB is four fins, and the master is 1088 fins, so mid-scale (448 LSB) gives 1.65 times VBM's current, and at 0.35 uA a fin the long channel keeps gm/I low (less noise) and VBM near 0.38 V, where the converters and R3 were designed. N1 and N2 are l = 160 nm for the same reason, which leaves IRING at about 0.31 V, still inside the bias sink's range.
+
+### Bias current and start-up
+
+The whole chain after IRING's diode (N1) carries four times the current of the first DAC, for the bias noise (the model put the bias jitter at 6.23 ps at the first current and at about 3.3 ps at four times, in the design review's figures). Every device after N1 in `ring_vi` and `ring_ctrdac` is four in parallel and every resistor that carries bias current a quarter, so the bias lines and the stage currents stay where they were. The bias block alone (`ring_vi`, `ring_ctrdac` and the decoder and line filters, with IRING from a current source) then draws 1.93 mW at tt against 0.49 mW (1.50 against 0.38 mW at ss, 2.54 against 0.65 mW at ff), at VCTRL 0.35 V and CTR 128.
+
+Every filter of the bias has a transmission gate across its resistor, on while PRESET is on (R4 in `ring_vi`, and R1 in each `ring_ctrlpf`). From power-up with every filter capacitor empty the starving current is then within 0.05 % of its final value 0.3 us later at every corner, and after a restart that sets CTR from 78 to 128 with PRESET on, within 0.001 %. Without the bypass the current was 0.51 of its final value through the whole band search (design review, M2). C5 is now 4 pF and R4 1.65 Mohm (6.6 us, as before). With the 6 pF of the first design the IRING sink, which alone discharges C5 at power-up, left the current 0.91 % short at 0.3 us at ss.
+
+When PRESET falls the current moves by at most 0.022 % in the next 0.45 us (charge of the gates and the start of the drift below). Off, the gates leave a drift of the fixed part. With R4 bypassed N2's gate sits at IRING, and with R4 in circuit N2's gate leakage (192 fins at 160 nm) drops across R4, so the starving current settles 0.24 to 0.30 % lower at tt, 0.38 to 0.45 % at ss and 0.13 to 0.16 % at ff, with the 6.6 us time constant of the filter, after PRESET falls. The same leakage makes the scaled chain differ from the first one by -0.20 to -0.25 % at tt, -0.32 to -0.39 % at ss and -0.11 to -0.14 % at ff with PRESET off, while with PRESET on it is within 0.09 % of the first chain at every corner (starve currents; VBP and VBN within 0.28 % and 0.10 %). The loop takes the drift up as a slow ramp of a few millivolts of VCTRL.
+
+These figures are from schematic transistors, in design runs of the bias alone with nine stages' starve devices as its load:
+
+```
+build/venv/bin/python benches/ring_bias_design.py dc --csv new.csv
+ECPLL_NETLIST=FOLDER build/venv/bin/python benches/ring_bias_design.py dc --csv old.csv
+build/venv/bin/python benches/ring_bias_design.py compare old.csv new.csv
+build/venv/bin/python benches/ring_bias_design.py preset
+```
+
+The second command runs the first chain from a folder holding its netlists and its blocks/ring.sp as ring.sp. The dc runs take VCTRL 0.28, 0.35 and 0.42 V and CTR 0, 128 and 255 at tt, ss and ff with PRESET off and on. The preset run is a transient from power-up with empty filters and PRESET on (CTR 128), PRESET falling at 1 us, a restart to CTR 78 at 1.5 us, PRESET falling at 3 us, a restart to CTR 128 at 4 us and PRESET falling at 5 us.
 
 ## Centring DAC
 
@@ -227,3 +246,8 @@ Kvco/f at the CTR ends (at least 0.35 /V) and its spread (kvco_f_ratio, at most 
 The floor is now met at ss. The spread is still missed there, and what is left of it is the ring's own response to its current rather than the bias. At ss both starve currents gain about 15 % less per volt at CTR 255 than at CTR 0 in the DC runs (PMOS 0.420 against 0.492 /V, NMOS 0.411 against 0.486 /V, drains at VDD/2), because the starve devices at 0.665 V and 125 C carry their largest current with little VDS to spare, and the switches take a larger share of the stage's resistance. Holding the spread needs the fine part to grow a little faster than the rest with CTR. Attempt 5 does it with a part of the current that CTR does not scale: an 8 kohm resistor from each of the VBP and VBQ diodes to VSS. The fine part's share of the total then rises from CTR 0 to CTR 255, by about as much as the ring's response falls at ss. The sizes were chosen in DC design runs of the bias (one starve device of each kind on the bias lines, VCTRL swept from 0.24 to 0.46 V at CTR 0, 128 and 255, at tt, ss and ff; scripts not kept). The resistors were swept from 5 to 8 kohm and the fixed leg from 280 to 330 LSB. The master was set to keep the mid-scale current within 2 % of attempt 4, and the converters' resistors to keep its mid-scale Kvco/f. At 5 kohm with a 280-LSB leg, the relative gain at ss ran from 0.37 /V at CTR 0 to 0.45 /V at CTR 255, which overcompensates. 8 kohm with a 320-LSB leg gave 0.48 and 0.52 /V at 0.28 V. The ring bench then gave a spread of 1.18 to 1.23 at every corner, and its largest CTR step fell to 0.21 % at ff, because the unscaled part acts on the step as a larger fixed leg would. The range fell to about -20 % and +19 % of f at tt.
 
 On the way to attempt 2 the V-to-I was tuned in single-band design runs of the ring deck (band 9, levels 0.20, 0.26, 0.30, 0.40, 0.44 and 0.50 V, 1.5 to 2 ns of settling, scripts not kept). With 1152-fin switches, 20 kohm, 1:1 mirrors and 6 x IRING, Kvco/f ran from 0.36 to 0.55 /V over tt, ss, ff and both crossings (1.52 to 1). With 1728-fin switches, 64 and 128-fin converters, 24 kohm and 5 x IRING it ran from 0.47 /V at ss to 0.67 /V at ff (1.43 to 1), because the ring follows its current better at high supply. The supply part R3 brought it to the figures above. Those design runs measured one period after a short settling time and read Kvco/f up to 20 % high, so only their ratios were used.
+
+**Bias transients stopped at the CTR decoder.** The first transients of the bias alone stopped with "timestep too small" at 30 % of a CTR6 or CTR7 edge, at ff and then at tt, with every solver option tried. The decoder alone did the same. Its two stack nodes had no wire load, against the rule for every local net, and with those added the decoder alone ran at ff. The whole bias still stopped at tt while the run took 5 ns steps across a single-segment edge of 1 ns. The design deck now writes each edge in ten segments and a few points after it, which are breakpoints, and runs at every corner.
+
+**Node shunts in DC runs of the bias.** The ring bench's DC sweep of the DAC (benches/ring_ctr.sp) puts 100 Mohm from every node to ground, which it needs to keep its operating point. Across the 3.3 Mohm line filters and R4 those shunts drop 63 mV on a switch gate and 9 mV on N2's gate, which hides the real leakage of the gates. The design runs of the bias alone (benches/ring_bias.sp) have no shunts.
+
