@@ -197,3 +197,14 @@ def test_step_limit_by_corner_and_band():
     assert blocks.step_limit(dict(name="tt")) == "2p"
     assert blocks.step_limit(dict(name="ss"), slow=True) == "3p"
     assert blocks.step_limit(dict(name="ff"), slow=True) == blocks.step_limit(dict(name="ff")) == "1.5p"
+
+
+def test_bias_op_of_a_tt_run(tmp_path):
+    vbp, vbn = blocks.read_bias_op(CASES / "model_bias_op_tt.txt", 0.7)
+    assert (vbp, vbn) == pytest.approx((0.274409, 0.381061), abs=1e-6)
+    # a line outside the supply, or a short row, fails
+    (tmp_path / "below.txt").write_text(" 7.0e-01 -1.0e+00  7.0e-01  3.8e-01\n")
+    (tmp_path / "short.txt").write_text(" 7.0e-01  2.7e-01\n")
+    for name in ("below.txt", "short.txt", "missing.txt"):
+        with pytest.raises(measure.MeasureError):
+            blocks.read_bias_op(tmp_path / name, 0.7)
