@@ -29,7 +29,7 @@ SPREAD_SIGMAS = 3.0
 # the plan's narrowest PERR window; the reset pulse at the corner is taken off it
 PERR_WINDOW_S = 150e-12
 STAGES = 9
-KICKS = 12
+KICKS = 16
 KICK_CHARGE_C = 40e-15
 KICK_SPACING = 2 + 1 / KICKS
 BIAS_POINTS = 16
