@@ -22,10 +22,11 @@ SLOW_HZ = 450e6
 PFD_STEP = {"ff": "1p"}
 # the detector run ends after the second cycle's reset pulse, which starts near 12 ns
 PFD_STOP = "13n"
-# Each VCTRL level of a fit run holds SETTLE, then LEVEL_PERIODS target periods read from both
-# edges of CKR. A neighbour band at 0.28 V runs up to 15 % below the target at ss, and the
-# window must still hold two edges of each kind.
-LEVEL_PERIODS = 2.5
+# Each VCTRL level of a fit run holds SETTLE, then LEVEL_PERIODS target periods read from the
+# rising edges of CKR. The ring is still settling then, and the end slopes of the parabola
+# through the three levels move by about 15 % for a 0.4 % error of the middle level, so the
+# windows are kept as they were when the model's figures were first taken.
+LEVEL_PERIODS = 3.2
 # end code runs, read after END_START, when the ring has started at full swing from its .ic;
 # code 31 runs near 150 MHz at ss, and 16 ns hold 2.4 of its periods
 END_START = 2e-9
@@ -101,7 +102,8 @@ def fit_job(job):
     hold = hold_time(target)
     data, cpu = ring_run(corner, folder, code, levels_pwl(hold), len(VCTRL_LEVELS) * hold,
                          target < SLOW_HZ)
-    freqs = [ckr_frequency(data, corner["vdd"], k * hold + SETTLE, (k + 1) * hold)
+    freqs = [series_frequency(data["time"], [data["ckr"]], corner["vdd"] / 2, k * hold + SETTLE,
+                              (k + 1) * hold, edges=("rise",))
              for k in range(len(VCTRL_LEVELS))]
     return code, freqs, cpu
 
@@ -324,18 +326,18 @@ def isf_run(corner, folder, code, vctrl, period, kicks, charge, spacing=2.25):
     return data, np.array(times), dict(before=before, after=after), cpu
 
 
-def series_frequency(t, signals, level, start, stop, periods=2):
-    """Mean frequency over a window from the rising and falling crossings of every signal,
-    each series taken from its own first to last edge, which must span `periods` at least."""
+def series_frequency(t, signals, level, start, stop, periods=2, edges=("rise", "fall")):
+    """Mean frequency over a window from the crossings of every signal, each series taken from
+    its own first to last edge, which must span `periods` at least."""
     rates = []
     for v in signals:
-        for edge in ("rise", "fall"):
-            edges = measure.crossings(t, v, level, edge)
-            edges = edges[(edges >= start) & (edges <= stop)]
-            if edges.size < periods + 1:
+        for edge in edges:
+            times = measure.crossings(t, v, level, edge)
+            times = times[(times >= start) & (times <= stop)]
+            if times.size < periods + 1:
                 raise measure.MeasureError(f"fewer than {periods} periods of {edge} edges "
                                            f"between {start:.3e} and {stop:.3e} s")
-            rates.append((edges.size - 1) / (edges[-1] - edges[0]))
+            rates.append((times.size - 1) / (times[-1] - times[0]))
     return float(np.mean(rates))
 
 
