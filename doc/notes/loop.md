@@ -34,7 +34,7 @@ The loop model (model/pll.py, `phase_step_response`) gives the phase error at th
 
 Each figure is the largest deviation from the model in percent of the 1 ns step. Time zero is the first late reference edge, and that edge itself is left out because it carries the applied step alone. The model gets the corner's rspread and cspread (from sign-off, or the bench's own corner table outside it), the register code's pump current at the corner (IREF is 10 µA/rspread, so Icp is 2.5 µA · code / rspread), and the Kvco of the fit at the ring rate. The model is imported only when the figures are computed. If it cannot be imported or run, the bench prints its other figures, then the error, and exits non-zero.
 
-The architecture compares the settling run over 2 µs. The run lasts 1.2 µs, and a 2 µs run would add about 17 CPU-minutes at each of tt and ss (from the 26 minutes that 1.2 µs takes there) and more at ff, which the bench's 400 CPU-minute budget does not hold with a ten-cycle pair at every corner. We therefore compare over the 1.2 µs that the run holds. By then the slow pole (about 0.46 µs at tt and 0.58 µs at ss) has taken the error below about 10 % of the step, so the part left out can move the figure by at most that much.
+The architecture compares the settling run over 2 µs. The run lasts 1.2 µs, and a 2 µs run would add about 17 CPU-minutes at each of tt and ss (from the 26 minutes that 1.2 µs takes there) and more at ff, which the bench's 400 CPU-minute budget does not hold with a ten-cycle pair at every corner. We therefore compare over the 1.2 µs that the run holds. By then the loop's slow pole has taken most of the error out, so the part left out can move the figure only by what is left of the model's response at 1.2 µs.
 
 ## Results
 

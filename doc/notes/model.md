@@ -9,7 +9,7 @@ The open-loop gain, with the phase in cycles at the detector, is
     G(s) = Icp Z(s) Kvco / (N s) exp(-s Tref/2)
     Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
 
-with R = 11 kΩ·rspread, C1 = 42 pF·cspread, C2 = 1.3 pF·cspread, Kvco at the ring rate and Tref = 10 ns. The exponential is the detector's sampling delay of half a reference period. The closed loop G/(1 + G) is the output-to-reference phase transfer. Bandwidth is its lowest −3 dB frequency and peaking its maximum in dB, both found on the exact delay. The nominal loop (40 µA, 150 MHz/V, N = 4) gives 3.97 MHz, 0.94 dB and a phase margin of 65°.
+with R = 11 kΩ·rspread, C1 = 42 pF·cspread, C2 = 1.3 pF·cspread, Kvco at the ring rate and Tref = 10 ns. The exponential is the detector's sampling delay of half a reference period. The closed loop G/(1 + G) is the output-to-reference phase transfer. Bandwidth is its lowest −3 dB frequency and peaking its maximum in dB, both found on the exact delay. The nominal loop (40 µA, 150 MHz/V, N = 4) gives 3.97 MHz, 0.94 dB and a phase margin of 65° (`python3 model/pll.py`).
 
 Time responses use a [6/6] Padé form of the delay and the residues of the closed-loop poles, so they can be read at any time. `phase_step_response(times_s, step_s, icp_a, kvco_hz_per_v, ratio, rspread, cspread, fref_hz)` gives REF edge time minus FB edge time after the reference moves late by step_s at t = 0, from e(s) = step/(s (1 + G)). The loop bench compares its transistor runs with it. `ramp_response` gives the error when the ring frequency moves by a fraction of f through a first-order low-pass, e(s) = fraction/(s² (1 + s τ) (1 + G)).
 
@@ -19,17 +19,17 @@ The loop gain is written against nominal as Icp·R·Kvco/N over 40 µA·11 kΩ·
 
 | Run | Deck | What it gives |
 |---|---|---|
-| Ring ends | benches/loop_ring.sp, codes 0 and 31 at VMID | 1/f interpolation of the band code for each target |
-| Ring fits | benches/loop_ring.sp, VCTRL 0.28, 0.35, 0.42 V in one transient | f(VCTRL), Kvco/f and the lock voltage at the band nearest 300, 400 and 500 MHz |
-| Pump | benches/model_pump.sp, bias block and pump at the register code | Icp (source and sink) at the three VCTRL levels, 20 mismatch seeds, pump current noise |
+| Ring ends | benches/model_ring.sp, codes 0 and 31 at VMID, 6.5 and 18 ns | 1/f interpolation of the band code for each target |
+| Ring fits | benches/model_ring.sp, VCTRL 0.28, 0.35, 0.42 V in one transient, each level 1.5 ns of settling and 3.2 target periods | f(VCTRL), Kvco/f and the lock voltage at the band nearest 300, 400 and 500 MHz |
+| Pump | benches/model_pump.sp, bias block and pump at the register code | Icp (source and sink) at the three VCTRL levels, 20 mismatch seeds, pump current noise up to 100 GHz |
 | Detector | benches/pfd_tb.sp at zero offset | UP and DN reset pulse |
-| ISF (tt) | benches/model_isf.sp | 32 charge kicks of 40 fC on ring node R0 |
-| Ring noise (tt) | benches/model_ringnoise.sp | bias noise referred to VCTRL, stage current noise at 16 points of the cycle |
+| ISF and pushing (tt) | benches/model_isf.sp | 16 charge kicks of 40 fC on ring node R0, then the supply of the bias and the ring stepped down by 10 mV |
+| Ring noise (tt) | benches/model_ringnoise.sp, then benches/model_stage.sp | bias noise of both lines as one output referred to VCTRL; one stage's short-circuit current noise at 16 points of the cycle, its bias lines held at the ring's operating point |
 | Filter noise (tt) | benches/model_filter.sp | Norton current noise of the filter at VCTRL |
 
-The band code is first interpolated between codes 0 and 31 (a ring's period grows about linearly with its bank), then the code that the measured period points to is run as well, at most twice, and the code nearest the target at VMID is kept. The band step used for the lock time comes from the same interpolation. The ring is measured at run time, so a reworked ring with the same ports needs no change here. The ISF and ring noise decks bring the ring's inner nodes R0, R8, VBP and VBN out as ports by renaming a copy of blocks/ring.sp at run time.
+The band code is first interpolated between codes 0 and 31 (a ring's period grows about linearly with its bank), then the code that the measured period points to is run as well, at most twice, and the code nearest the target at VMID is kept. The band step used for the lock time comes from the same interpolation. The ring is measured at run time, so a reworked ring with the same ports needs no change here. CKR drives the divider's clock input and the band counter's 0.5 fF as in the loop, but the rest of the divider is left out of these decks. The ISF and ring noise decks bring the ring's inner nodes R0, R8, VBP and VBN out as ports by renaming a copy of blocks/ring.sp at run time. No deck of the model bench names a node inside the ring's bias: the ISF deck guesses only IRING, VBP and VBN, and the ring runs take the loop bench's guesses (loop.ring_ic), which ngspice ignores with a warning where a node is missing.
 
-At most two runs go at once, niced, and the bench prints the CPU time of every run. It costs about 18 CPU-minutes at tt (979 s before the end-code runs were lengthened, 1052 s after, the latter measured on the planted-fault copy) and 9 at ss.
+At most two runs go at once, niced, and the bench prints the CPU time of every run. The ring runs use the ring bench's time steps (1.5 ps at ff, 3 ps for the bands below 450 MHz at tt and ss, 2 ps otherwise), save only CKR and leave the divider out. The end runs are read from both edges of CKR, since they only place the first guess of the band. The bench took 1033 s of CPU at tt in a development run of 4976447 on a loaded machine, where the runs of the bench before the cuts took 2270 s without its pump and detector runs (table in the results below); it took 24 CPU-minutes at tt in the last clean-clone CI run. ss and ff were not run with these cuts.
 
 ```
 ECPLL_CORNER=tt python3 benches/model_bench.py
@@ -48,9 +48,7 @@ The sequence follows the architecture: start-up 0.3 µs, band search of five cou
 
 The release is the worst case: the residual frequency error is half the local band step plus one count (1/(32N)), with either sign, and the loop gain is the lowest of the bench's cases (VCTRL 0.28 or 0.42 V, Icp at −3 sigma). It is simulated on a nonlinear model with a tri-state detector, so cycle slips are handled. The filter and the feedback phase are integrated exactly between edges, and the pump current is Icp times UP less DN. The ring is linear in VCTRL at the measured Kvco. The phase lock ends at the last REF cycle whose UP or DN pulse outlasts the PERR threshold. We take the threshold as the narrowest window the plan allows (150 ps) less the reset pulse measured at the corner (76 ps at tt), so 74 ps at tt.
 
-## CTR step (design review V1)
-
-ctr_kick_ps is the peak phase error when the ring moves by 0.25 % of f through a first-order low-pass of 5 µs, at loop gain 0.8 with the corner's passives, worst over the three ratios. The same model gives 133 ps for an abrupt step at nominal gain, which agrees with the 135 ps of the review.
+The peak phase error of a CTR change (ctr_kick) is no longer computed here. It comes from the bias bench, which runs the loop model on the trajectory of its own carry runs.
 
 ## Noise budget (model/noise.py)
 
@@ -58,23 +56,67 @@ Jitter is an estimate from simulated sensitivities and device noise. ngspice dev
 
 | Source | Taken from | Shaping |
 |---|---|---|
-| Ring devices | ISF from the kicks, stage short-circuit current noise at 16 points of the cycle with VBP and VBN held, times nine stages | 1/(1 + G) |
-| Ring bias | .noise of VBN and VBP referred to VCTRL, bias block and V-to-I on transistors | Kvco/f, then 1/(1 + G) |
-| Pump and bias mirror | .noise of the current into VCTRL with UP and DN both on, times the duty of the reset pulse | G/(1 + G)/(Icp fref) |
+| Ring devices | ISF from the kicks, one stage's short-circuit current noise at 16 points of the cycle with VBP and VBN held, times nine stages | 1/(1 + G) |
+| Ring bias | .noise of one output, the mean relative change of a stage's PMOS and NMOS currents caused by VBP and VBN, referred to VCTRL | Kvco/f, then 1/(1 + G) |
+| Pump and bias mirror | .noise of the current into VCTRL with UP and DN both on, folded through the reset pulse | G/(1 + G)/(Icp fref) |
 | Filter | .noise Norton current of the filter at VCTRL (the resistor's thermal noise) | G/(1 + G)/(Icp fref) |
 | Reference | −150 dBc/Hz at 100 MHz, flat | G/(1 + G) |
 
-The ISF comes from one transient of the ring at the 500 MHz band and lock voltage, with 32 kicks of 40 fC on R0 spaced 2 1/32 periods apart. Each kick's edge shift is fitted by least squares over the clean edges of R0 and R8 (both edges), with a slow drift term. The shift is −7.7 ps on the rising edge of R0 and +6.6 ps on its falling edge, and the fit residual is 0.4 ps. Device noise at each point is split into white and 1/f parts. White noise adds as (1/T)∫h²S dt. The rising and falling halves of the cycle are driven by different devices, so the flicker part is averaged coherently within each sign of h and the two halves add as powers.
+The ISF comes from one transient of the ring at the 500 MHz band and lock voltage, with 16 kicks of 40 fC on R0 spaced 2 1/16 periods apart. Each kick's edge shift is fitted by least squares over the clean edges of R0 and R8 (both edges) before the supply step, with a slow drift term. Device noise at each point is split into white and 1/f parts. White noise adds as (1/T)∫h²S dt. The rising and falling halves of the cycle are driven by different devices, so the flicker part is averaged coherently within each sign of h and the two halves add as powers. The combiner, divider and output buffer are not in the budget.
 
-The ring bias is taken as one source for all nine stages. VBN and VBP noise referred to VCTRL is treated as fully correlated, with each line carrying half the tuning, which is an upper bound. The pump's noise reaches VCTRL only while both switches conduct, so its spectrum is scaled by the reset pulse over the period. The combiner, divider and output buffer are not in the budget.
+### Ring bias
+
+The ring bias is one source for all nine stages. Every starve PMOS hangs on VBP and every starve NMOS on VBN. The noise of the shared part of the bias (IRING and its filtered mirror, the V-to-I, the master diode VBM and both DAC leg sets) reaches both lines, while the VBP diode, the VBQ diode and its copy, and the VBN diode each add noise to one line only. The deck therefore builds one output, the relative change of one stage's current caused by both lines together, and ngspice's .noise adds every device into it with its correlation between the lines kept.
+
+We take that change as the mean of the relative changes of the PMOS and NMOS currents. The rising edge of a starved stage is timed by its PMOS current and the falling edge by its NMOS current, and in this ring the two are close (the extreme kicks shift the edges of R0 by −7.9 and +8.9 ps in the run below), so the period follows the mean of the two. Each line's gain comes from two replica stages in the bench deck, copies of ring_stage with the input held low (PMOS path) or high (NMOS path) and the output held at VDD/2. Their gates hang on voltage-controlled copies of VBP and VBN, so they neither load the lines nor add noise of their own. An .ac run of the replicas gives each line's relative gain per volt, two controlled sources in the deck weight VBP and VBN by half of each and sum them, and .noise takes that sum with VCTRL as its input. The bench checks that a rise of VCTRL raises both parts (bias_part_p_per_v and bias_part_n_per_v, the relative change per volt of VCTRL that each line gives), so a line of the wrong sign cannot cancel the other. Kvco/f of the ring fit carries the noise at VCTRL to frequency, so the ring's partial response to its current cancels out. The deck names only the ring's ports and its nodes R0, R8, VBP and VBN, never a node inside the bias.
+
+### Pump
+
+The pump's noise current reaches VCTRL only while both switches conduct, for the reset pulse t_on of about 76 ps in each 10 ns. Each pulse passes the charge of the current over t_on, so the density at offset f is d² Σ S(|f + k fref|) sinc²((f + k fref) t_on) over the harmonics k of fref, with d = t_on fref. A white part sums to d W over the harmonics, while a part that is slow against the window, such as flicker, comes through as d² S(f). The pump's spectrum is neither. In the pump run at tt it is about 7 pA/√Hz from 10 kHz to 100 kHz, rises to 36 pA/√Hz at 100 MHz and falls to a few pA/√Hz above 1 GHz (its noise.txt), so the deck runs .noise up to 100 GHz and the whole spectrum is folded.
+
+### Supply
+
+Supply noise is outside the specification's jitter figure. The ISF run ends with the supply of the bias and the ring (VDD and VDDR together, the bench's IREF mirror apart) stepped down by 10 mV in 100 ps, and the bench reads f from both edges of R0 and R8 over 3.25 periods before the step and over 3.2 periods from 1.5 ns after it. pushing_pct_per_10mv is the change in percent of f, positive when f rises with the supply. The ring follows a supply step within a few nanoseconds, so this is the pushing that supply noise between 100 kHz and 25 MHz sees. jitter_supply_ps_per_nv is the jitter from 1 nV/√Hz of white supply noise through the pushing and the loop's 1/(1 + G), integrated over the jitter band; it scales with the noise density.
 
 ## Static phase offset and reference spur
 
 In lock UP and DN overlap for the reset pulse. A mismatch ΔI between them is cancelled by a phase offset of (ΔI/Icp)·t_reset, and the pump current waveform that results (Icp for the offset, ΔI for the overlap) has a first harmonic that ripples VCTRL through Z(j2π·100 MHz). The spur at CLKOUT is 20·log(9·Kvco·V1/fref/2). Both figures take the systematic mismatch at the lock voltage plus three sigma of the seeds.
 
+## Results with the corrected noise budget
+
+From two development runs of `ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py` with the bench of 4976447, schematic transistors: one on the cells and blocks of 68e2cf9 (first bias current, the cells of the sign-off run of aabbdf8), one on the cells and blocks of 4976447, which has the ring bias redesign merged (the bias chain after IRING's diode at four times its current, its filters bypassed while PRESET is on). Jitter is an estimate from the loop model, as above.
+
+| Figure | First bias current | Four times the bias current | Limit |
+|---|---|---|---|
+| Jitter, 100 kHz to 25 MHz at 4.5 GHz | 6.45 ps | 3.82 ps | at most 5 ps at tt |
+| by source: ring bias / pump / filter / ring devices / reference | 6.31 / 0.64 / 0.90 / 0.70 / 0.16 ps | 3.59 / 0.64 / 0.90 / 0.72 / 0.16 ps | |
+| Bias noise at VCTRL, 1 MHz (both lines as one output) | 88.0 nV/√Hz | 51.8 nV/√Hz | |
+| Supply pushing at the 500 MHz lock point | 0.480 % per 10 mV | 0.485 % per 10 mV | |
+| Jitter per nV/√Hz of white supply noise | 0.067 ps | 0.068 ps | |
+| Bandwidth, lowest / highest over ratios | 3.19 / 5.47 MHz | 3.23 / 5.44 MHz | at least 2.5, at most 6 MHz |
+| Peaking, worst | 1.07 dB | 1.06 dB | at most 1.5 dB |
+| Lock time, worst ratio | 3.62 µs | 3.62 µs | at most 5 µs |
+| Loop gain against nominal | 0.83 to 1.31 | 0.84 to 1.31 | 0.8 to 1.25 planned |
+| cpu_s | 1033 s | 955 s | |
+
+Supply noise is not in the jitter figure. The jitter scales with the supply noise density, so 10 nV/√Hz of white supply noise alone would give ten times the figure above.
+
+CPU by run at tt, in seconds, on the same machine under the same load of other designers' runs. The column before is the bench of 68e2cf9: its ring runs from a run of it at tt that stopped at its ISF step (its impulse-sensitivity deck was edited while it ran), and its ISF (32 kicks) and ring noise decks run alone at the same band with 16 bias points. The same bench took 1293 s at tt in the clean-clone CI run of aabbdf8, on a less loaded machine. The column after is the run on the cells of 68e2cf9 above.
+
+| Run | Before (68e2cf9) | After (4976447) | What changed |
+|---|---|---|---|
+| Ring ends, codes 0 and 31 | 75 + 195 | 115 | 6.5 and 18 ns from 10 and 26 ns, both edges of CKR, code 31 at 3 ps, no divider, CKR saved alone |
+| Ring fits, four bands | 919 | 437 | 3 ps below 450 MHz, no divider, CKR saved alone |
+| Pump and detector | not recorded | 86 + 20 | detector run to 13 ns from 22.2 ns |
+| ISF | 730 | 341 | 16 kicks from 32, supply step added, R0 and R8 saved alone |
+| Ring noise | 351 | 32 | ring nodes guessed, stage noise from one stage on its own |
+| Whole bench (cpu_s) | 2270 and the pump and detector | 1033 | |
+
+ss and ff were not run with these changes, so their CPU time is not measured. The ring runs there take the same cuts, and ff moves from a 1 ps to a 1.5 ps step, the ring bench's step there.
+
 ## Results with the CTR DAC
 
-From one development run of the model bench at each corner with the ring's CTR DAC and its unscaled part, before the ring's dummy loads became copies of the divider's input (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, two workers at ff; 1147, 648 and 1029 s of CPU at tt, ss and ff). The pump code is the register block's 12 at every ratio. The figures come from the loop model with its parameters from transistor block runs at the corner; jitter is an estimate. The sign-off run's figures are in the README.
+From one development run of the model bench at each corner with the ring's CTR DAC and its unscaled part, before the ring's dummy loads became copies of the divider's input (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, two workers at ff; 1147, 648 and 1029 s of CPU at tt, ss and ff). The pump code is the register block's 12 at every ratio. The figures come from the loop model with its parameters from transistor block runs at the corner; jitter is an estimate, taken by the earlier method that overstated the ring bias and the pump (see the design failures below). The sign-off run's figures are in the README.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -122,14 +164,32 @@ Figures in bold miss their limit. Icp at ss is lower because the bench feeds IRE
 
 ## Open items
 
-**Jitter (9.76 ps against 5 ps at tt).** Nearly all of it is the ring bias. The starving current of all nine stages is a mirror of the 20 µA IRING leg, scaled eight times, so the relative current noise of that leg and of the fixed mirror becomes frequency noise of the whole ring, coherently. Referred to VCTRL it is about 190 nV/√Hz white at 10 MHz and 1.6 µV/√Hz at 1 kHz, which is large because the V-to-I gain is small. The ring's own devices give only 0.6 ps. The fix belongs in the ring's bias: a low-pass on the gate line of the fixed 8×IRING mirror (which does not need to follow VCTRL), and more current or longer devices in the IRING diode. The bias bound also takes VBN and VBP as fully correlated, so a deck that refers their sum to VCTRL would tighten it. First model figure, with no design change tried yet.
+**Jitter (6.45 ps against 5 ps at tt with the first bias current, 3.82 ps with four times that current).** Nearly all of it is the ring bias. Every stage mirrors the same two bias lines, so the noise of the bias chain after its filters (the master diode, the DAC legs, the VBP, VBQ and VBN diodes and the converters) moves the whole ring at once. Four times the current in that chain (attempt 6 below) takes the bias term from 6.31 to 3.59 ps and the estimate to 3.82 ps, inside the row, for about 1.4 mW more in the bias alone (doc/notes/ring.md). The ring's own devices, the pump and the filter give less than 1 ps each. The estimate is from the model at tt only, and the row is judged there.
 
 **Bandwidth (6.10 MHz at tt against 6, 1.73 MHz at ss against 2.5).** Over both corners the loop gain spans 0.47 to 1.44 with one code, 3.1 to 1. Kvco/f falls 1.45 to 1 across VCTRL 0.28 to 0.42 V at each corner, it is 1.5 times lower at ss than at tt, and Icp at three sigma adds ±12 to 16 %. A ring that holds Kvco/f within 1.4 to 1 over corners and the window, as the plan asks, or a logic calibration of ICP from a counted Kvco (design review V3) is needed. Code 20, the earlier value, gave 7.59 MHz at tt. The model figures of the reworked ring are still to be taken.
 
 **Lock time at ss (4.55 µs).** It meets 5 µs but is over the 4.5 µs at which the design review (R5) asks for VCTRL to be preset from the last count error, because the band step at 500 MHz is 8.3 % at ss and the release error 4.8 % at gain 0.47.
 
+## Jitter attempts
+
+The row misses 5 ps at tt in attempts 1 to 5 and is met in attempt 6. Attempts 1 to 4 are the ring's bias designs with the earlier method of the noise budget (doc/notes/ring.md), each from a model bench run at tt.
+
+| Attempt | What was changed | Method | jitter_ps | jitter_bias_ps | Run |
+|---|---|---|---|---|---|
+| 1 | the reworked ring before the DAC (IRING mirrored by 2.75 into VBN, 1:48 into the stages) | VBN and VBP in amplitude, pump times its duty | 17.54 | 17.44 | model bench, tt |
+| 2 | the first ring with the DAC: filtered fixed part and DAC lines, master diode at l = 1 um, diodes at twice the current | same | 8.96 | 8.78 | model bench, tt |
+| 3 | attempt 2 with the VBP and VBN diodes at three times the former current (not taken, it moved the loop) | same | 8.00 | 7.81 | model bench on a copy of the cells, tt |
+| 4 | the ring with the unscaled part (cells of aabbdf8) | same | 7.59 | 7.36 | clean-clone sign-off run of aabbdf8, tt |
+| 5 | attempt 4 on the same cells, no design change | one output for both bias lines, pump folded through its on-time | 6.45 | 6.31 | model bench of 4976447 on the cells of 68e2cf9, tt |
+| 6 | the bias chain after IRING's diode at four times its current, filters bypassed during PRESET (ring bias redesign) | as 5 | 3.82 | 3.59 | model bench of 4976447, tt |
+
 ## Design failures met
 
+- **Ring bias noise overstated.** The budget took the noise at VBN and at VBP, each referred to VCTRL, and added the two in amplitude as fully correlated, each line carrying half the tuning. Only the noise from ahead of the split into the VBP and VBQ diodes is common to both lines. The diodes, the VBQ copy and their own mirror devices add noise to one line each, which adds in power, so the bias term came out too large: 7.36 ps in the sign-off run of aabbdf8 against 6.31 ps from one combined output on the same cells (model bench of 4976447 on the cells of 68e2cf9, tt; 88.0 nV/√Hz at 1 MHz). The bias deck now forms one output, the mean relative change of a stage's PMOS and NMOS currents with each line weighed by its own gain, and refers it to VCTRL (noise budget, above).
+- **Pump noise overstated.** The pump's spectrum was multiplied by the reset pulse's duty (0.0076) at each offset. That holds for white noise, whose charge in successive windows is independent, but a component that is slow against the 76 ps window passes each window whole and comes through with the duty squared, and most of the pump's noise below 1 GHz is of that kind. The term was 1.43 ps in the sign-off run of aabbdf8 and is 0.64 ps with the spectrum folded through the window (same run as above).
+- **Kick fit with edge series of unequal length.** In the first development run with 16 kicks and the supply step after them, the four edge series of R0 and R8 before the step held 40, 39, 39 and 40 edges. The fit scaled each series' cycle count by its own last count while all of them shared one period term, so the series disagreed on the period by one part in 39, and the shifts came out as a ramp up to 608 ps with a residual of 676 ps. The fit now scales every series by the largest count, and a unit test holds series of unequal length.
+- **Shorter fit windows moved Kvco/f.** To cut CPU the fit levels were first read from both edges of CKR over 2.5 target periods. The ring is still settling 1.5 ns after each VCTRL step, and the shorter window read the middle level of the 400 MHz band 0.35 % lower (400.9 against 402.3 MHz at 68e2cf9). Kvco/f at the window ends comes from the parabola through the three levels, so it moved from 0.581 and 0.478 /V at 0.28 and 0.42 V to 0.470 and 0.605 /V (model bench at 9aa8194, tt), and bw_max_mhz rose from 5.47 to 5.62 MHz. The levels are read as before, from rising edges over 3.2 target periods, and the cuts are taken elsewhere. The fit's end slopes stay this sensitive to the settling of the middle level, so a longer wait at each level (the ring bench waits 4.5 ns) would make them more trustworthy at some CPU.
+- **Operating points of the noise deck by source stepping.** Every operating point of the ring noise deck (one for the op and one for each .ac and .noise run) failed both kinds of gmin stepping and converged only by source stepping. The deck now guesses the ring nodes at alternate rails from the held R0, and the operating point converges by gmin stepping. The stage points held R0 and R8 at other levels, where those guesses do not fit, so the stage noise now comes from a deck of one stage with its bias lines, input and output held, which is the same circuit as far as the sensed current can tell, since the held nodes take every other current.
 - **Kicks lost in the solver.** Kicks of 5 fC moved an edge by under 1 ps, close to the 0.2 to 0.8 ps timing scatter of a 2 ps step, and the fitted ISF was noise. Kicks of 40 fC (about 5 % of a node's swing charge) give shifts of up to 8 ps against a fit residual of 0.4 ps.
 - **Fit windows too short.** A window of 2.4 target periods at each VCTRL level held only two edges at the slow end and the frequency could not be read. Each level now holds 1.5 ns of settling and 3.2 target periods.
 - **End codes too short at ss.** The code 31 run of 18 ns held only two edges after its 2 ns start at ss, where that band runs near 150 MHz. The end runs are now 10 ns (code 0) and 26 ns (code 31).

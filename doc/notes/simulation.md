@@ -12,7 +12,7 @@ With the OSDI BSIM-CMG model, transients abort with "timestep too small" at or j
 
 ## Operating point of the whole loop
 
-The bias block together with the ring or the divider did not reach an operating point within the default DC iteration limits, and ngspice then went on from NaN node voltages. Raising itl1 and itl2 to 1000 fixes it at tt. The whole analog top still failed with the output buffer in it, through gmin stepping, source stepping and the transient operating point, until rshunt was set to 1e9 (1 GΩ from every node to ground). At ff the bias mirrors' idle legs need at least rshunt = 1e10. Every loop deck therefore sets itl1 = itl2 = 1000 and rshunt = 1e9. The shunt draws at most 0.4 nA from VCTRL or the filter capacitor, a drift of 10 µV/µs on 42 pF, which is small against the pump's 40 µA.
+The bias block together with the ring or the divider did not reach an operating point within the default DC iteration limits, and ngspice then went on from NaN node voltages. Raising itl1 and itl2 to 1000 fixes it at tt. The whole analog top still failed with the output buffer in it, through gmin stepping, source stepping and the transient operating point, until rshunt was set to 1e9 (1 GΩ from every node to ground). At ff the bias mirrors' idle legs need at least rshunt = 1e10. Every loop deck therefore sets itl1 = itl2 = 1000 and rshunt = 1e9. The shunt draws at most 0.5 nA from VCTRL or the filter capacitor (0.5 V across 1 GΩ), a drift of 12 µV/µs on 42 pF, which is small against the pump's 30 µA.
 
 ## Repeated time points
 
