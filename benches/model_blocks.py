@@ -24,7 +24,7 @@ PFD_STEP = {"ff": "1p"}
 PFD_STOP = "13n"
 # Each VCTRL level of a fit run holds SETTLE, then LEVEL_PERIODS target periods read from the
 # rising edges of CKR. The ring is still settling then, and the end slopes of the parabola
-# through the three levels move by about 15 % for a 0.4 % error of the middle level, so the
+# through the three levels moved by 20 to 30 % for a 0.35 % error of the middle level, so the
 # windows are kept as they were when the model's figures were first taken.
 LEVEL_PERIODS = 3.2
 # end code runs, read after END_START, when the ring has started at full swing from its .ic;

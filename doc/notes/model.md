@@ -112,7 +112,7 @@ CPU by run at tt, in seconds, on the same machine under the same load of other d
 | Ring noise | 351 | 32 | ring nodes guessed, stage noise from one stage on its own |
 | Whole bench (cpu_s) | 2270 and the pump and detector | 1033 | |
 
-ss and ff were not run with these changes, so their CPU time is not measured. The ring runs there take the same cuts, and ff moves from a 1 ps to a 1.5 ps step, the ring bench's step there.
+ss and ff were not run with these changes, so their CPU time is not measured. The ring runs there take the same cuts, and ff moves from a 1 ps to a 1.5 ps step, the ring bench's step there. Two fit runs at ff with that step, bands 12 and 30 on the cells of 4976447 (`model_blocks.fit_job` run alone), reached their end in 180 and 239 s of CPU; the whole bench has not run at ff with it.
 
 ## Results with the CTR DAC
 
