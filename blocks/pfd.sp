@@ -20,10 +20,11 @@ Xfl fa fc fl VDD VSS pfd_nand2
 Xfc fl rstd fc VDD VSS pfd_nand2
 Xfd fa fl rstd dnn VDD VSS pfd_nand3
 
-* reset and its delay
+* Reset and its delay. RSTB low holds the reset, so UP and DN stay off while the divider is
+* held and FB is low.
 Xrst1 ra rl fa fl rst VDD VSS pfd_nand4   $ two gates in parallel with mirrored input order, so that ra and fa
 Xrst2 fa fl ra rl rst VDD VSS pfd_nand4   $ see the same stack positions and load
-Xrd1 rst rst1 VDD VSS pfd_dly            $ two long-channel stages stretch the reset to about 80 ps
+Xrd1 rst RSTB rst1 VDD VSS pfd_dlyrst    $ two long-channel stages stretch the reset to about 80 ps
 Xrd2 rst1 rstd VDD VSS pfd_dly            $ even count keeps the reset active low
 
 * outputs, each complement through a pass gate matched to the inverter
