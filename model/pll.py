@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from math import factorial
 
 import numpy as np
-from scipy import optimize
+from scipy import optimize, signal
 
 R_OHM = 11e3
 C1_F = 42e-12
@@ -223,3 +223,28 @@ def scaled(loop, gain_vs_nominal):
     """The same loop with Icp set for a given loop gain against nominal."""
     return Loop(loop.icp_a * gain_vs_nominal / loop.gain_vs_nominal, loop.kvco_hz_per_v,
                 loop.ratio, loop.rspread, loop.cspread, loop.fref_hz)
+
+
+def deviation_response(times_s, deviation, loop):
+    """Detector phase error (REF minus FB, s) when the ring frequency departs from its locked
+    value by deviation (a fraction of f), sampled at equally spaced times_s from t = 0 and
+    taken as linear between samples.
+
+    The ring's time error x = deviation / s, and e = x / (1 + G), as in ramp_response."""
+    t = _check_times(times_s)
+    d = np.asarray(deviation, dtype=float)
+    if d.shape != t.shape or not np.all(np.isfinite(d)):
+        raise ModelError("deviation must be finite and sampled at every time")
+    if t.size < 2 or t[0] != 0:
+        raise ModelError("times must start at 0 and hold at least two samples")
+    spacing = np.diff(t)
+    if np.any(spacing <= 0) or np.ptp(spacing) > 1e-6 * spacing[0]:
+        raise ModelError("times must be equally spaced and increasing")
+    g_num, g_den_rest = _normalised_parts(loop)
+    # E / D = Tref s' g_den_rest / (s'^2 g_den_rest + g_num)
+    den = np.polyadd(np.polymul([1.0, 0.0, 0.0], g_den_rest), g_num)
+    num = np.polymul([1.0, 0.0], g_den_rest)
+    if np.any(np.roots(den).real >= 0):
+        raise ModelError("the loop is unstable: a closed-loop pole lies in the right half-plane")
+    _, out, _ = signal.lsim((num, den), d, t / loop.tref)
+    return loop.tref * np.asarray(out, dtype=float)

@@ -1,0 +1,359 @@
+#!/usr/bin/env python3
+"""Bias bench: the pump's code weights, the release of detector, pump and filter, and the ring
+bias alone through CTR carries, power-up and a restart, with the worst carry through the loop
+model. Figures go to stdout as name = value."""
+
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(ROOT / "model"))
+import measure  # noqa: E402
+import pll  # noqa: E402
+import registers  # noqa: E402
+import spice  # noqa: E402
+from model_bench import corner_spread  # noqa: E402
+
+ICP_CODES = range(1, 32)
+STEERING = {"up": (1, 0, 0, 1), "dn": (0, 1, 1, 0)}   # UP, UPB, DN, DNB
+
+# release: REF from 1 ns, PRESET off and RSTB high 30 ps after its second rising edge
+PERIOD = 10e-9
+REF_START = 1e-9
+RELEASE_EDGE = 1
+CLOCK_TO_OUTPUT = 30e-12
+RELEASE_STEP = "5p"
+
+# worst carries, each run both ways
+CARRIES = ((127, 128), (63, 64), (191, 192), (31, 32), (15, 16))
+CTR_CHANGE_S = 0.5e-6
+CTR_RUN_S = 40e-6
+BIAS_STEP = "20n"
+
+# band search starts 30 REF cycles after a restart
+SEARCH_DELAY_S = 0.3e-6
+SUPPLY_RAMP_S = 0.1e-6
+RESTART_FROM = 78
+RESTART_AT_S = 0.5e-6
+
+KICK_GAIN = 0.8
+KICK_GRID_S = 5e-9
+# the loop model runs on past the end of a carry run, holding its last value
+KICK_TAIL_S = 20e-6
+EDGE = 20e-12
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def bit(code, k):
+    return (code >> k) & 1
+
+
+# Results printed by the control blocks
+
+def tagged(text, tag, width):
+    """Rows of floats from the lines that start with tag, each with width numbers after it."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if len(words) != width + 1:
+            raise measure.MeasureError(f"garbled {tag} line: {line.strip()!r}")
+        try:
+            row = [float(w) for w in words[1:]]
+        except ValueError as exc:
+            raise measure.MeasureError(f"garbled {tag} line: {line.strip()!r}") from exc
+        if not all(np.isfinite(row)):
+            raise measure.MeasureError(f"non-finite value in {tag} line: {line.strip()!r}")
+        rows.append(row)
+    if not rows:
+        raise measure.MeasureError(f"no {tag} line in the run's output")
+    return rows
+
+
+def end_currents(text):
+    """Settled PMOS and NMOS starve currents from the run's single BIAS_END line, as magnitudes."""
+    rows = tagged(text, "BIAS_END", 2)
+    if len(rows) != 1:
+        raise measure.MeasureError(f"{len(rows)} BIAS_END lines, one expected")
+    pmos, nmos = rows[0]
+    if not (pmos > 0 and nmos < 0):
+        raise measure.MeasureError(f"starve currents of the wrong sign: {pmos:g}, {nmos:g}")
+    return pmos, -nmos
+
+
+# Pump code weights
+
+def icp_errors(text):
+    """Error of the UP and DN current at each code against code x IREF/4, with IREF read at the
+    pin, as {(code, side): fraction}. UP flows into VCTRL and DN out of it."""
+    seen = {}
+    for code, side, current, iref in ((int(r[0]), "up" if r[1] > 0 else "dn", r[2], r[3])
+                                      for r in tagged(text, "ICP", 4)):
+        if (code, side) in seen:
+            raise measure.MeasureError(f"code {code} {side} read twice")
+        if iref <= 0:
+            raise measure.MeasureError(f"IREF of {iref:g} A at code {code}")
+        sign = 1 if side == "up" else -1
+        if sign * current <= 0:
+            raise measure.MeasureError(f"{side} current at code {code} has the wrong sign: {current:g} A")
+        seen[(code, side)] = abs(current) / (code * iref / 4) - 1
+    missing = [(c, s) for c in ICP_CODES for s in STEERING if (c, s) not in seen]
+    if missing:
+        raise measure.MeasureError(f"no current for code {missing[0][0]} {missing[0][1]}")
+    return seen
+
+
+def worst(values):
+    """Key and value of the largest magnitude in a dict."""
+    if not values:
+        raise measure.MeasureError("nothing to pick the worst of")
+    key = max(values, key=lambda k: abs(values[k]))
+    return key, values[key]
+
+
+def icp_deck(vdd):
+    lines = []
+    for code in ICP_CODES:
+        lines += [f"alter vc{k} dc = {vdd * bit(code, k):g}" for k in range(5)]
+        for side, levels in STEERING.items():
+            lines += [f"alter {name} dc = {vdd * level:g}"
+                      for name, level in zip(("vup", "vupb", "vdn", "vdnb"), levels)]
+            lines += ["op", f"echo ICP {code} {1 if side == 'up' else -1} $&i(evctrl) $&i(viref)"]
+    return spice.fill((BENCHES / "bias_icp.sp").read_text(), dict(CODES="\n".join(lines)))
+
+
+# Release
+
+def release_times():
+    release = REF_START + RELEASE_EDGE * PERIOD + CLOCK_TO_OUTPUT
+    first_fb = REF_START + (RELEASE_EDGE + 1) * PERIOD
+    return release, first_fb
+
+
+def release_deck(vdd):
+    release, first_fb = release_times()
+    values = {f"ICP{k}": vdd * bit(registers.ICP_CODE[5], k) for k in range(5)}
+    values.update(T_REF=f"{REF_START:.6e}", T_FB=f"{first_fb:.6e}", T_RELEASE=f"{release:.6e}",
+                  TSTOP=f"{first_fb + 1e-9:.6e}", TMAX=RELEASE_STEP)
+    return spice.fill((BENCHES / "bias_release.sp").read_text(), values)
+
+
+def release_step(data, vdd):
+    """Largest VCTRL move from the release (RSTB rising) to the first FB edge, in V. FB must stay
+    low until then and rise on the first REF edge after the release."""
+    t = data["time"]
+    rstb = measure.crossings(t, data["rstb"], vdd / 2, "rise")
+    if rstb.size != 1:
+        raise measure.MeasureError(f"RSTB rises {rstb.size} times, once expected")
+    release = rstb[0]
+    fb = measure.crossings(t, data["fb"], vdd / 2, "rise")
+    ref = measure.crossings(t, data["ref"], vdd / 2, "rise")
+    if fb.size == 0 or fb[0] <= release:
+        raise measure.MeasureError("FB has no rising edge after the release, or rose before it")
+    after = ref[ref > release]
+    if after.size == 0 or abs(fb[0] - after[0]) > PERIOD / 20:
+        raise measure.MeasureError(f"the first FB edge at {fb[0]:.4e} s is not on the first REF edge "
+                                   "after the release")
+    inside = (t > release) & (t < fb[0])
+    base = np.interp(release, t, data["vctrl"])
+    span = np.concatenate(([base], data["vctrl"][inside], [np.interp(fb[0], t, data["vctrl"])]))
+    return float(np.max(np.abs(span - base)))
+
+
+# CTR carries and settling
+
+def ctr_sources(start, end, change, vdd):
+    lines = []
+    for k in range(8):
+        old, new = vdd * bit(start, k), vdd * bit(end, k)
+        lines += [f"vctr{k} ctr{k}s 0 dc {new:g} pwl(0 {old:g} {change:.6e} {old:g} "
+                  f"{change + EDGE:.6e} {new:g})", f"rctr{k} ctr{k}s ctr{k} {{1k*rspread}}"]
+    return lines
+
+
+def carry_deck(start, end, vdd):
+    wires = [f"cw_ctr{k} ctr{k} 0 {{0.15f*wire*cspread}}" for k in range(8)]
+    return spice.fill((BENCHES / "bias_ctr.sp").read_text(), dict(
+        CTR_SOURCES="\n".join(ctr_sources(start, end, CTR_CHANGE_S, vdd)), CTR_WIRES="\n".join(wires),
+        PRESET=0, PRESETB=f"{vdd:g}", TSTOP=f"{CTR_CHANGE_S + CTR_RUN_S:.6e}", TMAX=BIAS_STEP))
+
+
+def settle_deck(case, vdd):
+    """Power-up: supply, IREF, CTR 128 and PRESET ramp up together from empty filters, and the
+    restart is the end of the ramp. Restart: CTR from 78 to 128 with PRESET on, from settled."""
+    lines = []
+    if case == "power":
+        restart = SUPPLY_RAMP_S
+        lines.append(f"vdd vdd 0 dc {vdd:g} pwl(0 0 {restart:.6e} {vdd:g})")
+        iref = f"dc {{10u/rspread}} pwl(0 0 {restart:.6e} {{10u/rspread}})"
+        for k in range(8):
+            lines += [f"ectr{k} ctr{k}s 0 vdd 0 {bit(registers.CTR_MID, k)}",
+                      f"rctr{k} ctr{k}s ctr{k} {{1k*rspread}}"]
+        lines += ["epre pres 0 vdd 0 1", "rpre pres preset {1k*rspread}", "vpreb presetb 0 0"]
+    elif case == "restart":
+        restart = RESTART_AT_S
+        lines.append(f"vdd vdd 0 {vdd:g}")
+        iref = "{10u/rspread}"
+        lines += ctr_sources(RESTART_FROM, registers.CTR_MID, restart, vdd)
+        lines += [f"vpre pres 0 dc {vdd:g} pwl(0 0 {restart:.6e} 0 {restart + EDGE:.6e} {vdd:g})",
+                  "rpre pres preset {1k*rspread}",
+                  f"vpreb prebs 0 dc 0 pwl(0 {vdd:g} {restart:.6e} {vdd:g} {restart + EDGE:.6e} 0)",
+                  "rpreb prebs presetb {1k*rspread}"]
+    else:
+        raise ValueError(f"unknown settling case {case!r}")
+    deck = spice.fill((BENCHES / "bias_settle.sp").read_text(), dict(
+        SOURCES="\n".join(lines), IREF=iref, TSTOP=f"{restart + SEARCH_DELAY_S + 0.1e-6:.6e}",
+        TMAX=BIAS_STEP))
+    return deck, restart
+
+
+def excursion(t, current, change, end):
+    """Largest excursion of a current beyond the two end values of a change, as a fraction of
+    their mean. The old value is the one at the change; end is the settled new value."""
+    t, current = measure._check(t, current)
+    if not t[0] <= change < t[-1]:
+        raise measure.MeasureError(f"the change at {change:.3e} s lies outside the run")
+    start = float(np.interp(change, t, current))
+    if not (start > 0 and end > 0):
+        raise measure.MeasureError(f"end currents must be positive, not {start:g} and {end:g}")
+    after = current[t >= change]
+    beyond = max(float(np.max(after)) - max(start, end), min(start, end) - float(np.min(after)), 0.0)
+    return beyond / (0.5 * (start + end))
+
+
+def deviation(t, current, change, span, grid=KICK_GRID_S):
+    """Relative change of a current from its value at the change, on an even grid from the
+    change over span; past the end of the run it holds its last value."""
+    t, current = measure._check(t, current)
+    if not t[0] <= change < t[-1]:
+        raise measure.MeasureError(f"the change at {change:.3e} s lies outside the run")
+    start = float(np.interp(change, t, current))
+    if start <= 0:
+        raise measure.MeasureError(f"current at the change must be positive, not {start:g}")
+    times = np.arange(int(round(span / grid)) + 1) * grid
+    return times, np.interp(change + times, t, current) / start - 1
+
+
+def kick_s(times, relative, loop):
+    """Peak phase error at the reference for a relative frequency trajectory. The ring's
+    frequency is taken to move as its starving current does; it follows 0.8 to 0.97 of it,
+    so this errs on the safe side."""
+    return float(np.max(np.abs(pll.deviation_response(times, relative, loop))))
+
+
+def kick_loop(rspread, cspread):
+    nominal = pll.Loop(pll.ICP_NOMINAL_A, pll.KVCO_NOMINAL_HZ_PER_V, pll.RATIO_NOMINAL, rspread, cspread)
+    return pll.scaled(nominal, KICK_GAIN)
+
+
+def settle_error(t, current, at, final):
+    """Error of a current from its settled value at time at, as a fraction."""
+    t, current = measure._check(t, current)
+    if not t[0] <= at <= t[-1]:
+        raise measure.MeasureError(f"{at:.3e} s lies outside the run")
+    if final <= 0:
+        raise measure.MeasureError(f"settled current must be positive, not {final:g}")
+    return float(np.interp(at, t, current)) / final - 1
+
+
+# Runs
+
+def run_job(job):
+    name, deck, corner, folder, output, names = job
+    text, cpu = spice.run(deck, folder / name, corner)
+    data = measure.read_wrdata(folder / name / output, names) if output else None
+    return name, text, data, cpu
+
+
+def main():
+    corner = spice.corner_from_env("bias")
+    folder = Path(corner["folder"])
+    vdd = corner["vdd"]
+    rspread, cspread = corner_spread(corner)
+    started = time.time()
+
+    jobs = [("release", release_deck(vdd), corner, folder, "release.txt",
+             ["ref", "fb", "rstb", "vctrl", "up", "dn"]),
+            ("icp", icp_deck(vdd), corner, folder, None, None)]
+    restarts = {}
+    for case in ("power", "restart"):
+        deck, restarts[case] = settle_deck(case, vdd)
+        jobs.append((f"settle_{case}", deck, corner, folder, "settle.txt", ["pmos", "nmos"]))
+    for low, high in CARRIES:
+        for start, end in ((low, high), (high, low)):
+            jobs.append((f"ctr_{start}_{end}", carry_deck(start, end, vdd), corner, folder, "ctr.txt",
+                         ["pmos", "nmos"]))
+
+    workers = max(1, min(2, int(os.environ.get("ECPLL_JOBS", "2"))))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = {name: (text, data, cpu) for name, text, data, cpu in pool.map(run_job, jobs)}
+    figures = {}
+
+    # pump weights
+    errors = icp_errors(results["icp"][0])
+    (code, side), error = worst(errors)
+    figures["icp_weight_error_pct"] = abs(error) * 100
+    figures["icp_weight_worst_code"] = code
+    log(f"icp: worst {error * 100:+.2f} % at code {code} {side}")
+
+    # release
+    figures["release_step_mv"] = release_step(results["release"][1], vdd) * 1e3
+
+    # carries, both starve currents, NMOS read as a magnitude
+    loop = kick_loop(rspread, cspread)
+    glitches, kicks = {}, {}
+    for low, high in CARRIES:
+        for start, end in ((low, high), (high, low)):
+            name = f"ctr_{start}_{end}"
+            text, data, _ = results[name]
+            ends = end_currents(text)
+            for kind, sign, settled in (("pmos", 1, ends[0]), ("nmos", -1, ends[1])):
+                current = sign * data[kind]
+                glitches[(name, kind)] = excursion(data["time"], current, CTR_CHANGE_S, settled)
+                times, relative = deviation(data["time"], current, CTR_CHANGE_S, CTR_RUN_S + KICK_TAIL_S)
+                kicks[(name, kind)] = kick_s(times, relative, loop)
+    (name, kind), glitch = worst(glitches)
+    figures["ctr_glitch_pct"] = glitch * 100
+    log(f"ctr_glitch: worst {glitch * 100:.3f} % in {name}, {kind}")
+    (name, kind), kick = worst(kicks)
+    figures["ctr_kick_ps"] = kick * 1e12
+    log(f"ctr_kick: worst {kick * 1e12:.1f} ps in {name}, {kind}")
+
+    # settling at the band search
+    settles = {}
+    for case, restart in restarts.items():
+        text, data, _ = results[f"settle_{case}"]
+        ends = end_currents(text)
+        for kind, sign, settled in (("pmos", 1, ends[0]), ("nmos", -1, ends[1])):
+            settles[(case, kind)] = settle_error(data["time"], sign * data[kind],
+                                                 restart + SEARCH_DELAY_S, settled)
+            figures[f"bias_settle_{case}_{kind}_pct"] = settles[(case, kind)] * 100
+    (case, kind), error = worst(settles)
+    figures["bias_settle_pct"] = abs(error) * 100
+
+    for name, (_, _, cpu) in results.items():
+        figures[f"cpu_{name}_s"] = cpu
+    figures["cpu_s"] = sum(cpu for _, _, cpu in results.values())
+    figures["wall_s"] = time.time() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, measure.MeasureError, pll.ModelError, OSError) as exc:
+        print(f"bias bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
