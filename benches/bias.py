@@ -22,6 +22,7 @@ import spice  # noqa: E402
 from model_bench import corner_spread  # noqa: E402
 
 ICP_CODES = range(1, 32)
+IREF_A = 10e-6
 STEERING = {"up": (1, 0, 0, 1), "dn": (0, 1, 1, 0)}   # UP, UPB, DN, DNB
 
 # release: REF from 1 ns, PRESET off and RSTB high 30 ps after its second rising edge
@@ -94,24 +95,25 @@ def end_currents(text):
 
 # Pump code weights
 
-def icp_errors(text):
-    """Error of the UP and DN current at each code against code x IREF/4, with IREF read at the
-    pin, as {(code, side): fraction}. UP flows into VCTRL and DN out of it."""
-    seen = {}
-    for code, side, current, iref in ((int(r[0]), "up" if r[1] > 0 else "dn", r[2], r[3])
-                                      for r in tagged(text, "ICP", 4)):
+def icp_errors(text, iref):
+    """Error of the UP and DN current at each code against code x iref/4, as
+    {(code, side): fraction}, and the IREF read at the pin. UP flows into VCTRL and DN out of it."""
+    if not iref > 0:
+        raise measure.MeasureError(f"IREF must be positive, not {iref!r}")
+    seen, pins = {}, []
+    for row in tagged(text, "ICP", 4):
+        code, side, current = int(row[0]), "up" if row[1] > 0 else "dn", row[2]
         if (code, side) in seen:
             raise measure.MeasureError(f"code {code} {side} read twice")
-        if iref <= 0:
-            raise measure.MeasureError(f"IREF of {iref:g} A at code {code}")
         sign = 1 if side == "up" else -1
         if sign * current <= 0:
             raise measure.MeasureError(f"{side} current at code {code} has the wrong sign: {current:g} A")
         seen[(code, side)] = abs(current) / (code * iref / 4) - 1
+        pins.append(row[3])
     missing = [(c, s) for c in ICP_CODES for s in STEERING if (c, s) not in seen]
     if missing:
         raise measure.MeasureError(f"no current for code {missing[0][0]} {missing[0][1]}")
-    return seen
+    return seen, float(np.mean(pins))
 
 
 def worst(values):
@@ -301,7 +303,8 @@ def main():
     figures = {}
 
     # pump weights
-    errors = icp_errors(results["icp"][0])
+    errors, iref_pin = icp_errors(results["icp"][0], IREF_A / rspread)
+    figures["iref_pin_ua"] = iref_pin * 1e6
     (code, side), error = worst(errors)
     figures["icp_weight_error_pct"] = abs(error) * 100
     figures["icp_weight_worst_code"] = code

@@ -48,7 +48,7 @@ cw_icp3 icp3 0 {0.15f*wire*cspread}
 cw_icp4 icp4 0 {0.15f*wire*cspread}
 
 * the bias block's off legs need the shunt for an operating point at ff (bias notes)
-.options rshunt=1e10 itl1=1000 itl2=1000
+.options rshunt=1e10 itl2=1000 noopiter
 .control
 @CODES@
 echo ECPLL_RUN_FINISHED

@@ -26,9 +26,6 @@ TARGETS = {"2g7": (3, 300e6), "3g6": (4, 400e6), "4g5": (5, 500e6)}
 WINDOW_LEVELS = (0.28, 0.42)
 # Icp spread taken as three sigma of the mismatch seeds
 SPREAD_SIGMAS = 3.0
-CTR_STEP = 0.0025
-CTR_TAU_S = 5e-6
-CTR_GAIN = 0.8
 # the plan's narrowest PERR window; the reset pulse at the corner is taken off it
 PERR_WINDOW_S = 150e-12
 STAGES = 9
@@ -212,15 +209,6 @@ def model_figures(rings, pumps, widths, rspread, cspread, folder, noise_run, noi
         figures[f"release_n{ring['ratio']}_us"] = parts["phase_lock"] * 1e6
         figures[f"release_error_n{ring['ratio']}_pct"] = parts["error"] * 100
 
-    # CTR step through its low-pass, at loop gain 0.8 with the corner's passives
-    times = np.linspace(0, 6 * CTR_TAU_S, 6001)
-    kicks = []
-    for name, ring in rings.items():
-        nominal = pll.Loop(pll.ICP_NOMINAL_A, pll.KVCO_NOMINAL_HZ_PER_V * ring["target"] / 400e6,
-                           ring["ratio"], rspread, cspread)
-        response = pll.ramp_response(times, CTR_STEP, CTR_TAU_S, pll.scaled(nominal, CTR_GAIN))
-        kicks.append(float(np.max(np.abs(response))))
-
     # pump mismatch at the 4.5 GHz lock point: systematic plus three sigma of the seeds
     pump = pumps[registers.ICP_CODE[fast["ratio"]]]
     icp_lock = float(np.interp(fast["vlock"], blocks.VCTRL_LEVELS, (pump["source"] + pump["sink"]) / 2))
@@ -242,7 +230,6 @@ def model_figures(rings, pumps, widths, rspread, cspread, folder, noise_run, noi
     figures["bw_max_mhz"] = max(bandwidths) / 1e6
     figures["peaking_db"] = max(peakings)
     figures["lock_us"] = max(locks) * 1e6
-    figures["ctr_kick_ps"] = max(kicks) * 1e12
     figures["gain_min"] = min(figures[f"gain_n{r}_min"] for r, _ in TARGETS.values())
     figures["gain_max"] = max(figures[f"gain_n{r}_max"] for r, _ in TARGETS.values())
 
