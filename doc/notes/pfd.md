@@ -2,12 +2,15 @@
 
 The phase-frequency detector is the classic nine-NAND detector. Each input has an input gate and a set-reset latch, a four-input NAND resets both sides once both have fired, and a three-input NAND on each side gives the active-low UP or DN. The nine-NAND circuit fires on falling edges, so REF and FB each pass through one inverter first and the block responds to their rising edges. Two long-channel stages in the reset path stretch the shortest UP and DN pulses to about 76 ps at tt, so both pump switches turn fully on every cycle and there is no dead zone. Everything is schematic transistors on the low-threshold devices.
 
+While RSTB is low the detector is held in reset, so UP and DN stay off. The logic holds the divider with RSTB through the preset, and FB then stays low. A detector left running would see only REF edges and keep UP on, so the pump would push its whole current into the preset switches and VCTRL would jump as soon as PRESET let go. The hold sits in the first reset delay stage, which is a long-channel NAND2 of the reset and RSTB (pfd_dlyrst), so the reset path keeps its two stages and its delay. On the release RSTB rises one clock-to-output delay after a REF rising edge, with REF already high, and the detector starts idle: it responds to the next REF edge, and the divider's first FB edge comes with that edge.
+
 ## Ports
 
 | Pin | Dir | Function |
 |---|---|---|
 | REF | in | reference, rising edge active |
 | FB | in | divider output, rising edge active |
+| RSTB | in | divider reset from the logic, active low; holds the detector in reset |
 | UP, UPB | out | pump up switch and its complement, UP high while REF leads |
 | DN, DNB | out | pump down switch and its complement, DN high while FB leads |
 | PERR | out | phase error flag, retimed on the REF falling edge |
@@ -24,6 +27,7 @@ REF and FB each drive two inverter inputs (the detector input and either the PER
 | pfd_nand2 | 2 fins stack, 2 fins pull-up | near an inverter delay on both edges |
 | pfd_nand3, pfd_nand4 | 3 and 4 fins stack, 2 fins pull-up | falling edge near that of pfd_nand2 |
 | pfd_dly | 1 fin each way, 120 nm | about 22 ps a stage with a small gate load |
+| pfd_dlyrst | as pfd_dly on the reset input (stack of two 2-fin devices), RSTB pull-up 1 fin at 20 nm | first reset delay stage with the hold; the stack pulls down as one fin of pfd_dly, and the static RSTB pull-up adds the least load |
 | pfd_dff | 1 fin (2 in the three-input gate) | six-NAND edge-triggered flip-flop, speed is not critical at 100 MHz |
 | pfd_starve | pull-up 1 fin, switch 2 fins at 20 nm, bias device 12 fins at 120 nm | window stage whose falling edge is set by the near-threshold current of the bias device |
 
@@ -107,9 +111,13 @@ The window bench (benches/pfd_window.py with benches/pfd_window.sp) steps the FB
 | ss | 183.5 ps | 183.2 ps | 115 s, 105 s |
 | ff | 191.7 ps | 191.5 ps | 319 s, 275 s |
 
-Every corner is within 150 to 250 ps, with at least 33 ps to spare. The plain-gate chain gave 187 to 207 ps at tt, 259 to 309 ps at ss and 137 to 157 ps at ff (transfer bench, below). The tt and ss runs were made with the FB source's ramp starting at the nominal edge rather than centred on it, which moves every offset by 10 ps but not the pulse widths that the window is read from.
+Every corner is within 150 to 250 ps, with at least 33 ps to spare. With the hold in the reset path (pfd_dlyrst) the window bench gave 188.5 ps (UP) and 188.2 ps (DN) at tt, with a resolution of ±5 ps (`ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/pfd_window.py`, schematic transistors, 463 s of CPU on a shared machine); ss and ff have not been rerun since the change. The plain-gate chain gave 187 to 207 ps at tt, 259 to 309 ps at ss and 137 to 157 ps at ff (transfer bench, below). The tt and ss runs were made with the FB source's ramp starting at the nominal edge rather than centred on it, which moves every offset by 10 ps but not the pulse widths that the window is read from.
 
 The reset pulse and the transfer did not change, because the UP and DN paths and the loads on refn and fbn are as before. The same runs give the short pulse (the reset width) as 73.4 to 75.6 ps at tt, 103.5 to 106.7 ps at ss and 54.4 to 55.5 ps at ff, against 74.2 to 76.3, 104.4 to 107.5 and 54.9 to 56.3 ps before, and UP or DN width less the offset stays flat within 2 ps over the sweep.
+
+## Preset and release
+
+The bias bench (benches/bias.py, deck benches/bias_release.sp) runs detector, pump, filter and bias on transistors through the preset and the release as the logic runs them: PRESET on and RSTB low from the start, then PRESET off and RSTB high 30 ps after a REF rising edge, with FB from a bench driver whose first edge comes on the next REF edge. Its figure release_step_mv is the largest VCTRL move from the release to that FB edge. Run with `signoff sim signoff/ecpll.toml bias --corner tt`, it gives @RELEASE@ mV at tt. The same deck with RSTB of the detector tied high, as before the hold, gave UP on from the first REF edge, VCTRL 13 mV above VMID at the release and then a rise of 157 mV in the 10 ns before the first FB edge (a development run at tt, not kept as a bench).
 
 ## Design failures
 
@@ -122,6 +130,8 @@ The reset pulse and the transfer did not change, because the UP and DN paths and
 **UP and DN offset by REF-side loading.** The PERR retiming clock was first taken from the REF input inverter, which loaded it more than the FB one and gave a 1.8 ps static offset at zero. The retiming clock now has its own inverter on REF, and FB drives a matching dummy.
 
 **Stack position in the reset gate.** With a single NAND4, REF and FB entered the reset stack at different positions, and the transfer read about 1.4 ps high for positive offsets but only 0.4 ps low for negative ones. Two NAND4 gates with mirrored input order make the error equal on both sides. The remaining step is listed under open items.
+
+**UP held through the preset.** RSTB reached the detector but was not used, so while the divider was held the detector saw REF edges and no FB edge and kept UP on. The pump then pushed its current into the preset switches and VCTRL ran up as soon as the preset let go (design review M6). The first reset delay stage now takes RSTB and holds the reset while it is low.
 
 **PERR window moved with the corner.** The first window chain was nine pfd_dly stages, and the window came to about 197 ps at tt, 285 ps at ss and 147 ps at ff, outside 150 to 250 ps at ss. Plain gates cannot fix this, since their delay moves by about 2 to 1 between ff and ss. Five of the nine stages were replaced by one stage starved by a near-threshold device, whose current rises with temperature. The window is now 183 to 192 ps at the three corners.
 
