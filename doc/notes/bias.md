@@ -4,55 +4,73 @@ The bias block turns the 10 uA IREF input into the pump current, the ring's fixe
 
 ## Design
 
-Every current leaves the block through copies of one unit leg that carries 2.5 uA (IREF/4). A leg is a self-cascode pair with a source switch under it. The bottom device (640n, 8 fins) is long and, with its switch, holds the source of the wide top device (160n, 16 fins) near 0.13 V (0.16 V at ss). The top device then stays saturated and acts as a cascode without a separate cascode bias. The reference leg is four units (m=4) with its gates and the top drain tied to IREF. The pump legs are m=1, 2, 4, 8 and 16 with their switches driven by ICP0 to ICP4, so IPUMP sinks ICP*IREF/4. The ring leg is m=8 and sinks 20 uA at IRING. The reference and ring legs carry the same switch held on by VDD, so every leg sees the same drop at its source (24 mV at tt).
+Every current leaves the block through copies of one unit leg that carries 2.5 uA (IREF/4). A leg is a self-cascode pair with a source switch under it. The bottom device (640n, 8 fins) is long and, with its switch, holds the source of the wide top device (160n, 16 fins) low. The top device then stays saturated and acts as a cascode without a separate cascode bias. The reference leg is four units (m=4) with its gates and the top drain tied to IREF. The pump legs are m=1, 2, 4, 8 and 16 with their switches driven by ICP0 to ICP4, so IPUMP sinks ICP*IREF/4. The ring leg is m=8 and sinks 20 uA at IRING. The reference and ring legs carry the same switch held on by VDD, so every leg sees the same drop at its source.
 
-A plain mirror was considered first. A single device at fixed gate voltage draws about 5 % more current at 0.50 V than at 0.30 V at any length from 40n to 160n, so length alone does not help. The self-cascode holds within 0.4 % over the same range at tt and within 1 % at ss.
+A plain mirror was considered first. A single device at fixed gate voltage draws clearly more current at 0.50 V than at 0.30 V at any length from 40n to 160n, so length alone does not help, and the self-cascode holds the current far better over the same range.
 
 The sizes are large for a 2.5 uA leg because of mismatch. With an offset of 25 mV/sqrt(fins) per device, current matching depends only on the fin count, so we add fins and lengthen the devices together to keep the current density and the headroom unchanged. The switches are 80n long with one fin to keep leakage of the 31 off units low at 125 C.
 
-VMID comes from a PMOS diode (30 fins) over an NMOS diode (24 fins), both 40n long. At about 80 uA the stack gives 0.42 kohm at VMID. The pump ties the 46 pF of the loop filter to VMID through its PRESET switch, and a small output resistance is what makes that preset settle in time.
+VMID comes from a PMOS diode (30 fins) over an NMOS diode (24 fins), both 40n long, sized for a low output resistance at VMID. The pump ties the 46 pF of the loop filter to VMID through its PRESET switch, and a small output resistance is what makes that preset settle in time.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
-| IREF | in | 10 uA into the pin, which sits at 0.37 to 0.39 V (the source needs at least 0.27 V across it at ss) |
+| IREF | in | 10 uA into the pin |
 | ICP0 to ICP4 | in | pump current code, ICP0 is the LSB, logic levels 0 and VDD |
 | IPUMP | out | sinks ICP*IREF/4 from the pump's diode-connected PMOS, 0.30 to 0.50 V |
 | IRING | out | sinks 2*IREF from the ring's diode-connected PMOS, 0.30 to 0.50 V |
 | VMID | out | about VDD/2 for the filter preset |
 | VDD, VSS | supply | |
 
-## Results
+## Bias bench
 
-All figures are from schematic transistors in benches/bias_tb.sp, run with `python3 benches/devrun.py benches/bias_tb.sp --corner C --cells 'bias_*'`. The bench feeds IREF = 10 uA/rspread through its own PMOS mirror, steps the code through all 32 values with the IPUMP and IRING nodes held by a voltage source at 0.30 and 0.50 V, and presets 46 pF*cspread through 200 ohm*rspread from 0 V. Current errors are taken against ICP times the IREF actually delivered, divided by 4.
+The bias bench (benches/bias.py) runs the bias cells alone at each corner, never the ring stages, and signs off five rows of the project's own. It makes fourteen runs, two at a time:
 
-| Quantity | tt | ss | ff |
-|---|---|---|---|
-| IREF delivered (uA) | 10.03 | 8.73 | 11.84 |
-| IPUMP, code 0 (uA) | 0.002 | 0.015 | 0.001 |
-| IPUMP, code 1 at 0.30 / 0.50 V (uA) | 2.502 / 2.516 | 2.187 / 2.203 | 2.953 / 2.969 |
-| IPUMP, code 16 at 0.30 / 0.50 V (uA) | 40.01 / 40.23 | 34.78 / 35.03 | 47.23 / 47.48 |
-| IPUMP, code 31 at 0.30 / 0.50 V (uA) | 77.51 / 77.95 | 67.36 / 67.85 | 91.51 / 91.99 |
-| Worst IPUMP error, codes 1 to 31 (%) | 0.34 | 0.95 | 0.32 |
-| Code step, smallest and largest (LSB) | 0.997, 1.003 | 0.995, 1.003 | 0.998, 1.003 |
-| IRING at 0.30 / 0.50 V (uA) | 20.00 / 20.12 | 17.38 / 17.51 | 23.62 / 23.74 |
-| VMID (V) | 0.342 | 0.333 | 0.354 |
-| VMID output resistance (ohm) | 422 | 635 | 263 |
-| Preset within 2 mV of final (ns) | 150 | 230 | 94 |
-| Power at the block's VDD pin (uW) | 57.4 | 44.9 | 86.8 |
-| Power with IREF, IPUMP (code 31) and IRING counted at VDD (uW) | 133 | 108 | 181 |
-| CPU time of the run (s) | 3.7 | 4.1 | 5.1 |
+| Run | Deck | What it shows |
+|---|---|---|
+| Pump weights | bias_icp.sp | one operating point for each ICP code 1 to 31 with UP on and one with DN on, VCTRL and VC1 held at VMID; each current against code x IREF/4, with IREF = 10 uA/rspread fed through the bench's own PMOS mirror as in the loop decks |
+| Release | bias_release.sp | detector, pump, filter and bias from the preset (PRESET on, RSTB low) through the release 30 ps after a REF edge, FB from a bench driver whose first edge comes on the next REF edge; the VCTRL move up to that edge |
+| Carries | bias_ctr.sp | ring_bias alone with one PMOS and one NMOS starve device (768 fins each, drains at VDD/2) on VBP and VBN, through 127 and 128, 63 and 64, 191 and 192, 31 and 32, 15 and 16, both ways, for 40 us after the change |
+| Settling | bias_settle.sp | the same load from power-up (supply, IREF, CTR 128 and PRESET ramped up together over 0.1 us from empty filters) and from a restart (CTR 78 to 128 with PRESET turned on) |
 
-The power limit of 150 uW at tt is checked against the second power row. That row counts the block's own supply and every current it sinks (IREF, IPUMP at code 31 and IRING) as if drawn from VDD, although those currents come from the SoC, the pump and the ring. Halving the step limit of the preset transient (0.25 ns) moved the tt settling time by 0.2 ns. The ss error of 0.95 % is code 1 at 0.50 V, where the 0.015 uA leaking through the off legs is 0.7 % of one LSB.
+Each code change and settling run holds VCTRL at VMID and takes the settled end values from an operating point at the new code. The carries and the settling runs use a 20 ns step limit and take a few seconds each. The release needs a 5 ps limit, because a 20 ps limit stops with a time step too small at the bench's IREF mirror.
 
-benches/bias_step.sp counts the code up once every 40 ns in a transient at tt. IPUMP settles within 1 % in at most 8.4 ns after a code step (20.6 s of CPU). The same run with a 25 ps step limit gives the same currents and settling time.
+The figures are:
+
+- icp_weight_error_pct, the worst UP or DN error over the codes.
+- release_step_mv, the largest VCTRL move from the release to the first FB edge.
+- ctr_glitch_pct, the largest excursion of either starve current beyond a change's two end values, in percent of their mean.
+- ctr_kick_ps, the peak phase error at the reference when the measured relative trajectory of each change drives the linear loop model (model/pll.py, deviation_response) at loop gain 0.8, on the nominal loop of the plan's "Loop" table with the corner's rspread and cspread and the detector's half-period sampling delay. The worst change sets it. The model runs 20 us past the end of a carry run, holding its last value.
+- bias_settle_pct, the starve current's error from its settled value 0.3 us after the restart, when the band search starts, worst of power-up and the restart.
+
+The ring's frequency is taken to change by the same fraction as its starving current. The ring follows only 0.8 to 0.97 of a change of its current, so ctr_glitch and ctr_kick err on the safe side.
+
+Results of `signoff sim signoff/ecpll.toml bias --corner tt` on schematic transistors, with the ring bias of the present CTR DAC (each bit filtered on its switch gate, filters not bypassed during PRESET):
+
+| Figure | tt | Limit |
+|---|---|---|
+| Pump weight error, worst (code 1, DN) | 4.53 % | at most 5 % |
+| IREF at the pin from the bench's mirror | 9.89 uA | |
+| Release step | 0.019 mV | at most 10 mV |
+| CTR glitch, worst (64 to 63, PMOS) | 8.02 % | at most 0.25 % |
+| CTR kick, worst (63 to 64, PMOS) | 1362 ps | at most 50 ps |
+| Bias settling after power-up, PMOS / NMOS | −48.9 / −48.3 % | |
+| Bias settling after the restart from CTR 78, PMOS / NMOS | −7.96 / −7.85 % | |
+| Bias settling, worst | 48.9 % | at most 0.5 % |
+| CPU time (pump weights, release, ten carries, two settling runs) | 144 s (22, 42, 75, 5) | about 200 s a corner |
+
+The pump's error is largest at the lowest codes, where the pump's 1:1 mirror of IPUMP carries the least current. It runs from +4.53 % at code 1 through +0.03 % at the register block's code 12 to −2.56 % at code 31, and UP and DN agree within 0.02 %. ss and ff have not been run. With the pump-leg fault (tests/faults/bias_icp3_leg_weight.patch) applied to a copy of the tree, the pump weights run gave a worst error of −48.9 % at code 8 at tt, so icp_weight fails with it, and 4.53 % without.
+
+The carry, kick and settling figures reproduce the failures that the ring bias's redesign addresses (design review M1 and M2). They stay on the pending list until the new ring bias is merged and run.
+
+The development decks benches/bias_tb.sp (code sweep, VMID preset) and bias_step.sp (code counted up once every 40 ns) still run with `python3 benches/devrun.py`, but they only write waveforms. The figures once read from them came from analysis scripts that were not kept, so they are no longer given here.
 
 ## Design failures
 
-**Off-leg leakage at 125 C.** With 20n two-fin switches, code 0 still sank 0.11 uA at ss and code 1 read 5.3 % high, because 31 off units leaked through their switches. The switches were made 80n long with one fin, which brings code 0 down to 0.015 uA.
+**Off-leg leakage at 125 C.** With 20n two-fin switches, code 0 still sank a visible current at ss and code 1 read several percent high, because 31 off units leaked through their switches. The switches were made 80n long with one fin.
 
-**Mirror mismatch.** The first unit leg was a 40n four-fin top over an 80n one-fin bottom. Shifting one device at a time by 10 mV at tt and scaling by 25 mV/sqrt(fins) gave a sigma of about 10 % for the code-16 current, almost all of it from the bottom devices of the reference and the output. Both devices were scaled up eight and four times in fins and in length together (640n x 8 and 160n x 16), which brings the same estimate down to about 4 % at code 16 and 9 % for code 1.
+**Mirror mismatch.** The first unit leg was a 40n four-fin top over an 80n one-fin bottom. Shifting one device at a time at tt showed that the bottom devices of the reference and the output set almost all of the code-16 current's spread. Both devices were scaled up eight and four times in fins and in length together (640n x 8 and 160n x 16).
 
 **Singular matrix in the DC sweeps.** The runner rejects any run that prints a singular-matrix warning. The DC sweep after each code change printed them at the IREF and bench mirror nodes, and at ff also at the internal nodes of off legs, before gmin stepping recovered. A .nodeset near the mirror bias cleared the first kind, and shunting every node with 10 Gohm (.option rshunt, at most 50 pA) cleared the second.
 
@@ -63,7 +81,7 @@ benches/bias_step.sp counts the code up once every 40 ns in a transient at tt. I
 ## Open items
 
 - Decks still need `.option rshunt=1e10` for the operating point at ff. A cure inside the block, such as a defined state for the off legs, is not done yet.
-- The mismatch figures above are estimates from offset sensitivity. A seeded delvtrand bench over the flattened legs is still to be written.
-- VMID sits 8 mV below VDD/2 at tt and 14 mV below at ff, because the diode stack follows the NMOS and PMOS thresholds separately.
-- The VMID stack draws its 80 uA at all times. A power-down input would save most of the block's own power once the loop is locked.
+- The mirror's mismatch has not been measured. A seeded delvtrand bench over the flattened legs is still to be written.
+- VMID sits below VDD/2, because the diode stack follows the NMOS and PMOS thresholds separately.
+- The VMID stack draws its current at all times. A power-down input would save most of the block's own power once the loop is locked.
 - Noise of the pump current has not been simulated.

@@ -4,7 +4,7 @@
 
 The pump steers two always-on currents. A PMOS source (Nsrc) mirrors the IPUMP diode 1:1, and UP/UPB switch it either into VCTRL or into a dummy node. An NMOS sink (Nsnk) of the same size is steered by DN/DNB in the same way. Because neither source ever turns off, the charge shared at a switching edge comes only from the difference between the dummy node and VCTRL, and a follower keeps that difference small.
 
-The sink is not a plain PMOS-to-NMOS mirror. With no room for cascodes, a plain mirror gives a source current that falls and a sink current that rises as VCTRL goes up, and the two differ by 8 to 12 % at the ends of the compliance range (0.20 to 0.50 V, from the architecture, Loop). We therefore mirror IPUMP into a half-scale replica leg (source, two switches held on, sink) and let an error amplifier set the sink gate NG until the replica midpoint X sits at VCTRL. The main sink shares NG, so at any VCTRL it carries what the main source carries. The NG diode gets a fixed 5 uA from IPUMP (which alone sets the sink to 40 uA), and the error amplifier adds or removes current around that.
+The sink is not a plain PMOS-to-NMOS mirror. With no room for cascodes, a plain mirror gives a source current that falls and a sink current that rises as VCTRL goes up, and the two differ by several percent at the ends of the compliance range (0.20 to 0.50 V, from the plan's "Loop"). We therefore mirror IPUMP into a half-scale replica leg (source, two switches held on, sink) and let an error amplifier set the sink gate NG until the replica midpoint X sits at VCTRL. The main sink shares NG, so at any VCTRL it carries what the main source carries. The NG diode gets a fixed 5 uA from IPUMP (which alone sets the sink to 40 uA), and the error amplifier adds or removes current around that.
 
 The error amplifier has a PMOS and an NMOS input pair so that one of them works at either end of the range. Each pair is folded through a mirror so that only its differential current reaches NG. When a pair runs out of headroom it then drops out of the loop instead of shifting the NG current. VCTRL reaches the pairs through a 1 Mohm and 0.1 pF low-pass (100 ns), so the loop follows the slow VCTRL and ignores the ripple of each pulse. The 10 pF on X is the dominant pole of the replica loop.
 
@@ -35,7 +35,7 @@ Every PMOS gated by IPUMP has the reference length (300 nm), because they all mi
 |---|---|
 | UP, UPB | UP high steers the source into VCTRL, UPB is its complement |
 | DN, DNB | DN high steers the sink to VCTRL, DNB is its complement |
-| IPUMP | gate of the reference diode, the bias block sinks Icp from it (0.40 to 0.42 V at 40 uA, 0.35 V at 77.5 uA) |
+| IPUMP | gate of the reference diode, the bias block sinks Icp from it |
 | VCTRL | pump output, into the loop filter |
 | VC1 | node between R and C1 of the loop filter, preset only |
 | PRESET, PRESETB | PRESET high ties VCTRL and VC1 to VMID |
@@ -44,53 +44,30 @@ Every PMOS gated by IPUMP has the reference length (300 nm), because they all mi
 
 ## Results
 
-All figures come from schematic transistors with ideal loop-filter R and C, at 40 uA into IPUMP. Static currents come from benches/cpump_dc.sp (VCTRL and VC1 forced, one DC sweep each for UP on, DN on and both off), and the mismatch seeds from benches/cpump_mc.sp. Pulse charge and preset come from benches/cpump_tb.sp at 100 MHz, with 20 ps edges on the driver inputs, trap and a 2 ps step limit. A rerun at 1 ps (tt, UP 500 ps and DN 100 ps) gave the same charge to 0.001 fC. A pulse run takes 170 to 220 s of CPU (350 s at 1 ps), a static sweep under 1 s and the 20 seeds 6 to 9 s.
+The development decks benches/cpump_dc.sp (VCTRL and VC1 forced, one DC sweep each for UP on, DN on and both off), cpump_mc.sp (delvtrand on every device, sigma 25 mV/sqrt(fins), setseed 1 to 20) and cpump_tb.sp (pulse charge and preset at 100 MHz, 20 ps edges into the driver inputs, trap with a 2 ps limit) run with `python3 benches/devrun.py`. They write waveforms only. The figures once read from them came from analysis scripts that were not kept, so they are no longer given here. A pulse run takes 170 to 220 s of CPU, a static sweep under 1 s and the 20 seeds 6 to 9 s.
 
-| Quantity | tt | ss | ff |
-|---|---|---|---|
-| Icp at VCTRL 0.20 / 0.35 / 0.50 V (uA) | 40.7 / 40.1 / 38.3 | 40.9 / 39.9 / 35.9 | 40.8 / 40.4 / 38.9 |
-| UP/DN mismatch at 0.20 / 0.35 / 0.50 V (%) | 0.07 / 0.00 / -0.04 | 0.18 / 0.02 / -0.25 | 0.05 / 0.00 / -0.01 |
-| UP/DN mismatch, seeds 1 to 20, sigma (%) | 9.5 | 7.0 | 12.5 |
-| Icp, seeds 1 to 20, sigma (%) | 3.7 | 2.6 | 4.9 |
-| Charge per cycle, UP 500 ps and DN 100 ps, against expected (fC) | 16.16 against 15.99 | 16.25 against 15.89 | 16.05 against 16.10 |
-| Charge per cycle, UP and DN 100 ps, against expected (fC) | 0.14 against -0.05 | 0.22 against -0.07 | 0.07 against -0.04 |
-| Preset from 0.20 V to within 10 mV / 1 mV of VMID (ns) | 133 / 236 | 160 / 268 | 105 / 189 |
-| Preset gate leakage at VCTRL 0.20 / 0.50 V (nA) | 0.05 / 0.04 | 0.29 / 1.73 | 0.07 / 0.07 |
-| Pump leakage from VCTRL when idle, at 0.50 V (nA) | 0.12 | 1.06 | 0.16 |
-| Supply current (uA), including the 40 uA reference branch | 191 | 194 | 193 |
+What they showed, and what holds for the design: the replica loop keeps the systematic UP/DN mismatch small over the whole range at every corner, the charge per cycle follows Icp times the width difference, and the random mismatch from the Vt offsets between the main and replica legs is far larger than the systematic part. In the locked loop the mismatch current flows only while both switches conduct (the reset pulse), so it sets a static phase offset but not the loop gain, while the spread of Icp does change the loop gain.
 
-The expected charge is Icp times the difference of the UP and DN widths measured at VDD/2 on the pump pins (518 ps and 119 ps at tt), with Icp taken from the static sweep at 0.35 V. The mismatch deck sets delvtrand on every device of the block with sigma 25 mV/sqrt(fins), drawn by ngspice's sgauss after setseed 1 to 20. Twenty seeds give each sigma to about 16 %.
+The preset time is set by the VMID source. With ideal switches, R_VMID (C1 + C2) is 43 ns at tt and 55 ns at ss from the design values, and settling from 0.20 V to 1 mV takes five of those time constants. After a preset the dummy node sits above VCTRL and recovers over a few hundred nanoseconds, so the first cycles after release share a little more charge.
 
-The systematic mismatch stays under 0.3 % over the whole range at every corner, because the replica loop removes it. The charge per cycle is within 2.3 % of Icp times the width difference at every corner. The random mismatch is larger, at 9.5 % sigma at tt, and comes from the Vt offsets between the main and replica legs. In the locked loop the mismatch current flows only while both switches conduct (the 80 ps reset pulse, about 100 ps at the pump pins), so 1 sigma is a static phase offset of about 10 ps, and the loop gain does not change. The 4 to 5 % sigma of Icp does change the loop gain, and uses part of the 0.8 to 1.25 window.
-
-With equal 100 ps pulses the pump delivers 0.14 fC per cycle at tt where the 1 ps difference in measured widths predicts -0.05 fC. The 0.19 fC error is the same as a 4.8 ps timing offset at 40 uA (7 ps at ss, 3 ps at ff).
-
-At 77.5 uA (top code) and ss, Icp falls from 76.6 uA at VCTRL 0.20 V to 60.2 uA at 0.50 V, because the source leaves saturation, while the UP/DN mismatch stays within 1.1 %. At tt the top code gives 77.4 to 71.7 uA, and at 2.5 uA (lowest code) 2.72 to 2.50 uA.
-
-The preset time is set by the VMID source. With ideal switches, R_VMID (C1 + C2) is 43 ns at tt and 55 ns at ss, and settling from 0.20 V to 1 mV takes five of those time constants (217 ns and 267 ns). The gates add about 9 % at tt and little at ss. If the start-up budget of 0.3 us needs 1 mV at ss, VMID must be stiffer than 1 kohm.
-
-After a preset from 0.20 V the dummy node sits up to 50 mV above VCTRL and recovers over a few hundred nanoseconds. We take this to be the replica loop slewing X across its 10 pF behind the 100 ns input low-pass, while the follower carries the source-sink difference (X was not probed). The dummy node is still 8 mV (tt) or 14 mV (ss) above VCTRL at release, so the first cycles after release share a little more charge.
-
-The pump draws 191 uA at tt (134 uW, of which the 40 uA reference branch is 28 uW). That leaves about 0.37 mW of the 0.5 mW that the pump shares with the PFD, filter and bias.
-
-The preset gates leak at most 1.7 nA (ss, 125 C, VCTRL 0.50 V). With the loop open this drifts VC1 by 37 uV/us, and in lock it becomes a static phase offset of Ileak/Icp times 10 ns, 0.4 ps.
+The pump's current against its code comes from the bias bench (benches/bias.py, doc/notes/bias.md), which reads the UP and DN current at every ICP code with VCTRL at VMID. At tt (`signoff sim signoff/ecpll.toml bias --corner tt`, schematic transistors) the worst error against code x IREF/4 is +4.53 % at code 1 (DN), where the pump's 1:1 mirror of IPUMP carries 2.5 uA. It falls steadily with the code, through +0.03 % at the register block's code 12 to −2.56 % at code 31 (DN). These figures include the bench mirror, which delivers 9.89 uA for 10 uA. The release of pump, detector and filter is in doc/notes/pfd.md.
 
 ## Design failures
 
-**Plain mirror mismatch.** The plan had the sink made by a PMOS-to-NMOS mirror. A DC sweep of the two mirrors alone (128 fins, 40 nm, tt and ss) gave 8 to 12 % between source and sink at the ends of VCTRL 0.20 to 0.50 V, because FinFET output conductance is high and there is no headroom for a cascode. Fixed by setting the sink gate from the replica loop. The PMOS-to-NMOS mirror now only biases the NMOS tails (Nbiasp into Nbias).
+**Plain mirror mismatch.** The plan had the sink made by a PMOS-to-NMOS mirror. A DC sweep of the two mirrors alone (128 fins, 40 nm, tt and ss) showed source and sink several percent apart at the ends of VCTRL 0.20 to 0.50 V, because FinFET output conductance is high and there is no headroom for a cascode. Fixed by setting the sink gate from the replica loop. The PMOS-to-NMOS mirror now only biases the NMOS tails (Nbiasp into Nbias).
 
-**Replica loop off centre at the range ends.** Both error pairs first fed NG directly, so when one pair lost its tail current at a range end, its half of the tail current disappeared from NG and the loop had to swing X by 66 mV to make up for it (5 % mismatch at 0.20 V). Fixed by folding each pair through a mirror, so that only differential current reaches NG.
+**Replica loop off centre at the range ends.** Both error pairs first fed NG directly, so when one pair lost its tail current at a range end, its half of the tail current disappeared from NG and the loop had to swing X a long way to make up for it, which left a mismatch at 0.20 V. Fixed by folding each pair through a mirror, so that only differential current reaches NG.
 
-**NMOS pair in triode at VCTRL 0.50 V (ss).** The NMOS pair drain sat at NG (0.21 V), below its own source, and the mismatch at 0.50 V was 6 %. Fixed by taking the pair current out through a PMOS mirror (Namirror, Nafold) into the fold of the PMOS pair.
+**NMOS pair in triode at VCTRL 0.50 V (ss).** The NMOS pair drain sat at NG, below its own source, and left a mismatch at 0.50 V. Fixed by taking the pair current out through a PMOS mirror (Namirror, Nafold) into the fold of the PMOS pair.
 
-**Replica loop followed the pulse ripple.** With VCTRL wired straight to the error pairs, the 13 mV step on VCTRL during a 500 ps UP pulse pulled NG from 0.25 V to 0.18 V, and the sink then delivered too little charge during DN (19.1 fC per cycle against 16.3 fC). Fixed by a 100 ns low-pass on the VCTRL input of the pairs.
+**Replica loop followed the pulse ripple.** With VCTRL wired straight to the error pairs, the step on VCTRL during a 500 ps UP pulse pulled NG down, and the sink then delivered too little charge during DN. Fixed by a 100 ns low-pass on the VCTRL input of the pairs.
 
-**Low-pass loaded VCTRL.** The first low-pass (100 kohm, 1 pF) drew about 0.2 uA from VCTRL while VCTRL ramped, which showed up as a charge error of -1.6 fC per cycle. Fixed by 1 Mohm and 0.1 pF.
+**Low-pass loaded VCTRL.** The first low-pass (100 kohm, 1 pF) drew current from VCTRL while VCTRL ramped, which showed up as a charge error in every cycle. Fixed by 1 Mohm and 0.1 pF.
 
-**Random mismatch at 40 nm.** With 128-fin devices at 40 nm and a quarter-scale replica, 20 seeds gave 17 % sigma UP/DN mismatch and 9 % sigma Icp. Fixed in part by 300 nm devices and a half-scale replica (7.7 % and 5.1 % with the same draws), at the cost of headroom at VCTRL 0.50 V (ss).
+**Random mismatch at 40 nm.** With 128-fin devices at 40 nm and a quarter-scale replica, the seeded runs gave about twice the UP/DN mismatch of the present pump. Fixed in part by 300 nm devices and a half-scale replica, at the cost of headroom at VCTRL 0.50 V (ss).
 
 ## Open items
 
-- Random UP/DN mismatch of 9.5 % sigma (tt) and 12.5 % (ff). A full-scale replica would take off about a fifth of it for another 20 uA.
-- Icp falls 10 % at VCTRL 0.50 V (ss) and 19 % at the top code, which enters the loop-gain spread.
+- Random UP/DN mismatch of 8.4 % sigma at tt, 6.5 % at ss and 10.5 % at ff (model bench, benches/model_bench.py, in the clean-clone sign-off run of aabbdf8, schematic transistors with the bias mirror). A full-scale replica would take off part of it for another 20 uA.
+- Icp falls at VCTRL 0.50 V at ss, more at the top code, which enters the loop-gain spread.
 - The replica loop was checked in transient only. Its phase margin was not measured with an AC loop break.

@@ -50,7 +50,7 @@ The release is the worst case: the residual frequency error is half the local ba
 
 ## CTR step (design review V1)
 
-ctr_kick_ps is the peak phase error when the ring moves by 0.25 % of f through a first-order low-pass of 5 µs, at loop gain 0.8 with the corner's passives, worst over the three ratios. The same model gives 133 ps for an abrupt step at nominal gain, which agrees with the 135 ps of the review.
+The model bench no longer prints ctr_kick_ps. A first-order ramp of an assumed shape cannot show how a real DAC moves through a code change, so the figure is now taken in the bias bench from the measured trajectory of the worst carry, through the same loop model at loop gain 0.8 (doc/notes/bias.md).
 
 ## Noise budget (model/noise.py)
 

@@ -117,7 +117,7 @@ The reset pulse and the transfer did not change, because the UP and DN paths and
 
 ## Preset and release
 
-The bias bench (benches/bias.py, deck benches/bias_release.sp) runs detector, pump, filter and bias on transistors through the preset and the release as the logic runs them: PRESET on and RSTB low from the start, then PRESET off and RSTB high 30 ps after a REF rising edge, with FB from a bench driver whose first edge comes on the next REF edge. Its figure release_step_mv is the largest VCTRL move from the release to that FB edge. Run with `signoff sim signoff/ecpll.toml bias --corner tt`, it gives @RELEASE@ mV at tt. The same deck with RSTB of the detector tied high, as before the hold, gave UP on from the first REF edge, VCTRL 13 mV above VMID at the release and then a rise of 157 mV in the 10 ns before the first FB edge (a development run at tt, not kept as a bench).
+The bias bench (benches/bias.py, deck benches/bias_release.sp) runs detector, pump, filter and bias on transistors through the preset and the release as the logic runs them: PRESET on and RSTB low from the start, then PRESET off and RSTB high 30 ps after a REF rising edge, with FB from a bench driver whose first edge comes on the next REF edge. Its figure release_step_mv is the largest VCTRL move from the release to that FB edge. Run with `signoff sim signoff/ecpll.toml bias --corner tt`, it gives 0.019 mV at tt (schematic transistors). The same deck with RSTB of the detector tied high, as before the hold, gave UP on from the first REF edge, VCTRL 13 mV above VMID at the release and then a rise of 157 mV in the 10 ns before the first FB edge (a development run at tt, not kept as a bench).
 
 ## Design failures
 
