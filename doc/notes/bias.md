@@ -46,23 +46,23 @@ The figures are:
 
 The ring's frequency is taken to change by the same fraction as its starving current. The ring follows only 0.8 to 0.97 of a change of its current, so ctr_glitch and ctr_kick err on the safe side.
 
-Results of `signoff sim signoff/ecpll.toml bias --corner tt` on schematic transistors, with the ring bias of the present CTR DAC (each bit filtered on its switch gate, filters not bypassed during PRESET):
+Results of `signoff sim signoff/ecpll.toml bias --corner tt` on schematic transistors. The first column has the ring bias before the PRESET bypass (each CTR bit filtered on its switch gate, no bypass), the second the ring bias with the filters bypassed while PRESET is on and the bias chain at four times its current, with the same per-bit filters (merged from the ring bias's own branch).
 
-| Figure | tt | Limit |
-|---|---|---|
-| Pump weight error, worst (code 1, DN) | 4.53 % | at most 5 % |
-| IREF at the pin from the bench's mirror | 9.89 uA | |
-| Release step | 0.019 mV | at most 10 mV |
-| CTR glitch, worst (64 to 63, PMOS) | 8.02 % | at most 0.25 % |
-| CTR kick, worst (63 to 64, PMOS) | 1362 ps | at most 50 ps |
-| Bias settling after power-up, PMOS / NMOS | −48.9 / −48.3 % | |
-| Bias settling after the restart from CTR 78, PMOS / NMOS | −7.96 / −7.85 % | |
-| Bias settling, worst | 48.9 % | at most 0.5 % |
-| CPU time (pump weights, release, ten carries, two settling runs) | 144 s (22, 42, 75, 5) | about 200 s a corner |
+| Figure | tt, before the bypass | tt, with the bypass | Limit |
+|---|---|---|---|
+| Pump weight error, worst (code 1, DN) | 4.53 % | 4.53 % | at most 5 % |
+| IREF at the pin from the bench's mirror | 9.89 uA | 9.89 uA | |
+| Release step | 0.019 mV | 0.019 mV | at most 10 mV |
+| CTR glitch, worst (64 to 63, PMOS) | 8.02 % | 8.05 % | at most 0.25 % |
+| CTR kick, worst (63 to 64, PMOS) | 1362 ps | 1359 ps | at most 50 ps |
+| Bias settling after power-up, PMOS / NMOS | −48.9 / −48.3 % | −0.0005 / +0.0002 % | |
+| Bias settling after the restart from CTR 78, PMOS / NMOS | −7.96 / −7.85 % | −0.0004 / +0.0002 % | |
+| Bias settling, worst | 48.9 % | 0.0005 % | at most 0.5 % |
+| CPU time (pump weights, release, ten carries, two settling runs) | 144 s (22, 42, 75, 5) | 177 s (22, 43, 105, 6) | about 200 s a corner |
 
 The pump's error is largest at the lowest codes, where the pump's 1:1 mirror of IPUMP carries the least current. It runs from +4.53 % at code 1 through +0.03 % at the register block's code 12 to −2.56 % at code 31, and UP and DN agree within 0.02 %. ss and ff have not been run. With the pump-leg fault (tests/faults/bias_icp3_leg_weight.patch) applied to a copy of the tree, the pump weights run gave a worst error of −48.9 % at code 8 at tt, so icp_weight fails with it, and 4.53 % without.
 
-The carry, kick and settling figures reproduce the failures that the ring bias's redesign addresses (design review M1 and M2). They stay on the pending list until the new ring bias is merged and run.
+Before the bypass the carry, kick and settling figures reproduce the failures of design review M1 and M2. The bypass settles the bias well within the 0.3 us before the band search, from power-up and from a restart. The carry overshoot is that of the per-bit filters and stays until the DAC with one filter on its summed current is merged, so ctr_glitch and ctr_kick are on the pending list.
 
 The development decks benches/bias_tb.sp (code sweep, VMID preset) and bias_step.sp (code counted up once every 40 ns) still run with `python3 benches/devrun.py`, but they only write waveforms. The figures once read from them came from analysis scripts that were not kept, so they are no longer given here.
 
