@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Bias bench: the pump's code weights, the release of detector, pump and filter, and the ring
-bias alone through CTR carries, power-up and a restart, with the worst carry through the loop
-model. Figures go to stdout as name = value."""
+"""Bias bench: pump code weights, the release, and the ring bias through CTR carries and restarts."""
 
 import os
 import sys
