@@ -42,7 +42,6 @@ From the model bench (benches/model_bench.py) of the same sign-off run. The figu
 | Closed-loop bandwidth, highest over ratios | 5.47 MHz | 4.59 MHz | 5.82 MHz | at most 6 MHz |
 | Peaking, worst | 1.07 dB | 0.96 dB | 1.27 dB | at most 1.5 dB |
 | Reset to LOCK, worst ratio and release | 3.62 µs | 4.50 µs | 3.12 µs | at most 5 µs |
-| Peak phase error of one CTR step through the 6.6 µs filter, gain 0.8 | 14.6 ps | 17.7 ps | 11.7 ps | at most 70 ps (own row) |
 | Loop gain against nominal, code 12, Icp ±3 sigma | 0.83 to 1.31 | 0.75 to 1.12 | 0.86 to 1.40 | 0.8 to 1.25 planned |
 | Integrated jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | **7.59 ps** | | | at most 5 ps at tt |
 | Jitter by source: ring bias / pump / filter / ring devices / reference | 7.36 / 1.43 / 0.90 / 0.72 / 0.16 ps | | | |
