@@ -48,7 +48,9 @@ The sequence follows the architecture: start-up 0.3 µs, band search of five cou
 
 The release is the worst case: the residual frequency error is half the local band step plus one count (1/(32N)), with either sign, and the loop gain is the lowest of the bench's cases (VCTRL 0.28 or 0.42 V, Icp at −3 sigma). It is simulated on a nonlinear model with a tri-state detector, so cycle slips are handled. The filter and the feedback phase are integrated exactly between edges, and the pump current is Icp times UP less DN. The ring is linear in VCTRL at the measured Kvco. The phase lock ends at the last REF cycle whose UP or DN pulse outlasts the PERR threshold. We take the threshold as the narrowest window the plan allows (150 ps) less the reset pulse measured at the corner (76 ps at tt), so 74 ps at tt.
 
-The peak phase error of a CTR change (ctr_kick) is no longer computed here. It comes from the bias bench, which runs the loop model on the trajectory of its own carry runs.
+## CTR step (design review V1)
+
+The model bench no longer prints ctr_kick_ps. A first-order ramp of an assumed shape cannot show how a real DAC moves through a code change, so the figure is now taken in the bias bench from the measured trajectory of the worst carry, through the same loop model at loop gain 0.8 (doc/notes/bias.md).
 
 ## Noise budget (model/noise.py)
 
