@@ -229,7 +229,7 @@ def pulses(t, v, vdd, start, stop):
     rise50 = measure.crossings(t, v, 0.5 * vdd, "rise")
     fall50 = measure.crossings(t, v, 0.5 * vdd, "fall")
     rise50 = rise50[(rise50 >= start) & (rise50 <= stop)]
-    widths, full = [], 0
+    widths, ends, full = [], [], 0
     for begin in rise50:
         after = fall50[fall50 > begin]
         if after.size == 0:
@@ -241,9 +241,10 @@ def pulses(t, v, vdd, start, stop):
                    and np.any((fall10 > end) & (fall10 < end + 1e-9)))
         full += int(reached)
         widths.append(end - begin)
+        ends.append(end)
     if not widths:
         raise MeasureError("no pulse in the window")
-    return dict(first_rise_ns=rise50[0] * 1e9, pulses=len(widths), full_swing=full,
+    return dict(first_rise_ns=rise50[0] * 1e9, last_fall_ns=ends[-1] * 1e9, pulses=len(widths), full_swing=full,
                 widths_ps=np.array(widths) * 1e12)
 
 

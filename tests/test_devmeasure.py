@@ -179,6 +179,8 @@ def test_pulses_counts_full_swing_and_widths():
     found = devmeasure.pulses(t, v, VDD, 0.0, 2e-9)
     assert found["pulses"] == 4 and found["full_swing"] == 3
     assert found["first_rise_ns"] == pytest.approx(0.5, abs=1e-4)
+    # the runt falls through 50 % a sixth of its 40 ps half-width after its peak
+    assert found["last_fall_ns"] == pytest.approx(1.5 + 0.04 / 6, abs=1e-4)
     assert found["widths_ps"][:3] == pytest.approx([110, 110, 110], abs=0.05)
 
 
