@@ -176,24 +176,27 @@ def path_delays(t, taps, out, level, start, stop):
     return np.array(means)[order]
 
 
-def mismatch(paths_by_seed):
-    """Spread over seeds: sigma of every path delay around their common mean, and the spacing
-    errors between paths that fire in turn (cyclic, so each seed gives as many as it has paths)."""
-    delays_all, spacing = [], []
+def mismatch(paths_by_seed, spacings_by_seed):
+    """Spread over seeds: sigma of the path delays, each about the mean of its own seed (a shift
+    common to every path of a seed moves no spacing), and the spacing errors of every seed."""
+    deviations, dof = [], 0
     for paths in paths_by_seed:
         paths = np.asarray(paths, dtype=float)
         if paths.size < 2 or not np.all(np.isfinite(paths)):
             raise MeasureError("each seed needs at least two finite path delays")
-        delays_all.append(paths)
-        spacing.append(np.roll(paths, -1) - paths)
-    if len(delays_all) < 2:
-        raise MeasureError("the spread needs at least two seeds")
-    delays_all = np.concatenate(delays_all)
-    spacing = np.concatenate(spacing)
+        deviations.append(paths - paths.mean())
+        dof += paths.size - 1
+    if len(deviations) < 2 or len(spacings_by_seed) != len(deviations):
+        raise MeasureError("the spread needs at least two seeds, each with its path delays and spacings")
+    deviations = np.concatenate(deviations)
+    spacing = np.concatenate([np.asarray(x, dtype=float) for x in spacings_by_seed])
+    if spacing.size == 0 or not np.all(np.isfinite(spacing)):
+        raise MeasureError("no finite spacing errors")
     worst = spacing[np.argmax(np.abs(spacing))]
-    return dict(path_sigma_ps=np.std(delays_all, ddof=1) * 1e12,
+    return dict(path_sigma_ps=np.sqrt(np.sum(deviations ** 2) / dof) * 1e12,
                 spacing_error_rms_ps=np.sqrt(np.mean(spacing ** 2)) * 1e12,
-                spacing_error_worst_ps=worst * 1e12, paths=delays_all.size, seeds=len(paths_by_seed))
+                spacing_error_worst_ps=worst * 1e12, paths=deviations.size, spacings=spacing.size,
+                seeds=len(paths_by_seed))
 
 
 def ripple(t, v, start, stop):
@@ -272,7 +275,7 @@ def main(argv=None):
     parser.add_argument("--to-edge", default="rise", choices=["rise", "fall", "any"])
     parser.add_argument("--within", type=number, help="longest delay counted")
     parser.add_argument("--taps", help="comma-separated tap vectors of the mismatch paths")
-    parser.add_argument("--frequency", type=number, help="nominal edge rate of a spacing")
+    parser.add_argument("--frequency", type=number, help="nominal edge rate of a spacing or of the mismatch output")
     parser.add_argument("--at", help="comma-separated sample times")
     parser.add_argument("--start", type=number)
     parser.add_argument("--stop", type=number)
@@ -314,9 +317,12 @@ def measure_one(args, runs, vdd, start, stop):
     name = args.measure
     if name == "mismatch":
         taps = need(args.taps, "--taps").split(",")
-        paths = [path_delays(run["time"], [signal(run, tap) for tap in taps], signal(run, need(args.to, "--to")),
+        out = need(args.to, "--to")
+        frequency = need(args.frequency, "--frequency")
+        paths = [path_delays(run["time"], [signal(run, tap) for tap in taps], signal(run, out),
                              vdd / 2, start, stop) for run in runs]
-        return mismatch(paths)
+        spacings = [spacing_errors(run["time"], signal(run, out), vdd / 2, frequency, start, stop) for run in runs]
+        return mismatch(paths, spacings)
     v = signal(data, need(args.signal, "--signal"), args.minus)
     if name == "duty":
         return duty(t, v, vdd / 2, start, stop)

@@ -122,27 +122,50 @@ def test_path_delays_in_firing_order():
 
 
 def test_mismatch_spread_of_known_paths():
-    found = devmeasure.mismatch([[16e-12, 17e-12, 18e-12], [18e-12, 16e-12, 17e-12]])
-    # spacing errors per seed: +1, +1, -2 and -2, +1, +1 ps
-    assert found["spacing_error_rms_ps"] == pytest.approx(np.sqrt(12 / 6), rel=1e-9)
+    paths = [[16e-12, 17e-12, 18e-12], [20e-12, 18e-12, 19e-12]]
+    spacings = [[1e-12, 1e-12, -2e-12], [-2e-12, 1e-12]]
+    found = devmeasure.mismatch(paths, spacings)
+    # deviations about each seed's own mean: -1, 0, +1 and +1, -1, 0 ps, four degrees of freedom
+    assert found["path_sigma_ps"] == pytest.approx(np.sqrt(4 / 4), rel=1e-9)
+    assert found["spacing_error_rms_ps"] == pytest.approx(np.sqrt(11 / 5), rel=1e-9)
     assert found["spacing_error_worst_ps"] == pytest.approx(-2.0)
-    assert found["path_sigma_ps"] == pytest.approx(np.std([16, 17, 18, 18, 16, 17], ddof=1), rel=1e-9)
-    assert found["paths"] == 6 and found["seeds"] == 2
+    assert found["paths"] == 6 and found["spacings"] == 5 and found["seeds"] == 2
 
 
-@pytest.mark.parametrize("seeds, worst", [([[10e-12, 13e-12, 11e-12], [10e-12, 10.5e-12, 10e-12]], 3.0),
-                                          ([[10e-12, 10.5e-12, 10e-12], [10e-12, 13e-12, 11e-12]], 3.0),
-                                          ([[13e-12, 10e-12, 12e-12], [10e-12, 10.5e-12, 10e-12]], -3.0),
-                                          ([[10e-12, 10.5e-12, 10e-12], [13e-12, 10e-12, 12e-12]], -3.0)])
-def test_mismatch_worst_in_both_orders(seeds, worst):
-    assert devmeasure.mismatch(seeds)["spacing_error_worst_ps"] == pytest.approx(worst)
+@pytest.mark.parametrize("spacings, worst", [([[0.5e-12, 3e-12], [-1e-12]], 3.0), ([[-1e-12], [0.5e-12, 3e-12]], 3.0),
+                                             ([[0.5e-12, -3e-12], [1e-12]], -3.0), ([[1e-12], [-3e-12, 0.5e-12]], -3.0)])
+def test_mismatch_worst_in_both_orders(spacings, worst):
+    paths = [[10e-12, 11e-12], [10e-12, 12e-12]]
+    assert devmeasure.mismatch(paths, spacings)["spacing_error_worst_ps"] == pytest.approx(worst)
 
 
-def test_mismatch_needs_two_seeds_and_finite_paths():
+def test_mismatch_needs_two_seeds_and_finite_values():
     with pytest.raises(MeasureError):
-        devmeasure.mismatch([[1e-12, 2e-12]])
+        devmeasure.mismatch([[1e-12, 2e-12]], [[0.0]])
     with pytest.raises(MeasureError):
-        devmeasure.mismatch([[1e-12, 2e-12], [1e-12, np.nan]])
+        devmeasure.mismatch([[1e-12, 2e-12], [1e-12, np.nan]], [[0.0], [0.0]])
+    with pytest.raises(MeasureError):
+        devmeasure.mismatch([[1e-12, 2e-12], [1e-12, 3e-12]], [[0.0], [np.nan]])
+
+
+def test_cli_mismatch_over_seed_files(tmp_path, capsys):
+    period = 1 / 4.5e9
+    stop = 2.4e-9
+    files = []
+    for seed, shift in enumerate(([0.0, 1e-12, -1e-12], [2e-12, 2e-12, 2e-12]), start=1):
+        taps = [0.1e-9 + k * 3 * period for k in range(3)]
+        edges = [tap + 20e-12 + shift[k] + n * 9 * period for n in range(2) for k, tap in enumerate(taps)]
+        t, ckc = clock(edges, stop, 100e-12)
+        tap_waves = [clock([tap + n * 9 * period for n in range(2)], stop, 1e-9)[1] for tap in taps]
+        tap_waves += [np.zeros_like(t)] * 6
+        files.append(str(write_wrdata(tmp_path / f"mcseed{seed}", t, [ckc] + tap_waves)))
+    args = ["mismatch"] + files + ["--vdd", "0.7", "--taps", "t0,t1,t2", "--to", "ckc", "--frequency", "1.5e9"]
+    assert devmeasure.main(args) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # seed 1 alone spreads: deviations 0, +1, -1 ps over four degrees of freedom
+    assert float(out["path_sigma_ps"]) == pytest.approx(np.sqrt(2 / 4), abs=0.01)
+    # seed 1 spaces its edges +1, -2 and +1 ps off, seed 2 not at all
+    assert float(out["spacing_error_worst_ps"]) == pytest.approx(-2.0, abs=0.01)
 
 
 # ripple, mean, peak, pulses
