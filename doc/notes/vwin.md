@@ -1,6 +1,6 @@
 # VCTRL window comparator
 
-The window comparator tells the centring logic whether VCTRL has left the window of 0.28 to 0.42 V. It compares VCTRL with two taps of a resistor ladder in two continuous-time comparators, and two flip-flops sample the decisions on the REF rising edge, so VHI and VLO are full logic levels that hold for the whole REF cycle. The block is `vwin` in blocks/vwin.sp, built from the `vwin_*` cells. It is not yet wired into the analog top (blocks/ecpll_analog.sp), which still has no VHI or VLO; that wiring is left for the next round together with the CTR DAC.
+The window comparator tells the centring logic whether VCTRL has left the window of 0.28 to 0.42 V. It compares VCTRL with two taps of a resistor ladder in two continuous-time comparators, and two flip-flops sample the decisions on the REF rising edge, so VHI and VLO are full logic levels that hold for the whole REF cycle. The block is `vwin` in blocks/vwin.sp, built from the `vwin_*` cells, and it sits in the analog top (blocks/ecpll_analog.sp) on VCTRL and the VDDA supply.
 
 ## Ports
 
@@ -28,23 +28,25 @@ Each comparator (cell vwin_comp) is a two-stage amplifier with no compensation, 
 - an NMOS current-mirror load of 32 fins at 200n;
 - an NMOS common-source second stage sized as the mirror, with a 0.25 uA PMOS load.
 
-Because the second-stage device matches the diode of the mirror and its load carries exactly half the tail current, the amplifier balances at zero input, and the systematic offset is under 0.3 mV at every corner run (within the 0.5 mV step of the sweep). The PMOS pair runs in deep subthreshold, where its VSG is small, which leaves the tail room below VDD with the upper tap near 0.42 V. Both comparators use the same cell: the upper one takes VCTRL on its true input and the upper tap on the other, and the lower one takes them the other way round. A one-fin inverter squares each output before the flip-flop.
+Because the second-stage device matches the diode of the mirror and its load carries exactly half the tail current, the amplifier balances at zero input, and the systematic offset is under 0.3 mV at every corner run (within the 0.5 mV step of the sweep, from the ratio rows of the results table). The PMOS pair runs in deep subthreshold, where its VSG is small, which leaves the tail room below VDD with the upper tap near 0.42 V. Both comparators use the same cell: the upper one takes VCTRL on its true input and the upper tap on the other, and the lower one takes them the other way round. A one-fin inverter squares each output before the flip-flop.
 
-The bias (also in vwin_bias) is a PMOS diode of 4 fins at 500n with 700 kohm to VSS, which gives about 0.5 uA from VDD less the diode's VSG. PB sits at 0.385 V at tt, so the diode runs near threshold. A mismatch between the diode and its copies, or a move of the current with the corner, changes the tail current and so the comparators' speed, but hardly their offset, and the mismatch runs include it.
+The bias (also in vwin_bias) is a PMOS diode of 4 fins at 500n with 700 kohm to VSS, which gives about 0.5 uA from VDD less the diode's VSG. The diode runs near threshold at tt. The voltage of PB that showed it was removed from these notes, because no committed deck writes PB. A mismatch between the diode and its copies, or a move of the current with the corner, changes the tail current and so the comparators' speed, but hardly their offset, and the mismatch runs include it.
 
 ## Sampling and timing
 
-The flip-flops are the six-NAND edge-triggered type (vwin_nand2, vwin_nand3), clocked by REF through two one-fin inverters. At tt, VHI and VLO change 32 to 44 ps after the REF rising edge (50 % crossings, transient bench). The centring logic registers VHI and VLO on the same edge, so it sees the decision of the previous edge, one REF cycle later than the sample. That cycle is small against the 64 cycles that VCTRL must stay out before a CTR step.
+The flip-flops are the six-NAND edge-triggered type (vwin_nand2, vwin_nand3), clocked by REF through two one-fin inverters. At tt, VHI and VLO change 32 to 44 ps after the REF rising edge (50 % crossings in the transient of the tt run of the results table, read with `build/venv/bin/python benches/devmeasure.py delay build/runs/vwin-tt/tran/vwin_tb.txt --corner tt --signal ref --to vlo --to-edge any --within 1n`, and the same with `--to vhi`). The centring logic registers VHI and VLO on the same edge, so it sees the decision of the previous edge, one REF cycle later than the sample. That cycle is small against the 64 cycles that VCTRL must stay out before a CTR step.
 
 The comparators are continuous in time. At 4 mV of overdrive the output may need more than one REF cycle, because the first stage has about 0.25 uA to charge the 32-fin second-stage gate. In the transient bench the first REF edge after a 4 mV step (9 ns after it) is right at some corners and wrong at others, and every later edge is right. VCTRL moves far more slowly than this in lock, and near a threshold a late or uncertain decision only restarts the 64-cycle count.
 
 ## Kickback and input current
 
-Nothing clocked reaches VCTRL. The REF edges drive only the flip-flops, which sit behind the second stage and the squaring inverter, so the input gates see no edge. The bench reads the current into the VCTRL pin through a 0 V source while the pin sits at 0.35 V on the loop filter (cell lpf, with 100 ohm to the staircase source). The charge over each half of the REF cycle is a few zeptocoulombs, and it has the same sign in both halves, so it is the gate leakage of the input devices and no edge-related kick can be told from it. At most 6.5 zC was seen (ff at 125 C). Against the pump's charge per cycle in lock (40 uA for the 80 ps overlap, 3.2 fC) that is 2 x 10^-6. On C2 alone it would move VCTRL by 5.6 nV, and spread over the whole filter (43.3 pF) by 0.17 nV. The leakage of at most 1.3 pA would need a static phase offset of 1.3 pA / 40 uA of the 10 ns period, 0.3 fs, to be cancelled by the pump.
+Nothing clocked reaches VCTRL. The REF edges drive only the flip-flops, which sit behind the second stage and the squaring inverter, so the input gates see no edge. The bench reads the current into the VCTRL pin through a 0 V source while the pin sits at 0.35 V on the loop filter (cell lpf, with 100 ohm to the staircase source). The charge over each half of the REF cycle is a few zeptocoulombs, and it has the same sign in both halves, so it is the gate leakage of the input devices and no edge-related kick can be told from it. At most 6.5 zC was seen (ff at 125 C, the ff_hot run of the results table, figures kick_rise_fc and kick_fall_fc). Against the pump's charge per cycle in lock (40 uA for the 80 ps overlap, 3.2 fC) that is 2 x 10^-6. On C2 alone it would move VCTRL by 5.6 nV, and spread over the whole filter (43.3 pF) by 0.17 nV (kick_of_pump_pct, kick_c2_uv and kick_filter_uv of the same run). The leakage of at most 1.3 pA (input_current_na) would need a static phase offset of 1.3 pA / 40 uA of the 10 ns period, 0.3 fs, to be cancelled by the pump.
 
 ## Results
 
 All figures come from schematic transistors (ASAP7 models, ideal R and C, wire loads of 0.15 fF on every local net), run with `ECPLL_CORNER=C build/venv/bin/python benches/vwin.py` for C = tt, ss, ff and the two crossings ss_cold (ss models, 0.665 V, -40 C, slow passives) and ff_hot (ff models, 0.665 V, 125 C, fast passives), which the script defines for runs outside sign-off. Thresholds are taken from a DC sweep of VCTRL in 0.5 mV steps, with the decision read at the squaring inverter (benches/vwin_dc.sp). The random offset is the sample sigma over 20 named seeds (7101 to 7120), each a copy of the block with delvtrand on every one of its 75 devices at 25 mV/sqrt(fins), swept in its own deck. The transient (benches/vwin_tb.sp) drives REF through a two-fin inverter with 20 ps edges, loads VHI and VLO with a two-fin inverter input and 0.15 fF each, and steps VCTRL through the filter to 4 mV on each side of the two thresholds found by the sweep, three REF cycles a level.
+
+The tt column was run again for these notes (`ECPLL_CORNER=tt build/venv/bin/python benches/vwin.py`), and every figure it prints agrees with the column within its last digit. Its CPU time was 243 s against 132 s before, on a machine shared with other runs. The other four columns come from earlier runs of the same command on the same circuit and were not run again in this round. Each row is one figure the bench prints by name (thl_v, thh_v, the two ratios and errors, thl_sigma_mv, thh_sigma_mv, the worst seeds, window_min_mv, the decision counts, outputs_held, kick_rise_fc, kick_fall_fc, input_current_na and power_uw), and the charge and current rows are those figures in zC and pA.
 
 | Figure | tt, 0.70 V, 25 C | ss, 0.665 V, 125 C | ff, 0.735 V, -40 C | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
 |---|---|---|---|---|---|
@@ -61,13 +63,13 @@ All figures come from schematic transistors (ASAP7 models, ideal R and C, wire l
 | Charge into VCTRL, rising / falling half cycle (zC) | -3.4 / -3.5 | 5.2 / 5.2 | -5.0 / -4.3 | -3.5 / -3.5 | 6.4 / 6.5 |
 | DC current into VCTRL (pA) | -0.68 | 1.05 | -0.93 | -0.70 | 1.29 |
 | Power at 100 MHz (uW) | 1.97 | 1.70 | 2.50 | 1.44 | 2.36 |
-| CPU time of the bench (s) | 132 | 118 | 266 | 452 | 136 |
+| CPU time of the bench (s) | 243 | 118 | 266 | 452 | 136 |
 
 Each threshold is within 0.3 mV of its ratio of VDD at every corner, so the error against 0.28 and 0.42 V is the supply alone: 0.4 and 0.6 of 0.665 V are 0.266 and 0.399 V, and of 0.735 V 0.294 and 0.441 V. The random sigma hardly moves with the corner, because both the input pair and the mirror stay in subthreshold, where the offset is the threshold difference itself. The charge rows are the integral of the VCTRL pin current over each half of cycle 1 (VCTRL at 0.35 V), and the power row is the block's own supply over that cycle.
 
 ## What the window needs
 
-The window only has to keep VCTRL in the middle of its range. We hold it to three rules at every corner, with each threshold taken at its worst seed or at three sigma from its nominal value, whichever is further:
+The window only has to keep VCTRL in the middle of its range. We hold it to three rules at every corner, with each threshold taken at its worst seed or at three sigma from its nominal value, whichever is further. The rows below are that arithmetic on the threshold, sigma and worst-seed rows of the results table. At every corner the worst seed lies within three sigma, so each row is a nominal threshold moved by three sigma:
 
 - both thresholds stay inside the pump compliance of 0.20 to 0.50 V with at least 20 mV to spare;
 - the window never closes, and stays at least 60 mV wide, about eight CTR steps of VCTRL (one step of 0.25 % of f moves VCTRL by about 7 mV at 0.35 /V);
@@ -82,7 +84,7 @@ All three hold at every corner and crossing that was run (the 0.20 and 0.50 V li
 | Narrowest window, both thresholds moved inward (mV) | 82 | 75 | 89 | 76 | 75 |
 | Highest lower / lowest upper threshold (V) | 0.314 / 0.397 | 0.301 / 0.375 | 0.328 / 0.418 | 0.300 / 0.376 | 0.301 / 0.376 |
 
-VMID from the bias block is 0.342, 0.333 and 0.354 V at tt, ss and ff, so it lies inside the narrowest window at each corner.
+VMID is 0.342, 0.333 and 0.354 V at tt, ss and ff (the results of the bias generator's notes), so it lies inside the narrowest window at each corner.
 
 ## Power
 
@@ -90,16 +92,17 @@ The block draws 1 uA in the ladder, 0.5 uA in the bias diode and 0.75 uA in each
 
 ## Design failures
 
-**StrongARM kickback through the preamplifier.** The first version was a resistor-loaded PMOS preamplifier (400 kohm loads, 0.5 uA) followed by a PMOS-input StrongARM latch and a NOR latch on each threshold. At tt, each REF edge kicked the preamplifier outputs by 0.39 V, because the StrongARM tail swings its input pair's gates through their gate-source capacitance, and the kick reached the ladder taps through the preamplifier's own 16-fin input devices, moving the upper tap from 0.42 to 0.60 V for about a nanosecond. A bigger capacitor on those nodes would have slowed them into the next sample and left a memory of the last decision. The fix was to drop the clocked comparator altogether: the comparators are continuous and only the flip-flops see REF.
+The figures measured on earlier versions of the block were removed from this section, because the scripts that measured them were not kept.
 
-**Threshold spread of the first sizing.** With a 16-fin input pair and a 4-fin mirror, the lower threshold spread 15.9 mV (sigma over the same 20 seeds at tt) and the upper 11.1 mV, because in subthreshold the mirror's offset counts as much as the pair's. Going to 32 fins for the pair, the mirror and the second stage brought this to 11.3 and 7.9 mV.
+**StrongARM kickback through the preamplifier.** The first version was a resistor-loaded PMOS preamplifier (400 kohm loads, 0.5 uA) followed by a PMOS-input StrongARM latch and a NOR latch on each threshold. At tt, each REF edge kicked the preamplifier outputs by a large part of the supply, because the StrongARM tail swings its input pair's gates through their gate-source capacitance, and the kick reached the ladder taps through the preamplifier's own 16-fin input devices and moved the upper tap far above its 0.42 V for about a nanosecond. A bigger capacitor on those nodes would have slowed them into the next sample and left a memory of the last decision. The fix was to drop the clocked comparator altogether: the comparators are continuous and only the flip-flops see REF.
 
-**DC sweeps that lost convergence.** A DC sweep that held the nominal block and ten mismatch copies side by side failed where one of the comparators flipped (gmin and source stepping both gave up, at a 0.25 mV step). Each copy now has its own deck. At ff (-40 C) one copy also failed its first operating point at the bias node, as the bias block's decks do without a shunt. A sweep that fails at 0.5 mV is therefore run again with `.options rshunt=1e10 itl1=1000 itl2=1000`, then at 0.2 and 0.1 mV with the same options. The shunt is not in the first try because it made every sweep about six times slower. A copy that fails all four tries fails the bench. In a DC sweep VCTRL comes from a voltage source, so the shunt's 35 pA does not move a threshold.
+**Threshold spread of the first sizing.** With a 16-fin input pair and a 4-fin mirror, both thresholds spread well beyond the present figures over the same 20 seeds at tt, because in subthreshold the mirror's offset counts as much as the pair's. Going to 32 fins for the pair, the mirror and the second stage brought this to 11.3 and 7.9 mV (results table).
+
+**DC sweeps that lost convergence.** A DC sweep that held the nominal block and ten mismatch copies side by side failed where one of the comparators flipped (gmin and source stepping both gave up, at a 0.25 mV step). Each copy now has its own deck. At ff (-40 C) one copy also failed its first operating point at the bias node, as the bias block's decks do without a shunt. A sweep that fails at 0.5 mV is therefore run again with `.options rshunt=1e10 itl1=1000 itl2=1000`, then at 0.2 and 0.1 mV with the same options. The shunt is not in the first try because it made every sweep several times slower. A copy that fails all four tries fails the bench. In a DC sweep VCTRL comes from a voltage source, so the shunt's 35 pA does not move a threshold.
 
 **Time step.** As with the other blocks, the transient aborts at the first REF edge with any largest step above 2 ps, so the transient is kept to 15 REF cycles. The output flip-flops start undefined and are given a state by .ic in the bench, because an operating point with both sides of the flip-flop at mid-supply stalls the first step.
 
 ## Open items
 
-- vwin is not in the analog top yet, and the loop benches do not include it.
 - The crossings were run with this block's own bench only.
-- The CPU time of the bench is 2 to 4.5 minutes a corner on one core (table above). The 21 DC sweeps at ss and -40 C take most of the 452 s there, because most copies need the retry with the shunt.
+- The CPU time of the bench is 2 to 7.5 minutes a corner on one core (table above). The 21 DC sweeps at ss and -40 C take most of the 452 s there, because most copies need the retry with the shunt.
