@@ -2,7 +2,7 @@
 
 The output buffer takes the combined clock CKC, gates it with CLKEN, corrects its duty cycle with the 6-bit TRIM code and drives CLKOUT into 50 fF plus 2 fF of wire. A duty detector averages CLKOUT and its complement and compares them once per REF cycle, so the logic can search TRIM for the code at which DHI changes. The block is `outbuf` in blocks/outbuf.sp, built from the `outbuf_*` cells.
 
-CKC passes through six inversions to CLKOUT (input inverter, gate, two corrector stages and two driver stages), so CLKOUT is in phase with CKC, about 120 ps later at tt.
+CKC passes through six inversions to CLKOUT (input inverter, gate, two corrector stages and two driver stages), so CLKOUT is in phase with CKC, about 120 ps later at tt (see the results).
 
 ## Ports
 
@@ -50,14 +50,14 @@ The last inverter has 56 NMOS and 72 PMOS fins (4 fingers), driven by a 9/12-fin
 
 The true input of the detector is taken from CLKOUT itself, after the driver, through the first filter resistor. The complement is made by a 5/4-fin inverter on CLKOUT that drives only its filter. Its NMOS is made a little stronger than its PMOS so that the averages of CLKOUT and CLKOUTB sum to close to VDD. Each of the two signals is averaged by two RC sections (100 kΩ and 20 fF, then 250 kΩ and 20 fF). The 100 kΩ keeps the filter current below 4 uA, which does not disturb the edges of CLKOUT or of the complement inverter.
 
-The filter poles are at 7.7 ns and 1.3 ns (tt passives). The first section alone leaves a ripple of VDD·D(1−D)·T/(R1C1), about 19 mV peak to peak at 4.5 GHz, and the second section divides it by 2π·4.5 GHz·R2C2 = 141, which leaves 0.14 mV. On the difference of the two filters that is 0.28 mV, or 0.02 % of duty against the 0.1 % wanted, because 1 % of duty moves the difference by 14 mV. The ripple measured in the detector runs is 0.11 mV on one filter and 0.21 mV on the difference.
+The filter poles are at 7.7 ns and 1.3 ns (tt passives). The first section alone leaves a ripple of VDD·D(1−D)·T/(R1C1), about 19 mV peak to peak at 4.5 GHz, and the second section divides it by 2π·4.5 GHz·R2C2 = 141, which leaves 0.14 mV. On the difference of the two filters that is 0.28 mV, or 0.02 % of duty against the 0.1 % wanted, because 1 % of duty moves the difference by 14 mV. The ripple measured in the detector runs of the results is 0.11 mV on one filter and 0.21 mV on the difference.
 
 The settling rules follow from the slow pole, taken at the ss passives (rspread 1.15 and cspread 1.10 make it 9.7 ns):
 
 | Event | Wait before DHI is trusted | Reason |
 |---|---|---|
 | CLKEN rises | 8 REF cycles | the filters start at 0 V and VDD while the clock is gated, an error worth 50 % of duty, and 80 ns is 8 time constants at ss |
-| TRIM changes | 6 REF cycles | a full-range step of 13 % settles to 0.03 % in 60 ns at ss |
+| TRIM changes | 6 REF cycles | a full-range step of 15 % (code −31 to +31 at tt, given as 13 % before, which the range rows do not give) settles to 0.03 % in 60 ns at ss |
 
 CHOP selects which filter goes to which comparator input, through transmission gates of 2 fins. The comparator is a StrongARM latch with an NMOS input pair (4 fins, 40 nm), clocked by REF through two inverters, followed by a NAND SR latch and an output inverter. The latch evaluates while REF is high, and the SR latch holds the decision while the StrongARM is reset.
 
