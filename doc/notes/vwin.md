@@ -46,7 +46,7 @@ Nothing clocked reaches VCTRL. The REF edges drive only the flip-flops, which si
 
 All figures come from schematic transistors (ASAP7 models, ideal R and C, wire loads of 0.15 fF on every local net), run with `ECPLL_CORNER=C build/venv/bin/python benches/vwin.py` for C = tt, ss, ff and the two crossings ss_cold (ss models, 0.665 V, -40 C, slow passives) and ff_hot (ff models, 0.665 V, 125 C, fast passives), which the script defines for runs outside sign-off. Thresholds are taken from a DC sweep of VCTRL in 0.5 mV steps, with the decision read at the squaring inverter (benches/vwin_dc.sp). The random offset is the sample sigma over 20 named seeds (7101 to 7120), each a copy of the block with delvtrand on every one of its 75 devices at 25 mV/sqrt(fins), swept in its own deck. The transient (benches/vwin_tb.sp) drives REF through a two-fin inverter with 20 ps edges, loads VHI and VLO with a two-fin inverter input and 0.15 fF each, and steps VCTRL through the filter to 4 mV on each side of the two thresholds found by the sweep, three REF cycles a level.
 
-The tt column was run again for these notes (`ECPLL_CORNER=tt build/venv/bin/python benches/vwin.py`), and every figure it prints agrees with the column within its last digit. Its CPU time was 243 s against 132 s before, on a machine shared with other runs. The other four columns come from earlier runs of the same command on the same circuit and were not run again in this round. Each row is one figure the bench prints by name (thl_v, thh_v, the two ratios and errors, thl_sigma_mv, thh_sigma_mv, the worst seeds, window_min_mv, the decision counts, outputs_held, kick_rise_fc, kick_fall_fc, input_current_na and power_uw), and the charge and current rows are those figures in zC and pA.
+Every column was run again for these notes (`ECPLL_CORNER=C build/venv/bin/python benches/vwin.py`, one corner after another on one core), and every figure the bench prints agrees with its column as given before within its last digit. The CPU times of these runs are 1.5 to 1.9 times those given before, because the machine was shared with other runs, and the table gives the new ones. Each row is one figure the bench prints by name (thl_v, thh_v, the two ratios and errors, thl_sigma_mv, thh_sigma_mv, the worst seeds, window_min_mv, the decision counts, outputs_held, kick_rise_fc, kick_fall_fc, input_current_na and power_uw), and the charge and current rows are those figures in zC and pA.
 
 | Figure | tt, 0.70 V, 25 C | ss, 0.665 V, 125 C | ff, 0.735 V, -40 C | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The tt column was run again for these notes (`ECPLL_CORNER=tt build/venv/bin/pyt
 | Charge into VCTRL, rising / falling half cycle (zC) | -3.4 / -3.5 | 5.2 / 5.2 | -5.0 / -4.3 | -3.5 / -3.5 | 6.4 / 6.5 |
 | DC current into VCTRL (pA) | -0.68 | 1.05 | -0.93 | -0.70 | 1.29 |
 | Power at 100 MHz (uW) | 1.97 | 1.70 | 2.50 | 1.44 | 2.36 |
-| CPU time of the bench (s) | 243 | 118 | 266 | 452 | 136 |
+| CPU time of the bench (s) | 243 | 207 | 465 | 684 | 221 |
 
 Each threshold is within 0.3 mV of its ratio of VDD at every corner, so the error against 0.28 and 0.42 V is the supply alone: 0.4 and 0.6 of 0.665 V are 0.266 and 0.399 V, and of 0.735 V 0.294 and 0.441 V. The random sigma hardly moves with the corner, because both the input pair and the mirror stay in subthreshold, where the offset is the threshold difference itself. The charge rows are the integral of the VCTRL pin current over each half of cycle 1 (VCTRL at 0.35 V), and the power row is the block's own supply over that cycle.
 
@@ -105,4 +105,4 @@ The figures measured on earlier versions of the block were removed from this sec
 ## Open items
 
 - The crossings were run with this block's own bench only.
-- The CPU time of the bench is 2 to 7.5 minutes a corner on one core (table above). The 21 DC sweeps at ss and -40 C take most of the 452 s there, because most copies need the retry with the shunt.
+- The CPU time of the bench was 3.5 to 11.5 minutes a corner on one core in this round, on a shared machine (table above). The 21 DC sweeps at ss and -40 C take most of the 684 s there, because most copies need the retry with the shunt.
