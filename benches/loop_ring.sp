@@ -75,6 +75,7 @@ cw_fb fb 0 {1.15f*wire*cspread}
 * and rshunt (1 GOhm on every node) keeps the output buffer and the bias mirrors' idle legs solvable
 .options method=trap reltol=1e-4 rshunt=1e9 itl1=1000 itl2=1000
 .control
+save v(ckr) v(fb) v(vctrl) vddr#branch
 tran 2p @TSTOP@ 0 @TMAX@
 wrdata ring.txt v(ckr) v(fb) v(vctrl) i(vddr)
 echo ECPLL_RUN_FINISHED

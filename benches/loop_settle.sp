@@ -55,6 +55,7 @@ xdfb fbi fb vdd 0 bench_drv
 * and rshunt (1 GOhm on every node) keeps the output buffer and the bias mirrors' idle legs solvable
 .options method=trap reltol=1e-4 rshunt=1e9 itl1=1000 itl2=1000
 .control
+save v(ref) v(fb) v(vctrl) v(perr)
 tran 2p @TSTOP@ 0 @TMAX@
 wrdata settle.txt v(ref) v(fb) v(vctrl) v(perr)
 echo ECPLL_RUN_FINISHED

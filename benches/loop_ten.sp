@@ -109,6 +109,7 @@ cl_ckr ckr 0 0.5f
 * and rshunt (1 GOhm on every node) keeps the output buffer and the bias mirrors' idle legs solvable
 .options method=trap reltol=1e-4 rshunt=1e9 itl1=1000 itl2=1000
 .control
+save v(ref) v(fb) v(ckr) v(vctrl) v(clkout) vdda#branch vddr#branch vddd#branch vddc#branch vddo#branch
 tran 1p @TSTOP@ 0 @TMAX@
 wrdata ten.txt v(ref) v(fb) v(ckr) v(vctrl) v(clkout) i(vdda) i(vddr) i(vddd) i(vddc) i(vddo)
 echo ECPLL_RUN_FINISHED

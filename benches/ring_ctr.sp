@@ -41,6 +41,7 @@ Vl hss 0 {vdd/2}
 .nodeset v(iring)=0.35 v(xbias.vbm)=0.37 v(vbn)=0.37 v(vbp)=0.29 v(xbias.xdac.vbq)=0.32
 .options rshunt=1e8 itl1=1000 itl2=1000
 .control
+save vsn#branch vsp#branch
 dc vcode 0 255 1
 wrdata ring_ctr.txt i(vsn) i(vsp)
 echo ECPLL_RUN_FINISHED
