@@ -104,5 +104,8 @@ def run(deck, folder, corner):
     failed = [line for line in text.splitlines() if any(f in line for f in FAILED)]
     if code != 0 or DONE not in text or failed:
         tail = "\n".join((failed or text.splitlines())[-8:])
-        raise SimError(f"ngspice did not finish in {folder} (exit {code}):\n{tail}")
+        error = SimError(f"ngspice did not finish in {folder} (exit {code}):\n{tail}")
+        # the CPU time spent before the stop, for benches that count a retry
+        error.cpu = cpu
+        raise error
     return text, cpu
