@@ -167,3 +167,14 @@ def drift_margin_pct(f_ctr_low, f_ctr_high, target):
     if not f_ctr_high > f_ctr_low:
         raise BandError("the frequency at CTR 255 must be above that at CTR 0")
     return float(min(f_ctr_high - target, target - f_ctr_low) / target * 100)
+
+
+def pushing_pct(f_nominal, f_moved, dv):
+    """Supply pushing in percent of f for 10 mV more VDD, from the frequency at VDD and at VDD
+    moved by dv volts (negative for a sag)."""
+    values = np.array([f_nominal, f_moved, dv], dtype=float)
+    if not np.all(np.isfinite(values)) or f_nominal <= 0 or f_moved <= 0:
+        raise BandError("frequencies must be finite and positive")
+    if dv == 0:
+        raise BandError("the supply must move")
+    return float((f_moved / f_nominal - 1) * 100 * 0.01 / dv)

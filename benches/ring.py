@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Ring sign-off bench: every band at VCTRL 0.20, 0.35 and 0.50 V, the bands nearest 300, 400
-and 500 MHz at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f, the same at both CTR ends, the CTR DAC's
-steps, and the drift of a band found at one temperature and supply extreme to the other."""
+and 500 MHz at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f and at VMID under a supply sag for the
+pushing, the same Kvco levels at both CTR ends, the CTR DAC's steps, and the drift of a band
+found at one temperature and supply extreme to the other."""
 
 import csv
 import re
@@ -22,21 +23,51 @@ CODES = range(32)
 TARGETS = {"2g7": (300e6, 3), "3g6": (400e6, 4), "4g5": (500e6, 5)}
 TAPS = [f"t{k}" for k in range(9)]
 
-# Largest step. At ff, and at the cold extreme, a 2 ps limit aborts on "timestep too small".
-# Elsewhere a run whose bands are all expected below SLOW_HZ takes 3 ps: band 20 at tt and ss
-# gave the same level frequencies within 0.02 % at 2, 3 and 4 ps, for 18 to 27 % less CPU at 3 ps.
-STEP = {"ff": "1.5p"}
-SLOW_HZ = 450e6
+# Largest step. tt and ss take 3 ps: bands 0, 6 and 20 gave the same level frequencies within
+# 0.02 % at 2 and 3 ps. At ff and at the cold extreme a run takes 2 ps while every band in it
+# is expected below FAST_HZ; band 0 at ff stopped on "timestep too small" at the bench's IREF
+# diode at 2 ps, and band 30 at 3 ps, so the fastest bands keep 1.5 ps there. A retry always
+# takes the fallback step.
+STEP = {"tt": "3p", "ss": "3p"}
+COLD_STEP = "2p"
+FALLBACK_STEP = "1.5p"
+FAST_HZ = 600e6
+
+# Expected frequency of a code at VMID is F_CODE0 / (1 + SPREAD * code / 31), and it moves
+# by GAIN_GUESS of itself a volt of VCTRL. A level holds WHOLE expected periods after its
+# settling time, enough for one whole period of some tap even if the ring runs MARGIN times
+# slower than expected. Runs at the corner's own temperature and supply, where the table
+# holds within a few percent, take CORNER_MARGIN; the extremes keep MARGIN.
+F_CODE0 = {"tt": 660e6, "ss": 540e6, "ff": 830e6}
+SPREAD = 2.15
+GAIN_GUESS = 0.45
+WHOLE = 1.25
+MARGIN = 1.3
+CORNER_MARGIN = 1.15
 
 # Each level waits for the ring to settle before its periods count. The first level also
 # holds the ring's start from its metastable point (about 2 ns). After a VCTRL step the
 # frequency settles with a time constant near 1.5 ns (VCTRL filter, then VBM, then VBP and
 # VBQ): 4.5 ns leaves about 5 % of a 150 mV step (0.2 % of f), which the band rows can carry,
-# and the Kvco levels, 80 mV apart, wait 7 ns for about 1 %.
-BAND_PLAN = dict(levels=(bands.VLOW, bands.VMID, bands.VHIGH), start=5.5e-9, settle=4.5e-9)
-KVCO_PLAN = dict(levels=(0.24, 0.32, 0.38, 0.46), start=6.5e-9, settle=7.0e-9)
+# and the Kvco levels, 80 mV apart, wait 7 ns for about 1 %. A band switch at a held VCTRL
+# leaves the bias where it was, so it waits only SWITCH.
+SWITCH = 2.5e-9
+TABLE_SWITCH = 1.5e-9
+BAND_PLAN = dict(levels=(bands.VLOW, bands.VMID, bands.VHIGH), start=5.5e-9, settle=4.5e-9,
+                 switch=TABLE_SWITCH, margin=CORNER_MARGIN)
+KVCO_PLAN = dict(levels=(0.24, 0.32, 0.38, 0.46), start=6.5e-9, settle=7.0e-9, switch=SWITCH,
+                 margin=CORNER_MARGIN)
 KVCO_POINTS = {"lo": (0, 1), "hi": (2, 3)}
 RAMP = 0.2e-9
+
+# Bands of the table stepped inside one transient, VCTRL level by level, so that each run
+# pays the ring's start and two VCTRL waits once. Bands that need the fallback step run apart.
+TABLE_GROUP = 8
+
+# Supply pushing: the picked bands at VMID with VDD and then with VDD less SAG, in the
+# mid-scale Kvco run. A sag moves the starving current within about 5 ns (design review M4).
+SAG = 0.02
+SAG_SETTLE = 5.0e-9
 
 # CTR is held in each run, because its 6.6 us low-pass is far too slow to step in a transient.
 # The ends are run for Kvco/f and range, and the DAC's steps come from a DC sweep of the bias
@@ -49,13 +80,6 @@ ENDS_LEVELS = (bands.VMID,) + KVCO_PLAN["levels"]
 EXTREMES = {"cold": (-40.0, 0.735), "hot": (125.0, 0.665)}
 DRIFT_SETTLE = dict(start=5.5e-9, settle=2.5e-9)
 
-# Expected frequency of a code at VMID is F_CODE0 / (1 + SPREAD * code / 31). A level holds
-# WHOLE expected periods after its settling time, enough for one whole period of some tap
-# even if the ring runs MARGIN times slower than expected.
-F_CODE0 = {"tt": 660e6, "ss": 540e6, "ff": 830e6}
-SPREAD = 2.15
-WHOLE = 1.25
-MARGIN = 1.3
 
 # A band that stops on a time-step error, or shows no whole period, is run once more with
 # longer levels, which also moves the source breakpoints off the ring edges, and with a
@@ -75,8 +99,9 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def expected_frequency(code, corner_name):
-    return F_CODE0.get(corner_name, min(F_CODE0.values())) / (1 + SPREAD * code / 31)
+def expected_frequency(code, corner_name, vctrl=bands.VMID):
+    f_mid = F_CODE0.get(corner_name, min(F_CODE0.values())) / (1 + SPREAD * code / 31)
+    return f_mid * (1 + GAIN_GUESS * (vctrl - bands.VMID))
 
 
 def level_codes(plan, code):
@@ -87,13 +112,34 @@ def level_codes(plan, code):
     return list(codes)
 
 
+def level_sags(plan):
+    """Supply sag of each level (V below VDD), none unless the plan lists them."""
+    sags = plan.get("sags", [0.0] * len(plan["levels"]))
+    if len(sags) != len(plan["levels"]):
+        raise bands.BandError("a plan needs one supply sag a level")
+    return list(sags)
+
+
+def level_settle(plan, previous, current):
+    """Wait of a level after the one before: the longest that any changed input needs.
+
+    previous and current are (VCTRL, code, sag); a change of code alone is a band switch."""
+    waits = [plan.get("switch", plan["settle"])]
+    if current[0] != previous[0]:
+        waits.append(plan["settle"])
+    if current[2] != previous[2]:
+        waits.append(plan.get("sag_settle", plan["settle"]))
+    return max(waits)
+
+
 def level_windows(plan, code, corner_name, stretch=1.0):
     """(start, settled, stop) of each level, and the PWL points of VCTRL and of the band code."""
     windows, points, code_points = [], [], []
     t = 0.0
-    for k, (level, level_code) in enumerate(zip(plan["levels"], level_codes(plan, code))):
-        hold = stretch * MARGIN * WHOLE / expected_frequency(level_code, corner_name)
-        settle = plan["start"] if k == 0 else plan["settle"]
+    inputs = list(zip(plan["levels"], level_codes(plan, code), level_sags(plan)))
+    for k, (level, level_code, _) in enumerate(inputs):
+        hold = stretch * plan.get("margin", MARGIN) * WHOLE / expected_frequency(level_code, corner_name, level)
+        settle = plan["start"] if k == 0 else level_settle(plan, inputs[k - 1], inputs[k])
         stop = t + settle + hold
         windows.append((t, t + settle, stop))
         start = 0.0 if k == 0 else t + RAMP
@@ -101,6 +147,21 @@ def level_windows(plan, code, corner_name, stretch=1.0):
         code_points += [(start, level_code), (stop, level_code)]
         t = stop
     return windows, points, code_points
+
+
+def supply_source(plan, windows):
+    """Value of the VDD source: the corner's parameter, or a PWL when the plan sags it."""
+    sags = level_sags(plan)
+    if not any(sags):
+        return "{vdd}"
+    # a point only where a ramp starts or ends, so the source adds no breakpoints of its own
+    points = [(0.0, sags[0])]
+    for k in range(1, len(sags)):
+        if sags[k] != sags[k - 1]:
+            start = windows[k][0]
+            points += [(start, sags[k - 1]), (start + RAMP, sags[k])]
+    points.append((windows[-1][2], sags[-1]))
+    return "pwl(" + " ".join(f"{t:.4e} {{vdd-{sag:.4f}}}" for t, sag in points) + ")"
 
 
 def band_sources(code_points, vdd):
@@ -118,25 +179,24 @@ def band_sources(code_points, vdd):
 
 def step_limit(corner, codes=()):
     """Largest time step of a run at the corner through the given band codes."""
-    # the cold extreme aborts with the same step limit as ff
-    if corner.get("temp") is not None and corner["temp"] < 0:
-        return STEP["ff"]
-    if corner["name"] in STEP:
+    cold = corner.get("temp") is not None and corner["temp"] < 0
+    if corner["name"] in STEP and not cold:
         return STEP[corner["name"]]
-    if codes and max(expected_frequency(code, corner["name"]) for code in codes) < SLOW_HZ:
-        return "3p"
-    return "2p"
+    # ff, the cold extreme and corners the table does not know
+    if codes and max(expected_frequency(code, corner["name"]) for code in codes) < FAST_HZ:
+        return COLD_STEP
+    return FALLBACK_STEP
 
 
-def run_levels(job, stretch=1.0, rshunt=RSHUNT[0], guess=0):
+def run_levels(job, stretch=1.0, rshunt=RSHUNT[0], guess=0, step=None):
     code, plan, corner, folder = job
     windows, points, code_points = level_windows(plan, code, corner["name"], stretch)
     values = band_sources(code_points, corner["vdd"])
     ctr = plan.get("ctr", CTR_MID)
     values.update({f"C{k}": (ctr >> k) & 1 for k in range(8)})
     values.update(VCTRL_PWL=" ".join(f"{t:.4e} {v}" for t, v in points),
-                  TSTOP=f"{windows[-1][2]:.4e}", STEP=step_limit(corner, level_codes(plan, code)),
-                  RSHUNT=rshunt)
+                  TSTOP=f"{windows[-1][2]:.4e}", VDD=supply_source(plan, windows),
+                  STEP=step or step_limit(corner, level_codes(plan, code)), RSHUNT=rshunt)
     deck = spice.fill((spice.ROOT / "benches" / "ring_osc.sp").read_text(), values)
     if BIAS_GUESS[0] not in deck:
         raise spice.SimError("ring_osc.sp no longer holds the first bias guess")
@@ -167,13 +227,13 @@ def run_safe(job):
     except measure.MeasureError as exc:
         return f"band {job[0]} failed: {exc}"
     try:
-        return run_levels(job, RETRY_STRETCH, RSHUNT[1])
+        return run_levels(job, RETRY_STRETCH, RSHUNT[1], step=FALLBACK_STEP)
     except (spice.SimError, bands.BandError) as exc:
         log(f"band {job[0]} run with the second bias guess: {str(exc).splitlines()[-1]}")
     except measure.MeasureError as exc:
         return f"band {job[0]} failed: {exc}"
     try:
-        return run_levels(job, RETRY_STRETCH, RSHUNT[1], guess=1)
+        return run_levels(job, RETRY_STRETCH, RSHUNT[1], guess=1, step=FALLBACK_STEP)
     except (spice.SimError, bands.BandError, measure.MeasureError) as exc:
         return f"band {job[0]} failed: {exc}"
 
@@ -209,11 +269,54 @@ def at_extreme(corner, name):
     return dict(corner, header=header, vdd=vdd, temp=temp)
 
 
-def ends_job(picks, ctr, corner, folder):
-    """One run at a CTR end: each picked band at VMID and the four Kvco levels."""
-    codes = [code for code in picks for _ in ENDS_LEVELS]
-    plan = dict(KVCO_PLAN, levels=ENDS_LEVELS * len(picks), codes=codes, ctr=ctr)
+def stepped_plan(base, codes, steps, ctr=CTR_MID):
+    """The codes at each (VCTRL, sag) step in turn, in alternate order, so that a step of
+    VCTRL or of the supply leaves the band as it is."""
+    levels, level_codes_, sags = [], [], []
+    for k, (level, sag) in enumerate(steps):
+        order = list(codes) if k % 2 == 0 else list(codes)[::-1]
+        levels += [level] * len(order)
+        level_codes_ += order
+        sags += [sag] * len(order)
+    return dict(base, levels=tuple(levels), codes=level_codes_, sags=sags, ctr=ctr)
+
+
+def table_jobs(corner, folder):
+    """Band table runs, TABLE_GROUP bands a run at VLOW, VMID and VHIGH, slowest first."""
+    codes = sorted(CODES, reverse=True)
+    fast = [code for code in codes if step_limit(corner, [code]) == FALLBACK_STEP]
+    slow = [code for code in codes if code not in fast]
+    groups = [part[k:k + TABLE_GROUP] for part in (slow, fast) for k in range(0, len(part), TABLE_GROUP)]
+    steps = [(level, 0.0) for level in BAND_PLAN["levels"]]
+    jobs = []
+    for group in groups:
+        label = f"bands{group[0]:02d}_{group[-1]:02d}"
+        jobs.append((label, (label, stepped_plan(BAND_PLAN, group, steps), corner, folder / label)))
+    return jobs
+
+
+def kvco_job(picks, ctr, corner, folder):
+    """One run of the picked bands at the Kvco levels and at VMID, CTR held. At mid-scale VMID
+    is run with VDD and then with VDD less SAG, for the pushing. VMID comes in the middle,
+    because the first levels of a run still carry a little of the ring's start (up to about
+    0.1 % of f at tt)."""
+    low, high = KVCO_PLAN["levels"][:2], KVCO_PLAN["levels"][2:]
+    steps = [(level, 0.0) for level in low] + [(bands.VMID, 0.0)]
+    if ctr == CTR_MID:
+        steps.append((bands.VMID, SAG))
+    steps += [(level, 0.0) for level in high]
+    plan = stepped_plan(dict(KVCO_PLAN, sag_settle=SAG_SETTLE), picks, steps, ctr)
     return f"ctr{ctr}", plan, corner, folder
+
+
+def by_level(plan, values):
+    """Values of a run keyed by (code, VCTRL, sag) of each level."""
+    keys = list(zip(level_codes(plan, None), plan["levels"], level_sags(plan)))
+    if len(values) != len(keys):
+        raise bands.BandError(f"{len(values)} values for {len(keys)} levels")
+    if len(set(keys)) != len(keys):
+        raise bands.BandError("a run measures each band, VCTRL and sag once")
+    return dict(zip(keys, values))
 
 
 def vmid_job(label, codes, ctr, corner, folder):
@@ -281,27 +384,34 @@ def main():
         log(str(exc))
         return 1
 
-    # slowest bands first, so the pool ends evenly
-    band_jobs = [(code, BAND_PLAN, corner, work / f"band{code:02d}") for code in reversed(CODES)]
+    table_runs = table_jobs(corner, work)
     pool = multiprocessing.Pool(workers)
     try:
-        table, failed = run_all(pool, band_jobs)
+        first, failed = run_mixed(pool, table_runs)
         if failed:
             return 1
+        table = {}
+        for label, job in table_runs:
+            freqs = by_level(job[1], first[label][0])
+            powers = by_level(job[1], first[label][1])
+            for code in set(job[1]["codes"]):
+                table[code] = ([freqs[(code, level, 0.0)] for level in BAND_PLAN["levels"]],
+                               [powers[(code, level, 0.0)] for level in BAND_PLAN["levels"]])
         f020, f035, f050 = (np.array([table[code][0][k] for code in CODES]) for k in range(3))
         picks = {name: bands.nearest_band(f035, target) for name, (target, _) in TARGETS.items()}
         chosen = sorted(set(picks.values()), reverse=True)
 
-        # Kvco/f at mid-scale and at both CTR ends, the DAC sweep, and the picks at each extreme
-        jobs = [(f"kvco{code:02d}", (code, KVCO_PLAN, corner, work / f"kvco{code:02d}")) for code in chosen]
-        jobs += [(f"ctr{ctr}", ends_job(chosen, ctr, corner, work / f"ctr{ctr}")) for ctr in CTR_ENDS]
+        # Kvco/f and pushing at mid-scale, Kvco/f and range at both CTR ends, the DAC sweep,
+        # and the picks at each extreme
+        kvco_runs = {ctr: kvco_job(chosen, ctr, corner, work / f"ctr{ctr}") for ctr in (CTR_MID,) + CTR_ENDS}
+        jobs = [(f"ctr{ctr}", job) for ctr, job in kvco_runs.items()]
         jobs += [("dac", (corner, work / "dac"))]
         jobs += [(f"{name}_picks", vmid_job(f"{name}_picks", chosen, CTR_MID, extremes[name], work / f"{name}_picks"))
                  for name in EXTREMES]
         second, failed = run_mixed(pool, jobs)
         if failed:
             return 1
-
+        ctr_runs = {ctr: by_level(job[1], second[f"ctr{ctr}"][0]) for ctr, job in kvco_runs.items()}
         # the band a search would find at each extreme: the nearest of the band predicted from
         # the drift of the picked bands and its two neighbours
         found = {}
@@ -347,14 +457,9 @@ def main():
     with open(work / "ring_kvco.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["ctr", "code"] + [f"f{round(v * 100):03d}_hz" for v in ENDS_LEVELS])
-        for code in chosen:
-            freqs = second[f"kvco{code:02d}"][0]
-            writer.writerow([CTR_MID, code, f"{f035[code]:.6e}"] + [f"{f:.6e}" for f in freqs])
-        for ctr in CTR_ENDS:
-            freqs = second[f"ctr{ctr}"][0]
-            for k, code in enumerate(chosen):
-                part = freqs[k * len(ENDS_LEVELS):(k + 1) * len(ENDS_LEVELS)]
-                writer.writerow([ctr, code] + [f"{f:.6e}" for f in part])
+        for ctr, freqs in ctr_runs.items():
+            for code in chosen:
+                writer.writerow([ctr, code] + [f"{freqs[(code, v, 0.0)]:.6e}" for v in ENDS_LEVELS])
     np.savetxt(work / "ring_ctr.csv", np.column_stack([np.arange(256), second["dac"]]),
                fmt=["%d", "%.6e"], delimiter=",", header="ctr,starve_current_a", comments="")
 
@@ -370,29 +475,33 @@ def main():
         figures["kvco_mhz_per_v"] = kvco / 1e6
         figures["kvco_per_v"] = kvco_per_f
 
-        # Kvco/f at mid-scale (KVCO_PLAN levels) and at both ends (ENDS_LEVELS, VMID first)
+        # Kvco/f at mid-scale and at both ends, at the KVCO_PLAN levels
         gains = []
         levels = KVCO_PLAN["levels"]
         for name, code in picks.items():
             figures[f"band_{name}"] = code
-            k = chosen.index(code)
-            runs = {"": second[f"kvco{code:02d}"][0]}
-            for ctr in CTR_ENDS:
-                runs[f"_ctr{ctr}"] = second[f"ctr{ctr}"][0][k * len(ENDS_LEVELS) + 1:(k + 1) * len(ENDS_LEVELS)]
-            for suffix, freqs in runs.items():
+            for ctr, freqs in ctr_runs.items():
+                suffix = "" if ctr == CTR_MID else f"_ctr{ctr}"
                 for side, (a, b) in KVCO_POINTS.items():
-                    value = bands.kvco_per_f(levels[a], freqs[a], levels[b], freqs[b])
+                    value = bands.kvco_per_f(levels[a], freqs[(code, levels[a], 0.0)],
+                                             levels[b], freqs[(code, levels[b], 0.0)])
                     figures[f"kvco_f_{name}_{side}{suffix}"] = value
                     gains.append(value)
         figures["kvco_f_ratio"] = max(gains) / min(gains)
         figures["kvco_f_min"] = min(gains)
 
+        # supply pushing at VMID and mid-scale, in percent of f for 10 mV more VDD
+        for name, code in picks.items():
+            freqs = ctr_runs[CTR_MID]
+            figures[f"pushing_{name}_pct_per_10mv"] = bands.pushing_pct(
+                freqs[(code, bands.VMID, 0.0)], freqs[(code, bands.VMID, SAG)], -SAG)
+
         # CTR range at VMID, the worst of the three picked bands each way
         lows, highs, responses = [], [], []
         current = second["dac"]
-        for k, code in enumerate(chosen):
-            f_low = second["ctr0"][0][k * len(ENDS_LEVELS)]
-            f_high = second["ctr255"][0][k * len(ENDS_LEVELS)]
+        for code in chosen:
+            f_low = ctr_runs[CTR_ENDS[0]][(code, bands.VMID, 0.0)]
+            f_high = ctr_runs[CTR_ENDS[1]][(code, bands.VMID, 0.0)]
             lows.append(bands.ctr_range_pct(f_low, f035[code]))
             highs.append(bands.ctr_range_pct(f_high, f035[code]))
             responses.append(bands.ctr_response(f_low, f_high, current[0], current[-1]))

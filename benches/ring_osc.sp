@@ -4,7 +4,7 @@ ring oscillator, VCTRL and band code stepped through their levels, CTR held
 .include blocks/ring.sp
 
 * supply and bias
-Vdd vdd 0 {vdd}
+Vdd vdd 0 @VDD@
 Iref vdd bref {20u/rspread}
 Nref bref bref 0 0 nmos_lvt l=40n nfin=4 nf=1 m=2
 Nsink iring bref 0 0 nmos_lvt l=40n nfin=4 nf=1 m=2
@@ -81,6 +81,7 @@ Cdivb ckdivb 0 {0.15f*wire*cspread}
 .options rshunt=@RSHUNT@ itl1=1000 itl2=1000
 .control
 option method=trap
+save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) vdd#branch v(vctrl)
 tran @STEP@ @TSTOP@
 wrdata ring_osc.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) i(vdd) v(vctrl)
 echo ECPLL_RUN_FINISHED

@@ -218,3 +218,20 @@ def test_drift_margin_swapped_ends_fail():
         bands.drift_margin_pct(610.0, 380.0, 500.0)
     with pytest.raises(bands.BandError):
         bands.drift_margin_pct(float("nan"), 610.0, 500.0)
+
+
+def test_pushing_known_answer_factor_and_sign():
+    # a 20 mV sag takes 500 MHz to 494.5 MHz: -1.1 % for -20 mV, 0.55 % per 10 mV
+    assert bands.pushing_pct(500e6, 494.5e6, -0.02) == pytest.approx(0.55, rel=1e-9)
+    # the same change for a 10 mV sag is twice the pushing
+    assert bands.pushing_pct(500e6, 494.5e6, -0.01) == pytest.approx(1.10, rel=1e-9)
+    # a ring that slows when VDD rises pushes the other way, and a swapped pair flips the sign
+    assert bands.pushing_pct(500e6, 494.5e6, 0.02) == pytest.approx(-0.55, rel=1e-9)
+    assert bands.pushing_pct(494.5e6, 500e6, -0.02) < 0
+
+
+@pytest.mark.parametrize("args", [(0.0, 494.5e6, -0.02), (500e6, float("nan"), -0.02),
+                                  (500e6, 494.5e6, 0.0), (500e6, -1.0, -0.02)])
+def test_pushing_garbled_input_fails(args):
+    with pytest.raises(bands.BandError):
+        bands.pushing_pct(*args)

@@ -90,11 +90,75 @@ def test_extreme_of_a_garbled_header_fails():
 
 
 def test_step_limit_by_corner_and_band():
-    # slow bands at tt take 3 ps, a run with one fast band keeps 2 ps
+    # tt and ss take 3 ps for every band
     assert ring.step_limit(dict(name="tt", temp=25.0), [31]) == "3p"
-    assert ring.step_limit(dict(name="tt", temp=25.0), [31, 0]) == "2p"
-    assert ring.step_limit(dict(name="tt", temp=25.0)) == "2p"
-    # ff and the cold extreme keep their 1.5 ps for every band
-    assert ring.step_limit(dict(name="ff", temp=-40.0), [31]) == "1.5p"
-    assert ring.step_limit(dict(name="ss", temp=-40.0), [31]) == "1.5p"
-    assert ring.step_limit(dict(name="ff", temp=125.0), [31]) == "1.5p"
+    assert ring.step_limit(dict(name="tt", temp=25.0), [31, 0]) == "3p"
+    assert ring.step_limit(dict(name="ss", temp=125.0)) == "3p"
+    # ff and the cold extreme take 2 ps unless a band is expected above FAST_HZ
+    assert ring.step_limit(dict(name="ff", temp=-40.0), [31, 6]) == "2p"
+    assert ring.step_limit(dict(name="ff", temp=-40.0), [31, 5]) == "1.5p"
+    assert ring.step_limit(dict(name="ff", temp=-40.0)) == "1.5p"
+    assert ring.step_limit(dict(name="ss", temp=-40.0), [31]) == "2p"
+    assert ring.step_limit(dict(name="tt", temp=-40.0), [0]) == "1.5p"
+    assert ring.step_limit(dict(name="ff", temp=125.0), [31]) == "2p"
+
+
+def test_table_runs_cover_every_band_at_every_level_once():
+    from pathlib import Path
+    jobs = ring.table_jobs(dict(name="tt"), Path("unused"))
+    seen = []
+    for label, (run_label, plan, _, _) in jobs:
+        assert label == run_label
+        keys = list(zip(plan["codes"], plan["levels"], plan["sags"]))
+        assert len(set(keys)) == len(keys)
+        seen += keys
+    assert sorted(seen) == sorted((c, v, 0.0) for c in range(32) for v in (0.20, 0.35, 0.50))
+    # slowest bands first, so the pool ends evenly
+    assert jobs[0][1][1]["codes"][0] == 31
+
+
+def test_stepped_plan_waits_by_what_changed():
+    plan = ring.stepped_plan(ring.BAND_PLAN, [9, 8], [(0.20, 0.0), (0.35, 0.0)])
+    # the band stays as VCTRL steps: 9, 8 at 0.20 V, then 8, 9 at 0.35 V
+    assert plan["codes"] == [9, 8, 8, 9]
+    assert plan["levels"] == (0.20, 0.20, 0.35, 0.35)
+    windows, _, _ = ring.level_windows(plan, None, "tt")
+    waits = [settled - start for start, settled, _ in windows]
+    assert waits == pytest.approx([plan["start"], plan["switch"], plan["settle"], plan["switch"]])
+    assert ring.BAND_PLAN["switch"] < ring.BAND_PLAN["settle"]
+
+
+def test_sag_level_waits_and_moves_the_supply():
+    job = ring.kvco_job([19, 11, 6], ring.CTR_MID, dict(name="tt"), None)
+    plan = job[1]
+    assert job[0] == "ctr128"
+    # 0.24 and 0.32 V, VMID with VDD and less SAG, then 0.38 and 0.46 V, the band kept at each step
+    assert plan["levels"] == (0.24,) * 3 + (0.32,) * 3 + (0.35,) * 6 + (0.38,) * 3 + (0.46,) * 3
+    assert plan["codes"][6:12] == [19, 11, 6, 6, 11, 19]
+    assert plan["sags"] == [0.0] * 9 + [ring.SAG] * 3 + [0.0] * 6
+    windows, _, _ = ring.level_windows(plan, None, "tt")
+    assert windows[9][1] - windows[9][0] == pytest.approx(ring.SAG_SETTLE)
+    # the supply and VCTRL move together into 0.38 V, which waits the longer
+    assert windows[12][1] - windows[12][0] == pytest.approx(max(ring.SAG_SETTLE, plan["settle"]))
+    text = ring.supply_source(plan, windows)
+    assert text.startswith("pwl(") and text.count("{vdd-0.0200}") == 2
+    times = [float(x) for x in text[4:-1].split()[0::2]]
+    assert times == pytest.approx([0.0, windows[9][0], windows[9][0] + ring.RAMP, windows[12][0],
+                                   windows[12][0] + ring.RAMP, windows[-1][2]], rel=1e-4)
+    # the CTR ends hold the supply
+    ends = ring.kvco_job([19, 11, 6], 0, dict(name="tt"), None)[1]
+    assert not any(ends["sags"])
+    assert sorted(set(ends["levels"])) == sorted(ring.ENDS_LEVELS)
+    assert ring.supply_source(ends, ring.level_windows(ends, None, "tt")[0]) == "{vdd}"
+
+
+def test_by_level_keys_and_garbled_runs():
+    plan = ring.stepped_plan(ring.KVCO_PLAN, [12, 6], [(0.35, 0.0), (0.35, 0.02)])
+    values = ring.by_level(plan, [1.0, 2.0, 3.0, 4.0])
+    assert values == {(12, 0.35, 0.0): 1.0, (6, 0.35, 0.0): 2.0, (6, 0.35, 0.02): 3.0,
+                      (12, 0.35, 0.02): 4.0}
+    with pytest.raises(ring.bands.BandError):
+        ring.by_level(plan, [1.0, 2.0, 3.0])
+    twice = ring.stepped_plan(ring.KVCO_PLAN, [12, 12], [(0.35, 0.0)])
+    with pytest.raises(ring.bands.BandError):
+        ring.by_level(twice, [1.0, 2.0])
