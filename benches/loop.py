@@ -33,13 +33,20 @@ ICP_STEP = registers.ICP_STEP_A
 
 T_RELEASE = 2e-9
 
+# The reference source ramps over 200 ps into the bench's two-inverter driver, which gives
+# the detector a real edge. With 20 ps ramps the ten-cycle runs at ff stopped on the driver's
+# edge at a 2 ps step limit; the ramp's corners now lie well away from its switching.
+REF_RAMP = 200e-12
+
 # Largest steps. Above these, ngspice with the OSDI BSIM-CMG model aborts with "timestep
 # too small" on switching edges; the edges are faster at ff.
 # The settling run aborts at 5 ps at ff and passes at 3 ps; 2 ps would take longer there than
-# the whole of CI allows.
-RING_STEP = {"ff": "1p"}
+# the whole of CI allows. A ring or ten-cycle run that stops at its step is run once more at
+# FALLBACK_STEP.
+RING_STEP = {}
 SETTLE_STEP = {"ff": "3p"}
-TEN_STEP = {"ff": "1p"}
+TEN_STEP = {}
+FALLBACK_STEP = "1p"
 
 TEN_CYCLE_CORNERS = ("tt", "ss", "ff")
 STEP_CYCLE = 0
@@ -49,7 +56,7 @@ TEN_CYCLES = 10
 # Model comparison windows. The settling run holds 1.2 us, not the 2 us planned, because a
 # longer run does not fit the bench's CPU budget with a ten-cycle pair at every corner.
 SETTLE_WINDOW = 1.2e-6
-TEN_WINDOW = 100e-9
+TEN_WINDOW = TEN_CYCLES * REF_PERIOD
 RING_PREFIX = "xring"
 
 
@@ -103,19 +110,30 @@ def progress(text):
     sys.stderr.flush()
 
 
-def run_deck(name, values, folder, corner):
-    deck = spice.fill((BENCHES / name).read_text(), values)
+def run_deck(name, values, folder, corner, fallback=None):
+    """Run one deck; with a fallback step, a run that stops is run once more at that step,
+    and the CPU time of both is counted."""
     label = f"{corner['name']} {Path(folder).name}"
     progress(f"{label} started")
-    text, cpu = spice.run(deck, folder, corner)
+    try:
+        text, cpu = spice.run(spice.fill((BENCHES / name).read_text(), values), folder, corner)
+    except spice.SimError as exc:
+        if fallback is None or values.get("TMAX") == fallback:
+            raise
+        lost = getattr(exc, "cpu", 0.0)
+        progress(f"{label} stopped at a {values['TMAX']} step ({str(exc).splitlines()[-1]}), "
+                 f"run again at {fallback}")
+        text, cpu = spice.run(spice.fill((BENCHES / name).read_text(), dict(values, TMAX=fallback)),
+                              folder, corner)
+        cpu += lost
     progress(f"{label} finished, {cpu:.0f} CPU-s")
     return text, cpu
 
 
-def ring_run(corner, folder, band, vctrl_pwl, stop, tmax, release=T_RELEASE):
+def ring_run(corner, folder, band, vctrl_pwl, stop, tmax, release=T_RELEASE, fallback=None):
     values = dict(band_bits(band), **nsel_bits(RATIO), T_RELEASE=release, VCTRL_PWL=vctrl_pwl,
                   TSTOP=stop, TMAX=tmax, RING_IC=ring_ic(RING_PREFIX, corner["vdd"]))
-    _, cpu = run_deck("loop_ring.sp", values, folder, corner)
+    _, cpu = run_deck("loop_ring.sp", values, folder, corner, fallback)
     data = measure.read_wrdata(Path(folder) / "ring.txt", ["ckr", "fb", "vctrl", "iddr"])
     return data, cpu
 
@@ -132,7 +150,7 @@ def window_frequency(data, vdd, start, stop):
 def band_frequency(job):
     corner, folder, band, stop = job
     data, cpu = ring_run(corner, folder, band, f"0 {VMID} {stop} {VMID}", stop,
-                         RING_STEP.get(corner["name"], "2p"))
+                         RING_STEP.get(corner["name"], "2p"), fallback=FALLBACK_STEP)
     return window_frequency(data, corner["vdd"], 2e-9, stop), cpu
 
 
@@ -145,7 +163,7 @@ def fit_band(job):
     for k, v in enumerate(points):
         pwl += [f"{k * hold + (20e-12 if k else 0):.4g}", f"{v}", f"{(k + 1) * hold:.4g}", f"{v}"]
     data, cpu = ring_run(corner, folder, band, " ".join(pwl), len(points) * hold,
-                         RING_STEP.get(corner["name"], "2p"))
+                         RING_STEP.get(corner["name"], "2p"), fallback=FALLBACK_STEP)
     freqs = [window_frequency(data, corner["vdd"], k * hold + 2e-9, (k + 1) * hold)
              for k in range(len(points))]
     coeff = np.polyfit(np.array(points) - VMID, freqs, 2)[::-1]
@@ -192,15 +210,16 @@ def settle_values(coeff, vlock, icp, corner_name):
 
 
 def ref_pwl(first_edge, cycles, step_at=None):
-    """Reference rising edges every 10 ns from first_edge, 20 ps edges, and a 1 ns late step
-    from cycle step_at on."""
+    """Reference rising edges every 10 ns from first_edge, ramps of REF_RAMP into the driver,
+    and a 1 ns late step from cycle step_at on."""
     points = [(0.0, 0.0)]
+    half = REF_RAMP / 2
     for k in range(cycles + 2):
         t = first_edge + k * REF_PERIOD
         if step_at is not None and k >= step_at:
             t += STEP
-        points += [(t - 10e-12, 0.0), (t + 10e-12, 1.0), (t + REF_PERIOD / 2 - 10e-12, 1.0),
-                   (t + REF_PERIOD / 2 + 10e-12, 0.0)]
+        points += [(t - half, 0.0), (t + half, 1.0), (t + REF_PERIOD / 2 - half, 1.0),
+                   (t + REF_PERIOD / 2 + half, 0.0)]
     points = [p for p in points if p[0] >= 0]
     return " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in points)
 
@@ -255,7 +274,7 @@ def prerun(job):
     """First feedback edge after the divider's release, at the lock voltage."""
     corner, folder, band, vlock = job
     pre, cpu = ring_run(corner, folder, band, f"0 {vlock:.5f} 30n {vlock:.5f}", 30e-9,
-                        RING_STEP.get(corner["name"], "2p"))
+                        RING_STEP.get(corner["name"], "2p"), fallback=FALLBACK_STEP)
     fb_pre = edges(pre, "fb", corner["vdd"])
     if fb_pre.size < 1:
         raise measure.MeasureError("the divider gave no feedback edge in the pre-run")
@@ -332,8 +351,8 @@ def mean_difference(a, b, start):
 
 
 def _job(args):
-    name, values, folder, corner = args
-    _, cpu = run_deck(name, values, folder, corner)
+    name, values, folder, corner = args[:4]
+    _, cpu = run_deck(name, values, folder, corner, *args[4:])
     return cpu
 
 
@@ -368,7 +387,8 @@ def simulate(corner, folder):
         ten = []
         if name in TEN_CYCLE_CORNERS:
             ten = [("loop_ten.sp", ten_values(preset["band"], preset["icp"], preset["vlock"],
-                                              first_edge, step, vdd, name), folder / run, corner)
+                                              first_edge, step, vdd, name), folder / run, corner,
+                    FALLBACK_STEP)
                    for step, run in ((False, "ten"), (True, "ten_step"))]
         if own:
             # the ten-cycle runs, each in its own process
@@ -378,7 +398,7 @@ def simulate(corner, folder):
             cpu["settle"] = settle_run.result()
         else:
             # longest first
-            long_runs = ten + [settle]
+            long_runs = [settle] + ten
             for job, used in zip(long_runs, pool.map(_job, long_runs)):
                 cpu[job[2].name] = used
 

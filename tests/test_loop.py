@@ -51,7 +51,7 @@ def test_reference_edges_and_step():
     text = loop.ref_pwl(5e-9, 4, step_at=2)
     t = np.array([float(x) for x in text.split()[0::2]])
     v = np.array([x for x in text.split()[1::2]])
-    rises = t[1::4][:6] + 10e-12
+    rises = t[1::4][:6] + loop.REF_RAMP / 2
     assert rises[:2] == pytest.approx([5e-9, 15e-9])
     assert rises[2] == pytest.approx(26e-9)
     assert np.all(np.diff(t) > 0)
