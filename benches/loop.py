@@ -52,7 +52,12 @@ TEN_CYCLE_CORNERS = ("tt", "ss", "ff")
 STEP_CYCLE = 0
 STEP = 1e-9
 SETTLE_STOP = 1.2e-6
-TEN_CYCLES = 10
+# Seven REF cycles after the step. A loop-gain error shows in the difference of the two runs
+# as a deviation from the model that peaks 7 cycles after the step at tt and ff and 8 to 9 at
+# ss (loop model, gain 1.25 against 1); seven cycles hold at least 94 % of that peak at every
+# corner. At ff the count, the sign and model_error_ten_pct came out the same from five to ten
+# cycles, because the deviation peaked at the fourth. The power window needs five.
+TEN_CYCLES = 7
 # Model comparison windows. The settling run holds 1.2 us, not the 2 us planned, because a
 # longer run does not fit the bench's CPU budget with a ten-cycle pair at every corner.
 SETTLE_WINDOW = 1.2e-6

@@ -111,3 +111,21 @@ def test_mean_difference_sign_and_size():
     assert loop.mean_difference(base, stepped, 0.0) == pytest.approx(-mean)
     with pytest.raises(measure.MeasureError):
         loop.mean_difference(stepped, base, 200e-9)
+
+
+def test_short_runs_hold_the_power_window_and_the_comparison():
+    # power is read over the last five REF cycles, and the model window spans every cycle
+    assert loop.TEN_CYCLES >= 5
+    assert loop.TEN_WINDOW == pytest.approx(loop.TEN_CYCLES * loop.REF_PERIOD)
+    values = loop.ten_values(12, 12, 0.34, 4e-9, True, 0.7, "ff")
+    assert float(values["TSTOP"]) == pytest.approx(4e-9 + (loop.TEN_CYCLES + 0.5) * loop.REF_PERIOD, rel=1e-3)
+    assert values["TMAX"] == "2p"
+
+
+def test_reference_ramp_is_centred_on_the_edge():
+    text = loop.ref_pwl(5e-9, 2)
+    t = np.array([float(x) for x in text.split()[0::2]])
+    # low corner, high corner of the first rise
+    assert t[1] == pytest.approx(5e-9 - loop.REF_RAMP / 2)
+    assert t[2] == pytest.approx(5e-9 + loop.REF_RAMP / 2)
+    assert (t[1] + t[2]) / 2 == pytest.approx(5e-9)
