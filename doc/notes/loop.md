@@ -14,7 +14,7 @@ The detector, pump, filter and bias are transistors (benches/loop_settle.sp). Th
 
 ## Ten-cycle runs
 
-Every analog block is transistors (blocks/ecpll_analog.sp with benches/loop_ten.sp), from the same band, codes and VCTRL, with the clock enabled and TRIM at zero. One run has the reference 1 ns late from its first cycle on, the other has no step. Both must show five ring cycles in every feedback period, and the run without the step five ring cycles in every reference period. The difference of the two runs must be a correction of the right sign: a late reference has to lower VCTRL and move the feedback edges later. Supply power is read from the run without the step, averaged over its last five reference cycles, block by block from separate supply sources.
+Every analog block is transistors (blocks/ecpll_analog.sp with benches/loop_ten.sp), from the same band, codes and VCTRL, with the clock enabled and TRIM at zero. One run has the reference 1 ns late from its first cycle on, the other has no step. Each holds seven reference cycles after the first (the runs keep the name ten-cycle), and the reference source ramps over 200 ps into the bench's two-inverter driver. Both must show five ring cycles in every feedback period, and the run without the step five ring cycles in every reference period. The difference of the two runs must be a correction of the right sign: a late reference has to lower VCTRL and move the feedback edges later. Supply power is read from the run without the step, averaged over its last five reference cycles, block by block from separate supply sources.
 
 `locked` is 1 only when the settling run is locked and both ten-cycle checks hold.
 
@@ -29,7 +29,7 @@ The loop model (model/pll.py, `phase_step_response`) gives the phase error at th
 | Figure | Transistor response | Window |
 |---|---|---|
 | model_error_settle_pct | settling run, REF less FB at each REF edge | 1.2 µs |
-| model_error_ten_pct | stepped ten-cycle run less the other, REF less FB at each REF edge | 100 ns |
+| model_error_ten_pct | stepped ten-cycle run less the other, REF less FB at each REF edge | 70 ns (seven cycles) |
 | model_error_pct | the worse of the two | |
 
 Each figure is the largest deviation from the model in percent of the 1 ns step. Time zero is the first late reference edge, and that edge itself is left out because it carries the applied step alone. The model gets the corner's rspread and cspread (from sign-off, or the bench's own corner table outside it), the register code's pump current at the corner (IREF is 10 µA/rspread, so Icp is 2.5 µA · code / rspread), and the Kvco of the fit at the ring rate. The model is imported only when the figures are computed. If it cannot be imported or run, the bench prints its other figures, then the error, and exits non-zero.
@@ -75,6 +75,33 @@ At ff the register code gives a loop gain of 1.68 against the nominal, outside t
 
 The pool held 2 processes at tt and ss until the clean-clone sign-off run of aabbdf8. There the settling run waited for a ten-cycle run to end, and the tt and ss benches ended last, after 90 and 87 minutes of wall time, 17 minutes after the ff bench: the ring benches with the CTR DAC run at nice 5 and held most of the machine for the first hour. That run took 107 minutes in all. With 3 processes the settling run overlaps the ten-cycle runs. A loop bench run at tt alone checked the change (`ECPLL_CORNER=tt build/venv/bin/python benches/loop.py`, with the machine shared with five ring_kvco.py runs for its first 17 minutes): the two ten-cycle runs and the settling run started together, the bench took 35 minutes of wall time and 5118 s of CPU, and its figures equal those of the sign-off run (locked, model_error_pct 15.35). The whole of CI has not been run again with it.
 
+### Short runs, step and CPU
+
+The ten-cycle runs now hold seven REF cycles, at a 2 ps step limit at every corner. A ring block run or ten-cycle run that stops at its step is run once more at 1 ps, and the bench counts the CPU time of both. Every deck saves only the vectors it writes.
+
+The loop bench at ff with ten cycles at 2 ps (`ECPLL_CORNER=ff ECPLL_JOBS=3 build/venv/bin/python benches/loop.py`, schematic transistors, on the shared machine with a load average near 7) gave the figures of the sign-off run: locked 1, five ring cycles in every REF and feedback period, mean VCTRL difference −17.17 mV, last feedback edge +1021.8 ps, settling run worst error 20.40 ps, model_error_pct 16.00 (ten-cycle 16.00, settling 14.65), 6.50 mW, band 12 at 0.3403 V. Neither ten-cycle run needed the 1 ps retry. Judged on their first N cycles alone (the runs are causal, so this is what an N-cycle run gives), the same two runs give:
+
+| Cycles | locked, count, sign | Mean VCTRL difference | Last feedback edge | model_error_ten_pct |
+|---|---|---|---|---|
+| 5 | 1, 1, 1 | −24.37 mV | +698.7 ps | 16.00 |
+| 6 | 1, 1, 1 | −22.91 mV | +801.4 ps | 16.00 |
+| 7 | 1, 1, 1 | −21.37 mV | +881.0 ps | 16.00 |
+| 8 | 1, 1, 1 | −19.87 mV | +941.5 ps | 16.00 |
+| 10 | 1, 1, 1 | −17.17 mV | +1021.8 ps | 16.00 |
+
+At ff the deviation from the model peaked at the fourth REF edge after the step (−16.0 % at 40 ns, against −7.9 % at 10 and 90 ns), so every length from five cycles gives the same figure. The other corners were not run this way. The loop model shows where a loop-gain error would appear: with Kvco 25 % high, the difference of the two runs departs from the nominal response most at the seventh cycle at tt (12.5 % of the step) and ff (12.2 %) and at the eighth and ninth at ss (12.4 %). Six cycles would hold 96, 84 and 99 % of that peak at tt, ss and ff, seven hold 100, 94 and 100 %. We take seven, the fewest that keep the comparison within a few percent of the ten-cycle one at ss. Five is the floor in any case, because power is averaged over the last five cycles.
+
+The CPU time of a ten-cycle run at ff grew by about 25 s a simulated nanosecond after an operating point and start of about 270 s (from the run's progress), so seven cycles (stop 79.2 ns) take about 2230 s against 2955 and 3055 s for the ten-cycle pair of this run. The step limit itself gained little here: the pair took 2955 and 3055 s at 2 ps on the loaded machine, against 2783 and 2829 s at 1 ps in the sign-off run of aabbdf8. The settling run, unchanged but for its save line, took 3382 s against 1625 s there, so the CPU seconds of this session run about twice those of that sign-off run, and the step's gain cannot be read off without a run of both under the same load.
+
+| Run (CPU seconds, ff) | Sign-off run of aabbdf8, 1 ps | This run, 2 ps |
+|---|---|---|
+| band00, band31, fits, prerun | 1047 in all | 103, 211, 211 + 198 + 207, 253 (1183) |
+| settle (3 ps in both) | 1625 | 3382 |
+| ten, ten_step | 2783, 2829 (ten cycles) | 2955, 3055 (ten cycles); about 2230 each at seven |
+| whole bench | 8284 | 10573, 3900 s of wall time |
+
+With seven cycles the ff settling run is the longest run of the ff bench and so the end of the longest chain of CI: in the ff run above it started with the pre-run, 7.3 minutes into the bench, and took 3382 s, while a seven-cycle run would end about 2480 s after the settling run's start (pre-run 253 s, then about 2230 s). The settling run still has 20 ps edges on its REF source and a 3 ps limit at ff, because 5 ps stopped there. Its reference has not been given the ramp of the ten-cycle runs, and whether that lets it run at 5 ps at ff has not been tried. The pool sizes, nice levels and order of the runs are unchanged: at tt and ss the settling run now starts first, ahead of the two ten-cycle runs, since it is the longest.
+
 Every run prints its start and end, with its CPU time, on stderr, so `make demo` shows where it is, and the bench prints each run's CPU time as cpu_NAME_s, their sum as cpu_s and its own wall time as wall_s.
 
 ## Design failures met
@@ -82,6 +109,7 @@ Every run prints its start and end, with its CPU time, on stderr, so `make demo`
 - The first ten-cycle decks found no operating point, and ngspice went on from NaN node voltages. The output buffer in the whole top was the cause. Setting rshunt to 1e9 fixed it (see the simulator notes).
 - The first band search copied the start-up sequencer's binary search, six ring runs one after the other, about 11 CPU-minutes before any loop run could start. The interpolated pick needs two rounds of parallel runs.
 - At ff the stepped ten-cycle run ended with VCTRL 0.33 mV above the other run, so the first sign check (VCTRL at the last time point) failed although the feedback edges had moved 1091 ps later. The loop gain at ff is 1.68, and the phase error crossed zero at the seventh cycle and overshot to −86 ps, so the last UP pulses had lifted VCTRL through the zero resistor. VCTRL at the end of a short run is not the sign of the correction. The check now takes the mean VCTRL difference over the run after the step (−18.4 mV at ff), and the end value is still printed.
+- The ten-cycle runs at ff needed a 1 ps step, because a 2 ps step stopped on the edge of the REF driver: the PWL source's 20 ps ramps put two breakpoints inside the first inverter's switching. The source now ramps over 200 ps, centred on the same time, and the driver still makes the edge the detector sees. Both ten-cycle runs then went through ten cycles at ff at 2 ps, with the figures of the sign-off run (above).
 - The first cut picked the pump code at each corner from the measured Kvco, which hid the spread of the loop gain over the corners (second design review, V3). The bench now uses the register block's code.
 - With the reworked ring, holding two ring nodes apart with .ic stops the operating point of the block-run deck at ff (every node NaN after gmin and source stepping), so the loop bench and the model bench stop in their ring runs at ff. Guessing the ring's bias lines stopped it at tt instead. Guessing every ring node at the metastable level (0.34 V) and starting the ring with a kick of 1 mA for about 50 ps into node 0 found the operating point of the block runs at tt, ss and ff (ring at code 0 and VMID: 678, 545 and 839 MHz), and the model bench then ran at ff (bandwidth 3.40 to 6.62 MHz, peaking 1.25 dB, lock 3.13 us). But the same start moved the Kvco fits of the slow bands at ss by up to 30 % (Kvco/f 0.68 /V at 0.28 V in band 12, against 0.54 /V with .ic and 0.52 /V in the ring bench), which pushed bandwidth_high at ss to 7.07 MHz, so it was taken out again. The whole ten-cycle deck at ff found no operating point with either start, nor without one, with the REF driver's node guessed, or with transient operating-point options (optran with and without the first iteration, gmin and source stepping, steps of 10 ps and 100 ps). The first ring with the first window chain found it at ff.
 - The fix was to hold all nine ring nodes in the operating point, at alternate rails with the one front between nodes 8 and 0, a state the running ring passes through. The solver then has only the stage internals, taps, bias and divider left to find, and it finds them at tt, ss and ff, the whole ten-cycle deck at ff included (a 1.5 ns run of it, with vwin in the top, took 170 CPU-s). The ring starts at full swing, so the fits do not move: at ss, band 12 gave 286.754, 297.588 and 308.506 MHz at 0.28, 0.35 and 0.42 V with both starts (`model_blocks.fit_job`, schematic transistors). The model's impulse-sensitivity deck holds its ring the same way.

@@ -8,7 +8,15 @@ ngspice stops a transient on "timestep too small" and then goes on through the c
 
 ## Time step limit
 
-With the OSDI BSIM-CMG model, transients abort with "timestep too small" at or just after switching edges when the largest step is more than a few picoseconds. It was seen on a single long-channel inverter at 10 to 200 ps and on the phase detector at 8 ps and above, with trap and with gear, and none of itl4, trtol, chgtol, abstol or vntol removed it. The benches therefore hold the step to 2 ps (ring, ten-cycle runs) or 5 ps (settling run). This sets most of the CPU time of the loop bench.
+With the OSDI BSIM-CMG model, transients abort with "timestep too small" at or just after switching edges when the largest step is more than a few picoseconds. It was seen on a single long-channel inverter at 10 to 200 ps and on the phase detector at 8 ps and above, with trap and with gear, and none of itl4, trtol, chgtol, abstol or vntol removed it. The benches therefore hold the step to 2 ps (ring, ten-cycle runs) or 5 ps (settling run).
+
+Where the step limit sits between 1.5 and 3 ps it moves the CPU time less than the edges do. In the ring deck at ff, band 12 took 146 s of CPU at 1.5 ps and 108 s at 2 ps, with its three level frequencies within 0.003 % (design runs of `ring.run_levels` on the ring bench's band plan, schematic transistors, ff). At tt, bands 0 and 6 at 3 ps gave their frequencies within 0.02 % of the sign-off run's 2 ps figures. The ring deck at ff still stopped at 2 ps in band 0, the fastest, and at 3 ps in band 30, both times 1 to 1.5 ns after a VCTRL step and on the bench's IREF diode (node bref), not at a source corner, so the fastest bands keep 1.5 ps at ff. Band 6 (647 MHz at VMID) and band 30 passed at 2 ps. Every ring run that stops is run again at 1.5 ps.
+
+The ten-cycle runs are edge-bound too: the ring at 500 MHz, the combiner at 4.5 GHz and the output buffer into 50 fF give an edge every few tens of picoseconds. At ff with a 2 ps limit one took about 26 s of CPU a nanosecond on the shared machine, and its operating point about 5 minutes. They were held to 1 ps at ff because a 2 ps limit stopped on the edge of the REF driver, two kit inverters fed from a PWL source with 20 ps ramps, whose breakpoints sit inside the first inverter's switching. The source now ramps over 200 ps, centred on the same time, and the driver still makes the edge the detector sees, with the breakpoints 100 ps away from its switching.
+
+## Saved vectors
+
+A deck that writes a few vectors with wrdata still keeps every node and branch in memory unless it says otherwise. Every deck of the ring and loop benches now lists the vectors it writes in a `save` line before its analysis (branch currents as `vdd#branch`, which wrdata still reads as `i(vdd)`). The kit notes give 9 % less CPU and a quarter of the memory for a ring band run.
 
 ## Operating point of the whole loop
 
