@@ -118,13 +118,13 @@ With the DAC the same command (one run, 86 s CPU) gives 106.5 ps and 0.850 ps (f
 
 ## Bands
 
-benches/ring.py runs every band in its own transient, slowest first, with VCTRL stepped through 0.20, 0.35 and 0.50 V. It then runs the bands nearest 300, 400 and 500 MHz at VMID once more at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f. After a VCTRL step the frequency settles with a time constant near 1.5 ns (the VCTRL filter, then VBM, then VBP or VBQ and VBN), so a band level waits 4.5 ns (about 5 % of a 150 mV step left, 0.2 % of f) and a Kvco level 7 ns (about 1 %). The second set of DAC legs doubled the leg capacitance on VBM, which moved the bias pole from about 200 MHz to about 110 MHz (ngspice .ac of the bias at ss, VCTRL to the starve currents), so these waits were 2.5 and 4 ns before. The first level of a run waits 5.5 ns, or 6.5 ns for the Kvco runs, because it also holds the ring's start from its metastable point. After that a level holds 1.25 expected periods with a margin of 1.3 on the expected frequency. The frequency is the mean of every whole period of every tap inside that time, so a whole period fits in little more than one period. A band that stops, or shows no whole period, is run once more with 1.6 times longer levels and a smaller node shunt. Each tap is loaded with the combiner's measured input (6.3 fF) and 1 fF of wire.
+benches/ring.py measures every band at VCTRL 0.20, 0.35 and 0.50 V, and then the bands nearest 300, 400 and 500 MHz at VMID at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f. How the levels are grouped into runs is described under "Runs, steps and CPU" below. After a VCTRL step the frequency settles with a time constant near 1.5 ns (the VCTRL filter, then VBM, then VBP or VBQ and VBN), so a band level waits 4.5 ns (about 5 % of a 150 mV step left, 0.2 % of f) and a Kvco level 7 ns (about 1 %). The second set of DAC legs doubled the leg capacitance on VBM, which moved the bias pole from about 200 MHz to about 110 MHz (ngspice .ac of the bias at ss, VCTRL to the starve currents), so these waits were 2.5 and 4 ns before. The first level of a run waits 5.5 ns, or 6.5 ns for the Kvco runs, because it also holds the ring's start from its metastable point. After that a level holds 1.25 expected periods with a margin of 1.3 on the expected frequency (1.15 in the runs at the corner's own temperature and supply). The frequency is the mean of every whole period of every tap inside that time, so a whole period fits in little more than one period. A band that stops, or shows no whole period, is run once more with 1.6 times longer levels and a smaller node shunt. Each tap is loaded with the combiner's measured input (6.3 fF) and 1 fF of wire.
 
 The expected frequency at VMID is F_CODE0 / (1 + 2.15 code / 31) with F_CODE0 of 660, 540 and 830 MHz at tt, ss and ff. The loop and model benches can use the same table for their first guess of a band.
 
-Under sign-off the pool has 2 workers at each corner (read from SIGNOFF_CORNER), and outside it ECPLL_JOBS workers (2 by default). The runs are niced. The bench prints its CPU time (cpu_s, ngspice and Python together) and writes ring_bands.csv and ring_kvco.csv in its work folder, build/runs/ring-CORNER outside sign-off.
+Under sign-off the pool has 2 workers at each corner (read from SIGNOFF_CORNER), and outside it ECPLL_JOBS workers (2 by default). The runs are at nice 5. The bench prints its CPU time (cpu_s, ngspice and Python together) and writes ring_bands.csv and ring_kvco.csv in its work folder, build/runs/ring-CORNER outside sign-off.
 
-The bench also runs the CTR ends and the drift check (below) and sweeps the bias alone over every CTR code in DC (benches/ring_ctr.sp). CTR cannot step inside a transient, because of its 6.6 us line filters, so each run holds one code. The ends run once each, with the three picked bands at VMID and at the four Kvco levels in one transient, the band code stepping with VCTRL. The DAC's steps come from the DC sweep as the current of one NMOS and one PMOS starve device on the bias lines (their geometric mean), turned into frequency by the ring's own response to its current between the two ends, d ln f / d ln I (ctr_response, the largest of the three bands). A run that finds no operating point is retried with longer levels and a smaller node shunt, and then with the second bias guess.
+The bench also runs the CTR ends and the drift check (below) and sweeps the bias alone over every CTR code in DC (benches/ring_ctr.sp). CTR cannot step inside a transient, because of its 6.6 us line filters, so each run holds one code. The ends run once each, with the three picked bands at VMID and at the four Kvco levels in one transient, the band code stepping at each VCTRL level. The DAC's steps come from the DC sweep as the current of one NMOS and one PMOS starve device on the bias lines (their geometric mean), turned into frequency by the ring's own response to its current between the two ends, d ln f / d ln I (ctr_response, the largest of the three bands). A run that finds no operating point is retried with longer levels and a smaller node shunt, and then with the second bias guess.
 
 The figures below are from schematic transistors with CTR at mid-scale unless named, one development run of the bench at each corner of the present ring, with the cells cut to the bench's sign-off list (tt and ss with 2 workers, ff with 3):
 
@@ -193,7 +193,7 @@ The band is chosen once, at start-up, with CTR at mid-scale, and is not searched
 
 **Operating point at -40 C.** With the wider switches the operating point of the ring deck failed in design runs at ff and at ss, -40 C ("timestep too small" at the bench's IREF mirror, every node NaN), with two ring nodes held apart by .ic and sometimes without it. The ring deck now has no .ic (the ring starts on its own within about 2 ns), guesses the bias lines and ring nodes with .nodeset, and a retry uses a node shunt of 100 Mohm in place of 1 Gohm. No band needed the retry in the three corner runs. The loop decks still hold two ring nodes apart with .ic. With the present ring that operating point converges at tt directly and at ff only through source stepping, after both kinds of gmin stepping fail (one op run of the ring deck with the loop decks' .ic, band 0).
 
-**Transient aborts.** At tt, ngspice stopped with "timestep too small" whenever the step limit was above about 3 ps. VCTRL reaches the ring through 200 ohm and the 1.3 pF filter shunt capacitor, and the band bits through 1 kohm. At ff the step limit is 1.5 ps (the first ring needed 1 ps there). ngspice still prints the end-of-run marker after an aborted transient, so ring.py also checks that the waveforms reach the stop time.
+**Transient aborts.** At tt, ngspice stopped with "timestep too small" whenever the step limit was above about 3 ps. VCTRL reaches the ring through 200 ohm and the 1.3 pF filter shunt capacitor, and the band bits through 1 kohm. At ff the step limit was 1.5 ps (the first ring needed 1 ps there). It is now 2 ps at ff except for the fastest bands (see "Runs, steps and CPU"). ngspice still prints the end-of-run marker after an aborted transient, so ring.py also checks that the waveforms reach the stop time.
 
 **Operating point at -40 C with the DAC.** The first bench run of the ring with the DAC stopped at tt, -40 C and 0.735 V: no operating point, with every retry. The fixed part's gate now hangs on 1.1 Mohm and 6 pF, and gmin stepping does not find it from the old guesses. The ring deck now also guesses that gate (net1 of `ring_vi`), but no one set of guesses worked everywhere in design runs of the operating point: one converged at ff and at ss and -40 C but not at tt and -40 C, the other the reverse. The bench keeps the first in the deck and swaps in the second on its last retry. With the VBN legs, the operating point alone (the ring deck with `op` in place of the transient, VCTRL 0.20 V) converged from either set at -40 C at tt, ss and ff, in bands 0, 2 and 12 with CTR at 0, 128 and 255 (design runs). In the three bench runs above no run needed the second set, but three runs at -40 C needed the first retry with the 100 Mohm shunt: the ff run of the CTR 255 end, and the runs of the bands found at the hot extreme taken to the cold extreme, at ss with CTR at 0 and at ff with CTR at 255. So no single set of guesses with the 1 Gohm shunt is known to converge everywhere at -40 C, and the bench keeps both retries. With the present DAC, the ss runs of the bands found at the hot extreme taken to the cold extreme needed the first retry in the development run above, and in the clean-clone sign-off run of aabbdf8 the CTR 0 run of them needed the second bias guess as well, after both earlier tries stopped in the operating point. Its figures came out the same as in the development run, but the ss bench then has no retry left for that run.
 
@@ -227,3 +227,46 @@ Kvco/f at the CTR ends (at least 0.35 /V) and its spread (kvco_f_ratio, at most 
 The floor is now met at ss. The spread is still missed there, and what is left of it is the ring's own response to its current rather than the bias. At ss both starve currents gain about 15 % less per volt at CTR 255 than at CTR 0 in the DC runs (PMOS 0.420 against 0.492 /V, NMOS 0.411 against 0.486 /V, drains at VDD/2), because the starve devices at 0.665 V and 125 C carry their largest current with little VDS to spare, and the switches take a larger share of the stage's resistance. Holding the spread needs the fine part to grow a little faster than the rest with CTR. Attempt 5 does it with a part of the current that CTR does not scale: an 8 kohm resistor from each of the VBP and VBQ diodes to VSS. The fine part's share of the total then rises from CTR 0 to CTR 255, by about as much as the ring's response falls at ss. The sizes were chosen in DC design runs of the bias (one starve device of each kind on the bias lines, VCTRL swept from 0.24 to 0.46 V at CTR 0, 128 and 255, at tt, ss and ff; scripts not kept). The resistors were swept from 5 to 8 kohm and the fixed leg from 280 to 330 LSB. The master was set to keep the mid-scale current within 2 % of attempt 4, and the converters' resistors to keep its mid-scale Kvco/f. At 5 kohm with a 280-LSB leg, the relative gain at ss ran from 0.37 /V at CTR 0 to 0.45 /V at CTR 255, which overcompensates. 8 kohm with a 320-LSB leg gave 0.48 and 0.52 /V at 0.28 V. The ring bench then gave a spread of 1.18 to 1.23 at every corner, and its largest CTR step fell to 0.21 % at ff, because the unscaled part acts on the step as a larger fixed leg would. The range fell to about -20 % and +19 % of f at tt.
 
 On the way to attempt 2 the V-to-I was tuned in single-band design runs of the ring deck (band 9, levels 0.20, 0.26, 0.30, 0.40, 0.44 and 0.50 V, 1.5 to 2 ns of settling, scripts not kept). With 1152-fin switches, 20 kohm, 1:1 mirrors and 6 x IRING, Kvco/f ran from 0.36 to 0.55 /V over tt, ss, ff and both crossings (1.52 to 1). With 1728-fin switches, 64 and 128-fin converters, 24 kohm and 5 x IRING it ran from 0.47 /V at ss to 0.67 /V at ff (1.43 to 1), because the ring follows its current better at high supply. The supply part R3 brought it to the figures above. Those design runs measured one period after a short settling time and read Kvco/f up to 20 % high, so only their ratios were used.
+
+## Runs, steps and CPU
+
+The ring bench has 110 CPU-minutes for its three corners. It cuts cost by stepping several bands inside one transient, so that a run pays the ring's start and its VCTRL waits once, and by taking the largest step each corner allows. The runs at each corner are:
+
+| Runs | What each run holds | Runs a corner |
+|---|---|---|
+| Band table | up to eight bands at 0.20 V, then 0.35 V, then 0.50 V, the band stepping at each level and kept across each VCTRL step; at ff the six fastest bands run apart at 1.5 ps | 4 (5 at ff) |
+| Mid-scale | the three picked bands at 0.24, 0.32 and 0.35 V, at 0.35 V with VDD less 20 mV, then at 0.38 and 0.46 V | 1 |
+| CTR ends | the three picked bands at 0.24, 0.32, 0.35, 0.38 and 0.46 V, at CTR 0 and at CTR 255 | 2 |
+| DAC sweep | the bias alone over every CTR code, in DC (benches/ring_ctr.sp) | 1 |
+| Extremes | the picked bands at each extreme, the search's candidates there, and the found bands at the other extreme at both CTR ends | 8 |
+
+A level waits 4.5 ns after a VCTRL step in the band table and 7 ns in the Kvco runs, as before. A band switch at a held VCTRL leaves the bias where it was. In a design run at tt (VCTRL 0.32 V, bands 11, 12, 6 and 12 with long holds, `ring.run_levels`, schematic transistors) a period that began 1.5 ns after a band switch was within 0.012 % of the settled frequency, and one that began 2.5 ns after within 0.005 %. The band table therefore waits 1.5 ns after a band switch, the Kvco runs 2.5 ns (an error of 0.012 % of f would be 0.3 % of Kvco/f) and the extreme runs 2.5 ns as before. The same run showed that the first level of a run still carries a little of the ring's start, +0.04 % of f after 5.5 ns in band 11, fading over about 20 ns, and a run of band 6 alone read VMID 0.12 % above the band table's figure after its 6.5 ns start. VMID therefore comes in the middle of the mid-scale and CTR-end runs, after the two lower Kvco levels.
+
+The supply pushing is measured in the mid-scale run, 5 ns after a 20 mV sag of VDD (200 ps ramp), in each picked band at VMID, and printed as pushing_2g7_pct_per_10mv, pushing_3g6_pct_per_10mv and pushing_4g5_pct_per_10mv, in percent of f for 10 mV more VDD. It is the fast response of design review M4, with the ring and its bias on the sagging supply and the bench's IREF held. The tt bench run below gave 0.585, 0.568 and 0.535 %/10 mV at 2.7, 3.6 and 4.5 GHz.
+
+The hold of each level is 1.25 expected periods with a margin of 1.15 on the expected frequency in the runs at the corner (1.3 at the extremes, where the table of expected frequencies is further off), and the expected frequency now follows VCTRL by 0.45 /V.
+
+Step limits: 3 ps at tt and ss for every band, 2 ps at ff and at the cold extreme for runs whose bands are all expected below 600 MHz, and 1.5 ps otherwise. A run that stops is retried with longer levels and a 100 Mohm node shunt at 1.5 ps, and then with the second bias guess. The design runs behind these limits are in the simulator notes. Every deck saves only the vectors it writes.
+
+The bench at tt after these changes (`ECPLL_CORNER=tt ECPLL_JOBS=2 build/venv/bin/python benches/ring.py`, schematic transistors, one run on the shared machine with a load average near 7, no retry) gave, against the sign-off run of aabbdf8 (README):
+
+| Figure | This run | Sign-off run of aabbdf8 |
+|---|---|---|
+| cover_2g7 / 3g6 / 4g5 | 6.94 / 7.14 / 7.13 % | 6.92 / 7.11 / 7.10 % |
+| overlap_pct | 173.6 % | 166.5 % |
+| reach_2g7 / 3g6 / 4g5 | 4.20 / 4.28 / 4.10 % | 4.21 / 4.26 / 4.07 % |
+| Bands nearest 300 / 400 / 500 MHz | 19 / 11 / 6 | 19 / 11 / 6 |
+| f_500_mhz, fmin_mhz, fmax_mhz | 504.47, 202.46, 745.21 MHz | 504.1, 202.5, 744.6 MHz |
+| kvco_mhz_per_v (500 MHz lock point) | 266.6 MHz/V | 264.7 MHz/V |
+| Kvco/f at mid-scale, 0.28 / 0.42 V | 0.558 to 0.563 / 0.511 to 0.516 | 0.557 to 0.561 / 0.514 to 0.517 |
+| kvco_f_min, kvco_f_ratio | 0.4875, 1.181 | 0.487, 1.184 |
+| ctr_range_lo / hi | −19.93 / +18.68 % | −19.9 / +18.8 % |
+| ctr_step_pct / ctr_step_min_pct, ctr_response | 0.204 / 0.118, 0.964 | 0.204 / 0.118, 0.963 |
+| drift_2g7 / 3g6 / 4g5 | 13.72 / 12.48 / 11.33 % | 13.72 / 12.48 / 11.33 % |
+| power_500_mw | 4.43 mW | 4.42 mW |
+| pushing 2g7 / 3g6 / 4g5 | 0.585 / 0.568 / 0.535 %/10 mV | not measured |
+| cpu_s | 3395 s | 3481 s |
+
+Every frequency agrees within 0.1 %. The levels at 0.35 and 0.50 V read up to 0.08 % higher than before, because in a grouped run only the first band after a VCTRL step waits 4.5 ns, and the others are measured later, nearer the settled value (the 4.5 ns wait was chosen to leave up to 0.2 % of f). The figures built on differences move more: the overlap, a share of the band step, by 7 points, and the Kvco of the lock-point parabola by 0.7 %.
+
+The CPU time cannot be compared directly with the sign-off run. On the same machine and day the settling run of the loop bench, whose deck changed only by its save line, took 3382 s against 1625 s in that sign-off run, and two runs of the same 150 ns and 100 ns settling decks with and without the save line differed by 27 % one way and 10 % the other with identical waveforms, so the load moved CPU seconds by far more than the cuts. From the simulated time, the bench now simulates about 1250 ns of ring at tt against about 1690 ns before (table 619 against 954 ns, mid-scale 141 against 137 ns, CTR ends 239 against 344 ns, extremes unchanged), at 3 ps throughout at tt and ss and at 2 ps for most runs at ff and at the cold extreme. We expect about 0.6 of the former CPU time, about 35 CPU-minutes at tt, 37 at ss and 50 at ff on the sign-off run's footing, 120 to 125 in all against the share of 110. That estimate has not been checked by a sign-off run, and ss and ff have not been run with these changes.
