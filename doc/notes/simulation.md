@@ -18,6 +18,8 @@ The ten-cycle runs are edge-bound too: the ring at 500 MHz, the combiner at 4.5 
 
 A deck that writes a few vectors with wrdata still keeps every node and branch in memory unless it says otherwise. Every deck of the ring and loop benches now lists the vectors it writes in a `save` line before its analysis (branch currents as `vdd#branch`, which wrdata still reads as `i(vdd)`). The kit notes give 9 % less CPU and a quarter of the memory for a ring band run.
 
+Two pairs of runs of the ff settling deck with and without its save line (150 ns and then 100 ns, the bench's preset, one after the other on the shared machine) wrote the same 50192 time points with the same values. The first pair took 494 s with the line and 388 s without, the second 229 s with it and 254 s without. CPU seconds on the loaded machine scatter by a quarter from run to run, so a cut is judged from the simulated time and the step, or from runs made side by side.
+
 ## Operating point of the whole loop
 
 The bias block together with the ring or the divider did not reach an operating point within the default DC iteration limits, and ngspice then went on from NaN node voltages. Raising itl1 and itl2 to 1000 fixes it at tt. The whole analog top still failed with the output buffer in it, through gmin stepping, source stepping and the transient operating point, until rshunt was set to 1e9 (1 GΩ from every node to ground). At ff the bias mirrors' idle legs need at least rshunt = 1e10. Every loop deck therefore sets itl1 = itl2 = 1000 and rshunt = 1e9. The shunt draws at most 0.4 nA from VCTRL or the filter capacitor, a drift of 10 µV/µs on 42 pF, which is small against the pump's 40 µA.
