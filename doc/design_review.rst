@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
 specification and the plan. Each finding below carries the case that fails, its
 severity, the fix taken into the plan, and the test or run that covers it with that
 test's state. A second reading of the plan and the specification, with no simulation,
-added the cases S1 to S3. The review of the first closed loop added L1 to L7, and the
-review of the revised plan V1 to V4.
+added the cases S1 to S3. The review of the first closed loop added L1 to L7, the review
+of the revised plan V1 to V4, the review of the landing of logic, model and corners M1 to
+M8, and the review of its repairs N1 to N5.
 
 Findings of the first review
 ----------------------------
@@ -259,3 +260,148 @@ Findings of the revised plan
        the longest runs first.
      - Every bench prints its CPU time; the loop bench starts the ff ten-cycle runs
        first. The CI time of the clean-clone run is in the README.
+
+Findings of the landing of logic, model and corners
+---------------------------------------------------
+
+The landed design was read and run again, beyond the project's own benches: the CTR DAC
+through code changes with its real filters, the bias from power-up and after a ratio
+write, a supply step, the preset and release on transistors, the bias noise by device,
+and the logic against cases its bench did not hold. The repairs were then reviewed
+themselves (N1 to N5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - M1
+     - CTR 128 to 127 at tt: each bit is low-passed on its switch gate, a leg turns on
+       near 0.35 V of gate and off only below 0.2 V, so on a carry the starving
+       current bumps by 6 to 8 % for about 6 us, about 1 ns of phase error.
+     - high
+     - Legs switched at logic speed, one filter on the DAC's summed current ahead of
+       the point where VCTRL's fine part joins.
+     - Bias bench rows ctr_glitch (at most 0.25 %) and ctr_kick (at most 50 ps,
+       the measured trajectory through the loop model at gain 0.8): built, missed
+       with the per-bit filters (8.05 % and 1359 ps at tt), on the pending list. A
+       split-master DAC (filtered coarse part, unfiltered fine part) was tried in
+       design runs and not landed: its fine legs kick the lines by up to 3.9 % for
+       a nanosecond as they turn on (ring notes).
+   * - M2
+     - A ratio write after centring, or a power-up, lets the band search run on a bias
+       whose filters have not settled (8 % low at the search, 0.51 of final after
+       power-up).
+     - high
+     - Transmission gates across every bias filter resistor, on while PRESET is on;
+       every restart sets CTR to its reset code.
+     - Bias bench row bias_settle (at most 0.5 %, from power-up and from CTR 78):
+       built, met at tt (0.0005 %). Logic-bench cases powerup_empty_filters and
+       ratio_after_centring, on real-number models that start from the filters'
+       real state: built, passing.
+   * - M3
+     - (a) LOL cleared while the loop is out of reach stays clear; (b) with CTR at an
+       end LOCK and READY toggle every 1.28 us; (c) a ratio write on the LOCK edge lets
+       LOCK through for a cycle; (d) with REF stopped LOCK and READY stay high.
+     - high
+     - Loss conditions held as levels that set LOL again after a clear; the CTR-end
+       condition sets LOL alone; a ratio write blocks the LOCK rise; a REF-loss
+       detector on CKR gates LOCK and READY.
+     - Logic-bench cases lol_clear_out_of_reach, ctr_past_end,
+       ratio_write_at_lock_edge and ref_stop: built, passing.
+   * - M4
+     - A 20 mV supply sag moves the ring by about 1.1 % within two periods, so a
+       10 mV step fires PERR for 15 to 49 cycles.
+     - high (outside the specification's rows)
+     - The pushing is printed and stated; a supply-independent bias and a regulated
+       ring supply are the next steps.
+     - Ring bench figures pushing_2g7/3g6/4g5_pct_per_10mv at every corner, and the
+       model bench's jitter per nV/rtHz of supply noise at tt: built (README).
+       Not reduced.
+   * - M5
+     - The bias noise was added as fully correlated across VBP and VBN and the pump's
+       noise scaled by its duty at every offset, which overstated both.
+     - medium
+     - One noise output of both lines with their own transconductances; the pump's
+       white part folded through its on-time; the bias chain at four times its
+       current.
+     - Model bench row jitter at tt with the corrected method: met (README), 3.82 ps
+       in the model bench run at tt before the sign-off run, against 6.45 ps at the
+       former bias current.
+   * - M6
+     - The detector, never reset while the divider is held, keeps UP on through the
+       preset, and VCTRL rises 78 mV before the first FB edge.
+     - medium
+     - The detector is held in reset while RSTB is low; RSTB rises on the ring clock
+       so that the first FB edge follows the next REF edge.
+     - Bias bench row release_step (at most 10 mV): built, met at tt (0.019 mV).
+       Logic-bench case release_timing (first FB edge 0.47 to 2.32 ns after REF):
+       built, passing.
+   * - M7
+     - CI took 107 to 118 minutes with five of the nine benches.
+     - high (delivery)
+     - 480 CPU-minutes for the spec check with a share for each bench, the pump-leg
+       fault on the bias bench, fewer and shorter runs, saved vectors only.
+     - Every bench prints cpu_s; the CI time of the clean-clone run is in the README.
+   * - M8
+     - Figures in the block notes came from analysis scripts kept outside the
+       repository.
+     - low
+     - Each figure from a committed script with tests, or removed.
+     - benches/devmeasure.py (tested) reproduces the combiner, output buffer and
+       window comparator figures from their development decks; the other notes name
+       their bench commands, and the figures whose scripts were not kept are removed.
+
+Findings on the repairs
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - N1
+     - Keeping CTR across a ratio write lets the residuals of two searches stack, past
+       the CTR range once the chip heats.
+     - high
+     - Every restart sets CTR to its reset code, with the filters bypassed.
+     - Bias bench row bias_settle from CTR 78 (met at tt); logic-bench case
+       ratio_after_centring: built, passing.
+   * - N2
+     - The faults did not fit their share, and none would move a row of the model.
+     - high (delivery)
+     - The pump-leg fault moves to icp_weight on the bias bench; a slip in the CTR
+       smoothing caught by ctr_kick.
+     - Pump-leg fault on icp_weight: built. The CTR-smoothing fault is not built,
+       because the smoothing it must guard (one filter on the summed current) is
+       not built and ctr_kick is missed without it.
+   * - N3
+     - Loss rules that act whenever LOCK is low flag every start-up and ratio write.
+     - high
+     - PERR, count and REF-loss conditions armed at the first LOCK after a restart
+       and held until the next.
+     - Logic-bench case no_lol_through_restarts (ss, gain 0.8, N = 5, 3, 4) and a
+       check in every case that LOL stays clear before the first LOCK: built,
+       passing.
+   * - N4
+     - -25 % from mid-scale in 128 codes needs an average step of 0.225 % against
+       the 0.25 % row.
+     - medium
+     - The headroom of each route is stated (ring notes); the reset code stays 128.
+     - ctr_step and ctr_monotonic: met. ctr_range_lo and ctr_range_hi: missed,
+       on the pending list with their attempts.
+   * - N5
+     - Steering each leg through its own filter switches each leg in 1 to 2 us at a
+       time set by its offset, 42 to 73 ps of kick.
+     - medium
+     - Legs at logic speed, the filter on the summed current; ctr_kick held to 50 ps.
+     - ctr_glitch and ctr_kick on the bias bench at every corner: built, missed
+       (M1).
