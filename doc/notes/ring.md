@@ -14,31 +14,46 @@ The ring is nine identical current-starved inverters (`ring_stage`) in a loop, w
 
 ## Bias and V-to-I
 
-Every part of the starving current is first summed in one master diode, VBM (`ring_vi`, N9). The CTR DAC then copies VBM into the VBP diode with a gain of 320 + CTR over 272, and a second, identical set of DAC legs copies it into the VBQ diode, whose long-channel PMOS copy (N22) feeds the VBN diode 1:1. A 2 kohm resistor from each of the two diodes to VSS (RU1, RU2) adds a part that CTR does not scale. Each diode carries eight times the current of the earlier ring and is 128 fins, so each starve device (768 fins) mirrors it by 6. The DAC multiplies the whole master current, so the fixed part, the supply part and the fine part scale with CTR together. The unscaled part makes the fine part's share of the total grow a little with CTR, which holds Kvco/f against the ring's weaker response to a larger current (see the centring DAC below).
+Every part of the starving current is first summed in one master diode, VBM (`ring_vi`, N9). The CTR DAC then copies VBM into the VBP diode with a gain of (320 + CTR)/272, and a second, identical set of DAC legs copies it into the VBQ diode, whose long-channel PMOS copy (N22) feeds the VBN diode 1:1. A 2 kohm resistor from each of the two diodes to VSS (RU1, RU2) adds a part that CTR does not scale. The VBP and VBN diodes are 128 fins each, so each starve device (768 fins) mirrors its line by 6. They carry eight times the current of the ring before the DAC. The DAC multiplies the whole master current, so the fixed part, the supply part and the fine part scale with CTR together. The unscaled part makes the fine part's share of the total grow a little with CTR, which holds Kvco/f against the ring's weaker response to a larger current (see the centring DAC below).
 
 | Part of the master current | Source | tt |
 |---|---|---|
-| Fixed | 12 x IRING through a PMOS mirror (N2) whose gate is filtered by R4 and C5 | 240 uA |
-| Supply part | R3 = 2.05 kohm from VDD to VBM | 150 uA |
-| Fine | rising half less falling half, each through a 1:1 mirror | 0 near VMID; at mid-scale and 0.28 V one starve device's current gains 0.51 to 0.52 /V (relative) at ss and 0.57 to 0.58 /V at tt and ff (DC design runs) |
+| Fixed | 12 x IRING through a PMOS mirror (N2, 192 fins at l = 160 nm) whose gate is filtered by R4 = 1.65 Mohm and C5 = 4 pF (6.6 us) | 240 uA |
+| Supply part | R3 = 2.05 kohm from VDD to VBM | about 150 uA |
+| Fine | rising half less falling half, each through a 1:1 mirror | about 0 near VMID |
 
-The fine part is a complementary pair of degenerated converters. An NMOS (256 fins) with 4.75 kohm to VSS adds current that rises with VCTRL, and a PMOS (512 fins) with 4.75 kohm to VDD removes current that falls with VCTRL. The two cancel near VDD/2. The resistors were 26 kohm (at a quarter of the present current) before the unscaled part was added; 19 kohm at that current restores the Kvco/f at mid-scale that the unscaled part dilutes. Each half keeps the slope up where the other fades, so the sum is nearly linear over the centring window. The PMOS half is twice the NMOS because it fades first at the top of the window at 0.665 V and -40 C.
+The fine part is a complementary pair of degenerated converters. An NMOS (256 fins) with R1 = 4.75 kohm to VSS adds current that rises with VCTRL, and a PMOS (512 fins) with R2 = 4.75 kohm to VDD removes current that falls with VCTRL. The two cancel near VDD/2. Each half keeps the slope up where the other fades, so the sum is nearly linear over the centring window. The PMOS half is twice the NMOS because it fades first at the top of the window at 0.665 V and -40 C.
 
 IRING follows IREF, which comes from a bandgap voltage across a resistor of the same kind, and every resistor here is {R*rspread}, so the fixed part, the supply part and the slope all scale together and Kvco/f does not move with the resistor spread.
 
-The supply part is there for the corners. The frequency of a starved stage follows its current only as far as the switches let it. With weak switches (ss, 0.665 V) the ring follows about 0.8 of a relative change of its current, with strong switches (ff, 0.735 V) about 0.97 (design runs of band 9). The supply part grows with VDD, which is largest exactly where the switches are strongest, so the fine part is a smaller share of the total there. Without it Kvco/f came out 1.43 times higher at ff than at ss in the design runs (see the attempts below).
+The supply part is there for the corners. The frequency of a starved stage follows its current only as far as the switches let it, less with weak switches (ss, 0.665 V) than with strong ones (ff, 0.735 V). The supply part grows with VDD, which is largest exactly where the switches are strongest, so the fine part is a smaller share of the total there.
 
-The master diode and the DAC legs are l = 1 um. The DAC's LSB is four fins, and the master is 1088 fins, so mid-scale (448 LSB) gives 1.65 times VBM's current, and at 0.35 uA a fin the long channel keeps gm/I low (less noise) and VBM near 0.38 V, where the converters and R3 were designed. N1 and N2 are l = 160 nm for the same reason, which leaves IRING at about 0.31 V, still inside the bias sink's range.
+The master diode and the DAC legs are l = 1 um. The DAC's LSB is four fins, and the master is 1088 fins, so mid-scale (448 LSB) gives 1.65 times VBM's current. The long channel keeps gm/I low (less noise) and VBM near 0.38 V, where the converters and R3 were designed. N1 and N2 are l = 160 nm for the same reason, which leaves IRING at about 0.31 V, still inside the bias sink's range.
 
-### Bias current and start-up
+### Bias current
 
-The whole chain after IRING's diode (N1) carries four times the current of the first DAC, for the bias noise (the model put the bias jitter at 6.23 ps at the first current and at about 3.3 ps at four times, in the design review's figures). Every device after N1 in `ring_vi` and `ring_ctrdac` is four in parallel and every resistor that carries bias current a quarter, so the bias lines and the stage currents stay where they were. The bias block alone (`ring_vi`, `ring_ctrdac` and the decoder and line filters, with IRING from a current source) then draws 1.93 mW at tt against 0.49 mW (1.50 against 0.38 mW at ss, 2.54 against 0.65 mW at ff), at VCTRL 0.35 V and CTR 128.
+The whole chain after IRING's diode (N1) carries four times its former current, for the bias noise (see the bias noise below). Every device after N1 in `ring_vi` and `ring_ctrdac` is four in parallel, and every resistor that carries bias current is a quarter of its former value (R1 and R2 4.75 kohm, R3 2.05 kohm, RU1 and RU2 2 kohm). C5 went from 6 pF to 4 pF and R4 from 1.1 to 1.65 Mohm, which keeps 6.6 us. The bias lines and the stage currents stay where they were, so the ring bench figures under "Bands", which were taken at the former current, still describe the ring. The cost is the bias block's own power.
 
-Every filter of the bias has a transmission gate across its resistor, on while PRESET is on (R4 in `ring_vi`, and R1 in each `ring_ctrlpf`). From power-up with every filter capacitor empty the starving current is then within 0.05 % of its final value 0.3 us later at every corner, and after a restart that sets CTR from 78 to 128 with PRESET on, within 0.001 %. Without the bypass the current was 0.51 of its final value through the whole band search (design review, M2). C5 is now 4 pF and R4 1.65 Mohm (6.6 us, as before). With the 6 pF of the first design the IRING sink, which alone discharges C5 at power-up, left the current 0.91 % short at 0.3 us at ss.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Stage currents against the former chain, PRESET on | within 0.09 % | within 0.09 % | within 0.09 % |
+| Stage currents against the former chain, PRESET off | -0.20 to -0.25 % | -0.32 to -0.39 % | -0.11 to -0.14 % |
+| Bias power, VCTRL 0.35 V, CTR 128 | 1.93 mW (0.49 mW before) | 1.50 mW (0.38 mW before) | 2.54 mW (0.65 mW before) |
 
-When PRESET falls the current moves by at most 0.022 % in the next 0.45 us (charge of the gates and the start of the drift below). Off, the gates leave a drift of the fixed part. With R4 bypassed N2's gate sits at IRING, and with R4 in circuit N2's gate leakage (192 fins at 160 nm) drops across R4, so the starving current settles 0.24 to 0.30 % lower at tt, 0.38 to 0.45 % at ss and 0.13 to 0.16 % at ff, with the 6.6 us time constant of the filter, after PRESET falls. The same leakage makes the scaled chain differ from the first one by -0.20 to -0.25 % at tt, -0.32 to -0.39 % at ss and -0.11 to -0.14 % at ff with PRESET off, while with PRESET on it is within 0.09 % of the first chain at every corner (starve currents; VBP and VBN within 0.28 % and 0.10 %). The loop takes the drift up as a slow ramp of a few millivolts of VCTRL.
+The currents are those of one starve device of each kind at VCTRL 0.28, 0.35 and 0.42 V and CTR 0, 128 and 255. With PRESET off they come out low because N2's gate, four times larger, leaks across R4. The loop takes this up as a few millivolts of VCTRL.
 
-These figures are from schematic transistors, in design runs of the bias alone with nine stages' starve devices as its load:
+### Bypass at power-up and restart
+
+Every filter of the bias has a transmission gate across its resistor, on while PRESET is on: R4 in `ring_vi`, and R1 in each of the nine `ring_ctrlpf`. At power-up every filter capacitor is empty, and the gates let N2's gate and the DAC's switch gates reach their values in well under a microsecond, so the band search, which starts 0.3 us after the restart, runs on a settled bias. A restart sets CTR to 128 with PRESET on, so the switch gates follow the new code at once. Without the bypass the current was 0.51 of its final value through the whole band search after power-up, and 8 % low for about 3 us after a restart from CTR 78 (Design review of the ecpll plan, M2).
+
+| Case (PRESET on, CTR 128 at the end) | Error of the starving current 0.3 us later |
+|---|---|
+| Power-up with every filter capacitor empty | within 0.045 % at every corner |
+| Restart from CTR 78 | within 0.001 % at every corner |
+
+When PRESET falls the gates open and the current moves by at most 0.022 % in the next 0.45 us. C5 is 4 pF because the IRING sink alone discharges C5 at power-up, and with the 6 pF of the first design it left the current 0.91 % short at 0.3 us at ss. The bias bench gives the same picture at tt, with the worst settling error 0.0005 % from power-up and from the restart against 48.9 % before the bypass (Bias generator, "Bias bench").
+
+These figures are from schematic transistors, in design runs of the bias alone (benches/ring_bias.sp, IRING from a current source, the nine stages' starve devices as load, drains at VDD/2) made by benches/ring_bias_design.py:
 
 ```
 build/venv/bin/python benches/ring_bias_design.py dc --csv new.csv
@@ -47,11 +62,11 @@ build/venv/bin/python benches/ring_bias_design.py compare old.csv new.csv
 build/venv/bin/python benches/ring_bias_design.py preset
 ```
 
-The second command runs the first chain from a folder holding its netlists and its blocks/ring.sp as ring.sp. The dc runs take VCTRL 0.28, 0.35 and 0.42 V and CTR 0, 128 and 255 at tt, ss and ff with PRESET off and on. The preset run is a transient from power-up with empty filters and PRESET on (CTR 128), PRESET falling at 1 us, a restart to CTR 78 at 1.5 us, PRESET falling at 3 us, a restart to CTR 128 at 4 us and PRESET falling at 5 us.
+The second command runs the former chain from a folder holding its netlists and its blocks/ring.sp as ring.sp. The dc runs take VCTRL 0.28, 0.35 and 0.42 V and CTR 0, 128 and 255 at tt, ss and ff with PRESET off and on. The preset run is a transient from power-up with empty filters and PRESET on (CTR 128), PRESET falling at 1 us, a restart to CTR 78 at 1.5 us, PRESET falling at 3 us, a restart to CTR 128 at 4 us and PRESET falling at 5 us.
 
 ## Centring DAC
 
-The DAC (`ring_ctrdac`) is two identical sets of NMOS legs on VBM, each leg a mirror device (l = 1 um, one fin per LSB) under a switch. One set is summed into the VBP diode, the other into the VBQ diode. Both sets share the nine filtered switch gates.
+The DAC (`ring_ctrdac`) is two identical sets of NMOS legs on VBM, each leg a mirror device (l = 1 um, four fins per LSB) under a switch of the same width. One set is summed into the VBP diode, the other into the VBQ diode. Both sets share the nine filtered switch gates.
 
 | Leg | Weight (LSB) | Switch gate |
 |---|---|---|
@@ -61,24 +76,37 @@ The DAC (`ring_ctrdac`) is two identical sets of NMOS legs on VBM, each leg a mi
 | Unit 2 | 64 | filtered CTR7 |
 | Unit 3 | 64 | filtered TH3 = CTR6 and CTR7 |
 
-The upper two bits are thermometer-coded by `ring_ctrdec`, so the largest carry (63 to 64, 127 to 128, 191 to 192) switches one unit on and the binary legs off, never a binary weight against its sum. VBQ is a PMOS diode of 384 fins at l = 500 nm, and N22 copies it 1:1 into the VBN diode. We use a long channel there because the copy's VSD is only VDD - VBN, which at 0.665 V and 125 C is less than the diode's own VSG. A copy at l = 40 nm loses current as VBN rises with the current (see the failures below), while at l = 500 nm the ratio stays within 1 % over VCTRL and CTR at ss. The legs give 320 to 575 LSB against 448 at mid-scale. RU1 and RU2 add a part that CTR does not scale: the current of one starve device at CTR 0, 128 and 255 (VCTRL 0.35 V, drains at VDD/2, DC design runs of the bias, scripts not kept) was 3.59, 4.51 and 5.40 mA at tt, 2.90, 3.58 and 4.19 mA at ss and 4.58, 5.78 and 6.96 mA at ff, so the unscaled part is worth about 180 LSB at tt, 230 at ss and 165 at ff. It acts on the largest relative step as a larger fixed leg would (1/(320 + unscaled) at CTR 0, 0.18 to 0.21 %), and it lets the fine part's share of the total grow from CTR 0 to CTR 255, which holds Kvco/f where the ring follows a larger current less closely (ss). The price is range: about -20 % to +20 % of the current, against -24.6 % to +24.4 % from the earlier 392-LSB fixed leg without the unscaled part.
+The upper two bits are thermometer-coded by `ring_ctrdec`, so the largest carry (63 to 64, 127 to 128, 191 to 192) switches one unit on and the binary legs off, never a binary weight against its sum. The decoder's two stack nodes carry wire loads like every other local net (see the failures below). VBQ is a PMOS diode of 1536 fins at l = 500 nm, and N22 copies it 1:1 into the VBN diode. We use a long channel there because the copy's VSD is only VDD - VBN, which at 0.665 V and 125 C is less than the diode's own VSG. A copy at l = 40 nm loses current as VBN rises with the current (see the failures below). The legs give 320 to 575 LSB against 448 at mid-scale.
 
-Each switch gate comes through its own RC low-pass (`ring_ctrlpf`, 3.3 Mohm and 2 pF, 6.6 us at nominal passives and 5.05 us at the low passive corner). The DAC sits after the low-pass, not in front of it, because a filter between VBM and the stages would put a pole in the VCTRL path. A CTR step therefore reaches the ring as the slow turn-on of one switch. The nine 2 pF capacitors and the 6 pF of C5 add up to 24 pF, about 1600 um2 if built as MOS capacitors at an assumed 15 fF/um2 (the kit has no capacitor device), a little over half the area of the loop filter's 42 pF.
+RU1 and RU2 add a part that CTR does not scale. It acts on the largest relative step as a larger fixed leg would, and it lets the fine part's share of the total grow from CTR 0 to CTR 255, which holds Kvco/f where the ring follows a larger current less closely (ss). The price is range: about -20 % to +20 % of the current at tt (-20.4 to +19.7 % in the ring bench's DC sweep). The DC design runs that first sized RU1 and RU2 and gave the current of one starve device at each CTR end were removed from these notes, because their scripts were not kept.
+
+Each switch gate comes through its own RC low-pass (`ring_ctrlpf`, 3.3 Mohm and 2 pF, 6.6 us at nominal passives and 5.05 us at the low passive corner), with a transmission gate across the resistor that is on while PRESET is on. The DAC sits after the low-pass, not in front of it, because a filter between VBM and the stages would put a pole in the VCTRL path. A CTR step was meant to reach the ring as the slow turn-on of one switch. It does not, because the legs of a carry do not cross over cleanly, and the starving current overshoots by about 8 % at a carry (see "Per-bit filters overshoot at a carry" under the failures). The nine 2 pF capacitors and the 4 pF of C5 add up to 22 pF, about 1470 um2 if built as MOS capacitors at an assumed 15 fF/um2 (the kit has no capacitor device), about half the area of the loop filter's 42 pF.
 
 ## Bias noise
 
-Every starve device mirrors the same two bias lines, so any noise current in the bias moves all nine stages at once, and in the model bench it is the largest source of jitter by far. The model bench measures it as the noise at VBN and VBP referred to VCTRL (benches/model_ringnoise.sp). In the earlier ring nearly 90 % of that noise (at 1 MHz, per-device contributions of ngspice .noise at tt, in design runs of the bias with the bench's IREF mirror whose scripts were not kept) came from ahead of the V-to-I: the bench's own IREF mirror, the bias block's mirrors, and N1 and N2. The VBN diode gave 10 % and the converters and resistors a few percent.
+Every starve device mirrors the same two bias lines, so any noise current in the bias moves all nine stages at once, and in the model bench it is the largest source of jitter by far. The model bench forms one output from both lines, the mean relative change of a stage's PMOS and NMOS currents with each line weighed by its own gain, and refers it to VCTRL (benches/model_ringnoise.sp).
 
-The fixed part now passes R4 and C5 (6.6 us), which removes the IREF and bias-block noise above about 25 kHz. The DAC lines have their own filters. What is left is the noise of everything after the filters, which the filters cannot reach without a pole in the VCTRL path: the master diode N9, the fixed legs, N2, the VBP, VBQ and VBN diodes and the VBN copy, and the converters. The diodes carry twice the former current for lower relative noise. At 1 MHz the bias noise referred to VCTRL fell from 222 to 140 nV/rtHz at VBN and is 112 nV/rtHz at VBP. Before the VBN legs of their own, the largest parts were the VBN diode (20 %), the master diode (16 %), the VBN copy (16 %), the VBP diode (13 %), N2 (9 %) and the fixed leg (8 %). The three diodes at l = 40 nm are about 40 % flicker at 1 MHz, the rest mostly thermal.
+R4 and C5 (6.6 us) remove the noise of IREF, the bias block's mirrors and N1 above about 25 kHz, and the DAC's switch gates have their own filters. What is left is the noise of everything after the filters, which they cannot reach without a pole in the VCTRL path: N2, the master diode N9, the DAC legs, the VBP, VBQ and VBN diodes and the VBN copy, and the converters. That noise is mostly thermal and spread over many devices, so only more current lowers it. Four times the current in the chain after N1 cuts the bias term from 6.31 to 3.59 ps for about 1.4 mW more in the bias block.
+
+| Figure at tt | Former current | Four times the current |
+|---|---|---|
+| jitter_ps | 6.45 ps | 3.82 ps |
+| jitter_bias_ps | 6.31 ps | 3.59 ps |
+| Bias noise at VCTRL, 1 MHz | 88.0 nV/rtHz | 51.8 nV/rtHz |
+| Pump / filter / ring devices / reference | 0.64 / 0.90 / 0.70 / 0.16 ps | 0.64 / 0.90 / 0.72 / 0.16 ps |
+
+These are model estimates from development runs of the model bench at tt (`ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, schematic transistors), both by the corrected method (Loop model and noise budget, "Results with the corrected noise budget"). The bench takes the ring's sensitivity from its impulse response and the device noise from ngspice .noise at the cycle's bias points.
+
+The earlier attempts were run by the bench's first method, which added the VBN and VBP noise in amplitude as fully correlated and overstated the bias term (Design review of the ecpll plan, M5). Their figures compare with each other but not with the table above. The same cells as attempt 4 give 6.45 ps by the corrected method.
 
 | Attempt | What was changed | jitter_ps | jitter_bias_ps | Power at tt |
 |---|---|---|---|---|
 | 1 | the reworked ring before the DAC (IRING mirrored by 2.75 into VBN, 1:48 into the stages) | 17.54 | 17.44 | 4.06 mW |
 | 2 | the first ring with the DAC: filtered fixed part and DAC lines, master diode at l = 1 um, diodes at twice the current (1:24) | 8.96 | 8.78 | 4.30 mW |
 | 3 | attempt 2 with the VBP and VBN diodes at three times the former current (1:16), master 172 fins, R3 7 kohm | 8.00 | 7.81 | about 0.09 mW more than attempt 2 |
-| 4 | the present ring: attempt 2 with an unscaled part (8 kohm from VBP and VBQ to VSS), fixed legs of 320 LSB, master 272 fins, converters at 19 kohm | 7.59 | 7.36 | 4.44 mW (ring bench) |
+| 4 | attempt 2 with an unscaled part (8 kohm from VBP and VBQ to VSS), fixed legs of 320 LSB, master 272 fins, converters at 19 kohm | 7.59 | 7.36 | 4.44 mW (ring bench) |
 
-The jitter figures are model estimates from the model bench at tt (`ECPLL_CORNER=tt ECPLL_JOBS=4 python3 benches/model_bench.py`), which takes the ring's sensitivity from its impulse response and the device noise from ngspice .noise at the cycle's bias points. The rest of the budget at tt is unchanged: ring devices 0.73 ps, pump 1.39 ps, filter 0.87 ps and reference 0.16 ps in attempt 2 (0.75, 1.46, 0.91 and 0.17 ps before), and 0.72, 1.43, 0.90 and 0.16 ps in attempt 4 (one model bench run at tt, `ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, 1147 s of CPU). Attempt 3 was a model-bench run only, from a copy of the cells with the three changes, and was not run on the ring bench. It also moved the loop (bandwidth 2.86 to 4.85 MHz against 3.28 to 5.06 MHz for attempt 2), so it is not taken. Attempt 4 moved part of the current out of the DAC legs into two resistors and gave 7.59 ps with the loop at 3.19 to 5.47 MHz; its noise was not broken down by device. The row stays missed at 7.59 ps. What is left is the thermal and flicker noise of the diodes that set the common bias, which only more current (power) or a filter inside the VCTRL path would cut further.
+The attempts used `ECPLL_CORNER=tt ECPLL_JOBS=4 python3 benches/model_bench.py`. Attempt 3 was a model-bench run only, from a copy of the cells with the three changes. It also moved the loop (bandwidth 2.86 to 4.85 MHz against 3.28 to 5.06 MHz for attempt 2), so it was not taken. The present ring is attempt 4 with the chain after N1 at four times its current and the bypass gates, and its estimate of 3.82 ps meets the jitter row of 5 ps at tt. An earlier breakdown of the bias noise by device came from runs whose scripts were not kept, and was removed for that reason.
 
 ## Stage sizes
 
@@ -137,7 +165,7 @@ With the DAC the same command (one run, 86 s CPU) gives 106.5 ps and 0.850 ps (f
 
 ## Bands
 
-benches/ring.py measures every band at VCTRL 0.20, 0.35 and 0.50 V, and then the bands nearest 300, 400 and 500 MHz at VMID at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f. How the levels are grouped into runs is described under "Runs, steps and CPU" below. After a VCTRL step the frequency settles with a time constant near 1.5 ns (the VCTRL filter, then VBM, then VBP or VBQ and VBN), so a band level waits 4.5 ns (about 5 % of a 150 mV step left, 0.2 % of f) and a Kvco level 7 ns (about 1 %). The second set of DAC legs doubled the leg capacitance on VBM, which moved the bias pole from about 200 MHz to about 110 MHz (ngspice .ac of the bias at ss, VCTRL to the starve currents), so these waits were 2.5 and 4 ns before. The first level of a run waits 5.5 ns, or 6.5 ns for the Kvco runs, because it also holds the ring's start from its metastable point. After that a level holds 1.25 expected periods with a margin of 1.3 on the expected frequency (1.15 in the runs at the corner's own temperature and supply). The frequency is the mean of every whole period of every tap inside that time, so a whole period fits in little more than one period. A band that stops, or shows no whole period, is run once more with 1.6 times longer levels and a smaller node shunt. Each tap is loaded with the combiner's measured input (6.3 fF) and 1 fF of wire.
+benches/ring.py measures every band at VCTRL 0.20, 0.35 and 0.50 V, and then the bands nearest 300, 400 and 500 MHz at VMID at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f. How the levels are grouped into runs is described under "Runs, steps and CPU" below. After a VCTRL step the frequency settles with a time constant near 1.5 ns (the VCTRL filter, then VBM, then VBP or VBQ and VBN), so a band level waits 4.5 ns (about 5 % of a 150 mV step left, 0.2 % of f) and a Kvco level 7 ns (about 1 %). The second set of DAC legs doubled the leg capacitance on VBM, which lowered the bias pole, so these waits were 2.5 and 4 ns before. The first level of a run waits 5.5 ns, or 6.5 ns for the Kvco runs, because it also holds the ring's start from its metastable point. After that a level holds 1.25 expected periods with a margin of 1.3 on the expected frequency (1.15 in the runs at the corner's own temperature and supply). The frequency is the mean of every whole period of every tap inside that time, so a whole period fits in little more than one period. A band that stops, or shows no whole period, is run once more with 1.6 times longer levels and a smaller node shunt. Each tap is loaded with the combiner's measured input (6.3 fF) and 1 fF of wire.
 
 The expected frequency at VMID is F_CODE0 / (1 + 2.15 code / 31) with F_CODE0 of 660, 540 and 830 MHz at tt, ss and ff. The loop and model benches can use the same table for their first guess of a band.
 
@@ -188,7 +216,17 @@ Both crossings hold the floor of 0.35 /V and the spread of 1.4 to 1. The bands a
 
 The CTR range misses +-25 % at every corner. The DAC's current range is about -20 % to +19 % at tt (-20.4 to +19.7 % in the DC sweep), and the ring follows 0.96 to 0.98 of it. For a linear DAC the largest relative step, at CTR 0, is one LSB over everything left at CTR 0, so a step of at most 0.25 % needs at least 400 LSB there, and that leaves at most 128 of 528 LSB, -24.2 % and +24.1 % of the current, below and above mid-scale. With the ring's response under 1, +-25 % of f is out of reach for any linear DAC that meets the step row. The unscaled part spends some of that range: it acts as about 490 to 550 LSB at CTR 0 (from the DC sweeps at the three corners), which holds Kvco/f over CTR and leaves the step at 0.21 %. A DAC whose step grows with the code (segments of larger LSB above mid-scale) could reach +-25 % with steps under 0.25 %, and has not been built. The drift rows, which the range is for, are met with at least 9.1 %.
 
-Against the ring before the DAC, the power at tt is 4.42 mW against 4.06 mW and the 4.0 mW budget. The diodes carry twice the former current, for the noise, the DAC's legs copy the master current once more, and the VBQ branch and the two 8 kohm resistors add their own currents.
+Each way to +-25 % leaves this headroom under the 0.25 % step, by arithmetic on a step that is a constant fraction of f and a ring that follows its current fully (the ring's response of 0.96 to 0.98 needs a slightly larger current range).
+
+| Route to +-25 % | Largest step | Headroom under 0.25 % |
+|---|---|---|
+| Constant relative step, reset code 128 | 0.225 % (128 steps down) | 11 % |
+| Constant relative step, reset code 137 | 0.210 % | 19 % |
+| Ninth bit (256 steps each way) | 0.112 % | about 2.2 times |
+
+With a constant relative step +25 % takes only 100 of the 127 steps above 128. The reset code 137 needs the logic's reset code moved, and it stays at 128. The ninth bit doubles the legs. A linear DAC cannot do it at all (above). None of these has been built, so ctr_range_lo and ctr_range_hi stay on the pending list.
+
+Against the ring before the DAC, the power at tt is 4.42 mW against 4.06 mW and the 4.0 mW budget. The diodes carry twice the former current, for the noise, the DAC's legs copy the master current once more, and the VBQ branch and the two 8 kohm resistors add their own currents. Four times the current in the bias chain adds about 1.4 mW at tt in the bias block alone (see the bias current above), and the ring bench has not been run with it.
 
 The plots doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png were generated by doc/plots/tuning.py from the ring bench folders of the sign-off run named in the README.
 
@@ -214,13 +252,17 @@ The band is chosen once, at start-up, with CTR at mid-scale, and is not searched
 
 **Transient aborts.** At tt, ngspice stopped with "timestep too small" whenever the step limit was above about 3 ps. VCTRL reaches the ring through 200 ohm and the 1.3 pF filter shunt capacitor, and the band bits through 1 kohm. At ff the step limit was 1.5 ps (the first ring needed 1 ps there). It is now 2 ps at ff except for the fastest bands (see "Runs, steps and CPU"). ngspice still prints the end-of-run marker after an aborted transient, so ring.py also checks that the waveforms reach the stop time.
 
-**Operating point at -40 C with the DAC.** The first bench run of the ring with the DAC stopped at tt, -40 C and 0.735 V: no operating point, with every retry. The fixed part's gate now hangs on 1.1 Mohm and 6 pF, and gmin stepping does not find it from the old guesses. The ring deck now also guesses that gate (net1 of `ring_vi`), but no one set of guesses worked everywhere in design runs of the operating point: one converged at ff and at ss and -40 C but not at tt and -40 C, the other the reverse. The bench keeps the first in the deck and swaps in the second on its last retry. With the VBN legs, the operating point alone (the ring deck with `op` in place of the transient, VCTRL 0.20 V) converged from either set at -40 C at tt, ss and ff, in bands 0, 2 and 12 with CTR at 0, 128 and 255 (design runs). In the three bench runs above no run needed the second set, but three runs at -40 C needed the first retry with the 100 Mohm shunt: the ff run of the CTR 255 end, and the runs of the bands found at the hot extreme taken to the cold extreme, at ss with CTR at 0 and at ff with CTR at 255. So no single set of guesses with the 1 Gohm shunt is known to converge everywhere at -40 C, and the bench keeps both retries. With the present DAC, the ss runs of the bands found at the hot extreme taken to the cold extreme needed the first retry in the development run above, and in the clean-clone sign-off run of aabbdf8 the CTR 0 run of them needed the second bias guess as well, after both earlier tries stopped in the operating point. Its figures came out the same as in the development run, but the ss bench then has no retry left for that run.
+**Operating point at -40 C with the DAC.** The first bench run of the ring with the DAC stopped at tt, -40 C and 0.735 V: no operating point, with every retry. The fixed part's gate hung on 1.1 Mohm and 6 pF (now 1.65 Mohm and 4 pF), and gmin stepping does not find it from the old guesses. The ring deck now also guesses that gate (net1 of `ring_vi`), but no one set of guesses worked everywhere in design runs of the operating point: one converged at ff and at ss and -40 C but not at tt and -40 C, the other the reverse. The bench keeps the first in the deck and swaps in the second on its last retry. With the VBN legs, the operating point alone (the ring deck with `op` in place of the transient, VCTRL 0.20 V) converged from either set at -40 C at tt, ss and ff, in bands 0, 2 and 12 with CTR at 0, 128 and 255 (design runs). In the three bench runs above no run needed the second set, but three runs at -40 C needed the first retry with the 100 Mohm shunt: the ff run of the CTR 255 end, and the runs of the bands found at the hot extreme taken to the cold extreme, at ss with CTR at 0 and at ff with CTR at 255. So no single set of guesses with the 1 Gohm shunt is known to converge everywhere at -40 C, and the bench keeps both retries. With the present DAC, the ss runs of the bands found at the hot extreme taken to the cold extreme needed the first retry in the development run above, and in the clean-clone sign-off run of aabbdf8 the CTR 0 run of them needed the second bias guess as well, after both earlier tries stopped in the operating point. Its figures came out the same as in the development run, but the ss bench then has no retry left for that run.
 
 **CTR sweep without an operating point.** The DC sweep of the bias over every CTR code lost its operating point at ss near code 222 (at the bench's IREF mirror) and, with 1 Gohm shunts, near code 106. The sweep deck now sinks IRING with a current source and shunts every node with 100 Mohm, and it sweeps all 256 codes at tt and ss (design runs) and in the bench runs below. With the VBN legs the sweep lost its operating point again at tt near code 66 (at IRING), in the tt bench run. It passes from a guess of VBQ as well (one run of the bench's sweep at tt).
 
-**Kvco/f low at ss, worst at CTR 255.** With the first DAC the ring's Kvco/f at ss fell by 9 to 11 % against the ring before the DAC, and at CTR 255 and 0.42 V it was 0.342 /V in the fastest picked band, below 0.35 /V. The cause was the 1:1 PMOS copy (N22, l = 40 nm) that fed the VBN diode from VBP. At 0.665 V and 125 C its VSD (VDD - VBN) is less than the VSG of the VBP diode it copies, and as VBN rises with the current the copy loses current, so the NMOS half of the starving current gained less with VCTRL, more so at CTR 255. The relative gain of one starve NMOS's current at ss and CTR 255 was 0.342 /V over 0.38 to 0.46 V against 0.420 /V for the PMOS (DC design run of benches/ring_ctr.sp swept over VCTRL, drains at VDD/2). The VBN diode now takes its current from a second set of DAC legs on VBM through the VBQ diode and a long-channel copy, and the same run gives 0.411 /V against 0.420 /V. Kvco/f at ss and CTR 255 is now 0.373 /V at the lowest (results table).
+**Kvco/f low at ss, worst at CTR 255.** With the first DAC the ring's Kvco/f at ss fell by 9 to 11 % against the ring before the DAC, and at CTR 255 and 0.42 V it was 0.342 /V in the fastest picked band, below 0.35 /V. The cause was the 1:1 PMOS copy (N22, l = 40 nm) that fed the VBN diode from VBP. At 0.665 V and 125 C its VSD (VDD - VBN) is less than the VSG of the VBP diode it copies, and as VBN rises with the current the copy loses current, so the NMOS half of the starving current gained less with VCTRL, more so at CTR 255. The VBN diode now takes its current from a second set of DAC legs on VBM through the VBQ diode and a long-channel copy. Kvco/f at ss and CTR 255 is now 0.373 /V at the lowest (results table).
 
-**Slower bias with the second leg set.** The VBN legs doubled the leg capacitance on VBM, and the first VBQ pair (768 fins each at l = 1 um) added its own pole, so the bias bandwidth from VCTRL to the starve currents fell from about 200 MHz to 84 MHz at ss (ngspice .ac of the bias). Ring runs of the CTR ends with the old 4 ns waits then read Kvco/f at 0.28 V lower than at 0.42 V, the reverse of the settled ring. The VBQ pair is now 384 fins at l = 500 nm, which leaves the VBM pole (about 110 MHz) dominant, and the level waits were raised to 4.5 and 7 ns.
+**Slower bias with the second leg set.** The VBN legs doubled the leg capacitance on VBM, and the first VBQ pair (768 fins each at l = 1 um) added its own pole, so the bias from VCTRL to the starve currents slowed. Ring runs of the CTR ends with the old 4 ns waits then read Kvco/f at 0.28 V lower than at 0.42 V, the reverse of the settled ring. The VBQ pair is now 384 fins at l = 500 nm, which leaves the VBM pole dominant, and the level waits were raised to 4.5 and 7 ns.
+
+**Per-bit filters overshoot at a carry.** Each DAC switch gate is low-passed on its own (3.3 Mohm and 2 pF). A leg turns on when its gate passes about 0.35 V and turns off only below about 0.2 V, so on a carry the legs that turn on conduct for microseconds before those that turn off have stopped, and the starving current rises well beyond both end values before it settles (Design review of the ecpll plan, M1). The ring bench holds one code a run and sweeps the DAC in DC, so it cannot see this. The bias bench at tt gives ctr_glitch 8.05 % (64 to 63, PMOS) and ctr_kick 1359 ps (63 to 64) against 0.25 % and 50 ps, with the bypass and the present current (Bias generator, "Bias bench"). The fix is to switch the legs at logic speed and put one filter on the summed current, ahead of the point where VCTRL's fine part joins, so a change ramps between its two end values whatever the switch thresholds. It has not been built, and ctr_glitch and ctr_kick stay on the pending list.
+
+We tried one form of it and did not keep it. The master was split in two: a coarse master (fixed and supply parts) whose DAC copy was filtered and copied into the stage lines, and a fine master (the converters and a small offset of 2.5 x IRING that kept it positive) whose DAC copy fed the stage lines directly, so the VCTRL path had no slow pole. A change then arrived in two parts, about 11 to 20 % of it at once (the fine part and the offset) and the rest as a ramp of 6.6 us at tt (8.2 us at ss). But each change kicked the starve current for about a nanosecond, by up to 3.9 % (PMOS device) and 1.2 % (NMOS) at tt and 3.3 % and 1.2 % at ss. A fine leg whose switch turns on connects its mirror's drain, held near 0 V while the leg was off, to VBP (or VBQ), and takes its charge from the line. Narrowing the switches from four fins to one fin per LSB brought the PMOS kick down only from 5.1 %. Steering each fine leg between the line and a dump node held near the line's voltage, or a fine DAC of a quarter of the leg width, were not tried. The split also changed the gain. The relative gain of a starve device's current rose by 21 % from CTR 0 to CTR 255 at every corner, against 9 to 15 % before, because the short coarse copies lost current as VBP fell and VBN rose with the total. These figures are from design runs of benches/ring_bias_design.py (dc and carries) on that design, which is not in the tree.
 
 ## Attempts at the ring's rows
 
@@ -231,21 +273,23 @@ The rows cover_2g7, band_overlap and reach_2g7, reach_3g6 and reach_4g5 missed o
 | 1 | first ring: 288-fin switches, 14 kohm complementary V-to-I with 2:1 mirrors, 8 x IRING fixed, bank of 590 fF and 68 fF units | overlap -13.5 % and reach -1.86 / -2.04 / -2.38 % at ss, cover_2g7 -3.72 % at ff |
 | 2 | the reworked ring: 1728-fin switches, V-to-I with a supply part, 1:1 mirrors and 26 kohm, same bank | every row met at tt, ss and ff |
 | 3 | attempt 2 with the first CTR DAC, the filtered fixed part and the diodes at 1:24 | cover, overlap, reach and drift met at tt, ss and ff; Kvco/f 0.342 /V and a spread of 1.52 to 1 at ss with CTR 255 |
-| 4 | the present ring: the DAC with its unscaled part (attempt 5 below) | cover, overlap, reach, drift, CTR step and Kvco/f (floor and spread) met at tt, ss and ff; the CTR range misses +-25 % (results table) |
+| 4 | the present ring at the former bias current: the DAC with its unscaled part (attempt 5 below) | cover, overlap, reach, drift, CTR step and Kvco/f (floor and spread) met at tt, ss and ff; the CTR range misses +-25 % (results table) |
 
-Kvco/f at the CTR ends (at least 0.35 /V) and its spread (kvco_f_ratio, at most 1.4) missed at ss with the first DAC. The DC runs below are design runs of benches/ring_ctr.sp swept over VCTRL at ss with CTR held (scripts not kept), and give the relative gain of one starve device's current over 0.38 to 0.46 V at CTR 255, NMOS against PMOS.
+Kvco/f at the CTR ends (at least 0.35 /V) and its spread (kvco_f_ratio, at most 1.4) missed at ss with the first DAC. The results below are from the ring bench at ss and from ring runs of the CTR ends.
 
 | Attempt | What was tried | Result |
 |---|---|---|
-| 1 | first DAC, VBN diode fed by a 34-fin copy of VBP at l = 40 nm | ring bench at ss: 0.342 /V, ratio 1.518. DC: 0.342 against 0.420 /V |
-| 2 | VBN legs of their own into a VBQ diode, VBQ pair 256 fins at l = 1 um | DC: 0.148 against 0.420 /V, because the copy had too little VSD for its VSG and left saturation |
-| 3 | as 2, VBQ pair 768 fins at l = 1 um | DC: 0.414 against 0.420 /V. Ring runs of the CTR ends with the 4 ns waits read Kvco/f at 0.28 V below that at 0.42 V at CTR 0 at every corner (0.389 against 0.473 /V in band 1 at ss), the reverse of the settled ring, because the bias bandwidth fell to 84 MHz |
-| 4 | as 2, VBQ pair 384 fins at l = 500 nm, waits of 4.5 and 7 ns | DC: 0.411 against 0.420 /V. Ring bench at ss: 0.373 /V, ratio 1.456 (results table) |
-| 5 | as 4, with an unscaled part: 8 kohm from VBP and from VBQ to VSS, fixed legs 320 LSB (from 392), master 272 fins (from 260), converters at 19 kohm (from 26) | DC at CTR 255, 0.38 to 0.46 V: 0.443 (NMOS) and 0.461 /V (PMOS). Ring bench at ss: 0.411 /V, ratio 1.225 (results table) |
+| 1 | first DAC, VBN diode fed by a 34-fin copy of VBP at l = 40 nm | ring bench at ss: 0.342 /V, ratio 1.518 |
+| 2 | VBN legs of their own into a VBQ diode, VBQ pair 256 fins at l = 1 um | not taken, because the copy had too little VSD for its VSG and left saturation |
+| 3 | as 2, VBQ pair 768 fins at l = 1 um | ring runs of the CTR ends with the 4 ns waits read Kvco/f at 0.28 V below that at 0.42 V at CTR 0 at every corner (0.389 against 0.473 /V in band 1 at ss), the reverse of the settled ring, because the bias had slowed |
+| 4 | as 2, VBQ pair 384 fins at l = 500 nm, waits of 4.5 and 7 ns | ring bench at ss: 0.373 /V, ratio 1.456 (results table) |
+| 5 | as 4, with an unscaled part: 8 kohm from VBP and from VBQ to VSS, fixed legs 320 LSB (from 392), master 272 fins (from 260), converters at 19 kohm (from 26) | ring bench at ss: 0.411 /V, ratio 1.225 (results table) |
 
-The floor is now met at ss. The spread is still missed there, and what is left of it is the ring's own response to its current rather than the bias. At ss both starve currents gain about 15 % less per volt at CTR 255 than at CTR 0 in the DC runs (PMOS 0.420 against 0.492 /V, NMOS 0.411 against 0.486 /V, drains at VDD/2), because the starve devices at 0.665 V and 125 C carry their largest current with little VDS to spare, and the switches take a larger share of the stage's resistance. Holding the spread needs the fine part to grow a little faster than the rest with CTR. Attempt 5 does it with a part of the current that CTR does not scale: an 8 kohm resistor from each of the VBP and VBQ diodes to VSS. The fine part's share of the total then rises from CTR 0 to CTR 255, by about as much as the ring's response falls at ss. The sizes were chosen in DC design runs of the bias (one starve device of each kind on the bias lines, VCTRL swept from 0.24 to 0.46 V at CTR 0, 128 and 255, at tt, ss and ff; scripts not kept). The resistors were swept from 5 to 8 kohm and the fixed leg from 280 to 330 LSB. The master was set to keep the mid-scale current within 2 % of attempt 4, and the converters' resistors to keep its mid-scale Kvco/f. At 5 kohm with a 280-LSB leg, the relative gain at ss ran from 0.37 /V at CTR 0 to 0.45 /V at CTR 255, which overcompensates. 8 kohm with a 320-LSB leg gave 0.48 and 0.52 /V at 0.28 V. The ring bench then gave a spread of 1.18 to 1.23 at every corner, and its largest CTR step fell to 0.21 % at ff, because the unscaled part acts on the step as a larger fixed leg would. The range fell to about -20 % and +19 % of f at tt.
+The sizes are those of the former current. Four times the current divided each resistor by four and multiplied each device by four, so attempt 5's 8 kohm and 19 kohm are now 2 kohm and 4.75 kohm.
 
-On the way to attempt 2 the V-to-I was tuned in single-band design runs of the ring deck (band 9, levels 0.20, 0.26, 0.30, 0.40, 0.44 and 0.50 V, 1.5 to 2 ns of settling, scripts not kept). With 1152-fin switches, 20 kohm, 1:1 mirrors and 6 x IRING, Kvco/f ran from 0.36 to 0.55 /V over tt, ss, ff and both crossings (1.52 to 1). With 1728-fin switches, 64 and 128-fin converters, 24 kohm and 5 x IRING it ran from 0.47 /V at ss to 0.67 /V at ff (1.43 to 1), because the ring follows its current better at high supply. The supply part R3 brought it to the figures above. Those design runs measured one period after a short settling time and read Kvco/f up to 20 % high, so only their ratios were used.
+What was left of the spread after attempt 4 is the ring's own response to its current rather than the bias. At 0.665 V and 125 C the starve devices carry their largest current with little VDS to spare, and the switches take a larger share of the stage's resistance, so at ss the ring follows its current less closely at CTR 255. Holding the spread needs the fine part to grow a little faster than the rest with CTR. Attempt 5 does it with a part of the current that CTR does not scale, a resistor from each of the VBP and VBQ diodes to VSS. The fine part's share of the total then rises from CTR 0 to CTR 255, by about as much as the ring's response falls at ss. The ring bench then gave a spread of 1.18 to 1.23 at every corner, and its largest CTR step fell to 0.21 % at ff, because the unscaled part acts on the step as a larger fixed leg would. The range fell to about -20 % and +19 % of f at tt.
+
+The figures of the DC design runs that chose attempt 5's sizes, of the DC runs of attempts 1 to 4, and of the single-band design runs that tuned the V-to-I on the way to the reworked ring, were removed from these notes because their scripts were not kept.
 
 **Bias transients stopped at the CTR decoder.** The first transients of the bias alone stopped with "timestep too small" at 30 % of a CTR6 or CTR7 edge, at ff and then at tt, with every solver option tried. The decoder alone did the same. Its two stack nodes had no wire load, against the rule for every local net, and with those added the decoder alone ran at ff. The whole bias still stopped at tt while the run took 5 ns steps across a single-segment edge of 1 ns. The design deck now writes each edge in ten segments and a few points after it, which are breakpoints, and runs at every corner.
 
