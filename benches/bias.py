@@ -29,6 +29,9 @@ REF_START = 1e-9
 RELEASE_EDGE = 1
 CLOCK_TO_OUTPUT = 30e-12
 RELEASE_STEP = "5p"
+# at ff the release run stops on the bench's IREF diode at a REF edge with a 5 ps step
+# (and with gear), and finishes at 1 ps, so a stopped run is run once more at that step
+RELEASE_FALLBACK = "1p"
 
 # worst carries, each run both ways
 CARRIES = ((127, 128), (63, 64), (191, 192), (31, 32), (15, 16))
@@ -141,11 +144,11 @@ def release_times():
     return release, first_fb
 
 
-def release_deck(vdd):
+def release_deck(vdd, tmax=RELEASE_STEP):
     release, first_fb = release_times()
     values = {f"ICP{k}": vdd * bit(registers.ICP_CODE[5], k) for k in range(5)}
     values.update(T_REF=f"{REF_START:.6e}", T_FB=f"{first_fb:.6e}", T_RELEASE=f"{release:.6e}",
-                  TSTOP=f"{first_fb + 1e-9:.6e}", TMAX=RELEASE_STEP)
+                  TSTOP=f"{first_fb + 1e-9:.6e}", TMAX=tmax)
     return spice.fill((BENCHES / "bias_release.sp").read_text(), values)
 
 
@@ -270,8 +273,17 @@ def settle_error(t, current, at, final):
 # Runs
 
 def run_job(job):
-    name, deck, corner, folder, output, names = job
-    text, cpu = spice.run(deck, folder / name, corner)
+    """One run; a job with a fallback deck runs it once more if the first stops, and the CPU
+    time of both is counted."""
+    name, deck, corner, folder, output, names, *fallback = job
+    try:
+        text, cpu = spice.run(deck, folder / name, corner)
+    except spice.SimError as exc:
+        if not fallback:
+            raise
+        log(f"{name} stopped ({str(exc).splitlines()[-1]}), run again with the fallback deck")
+        text, cpu = spice.run(fallback[0], folder / name, corner)
+        cpu += getattr(exc, "cpu", 0.0)
     data = measure.read_wrdata(folder / name / output, names) if output else None
     return name, text, data, cpu
 
@@ -284,7 +296,7 @@ def main():
     started = time.time()
 
     jobs = [("release", release_deck(vdd), corner, folder, "release.txt",
-             ["ref", "fb", "rstb", "vctrl", "up", "dn"]),
+             ["ref", "fb", "rstb", "vctrl", "up", "dn"], release_deck(vdd, RELEASE_FALLBACK)),
             ("icp", icp_deck(vdd), corner, folder, None, None)]
     restarts = {}
     for case in ("power", "restart"):

@@ -10,10 +10,12 @@ vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 xiref iref vdd 0 bench_iref
 
-* REF from t = 0; FB held low until the REF edge after the release, then in step with REF
-vref refi 0 pulse(0 {vdd} @T_REF@ 20p 20p 4.98n 10n)
+* REF from t = 0; FB held low until the REF edge after the release, then in step with REF.
+* The sources ramp over 200 ps, centred where a 20 ps edge crossed, because at ff the run
+* stopped on the bench's IREF diode at a sharp source corner.
+vref refi 0 pulse(0 {vdd} '@T_REF@-90p' 200p 200p 4.8n 10n)
 xdref refi ref vdd 0 bench_drv
-vfb fbi 0 pulse(0 {vdd} @T_FB@ 20p 20p 4.98n 10n)
+vfb fbi 0 pulse(0 {vdd} '@T_FB@-90p' 200p 200p 4.8n 10n)
 xdfb fbi fb vdd 0 bench_drv
 
 * PRESET off and RSTB high one clock-to-output delay after the release edge of REF, as the logic's flops

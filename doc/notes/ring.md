@@ -112,7 +112,7 @@ The attempts used `ECPLL_CORNER=tt ECPLL_JOBS=4 python3 benches/model_bench.py`.
 
 The starve devices are 768 fins at l = 40n. The long channel is for flicker noise, and the width is set by edge matching. The switch pair is 1728 fins each at l = 20n. It is sized so that even on the slow ring edge, when the switch gate is only part way up, the switch conducts far more than the starve device, so the starve device sets the edge. The first stage had 288-fin switches and followed its current only a quarter of the way (Kvco/f 0.31 /V at tt from a V-to-I whose own gain was 1.2 /V), which is why its Kvco/f fell to 0.27 /V at ss. The wider switches also put their gate capacitance on the node, which replaces part of the fixed capacitor, and lower the threshold offset that the next node is compared against.
 
-Bank switch k is 16 x 2^k fins, so the switch RC stays well under a stage delay for every weight. The node carries about 1050 fF besides the bank (590 fF plus about 460 fF of devices, inferred from the frequencies of codes 0 and 9 in a design run at tt), so a unit is 6.5 % of code 0 and the whole bank spans a little over 3 to 1 in frequency.
+Bank switch k is 16 x 2^k fins, so the switch RC stays well under a stage delay for every weight. Besides the bank, the node carries its 590 fF capacitor and the gates and junctions of the stage, the taps and the next stage, and the whole bank spans a little over 3 to 1 in frequency (the span of the 32 bands in the ring bench, README).
 
 The tap buffer is a 200-fin inverter followed by a 32-fin inverter. The first inverter is large for the same reason as the switch pair. It sees the slow ring edge, and its threshold offset becomes tap delay. The second inverter drives two NAND2 inputs of the combiner and 1 fF of wire. Node 0's second buffer drives CKDIV, and nodes 1 to 8 drive identical buffers into 2 fF dummies, so every ring node has the same load.
 
@@ -293,7 +293,7 @@ The figures of the DC design runs that chose attempt 5's sizes, of the DC runs o
 
 **Bias transients stopped at the CTR decoder.** The first transients of the bias alone stopped with "timestep too small" at 30 % of a CTR6 or CTR7 edge, at ff and then at tt, with every solver option tried. The decoder alone did the same. Its two stack nodes had no wire load, against the rule for every local net, and with those added the decoder alone ran at ff. The whole bias still stopped at tt while the run took 5 ns steps across a single-segment edge of 1 ns. The design deck now writes each edge in ten segments and a few points after it, which are breakpoints, and runs at every corner.
 
-**Node shunts in DC runs of the bias.** The ring bench's DC sweep of the DAC (benches/ring_ctr.sp) puts 100 Mohm from every node to ground, which it needs to keep its operating point. Across the 3.3 Mohm line filters and R4 those shunts drop 63 mV on a switch gate and 9 mV on N2's gate, which hides the real leakage of the gates. The design runs of the bias alone (benches/ring_bias.sp) have no shunts.
+**Node shunts in DC runs of the bias.** The ring bench's DC sweep of the DAC (benches/ring_ctr.sp) puts 100 Mohm from every node to ground, which it needs to keep its operating point. Across the 3.3 Mohm line filters and R4 those shunts drop a voltage on each switch gate and on N2's gate that is far larger than the gates' own leakage would, so a DC run with them hides that leakage. The design runs of the bias alone (benches/ring_bias.sp) have no shunts.
 
 ## Runs, steps and CPU
 
