@@ -14,98 +14,108 @@ The logic (rtl/) runs on REF. It searches the band by counting ring cycles, rele
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from schematic transistors (ASAP7 models, ideal R and C, stated wire loads), the loop model (model/, with its parameters from transistor block runs at the same corner) or the real-number models of the logic bench.
+Every figure below names the run that made it and whether it comes from schematic transistors (ASAP7 models, ideal R and C, stated wire loads), the loop model (model/, with its parameters from transistor block runs at the same corner) or the real-number models of the logic bench. "The sign-off run" is the clean-clone run of .ci/run on commit 8608d07 described under "CPU time and CI time". Its bench folders were emptied afterwards by a `signoff run --only faults` in the same clone, so the figures of that run given here are those read from its folders before then. The tt and ss figures of the loop bench were not read in time and are not given for that run.
 
 ### Closed loop at 4.5 GHz (N = 5), loop bench
 
-From the loop bench (benches/loop.py) of the sign-off run described under "CPU time and CI time" below, on schematic transistors. The settling run has transistor PFD, pump, filter and bias, with the ring and divider as a phase integrator fitted to block runs at the same corner. The ten-cycle runs have every analog block on transistors, the ring with its CTR DAC at mid-scale. The pump code is the register block's (12) at every corner.
+From the loop bench (benches/loop.py), on schematic transistors. The settling run has transistor PFD, pump, filter and bias, with the ring and divider as a phase integrator fitted to block runs at the same corner. The short runs hold seven REF cycles with every analog block on transistors, the ring with its CTR DAC at mid-scale. The pump code is the register block's (12) at every corner. In the sign-off run, lock_typical, lock_corners, model_agreement and power were judged met at every corner of their rows. The ff column is from that run. The tt and ss columns are from the sign-off run of aabbdf8, with the former bias current and ten-cycle runs, and are kept for reference.
 
-| Figure | tt | ss | ff | Limit |
+| Figure | tt (aabbdf8) | ss (aabbdf8) | ff (8608d07) | Limit |
 |---|---|---|---|---|
 | locked (settling run locked, 5 ring cycles per REF cycle, correction of the right sign) | 1 | 1 | 1 | at least 1 |
-| Settling run: worst phase error over the last 20 REF cycles, from 1 ns | 28.5 ps | 40.3 ps | 20.3 ps | under 50 ps |
-| Ten-cycle runs: mean VCTRL and last feedback edge, stepped run less the other | −17.8 mV, +1016 ps | −19.4 mV, +968 ps | −17.2 mV, +1022 ps | negative, positive |
-| Model against transistors, worst of the settling run and the ten-cycle difference | 15.3 % | 16.7 % | 16.0 % | at most 20 % |
-| Supply power at 4.5 GHz, run without the step | 4.92 mW | 3.73 mW | 6.50 mW | at most 12 mW at tt |
-| Band, lock VCTRL, Kvco at lock (ring rate) | 6, 0.346 V, 259.8 MHz/V | 1, 0.302 V, 217.7 MHz/V | 12, 0.340 V, 269.1 MHz/V | |
-| Loop gain with the register code, against nominal | 1.04 | 0.87 | 1.08 | 0.8 to 1.25 planned |
+| Settling run: worst phase error over the last 20 REF cycles, from 1 ns | 28.5 ps | 40.3 ps | 20.7 ps | under 50 ps |
+| Short runs: mean VCTRL and last feedback edge, stepped run less the other | −17.8 mV, +1016 ps | −19.4 mV, +968 ps | −21.4 mV, +878 ps | negative, positive |
+| Model against transistors, worst of the settling run and the short-run difference | 15.3 % | 16.7 % | 15.9 % | at most 20 % |
+| Supply power at 4.5 GHz, run without the step | 4.92 mW | 3.73 mW | 8.40 mW | at most 12 mW at tt |
+| Band, lock VCTRL, Kvco at lock (ring rate) | 6, 0.346 V, 259.8 MHz/V | 1, 0.302 V, 217.7 MHz/V | 12, 0.331 V, 268.5 MHz/V | |
 
-Power by block at tt, from the run without the step: ring with its bias, CTR DAC, banks and taps 4.39 mW, output buffer with the 50 fF load 0.31 mW, bias, detector and pump 0.16 mW, combiner 0.055 mW, divider 0.001 mW. The ring decks hold every ring node at alternate rails in the operating point and guess the DAC's bias nodes, which is then found at every corner (doc/notes/loop.md).
+Power by block at ff in the sign-off run: ring with its bias, CTR DAC, banks and taps 7.76 mW, output buffer with the 50 fF load 0.35 mW, bias, detector and pump 0.22 mW, combiner 0.069 mW, divider 0.001 mW. The ring's bias now carries four times its former current (1.93 against 0.49 mW at tt in design runs of the bias alone, doc/notes/ring.md), so the tt power of this run is about 1.4 mW above the 4.92 mW of aabbdf8; the row was met and the figure itself was not kept.
 
 ### Loop model, model bench
 
-From the model bench (benches/model_bench.py) of the same sign-off run. The figures come from the loop model, with Kvco, Icp and its spread, the detector's reset pulse and the noise sources taken from transistor block runs at the corner, and the register block's pump code at VCTRL 0.28 and 0.42 V with Icp at ±3 sigma. Jitter is an estimate from simulated sensitivities (the impulse sensitivity from charge kicks) and device noise from .noise, because ngspice devices are silent in transient.
+From the model bench (benches/model_bench.py) of the sign-off run. The figures come from the loop model, with Kvco, Icp and its spread, the detector's reset pulse and the noise sources taken from transistor block runs at the corner, and the register block's pump code at VCTRL 0.28 and 0.42 V with Icp at ±3 sigma. Jitter is an estimate from simulated sensitivities (the impulse sensitivity from charge kicks) and device noise from .noise, because ngspice devices are silent in transient.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Closed-loop bandwidth, lowest over ratios | 3.19 MHz | 2.90 MHz | 3.30 MHz | at least 2.5 MHz |
-| Closed-loop bandwidth, highest over ratios | 5.47 MHz | 4.59 MHz | 5.82 MHz | at most 6 MHz |
-| Peaking, worst | 1.07 dB | 0.96 dB | 1.27 dB | at most 1.5 dB |
-| Reset to LOCK, worst ratio and release | 3.62 µs | 4.50 µs | 3.12 µs | at most 5 µs |
-| Loop gain against nominal, code 12, Icp ±3 sigma | 0.83 to 1.31 | 0.75 to 1.12 | 0.86 to 1.40 | 0.8 to 1.25 planned |
-| Integrated jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | **7.59 ps** | | | at most 5 ps at tt |
-| Jitter by source: ring bias / pump / filter / ring devices / reference | 7.36 / 1.43 / 0.90 / 0.72 / 0.16 ps | | | |
-| UP/DN mismatch (1 sigma), static phase offset (3 sigma), reference spur at CLKOUT | 8.4 %, 19.3 ps, −85.9 dBc | 6.5 %, 21.1 ps, −86.6 dBc | 10.5 %, 17.7 ps, −86.1 dBc | |
+| Closed-loop bandwidth, lowest over ratios | 3.23 MHz | 3.01 MHz | 3.30 MHz | at least 2.5 MHz |
+| Closed-loop bandwidth, highest over ratios | 5.44 MHz | 4.45 MHz | 5.78 MHz | at most 6 MHz |
+| Peaking, worst | 1.06 dB | 0.94 dB | 1.27 dB | at most 1.5 dB |
+| Reset to LOCK, worst ratio and release | 3.66 µs | 4.61 µs | 3.13 µs | at most 5 µs |
+| Loop gain against nominal, code 12, Icp ±3 sigma | 0.84 to 1.31 | 0.78 to 1.09 | 0.86 to 1.39 | 0.8 to 1.25 planned |
+| Integrated jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | 3.83 ps | | | at most 5 ps at tt (stretch 4 ps) |
+| Jitter by source: ring bias / filter / ring devices / pump | 3.59 / 0.90 / 0.72 / 0.69 ps | | | |
+| UP/DN mismatch (1 sigma), static phase offset (3 sigma), reference spur at CLKOUT | 8.4 %, 21.0 ps, −84.4 dBc | 6.5 %, 22.8 ps, −85.0 dBc | 10.5 %, 19.3 ps, −84.6 dBc | |
 
-Jitter is dominated by the ring bias: the starving current of all nine stages comes from the same two bias lines, so their noise moves the whole ring at once. The fixed part of the bias and every CTR line are filtered, which took the estimate from 17.5 ps (ring before the DAC) to 7.59 ps; what is left is the noise of the diodes after the filters (four recorded attempts, doc/notes/ring.md).
+The ring bias still gives most of the jitter, because every stage mirrors the same two bias lines. The estimate takes the bias noise from one .noise output that combines both lines with their own gains, and folds the pump's noise through its on-time (doc/notes/model.md). With that method the former bias current gave 6.45 ps (bias 6.31 ps), and four times the current gives 3.83 ps. Supply noise is outside the specification's figure: the model bench measures a pushing of 0.485 % of f per 10 mV at tt, which gives 0.068 ps of integrated jitter per nV/√Hz of white supply noise (so 10 nV/√Hz adds about 0.7 ps).
 
 ### Ring bench, every band at VCTRL 0.20, 0.35 and 0.50 V, the CTR ends and the drift
 
-From the ring bench (benches/ring.py) of the same sign-off run, on schematic transistors, with each tap loaded by the combiner's measured input and every second buffer by a copy of the divider's clock input and the band counter's 0.5 fF. CTR is at mid-scale unless named.
+From the ring bench (benches/ring.py) of the sign-off run, on schematic transistors, with each tap loaded by the combiner's measured input and every second buffer by a copy of the divider's clock input and the band counter's 0.5 fF. Up to eight bands run in one transient. CTR is at mid-scale unless named.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Cover 2.7 / 3.6 / 4.5 GHz (margin) | 6.92 / 7.11 / 7.10 % | 6.48 / 4.89 / 3.89 % | 7.95 / 8.03 / 7.07 % | at least 0 |
-| Overlap of adjacent bands (share of a step) | 166.5 % | 126.1 % | 190.9 % | at least 30 % |
-| Reach from VMID, margin (design review R2) | 4.21 / 4.26 / 4.07 % | 2.68 / 2.65 / 2.43 % | 4.75 / 4.93 / 4.86 % | at least 0 |
-| Kvco/f at the three targets, VCTRL 0.28 V | 0.557 to 0.561 /V | 0.482 to 0.503 /V | 0.570 to 0.574 /V | at least 0.35 /V (own rows) |
-| Kvco/f at the three targets, VCTRL 0.42 V | 0.514 to 0.517 /V | 0.435 to 0.452 /V | 0.533 to 0.538 /V | at least 0.35 /V (own rows) |
-| Kvco/f over mid-scale and both CTR ends, both levels, three targets | 0.487 to 0.577 /V | 0.412 to 0.503 /V | 0.502 to 0.594 /V | at least 0.35 /V (own row) |
+| Cover 2.7 / 3.6 / 4.5 GHz (margin) | 6.79 / 6.94 / 6.90 % | 6.42 / 4.89 / 3.93 % | 7.61 / 7.62 / 6.62 % | at least 0 |
+| Overlap of adjacent bands (share of a step) | 170.9 % | 132.3 % | 194.7 % | at least 30 % |
+| Reach from VMID, margin (design review R2) | 4.18 / 4.25 / 4.07 % | 2.67 / 2.63 / 2.42 % | 4.75 / 4.93 / 4.87 % | at least 0 |
+| Kvco/f over mid-scale and both CTR ends, VCTRL 0.28 and 0.42 V, three targets | 0.486 to 0.574 /V | 0.414 to 0.503 /V | 0.500 to 0.589 /V | at least 0.35 /V (own rows) |
 | Largest over smallest of those | 1.18 | 1.22 | 1.18 | at most 1.4 (own row) |
-| CTR range at VMID, CTR 0 / CTR 255 | **−19.9 / +18.8 %** | **−18.1 / +16.1 %** | **−20.5 / +19.6 %** | −25 / +25 % (own rows) |
-| Largest and smallest CTR step | 0.204 / 0.118 % | 0.195 / 0.104 % | 0.209 / 0.123 % | at most 0.25 %, above 0 (own rows) |
-| Drift margin, band picked at one temperature and supply extreme, 2.7 / 3.6 / 4.5 GHz | 13.7 / 12.5 / 11.3 % | 11.8 / 9.1 / 13.1 % | 15.3 / 15.4 / 16.6 % | at least 0 (own rows) |
-| Kvco at the 500 MHz lock point | 264.7 MHz/V | 215.8 MHz/V | 273.9 MHz/V | |
-| Span of the 32 bands | 202 to 745 MHz | 155 to 581 MHz | 270 to 941 MHz | 300 to 500 MHz covered |
-| Ring block power in the 500 MHz band at VMID | 4.42 mW | 3.57 mW | 5.91 mW | |
+| CTR range at VMID, CTR 0 / CTR 255 | **−19.9 / +18.7 %** | **−18.2 / +16.0 %** | **−20.6 / +19.6 %** | −25 / +25 % (own rows) |
+| Largest and smallest CTR step | 0.200 / 0.123 % | 0.186 / 0.108 % | 0.207 / 0.129 % | at most 0.25 %, above 0 (own rows) |
+| Drift margin, band picked at one temperature and supply extreme, 2.7 / 3.6 / 4.5 GHz | 13.6 / 12.4 / 11.3 % | 11.6 / 9.0 / 7.1 % | 15.2 / 15.4 / 16.6 % | at least 0 (own rows) |
+| Supply pushing at 2.7 / 3.6 / 4.5 GHz, % of f per 10 mV | 0.590 / 0.574 / 0.542 | 0.816 / 0.803 / 0.753 | 0.480 / 0.447 / 0.417 | figure only |
+| Kvco at the 500 MHz lock point | 266.2 MHz/V | 216.5 MHz/V | 274.6 MHz/V | |
+| Bands nearest 300 / 400 / 500 MHz | 19 / 11 / 6 | 12 / 6 / 2 | 30 / 19 / 12 | |
+| Span of the 32 bands | 203 to 747 MHz | 155 to 582 MHz | 271 to 946 MHz | 300 to 500 MHz covered |
+| Ring block power in the 500 MHz band at VMID | 5.89 mW | 4.70 mW | 7.87 mW | |
 
-Kvco/f at the crossings with the DAC, over CTR 0, 128 and 255 and both levels in the corner's picked bands (benches/ring_kvco.py runs recorded in doc/notes/ring.md, schematic transistors): 0.456 to 0.589 /V at ss and −40 C (1.29 to 1), 0.457 to 0.534 /V at ff, 125 C and 0.665 V (1.17 to 1). The CTR range misses ±25 %: with every step at most 0.25 %, a linear DAC reaches at most −24.2 and +24.1 % of its current, and this one gives part of that up to hold Kvco/f over CTR (doc/notes/ring.md). The drift rows that the range serves are met at every corner.
+The CTR range misses ±25 %: with every step at most 0.25 %, a linear DAC reaches at most −24.2 and +24.1 % of its current, and this one gives part of that up to hold Kvco/f over CTR (doc/notes/ring.md, with the headroom of each way to the range). The drift rows that the range serves are met at every corner. The pushing is the ring's fast response to a 20 mV sag with its bias on the same supply (design review M4); it is stated here and is not reduced.
+
+### Bias bench: CTR changes, settling, release and pump weights
+
+From the bias bench (benches/bias.py) of the sign-off run, on schematic transistors, the bias cells alone; ctr_kick runs the measured trajectory through the loop model at loop gain 0.8. f's relative change is taken as the starving current's, which errs on the safe side.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| CTR carries: largest excursion beyond a change's end values | **8.05 %** | **7.61 %** | **9.01 %** | at most 0.25 % (own row) |
+| CTR kick: peak phase error of the worst change, gain 0.8 | **1359 ps** | **1136 ps** | **1729 ps** | at most 50 ps (own row) |
+| Starving current's error when the band search starts, worst of power-up and a restart from CTR 78 | 0.0005 % | 0.015 % | 0.0012 % | at most 0.5 % (own row) |
+| VCTRL move from the release to the first FB edge | 0.020 mV | 0.023 mV | 0.052 mV | at most 10 mV (own row) |
+| Pump current against code × IREF/4, worst code (code 1) | 4.53 % | **7.51 %** | **5.17 %** | at most 5 % (own row) |
+
+The carry excursion is that of the per-bit gate filters (design review M1): a leg turns on near 0.35 V of gate and off only below 0.2 V, so on a carry the legs turning on conduct before those turning off stop. The DAC whose legs switch at logic speed, with one filter on the summed current, is not built; one attempt is recorded in doc/notes/ring.md. The bias filters are bypassed while PRESET is on, which is what holds the settling figure. The pump's error is largest at the lowest codes and is not yet traced.
 
 ### Logic, window comparator and detector
 
 | Figure | Result | Run, source |
 |---|---|---|
-| Logic bench: failed checks, cases, listed misses | 0, 25, 0 | rtl bench (benches/rtl.py), real-number models |
-| Reset test: outputs unknown after reset | 0 | rtl bench, Icarus |
-| Lock time in the logic bench, worst lock case | 4.29 µs (ss, gain 0.8, target at the band edge) | rtl bench, real-number models |
-| VCTRL window thresholds, tt / ss / ff | 0.280 and 0.420 / 0.266 and 0.399 / 0.294 and 0.441 V (0.4 and 0.6 of VDD) | vwin bench (benches/vwin.py), schematic transistors |
-| Window comparator: random offset (1 sigma, 20 seeds), narrowest window, power at tt | 11.3 and 7.9 mV, 107.5 mV, 1.97 µW | vwin bench, schematic transistors |
-| PERR window, tt / ss / ff | 192 / 184 / 192 ps (150 to 250 ps planned) | window bench (benches/pfd_window.py, doc/notes/pfd.md), schematic transistors |
-| PERR window at the crossings | 99 ps at ff and 125 C, above 343 ps at ss and −40 C | same bench, on the pending list |
+| Logic bench: failed checks, cases, listed misses | 0, 33, 0 | rtl bench (benches/rtl.py) of the sign-off run, real-number models |
+| Reset test: outputs unknown after reset | 0 | same run, Icarus |
+| Lock time in the logic bench, worst lock case | 4.20 µs (ss, N = 5, target at the band edge) | `make rtl` before the sign-off run, real-number models (doc/notes/logic.md) |
+| VCTRL window thresholds at tt | 0.280 and 0.420 V (0.4 and 0.6 of VDD) | vwin bench (benches/vwin.py) of the sign-off run, schematic transistors |
+| Window comparator: random offset (1 sigma, 20 seeds), narrowest window at tt | 11.3 and 7.9 mV, 107.5 mV | same run |
+| PERR window at tt | 188.5 ps (150 to 250 ps planned) | window bench (benches/pfd_window.py) with the detector held by RSTB, before the sign-off run (doc/notes/pfd.md) |
+| PERR window at the crossings | 99 ps at ff and 125 C, above 343 ps at ss and −40 C | same bench with the former detector, on the pending list |
 
 ### Block benches during design
 
-These were run once from each block's own bench and are recorded in the block's notes. One-stage mismatch of the ring at ss (design review R6, benches/ring_mismatch.py, 20 seeds): 0.79 ps (falling) and 0.40 ps (rising) per stage edge at a 103 ps stage delay before the CTR DAC, 0.85 ps when scaled to 500 MHz, against 0.8 ps, and 0.31 to 0.41 ps per tap; with the present CTR DAC 0.864 and 0.412 ps at 107.3 ps (0.89 ps scaled) and 0.31 to 0.43 ps per tap (one development run, doc/notes/ring.md). Combiner path mismatch at ss (benches/combiner_mc.sp, 5 seeds): 0.34 ps. The whole transistor loop over 4 µs (`make loop-full`) reached 96.7 ns with the first ring before it was stopped (doc/loop_full.md), and it has not been run with the reworked ring.
+These were run once from each block's own bench and are recorded in the block's notes, each figure with its command. One-stage mismatch of the ring at ss (design review R6, benches/ring_mismatch.py, 20 seeds), with the CTR DAC at the former bias current: 0.864 and 0.412 ps per stage edge at 107.3 ps (0.89 ps scaled to 500 MHz, against 0.8 ps) and 0.31 to 0.43 ps per tap (doc/notes/ring.md). Combiner path mismatch at ss (benches/combiner_mc.sp through benches/devmeasure.py, 5 seeds): 0.34 ps. The whole transistor loop over 4 µs (`make loop-full`) reached 96.7 ns with the first ring before it was stopped (doc/loop_full.md), and it has not been run with the reworked ring.
 
-The plots doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png (tuning curves of every band) were generated by doc/plots/tuning.py from the ring bench folders of the clean-clone sign-off run described below. doc/plots/lock_tt.png (settling run, transistor detector, pump and filter with the fitted ring) comes from doc/plots/make_plots.py, and doc/plots/phase_noise_tt.png and lock_model_tt.png (loop model) from doc/plots/make_model_plots.py, both run on the tt folders of the clean-clone sign-off run described below.
+The plots in doc/plots were generated from the clean-clone sign-off run of aabbdf8 (tuning_*.png by doc/plots/tuning.py, lock_tt.png by doc/plots/make_plots.py, phase_noise_tt.png and lock_model_tt.png by doc/plots/make_model_plots.py). They show the ring and bias before four times the bias current and the noise budget by the former method, and were not made again from the present run.
 
 ### CPU time and CI time
 
 | Bench (CPU seconds) | tt | ss | ff |
 |---|---|---|---|
-| Ring bench: 32 bands, Kvco levels, CTR ends, DAC sweep, drift runs | 3481 | 3724 | 5133 |
-| Model bench: ring ends and fits, pump, detector, noise (tt) | 1293 | 791 | 1303 |
-| Loop bench: block runs, pre-run | 682 | 656 | 1047 |
-| Loop bench: ten-cycle runs | 1696, 1626 | 1573, 1518 | 2783, 2829 |
-| Loop bench: settling run, 1.2 µs | 1082 | 1050 | 1625 |
-| Window comparator bench | 115 | 94 | 235 |
-| Logic bench and reset test (no corner) | 49 | | |
+| Ring bench: 32 bands in grouped runs, Kvco levels and pushing, CTR ends, DAC sweep, drift runs | 4550 | 4607 | 5892 |
+| Loop bench: block runs, pre-run, settling run, two seven-cycle runs | 7212 | 7044 | 8992 |
+| Model bench: ring ends and fits, pump, detector, noise (tt) | 1028 | 674 | 873 |
+| Bias bench | 124 | 105 | 250 |
+| Window comparator bench | 210 | 190 | 459 |
+| Logic bench and reset test (no corner) | 58 | | |
 
-These are the cpu_s figures of the clean-clone run of .ci/run on commit aabbdf8 (8 cores, empty HOME, ../shared beside the clone). That run took 107 minutes of wall time (6409 s) and ended SIGNOFF OPEN with exit code 0. Its spec check passed 34 of 44 items in 90 minutes, and every other item is on the pending list. The faults check passed both planted faults in another 16 minutes. The loop bench took 90, 87 and 58 minutes of wall time at tt, ss and ff. Sign-off runs at most eight bench corners at once, in the order of the locked rows, so the ff loop bench started 9 minutes into the spec check, when the ss model bench had ended.
+These are the cpu_s figures of the clean-clone run of .ci/run on commit 8608d07 (8 cores, empty HOME, ../shared beside the clone). That run took 101 minutes of wall time (6052 s): the spec check took 97 minutes and passed 36 of 48 items, every other item being on the pending list, and the faults check took 2.5 minutes. It ended SIGNOFF FAIL, because the pump-leg fault aims at icp_weight, which the clean design misses at ss and ff, and sign-off does not take a fault on a row that fails without it. That fault now stands on the pending list under the key that sign-off named for it. A `signoff run --only faults` in the same clone, started to check that change, emptied the run's folders and began a clean spec run of its own (ring and model benches first); it was stopped after 11 minutes, so the change is not checked by a run.
 
-That is over the 100 minutes CI may take. The tt and ss loop benches were the last to end: with two workers, their settling runs waited for a ten-cycle run, and their runs at nice 10 gave way to the ring benches at nice 5, which the CTR DAC made 2.3 times longer (206 CPU-minutes in all, against a budget of 140). After this run the loop bench was given three workers at tt and ss, so the settling run starts beside the two ten-cycle runs; a loop bench run at tt alone checked that change (doc/notes/loop.md), and the whole of CI has not been run again with it.
-
-The specification's aim of 30 minutes for CI is out of reach while lock is shown on transistors at every corner. The ten-cycle transistor runs alone take 25 to 47 CPU-minutes each, and the loop bench needs about an hour of wall time at each corner.
+The spec check used 704 CPU-minutes against the plan's 480 (ring 251 against 110, loop 387 against 200, model 43 against 35, bias 8 against 10, vwin 14 against 8, rtl 1 against 2). The run started more ngspice processes than there are cores for most of its length (load average 12 to 16 on 8 cores), and the CPU seconds of every run rose with that load: the ring bench at tt took 3395 CPU-s in a run on a machine loaded to about 7 and 4550 here. The specification's aim of 30 minutes for CI is out of reach while lock is shown on transistors at every corner.
 
 ## Getting started
 
@@ -127,12 +137,12 @@ The analog top is blocks/ecpll_analog.sp and the logic is rtl/ecpll_logic.sv. Th
 | Port of the analog top | Direction | Function |
 |---|---|---|
 | REF | in | 100 MHz reference |
-| RSTB | in | divider reset, released in step with REF by the logic |
+| RSTB | in | divider reset, which also holds the detector in reset; the logic raises it on the ring clock so that the first FB edge follows the next REF edge |
 | IREF | in | 10 µA bias current from the SoC reference |
 | BAND[4:0], NSEL[1:0], ICP[4:0] | in | ring band, feedback ratio (0, 1, 2 for 3, 4, 5), pump current in IREF/4 steps |
 | TRIM[5:0], CHOP, CLKEN | in | duty trim (TRIM5 sign), detector chop, clock enable |
 | CTR[7:0] | in | ring centring code, mid-scale 128; each bit reaches the ring's DAC through a 6.6 µs low-pass |
-| PRESET, PRESETB | in | tie VCTRL and the filter capacitor to VMID |
+| PRESET, PRESETB | in | tie VCTRL and the filter capacitor to VMID, and bypass the ring's bias filters so the bias settles before the band search |
 | CLKOUT | out | core clock into 50 fF |
 | FB, CKR, PERR, DHI | out | divider output, ring clock for the band counter, phase-error flag, duty decision |
 | VHI, VLO | out | VCTRL above 0.6 VDD and below 0.4 VDD, sampled on the REF rising edge (window comparator) |
@@ -146,7 +156,7 @@ The window comparator (blocks/vwin.sp) sits in the analog top on VCTRL and the d
 | REF, RSTN | in | reference clock, asynchronous reset (active low) |
 | REG_ADDR[3:0], REG_WDATA[7:0], REG_WE | in | register writes, synchronous to REF |
 | REG_RDATA[7:0] | out | register reads |
-| LOCK, LOL, READY | out | lock, loss of lock (sticky), clock trimmed and ready |
+| LOCK, LOL, READY | out | lock, loss of lock (sticky, set again after a clear while a cause holds), clock trimmed and ready |
 | CKR, PERR, DHI, VHI, VLO | in | from the analog top |
 | BAND[4:0], CTR[7:0], NSEL[1:0], ICP[4:0], TRIM[5:0], PRESET, PRESETB, CHOP, CLKEN, RSTB | out | to the analog top |
 
@@ -164,7 +174,7 @@ The window comparator (blocks/vwin.sp) sits in the analog top on VCTRL and the d
 | 0x7 | TRIM | read | [5:0] trim code on the pins | 0x20 (code 0) | none |
 | 0x8 to 0xF | | | read as 0 | | none |
 
-A write to a missing address, a read-only register or an out-of-range value changes nothing and sets BAD_WRITE. The sequence and its timing are in doc/notes/logic.md.
+A write to a missing address, a read-only register or an out-of-range value changes nothing and sets BAD_WRITE. A write of 1 to LOL clears it only once no loss condition holds. The loss conditions (PERR in four cycles, a count window off by more than 2, REF stopped for 64 ring cycles) are armed at the first LOCK after a reset or a ratio write and stay armed until the next restart, so acquisition never sets LOL; before that first LOCK only LOCK_TIMEOUT acts. A REF stop drops LOCK and READY from the ring-clock side, and the loop relocks when REF returns. CTR held at an end with VCTRL outside the window sets LOL once and leaves LOCK and READY up. The sequence and its timing are in doc/notes/logic.md.
 
 ## Repository
 
@@ -172,7 +182,7 @@ A write to a missing address, a read-only register or an out-of-range value chan
 |---|---|
 | cells/ | xschem leaf cells and the project's ASAP7 device symbols (cells/asap7) |
 | blocks/ | hand-written SPICE of the blocks above the leaf cells, and the analog top |
-| benches/ | ngspice decks, the sign-off bench commands (ring.py, loop.py, model_bench.py, vwin.py, rtl.py) and the measurement code |
+| benches/ | ngspice decks, the sign-off bench commands (ring.py, bias.py, loop.py, model_bench.py, vwin.py, rtl.py), the measurement code, and devrun.py with devmeasure.py for the development decks |
 | model/ | the Python loop model, lock sequence and noise budget, and the register block's reset codes |
 | rtl/ | the logic in SystemVerilog |
 | rnm/ | real-number SystemVerilog models of the ring, pump and filter, detector, divider, window comparator and duty detector |
