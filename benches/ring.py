@@ -200,10 +200,17 @@ def run_levels(job, stretch=1.0, rshunt=RSHUNT[0], guess=0, step=None):
     deck = spice.fill((spice.ROOT / "benches" / "ring_osc.sp").read_text(), values)
     if BIAS_GUESS[0] not in deck:
         raise spice.SimError("ring_osc.sp no longer holds the first bias guess")
-    spice.run(deck.replace(BIAS_GUESS[0], BIAS_GUESS[guess]), folder, corner)
+    limit = values["STEP"]
+    try:
+        _, cpu = spice.run(deck.replace(BIAS_GUESS[0], BIAS_GUESS[guess]), folder, corner)
+    except spice.SimError as exc:
+        log(f"{Path(folder).name}: stopped after {getattr(exc, 'cpu', 0.0):.0f} CPU-s at {limit}")
+        raise
 
     data = measure.read_wrdata(folder / "ring_osc.txt", TAPS + ["idd", "vctrl"])
     t = data["time"]
+    log(f"{Path(folder).name}: {cpu:.0f} CPU-s for {windows[-1][2] * 1e9:.1f} ns at {limit}, "
+        f"{t.size} points")
     # ngspice echoes the end marker after an aborted transient too
     if t[-1] < 0.999 * windows[-1][2]:
         raise spice.SimError(f"band {code}: run stopped at {t[-1]:.3e} s")
@@ -331,7 +338,8 @@ def dac_sweep(job):
     values = dict(VCTRL=bands.VMID)
     deck = spice.fill((spice.ROOT / "benches" / "ring_ctr.sp").read_text(), values)
     try:
-        spice.run(deck, folder, corner)
+        _, cpu = spice.run(deck, folder, corner)
+        log(f"{Path(folder).name}: {cpu:.0f} CPU-s for the DC sweep")
         data = measure.read_wrdata(folder / "ring_ctr.txt", ["in", "ip"])
     except (spice.SimError, measure.MeasureError) as exc:
         return f"CTR sweep failed: {exc}"
