@@ -16,11 +16,13 @@ import spice  # noqa: E402
 
 SEEDS = [7101 + k for k in range(20)]
 SIGMA_FIN = 25e-3
-# A sweep that loses convergence is run again with the shunt and longer limits (at -40 C the idle
-# nodes of a copy can leave its operating point undefined), then with a finer step where a
-# comparator flips. The shunt is left out of the first try because it slows every point.
-SHUNT = ".options rshunt=1e10 itl1=1000 itl2=1000"
-DC_TRIES = [("0.5m", ""), ("0.5m", SHUNT), ("0.2m", SHUNT), ("0.1m", SHUNT)]
+# Every sweep has a 10 GOhm shunt on each node, because at -40 C the idle nodes of a copy can
+# leave its operating point undefined. A sweep that still loses convergence is run again with
+# longer iteration limits, then with a finer step where a comparator flips. The longer limits
+# stay out of the first try: they made a sweep take five times the CPU, the shunt did not.
+SHUNT = ".options rshunt=1e10"
+LIMITS = ".options rshunt=1e10 itl1=1000 itl2=1000"
+DC_TRIES = [("0.5m", SHUNT), ("0.5m", LIMITS), ("0.2m", LIMITS), ("0.1m", LIMITS)]
 STEP_MV = 4.0
 LEVELS_PER_STEP = 3
 PERIOD = 10e-9
@@ -158,8 +160,12 @@ def run_dc(corner, folder):
             try:
                 _, used = spice.run(deck, run_folder, corner)
                 cpu += used
+                print(f"{run_folder.name}: {used:.1f} CPU-s, try {k + 1}", file=sys.stderr, flush=True)
                 break
-            except spice.SimError:
+            except spice.SimError as exc:
+                cpu += getattr(exc, "cpu", 0.0)
+                print(f"{run_folder.name}: try {k + 1} stopped after {getattr(exc, 'cpu', 0.0):.1f} CPU-s",
+                      file=sys.stderr, flush=True)
                 if k == len(DC_TRIES) - 1:
                     raise
         data = measure.read_wrdata(run_folder / "vwin_dc.txt", ["hd", "ld"])
@@ -173,6 +179,7 @@ def run_transient(corner, folder, low, high):
     stop = FIRST_EDGE + (len(levels) - 1) * PERIOD + 4e-9
     deck = spice.fill((spice.ROOT / "benches" / "vwin_tb.sp").read_text(), dict(STAIRCASE=pwl, STOP=f"{stop:.4e}"))
     _, cpu = spice.run(deck, folder, corner)
+    print(f"{folder.name}: {cpu:.1f} CPU-s", file=sys.stderr, flush=True)
     names = ["ref", "vctrl", "vhi", "vlo", "ivdd", "ikick"]
     data = measure.read_wrdata(folder / "vwin_tb.txt", names)
     t = data["time"]
@@ -207,6 +214,8 @@ def run_transient(corner, folder, low, high):
 
 
 def main():
+    # short runs, which yield to the ff loop runs
+    os.nice(10)
     started = time.process_time()
     corner = corner_setup()
     folder = Path(corner["folder"])

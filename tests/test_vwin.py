@@ -108,3 +108,69 @@ def test_mismatch_copy_missing_cell_fails():
         vwin.mismatch_block(BLOCK.replace("cellb", "nocell"), vwin.subckts(CELLS), 1)
     with pytest.raises(spice.SimError):
         vwin.mismatch_block("* empty\n", vwin.subckts(CELLS), 1)
+
+
+def fake_simulator(monkeypatch, stops):
+    """run_dc with ngspice replaced: each sweep crosses at 0.42 V (VHI) and 0.28 V (VLO), and the
+    run folder named in stops stops that many times first, after 7 CPU-s each."""
+    decks = []
+
+    def run(deck, folder, corner):
+        folder = Path(folder)
+        decks.append((folder.name, deck))
+        if sum(name == folder.name for name, _ in decks) <= stops.get(folder.name, 0):
+            error = spice.SimError("timestep too small")
+            error.cpu = 7.0
+            raise error
+        folder.mkdir(parents=True, exist_ok=True)
+        sweep = np.linspace(0.15, 0.55, 801)
+        np.savetxt(folder / "vwin_dc.txt",
+                   np.column_stack([sweep, step(sweep, 0.42), sweep, step(sweep, 0.28, False)]))
+        return "", 2.0
+
+    monkeypatch.setattr(vwin.spice, "run", run)
+    monkeypatch.setattr(vwin, "mismatch_block", lambda block, cells, seed: ("", 12))
+    monkeypatch.setattr(vwin, "SEEDS", [1, 2])
+    return decks
+
+
+def test_sweeps_shunted_without_long_limits_first(monkeypatch, tmp_path):
+    decks = fake_simulator(monkeypatch, {})
+    lows, highs, count, cpu = vwin.run_dc(dict(netlist="", vdd=0.7), tmp_path)
+    assert lows == pytest.approx([0.28] * 3, abs=2e-4)
+    assert highs == pytest.approx([0.42] * 3, abs=2e-4)
+    assert count == 12
+    assert cpu == pytest.approx(6.0)
+    assert [name for name, _ in decks] == ["nominal", "seed1", "seed2"]
+    for _, deck in decks:
+        assert ".options rshunt=1e10\n" in deck and "itl" not in deck
+
+
+def test_stopped_sweep_retried_with_limits_and_its_cpu_counted(monkeypatch, tmp_path):
+    decks = fake_simulator(monkeypatch, {"seed1": 2})
+    lows, highs, _, cpu = vwin.run_dc(dict(netlist="", vdd=0.7), tmp_path)
+    assert [name for name, _ in decks] == ["nominal", "seed1", "seed1", "seed1", "seed2"]
+    assert "itl2=1000" not in decks[1][1]
+    assert "itl2=1000" in decks[2][1] and "itl2=1000" in decks[3][1]
+    assert "0.2m" in decks[3][1]
+    assert cpu == pytest.approx(3 * 2.0 + 2 * 7.0)
+    assert lows[2] == pytest.approx(0.28, abs=2e-4)
+
+
+def test_sweep_stopping_at_every_try_fails(monkeypatch, tmp_path):
+    fake_simulator(monkeypatch, {"seed2": len(vwin.DC_TRIES)})
+    with pytest.raises(spice.SimError):
+        vwin.run_dc(dict(netlist="", vdd=0.7), tmp_path)
+
+
+def test_garbled_sweep_output_fails(monkeypatch, tmp_path):
+    fake_simulator(monkeypatch, {})
+    real_read = measure.read_wrdata
+
+    def garbled(path, names):
+        Path(path).write_text("0.15 0.1 0.15\nnot a number\n")
+        return real_read(path, names)
+
+    monkeypatch.setattr(vwin.measure, "read_wrdata", garbled)
+    with pytest.raises(measure.MeasureError):
+        vwin.run_dc(dict(netlist="", vdd=0.7), tmp_path)
