@@ -103,7 +103,8 @@ def spectrum_at(f_source, amplitude, offsets):
 
 
 def main():
-    os.nice(5)
+    # short runs, which yield to the ff loop runs
+    os.nice(10)
     corner = spice.corner_from_env("model")
     folder = Path(corner["folder"])
     folder.mkdir(parents=True, exist_ok=True)

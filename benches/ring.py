@@ -379,8 +379,8 @@ def pick_at(freqs, codes, targets):
 
 
 def main():
-    # the bands yield to the loop bench's long transistor runs when both run at once
-    os.nice(5)
+    # the bands yield to the ff loop runs, the longest chain of sign-off, as the loop's tt and ss runs do
+    os.nice(10)
     corner = spice.corner_from_env("ring")
     work = Path(corner["folder"])
     work.mkdir(parents=True, exist_ok=True)
