@@ -74,6 +74,11 @@ SAG_SETTLE = 5.0e-9
 # alone, turned into frequency by the ring's own response to its current between the ends.
 CTR_MID = 128
 CTR_ENDS = (0, 255)
+
+# Iteration limit of each point of the DAC sweep, before gmin stepping. With ngspice's 50 the
+# sweep at tt took half the CPU of 1000 and gave every code's current within 0.007 %; a sweep
+# that stops is run again with 1000.
+DAC_ITL2 = (50, 1000)
 ENDS_LEVELS = (bands.VMID,) + KVCO_PLAN["levels"]
 
 # Temperature and supply extremes for the drift rows, at the corner's process and passives
@@ -332,19 +337,29 @@ def vmid_job(label, codes, ctr, corner, folder):
     return label, plan, corner, folder
 
 
+def sweep_currents(data):
+    """Geometric mean of the two starve currents at each of the 256 codes of a DC sweep."""
+    if not np.array_equal(data["time"], np.arange(256)):
+        raise measure.MeasureError("the CTR sweep does not hold every code from 0 to 255 once")
+    # the sources read negative into the devices
+    return np.sqrt(np.abs(data["in"]) * np.abs(data["ip"]))
+
+
 def dac_sweep(job):
     """Stage currents of one NMOS and one PMOS starve device at every CTR code (DC, bias alone)."""
     corner, folder = job
-    values = dict(VCTRL=bands.VMID)
-    deck = spice.fill((spice.ROOT / "benches" / "ring_ctr.sp").read_text(), values)
-    try:
-        _, cpu = spice.run(deck, folder, corner)
-        log(f"{Path(folder).name}: {cpu:.0f} CPU-s for the DC sweep")
-        data = measure.read_wrdata(folder / "ring_ctr.txt", ["in", "ip"])
-    except (spice.SimError, measure.MeasureError) as exc:
-        return f"CTR sweep failed: {exc}"
-    # geometric mean of the two starve currents; the sources read negative into the devices
-    return np.sqrt(np.abs(data["in"]) * np.abs(data["ip"]))
+    for k, limit in enumerate(DAC_ITL2):
+        deck = spice.fill((spice.ROOT / "benches" / "ring_ctr.sp").read_text(),
+                          dict(VCTRL=bands.VMID, ITL2=limit))
+        try:
+            _, cpu = spice.run(deck, folder, corner)
+            log(f"{Path(folder).name}: {cpu:.0f} CPU-s for the DC sweep, itl2 = {limit}")
+            return sweep_currents(measure.read_wrdata(folder / "ring_ctr.txt", ["in", "ip"]))
+        except (spice.SimError, measure.MeasureError) as exc:
+            if k == len(DAC_ITL2) - 1:
+                return f"CTR sweep failed: {exc}"
+            log(f"{Path(folder).name}: stopped after {getattr(exc, 'cpu', 0.0):.0f} CPU-s with itl2 = {limit}, "
+                f"run again")
 
 
 def cpu_seconds():

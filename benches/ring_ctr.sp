@@ -39,7 +39,7 @@ Vh hdd 0 {vdd/2}
 Vl hss 0 {vdd/2}
 
 .nodeset v(iring)=0.35 v(xbias.vbm)=0.37 v(vbn)=0.37 v(vbp)=0.29 v(xbias.xdac.vbq)=0.32
-.options rshunt=1e8 itl1=1000 itl2=1000
+.options rshunt=1e8 itl1=1000 itl2=@ITL2@
 .control
 save vsn#branch vsp#branch
 dc vcode 0 255 1

@@ -98,11 +98,11 @@ The figures measured on earlier versions of the block were removed from this sec
 
 **Threshold spread of the first sizing.** With a 16-fin input pair and a 4-fin mirror, both thresholds spread well beyond the present figures over the same 20 seeds at tt, because in subthreshold the mirror's offset counts as much as the pair's. Going to 32 fins for the pair, the mirror and the second stage brought this to 11.3 and 7.9 mV (results table).
 
-**DC sweeps that lost convergence.** A DC sweep that held the nominal block and ten mismatch copies side by side failed where one of the comparators flipped (gmin and source stepping both gave up, at a 0.25 mV step). Each copy now has its own deck. At ff (-40 C) one copy also failed its first operating point at the bias node, as the bias block's decks do without a shunt. A sweep that fails at 0.5 mV is therefore run again with `.options rshunt=1e10 itl1=1000 itl2=1000`, then at 0.2 and 0.1 mV with the same options. The shunt is not in the first try because it made every sweep several times slower. A copy that fails all four tries fails the bench. In a DC sweep VCTRL comes from a voltage source, so the shunt's 35 pA does not move a threshold.
+**DC sweeps that lost convergence.** A DC sweep that held the nominal block and ten mismatch copies side by side failed where one of the comparators flipped (gmin and source stepping both gave up, at a 0.25 mV step). Each copy now has its own deck. At ff (-40 C) one copy also failed its first operating point at the bias node, as the bias block's decks do without a shunt. Every sweep therefore has `.options rshunt=1e10`, and a sweep that still fails at 0.5 mV is run again with `itl1=1000 itl2=1000` added, then at 0.2 and 0.1 mV with the same options. A copy that fails all four tries fails the bench. The long iteration limits, not the shunt, made a sweep seven times slower: for seed 7103 at ff the sweep with the shunt alone took 3.8 s of CPU and the one with the limits 26.8 s, with the same thresholds, and without either it failed after 26.9 s. Until the shunt went into the first try, 8 of the 21 sweeps at ff failed first and were run again with both, and the failed tries took 278 of the bench's 772 CPU-s. With the shunt in every sweep 2 of 21 needed the retry and the bench took 374 CPU-s (two runs of `ECPLL_CORNER=ff build/venv/bin/python benches/vwin.py` one after the other on the shared machine). The shunt moves a threshold a little at -40 C, where the comparators' currents are smallest: the nominal block's lower threshold at ff went from 294.21 to 293.78 mV, and window_min_mv from 114.51 to 114.52 mV, while the seeds' sigma moved by 0.002 mV. At tt the lower threshold of seed 7101 moved by 0.014 mV (design runs of that seed's deck).
 
 **Time step.** As with the other blocks, the transient aborts at the first REF edge with any largest step above 2 ps, so the transient is kept to 15 REF cycles. The output flip-flops start undefined and are given a state by .ic in the bench, because an operating point with both sides of the flip-flop at mid-supply stalls the first step.
 
 ## Open items
 
 - The crossings were run with this block's own bench only.
-- The CPU time of the bench was 3.5 to 11.5 minutes a corner on one core in this round, on a shared machine (table above). The 21 DC sweeps at ss and -40 C take most of the 684 s there, because most copies need the retry with the shunt.
+- The CPU time of the bench was 3.5 to 11.5 minutes a corner on one core in this round, on a shared machine (table above). The 21 DC sweeps at ss and -40 C took most of the 684 s there, because most copies needed the retry with the shunt; with the shunt in the first try the ff bench fell from 772 to 374 CPU-s (design failures above), and the crossings and tt and ss have not been run again with it.
