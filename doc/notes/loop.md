@@ -104,6 +104,22 @@ With seven cycles the ff settling run is the longest run of the ff bench and so 
 
 Every run prints its start and end, with its CPU time, on stderr, so `make demo` shows where it is, and the bench prints each run's CPU time as cpu_NAME_s, their sum as cpu_s and its own wall time as wall_s.
 
+### CPU by run at ff
+
+The loop bench at ff after the ring's bias went to four times its current (`ECPLL_CORNER=ff ECPLL_JOBS=3 build/venv/bin/python benches/loop.py`, schematic transistors, on the shared machine with a load of 4 to 8) took 8545 CPU-s and 63 minutes of wall time, against 8992 CPU-s in the clean-clone sign-off run of 8608d07. That run had reltol 1e-3 in the settling and seven-cycle decks, which was dropped afterwards because it cut the settling run's Newton iterations by only 1.8 % (simulator notes). Its figures equal those of the sign-off run to the README's digits: locked 1, settling run's worst error 20.66 ps, mean VCTRL difference −21.36 mV, last feedback edge +877.9 ps, model_error_pct 15.92 (settling 14.70, seven-cycle 15.92), 8.396 mW, band 12 at 0.331 V.
+
+| Run | CPU-s | Wall time |
+|---|---|---|
+| band00, band31 | 117, 273 | 0.0 to 4.6 min |
+| fit1, fit2, fit3 | 223, 220, 224 | 4.6 to 8.4 min |
+| prerun | 246 | 8.4 to 12.6 min |
+| settle (1.2 µs at 3 ps) | 3139 | 8.4 to 63.0 min |
+| ten, ten_step (seven cycles at 2 ps) | 2047, 2057 | 12.6 to 48.3 min |
+
+The settling run writes one point every 3 ps, larger limits stop at ff (simulator notes), and it starts as soon as the fit is known, so it sets the floor of the CI time at about an hour. The seven-cycle runs end a quarter of an hour before it.
+
+The ring block runs hold 2 ps at tt and ss, where the ring bench takes 3 ps. A fit run of band 6 at tt at 2 and 3 ps (`loop.fit_band` run alone, with RING_STEP set) gave 463.981, 502.478 and 542.143 MHz against 463.955, 502.482 and 542.114 MHz, a lock voltage of 0.34048 against 0.34046 V and Kvco 260.05 against 260.06 MHz/V, in 188 against 146 CPU-s. That would save about a fifth of the block runs, some 200 CPU-s a corner at tt and ss, but no loop bench has been run at tt with it, so the bench keeps 2 ps.
+
 ## Design failures met
 
 - The first ten-cycle decks found no operating point, and ngspice went on from NaN node voltages. The output buffer in the whole top was the cause. Setting rshunt to 1e9 fixed it (see the simulator notes).

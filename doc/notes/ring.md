@@ -337,3 +337,20 @@ The bench at tt after these changes (`ECPLL_CORNER=tt ECPLL_JOBS=2 build/venv/bi
 Every frequency agrees within 0.1 %. The levels at 0.35 and 0.50 V read up to 0.08 % higher than before, because in a grouped run only the first band after a VCTRL step waits 4.5 ns, and the others are measured later, nearer the settled value (the 4.5 ns wait was chosen to leave up to 0.2 % of f). The figures built on differences move more: the overlap, a share of the band step, by 7 points, and the Kvco of the lock-point parabola by 0.7 %.
 
 The CPU time cannot be compared directly with the sign-off run. On the same machine and day the settling run of the loop bench, whose deck changed only by its save line, took 3382 s against 1625 s in that sign-off run, and two runs of the same 150 ns and 100 ns settling decks with and without the save line differed by 27 % one way and 10 % the other with identical waveforms, so the load moved CPU seconds by far more than the cuts. From the simulated time, the bench now simulates about 1250 ns of ring at tt against about 1690 ns before (table 619 against 954 ns, mid-scale 141 against 137 ns, CTR ends 239 against 344 ns, extremes unchanged), at 3 ps throughout at tt and ss and at 2 ps for most runs at ff and at the cold extreme. We expect about 0.6 of the former CPU time, about 35 CPU-minutes at tt, 37 at ss and 50 at ff on the sign-off run's footing, 120 to 125 in all against the share of 110. That estimate has not been checked by a sign-off run, and ss and ff have not been run with these changes.
+
+### CPU by run
+
+The bench logs the CPU time, simulated length, step and point count of every run. One run at tt on the present ring (`ECPLL_CORNER=tt ECPLL_JOBS=2 build/venv/bin/python benches/ring.py`, schematic transistors, on the shared machine with a load of 4 to 8, with the CTR sweep as it was before the change below) took 4370 CPU-s:
+
+| Runs | Simulated time | Step | CPU-s | Share |
+|---|---|---|---|---|
+| Band table, four runs of eight bands | 619 ns | 3 ps | 1829 | 42 % |
+| Mid-scale and the two CTR ends, three runs | 380 ns | 3 ps | 1191 | 27 % |
+| Extremes: picks, searches and the four end runs | 279 ns | 2 ps cold, 3 ps hot | 1118 | 26 % |
+| CTR sweep (DC, 256 codes) | | | 226 | 5 % |
+
+Every transient took its largest step throughout, one point every 3 ps (or 2 ps), at 8.8 to 10.7 ms of CPU a point, so the CPU follows the simulated time, and the step cannot grow (simulator notes). The clean-clone sign-off run of 8608d07 took 4550 CPU-s at tt, only 4 % more on a machine loaded to 12 to 16. The run of 3395 s at tt above was made on the ring before its bias chain went to four times its current and before the PRESET bypass, so the rise since then is the ring's own cost and not the load. The extremes found the bands 20, 12 and 7 at -40 C (one above the picks 19, 11 and 6) and the picks themselves at 125 C, and every figure equals that of the sign-off run of 8608d07 to the printed digits.
+
+The CTR sweep spent most of its time in points that took 1000 Newton iterations before going to gmin stepping, which about half of the codes do. With ngspice's limit of 50 iterations a point (a sweep that stops is run again with 1000) `ring.dac_sweep` run alone at tt took 94 CPU-s against the 226 of the run above, and every code's current came within 0.007 % of that run's: ctr_step_pct went from 0.1996 to 0.1994 % and ctr_step_min_pct from 0.1227 to 0.1230 %. At ss and ff the sweep with the limit of 50 ran through on its first try in 67 and 104 CPU-s.
+
+This cut leaves the ring at about 4240 CPU-s at tt, against an average of 2200 s a corner for its share of 110 CPU-minutes. The share needs about half of the simulated time, and what is left to cut without giving up a measurement is small: eight bands more to a run of the band table saves a start and two VCTRL waits (about 30 ns, 2 %), and the Kvco runs' 2.5 ns band-switch wait at 1.5 ns would save about 35 ns (3 %) at 0.3 % of Kvco/f (see the waits above). Neither was made.

@@ -12,6 +12,8 @@ With the OSDI BSIM-CMG model, transients abort with "timestep too small" at or j
 
 Where the step limit sits between 1.5 and 3 ps it moves the CPU time less than the edges do. In the ring deck at ff, band 12 took 146 s of CPU at 1.5 ps and 108 s at 2 ps, with its three level frequencies within 0.003 % (design runs of `ring.run_levels` on the ring bench's band plan, schematic transistors, ff). At tt, bands 0 and 6 at 3 ps gave their frequencies within 0.02 % of the sign-off run's 2 ps figures. The ring deck at ff still stopped at 2 ps in band 0, the fastest, and at 3 ps in band 30, both times 1 to 1.5 ns after a VCTRL step and on the bench's IREF diode (node bref), not at a source corner, so the fastest bands keep 1.5 ps at ff. Band 6 (647 MHz at VMID) and band 30 passed at 2 ps. Every ring run that stops is run again at 1.5 ps.
 
+Larger limits were tried again to cut the CI time, and none held. The ff settling deck, from a band-12 preset with its REF edges as they are (20 ps) or as 200 ps ramps, stopped at 4, 5 and 10 ps with trap and with gear, within the first 20 ns and mostly within the first 40 ps, on the REF driver's middle node, and with that driver taken out on the bench's IREF diode. A band-table run of the ring deck at tt stopped at 4 ps after 6.7 ns on node bref. Those runs are step-bound at their present limits: a ring run writes one point every 3 ps (56603 points for 169.3 ns), and a 60 ns settling run at ff one every 3 ps (20078 points), so their CPU follows their simulated time. Nor does a looser tolerance help there: the same 60 ns settling run at ff with reltol 1e-3 in place of the decks' 1e-4 took 43060 Newton iterations against 43859 on the same 20078 time points, 170 against 169 CPU-s, with every detector error within 0.01 ps, so the decks keep 1e-4.
+
 The ten-cycle runs are edge-bound too: the ring at 500 MHz, the combiner at 4.5 GHz and the output buffer into 50 fF give an edge every few tens of picoseconds. At ff with a 2 ps limit one took about 26 s of CPU a nanosecond on the shared machine, and its operating point about 5 minutes. They were held to 1 ps at ff because a 2 ps limit stopped on the edge of the REF driver, two kit inverters fed from a PWL source with 20 ps ramps, whose breakpoints sit inside the first inverter's switching. The source now ramps over 200 ps, centred on the same time, and the driver still makes the edge the detector sees, with the breakpoints 100 ps away from its switching.
 
 ## Saved vectors
