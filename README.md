@@ -115,7 +115,41 @@ The plots in doc/plots were generated from the clean-clone sign-off run of aabbd
 
 These are the cpu_s figures of the clean-clone run of .ci/run on commit 8608d07 (8 cores, empty HOME, ../shared beside the clone). That run took 101 minutes of wall time (6052 s): the spec check took 97 minutes and passed 36 of 48 items, every other item being on the pending list, and the faults check took 2.5 minutes. It ended SIGNOFF FAIL, because the pump-leg fault aims at icp_weight, which the clean design misses at ss and ff, and sign-off does not take a fault on a row that fails without it. That fault now stands on the pending list under the key that sign-off named for it. A `signoff run --only faults` in the same clone, started to check that change, emptied the run's folders and began a clean spec run of its own (ring and model benches first); it was stopped after 11 minutes, so the change is not checked by a run.
 
-The spec check used 704 CPU-minutes against the plan's 480 (ring 251 against 110, loop 387 against 200, model 43 against 35, bias 8 against 10, vwin 14 against 8, rtl 1 against 2). The run started more ngspice processes than there are cores for most of its length (load average 12 to 16 on 8 cores), and the CPU seconds of every run rose with that load: the ring bench at tt took 3395 CPU-s in a run on a machine loaded to about 7 and 4550 here. The specification's aim of 30 minutes for CI is out of reach while lock is shown on transistors at every corner.
+The spec check used 704 CPU-minutes against the plan's 480 (ring 251 against 110, loop 387 against 200, model 43 against 35, bias 8 against 10, vwin 14 against 8, rtl 1 against 2). The plan's shares stay the targets. The window bench's cpu_s then left out the DC sweeps that stopped and were run again, and it now counts them. The specification's aim of 30 minutes for CI is out of reach while lock is shown on transistors at every corner.
+
+Runs of one bench at one corner since then show where the CPU goes. They are on schematic transistors, on the shared machine with a load of 4 to 8, and every bench logs the CPU time of each of its runs.
+
+| Bench and corner | Runs | CPU-s |
+|---|---|---|
+| Ring, tt | band table, four runs, 619 ns at 3 ps | 1829 |
+| | mid-scale and both CTR ends, three runs, 380 ns at 3 ps | 1191 |
+| | extremes, eight runs, 279 ns at 2 ps (-40 C) and 3 ps (125 C) | 1118 |
+| | CTR sweep, DC | 226 |
+| | whole bench (cpu_s) | 4370 |
+| Loop, ff | end codes, three fits and the pre-run, at 2 ps | 1303 |
+| | settling run, 1.2 µs at 3 ps | 3139 |
+| | seven-cycle runs, at 2 ps | 2047 and 2057 |
+| | whole bench (cpu_s) | 8545, in 63 minutes of wall time |
+| Window comparator, ff | 21 DC sweeps, of which tries that stopped | 644, of which 278 |
+| | transient | 128 |
+| | whole bench (cpu_s) | 772 |
+
+The commands were `ECPLL_CORNER=tt ECPLL_JOBS=2 build/venv/bin/python benches/ring.py`, `ECPLL_CORNER=ff ECPLL_JOBS=3 build/venv/bin/python benches/loop.py` and `ECPLL_CORNER=ff build/venv/bin/python benches/vwin.py`. The loop run had reltol 1e-3 in its settling and seven-cycle decks, a change that was then dropped because it saved nothing (it cut the settling run's Newton iterations by 1.8 % on the same time points, simulator notes). Its figures agree with the ff column of the sign-off run above (locked 1; settling run's worst error 20.66 ps against 20.7; mean VCTRL difference and last feedback edge −21.36 mV and +877.9 ps against −21.4 mV and +878 ps; model_error_pct 15.92 against 15.9; 8.396 mW against 8.40; band 12 at 0.331 V and 268.5 MHz/V in both).
+
+Three findings set what can be cut. First, the ring and settling runs take their largest step throughout, one point every 3 ps (2 ps at ff and -40 C), and larger steps stop on "timestep too small" (4 ps for the ring at tt, 4 to 10 ps for the settling run at ff, with trap and with gear, with 20 ps or 200 ps reference edges), so their CPU follows their simulated time. Second, the load cost little: the ring bench at tt took 4370 CPU-s here and 4550 in the sign-off run on a machine loaded to 12 to 16, 4 % more, and the 3395 CPU-s of an earlier run were measured before the ring's bias went to four times its current. Third, the ff settling run is the longest single run of sign-off and ends its longest chain: here it started 8.4 minutes into the bench and took 52 minutes, so no pool sizing brings the spec check below about 65 minutes.
+
+| Change | Run that shows it | CPU-s before, after | Figures before, after |
+|---|---|---|---|
+| Window bench: the 10 GΩ shunt in every DC sweep, the long iteration limits only in a retry | the bench at ff, twice | 772, 374 | window_min_mv 114.51, 114.52 (at least 60); power_uw 2.4981 in both; lower threshold 294.21, 293.78 mV |
+| | the bench of 061c51f and the present one at tt | 184, 262 | window_min_mv 107.5 in both; thl_sigma_mv 11.335, 11.352; power_uw 1.9664 in both |
+| Ring bench: the CTR sweep with ngspice's 50 iterations a point, 1000 in a retry | `ring.dac_sweep` alone at tt, against the sweep of the ring run above | 226, 94 | ctr_step_pct 0.1996, 0.1994 (at most 0.25); ctr_step_min_pct 0.1227, 0.1230 (above 0) |
+| Ring, model and window benches at nice 10 (they ran at 5, 5 and 0) | no run, because priority moves no figure | | |
+
+The window bench's change is in its notes and the ring's in the ring notes. The window change saved about 400 CPU-s at ff and cost about 80 at tt, where one seed now needs the retry (32 CPU-s) and the rest is the scatter of a loaded machine; ss was not run. The ring's sweep saves about 130 CPU-s a corner. Together that is about 10 CPU-minutes, so the spec check still needs about 695 CPU-minutes.
+
+At the start of a sign-off run, by count, 28 ngspice runs go at once: the ring's two at each corner, the loop's two end-code runs at each corner (three at most later), the model's two at each corner, the bias bench's two at each corner, the window bench's one at each corner and the logic bench. Nine of them run at nice 0 (the ff loop's two, the bias bench's six and the logic bench), and every other one at nice 10. The bias, window and logic benches end within a few minutes and the model within about a quarter of an hour. The ring's six runs and the loop's nine then remain, with the ff loop's three at nice 0, so the ff chain keeps three cores while the other twelve share five. The pool sizes were kept, because fewer processes would lower the CPU by only a few percent and the tt and ss loop and ring benches need those five cores to end beside the ff chain.
+
+We expect the next spec check to take about 695 CPU-minutes and 90 to 95 minutes of wall time, set by the total CPU over 8 cores (the sign-off run kept the cores 91 % busy) more than by the ff chain, so CI is expected to stay over 90 minutes. This is an estimate from the runs above and the sign-off run of 8608d07; the tt and ss loop benches, the ring at ss and ff, and the model bench were not profiled again, and the whole of CI has not been run with these changes. Meeting the shares needs the ring and loop benches to simulate less than every row's present measurement takes.
 
 ## Getting started
 
