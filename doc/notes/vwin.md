@@ -105,4 +105,4 @@ The figures measured on earlier versions of the block were removed from this sec
 ## Open items
 
 - The crossings were run with this block's own bench only.
-- The CPU time of the bench was 3.5 to 11.5 minutes a corner on one core in this round, on a shared machine (table above). The 21 DC sweeps at ss and -40 C took most of the 684 s there, because most copies needed the retry with the shunt; with the shunt in the first try the ff bench fell from 772 to 374 CPU-s (design failures above), and the crossings and tt and ss have not been run again with it.
+- The CPU time of the bench was 3.5 to 11.5 minutes a corner on one core in this round, on a shared machine (table above). The 21 DC sweeps at ss and -40 C took most of the 684 s there, because most copies needed the retry with the shunt; with the shunt in the first try the ff bench fell from 772 to 374 CPU-s (design failures above). At tt the bench of 061c51f and the present one took 184 and 262 CPU-s, because seed 7115 now stops in its first sweep and needs the retry (16 and 32 CPU-s), and the rest is the scatter of the shared machine; window_min_mv stayed 107.5 mV and thl_sigma_mv went from 11.335 to 11.352 mV. ss and the crossings have not been run again with it.
