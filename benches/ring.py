@@ -205,16 +205,14 @@ def run_levels(job, stretch=1.0, rshunt=RSHUNT[0], guess=0, step=None):
     deck = spice.fill((spice.ROOT / "benches" / "ring_osc.sp").read_text(), values)
     if BIAS_GUESS[0] not in deck:
         raise spice.SimError("ring_osc.sp no longer holds the first bias guess")
-    limit = values["STEP"]
-    try:
-        _, cpu = spice.run(deck.replace(BIAS_GUESS[0], BIAS_GUESS[guess]), folder, corner)
-    except spice.SimError as exc:
-        log(f"{Path(folder).name}: stopped after {getattr(exc, 'cpu', 0.0):.0f} CPU-s at {limit}")
-        raise
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck.replace(BIAS_GUESS[0], BIAS_GUESS[guess]), folder, corner)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
     data = measure.read_wrdata(folder / "ring_osc.txt", TAPS + ["idd", "vctrl"])
     t = data["time"]
-    log(f"{Path(folder).name}: {cpu:.0f} CPU-s for {windows[-1][2] * 1e9:.1f} ns at {limit}, "
+    log(f"{Path(folder).name}: {cpu:.0f} CPU-s for {windows[-1][2] * 1e9:.1f} ns at {values['STEP']}, "
         f"{t.size} points")
     # ngspice echoes the end marker after an aborted transient too
     if t[-1] < 0.999 * windows[-1][2]:
