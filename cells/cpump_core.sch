@@ -4,10 +4,19 @@ K {}
 V {}
 S {}
 E {}
-N -300 -400 320 -400 {lab=VDD}
-N 320 -400 520 -400 {lab=VDD}
-N 320 -400 320 -350 {lab=VDD}
-N 520 -400 520 -350 {lab=VDD}
+N -300 -480 320 -480 {lab=VDD}
+N 320 -480 520 -480 {lab=VDD}
+N 320 -480 320 -430 {lab=VDD}
+N 520 -480 520 -430 {lab=VDD}
+N 320 -370 320 -360 {lab=MREF}
+N 320 -360 320 -350 {lab=MREF}
+N 320 -360 260 -360 {lab=MREF}
+N 520 -370 520 -360 {lab=MSRC}
+N 520 -360 520 -350 {lab=MSRC}
+N 520 -360 580 -360 {lab=MSRC}
+N 360 -400 400 -400 {lab=IPUMP}
+N 400 -400 480 -400 {lab=IPUMP}
+N 400 -400 400 -320 {lab=IPUMP}
 N -300 -260 320 -260 {lab=IPUMP}
 N 320 -290 320 -260 {lab=IPUMP}
 N 320 -260 400 -260 {lab=IPUMP}
@@ -53,14 +62,27 @@ C {ipin.sym} -300 -260 0 0 {name=p5 lab=IPUMP}
 C {ipin.sym} -300 320 0 0 {name=p6 lab=NG}
 C {iopin.sym} 800 0 0 0 {name=p7 lab=VCTRL}
 C {iopin.sym} -300 0 2 0 {name=p8 lab=DUMMY}
-C {iopin.sym} -300 -400 2 0 {name=p9 lab=VDD}
+C {iopin.sym} -300 -480 2 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 400 2 0 {name=p10 lab=VSS}
-C {asap7/pfet.sym} 340 -320 2 0 {name=Nref model=pmos_lvt l=300n nfin=8 nf=32 m=1}
-C {lab_pin.sym} 320 -320 0 0 {name=l4 lab=VDD}
-T {long and wide, 3 % sigma per device at 0.15 V headroom} -20 -300 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 500 -320 2 1 {name=Nsrc model=pmos_lvt l=300n nfin=8 nf=32 m=1}
-C {lab_pin.sym} 520 -320 2 0 {name=l8 lab=VDD}
-T {1:1 with Nref} 600 -330 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 340 -400 2 0 {name=Nref model=pmos_lvt l=300n nfin=8 nf=32 m=1}
+C {lab_pin.sym} 320 -400 0 0 {name=l4 lab=VDD}
+T {long and wide, 3 % sigma per device at 0.15 V headroom} -20 -420 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 340 -320 2 0 {name=Nrefcas model=pmos_lvt l=40n nfin=8 nf=64 m=1}
+C {lab_pin.sym} 320 -320 0 0 {name=l1 lab=VDD}
+T {self-cascode top, 512 fins at 40n: holds MREF a few tens of mV below VDD,} -20 -330 0 0 0.2 0.2 {}
+T {so Nref's drop no longer follows its own VSG} -20 -310 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 500 -400 2 1 {name=Nsrc model=pmos_lvt l=300n nfin=8 nf=32 m=1}
+C {lab_pin.sym} 520 -400 2 0 {name=l8 lab=VDD}
+T {1:1 with Nref} 600 -410 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 500 -320 2 1 {name=Nsrccas model=pmos_lvt l=40n nfin=8 nf=64 m=1}
+C {lab_pin.sym} 520 -320 2 0 {name=l2 lab=VDD}
+T {same as Nrefcas: takes up the VSD difference to PS} 620 -310 0 0 0.2 0.2 {}
+C {lab_wire.sym} 260 -360 0 0 {name=l6 lab=MREF}
+C {capa.sym} 260 -330 0 0 {name=Cwmref m=1 value="\{0.15f*wire*cspread\}"}
+C {lab_pin.sym} 260 -300 0 0 {name=l3 lab=VSS}
+C {lab_wire.sym} 580 -360 0 0 {name=l7 lab=MSRC}
+C {capa.sym} 580 -330 0 0 {name=Cwmsrc m=1 value="\{0.15f*wire*cspread\}"}
+C {lab_pin.sym} 580 -300 0 0 {name=l5 lab=VSS}
 C {asap7/pfet.sym} 400 -180 2 1 {name=Nupoff model=pmos_lvt l=20n nfin=4 nf=4 m=1}
 C {lab_pin.sym} 420 -180 2 0 {name=l16 lab=VDD}
 T {matches Nupon} 440 -90 0 0 0.2 0.2 {}

@@ -12,8 +12,10 @@ N -660 -660 -660 -520 {lab=IPUMP}
 N -660 -520 -640 -520 {lab=IPUMP}
 N 490 -660 490 -520 {lab=IPUMP}
 N 490 -520 510 -520 {lab=IPUMP}
-N 690 -660 690 -520 {lab=IPUMP}
-N 690 -520 710 -520 {lab=IPUMP}
+N 690 -660 690 -560 {lab=IPUMP}
+N 690 -560 710 -560 {lab=IPUMP}
+N 690 -560 690 -480 {lab=IPUMP}
+N 690 -480 710 -480 {lab=IPUMP}
 N 940 -660 940 -520 {lab=IPUMP}
 N 940 -520 960 -520 {lab=IPUMP}
 N -980 -600 -600 -600 {lab=VDD}
@@ -30,7 +32,7 @@ N 0 -600 0 -550 {lab=VDD}
 N 200 -600 200 -550 {lab=VDD}
 N 400 -600 400 -550 {lab=VDD}
 N 550 -600 550 -550 {lab=VDD}
-N 750 -600 750 -550 {lab=VDD}
+N 750 -600 750 -590 {lab=VDD}
 N 1000 -600 1000 -550 {lab=VDD}
 N -980 300 -880 300 {lab=VSS}
 N -880 300 -750 300 {lab=VSS}
@@ -119,7 +121,9 @@ N 750 -250 750 -150 {lab=X}
 N 750 -150 750 -30 {lab=X}
 N 750 -150 850 -150 {lab=X}
 N 850 -150 950 -150 {lab=X}
-N 750 -490 750 -450 {lab=RP}
+N 750 -530 750 -520 {lab=MRSRC}
+N 750 -520 750 -510 {lab=MRSRC}
+N 750 -520 870 -520 {lab=MRSRC}
 N 750 -450 750 -410 {lab=RP}
 N 750 -450 810 -450 {lab=RP}
 N 750 30 750 60 {lab=RN}
@@ -204,9 +208,15 @@ T {5 uA sets Nsnk at 40 uA when the loop is balanced} 570 -580 0 0 0.18 0.18 {}
 C {asap7/nfet.sym} 530 200 0 0 {name=Ndiode model=nmos_lvt l=300n nfin=8 nf=4 m=1}
 C {lab_pin.sym} 550 200 2 0 {name=l19 lab=VSS}
 T {32 fins at 5 uA, same density as Nsnk} 400 240 0 0 0.18 0.18 {}
-C {asap7/pfet.sym} 730 -520 2 1 {name=Nrsrc model=pmos_lvt l=300n nfin=8 nf=16 m=1}
-C {lab_pin.sym} 750 -520 2 0 {name=l20 lab=VDD}
-T {half-scale copy of Nsrc} 770 -470 0 0 0.18 0.18 {}
+C {asap7/pfet.sym} 730 -560 2 1 {name=Nrsrc model=pmos_lvt l=300n nfin=8 nf=16 m=1}
+C {lab_pin.sym} 750 -560 2 0 {name=l20 lab=VDD}
+T {half-scale copies of Nsrc and Nsrccas,} 770 -590 0 0 0.18 0.18 {}
+T {so the replica source matches the main one at RP = PS} 770 -570 0 0 0.18 0.18 {}
+C {asap7/pfet.sym} 730 -480 2 1 {name=Nrsrccas model=pmos_lvt l=40n nfin=8 nf=32 m=1}
+C {lab_pin.sym} 750 -480 2 0 {name=l60 lab=VDD}
+C {lab_wire.sym} 870 -520 0 0 {name=l61 lab=MRSRC}
+C {capa.sym} 870 -490 0 0 {name=Cwmrsrc m=1 value="\{0.15f*wire*cspread\}"}
+C {lab_pin.sym} 870 -460 0 0 {name=l62 lab=VSS}
 C {lab_wire.sym} 810 -450 0 0 {name=l57 lab=RP}
 C {capa.sym} 810 -420 0 0 {name=Cwrp m=1 value="\{0.15f*wire*cspread\}"}
 C {lab_pin.sym} 810 -390 0 0 {name=l21 lab=VSS}
