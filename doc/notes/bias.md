@@ -50,7 +50,7 @@ Results of `signoff sim signoff/ecpll.toml bias --corner tt` on schematic transi
 
 | Figure | tt, before the bypass | tt, with the bypass | Limit |
 |---|---|---|---|
-| Pump weight error, worst (code 1, DN) | 4.53 % | 4.53 % | at most 5 % |
+| Pump weight error, worst (code 1, DN), pump with single-device sources | 4.53 % | 4.53 % | at most 5 % |
 | IREF at the pin from the bench's mirror | 9.89 uA | 9.89 uA | |
 | Release step | 0.019 mV | 0.019 mV | at most 10 mV |
 | CTR glitch, worst (64 to 63, PMOS) | 8.02 % | 8.05 % | at most 0.25 % |
@@ -60,7 +60,20 @@ Results of `signoff sim signoff/ecpll.toml bias --corner tt` on schematic transi
 | Bias settling, worst | 48.9 % | 0.0005 % | at most 0.5 % |
 | CPU time (pump weights, release, ten carries, two settling runs) | 144 s (22, 42, 75, 5) | 177 s (22, 43, 105, 6) | about 200 s a corner |
 
-The pump's error is largest at the lowest codes, where the pump's 1:1 mirror of IPUMP carries the least current. It runs from +4.53 % at code 1 through +0.03 % at the register block's code 12 to −2.56 % at code 31, and UP and DN agree within 0.02 %. ss and ff have not been run. With the pump-leg fault (tests/faults/bias_icp3_leg_weight.patch) applied to a copy of the tree, the pump weights run gave a worst error of −48.9 % at code 8 at tt, so icp_weight fails with it, and 4.53 % without.
+The pump's error was largest at the lowest codes: +4.53 % at code 1 at tt, +7.51 % at ss and +5.17 % at ff, through +0.03 % at code 12 to −2.56 % at code 31 at tt. It came from the pump's own 1:1 mirror of IPUMP, whose diode and source sat at different drain voltages (pump notes, "Source offset at low codes"). The bias legs themselves stay within 0.4 % of the reference unit at every code and corner. With the self-cascode sources in the pump, `ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/bias.py` gives the figures below on schematic transistors. The errors at single codes come from operating points of the same deck (bias_icp.sp).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Pump weight error, worst | 1.38 % (code 31, UP, low) | 3.51 % (code 31, UP, low) | 0.68 % (code 1, DN, high) | at most 5 % |
+| UP error at code 1 / 12 / 31 | −0.19 / −0.90 / −1.38 % | +1.41 / −2.11 / −3.51 % | +0.65 / +0.07 / −0.31 % | |
+| IREF at the pin from the bench's mirror | 9.89 uA (−1.09 %) | 8.48 uA (−2.53 %) | 11.74 uA (−0.18 %) | |
+| Release step | 0.020 mV | 0.023 mV | 0.052 mV | at most 10 mV |
+| Bias settling, worst | 0.0005 % | 0.015 % | 0.0012 % | at most 0.5 % |
+| CPU time | 171 s | 146 s | 302 s | about 200 s a corner |
+
+Most of what is left at ss is the bench's IREF mirror. Against the current at the pin, ss reads +4.0 % at code 1 and −1.0 % at code 31. Of the +4.0 %, 3.3 % stays in the pump's mirror, whose diode top device has only 39 mV across it at 125 C and 2.1 uA, and 0.67 % is the 14 nA that the 30 off units leak at 125 C. The release step and the settling figures are those of the clean-clone sign-off run of 8608d07 to the digits the README gives (0.020, 0.023 and 0.052 mV, 0.0005, 0.015 and 0.0012 %).
+
+With the pump-leg fault (tests/faults/bias_icp3_leg_weight.patch) applied by `git apply` to a copy of the tree, the bias bench at ss gave a worst error of −50.68 % at code 8 (DN), so icp_weight fails with it at the corner where the clean design is nearest its limit. Before the change the same fault gave −48.9 % at code 8 at tt.
 
 Before the bypass the carry, kick and settling figures reproduce the failures of design review M1 and M2. The bypass settles the bias well within the 0.3 us before the band search, from power-up and from a restart. The carry overshoot is that of the per-bit filters and stays until the DAC with one filter on its summed current is merged, so ctr_glitch and ctr_kick are on the pending list.
 

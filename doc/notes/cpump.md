@@ -2,7 +2,9 @@
 
 ## Design
 
-The pump steers two always-on currents. A PMOS source (Nsrc) mirrors the IPUMP diode 1:1, and UP/UPB switch it either into VCTRL or into a dummy node. An NMOS sink (Nsnk) of the same size is steered by DN/DNB in the same way. Because neither source ever turns off, the charge shared at a switching edge comes only from the difference between the dummy node and VCTRL, and a follower keeps that difference small.
+The pump steers two always-on currents. A PMOS source (Nsrc) mirrors the IPUMP diode (Nref) 1:1, and UP/UPB switch it either into VCTRL or into a dummy node. An NMOS sink (Nsnk) of the same size is steered by DN/DNB in the same way. Because neither source ever turns off, the charge shared at a switching edge comes only from the difference between the dummy node and VCTRL, and a follower keeps that difference small.
+
+Nref, Nsrc and the replica's source are self-cascode pairs: the 300 nm device at VDD carries a wide 40 nm device on its drain, with both gates on IPUMP. A single kit device moves its current by 5 to 7 % per 0.2 V of drain voltage at any length from 100 nm to 2 um, and the diode's drain sits at its own VSG (0.12 to 0.35 V below VDD over codes and corners) while the source's drain sits near VCTRL. The top device takes up that difference. The bottom devices' drains (MREF, MSRC) sit 58 to 156 mV below VDD and within 2.3 mV of each other at tt and ff, so the source carries what the diode carries at every code. At ss and code 1 the diode's top device has only 39 mV across it and MREF is 14 mV away from MSRC, which leaves the source 3.3 % above the diode.
 
 The sink is not a plain PMOS-to-NMOS mirror. With no room for cascodes, a plain mirror gives a source current that falls and a sink current that rises as VCTRL goes up, and the two differ by several percent at the ends of the compliance range (0.20 to 0.50 V, from the plan's "Loop"). We therefore mirror IPUMP into a half-scale replica leg (source, two switches held on, sink) and let an error amplifier set the sink gate NG until the replica midpoint X sits at VCTRL. The main sink shares NG, so at any VCTRL it carries what the main source carries. The NG diode gets a fixed 5 uA from IPUMP (which alone sets the sink to 40 uA), and the error amplifier adds or removes current around that.
 
@@ -19,7 +21,9 @@ The leaf cells are xschem schematics drawn with wires. The core shows the mirror
 | Device | Size | Reason |
 |---|---|---|
 | Nref, Nsrc, Nsnk | 300 nm, 256 fins | low overdrive for headroom at VCTRL 0.5 V, and 3 % sigma per device from Vt mismatch |
+| Nrefcas, Nsrccas | 40 nm, 512 fins | self-cascode tops, wide so that they leave the bottom devices most of the headroom |
 | Nrsrc, Nrsnk (replica) | 300 nm, 128 fins | half scale keeps the current density of the main leg |
+| Nrsrccas (replica) | 40 nm, 256 fins | half of Nsrccas |
 | Steering switches | 20 nm, 16 fins | small drop at the end of the range where the source or sink has least headroom |
 | Replica switches | 20 nm, 8 fins | half of the steering switches |
 | Error pairs | 40 nm, 32 fins, 20 uA tails | enough loop gain to hold X within 3 mV of VCTRL |
@@ -27,7 +31,7 @@ The leaf cells are xschem schematics drawn with wires. The core shows the mirror
 | Follower | 40 nm, 16-fin pairs, 10 uA tails | sources and sinks up to 20 uA into the dummy node |
 | Preset gates | 20 nm, 48 fins each | about 90 ohm, small beside the 1 kohm of VMID |
 
-Every PMOS gated by IPUMP has the reference length (300 nm), because they all mirror the same diode.
+Every other PMOS gated by IPUMP has the reference length (300 nm) and no top device. The self-cascode diode needs a few millivolts more VSG than a single device, so these tails and Nbase carry 10 to 14 % more than before the pairs (code 12, tt and ss). Their currents are not matched to the pump's.
 
 ## Interface
 
@@ -50,7 +54,21 @@ What they showed, and what holds for the design: the replica loop keeps the syst
 
 The preset time is set by the VMID source. With ideal switches, R_VMID (C1 + C2) is 43 ns at tt and 55 ns at ss from the design values, and settling from 0.20 V to 1 mV takes five of those time constants. After a preset the dummy node sits above VCTRL and recovers over a few hundred nanoseconds, so the first cycles after release share a little more charge.
 
-The pump's current against its code comes from the bias bench (benches/bias.py, doc/notes/bias.md), which reads the UP and DN current at every ICP code with VCTRL at VMID. At tt (`signoff sim signoff/ecpll.toml bias --corner tt`, schematic transistors) the worst error against code x IREF/4 is +4.53 % at code 1 (DN), where the pump's 1:1 mirror of IPUMP carries 2.5 uA. It falls steadily with the code, through +0.03 % at the register block's code 12 to −2.56 % at code 31 (DN). These figures include the bench mirror, which delivers 9.89 uA for 10 uA. The release of pump, detector and filter is in doc/notes/pfd.md.
+The DC sweeps of benches/cpump_dc.sp (`python3 benches/devrun.py benches/cpump_dc.sp --corner C --set IPUMP=I`, IPUMP from an ideal source, read from its up.txt) give the source current against IPUMP over VCTRL. The sink follows within 0.3 % everywhere except at 0.50 V at ss (1.4 % at 77.5 uA).
+
+| UP current against IPUMP | VCTRL 0.20 V | 0.28 V | 0.35 V | 0.42 V | 0.50 V |
+|---|---|---|---|---|---|
+| 30 uA (code 12), tt, single 300 nm devices | +2.5 % | +2.0 % | +0.9 % | −0.7 % | −3.4 % |
+| 30 uA, tt, self-cascode pairs | +0.3 % | +0.2 % | +0.1 % | −0.1 % | −0.6 % |
+| 30 uA, ss, single / pairs | +3.2 / +0.5 % | +2.3 / +0.3 % | +0.8 / +0.1 % | −1.5 / −0.6 % | −7.4 / −5.1 % |
+| 30 uA, ff, single / pairs | +2.8 / +0.4 % | +2.4 / +0.3 % | +1.4 / +0.2 % | −0.1 / −0.0 % | −2.3 / −0.3 % |
+| 77.5 uA (code 31), tt, single / pairs | −0.2 / −0.1 % | −0.7 / −0.1 % | −1.6 / −0.3 % | −3.3 / −0.6 % | −7.5 / −2.7 % |
+| 77.5 uA, ss, single / pairs | −1.1 / −0.4 % | −2.3 / −0.8 % | −4.5 / −2.1 % | −9.3 / −6.6 % | −22.3 / −20.9 % |
+| 77.5 uA, ff, single / pairs | +0.5 / +0.0 % | +0.3 / +0.0 % | −0.4 / −0.1 % | −1.7 / −0.3 % | −3.9 / −0.6 % |
+
+Over the centring window (0.28 to 0.42 V) at code 12 the pairs move the current by at most 0.9 % at any corner, where the single devices moved it by 2.5 to 3.8 %, and they lose no range at either end.
+
+The pump's current against its code comes from the bias bench (benches/bias.py, doc/notes/bias.md), which reads the UP and DN current at every ICP code with VCTRL at VMID, against code x IREF/4 with IREF the nominal 10 uA/rspread. With the self-cascode sources (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/bias.py`, schematic transistors) the worst error is −1.38 % at tt and −3.51 % at ss, both at code 31, and +0.68 % at ff at code 1. Of the −3.51 %, 2.53 % is the bench's IREF mirror. Before the pairs the worst error was +4.53 % at tt, +7.51 % at ss and +5.17 % at ff, all at code 1. The release of pump, detector and filter is in doc/notes/pfd.md.
 
 ## Design failures
 
@@ -66,8 +84,20 @@ The pump's current against its code comes from the bias bench (benches/bias.py, 
 
 **Random mismatch at 40 nm.** With 128-fin devices at 40 nm and a quarter-scale replica, the seeded runs gave about twice the UP/DN mismatch of the present pump. Fixed in part by 300 nm devices and a half-scale replica, at the cost of headroom at VCTRL 0.50 V (ss).
 
+**Source offset at low codes.** The bias bench's pump weights (icp_weight) read +4.53 % at code 1 at tt, +7.51 % at ss and +5.17 % at ff, falling with the code to −2.56 % at code 31 at tt. Operating points of the pump-weights deck (benches/bias_icp.sp, with the device currents and node voltages printed at codes 1, 2, 12 and 31) split the UP error at code 1 as below. The sink follows the replica source, whose drain sits where Nsrc's does, so DN agreed with UP within 0.05 % at tt and ff.
+
+| Part of the code-1 error | tt | ss | ff |
+|---|---|---|---|
+| Bench's IREF mirror, current at the pin | −1.09 % | −2.53 % | −0.18 % |
+| Bias legs against the reference unit (drains at IPUMP, 0.507 V at tt, against 0.383 V at IREF) | +0.28 % | +0.37 % | +0.28 % |
+| Leakage of the 30 off units into IPUMP | +0.06 % | +0.67 % | +0.03 % |
+| Nsrc against the IPUMP diode Nref | +5.33 % | +9.63 % | +5.02 % |
+| Drop across Nref, its own VSG, and across Nsrc | 0.193, 0.354 V | 0.120, 0.328 V | 0.238, 0.378 V |
+
+So the pump's own 1:1 mirror made the error. A single kit device changes its current by 5 to 7 % per 0.2 V of drain voltage at any length from 100 nm to 2 um, and the diode's drop follows the code while Nsrc's follows VCTRL. At code 31 the diode's drop (0.332 V at tt, 0.301 V at ss) exceeds Nsrc's (0.277 and 0.239 V), so Nsrc carried 1.43 % and 2.41 % less, and with the bench's mirror ss read −5.02 % there as well. The replica's X sat within 1 mV of VCTRL, and the steering switch dropped 4 mV at code 1 and 81 mV at code 31 at tt with its half-size copy in the replica dropping the same, so neither added to the error. The off steering switch takes 8 to 20 nA from VCTRL at ss, which is why UP and DN differ there by 0.6 %. Fixed by the self-cascode pairs in Nref, Nsrc and Nrsrc (Nrefcas, Nsrccas, Nrsrccas): Nsrc against Nref is now +0.59 % at code 1 and −0.22 % at code 31 at tt, +3.33 and −0.86 % at ss, +0.53 and −0.14 % at ff, from the same operating points.
+
 ## Open items
 
 - Random UP/DN mismatch of 8.4 % sigma at tt, 6.5 % at ss and 10.5 % at ff (model bench, benches/model_bench.py, in the clean-clone sign-off run of aabbdf8, schematic transistors with the bias mirror). A full-scale replica would take off part of it for another 20 uA.
-- Icp falls at VCTRL 0.50 V at ss, more at the top code, which enters the loop-gain spread.
+- Icp still falls at VCTRL 0.50 V at ss at the top codes (−20.9 % at 77.5 uA, −5.1 % at 30 uA), where the source runs out of headroom. It enters the loop-gain spread only above the centring window.
 - The replica loop was checked in transient only. Its phase margin was not measured with an AC loop break.
