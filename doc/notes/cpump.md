@@ -70,6 +70,18 @@ Over the centring window (0.28 to 0.42 V) at code 12 the pairs move the current 
 
 The pump's current against its code comes from the bias bench (benches/bias.py, doc/notes/bias.md), which reads the UP and DN current at every ICP code with VCTRL at VMID, against code x IREF/4 with IREF the nominal 10 uA/rspread. With the self-cascode sources (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/bias.py`, schematic transistors) the worst error is −1.38 % at tt and −3.51 % at ss, both at code 31, and +0.68 % at ff at code 1. Of the −3.51 %, 2.53 % is the bench's IREF mirror. Before the pairs the worst error was +4.53 % at tt, +7.51 % at ss and +5.17 % at ff, all at code 1. The release of pump, detector and filter is in doc/notes/pfd.md.
 
+The model bench (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, pump and bias on schematic transistors, loop from the model) was run with the pairs at tt and ff. Its pump runs give Icp at code 12 of 29.77 and 29.66 uA at VCTRL 0.28 and 0.42 V at tt, and 35.38 and 35.25 uA at ff. Against the same pump run (model_blocks.pump_job at code 12) of the tree before the pairs, the loop gain at code 12 moves by −1.7 % at 0.28 V, −0.8 % at 0.35 V and +0.6 % at 0.42 V at tt, by −2.3, −1.2 and +0.4 % at ss, and by −1.8, −1.0 and +0.3 % at ff. The pairs take out the slope over VCTRL, so the low end of the window moves most.
+
+| Model bench, with the pairs | tt | ff | Before the pairs (README, sign-off run), tt / ff |
+|---|---|---|---|
+| UP/DN mismatch (1 sigma), static offset (3 sigma), spur | 8.56 %, 21.4 ps, −84.4 dBc | 10.60 %, 19.6 ps, −84.6 dBc | 8.4 % / 10.5 % |
+| Icp spread from the 20 seeds (1 sigma) | 6.82 % | 8.34 % | 4.3 % / not given |
+| Loop gain against nominal, code 12, Icp ±3 sigma | 0.77 to 1.37 | 0.77 to 1.47 | 0.84 to 1.31 / 0.86 to 1.39 |
+| Closed-loop bandwidth, lowest and highest | 2.94, 5.75 MHz | 2.94, 6.19 MHz | 3.23, 5.44 / 3.30, 5.78 MHz |
+| Peaking, reset to LOCK, jitter | 1.12 dB, 3.68 us, 3.85 ps | 1.37 dB, 3.15 us | 1.06 dB, 3.66 us, 3.83 ps / 1.27 dB, 3.13 us |
+
+The wider gain range and the 6.19 MHz at ff, over the specification's 6 MHz, come from the Icp spread that the bench takes from its seeds, and the pairs do not cause it. The seeds draw their offsets in netlist order, so the three new devices change every later device's draw. With the new devices drawn last (a copy of the tree with that order), the pump run gives an Icp spread of 4.37 % at tt and 5.44 % at ff, against 4.33 and 5.41 % for the tree before the pairs, and UP/DN mismatch of 7.72 and 9.52 % against 8.17 and 10.10 %. Summing the shifts of Icp at code 12 for a one-sigma offset of each device in turn (operating points of bias_icp.sp) gives 6.35 % before and 5.96 % after the pairs at tt, 7.93 and 7.40 % at ff, and 4.85 and 4.61 % at ss. The largest parts are the bias reference's bottom devices (3.7 %) and Nref and Nsrc (2.8 % each). The earlier 20-seed figures were therefore low by chance, and the highest bandwidth at ff had less margin than the sign-off run showed.
+
 ## Design failures
 
 **Plain mirror mismatch.** The plan had the sink made by a PMOS-to-NMOS mirror. A DC sweep of the two mirrors alone (128 fins, 40 nm, tt and ss) showed source and sink several percent apart at the ends of VCTRL 0.20 to 0.50 V, because FinFET output conductance is high and there is no headroom for a cascode. Fixed by setting the sink gate from the replica loop. The PMOS-to-NMOS mirror now only biases the NMOS tails (Nbiasp into Nbias).
@@ -98,6 +110,8 @@ So the pump's own 1:1 mirror made the error. A single kit device changes its cur
 
 ## Open items
 
-- Random UP/DN mismatch of 8.4 % sigma at tt, 6.5 % at ss and 10.5 % at ff (model bench, benches/model_bench.py, in the clean-clone sign-off run of aabbdf8, schematic transistors with the bias mirror). A full-scale replica would take off part of it for another 20 uA.
+- Random UP/DN mismatch of 8.56 % sigma at tt and 10.60 % at ff with the pairs (model bench, above), 8.4, 6.5 and 10.5 % at tt, ss and ff in the clean-clone sign-off run of aabbdf8. A full-scale replica would take off part of it for another 20 uA.
+- The Icp spread at code 12 (about 6 % at tt and 7.4 % at ff from device sensitivities) puts the highest closed-loop bandwidth at ff over 6 MHz in the model bench with the pairs (6.19 MHz). More fins in the bias reference's bottom devices and in Nref and Nsrc would narrow it. The model bench's ss run with the pairs was not made.
+- benches/cpump_mc.sp gives offsets to Nref, Nsrc and Nrsrc but not to their top devices. The model bench's seeds cover every device.
 - Icp still falls at VCTRL 0.50 V at ss at the top codes (−20.9 % at 77.5 uA, −5.1 % at 30 uA), where the source runs out of headroom. It enters the loop-gain spread only above the centring window.
 - The replica loop was checked in transient only. Its phase margin was not measured with an AC loop break.
