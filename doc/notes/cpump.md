@@ -4,7 +4,7 @@
 
 The pump steers two always-on currents. A PMOS source (Nsrc) mirrors the IPUMP diode (Nref) 1:1, and UP/UPB switch it either into VCTRL or into a dummy node. An NMOS sink (Nsnk) of the same size is steered by DN/DNB in the same way. Because neither source ever turns off, the charge shared at a switching edge comes only from the difference between the dummy node and VCTRL, and a follower keeps that difference small.
 
-Nref, Nsrc and the replica's source are self-cascode pairs: the 300 nm device at VDD carries a wide 40 nm device on its drain, with both gates on IPUMP. A single kit device moves its current by 5 to 7 % per 0.2 V of drain voltage at any length from 100 nm to 2 um, and the diode's drain sits at its own VSG (0.12 to 0.35 V below VDD over codes and corners) while the source's drain sits near VCTRL. The top device takes up that difference. The bottom devices' drains (MREF, MSRC) sit 58 to 156 mV below VDD and within 2.3 mV of each other at tt and ff, so the source carries what the diode carries at every code. At ss and code 1 the diode's top device has only 39 mV across it and MREF is 14 mV away from MSRC, which leaves the source 3.3 % above the diode.
+Nref, Nsrc and the replica's source are self-cascode pairs: the 300 nm device at VDD carries a wide 40 nm device on its drain, with both gates on IPUMP. A single kit device moves its current by 5 to 7 % per 0.2 V of drain voltage at any length from 100 nm to 2 um (DC sweeps of one 8-fin device at 25 C), and the diode's drain sits at its own VSG (0.12 to 0.35 V below VDD over codes and corners) while the source's drain sits near VCTRL. The top device takes up that difference. The bottom devices' drains (MREF, MSRC) sit 58 to 156 mV below VDD and within 2.3 mV of each other at tt and ff, so the source carries what the diode carries at every code. At ss and code 1 the diode's top device has only 39 mV across it and MREF is 14 mV away from MSRC, which leaves the source 3.3 % above the diode.
 
 The sink is not a plain PMOS-to-NMOS mirror. With no room for cascodes, a plain mirror gives a source current that falls and a sink current that rises as VCTRL goes up, and the two differ by several percent at the ends of the compliance range (0.20 to 0.50 V, from the plan's "Loop"). We therefore mirror IPUMP into a half-scale replica leg (source, two switches held on, sink) and let an error amplifier set the sink gate NG until the replica midpoint X sits at VCTRL. The main sink shares NG, so at any VCTRL it carries what the main source carries. The NG diode gets a fixed 5 uA from IPUMP (which alone sets the sink to 40 uA), and the error amplifier adds or removes current around that.
 
