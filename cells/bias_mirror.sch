@@ -125,7 +125,7 @@ T {Unit leg of 2.5 uA, placed m times in every column} -120 -330 0 0 0.3 0.3 {}
 T {Fins are many because offset goes as 1/sqrt(fins) here, and length grows with them to keep the current density} -120 -295 0 0 0.22 0.22 {}
 C {asap7/nfet.sym} 0 -100 0 0 {name=NtopREF model=nmos_lvt l=160n nfin=16 nf=1 m=4}
 C {lab_pin.sym} 20 -100 2 0 {name=l1 lab=VSS}
-C {asap7/nfet.sym} 0 0 0 0 {name=NbotREF model=nmos_lvt l=640n nfin=8 nf=1 m=4}
+C {asap7/nfet.sym} 0 0 0 0 {name=NbotREF model=nmos_lvt l=1920n nfin=24 nf=1 m=4}
 C {lab_pin.sym} 20 0 2 0 {name=l2 lab=VSS}
 C {asap7/nfet.sym} 0 100 0 0 {name=NswREF model=nmos_lvt l=80n nfin=1 nf=1 m=4}
 C {lab_pin.sym} -20 100 0 0 {name=l3 lab=VDD}
@@ -138,7 +138,7 @@ T {REF, m=4: takes IREF as 4 units} -60 230 0 0 0.2 0.2 {}
 T {switch held on, to match the drop of the bit legs} -60 250 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 300 -100 0 0 {name=Ntop0 model=nmos_lvt l=160n nfin=16 nf=1 m=1}
 C {lab_pin.sym} 320 -100 2 0 {name=l7 lab=VSS}
-C {asap7/nfet.sym} 300 0 0 0 {name=Nbot0 model=nmos_lvt l=640n nfin=8 nf=1 m=1}
+C {asap7/nfet.sym} 300 0 0 0 {name=Nbot0 model=nmos_lvt l=1920n nfin=24 nf=1 m=1}
 C {lab_pin.sym} 320 0 2 0 {name=l8 lab=VSS}
 C {asap7/nfet.sym} 300 100 0 0 {name=Nsw0 model=nmos_lvt l=80n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 280 100 0 0 {name=l9 lab=ICP0}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 380 110 0 0 {name=l12 lab=VSS}
 T {ICP0, m=1: 1 unit} 260 230 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 500 -100 0 0 {name=Ntop1 model=nmos_lvt l=160n nfin=16 nf=1 m=2}
 C {lab_pin.sym} 520 -100 2 0 {name=l13 lab=VSS}
-C {asap7/nfet.sym} 500 0 0 0 {name=Nbot1 model=nmos_lvt l=640n nfin=8 nf=1 m=2}
+C {asap7/nfet.sym} 500 0 0 0 {name=Nbot1 model=nmos_lvt l=1920n nfin=24 nf=1 m=2}
 C {lab_pin.sym} 520 0 2 0 {name=l14 lab=VSS}
 C {asap7/nfet.sym} 500 100 0 0 {name=Nsw1 model=nmos_lvt l=80n nfin=1 nf=1 m=2}
 C {lab_pin.sym} 480 100 0 0 {name=l15 lab=ICP1}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 580 110 0 0 {name=l18 lab=VSS}
 T {ICP1, m=2: 2 units} 460 230 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 700 -100 0 0 {name=Ntop2 model=nmos_lvt l=160n nfin=16 nf=1 m=4}
 C {lab_pin.sym} 720 -100 2 0 {name=l19 lab=VSS}
-C {asap7/nfet.sym} 700 0 0 0 {name=Nbot2 model=nmos_lvt l=640n nfin=8 nf=1 m=4}
+C {asap7/nfet.sym} 700 0 0 0 {name=Nbot2 model=nmos_lvt l=1920n nfin=24 nf=1 m=4}
 C {lab_pin.sym} 720 0 2 0 {name=l20 lab=VSS}
 C {asap7/nfet.sym} 700 100 0 0 {name=Nsw2 model=nmos_lvt l=80n nfin=1 nf=1 m=4}
 C {lab_pin.sym} 680 100 0 0 {name=l21 lab=ICP2}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 780 110 0 0 {name=l24 lab=VSS}
 T {ICP2, m=4: 4 units} 660 230 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 900 -100 0 0 {name=Ntop3 model=nmos_lvt l=160n nfin=16 nf=1 m=8}
 C {lab_pin.sym} 920 -100 2 0 {name=l25 lab=VSS}
-C {asap7/nfet.sym} 900 0 0 0 {name=Nbot3 model=nmos_lvt l=640n nfin=8 nf=1 m=8}
+C {asap7/nfet.sym} 900 0 0 0 {name=Nbot3 model=nmos_lvt l=1920n nfin=24 nf=1 m=8}
 C {lab_pin.sym} 920 0 2 0 {name=l26 lab=VSS}
 C {asap7/nfet.sym} 900 100 0 0 {name=Nsw3 model=nmos_lvt l=80n nfin=1 nf=1 m=8}
 C {lab_pin.sym} 880 100 0 0 {name=l27 lab=ICP3}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 980 110 0 0 {name=l30 lab=VSS}
 T {ICP3, m=8: 8 units} 860 230 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1100 -100 0 0 {name=Ntop4 model=nmos_lvt l=160n nfin=16 nf=1 m=16}
 C {lab_pin.sym} 1120 -100 2 0 {name=l31 lab=VSS}
-C {asap7/nfet.sym} 1100 0 0 0 {name=Nbot4 model=nmos_lvt l=640n nfin=8 nf=1 m=16}
+C {asap7/nfet.sym} 1100 0 0 0 {name=Nbot4 model=nmos_lvt l=1920n nfin=24 nf=1 m=16}
 C {lab_pin.sym} 1120 0 2 0 {name=l32 lab=VSS}
 C {asap7/nfet.sym} 1100 100 0 0 {name=Nsw4 model=nmos_lvt l=80n nfin=1 nf=1 m=16}
 C {lab_pin.sym} 1080 100 0 0 {name=l33 lab=ICP4}
@@ -198,7 +198,7 @@ C {lab_pin.sym} 1180 110 0 0 {name=l36 lab=VSS}
 T {ICP4, m=16: 16 units} 1060 230 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1400 -100 0 0 {name=NtopRING model=nmos_lvt l=160n nfin=16 nf=1 m=8}
 C {lab_pin.sym} 1420 -100 2 0 {name=l37 lab=VSS}
-C {asap7/nfet.sym} 1400 0 0 0 {name=NbotRING model=nmos_lvt l=640n nfin=8 nf=1 m=8}
+C {asap7/nfet.sym} 1400 0 0 0 {name=NbotRING model=nmos_lvt l=1920n nfin=24 nf=1 m=8}
 C {lab_pin.sym} 1420 0 2 0 {name=l38 lab=VSS}
 C {asap7/nfet.sym} 1400 100 0 0 {name=NswRING model=nmos_lvt l=80n nfin=1 nf=1 m=8}
 C {lab_pin.sym} 1380 100 0 0 {name=l39 lab=VDD}
@@ -209,5 +209,5 @@ C {capa.sym} 1480 80 0 0 {name=CW14 value=\{0.15f*wire*cspread\} m=1}
 C {lab_pin.sym} 1480 110 0 0 {name=l42 lab=VSS}
 T {RING, m=8: sinks 2 x IREF for the ring's V-to-I, switch held on} 1340 230 0 0 0.2 0.2 {}
 T {top, 160n x 16 fins: stays saturated with its source near 0.13 V} 1540 -110 0 0 0.2 0.2 {}
-T {bottom, 640n x 8 fins: long, sets that 0.13 V and holds the top in cascode} 1540 -10 0 0 0.2 0.2 {}
+T {bottom, 1920n x 24 fins: long, sets that 0.13 V and holds the top in cascode; three times 640n x 8 in fins and length for the pump's Icp spread} 1540 -10 0 0 0.2 0.2 {}
 T {switch, 80n x 1 fin: long, keeps the off units under 0.02 uA at 125 C} 1540 90 0 0 0.2 0.2 {}

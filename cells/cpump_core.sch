@@ -64,14 +64,14 @@ C {iopin.sym} 800 0 0 0 {name=p7 lab=VCTRL}
 C {iopin.sym} -300 0 2 0 {name=p8 lab=DUMMY}
 C {iopin.sym} -300 -480 2 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 400 2 0 {name=p10 lab=VSS}
-C {asap7/pfet.sym} 340 -400 2 0 {name=Nref model=pmos_lvt l=300n nfin=8 nf=32 m=1}
+C {asap7/pfet.sym} 340 -400 2 0 {name=Nref model=pmos_lvt l=900n nfin=8 nf=96 m=1}
 C {lab_pin.sym} 320 -400 0 0 {name=l4 lab=VDD}
-T {long and wide, 3 % sigma per device at 0.15 V headroom} -20 -420 0 0 0.2 0.2 {}
+T {900n x 768 fins: W/L of 300n x 256 for the headroom, three times the fins for the Icp spread} -20 -420 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 340 -320 2 0 {name=Nrefcas model=pmos_lvt l=40n nfin=8 nf=64 m=1}
 C {lab_pin.sym} 320 -320 0 0 {name=l1 lab=VDD}
 T {self-cascode top, 512 fins at 40n: holds MREF a few tens of mV below VDD,} -20 -330 0 0 0.2 0.2 {}
 T {so Nref's drop no longer follows its own VSG} -20 -310 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 500 -400 2 1 {name=Nsrc model=pmos_lvt l=300n nfin=8 nf=32 m=1}
+C {asap7/pfet.sym} 500 -400 2 1 {name=Nsrc model=pmos_lvt l=900n nfin=8 nf=96 m=1}
 C {lab_pin.sym} 520 -400 2 0 {name=l8 lab=VDD}
 T {1:1 with Nref} 600 -410 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 500 -320 2 1 {name=Nsrccas model=pmos_lvt l=40n nfin=8 nf=64 m=1}
@@ -95,9 +95,9 @@ T {matches Ndnon} 440 50 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 600 180 0 0 {name=Ndnon model=nmos_lvt l=20n nfin=4 nf=4 m=1}
 C {lab_pin.sym} 620 180 2 0 {name=l20 lab=VSS}
 T {16 fins, small drop where Nsnk has least headroom} 640 110 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 500 320 0 0 {name=Nsnk model=nmos_lvt l=300n nfin=8 nf=32 m=1}
+C {asap7/nfet.sym} 500 320 0 0 {name=Nsnk model=nmos_lvt l=600n nfin=8 nf=64 m=1}
 C {lab_pin.sym} 520 320 2 0 {name=l28 lab=VSS}
-T {same size as Nsrc, gate set by the replica} 600 330 0 0 0.2 0.2 {}
+T {gate set by the replica; 600n x 512 fins, twice the fins at the same W/L for its offset, no more because NG carries its gate} 600 330 0 0 0.2 0.2 {}
 C {lab_wire.sym} 720 -240 0 0 {name=l33 lab=PS}
 C {capa.sym} 720 -210 0 0 {name=Cwps m=1 value="\{0.15f*wire*cspread\}"}
 C {lab_pin.sym} 720 -180 0 0 {name=l30 lab=VSS}

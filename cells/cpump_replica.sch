@@ -205,12 +205,12 @@ T {matches Nnmirror} 420 -460 0 0 0.18 0.18 {}
 C {asap7/pfet.sym} 530 -520 2 1 {name=Nbase model=pmos_lvt l=300n nfin=8 nf=4 m=1}
 C {lab_pin.sym} 550 -520 2 0 {name=l18 lab=VDD}
 T {5 uA sets Nsnk at 40 uA when the loop is balanced} 570 -580 0 0 0.18 0.18 {}
-C {asap7/nfet.sym} 530 200 0 0 {name=Ndiode model=nmos_lvt l=300n nfin=8 nf=4 m=1}
+C {asap7/nfet.sym} 530 200 0 0 {name=Ndiode model=nmos_lvt l=600n nfin=8 nf=8 m=1}
 C {lab_pin.sym} 550 200 2 0 {name=l19 lab=VSS}
-T {32 fins at 5 uA, same density as Nsnk} 400 240 0 0 0.18 0.18 {}
-C {asap7/pfet.sym} 730 -560 2 1 {name=Nrsrc model=pmos_lvt l=300n nfin=8 nf=16 m=1}
+T {64 fins at 600n and 5 uA, same density as Nsnk} 400 240 0 0 0.18 0.18 {}
+C {asap7/pfet.sym} 730 -560 2 1 {name=Nrsrc model=pmos_lvt l=900n nfin=8 nf=48 m=1}
 C {lab_pin.sym} 750 -560 2 0 {name=l20 lab=VDD}
-T {half-scale copies of Nsrc and Nsrccas,} 770 -590 0 0 0.18 0.18 {}
+T {half-scale copies of Nsrc and Nsrccas (900n, 384 fins),} 770 -590 0 0 0.18 0.18 {}
 T {so the replica source matches the main one at RP = PS} 770 -570 0 0 0.18 0.18 {}
 C {asap7/pfet.sym} 730 -480 2 1 {name=Nrsrccas model=pmos_lvt l=40n nfin=8 nf=32 m=1}
 C {lab_pin.sym} 750 -480 2 0 {name=l60 lab=VDD}
@@ -236,9 +236,9 @@ T {half of Ndnon, held on} 565 -40 0 0 0.18 0.18 {}
 C {lab_wire.sym} 810 60 0 0 {name=l59 lab=RN}
 C {capa.sym} 810 90 0 0 {name=Cwrn m=1 value="\{0.15f*wire*cspread\}"}
 C {lab_pin.sym} 810 120 0 0 {name=l27 lab=VSS}
-C {asap7/nfet.sym} 730 200 0 0 {name=Nrsnk model=nmos_lvt l=300n nfin=8 nf=16 m=1}
+C {asap7/nfet.sym} 730 200 0 0 {name=Nrsnk model=nmos_lvt l=600n nfin=8 nf=32 m=1}
 C {lab_pin.sym} 750 200 2 0 {name=l28 lab=VSS}
-T {half-scale copy of Nsnk} 770 240 0 0 0.18 0.18 {}
+T {half-scale copy of Nsnk, its offset moves the sink most} 770 240 0 0 0.18 0.18 {}
 C {asap7/pfet.sym} 980 -520 2 1 {name=Nbiasp model=pmos_lvt l=300n nfin=8 nf=8 m=1}
 C {lab_pin.sym} 1000 -520 2 0 {name=l29 lab=VDD}
 T {10 uA into the NB diode} 1020 -470 0 0 0.18 0.18 {}
