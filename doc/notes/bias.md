@@ -4,11 +4,11 @@ The bias block turns the 10 uA IREF input into the pump current, the ring's fixe
 
 ## Design
 
-Every current leaves the block through copies of one unit leg that carries 2.5 uA (IREF/4). A leg is a self-cascode pair with a source switch under it. The bottom device (640n, 8 fins) is long and, with its switch, holds the source of the wide top device (160n, 16 fins) low. The top device then stays saturated and acts as a cascode without a separate cascode bias. The reference leg is four units (m=4) with its gates and the top drain tied to IREF. The pump legs are m=1, 2, 4, 8 and 16 with their switches driven by ICP0 to ICP4, so IPUMP sinks ICP*IREF/4. The ring leg is m=8 and sinks 20 uA at IRING. The reference and ring legs carry the same switch held on by VDD, so every leg sees the same drop at its source.
+Every current leaves the block through copies of one unit leg that carries 2.5 uA (IREF/4). A leg is a self-cascode pair with a source switch under it. The bottom device (1920n, 24 fins) is long and, with its switch, holds the source of the wide top device (160n, 16 fins) low. The top device then stays saturated and acts as a cascode without a separate cascode bias. The reference leg is four units (m=4) with its gates and the top drain tied to IREF. The pump legs are m=1, 2, 4, 8 and 16 with their switches driven by ICP0 to ICP4, so IPUMP sinks ICP*IREF/4. The ring leg is m=8 and sinks 20 uA at IRING. The reference and ring legs carry the same switch held on by VDD, so every leg sees the same drop at its source.
 
 A plain mirror was considered first. A single device at fixed gate voltage draws clearly more current at 0.50 V than at 0.30 V at any length from 40n to 160n, so length alone does not help, and the self-cascode holds the current far better over the same range.
 
-The sizes are large for a 2.5 uA leg because of mismatch. With an offset of 25 mV/sqrt(fins) per device, current matching depends only on the fin count, so we add fins and lengthen the devices together to keep the current density and the headroom unchanged. The switches are 80n long with one fin to keep leakage of the 31 off units low at 125 C.
+The sizes are large for a 2.5 uA leg because of mismatch. With an offset of 25 mV/sqrt(fins) per device, current matching depends only on the fin count, so we add fins and lengthen the devices together to keep the current density and the headroom unchanged. The bottom devices were first 640n x 8 fins. They were made three times as wide and as long because the reference leg's bottom device was the largest single part of the pump current's spread (pump notes, "Icp spread over the loop-gain window"). The switches are 80n long with one fin to keep leakage of the 31 off units low at 125 C.
 
 VMID comes from a PMOS diode (30 fins) over an NMOS diode (24 fins), both 40n long, sized for a low output resistance at VMID. The pump ties the 46 pF of the loop filter to VMID through its PRESET switch, and a small output resistance is what makes that preset settle in time.
 
@@ -71,9 +71,19 @@ The pump's error was largest at the lowest codes: +4.53 % at code 1 at tt, +7.51
 | Bias settling, worst | 0.0005 % | 0.015 % | 0.0012 % | at most 0.5 % |
 | CPU time | 171 s | 146 s | 302 s | about 200 s a corner |
 
+With the bottom devices at 1920n x 24 fins and the pump's larger mirror devices (pump notes), the same command gives the figures below. The operating points are those of the smaller devices (IREF at 381.8 mV against 382.8 mV, the bottom devices' drains at 125.6 mV against 126.6 mV, code 12 at tt), so the weights hold. Settling is slower, because IREF carries 213 fF instead of 31 fF and IPUMP 1.59 pF instead of 0.29 pF (device capacitances at code 12, tt), but it stays far inside its limit.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Pump weight error, worst | 1.37 % (code 31) | 3.47 % (code 31) | 0.68 % (code 1) | at most 5 % |
+| IREF at the pin from the bench's mirror | 9.89 uA | 8.48 uA | 11.75 uA | |
+| Release step | 0.020 mV | 0.023 mV | 0.052 mV | at most 10 mV |
+| Bias settling, worst | 0.0017 % | 0.019 % | 0.0025 % | at most 0.5 % |
+| CPU time | 145 s | 125 s | 221 s | about 200 s a corner |
+
 Most of what is left at ss is the bench's IREF mirror. Against the current at the pin, ss reads +4.0 % at code 1 and −1.0 % at code 31. Of the +4.0 %, 3.3 % stays in the pump's mirror, whose diode top device has only 39 mV across it at 125 C and 2.1 uA, and 0.67 % is the 14 nA that the 30 off units leak at 125 C. The release step and the settling figures are those of the clean-clone sign-off run of 8608d07 to the digits the README gives (0.020, 0.023 and 0.052 mV, 0.0005, 0.015 and 0.0012 %).
 
-With the pump-leg fault (tests/faults/bias_icp3_leg_weight.patch) applied by `git apply` to a copy of the tree, the bias bench at ss gave a worst error of −50.68 % at code 8 (DN), so icp_weight fails with it at the corner where the clean design is nearest its limit. Before the change the same fault gave −48.9 % at code 8 at tt.
+With the pump-leg fault (tests/faults/bias_icp3_leg_weight.patch) applied by `git apply` to a copy of the tree, the bias bench at ss gave a worst error of −50.68 % at code 8 (DN), so icp_weight fails with it at the corner where the clean design is nearest its limit. Before the change the same fault gave −48.9 % at code 8 at tt. Regenerated for the 1920n x 24-fin bottom devices and applied with `patch -p1` to a copy under build/, it gives −50.69 % at code 8 (DN) at ss (`ECPLL_CORNER=ss ECPLL_JOBS=1 build/venv/bin/python benches/bias.py` in the copy).
 
 Before the bypass the carry, kick and settling figures reproduce the failures of design review M1 and M2. The bypass settles the bias well within the 0.3 us before the band search, from power-up and from a restart. The carry overshoot is that of the per-bit filters and stays until the DAC with one filter on its summed current is merged, so ctr_glitch and ctr_kick are on the pending list.
 

@@ -20,9 +20,12 @@ The leaf cells are xschem schematics drawn with wires. The core shows the mirror
 
 | Device | Size | Reason |
 |---|---|---|
-| Nref, Nsrc, Nsnk | 300 nm, 256 fins | low overdrive for headroom at VCTRL 0.5 V, and 3 % sigma per device from Vt mismatch |
+| Nref, Nsrc | 900 nm, 768 fins | the W/L of 300 nm and 256 fins, which gives low overdrive for headroom at VCTRL 0.5 V, with three times the fins for the Icp spread (2.1 % sigma per device at ff, code 12) |
+| Nsnk | 600 nm, 512 fins | the W/L of 300 nm and 256 fins with twice the fins, which is all NG's capacitance allows |
 | Nrefcas, Nsrccas | 40 nm, 512 fins | self-cascode tops, wide so that they leave the bottom devices most of the headroom |
-| Nrsrc, Nrsnk (replica) | 300 nm, 128 fins | half scale keeps the current density of the main leg |
+| Nrsrc (replica) | 900 nm, 384 fins | half scale keeps the current density of the main leg |
+| Nrsnk (replica) | 600 nm, 256 fins | half of Nsnk |
+| Ndiode (NG diode) | 600 nm, 64 fins | 5 uA at the current density of Nsnk |
 | Nrsrccas (replica) | 40 nm, 256 fins | half of Nsrccas |
 | Steering switches | 20 nm, 16 fins | small drop at the end of the range where the source or sink has least headroom |
 | Replica switches | 20 nm, 8 fins | half of the steering switches |
@@ -31,7 +34,7 @@ The leaf cells are xschem schematics drawn with wires. The core shows the mirror
 | Follower | 40 nm, 16-fin pairs, 10 uA tails | sources and sinks up to 20 uA into the dummy node |
 | Preset gates | 20 nm, 48 fins each | about 90 ohm, small beside the 1 kohm of VMID |
 
-Every other PMOS gated by IPUMP has the reference length (300 nm) and no top device. The self-cascode diode needs a few millivolts more VSG than a single device, so these tails and Nbase carry 10 to 14 % more than before the pairs (code 12, tt and ss). Their currents are not matched to the pump's.
+Every other PMOS gated by IPUMP (the error amplifier's and the follower's tails, Nbase and Nbiasp) keeps 300 nm, its fins and no top device, so its W/L against Nref is what it was before Nref was made longer. The length difference leaves these tails 1.7 to 2.1 % below their former currents (operating points of benches/bias_icp.sp at code 12, tt, ss and ff). The self-cascode diode needs a few millivolts more VSG than a single device, so these tails and Nbase carry 10 to 14 % more than before the pairs (code 12, tt and ss). Their currents are not matched to the pump's.
 
 ## Interface
 
@@ -80,7 +83,32 @@ The model bench (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/mode
 | Closed-loop bandwidth, lowest and highest | 2.94, 5.75 MHz | 2.94, 6.19 MHz | 3.23, 5.44 / 3.30, 5.78 MHz |
 | Peaking, reset to LOCK, jitter | 1.12 dB, 3.68 us, 3.85 ps | 1.37 dB, 3.15 us | 1.06 dB, 3.66 us, 3.83 ps / 1.27 dB, 3.13 us |
 
-The wider gain range and the 6.19 MHz at ff, over the specification's 6 MHz, come from the Icp spread that the bench takes from its seeds, and the pairs do not cause it. The seeds draw their offsets in netlist order, so the three new devices change every later device's draw. With the new devices drawn last (a copy of the tree with that order), the pump run gives an Icp spread of 4.37 % at tt and 5.44 % at ff, against 4.33 and 5.41 % for the tree before the pairs, and UP/DN mismatch of 7.72 and 9.52 % against 8.17 and 10.10 %. Summing the shifts of Icp at code 12 for a one-sigma offset of each device in turn (operating points of bias_icp.sp) gives 6.35 % before and 5.96 % after the pairs at tt, 7.93 and 7.40 % at ff, and 4.85 and 4.61 % at ss. The largest parts are the bias reference's bottom devices (3.7 %) and Nref and Nsrc (2.8 % each). The earlier 20-seed figures were therefore low by chance, and the highest bandwidth at ff had less margin than the sign-off run showed.
+The wider gain range and the 6.19 MHz at ff, over the specification's 6 MHz, come from the Icp spread that the bench takes from its seeds, and the pairs do not cause it. The seeds draw their offsets in netlist order, so the three new devices change every later device's draw. With the new devices drawn last (a copy of the tree with that order), the pump run gives an Icp spread of 4.37 % at tt and 5.44 % at ff, against 4.33 and 5.41 % for the tree before the pairs, and UP/DN mismatch of 7.72 and 9.52 % against 8.17 and 10.10 %. Summing the shifts of the UP current at code 12 for a one-sigma offset of each device in turn (operating points of bias_icp.sp) gives 6.35 % before and 5.96 % after the pairs at tt, 7.93 and 7.40 % at ff, and 4.85 and 4.61 % at ss. The largest parts are the bias reference's bottom devices (3.7 %) and Nref and Nsrc (2.8 % each). The earlier 20-seed figures were therefore low by chance, and the highest bandwidth at ff had less margin than the sign-off run showed. The bench's spread is that of the mean of UP and DN, whose sums are higher still (below).
+
+### Icp spread
+
+The loop gain moves with Icp, and the model bench takes Icp's random spread from its 20 seeds as the spread of the mean of UP and DN. The devices that set it are the bias legs' bottom devices, which copy IREF into IPUMP, Nref and Nsrc, which copy IPUMP into the source, and Nrsrc, Nrsnk and Nsnk, which copy the source into the sink through the replica. Nref, Nsrc, Nrsrc and the bias bottom devices therefore have three times the fins and the length of their former sizes, and Nsnk, Nrsnk and the NG diode twice. Because every W/L is unchanged, the operating points are those of the smaller devices (IPUMP at 414.4 against 413.4 mV and MREF at 604.8 against 603.8 mV at code 12 at tt), and the bias bench's weights, release step and settling hold (bias notes).
+
+The table gives the spread at code 12 by summed sensitivities, that is the root of the summed squares of Icp's shift for a one-sigma offset of each device in turn (operating points of benches/bias_icp.sp with VCTRL at VMID, schematic transistors), and from the model bench's 20 seeds (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, figure icp_sigma_n4_pct).
+
+| Icp spread (1 sigma), code 12 | tt | ss | ff |
+|---|---|---|---|
+| Summed sensitivities, UP alone, before / after | 5.96 / 3.58 % | 4.61 / 2.79 % | 7.40 / 4.44 % |
+| Summed sensitivities, mean of UP and DN, before / after | 6.85 / 4.35 % | 5.33 / 3.41 % | 8.45 / 5.35 % |
+| 20 seeds, before / after | 6.82 / 4.53 % | not run / SS_SEEDS | 8.34 / 5.50 % |
+
+After the change the largest parts at ff are NbotREF (2.67 %), Nrsnk (2.56 %), Nref (2.08 %), Nsnk (1.88 %) and Nrsrc (1.50 %). UP and DN differ mostly through the sink side, so the random UP/DN mismatch falls with the spread.
+
+| Model bench, larger mirror devices | tt | ff |
+|---|---|---|
+| Icp at code 12, VCTRL 0.28 and 0.42 V | 29.77, 29.67 uA | 35.38, 35.26 uA |
+| UP/DN mismatch (1 sigma), static offset (3 sigma), spur | 5.83 %, 14.5 ps, −88.3 dBc | 7.19 %, 13.3 ps, −88.7 dBc |
+| Loop gain against nominal, Icp ±3 sigma | 0.90 to 1.25 | 0.86 to 1.37 |
+| Closed-loop bandwidth, lowest and highest | 3.50, 5.18 MHz | 3.30, 5.68 MHz |
+| Peaking, reset to LOCK | 1.01 dB, 3.66 us | 1.27 dB, 3.14 us |
+| Jitter | 3.81 ps (pump part 0.44 ps) | judged at tt only |
+
+PS, the source's switching node, keeps 5.8 fF at tt, because the source's top device is unchanged. NS, the sink's, goes from 13 to 49 fF, but it only moves by the difference between DUMMY and VCTRL when DN switches, which the follower keeps small. MSRC, behind the source's top device, goes from 7 to 47 fF. The slow nodes take the most: IPUMP from 0.29 to 1.59 pF, NG from 82 to 305 fF and IREF from 31 to 213 fF (gate and drain capacitances of the devices on each node at code 12, tt; ss and ff scale alike). The steering switches and so the detector's load are unchanged. The reset pulse (83.1 ps at tt, 61.5 ps at ff) and the PERR window come from decks of the detector alone, and the reset pulse reads as before. The release step of the bias bench, whose deck holds the pump, stays at 0.020, 0.023 and 0.052 mV at tt, ss and ff. A 100 mV step of VCTRL with UP and DN on (a transient of benches/bias_icp.sp's circuit, tt and ss) moves NG and the replica's X the same way with the new and the former sizes. NG dips by 30 mV at tt and 35 mV at ss (28 and 34 mV before), is within 1.5 mV of its end value 400 ns after the step and does not ring, and X stays within 7.9 mV of its low-passed VCTRL. The step reaches the loop through the 100 ns low-pass, so this is no measure of the loop's phase margin.
 
 ## Design failures
 
@@ -108,10 +136,14 @@ The wider gain range and the 6.19 MHz at ff, over the specification's 6 MHz, com
 
 So the pump's own 1:1 mirror made the error. A single kit device changes its current by 5 to 7 % per 0.2 V of drain voltage at any length from 100 nm to 2 um, and the diode's drop follows the code while Nsrc's follows VCTRL. At code 31 the diode's drop (0.332 V at tt, 0.301 V at ss) exceeds Nsrc's (0.277 and 0.239 V), so Nsrc carried 1.43 % and 2.41 % less, and with the bench's mirror ss read −5.02 % there as well. The replica's X sat within 1 mV of VCTRL, and the steering switch dropped 4 mV at code 1 and 81 mV at code 31 at tt with its half-size copy in the replica dropping the same, so neither added to the error. The off steering switch takes 8 to 20 nA from VCTRL at ss, which is why UP and DN differ there by 0.6 %. Fixed by the self-cascode pairs in Nref, Nsrc and Nrsrc (Nrefcas, Nsrccas, Nrsrccas): Nsrc against Nref is now +0.59 % at code 1 and −0.22 % at code 31 at tt, +3.33 and −0.86 % at ss, +0.53 and −0.14 % at ff, from the same operating points.
 
+**Icp spread over the loop-gain window.** With the self-cascode pairs, the model bench's 20 seeds gave an Icp spread of 6.82 % at tt and 8.34 % at ff, and the highest closed-loop bandwidth at ff rose to 6.19 MHz, over the specification's 6 MHz. The bench takes the spread from the mean of each seed's UP and DN currents, so the sink's devices count as well as the source's. Summing the shifts of that mean for a one-sigma offset (25 mV/sqrt(fins)) of each device in turn, from operating points of benches/bias_icp.sp at code 12 with VCTRL at VMID, gives 6.85 % at tt and 8.45 % at ff. The seeds were therefore close to the expected spread, and the sums of the UP current alone (5.96 and 7.40 %) had understated it. At ff the largest parts were the reference leg's bottom device NbotREF (4.53 %), the replica sink Nrsnk (3.58 %), Nref (3.54 %), Nsnk (2.66 %), Nrsrc (2.57 %) and the bottom devices of the ICP3 and ICP2 legs (2.22 and 1.57 %). Fixed by more fins at the same W/L: Nref, Nsrc, Nrsrc and the bias legs' bottom devices have three times their fins and length, and Nsnk, Nrsnk and the NG diode twice. The sink side stops at twice, because its gates load NG, the non-dominant node of the replica loop.
+
+**Wider mirrors at the old length.** The first attempt put four times the fins into Nref, Nsrc, the replica and the tails at 300 nm, and three times the fins into the bias bottom devices at 640 nm. The summed spread at ff fell to 5.5 %, but the bias bench at ss read +13.5 % at code 1, against +1.4 % before. At 2.5 uA and 125 C the wider Nref left only 41 mV across its bottom device, where the current in weak inversion still follows the drain voltage, so the 11 mV between MREF and MSRC raised the current at code 1 by 8.7 % (operating points of benches/bias_icp.sp at ss with the former bias cells). The lower IREF voltage of the wider bias bottoms (334 against 383 mV at tt) also drew 1.3 to 2.5 % more from the bench's IREF mirror. Fixed by lengthening with the fins, which keeps every operating point.
+
 ## Open items
 
-- Random UP/DN mismatch of 8.56 % sigma at tt and 10.60 % at ff with the pairs (model bench, above), 8.4, 6.5 and 10.5 % at tt, ss and ff in the clean-clone sign-off run of aabbdf8. A full-scale replica would take off part of it for another 20 uA.
-- The Icp spread at code 12 (about 6 % at tt and 7.4 % at ff from device sensitivities) puts the highest closed-loop bandwidth at ff over 6 MHz in the model bench with the pairs (6.19 MHz). More fins in the bias reference's bottom devices and in Nref and Nsrc would narrow it. The model bench's ss run with the pairs was not made.
+- Random UP/DN mismatch of 5.83 % sigma at tt and 7.19 % at ff with the larger mirror devices (model bench, above), 8.56 and 10.60 % before them. A full-scale replica would take off part of it for another 20 uA.
+- The Icp spread at ff is 5.35 % by summed sensitivities, a little over 5 %. Its largest parts are now spread over NbotREF, Nrsnk, Nref, Nsnk and Nrsrc, so a further cut needs all of them larger, and the sink side loads NG.
 - benches/cpump_mc.sp gives offsets to Nref, Nsrc and Nrsrc but not to their top devices. The model bench's seeds cover every device.
 - Icp still falls at VCTRL 0.50 V at ss at the top codes (−20.9 % at 77.5 uA, −5.1 % at 30 uA), where the source runs out of headroom. It enters the loop-gain spread only above the centring window.
-- The replica loop was checked in transient only. Its phase margin was not measured with an AC loop break.
+- The replica loop was checked in transient only, with the larger NG capacitance by the VCTRL step above. Its phase margin was not measured with an AC loop break.
