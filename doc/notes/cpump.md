@@ -4,7 +4,7 @@
 
 The pump steers two always-on currents. A PMOS source (Nsrc) mirrors the IPUMP diode (Nref) 1:1, and UP/UPB switch it either into VCTRL or into a dummy node. An NMOS sink (Nsnk) of the same size is steered by DN/DNB in the same way. Because neither source ever turns off, the charge shared at a switching edge comes only from the difference between the dummy node and VCTRL, and a follower keeps that difference small.
 
-Nref, Nsrc and the replica's source are self-cascode pairs: the 300 nm device at VDD carries a wide 40 nm device on its drain, with both gates on IPUMP. A single kit device moves its current by 5 to 7 % per 0.2 V of drain voltage at any length from 100 nm to 2 um (DC sweeps of one 8-fin device at 25 C), and the diode's drain sits at its own VSG (0.12 to 0.35 V below VDD over codes and corners) while the source's drain sits near VCTRL. The top device takes up that difference. The bottom devices' drains (MREF, MSRC) sit 58 to 156 mV below VDD and within 2.3 mV of each other at tt and ff, so the source carries what the diode carries at every code. At ss and code 1 the diode's top device has only 39 mV across it and MREF is 14 mV away from MSRC, which leaves the source 3.3 % above the diode.
+Nref, Nsrc and the replica's source are self-cascode pairs: the long device at VDD (900 nm) carries a wide 40 nm device on its drain, with both gates on IPUMP. A single kit device moves its current by 5 to 7 % per 0.2 V of drain voltage at any length from 100 nm to 2 um (DC sweeps of one 8-fin device at 25 C), and the diode's drain sits at its own VSG (0.12 to 0.35 V below VDD over codes and corners) while the source's drain sits near VCTRL. The top device takes up that difference. The bottom devices' drains (MREF, MSRC) sit 58 to 156 mV below VDD and within 2.3 mV of each other at tt and ff, so the source carries what the diode carries at every code. At ss and code 1 the diode's top device has only 39 mV across it and MREF is 14 mV away from MSRC, which leaves the source 3.3 % above the diode.
 
 The sink is not a plain PMOS-to-NMOS mirror. With no room for cascodes, a plain mirror gives a source current that falls and a sink current that rises as VCTRL goes up, and the two differ by several percent at the ends of the compliance range (0.20 to 0.50 V, from the plan's "Loop"). We therefore mirror IPUMP into a half-scale replica leg (source, two switches held on, sink) and let an error amplifier set the sink gate NG until the replica midpoint X sits at VCTRL. The main sink shares NG, so at any VCTRL it carries what the main source carries. The NG diode gets a fixed 5 uA from IPUMP (which alone sets the sink to 40 uA), and the error amplifier adds or removes current around that.
 
@@ -57,7 +57,7 @@ What they showed, and what holds for the design: the replica loop keeps the syst
 
 The preset time is set by the VMID source. With ideal switches, R_VMID (C1 + C2) is 43 ns at tt and 55 ns at ss from the design values, and settling from 0.20 V to 1 mV takes five of those time constants. After a preset the dummy node sits above VCTRL and recovers over a few hundred nanoseconds, so the first cycles after release share a little more charge.
 
-The DC sweeps of benches/cpump_dc.sp (`python3 benches/devrun.py benches/cpump_dc.sp --corner C --set IPUMP=I`, IPUMP from an ideal source, read from its up.txt) give the source current against IPUMP over VCTRL. The sink follows within 0.3 % everywhere except at 0.50 V at ss (1.4 % at 77.5 uA).
+The DC sweeps of benches/cpump_dc.sp (`python3 benches/devrun.py benches/cpump_dc.sp --corner C --set IPUMP=I`, IPUMP from an ideal source, read from its up.txt) give the source current against IPUMP over VCTRL. The sink follows within 0.3 % everywhere except at 0.50 V at ss (1.4 % at 77.5 uA). The sweeps were made with the mirror devices at 300 nm and 256 fins and were not repeated after they were made larger at the same W/L (below).
 
 | UP current against IPUMP | VCTRL 0.20 V | 0.28 V | 0.35 V | 0.42 V | 0.50 V |
 |---|---|---|---|---|---|
@@ -95,7 +95,7 @@ The table gives the spread at code 12 by summed sensitivities, that is the root 
 |---|---|---|---|
 | Summed sensitivities, UP alone, before / after | 5.96 / 3.58 % | 4.61 / 2.79 % | 7.40 / 4.44 % |
 | Summed sensitivities, mean of UP and DN, before / after | 6.85 / 4.35 % | 5.33 / 3.41 % | 8.45 / 5.35 % |
-| 20 seeds, before / after | 6.82 / 4.53 % | not run / SS_SEEDS | 8.34 / 5.50 % |
+| 20 seeds, before / after | 6.82 / 4.53 % | not run / not run | 8.34 / 5.50 % |
 
 After the change the largest parts at ff are NbotREF (2.67 %), Nrsnk (2.56 %), Nref (2.08 %), Nsnk (1.88 %) and Nrsrc (1.50 %). UP and DN differ mostly through the sink side, so the random UP/DN mismatch falls with the spread.
 
