@@ -95,18 +95,18 @@ The table gives the spread at code 12 by summed sensitivities, that is the root 
 |---|---|---|---|
 | Summed sensitivities, UP alone, before / after | 5.96 / 3.58 % | 4.61 / 2.79 % | 7.40 / 4.44 % |
 | Summed sensitivities, mean of UP and DN, before / after | 6.85 / 4.35 % | 5.33 / 3.41 % | 8.45 / 5.35 % |
-| 20 seeds, before / after | 6.82 / 4.53 % | not run / not run | 8.34 / 5.50 % |
+| 20 seeds, before / after | 6.82 / 4.53 % | not run / 3.63 % | 8.34 / 5.50 % |
 
-After the change the largest parts at ff are NbotREF (2.67 %), Nrsnk (2.56 %), Nref (2.08 %), Nsnk (1.88 %) and Nrsrc (1.50 %). UP and DN differ mostly through the sink side, so the random UP/DN mismatch falls with the spread.
+After the change the largest parts at ff are NbotREF (2.67 %), Nrsnk (2.56 %), Nref (2.08 %), Nsnk (1.88 %) and Nrsrc (1.50 %). UP and DN differ mostly through the sink side, so the random UP/DN mismatch falls with the spread. At ss the model bench gives the same lock time as the README's sign-off run (4.61 us) and a lowest bandwidth of 2.89 MHz against 3.01 MHz there. Of the lowest loop gain at ss (0.75), Icp at −3 sigma makes a factor 0.89, and the rest comes from Kvco and Icp at the ends of the centring window.
 
-| Model bench, larger mirror devices | tt | ff |
-|---|---|---|
-| Icp at code 12, VCTRL 0.28 and 0.42 V | 29.77, 29.67 uA | 35.38, 35.26 uA |
-| UP/DN mismatch (1 sigma), static offset (3 sigma), spur | 5.83 %, 14.5 ps, −88.3 dBc | 7.19 %, 13.3 ps, −88.7 dBc |
-| Loop gain against nominal, Icp ±3 sigma | 0.90 to 1.25 | 0.86 to 1.37 |
-| Closed-loop bandwidth, lowest and highest | 3.50, 5.18 MHz | 3.30, 5.68 MHz |
-| Peaking, reset to LOCK | 1.01 dB, 3.66 us | 1.27 dB, 3.14 us |
-| Jitter | 3.81 ps (pump part 0.44 ps) | judged at tt only |
+| Model bench, larger mirror devices | tt | ss | ff |
+|---|---|---|---|
+| Icp at code 12, VCTRL 0.28 and 0.42 V | 29.77, 29.67 uA | 25.57, 25.37 uA | 35.38, 35.26 uA |
+| UP/DN mismatch (1 sigma), static offset (3 sigma), spur | 5.83 %, 14.5 ps, −88.3 dBc | 4.56 %, 15.9 ps, −88.7 dBc | 7.19 %, 13.3 ps, −88.7 dBc |
+| Loop gain against nominal, Icp ±3 sigma | 0.90 to 1.25 | 0.75 to 1.10 | 0.86 to 1.37 |
+| Closed-loop bandwidth, lowest and highest | 3.50, 5.18 MHz | 2.89, 4.52 MHz | 3.30, 5.68 MHz |
+| Peaking, reset to LOCK | 1.01 dB, 3.66 us | 0.96 dB, 4.61 us | 1.27 dB, 3.14 us |
+| Jitter | 3.81 ps (pump part 0.44 ps) | judged at tt only | judged at tt only |
 
 PS, the source's switching node, keeps 5.8 fF at tt, because the source's top device is unchanged. NS, the sink's, goes from 13 to 49 fF, but it only moves by the difference between DUMMY and VCTRL when DN switches, which the follower keeps small. MSRC, behind the source's top device, goes from 7 to 47 fF. The slow nodes take the most: IPUMP from 0.29 to 1.59 pF, NG from 82 to 305 fF and IREF from 31 to 213 fF (gate and drain capacitances of the devices on each node at code 12, tt; ss and ff scale alike). The steering switches and so the detector's load are unchanged. The reset pulse (83.1 ps at tt, 61.5 ps at ff) and the PERR window come from decks of the detector alone, and the reset pulse reads as before. The release step of the bias bench, whose deck holds the pump, stays at 0.020, 0.023 and 0.052 mV at tt, ss and ff. A 100 mV step of VCTRL with UP and DN on (a transient of benches/bias_icp.sp's circuit, tt and ss) moves NG and the replica's X the same way with the new and the former sizes. NG dips by 30 mV at tt and 35 mV at ss (28 and 34 mV before), is within 1.5 mV of its end value 400 ns after the step and does not ring, and X stays within 7.9 mV of its low-passed VCTRL. The step reaches the loop through the 100 ns low-pass, so this is no measure of the loop's phase margin.
 
