@@ -21,7 +21,7 @@ The leaf cells are xschem schematics drawn with wires. The core shows the mirror
 | Device | Size | Reason |
 |---|---|---|
 | Nref, Nsrc | 900 nm, 768 fins | the W/L of 300 nm and 256 fins, which gives low overdrive for headroom at VCTRL 0.5 V, with three times the fins for the Icp spread (2.1 % sigma per device at ff, code 12) |
-| Nsnk | 600 nm, 512 fins | the W/L of 300 nm and 256 fins with twice the fins, which is all NG's capacitance allows |
+| Nsnk | 600 nm, 512 fins | the W/L of 300 nm and 256 fins with twice the fins, not three times, to hold down the capacitance on NG |
 | Nrefcas, Nsrccas | 40 nm, 512 fins | self-cascode tops, wide so that they leave the bottom devices most of the headroom |
 | Nrsrc (replica) | 900 nm, 384 fins | half scale keeps the current density of the main leg |
 | Nrsnk (replica) | 600 nm, 256 fins | half of Nsnk |
