@@ -90,9 +90,9 @@ RSHUNT = ("1e9", "1e8")
 # The operating point at -40 C converges from one guess of the bias lines at ff and ss and
 # only from another at tt, so the last retry swaps the deck's guess for the second one.
 BIAS_GUESS = (".nodeset v(bref)=0.3 v(iring)=0.32 v(xring.xbias.vbm)=0.39 v(xring.vbn)=0.38 "
-              "v(xring.vbp)=0.30 v(xring.xbias.xvi.net1)=0.32",
+              "v(xring.vbp)=0.30 v(xring.xbias.xdac.vf)=0.32",
               ".nodeset v(bref)=0.3 v(iring)=0.33 v(xring.xbias.vbm)=0.40 v(xring.vbn)=0.37 "
-              "v(xring.vbp)=0.32 v(xring.xbias.xvi.net1)=0.33")
+              "v(xring.vbp)=0.32 v(xring.xbias.xdac.vf)=0.33")
 
 
 def log(text):
