@@ -38,6 +38,10 @@ CARRIES = ((127, 128), (63, 64), (191, 192), (31, 32), (15, 16))
 CTR_CHANGE_S = 0.5e-6
 CTR_RUN_S = 40e-6
 BIAS_STEP = "20n"
+# With trap a carry run can stop on the bench's IREF diode, a node with no capacitor of its
+# own, a few hundred ps into a CTR edge ("timestep too small" at tt), and finishes with gear,
+# so a stopped carry or settling run is run once more with gear.
+CARRY_FALLBACK = "gear"
 
 # band search starts 30 REF cycles after a restart
 SEARCH_DELAY_S = 0.3e-6
@@ -185,11 +189,19 @@ def ctr_sources(start, end, change, vdd):
     return lines
 
 
-def carry_deck(start, end, vdd):
+def with_method(deck, method):
+    """The deck with its integration method swapped for another."""
+    if deck.count("method=trap") != 1:
+        raise spice.SimError("the deck must set method=trap once")
+    return deck.replace("method=trap", f"method={method}")
+
+
+def carry_deck(start, end, vdd, method="trap"):
     wires = [f"cw_ctr{k} ctr{k} 0 {{0.15f*wire*cspread}}" for k in range(8)]
-    return spice.fill((BENCHES / "bias_ctr.sp").read_text(), dict(
+    deck = spice.fill((BENCHES / "bias_ctr.sp").read_text(), dict(
         CTR_SOURCES="\n".join(ctr_sources(start, end, CTR_CHANGE_S, vdd)), CTR_WIRES="\n".join(wires),
         PRESET=0, PRESETB=f"{vdd:g}", TSTOP=f"{CTR_CHANGE_S + CTR_RUN_S:.6e}", TMAX=BIAS_STEP))
+    return with_method(deck, method)
 
 
 def settle_deck(case, vdd):
@@ -301,11 +313,12 @@ def main():
     restarts = {}
     for case in ("power", "restart"):
         deck, restarts[case] = settle_deck(case, vdd)
-        jobs.append((f"settle_{case}", deck, corner, folder, "settle.txt", ["pmos", "nmos"]))
+        jobs.append((f"settle_{case}", deck, corner, folder, "settle.txt", ["pmos", "nmos"],
+                     with_method(deck, CARRY_FALLBACK)))
     for low, high in CARRIES:
         for start, end in ((low, high), (high, low)):
             jobs.append((f"ctr_{start}_{end}", carry_deck(start, end, vdd), corner, folder, "ctr.txt",
-                         ["pmos", "nmos"]))
+                         ["pmos", "nmos"], carry_deck(start, end, vdd, CARRY_FALLBACK)))
 
     workers = max(1, min(2, int(os.environ.get("ECPLL_JOBS", "2"))))
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -5,7 +5,7 @@ VCTRL and CTR, and transients through PRESET and CTR changes with the real filte
   ring_bias_design.py dc [--corners tt,ss,ff] [--csv FILE]
   ring_bias_design.py compare OLD.csv NEW.csv
   ring_bias_design.py preset [--corners ...]
-  ring_bias_design.py carries [--corners ...]
+  ring_bias_design.py carries [--corners ...] [--vctrl 0.28,0.35,0.42] [--hold SECONDS]
 """
 
 import argparse

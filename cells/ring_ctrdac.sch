@@ -122,13 +122,13 @@ C {capa.sym} 80 -230 0 0 {name=C2 value=\{0.15f*wire*cspread\} m=1}
 C {lab_pin.sym} 80 -200 0 0 {name=l2 lab=VSS}
 C {res.sym} 160 -100 1 0 {name=R1 value=\{330k*rspread\} m=1}
 T {R1 C1: 6.6 us, 5.05 us at the low passive corner. A small R1 and a large C1 keep the drop of N4's gate leakage small.} 130 -320 0 0 0.18 0.18 {}
-C {asap7/nfet.sym} 160 -200 1 0 {name=N2 model=nmos_lvt l=20n nfin=4 nf=1 m=2}
+C {asap7/nfet.sym} 160 -200 1 0 {name=N2 model=nmos_lvt l=20n nfin=4 nf=1 m=8}
 C {lab_pin.sym} 160 -250 0 0 {name=l3 lab=PRESET}
 C {lab_pin.sym} 160 -150 0 0 {name=l4 lab=VSS}
-C {asap7/pfet.sym} 160 0 3 0 {name=N3 model=pmos_lvt l=20n nfin=4 nf=1 m=2}
+C {asap7/pfet.sym} 160 0 3 0 {name=N3 model=pmos_lvt l=20n nfin=4 nf=1 m=8}
 C {lab_pin.sym} 160 50 0 0 {name=l5 lab=PRESETB}
 C {lab_pin.sym} 160 -50 0 0 {name=l6 lab=VDD}
-T {bypass while PRESET is on: 8 fins each, about 1 kohm against 20 pF, so C1 follows the code within the start-up time} -100 60 0 0 0.18 0.18 {}
+T {bypass while PRESET is on: 32 fins each, so C1 follows the code within 0.3 us even at ss (8 fins left 0.65 % at ss)} -100 60 0 0 0.18 0.18 {}
 C {capa.sym} 300 -180 0 0 {name=C1 value=\{20p*cspread\} m=1}
 C {lab_pin.sym} 300 -210 0 0 {name=l7 lab=VDD}
 T {to VDD, as N4's source} 320 -200 0 0 0.18 0.18 {}

@@ -6,6 +6,7 @@ import pytest
 import bias
 import measure
 import pll
+import spice
 
 CASES = Path(__file__).parent / "cases"
 IREF = 10e-6
@@ -203,3 +204,19 @@ def test_garbled_waveform_file_fails(tmp_path):
         measure.read_wrdata(path, ["pmos", "nmos"])
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "missing.txt", ["pmos", "nmos"])
+
+
+def test_carry_fallback_deck_differs_only_in_its_method():
+    first = bias.carry_deck(63, 64, 0.7)
+    second = bias.carry_deck(63, 64, 0.7, bias.CARRY_FALLBACK)
+    assert "method=trap" in first and "method=trap" not in second
+    assert second == first.replace("method=trap", "method=gear")
+    # the change and the run length are those of the first deck
+    assert "5.000000e-07" in second and "4.050000e-05" in second
+
+
+def test_with_method_needs_one_trap_line():
+    deck, _ = bias.settle_deck("power", 0.7)
+    assert "method=gear" in bias.with_method(deck, "gear")
+    with pytest.raises(spice.SimError):
+        bias.with_method(deck.replace("method=trap", "method=gear"), "gear")

@@ -141,7 +141,7 @@ The analog top is blocks/ecpll_analog.sp and the logic is rtl/ecpll_logic.sv. Th
 | IREF | in | 10 µA bias current from the SoC reference |
 | BAND[4:0], NSEL[1:0], ICP[4:0] | in | ring band, feedback ratio (0, 1, 2 for 3, 4, 5), pump current in IREF/4 steps |
 | TRIM[5:0], CHOP, CLKEN | in | duty trim (TRIM5 sign), detector chop, clock enable |
-| CTR[7:0] | in | ring centring code, mid-scale 128; each bit reaches the ring's DAC through a 6.6 µs low-pass |
+| CTR[7:0] | in | ring centring code, mid-scale 128; a change reaches the ring as a 6.6 µs ramp |
 | PRESET, PRESETB | in | tie VCTRL and the filter capacitor to VMID, and bypass the ring's bias filters so the bias settles before the band search |
 | CLKOUT | out | core clock into 50 fF |
 | FB, CKR, PERR, DHI | out | divider output, ring clock for the band counter, phase-error flag, duty decision |
@@ -149,7 +149,7 @@ The analog top is blocks/ecpll_analog.sp and the logic is rtl/ecpll_logic.sv. Th
 | VCTRL | out | loop filter node, for probing only |
 | VDDA, VDDR, VDDD, VDDC, VDDO, VSS | supply | 0.7 V ±5 %, split by block so that benches read power by block; one net in the product |
 
-The window comparator (blocks/vwin.sp) sits in the analog top on VCTRL and the detector's supply. The CTR centring DAC is part of the ring (blocks/ring.sp, cells ring_ctrdac, ring_ctrdec and ring_ctrlpf): it copies the ring's master bias current into the starve bias diodes with a gain of (320 + CTR)/272, beside a resistor part that CTR does not scale, and its upper two bits are thermometer-coded (doc/notes/ring.md).
+The window comparator (blocks/vwin.sp) sits in the analog top on VCTRL and the detector's supply. The CTR centring DAC is part of the ring (blocks/ring.sp, cells ring_ctrleg, ring_ctrdac and ring_ctrdec): it scales the fixed and supply parts of the ring's bias current by (320 + CTR)/448 through one 6.6 µs filter on their summed current, and the fine part from VCTRL by the same code at once, beside a resistor part that CTR does not scale, and its upper two bits are thermometer-coded (doc/notes/ring.md).
 
 | Port of the logic | Direction | Function |
 |---|---|---|
