@@ -37,15 +37,15 @@ The whole chain after IRING's diode (N1) carries four times the current of the f
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Stage currents against the DAC with per-bit filters, PRESET off | +0.95 to +1.74 % | -0.27 to +2.78 % | +1.65 to +2.02 % |
+| Stage currents against the DAC with per-bit filters, PRESET off | +0.95 to +1.74 % | -0.27 to +2.78 % | +1.65 to +2.03 % |
 | Relative gain of the starve current over VCTRL 0.28 to 0.42 V, CTR 0 / 128 / 255 | 0.527 / 0.569 / 0.584 /V | 0.496 / 0.516 / 0.492 /V | 0.526 / 0.570 / 0.592 /V |
 | The same with the per-bit filters | 0.520 / 0.566 / 0.588 /V | 0.475 / 0.503 / 0.498 /V | 0.529 / 0.578 / 0.606 /V |
-| Starve current at CTR 0 and CTR 255 against CTR 128, VCTRL 0.35 V | -19.95 / +19.28 % | -17.96 / +15.60 % | -20.64 / +20.44 % |
+| Starve current at CTR 0 and CTR 255 against CTR 128, VCTRL 0.35 V | -19.95 / +19.28 % | -17.96 / +15.60 % | -20.64 / +20.43 % |
 | The same with the per-bit filters | -20.30 / +19.58 % | -18.84 / +17.24 % | -20.75 / +20.23 % |
-| Change of the starve current with PRESET on | +0.08 to +0.12 % | +0.14 to +0.17 % | +0.05 to +0.07 % |
+| Change of the starve current with PRESET on | +0.08 to +0.11 % | +0.13 to +0.17 % | +0.04 to +0.06 % |
 | Bias power, VCTRL 0.35 V, CTR 128 | 2.59 mW (1.93 mW before) | 2.02 mW (1.50 mW before) | 3.41 mW (2.54 mW before) |
 
-The currents are those of one starve device of each kind at VCTRL 0.28, 0.35 and 0.42 V and CTR 0, 128 and 255. With PRESET off they come out a little low, because the gate of the static copy (N4) leaks across the filter resistor. The range is a little smaller at ss, because at 125 C and 0.665 V the static legs and the static copy lose a few percent of their current at CTR 255 (see the failures below).
+The currents are those of one starve device of each kind at VCTRL 0.28, 0.35 and 0.42 V and CTR 0, 128 and 255. These are from the dc run on the final cells; a run before the legs' RCs and with the 8-fin bypass gave the same figures within 0.01 %. With PRESET off they come out a little low, because the gate of the static copy (N4) leaks across the filter resistor. The range is a little smaller at ss, because at 125 C and 0.665 V the static legs and the static copy lose a few percent of their current at CTR 255 (see the failures below).
 
 ### Bypass at power-up and restart
 
@@ -53,10 +53,10 @@ The filter has a transmission gate across its resistor (N2 and N3 of `ring_ctrda
 
 | Case (PRESET on, CTR 128 at the end) | Error of the starving current 0.3 us later |
 |---|---|
-| Power-up with the filter capacitor empty | within 0.021 % at tt, 0.0043 % at ss and 0.0003 % at ff |
-| Restart from CTR 78 | within 0.0004 % at tt, 0.0001 % at ss and 0.0000 % at ff |
+| Power-up with the filter capacitor empty | within 0.0043 % at ss with the present 32-fin gate; 0.65 % at ss, 0.021 % at tt and 0.0003 % at ff with 8 fins |
+| Restart from CTR 78 | within 0.0001 % at ss with 32 fins; 0.0004 % at tt and 0.0000 % at ff with 8 fins |
 
-When PRESET falls the gate opens and the current moves by at most 0.007 % at tt, 0.009 % at ss and 0.005 % at ff in the next 0.45 us.
+When PRESET falls the gate opens and the current moves by at most 0.009 % at ss (32 fins), 0.007 % at tt and 0.005 % at ff (8 fins) in the next 0.45 us. The preset runs at tt and ff were made with the 8-fin gate and before the legs' RCs; the repeat on the final cells stopped at tt at the restart's CTR change, on the IRING node, as the carries runs do (see the failures below). The bias bench's settling figures below are from the final cells at all three corners.
 
 These figures are from schematic transistors, in design runs of the bias alone (benches/ring_bias.sp, IRING from a current source, the nine stages' starve devices as load, drains at VDD/2) made by benches/ring_bias_design.py:
 
@@ -222,12 +222,12 @@ The expected frequency at VMID is F_CODE0 / (1 + 2.15 code / 31) with F_CODE0 of
 
 Under sign-off the pool has 2 workers at each corner (read from SIGNOFF_CORNER), and outside it ECPLL_JOBS workers (2 by default). The runs are at nice 5. The bench prints its CPU time (cpu_s, ngspice and Python together) and writes ring_bands.csv and ring_kvco.csv in its work folder, build/runs/ring-CORNER outside sign-off.
 
-The bench also runs the CTR ends and the drift check (below) and sweeps the bias alone over every CTR code in DC (benches/ring_ctr.sp). CTR cannot step inside a transient, because of its 6.6 us line filters, so each run holds one code. The ends run once each, with the three picked bands at VMID and at the four Kvco levels in one transient, the band code stepping at each VCTRL level. The DAC's steps come from the DC sweep as the current of one NMOS and one PMOS starve device on the bias lines (their geometric mean), turned into frequency by the ring's own response to its current between the two ends, d ln f / d ln I (ctr_response, the largest of the three bands). A run that finds no operating point is retried with longer levels and a smaller node shunt, and then with the second bias guess.
+The bench also runs the CTR ends and the drift check (below) and sweeps the bias alone over every CTR code in DC (benches/ring_ctr.sp). CTR cannot step inside a transient, because of its 6.6 us filter, so each run holds one code. The ends run once each, with the three picked bands at VMID and at the four Kvco levels in one transient, the band code stepping at each VCTRL level. The DAC's steps come from the DC sweep as the current of one NMOS and one PMOS starve device on the bias lines (their geometric mean), turned into frequency by the ring's own response to its current between the two ends, d ln f / d ln I (ctr_response, the largest of the three bands). A run that finds no operating point is retried with longer levels and a smaller node shunt, and then with the second bias guess.
 
 The figures below are from schematic transistors with CTR at mid-scale unless named, one development run of the bench at each corner of the present ring, with the cells cut to the bench's sign-off list (tt and ss with 2 workers, ff with 3):
 
 ```
-ECPLL_CELLS=divider_ckin,ring_ctrdac,ring_ctrdec,ring_ctrlpf,ring_stage,ring_tap,ring_vi ECPLL_CORNER=tt ECPLL_JOBS=2 python3 benches/ring.py
+ECPLL_CELLS=divider_ckin,ring_ctrdac,ring_ctrdec,ring_ctrlpf,ring_stage,ring_tap,ring_vi ECPLL_CORNER=tt ECPLL_JOBS=2 python3 benches/ring.py   # the DAC with per-bit filters
 ```
 
 The clean-clone sign-off run of aabbdf8 (README) gave the same figures to the printed digits, with 3481, 3724 and 5133 s of CPU at tt, ss and ff. "Before the unscaled part" is the DAC with the VBN legs and a 392-LSB fixed leg (attempt 4 of the Kvco/f rows below), from the same bench at ss and ff and, at tt, from the bench's functions applied to that run's log.
@@ -253,6 +253,25 @@ The clean-clone sign-off run of aabbdf8 (README) gave the same figures to the pr
 | power_500_mw | 4.42 mW | 3.57 mW | 5.91 mW | 4.0 mW at tt (budget) |
 | Span of the 32 bands (code 31 at 0.20 V to code 0 at 0.50 V) | 202.5 to 744.6 MHz | 154.9 to 581.5 MHz | 270.0 to 940.8 MHz | |
 | cpu_s | 3195 s | 3507 s | 4741 s | 140 min for the three |
+
+The ring bench was run once at ss on the present DAC (`ECPLL_CORNER=ss ECPLL_JOBS=3 build/venv/bin/python benches/ring.py`, schematic transistors). It was stopped before its end, because the DC sweep of the DAC alone took most of an hour (see "CTR sweep slow" under the failures), so it printed no figures. The figures below were computed from the frequencies its log printed (band table, mid-scale and CTR-end runs) with the bench's own functions in benches/bands.py. The ctr_step rows, the DAC sweep and the drift rows were not reached.
+
+| Figure at ss | Present DAC | Per-bit filters (README, sign-off run of 8608d07) |
+|---|---|---|
+| cover_2g7 / 3g6 / 4g5 | 6.77 / 6.42 / 5.40 % | 6.42 / 4.89 / 3.93 % |
+| overlap_pct | 139.2 % | 132.3 % |
+| reach_2g7 / 3g6 / 4g5 | 2.91 / 2.89 / 2.66 % | 2.67 / 2.63 / 2.42 % |
+| Bands nearest 300 / 400 / 500 MHz | 12 / 6 / 2 | 12 / 6 / 2 |
+| f_500_mhz, span of the 32 bands | 493.2 MHz, 155.9 to 589.7 MHz | 155 to 582 MHz |
+| Kvco at the 500 MHz lock point | 229.2 MHz/V | 216.5 MHz/V |
+| Kvco/f at mid-scale, 0.28 / 0.42 V | 0.504 to 0.523 / 0.447 to 0.468 /V | |
+| Kvco/f at CTR 0, 0.28 / 0.42 V | 0.494 to 0.506 / 0.456 to 0.471 /V | |
+| Kvco/f at CTR 255, 0.28 / 0.42 V | 0.474 to 0.493 / 0.407 to 0.426 /V | |
+| kvco_f_min, kvco_f_ratio | 0.407 /V, 1.285 | 0.414 /V, 1.22 |
+| ctr_range_lo / hi | **-17.2 / +14.3 %** | **-18.2 / +16.0 %** |
+| Supply pushing at 2.7 / 3.6 / 4.5 GHz | 0.265 / 0.252 / 0.213 % per 10 mV | 0.816 / 0.803 / 0.753 % per 10 mV |
+
+The floor and the spread of Kvco/f still hold at ss, but the spread rose from 1.22 to 1.29, because Kvco/f at CTR 255 and 0.42 V is now the lowest (0.407 /V, against a lowest of 0.414 /V before) while that at mid-scale and 0.28 V rose. The range lost about a point each way, from the static path's loss of gain at CTR 255 at ss and the static copy's ratio. The supply pushing fell to about a third, because R3 now feeds VBS, ahead of the filter, so a supply step reaches the ring through R3 only as a 6.6 us ramp (the ring's own response and the lines' diodes remain). The loop sees a Kvco about 6 % higher at the 500 MHz lock point.
 
 Over both CTR ends, both VCTRL levels and the three bands, Kvco/f runs from 0.487 to 0.577 /V at tt, 0.412 to 0.503 /V at ss and 0.502 to 0.594 /V at ff, so the floor and the spread are met at every corner. The unscaled part turns the ring's own fall of Kvco/f at a large current into a small rise at tt and ff (+1 to +3 % at CTR 255 against mid-scale, -5 to -7 % at CTR 0) and leaves a small fall at ss (-1 to -5 % at CTR 255, -2 to -4 % at CTR 0). Before it, Kvco/f at ss fell by 9 to 13 % at CTR 255 and rose by 8 to 12 % at CTR 0.
 
@@ -303,7 +322,7 @@ The band is chosen once, at start-up, with CTR at mid-scale, and is not searched
 
 **Transient aborts.** At tt, ngspice stopped with "timestep too small" whenever the step limit was above about 3 ps. VCTRL reaches the ring through 200 ohm and the 1.3 pF filter shunt capacitor, and the band bits through 1 kohm. At ff the step limit was 1.5 ps (the first ring needed 1 ps there). It is now 2 ps at ff except for the fastest bands (see "Runs, steps and CPU"). ngspice still prints the end-of-run marker after an aborted transient, so ring.py also checks that the waveforms reach the stop time.
 
-**Operating point at -40 C with the DAC.** The first bench run of the ring with the DAC stopped at tt, -40 C and 0.735 V: no operating point, with every retry. The fixed part's gate hung on 1.1 Mohm and 6 pF (now 1.65 Mohm and 4 pF), and gmin stepping does not find it from the old guesses. The ring deck now also guesses that gate (net1 of `ring_vi`), but no one set of guesses worked everywhere in design runs of the operating point: one converged at ff and at ss and -40 C but not at tt and -40 C, the other the reverse. The bench keeps the first in the deck and swaps in the second on its last retry. With the VBN legs, the operating point alone (the ring deck with `op` in place of the transient, VCTRL 0.20 V) converged from either set at -40 C at tt, ss and ff, in bands 0, 2 and 12 with CTR at 0, 128 and 255 (design runs). In the three bench runs above no run needed the second set, but three runs at -40 C needed the first retry with the 100 Mohm shunt: the ff run of the CTR 255 end, and the runs of the bands found at the hot extreme taken to the cold extreme, at ss with CTR at 0 and at ff with CTR at 255. So no single set of guesses with the 1 Gohm shunt is known to converge everywhere at -40 C, and the bench keeps both retries. With the present DAC, the ss runs of the bands found at the hot extreme taken to the cold extreme needed the first retry in the development run above, and in the clean-clone sign-off run of aabbdf8 the CTR 0 run of them needed the second bias guess as well, after both earlier tries stopped in the operating point. Its figures came out the same as in the development run, but the ss bench then has no retry left for that run.
+**Operating point at -40 C with the DAC.** The first bench run of the ring with the DAC stopped at tt, -40 C and 0.735 V: no operating point, with every retry. The fixed part's gate hung on 1.1 Mohm and 6 pF (now 1.65 Mohm and 4 pF), and gmin stepping does not find it from the old guesses. The ring deck now also guesses that gate (net1 of `ring_vi`), but no one set of guesses worked everywhere in design runs of the operating point: one converged at ff and at ss and -40 C but not at tt and -40 C, the other the reverse. The bench keeps the first in the deck and swaps in the second on its last retry. With the VBN legs, the operating point alone (the ring deck with `op` in place of the transient, VCTRL 0.20 V) converged from either set at -40 C at tt, ss and ff, in bands 0, 2 and 12 with CTR at 0, 128 and 255 (design runs). In the three bench runs above no run needed the second set, but three runs at -40 C needed the first retry with the 100 Mohm shunt: the ff run of the CTR 255 end, and the runs of the bands found at the hot extreme taken to the cold extreme, at ss with CTR at 0 and at ff with CTR at 255. So no single set of guesses with the 1 Gohm shunt is known to converge everywhere at -40 C, and the bench keeps both retries. With the present DAC, the ss runs of the bands found at the hot extreme taken to the cold extreme needed the first retry in the development run above, and in the clean-clone sign-off run of aabbdf8 the CTR 0 run of them needed the second bias guess as well, after both earlier tries stopped in the operating point. Its figures came out the same as in the development run, but the ss bench then has no retry left for that run. The present bias has no filtered gate in `ring_vi`, and the first guess now names the filtered gate of the static copy (VF of `ring_ctrdac`), VBS, VFP, VFN, SUM, DUMP and VBQ. With only the former names (and VF in place of net1) the operating point alone failed from the first try at tt and at ss, -40 C, and at ss, -40 C, CTR 0 it failed with the 100 Mohm shunt as well. With the present first guess and the 1 Gohm shunt it converged at -40 C and at 125 C at tt, ss and ff, with CTR at 0, 128 and 255 (band 0, VCTRL 0.20 V, one design run of the ring deck with `op` in place of the transient for each of the 18 points).
 
 **CTR sweep without an operating point.** The DC sweep of the bias over every CTR code lost its operating point at ss near code 222 (at the bench's IREF mirror) and, with 1 Gohm shunts, near code 106. The sweep deck now sinks IRING with a current source and shunts every node with 100 Mohm, and it sweeps all 256 codes at tt and ss (design runs) and in the bench runs below. With the VBN legs the sweep lost its operating point again at tt near code 66 (at IRING), in the tt bench run. It passes from a guess of VBQ as well (one run of the bench's sweep at tt).
 
