@@ -254,7 +254,7 @@ The clean-clone sign-off run of aabbdf8 (README) gave the same figures to the pr
 | Span of the 32 bands (code 31 at 0.20 V to code 0 at 0.50 V) | 202.5 to 744.6 MHz | 154.9 to 581.5 MHz | 270.0 to 940.8 MHz | |
 | cpu_s | 3195 s | 3507 s | 4741 s | 140 min for the three |
 
-The ring bench was run once at ss on the present DAC (`ECPLL_CORNER=ss ECPLL_JOBS=3 build/venv/bin/python benches/ring.py`, schematic transistors). It was stopped before its end, because the DC sweep of the DAC alone took most of an hour (see "CTR sweep slow" under the failures), so it printed no figures. The figures below were computed from the frequencies its log printed (band table, mid-scale and CTR-end runs) with the bench's own functions in benches/bands.py. The ctr_step rows, the DAC sweep and the drift rows were not reached.
+The ring bench was run once at ss on the present DAC (`ECPLL_CORNER=ss ECPLL_JOBS=3 build/venv/bin/python benches/ring.py`, schematic transistors). It was stopped after its DAC sweep and before its drift runs, because the DC sweep of the DAC alone took about 25 minutes (see "CTR sweep slow" under the failures), so it printed no figures. The figures below were computed from the frequencies its log printed (band table, mid-scale and CTR-end runs) and from the sweep's output file, with the bench's own functions in benches/bands.py. The drift rows were not reached.
 
 | Figure at ss | Present DAC | Per-bit filters (README, sign-off run of 8608d07) |
 |---|---|---|
@@ -269,6 +269,8 @@ The ring bench was run once at ss on the present DAC (`ECPLL_CORNER=ss ECPLL_JOB
 | Kvco/f at CTR 255, 0.28 / 0.42 V | 0.474 to 0.493 / 0.407 to 0.426 /V | |
 | kvco_f_min, kvco_f_ratio | 0.407 /V, 1.285 | 0.414 /V, 1.22 |
 | ctr_range_lo / hi | **-17.2 / +14.3 %** | **-18.2 / +16.0 %** |
+| ctr_step_pct / ctr_step_min_pct, ctr_response | 0.202 / 0.082 %, 0.992 | 0.186 / 0.108 % |
+| Drift margins | not reached | 11.6 / 9.0 / 7.1 % |
 | Supply pushing at 2.7 / 3.6 / 4.5 GHz | 0.265 / 0.252 / 0.213 % per 10 mV | 0.816 / 0.803 / 0.753 % per 10 mV |
 
 The floor and the spread of Kvco/f still hold at ss, but the spread rose from 1.22 to 1.29, because Kvco/f at CTR 255 and 0.42 V is now the lowest (0.407 /V, against a lowest of 0.414 /V before) while that at mid-scale and 0.28 V rose. The range lost about a point each way, from the static path's loss of gain at CTR 255 at ss and the static copy's ratio. The supply pushing fell to about a third, because R3 now feeds VBS, ahead of the filter, so a supply step reaches the ring through R3 only as a 6.6 us ramp (the ring's own response and the lines' diodes remain). The loop sees a Kvco about 6 % higher at the 500 MHz lock point.
@@ -340,7 +342,7 @@ The band is chosen once, at start-up, with CTR at mid-scale, and is not searched
 
 **Design carry runs stop on IRING.** The carries design run stops with "timestep too small" on the IRING node (a current source and 5 fF in benches/ring_bias.sp) a nanosecond into one of its changes, with trap and with gear, in most runs. The figures above come from the changes that finished. A run that starts at each code settled and makes one change would avoid the second change, and a deck that takes IRING from the bias block, as the bias bench does, may avoid the stop; neither has been tried.
 
-**CTR sweep slow.** The DC sweep of the DAC (benches/ring_ctr.sp) now needs gmin stepping at nearly every code, about 35 codes in four minutes at each corner, so the sweep alone takes about half an hour of CPU a corner. The inverters of the legs flip at each code, and Newton from the previous code's solution fails; not yet mended.
+**CTR sweep slow.** The DC sweep of the DAC (benches/ring_ctr.sp) now needs gmin stepping at nearly every code, about 35 codes in four minutes at each corner, so the sweep alone takes about half an hour of CPU a corner (about 25 minutes in the ring bench run at ss). The inverters of the legs flip at each code, and Newton from the previous code's solution fails; not yet mended.
 
 **Summing diode and static copy.** The first summing diode and copy were l = 1 um, like the master. At 160 uA the diode needed a VSG of 0.61 V at tt and left the static legs in triode (SUM at 0.09 V). At l = 500 nm and l = 150 nm the gate leakage of the large copy across the filter resistor (660 kohm, then 440 kohm) dropped 6 mV and then 1.3 mV at ss, a change of up to 0.6 % of the starve current when PRESET falls. The copy is now l = 80 nm with R1 = 330 kohm and C1 = 20 pF, which leaves 0.15 % at ss. The copy ratio also fell by 4 % from CTR 0 to CTR 255, because N4's VSD falls as VBM rises with the current while the diode's VSD rises with its VSG. R2 (750 ohm) in the diode's drain now holds the diode's VSD near N4's, and the ratio moves by under 1 % over the code at tt. At ss the static path still gives up a few percent at CTR 255 (the range in the dc runs is -17.96 / +15.60 % against -18.84 / +17.24 % with the per-bit filters).
 
