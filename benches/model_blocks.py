@@ -353,6 +353,23 @@ def supply_pushing(data, windows, vdd, step=None):
     return (before - after) / before / step
 
 
+# a stage draws milliamperes; ngspice's false operating points carry 1e9 A and more
+STAGE_CURRENT_LIMIT_A = 1.0
+STAGE_OP_TRIES = 3
+STAGE_NUDGE_V = 1e-4
+
+
+def false_operating_points(text, count):
+    """Indices of the cycle points whose operating point in the stage noise deck is false:
+    the sensed current printed before each noise analysis beyond any a stage can draw."""
+    currents = [float(m) for m in re.findall(r"^vout#branch\s*=\s*(\S+)", text, re.M)]
+    if len(currents) != count:
+        raise measure.MeasureError(f"{len(currents)} stage operating points printed, {count} expected")
+    if not all(np.isfinite(currents)):
+        return [k for k, i in enumerate(currents) if not np.isfinite(i)]
+    return [k for k, i in enumerate(currents) if abs(i) > STAGE_CURRENT_LIMIT_A]
+
+
 def ring_noise_run(corner, folder, code, vctrl, points):
     """Bias noise of both lines as one output referred to VCTRL, from the ring at code and
     VCTRL; then one stage with the bias lines held at that operating point, its input and
@@ -369,11 +386,25 @@ def ring_noise_run(corner, folder, code, vctrl, points):
 
     # ngspice reads "a -b" in a list as a difference, so the sub-millivolt overshoots below
     # ground are clipped to 0
-    values = dict(loop.band_bits(code), VBP=f"{vbp:.6f}", VBN=f"{vbn:.6f}",
-                  VIN=" ".join(f"{max(v, 0.0):.5f}" for v, _ in points),
-                  VOUT=" ".join(f"{max(v, 0.0):.5f}" for _, v in points))
-    _, cpu_stage = spice.run(spice.fill((BENCHES / "model_stage.sp").read_text(), values),
-                             folder / "stage", corner)
+    nudged = [(max(v, 0.0), max(w, 0.0)) for v, w in points]
+    cpu_stage = 0.0
+    for attempt in range(STAGE_OP_TRIES):
+        values = dict(loop.band_bits(code), VBP=f"{vbp:.6f}", VBN=f"{vbn:.6f}",
+                      VIN=" ".join(f"{v:.5f}" for v, _ in nudged),
+                      VOUT=" ".join(f"{w:.5f}" for _, w in nudged))
+        (folder / "stage" / "stage.txt").unlink(missing_ok=True)
+        text, cpu = spice.run(spice.fill((BENCHES / "model_stage.sp").read_text(), values),
+                              folder / "stage", corner)
+        cpu_stage += cpu
+        bad = false_operating_points(text, len(points))
+        if not bad:
+            break
+        if attempt == STAGE_OP_TRIES - 1:
+            raise spice.SimError(f"{folder}: no operating point of the stage at points {bad}")
+        # ngspice can settle on a false operating point at some exact levels; 0.1 mV moves
+        # the point off it and leaves the noise as it is
+        nudged = [(v + STAGE_NUDGE_V, w + STAGE_NUDGE_V) if k in bad else (v, w)
+                  for k, (v, w) in enumerate(nudged)]
     stage = read_columns(folder / "stage" / "stage.txt", 2)
     rows = bias.shape[0]
     if stage.shape[0] != rows * len(points):

@@ -34,6 +34,8 @@ while k < length(vins)
   let y = vouts[k]
   alter vin dc = $&x
   alter vout dc = $&y
+  op
+  print vout#branch
   noise v(sense) vin dec 10 1k 1g
   setplot previous
   wrdata stage.txt onoise_spectrum

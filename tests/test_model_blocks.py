@@ -208,3 +208,36 @@ def test_bias_op_of_a_tt_run(tmp_path):
     for name in ("below.txt", "short.txt", "missing.txt"):
         with pytest.raises(measure.MeasureError):
             blocks.read_bias_op(tmp_path / name, 0.7)
+
+
+def stage_log(currents):
+    return "\n".join(["Note: noise analysis"] + [f"vout#branch = {i}" for i in currents]) + "\n"
+
+
+def test_false_stage_operating_points_found_by_index():
+    text = stage_log(["3.432920e-03", "-4.52333e+09", "-3.86494e-03", "-2.44702e+10"])
+    assert blocks.false_operating_points(text, 4) == [1, 3]
+
+
+def test_true_stage_operating_points_pass_either_sign():
+    text = stage_log(["3.432920e-03", "-3.86494e-03", "2.019536e-05"])
+    assert blocks.false_operating_points(text, 3) == []
+
+
+def test_stage_operating_point_beyond_the_limit_either_sign():
+    limit = blocks.STAGE_CURRENT_LIMIT_A
+    assert blocks.false_operating_points(stage_log([2 * limit, 0.5 * limit]), 2) == [0]
+    assert blocks.false_operating_points(stage_log([0.5 * limit, -2 * limit]), 2) == [1]
+
+
+def test_stage_operating_point_not_a_number_is_false():
+    assert blocks.false_operating_points(stage_log(["nan", "1e-3"]), 2) == [0]
+
+
+def test_missing_or_extra_stage_operating_points_fail():
+    with pytest.raises(measure.MeasureError):
+        blocks.false_operating_points(stage_log(["1e-3"]), 2)
+    with pytest.raises(measure.MeasureError):
+        blocks.false_operating_points(stage_log(["1e-3", "2e-3", "3e-3"]), 2)
+    with pytest.raises(measure.MeasureError):
+        blocks.false_operating_points("ngspice aborted\n", 1)

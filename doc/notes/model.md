@@ -196,6 +196,7 @@ The row misses 5 ps at tt in attempts 1 to 5 and is met in attempt 6. Attempts 1
 - **Fit windows too short.** A window of 2.4 target periods at each VCTRL level held only two edges at the slow end and the frequency could not be read. Each level now holds 1.5 ns of settling and 3.2 target periods.
 - **End codes too short at ss.** The code 31 run of 18 ns held only two edges after its 2 ns start at ss, where that band runs near 150 MHz. The end runs are now 10 ns (code 0) and 26 ns (code 31).
 - **Negative bias points.** ngspice's compose reads "0.002 -0.0005" as one difference, so a point a fraction of a millivolt below ground dropped one noise run. The bias points are clipped at 0 V and the run checks its row count.
+- **False operating points of the stage noise deck.** In the clean-clone sign-off run of af509eb the ring term came out as 1141.6 ps at tt. Two of the sixteen cycle points of the stage deck (R8 at 0 V with R0 at 0.700 V, and R8 at 0.180 V with R0 at 0.144 V) reached an operating point that ngspice accepted after gmin stepping with 1e9 to 1e10 A through the held output, and their noise came out flat at 8.4e-8 A/√Hz against 2e-11 to 5e-10 A/√Hz at the points beside them. The same points 0.3 mV away, and the same points with VBP 0.2 mV lower in the model bench of the pump branch, converge to the true operating point. The deck now runs an operating point before each noise run and prints the sensed current; a point whose current is beyond 1 A or not a number is run again 0.1 mV higher at both held nodes, twice at most, and the bench fails if it still is. With that, the stage noise at the two points is 2.3e-11 and 5.0e-10 A/√Hz, as at the points beside them (the sign-off run's stage deck run again with the check, 0.4 CPU-s).
 - **Release loop that did not end.** A feedback edge found by root search left the phase a hair below the next integer, and the event loop found the same edge again. The phase is now set exactly to the edge's count.
 
 ## Planted fault
