@@ -253,9 +253,10 @@ def run_safe(job):
 
 
 def pool_size():
-    # Sign-off starts all three corners of every bench at once on 8 cores.
+    # Under sign-off the ring benches run at nice 10 beside the loop benches and are the last
+    # to end, so each corner keeps three runs going once the loop's cores are free.
     if os.environ.get("SIGNOFF_CORNER"):
-        return 2
+        return 3
     return max(1, int(os.environ.get("ECPLL_JOBS", "2")))
 
 
