@@ -333,9 +333,11 @@ themselves (N1 to N5).
      - One noise output of both lines with their own transconductances; the pump's
        white part folded through its on-time; the bias chain at four times its
        current.
-     - Model bench row jitter at tt with the corrected method: met (README), 3.82 ps
-       in the model bench run at tt before the sign-off run, against 6.45 ps at the
-       former bias current.
+     - Model bench row jitter at tt with the corrected method: met, 3.68 ps (bias
+       3.45 ps) with the present DAC in a model bench rerun at tt on the cells of
+       af509eb, against 6.45 ps at the former bias current. The sign-off run of
+       af509eb printed 1141.6 ps from false operating points of the stage noise
+       deck, which the bench now detects and reruns (model notes).
    * - M6
      - The detector, never reset while the divider is held, keeps UP on through the
        preset, and VCTRL rises 78 mV before the first FB edge.
