@@ -287,14 +287,11 @@ themselves (N1 to N5).
      - Legs switched at logic speed, one filter on the DAC's summed current ahead of
        the point where VCTRL's fine part joins.
      - Bias bench rows ctr_glitch (at most 0.25 %) and ctr_kick (at most 50 ps,
-       the measured trajectory through the loop model at gain 0.8): built. The
-       per-bit filters gave 8.05 % and 1359 ps at tt. The present DAC filters the
-       static part once on its summed current and scales the fine part at once
-       through steered legs: 0.133, 0.140 and 0.100 % and 8.9, 8.1 and 9.4 ps at
-       tt, ss and ff in bias bench runs before the sign-off run, met. Design runs
-       at the window edges (VCTRL 0.28 and 0.42 V) give up to 0.451 % at ss, over
-       0.25 %, because both switches of a steering pair are nearly off at their
-       crossing: on the pending list (ctr_glitch_window_edges).
+       the measured trajectory through the loop model at gain 0.8): built, missed
+       with the per-bit filters (8.05 % and 1359 ps at tt), on the pending list. A
+       split-master DAC (filtered coarse part, unfiltered fine part) was tried in
+       design runs and not landed: its fine legs kick the lines by up to 3.9 % for
+       a nanosecond as they turn on (ring notes).
    * - M2
      - A ratio write after centring, or a power-up, lets the band search run on a bias
        whose filters have not settled (8 % low at the search, 0.51 of final after
@@ -303,8 +300,7 @@ themselves (N1 to N5).
      - Transmission gates across every bias filter resistor, on while PRESET is on;
        every restart sets CTR to its reset code.
      - Bias bench row bias_settle (at most 0.5 %, from power-up and from CTR 78):
-       built, met at tt, ss and ff (0.0004, 0.0012 and 0.0015 % with the present
-       DAC, bias bench runs before the sign-off run). Logic-bench cases powerup_empty_filters and
+       built, met at tt (0.0005 %). Logic-bench cases powerup_empty_filters and
        ratio_after_centring, on real-number models that start from the filters'
        real state: built, passing.
    * - M3
@@ -333,11 +329,9 @@ themselves (N1 to N5).
      - One noise output of both lines with their own transconductances; the pump's
        white part folded through its on-time; the bias chain at four times its
        current.
-     - Model bench row jitter at tt with the corrected method: met, 3.68 ps (bias
-       3.45 ps) with the present DAC in a model bench rerun at tt on the cells of
-       af509eb, against 6.45 ps at the former bias current. The sign-off run of
-       af509eb printed 1141.6 ps from false operating points of the stage noise
-       deck, which the bench now detects and reruns (model notes).
+     - Model bench row jitter at tt with the corrected method: met (README), 3.82 ps
+       in the model bench run at tt before the sign-off run, against 6.45 ps at the
+       former bias current.
    * - M6
      - The detector, never reset while the divider is held, keeps UP on through the
        preset, and VCTRL rises 78 mV before the first FB edge.
@@ -386,12 +380,9 @@ Findings on the repairs
      - high (delivery)
      - The pump-leg fault moves to icp_weight on the bias bench; a slip in the CTR
        smoothing caught by ctr_kick.
-     - Pump-leg fault on icp_weight: built, caught (-50.7 % at code 8 at ss), with
-       icp_weight met at every corner since the pump's source mirror became
-       self-cascode. CTR-smoothing fault (the DAC's filter capacitor at a hundredth)
-       on ctr_kick: built, 112.8 ps at tt against 8.9 ps clean in a bias bench run
-       of a patched copy. A capacitor at a tenth gave 49.4 ps at tt, too close to
-       the row to be the planted case.
+     - Pump-leg fault on icp_weight: built. The CTR-smoothing fault is not built,
+       because the smoothing it must guard (one filter on the summed current) is
+       not built and ctr_kick is missed without it.
    * - N3
      - Loss rules that act whenever LOCK is low flag every start-up and ratio write.
      - high
@@ -412,5 +403,5 @@ Findings on the repairs
        time set by its offset, 42 to 73 ps of kick.
      - medium
      - Legs at logic speed, the filter on the summed current; ctr_kick held to 50 ps.
-     - ctr_glitch and ctr_kick on the bias bench at every corner: built, met
+     - ctr_glitch and ctr_kick on the bias bench at every corner: built, missed
        (M1).

@@ -33,25 +33,22 @@ Power by block at ff in the sign-off run: ring with its bias, CTR DAC, banks and
 
 ### Loop model, model bench
 
-From the model bench (benches/model_bench.py) of the clean-clone sign-off run of af509eb. The figures come from the loop model, with Kvco, Icp and its spread, the detector's reset pulse and the noise sources taken from transistor block runs at the corner, and the register block's pump code at VCTRL 0.28 and 0.42 V with Icp at ±3 sigma. Jitter is an estimate from simulated sensitivities (the impulse sensitivity from charge kicks) and device noise from .noise, because ngspice devices are silent in transient.
+From model bench runs of each corner on the self-cascode pump with the per-bit CTR DAC (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, before the sign-off run). The figures come from the loop model, with Kvco, Icp and its spread, the detector's reset pulse and the noise sources taken from transistor block runs at the corner. Jitter is an estimate from simulated sensitivities and device noise from .noise, because ngspice devices are silent in transient.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Closed-loop bandwidth, lowest over ratios | 3.55 MHz | 3.11 MHz | 3.48 MHz | at least 2.5 MHz |
-| Closed-loop bandwidth, highest over ratios | 5.42 MHz | 4.79 MHz | 5.60 MHz | at most 6 MHz |
-| Peaking, worst | 1.00 dB | 0.92 dB | 1.23 dB | at most 1.5 dB |
-| Reset to LOCK, worst ratio and release | 3.66 µs | 4.57 µs | 3.13 µs | at most 5 µs |
-| Loop gain against nominal, code 12, Icp ±3 sigma | 0.91 to 1.26 | 0.81 to 1.08 | 0.90 to 1.35 | 0.8 to 1.25 planned |
-| Icp spread (1 sigma, 20 seeds) | 4.53 % | 3.62 % | 5.50 % | |
-| Integrated jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | 3.68 ps (rerun, below) | | | at most 5 ps at tt (stretch 4 ps) |
-| Jitter by source: ring bias / filter / ring devices / pump | 3.45 / 0.92 / 0.72 / 0.44 ps (rerun) | | | |
-| UP/DN mismatch (1 sigma), static phase offset (3 sigma), reference spur at CLKOUT | 5.8 %, 14.5 ps, −87.9 dBc | 4.6 %, 15.9 ps, −88.0 dBc | 7.2 %, 13.3 ps, −88.6 dBc | |
+| Closed-loop bandwidth, lowest and highest over ratios | 3.50 / 5.18 MHz | 2.89 / 4.52 MHz | 3.30 / 5.68 MHz | 2.5 to 6 MHz |
+| Peaking, worst | 1.01 dB | 0.96 dB | 1.27 dB | at most 1.5 dB |
+| Reset to LOCK, worst ratio and release | 3.66 µs | 4.61 µs | 3.14 µs | at most 5 µs |
+| Loop gain against nominal, code 12, Icp ±3 sigma | 0.90 to 1.25 | 0.75 to 1.10 | 0.86 to 1.37 | 0.8 to 1.25 planned |
+| Integrated jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | 3.81 ps (pump part 0.44 ps) | | | at most 5 ps at tt (stretch 4 ps) |
+| UP/DN mismatch (1 sigma), static phase offset (3 sigma), reference spur | 5.83 %, 14.5 ps, −88.3 dBc | 4.56 %, 15.9 ps, −88.7 dBc | 7.19 %, 13.3 ps, −88.7 dBc | |
 
-The sign-off run of af509eb printed 1141.6 ps of jitter at tt, because ngspice accepted false operating points (1e9 A and more through the held output) at two of the sixteen cycle points of the stage noise deck, and their flat noise went into the ring term. The bench now runs an operating point before each stage noise run, checks the sensed current and runs a false point again 0.1 mV higher (model notes). The jitter figures in the table come from the model bench rerun at tt with that check on the cells of af509eb (`ECPLL_CORNER=tt ECPLL_JOBS=2 build/venv/bin/python benches/model_bench.py`, on a machine loaded by the sign-off run): 3.68 ps, with ring bias 3.45, filter 0.92, ring devices 0.72, pump 0.44 and reference 0.17 ps; every other figure of that run at tt is as in the table. The bias term fell from 3.59 ps because the filter on the DAC's summed current now also removes the noise of IRING's mirror, the static master and the static legs. With the supply part behind that filter, the model bench's pushing is −0.175 % of f per 10 mV at tt (it was +0.485), which gives 0.024 ps of integrated jitter per nV/√Hz of white supply noise.
+The model bench now checks the operating point of each cycle point of its stage noise deck and reruns a false one 0.1 mV higher: in the sign-off run of af509eb two such points gave a ring term of 1141.6 ps, and the rerun with the check gave 3.68 ps in all (model notes).
 
 ### Ring bench, every band at VCTRL 0.20, 0.35 and 0.50 V, the CTR ends and the drift
 
-These figures are from the ring bench of the clean-clone sign-off run of 8608d07, with the former CTR DAC (per-bit gate filters). The present DAC has not been through a whole ring bench run yet: a ring bench run at ss on it, stopped before its drift runs, gave cover 6.77 / 6.42 / 5.40 %, reach 2.91 / 2.89 / 2.66 %, Kvco/f 0.407 to 0.523 /V (ratio 1.285), CTR range −17.2 / +14.3 %, largest CTR step 0.202 % and pushing 0.265 / 0.252 / 0.213 % per 10 mV (ring notes, figures computed from that run's log with the bench's own functions).
+These figures are from the ring bench of the clean-clone sign-off run of 8608d07, with the per-bit CTR DAC. The steered DAC kept off main gave, in a ring bench run at ss stopped before its drift runs, cover 6.77 / 6.42 / 5.40 %, reach 2.91 / 2.89 / 2.66 %, Kvco/f 0.407 to 0.523 /V (ratio 1.285), CTR range −17.2 / +14.3 %, largest CTR step 0.202 % and pushing 0.265 / 0.252 / 0.213 % per 10 mV (figures computed from that run's log with the bench's own functions).
 
 From the ring bench (benches/ring.py) of the sign-off run of 8608d07, on schematic transistors, with each tap loaded by the combiner's measured input and every second buffer by a copy of the divider's clock input and the band counter's 0.5 fF. Up to eight bands run in one transient. CTR is at mid-scale unless named.
 
@@ -75,18 +72,17 @@ The CTR range misses ±25 %: with every step at most 0.25 %, a linear DAC reache
 
 ### Bias bench: CTR changes, settling, release and pump weights
 
-From the bias bench (benches/bias.py) of the clean-clone sign-off run of af509eb, on schematic transistors, the bias cells alone; ctr_kick runs the measured trajectory through the loop model at loop gain 0.8. f's relative change is taken as the starving current's, which errs on the safe side.
+From bias bench runs of each corner on the self-cascode pump (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/bias.py`, before the sign-off run), on schematic transistors, the bias cells alone; ctr_kick runs the measured trajectory through the loop model at loop gain 0.8. The CTR rows are those of the clean-clone sign-off run of 8608d07, with the same per-bit DAC.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| CTR carries: largest excursion beyond a change's end values | 0.133 % | 0.140 % | 0.100 % | at most 0.25 % (own row) |
-| CTR kick: peak phase error of the worst change, gain 0.8 | 9.0 ps | 8.1 ps | 9.4 ps | at most 50 ps (own row) |
-| Starving current's error when the band search starts, worst of power-up and a restart from CTR 78 | 0.0007 % | 0.0007 % | 0.0024 % | at most 0.5 % (own row) |
-| VCTRL move from the release to the first FB edge | 0.020 mV | 0.023 mV | 0.052 mV | at most 10 mV (own row) |
-| Pump current against code × IREF/4, worst code | 1.37 % (code 31) | 3.47 % (code 31) | 0.68 % (code 1) | at most 5 % (own row) |
-| CPU seconds | 361 | 291 | 579 | |
+| CTR carries: largest excursion beyond a change's end values | **8.05 %** | **7.61 %** | **9.01 %** | at most 0.25 % (own row) |
+| CTR kick: peak phase error of the worst change, gain 0.8 | **1359 ps** | **1136 ps** | **1729 ps** | at most 50 ps (own row) |
+| Starving current's error when the band search starts, worst of power-up and a restart from CTR 78 | 0.0017 % | 0.019 % | 0.0025 % | at most 0.5 % (own row) |
+| VCTRL move from the release to the first FB edge | 0.021 mV | 0.023 mV | 0.052 mV | at most 10 mV (own row) |
+| Pump current against code × IREF/4, worst code | 1.37 % | 3.47 % | 0.68 % | at most 5 % (own row) |
 
-The CTR DAC filters the static part of the starving current once, on its summed current (330 kohm and 20 pF, 6.6 us, bypassed while PRESET is on), and scales the fine part with the same code at once through legs steered between the master and a dump node, so a change arrives as a first-order ramp (doc/notes/ring.md). The bench holds VCTRL at VMID. Design runs of the bias alone at the window edges (VCTRL 0.28 and 0.42 V) give up to 0.451 % at ss on the 64-LSB carries, because both switches of a steering pair are nearly off at their crossing, and that stands on the pending list. The pump's error at the lowest codes came from its 1:1 source mirror, whose diode and output sat at different drain voltages; the source, reference and replica devices are now self-cascode pairs, sized up for a smaller random spread (doc/notes/cpump.md).
+The carry excursion is that of the per-bit gate filters (design review M1). A DAC that filters the static part once on its summed current and scales the fine part at once through steered legs meets both CTR rows at every corner (0.133, 0.140 and 0.100 %; 9.0, 8.1 and 9.4 ps in the clean-clone sign-off run of af509eb), but its larger bias netlist made CI too long, so it is kept off main (ring notes on branch ctrdac, pending list). The pump's error at the lowest codes came from its 1:1 source mirror, whose diode and output sat at different drain voltages; the source, reference and replica devices are now self-cascode pairs, sized up for a smaller random spread (doc/notes/cpump.md).
 
 ### Logic, window comparator and detector
 
@@ -155,7 +151,7 @@ At the start of a sign-off run, by count, 28 ngspice runs go at once: the ring's
 
 We expect the next spec check to take about 695 CPU-minutes and 90 to 95 minutes of wall time, set by the total CPU over 8 cores (the sign-off run kept the cores 91 % busy) more than by the ff chain, so CI is expected to stay over 90 minutes. This is an estimate from the runs above and the sign-off run of 8608d07; the tt and ss loop benches, the ring at ss and ff, and the model bench were not profiled again, and the whole of CI has not been run with these changes. Meeting the shares needs the ring and loop benches to simulate less than every row's present measurement takes.
 
-The clean-clone run of .ci/run on commit af509eb (the CTR DAC with one filter on its summed current, the pump's self-cascode mirror and the changes above) was still running its spec check after 97 minutes, when these notes were written, with the loop benches at tt and ss in their settling and seven-cycle runs and the ring benches in their CTR sweeps and extreme runs; its end and verdict are not recorded here. It showed three things. Sign-off did not start every bench at once: the ring, loop and model benches started first, the logic and window benches when the model benches ended, and the bias bench about 55 minutes in, so about nine or ten bench corners ran at a time. The DAC with the steered fine legs needs gmin stepping at every code of the ring bench's DC sweep, about 2 CPU-s a code with the short iteration limit (7 CPU-s with the long one), so the sweep costs about 9 CPU-minutes a corner. And the bias bench took 361, 291 and 579 CPU-s at tt, ss and ff, with its carry and settling runs that stop rerun with gear. The spec check is over its share of 480 CPU-minutes, and this run is expected to end near the hard limit of 120 minutes. The same run gave jitter 1141.6 ps at tt, from false operating points of the model bench's stage noise deck (model notes), which the bench now detects and reruns.
+The clean-clone run of .ci/run on commit af509eb (the CTR DAC with one filter on its summed current, the pump's self-cascode mirror and the changes above) was still running its spec check after 97 minutes, when these notes were written, with the loop benches at tt and ss in their settling and seven-cycle runs and the ring benches in their CTR sweeps and extreme runs; its end and verdict are not recorded here. It showed three things. Sign-off did not start every bench at once: the ring, loop and model benches started first, the logic and window benches when the model benches ended, and the bias bench about 55 minutes in, so about nine or ten bench corners ran at a time. The DAC with the steered fine legs needs gmin stepping at every code of the ring bench's DC sweep, about 2 CPU-s a code with the short iteration limit (7 CPU-s with the long one), so the sweep costs about 9 CPU-minutes a corner. And the bias bench took 361, 291 and 579 CPU-s at tt, ss and ff, with its carry and settling runs that stop rerun with gear. The spec check is over its share of 480 CPU-minutes, and this run is expected to end near the hard limit of 120 minutes. The same run gave jitter 1141.6 ps at tt, from false operating points of the model bench's stage noise deck (model notes), which the bench now detects and reruns. Because that DAC made every ring, loop and model transient about 40 % slower and CI longer than it may be, it was taken off main after the run, and main has the per-bit DAC again.
 
 ## Getting started
 
@@ -181,7 +177,7 @@ The analog top is blocks/ecpll_analog.sp and the logic is rtl/ecpll_logic.sv. Th
 | IREF | in | 10 µA bias current from the SoC reference |
 | BAND[4:0], NSEL[1:0], ICP[4:0] | in | ring band, feedback ratio (0, 1, 2 for 3, 4, 5), pump current in IREF/4 steps |
 | TRIM[5:0], CHOP, CLKEN | in | duty trim (TRIM5 sign), detector chop, clock enable |
-| CTR[7:0] | in | ring centring code, mid-scale 128; a change reaches the ring as a 6.6 µs ramp |
+| CTR[7:0] | in | ring centring code, mid-scale 128; each bit reaches the ring's DAC through a 6.6 µs low-pass |
 | PRESET, PRESETB | in | tie VCTRL and the filter capacitor to VMID, and bypass the ring's bias filters so the bias settles before the band search |
 | CLKOUT | out | core clock into 50 fF |
 | FB, CKR, PERR, DHI | out | divider output, ring clock for the band counter, phase-error flag, duty decision |
@@ -189,7 +185,7 @@ The analog top is blocks/ecpll_analog.sp and the logic is rtl/ecpll_logic.sv. Th
 | VCTRL | out | loop filter node, for probing only |
 | VDDA, VDDR, VDDD, VDDC, VDDO, VSS | supply | 0.7 V ±5 %, split by block so that benches read power by block; one net in the product |
 
-The window comparator (blocks/vwin.sp) sits in the analog top on VCTRL and the detector's supply. The CTR centring DAC is part of the ring (blocks/ring.sp, cells ring_ctrleg, ring_ctrdac and ring_ctrdec): it scales the fixed and supply parts of the ring's bias current by (320 + CTR)/448 through one 6.6 µs filter on their summed current, and the fine part from VCTRL by the same code at once, beside a resistor part that CTR does not scale, and its upper two bits are thermometer-coded (doc/notes/ring.md).
+The window comparator (blocks/vwin.sp) sits in the analog top on VCTRL and the detector's supply. The CTR centring DAC is part of the ring (blocks/ring.sp, cells ring_ctrdac, ring_ctrdec and ring_ctrlpf): it copies the ring's master bias current into the starve bias diodes with a gain of (320 + CTR)/272, beside a resistor part that CTR does not scale, and its upper two bits are thermometer-coded (doc/notes/ring.md).
 
 | Port of the logic | Direction | Function |
 |---|---|---|
