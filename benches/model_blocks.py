@@ -365,9 +365,8 @@ def false_operating_points(text, count):
     currents = [float(m) for m in re.findall(r"^vout#branch\s*=\s*(\S+)", text, re.M)]
     if len(currents) != count:
         raise measure.MeasureError(f"{len(currents)} stage operating points printed, {count} expected")
-    if not all(np.isfinite(currents)):
-        return [k for k, i in enumerate(currents) if not np.isfinite(i)]
-    return [k for k, i in enumerate(currents) if abs(i) > STAGE_CURRENT_LIMIT_A]
+    # written so that a current that is not a number counts as false too
+    return [k for k, i in enumerate(currents) if not abs(i) <= STAGE_CURRENT_LIMIT_A]
 
 
 def ring_noise_run(corner, folder, code, vctrl, points):

@@ -205,10 +205,7 @@ def run_levels(job, stretch=1.0, rshunt=RSHUNT[0], guess=0, step=None):
     deck = spice.fill((spice.ROOT / "benches" / "ring_osc.sp").read_text(), values)
     if BIAS_GUESS[0] not in deck:
         raise spice.SimError("ring_osc.sp no longer holds the first bias guess")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck.replace(BIAS_GUESS[0], BIAS_GUESS[guess]), folder, corner)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    _, cpu = spice.run(deck.replace(BIAS_GUESS[0], BIAS_GUESS[guess]), folder, corner)
 
     data = measure.read_wrdata(folder / "ring_osc.txt", TAPS + ["idd", "vctrl"])
     t = data["time"]
