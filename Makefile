@@ -38,8 +38,12 @@ unit: setup
 rtl: setup
 	$(PY) benches/rtl.py
 
+# Sign-off starts as many bench-corners as its -j; each bench runs its own pool and nice
+# level. With 8 the ff loop bench, the longest chain and the ninth in the rows' order, waited
+# 26 minutes for a model bench to end in the clean-clone run of af509eb; with 9 it starts with
+# the ring, model and other loop benches.
 test: netlists unit
-	signoff run signoff/ecpll.toml
+	signoff run -j 9 signoff/ecpll.toml
 
 # whole transistor loop settling at tt, outside CI
 loop-full: setup netlists

@@ -40,13 +40,24 @@ REF_RAMP = 200e-12
 
 # Largest steps. Above these, ngspice with the OSDI BSIM-CMG model aborts with "timestep
 # too small" on switching edges; the edges are faster at ff.
-# The settling run aborts at 5 ps at ff and passes at 3 ps; 2 ps would take longer there than
-# the whole of CI allows. A ring or ten-cycle run that stops at its step is run once more at
-# FALLBACK_STEP.
-RING_STEP = {}
-SETTLE_STEP = {"ff": "3p"}
-TEN_STEP = {}
+# The ring's block runs and the ten-cycle runs take 3 ps at tt and ss, as the ring bench does
+# (its band frequencies agree within 0.02 % at 2 and 3 ps there): at tt the stepped ten-cycle
+# run at 3 ps against 2 ps put every FB edge within 1.5 ps, every CLKOUT edge within 2.2 ps,
+# VCTRL within 0.11 mV and each block's power within 0.8 % (0.1 % for the ring), in 0.78 of
+# the CPU time. At ff the ring's own edges hold the step near 2 ps whatever the limit, so ff
+# keeps 2 ps. A ring or ten-cycle run that stops is run once more at RETRY_STEP (2 ps at tt
+# and ss) or FALLBACK_STEP (ff).
+# The settling run holds no ring, so between the detector's edges its step can grow: with
+# chgtol 1e-16 in its deck it runs at 10 ps at every corner (200 ns at ff: every REF and FB
+# edge within 0.09 ps and VCTRL within 5 uV of a 3 ps run, in 0.54 of its CPU time; 20 ps
+# stopped after 156 ns, 30 ps on the first REF edge). A settling run that stops is run once
+# more at SETTLE_FALLBACK, the step that ff took before.
+RING_STEP = {"tt": "3p", "ss": "3p"}
+TEN_STEP = {"tt": "3p", "ss": "3p"}
+RETRY_STEP = {"tt": "2p", "ss": "2p"}
 FALLBACK_STEP = "1p"
+SETTLE_STEP = "10p"
+SETTLE_FALLBACK = "3p"
 
 TEN_CYCLE_CORNERS = ("tt", "ss", "ff")
 STEP_CYCLE = 0
@@ -109,6 +120,10 @@ OWN_PROCESS_CORNERS = ("ff",)
 NICE = 10
 
 
+def retry_step(corner):
+    return RETRY_STEP.get(corner["name"], FALLBACK_STEP)
+
+
 def progress(text):
     # one write a line, so that lines from parallel runs do not interleave
     sys.stderr.write(f"{time.strftime('%H:%M:%S')} loop: {text}\n")
@@ -155,7 +170,7 @@ def window_frequency(data, vdd, start, stop):
 def band_frequency(job):
     corner, folder, band, stop = job
     data, cpu = ring_run(corner, folder, band, f"0 {VMID} {stop} {VMID}", stop,
-                         RING_STEP.get(corner["name"], "2p"), fallback=FALLBACK_STEP)
+                         RING_STEP.get(corner["name"], "2p"), fallback=retry_step(corner))
     return window_frequency(data, corner["vdd"], 2e-9, stop), cpu
 
 
@@ -168,7 +183,7 @@ def fit_band(job):
     for k, v in enumerate(points):
         pwl += [f"{k * hold + (20e-12 if k else 0):.4g}", f"{v}", f"{(k + 1) * hold:.4g}", f"{v}"]
     data, cpu = ring_run(corner, folder, band, " ".join(pwl), len(points) * hold,
-                         RING_STEP.get(corner["name"], "2p"), fallback=FALLBACK_STEP)
+                         RING_STEP.get(corner["name"], "2p"), fallback=retry_step(corner))
     freqs = [window_frequency(data, corner["vdd"], k * hold + 2e-9, (k + 1) * hold)
              for k in range(len(points))]
     coeff = np.polyfit(np.array(points) - VMID, freqs, 2)[::-1]
@@ -211,7 +226,7 @@ def settle_values(coeff, vlock, icp, corner_name):
     return dict(icp_bits(icp), A0=f"{coeff[0]:.6e}", A1=f"{coeff[1]:.6e}", A2=f"{coeff[2]:.6e}",
                 FNOM=f"{FNOM:.6e}", N=RATIO, THETA0=f"{5e-9 * FNOM:.6f}",
                 REF_DELAY=f"{5e-9 + STEP - 10e-12:.6e}", VLOCK=f"{vlock:.5f}",
-                TSTOP=f"{SETTLE_STOP:.3e}", TMAX=SETTLE_STEP.get(corner_name, "5p"))
+                TSTOP=f"{SETTLE_STOP:.3e}", TMAX=SETTLE_STEP)
 
 
 def ref_pwl(first_edge, cycles, step_at=None):
@@ -279,7 +294,7 @@ def prerun(job):
     """First feedback edge after the divider's release, at the lock voltage."""
     corner, folder, band, vlock = job
     pre, cpu = ring_run(corner, folder, band, f"0 {vlock:.5f} 30n {vlock:.5f}", 30e-9,
-                        RING_STEP.get(corner["name"], "2p"), fallback=FALLBACK_STEP)
+                        RING_STEP.get(corner["name"], "2p"), fallback=retry_step(corner))
     fb_pre = edges(pre, "fb", corner["vdd"])
     if fb_pre.size < 1:
         raise measure.MeasureError("the divider gave no feedback edge in the pre-run")
@@ -383,7 +398,7 @@ def simulate(corner, folder):
 
         # the settling run needs no feedback edge time, so it starts beside the pre-run
         settle = ("loop_settle.sp", settle_values(preset["coeff"], preset["vlock"], preset["icp"], name),
-                  folder / "settle", corner)
+                  folder / "settle", corner, SETTLE_FALLBACK)
         pre = pool.submit(prerun, (corner, folder / "prerun", preset["band"], preset["vlock"]))
         settle_run = pool.submit(_job, settle) if own else None
         first_edge, cpu["prerun"] = pre.result()
@@ -393,7 +408,7 @@ def simulate(corner, folder):
         if name in TEN_CYCLE_CORNERS:
             ten = [("loop_ten.sp", ten_values(preset["band"], preset["icp"], preset["vlock"],
                                               first_edge, step, vdd, name), folder / run, corner,
-                    FALLBACK_STEP)
+                    retry_step(corner))
                    for step, run in ((False, "ten"), (True, "ten_step"))]
         if own:
             # the ten-cycle runs, each in its own process

@@ -52,8 +52,10 @@ xdfb fbi fb vdd 0 bench_drv
 
 .ic v(vctrl)=@VLOCK@ v(vc1)=@VLOCK@ v(theta)=0
 * the operating point of the whole loop needs more iterations than the default,
-* and rshunt (1 GOhm on every node) keeps the output buffer and the bias mirrors' idle legs solvable
-.options method=trap reltol=1e-4 rshunt=1e9 itl1=1000 itl2=1000
+* and rshunt (1 GOhm on every node) keeps the output buffer and the bias mirrors' idle legs solvable;
+* chgtol 1e-16 (default 1e-14) lets the step grow to 10 ps between the detector's edges without
+* stopping on "timestep too small" (simulator notes)
+.options method=trap reltol=1e-4 rshunt=1e9 itl1=1000 itl2=1000 chgtol=1e-16
 .control
 save v(ref) v(fb) v(vctrl) v(perr)
 tran 2p @TSTOP@ 0 @TMAX@

@@ -6,6 +6,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 SEEDS = [7101 + k for k in range(20)]
+WORKERS = max(1, int(os.environ.get("ECPLL_JOBS", "3")))
 SIGMA_FIN = 25e-3
 # Every sweep has a 10 GOhm shunt on each node, because at -40 C the idle nodes of a copy can
 # leave its operating point undefined. A sweep that still loses convergence is run again with
@@ -140,21 +142,25 @@ def charge(t, current, start, stop):
     return float(np.trapezoid(iw, tw))
 
 
-def run_dc(corner, folder):
+def run_dc(corner, folder, pool=None, after_nominal=None):
     """Static thresholds of the nominal block and of each seed, one deck each, because the
-    high-gain comparators of several copies in one sweep do not converge together."""
+    high-gain comparators of several copies in one sweep do not converge together.
+
+    The nominal sweep runs first and its thresholds go to after_nominal, so that the transient
+    can start beside the seeds' sweeps, which run in the pool when one is given."""
     cells = subckts(corner["netlist"])
     block = (spice.ROOT / "blocks" / "vwin.sp").read_text()
     template = (spice.ROOT / "benches" / "vwin_dc.sp").read_text()
     half = corner["vdd"] / 2
-    lows, highs, count, cpu = [], [], 0, 0.0
-    for seed in [None] + SEEDS:
+
+    def sweep(seed):
         if seed is None:
-            copy, cell = "", "vwin"
+            copy, cell, count = "", "vwin", 0
         else:
             copy, count = mismatch_block(block, cells, seed)
             cell = f"vwin_s{seed}"
         run_folder = folder / ("nominal" if seed is None else f"seed{seed}")
+        cpu = 0.0
         for k, (step, options) in enumerate(DC_TRIES):
             deck = spice.fill(template, dict(MISMATCH=copy, CELL=cell, STEP=step, OPTIONS=options))
             try:
@@ -169,9 +175,15 @@ def run_dc(corner, folder):
                 if k == len(DC_TRIES) - 1:
                     raise
         data = measure.read_wrdata(run_folder / "vwin_dc.txt", ["hd", "ld"])
-        highs.append(threshold(data["time"], data["hd"], half, "rise"))
-        lows.append(threshold(data["time"], data["ld"], half, "fall"))
-    return np.array(lows), np.array(highs), count, cpu
+        return (threshold(data["time"], data["ld"], half, "fall"),
+                threshold(data["time"], data["hd"], half, "rise"), count, cpu)
+
+    results = [sweep(None)]
+    if after_nominal is not None:
+        after_nominal(results[0][0], results[0][1])
+    results += list((pool.map if pool is not None else map)(sweep, SEEDS))
+    lows, highs, counts, cpus = zip(*results)
+    return np.array(lows), np.array(highs), counts[-1], float(sum(cpus))
 
 
 def run_transient(corner, folder, low, high):
@@ -214,18 +226,25 @@ def run_transient(corner, folder, low, high):
 
 
 def main():
-    # short runs, which yield to the ff loop runs
-    os.nice(10)
+    # Under sign-off this bench starts when the machine is full and has 15 minutes. At nice 10,
+    # one run at a time, its ff run did not end within them in the clean-clone sign-off run of
+    # af509eb (three of its 21 sweeps left), so it runs at normal priority and its seeds' sweeps
+    # and the transient run WORKERS at a time.
     started = time.process_time()
     corner = corner_setup()
     folder = Path(corner["folder"])
+    tran_job = []
     try:
-        lows, highs, devices, cpu_dc = run_dc(corner, folder / "dc")
-        low, high = lows[0], highs[0]
-        tran = run_transient(corner, folder / "tran", low, high)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            def start_transient(low, high):
+                tran_job.append(pool.submit(run_transient, corner, folder / "tran", low, high))
+
+            lows, highs, devices, cpu_dc = run_dc(corner, folder / "dc", pool, start_transient)
+            tran = tran_job[0].result()
     except (spice.SimError, measure.MeasureError) as exc:
         print(exc, file=sys.stderr)
         return 1
+    low, high = lows[0], highs[0]
 
     cspread = corner["cspread"]
     kick = max(abs(tran["rise_q"]), abs(tran["fall_q"]))

@@ -174,3 +174,20 @@ def test_garbled_sweep_output_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(vwin.measure, "read_wrdata", garbled)
     with pytest.raises(measure.MeasureError):
         vwin.run_dc(dict(netlist="", vdd=0.7), tmp_path)
+
+
+def test_pool_keeps_seed_order_and_gives_nominal_first(monkeypatch, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    decks = fake_simulator(monkeypatch, {"seed1": 1})
+    seen = []
+
+    def after_nominal(low, high):
+        seen.append((low, high, [name for name, _ in decks]))
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        lows, highs, count, cpu = vwin.run_dc(dict(netlist="", vdd=0.7), tmp_path, pool, after_nominal)
+    assert len(seen) == 1 and seen[0][2] == ["nominal"]
+    assert seen[0][0] == pytest.approx(0.28, abs=2e-4) and seen[0][1] == pytest.approx(0.42, abs=2e-4)
+    assert len(lows) == 3 and lows == pytest.approx([0.28] * 3, abs=2e-4)
+    assert count == 12
+    assert cpu == pytest.approx(3 * 2.0 + 7.0)

@@ -160,7 +160,7 @@ Two commands do all the set-up on a fresh machine (they build a Python environme
 | Command | What it does |
 |---|---|
 | `make demo` | the main job: the closed loop at the typical corner (block runs, the settling run and the two ten-cycle transistor runs, each shown as it starts and ends with its CPU time), printing its figures |
-| `make test` | the unit tests of the measurement scripts, then `signoff run signoff/ecpll.toml` |
+| `make test` | the unit tests of the measurement scripts, then `signoff run -j 9 signoff/ecpll.toml` |
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45 with OSDI, xschem, Icarus Verilog, GNU make and Python 3.11. The last line of `signoff run` gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. While rows are still open the run ends with `SIGNOFF OPEN`, and every open row is listed with its reason in signoff/pending, which CI prints.
 
