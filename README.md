@@ -14,26 +14,26 @@ The logic (rtl/) runs on REF. It searches the band by counting ring cycles, rele
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from schematic transistors (ASAP7 models, ideal R and C, stated wire loads), the loop model (model/, with its parameters from transistor block runs at the same corner) or the real-number models of the logic bench. "The sign-off run" is the clean-clone run of .ci/run on commit 8608d07 described under "CPU time and CI time". Its bench folders were emptied afterwards by a `signoff run --only faults` in the same clone, so the figures of that run given here are those read from its folders before then. The tt and ss figures of the loop bench were not read in time and are not given for that run.
+Every figure below names the run that made it and whether it comes from schematic transistors (ASAP7 models, ideal R and C, stated wire loads), the loop model (model/, with its parameters from transistor block runs at the same corner) or the real-number models of the logic bench. "The sign-off run" is the clean-clone run of .ci/run on commit e7be30b described under "CPU time and CI time", and its figures are read from that run's bench logs.
 
 ### Closed loop at 4.5 GHz (N = 5), loop bench
 
-From the loop bench (benches/loop.py), on schematic transistors. The settling run has transistor PFD, pump, filter and bias, with the ring and divider as a phase integrator fitted to block runs at the same corner. The short runs hold seven REF cycles with every analog block on transistors, the ring with its CTR DAC at mid-scale. The pump code is the register block's (12) at every corner. In the sign-off run, lock_typical, lock_corners, model_agreement and power were judged met at every corner of their rows. The ff column is from that run. The tt and ss columns are from the sign-off run of aabbdf8, with the former bias current and ten-cycle runs, and are kept for reference.
+From the loop bench (benches/loop.py) of the sign-off run, on schematic transistors. The settling run has transistor PFD, pump, filter and bias, with the ring and divider as a phase integrator fitted to block runs at the same corner. The short runs hold seven REF cycles with every analog block on transistors, the ring with its CTR DAC at mid-scale. The pump code is the register block's (12) at every corner. Sign-off judged lock_typical, lock_corners, model_agreement and power met at every corner of their rows.
 
-| Figure | tt (aabbdf8) | ss (aabbdf8) | ff (8608d07) | Limit |
+| Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | locked (settling run locked, 5 ring cycles per REF cycle, correction of the right sign) | 1 | 1 | 1 | at least 1 |
-| Settling run: worst phase error over the last 20 REF cycles, from 1 ns | 28.5 ps | 40.3 ps | 20.7 ps | under 50 ps |
-| Short runs: mean VCTRL and last feedback edge, stepped run less the other | −17.8 mV, +1016 ps | −19.4 mV, +968 ps | −21.4 mV, +878 ps | negative, positive |
-| Model against transistors, worst of the settling run and the short-run difference | 15.3 % | 16.7 % | 15.9 % | at most 20 % |
-| Supply power at 4.5 GHz, run without the step | 4.92 mW | 3.73 mW | 8.40 mW | at most 12 mW at tt |
-| Band, lock VCTRL, Kvco at lock (ring rate) | 6, 0.346 V, 259.8 MHz/V | 1, 0.302 V, 217.7 MHz/V | 12, 0.331 V, 268.5 MHz/V | |
+| Settling run: worst phase error over the last 20 REF cycles, from 1 ns | 32.6 ps | 44.8 ps | 22.8 ps | under 50 ps |
+| Short runs: mean VCTRL and last feedback edge, stepped run less the other | −21.6 mV, +849 ps | −22.0 mV, +748 ps | −21.4 mV, +878 ps | negative, positive |
+| Model against transistors, worst of the settling run and the short-run difference | 15.2 % | 14.7 % | 15.9 % | at most 20 % |
+| Supply power at 4.5 GHz, run without the step | 6.36 mW | 4.82 mW | 8.40 mW | at most 12 mW at tt |
+| Band, lock VCTRL, Kvco at lock (ring rate) | 6, 0.340 V, 260.1 MHz/V | 1, 0.300 V, 221.6 MHz/V | 12, 0.331 V, 268.5 MHz/V | |
 
-Power by block at ff in the sign-off run: ring with its bias, CTR DAC, banks and taps 7.76 mW, output buffer with the 50 fF load 0.35 mW, bias, detector and pump 0.22 mW, combiner 0.069 mW, divider 0.001 mW. The ring's bias now carries four times its former current (1.93 against 0.49 mW at tt in design runs of the bias alone, doc/notes/ring.md), so the tt power of this run is about 1.4 mW above the 4.92 mW of aabbdf8; the row was met and the figure itself was not kept.
+Power by block at tt: ring with its bias, CTR DAC, banks and taps 5.83 mW, output buffer with the 50 fF load 0.31 mW, bias, detector and pump 0.17 mW, combiner 0.056 mW, divider 0.001 mW.
 
 ### Loop model, model bench
 
-From model bench runs of each corner on the self-cascode pump with the per-bit CTR DAC (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, before the sign-off run). The figures come from the loop model, with Kvco, Icp and its spread, the detector's reset pulse and the noise sources taken from transistor block runs at the corner. Jitter is an estimate from simulated sensitivities and device noise from .noise, because ngspice devices are silent in transient.
+From the model bench (benches/model_bench.py) of the sign-off run, with the self-cascode pump and the per-bit CTR DAC. Runs of each corner before it (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`) gave the same figures to the digits below. The figures come from the loop model, with Kvco, Icp and its spread, the detector's reset pulse and the noise sources taken from transistor block runs at the corner. Jitter is an estimate from simulated sensitivities and device noise from .noise, because ngspice devices are silent in transient.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -48,9 +48,9 @@ The model bench now checks the operating point of each cycle point of its stage 
 
 ### Ring bench, every band at VCTRL 0.20, 0.35 and 0.50 V, the CTR ends and the drift
 
-These figures are from the ring bench of the clean-clone sign-off run of 8608d07, with the per-bit CTR DAC. The steered DAC kept off main gave, in a ring bench run at ss stopped before its drift runs, cover 6.77 / 6.42 / 5.40 %, reach 2.91 / 2.89 / 2.66 %, Kvco/f 0.407 to 0.523 /V (ratio 1.285), CTR range −17.2 / +14.3 %, largest CTR step 0.202 % and pushing 0.265 / 0.252 / 0.213 % per 10 mV (figures computed from that run's log with the bench's own functions).
+These figures are from the ring bench of the sign-off run, with the per-bit CTR DAC, and equal those of the clean-clone run of 8608d07 but for the smallest CTR step at tt (0.1229 against 0.1227 %) and the largest (0.1994 against 0.1996 %), which moved with the DAC sweep's iteration limit. The steered DAC kept off main gave, in a ring bench run at ss stopped before its drift runs, cover 6.77 / 6.42 / 5.40 %, reach 2.91 / 2.89 / 2.66 %, Kvco/f 0.407 to 0.523 /V (ratio 1.285), CTR range −17.2 / +14.3 %, largest CTR step 0.202 % and pushing 0.265 / 0.252 / 0.213 % per 10 mV (figures computed from that run's log with the bench's own functions).
 
-From the ring bench (benches/ring.py) of the sign-off run of 8608d07, on schematic transistors, with each tap loaded by the combiner's measured input and every second buffer by a copy of the divider's clock input and the band counter's 0.5 fF. Up to eight bands run in one transient. CTR is at mid-scale unless named.
+From the ring bench (benches/ring.py) of the sign-off run, on schematic transistors, with each tap loaded by the combiner's measured input and every second buffer by a copy of the divider's clock input and the band counter's 0.5 fF. Up to eight bands run in one transient. CTR is at mid-scale unless named.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ From the ring bench (benches/ring.py) of the sign-off run of 8608d07, on schemat
 | Kvco/f over mid-scale and both CTR ends, VCTRL 0.28 and 0.42 V, three targets | 0.486 to 0.574 /V | 0.414 to 0.503 /V | 0.500 to 0.589 /V | at least 0.35 /V (own rows) |
 | Largest over smallest of those | 1.18 | 1.22 | 1.18 | at most 1.4 (own row) |
 | CTR range at VMID, CTR 0 / CTR 255 | **−19.9 / +18.7 %** | **−18.2 / +16.0 %** | **−20.6 / +19.6 %** | −25 / +25 % (own rows) |
-| Largest and smallest CTR step | 0.200 / 0.123 % | 0.186 / 0.108 % | 0.207 / 0.129 % | at most 0.25 %, above 0 (own rows) |
+| Largest and smallest CTR step | 0.199 / 0.123 % | 0.186 / 0.108 % | 0.207 / 0.129 % | at most 0.25 %, above 0 (own rows) |
 | Drift margin, band picked at one temperature and supply extreme, 2.7 / 3.6 / 4.5 GHz | 13.6 / 12.4 / 11.3 % | 11.6 / 9.0 / 7.1 % | 15.2 / 15.4 / 16.6 % | at least 0 (own rows) |
 | Supply pushing at 2.7 / 3.6 / 4.5 GHz, % of f per 10 mV | 0.590 / 0.574 / 0.542 | 0.816 / 0.803 / 0.753 | 0.480 / 0.447 / 0.417 | figure only |
 | Kvco at the 500 MHz lock point | 266.2 MHz/V | 216.5 MHz/V | 274.6 MHz/V | |
@@ -72,7 +72,7 @@ The CTR range misses ±25 %: with every step at most 0.25 %, a linear DAC reache
 
 ### Bias bench: CTR changes, settling, release and pump weights
 
-From bias bench runs of each corner on the self-cascode pump (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/bias.py`, before the sign-off run), on schematic transistors, the bias cells alone; ctr_kick runs the measured trajectory through the loop model at loop gain 0.8. The CTR rows are those of the clean-clone sign-off run of 8608d07, with the same per-bit DAC.
+From the bias bench (benches/bias.py) of the sign-off run, on schematic transistors, the bias cells alone; ctr_kick runs the measured trajectory through the loop model at loop gain 0.8.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -104,54 +104,31 @@ The plots in doc/plots were generated from the clean-clone sign-off run of aabbd
 
 ### CPU time and CI time
 
-| Bench (CPU seconds) | tt | ss | ff |
-|---|---|---|---|
-| Ring bench: 32 bands in grouped runs, Kvco levels and pushing, CTR ends, DAC sweep, drift runs | 4550 | 4607 | 5892 |
-| Loop bench: block runs, pre-run, settling run, two seven-cycle runs | 7212 | 7044 | 8992 |
-| Model bench: ring ends and fits, pump, detector, noise (tt) | 1028 | 674 | 873 |
-| Bias bench | 124 | 105 | 250 |
-| Window comparator bench | 210 | 190 | 459 |
-| Logic bench and reset test (no corner) | 58 | | |
+| Bench (CPU seconds) | tt | ss | ff | CPU-minutes, share |
+|---|---|---|---|---|
+| Ring bench: 32 bands in grouped runs, Kvco levels and pushing, CTR ends, DAC sweep, drift runs | 3797 | 3909 | 5087 | 213, 110 |
+| Loop bench: block runs, pre-run, settling run, two seven-cycle runs | 5177 | 4747 | 5693 | 260, 200 |
+| Model bench: ring ends and fits, pump, detector, noise (tt) | 912 | 583 | 777 | 38, 35 |
+| Bias bench | 124 | 132 | 257 | 8.6, 10 |
+| Window comparator bench | 183 | 180 | 325 | 11.5, 8 |
+| Logic bench and reset test (no corner) | 62 | | | 1.0, 2 |
+| Faults: the pump-leg fault's bias bench at three corners, the logic fault's logic bench | 126 | 132 | 234 | 9.6 with the logic fault's 84 s, 70 |
 
-These are the cpu_s figures of the clean-clone run of .ci/run on commit 8608d07 (8 cores, empty HOME, ../shared beside the clone). That run took 101 minutes of wall time (6052 s): the spec check took 97 minutes and passed 36 of 48 items, every other item being on the pending list, and the faults check took 2.5 minutes. It ended SIGNOFF FAIL, because the pump-leg fault aims at icp_weight, which the clean design misses at ss and ff, and sign-off does not take a fault on a row that fails without it. That fault now stands on the pending list under the key that sign-off named for it. A `signoff run --only faults` in the same clone, started to check that change, emptied the run's folders and began a clean spec run of its own (ring and model benches first); it was stopped after 11 minutes, so the change is not checked by a run.
+These are the cpu_s figures of the clean-clone run of .ci/run on commit e7be30b (8 cores, empty HOME, ../shared beside the clone, nothing else running on the machine), summed by ../shared/tools/cpu_budget.py. That run took 75.4 minutes of wall time (4521 s). Its spec check took 72.2 minutes and passed 37 of 48 items, every other item being on the pending list, and its faults check took 2.3 minutes, so it ended SIGNOFF OPEN. The spec check used 532 CPU-minutes against the plan's 480, and CI 542 in all against 550. The ring, loop, model and window benches are over their shares.
 
-The spec check used 704 CPU-minutes against the plan's 480 (ring 251 against 110, loop 387 against 200, model 43 against 35, bias 8 against 10, vwin 14 against 8, rtl 1 against 2). The plan's shares stay the targets. The window bench's cpu_s then left out the DC sweeps that stopped and were run again, and it now counts them. The specification's aim of 30 minutes for CI is out of reach while lock is shown on transistors at every corner.
+Sign-off ran nine bench corners at a time (`-j 9` in `make test`): the ring's, the model's and the loop's three from the start, then the logic, window and bias benches as the model benches ended, 22 to 30 minutes in. The ff loop bench, whose seven-cycle runs take their own processes at normal priority, ended after 40 minutes. The tt and ss loop benches, at nice 10, ended after 69 and 66 minutes, and the ring benches after 64, 65 and 72 minutes. The total CPU over 8 cores now sets the CI time, not one chain.
 
-Runs of one bench at one corner since then show where the CPU goes. They are on schematic transistors, on the shared machine with a load of 4 to 8, and every bench logs the CPU time of each of its runs.
+| Change since the clean-clone run of 8608d07 (101 minutes, 704 CPU-minutes) | Where it shows |
+|---|---|
+| Settling run at 10 ps with chgtol 1e-16 in its deck, 3 ps on a retry | ff settling run 1255 CPU-s against 3139, with the same figures (loop and simulator notes) |
+| The loop's ring block runs and seven-cycle runs at 3 ps at tt and ss, 2 ps on a retry | tt seven-cycle runs 1480 and 1487 CPU-s against 1672 and 1638 at 2 ps (loop notes) |
+| The window bench's seed sweeps and its transient three at a time at normal priority | the window bench ended within 2 minutes at each corner (reason below) |
+| `signoff run -j 9`, so that the ff loop bench starts at once | it started with the first nine; with 8 it waited 26 minutes for a model bench in the run of af509eb |
+| The ring's DAC sweep at ngspice's 50 iterations a point, 1000 on a retry | about 130 CPU-s a corner (ring notes) |
 
-| Bench and corner | Runs | CPU-s |
-|---|---|---|
-| Ring, tt | band table, four runs, 619 ns at 3 ps | 1829 |
-| | mid-scale and both CTR ends, three runs, 380 ns at 3 ps | 1191 |
-| | extremes, eight runs, 279 ns at 2 ps (-40 C) and 3 ps (125 C) | 1118 |
-| | CTR sweep, DC | 226 |
-| | whole bench (cpu_s) | 4370 |
-| Loop, ff | end codes, three fits and the pre-run, at 2 ps | 1303 |
-| | settling run, 1.2 µs at 3 ps | 3139 |
-| | seven-cycle runs, at 2 ps | 2047 and 2057 |
-| | whole bench (cpu_s) | 8545, in 63 minutes of wall time |
-| Window comparator, ff | 21 DC sweeps, of which tries that stopped | 644, of which 278 |
-| | transient | 128 |
-| | whole bench (cpu_s) | 772 |
+The landing run of commit 5511419 failed in its spec check after 5838 s, and the part of its output that was kept does not name the failing item. The clean-clone run of af509eb points to the window bench at ff: started 52 minutes in, at nice 10 and one sweep at a time, it wrote its last line 12.7 minutes later with three sweeps and its transient still to run, and never printed its cpu_s, so its 15-minute time-out stopped it. That is the likely failure of 5511419, and it has not been shown by a run of that commit. The window bench now runs at normal priority with its sweeps three at a time, and ended within 2 minutes at each corner in the run of e7be30b, with the same figures as before (at ff, window_min_mv 114.52 and power_uw 2.4981, the same in a run of the bench alone).
 
-The commands were `ECPLL_CORNER=tt ECPLL_JOBS=2 build/venv/bin/python benches/ring.py`, `ECPLL_CORNER=ff ECPLL_JOBS=3 build/venv/bin/python benches/loop.py` and `ECPLL_CORNER=ff build/venv/bin/python benches/vwin.py`. The loop run had reltol 1e-3 in its settling and seven-cycle decks, a change that was then dropped because it saved nothing (it cut the settling run's Newton iterations by 1.8 % on the same time points, simulator notes). Its figures agree with the ff column of the sign-off run above (locked 1; settling run's worst error 20.66 ps against 20.7; mean VCTRL difference and last feedback edge −21.36 mV and +877.9 ps against −21.4 mV and +878 ps; model_error_pct 15.92 against 15.9; 8.396 mW against 8.40; band 12 at 0.331 V and 268.5 MHz/V in both).
-
-Three findings set what can be cut. First, the ring and settling runs take their largest step throughout, one point every 3 ps (2 ps at ff and -40 C), and larger steps stop on "timestep too small" (4 ps for the ring at tt, 4 to 10 ps for the settling run at ff, with trap and with gear, with 20 ps or 200 ps reference edges), so their CPU follows their simulated time. Second, the load cost little: the ring bench at tt took 4370 CPU-s here and 4550 in the sign-off run on a machine loaded to 12 to 16, 4 % more, and the 3395 CPU-s of an earlier run were measured before the ring's bias went to four times its current. Third, the ff settling run is the longest single run of sign-off and ends its longest chain: here it started 8.4 minutes into the bench and took 52 minutes, so no pool sizing brings the spec check below about 65 minutes.
-
-| Change | Run that shows it | CPU-s before, after | Figures before, after |
-|---|---|---|---|
-| Window bench: the 10 GΩ shunt in every DC sweep, the long iteration limits only in a retry | the bench at ff, twice | 772, 374 | window_min_mv 114.51, 114.52 (at least 60); power_uw 2.4981 in both; lower threshold 294.21, 293.78 mV |
-| | the bench of 061c51f and the present one at tt | 184, 262 | window_min_mv 107.5 in both; thl_sigma_mv 11.335, 11.352; power_uw 1.9664 in both |
-| Ring bench: the CTR sweep with ngspice's 50 iterations a point, 1000 in a retry | `ring.dac_sweep` alone at tt, against the sweep of the ring run above | 226, 94 | ctr_step_pct 0.1996, 0.1994 (at most 0.25); ctr_step_min_pct 0.1227, 0.1230 (above 0) |
-| Ring, model and window benches at nice 10 (they ran at 5, 5 and 0) | no run, because priority moves no figure | | |
-
-The window bench's change is in its notes and the ring's in the ring notes. The window change saved about 400 CPU-s at ff and cost about 80 at tt, where one seed now needs the retry (32 CPU-s) and the rest is the scatter of a loaded machine; ss was not run. The ring's sweep saves about 130 CPU-s a corner. Together that is about 10 CPU-minutes, so the spec check still needs about 695 CPU-minutes.
-
-At the start of a sign-off run, by count, 28 ngspice runs go at once: the ring's two at each corner, the loop's two end-code runs at each corner (three at most later), the model's two at each corner, the bias bench's two at each corner, the window bench's one at each corner and the logic bench. Nine of them run at nice 0 (the ff loop's two, the bias bench's six and the logic bench), and every other one at nice 10. The bias, window and logic benches end within a few minutes and the model within about a quarter of an hour. The ring's six runs and the loop's nine then remain, with the ff loop's three at nice 0, so the ff chain keeps three cores while the other twelve share five. The pool sizes were kept, because fewer processes would lower the CPU by only a few percent and the tt and ss loop and ring benches need those five cores to end beside the ff chain.
-
-We expect the next spec check to take about 695 CPU-minutes and 90 to 95 minutes of wall time, set by the total CPU over 8 cores (the sign-off run kept the cores 91 % busy) more than by the ff chain, so CI is expected to stay over 90 minutes. This is an estimate from the runs above and the sign-off run of 8608d07; the tt and ss loop benches, the ring at ss and ff, and the model bench were not profiled again, and the whole of CI has not been run with these changes. Meeting the shares needs the ring and loop benches to simulate less than every row's present measurement takes.
-
-The clean-clone run of .ci/run on commit af509eb (the CTR DAC with one filter on its summed current, the pump's self-cascode mirror and the changes above) was still running its spec check after 97 minutes, when these notes were written, with the loop benches at tt and ss in their settling and seven-cycle runs and the ring benches in their CTR sweeps and extreme runs; its end and verdict are not recorded here. It showed three things. Sign-off did not start every bench at once: the ring, loop and model benches started first, the logic and window benches when the model benches ended, and the bias bench about 55 minutes in, so about nine or ten bench corners ran at a time. The DAC with the steered fine legs needs gmin stepping at every code of the ring bench's DC sweep, about 2 CPU-s a code with the short iteration limit (7 CPU-s with the long one), so the sweep costs about 9 CPU-minutes a corner. And the bias bench took 361, 291 and 579 CPU-s at tt, ss and ff, with its carry and settling runs that stop rerun with gear. The spec check is over its share of 480 CPU-minutes, and this run is expected to end near the hard limit of 120 minutes. The same run gave jitter 1141.6 ps at tt, from false operating points of the model bench's stage noise deck (model notes), which the bench now detects and reruns. Because that DAC made every ring, loop and model transient about 40 % slower and CI longer than it may be, it was taken off main after the run, and main has the per-bit DAC again.
+Two earlier findings still hold. The ring's runs are bound by their edges: a ring band run at ff wrote 6403 points in 12 ns at a 10 ps limit with chgtol and 6106 at 2 ps, so a larger limit saves nothing there (simulator notes). And the load moves CPU seconds by up to a quarter from run to run, so a cut is judged from runs made side by side or from the simulated time and step. Meeting the shares needs the ring and loop benches to simulate less than every row's present measurement takes, and the steered CTR DAC (bias bench) made each ring, loop and model transient about 40 % slower, which CI cannot take until its cost per time point is found and cut (pending list).
 
 ## Getting started
 

@@ -71,7 +71,7 @@ At ff the register code gives a loop gain of 1.68 against the nominal, outside t
 
 ## Processes and CPU
 
-`signoff run` starts the three corners at once. The ff ten-cycle runs are the longest chain of CI, so at ff they start as soon as the pre-run has given the feedback edge, each in its own process at normal priority. At ff the block runs and the settling run share a pool at normal priority too, because they lie on the same chain. Every run at tt and ss runs in a pool at nice 10. The pool holds at most 3 processes at each corner (ECPLL_JOBS overrides it), so the three corners use at most 9 processes at once. At tt and ss the two ten-cycle runs and the settling run start together. At ff the settling run starts beside the pre-run.
+`signoff run` starts as many bench-corners at once as its -j, in the order of the rows: the ring's three, the model's three, then the loop's. With -j 8 the ff loop bench waited for a model bench to end, 26 minutes in the clean-clone run of af509eb, so `make test` gives -j 9 and the three loop corners start at once. The ff ten-cycle runs are the longest chain of CI, so at ff they start as soon as the pre-run has given the feedback edge, each in its own process at normal priority. At ff the block runs and the settling run share a pool at normal priority too, because they lie on the same chain. Every run at tt and ss runs in a pool at nice 10. The pool holds at most 3 processes at each corner (ECPLL_JOBS overrides it), so the three corners use at most 9 processes at once. At tt and ss the two ten-cycle runs and the settling run start together. At ff the settling run starts beside the pre-run.
 
 The pool held 2 processes at tt and ss until the clean-clone sign-off run of aabbdf8. There the settling run waited for a ten-cycle run to end, and the tt and ss benches ended last, after 90 and 87 minutes of wall time, 17 minutes after the ff bench: the ring benches with the CTR DAC run at nice 5 and held most of the machine for the first hour. That run took 107 minutes in all. With 3 processes the settling run overlaps the ten-cycle runs. A loop bench run at tt alone checked the change (`ECPLL_CORNER=tt build/venv/bin/python benches/loop.py`, with the machine shared with five ring_kvco.py runs for its first 17 minutes): the two ten-cycle runs and the settling run started together, the bench took 35 minutes of wall time and 5118 s of CPU, and its figures equal those of the sign-off run (locked, model_error_pct 15.35). The whole of CI has not been run again with it.
 
@@ -116,9 +116,29 @@ The loop bench at ff after the ring's bias went to four times its current (`ECPL
 | settle (1.2 µs at 3 ps) | 3139 | 8.4 to 63.0 min |
 | ten, ten_step (seven cycles at 2 ps) | 2047, 2057 | 12.6 to 48.3 min |
 
-The settling run writes one point every 3 ps, larger limits stop at ff (simulator notes), and it starts as soon as the fit is known, so it sets the floor of the CI time at about an hour. The seven-cycle runs end a quarter of an hour before it.
+The settling run wrote one point every 3 ps there, and larger limits stopped at ff, so it set the floor of the CI time at about an hour, the seven-cycle runs ending a quarter of an hour before it. With chgtol 1e-16 it now runs at 10 ps (below), and the seven-cycle runs end the ff chain.
 
-The ring block runs hold 2 ps at tt and ss, where the ring bench takes 3 ps. A fit run of band 6 at tt at 2 and 3 ps (`loop.fit_band` run alone, with RING_STEP set) gave 463.981, 502.478 and 542.143 MHz against 463.955, 502.482 and 542.114 MHz, a lock voltage of 0.34048 against 0.34046 V and Kvco 260.05 against 260.06 MHz/V, in 188 against 146 CPU-s. That would save about a fifth of the block runs, some 200 CPU-s a corner at tt and ss, but no loop bench has been run at tt with it, so the bench keeps 2 ps.
+The ring block runs hold 2 ps at tt and ss, where the ring bench takes 3 ps. A fit run of band 6 at tt at 2 and 3 ps (`loop.fit_band` run alone, with RING_STEP set) gave 463.981, 502.478 and 542.143 MHz against 463.955, 502.482 and 542.114 MHz, a lock voltage of 0.34048 against 0.34046 V and Kvco 260.05 against 260.06 MHz/V, in 188 against 146 CPU-s. That would save about a fifth of the block runs, some 200 CPU-s a corner at tt and ss, and the block runs now take 3 ps there (below).
+
+### Steps after the settling run's chgtol
+
+The settling run now takes a 10 ps limit at every corner with chgtol 1e-16 in its deck (simulator notes), and the ring block runs and the seven-cycle runs take 3 ps at tt and ss. A run that stops is run once more: the settling run at 3 ps, a ring or seven-cycle run at 2 ps at tt and ss and at 1 ps at ff.
+
+Three loop bench runs were made on the self-cascode pump, each at one corner with three processes (`ECPLL_CORNER=C ECPLL_JOBS=3 build/venv/bin/python benches/loop.py`, schematic transistors, on the shared machine with a load of 3 to 9). The tt run had the former steps (settling run at 5 ps, the rest at 2 ps); the ss and ff runs had the settling run at 10 ps with chgtol and the rest at 2 ps.
+
+| Figure | tt (former steps) | ss | ff |
+|---|---|---|---|
+| locked, count, sign | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| Settling run: worst error over the last 20 REF cycles | 31.78 ps | 44.84 ps | 22.76 ps |
+| Mean VCTRL difference, last feedback edge | −21.63 mV, +848.9 ps | −22.02 mV, +748.1 ps | −21.36 mV, +877.7 ps |
+| model_error_pct (settling, seven-cycle) | 15.17 (14.01, 15.17) | 14.74 (11.63, 14.74) | 15.95 (14.72, 15.95) |
+| Power at 4.5 GHz | 6.36 mW | 4.82 mW | 8.40 mW |
+| Band, lock VCTRL, Kvco | 6, 0.3402 V, 260.1 MHz/V | 1, 0.3004 V, 221.5 MHz/V | 12, 0.3309 V, 268.5 MHz/V |
+| Settling run, CPU-s | 1565 (5 ps) | 1002 (10 ps) | 1191 (10 ps), against 3139 at 3 ps before |
+| Seven-cycle runs, CPU-s | 1672, 1638 | 1407, 1424 | 1575, 1598 |
+| Whole bench, CPU-s and wall time | 6133, 41.7 min | 4811, 38.3 min | 5407, 36.7 min |
+
+The ff figures equal those of the bench's run before the pump change (CPU by run at ff, above) within 2.1 ps of settling error and 0.04 % of model error. The 3 ps step of the seven-cycle runs at tt was checked on the stepped run of the tt bench above: the same deck and preset at 3 ps put every FB edge within 1.5 ps of the 2 ps run, every ring edge within 1.2 ps and every CLKOUT edge within 2.2 ps, VCTRL within 0.11 mV, and the power of the ring, the output buffer, the combiner and the analog blocks within 0.01, 0.08, 0.8 and 0.0 %, in 1280 against 1638 CPU-s. Run at 10 ps with chgtol, the same deck took longer than at 3 ps and was stopped, since the ring's edges hold its step near 3 ps at tt. The 3 ps step at ss, and the block runs at 3 ps beyond the fit of band 6 above, have been run only in the clean-clone sign-off run.
 
 ## Design failures met
 
