@@ -100,7 +100,7 @@ The carry excursion is that of the per-bit gate filters (design review M1). A DA
 
 These were run once from each block's own bench and are recorded in the block's notes, each figure with its command. One-stage mismatch of the ring at ss (design review R6, benches/ring_mismatch.py, 20 seeds), with the CTR DAC at the former bias current: 0.864 and 0.412 ps per stage edge at 107.3 ps (0.89 ps scaled to 500 MHz, against 0.8 ps) and 0.31 to 0.43 ps per tap (doc/notes/ring.md). Combiner path mismatch at ss (benches/combiner_mc.sp through benches/devmeasure.py, 5 seeds): 0.34 ps. The whole transistor loop over 4 µs (`make loop-full`) reached 96.7 ns with the first ring before it was stopped (doc/loop_full.md), and it has not been run with the reworked ring.
 
-The plots in doc/plots were generated from the clean-clone sign-off run of aabbdf8 (tuning_*.png by doc/plots/tuning.py, lock_tt.png by doc/plots/make_plots.py, phase_noise_tt.png and lock_model_tt.png by doc/plots/make_model_plots.py). They show the ring and bias before four times the bias current and the noise budget by the former method, and were not made again from the present run.
+The plots in doc/plots were generated from the bench folders of the sign-off run (tuning_*.png by `doc/plots/tuning.py C --run build/signoff/ecpll/spec/ring/C`, lock_tt.png by `doc/plots/make_plots.py --loop build/signoff/ecpll/spec/loop/tt`, phase_noise_tt.png and lock_model_tt.png by `doc/plots/make_model_plots.py --run build/signoff/ecpll/spec/model/tt`). The lock plot is the settling run, with the ring and divider as the fitted phase integrator, and the phase noise is the model's estimate by source.
 
 ### CPU time and CI time
 
