@@ -14,7 +14,7 @@ Where the step limit sits between 1.5 and 3 ps it moves the CPU time less than t
 
 Larger limits were tried again to cut the CI time, and none held. The ff settling deck, from a band-12 preset with its REF edges as they are (20 ps) or as 200 ps ramps, stopped at 4, 5 and 10 ps with trap and with gear, within the first 20 ns and mostly within the first 40 ps, on the REF driver's middle node, and with that driver taken out on the bench's IREF diode. A band-table run of the ring deck at tt stopped at 4 ps after 6.7 ns on node bref. Those runs are step-bound at their present limits: a ring run writes one point every 3 ps (56603 points for 169.3 ns), and a 60 ns settling run at ff one every 3 ps (20078 points), so their CPU follows their simulated time. Nor does a looser tolerance help there: the same 60 ns settling run at ff with reltol 1e-3 in place of the decks' 1e-4 took 43060 Newton iterations against 43859 on the same 20078 time points, 170 against 169 CPU-s, with every detector error within 0.01 ps, so the decks keep 1e-4.
 
-The settling run did take a larger step once the charge tolerance was tightened. With chgtol 1e-16 in place of ngspice's 1e-14, the ff settling deck (band-12 preset, REF edges of 20 ps, reltol 1e-4) ran 200 ns at a 10 ps limit in 357 CPU-s against 661 at 3 ps, side by side on the same machine, writing 25935 points against about 66700; every REF and FB edge of the two runs agreed within 0.09 ps and VCTRL within 5 µV. At tt and ss the same 200 ns took 230 and 224 CPU-s at 10 ps against 305 and 300 at the former 5 ps (each figure includes an operating point of about 45 s). With chgtol alone, or with gmin, cshunt, abstol, trtol or gear in its place, 10 ps still stopped on the REF driver's middle node within 40 ps; with chgtol, 20 ps stopped after 156 ns and 30 and 50 ps within the first two edges, whether the FB source's tanh had a gain of 20 or 5 and the REF edges 20 or 200 ps. The settling run therefore takes 10 ps with chgtol 1e-16 at every corner, and a run that stops is run once more at 3 ps. Runs of the ring deck gain nothing from it: band 12 at ff over 12 ns wrote 6403 points at 10 ps with chgtol against 6106 at 2 ps without (157 and 114 CPU-s, frequencies within 0.02 %), because the ring always has an edge in flight; and at 10 ps without chgtol, or with reltol 1e-3, it stopped within 0.2 ns on a static code input (b0) or the IREF diode. These runs filled the bench's decks (loop.settle_values with the band-12 ff preset of the loop bench, and the ring deck at band 12 and VMID) with a shorter stop from a scratch script that is not kept.
+The settling run did take a larger step once the charge tolerance was tightened. With chgtol 1e-16 in place of ngspice's 1e-14, the ff settling deck (band-12 preset, REF edges of 20 ps, reltol 1e-4) ran 200 ns at a 10 ps limit in 357 CPU-s against 661 at 3 ps, side by side on the same machine, writing 25935 points against about 66700; every REF and FB edge of the two runs agreed within 0.09 ps and VCTRL within 5 µV. At tt and ss the same 200 ns took 230 and 224 CPU-s at 10 ps against 305 and 300 at the former 5 ps (each figure includes an operating point of about 45 s). With chgtol alone, or with gmin, cshunt, abstol, trtol or gear in its place, 10 ps still stopped on the REF driver's middle node within 40 ps; with chgtol, 20 ps stopped after 156 ns and 30 and 50 ps within the first two edges, whether the FB source's tanh had a gain of 20 or 5 and the REF edges 20 or 200 ps. The settling decks of the clean-clone sign-off run of e7be30b, run again from that run's presets with the limit alone changed, stopped at 20 ps at tt after 40 ns and at 30 ps at tt and ss within the first two FB edges. The settling run therefore takes 10 ps with chgtol 1e-16 at every corner, and a run that stops is run once more at 3 ps. Runs of the ring deck gain nothing from it: band 12 at ff over 12 ns wrote 6403 points at 10 ps with chgtol against 6106 at 2 ps without (157 and 114 CPU-s, frequencies within 0.02 %), because the ring always has an edge in flight; and at 10 ps without chgtol, or with reltol 1e-3, it stopped within 0.2 ns on a static code input (b0) or the IREF diode. These runs filled the bench's decks (loop.settle_values with the band-12 ff preset of the loop bench, and the ring deck at band 12 and VMID) with a shorter stop from a scratch script that is not kept.
 
 The ten-cycle runs are edge-bound too: the ring at 500 MHz, the combiner at 4.5 GHz and the output buffer into 50 fF give an edge every few tens of picoseconds. At ff with a 2 ps limit one took about 26 s of CPU a nanosecond on the shared machine, and its operating point about 5 minutes. They were held to 1 ps at ff because a 2 ps limit stopped on the edge of the REF driver, two kit inverters fed from a PWL source with 20 ps ramps, whose breakpoints sit inside the first inverter's switching. The source now ramps over 200 ps, centred on the same time, and the driver still makes the edge the detector sees, with the breakpoints 100 ps away from its switching.
 
