@@ -82,7 +82,7 @@ From the bias bench (benches/bias.py) of the sign-off run, on schematic transist
 | VCTRL move from the release to the first FB edge | 0.021 mV | 0.023 mV | 0.052 mV | at most 10 mV (own row) |
 | Pump current against code × IREF/4, worst code | 1.37 % | 3.47 % | 0.68 % | at most 5 % (own row) |
 
-The carry excursion is that of the per-bit gate filters (design review M1). A DAC that filters the static part once on its summed current and scales the fine part at once through steered legs meets both CTR rows at every corner (0.133, 0.140 and 0.100 %; 9.0, 8.1 and 9.4 ps in the clean-clone sign-off run of af509eb), but its larger bias netlist made CI too long, so it is kept off main (ring notes on branch ctrdac, pending list). The pump's error at the lowest codes came from its 1:1 source mirror, whose diode and output sat at different drain voltages; the source, reference and replica devices are now self-cascode pairs, sized up for a smaller random spread (doc/notes/cpump.md).
+The carry excursion is that of the per-bit gate filters (design review M1). A DAC that filters the static part once on its summed current and scales the fine part at once through steered legs meets both CTR rows at every corner (0.133, 0.140 and 0.100 %; 9.0, 8.1 and 9.4 ps in the clean-clone sign-off run of af509eb), but its larger bias netlist made CI too long, so it is kept off main (ring notes on branch ctrdac, pending list). The same DAC with each leg's two fine halves in one tail on one steering pair (branch daccost) gave 0.100, 0.100 and 0.095 % and 8.9, 8.1 and 9.5 ps in bias bench runs of each corner, at about 9 % more CPU than the per-bit DAC in a ring band run; the ring bench at ss and ff, the model and loop benches and sign-off have not been run with it. The pump's error at the lowest codes came from its 1:1 source mirror, whose diode and output sat at different drain voltages; the source, reference and replica devices are now self-cascode pairs, sized up for a smaller random spread (doc/notes/cpump.md).
 
 ### Logic, window comparator and detector
 
@@ -128,7 +128,7 @@ Sign-off ran nine bench corners at a time (`-j 9` in `make test`): the ring's, t
 
 The landing run of commit 5511419 failed in its spec check after 5838 s, and the part of its output that was kept does not name the failing item. The clean-clone run of af509eb points to the window bench at ff: started 52 minutes in, at nice 10 and one sweep at a time, it wrote its last line 12.7 minutes later with three sweeps and its transient still to run, and never printed its cpu_s, so its 15-minute time-out stopped it. That is the likely failure of 5511419, and it has not been shown by a run of that commit. The window bench now runs at normal priority with its sweeps three at a time, and ended within 2 minutes at each corner in the run of e7be30b, with the same figures as before (at ff, window_min_mv 114.52 and power_uw 2.4981, the same in a run of the bench alone).
 
-Two earlier findings still hold. The ring's runs are bound by their edges: a ring band run at ff wrote 6403 points in 12 ns at a 10 ps limit with chgtol and 6106 at 2 ps, so a larger limit saves nothing there (simulator notes). And the load moves CPU seconds by up to a quarter from run to run, so a cut is judged from runs made side by side or from the simulated time and step. Meeting the shares needs the ring and loop benches to simulate less than every row's present measurement takes, and the steered CTR DAC (bias bench) made each ring, loop and model transient about 40 % slower, which CI cannot take until its cost per time point is found and cut (pending list).
+Two earlier findings still hold. The ring's runs are bound by their edges: a ring band run at ff wrote 6403 points in 12 ns at a 10 ps limit with chgtol and 6106 at 2 ps, so a larger limit saves nothing there (simulator notes). And the load moves CPU seconds by up to a quarter from run to run, so a cut is judged from runs made side by side or from the simulated time and step. Meeting the shares needs the ring and loop benches to simulate less than every row's present measurement takes, and the steered CTR DAC (bias bench) made each ring, loop and model transient about 40 % slower, which CI could not take. Measured since, with ngspice's statistics on runs made side by side, its cost per time point follows its 18 % more transistors, and the rest of the 40 % was the machine's load; a leg with one tail and one steering pair (branch daccost, ring notes there) brings a ring band run at tt to 1.09 times the per-bit DAC's and meets both CTR rows in bias bench runs of each corner, and it is not on main until the other benches and a clean-clone sign-off run have been run with it (pending list).
 
 ## Getting started
 
