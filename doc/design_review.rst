@@ -291,7 +291,12 @@ themselves (N1 to N5).
        with the per-bit filters (8.05 % and 1359 ps at tt), on the pending list. A
        split-master DAC (filtered coarse part, unfiltered fine part) was tried in
        design runs and not landed: its fine legs kick the lines by up to 3.9 % for
-       a nanosecond as they turn on (ring notes).
+       a nanosecond as they turn on (ring notes). The DAC with one filter on the
+       static part's summed current and steered fine legs met both rows at every
+       corner (branch ctrdac, clean-clone run of af509eb) and was taken off main
+       for its CI time; with one tail and one steering pair a leg (branch daccost)
+       met them in bias bench runs of each corner at about 9 % more ring CPU than
+       the per-bit DAC, and the other benches have not been run with it.
    * - M2
      - A ratio write after centring, or a power-up, lets the band search run on a bias
        whose filters have not settled (8 % low at the search, 0.51 of final after
