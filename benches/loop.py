@@ -150,10 +150,11 @@ def run_deck(name, values, folder, corner, fallback=None):
     return text, cpu
 
 
-def ring_run(corner, folder, band, vctrl_pwl, stop, tmax, release=T_RELEASE, fallback=None):
+def ring_run(corner, folder, band, vctrl_pwl, stop, release=T_RELEASE):
     values = dict(band_bits(band), **nsel_bits(RATIO), T_RELEASE=release, VCTRL_PWL=vctrl_pwl,
-                  TSTOP=stop, TMAX=tmax, RING_IC=ring_ic(RING_PREFIX, corner["vdd"]))
-    _, cpu = run_deck("loop_ring.sp", values, folder, corner, fallback)
+                  TSTOP=stop, TMAX=RING_STEP.get(corner["name"], "2p"),
+                  RING_IC=ring_ic(RING_PREFIX, corner["vdd"]))
+    _, cpu = run_deck("loop_ring.sp", values, folder, corner, retry_step(corner))
     data = measure.read_wrdata(Path(folder) / "ring.txt", ["ckr", "fb", "vctrl", "iddr"])
     return data, cpu
 
@@ -169,8 +170,7 @@ def window_frequency(data, vdd, start, stop):
 
 def band_frequency(job):
     corner, folder, band, stop = job
-    data, cpu = ring_run(corner, folder, band, f"0 {VMID} {stop} {VMID}", stop,
-                         RING_STEP.get(corner["name"], "2p"), fallback=retry_step(corner))
+    data, cpu = ring_run(corner, folder, band, f"0 {VMID} {stop} {VMID}", stop)
     return window_frequency(data, corner["vdd"], 2e-9, stop), cpu
 
 
@@ -182,8 +182,7 @@ def fit_band(job):
     pwl = []
     for k, v in enumerate(points):
         pwl += [f"{k * hold + (20e-12 if k else 0):.4g}", f"{v}", f"{(k + 1) * hold:.4g}", f"{v}"]
-    data, cpu = ring_run(corner, folder, band, " ".join(pwl), len(points) * hold,
-                         RING_STEP.get(corner["name"], "2p"), fallback=retry_step(corner))
+    data, cpu = ring_run(corner, folder, band, " ".join(pwl), len(points) * hold)
     freqs = [window_frequency(data, corner["vdd"], k * hold + 2e-9, (k + 1) * hold)
              for k in range(len(points))]
     coeff = np.polyfit(np.array(points) - VMID, freqs, 2)[::-1]
@@ -293,8 +292,7 @@ def band_preset(corner, folder, pool):
 def prerun(job):
     """First feedback edge after the divider's release, at the lock voltage."""
     corner, folder, band, vlock = job
-    pre, cpu = ring_run(corner, folder, band, f"0 {vlock:.5f} 30n {vlock:.5f}", 30e-9,
-                        RING_STEP.get(corner["name"], "2p"), fallback=retry_step(corner))
+    pre, cpu = ring_run(corner, folder, band, f"0 {vlock:.5f} 30n {vlock:.5f}", 30e-9)
     fb_pre = edges(pre, "fb", corner["vdd"])
     if fb_pre.size < 1:
         raise measure.MeasureError("the divider gave no feedback edge in the pre-run")
