@@ -228,7 +228,7 @@ def run_transient(corner, folder, low, high):
 def main():
     # Under sign-off this bench starts when the machine is full and has 15 minutes. At nice 10,
     # one run at a time, its ff run did not end within them in the clean-clone sign-off run of
-    # af509eb (three of its 21 sweeps left), so it runs at normal priority and its seeds' sweeps
+    # af509eb (seven of its 21 sweeps left), so it runs at normal priority and its seeds' sweeps
     # and the transient run WORKERS at a time.
     started = time.process_time()
     corner = corner_setup()

@@ -126,7 +126,7 @@ Sign-off ran nine bench corners at a time (`-j 9` in `make test`): the ring's, t
 | `signoff run -j 9`, so that the ff loop bench starts at once | it started with the first nine; with 8 it waited 26 minutes for a model bench in the run of af509eb |
 | The ring's DAC sweep at ngspice's 50 iterations a point, 1000 on a retry | about 130 CPU-s a corner (ring notes) |
 
-The landing run of commit 5511419 failed in its spec check after 5838 s, and the part of its output that was kept does not name the failing item. The clean-clone run of af509eb points to the window bench at ff: started 52 minutes in, at nice 10 and one sweep at a time, it wrote its last line 12.7 minutes later with three sweeps and its transient still to run, and never printed its cpu_s, so its 15-minute time-out stopped it. That is the likely failure of 5511419, and it has not been shown by a run of that commit. The window bench now runs at normal priority with its sweeps three at a time, and ended within 2 minutes at each corner in the run of e7be30b, with the same figures as before (at ff, window_min_mv 114.52 and power_uw 2.4981, the same in a run of the bench alone).
+The landing run of commit 5511419 failed in its spec check after 5838 s, and the part of its output that was kept does not name the failing item. The clean-clone run of af509eb points to the window bench at ff: started 52 minutes in, at nice 10 and one sweep at a time, it wrote its last line 12.7 minutes later with seven of its 21 sweeps (seeds 7114 to 7120, the first of them on its second try) and its transient still to run, and never printed its cpu_s, so its 15-minute time-out stopped it. That is the likely failure of 5511419, and it has not been shown by a run of that commit. The window bench now runs at normal priority with its sweeps three at a time, and ended within 2 minutes at each corner in the run of e7be30b, with the same figures as before (at ff, window_min_mv 114.52 and power_uw 2.4981, the same in a run of the bench alone).
 
 Two earlier findings still hold. The ring's runs are bound by their edges: a ring band run at ff wrote 6403 points in 12 ns at a 10 ps limit with chgtol and 6106 at 2 ps, so a larger limit saves nothing there (simulator notes). And the load moves CPU seconds by up to a quarter from run to run, so a cut is judged from runs made side by side or from the simulated time and step. Meeting the shares needs the ring and loop benches to simulate less than every row's present measurement takes, and the steered CTR DAC (bias bench) made each ring, loop and model transient about 40 % slower, which CI could not take. Measured since, with ngspice's statistics on runs made side by side, its cost per time point follows its 18 % more transistors, and the rest of the 40 % was the machine's load; a leg with one tail and one steering pair (branch daccost, ring notes there) brings a ring band run at tt to 1.09 times the per-bit DAC's and meets both CTR rows in bias bench runs of each corner, and it is not on main until the other benches and a clean-clone sign-off run have been run with it (pending list).
 

@@ -102,7 +102,7 @@ The figures measured on earlier versions of the block were removed from this sec
 
 **Time step.** As with the other blocks, the transient aborts at the first REF edge with any largest step above 2 ps, so the transient is kept to 15 REF cycles. The output flip-flops start undefined and are given a state by .ic in the bench, because an operating point with both sides of the flip-flop at mid-supply stalls the first step.
 
-**A time-out under sign-off.** Sign-off gives the bench 15 minutes, and starts it only when a model bench ends, with the machine full. At nice 10 and one sweep at a time, the ff bench of the clean-clone sign-off run of af509eb wrote its last line 12.7 minutes after its start, with three sweeps and the transient still to run, and never printed its cpu_s. The bench now runs at normal priority. The nominal sweep runs first, then its transient and the 20 seeds' sweeps run three at a time (ECPLL_JOBS sets the count), each seed with the same deck and retries as before. Run alone at ff (`ECPLL_CORNER=ff build/venv/bin/python benches/vwin.py`, schematic transistors) it gave window_min_mv 114.52, a lower threshold of 293.78 mV and power_uw 2.4981, as in the bench's last run at ff before the change, and thl_sigma_mv 11.317, in 328 CPU-s and about 2.5 minutes. In the clean-clone sign-off run of e7be30b the three corners took 1.6, 1.8 and 2.0 minutes of wall time.
+**A time-out under sign-off.** Sign-off gives the bench 15 minutes, and starts it only when a model bench ends, with the machine full. At nice 10 and one sweep at a time, the ff bench of the clean-clone sign-off run of af509eb wrote its last line 12.7 minutes after its start, with seven of its 21 sweeps (seeds 7114 to 7120, the first of them on its second try) and the transient still to run, and never printed its cpu_s. The bench now runs at normal priority. The nominal sweep runs first, then its transient and the 20 seeds' sweeps run three at a time (ECPLL_JOBS sets the count), each seed with the same deck and retries as before. Run alone at ff (`ECPLL_CORNER=ff build/venv/bin/python benches/vwin.py`, schematic transistors) it gave window_min_mv 114.52, a lower threshold of 293.78 mV and power_uw 2.4981, as in the bench's last run at ff before the change, and thl_sigma_mv 11.317, in 328 CPU-s and about 2.5 minutes. In the clean-clone sign-off run of e7be30b the three corners took 1.6, 1.8 and 2.0 minutes of wall time.
 
 ## Open items
 
