@@ -106,7 +106,7 @@ def ring_ic(prefix, vdd):
 
 
 # ring bias nodes and their guesses (V), near their values at tt, ss and ff
-RING_BIAS_NODES = (("xbias.xvi.net1", 0.31), ("xbias.vbm", 0.39), ("vbp", 0.30),
+RING_BIAS_NODES = (("xbias.xdac.vf", 0.32), ("xbias.vbm", 0.39), ("vbp", 0.30),
               ("xbias.xdac.vbq", 0.30), ("vbn", 0.38))
 
 

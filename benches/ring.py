@@ -94,10 +94,14 @@ RSHUNT = ("1e9", "1e8")
 
 # The operating point at -40 C converges from one guess of the bias lines at ff and ss and
 # only from another at tt, so the last retry swaps the deck's guess for the second one.
-BIAS_GUESS = (".nodeset v(bref)=0.3 v(iring)=0.32 v(xring.xbias.vbm)=0.39 v(xring.vbn)=0.38 "
-              "v(xring.vbp)=0.30 v(xring.xbias.xvi.net1)=0.32",
+BIAS_GUESS = (".nodeset v(bref)=0.3 v(iring)=0.32 v(xring.xbias.vbm)=0.38 v(xring.vbn)=0.38 "
+              "v(xring.vbp)=0.31 v(xring.xbias.xdac.vf)=0.36 v(xring.xbias.sum)=0.36 "
+              "v(xring.xbias.vbs)=0.40 v(xring.xbias.vfp)=0.47 v(xring.xbias.vfn)=0.29 "
+              "v(xring.xbias.dump)=0.38 v(xring.xbias.xdac.vbq)=0.32",
               ".nodeset v(bref)=0.3 v(iring)=0.33 v(xring.xbias.vbm)=0.40 v(xring.vbn)=0.37 "
-              "v(xring.vbp)=0.32 v(xring.xbias.xvi.net1)=0.33")
+              "v(xring.vbp)=0.32 v(xring.xbias.xdac.vf)=0.33 v(xring.xbias.sum)=0.33 "
+              "v(xring.xbias.vbs)=0.39 v(xring.xbias.vfp)=0.42 v(xring.xbias.vfn)=0.27 "
+              "v(xring.xbias.dump)=0.40 v(xring.xbias.xdac.vbq)=0.30")
 
 
 def log(text):

@@ -33,9 +33,10 @@ Vsp sp hss 0
 Vh hdd 0 {vdd/2}
 Vl hss 0 {vdd/2}
 
-.nodeset v(iring)=0.35 v(xbias.vbm)=0.37 v(vbn)=0.37 v(vbp)=0.29 v(xbias.xdac.vbq)=0.32
+.nodeset v(iring)=0.35 v(xbias.vbm)=0.37 v(vbn)=0.37 v(vbp)=0.29 v(xbias.xdac.vbq)=0.32 v(xbias.xdac.vf)=0.30 v(xbias.sum)=0.30
 @IC@
-.options itl1=1000 itl2=1000
+* gear: with trap the carry runs stop on the IRING node when the legs switch
+.options method=gear itl1=1000 itl2=1000
 .control
 @CONTROL@
 echo ECPLL_RUN_FINISHED

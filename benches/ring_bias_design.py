@@ -5,7 +5,7 @@ VCTRL and CTR, and transients through PRESET and CTR changes with the real filte
   ring_bias_design.py dc [--corners tt,ss,ff] [--csv FILE]
   ring_bias_design.py compare OLD.csv NEW.csv
   ring_bias_design.py preset [--corners ...]
-  ring_bias_design.py carries [--corners ...]
+  ring_bias_design.py carries [--corners ...] [--vctrl 0.28,0.35,0.42] [--hold SECONDS]
 """
 
 import argparse
@@ -28,7 +28,7 @@ STAGES = 9
 EDGE = 200e-12
 
 # filter capacitor nodes and their voltages with the capacitors empty
-EMPTY_FILTERS = (("xbias.xvi.net1", "{vdd}"),) + tuple((f"xbias.g{k}", "0") for k in range(9))
+EMPTY_FILTERS = (("xbias.xdac.vf", "{vdd}"),)
 
 # the worst carries, both ways
 CARRIES = ((127, 128), (63, 64), (191, 192), (31, 32), (15, 16))
@@ -272,32 +272,54 @@ def preset_figures(data):
     return out
 
 
-def carry_events(hold):
-    """Every worst carry up and back, each code held for `hold`. Returns the events, the stop
-    time and the times of the carries (the moves from one pair to the next are not carries)."""
-    events, changes, time = [], [], 0.0
-    for lo, hi in CARRIES:
-        events += [(time, lo, 0), (time + hold, hi, 0), (time + 2 * hold, lo, 0)]
-        changes += [time + hold, time + 2 * hold]
-        time += 3 * hold
-    return events, time, changes
+def carry_events(pair, hold):
+    """One worst carry up and back from the lower code settled, each code held for `hold`.
+    Returns the events, the stop time and the times of the two changes."""
+    low, high = pair
+    events = [(0.0, low, 0), (hold, high, 0), (2 * hold, low, 0)]
+    return events, 3 * hold, [hold, 2 * hold]
 
 
-def carry_figures(data, changes, hold):
+def carry_figures(data, changes, hold, settle=50e-9):
+    """Worst excursion beyond the end values, the share of each change that arrives within
+    `settle` (the fine part and any kick) and the time constant of the rest."""
     t = data["time"]
     out = {}
     for name in ("i_n", "i_p"):
         i = data[name]
-        worst, taus = 0.0, []
+        worst, taus, abrupt = 0.0, [], []
         for start in changes:
             before = value_at(t, i, start - 10e-9)
             after = value_at(t, i, start + hold - 10e-9)
             worst = max(worst, excursion_pct(t, i, start, start + hold, before, after))
-            taus.append(ramp_time(t, i, start, before, after))
+            early = value_at(t, i, start + settle)
+            abrupt.append((early - before) / (after - before))
+            taus.append(ramp_time(t, i, start + settle, early, after))
         out[f"{name}_excursion_pct"] = worst
+        out[f"{name}_abrupt_share_min"] = min(abrupt)
+        out[f"{name}_abrupt_share_max"] = max(abrupt)
         out[f"{name}_tau_min_us"] = min(taus) * 1e6
         out[f"{name}_tau_max_us"] = max(taus) * 1e6
     return out
+
+
+def merge_carry_figures(parts):
+    """Worst over the carries: the largest excursion, share and time constant and the
+    smallest share and time constant."""
+    if not parts:
+        raise measure.MeasureError("no carry runs")
+    out = {}
+    for key in parts[0]:
+        values = [part[key] for part in parts]
+        out[key] = min(values) if key.endswith("_min") or key.endswith("_min_us") else max(values)
+    return out
+
+
+def run_carry(corner, pair, hold, vctrl):
+    events, stop, changes = carry_events(pair, hold)
+    name = f"carry{pair[0]}_{pair[1]}_v{vctrl * 1000:.0f}"
+    data, cpu = run_tran(corner, events, stop, name, False, vctrl)
+    return carry_figures(data, changes, hold), cpu
 
 
 def main(argv=None):
@@ -307,6 +329,7 @@ def main(argv=None):
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--csv")
     parser.add_argument("--hold", type=float, default=40e-6)
+    parser.add_argument("--vctrl", default="0.35", help="VCTRL levels of the carries, V, comma-separated")
     args = parser.parse_args(argv)
     corners = args.corners.split(",")
     jobs = min(int(os.environ.get("ECPLL_JOBS", "2")), len(corners))
@@ -341,21 +364,34 @@ def main(argv=None):
                           f"idd {r['idd'] * 1e6:.2f} uA, preset on-off {(on['i_n'] / r['i_n'] - 1) * 100:+.4f} %")
         if args.csv:
             write_csv(args.csv, table)
-    else:
-        if args.mode == "preset":
-            events, stop, figures = PRESET_EVENTS, PRESET_STOP, preset_figures
-            empty = True
-        else:
-            events, stop, changes = carry_events(args.hold)
-            figures = lambda d: carry_figures(d, changes, args.hold)
-            empty = False
+    elif args.mode == "preset":
         with ProcessPoolExecutor(jobs) as pool:
-            futures = [pool.submit(run_tran, c, events, stop, args.mode, empty) for c in corners]
+            futures = [pool.submit(run_tran, c, PRESET_EVENTS, PRESET_STOP, "preset", True)
+                       for c in corners]
             results = [f.result() for f in futures]
         for corner, (data, cpu) in zip(corners, results):
             cpu_total += cpu
-            for key, value in figures(data).items():
+            for key, value in preset_figures(data).items():
                 print(f"{corner}_{key} = {value:.4f}")
+    else:
+        levels = [float(v) for v in args.vctrl.split(",")]
+        cases = [(c, v, pair) for c in corners for v in levels for pair in CARRIES]
+        jobs = min(int(os.environ.get("ECPLL_JOBS", "2")), len(cases))
+        with ProcessPoolExecutor(jobs) as pool:
+            futures = [pool.submit(run_carry, c, pair, args.hold, v) for c, v, pair in cases]
+            results = [f.result() for f in futures]
+        for corner in corners:
+            for vctrl in levels:
+                parts = []
+                for (c, v, pair), (figures, cpu) in zip(cases, results):
+                    if (c, v) == (corner, vctrl):
+                        cpu_total += cpu
+                        parts.append(figures)
+                        worst = max(figures["i_n_excursion_pct"], figures["i_p_excursion_pct"])
+                        print(f"{corner} vctrl {vctrl:.2f} carry {pair[0]}-{pair[1]}: excursion {worst:.4f} %")
+                tag = f"{corner}_v{vctrl * 1000:.0f}"
+                for key, value in merge_carry_figures(parts).items():
+                    print(f"{tag}_{key} = {value:.4f}")
     print(f"cpu_s = {cpu_total:.1f}")
     return 0
 

@@ -73,9 +73,9 @@ Cdivb ckdivb 0 {0.15f*wire*cspread}
 
 * No .ic kick: holding two nodes apart stops the operating point at ff, and the ring
 * leaves its metastable point within about 2 ns on its own. The operating point at -40 C
-* needs the bias lines and the filtered gate of the fixed part (net1 of ring_vi) guessed, and
+* needs the bias lines and the filtered gate of the static copy (VF of ring_ctrdac) guessed, and
 * ring.py retries with a second guess, because no one guess serves every corner at -40 C.
-.nodeset v(bref)=0.3 v(iring)=0.32 v(xring.xbias.vbm)=0.39 v(xring.vbn)=0.38 v(xring.vbp)=0.30 v(xring.xbias.xvi.net1)=0.32
+.nodeset v(bref)=0.3 v(iring)=0.32 v(xring.xbias.vbm)=0.38 v(xring.vbn)=0.38 v(xring.vbp)=0.31 v(xring.xbias.xdac.vf)=0.36 v(xring.xbias.sum)=0.36 v(xring.xbias.vbs)=0.40 v(xring.xbias.vfp)=0.47 v(xring.xbias.vfn)=0.29 v(xring.xbias.dump)=0.38 v(xring.xbias.xdac.vbq)=0.32
 .nodeset v(xring.r0)=0.34 v(xring.r1)=0.34 v(xring.r2)=0.34 v(xring.r3)=0.34 v(xring.r4)=0.34
 .nodeset v(xring.r5)=0.34 v(xring.r6)=0.34 v(xring.r7)=0.34 v(xring.r8)=0.34
 .options rshunt=@RSHUNT@ itl1=1000 itl2=1000

@@ -88,31 +88,26 @@ CwD8 D8 VSS {0.15f*wire*cspread}
 
 * bias lines of the nine stages
 .subckt ring_bias VCTRL IRING PRESET PRESETB CTR0 CTR1 CTR2 CTR3 CTR4 CTR5 CTR6 CTR7 VBP VBN VDD VSS
-* The DAC copies the master VBM, so CTR scales the fine part with the rest and Kvco/f holds.
-Xvi VCTRL IRING PRESET PRESETB VBM VDD VSS ring_vi $ master VBM, all parts of the bias current
+* The static part (fixed and supply) is scaled by CTR and reaches VBM through one 6.6 us filter,
+* the fine part (VCTRL) is scaled by the same code at once, so Kvco/f holds over CTR and the
+* VCTRL path has no slow pole.
+Xvi VCTRL IRING VBS VFP VFN VDD VSS ring_vi $ static master VBS, the two fine diodes
 Xdec CTR6 CTR7 TH1 TH3 VDD VSS ring_ctrdec $ upper two bits to three thermometer units
-Xf0 CTR0 G0 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
-Xf1 CTR1 G1 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
-Xf2 CTR2 G2 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
-Xf3 CTR3 G3 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
-Xf4 CTR4 G4 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
-Xf5 CTR5 G5 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
-Xf6 TH1 G6 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
-Xf7 CTR7 G7 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
-Xf8 TH3 G8 PRESET PRESETB VDD VSS ring_ctrlpf $ one low-pass a DAC line, bypassed while PRESET is on
-Xdac VBM G0 G1 G2 G3 G4 G5 G6 G7 G8 VBP VBN VDD VSS ring_ctrdac $ 320 + CTR LSB, 448 at mid-scale
+Xl0 CTR0 VBS VFP VFN SUM VBM DUMP VDD VSS ring_ctrleg weight=1 $ CTR0, 1 LSB
+Xl1 CTR1 VBS VFP VFN SUM VBM DUMP VDD VSS ring_ctrleg weight=2 $ CTR1, 2 LSB
+Xl2 CTR2 VBS VFP VFN SUM VBM DUMP VDD VSS ring_ctrleg weight=4 $ CTR2, 4 LSB
+Xl3 CTR3 VBS VFP VFN SUM VBM DUMP VDD VSS ring_ctrleg weight=8 $ CTR3, 8 LSB
+Xl4 CTR4 VBS VFP VFN SUM VBM DUMP VDD VSS ring_ctrleg weight=16 $ CTR4, 16 LSB
+Xl5 CTR5 VBS VFP VFN SUM VBM DUMP VDD VSS ring_ctrleg weight=32 $ CTR5, 32 LSB
+Xl6 TH1 VBS VFP VFN SUM VBM DUMP VDD VSS ring_ctrleg weight=64 $ unit 1, CTR6 or CTR7
+Xl7 CTR7 VBS VFP VFN SUM VBM DUMP VDD VSS ring_ctrleg weight=64 $ unit 2, CTR7
+Xl8 TH3 VBS VFP VFN SUM VBM DUMP VDD VSS ring_ctrleg weight=64 $ unit 3, CTR6 and CTR7
+Xlf VDD VBS VFP VFN SUM VBM DUMP VDD VSS ring_ctrleg weight=320 $ fixed 320 LSB, always on
+Xdac SUM VBM DUMP PRESET PRESETB VBP VBN VDD VSS ring_ctrdac $ filter, master VBM, line diodes
 
 * wire loads
+CwSUM SUM VSS {0.15f*wire*cspread}
 CwVBM VBM VSS {0.15f*wire*cspread}
 CwTH1 TH1 VSS {0.15f*wire*cspread}
 CwTH3 TH3 VSS {0.15f*wire*cspread}
-CwG0 G0 VSS {0.15f*wire*cspread}
-CwG1 G1 VSS {0.15f*wire*cspread}
-CwG2 G2 VSS {0.15f*wire*cspread}
-CwG3 G3 VSS {0.15f*wire*cspread}
-CwG4 G4 VSS {0.15f*wire*cspread}
-CwG5 G5 VSS {0.15f*wire*cspread}
-CwG6 G6 VSS {0.15f*wire*cspread}
-CwG7 G7 VSS {0.15f*wire*cspread}
-CwG8 G8 VSS {0.15f*wire*cspread}
 .ends ring_bias

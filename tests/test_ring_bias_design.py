@@ -99,3 +99,44 @@ def test_logic_wave_edges():
     assert max(levels) == pytest.approx(0.7)
     # the rise starts at 1 us and ends one edge later, the fall at 3 us
     assert times[levels.index(0.7)] == pytest.approx(1e-6 + rb.EDGE)
+
+
+def test_carry_events_one_pair_up_and_back():
+    events, stop, changes = rb.carry_events((63, 64), 10e-6)
+    assert events == [(0.0, 63, 0), (10e-6, 64, 0), (20e-6, 63, 0)]
+    assert stop == pytest.approx(30e-6)
+    assert changes == [pytest.approx(10e-6), pytest.approx(20e-6)]
+
+
+def test_carry_figures_split_step_and_ramp():
+    # a rise at 1 us: 20 % at once, the rest with 0.5 us, no excursion
+    step = np.where(T < 1e-6, 1.0, 1.0 + 0.01 * (0.2 + 0.8 * (1 - np.exp(-(T - 1e-6) / 0.5e-6))))
+    data = dict(time=T, i_n=step, i_p=step)
+    fig = rb.carry_figures(data, [1e-6], 9e-6 - 1e-9)
+    assert fig["i_n_excursion_pct"] == pytest.approx(0.0, abs=1e-9)
+    # the share read 50 ns after the change holds the step and 0.1 time constants of the ramp
+    assert fig["i_n_abrupt_share_max"] == pytest.approx(0.2 + 0.8 * (1 - np.exp(-0.1)), rel=1e-3)
+    assert fig["i_n_tau_max_us"] == pytest.approx(0.5, rel=0.02)
+
+
+def test_carry_figures_step_the_wrong_way():
+    # a fall at 1 us that first jumps up by 0.05 % of the current, then ramps down by 1 %
+    fall = np.where(T < 1e-6, 1.01, 1.0 + 0.0105 * np.exp(-(T - 1e-6) / 2e-6))
+    data = dict(time=T, i_n=fall, i_p=ramp(1e-6, 1.01, 1.0, 2e-6))
+    fig = rb.carry_figures(data, [1e-6], 9e-6 - 1e-9)
+    assert fig["i_n_excursion_pct"] == pytest.approx(0.05, rel=0.05)
+    assert fig["i_n_abrupt_share_min"] < 0 < fig["i_p_abrupt_share_min"]
+    assert fig["i_p_excursion_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_merge_carry_figures_worst_in_either_order():
+    a = dict(x_excursion_pct=0.1, x_abrupt_share_min=0.02, x_abrupt_share_max=0.05,
+             x_tau_min_us=6.0, x_tau_max_us=6.5)
+    b = dict(x_excursion_pct=0.3, x_abrupt_share_min=-0.01, x_abrupt_share_max=0.03,
+             x_tau_min_us=6.2, x_tau_max_us=7.0)
+    for parts in ([a, b], [b, a]):
+        out = rb.merge_carry_figures(parts)
+        assert out == dict(x_excursion_pct=0.3, x_abrupt_share_min=-0.01, x_abrupt_share_max=0.05,
+                           x_tau_min_us=6.0, x_tau_max_us=7.0)
+    with pytest.raises(measure.MeasureError):
+        rb.merge_carry_figures([])

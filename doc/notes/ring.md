@@ -1,6 +1,6 @@
 # Ring
 
-The ring is nine identical current-starved inverters (`ring_stage`) in a loop, with no NAND stage. Each stage is a starve PMOS, a switch pair and a starve NMOS in one stack, so both edges of every node are set by a starved current. The starve gates hang on two bias lines, VBP and VBN, made once for all nine stages by `ring_bias` (the V-to-I `ring_vi`, the CTR centring DAC `ring_ctrdac` with its decoder `ring_ctrdec` and nine line filters `ring_ctrlpf`). Every stage output (ring node k) carries a fixed capacitor of 590 fF, a 5-bit binary bank of 68 fF units switched to VSS by B0 to B4, and two identical tap buffers (`ring_tap`). The hand-written block is blocks/ring.sp.
+The ring is nine identical current-starved inverters (`ring_stage`) in a loop, with no NAND stage. Each stage is a starve PMOS, a switch pair and a starve NMOS in one stack, so both edges of every node are set by a starved current. The starve gates hang on two bias lines, VBP and VBN, made once for all nine stages by `ring_bias` (the V-to-I `ring_vi`, the CTR centring DAC's legs `ring_ctrleg` with their decoder `ring_ctrdec`, and its filter and output stage `ring_ctrdac`). Every stage output (ring node k) carries a fixed capacitor of 590 fF, a 5-bit binary bank of 68 fF units switched to VSS by B0 to B4, and two identical tap buffers (`ring_tap`). The hand-written block is blocks/ring.sp.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -14,44 +14,49 @@ The ring is nine identical current-starved inverters (`ring_stage`) in a loop, w
 
 ## Bias and V-to-I
 
-Every part of the starving current is first summed in one master diode, VBM (`ring_vi`, N9). The CTR DAC then copies VBM into the VBP diode with a gain of (320 + CTR)/272, and a second, identical set of DAC legs copies it into the VBQ diode, whose long-channel PMOS copy (N22) feeds the VBN diode 1:1. A 2 kohm resistor from each of the two diodes to VSS (RU1, RU2) adds a part that CTR does not scale. The VBP and VBN diodes are 128 fins each, so each starve device (768 fins) mirrors its line by 6. They carry eight times the current of the ring before the DAC. The DAC multiplies the whole master current, so the fixed part, the supply part and the fine part scale with CTR together. The unscaled part makes the fine part's share of the total grow a little with CTR, which holds Kvco/f against the ring's weaker response to a larger current (see the centring DAC below).
+The starving current has three parts, and CTR scales all of them by (320 + CTR)/448, 1 at mid-scale. The fixed part and the supply part sum in a static master diode, VBS (`ring_vi`, N9). A DAC of static legs copies VBS into one PMOS summing diode, whose gate reaches a copy into the master VBM through a single RC low-pass of 6.6 us. The fine part comes from two converters on VCTRL, each into a diode of its own (VFP, VFN), and a DAC of PMOS and NMOS legs with the same weights adds it to VBM at once. VBM then feeds the VBP diode and the VBQ diode through 1:1 copies, and VBQ's long-channel PMOS copy (N12) feeds the VBN diode 1:1. A 2 kohm resistor from each of the two diodes to VSS (RU1, RU2) adds a part that CTR does not scale. The VBP and VBN diodes are 128 fins each, so each starve device (768 fins) mirrors its line by 6.
 
-| Part of the master current | Source | tt |
+| Part | Source | tt, mid-scale |
 |---|---|---|
-| Fixed | 12 x IRING through a PMOS mirror (N2, 192 fins at l = 160 nm) whose gate is filtered by R4 = 1.65 Mohm and C5 = 4 pF (6.6 us) | 240 uA |
-| Supply part | R3 = 2.05 kohm from VDD to VBM | about 150 uA |
-| Fine | rising half less falling half, each through a 1:1 mirror | about 0 near VMID |
+| Fixed | 12 x IRING through a PMOS mirror (N2, 192 fins at l = 160 nm) into VBS | 240 uA in VBS |
+| Supply part | R3 = 2.05 kohm from VDD to VBS | about 150 uA in VBS |
+| Static part in VBM | VBS through the static DAC (0.41 at mid-scale), the summing diode, the filter and its 1:4 copy (N4) | about 640 uA |
+| Fine | rising half less falling half, each through its DAC (1.65 at mid-scale) | about 0 near VMID |
 
-The fine part is a complementary pair of degenerated converters. An NMOS (256 fins) with R1 = 4.75 kohm to VSS adds current that rises with VCTRL, and a PMOS (512 fins) with R2 = 4.75 kohm to VDD removes current that falls with VCTRL. The two cancel near VDD/2. Each half keeps the slope up where the other fades, so the sum is nearly linear over the centring window. The PMOS half is twice the NMOS because it fades first at the top of the window at 0.665 V and -40 C.
+The fine part is a complementary pair of degenerated converters. An NMOS (256 fins) with R1 = 5.1 kohm to VSS draws current from the PMOS diode VFP (N4) that rises with VCTRL, and a PMOS (512 fins) with R2 = 5.1 kohm to VDD feeds the NMOS diode VFN (N7) with current that falls with VCTRL. The PMOS legs on VFP add to VBM and the NMOS legs on VFN take from it, so the two cancel near VDD/2. Each half keeps the slope up where the other fades, so the sum is nearly linear over the centring window. The PMOS half is twice the NMOS because it fades first at the top of the window at 0.665 V and -40 C. R1 and R2 were 4.75 kohm with the former 1:1 copies at l = 40 nm, and 5.1 kohm gives the same relative gain at mid-scale with the DAC's legs at l = 320 nm (within +0.6, +2.5 and -1.4 % at tt, ss and ff in the dc design runs below).
 
 IRING follows IREF, which comes from a bandgap voltage across a resistor of the same kind, and every resistor here is {R*rspread}, so the fixed part, the supply part and the slope all scale together and Kvco/f does not move with the resistor spread.
 
 The supply part is there for the corners. The frequency of a starved stage follows its current only as far as the switches let it, less with weak switches (ss, 0.665 V) than with strong ones (ff, 0.735 V). The supply part grows with VDD, which is largest exactly where the switches are strongest, so the fine part is a smaller share of the total there.
 
-The master diode and the DAC legs are l = 1 um. The DAC's LSB is four fins, and the master is 1088 fins, so mid-scale (448 LSB) gives 1.65 times VBM's current. The long channel keeps gm/I low (less noise) and VBM near 0.38 V, where the converters and R3 were designed. N1 and N2 are l = 160 nm for the same reason, which leaves IRING at about 0.31 V, still inside the bias sink's range.
+VBS (1088 fins) and VBM (1792 fins, N6 in `ring_ctrdac`) are l = 1 um, for a low gm/I and a voltage near 0.38 V, where the converters and R3 were designed. N1 and N2 are l = 160 nm for the same reason, which leaves IRING at about 0.31 V, still inside the bias sink's range. The VBP and VBQ copies are 1792 fins at l = 1 um, the former DAC's 448 LSB of four fins, so the lines carry the currents they carried before.
 
 ### Bias current
 
-The whole chain after IRING's diode (N1) carries four times its former current, for the bias noise (see the bias noise below). Every device after N1 in `ring_vi` and `ring_ctrdac` is four in parallel, and every resistor that carries bias current is a quarter of its former value (R1 and R2 4.75 kohm, R3 2.05 kohm, RU1 and RU2 2 kohm). C5 went from 6 pF to 4 pF and R4 from 1.1 to 1.65 Mohm, which keeps 6.6 us. The bias lines and the stage currents stay where they were, so the ring bench figures under "Bands", which were taken at the former current, still describe the ring. The cost is the bias block's own power.
+The whole chain after IRING's diode (N1) carries four times the current of the first chain, for the bias noise (see the bias noise below), and the stage currents stay where they were with the per-bit filters. The static DAC, its summing diode and the DUMP branch are new and add about 0.66 mW at tt.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Stage currents against the former chain, PRESET on | within 0.09 % | within 0.09 % | within 0.09 % |
-| Stage currents against the former chain, PRESET off | -0.20 to -0.25 % | -0.32 to -0.39 % | -0.11 to -0.14 % |
-| Bias power, VCTRL 0.35 V, CTR 128 | 1.93 mW (0.49 mW before) | 1.50 mW (0.38 mW before) | 2.54 mW (0.65 mW before) |
+| Stage currents against the DAC with per-bit filters, PRESET off | +0.95 to +1.74 % | -0.27 to +2.78 % | +1.65 to +2.03 % |
+| Relative gain of the starve current over VCTRL 0.28 to 0.42 V, CTR 0 / 128 / 255 | 0.527 / 0.569 / 0.584 /V | 0.496 / 0.516 / 0.492 /V | 0.526 / 0.570 / 0.592 /V |
+| The same with the per-bit filters | 0.520 / 0.566 / 0.588 /V | 0.475 / 0.503 / 0.498 /V | 0.529 / 0.578 / 0.606 /V |
+| Starve current at CTR 0 and CTR 255 against CTR 128, VCTRL 0.35 V | -19.95 / +19.28 % | -17.96 / +15.60 % | -20.64 / +20.43 % |
+| The same with the per-bit filters | -20.30 / +19.58 % | -18.84 / +17.24 % | -20.75 / +20.23 % |
+| Change of the starve current with PRESET on | +0.08 to +0.11 % | +0.13 to +0.17 % | +0.04 to +0.06 % |
+| Bias power, VCTRL 0.35 V, CTR 128 | 2.59 mW (1.93 mW before) | 2.02 mW (1.50 mW before) | 3.41 mW (2.54 mW before) |
 
-The currents are those of one starve device of each kind at VCTRL 0.28, 0.35 and 0.42 V and CTR 0, 128 and 255. With PRESET off they come out low because N2's gate, four times larger, leaks across R4. The loop takes this up as a few millivolts of VCTRL.
+The currents are those of one starve device of each kind at VCTRL 0.28, 0.35 and 0.42 V and CTR 0, 128 and 255. These are from the dc run on the final cells; a run before the legs' RCs and with the 8-fin bypass gave the same figures within 0.01 %. With PRESET off they come out a little low, because the gate of the static copy (N4) leaks across the filter resistor. The range is a little smaller at ss, because at 125 C and 0.665 V the static legs and the static copy lose a few percent of their current at CTR 255 (see the failures below).
 
 ### Bypass at power-up and restart
 
-Every filter of the bias has a transmission gate across its resistor, on while PRESET is on: R4 in `ring_vi`, and R1 in each of the nine `ring_ctrlpf`. At power-up every filter capacitor is empty, and the gates let N2's gate and the DAC's switch gates reach their values in well under a microsecond, so the band search, which starts 0.3 us after the restart, runs on a settled bias. A restart sets CTR to 128 with PRESET on, so the switch gates follow the new code at once. Without the bypass the current was 0.51 of its final value through the whole band search after power-up, and 8 % low for about 3 us after a restart from CTR 78 (Design review of the ecpll plan, M2).
+The filter has a transmission gate across its resistor (N2 and N3 of `ring_ctrdac`), on while PRESET is on. At power-up the filter capacitor is empty, and the gate lets the copy's gate reach its value in well under a microsecond, so the band search, which starts 0.3 us after the restart, runs on a settled bias. A restart sets CTR to 128 with PRESET on, so the static part follows the new code at once. Without a bypass the current was 0.51 of its final value through the whole band search after power-up, and 8 % low for about 3 us after a restart from CTR 78 (Design review of the ecpll plan, M2).
 
 | Case (PRESET on, CTR 128 at the end) | Error of the starving current 0.3 us later |
 |---|---|
-| Power-up with every filter capacitor empty | within 0.045 % at every corner |
-| Restart from CTR 78 | within 0.001 % at every corner |
+| Power-up with the filter capacitor empty | within 0.0043 % at ss with the present 32-fin gate; 0.65 % at ss, 0.021 % at tt and 0.0003 % at ff with 8 fins |
+| Restart from CTR 78 | within 0.0001 % at ss with 32 fins; 0.0004 % at tt and 0.0000 % at ff with 8 fins |
 
-When PRESET falls the gates open and the current moves by at most 0.022 % in the next 0.45 us. C5 is 4 pF because the IRING sink alone discharges C5 at power-up, and with the 6 pF of the first design it left the current 0.91 % short at 0.3 us at ss. The bias bench gives the same picture at tt, with the worst settling error 0.0005 % from power-up and from the restart against 48.9 % before the bypass (Bias generator, "Bias bench").
+When PRESET falls the gate opens and the current moves by at most 0.009 % at ss (32 fins), 0.007 % at tt and 0.005 % at ff (8 fins) in the next 0.45 us. The preset runs at tt and ff were made with the 8-fin gate and before the legs' RCs; the repeat on the final cells stopped at tt at the restart's CTR change, on the IRING node, as the carries runs do (see the failures below). The bias bench's settling figures below are from the final cells at all three corners.
 
 These figures are from schematic transistors, in design runs of the bias alone (benches/ring_bias.sp, IRING from a current source, the nine stages' starve devices as load, drains at VDD/2) made by benches/ring_bias_design.py:
 
@@ -62,40 +67,86 @@ build/venv/bin/python benches/ring_bias_design.py compare old.csv new.csv
 build/venv/bin/python benches/ring_bias_design.py preset
 ```
 
-The second command runs the former chain from a folder holding its netlists and its blocks/ring.sp as ring.sp. The dc runs take VCTRL 0.28, 0.35 and 0.42 V and CTR 0, 128 and 255 at tt, ss and ff with PRESET off and on. The preset run is a transient from power-up with empty filters and PRESET on (CTR 128), PRESET falling at 1 us, a restart to CTR 78 at 1.5 us, PRESET falling at 3 us, a restart to CTR 128 at 4 us and PRESET falling at 5 us.
+The second command runs the former bias from a folder holding its netlists and its blocks/ring.sp as ring.sp (here the tree of b750812). The dc runs take VCTRL 0.28, 0.35 and 0.42 V and CTR 0, 128 and 255 at tt, ss and ff with PRESET off and on. The preset run is a transient from power-up with an empty filter and PRESET on (CTR 128), PRESET falling at 1 us, a restart to CTR 78 at 1.5 us, PRESET falling at 3 us, a restart to CTR 128 at 4 us and PRESET falling at 5 us.
 
 ## Centring DAC
 
-The DAC (`ring_ctrdac`) is two identical sets of NMOS legs on VBM, each leg a mirror device (l = 1 um, four fins per LSB) under a switch of the same width. One set is summed into the VBP diode, the other into the VBQ diode. Both sets share the nine filtered switch gates.
+Every leg of the DAC is one `ring_ctrleg`, drawn for one LSB and placed in blocks/ring.sp with its weight (every device of the cell is `weight` in parallel). A leg holds three parts on one code bit:
 
-| Leg | Weight (LSB) | Switch gate |
+- a static leg, an NMOS mirror on VBS (1 fin at l = 1 um an LSB) under a plain switch, into the summing diode;
+- a PMOS fine leg on VFP and an NMOS fine leg on VFN (1 fin at l = 320 nm an LSB), each steered by a pair of switches between VBM and a DUMP node;
+- the drive of its switches: the bit through 250 kohm and 4 fF an LSB (BS), an inverter, and its output through the same RC (BBS).
+
+| Leg | Weight (LSB) | Bit |
 |---|---|---|
 | Fixed | 320 | VDD |
-| CTR0 to CTR5 | 1, 2, 4, 8, 16, 32 | filtered CTR0 to CTR5 |
-| Unit 1 | 64 | filtered TH1 = CTR6 or CTR7 |
-| Unit 2 | 64 | filtered CTR7 |
-| Unit 3 | 64 | filtered TH3 = CTR6 and CTR7 |
+| CTR0 to CTR5 | 1, 2, 4, 8, 16, 32 | CTR0 to CTR5 |
+| Unit 1 | 64 | TH1 = CTR6 or CTR7 |
+| Unit 2 | 64 | CTR7 |
+| Unit 3 | 64 | TH3 = CTR6 and CTR7 |
 
-The upper two bits are thermometer-coded by `ring_ctrdec`, so the largest carry (63 to 64, 127 to 128, 191 to 192) switches one unit on and the binary legs off, never a binary weight against its sum. The decoder's two stack nodes carry wire loads like every other local net (see the failures below). VBQ is a PMOS diode of 1536 fins at l = 500 nm, and N22 copies it 1:1 into the VBN diode. We use a long channel there because the copy's VSD is only VDD - VBN, which at 0.665 V and 125 C is less than the diode's own VSG. A copy at l = 40 nm loses current as VBN rises with the current (see the failures below). The legs give 320 to 575 LSB against 448 at mid-scale.
+The upper two bits are thermometer-coded by `ring_ctrdec`, so the largest carry (63 to 64, 127 to 128, 191 to 192) switches one unit on and the binary legs off, never a binary weight against its sum. The legs give 320 to 575 LSB against 448 at mid-scale.
 
-RU1 and RU2 add a part that CTR does not scale. It acts on the largest relative step as a larger fixed leg would, and it lets the fine part's share of the total grow from CTR 0 to CTR 255, which holds Kvco/f where the ring follows a larger current less closely (ss). The price is range: about -20 % to +20 % of the current at tt (-20.4 to +19.7 % in the ring bench's DC sweep). The DC design runs that first sized RU1 and RU2 and gave the current of one starve device at each CTR end were removed from these notes, because their scripts were not kept.
+The static legs switch at the speed of their drive (about 1 ns) and sum into the summing diode (N1 of `ring_ctrdac`, 96 fins at l = 80 nm). Its gate goes through R1 = 330 kohm to C1 = 20 pF (6.6 us at nominal passives, 5.05 us at the low passive corner) and on to the static copy N4, four times the diode, which sources the static part into VBM. This is the one filter of the DAC. It acts on the summed current, so a change of code reaches VBM as a first-order ramp between its two end values, whatever the legs do while they switch, and it sits ahead of the point where the fine part joins, so the VCTRL path has no pole from it. R2 (750 ohm) in the summing diode's drain holds the diode's VSD near that of N4 (VDD - VBM) over the whole code range, so the copy ratio does not move with the code. C1 goes to VDD, as N4's source does.
 
-Each switch gate comes through its own RC low-pass (`ring_ctrlpf`, 3.3 Mohm and 2 pF, 6.6 us at nominal passives and 5.05 us at the low passive corner), with a transmission gate across the resistor that is on while PRESET is on. The DAC sits after the low-pass, not in front of it, because a filter between VBM and the stages would put a pole in the VCTRL path. A CTR step was meant to reach the ring as the slow turn-on of one switch. It does not, because the legs of a carry do not cross over cleanly, and the starving current overshoots by about 8 % at a carry (see "Per-bit filters overshoot at a carry" under the failures). The nine 2 pF capacitors and the 4 pF of C5 add up to 22 pF, about 1470 um2 if built as MOS capacitors at an assumed 15 fF/um2 (the kit has no capacitor device), about half the area of the loop filter's 42 pF.
+The fine legs always conduct, and a code bit only steers each one to VBM or to DUMP. DUMP is an NMOS diode an eighth of VBM's, fed by an eighth of the static copy, so it sits within a few millivolts of VBM and a steered leg's drain hardly moves. The part of a change that arrives at once is the code's step times the net fine current, which is nearly zero at VMID and largest at the window edges. The switches of both pairs in a leg hand over when BS and BBS cross, so the PMOS and NMOS halves move together. The RC on each gate spreads the charge that the pairs couple into VBM over about a nanosecond.
+
+RU1 and RU2 add a part that CTR does not scale. It acts on the largest relative step as a larger fixed leg would, and it lets the fine part's share of the total grow from CTR 0 to CTR 255, which holds Kvco/f where the ring follows a larger current less closely (ss). The price is range (see "Bands").
+
+### Code changes
+
+The carries design run steps each worst carry up and back from the lower code settled, each code held 25 us, through the real filter, with VCTRL held at 0.28, 0.35 and 0.42 V:
+
+```
+ECPLL_JOBS=2 build/venv/bin/python benches/ring_bias_design.py carries --vctrl 0.28,0.35,0.42 --hold 25e-6
+```
+
+For each change it reads the largest excursion of the starve current beyond the change's two end values (in percent of the final value), the share of the change that has arrived 50 ns after it (the fine part and any kick) and the time for the rest to cover 63 % of the way. The figures below are the worst over the carries and over the NMOS and PMOS starve devices (schematic transistors, one run of the command, read from its waveform files because the command itself stopped).
+
+| Figure (first change of each run, from the lower code up) | tt | ss | ff |
+|---|---|---|---|
+| Excursion beyond the end values, VCTRL 0.28 V | 0.090 % (127 to 128 only) | **0.451 %** (63 to 64) | not read |
+| Excursion, VCTRL 0.35 V | 0.030 % (127 to 128 only) | 0.038 % | not read |
+| Excursion, VCTRL 0.42 V | 0.031 % (127 to 128 only) | **0.374 %** (63 to 64) | not read |
+| Share of the change at once, 0.28 / 0.35 / 0.42 V | -6.1 / +0.1 / +5.7 % | -7.9 / -1.0 / +6.0 % | not read |
+| Time constant of the rest | 6.36 us | 7.66 to 7.67 us | not read |
+
+Every run of this command stopped with "timestep too small" on the IRING node in one of its two changes, with trap and with gear, most often in the change back down, and at ff in the first change of every run. The table holds the first change of each run that finished it: at tt the 127 to 128 carry at each level, at ss every carry but 15 to 16, and nothing at ff. The ss figures at the window edges miss the 0.25 % of the row. The excursion there is a bump of about 3 ns at the steering pairs' crossing (+0.52 % at 3 ns after 63 to 64 at 0.28 V, PMOS starve device), and at VMID it stays under 0.04 %. Its cause is under the failures below ("Steering pairs open at the crossing").
+
+R1 and C1 give 6.6 us at tt, 8.35 us at ss and 5.05 us at ff by arithmetic. The runs read 6.36 us at tt and 7.66 us at ss, 4 and 8 % short, which we have not traced (the off bypass gate and N4's gate leakage both load R1). The same shortfall at ff would leave about 4.8 us, under the 5 us of the plan; ff has not been read. The share at once is the code's step times the net fine current, as expected: nearly zero at VMID and 6 to 8 % of the step at the window edges, negative at 0.28 V where the falling half is the larger.
+
+The bias bench runs the same carries at VMID from its own IREF mirror with 20 ps code edges, and runs the measured trajectory through the loop model at loop gain 0.8 (`ECPLL_CORNER=C ECPLL_JOBS=2 build/venv/bin/python benches/bias.py`, one run at each corner, schematic transistors and the loop model):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| ctr_glitch_pct, worst change | 0.133 % (128 to 127) | 0.140 % (128 to 127) | 0.100 % (128 to 127) | at most 0.25 % |
+| ctr_kick_ps, worst change | 8.9 ps (15 to 16) | 8.1 ps (16 to 15) | 9.4 ps (15 to 16) | at most 50 ps |
+| bias_settle_pct, worst of power-up and restart from CTR 78 | 0.0004 % | 0.0012 % | 0.0015 % | at most 0.5 % |
+| Carry runs finished with gear after trap stopped | 192 to 191, 16 to 15 | none | 128 to 127, 64 to 63, 191 to 192, 192 to 191, 32 to 31 | |
+| With the per-bit filters (README) | 8.05 %, 1359 ps, 0.0005 % | 7.61 %, 1136 ps, 0.015 % | 9.01 %, 1729 ps, 0.0012 % | |
+
+The worst glitch at VMID is the short bump at the steering pairs' crossing, and the kick is the ramp of the filter with the small step of the fine part at once.
+
+The release and pump figures of the bench are those of the bias block and did not move (release_step_mv 0.020 mV and icp_weight_error_pct 4.53 % at tt, against 0.020 mV and 4.53 % before).
 
 ## Bias noise
 
 Every starve device mirrors the same two bias lines, so any noise current in the bias moves all nine stages at once, and in the model bench it is the largest source of jitter by far. The model bench forms one output from both lines, the mean relative change of a stage's PMOS and NMOS currents with each line weighed by its own gain, and refers it to VCTRL (benches/model_ringnoise.sp).
 
-R4 and C5 (6.6 us) remove the noise of IREF, the bias block's mirrors and N1 above about 25 kHz, and the DAC's switch gates have their own filters. What is left is the noise of everything after the filters, which they cannot reach without a pole in the VCTRL path: N2, the master diode N9, the DAC legs, the VBP, VBQ and VBN diodes and the VBN copy, and the converters. That noise is mostly thermal and spread over many devices, so only more current lowers it. Four times the current in the chain after N1 cuts the bias term from 6.31 to 3.59 ps for about 1.4 mW more in the bias block.
+The DAC's filter (R1 and C1 of `ring_ctrdac`, 6.6 us) removes the noise of IREF, the bias block's mirrors, N1, N2, R3, VBS and the static legs above about 25 kHz. R4 and C5, which filtered N2's gate in the former bias, are therefore gone, and with them the 1.65 Mohm node that made the operating point hard to find at -40 C. What is left is the noise of everything after the filter: R1 through N4, N4 itself, the converters and the fine legs, VBM and its copies, the VBP, VBQ and VBN diodes and the VBN copy. Before, N2, R3, the master and every DAC leg were after the filters as well. The fine legs carry the same currents at the same gm/I as the former 1:1 copies at l = 40 nm, so their thermal noise is the same, with eight times the gate area for less flicker noise. N4 is l = 80 nm, the longest its gate leakage across R1 allows (see the failures below). R1 is 330 kohm with 20 pF rather than a larger resistor with a smaller capacitor, because its noise at N4's gate above the corner falls with the square root of R1 at a given time constant.
 
-| Figure at tt | Former current | Four times the current |
+The model bench has not been run with this bias, so the jitter and its bias term below are those of the former bias at four times its current. With N2, R3, the master and every static leg now behind the filter we expect the bias term to fall, and R1's noise through N4 adds a little below a few hundred kilohertz, but neither is measured.
+
+The four times the current of the chain after N1 cut the bias term from 6.31 to 3.59 ps for about 1.4 mW more in the bias block, in development runs of the model bench at tt (`ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, schematic transistors, model estimates by the corrected method of Loop model and noise budget, "Results with the corrected noise budget"):
+
+| Figure at tt | Former current | Four times the current, per-bit filters |
 |---|---|---|
 | jitter_ps | 6.45 ps | 3.82 ps |
 | jitter_bias_ps | 6.31 ps | 3.59 ps |
 | Bias noise at VCTRL, 1 MHz | 88.0 nV/rtHz | 51.8 nV/rtHz |
 | Pump / filter / ring devices / reference | 0.64 / 0.90 / 0.70 / 0.16 ps | 0.64 / 0.90 / 0.72 / 0.16 ps |
 
-These are model estimates from development runs of the model bench at tt (`ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, schematic transistors), both by the corrected method (Loop model and noise budget, "Results with the corrected noise budget"). The bench takes the ring's sensitivity from its impulse response and the device noise from ngspice .noise at the cycle's bias points.
+The bench takes the ring's sensitivity from its impulse response and the device noise from ngspice .noise at the cycle's bias points.
 
 The earlier attempts were run by the bench's first method, which added the VBN and VBP noise in amplitude as fully correlated and overstated the bias term (Design review of the ecpll plan, M5). Their figures compare with each other but not with the table above. The same cells as attempt 4 give 6.45 ps by the corrected method.
 
@@ -106,7 +157,7 @@ The earlier attempts were run by the bench's first method, which added the VBN a
 | 3 | attempt 2 with the VBP and VBN diodes at three times the former current (1:16), master 172 fins, R3 7 kohm | 8.00 | 7.81 | about 0.09 mW more than attempt 2 |
 | 4 | attempt 2 with an unscaled part (8 kohm from VBP and VBQ to VSS), fixed legs of 320 LSB, master 272 fins, converters at 19 kohm | 7.59 | 7.36 | 4.44 mW (ring bench) |
 
-The attempts used `ECPLL_CORNER=tt ECPLL_JOBS=4 python3 benches/model_bench.py`. Attempt 3 was a model-bench run only, from a copy of the cells with the three changes. It also moved the loop (bandwidth 2.86 to 4.85 MHz against 3.28 to 5.06 MHz for attempt 2), so it was not taken. The present ring is attempt 4 with the chain after N1 at four times its current and the bypass gates, and its estimate of 3.82 ps meets the jitter row of 5 ps at tt. An earlier breakdown of the bias noise by device came from runs whose scripts were not kept, and was removed for that reason.
+The attempts used `ECPLL_CORNER=tt ECPLL_JOBS=4 python3 benches/model_bench.py`. Attempt 3 was a model-bench run only, from a copy of the cells with the three changes. It also moved the loop (bandwidth 2.86 to 4.85 MHz against 3.28 to 5.06 MHz for attempt 2), so it was not taken. Attempt 4 with the chain after N1 at four times its current and the bypass gates gave 3.82 ps by the corrected method. An earlier breakdown of the bias noise by device came from runs whose scripts were not kept, and was removed for that reason.
 
 ## Stage sizes
 
@@ -171,12 +222,12 @@ The expected frequency at VMID is F_CODE0 / (1 + 2.15 code / 31) with F_CODE0 of
 
 Under sign-off the pool has 2 workers at each corner (read from SIGNOFF_CORNER), and outside it ECPLL_JOBS workers (2 by default). The runs are at nice 5. The bench prints its CPU time (cpu_s, ngspice and Python together) and writes ring_bands.csv and ring_kvco.csv in its work folder, build/runs/ring-CORNER outside sign-off.
 
-The bench also runs the CTR ends and the drift check (below) and sweeps the bias alone over every CTR code in DC (benches/ring_ctr.sp). CTR cannot step inside a transient, because of its 6.6 us line filters, so each run holds one code. The ends run once each, with the three picked bands at VMID and at the four Kvco levels in one transient, the band code stepping at each VCTRL level. The DAC's steps come from the DC sweep as the current of one NMOS and one PMOS starve device on the bias lines (their geometric mean), turned into frequency by the ring's own response to its current between the two ends, d ln f / d ln I (ctr_response, the largest of the three bands). A run that finds no operating point is retried with longer levels and a smaller node shunt, and then with the second bias guess.
+The bench also runs the CTR ends and the drift check (below) and sweeps the bias alone over every CTR code in DC (benches/ring_ctr.sp). CTR cannot step inside a transient, because of its 6.6 us filter, so each run holds one code. The ends run once each, with the three picked bands at VMID and at the four Kvco levels in one transient, the band code stepping at each VCTRL level. The DAC's steps come from the DC sweep as the current of one NMOS and one PMOS starve device on the bias lines (their geometric mean), turned into frequency by the ring's own response to its current between the two ends, d ln f / d ln I (ctr_response, the largest of the three bands). A run that finds no operating point is retried with longer levels and a smaller node shunt, and then with the second bias guess.
 
 The figures below are from schematic transistors with CTR at mid-scale unless named, one development run of the bench at each corner of the present ring, with the cells cut to the bench's sign-off list (tt and ss with 2 workers, ff with 3):
 
 ```
-ECPLL_CELLS=divider_ckin,ring_ctrdac,ring_ctrdec,ring_ctrlpf,ring_stage,ring_tap,ring_vi ECPLL_CORNER=tt ECPLL_JOBS=2 python3 benches/ring.py
+ECPLL_CELLS=divider_ckin,ring_ctrdac,ring_ctrdec,ring_ctrlpf,ring_stage,ring_tap,ring_vi ECPLL_CORNER=tt ECPLL_JOBS=2 python3 benches/ring.py   # the DAC with per-bit filters
 ```
 
 The clean-clone sign-off run of aabbdf8 (README) gave the same figures to the printed digits, with 3481, 3724 and 5133 s of CPU at tt, ss and ff. "Before the unscaled part" is the DAC with the VBN legs and a 392-LSB fixed leg (attempt 4 of the Kvco/f rows below), from the same bench at ss and ff and, at tt, from the bench's functions applied to that run's log.
@@ -203,6 +254,27 @@ The clean-clone sign-off run of aabbdf8 (README) gave the same figures to the pr
 | Span of the 32 bands (code 31 at 0.20 V to code 0 at 0.50 V) | 202.5 to 744.6 MHz | 154.9 to 581.5 MHz | 270.0 to 940.8 MHz | |
 | cpu_s | 3195 s | 3507 s | 4741 s | 140 min for the three |
 
+The ring bench was run once at ss on the present DAC (`ECPLL_CORNER=ss ECPLL_JOBS=3 build/venv/bin/python benches/ring.py`, schematic transistors). It was stopped after its DAC sweep and before its drift runs, because the DC sweep of the DAC alone took about 25 minutes (see "CTR sweep slow" under the failures), so it printed no figures. The figures below were computed from the frequencies its log printed (band table, mid-scale and CTR-end runs) and from the sweep's output file, with the bench's own functions in benches/bands.py. The drift rows were not reached.
+
+| Figure at ss | Present DAC | Per-bit filters (README, sign-off run of 8608d07) |
+|---|---|---|
+| cover_2g7 / 3g6 / 4g5 | 6.77 / 6.42 / 5.40 % | 6.42 / 4.89 / 3.93 % |
+| overlap_pct | 139.2 % | 132.3 % |
+| reach_2g7 / 3g6 / 4g5 | 2.91 / 2.89 / 2.66 % | 2.67 / 2.63 / 2.42 % |
+| Bands nearest 300 / 400 / 500 MHz | 12 / 6 / 2 | 12 / 6 / 2 |
+| f_500_mhz, span of the 32 bands | 493.2 MHz, 155.9 to 589.7 MHz | 155 to 582 MHz |
+| Kvco at the 500 MHz lock point | 229.2 MHz/V | 216.5 MHz/V |
+| Kvco/f at mid-scale, 0.28 / 0.42 V | 0.504 to 0.523 / 0.447 to 0.468 /V | |
+| Kvco/f at CTR 0, 0.28 / 0.42 V | 0.494 to 0.506 / 0.456 to 0.471 /V | |
+| Kvco/f at CTR 255, 0.28 / 0.42 V | 0.474 to 0.493 / 0.407 to 0.426 /V | |
+| kvco_f_min, kvco_f_ratio | 0.407 /V, 1.285 | 0.414 /V, 1.22 |
+| ctr_range_lo / hi | **-17.2 / +14.3 %** | **-18.2 / +16.0 %** |
+| ctr_step_pct / ctr_step_min_pct, ctr_response | 0.202 / 0.082 %, 0.992 | 0.186 / 0.108 % |
+| Drift margins | not reached | 11.6 / 9.0 / 7.1 % |
+| Supply pushing at 2.7 / 3.6 / 4.5 GHz | 0.265 / 0.252 / 0.213 % per 10 mV | 0.816 / 0.803 / 0.753 % per 10 mV |
+
+The floor and the spread of Kvco/f still hold at ss, but the spread rose from 1.22 to 1.29, because Kvco/f at CTR 255 and 0.42 V is now the lowest (0.407 /V, against a lowest of 0.414 /V before) while that at mid-scale and 0.28 V rose. The range lost about a point each way, from the static path's loss of gain at CTR 255 at ss and the static copy's ratio. The supply pushing fell to about a third, because R3 now feeds VBS, ahead of the filter, so a supply step reaches the ring through R3 only as a 6.6 us ramp (the ring's own response and the lines' diodes remain). The loop sees a Kvco about 6 % higher at the 500 MHz lock point.
+
 Over both CTR ends, both VCTRL levels and the three bands, Kvco/f runs from 0.487 to 0.577 /V at tt, 0.412 to 0.503 /V at ss and 0.502 to 0.594 /V at ff, so the floor and the spread are met at every corner. The unscaled part turns the ring's own fall of Kvco/f at a large current into a small rise at tt and ff (+1 to +3 % at CTR 255 against mid-scale, -5 to -7 % at CTR 0) and leaves a small fall at ss (-1 to -5 % at CTR 255, -2 to -4 % at CTR 0). Before it, Kvco/f at ss fell by 9 to 13 % at CTR 255 and rose by 8 to 12 % at CTR 0.
 
 Kvco/f at the crossings with the DAC, from benches/ring_kvco.py with the corner's picked bands (`python3 benches/ring_kvco.py ss_cold 12 6 2 --ctr C` and `ff_hot_low 30 19 12 --ctr C` for C = 0, 128 and 255, one worker each, 517 to 636 s of CPU a run), at 0.28 V and 0.42 V:
@@ -214,7 +286,7 @@ Kvco/f at the crossings with the DAC, from benches/ring_kvco.py with the corner'
 
 Both crossings hold the floor of 0.35 /V and the spread of 1.4 to 1. The bands are those the bench picks at the corner, not those nearest the targets at the crossing, which run at other frequencies (for example band 12 at ss and -40 C runs at about 294 MHz at VMID with CTR 128, against 299 MHz at the ss corner). The crossing table under "Oscillator gain" is from the ring before the DAC.
 
-The CTR range misses +-25 % at every corner. The DAC's current range is about -20 % to +19 % at tt (-20.4 to +19.7 % in the DC sweep), and the ring follows 0.96 to 0.98 of it. For a linear DAC the largest relative step, at CTR 0, is one LSB over everything left at CTR 0, so a step of at most 0.25 % needs at least 400 LSB there, and that leaves at most 128 of 528 LSB, -24.2 % and +24.1 % of the current, below and above mid-scale. With the ring's response under 1, +-25 % of f is out of reach for any linear DAC that meets the step row. The unscaled part spends some of that range: it acts as about 490 to 550 LSB at CTR 0 (from the DC sweeps at the three corners), which holds Kvco/f over CTR and leaves the step at 0.21 %. A DAC whose step grows with the code (segments of larger LSB above mid-scale) could reach +-25 % with steps under 0.25 %, and has not been built. The drift rows, which the range is for, are met with at least 9.1 %.
+The CTR range misses +-25 % at every corner. The DAC's current range is about -20 % to +19 % at tt (-20.4 to +19.7 % in the DC sweep of the DAC with per-bit filters), and the ring follows 0.96 to 0.98 of it. The present DAC's static path gives up a few percent of its gain at CTR 255 at ss (dc design runs: -17.96 / +15.60 % of the starve current at ss against -18.84 / +17.24 % with the per-bit filters), so at ss the range is about 1.6 points smaller at the top. For a linear DAC the largest relative step, at CTR 0, is one LSB over everything left at CTR 0, so a step of at most 0.25 % needs at least 400 LSB there, and that leaves at most 128 of 528 LSB, -24.2 % and +24.1 % of the current, below and above mid-scale. With the ring's response under 1, +-25 % of f is out of reach for any linear DAC that meets the step row. The unscaled part spends some of that range: it acts as about 490 to 550 LSB at CTR 0 (from the DC sweeps at the three corners), which holds Kvco/f over CTR and leaves the step at 0.21 %. A DAC whose step grows with the code (segments of larger LSB above mid-scale) could reach +-25 % with steps under 0.25 %, and has not been built. The drift rows, which the range is for, are met with at least 9.1 %.
 
 Each way to +-25 % leaves this headroom under the 0.25 % step, by arithmetic on a step that is a constant fraction of f and a ring that follows its current fully (the ring's response of 0.96 to 0.98 needs a slightly larger current range).
 
@@ -252,7 +324,7 @@ The band is chosen once, at start-up, with CTR at mid-scale, and is not searched
 
 **Transient aborts.** At tt, ngspice stopped with "timestep too small" whenever the step limit was above about 3 ps. VCTRL reaches the ring through 200 ohm and the 1.3 pF filter shunt capacitor, and the band bits through 1 kohm. At ff the step limit was 1.5 ps (the first ring needed 1 ps there). It is now 2 ps at ff except for the fastest bands (see "Runs, steps and CPU"). ngspice still prints the end-of-run marker after an aborted transient, so ring.py also checks that the waveforms reach the stop time.
 
-**Operating point at -40 C with the DAC.** The first bench run of the ring with the DAC stopped at tt, -40 C and 0.735 V: no operating point, with every retry. The fixed part's gate hung on 1.1 Mohm and 6 pF (now 1.65 Mohm and 4 pF), and gmin stepping does not find it from the old guesses. The ring deck now also guesses that gate (net1 of `ring_vi`), but no one set of guesses worked everywhere in design runs of the operating point: one converged at ff and at ss and -40 C but not at tt and -40 C, the other the reverse. The bench keeps the first in the deck and swaps in the second on its last retry. With the VBN legs, the operating point alone (the ring deck with `op` in place of the transient, VCTRL 0.20 V) converged from either set at -40 C at tt, ss and ff, in bands 0, 2 and 12 with CTR at 0, 128 and 255 (design runs). In the three bench runs above no run needed the second set, but three runs at -40 C needed the first retry with the 100 Mohm shunt: the ff run of the CTR 255 end, and the runs of the bands found at the hot extreme taken to the cold extreme, at ss with CTR at 0 and at ff with CTR at 255. So no single set of guesses with the 1 Gohm shunt is known to converge everywhere at -40 C, and the bench keeps both retries. With the present DAC, the ss runs of the bands found at the hot extreme taken to the cold extreme needed the first retry in the development run above, and in the clean-clone sign-off run of aabbdf8 the CTR 0 run of them needed the second bias guess as well, after both earlier tries stopped in the operating point. Its figures came out the same as in the development run, but the ss bench then has no retry left for that run.
+**Operating point at -40 C with the DAC.** The first bench run of the ring with the DAC stopped at tt, -40 C and 0.735 V: no operating point, with every retry. The fixed part's gate hung on 1.1 Mohm and 6 pF (now 1.65 Mohm and 4 pF), and gmin stepping does not find it from the old guesses. The ring deck now also guesses that gate (net1 of `ring_vi`), but no one set of guesses worked everywhere in design runs of the operating point: one converged at ff and at ss and -40 C but not at tt and -40 C, the other the reverse. The bench keeps the first in the deck and swaps in the second on its last retry. With the VBN legs, the operating point alone (the ring deck with `op` in place of the transient, VCTRL 0.20 V) converged from either set at -40 C at tt, ss and ff, in bands 0, 2 and 12 with CTR at 0, 128 and 255 (design runs). In the three bench runs above no run needed the second set, but three runs at -40 C needed the first retry with the 100 Mohm shunt: the ff run of the CTR 255 end, and the runs of the bands found at the hot extreme taken to the cold extreme, at ss with CTR at 0 and at ff with CTR at 255. So no single set of guesses with the 1 Gohm shunt is known to converge everywhere at -40 C, and the bench keeps both retries. With the present DAC, the ss runs of the bands found at the hot extreme taken to the cold extreme needed the first retry in the development run above, and in the clean-clone sign-off run of aabbdf8 the CTR 0 run of them needed the second bias guess as well, after both earlier tries stopped in the operating point. Its figures came out the same as in the development run, but the ss bench then has no retry left for that run. The present bias has no filtered gate in `ring_vi`, and the first guess now names the filtered gate of the static copy (VF of `ring_ctrdac`), VBS, VFP, VFN, SUM, DUMP and VBQ. With only the former names (and VF in place of net1) the operating point alone failed from the first try at tt and at ss, -40 C, and at ss, -40 C, CTR 0 it failed with the 100 Mohm shunt as well. With the present first guess and the 1 Gohm shunt it converged at -40 C and at 125 C at tt, ss and ff, with CTR at 0, 128 and 255 (band 0, VCTRL 0.20 V, one design run of the ring deck with `op` in place of the transient for each of the 18 points).
 
 **CTR sweep without an operating point.** The DC sweep of the bias over every CTR code lost its operating point at ss near code 222 (at the bench's IREF mirror) and, with 1 Gohm shunts, near code 106. The sweep deck now sinks IRING with a current source and shunts every node with 100 Mohm, and it sweeps all 256 codes at tt and ss (design runs) and in the bench runs below. With the VBN legs the sweep lost its operating point again at tt near code 66 (at IRING), in the tt bench run. It passes from a guess of VBQ as well (one run of the bench's sweep at tt).
 
@@ -260,11 +332,23 @@ The band is chosen once, at start-up, with CTR at mid-scale, and is not searched
 
 **Slower bias with the second leg set.** The VBN legs doubled the leg capacitance on VBM, and the first VBQ pair (768 fins each at l = 1 um) added its own pole, so the bias from VCTRL to the starve currents slowed. Ring runs of the CTR ends with the old 4 ns waits then read Kvco/f at 0.28 V lower than at 0.42 V, the reverse of the settled ring. The VBQ pair is now 384 fins at l = 500 nm, which leaves the VBM pole dominant, and the level waits were raised to 4.5 and 7 ns.
 
-**Per-bit filters overshoot at a carry.** Each DAC switch gate is low-passed on its own (3.3 Mohm and 2 pF). A leg turns on when its gate passes about 0.35 V and turns off only below about 0.2 V, so on a carry the legs that turn on conduct for microseconds before those that turn off have stopped, and the starving current rises well beyond both end values before it settles (Design review of the ecpll plan, M1). The ring bench holds one code a run and sweeps the DAC in DC, so it cannot see this. The bias bench at tt gives ctr_glitch 8.05 % (64 to 63, PMOS) and ctr_kick 1359 ps (63 to 64) against 0.25 % and 50 ps, with the bypass and the present current (Bias generator, "Bias bench"). The fix is to switch the legs at logic speed and put one filter on the summed current, ahead of the point where VCTRL's fine part joins, so a change ramps between its two end values whatever the switch thresholds. It has not been built, and ctr_glitch and ctr_kick stay on the pending list.
+**Per-bit filters overshoot at a carry.** The former DAC low-passed each switch gate on its own (`ring_ctrlpf`, 3.3 Mohm and 2 pF). A leg turned on when its gate passed about 0.35 V and turned off only below about 0.2 V, so on a carry the legs that turned on conducted for microseconds before those that turned off had stopped, and the starving current rose well beyond both end values before it settled (Design review of the ecpll plan, M1). The ring bench holds one code a run and sweeps the DAC in DC, so it cannot see this. The bias bench gave ctr_glitch 8.05, 7.61 and 9.01 % and ctr_kick 1359, 1136 and 1729 ps at tt, ss and ff against 0.25 % and 50 ps. The fix is the present DAC: the legs switch at logic speed and one filter acts on the summed static current, ahead of the point where VCTRL's fine part joins, so a change ramps between its two end values whatever the switch thresholds.
 
-A second form is built and run on branch ctrdac and is kept off main. The fixed and supply parts sum in a static master whose DAC legs switch at logic speed into one summing diode, whose gate reaches the master through one filter (330 kohm and 20 pF, bypassed while PRESET is on), and the two halves of the fine part are scaled by the same code at once through legs steered between the master and a dump node. In the clean-clone sign-off run of af509eb it met ctr_glitch (0.133, 0.140 and 0.100 %) and ctr_kick (9.0, 8.1 and 9.4 ps) at tt, ss and ff with the bias bench. Its bias netlist has about twice the devices of this one, which made every ring, loop and model transient about 40 % slower (the ring's band table at tt took 2586 CPU-s against 1829), and the DAC's DC sweep needs gmin stepping at every code, so that sign-off run was still in its spec check after 111 minutes. It needs fewer devices in its legs and a sweep that converges before it can join main.
+**Split masters with an unfiltered fine DAC.** A first form of that fix, not landed, split the master in two: a coarse master (fixed and supply parts) whose DAC copy was filtered and copied into the stage lines, and a fine master (the converters and an offset of 2.5 x IRING that kept it positive) whose DAC fed the lines directly. A change then arrived 11 to 20 % at once (the fine part and the offset, scaled abruptly), and each fine leg whose plain series switch turned on connected its mirror's drain, held near 0 V while off, to VBP, and kicked the line by up to 3.9 % for about a nanosecond. It reached ctr_kick 57.1 ps at tt in a bias bench run of a copy. The present DAC has no offset (the two fine halves cancel near VMID), and its fine legs always conduct, steered between VBM and DUMP.
 
-We tried one form of it and did not keep it. The master was split in two: a coarse master (fixed and supply parts) whose DAC copy was filtered and copied into the stage lines, and a fine master (the converters and a small offset of 2.5 x IRING that kept it positive) whose DAC copy fed the stage lines directly, so the VCTRL path had no slow pole. A change then arrived in two parts, about 11 to 20 % of it at once (the fine part and the offset) and the rest as a ramp of 6.6 us at tt (8.2 us at ss). But each change kicked the starve current for about a nanosecond, by up to 3.9 % (PMOS device) and 1.2 % (NMOS) at tt and 3.3 % and 1.2 % at ss. A fine leg whose switch turns on connects its mirror's drain, held near 0 V while the leg was off, to VBP (or VBQ), and takes its charge from the line. Narrowing the switches from four fins to one fin per LSB brought the PMOS kick down only from 5.1 %. Steering each fine leg between the line and a dump node held near the line's voltage, or a fine DAC of a quarter of the leg width, were not tried. The split also changed the gain. The relative gain of a starve device's current rose by 21 % from CTR 0 to CTR 255 at every corner, against 9 to 15 % before, because the short coarse copies lost current as VBP fell and VBN rose with the total. These figures are from design runs of benches/ring_bias_design.py (dc and carries) on that design, which is not in the tree.
+**Steering pairs on the code's own edges.** With the steering pairs driven straight from the code and an inverter, the bias bench at tt gave ctr_glitch 0.80 % (64 to 63, PMOS starve device): the gate charge of the pairs that turn on and of those that turn off reaches VBM a few tens of picoseconds apart (the decoder and the inverter), and VBP moved by 0.2 mV for 0.2 ns. An RC of 1 Mohm and 4 fF an LSB on each gate brought it to 0.10 %, and 4 Mohm to 0.06 % at tt but 0.09 % at ss, because with slow edges both switches of a pair stay off for longer around the crossing and the leg's drain swings. 250 kohm and 4 fF an LSB (about 1 ns) gave 0.06 % at tt and 0.009 % at ss in single carry runs of the bench's deck, and the inverter now takes its input from BS, so the code line drives only the RC.
+
+**Steering pairs open at the crossing.** A steering pair's switches have their sources at about VBM (0.38 V), so with gates that cross near VDD/2 both switches are nearly off at the crossing. BBS follows BS through the inverter and lags it, so an NMOS pair turning on is made before it is broken but one turning off is broken before it is made, and a PMOS pair the other way round. In every carry some pairs therefore open for a few hundred picoseconds, their mirror drains swing, and their part of the fine current leaves VBM. At VMID the two halves nearly cancel and the bump stays under 0.04 %, but at the window edges one half is much the larger, and at ss the 64-LSB carries bump the starve current by up to 0.52 % for about 3 ns (carries design run, 63 to 64 at 0.28 V). The fix, not built, is to drive each pair make-before-break in both directions: the NMOS pairs from drivers with a fast rise and a slow fall, the PMOS pairs from drivers with a fast fall and a slow rise, so that both switches of a pair conduct through the crossing.
+
+**Design carry runs stop on IRING.** The carries design run stops with "timestep too small" on the IRING node (a current source and 5 fF in benches/ring_bias.sp) a nanosecond into one of its changes, with trap and with gear, in most runs. The figures above come from the changes that finished. A run that starts at each code settled and makes one change would avoid the second change, and a deck that takes IRING from the bias block, as the bias bench does, may avoid the stop; neither has been tried.
+
+**CTR sweep slow.** The DC sweep of the DAC (benches/ring_ctr.sp) now needs gmin stepping at nearly every code, about 35 codes in four minutes at each corner, so the sweep alone takes about half an hour of CPU a corner (about 25 minutes in the ring bench run at ss). The inverters of the legs flip at each code, and Newton from the previous code's solution fails; not yet mended.
+
+**Summing diode and static copy.** The first summing diode and copy were l = 1 um, like the master. At 160 uA the diode needed a VSG of 0.61 V at tt and left the static legs in triode (SUM at 0.09 V). At l = 500 nm and l = 150 nm the gate leakage of the large copy across the filter resistor (660 kohm, then 440 kohm) dropped 6 mV and then 1.3 mV at ss, a change of up to 0.6 % of the starve current when PRESET falls. The copy is now l = 80 nm with R1 = 330 kohm and C1 = 20 pF, which leaves 0.15 % at ss. The copy ratio also fell by 4 % from CTR 0 to CTR 255, because N4's VSD falls as VBM rises with the current while the diode's VSD rises with its VSG. R2 (750 ohm) in the diode's drain now holds the diode's VSD near N4's, and the ratio moves by under 1 % over the code at tt. At ss the static path still gives up a few percent at CTR 255 (the range in the dc runs is -17.96 / +15.60 % against -18.84 / +17.24 % with the per-bit filters).
+
+**Bypass too slow at ss.** With 8 fins in each half of the bypass gate, the 20 pF filter capacitor left the current 0.65 % short 0.3 us after power-up at ss (preset design run). 32 fins each bring it within 0.005 %.
+
+**Bias bench carry runs stop with trap.** With the present DAC, carry runs of the bias bench at tt stopped with "timestep too small" at the bench's IREF diode (a node with no capacitor of its own, in benches/stimulus.sp) a few hundred picoseconds into a CTR edge, each time in another carry as the cells changed. The same deck finishes with gear. The bench now runs a stopped carry run once more with gear, as it does for the release run, and says so on its log. Adding a 0.15 fF wire load to that diode node made the run stop at its first time point instead, so the node was left as it is.
 
 ## Attempts at the ring's rows
 
@@ -295,7 +379,7 @@ The figures of the DC design runs that chose attempt 5's sizes, of the DC runs o
 
 **Bias transients stopped at the CTR decoder.** The first transients of the bias alone stopped with "timestep too small" at 30 % of a CTR6 or CTR7 edge, at ff and then at tt, with every solver option tried. The decoder alone did the same. Its two stack nodes had no wire load, against the rule for every local net, and with those added the decoder alone ran at ff. The whole bias still stopped at tt while the run took 5 ns steps across a single-segment edge of 1 ns. The design deck now writes each edge in ten segments and a few points after it, which are breakpoints, and runs at every corner.
 
-**Node shunts in DC runs of the bias.** The ring bench's DC sweep of the DAC (benches/ring_ctr.sp) puts 100 Mohm from every node to ground, which it needs to keep its operating point. Across the 3.3 Mohm line filters and R4 those shunts drop a voltage on each switch gate and on N2's gate that is far larger than the gates' own leakage would, so a DC run with them hides that leakage. The design runs of the bias alone (benches/ring_bias.sp) have no shunts.
+**Node shunts in DC runs of the bias.** The ring bench's DC sweep of the DAC (benches/ring_ctr.sp) puts 100 Mohm from every node to ground, which it needs to keep its operating point. Across the former 3.3 Mohm line filters and R4 those shunts dropped a voltage on each switch gate and on N2's gate that was far larger than the gates' own leakage, so a DC run with them hid that leakage. Across the present filter resistor (330 kohm) the shunt on N4's gate drops about 1 mV, common to every code. The design runs of the bias alone (benches/ring_bias.sp) have no shunts.
 
 ## Runs, steps and CPU
 
