@@ -74,8 +74,8 @@ The second command runs the former bias from a folder holding its netlists and i
 Every leg of the DAC is one `ring_ctrleg`, drawn for one LSB and placed in blocks/ring.sp with its weight (every device of the cell is `weight` in parallel). A leg holds three parts on one code bit:
 
 - a static leg, an NMOS mirror on VBS (1 fin at l = 1 um an LSB) under a plain switch, into the summing diode;
-- a PMOS fine leg on VFP and an NMOS fine leg on VFN (1 fin at l = 320 nm an LSB), each steered by a pair of switches between VBM and a DUMP node;
-- the drive of its switches: the bit through 250 kohm and 4 fF an LSB (BS), an inverter, and its output through the same RC (BBS).
+- a PMOS fine leg on VFP and an NMOS fine leg on VFN (1 fin at l = 320 nm an LSB) into one tail, which an NMOS switch connects to VBM and a PMOS switch to a DUMP node;
+- the drive of all three switches: the bit through 250 kohm and 4 fF an LSB (BS).
 
 | Leg | Weight (LSB) | Bit |
 |---|---|---|
@@ -89,7 +89,7 @@ The upper two bits are thermometer-coded by `ring_ctrdec`, so the largest carry 
 
 The static legs switch at the speed of their drive (about 1 ns) and sum into the summing diode (N1 of `ring_ctrdac`, 96 fins at l = 80 nm). Its gate goes through R1 = 330 kohm to C1 = 20 pF (6.6 us at nominal passives, 5.05 us at the low passive corner) and on to the static copy N4, four times the diode, which sources the static part into VBM. This is the one filter of the DAC. It acts on the summed current, so a change of code reaches VBM as a first-order ramp between its two end values, whatever the legs do while they switch, and it sits ahead of the point where the fine part joins, so the VCTRL path has no pole from it. R2 (750 ohm) in the summing diode's drain holds the diode's VSD near that of N4 (VDD - VBM) over the whole code range, so the copy ratio does not move with the code. C1 goes to VDD, as N4's source does.
 
-The fine legs always conduct, and a code bit only steers each one to VBM or to DUMP. DUMP is an NMOS diode an eighth of VBM's, fed by an eighth of the static copy, so it sits within a few millivolts of VBM and a steered leg's drain hardly moves. The part of a change that arrives at once is the code's step times the net fine current, which is nearly zero at VMID and largest at the window edges. The switches of both pairs in a leg hand over when BS and BBS cross, so the PMOS and NMOS halves move together. The RC on each gate spreads the charge that the pairs couple into VBM over about a nanosecond.
+The fine legs always conduct, and a code bit only steers their tail to VBM or to DUMP. The tail carries the PMOS leg's current less the NMOS leg's, so the two halves always move together. DUMP is an NMOS diode an eighth of VBM's, fed by an eighth of the static copy, so it sits within a few millivolts of VBM and the tail hardly moves when it is steered. The part of a change that arrives at once is the code's step times the net fine current, which is nearly zero at VMID and largest at the window edges. With their sources near 0.38 V, both switches are nearly off while BS crosses the middle of its swing, and for that moment the tail integrates the net current of its leg, again nearly zero at VMID. The RC on BS spreads the charge that the switches couple into VBM over about a nanosecond. Every weight has the same time constant, so in a carry the legs turning on and those turning off couple opposite charges at the same moment.
 
 RU1 and RU2 add a part that CTR does not scale. It acts on the largest relative step as a larger fixed leg would, and it lets the fine part's share of the total grow from CTR 0 to CTR 255, which holds Kvco/f where the ring follows a larger current less closely (ss). The price is range (see "Bands").
 
@@ -336,13 +336,13 @@ The band is chosen once, at start-up, with CTR at mid-scale, and is not searched
 
 **Split masters with an unfiltered fine DAC.** A first form of that fix, not landed, split the master in two: a coarse master (fixed and supply parts) whose DAC copy was filtered and copied into the stage lines, and a fine master (the converters and an offset of 2.5 x IRING that kept it positive) whose DAC fed the lines directly. A change then arrived 11 to 20 % at once (the fine part and the offset, scaled abruptly), and each fine leg whose plain series switch turned on connected its mirror's drain, held near 0 V while off, to VBP, and kicked the line by up to 3.9 % for about a nanosecond. It reached ctr_kick 57.1 ps at tt in a bias bench run of a copy. The present DAC has no offset (the two fine halves cancel near VMID), and its fine legs always conduct, steered between VBM and DUMP.
 
-**Steering pairs on the code's own edges.** With the steering pairs driven straight from the code and an inverter, the bias bench at tt gave ctr_glitch 0.80 % (64 to 63, PMOS starve device): the gate charge of the pairs that turn on and of those that turn off reaches VBM a few tens of picoseconds apart (the decoder and the inverter), and VBP moved by 0.2 mV for 0.2 ns. An RC of 1 Mohm and 4 fF an LSB on each gate brought it to 0.10 %, and 4 Mohm to 0.06 % at tt but 0.09 % at ss, because with slow edges both switches of a pair stay off for longer around the crossing and the leg's drain swings. 250 kohm and 4 fF an LSB (about 1 ns) gave 0.06 % at tt and 0.009 % at ss in single carry runs of the bench's deck, and the inverter now takes its input from BS, so the code line drives only the RC.
+**Steering pairs on the code's own edges.** With the steering pairs driven straight from the code and an inverter, the bias bench at tt gave ctr_glitch 0.80 % (64 to 63, PMOS starve device): the gate charge of the pairs that turn on and of those that turn off reaches VBM a few tens of picoseconds apart (the decoder and the inverter), and VBP moved by 0.2 mV for 0.2 ns. An RC of 1 Mohm and 4 fF an LSB on each gate brought it to 0.10 %, and 4 Mohm to 0.06 % at tt but 0.09 % at ss, because with slow edges both switches of a pair stay off for longer around the crossing and the leg's drain swings. 250 kohm and 4 fF an LSB (about 1 ns) gave 0.06 % at tt and 0.009 % at ss in single carry runs of the bench's deck, and the inverter then took its input from BS, so the code line drove only the RC. The present leg has no inverter (see "Simulation cost of the steered DAC").
 
-**Steering pairs open at the crossing.** A steering pair's switches have their sources at about VBM (0.38 V), so with gates that cross near VDD/2 both switches are nearly off at the crossing. BBS follows BS through the inverter and lags it, so an NMOS pair turning on is made before it is broken but one turning off is broken before it is made, and a PMOS pair the other way round. In every carry some pairs therefore open for a few hundred picoseconds, their mirror drains swing, and their part of the fine current leaves VBM. At VMID the two halves nearly cancel and the bump stays under 0.04 %, but at the window edges one half is much the larger, and at ss the 64-LSB carries bump the starve current by up to 0.52 % for about 3 ns (carries design run, 63 to 64 at 0.28 V). The fix, not built, is to drive each pair make-before-break in both directions: the NMOS pairs from drivers with a fast rise and a slow fall, the PMOS pairs from drivers with a fast fall and a slow rise, so that both switches of a pair conduct through the crossing.
+**Steering pairs open at the crossing.** A steering pair's switches have their sources at about VBM (0.38 V), so with gates that cross near VDD/2 both switches are nearly off at the crossing. BBS follows BS through the inverter and lags it, so an NMOS pair turning on is made before it is broken but one turning off is broken before it is made, and a PMOS pair the other way round. In every carry some pairs therefore open for a few hundred picoseconds, their mirror drains swing, and their part of the fine current leaves VBM. At VMID the two halves nearly cancel and the bump stays under 0.04 %, but at the window edges one half is much the larger, and at ss the 64-LSB carries bump the starve current by up to 0.52 % for about 3 ns (carries design run, 63 to 64 at 0.28 V). A fix considered was to drive each pair make-before-break in both directions. The present leg instead joins the two fine legs into one tail on one pair of switches, so that what leaves VBM at the crossing is only the net fine current, smaller than either half at the window edges. The carries design run has not been repeated on it, so the figure at the window edges is not known.
 
 **Design carry runs stop on IRING.** The carries design run stops with "timestep too small" on the IRING node (a current source and 5 fF in benches/ring_bias.sp) a nanosecond into one of its changes, with trap and with gear, in most runs. The figures above come from the changes that finished. A run that starts at each code settled and makes one change would avoid the second change, and a deck that takes IRING from the bias block, as the bias bench does, may avoid the stop; neither has been tried.
 
-**CTR sweep slow.** The DC sweep of the DAC (benches/ring_ctr.sp) now needs gmin stepping at nearly every code, about 35 codes in four minutes at each corner, so the sweep alone takes about half an hour of CPU a corner (about 25 minutes in the ring bench run at ss). The inverters of the legs flip at each code, and Newton from the previous code's solution fails; not yet mended.
+**CTR sweep slow.** The DC sweep of the DAC (benches/ring_ctr.sp) needed gmin stepping at every code with the former leg, about 35 codes in four minutes at each corner, so the sweep alone took about half an hour of CPU a corner (about 25 minutes in the ring bench run at ss). Newton from the previous code's solution failed where the legs' inverters flipped. The present leg has no inverter, and the sweep at tt takes about 1 CPU-s a code (see "Simulation cost of the steered DAC").
 
 **Summing diode and static copy.** The first summing diode and copy were l = 1 um, like the master. At 160 uA the diode needed a VSG of 0.61 V at tt and left the static legs in triode (SUM at 0.09 V). At l = 500 nm and l = 150 nm the gate leakage of the large copy across the filter resistor (660 kohm, then 440 kohm) dropped 6 mV and then 1.3 mV at ss, a change of up to 0.6 % of the starve current when PRESET falls. The copy is now l = 80 nm with R1 = 330 kohm and C1 = 20 pF, which leaves 0.15 % at ss. The copy ratio also fell by 4 % from CTR 0 to CTR 255, because N4's VSD falls as VBM rises with the current while the diode's VSD rises with its VSG. R2 (750 ohm) in the diode's drain now holds the diode's VSD near N4's, and the ratio moves by under 1 % over the code at tt. At ss the static path still gives up a few percent at CTR 255 (the range in the dc runs is -17.96 / +15.60 % against -18.84 / +17.24 % with the per-bit filters).
 
@@ -423,3 +423,68 @@ The bench at tt after these changes (`ECPLL_CORNER=tt ECPLL_JOBS=2 build/venv/bi
 Every frequency agrees within 0.1 %. The levels at 0.35 and 0.50 V read up to 0.08 % higher than before, because in a grouped run only the first band after a VCTRL step waits 4.5 ns, and the others are measured later, nearer the settled value (the 4.5 ns wait was chosen to leave up to 0.2 % of f). The figures built on differences move more: the overlap, a share of the band step, by 7 points, and the Kvco of the lock-point parabola by 0.7 %.
 
 The CPU time cannot be compared directly with the sign-off run. On the same machine and day the settling run of the loop bench, whose deck changed only by its save line, took 3382 s against 1625 s in that sign-off run, and two runs of the same 150 ns and 100 ns settling decks with and without the save line differed by 27 % one way and 10 % the other with identical waveforms, so the load moved CPU seconds by far more than the cuts. From the simulated time, the bench now simulates about 1250 ns of ring at tt against about 1690 ns before (table 619 against 954 ns, mid-scale 141 against 137 ns, CTR ends 239 against 344 ns, extremes unchanged), at 3 ps throughout at tt and ss and at 2 ps for most runs at ff and at the cold extreme. We expect about 0.6 of the former CPU time, about 35 CPU-minutes at tt, 37 at ss and 50 at ff on the sign-off run's footing, 120 to 125 in all against the share of 110. That estimate has not been checked by a sign-off run, and ss and ff have not been run with these changes.
+
+## Simulation cost of the steered DAC
+
+With the steered DAC as first drawn (branch ctrdac, 9ad19ab) the ring deck held 305 transistors against 258 with the per-bit DAC on main (e7be30b), 132 against 85 in `ring_bias`, and the band table of the ring bench took about 40 % more CPU on the same number of time points. Its DC sweep of the DAC needed gmin stepping at every code. We measured where the time goes with ngspice's own statistics, found the cause of each part and redrew the leg.
+
+### How it was measured
+
+Each run is the ring bench's deck for the band run bands07_00 at tt (benches/ring_osc.sp as `ring.run_levels` fills it: bands 7 to 0 at 0.20, 0.35 and 0.50 V, CTR 128, 111.2 ns at a 3 ps limit), with `rusage all` added to the control block before the end marker. Main's cells were netlisted from `git archive main cells blocks benches` into a folder under build/ with the xschem command of the Makefile, and its deck used its own blocks/ring.sp and ring_osc.sp. The short runs are the same deck with band 6 at VMID for 8 ns. The DC runs are benches/ring_ctr.sp over codes 120 to 135 with `rusage all`. The small scripts that filled and ran these decks were kept under build/ and are not part of the tree. CPU seconds on this machine move by a quarter or more with the load, so every comparison below is between runs made at the same time, and the counts of points and iterations are given as well. All runs are schematic transistors at tt.
+
+### Band run
+
+| bands07_00, tt, three runs at once | Per-bit DAC (main) | Steered DAC, former leg | Present leg |
+|---|---|---|---|
+| Transistors in the deck, in `ring_bias` | 258, 85 | 305, 132 | 265, 92 |
+| Circuit equations | 724 | 853 | 743 |
+| Time points (rejected) | 37208 (0) | 37208 (0) | 37211 (1) |
+| Transient Newton iterations, per point | 126610, 3.40 | 127329, 3.42 | 127084, 3.42 |
+| Operating point iterations | 2061 | 7487 | 3076 |
+| Transient load time | 247.3 s | 287.3 s | 265.9 s |
+| Matrix factor and solve | 11.0 s | 16.5 s | 13.3 s |
+| Operating point (analysis time less transient) | 4.2 s | 16.1 s | 6.3 s |
+| CPU of the run | 272.9 s | 332.0 s | 296.6 s |
+| CPU of an earlier pair run at once | 237.4 s | 327.6 s | |
+
+Four pairs of the short run, main and the former leg at once, gave the same 2675 points and 8729 against 8750 transient iterations, with the former leg's transient load time 1.19, 1.15, 1.18 and 1.17 times main's, and 7141 against 2060 iterations in the operating point.
+
+The steered DAC does not make Newton work harder in the transient. Time points and iterations per point are the same within 0.6 %, and no point was rejected. The extra cost per time point is the evaluation of the transistor models (the load time), which grew by 15 to 19 % in five of the six comparisons made side by side, close to the 18 % more transistors, and by 33 % in the first pair of band runs. The larger matrix adds about 2 % of the run and the slower operating point about 4 %. The 41 % of the bench's band table, like the 38 % of that first pair, carries the machine's load as well: the same pair run again, at the same time as the present leg, differed by 22 % in CPU.
+
+### DC sweep of the DAC
+
+The suspicion that a node without a DC path (DUMP, or the drains of the steering pairs) left Newton badly conditioned was not borne out. The sweep deck shunts every node with 100 Mohm and the ring deck with 1 Gohm, and larger paths from the suspect nodes made no difference. What made the sweep slow was the legs' inverters: Newton from one code's solution fails where an inverter has to flip, and replacing each inverter by an ideal source removed the extra iterations. The diagnostic elements below were put into copies of the netlists only.
+
+| Codes 120 to 135, tt, itl2 = 50 | Newton iterations | CPU |
+|---|---|---|
+| Former leg | 27806 | 21.5 s |
+| Former leg, 1 Mohm from each pair's drain node (net2, net3) to VBM | 27804 | 17.5 s |
+| Former leg, 20 kohm an LSB from each pair's drain node to VBM | 24486 | 25.7 s |
+| Former leg, 100 kohm from DUMP to VBM | 27806 | 20.5 s |
+| Former leg, each inverter replaced by an ideal source of VDD - BS | 9745 | 7.1 s |
+| Per-bit DAC (main) | 10108 | 6.2 s |
+| Present leg | 8140 | 6.5 s |
+
+With the deck's own itl2 = 1000 the same 16 codes took 116006 iterations and 92.3 s with the former leg and 22540 iterations and 13.5 s with the present one, run at once. The whole sweep (256 codes) on the present leg took 258 CPU-s at tt.
+
+### The present leg
+
+The PMOS and NMOS fine legs of each `ring_ctrleg` now share one tail, and a single pair of switches steers it: an NMOS switch to VBM and a PMOS switch to DUMP, both driven by BS. A leg needs no complement, so its inverter, the second RC and the second steering pair are gone, and a leg has 6 transistors in place of 10. `ring_bias` has 92 transistors (85 with the per-bit DAC). The tail carries only the difference of the two fine currents, so the moment at the crossing when both switches are nearly off moves it far less than it moved the drain of either former pair. The static legs, the filter and every size are as before.
+
+| Check of the present leg | Figure | Former leg |
+|---|---|---|
+| Bias bench at tt (`ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/bias.py`): ctr_glitch_pct | 0.100 % (128 to 127, PMOS starve device) | 0.133 % |
+| ctr_kick_ps | 8.9 ps (15 to 16) | 8.9 ps |
+| bias_settle_pct, release_step_mv, icp_weight_error_pct | 0.0005 %, 0.020 mV, 4.53 % | 0.0004 %, 0.020 mV, 4.53 % |
+| Carry runs that needed gear | none | 192 to 191, 16 to 15 |
+| CPU of the bias bench | 169 s | not measured on the same footing |
+| Stage currents of the dc design run against the former leg, tt / ss / ff, all nine points, PRESET on and off | within 0.0024 / 0.0050 / 0.0012 % | |
+| Relative gain of the stage current over 0.28 to 0.42 V, CTR 0 / 128 / 255, tt | 0.532 / 0.574 / 0.589 /V | 0.532 / 0.574 / 0.589 /V |
+| Bias power at VMID, CTR 128, tt / ss / ff | 2.59 / 2.02 / 3.41 mW | the same |
+| DAC sweep at tt: largest and smallest step, with ctr_response 0.964 | 0.192 / 0.105 %, monotonic | |
+| Stage current at CTR 0 and CTR 255 against CTR 128, VMID, tt (sweep) | -19.73 / +18.93 % | |
+| Carries design run at ss, VCTRL 0.28 V, both changes of each carry: largest excursion | 0.355 % (191 to 192), 0.307 % (63 to 64), under 0.042 % for the others | 0.451 % (63 to 64, first change only) |
+
+The dc design run is `ECPLL_JOBS=1 build/venv/bin/python benches/ring_bias_design.py dc --csv new.csv`, against the former leg's netlists through ECPLL_NETLIST, and compared by the design script's compare mode. The relative gain is the slope of the log of the geometric mean of the two stage currents. The steps come from the sweep's currents through `bands.ctr_steps_pct`, with the ring's response to its current taken from the ring bench run at tt on the former leg, because the stage currents are the same within 0.005 %. The carries run is `ECPLL_JOBS=2 build/venv/bin/python benches/ring_bias_design.py carries --corners ss --vctrl 0.28 --hold 25e-6`, which finished every change on the present leg. At the window edge the carries of the 64-LSB units still bump the current by about 0.3 % at ss, above the 0.25 % that the row sets at VMID.
+
+Not run on the present leg: the ring bench at any corner (its band, Kvco/f, CTR range and drift rows, and its own DAC sweep and CPU time), the bias bench at ss and ff, the carries design run at tt and ff and at 0.35 and 0.42 V, the model bench (bias noise) and the loop bench.
