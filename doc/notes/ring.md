@@ -338,9 +338,9 @@ The band is chosen once, at start-up, with CTR at mid-scale, and is not searched
 
 **Steering pairs on the code's own edges.** With the steering pairs driven straight from the code and an inverter, the bias bench at tt gave ctr_glitch 0.80 % (64 to 63, PMOS starve device): the gate charge of the pairs that turn on and of those that turn off reaches VBM a few tens of picoseconds apart (the decoder and the inverter), and VBP moved by 0.2 mV for 0.2 ns. An RC of 1 Mohm and 4 fF an LSB on each gate brought it to 0.10 %, and 4 Mohm to 0.06 % at tt but 0.09 % at ss, because with slow edges both switches of a pair stay off for longer around the crossing and the leg's drain swings. 250 kohm and 4 fF an LSB (about 1 ns) gave 0.06 % at tt and 0.009 % at ss in single carry runs of the bench's deck, and the inverter then took its input from BS, so the code line drove only the RC. The present leg has no inverter (see "Simulation cost of the steered DAC").
 
-**Steering pairs open at the crossing.** A steering pair's switches have their sources at about VBM (0.38 V), so with gates that cross near VDD/2 both switches are nearly off at the crossing. BBS follows BS through the inverter and lags it, so an NMOS pair turning on is made before it is broken but one turning off is broken before it is made, and a PMOS pair the other way round. In every carry some pairs therefore open for a few hundred picoseconds, their mirror drains swing, and their part of the fine current leaves VBM. At VMID the two halves nearly cancel and the bump stays under 0.04 %, but at the window edges one half is much the larger, and at ss the 64-LSB carries bump the starve current by up to 0.52 % for about 3 ns (carries design run, 63 to 64 at 0.28 V). A fix considered was to drive each pair make-before-break in both directions. The present leg instead joins the two fine legs into one tail on one pair of switches, so that what leaves VBM at the crossing is only the net fine current, smaller than either half at the window edges. The carries design run has not been repeated on it, so the figure at the window edges is not known.
+**Steering pairs open at the crossing.** In the former leg, each fine leg had its own steering pair. A pair's switches have their sources at about VBM (0.38 V), so with gates that cross near VDD/2 both switches were nearly off at the crossing. BBS followed BS through the inverter and lagged it, so an NMOS pair turning on was made before it was broken but one turning off was broken before it was made, and a PMOS pair the other way round. In every carry some pairs therefore opened for a few hundred picoseconds, their mirror drains swung, and their part of the fine current left VBM. At VMID the two halves nearly cancel and the bump stays under 0.04 %, but at the window edges one half is much the larger, and at ss the 64-LSB carries bump the starve current by up to 0.52 % for about 3 ns (carries design run, 63 to 64 at 0.28 V). A fix considered was to drive each pair make-before-break in both directions. The present leg instead joins the two fine legs into one tail on one pair of switches, so that what leaves VBM at the crossing is only the net fine current. In the carries design run at ss it gave 0.36 % at 0.28 V and 0.47 % at 0.42 V for the worst first change, against 0.45 and 0.37 % before, so the bump at the window edges remains (see "Simulation cost of the steered DAC").
 
-**Design carry runs stop on IRING.** The carries design run stops with "timestep too small" on the IRING node (a current source and 5 fF in benches/ring_bias.sp) a nanosecond into one of its changes, with trap and with gear, in most runs. The figures above come from the changes that finished. A run that starts at each code settled and makes one change would avoid the second change, and a deck that takes IRING from the bias block, as the bias bench does, may avoid the stop; neither has been tried.
+**Design carry runs stop on IRING.** The carries design run stops with "timestep too small" on the IRING node (a current source and 5 fF in benches/ring_bias.sp) a nanosecond into one of its changes, with trap and with gear, in most runs. The figures above come from the changes that finished. On the present leg the runs at ss and 0.28 and 0.42 V finished every change. A run that starts at each code settled and makes one change would avoid the second change, and a deck that takes IRING from the bias block, as the bias bench does, may avoid the stop; neither has been tried.
 
 **CTR sweep slow.** The DC sweep of the DAC (benches/ring_ctr.sp) needed gmin stepping at every code with the former leg, about 35 codes in four minutes at each corner, so the sweep alone took about half an hour of CPU a corner (about 25 minutes in the ring bench run at ss). Newton from the previous code's solution failed where the legs' inverters flipped. The present leg has no inverter, and the sweep at tt takes about 1 CPU-s a code (see "Simulation cost of the steered DAC").
 
@@ -483,8 +483,13 @@ The PMOS and NMOS fine legs of each `ring_ctrleg` now share one tail, and a sing
 | Bias power at VMID, CTR 128, tt / ss / ff | 2.59 / 2.02 / 3.41 mW | the same |
 | DAC sweep at tt: largest and smallest step, with ctr_response 0.964 | 0.192 / 0.105 %, monotonic | |
 | Stage current at CTR 0 and CTR 255 against CTR 128, VMID, tt (sweep) | -19.73 / +18.93 % | |
-| Carries design run at ss, VCTRL 0.28 V, both changes of each carry: largest excursion | 0.355 % (191 to 192), 0.307 % (63 to 64), under 0.042 % for the others | 0.451 % (63 to 64, first change only) |
+| Carries design run at ss, VCTRL 0.28 V, first change (up) of 127, 63, 191, 31 and 15: excursion | 0.026, 0.289, 0.355, 0.042, 0.028 % | 0.049, 0.451, 0.386, 0.025 %, 15 to 16 not reached |
+| The same, second change (back down) | 0.038, 0.307, 0.125, 0.023, 0.017 % | not reached, every run stopped on IRING |
+| Carries design run at ss, VCTRL 0.42 V, first change | 0.352, 0.469, 0.340, 0.186, 0.084 % | 0.374 % for 63 to 64 (earlier run, above) |
+| The same, second change | 0.186, 0.059, 0.122, 0.013, 0.001 % | |
 
-The dc design run is `ECPLL_JOBS=1 build/venv/bin/python benches/ring_bias_design.py dc --csv new.csv`, against the former leg's netlists through ECPLL_NETLIST, and compared by the design script's compare mode. The relative gain is the slope of the log of the geometric mean of the two stage currents. The steps come from the sweep's currents through `bands.ctr_steps_pct`, with the ring's response to its current taken from the ring bench run at tt on the former leg, because the stage currents are the same within 0.005 %. The carries run is `ECPLL_JOBS=2 build/venv/bin/python benches/ring_bias_design.py carries --corners ss --vctrl 0.28 --hold 25e-6`, which finished every change on the present leg. At the window edge the carries of the 64-LSB units still bump the current by about 0.3 % at ss, above the 0.25 % that the row sets at VMID.
+The dc design run is `ECPLL_JOBS=1 build/venv/bin/python benches/ring_bias_design.py dc --csv new.csv`, against the former leg's netlists through ECPLL_NETLIST, and compared by the design script's compare mode. The relative gain is the slope of the log of the geometric mean of the two stage currents. The steps come from the sweep's currents through `bands.ctr_steps_pct`, with the ring's response to its current taken from the ring bench run at tt on the former leg, because the stage currents are the same within 0.005 %. The carries runs are `ECPLL_JOBS=2 build/venv/bin/python benches/ring_bias_design.py carries --corners ss --vctrl 0.28 --hold 25e-6` and the same at 0.42 V, and for the former leg the first with ECPLL_NETLIST and ECPLL_TAG. The present leg finished every change at both levels. The former leg's runs all stopped on IRING in their second change, so its figures were read from the waveform files with the design script's own excursion function. The DAC sweep was also run through the bench's own function (`ring.dac_sweep` alone, at tt), in 239 CPU-s, with the same steps.
+
+At the window edges the 64-LSB carries still move the current by 0.3 to 0.47 % at ss for a few nanoseconds, above the 0.25 % that the row sets at VMID. The trace of 63 to 64 at 0.42 V shows a dip, -0.18 % at 1 ns, -0.46 % at 3 ns and back by 10 ns, on a step of +0.15 %. The NMOS switch to VBM conducts only while BS is above about 0.55 V (its source sits near 0.38 V). A falling BS passes that level about 0.24 time constants after the change and a rising BS about 1.5, so for about a nanosecond neither the legs turning off nor the legs turning on feed VBM, and VBM misses their net fine current. At VMID that current is near zero (ctr_glitch 0.100 % at tt). Switches of the slvt flavour for the pair, tried in a copy of the netlists, gave 0.445 % in place of 0.469 % at 0.42 V, too little to take. Both edges would have to cross the switch's threshold at the same moment, for example with a falling edge about six times slower than the rising one, which is not built.
 
 Not run on the present leg: the ring bench at any corner (its band, Kvco/f, CTR range and drift rows, and its own DAC sweep and CPU time), the bias bench at ss and ff, the carries design run at tt and ff and at 0.35 and 0.42 V, the model bench (bias noise) and the loop bench.
