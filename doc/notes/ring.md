@@ -492,4 +492,22 @@ The dc design run is `ECPLL_JOBS=1 build/venv/bin/python benches/ring_bias_desig
 
 At the window edges the 64-LSB carries still move the current by 0.3 to 0.47 % at ss for a few nanoseconds, above the 0.25 % that the row sets at VMID. The trace of 63 to 64 at 0.42 V shows a dip, -0.18 % at 1 ns, -0.46 % at 3 ns and back by 10 ns, on a step of +0.15 %. We read it as follows. The NMOS switch to VBM has its source near 0.38 V, so it conducts only while BS is well above that, say above 0.55 V (an estimate, not measured). A falling BS passes 0.55 V about 0.24 time constants after the change and a rising BS about 1.5, so for about a nanosecond neither the legs turning off nor the legs turning on feed VBM, and VBM misses their net fine current. At VMID that current is near zero (ctr_glitch 0.100 % at tt). Switches of the slvt flavour for the pair, tried in a copy of the netlists, gave 0.445 % in place of 0.469 % at 0.42 V, too little to take. Both edges would have to cross the switch's threshold at the same moment, for example with a falling edge about six times slower than the rising one, which is not built.
 
-Not run on the present leg: the ring bench at any corner (its band, Kvco/f, CTR range and drift rows, and its own DAC sweep and CPU time), the bias bench at ss and ff, the carries design run at tt and ff and at 0.35 and 0.42 V, the model bench (bias noise) and the loop bench.
+The ring bench at tt on the present leg (`ECPLL_CORNER=tt ECPLL_JOBS=3 build/venv/bin/python benches/ring.py`, one run, schematic transistors, no retry) gave:
+
+| Figure at tt | Present leg |
+|---|---|
+| cover_2g7 / 3g6 / 4g5 | 6.90 / 6.21 / 6.17 % |
+| overlap_pct | 171.0 % |
+| reach_2g7 / 3g6 / 4g5 | 4.28 / 4.38 / 4.15 % |
+| Bands nearest 300 / 400 / 500 MHz, f_500_mhz | 20 / 12 / 6, 510.1 MHz |
+| kvco_f_min, kvco_f_ratio (mid-scale and both CTR ends) | 0.493 /V, 1.163 |
+| ctr_range_lo / hi | -19.51 / +18.29 % |
+| ctr_step_pct / ctr_step_min_pct, ctr_response | 0.196 / 0.107 %, 0.986 |
+| drift_2g7 / 3g6 / 4g5 | 15.00 / 13.80 / 12.65 % |
+| pushing 2g7 / 3g6 / 4g5 | -0.066 / -0.085 / -0.118 %/10 mV |
+| power_500_mw | 6.56 mW |
+| cpu_s | 3318 s |
+
+Its CPU time was not compared with a run of the former leg made at the same time, so it says little about the saving. The pushing has the other sign from the per-bit DAC's figures (bench run above), and we have not looked into why.
+
+Not run on the present leg: the ring bench at ss and ff, the bias bench at ss and ff, the carries design run at tt and ff and at 0.35 V, the model bench (bias noise) and the loop bench.
