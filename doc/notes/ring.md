@@ -508,6 +508,6 @@ The ring bench at tt on the present leg (`ECPLL_CORNER=tt ECPLL_JOBS=3 build/ven
 | power_500_mw | 6.56 mW |
 | cpu_s | 3318 s |
 
-Its CPU time was not compared with a run of the former leg made at the same time, so it says little about the saving. The pushing has the other sign from the per-bit DAC's figures (bench run above), and we have not looked into why.
+Its CPU time was not compared with a run of the former leg made at the same time, so it says little about the saving. The pushing is small and of the other sign from the per-bit DAC's figures at tt (bench run above). The former leg gave +0.21 to +0.27 %/10 mV at ss and was not run at tt, so we cannot say whether the leg changed it, and we have not looked into it.
 
 Not run on the present leg: the ring bench at ss and ff, the bias bench at ss and ff, the carries design run at tt and ff and at 0.35 V, the model bench (bias noise) and the loop bench.
