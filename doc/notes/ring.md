@@ -471,13 +471,21 @@ With the deck's own itl2 = 1000 the same 16 codes took 116006 iterations and 92.
 
 The PMOS and NMOS fine legs of each `ring_ctrleg` now share one tail, and a single pair of switches steers it: an NMOS switch to VBM and a PMOS switch to DUMP, both driven by BS. A leg needs no complement, so its inverter, the second RC and the second steering pair are gone, and a leg has 6 transistors in place of 10. `ring_bias` has 92 transistors (85 with the per-bit DAC). The tail carries only the difference of the two fine currents, so at VMID the moment at the crossing when both switches are nearly off hardly moves it. The static legs, the filter and every size are as before.
 
-| Check of the present leg | Figure | Former leg |
+The bias bench was run once at each corner on the present leg (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/bias.py` at tt, ECPLL_JOBS=2 at ss and ff, schematic transistors and the loop model). The former leg's figures are those of the bias bench under "Code changes".
+
+| Bias bench | tt | ss | ff | Former leg, tt / ss / ff | Limit |
+|---|---|---|---|---|---|
+| ctr_glitch_pct, worst change | 0.100 % (128 to 127) | 0.100 % (128 to 127) | 0.095 % (128 to 127) | 0.133 / 0.140 / 0.100 % | at most 0.25 % |
+| ctr_kick_ps, worst change | 8.9 ps (15 to 16) | 8.1 ps (16 to 15) | 9.5 ps (15 to 16) | 8.9 / 8.1 / 9.4 ps | at most 50 ps |
+| bias_settle_pct | 0.0005 % | 0.0005 % | 0.0009 % | 0.0004 / 0.0012 / 0.0015 % | at most 0.5 % |
+| Carry runs that needed gear | none | none | none | 2 / none / 5 | |
+| release_step_mv, icp_weight_error_pct | 0.020 mV, 4.53 % | 0.023 mV, 7.51 % | 0.052 mV, 5.17 % | | |
+| cpu_s | 169 s | 141 s | 313 s | | |
+
+At ff the release run (which has no DAC change in it) stopped once and finished on its fallback deck. The pump rows are those of the pump and did not move.
+
+| Other checks of the present leg | Figure | Former leg |
 |---|---|---|
-| Bias bench at tt (`ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/bias.py`): ctr_glitch_pct | 0.100 % (128 to 127, PMOS starve device) | 0.133 % |
-| ctr_kick_ps | 8.9 ps (15 to 16) | 8.9 ps |
-| bias_settle_pct, release_step_mv, icp_weight_error_pct | 0.0005 %, 0.020 mV, 4.53 % | 0.0004 %, 0.020 mV, 4.53 % |
-| Carry runs that needed gear | none | 192 to 191, 16 to 15 |
-| CPU of the bias bench | 169 s | not measured on the same footing |
 | Stage currents of the dc design run against the former leg, tt / ss / ff, all nine points, PRESET on and off | within 0.0024 / 0.0050 / 0.0012 % | |
 | Relative gain of the stage current over 0.28 to 0.42 V, CTR 0 / 128 / 255, tt | 0.532 / 0.574 / 0.589 /V | 0.532 / 0.574 / 0.589 /V |
 | Bias power at VMID, CTR 128, tt / ss / ff | 2.59 / 2.02 / 3.41 mW | the same |
@@ -510,4 +518,4 @@ The ring bench at tt on the present leg (`ECPLL_CORNER=tt ECPLL_JOBS=3 build/ven
 
 Its CPU time was not compared with a run of the former leg made at the same time, so it says little about the saving. The pushing is small and of the other sign from the per-bit DAC's figures at tt (bench run above). The former leg gave +0.21 to +0.27 %/10 mV at ss and was not run at tt, so we cannot say whether the leg changed it, and we have not looked into it.
 
-Not run on the present leg: the ring bench at ss and ff, the bias bench at ss and ff, the carries design run at tt and ff and at 0.35 V, the model bench (bias noise) and the loop bench.
+Not run on the present leg: the ring bench at ss and ff, the carries design run at tt and ff and at 0.35 V, the model bench (bias noise), the loop bench and the sign-off.
