@@ -496,7 +496,7 @@ At ff the release run (which has no DAC change in it) stopped once and finished 
 | Carries design run at ss, VCTRL 0.42 V, first change | 0.352, 0.469, 0.340, 0.186, 0.084 % | 0.374 % for 63 to 64 (earlier run, above) |
 | The same, second change | 0.186, 0.059, 0.122, 0.013, 0.001 % | |
 
-The dc design run is `ECPLL_JOBS=1 build/venv/bin/python benches/ring_bias_design.py dc --csv new.csv`, against the former leg's netlists through ECPLL_NETLIST, and compared by the design script's compare mode. The relative gain is the slope of the log of the geometric mean of the two stage currents. The steps come from the sweep's currents through `bands.ctr_steps_pct`, with the ring's response to its current taken from the ring bench run at tt on the former leg, because the stage currents are the same within 0.005 %. The carries runs are `ECPLL_JOBS=2 build/venv/bin/python benches/ring_bias_design.py carries --corners ss --vctrl 0.28 --hold 25e-6` and the same at 0.42 V, and for the former leg the first with ECPLL_NETLIST and ECPLL_TAG. The present leg finished every change at both levels. The former leg's runs all stopped on IRING in their second change, so its figures were read from the waveform files with the design script's own excursion function. The DAC sweep was also run through the bench's own function (`ring.dac_sweep` alone, at tt), in 239 CPU-s, with the same steps.
+The dc design run is `ECPLL_JOBS=1 build/venv/bin/python benches/ring_bias_design.py dc --csv new.csv`, against the former leg's netlists through ECPLL_NETLIST, and compared by the design script's compare mode. The relative gain is the slope of the log of the geometric mean of the two stage currents. The steps come from the sweep's currents through `bands.ctr_steps_pct`, with the ring's response to its current taken from the ring bench run at tt on the former leg, because the stage currents are the same within 0.005 %. The carries runs are `ECPLL_JOBS=2 build/venv/bin/python benches/ring_bias_design.py carries --corners ss --vctrl 0.28 --hold 25e-6` and the same at 0.42 V, and for the former leg the first with ECPLL_NETLIST and ECPLL_TAG. The present leg finished every change at both levels. Every run of the former leg stopped on IRING, four of them in their second change and 15 to 16 in its first, so its figures were read from the waveform files with the design script's own excursion function. The DAC sweep was also run through the bench's own function (`ring.dac_sweep` alone, at tt), in 239 CPU-s, with the same steps.
 
 At the window edges the 64-LSB carries still move the current by 0.3 to 0.47 % at ss for a few nanoseconds, above the 0.25 % that the row sets at VMID. The trace of 63 to 64 at 0.42 V shows a dip, -0.18 % at 1 ns, -0.46 % at 3 ns and back by 10 ns, on a step of +0.15 %. We read it as follows. The NMOS switch to VBM has its source near 0.38 V, so it conducts only while BS is well above that, say above 0.55 V (an estimate, not measured). A falling BS passes 0.55 V about 0.24 time constants after the change and a rising BS about 1.5, so for about a nanosecond neither the legs turning off nor the legs turning on feed VBM, and VBM misses their net fine current. At VMID that current is near zero (ctr_glitch 0.100 % at tt). Switches of the slvt flavour for the pair, tried in a copy of the netlists, gave 0.445 % in place of 0.469 % at 0.42 V, too little to take. Both edges would have to cross the switch's threshold at the same moment, for example with a falling edge about six times slower than the rising one, which is not built.
 
