@@ -6,6 +6,7 @@ VCTRL and CTR, and transients through PRESET and CTR changes with the real filte
   ring_bias_design.py compare OLD.csv NEW.csv
   ring_bias_design.py preset [--corners ...]
   ring_bias_design.py carries [--corners ...] [--vctrl 0.28,0.35,0.42] [--hold SECONDS]
+  ring_bias_design.py sag [--corners ...]
 """
 
 import argparse
@@ -315,6 +316,66 @@ def merge_carry_figures(parts):
     return out
 
 
+# A supply sag at CTR 128 and VMID: the starving current settled at VDD and at VDD less SAG
+# (operating points), and the current SAG_DELAYS after a step of the supply at SAG_AT. Both
+# supplies of the deck and the starve devices' drain level move together.
+SAG = 0.02
+SAG_AT = 100e-9
+SAG_EDGE = 0.2e-9
+SAG_DELAYS = (5e-9, 50e-9)
+SAG_SOURCES = ("Vddb vddb 0 {vdd}", "Vddl vddl 0 {vdd}", "Vh hdd 0 {vdd/2}")
+
+
+def step_change_pct(t, i, at, delays):
+    """Change of the current `delay` after a step at `at`, in percent of its value 1 ns
+    before the step, for each delay."""
+    before = value_at(t, i, at - 1e-9)
+    if before == 0:
+        raise measure.MeasureError("the current is zero before the step")
+    return [(value_at(t, i, at + d) / before - 1) * 100 for d in delays]
+
+
+def sag_deck(deck, vdd, sag):
+    """The deck with its two supplies and the drain level stepped down by sag at SAG_AT."""
+    for line in SAG_SOURCES:
+        if deck.count(line) != 1:
+            raise spice.SimError(f"ring_bias.sp must hold the line {line!r} once")
+        name, plus, minus, _ = line.split()
+        scale = 0.5 if name == "Vh" else 1.0
+        wave = pwl([(0.0, scale * vdd), (SAG_AT, scale * vdd), (SAG_AT + SAG_EDGE, scale * (vdd - sag))])
+        deck = deck.replace(line, f"{name} {plus} {minus} {wave}")
+    return deck
+
+
+def run_sag(corner_name):
+    """Stage currents' change for the sag: settled (dc) and after the step (tran)."""
+    corner = corner_for(corner_name)
+    vdd = corner["vdd"]
+    tag = os.environ.get("ECPLL_TAG", "")
+    control = []
+    for v in (vdd, vdd - SAG):
+        control += [f"alter vddb dc = {v}", f"alter vddl dc = {v}", f"alter vh dc = {v / 2}"]
+        control.append(dc_control(vdd, [(0.35, 128, 0)]).split("\n", 1)[1])
+    control.insert(0, "save v(vbp) v(vbn) i(vsn) i(vsp) i(vddb)")
+    deck = deck_for(corner, dict(VCTRL=0.35, STIMULUS=dc_stimulus(vdd), IC="", CONTROL="\n".join(control)))
+    text, cpu = spice.run(deck, spice.ROOT / "build" / "runs" / f"ring_bias_sagdc{tag}-{corner_name}", corner)
+    settled, moved = parse_rows(text, 2)
+    out = {f"{name}_dc_pct": (moved[name] / settled[name] - 1) * 100 for name in ("i_n", "i_p")}
+
+    control = "\n".join(["save i(vsn) i(vsp)",
+                         f"tran 1n {SAG_AT + max(SAG_DELAYS) + 10e-9:.6e} 0 0.5n",
+                         "wrdata ring_bias.txt i(vsn) i(vsp)"])
+    deck = deck_for(corner, dict(VCTRL=0.35, STIMULUS=tran_stimulus([(0.0, 128, 0)], vdd), IC="",
+                                 CONTROL=control))
+    folder = spice.ROOT / "build" / "runs" / f"ring_bias_sagtr{tag}-{corner_name}"
+    _, cpu_tran = spice.run(sag_deck(deck, vdd, SAG), folder, corner)
+    data = measure.read_wrdata(folder / "ring_bias.txt", ["i_n", "i_p"])
+    for name in ("i_n", "i_p"):
+        for delay, value in zip(SAG_DELAYS, step_change_pct(data["time"], np.abs(data[name]), SAG_AT, SAG_DELAYS)):
+            out[f"{name}_tran{delay * 1e9:.0f}ns_pct"] = value
+    return out, cpu + cpu_tran
+
+
 def run_carry(corner, pair, hold, vctrl):
     events, stop, changes = carry_events(pair, hold)
     name = f"carry{pair[0]}_{pair[1]}_v{vctrl * 1000:.0f}"
@@ -324,7 +385,7 @@ def run_carry(corner, pair, hold, vctrl):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=("dc", "compare", "preset", "carries"))
+    parser.add_argument("mode", choices=("dc", "compare", "preset", "carries", "sag"))
     parser.add_argument("files", nargs="*")
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--csv")
@@ -372,6 +433,13 @@ def main(argv=None):
         for corner, (data, cpu) in zip(corners, results):
             cpu_total += cpu
             for key, value in preset_figures(data).items():
+                print(f"{corner}_{key} = {value:.4f}")
+    elif args.mode == "sag":
+        with ProcessPoolExecutor(jobs) as pool:
+            results = list(pool.map(run_sag, corners))
+        for corner, (figures, cpu) in zip(corners, results):
+            cpu_total += cpu
+            for key, value in figures.items():
                 print(f"{corner}_{key} = {value:.4f}")
     else:
         levels = [float(v) for v in args.vctrl.split(",")]

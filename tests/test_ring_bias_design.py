@@ -140,3 +140,34 @@ def test_merge_carry_figures_worst_in_either_order():
                            x_tau_min_us=6.0, x_tau_max_us=7.0)
     with pytest.raises(measure.MeasureError):
         rb.merge_carry_figures([])
+
+
+def test_step_change_known_answer_both_signs():
+    # 2 % down at once, then on to 4 % down with a 10 ns time constant, from 1 mA
+    t = np.linspace(0.0, 200e-9, 20001)
+    fall = np.where(t < 100e-9, 1e-3, 1e-3 * (0.96 + 0.02 * np.exp(-(t - 100e-9) / 10e-9)))
+    rise = 2e-3 - fall
+    five, fifty = rb.step_change_pct(t, fall, 100e-9, (5e-9, 50e-9))
+    assert five == pytest.approx(-4 + 2 * np.exp(-0.5), abs=0.01)
+    assert fifty == pytest.approx(-4 + 2 * np.exp(-5), abs=0.01)
+    up = rb.step_change_pct(t, rise, 100e-9, (50e-9,))[0]
+    assert up == pytest.approx(4 - 2 * np.exp(-5), abs=0.01)
+
+
+def test_step_change_fails_outside_run_and_on_zero():
+    t = np.linspace(0.0, 120e-9, 1201)
+    i = np.full_like(t, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        rb.step_change_pct(t, i, 100e-9, (50e-9,))
+    with pytest.raises(measure.MeasureError):
+        rb.step_change_pct(t, np.zeros_like(t), 100e-9, (5e-9,))
+
+
+def test_sag_deck_steps_both_supplies_and_drain_level():
+    deck = "Vddb vddb 0 {vdd}\nVddl vddl 0 {vdd}\nVh hdd 0 {vdd/2}\n"
+    out = rb.sag_deck(deck, 0.7, 0.02)
+    assert "{vdd}" not in out
+    assert "Vddb vddb 0 pwl(0.000000e+00 0.7 1.000000e-07 0.7 1.002000e-07 0.68)" in out
+    assert "Vh hdd 0 pwl(0.000000e+00 0.35 1.000000e-07 0.35 1.002000e-07 0.34)" in out
+    with pytest.raises(Exception):
+        rb.sag_deck(deck.replace("Vddl vddl 0 {vdd}\n", ""), 0.7, 0.02)
