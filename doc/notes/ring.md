@@ -532,6 +532,20 @@ The ring bench at tt on the present leg (`ECPLL_CORNER=tt ECPLL_JOBS=3 build/ven
 | power_500_mw | 6.56 mW |
 | cpu_s | 3318 s |
 
-Its CPU time was not compared with a run of the former leg made at the same time, so it says little about the saving. The pushing is small and of the other sign from the per-bit DAC's figures at tt (bench run above). The former leg gave +0.21 to +0.27 %/10 mV at ss and was not run at tt, so we cannot say whether the leg changed it, and we have not looked into it.
+Its CPU time was not compared with a run of the former leg made at the same time, so it says little about the saving. The pushing is small and of the other sign from the per-bit DAC's figures at tt (bench run above); the next section gives the cause.
+
+### Supply pushing with the filtered static part
+
+The bench's pushing is the ring's frequency 5 ns after a 20 mV sag. The DAC's filter capacitor C1 goes to VDD, as the static copy N4's source does, so through a fast sag N4 keeps its gate-source voltage, and the static part, which is most of VBM's current near VMID and carries the supply part of R3, moves only with N4's drain voltage until the filter has followed (6.6 us). With the per-bit DAC the whole current followed the supply at once. The sag mode of the bias design runs shows it on the bias alone (`ECPLL_JOBS=3 build/venv/bin/python benches/ring_bias_design.py sag`, CTR 128, VCTRL 0.35 V, both supplies and the starve devices' drain level stepped by -20 mV in 200 ps; the per-bit DAC from the netlists of 8fc0e9e through ECPLL_NETLIST; schematic transistors):
+
+| Stage current, NMOS / PMOS starve device, for -20 mV | tt | ss | ff |
+|---|---|---|---|
+| Present DAC, 5 ns after the step | -2.20 / -2.36 % | -3.13 / -3.33 % | -1.90 / -1.95 % |
+| Present DAC, 50 ns after the step | -2.21 / -2.37 % | -3.14 / -3.33 % | -1.92 / -1.97 % |
+| Present DAC, settled (operating points) | -4.22 / -4.41 % | -5.02 / -5.28 % | -3.92 / -4.01 % |
+| Per-bit DAC, 5 ns after the step | -3.55 / -3.73 % | -4.24 / -4.49 % | -3.32 / -3.39 % |
+| Per-bit DAC, settled | -3.56 / -3.74 % | -4.26 / -4.51 % | -3.33 / -3.40 % |
+
+A sag also speeds the ring at a held current, because its nodes swing less. At tt the per-bit DAC's +0.57 %/10 mV (bench run above), about -1.1 % of f for the sag with -3.6 % of current and a response near 0.96, puts that term near +2.3 % for -20 mV. With -2.2 % of current the present DAC leaves about +0.2 %, which is the -0.07 to -0.12 %/10 mV that the ring bench measured at tt. Above the filter's corner (about 25 kHz), where supply noise reaches the output past the loop, the ring is therefore less pushed than before; below it the settled figures hold, and the loop, whose bandwidth is near 2 MHz, takes that out.
 
 Not run on the present leg: the ring bench at ss and ff, the carries design run at tt and ff and at 0.35 V, the model bench (bias noise), the loop bench and the sign-off.
