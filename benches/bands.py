@@ -30,14 +30,31 @@ def cover_pct(f020, f035, f050, target):
     return float(np.max(margin))
 
 
-def overlap_pct(f020, f035, f050):
-    """Worst overlap of adjacent bands, in percent of the step between their VMID frequencies."""
-    low, mid, high = table(f020, f035, f050)
+def overlap_pct(f020, f050):
+    """Worst overlap of adjacent bands, in percent of the step between them, the step being the
+    mean of the steps at the two VCTRL limits (the table holds VMID only near the targets)."""
+    low, high = table_limits(f020, f050)
     overlap = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
-    step = np.abs(np.diff(mid))
+    step = (np.abs(np.diff(low)) + np.abs(np.diff(high))) / 2
     if np.any(step == 0):
-        raise BandError("two adjacent bands have the same VMID frequency")
+        raise BandError("two adjacent bands have the same frequencies at both limits")
     return float(np.min(overlap / step * 100))
+
+
+def table_limits(f020, f050):
+    """Check the two limit columns of a band table and return them as float arrays."""
+    low, _, high = table(f020, f020, f050)
+    if np.any(high <= low):
+        raise BandError("every band must run faster at the upper VCTRL limit")
+    return low, high
+
+
+def mid_estimate(f020, f050):
+    """Estimated VMID frequency of each band: the geometric mean of its two limits, within
+    0.47 % of the measured VMID over 32 bands at tt, ss and ff (clean-clone sign-off run of
+    e7be30b), against steps of 2.2 to 5.6 % between adjacent bands."""
+    low, high = table_limits(f020, f050)
+    return np.sqrt(low * high)
 
 
 def local_step_pct(f035, code):

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Ring sign-off bench: every band at VCTRL 0.20, 0.35 and 0.50 V, the bands nearest 300, 400
-and 500 MHz at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f and at VMID under a supply sag for the
-pushing, the same Kvco levels at both CTR ends, the CTR DAC's steps, and the drift of a band
-found at one temperature and supply extreme to the other."""
+"""Ring sign-off bench: every band at VCTRL 0.20 and 0.50 V, the bands near 300, 400 and 500 MHz
+at VMID, the bands nearest those targets at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f and at VMID
+under a supply sag for the pushing, the same Kvco levels at both CTR ends, the CTR DAC's steps,
+and the drift of a band found at one temperature and supply extreme to the other."""
 
 import csv
 import re
@@ -49,12 +49,17 @@ CORNER_MARGIN = 1.15
 # holds the ring's start from its metastable point (about 2 ns). After a VCTRL step the
 # frequency settles with a time constant near 1.5 ns (VCTRL filter, then VBM, then VBP and
 # VBQ): 4.5 ns leaves about 5 % of a 150 mV step (0.2 % of f), which the band rows can carry,
-# and the Kvco levels, 80 mV apart, wait 7 ns for about 1 %. A band switch at a held VCTRL
-# leaves the bias where it was, so it waits only SWITCH.
+# and the band table's one step of 300 mV waits 5.5 ns for about the same millivolts. The Kvco
+# levels, 80 mV apart, wait 7 ns for about 1 %. A band switch at a held VCTRL leaves the bias
+# where it was, so it waits only SWITCH.
 SWITCH = 2.5e-9
 TABLE_SWITCH = 1.5e-9
-BAND_PLAN = dict(levels=(bands.VLOW, bands.VMID, bands.VHIGH), start=5.5e-9, settle=4.5e-9,
+# The band table holds every band at the two VCTRL limits, as the plan's bench does (ecpll
+# architecture, Benches and run time); VMID runs only in the bands near the targets, in a run of
+# its own with the same waits (NEAR_PLAN).
+BAND_PLAN = dict(levels=(bands.VLOW, bands.VHIGH), start=5.5e-9, settle=5.5e-9,
                  switch=TABLE_SWITCH, margin=CORNER_MARGIN)
+NEAR_PLAN = dict(start=5.5e-9, settle=4.5e-9, switch=TABLE_SWITCH, margin=CORNER_MARGIN)
 KVCO_PLAN = dict(levels=(0.24, 0.32, 0.38, 0.46), start=6.5e-9, settle=7.0e-9, switch=SWITCH,
                  margin=CORNER_MARGIN)
 KVCO_POINTS = {"lo": (0, 1), "hi": (2, 3)}
@@ -294,7 +299,7 @@ def stepped_plan(base, codes, steps, ctr=CTR_MID):
 
 
 def table_jobs(corner, folder):
-    """Band table runs, TABLE_GROUP bands a run at VLOW, VMID and VHIGH, slowest first."""
+    """Band table runs, TABLE_GROUP bands a run at VLOW and VHIGH, slowest first."""
     codes = sorted(CODES, reverse=True)
     fast = [code for code in codes if step_limit(corner, [code]) == FALLBACK_STEP]
     slow = [code for code in codes if code not in fast]
@@ -331,10 +336,40 @@ def by_level(plan, values):
     return dict(zip(keys, values))
 
 
-def vmid_job(label, codes, ctr, corner, folder):
+def vmid_job(label, codes, ctr, corner, folder, waits=DRIFT_SETTLE):
     """One run at VMID stepping through band codes, CTR held."""
-    plan = dict(DRIFT_SETTLE, levels=(bands.VMID,) * len(codes), codes=list(codes), ctr=ctr)
+    plan = dict(waits, levels=(bands.VMID,) * len(codes), codes=list(codes), ctr=ctr)
     return label, plan, corner, folder
+
+
+def near_codes(f020, f050, targets=TARGETS):
+    """Bands to run at VMID before the picks: for each target the band whose estimated VMID
+    frequency is nearest and its two neighbours, and the band that covers 500 MHz best, whose
+    VMID the lock point's parabola needs. Slowest first."""
+    estimate = bands.mid_estimate(f020, f050)
+    low, high = bands.table_limits(f020, f050)
+    codes = set()
+    for target, _ in targets.values():
+        guess = bands.nearest_band(estimate, target)
+        codes |= {c for c in (guess - 1, guess, guess + 1) if 0 <= c < estimate.size}
+    target = targets["4g5"][0]
+    codes.add(int(np.argmax(np.minimum(high - target, target - low))))
+    return sorted(codes, reverse=True)
+
+
+def missing_neighbours(picks, measured, size=len(CODES)):
+    """Neighbours of the picked bands not yet run at VMID; the reach of a pick needs its step
+    to both neighbours."""
+    wanted = {c for code in picks for c in (code - 1, code + 1) if 0 <= c < size}
+    return sorted(wanted - set(measured), reverse=True)
+
+
+def merged_mid(estimate, measured):
+    """VMID frequency of every band: measured where run, else estimated."""
+    mid = np.array(estimate, dtype=float)
+    for code, freq in measured.items():
+        mid[code] = freq
+    return mid
 
 
 def sweep_currents(data):
@@ -410,49 +445,65 @@ def main():
     table_runs = table_jobs(corner, work)
     pool = multiprocessing.Pool(workers)
     try:
-        first, failed = run_mixed(pool, table_runs)
+        # the DAC sweep needs nothing from the table, so it runs beside it
+        first, failed = run_mixed(pool, table_runs + [("dac", (corner, work / "dac"))])
         if failed:
             return 1
         table = {}
         for label, job in table_runs:
             freqs = by_level(job[1], first[label][0])
-            powers = by_level(job[1], first[label][1])
             for code in set(job[1]["codes"]):
-                table[code] = ([freqs[(code, level, 0.0)] for level in BAND_PLAN["levels"]],
-                               [powers[(code, level, 0.0)] for level in BAND_PLAN["levels"]])
-        f020, f035, f050 = (np.array([table[code][0][k] for code in CODES]) for k in range(3))
-        picks = {name: bands.nearest_band(f035, target) for name, (target, _) in TARGETS.items()}
-        chosen = sorted(set(picks.values()), reverse=True)
+                table[code] = [freqs[(code, level, 0.0)] for level in BAND_PLAN["levels"]]
+        f020, f050 = (np.array([table[code][k] for code in CODES]) for k in range(2))
+        estimate = bands.mid_estimate(f020, f050)
+        guessed = sorted({bands.nearest_band(estimate, target) for target, _ in TARGETS.values()},
+                         reverse=True)
 
-        # Kvco/f and pushing at mid-scale, Kvco/f and range at both CTR ends, the DAC sweep,
-        # and the picks at each extreme
-        kvco_runs = {ctr: kvco_job(chosen, ctr, corner, work / f"ctr{ctr}") for ctr in (CTR_MID,) + CTR_ENDS}
-        jobs = [(f"ctr{ctr}", job) for ctr, job in kvco_runs.items()]
-        jobs += [("dac", (corner, work / "dac"))]
-        jobs += [(f"{name}_picks", vmid_job(f"{name}_picks", chosen, CTR_MID, extremes[name], work / f"{name}_picks"))
+        # VMID in the bands near the targets, and the bands nearest them by the estimate at
+        # each extreme, for the drift there
+        near = near_codes(f020, f050)
+        jobs = [("near", vmid_job("near", near, CTR_MID, corner, work / "near", NEAR_PLAN))]
+        jobs += [(f"{name}_picks", vmid_job(f"{name}_picks", guessed, CTR_MID, extremes[name],
+                                            work / f"{name}_picks"))
                  for name in EXTREMES]
         second, failed = run_mixed(pool, jobs)
         if failed:
             return 1
-        ctr_runs = {ctr: by_level(job[1], second[f"ctr{ctr}"][0]) for ctr, job in kvco_runs.items()}
-        # the band a search would find at each extreme: the nearest of the band predicted from
-        # the drift of the picked bands and its two neighbours
+        measured = dict(zip(near, second["near"][0]))
+        mid_power = dict(zip(near, second["near"][1]))
+        picks = pick_at(second["near"][0], near, TARGETS)
+        chosen = sorted(set(picks.values()), reverse=True)
+        more = missing_neighbours(chosen, measured)
+
+        # Kvco/f and pushing at mid-scale, Kvco/f and range at both CTR ends, the band a search
+        # would find at each extreme (the nearest of the band predicted from the drift of the
+        # guessed bands and its two neighbours), and any neighbour of a pick not yet at VMID
+        kvco_runs = {ctr: kvco_job(chosen, ctr, corner, work / f"ctr{ctr}") for ctr in (CTR_MID,) + CTR_ENDS}
+        jobs = [(f"ctr{ctr}", job) for ctr, job in kvco_runs.items()]
+        if more:
+            log(f"neighbours of the picks run at VMID as well: {more}")
+            jobs.append(("more", vmid_job("more", more, CTR_MID, corner, work / "more", NEAR_PLAN)))
+        mid_now = merged_mid(estimate, measured)
         found = {}
-        near_jobs = []
         for name in EXTREMES:
-            drift = np.array(second[f"{name}_picks"][0]) / f035[chosen]
-            scale = np.interp(np.arange(len(CODES)), chosen[::-1], drift[::-1])
+            drift = np.array(second[f"{name}_picks"][0]) / mid_now[guessed]
+            scale = np.interp(np.arange(len(CODES)), guessed[::-1], drift[::-1])
             candidates = set()
             for target, _ in TARGETS.values():
-                guess = bands.nearest_band(f035 * scale, target)
+                guess = bands.nearest_band(mid_now * scale, target)
                 candidates |= {c for c in (guess - 1, guess, guess + 1) if 0 <= c < len(CODES)}
             codes = sorted(candidates, reverse=True)
             label = f"{name}_search"
-            near_jobs.append((label, vmid_job(label, codes, CTR_MID, extremes[name], work / label)))
+            jobs.append((label, vmid_job(label, codes, CTR_MID, extremes[name], work / label)))
             found[name] = codes
-        third, failed = run_mixed(pool, near_jobs)
+        third, failed = run_mixed(pool, jobs)
         if failed:
             return 1
+        if more:
+            measured.update(zip(more, third["more"][0]))
+            mid_power.update(zip(more, third["more"][1]))
+        f035 = merged_mid(estimate, measured)
+        ctr_runs = {ctr: by_level(job[1], third[f"ctr{ctr}"][0]) for ctr, job in kvco_runs.items()}
         for name in EXTREMES:
             found[name] = pick_at(third[f"{name}_search"][0], found[name], TARGETS)
             log(f"bands found at the {name} extreme: {found[name]}")
@@ -472,26 +523,30 @@ def main():
         pool.close()
         pool.join()
 
+    # VMID and its power are written only for the bands run there
     with open(work / "ring_bands.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "f020_hz", "f035_hz", "f050_hz", "p035_w"])
         for code in CODES:
-            writer.writerow([code] + [f"{f:.6e}" for f in table[code][0]] + [f"{table[code][1][1]:.6e}"])
+            mid = [f"{measured[code]:.6e}", f"{mid_power[code]:.6e}"] if code in measured else ["nan", "nan"]
+            writer.writerow([code, f"{f020[code]:.6e}", mid[0], f"{f050[code]:.6e}", mid[1]])
     with open(work / "ring_kvco.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["ctr", "code"] + [f"f{round(v * 100):03d}_hz" for v in ENDS_LEVELS])
         for ctr, freqs in ctr_runs.items():
             for code in chosen:
                 writer.writerow([ctr, code] + [f"{freqs[(code, v, 0.0)]:.6e}" for v in ENDS_LEVELS])
-    np.savetxt(work / "ring_ctr.csv", np.column_stack([np.arange(256), second["dac"]]),
+    np.savetxt(work / "ring_ctr.csv", np.column_stack([np.arange(256), first["dac"]]),
                fmt=["%d", "%.6e"], delimiter=",", header="ctr,starve_current_a", comments="")
 
     figures = {}
     try:
         for name, (target, _) in TARGETS.items():
             figures[f"cover_{name}_pct"] = bands.cover_pct(f020, f035, f050, target)
-        figures["overlap_pct"] = bands.overlap_pct(f020, f035, f050)
+        figures["overlap_pct"] = bands.overlap_pct(f020, f050)
         for name, (target, ratio) in TARGETS.items():
+            if bands.nearest_band(f035, target) != picks[name]:
+                raise bands.BandError(f"an estimated VMID lies nearer {target / 1e6:.0f} MHz than band {picks[name]}")
             figures[f"reach_{name}_pct"] = bands.reach_pct(f020, f035, f050, target, ratio)
         code, vlock, kvco, kvco_per_f = bands.lock_point(f020, f035, f050, TARGETS["4g5"][0])
         log(f"500 MHz locks in band {code} at VCTRL {vlock:.3f} V")
@@ -521,7 +576,7 @@ def main():
 
         # CTR range at VMID, the worst of the three picked bands each way
         lows, highs, responses = [], [], []
-        current = second["dac"]
+        current = first["dac"]
         for code in chosen:
             f_low = ctr_runs[CTR_ENDS[0]][(code, bands.VMID, 0.0)]
             f_high = ctr_runs[CTR_ENDS[1]][(code, bands.VMID, 0.0)]
@@ -546,7 +601,7 @@ def main():
     except bands.BandError as exc:
         log(f"band figures: {exc}")
         return 1
-    figures["power_500_mw"] = table[picks["4g5"]][1][1] * 1e3
+    figures["power_500_mw"] = mid_power[picks["4g5"]] * 1e3
     figures["f_500_mhz"] = f035[picks["4g5"]] / 1e6
     figures["fmin_mhz"] = float(np.min(f020)) / 1e6
     figures["fmax_mhz"] = float(np.max(f050)) / 1e6

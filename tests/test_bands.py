@@ -27,20 +27,38 @@ def test_cover_picks_best_band_in_either_order():
 
 
 def test_overlap_known_answer():
-    # pair 0-1: overlap 570 - 560 = 10 over step 65, pair 1-2: 510 - 500 = 10 over step 55
-    assert bands.overlap_pct(LOW, MID, HIGH) == pytest.approx(10 / 65 * 100, abs=1e-9)
+    # pair 0-1: overlap 570 - 560 = 10 over the mean of the limit steps (60 + 70) / 2 = 65,
+    # pair 1-2: 510 - 500 = 10 over (50 + 60) / 2 = 55
+    assert bands.overlap_pct(LOW, HIGH) == pytest.approx(10 / 65 * 100, abs=1e-9)
 
 
 def test_overlap_worst_pair_in_either_order():
-    assert bands.overlap_pct(LOW[::-1], MID[::-1], HIGH[::-1]) == pytest.approx(10 / 65 * 100, abs=1e-9)
+    assert bands.overlap_pct(LOW[::-1], HIGH[::-1]) == pytest.approx(10 / 65 * 100, abs=1e-9)
     high = [640.0, 570.0, 505.0]
-    assert bands.overlap_pct(LOW, MID, high) == pytest.approx(5 / 55 * 100, abs=1e-9)
-    assert bands.overlap_pct(LOW[::-1], MID[::-1], high[::-1]) == pytest.approx(5 / 55 * 100, abs=1e-9)
+    # pair 1-2: 505 - 500 = 5 over (50 + 65) / 2 = 57.5
+    assert bands.overlap_pct(LOW, high) == pytest.approx(5 / 57.5 * 100, abs=1e-9)
+    assert bands.overlap_pct(LOW[::-1], high[::-1]) == pytest.approx(5 / 57.5 * 100, abs=1e-9)
 
 
 def test_overlap_negative_for_a_gap():
     low = [575.0, 500.0, 450.0]
-    assert bands.overlap_pct(low, MID, HIGH) == pytest.approx(-5 / 65 * 100, abs=1e-9)
+    # pair 0-1: 570 - 575 = -5 over (75 + 70) / 2 = 72.5
+    assert bands.overlap_pct(low, HIGH) == pytest.approx(-5 / 72.5 * 100, abs=1e-9)
+
+
+def test_overlap_fails_on_limits_swapped_or_garbled():
+    with pytest.raises(bands.BandError):
+        bands.overlap_pct(HIGH, LOW)
+    with pytest.raises(bands.BandError):
+        bands.overlap_pct(LOW, HIGH[:2])
+    with pytest.raises(bands.BandError):
+        bands.overlap_pct(LOW, [640.0, float("nan"), 510.0])
+
+
+def test_mid_estimate_is_the_geometric_mean():
+    assert bands.mid_estimate([400.0, 100.0], [900.0, 400.0]) == pytest.approx([600.0, 200.0])
+    with pytest.raises(bands.BandError):
+        bands.mid_estimate([400.0, 100.0], [300.0, 400.0])
 
 
 def test_reach_known_answer():
@@ -82,9 +100,9 @@ def test_nan_raises(column):
     data = [list(LOW), list(MID), list(HIGH)]
     data[column][1] = float("nan")
     with pytest.raises(bands.BandError):
-        bands.overlap_pct(*data)
-    with pytest.raises(bands.BandError):
         bands.cover_pct(*data, 520.0)
+    with pytest.raises(bands.BandError):
+        bands.reach_pct(*data, 520.0, 4)
 
 
 def test_wrong_length_raises():
@@ -96,7 +114,7 @@ def test_empty_raises():
     with pytest.raises(bands.BandError):
         bands.cover_pct([], [], [], 520.0)
     with pytest.raises(bands.BandError):
-        bands.overlap_pct(np.array([]), np.array([]), np.array([]))
+        bands.overlap_pct(np.array([]), np.array([]))
 
 
 def _taps(period, phases, stop=10e-9, points=20001):

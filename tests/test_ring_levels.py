@@ -13,7 +13,7 @@ def test_windows_follow_each_other_and_settle():
         assert settled - start == pytest.approx(plan["settle"])
     times = [t for t, _ in points]
     assert all(b > a for a, b in zip(times, times[1:]))
-    assert [v for _, v in points] == [0.20, 0.20, 0.35, 0.35, 0.50, 0.50]
+    assert [v for _, v in points] == [0.20, 0.20, 0.50, 0.50]
 
 
 def test_kvco_levels_straddle_the_window_edges():
@@ -112,7 +112,7 @@ def test_table_runs_cover_every_band_at_every_level_once():
         keys = list(zip(plan["codes"], plan["levels"], plan["sags"]))
         assert len(set(keys)) == len(keys)
         seen += keys
-    assert sorted(seen) == sorted((c, v, 0.0) for c in range(32) for v in (0.20, 0.35, 0.50))
+    assert sorted(seen) == sorted((c, v, 0.0) for c in range(32) for v in (0.20, 0.50))
     # slowest bands first, so the pool ends evenly
     assert jobs[0][1][1]["codes"][0] == 31
 
@@ -162,3 +162,47 @@ def test_by_level_keys_and_garbled_runs():
     twice = ring.stepped_plan(ring.KVCO_PLAN, [12, 12], [(0.35, 0.0)])
     with pytest.raises(ring.bands.BandError):
         ring.by_level(twice, [1.0, 2.0])
+
+
+def _limits(spread=2.15):
+    """A table like the ring's: band 0 fastest, each band 0.8 of its speed at 0.20 V and 1.2
+    at 0.50 V, so the estimated VMID is 0.98 of the band's nominal frequency."""
+    import numpy as np
+    nominal = 700e6 / (1 + spread * np.arange(32) / 31)
+    return nominal * 0.8, nominal * 1.2, nominal
+
+
+def test_near_codes_hold_each_guess_its_neighbours_and_the_lock_band():
+    import numpy as np
+    low, high, nominal = _limits()
+    codes = ring.near_codes(low, high)
+    estimate = np.sqrt(low * high)
+    for target in (300e6, 400e6, 500e6):
+        guess = int(np.argmin(np.abs(estimate - target)))
+        assert {guess - 1, guess, guess + 1} <= set(codes)
+    assert codes == sorted(set(codes), reverse=True)
+    assert len(codes) <= 10
+    # a band that covers 500 MHz best but lies away from the guesses is run too
+    low2, high2 = low.copy(), high.copy()
+    low2[20], high2[20] = 400e6, 600e6
+    assert 20 in ring.near_codes(low2, high2)
+
+
+def test_near_codes_stay_inside_the_table():
+    import numpy as np
+    low = np.linspace(300e6, 100e6, 32)
+    high = low * 1.5
+    # 500 MHz lies above band 0's estimate: no code below 0
+    assert min(ring.near_codes(low, high)) >= 0
+    assert max(ring.near_codes(low * 0.2, high * 0.2)) <= 31
+
+
+def test_missing_neighbours_of_picks():
+    assert ring.missing_neighbours([12, 6], {5: 1, 6: 1, 7: 1, 11: 1, 12: 1}) == [13]
+    assert ring.missing_neighbours([0, 31], {0: 1, 31: 1}) == [30, 1]
+    assert ring.missing_neighbours([12], {11: 1, 12: 1, 13: 1}) == []
+
+
+def test_merged_mid_takes_measured_values_over_the_estimate():
+    merged = ring.merged_mid([3.0, 2.0, 1.0], {1: 2.5})
+    assert list(merged) == [3.0, 2.5, 1.0]
