@@ -387,11 +387,14 @@ The ring bench has 110 CPU-minutes for its three corners. It cuts cost by steppi
 
 | Runs | What each run holds | Runs a corner |
 |---|---|---|
-| Band table | up to eight bands at 0.20 V, then 0.35 V, then 0.50 V, the band stepping at each level and kept across each VCTRL step; at ff the six fastest bands run apart at 1.5 ps | 4 (5 at ff) |
+| Band table | up to eight bands at 0.20 V, then 0.50 V, the band stepping at each level and kept across the VCTRL step; at ff the six fastest bands run apart at 1.5 ps | 4 (5 at ff) |
+| Near the targets | at 0.35 V, for each target the band whose estimated VMID frequency (the geometric mean of its two limits) is nearest and its two neighbours, and the band that covers 500 MHz best; a neighbour of a pick outside these runs in a second such run | 1 (2 if needed) |
 | Mid-scale | the three picked bands at 0.24, 0.32 and 0.35 V, at 0.35 V with VDD less 20 mV, then at 0.38 and 0.46 V | 1 |
 | CTR ends | the three picked bands at 0.24, 0.32, 0.35, 0.38 and 0.46 V, at CTR 0 and at CTR 255 | 2 |
 | DAC sweep | the bias alone over every CTR code, in DC (benches/ring_ctr.sp) | 1 |
-| Extremes | the picked bands at each extreme, the search's candidates there, and the found bands at the other extreme at both CTR ends | 8 |
+| Extremes | the bands nearest the targets by the estimate at each extreme, the search's candidates there, and the found bands at the other extreme at both CTR ends | 8 |
+
+The band table held VMID in every band until the change below. The plan's bench runs every band at both limits and VMID only near the targets (ecpll architecture, Benches and run time), and so does this one now. VMID of a band far from the targets served only the step in the overlap figure, which is now the mean of the steps at the two limits; the picks, the reach, the lock point, the CTR range and the 500 MHz power take VMID from the run near the targets, and the drift search takes the estimate where a band has not run at VMID. In the clean-clone sign-off run of e7be30b the estimate lay within 0.37, 0.47 and 0.27 % of the measured VMID over the 32 bands at tt, ss and ff, against steps of 2.2 to 5.6 % between adjacent bands, and the overlap over the mean of the limit steps came to 167.8, 129.5 and 190.9 % against 170.9, 132.3 and 194.7 % over the VMID step (the run's ring_bands.csv through the functions of benches/bands.py). The table's one VCTRL step is now 300 mV and waits 5.5 ns, which leaves about the millivolts that 4.5 ns left of a 150 mV step. The DAC sweep runs beside the table.
 
 A level waits 4.5 ns after a VCTRL step in the band table and 7 ns in the Kvco runs, as before. A band switch at a held VCTRL leaves the bias where it was. In a design run at tt (VCTRL 0.32 V, bands 11, 12, 6 and 12 with long holds, `ring.run_levels`, schematic transistors) a period that began 1.5 ns after a band switch was within 0.012 % of the settled frequency, and one that began 2.5 ns after within 0.005 %. The band table therefore waits 1.5 ns after a band switch, the Kvco runs 2.5 ns (an error of 0.012 % of f would be 0.3 % of Kvco/f) and the extreme runs 2.5 ns as before. The same run showed that the first level of a run still carries a little of the ring's start, +0.04 % of f after 5.5 ns in band 11, fading over about 20 ns, and a run of band 6 alone read VMID 0.12 % above the band table's figure after its 6.5 ns start. VMID therefore comes in the middle of the mid-scale and CTR-end runs, after the two lower Kvco levels.
 
