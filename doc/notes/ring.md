@@ -212,7 +212,7 @@ The figures below are from schematic transistors at ss (SS models, 0.665 V, 125 
 
 The stage delays of this bench now match the running ring (about 103 to 108 ps a stage at 465 to 540 MHz in band 1), because the wider switches leave the shared bias lines less disturbed. The relative spread of the falling edge is 0.77 %. Scaled to the 111 ps stage delay of a 500 MHz ring that is 0.85 ps, about 7 % over the budget, against 0.90 ps for the first stage. The rising edge and both tap edges are inside their shares (0.49 ps is left for the tap once the combiner's 0.34 ps is taken).
 
-With the DAC the same command (one run, 86 s CPU) gives 106.5 ps and 0.850 ps (falling), 114.7 ps and 0.413 ps (rising), and 0.312 and 0.427 ps for the tap edges. The falling edge spreads 0.80 %, 0.89 ps when scaled to 111 ps, a little more than before because the bias lines now sit at other voltages. With the present DAC (fixed legs 320 LSB and the unscaled part) and the dummy loads as copies of the divider's input, the same command with ECPLL_CELLS='ring_*,divider_ckin' (one run, 75 s CPU) gives 107.25 ps and 0.864 ps (falling), 114.52 ps and 0.412 ps (rising), and 0.313 and 0.432 ps for the tap edges: 0.81 %, 0.89 ps when scaled to 111 ps.
+With the DAC the same command (one run, 86 s CPU) gives 106.5 ps and 0.850 ps (falling), 114.7 ps and 0.413 ps (rising), and 0.312 and 0.427 ps for the tap edges. The falling edge spreads 0.80 %, 0.89 ps when scaled to 111 ps, a little more than before because the bias lines now sit at other voltages. With the present DAC (fixed legs 320 LSB and the unscaled part) and the dummy loads as copies of the divider's input, the same command with ECPLL_CELLS='ring_*,divider_ckin' (one run, 75 s CPU) gives 107.25 ps and 0.864 ps (falling), 114.52 ps and 0.412 ps (rising), and 0.313 and 0.432 ps for the tap edges: 0.81 %, 0.89 ps when scaled to 111 ps. That was the per-bit DAC. With the DAC of one filter on the static part's summed current and the leg with one steering pair (the present bias), the same command with ECPLL_JOBS=1 (one run, 258 s CPU on a machine loaded to about 8) gives 109.74 ps and 0.923 ps (falling), 115.89 ps and 0.426 ps (rising), and 0.317 and 0.455 ps for the tap edges: 0.84 %, 0.93 ps when scaled to 111 ps. The stage is slower at the same VCTRL and its falling edge spreads more, because the bias lines sit at other voltages again; no attempt aimed at this spread has been made since the DAC changed.
 
 ## Bands
 
