@@ -287,16 +287,13 @@ themselves (N1 to N5).
      - Legs switched at logic speed, one filter on the DAC's summed current ahead of
        the point where VCTRL's fine part joins.
      - Bias bench rows ctr_glitch (at most 0.25 %) and ctr_kick (at most 50 ps,
-       the measured trajectory through the loop model at gain 0.8): built, missed
-       with the per-bit filters (8.05 % and 1359 ps at tt), on the pending list. A
-       split-master DAC (filtered coarse part, unfiltered fine part) was tried in
-       design runs and not landed: its fine legs kick the lines by up to 3.9 % for
-       a nanosecond as they turn on (ring notes). The DAC with one filter on the
-       static part's summed current and steered fine legs met both rows at every
-       corner (branch ctrdac, clean-clone run of af509eb) and was taken off main
-       for its CI time; with one tail and one steering pair a leg (branch daccost)
-       met them in bias bench runs of each corner at about 9 % more ring CPU than
-       the per-bit DAC, and the other benches have not been run with it.
+       the measured trajectory through the loop model at gain 0.8): built, met.
+       The DAC filters the static part once on its summed current and scales the
+       fine part at once through legs of one tail and one steering pair each. The
+       per-bit filters gave 8.05 % and 1359 ps at tt, and a split-master DAC
+       (filtered coarse part, unfiltered fine part), tried in design runs, kicked
+       the lines by up to 3.9 % for a nanosecond as its fine legs turned on (ring
+       notes). Figures by corner in the README.
    * - M2
      - A ratio write after centring, or a power-up, lets the band search run on a bias
        whose filters have not settled (8 % low at the search, 0.51 of final after
@@ -388,9 +385,9 @@ Findings on the repairs
      - high (delivery)
      - The pump-leg fault moves to icp_weight on the bias bench; a slip in the CTR
        smoothing caught by ctr_kick.
-     - Pump-leg fault on icp_weight: built. The CTR-smoothing fault is not built,
-       because the smoothing it must guard (one filter on the summed current) is
-       not built and ctr_kick is missed without it.
+     - Pump-leg fault on icp_weight and CTR-smoothing fault (the DAC's filter
+       capacitor at a hundredth) on ctr_kick: built, both caught by the bias bench
+       (112.6 ps at tt with the fault against 8.9 ps clean).
    * - N3
      - Loss rules that act whenever LOCK is low flag every start-up and ratio write.
      - high
@@ -411,5 +408,5 @@ Findings on the repairs
        time set by its offset, 42 to 73 ps of kick.
      - medium
      - Legs at logic speed, the filter on the summed current; ctr_kick held to 50 ps.
-     - ctr_glitch and ctr_kick on the bias bench at every corner: built, missed
+     - ctr_glitch and ctr_kick on the bias bench at every corner: built, met
        (M1).

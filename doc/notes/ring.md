@@ -135,16 +135,16 @@ Every starve device mirrors the same two bias lines, so any noise current in the
 
 The DAC's filter (R1 and C1 of `ring_ctrdac`, 6.6 us) removes the noise of IREF, the bias block's mirrors, N1, N2, R3, VBS and the static legs above about 25 kHz. R4 and C5, which filtered N2's gate in the former bias, are therefore gone, and with them the 1.65 Mohm node that made the operating point hard to find at -40 C. What is left is the noise of everything after the filter: R1 through N4, N4 itself, the converters and the fine legs, VBM and its copies, the VBP, VBQ and VBN diodes and the VBN copy. Before, N2, R3, the master and every DAC leg were after the filters as well. The fine legs carry the same currents at the same gm/I as the former 1:1 copies at l = 40 nm, so their thermal noise is the same, with eight times the gate area for less flicker noise. N4 is l = 80 nm, the longest its gate leakage across R1 allows (see the failures below). R1 is 330 kohm with 20 pF rather than a larger resistor with a smaller capacitor, because its noise at N4's gate above the corner falls with the square root of R1 at a given time constant.
 
-The model bench has not been run with this bias, so the jitter and its bias term below are those of the former bias at four times its current. With N2, R3, the master and every static leg now behind the filter we expect the bias term to fall, and R1's noise through N4 adds a little below a few hundred kilohertz, but neither is measured.
+With N2, R3, the master and every static leg now behind the filter the bias term fell from 3.59 to 3.46 ps at tt, and the jitter from 3.82 to 3.68 ps, in a model bench run of the present bias (`ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, schematic transistors and the loop model, last column below). R1's noise through N4 and the DAC's own contribution were not broken out. The last column also has the self-cascode pump, whose term is smaller (pump notes). The model bench was not run at ss and ff outside the sign-off run.
 
 The four times the current of the chain after N1 cut the bias term from 6.31 to 3.59 ps for about 1.4 mW more in the bias block, in development runs of the model bench at tt (`ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, schematic transistors, model estimates by the corrected method of Loop model and noise budget, "Results with the corrected noise budget"):
 
-| Figure at tt | Former current | Four times the current, per-bit filters |
-|---|---|---|
-| jitter_ps | 6.45 ps | 3.82 ps |
-| jitter_bias_ps | 6.31 ps | 3.59 ps |
-| Bias noise at VCTRL, 1 MHz | 88.0 nV/rtHz | 51.8 nV/rtHz |
-| Pump / filter / ring devices / reference | 0.64 / 0.90 / 0.70 / 0.16 ps | 0.64 / 0.90 / 0.72 / 0.16 ps |
+| Figure at tt | Former current | Four times the current, per-bit filters | Present bias, one filter on the static part |
+|---|---|---|---|
+| jitter_ps | 6.45 ps | 3.82 ps | 3.68 ps |
+| jitter_bias_ps | 6.31 ps | 3.59 ps | 3.46 ps |
+| Bias noise at VCTRL, 1 MHz | 88.0 nV/rtHz | 51.8 nV/rtHz | 48.7 nV/rtHz |
+| Pump / filter / ring devices / reference | 0.64 / 0.90 / 0.70 / 0.16 ps | 0.64 / 0.90 / 0.72 / 0.16 ps | 0.44 / 0.92 / 0.72 / 0.17 ps |
 
 The bench takes the ring's sensitivity from its impulse response and the device noise from ngspice .noise at the cycle's bias points.
 
