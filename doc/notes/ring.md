@@ -396,7 +396,7 @@ The ring bench has 110 CPU-minutes for its three corners. It cuts cost by steppi
 
 The band table held VMID in every band until the change below. The plan's bench runs every band at both limits and VMID only near the targets (ecpll architecture, Benches and run time), and so does this one now. VMID of a band far from the targets served only the step in the overlap figure, which is now the mean of the steps at the two limits; the picks, the reach, the lock point, the CTR range and the 500 MHz power take VMID from the run near the targets, and the drift search takes the estimate where a band has not run at VMID. In the clean-clone sign-off run of e7be30b the estimate lay within 0.37, 0.47 and 0.27 % of the measured VMID over the 32 bands at tt, ss and ff, against steps of 2.2 to 5.6 % between adjacent bands, and the overlap over the mean of the limit steps came to 167.8, 129.5 and 190.9 % against 170.9, 132.3 and 194.7 % over the VMID step (the run's ring_bands.csv through the functions of benches/bands.py). The table's one VCTRL step is now 300 mV and waits 5.5 ns, which leaves about the millivolts that 4.5 ns left of a 150 mV step. The DAC sweep runs beside the table.
 
-The bench at tt with the table at the limits (`ECPLL_CORNER=tt ECPLL_JOBS=3 build/venv/bin/python benches/ring.py`, schematic transistors, the present DAC, on the shared machine with a load near 9) took 2337 CPU-s. It simulated 1120 ns in all: the table 419 ns against 619, the run near the targets 54 ns and a second of 10 ns for band 13, the neighbour of the 400 MHz pick (band 12, whose estimate had put band 11 nearest). Against the run of the bench before the change on the same DAC (section "The present leg" below) every figure but two came out the same to the printed digits: the overlap 171.2 against 171.0 %, over the other step, and the reach at 3.6 GHz 4.35 against 4.38 %, from VMID of the neighbours measured in another run. That run took 3318 CPU-s on a machine whose load was not recorded, so the two CPU figures do not compare; the simulated time fell by 11 %.
+The bench at tt with the table at the limits (`ECPLL_CORNER=tt ECPLL_JOBS=3 build/venv/bin/python benches/ring.py`, schematic transistors, the present DAC, on the shared machine with a load near 9) took 2337 CPU-s. It simulated 1147 ns in all against 1278 ns in the clean-clone sign-off run of e7be30b: the table 419 ns against 619, the run near the targets 54 ns and a second of 10 ns for band 13, the neighbour of the 400 MHz pick (band 12, whose estimate had put band 11 nearest). Against the run of the bench before the change on the same DAC (section "The present leg" below) every figure but two came out the same to the printed digits: the overlap 171.2 against 171.0 %, over the other step, and the reach at 3.6 GHz 4.35 against 4.38 %, from VMID of the neighbours measured in another run. That run took 3318 CPU-s on a machine whose load was not recorded, so the two CPU figures do not compare; the simulated time fell by 10 %.
 
 A level waits 4.5 ns after a VCTRL step in the band table and 7 ns in the Kvco runs, as before. A band switch at a held VCTRL leaves the bias where it was. In a design run at tt (VCTRL 0.32 V, bands 11, 12, 6 and 12 with long holds, `ring.run_levels`, schematic transistors) a period that began 1.5 ns after a band switch was within 0.012 % of the settled frequency, and one that began 2.5 ns after within 0.005 %. The band table therefore waits 1.5 ns after a band switch, the Kvco runs 2.5 ns (an error of 0.012 % of f would be 0.3 % of Kvco/f) and the extreme runs 2.5 ns as before. The same run showed that the first level of a run still carries a little of the ring's start, +0.04 % of f after 5.5 ns in band 11, fading over about 20 ns, and a run of band 6 alone read VMID 0.12 % above the band table's figure after its 6.5 ns start. VMID therefore comes in the middle of the mid-scale and CTR-end runs, after the two lower Kvco levels.
 
