@@ -162,7 +162,7 @@ The analog top is blocks/ecpll_analog.sp and the logic is rtl/ecpll_logic.sv. Th
 | VCTRL | out | loop filter node, for probing only |
 | VDDA, VDDR, VDDD, VDDC, VDDO, VSS | supply | 0.7 V ±5 %, split by block so that benches read power by block; one net in the product |
 
-The window comparator (blocks/vwin.sp) sits in the analog top on VCTRL and the detector's supply. The CTR centring DAC is part of the ring (blocks/ring.sp, cells ring_ctrdac, ring_ctrdec and ring_ctrlpf): it copies the ring's master bias current into the starve bias diodes with a gain of (320 + CTR)/272, beside a resistor part that CTR does not scale, and its upper two bits are thermometer-coded (doc/notes/ring.md).
+The window comparator (blocks/vwin.sp) sits in the analog top on VCTRL and the detector's supply. The CTR centring DAC is part of the ring's bias (blocks/ring.sp, cells ring_ctrleg, ring_ctrdec and ring_ctrdac). It scales the starving current by (320 + CTR)/448, beside a resistor part that CTR does not scale. Its static part reaches the master through one 6.6 µs low-pass on its summed current, so a code change arrives as a first-order ramp, and its fine part (the VCTRL path) is scaled at once through steered legs, so Kvco/f does not move with CTR and the VCTRL path has no slow pole. Its upper two bits are thermometer-coded (doc/notes/ring.md).
 
 | Port of the logic | Direction | Function |
 |---|---|---|
