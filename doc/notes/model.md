@@ -78,7 +78,7 @@ The pump's noise current reaches VCTRL only while both switches conduct, for the
 
 ### Supply
 
-Supply noise is outside the specification's jitter figure. The ISF run ends with the supply of the bias and the ring (VDD and VDDR together, the bench's IREF mirror apart) stepped down by 10 mV in 100 ps, and the bench reads f from both edges of R0 and R8 over 3.25 periods before the step and over 3.2 periods from 1.5 ns after it. pushing_pct_per_10mv is the change in percent of f, positive when f rises with the supply. The ring follows a supply step within a few nanoseconds, so this is the pushing that supply noise between 100 kHz and 25 MHz sees. With the present CTR DAC the static part of the starving current follows the supply only through the DAC's 6.6 µs filter (ring notes, supply pushing with the filtered static part), about four times below 100 kHz, so the figure is the fast pushing and the settled one, larger and of the other sign, applies below about 25 kHz, where the loop takes it out. jitter_supply_ps_per_nv is the jitter from 1 nV/√Hz of white supply noise through the pushing and the loop's 1/(1 + G), integrated over the jitter band; it scales with the noise density.
+Supply noise is outside the specification's jitter figure. The ISF run ends with the supply of the bias and the ring (VDD and VDDR together, the bench's IREF mirror apart) stepped down by 10 mV in 100 ps, and the bench reads f from both edges of R0 and R8 over 3.25 periods before the step and over 3.2 periods from 1.5 ns after it. pushing_pct_per_10mv is the change in percent of f, positive when f rises with the supply. The ring follows a supply step within a few nanoseconds, so this is the pushing that supply noise between 100 kHz and 25 MHz sees. With the present CTR DAC the static part of the starving current follows the supply only through the DAC's 6.6 µs filter (ring notes, supply pushing with the filtered static part), whose corner near 24 kHz lies four times below 100 kHz, so the figure is the fast pushing; the settled one, larger and of the other sign, applies below that corner, where the loop takes it out. jitter_supply_ps_per_nv is the jitter from 1 nV/√Hz of white supply noise through the pushing and the loop's 1/(1 + G), integrated over the jitter band; it scales with the noise density.
 
 ## Static phase offset and reference spur
 
