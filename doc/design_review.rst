@@ -349,9 +349,11 @@ themselves (N1 to N5).
      - 480 CPU-minutes for the spec check with a share for each bench, the pump-leg
        fault on the bias bench, fewer and shorter runs, saved vectors only.
      - Every bench prints cpu_s; the CI time of the clean-clone run is in the README.
-       The clean-clone run of e7be30b took 75 minutes and 542 CPU-minutes (inside
-       90 minutes and 550), with the settling run at 10 ps and sign-off at -j 9;
-       its spec check used 532 CPU-minutes against 480 (ci_cost, pending).
+       The clean-clone run of 0bfb18a took 65 minutes and 493 CPU-minutes, its
+       spec check 472 against 480, with the band table at the two VCTRL limits;
+       the ring, loop, model and window benches are still over their shares, so
+       the room for the duty, spacing and flow benches is not free (ci_cost,
+       pending).
    * - M8
      - Figures in the block notes came from analysis scripts kept outside the
        repository.

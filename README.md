@@ -14,7 +14,7 @@ The logic (rtl/) runs on REF. It searches the band by counting ring cycles, rele
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from schematic transistors (ASAP7 models, ideal R and C, stated wire loads), the loop model (model/, with its parameters from transistor block runs at the same corner) or the real-number models of the logic bench. "The sign-off run" is the clean-clone run of .ci/run on commit e7be30b described under "CPU time and CI time", and its figures are read from that run's bench logs.
+Every figure below names the run that made it and whether it comes from schematic transistors (ASAP7 models, ideal R and C, stated wire loads), the loop model (model/, with its parameters from transistor block runs at the same corner) or the real-number models of the logic bench. "The sign-off run" is the clean-clone run of .ci/run on commit 0bfb18a described under "CPU time and CI time", and its figures are read from that run's bench logs.
 
 ### Closed loop at 4.5 GHz (N = 5), loop bench
 
@@ -23,52 +23,62 @@ From the loop bench (benches/loop.py) of the sign-off run, on schematic transist
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | locked (settling run locked, 5 ring cycles per REF cycle, correction of the right sign) | 1 | 1 | 1 | at least 1 |
-| Settling run: worst phase error over the last 20 REF cycles, from 1 ns | 32.6 ps | 44.8 ps | 22.8 ps | under 50 ps |
-| Short runs: mean VCTRL and last feedback edge, stepped run less the other | −21.6 mV, +849 ps | −22.0 mV, +748 ps | −21.4 mV, +878 ps | negative, positive |
-| Model against transistors, worst of the settling run and the short-run difference | 15.2 % | 14.7 % | 15.9 % | at most 20 % |
-| Supply power at 4.5 GHz, run without the step | 6.36 mW | 4.82 mW | 8.40 mW | at most 12 mW at tt |
-| Band, lock VCTRL, Kvco at lock (ring rate) | 6, 0.340 V, 260.1 MHz/V | 1, 0.300 V, 221.6 MHz/V | 12, 0.331 V, 268.5 MHz/V | |
+| Settling run: worst phase error over the last 20 REF cycles, from 1 ns | 32.3 ps | 40.1 ps | 22.1 ps | under 50 ps |
+| Short runs: mean VCTRL and last feedback edge, stepped run less the other | −21.2 mV, +850 ps | −22.1 mV, +733 ps | −21.5 mV, +859 ps | negative, positive |
+| Model against transistors, worst of the settling run and the short-run difference | 14.5 % | 12.1 % | 15.0 % | at most 20 % |
+| Supply power at 4.5 GHz, run without the step | 6.98 mW | 5.57 mW | 9.48 mW | at most 12 mW at tt |
+| Band, lock VCTRL, Kvco at lock (ring rate) | 6, 0.319 V, 270.5 MHz/V | 2, 0.393 V, 228.9 MHz/V | 13, 0.371 V, 267.1 MHz/V | |
 
-Power by block at tt: ring with its bias, CTR DAC, banks and taps 5.83 mW, output buffer with the 50 fF load 0.31 mW, bias, detector and pump 0.17 mW, combiner 0.056 mW, divider 0.001 mW.
+Power by block at tt: ring with its bias, CTR DAC, banks and taps 6.45 mW, output buffer with the 50 fF load 0.31 mW, bias, detector and pump 0.17 mW, combiner 0.055 mW, divider 0.001 mW. The ring's part rose by 0.62 mW over the per-bit DAC (5.83 mW in the clean-clone run of e7be30b), about the 0.66 mW of the static DAC's summing diode and DUMP branch (ring notes).
 
 ### Loop model, model bench
 
-From the model bench (benches/model_bench.py) of the sign-off run, with the self-cascode pump and the per-bit CTR DAC. Runs of each corner before it (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`) gave the same figures to the digits below. The figures come from the loop model, with Kvco, Icp and its spread, the detector's reset pulse and the noise sources taken from transistor block runs at the corner. Jitter is an estimate from simulated sensitivities and device noise from .noise, because ngspice devices are silent in transient.
+From the model bench (benches/model_bench.py) of the sign-off run, with the self-cascode pump and the CTR DAC with one filter on its static part. The figures come from the loop model, with Kvco, Icp and its spread, the detector's reset pulse and the noise sources taken from transistor block runs at the corner. Jitter is an estimate from simulated sensitivities and device noise from .noise, because ngspice devices are silent in transient.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Closed-loop bandwidth, lowest and highest over ratios | 3.50 / 5.18 MHz | 2.89 / 4.52 MHz | 3.30 / 5.68 MHz | 2.5 to 6 MHz |
-| Peaking, worst | 1.01 dB | 0.96 dB | 1.27 dB | at most 1.5 dB |
-| Reset to LOCK, worst ratio and release | 3.66 µs | 4.61 µs | 3.14 µs | at most 5 µs |
-| Loop gain against nominal, code 12, Icp ±3 sigma | 0.90 to 1.25 | 0.75 to 1.10 | 0.86 to 1.37 | 0.8 to 1.25 planned |
-| Integrated jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | 3.81 ps (pump part 0.44 ps) | | | at most 5 ps at tt (stretch 4 ps) |
-| UP/DN mismatch (1 sigma), static phase offset (3 sigma), reference spur | 5.83 %, 14.5 ps, −88.3 dBc | 4.56 %, 15.9 ps, −88.7 dBc | 7.19 %, 13.3 ps, −88.7 dBc | |
+| Closed-loop bandwidth, lowest and highest over ratios | 3.54 / 5.41 MHz | 3.11 / 4.79 MHz | 3.48 / 5.61 MHz | 2.5 to 6 MHz |
+| Peaking, worst | 1.00 dB | 0.92 dB | 1.23 dB | at most 1.5 dB |
+| Reset to LOCK, worst ratio and release | 3.66 µs | 4.57 µs | 3.13 µs | at most 5 µs |
+| Loop gain against nominal, code 12, Icp ±3 sigma | 0.91 to 1.30 | 0.80 to 1.16 | 0.90 to 1.35 | 0.8 to 1.25 planned |
+| Integrated jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | 3.68 ps | | | at most 5 ps at tt (stretch 4 ps) |
+| UP/DN mismatch (1 sigma), static phase offset (3 sigma), reference spur | 5.82 %, 14.5 ps, −87.9 dBc | 4.56 %, 15.9 ps, −88.0 dBc | 7.20 %, 13.3 ps, −88.6 dBc | |
 
-The model bench now checks the operating point of each cycle point of its stage noise deck and reruns a false one 0.1 mV higher: in the sign-off run of af509eb two such points gave a ring term of 1141.6 ps, and the rerun with the check gave 3.68 ps in all (model notes).
+Jitter budget by source at tt (same run; the sources add in power):
 
-### Ring bench, every band at VCTRL 0.20, 0.35 and 0.50 V, the CTR ends and the drift
+| Source | Jitter, 100 kHz to 25 MHz at 4.5 GHz |
+|---|---|
+| Ring bias (VBN and VBP as one .noise output, each through its own transconductance) | 3.46 ps |
+| Loop filter | 0.92 ps |
+| Ring devices (impulse sensitivity and device noise) | 0.72 ps |
+| Pump (white part through its on-time, flicker by the duty squared) | 0.44 ps |
+| Reference | 0.17 ps |
+| In all | 3.68 ps |
+| Outside the figure: supply pushing at the 500 MHz lock point, and the jitter per nV/√Hz of white supply noise | −0.175 % per 10 mV, 0.024 ps |
 
-These figures are from the ring bench of the sign-off run, with the per-bit CTR DAC, and equal those of the clean-clone run of 8608d07 but for the smallest CTR step at tt (0.1229 against 0.1227 %) and the largest (0.1994 against 0.1996 %), which moved with the DAC sweep's iteration limit. The steered DAC kept off main gave, in a ring bench run at ss stopped before its drift runs, cover 6.77 / 6.42 / 5.40 %, reach 2.91 / 2.89 / 2.66 %, Kvco/f 0.407 to 0.523 /V (ratio 1.285), CTR range −17.2 / +14.3 %, largest CTR step 0.202 % and pushing 0.265 / 0.252 / 0.213 % per 10 mV (figures computed from that run's log with the bench's own functions).
+The bias term is the largest. The supply figures are the ring's response within a few nanoseconds, with the DAC's static part held by its 6.6 µs filter (model and ring notes).
 
-From the ring bench (benches/ring.py) of the sign-off run, on schematic transistors, with each tap loaded by the combiner's measured input and every second buffer by a copy of the divider's clock input and the band counter's 0.5 fF. Up to eight bands run in one transient. CTR is at mid-scale unless named.
+### Ring bench, every band at VCTRL 0.20 and 0.50 V, VMID near the targets, the CTR ends and the drift
+
+From the ring bench (benches/ring.py) of the sign-off run, on schematic transistors, with each tap loaded by the combiner's measured input and every second buffer by a copy of the divider's clock input and the band counter's 0.5 fF. Every band runs at the two VCTRL limits, VMID runs in the bands near the targets, and up to eight bands run in one transient. CTR is at mid-scale unless named.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Cover 2.7 / 3.6 / 4.5 GHz (margin) | 6.79 / 6.94 / 6.90 % | 6.42 / 4.89 / 3.93 % | 7.61 / 7.62 / 6.62 % | at least 0 |
-| Overlap of adjacent bands (share of a step) | 170.9 % | 132.3 % | 194.7 % | at least 30 % |
-| Reach from VMID, margin (design review R2) | 4.18 / 4.25 / 4.07 % | 2.67 / 2.63 / 2.42 % | 4.75 / 4.93 / 4.87 % | at least 0 |
-| Kvco/f over mid-scale and both CTR ends, VCTRL 0.28 and 0.42 V, three targets | 0.486 to 0.574 /V | 0.414 to 0.503 /V | 0.500 to 0.589 /V | at least 0.35 /V (own rows) |
-| Largest over smallest of those | 1.18 | 1.22 | 1.18 | at most 1.4 (own row) |
-| CTR range at VMID, CTR 0 / CTR 255 | **−19.9 / +18.7 %** | **−18.2 / +16.0 %** | **−20.6 / +19.6 %** | −25 / +25 % (own rows) |
-| Largest and smallest CTR step | 0.199 / 0.123 % | 0.186 / 0.108 % | 0.207 / 0.129 % | at most 0.25 %, above 0 (own rows) |
-| Drift margin, band picked at one temperature and supply extreme, 2.7 / 3.6 / 4.5 GHz | 13.6 / 12.4 / 11.3 % | 11.6 / 9.0 / 7.1 % | 15.2 / 15.4 / 16.6 % | at least 0 (own rows) |
-| Supply pushing at 2.7 / 3.6 / 4.5 GHz, % of f per 10 mV | 0.590 / 0.574 / 0.542 | 0.816 / 0.803 / 0.753 | 0.480 / 0.447 / 0.417 | figure only |
-| Kvco at the 500 MHz lock point | 266.2 MHz/V | 216.5 MHz/V | 274.6 MHz/V | |
-| Bands nearest 300 / 400 / 500 MHz | 19 / 11 / 6 | 12 / 6 / 2 | 30 / 19 / 12 | |
-| Span of the 32 bands | 203 to 747 MHz | 155 to 582 MHz | 271 to 946 MHz | 300 to 500 MHz covered |
-| Ring block power in the 500 MHz band at VMID | 5.89 mW | 4.70 mW | 7.87 mW | |
+| Cover 2.7 / 3.6 / 4.5 GHz (margin) | 6.91 / 6.21 / 6.17 % | 6.76 / 6.42 / 5.40 % | 7.41 / 6.76 / 7.24 % | at least 0 |
+| Overlap of adjacent bands (share of the mean of the steps at the two limits) | 171.2 % | 138.9 % | 189.0 % | at least 30 % |
+| Reach from VMID, margin (design review R2) | 4.28 / 4.35 / 4.14 % | 2.90 / 2.86 / 2.65 % | 4.72 / 4.93 / 4.90 % | at least 0 |
+| Kvco/f over mid-scale and both CTR ends, VCTRL 0.28 and 0.42 V, three targets | 0.493 to 0.573 /V | 0.406 to 0.520 /V | 0.497 to 0.580 /V | at least 0.35 /V (own rows) |
+| Largest over smallest of those | 1.16 | 1.28 | 1.17 | at most 1.4 (own row) |
+| CTR range at VMID, CTR 0 / CTR 255 | **−19.5 / +18.3 %** | **−17.2 / +14.3 %** | **−20.4 / +19.7 %** | −25 / +25 % (own rows) |
+| Largest and smallest CTR step | 0.196 / 0.107 % | 0.180 / 0.093 % | 0.205 / 0.129 % | at most 0.25 %, above 0 (own rows) |
+| Drift margin, band picked at one temperature and supply extreme, 2.7 / 3.6 / 4.5 GHz | 15.0 / 13.8 / 12.6 % | 11.3 / 8.7 / 6.8 % | 15.4 / 14.7 / 15.2 % | at least 0 (own rows) |
+| Supply pushing at 2.7 / 3.6 / 4.5 GHz, % of f per 10 mV, 5 ns after a 20 mV sag | −0.066 / −0.085 / −0.118 | 0.258 / 0.245 / 0.215 | −0.206 / −0.245 / −0.275 | figure only |
+| Kvco at the 500 MHz lock point | 272.4 MHz/V | 229.0 MHz/V | 267.1 MHz/V | |
+| Bands nearest 300 / 400 / 500 MHz | 20 / 12 / 6 | 12 / 6 / 2 | 31 / 20 / 13 | |
+| Span of the 32 bands | 204 to 754 MHz | 156 to 590 MHz | 275 to 956 MHz | 300 to 500 MHz covered |
+| Ring block power in the 500 MHz band at VMID | 6.56 mW | 5.23 mW | 8.78 mW | |
 
-The CTR range misses ±25 %: with every step at most 0.25 %, a linear DAC reaches at most −24.2 and +24.1 % of its current, and this one gives part of that up to hold Kvco/f over CTR (doc/notes/ring.md, with the headroom of each way to the range). The drift rows that the range serves are met at every corner. The pushing is the ring's fast response to a 20 mV sag with its bias on the same supply (design review M4); it is stated here and is not reduced.
+The CTR range misses ±25 %: with every step at most 0.25 %, a linear DAC reaches at most −24.2 and +24.1 % of its current, and this one gives part of that up to hold Kvco/f over CTR (doc/notes/ring.md, with the headroom of each way to the range). At ss the static legs and the static copy lose some of their current at the ends, so the range there is a point or two smaller than with the per-bit DAC (−18.2 / +16.0 % in the clean-clone run of e7be30b). The drift rows that the range serves are met at every corner. The pushing is the ring's fast response to a 20 mV sag with its bias on the same supply (design review M4). Through a fast sag the DAC's filter holds its static part, most of the current, so the pushing is smaller than with the per-bit DAC (0.590 / 0.574 / 0.542 % per 10 mV at tt in the run of e7be30b) and at tt and ff of the other sign, because the ring's smaller swing then speeds it more than its current slows it (ring notes). It is stated here and is not reduced further.
 
 ### Bias bench: CTR changes, settling, release and pump weights
 
@@ -76,13 +86,13 @@ From the bias bench (benches/bias.py) of the sign-off run, on schematic transist
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| CTR carries: largest excursion beyond a change's end values | **8.05 %** | **7.61 %** | **9.01 %** | at most 0.25 % (own row) |
-| CTR kick: peak phase error of the worst change, gain 0.8 | **1359 ps** | **1136 ps** | **1729 ps** | at most 50 ps (own row) |
-| Starving current's error when the band search starts, worst of power-up and a restart from CTR 78 | 0.0017 % | 0.019 % | 0.0025 % | at most 0.5 % (own row) |
-| VCTRL move from the release to the first FB edge | 0.021 mV | 0.023 mV | 0.052 mV | at most 10 mV (own row) |
+| CTR carries: largest excursion beyond a change's end values | 0.100 % | 0.100 % | 0.095 % | at most 0.25 % (own row) |
+| CTR kick: peak phase error of the worst change, gain 0.8 | 8.9 ps | 8.1 ps | 9.4 ps | at most 50 ps (own row) |
+| Starving current's error when the band search starts, worst of power-up and a restart from CTR 78 | 0.0007 % | 0.0013 % | 0.0024 % | at most 0.5 % (own row) |
+| VCTRL move from the release to the first FB edge | 0.020 mV | 0.023 mV | 0.052 mV | at most 10 mV (own row) |
 | Pump current against code × IREF/4, worst code | 1.37 % | 3.47 % | 0.68 % | at most 5 % (own row) |
 
-The carry excursion is that of the per-bit gate filters (design review M1). A DAC that filters the static part once on its summed current and scales the fine part at once through steered legs meets both CTR rows at every corner (0.133, 0.140 and 0.100 %; 9.0, 8.1 and 9.4 ps in the clean-clone sign-off run of af509eb), but its larger bias netlist made CI too long, so it is kept off main (ring notes on branch ctrdac, pending list). The same DAC with each leg's two fine halves in one tail on one steering pair (branch daccost) gave 0.100, 0.100 and 0.095 % and 8.9, 8.1 and 9.5 ps in bias bench runs of each corner, at about 9 % more CPU than the per-bit DAC in a ring band run; the ring bench at ss and ff, the model and loop benches and sign-off have not been run with it. The pump's error at the lowest codes came from its 1:1 source mirror, whose diode and output sat at different drain voltages; the source, reference and replica devices are now self-cascode pairs, sized up for a smaller random spread (doc/notes/cpump.md).
+The CTR DAC filters its static part once, on the summed current of its static legs (330 kΩ and 20 pF, 6.6 µs), so a code change reaches the ring as a first-order ramp between the two codes' currents whatever the legs do as they switch, and it scales the fine part at once through legs whose PMOS and NMOS halves share one tail and one steering pair. The worst carry excursion is the short bump at the steering pairs' crossing (128 to 127 at tt and ss). The DAC with per-bit gate filters gave 8.05 %, 7.61 % and 9.01 % and 1359, 1136 and 1729 ps (clean-clone run of e7be30b), and a split-master DAC tried in design runs kicked the lines by up to 3.9 % (ring notes, design review M1). The CTR smoothing fault (the filter capacitor at a hundredth) gave kicks of 112.6, 104.3 and 114.1 ps at tt, ss and ff in the sign-off run's fault check, which counts it caught. The pump's error at the lowest codes came from its 1:1 source mirror, whose diode and output sat at different drain voltages; the source, reference and replica devices are now self-cascode pairs, sized up for a smaller random spread (doc/notes/cpump.md).
 
 ### Logic, window comparator and detector
 
@@ -98,7 +108,7 @@ The carry excursion is that of the per-bit gate filters (design review M1). A DA
 
 ### Block benches during design
 
-These were run once from each block's own bench and are recorded in the block's notes, each figure with its command. One-stage mismatch of the ring at ss (design review R6, benches/ring_mismatch.py, 20 seeds), with the CTR DAC at the former bias current: 0.864 and 0.412 ps per stage edge at 107.3 ps (0.89 ps scaled to 500 MHz, against 0.8 ps) and 0.31 to 0.43 ps per tap (doc/notes/ring.md). Combiner path mismatch at ss (benches/combiner_mc.sp through benches/devmeasure.py, 5 seeds): 0.34 ps. The whole transistor loop over 4 µs (`make loop-full`) reached 96.7 ns with the first ring before it was stopped (doc/loop_full.md), and it has not been run with the reworked ring.
+These were run once from each block's own bench and are recorded in the block's notes, each figure with its command. One-stage mismatch of the ring at ss (design review R6, benches/ring_mismatch.py, 20 seeds), with the present bias and CTR DAC: 0.923 and 0.426 ps per stage edge at 109.7 ps (0.93 ps scaled to 500 MHz, against 0.8 ps, on the pending list) and 0.32 to 0.46 ps per tap (doc/notes/ring.md). Combiner path mismatch at ss (benches/combiner_mc.sp through benches/devmeasure.py, 5 seeds): 0.34 ps. The whole transistor loop over 4 µs (`make loop-full`) reached 96.7 ns with the first ring before it was stopped (doc/loop_full.md), and it has not been run with the reworked ring.
 
 The plots in doc/plots were generated from the bench folders of the sign-off run (tuning_*.png by `doc/plots/tuning.py C --run build/signoff/ecpll/spec/ring/C`, lock_tt.png by `doc/plots/make_plots.py --loop build/signoff/ecpll/spec/loop/tt`, phase_noise_tt.png and lock_model_tt.png by `doc/plots/make_model_plots.py --run build/signoff/ecpll/spec/model/tt`). The lock plot is the settling run, with the ring and divider as the fitted phase integrator, and the phase noise is the model's estimate by source.
 
@@ -106,29 +116,25 @@ The plots in doc/plots were generated from the bench folders of the sign-off run
 
 | Bench (CPU seconds) | tt | ss | ff | CPU-minutes, share |
 |---|---|---|---|---|
-| Ring bench: 32 bands in grouped runs, Kvco levels and pushing, CTR ends, DAC sweep, drift runs | 3797 | 3909 | 5087 | 213, 110 |
-| Loop bench: block runs, pre-run, settling run, two seven-cycle runs | 5177 | 4747 | 5693 | 260, 200 |
-| Model bench: ring ends and fits, pump, detector, noise (tt) | 912 | 583 | 777 | 38, 35 |
-| Bias bench | 124 | 132 | 257 | 8.6, 10 |
-| Window comparator bench | 183 | 180 | 325 | 11.5, 8 |
-| Logic bench and reset test (no corner) | 62 | | | 1.0, 2 |
-| Faults: the pump-leg fault's bias bench at three corners, the logic fault's logic bench | 126 | 132 | 234 | 9.6 with the logic fault's 84 s, 70 |
+| Ring bench: 32 bands at the two limits in grouped runs, VMID near the targets, Kvco levels and pushing, CTR ends, DAC sweep, drift runs | 3056 | 3285 | 4306 | 177.5, 110 |
+| Loop bench: block runs, pre-run, settling run, two seven-cycle runs | 4580 | 4269 | 5024 | 231.2, 200 |
+| Model bench: ring ends and fits, pump, detector, noise (tt) | 945 | 684 | 986 | 43.6, 35 |
+| Bias bench | 139 | 98 | 278 | 8.6, 10 |
+| Window comparator bench | 190 | 149 | 272 | 10.2, 8 |
+| Logic bench and reset test (no corner) | 48 | | | 0.8, 2 |
+| Faults: the pump-leg and CTR-smoothing faults' bias benches at three corners each, the logic fault's logic bench | 399 | 282 | 562 | 20.7, 70 |
 
-These are the cpu_s figures of the clean-clone run of .ci/run on commit e7be30b (8 cores, empty HOME, ../shared beside the clone, nothing else running on the machine), summed by ../shared/tools/cpu_budget.py. That run took 75.4 minutes of wall time (4521 s). Its spec check took 72.2 minutes and passed 37 of 48 items, every other item being on the pending list, and its faults check took 2.3 minutes, so it ended SIGNOFF OPEN. The spec check used 532 CPU-minutes against the plan's 480, and CI 542 in all against 550. The ring, loop, model and window benches are over their shares.
+These are the cpu_s figures of the clean-clone run of .ci/run on commit 0bfb18a (8 cores, empty HOME, ../shared beside the clone, nothing else running on the machine), summed by ../shared/tools/cpu_budget.py; the faults' row sums the faults' benches at each corner, the logic fault's 65 s under tt. That run took 64.7 minutes of wall time (3879 s). Its spec check took 60.6 minutes and passed 39 of 48 items, every other item being on the pending list, and its faults check took 3.4 minutes and caught all three planted faults, so it ended SIGNOFF OPEN. The spec check used 471.8 CPU-minutes against the plan's 480, and CI 492.6 in all against 550. The ring, loop, model and window benches are still over their shares, so the 115 CPU-minutes that the plan keeps for the duty, spacing and flow benches are not free (pending list, ci_cost).
 
-Sign-off ran nine bench corners at a time (`-j 9` in `make test`): the ring's, the model's and the loop's three from the start, then the logic, window and bias benches as the model benches ended, 22 to 30 minutes in. The ff loop bench, whose seven-cycle runs take their own processes at normal priority, ended after 40 minutes. The tt and ss loop benches, at nice 10, ended after 69 and 66 minutes, and the ring benches after 64, 65 and 72 minutes. The total CPU over 8 cores now sets the CI time, not one chain.
+Sign-off ran nine bench corners at a time (`-j 9` in `make test`). The ff loop bench, whose seven-cycle runs take their own processes at normal priority, ended 34 minutes after the start of CI; the model benches after 24 to 38 minutes; the tt and ss loop benches, at nice 10, after 60 and 59 minutes; and the ring benches after 52, 54 and 61 minutes.
 
-| Change since the clean-clone run of 8608d07 (101 minutes, 704 CPU-minutes) | Where it shows |
+| Change since the clean-clone run of e7be30b (75.4 minutes, 542 CPU-minutes) | Where it shows |
 |---|---|
-| Settling run at 10 ps with chgtol 1e-16 in its deck, 3 ps on a retry | ff settling run 1255 CPU-s against 3139, with the same figures (loop and simulator notes) |
-| The loop's ring block runs and seven-cycle runs at 3 ps at tt and ss, 2 ps on a retry | tt seven-cycle runs 1480 and 1487 CPU-s against 1672 and 1638 at 2 ps (loop notes) |
-| The window bench's seed sweeps and its transient three at a time at normal priority | the window bench ended within 2 minutes at each corner (reason below) |
-| `signoff run -j 9`, so that the ff loop bench starts at once | it started with the first nine; with 8 it waited 26 minutes for a model bench in the run of af509eb |
-| The ring's DAC sweep at ngspice's 50 iterations a point, 1000 on a retry | about 130 CPU-s a corner (ring notes) |
+| The band table at the two VCTRL limits, VMID only in the bands near the targets, as the plan's ring bench | ring bench 177.5 CPU-minutes against 213, with the steered CTR DAC's larger bias netlist in every run (ring notes) |
+| The CTR DAC with one filter on its static part and steered fine legs of one tail each, in place of the per-bit filters | ctr_glitch and ctr_kick met at every corner; about 9 % more CPU a time point in a ring band run (ring notes) |
+| The CTR-smoothing fault on the bias bench | 7.9 CPU-minutes in the faults check |
 
-The landing run of commit 5511419 failed in its spec check after 5838 s, and the part of its output that was kept does not name the failing item. The clean-clone run of af509eb points to the window bench at ff: started 52 minutes in, at nice 10 and one sweep at a time, it wrote its last line 12.7 minutes later with seven of its 21 sweeps (seeds 7114 to 7120, the first of them on its second try) and its transient still to run, and never printed its cpu_s, so its 15-minute time-out stopped it. That is the likely failure of 5511419, and it has not been shown by a run of that commit. The window bench now runs at normal priority with its sweeps three at a time, and ended within 2 minutes at each corner in the run of e7be30b, with the same figures as before (at ff, window_min_mv 114.52 and power_uw 2.4981, the same in a run of the bench alone).
-
-Two earlier findings still hold. The ring's runs are bound by their edges: a ring band run at ff wrote 6403 points in 12 ns at a 10 ps limit with chgtol and 6106 at 2 ps, so a larger limit saves nothing there (simulator notes). And the load moves CPU seconds by up to a quarter from run to run, so a cut is judged from runs made side by side or from the simulated time and step. Meeting the shares needs the ring and loop benches to simulate less than every row's present measurement takes, and the steered CTR DAC (bias bench) made each ring, loop and model transient about 40 % slower, which CI could not take. Measured since, with ngspice's statistics on runs made side by side, its cost per time point follows its 18 % more transistors, and the rest of the 40 % was the machine's load; a leg with one tail and one steering pair (branch daccost, ring notes there) brings a ring band run at tt to 1.09 times the per-bit DAC's and meets both CTR rows in bias bench runs of each corner, and it is not on main until the other benches and a clean-clone sign-off run have been run with it (pending list).
+The load moves CPU seconds by up to a quarter from run to run, so a cut is judged from runs made side by side or from the simulated time and step. The ring's runs are bound by their edges: a ring band run at ff wrote 6403 points in 12 ns at a 10 ps limit with chgtol and 6106 at 2 ps, so a larger limit saves nothing there (simulator notes). The ring bench at tt now simulates 1147 ns against 1278 ns in the run of e7be30b.
 
 ## Getting started
 

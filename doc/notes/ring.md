@@ -553,4 +553,4 @@ The bench's pushing is the ring's frequency 5 ns after a 20 mV sag. The DAC's fi
 
 A sag also speeds the ring at a held current, because its nodes swing less. At tt the per-bit DAC's +0.57 %/10 mV (bench run above), about -1.1 % of f for the sag with -3.6 % of current and a response near 0.96, puts that term near +2.3 % for -20 mV. With -2.2 % of current the present DAC leaves about +0.2 %, which is the -0.07 to -0.12 %/10 mV that the ring bench measured at tt. Above the filter's corner (about 25 kHz), where supply noise reaches the output past the loop, the ring is therefore less pushed than before; below it the settled figures hold, and the loop, whose bandwidth is near 2 MHz, takes that out.
 
-Not run on the present leg: the ring bench at ss and ff, the carries design run at tt and ff and at 0.35 V, the model bench (bias noise), the loop bench and the sign-off.
+The ring, model, loop and bias benches have since run on the present leg at every corner in the clean-clone sign-off run of 0bfb18a (README), and the ring bench before the change of its table at ss and ff in runs of each corner (ring bench at ss: cover 6.76 / 6.42 / 5.40 %, Kvco/f 0.406 to 0.520 /V, CTR range -17.2 / +14.3 %, drift 11.3 / 8.7 / 6.8 %, 3036 CPU-s; at ff: Kvco/f 0.497 to 0.580 /V, CTR range -20.4 / +19.7 %, drift 15.4 / 14.7 / 15.2 %, 3773 CPU-s). Not run on the present leg: the carries design run at tt and ff and at 0.35 V.
