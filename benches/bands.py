@@ -73,14 +73,22 @@ def reach_pct(f020, f035, f050, target, ratio):
     return float(reach - need)
 
 
+def best_cover_band(f020, f050, target):
+    """Band whose tuning range holds target with the largest margin to either limit, and that
+    margin (Hz, negative when no band holds target)."""
+    low, high = table_limits(f020, f050)
+    margin = np.minimum(high - target, target - low)
+    code = int(np.argmax(margin))
+    return code, float(margin[code])
+
+
 def lock_point(f020, f035, f050, target):
     """Band that covers target best, and VCTRL, Kvco (Hz/V) and Kvco/f (1/V) at its lock point.
 
     f(VCTRL) is the parabola through the three measured points of that band."""
     low, mid, high = table(f020, f035, f050)
-    margin = np.minimum(high - target, target - low)
-    code = int(np.argmax(margin))
-    if margin[code] < 0:
+    code, margin = best_cover_band(low, high, target)
+    if margin < 0:
         raise BandError(f"no band covers {target / 1e6:.1f} MHz")
     a, b, c = np.polyfit([VLOW, VMID, VHIGH], [low[code], mid[code], high[code]], 2)
     roots = np.roots([a, b, c - target])

@@ -342,18 +342,20 @@ def vmid_job(label, codes, ctr, corner, folder, waits=DRIFT_SETTLE):
     return label, plan, corner, folder
 
 
+def around(code, size=len(CODES)):
+    """A band and its two neighbours, inside the table."""
+    return {c for c in (code - 1, code, code + 1) if 0 <= c < size}
+
+
 def near_codes(f020, f050, targets=TARGETS):
     """Bands to run at VMID before the picks: for each target the band whose estimated VMID
     frequency is nearest and its two neighbours, and the band that covers 500 MHz best, whose
     VMID the lock point's parabola needs. Slowest first."""
     estimate = bands.mid_estimate(f020, f050)
-    low, high = bands.table_limits(f020, f050)
     codes = set()
     for target, _ in targets.values():
-        guess = bands.nearest_band(estimate, target)
-        codes |= {c for c in (guess - 1, guess, guess + 1) if 0 <= c < estimate.size}
-    target = targets["4g5"][0]
-    codes.add(int(np.argmax(np.minimum(high - target, target - low))))
+        codes |= around(bands.nearest_band(estimate, target), estimate.size)
+    codes.add(bands.best_cover_band(f020, f050, targets["4g5"][0])[0])
     return sorted(codes, reverse=True)
 
 
@@ -490,8 +492,7 @@ def main():
             scale = np.interp(np.arange(len(CODES)), guessed[::-1], drift[::-1])
             candidates = set()
             for target, _ in TARGETS.values():
-                guess = bands.nearest_band(mid_now * scale, target)
-                candidates |= {c for c in (guess - 1, guess, guess + 1) if 0 <= c < len(CODES)}
+                candidates |= around(bands.nearest_band(mid_now * scale, target))
             codes = sorted(candidates, reverse=True)
             label = f"{name}_search"
             jobs.append((label, vmid_job(label, codes, CTR_MID, extremes[name], work / label)))

@@ -47,23 +47,31 @@ def dc_stimulus(vdd):
     return "\n".join(lines)
 
 
+DC_SAVE = "save v(vbp) v(vbn) i(vsn) i(vsp) i(vddb)"
+
+
 def dc_control(vdd, points):
     """One operating point a (VCTRL, CTR, PRESET) point, each echoed as a ROW line."""
-    out = ["save v(vbp) v(vbn) i(vsn) i(vsp) i(vddb)"]
-    for vctrl, code, preset in points:
-        out.append(f"alter vctrl dc = {vctrl}")
-        for k, b in enumerate(bits(code)):
-            out.append(f"alter vb{k} dc = {vdd * b}")
-        out.append(f"alter vpr dc = {vdd * preset}")
-        out.append(f"alter vpb dc = {vdd * (1 - preset)}")
-        out.append("op")
-        out.append("let r_vbp = v(vbp)")
-        out.append("let r_vbn = v(vbn)")
-        out.append("let r_in = i(vsn)")
-        out.append("let r_ip = i(vsp)")
-        out.append("let r_idd = -i(vddb)")
-        out.append(f'echo "ROW {vctrl} {code} {preset} $&r_vbp $&r_vbn $&r_in $&r_ip $&r_idd"')
+    out = [DC_SAVE]
+    for point in points:
+        out += dc_point(vdd, *point)
     return "\n".join(out)
+
+
+def dc_point(vdd, vctrl, code, preset):
+    """Control lines of one operating point, echoed as a ROW line."""
+    out = [f"alter vctrl dc = {vctrl}"]
+    out += [f"alter vb{k} dc = {vdd * b}" for k, b in enumerate(bits(code))]
+    return out + [
+        f"alter vpr dc = {vdd * preset}",
+        f"alter vpb dc = {vdd * (1 - preset)}",
+        "op",
+        "let r_vbp = v(vbp)",
+        "let r_vbn = v(vbn)",
+        "let r_in = i(vsn)",
+        "let r_ip = i(vsp)",
+        "let r_idd = -i(vddb)",
+        f'echo "ROW {vctrl} {code} {preset} $&r_vbp $&r_vbn $&r_in $&r_ip $&r_idd"']
 
 
 def parse_rows(text, expected):
@@ -176,7 +184,9 @@ def tran_stimulus(events, vdd):
     return "\n".join(lines)
 
 
-def run_tran(corner_name, events, stop, name, empty=True, vctrl=0.35, tmax=5e-9):
+def run_tran(corner_name, events, stop, name, empty=True, vctrl=0.35, tmax=5e-9, sag=0.0):
+    """Transient of the bias with the CTR and PRESET events; a sag steps both supplies and the
+    drain level down at SAG_AT (sag_deck)."""
     corner = corner_for(corner_name)
     vdd = corner["vdd"]
     ic = ".ic " + " ".join(f"v({n})={v}" for n, v in EMPTY_FILTERS) if empty else ""
@@ -186,6 +196,8 @@ def run_tran(corner_name, events, stop, name, empty=True, vctrl=0.35, tmax=5e-9)
         "wrdata ring_bias.txt i(vsn) i(vsp) v(vbp) v(vbn) i(vddb)"])
     deck = deck_for(corner, dict(VCTRL=vctrl, STIMULUS=tran_stimulus(events, vdd),
                                  IC=ic, CONTROL=control))
+    if sag:
+        deck = sag_deck(deck, vdd, sag)
     folder = spice.ROOT / "build" / "runs" / f"ring_bias_{name}{os.environ.get('ECPLL_TAG', '')}-{corner_name}"
     text, cpu = spice.run(deck, folder, corner)
     data = measure.read_wrdata(folder / "ring_bias.txt", ["i_n", "i_p", "vbp", "vbn", "idd"])
@@ -352,26 +364,19 @@ def run_sag(corner_name):
     corner = corner_for(corner_name)
     vdd = corner["vdd"]
     tag = os.environ.get("ECPLL_TAG", "")
-    control = []
+    control = [DC_SAVE]
     for v in (vdd, vdd - SAG):
         control += [f"alter vddb dc = {v}", f"alter vddl dc = {v}", f"alter vh dc = {v / 2}"]
-        control.append(dc_control(vdd, [(0.35, 128, 0)]).split("\n", 1)[1])
-    control.insert(0, "save v(vbp) v(vbn) i(vsn) i(vsp) i(vddb)")
+        control += dc_point(vdd, 0.35, 128, 0)
     deck = deck_for(corner, dict(VCTRL=0.35, STIMULUS=dc_stimulus(vdd), IC="", CONTROL="\n".join(control)))
     text, cpu = spice.run(deck, spice.ROOT / "build" / "runs" / f"ring_bias_sagdc{tag}-{corner_name}", corner)
     settled, moved = parse_rows(text, 2)
     out = {f"{name}_dc_pct": (moved[name] / settled[name] - 1) * 100 for name in ("i_n", "i_p")}
 
-    control = "\n".join(["save i(vsn) i(vsp)",
-                         f"tran 1n {SAG_AT + max(SAG_DELAYS) + 10e-9:.6e} 0 0.5n",
-                         "wrdata ring_bias.txt i(vsn) i(vsp)"])
-    deck = deck_for(corner, dict(VCTRL=0.35, STIMULUS=tran_stimulus([(0.0, 128, 0)], vdd), IC="",
-                                 CONTROL=control))
-    folder = spice.ROOT / "build" / "runs" / f"ring_bias_sagtr{tag}-{corner_name}"
-    _, cpu_tran = spice.run(sag_deck(deck, vdd, SAG), folder, corner)
-    data = measure.read_wrdata(folder / "ring_bias.txt", ["i_n", "i_p"])
+    data, cpu_tran = run_tran(corner_name, [(0.0, 128, 0)], SAG_AT + max(SAG_DELAYS) + 10e-9, "sagtr",
+                              empty=False, tmax=0.5e-9, sag=SAG)
     for name in ("i_n", "i_p"):
-        for delay, value in zip(SAG_DELAYS, step_change_pct(data["time"], np.abs(data[name]), SAG_AT, SAG_DELAYS)):
+        for delay, value in zip(SAG_DELAYS, step_change_pct(data["time"], data[name], SAG_AT, SAG_DELAYS)):
             out[f"{name}_tran{delay * 1e9:.0f}ns_pct"] = value
     return out, cpu + cpu_tran
 

@@ -253,3 +253,11 @@ def test_pushing_known_answer_factor_and_sign():
 def test_pushing_garbled_input_fails(args):
     with pytest.raises(bands.BandError):
         bands.pushing_pct(*args)
+
+
+def test_best_cover_band_known_answer_in_either_order():
+    # 507 MHz: band 1 holds it by min(63, 7) = 7, band 2 by min(3, 57) = 3
+    assert bands.best_cover_band(LOW, HIGH, 507.0) == (1, pytest.approx(7.0))
+    assert bands.best_cover_band(LOW[::-1], HIGH[::-1], 507.0) == (1, pytest.approx(7.0))
+    # 700 MHz lies 60 above the fastest band
+    assert bands.best_cover_band(LOW, HIGH, 700.0) == (0, pytest.approx(-60.0))
