@@ -103,8 +103,8 @@ def spectrum_at(f_source, amplitude, offsets):
 
 
 def main():
-    # short runs, which yield to the ff loop runs
-    os.nice(10)
+    # normal priority: niced beside the loop and ring benches, the tt bench took 38 minutes of wall
+    # time for 16 CPU-minutes in the clean-clone sign-off run of 0bfb18a
     corner = spice.corner_from_env("model")
     folder = Path(corner["folder"])
     folder.mkdir(parents=True, exist_ok=True)

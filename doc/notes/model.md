@@ -29,7 +29,9 @@ The loop gain is written against nominal as Icp·R·Kvco/N over 40 µA·11 kΩ·
 
 The band code is first interpolated between codes 0 and 31 (a ring's period grows about linearly with its bank), then the code that the measured period points to is run as well, at most twice, and the code nearest the target at VMID is kept. The band step used for the lock time comes from the same interpolation. The ring is measured at run time, so a reworked ring with the same ports needs no change here. CKR drives the divider's clock input and the band counter's 0.5 fF as in the loop, but the rest of the divider is left out of these decks. The ISF and ring noise decks bring the ring's inner nodes R0, R8, VBP and VBN out as ports by renaming a copy of blocks/ring.sp at run time. No deck of the model bench names a node inside the ring's bias: the ISF deck guesses only IRING, VBP and VBN, and the ring runs take the loop bench's guesses (loop.ring_ic), which ngspice ignores with a warning where a node is missing.
 
-At most two runs go at once, niced, and the bench prints the CPU time of every run. The ring runs use the ring bench's time steps (1.5 ps at ff, 3 ps for the bands below 450 MHz at tt and ss, 2 ps otherwise), save only CKR and leave the divider out. The end runs are read from both edges of CKR, since they only place the first guess of the band. The bench took 1033 s of CPU at tt in a development run of 4976447 on a loaded machine, where the runs of the bench before the cuts took 2270 s without its pump and detector runs (table in the results below); it took 24 CPU-minutes at tt in the last clean-clone CI run. ss and ff were not run with these cuts.
+At most two runs go at once, at normal priority (see the time-out below), and the bench prints the CPU time of every run. The ring runs use the ring bench's time steps (1.5 ps at ff, 3 ps for the bands below 450 MHz at tt and ss, 2 ps otherwise), save only CKR and leave the divider out. The end runs are read from both edges of CKR, since they only place the first guess of the band. The bench took 1033 s of CPU at tt in a development run of 4976447 on a loaded machine, where the runs of the bench before the cuts took 2270 s without its pump and detector runs (table in the results below); it took 16 CPU-minutes at tt in the clean-clone sign-off run of 0bfb18a.
+
+**A time-out under sign-off.** Sign-off gave the bench 45 minutes of wall time, and it ran at nice 10 beside the ring and loop benches. In the clean-clone sign-off run of 0bfb18a the tt bench ended 38 minutes after its start for 16 CPU-minutes, and ss and ff after 23 and 33 minutes. In a later CI run on another machine the tt bench had not ended after 45 minutes, was stopped, and the spec check failed with the rows that the model bench gives at tt unmeasured. Its wall time is set by its share of the cores while every bench runs, since its runs form a chain of four steps (ring ends, fits, pump and ISF, ring noise). The bench now runs at normal priority, and the sign-off configuration gives it 90 minutes, as it gives the ring and loop benches 110. Neither change alters a deck or a figure.
 
 ```
 ECPLL_CORNER=tt python3 benches/model_bench.py
