@@ -353,7 +353,9 @@ themselves (N1 to N5).
        spec check 472 against 480, with the band table at the two VCTRL limits;
        the ring, loop, model and window benches are still over their shares, so
        the room for the duty, spacing and flow benches is not free (ci_cost,
-       pending).
+       pending). The clean-clone run of 00348f3, with the same decks and the
+       model bench at normal priority, took 80 minutes and 609 CPU-minutes: every
+       bench took 1.2 to 1.4 times the CPU of the run of 0bfb18a.
    * - M8
      - Figures in the block notes came from analysis scripts kept outside the
        repository.

@@ -116,17 +116,17 @@ The plots in doc/plots were generated from the bench folders of the sign-off run
 
 | Bench (CPU seconds) | tt | ss | ff | CPU-minutes, share |
 |---|---|---|---|---|
-| Ring bench: 32 bands at the two limits in grouped runs, VMID near the targets, Kvco levels and pushing, CTR ends, DAC sweep, drift runs | 3056 | 3285 | 4306 | 177.5, 110 |
-| Loop bench: block runs, pre-run, settling run, two seven-cycle runs | 4580 | 4269 | 5024 | 231.2, 200 |
-| Model bench: ring ends and fits, pump, detector, noise (tt) | 945 | 684 | 986 | 43.6, 35 |
-| Bias bench | 139 | 98 | 278 | 8.6, 10 |
-| Window comparator bench | 190 | 149 | 272 | 10.2, 8 |
-| Logic bench and reset test (no corner) | 48 | | | 0.8, 2 |
-| Faults: the pump-leg and CTR-smoothing faults' bias benches at three corners each, the logic fault's logic bench | 399 | 282 | 562 | 20.7, 70 |
+| Ring bench: 32 bands at the two limits in grouped runs, VMID near the targets, Kvco levels and pushing, CTR ends, DAC sweep, drift runs | 3824 | 3987 | 5103 | 215.2, 110 |
+| Loop bench: block runs, pre-run, settling run, two seven-cycle runs | 5450 | 5200 | 6872 | 292.0, 200 |
+| Model bench: ring ends and fits, pump, detector, noise (tt) | 1170 | 882 | 1219 | 54.5, 35 |
+| Bias bench | 196 | 176 | 340 | 11.9, 10 |
+| Window comparator bench | 268 | 222 | 377 | 14.4, 8 |
+| Logic bench and reset test (no corner) | 80 | | | 1.3, 2 |
+| Faults: the pump-leg and CTR-smoothing faults' bias benches at three corners each, the logic fault's logic bench | 413 | 290 | 519 | 19.7, 70 |
 
-These are the cpu_s figures of the clean-clone run of .ci/run on commit 0bfb18a (8 cores, empty HOME, ../shared beside the clone, nothing else running on the machine), summed by ../shared/tools/cpu_budget.py; the faults' row sums the faults' benches at each corner, the logic fault's 65 s under tt. That run took 64.7 minutes of wall time (3879 s). Its spec check took 60.6 minutes and passed 39 of 48 items, every other item being on the pending list, and its faults check took 3.4 minutes and caught all three planted faults, so it ended SIGNOFF OPEN. The spec check used 471.8 CPU-minutes against the plan's 480, and CI 492.6 in all against 550. The ring, loop, model and window benches are still over their shares, so the 115 CPU-minutes that the plan keeps for the duty, spacing and flow benches are not free (pending list, ci_cost).
+These are the cpu_s figures of the clean-clone run of .ci/run on commit 00348f3 (8 cores, empty HOME, ../shared beside the clone, nothing else running on the machine), summed by ../shared/tools/cpu_budget.py; the faults' row sums the faults' benches at each corner, the logic fault's 80 s under tt. That run took 80.1 minutes of wall time (4807 s). Its spec check took 76.0 minutes and passed 39 of 48 items, every other item being on the pending list, and its faults check took 3.2 minutes and caught all three planted faults, so it ended SIGNOFF OPEN. The spec check used 589.5 CPU-minutes against the plan's 480, and CI 609.2 in all against 550. Its decks are those of the run of 0bfb18a; it differs only in the model bench's priority and time-out (model notes). The figures quoted from the run of 0bfb18a in this README (jitter, power, model error, Kvco/f, CTR step and range, drift, the bias bench rows) were compared with its table and are the same at the precision quoted; the other rows were not compared, since the folder of that run was not kept. Yet every bench took more CPU: the ring 1.21 times, the loop 1.26, the model 1.25, the bias 1.38 and the window bench 1.41 times that run's, and the loop's block fits 164 to 172 CPU-s at tt against 87 to 111. So the machine ran slower in this run, and the run of 0bfb18a (64.7 minutes, 492.6 CPU-minutes, spec check 471.8) is the nearer measure of the benches' cost. In both, the ring, loop, model and window benches are over their shares, so the 115 CPU-minutes that the plan keeps for the duty, spacing and flow benches are not free (pending list, ci_cost).
 
-Sign-off ran nine bench corners at a time (`-j 9` in `make test`). The ff loop bench, whose seven-cycle runs take their own processes at normal priority, ended 34 minutes after the start of CI; the model benches after 24 to 38 minutes; the tt and ss loop benches, at nice 10, after 60 and 59 minutes; and the ring benches after 52, 54 and 61 minutes.
+Sign-off ran nine bench corners at a time (`-j 9` in `make test`). The model benches, now at normal priority, ended 10 to 16 minutes after the start of CI; the window and bias benches, which start as they end, after 14 to 21 minutes; the ff loop bench, whose seven-cycle runs take their own processes at normal priority, after 48 minutes; the tt and ss loop benches, at nice 10, after 75 and 74 minutes; and the ring benches after 67, 68 and 76 minutes. In the run of 0bfb18a, with the model bench at nice 10, the model benches ended after 24 to 38 minutes and the last bench after 61.
 
 | Change since the clean-clone run of e7be30b (75.4 minutes, 542 CPU-minutes) | Where it shows |
 |---|---|

@@ -31,7 +31,7 @@ The band code is first interpolated between codes 0 and 31 (a ring's period grow
 
 At most two runs go at once, at normal priority (see the time-out below), and the bench prints the CPU time of every run. The ring runs use the ring bench's time steps (1.5 ps at ff, 3 ps for the bands below 450 MHz at tt and ss, 2 ps otherwise), save only CKR and leave the divider out. The end runs are read from both edges of CKR, since they only place the first guess of the band. The bench took 1033 s of CPU at tt in a development run of 4976447 on a loaded machine, where the runs of the bench before the cuts took 2270 s without its pump and detector runs (table in the results below); it took 16 CPU-minutes at tt in the clean-clone sign-off run of 0bfb18a.
 
-**A time-out under sign-off.** Sign-off gave the bench 45 minutes of wall time, and it ran at nice 10 beside the ring and loop benches. In the clean-clone sign-off run of 0bfb18a the tt bench ended 38 minutes after its start for 16 CPU-minutes, and ss and ff after 23 and 33 minutes. In a later CI run on another machine the tt bench had not ended after 45 minutes, was stopped, and the spec check failed with the rows that the model bench gives at tt unmeasured. Its wall time is set by its share of the cores while every bench runs, since its runs form a chain of four steps (ring ends, fits, pump and ISF, ring noise). The bench now runs at normal priority, and the sign-off configuration gives it 90 minutes, as it gives the ring and loop benches 110. Neither change alters a deck or a figure.
+**A time-out under sign-off.** Sign-off gave the bench 45 minutes of wall time, and it ran at nice 10 beside the ring and loop benches. In the clean-clone sign-off run of 0bfb18a the tt bench ended 38 minutes after its start for 16 CPU-minutes, and ss and ff after 23 and 33 minutes. In a later CI run on another machine the tt bench had not ended after 45 minutes, was stopped, and the spec check failed with the rows that the model bench gives at tt unmeasured. Its wall time is set by its share of the cores while every bench runs, since its runs form a chain of four steps (ring ends, fits, pump and ISF, ring noise). The bench now runs at normal priority, and the sign-off configuration gives it 90 minutes, as it gives the ring and loop benches 110. Neither change alters a deck. In the clean-clone sign-off run of 00348f3 the three model benches ended 10 to 16 minutes after their start (tt 1170 CPU-s, on a machine where every bench took 1.2 to 1.4 times the CPU of the run of 0bfb18a), and jitter_ps was 3.6782 ps, as before.
 
 ```
 ECPLL_CORNER=tt python3 benches/model_bench.py
