@@ -29,14 +29,14 @@ build/netlist/%.spice: cells/%.sch xschemrc $(wildcard cells/asap7/*.sym)
 
 # main job: the closed loop at the typical corner
 demo: setup netlists
-	ECPLL_CORNER=tt $(PY) benches/loop.py
+	ECPLL_CORNER=tt $(PY) benches/loop/loop.py
 
 unit: setup
 	$(PY) -m pytest -q tests
 
 # logic bench around the real-number models, and the reset test
 rtl: setup
-	$(PY) benches/rtl.py
+	$(PY) benches/rtl/rtl.py
 
 # Sign-off starts as many bench-corners as its -j; each bench runs its own pool and nice
 # level. With 8 the ff loop bench, the longest chain and the ninth in the rows' order, waited
@@ -47,7 +47,7 @@ test: netlists unit
 
 # whole transistor loop settling at tt, outside CI
 loop-full: setup netlists
-	ECPLL_CORNER=tt $(PY) benches/loop_full.py
+	ECPLL_CORNER=tt $(PY) benches/loop/loop_full.py
 
 plots: setup netlists
 	for corner in tt ss ff; do $(PY) doc/plots/tuning.py $$corner || exit 1; done

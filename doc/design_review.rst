@@ -361,7 +361,7 @@ themselves (N1 to N5).
        repository.
      - low
      - Each figure from a committed script with tests, or removed.
-     - benches/devmeasure.py (tested) reproduces the combiner, output buffer and
+     - design/devmeasure.py (tested) reproduces the combiner, output buffer and
        window comparator figures from their development decks; the other notes name
        their bench commands, and the figures whose scripts were not kept are removed.
 

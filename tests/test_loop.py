@@ -3,6 +3,7 @@ import pytest
 
 import loop
 import measure
+import spice
 
 
 def test_verdict_right_count_and_sign():
@@ -81,22 +82,19 @@ def test_model_deviation_first_order():
 def test_missing_model_fails(monkeypatch):
     import sys
 
-    import model
-    monkeypatch.setitem(sys.modules, "model.pll", None)
-    # an earlier test may have bound the submodule on the package already
-    monkeypatch.delattr(model, "pll", raising=False)
+    monkeypatch.setitem(sys.modules, "pll", None)
     preset = dict(icp=20, kvco=150e6)
     with pytest.raises(ImportError):
         loop.model_response(preset, 1.0, 1.0)
 
 
 def test_corner_spread(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert loop.corner_spread("ss") == (1.15, 1.10)
-    monkeypatch.setenv("SIGNOFF_HEADER", "x")
+    monkeypatch.delenv("SIGNOFF_RSPREAD", raising=False)
+    monkeypatch.delenv("SIGNOFF_CSPREAD", raising=False)
+    assert loop.corner_spread(dict(header=spice.corner_header("ss"))) == (1.15, 1.10)
     monkeypatch.setenv("SIGNOFF_RSPREAD", "0.85")
     monkeypatch.setenv("SIGNOFF_CSPREAD", "0.9")
-    assert loop.corner_spread("tt") == (0.85, 0.9)
+    assert loop.corner_spread(dict(header=spice.corner_header("tt"))) == (0.85, 0.9)
 
 
 def test_mean_difference_sign_and_size():

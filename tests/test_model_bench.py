@@ -1,12 +1,10 @@
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 import model_bench  # noqa: E402
+from decks import corner_spread  # noqa: E402
 
 
 def pump(source=(40e-6, 39.5e-6, 39e-6), sink=(40e-6, 39.5e-6, 39e-6)):
@@ -17,16 +15,16 @@ def test_corner_spread_from_header(monkeypatch):
     monkeypatch.delenv("SIGNOFF_RSPREAD", raising=False)
     monkeypatch.delenv("SIGNOFF_CSPREAD", raising=False)
     header = "* ss\n.param vdd=0.665\n.param rspread=1.15\n.param cspread = 1.10\n"
-    assert model_bench.corner_spread(dict(header=header)) == (1.15, 1.10)
+    assert corner_spread(dict(header=header)) == (1.15, 1.10)
     monkeypatch.setenv("SIGNOFF_RSPREAD", "0.85")
-    assert model_bench.corner_spread(dict(header=header))[0] == 0.85
+    assert corner_spread(dict(header=header))[0] == 0.85
 
 
 def test_corner_spread_missing_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_RSPREAD", raising=False)
     monkeypatch.delenv("SIGNOFF_CSPREAD", raising=False)
     with pytest.raises(measure.MeasureError):
-        model_bench.corner_spread(dict(header="* tt\n.param rspread=1.0\n"))
+        corner_spread(dict(header="* tt\n.param rspread=1.0\n"))
 
 
 def test_icp_is_the_mean_of_source_and_sink():

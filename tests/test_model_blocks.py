@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import measure
-import model_blocks as blocks
+import blocks
 import spice
 
 

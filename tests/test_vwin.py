@@ -1,10 +1,8 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 import spice  # noqa: E402
 import vwin  # noqa: E402

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Model plots from a run of the model bench at tt.
 
-  ECPLL_CORNER=tt python3 benches/model_bench.py     writes build/runs/model-tt/model_noise.npz and model_lock.npz
+  ECPLL_CORNER=tt python3 benches/model/model_bench.py     writes build/runs/model-tt/model_noise.npz and model_lock.npz
   python3 doc/plots/make_model_plots.py        writes doc/plots/phase_noise_tt.png and lock_model_tt.png
 
 --run takes the work folder of a sign-off run instead, for example build/signoff/ecpll/spec/model/tt.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Lock transient for the documents, from a run of the loop bench at tt.
 
-  ECPLL_CORNER=tt python3 benches/loop.py    writes build/runs/loop-tt/settle/settle.txt
+  ECPLL_CORNER=tt python3 benches/loop/loop.py    writes build/runs/loop-tt/settle/settle.txt
   python3 doc/plots/make_plots.py            writes doc/plots/lock_tt.png
 
 --loop takes the work folder of a sign-off run instead, for example
@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import measure  # noqa: E402
 
 RUNS = ROOT / "build" / "runs"

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Tuning curves of every band from a ring bench run, as doc/plots/tuning_CORNER.png.
 
-  ECPLL_CORNER=ss python3 benches/ring.py      writes build/runs/ring-ss/ring_bands.csv
+  ECPLL_CORNER=ss python3 benches/ring/ring.py      writes build/runs/ring-ss/ring_bands.csv
   python3 doc/plots/tuning.py ss               writes doc/plots/tuning_ss.png
 
 --run takes the work folder of a sign-off run instead (build/signoff/ecpll/spec/ring/ss).

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Run one development deck at one corner: python3 benches/devrun.py DECK [--corner tt] [--set KEY=VALUE ...]"""
+"""Run one development deck at one corner: python3 design/devrun.py DECK [--corner tt] [--set KEY=VALUE ...]"""
 
 import argparse
 import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "lib"))
 import spice  # noqa: E402
 
 

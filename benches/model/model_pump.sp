@@ -3,7 +3,7 @@ ecpll pump current at a register code: Icp over VCTRL, UP/DN mismatch seeds and 
 .include cells.spice
 .include blocks/bias.sp
 .include blocks/cpump.sp
-.include benches/stimulus.sp
+.include benches/lib/stimulus.sp
 
 * kit-device drivers for the switch inputs
 .subckt model_drv A Y VDD VSS

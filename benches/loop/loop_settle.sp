@@ -5,7 +5,7 @@ ecpll settling run: transistor detector, pump, filter and bias, fitted ring and 
 .include blocks/pfd.sp
 .include blocks/cpump.sp
 .include blocks/vwin.sp
-.include benches/stimulus.sp
+.include benches/lib/stimulus.sp
 
 vdda vdda 0 {vdd}
 vdd vdd 0 {vdd}

@@ -3,7 +3,7 @@ bias bench: pump UP and DN current at every ICP code, VCTRL held at VMID
 .include cells.spice
 .include blocks/bias.sp
 .include blocks/cpump.sp
-.include benches/stimulus.sp
+.include benches/lib/stimulus.sp
 
 vdd vdd 0 {vdd}
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 BENCHES = Path(__file__).resolve().parent
-sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES.parent / "benches" / "lib"))
 import measure  # noqa: E402
 import spice  # noqa: E402
 

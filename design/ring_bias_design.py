@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Design runs of the ring's bias alone (benches/ring_bias.sp): operating points over corners,
+"""Design runs of the ring's bias alone (design/ring_bias.sp): operating points over corners,
 VCTRL and CTR, and transients through PRESET and CTR changes with the real filters.
 
   ring_bias_design.py dc [--corners tt,ss,ff] [--csv FILE]
@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "lib"))
 import measure
 import spice
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures from the wrdata files of the development decks: python3 benches/devmeasure.py MEASURE FILE ... [options]"""
+"""Figures from the wrdata files of the development decks: python3 design/devmeasure.py MEASURE FILE ... [options]"""
 
 import argparse
 import re
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "lib"))
 import measure  # noqa: E402
 import spice  # noqa: E402
 

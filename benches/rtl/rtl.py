@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 RTL = ["rtl/ecpll_band_counter.sv", "rtl/ecpll_div_release.sv", "rtl/ecpll_ref_loss.sv",
        "rtl/ecpll_regs.sv", "rtl/ecpll_sequencer.sv", "rtl/ecpll_trim.sv",

@@ -2,7 +2,7 @@ ecpll ring bias noise: both lines as one output, referred to VCTRL
 .include header.spice
 .include cells.spice
 .include blocks/bias.sp
-.include benches/stimulus.sp
+.include benches/lib/stimulus.sp
 
 @RING_PROBE@
 

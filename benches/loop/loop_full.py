@@ -4,8 +4,8 @@
 Every analog block is on transistors, started from the band, pump code and VCTRL that
 the loop bench's block runs give, with the reference 1 ns late. ngspice streams its
 raw file, so a run that is stopped early still shows how far it got:
-  python3 benches/loop_full.py            run, then judge
-  python3 benches/loop_full.py --report   judge what the raw file holds so far
+  python3 benches/loop/loop_full.py            run, then judge
+  python3 benches/loop/loop_full.py --report   judge what the raw file holds so far
 """
 
 import argparse
@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 import loop  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
@@ -81,7 +82,7 @@ def main():
                              False, corner["vdd"], corner["name"])
     values["REF_PWL"] = loop.ref_pwl(preset["first_edge"] + loop.STEP, cycles)
     values["TSTOP"] = f"{STOP:.4e}"
-    deck = spice.fill((loop.BENCHES / "loop_ten.sp").read_text(), values)
+    deck = spice.fill((loop.BENCH / "loop_ten.sp").read_text(), values)
     deck = re.sub(r"\.control.*?\.endc\n", "", deck, flags=re.S)
     step = loop.TEN_STEP.get(corner["name"], "2p")
     deck = deck.replace(".end\n", f".save {' '.join(SAVED)}\n.tran 1p {STOP:.4e} 0 {step}\n.end\n")

@@ -3,7 +3,7 @@ bias bench: ring bias alone through one CTR change, one starve device of each ki
 .include cells.spice
 .include blocks/bias.sp
 .include blocks/ring.sp
-.include benches/stimulus.sp
+.include benches/lib/stimulus.sp
 
 vdd vdd 0 {vdd}
 xiref iref vdd 0 bench_iref

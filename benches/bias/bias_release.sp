@@ -4,7 +4,7 @@ bias bench: detector, pump, filter and bias through the preset and the release
 .include blocks/bias.sp
 .include blocks/pfd.sp
 .include blocks/cpump.sp
-.include benches/stimulus.sp
+.include benches/lib/stimulus.sp
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}

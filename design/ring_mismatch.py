@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "lib"))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -75,7 +75,7 @@ def main():
     values = {f"B{k}": (args.code >> k) & 1 for k in range(5)}
     vectors.append("v(iring)")
     values.update(VCTRL=args.vctrl, CHAINS="\n".join(chains), VECTORS=" ".join(vectors))
-    deck = spice.fill((spice.ROOT / "benches" / "ring_mismatch.sp").read_text(), values)
+    deck = spice.fill((spice.ROOT / "design" / "ring_mismatch.sp").read_text(), values)
     folder = spice.ROOT / "build" / "runs" / f"ring_mismatch-{corner['name']}-{args.code}"
     _, cpu = spice.run(deck, folder, corner)
 

@@ -2,7 +2,7 @@ ecpll ring impulse sensitivity: small charge kicks on ring node 0 in one transie
 .include header.spice
 .include cells.spice
 .include blocks/bias.sp
-.include benches/stimulus.sp
+.include benches/lib/stimulus.sp
 
 @RING_PROBE@
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-import loop
+import decks
 import measure
 import spice
 
@@ -48,10 +48,10 @@ def step_limit(corner, slow=False):
 
 def ring_run(corner, folder, code, vctrl_pwl, stop, slow):
     """One transient of the bias and ring at a band code, VCTRL forced; CKR read back."""
-    values = dict(loop.band_bits(code), VCTRL_PWL=vctrl_pwl, TSTOP=f"{stop:.5e}",
+    values = dict(decks.band_bits(code), VCTRL_PWL=vctrl_pwl, TSTOP=f"{stop:.5e}",
                   TMAX=step_limit(corner, slow),
-                  RING_IC=loop.ring_ic(loop.RING_PREFIX, corner["vdd"]))
-    _, cpu = loop.run_deck("model_ring.sp", values, folder, corner)
+                  RING_IC=decks.ring_ic(decks.RING_PREFIX, corner["vdd"]))
+    _, cpu = decks.run_deck("model", BENCHES / "model_ring.sp", values, folder, corner)
     data = measure.read_wrdata(Path(folder) / "ring.txt", ["ckr"])
     if data["time"][-1] < 0.999 * stop:
         raise spice.SimError(f"ring run {folder} stopped at {data['time'][-1]:.3e} s")
@@ -314,7 +314,7 @@ def isf_run(corner, folder, code, vctrl, period, kicks, charge, spacing=2.25):
     times, _ = kick_times(period, kicks, spacing)
     before, step, after = supply_step_times(times[-1], period)
     stop = after[1] + 0.1 * period
-    values = dict(loop.band_bits(code), RING_PROBE=ring_probe_text(), VCTRL=f"{vctrl:.5f}",
+    values = dict(decks.band_bits(code), RING_PROBE=ring_probe_text(), VCTRL=f"{vctrl:.5f}",
                   KICKS=kick_pwl(times, charge), TSTOP=f"{stop:.5e}", TMAX=step_limit(corner),
                   TSUPPLY=f"{step:.5e}", TSUPPLY_END=f"{step + SUPPLY_RAMP:.5e}",
                   DVDD=f"{SUPPLY_STEP:g}")
@@ -374,7 +374,7 @@ def ring_noise_run(corner, folder, code, vctrl, points):
     VCTRL; then one stage with the bias lines held at that operating point, its input and
     output held at each point of the cycle: the short-circuit current noise of a stage."""
     folder = Path(folder)
-    values = dict(loop.band_bits(code), RING_PROBE=ring_probe_text(), VCTRL=f"{vctrl:.5f}")
+    values = dict(decks.band_bits(code), RING_PROBE=ring_probe_text(), VCTRL=f"{vctrl:.5f}")
     _, cpu_bias = spice.run(spice.fill((BENCHES / "model_ringnoise.sp").read_text(), values),
                             folder / "bias", corner)
     gains = read_bias_gains(folder / "bias" / "bias_gains.txt")
@@ -388,7 +388,7 @@ def ring_noise_run(corner, folder, code, vctrl, points):
     nudged = [(max(v, 0.0), max(w, 0.0)) for v, w in points]
     cpu_stage = 0.0
     for attempt in range(STAGE_OP_TRIES):
-        values = dict(loop.band_bits(code), VBP=f"{vbp:.6f}", VBN=f"{vbn:.6f}",
+        values = dict(decks.band_bits(code), VBP=f"{vbp:.6f}", VBN=f"{vbn:.6f}",
                       VIN=" ".join(f"{v:.5f}" for v, _ in nudged),
                       VOUT=" ".join(f"{w:.5f}" for _, w in nudged))
         (folder / "stage" / "stage.txt").unlink(missing_ok=True)

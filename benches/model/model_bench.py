@@ -3,7 +3,6 @@
 lock time and, at tt, the noise budget. Figures go to stdout as name = value."""
 
 import os
-import re
 import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -11,16 +10,18 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
 sys.path.insert(0, str(ROOT / "model"))
 import lock  # noqa: E402
 import measure  # noqa: E402
-import model_blocks as blocks  # noqa: E402
+import blocks  # noqa: E402
 import noise  # noqa: E402
 import pll  # noqa: E402
 import registers  # noqa: E402
 import spice  # noqa: E402
+from decks import corner_spread  # noqa: E402
 
 TARGETS = {"2g7": (3, 300e6), "3g6": (4, 400e6), "4g5": (5, 500e6)}
 WINDOW_LEVELS = (0.28, 0.42)
@@ -43,20 +44,6 @@ SUPPLY_NOISE_V = 1e-9
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def corner_spread(corner):
-    """rspread and cspread from sign-off's environment, else the corner header."""
-    out = {}
-    for name in ("rspread", "cspread"):
-        value = os.environ.get(f"SIGNOFF_{name.upper()}")
-        if value is None:
-            match = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)", corner["header"], re.M | re.I)
-            value = match.group(1) if match else None
-        if value is None:
-            raise measure.MeasureError(f"{name} is set neither by sign-off nor in the corner header")
-        out[name] = float(value)
-    return out["rspread"], out["cspread"]
 
 
 def icp_at(pump, level):

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 import bands  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
@@ -211,7 +211,7 @@ def run_levels(job, stretch=1.0, rshunt=RSHUNT[0], guess=0, step=None):
     values.update(VCTRL_PWL=" ".join(f"{t:.4e} {v}" for t, v in points),
                   TSTOP=f"{windows[-1][2]:.4e}", VDD=supply_source(plan, windows),
                   STEP=step or step_limit(corner, level_codes(plan, code)), RSHUNT=rshunt)
-    deck = spice.fill((spice.ROOT / "benches" / "ring_osc.sp").read_text(), values)
+    deck = spice.fill((Path(__file__).resolve().parent / "ring_osc.sp").read_text(), values)
     if BIAS_GUESS[0] not in deck:
         raise spice.SimError("ring_osc.sp no longer holds the first bias guess")
     _, cpu = spice.run(deck.replace(BIAS_GUESS[0], BIAS_GUESS[guess]), folder, corner)
@@ -386,7 +386,7 @@ def dac_sweep(job):
     """Stage currents of one NMOS and one PMOS starve device at every CTR code (DC, bias alone)."""
     corner, folder = job
     for k, limit in enumerate(DAC_ITL2):
-        deck = spice.fill((spice.ROOT / "benches" / "ring_ctr.sp").read_text(),
+        deck = spice.fill((Path(__file__).resolve().parent / "ring_ctr.sp").read_text(),
                           dict(VCTRL=bands.VMID, ITL2=limit))
         try:
             _, cpu = spice.run(deck, folder, corner)

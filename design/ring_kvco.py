@@ -8,7 +8,8 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "lib"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "ring"))
 import bands  # noqa: E402
 import ring  # noqa: E402
 import spice  # noqa: E402

@@ -10,7 +10,7 @@ ecpll ten-cycle run: every analog block on transistors, from the preset band, co
 .include blocks/outbuf.sp
 .include blocks/vwin.sp
 .include blocks/ecpll_analog.sp
-.include benches/stimulus.sp
+.include benches/lib/stimulus.sp
 
 * one supply for each block, for power by block
 vdd vdd 0 {vdd}

@@ -6,7 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 DONE = "ECPLL_RUN_FINISHED"
 # ngspice goes on through the control block after an aborted analysis, so these void a run
 FAILED = ("simulation(s) aborted", "Timestep too small", "Error:", "no simulations run")
@@ -79,7 +79,7 @@ def prepare(deck, folder, corner):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / ".spiceinit").write_text((ROOT / "benches" / "spiceinit").read_text().replace("@PDK_ROOT@", pdk))
+    (folder / ".spiceinit").write_text((ROOT / "benches" / "lib" / "spiceinit").read_text().replace("@PDK_ROOT@", pdk))
     (folder / "header.spice").write_text(corner["header"])
     (folder / "cells.spice").write_text(corner["netlist"])
     (folder / "blocks").symlink_to(ROOT / "blocks")

@@ -3,7 +3,7 @@ ecpll ring block run for the loop model: bias and ring on transistors, VCTRL for
 .include cells.spice
 .include blocks/bias.sp
 .include blocks/ring.sp
-.include benches/stimulus.sp
+.include benches/lib/stimulus.sp
 
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}

@@ -9,15 +9,15 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-sys.path.insert(0, str(BENCHES))
+BENCH = Path(__file__).resolve().parent
+ROOT = BENCH.parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
 import pll  # noqa: E402
 import registers  # noqa: E402
 import spice  # noqa: E402
-from model_bench import corner_spread  # noqa: E402
+from decks import corner_spread  # noqa: E402
 
 ICP_CODES = range(1, 32)
 IREF_A = 10e-6
@@ -137,7 +137,7 @@ def icp_deck(vdd):
             lines += [f"alter {name} dc = {vdd * level:g}"
                       for name, level in zip(("vup", "vupb", "vdn", "vdnb"), levels)]
             lines += ["op", f"echo ICP {code} {1 if side == 'up' else -1} $&i(evctrl) $&i(viref)"]
-    return spice.fill((BENCHES / "bias_icp.sp").read_text(), dict(CODES="\n".join(lines)))
+    return spice.fill((BENCH / "bias_icp.sp").read_text(), dict(CODES="\n".join(lines)))
 
 
 # Release
@@ -153,7 +153,7 @@ def release_deck(vdd, tmax=RELEASE_STEP):
     values = {f"ICP{k}": vdd * bit(registers.ICP_CODE[5], k) for k in range(5)}
     values.update(T_REF=f"{REF_START:.6e}", T_FB=f"{first_fb:.6e}", T_RELEASE=f"{release:.6e}",
                   TSTOP=f"{first_fb + 1e-9:.6e}", TMAX=tmax)
-    return spice.fill((BENCHES / "bias_release.sp").read_text(), values)
+    return spice.fill((BENCH / "bias_release.sp").read_text(), values)
 
 
 def release_step(data, vdd):
@@ -198,7 +198,7 @@ def with_method(deck, method):
 
 def carry_deck(start, end, vdd, method="trap"):
     wires = [f"cw_ctr{k} ctr{k} 0 {{0.15f*wire*cspread}}" for k in range(8)]
-    deck = spice.fill((BENCHES / "bias_ctr.sp").read_text(), dict(
+    deck = spice.fill((BENCH / "bias_ctr.sp").read_text(), dict(
         CTR_SOURCES="\n".join(ctr_sources(start, end, CTR_CHANGE_S, vdd)), CTR_WIRES="\n".join(wires),
         PRESET=0, PRESETB=f"{vdd:g}", TSTOP=f"{CTR_CHANGE_S + CTR_RUN_S:.6e}", TMAX=BIAS_STEP))
     return with_method(deck, method)
@@ -227,7 +227,7 @@ def settle_deck(case, vdd):
                   "rpreb prebs presetb {1k*rspread}"]
     else:
         raise ValueError(f"unknown settling case {case!r}")
-    deck = spice.fill((BENCHES / "bias_settle.sp").read_text(), dict(
+    deck = spice.fill((BENCH / "bias_settle.sp").read_text(), dict(
         SOURCES="\n".join(lines), IREF=iref, TSTOP=f"{restart + SEARCH_DELAY_S + 0.1e-6:.6e}",
         TMAX=BIAS_STEP))
     return deck, restart

@@ -4,7 +4,7 @@ ecpll ring and divider block run: bias, ring and divider on transistors, VCTRL f
 .include blocks/bias.sp
 .include blocks/ring.sp
 .include blocks/divider.sp
-.include benches/stimulus.sp
+.include benches/lib/stimulus.sp
 
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -150,7 +150,7 @@ def run_dc(corner, folder, pool=None, after_nominal=None):
     can start beside the seeds' sweeps, which run in the pool when one is given."""
     cells = subckts(corner["netlist"])
     block = (spice.ROOT / "blocks" / "vwin.sp").read_text()
-    template = (spice.ROOT / "benches" / "vwin_dc.sp").read_text()
+    template = (Path(__file__).resolve().parent / "vwin_dc.sp").read_text()
     half = corner["vdd"] / 2
 
     def sweep(seed):
@@ -189,7 +189,7 @@ def run_dc(corner, folder, pool=None, after_nominal=None):
 def run_transient(corner, folder, low, high):
     pwl, levels = staircase(low, high)
     stop = FIRST_EDGE + (len(levels) - 1) * PERIOD + 4e-9
-    deck = spice.fill((spice.ROOT / "benches" / "vwin_tb.sp").read_text(), dict(STAIRCASE=pwl, STOP=f"{stop:.4e}"))
+    deck = spice.fill((Path(__file__).resolve().parent / "vwin_tb.sp").read_text(), dict(STAIRCASE=pwl, STOP=f"{stop:.4e}"))
     _, cpu = spice.run(deck, folder, corner)
     print(f"{folder.name}: {cpu:.1f} CPU-s", file=sys.stderr, flush=True)
     names = ["ref", "vctrl", "vhi", "vlo", "ivdd", "ikick"]

@@ -10,19 +10,22 @@ from pathlib import Path
 
 import numpy as np
 
-BENCHES = Path(__file__).resolve().parent
-sys.path.insert(0, str(BENCHES))
-sys.path.insert(0, str(BENCHES.parent))
+BENCH = Path(__file__).resolve().parent
+ROOT = BENCH.parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
+import registers  # noqa: E402
 import spice  # noqa: E402
-from model import registers  # noqa: E402
+from decks import (RING_PREFIX, band_bits, corner_spread, icp_bits, nsel_bits,  # noqa: E402
+                   ring_ic)
+import decks  # noqa: E402
 
 REF_PERIOD = 10e-9
 RATIO = 5
 FNOM = RATIO / REF_PERIOD
 VMID = 0.35
 VLOW, VHIGH = 0.20, 0.50
-NSEL = {3: 0, 4: 1, 5: 2}
 
 # Loop gain Icp*R*Kvco/N against its nominal 40 uA * 11 k * 150 MHz/V / 4. IREF scales with
 # 1/rspread, so Icp*R does not move with the resistor spread.
@@ -73,41 +76,6 @@ TEN_CYCLES = 7
 # longer run does not fit the bench's CPU budget with a ten-cycle pair at every corner.
 SETTLE_WINDOW = 1.2e-6
 TEN_WINDOW = TEN_CYCLES * REF_PERIOD
-RING_PREFIX = "xring"
-
-
-def bits(code, names):
-    return {name: f"{{vdd*{(code >> k) & 1}}}" for k, name in enumerate(names)}
-
-
-def band_bits(code):
-    return bits(code, ["B0", "B1", "B2", "B3", "B4"])
-
-
-def nsel_bits(ratio):
-    return bits(NSEL[ratio], ["NSEL0", "NSEL1"])
-
-
-def icp_bits(code):
-    return bits(code, ["ICP0", "ICP1", "ICP2", "ICP3", "ICP4"])
-
-
-def ring_ic(prefix, vdd):
-    """Every ring node held at alternate rails in the operating point, with one front between
-    nodes 8 and 0, so the ring starts at full swing at once.
-
-    Holding only two nodes apart left the other seven to the solver, which found no
-    operating point at ff (-40 C) with the reworked ring. With the nodes held, the bias of the
-    CTR DAC needs guesses too: without them gmin stepping stopped at ff in band 30, or found a
-    wrong point (VBP below ground) at tt."""
-    levels = " ".join(f"v({prefix}.r{k})={0 if k % 2 == 0 else vdd}" for k in range(9))
-    guesses = " ".join(f"v({prefix}.{node})={volts}" for node, volts in RING_BIAS_NODES)
-    return f".ic {levels}\n.nodeset {guesses}"
-
-
-# ring bias nodes and their guesses (V), near their values at tt, ss and ff
-RING_BIAS_NODES = (("xbias.xdac.vf", 0.32), ("xbias.vbm", 0.39), ("vbp", 0.30),
-              ("xbias.xdac.vbq", 0.30), ("vbn", 0.38))
 
 
 # Processes at once by corner. The ff runs are the longest chain of CI, so at ff the
@@ -125,29 +93,11 @@ def retry_step(corner):
 
 
 def progress(text):
-    # one write a line, so that lines from parallel runs do not interleave
-    sys.stderr.write(f"{time.strftime('%H:%M:%S')} loop: {text}\n")
-    sys.stderr.flush()
+    decks.progress("loop", text)
 
 
 def run_deck(name, values, folder, corner, fallback=None):
-    """Run one deck; with a fallback step, a run that stops is run once more at that step,
-    and the CPU time of both is counted."""
-    label = f"{corner['name']} {Path(folder).name}"
-    progress(f"{label} started")
-    try:
-        text, cpu = spice.run(spice.fill((BENCHES / name).read_text(), values), folder, corner)
-    except spice.SimError as exc:
-        if fallback is None or values.get("TMAX") == fallback:
-            raise
-        lost = getattr(exc, "cpu", 0.0)
-        progress(f"{label} stopped at a {values['TMAX']} step ({str(exc).splitlines()[-1]}), "
-                 f"run again at {fallback}")
-        text, cpu = spice.run(spice.fill((BENCHES / name).read_text(), dict(values, TMAX=fallback)),
-                              folder, corner)
-        cpu += lost
-    progress(f"{label} finished, {cpu:.0f} CPU-s")
-    return text, cpu
+    return decks.run_deck("loop", BENCH / name, values, folder, corner, fallback)
 
 
 def ring_run(corner, folder, band, vctrl_pwl, stop, release=T_RELEASE):
@@ -307,12 +257,6 @@ def preset_from_block_runs(corner, folder, pool):
     return dict(preset, first_edge=first_edge)
 
 
-def corner_spread(name):
-    if os.environ.get("SIGNOFF_HEADER"):
-        return float(os.environ["SIGNOFF_RSPREAD"]), float(os.environ["SIGNOFF_CSPREAD"])
-    return spice.CORNERS[name]["rspread"], spice.CORNERS[name]["cspread"]
-
-
 def model_deviation(times, measured, response):
     """Largest deviation from the model's response, in percent of the step."""
     return measure.step_deviation_pct(times, measured, response(times), STEP)
@@ -322,7 +266,7 @@ def model_response(preset, rspread, cspread):
     """The loop model's phase step response at the preset, as a function of time.
 
     IREF is 10 uA/rspread, so the pump current of the register code moves with 1/rspread."""
-    from model import pll
+    import pll
 
     icp = preset["icp"] * ICP_STEP / rspread
 
@@ -336,7 +280,7 @@ def model_response(preset, rspread, cspread):
 def model_figures(corner, folder, preset, settle, ten, step):
     """Settling run against the model, and the difference of the ten-cycle runs against it."""
     vdd = corner["vdd"]
-    response = model_response(preset, *corner_spread(corner["name"]))
+    response = model_response(preset, *corner_spread(corner))
     figures = {}
 
     ref = edges(settle, "ref", vdd)

@@ -18,7 +18,7 @@ Every figure below names the run that made it and whether it comes from schemati
 
 ### Closed loop at 4.5 GHz (N = 5), loop bench
 
-From the loop bench (benches/loop.py) of the sign-off run, on schematic transistors. The settling run has transistor PFD, pump, filter and bias, with the ring and divider as a phase integrator fitted to block runs at the same corner. The short runs hold seven REF cycles with every analog block on transistors, the ring with its CTR DAC at mid-scale. The pump code is the register block's (12) at every corner. Sign-off judged lock_typical, lock_corners, model_agreement and power met at every corner of their rows.
+From the loop bench (benches/loop/loop.py) of the sign-off run, on schematic transistors. The settling run has transistor PFD, pump, filter and bias, with the ring and divider as a phase integrator fitted to block runs at the same corner. The short runs hold seven REF cycles with every analog block on transistors, the ring with its CTR DAC at mid-scale. The pump code is the register block's (12) at every corner. Sign-off judged lock_typical, lock_corners, model_agreement and power met at every corner of their rows.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ Power by block at tt: ring with its bias, CTR DAC, banks and taps 6.45 mW, outpu
 
 ### Loop model, model bench
 
-From the model bench (benches/model_bench.py) of the sign-off run, with the self-cascode pump and the CTR DAC with one filter on its static part. The figures come from the loop model, with Kvco, Icp and its spread, the detector's reset pulse and the noise sources taken from transistor block runs at the corner. Jitter is an estimate from simulated sensitivities and device noise from .noise, because ngspice devices are silent in transient.
+From the model bench (benches/model/model_bench.py) of the sign-off run, with the self-cascode pump and the CTR DAC with one filter on its static part. The figures come from the loop model, with Kvco, Icp and its spread, the detector's reset pulse and the noise sources taken from transistor block runs at the corner. Jitter is an estimate from simulated sensitivities and device noise from .noise, because ngspice devices are silent in transient.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ The bias term is the largest. The supply figures are the ring's response within 
 
 ### Ring bench, every band at VCTRL 0.20 and 0.50 V, VMID near the targets, the CTR ends and the drift
 
-From the ring bench (benches/ring.py) of the sign-off run, on schematic transistors, with each tap loaded by the combiner's measured input and every second buffer by a copy of the divider's clock input and the band counter's 0.5 fF. Every band runs at the two VCTRL limits, VMID runs in the bands near the targets, and up to eight bands run in one transient. CTR is at mid-scale unless named.
+From the ring bench (benches/ring/ring.py) of the sign-off run, on schematic transistors, with each tap loaded by the combiner's measured input and every second buffer by a copy of the divider's clock input and the band counter's 0.5 fF. Every band runs at the two VCTRL limits, VMID runs in the bands near the targets, and up to eight bands run in one transient. CTR is at mid-scale unless named.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ The CTR range misses ±25 %: with every step at most 0.25 %, a linear DAC reache
 
 ### Bias bench: CTR changes, settling, release and pump weights
 
-From the bias bench (benches/bias.py) of the sign-off run, on schematic transistors, the bias cells alone; ctr_kick runs the measured trajectory through the loop model at loop gain 0.8.
+From the bias bench (benches/bias/bias.py) of the sign-off run, on schematic transistors, the bias cells alone; ctr_kick runs the measured trajectory through the loop model at loop gain 0.8.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -98,17 +98,17 @@ The CTR DAC filters its static part once, on the summed current of its static le
 
 | Figure | Result | Run, source |
 |---|---|---|
-| Logic bench: failed checks, cases, listed misses | 0, 33, 0 | rtl bench (benches/rtl.py) of the sign-off run, real-number models |
+| Logic bench: failed checks, cases, listed misses | 0, 33, 0 | rtl bench (benches/rtl/rtl.py) of the sign-off run, real-number models |
 | Reset test: outputs unknown after reset | 0 | same run, Icarus |
 | Lock time in the logic bench, worst lock case | 4.20 µs (ss, N = 5, target at the band edge) | `make rtl` before the sign-off run, real-number models (doc/notes/logic.md) |
-| VCTRL window thresholds at tt | 0.280 and 0.420 V (0.4 and 0.6 of VDD) | vwin bench (benches/vwin.py) of the sign-off run, schematic transistors |
+| VCTRL window thresholds at tt | 0.280 and 0.420 V (0.4 and 0.6 of VDD) | vwin bench (benches/vwin/vwin.py) of the sign-off run, schematic transistors |
 | Window comparator: random offset (1 sigma, 20 seeds), narrowest window at tt | 11.3 and 7.9 mV, 107.5 mV | same run |
-| PERR window at tt | 188.5 ps (150 to 250 ps planned) | window bench (benches/pfd_window.py) with the detector held by RSTB, before the sign-off run (doc/notes/pfd.md) |
+| PERR window at tt | 188.5 ps (150 to 250 ps planned) | window bench (design/pfd_window.py) with the detector held by RSTB, before the sign-off run (doc/notes/pfd.md) |
 | PERR window at the crossings | 99 ps at ff and 125 C, above 343 ps at ss and −40 C | same bench with the former detector, on the pending list |
 
 ### Block benches during design
 
-These were run once from each block's own bench and are recorded in the block's notes, each figure with its command. One-stage mismatch of the ring at ss (design review R6, benches/ring_mismatch.py, 20 seeds), with the present bias and CTR DAC: 0.923 and 0.426 ps per stage edge at 109.7 ps (0.93 ps scaled to 500 MHz, against 0.8 ps, on the pending list) and 0.32 to 0.46 ps per tap (doc/notes/ring.md). Combiner path mismatch at ss (benches/combiner_mc.sp through benches/devmeasure.py, 5 seeds): 0.34 ps. The whole transistor loop over 4 µs (`make loop-full`) reached 96.7 ns with the first ring before it was stopped (doc/loop_full.md), and it has not been run with the reworked ring.
+These were run once from each block's own bench and are recorded in the block's notes, each figure with its command. One-stage mismatch of the ring at ss (design review R6, design/ring_mismatch.py, 20 seeds), with the present bias and CTR DAC: 0.923 and 0.426 ps per stage edge at 109.7 ps (0.93 ps scaled to 500 MHz, against 0.8 ps, on the pending list) and 0.32 to 0.46 ps per tap (doc/notes/ring.md). Combiner path mismatch at ss (design/combiner_mc.sp through design/devmeasure.py, 5 seeds): 0.34 ps. The whole transistor loop over 4 µs (`make loop-full`) reached 96.7 ns with the first ring before it was stopped (doc/loop_full.md), and it has not been run with the reworked ring.
 
 The plots in doc/plots were generated from the bench folders of the sign-off run (tuning_*.png by `doc/plots/tuning.py C --run build/signoff/ecpll/spec/ring/C`, lock_tt.png by `doc/plots/make_plots.py --loop build/signoff/ecpll/spec/loop/tt`, phase_noise_tt.png and lock_model_tt.png by `doc/plots/make_model_plots.py --run build/signoff/ecpll/spec/model/tt`). The lock plot is the settling run, with the ring and divider as the fitted phase integrator, and the phase noise is the model's estimate by source.
 

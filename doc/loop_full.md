@@ -1,6 +1,6 @@
 # Whole transistor loop at tt
 
-`make loop-full` (which runs `ECPLL_CORNER=tt python3 benches/loop_full.py`) settles the whole loop with every analog block on transistors at tt, N = 5, from the band and VCTRL that the loop bench's block runs give and the register block's pump code, with the reference 1 ns late. It is a make target outside CI because of its length.
+`make loop-full` (which runs `ECPLL_CORNER=tt python3 benches/loop/loop_full.py`) settles the whole loop with every analog block on transistors at tt, N = 5, from the band and VCTRL that the loop bench's block runs give and the register block's pump code, with the reference 1 ns late. It is a make target outside CI because of its length.
 
 ## Record of the run made so far
 
@@ -8,13 +8,13 @@ The target was started once, in the background, while the blocks were being brou
 
 | Item | Value |
 |---|---|
-| Command | `ECPLL_CORNER=tt python3 benches/loop_full.py` (the code of the commit that added the loop bench's predictive band pick) |
+| Command | `ECPLL_CORNER=tt python3 benches/loop/loop_full.py` (the code of the commit that added the loop bench's predictive band pick) |
 | Simulated time reached | 96.7 ns of 4 µs (about 9 reference cycles) |
 | CPU time | 2502 s in all, of which about 1850 s for the transient and the rest for the band runs, fit and pre-run |
 | Machine load | 8 cores shared with CI and other runs, load average about 30 |
 | Verdict | none: the run is far too short for the lock decision, which needs the last 20 of at least 21 cycles |
 
-Phase error at the detector inputs (feedback minus reference) in the reached part, as `python3 benches/loop_full.py --report` computes it from the raw file:
+Phase error at the detector inputs (feedback minus reference) in the reached part, as `python3 benches/loop/loop_full.py --report` computes it from the raw file:
 
 | Reference edge (ns) | 25.3 | 35.3 | 45.3 | 55.3 | 65.3 | 75.3 | 85.3 |
 |---|---|---|---|---|---|---|---|

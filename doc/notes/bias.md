@@ -25,7 +25,7 @@ VMID comes from a PMOS diode (30 fins) over an NMOS diode (24 fins), both 40n lo
 
 ## Bias bench
 
-The bias bench (benches/bias.py) runs the bias cells alone at each corner, never the ring stages, and signs off five rows of the project's own. It makes fourteen runs, two at a time:
+The bias bench (benches/bias/bias.py) runs the bias cells alone at each corner, never the ring stages, and signs off five rows of the project's own. It makes fourteen runs, two at a time:
 
 | Run | Deck | What it shows |
 |---|---|---|
@@ -60,7 +60,7 @@ Results of `signoff sim signoff/ecpll.toml bias --corner tt` on schematic transi
 | Bias settling, worst | 48.9 % | 0.0005 % | at most 0.5 % |
 | CPU time (pump weights, release, ten carries, two settling runs) | 144 s (22, 42, 75, 5) | 177 s (22, 43, 105, 6) | about 200 s a corner |
 
-The pump's error was largest at the lowest codes: +4.53 % at code 1 at tt, +7.51 % at ss and +5.17 % at ff, through +0.03 % at code 12 to −2.56 % at code 31 at tt. It came from the pump's own 1:1 mirror of IPUMP, whose diode and source sat at different drain voltages (pump notes, "Source offset at low codes"). The bias legs themselves stay within 0.4 % of the reference unit at every code and corner. With the self-cascode sources in the pump, `ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/bias.py` gives the figures below on schematic transistors. The errors at single codes come from operating points of the same deck (bias_icp.sp).
+The pump's error was largest at the lowest codes: +4.53 % at code 1 at tt, +7.51 % at ss and +5.17 % at ff, through +0.03 % at code 12 to −2.56 % at code 31 at tt. It came from the pump's own 1:1 mirror of IPUMP, whose diode and source sat at different drain voltages (pump notes, "Source offset at low codes"). The bias legs themselves stay within 0.4 % of the reference unit at every code and corner. With the self-cascode sources in the pump, `ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/bias/bias.py` gives the figures below on schematic transistors. The errors at single codes come from operating points of the same deck (bias_icp.sp).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -83,11 +83,11 @@ With the bottom devices at 1920n x 24 fins and the pump's larger mirror devices 
 
 Most of what is left at ss is the bench's IREF mirror. Against the current at the pin, ss reads +4.0 % at code 1 and −1.0 % at code 31. Of the +4.0 %, 3.3 % stays in the pump's mirror, whose diode top device has only 39 mV across it at 125 C and 2.1 uA, and 0.67 % is the 14 nA that the 30 off units leak at 125 C. The release step and the settling figures are those of the clean-clone sign-off run of 8608d07 to the digits the README gives (0.020, 0.023 and 0.052 mV, 0.0005, 0.015 and 0.0012 %).
 
-With the pump-leg fault (tests/faults/bias_icp3_leg_weight.patch) applied by `git apply` to a copy of the tree, the bias bench at ss gave a worst error of −50.68 % at code 8 (DN), so icp_weight fails with it at the corner where the clean design is nearest its limit. Before the change the same fault gave −48.9 % at code 8 at tt. Regenerated for the 1920n x 24-fin bottom devices and applied with `patch -p1` to a copy under build/, it gives −50.69 % at code 8 (DN) at ss (`ECPLL_CORNER=ss ECPLL_JOBS=1 build/venv/bin/python benches/bias.py` in the copy).
+With the pump-leg fault (tests/faults/bias_icp3_leg_weight.patch) applied by `git apply` to a copy of the tree, the bias bench at ss gave a worst error of −50.68 % at code 8 (DN), so icp_weight fails with it at the corner where the clean design is nearest its limit. Before the change the same fault gave −48.9 % at code 8 at tt. Regenerated for the 1920n x 24-fin bottom devices and applied with `patch -p1` to a copy under build/, it gives −50.69 % at code 8 (DN) at ss (`ECPLL_CORNER=ss ECPLL_JOBS=1 build/venv/bin/python benches/bias/bias.py` in the copy).
 
 Before the bypass the carry, kick and settling figures reproduce the failures of design review M1 and M2. The bypass settles the bias well within the 0.3 us before the band search, from power-up and from a restart. The carry overshoot is that of the per-bit filters and stays until the DAC with one filter on its summed current is merged, so ctr_glitch and ctr_kick are on the pending list.
 
-The development decks benches/bias_tb.sp (code sweep, VMID preset) and bias_step.sp (code counted up once every 40 ns) still run with `python3 benches/devrun.py`, but they only write waveforms. The figures once read from them came from analysis scripts that were not kept, so they are no longer given here.
+The development decks design/bias_tb.sp (code sweep, VMID preset) and bias_step.sp (code counted up once every 40 ns) still run with `python3 design/devrun.py`, but they only write waveforms. The figures once read from them came from analysis scripts that were not kept, so they are no longer given here.
 
 ## Design failures
 

@@ -37,13 +37,13 @@ The output inverter is shared by every path and does not move the spacing. A tab
 
 ## Benches
 
-`benches/combiner_tb.sp` drives the nine taps from PWL sources through kit inverters (5 fins each) at the ring rate FRING, with tap k rising at k·T/18 for even k and (k+9)·T/18 for odd k. Each tap carries 1 fF of wire and CKC carries 2 fF plus 0.15 fF. The combiner has its own supply, so the power below excludes the charging of the tap inputs, which belongs to the tap buffers. Figures are taken over the last two ring periods of the run with rising edges at VDD/2, by `benches/devmeasure.py` from the deck's wrdata file. The tt row below is run and measured with:
+`design/combiner_tb.sp` drives the nine taps from PWL sources through kit inverters (5 fins each) at the ring rate FRING, with tap k rising at k·T/18 for even k and (k+9)·T/18 for odd k. Each tap carries 1 fF of wire and CKC carries 2 fF plus 0.15 fF. The combiner has its own supply, so the power below excludes the charging of the tap inputs, which belongs to the tap buffers. Figures are taken over the last two ring periods of the run with rising edges at VDD/2, by `design/devmeasure.py` from the deck's wrdata file. The tt row below is run and measured with:
 
 ```
-build/venv/bin/python benches/devrun.py benches/combiner_tb.sp --corner tt --cells 'combiner_*' \
+build/venv/bin/python design/devrun.py design/combiner_tb.sp --corner tt --cells 'combiner_*' \
     --set FRING=500e6 --set TMAX=8n --set STEP=0.5p --folder build/runs/combiner-tt
 F=build/runs/combiner-tt/combiner_tb.txt
-M="build/venv/bin/python benches/devmeasure.py --corner tt --until 8n --span 4n"
+M="build/venv/bin/python design/devmeasure.py --corner tt --until 8n --span 4n"
 $M duty $F --signal ckc                          # duty_pct, frequency_ghz
 $M spacing $F --signal ckc --frequency 4.5e9     # spacing_error_worst_ps
 $M power $F --signal ivddc                       # power_uw
@@ -53,12 +53,12 @@ $M edges $F --signal t0                          # rise_ps, fall_ps (20 to 80 %)
 
 The other rows change `--corner` in both commands, add `--wire 2` to the run, or set FRING=300e6 and TMAX=12n with `--until 12n --span 6.6667n` and `--frequency 2.7e9`.
 
-`benches/combiner_mc.sp` is the same bench with threshold offsets (delvtrand, 25 mV/sqrt(fins)) on all 86 combiner devices, looping over the seeds given in SEEDS in one ngspice run and writing one file per seed. The tap drivers carry no mismatch, so the spread is that of the combiner alone. Figures are taken over the last 2.3 ns of a 6 ns run, one ring period and one CKC period, so each seed gives nine spacings. The path delay is taken from each tap rising edge to the next CKC rising edge. The path delay sigma is taken over all 45 path delays (five seeds, nine paths), each about the mean of its own seed, because a shift common to every path of one seed moves no spacing. The spacing error is the spacing of successive CKC rising edges less T/9. The ss row is run and measured with:
+`design/combiner_mc.sp` is the same bench with threshold offsets (delvtrand, 25 mV/sqrt(fins)) on all 86 combiner devices, looping over the seeds given in SEEDS in one ngspice run and writing one file per seed. The tap drivers carry no mismatch, so the spread is that of the combiner alone. Figures are taken over the last 2.3 ns of a 6 ns run, one ring period and one CKC period, so each seed gives nine spacings. The path delay is taken from each tap rising edge to the next CKC rising edge. The path delay sigma is taken over all 45 path delays (five seeds, nine paths), each about the mean of its own seed, because a shift common to every path of one seed moves no spacing. The spacing error is the spacing of successive CKC rising edges less T/9. The ss row is run and measured with:
 
 ```
-build/venv/bin/python benches/devrun.py benches/combiner_mc.sp --corner ss --cells 'combiner_*' \
+build/venv/bin/python design/devrun.py design/combiner_mc.sp --corner ss --cells 'combiner_*' \
     --set FRING=500e6 --set TMAX=6n --set STEP=0.5p --set SEEDS='1 2 3 4 5' --folder build/runs/combiner-mc-ss
-build/venv/bin/python benches/devmeasure.py mismatch build/runs/combiner-mc-ss/mcseed{1,2,3,4,5} \
+build/venv/bin/python design/devmeasure.py mismatch build/runs/combiner-mc-ss/mcseed{1,2,3,4,5} \
     --corner ss --until 6n --span 2.3n --taps t0,t1,t2,t3,t4,t5,t6,t7,t8 --to ckc --frequency 4.5e9
 ```
 

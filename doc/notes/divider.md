@@ -48,7 +48,7 @@ The leaf cells are xschem schematics drawn with wires. The flip-flop (divider_df
 
 ## Results
 
-The development decks benches/divider_tb.sp and divider_cin.sp run with `python3 benches/devrun.py`. divider_tb.sp drives CK from a 20 ps edge pulse through a 4-fin kit inverter and RSTB from a PWL source through a 2-fin inverter, loads FB with 1 fF plus 0.15 fF, and releases RSTB twice at set phases of the clock with RSTB low for several cycles between. It was run at tt (300, 500 and 720 MHz), ss (800 and 1200 MHz) and ff (1200 MHz) at every ratio, with trap and a 2 ps step limit, in 43 to 141 s of CPU a run. divider_cin.sp drives the divider and a dummy (divider_ckin followed by divider_clkbuf) from identical inverters at 500 MHz, tt. Both decks write waveforms only. The ratio, release count, delays, edges, power and the release window were read from them by analysis scripts that were not kept, so those figures are no longer given here.
+The development decks design/divider_tb.sp and divider_cin.sp run with `python3 design/devrun.py`. divider_tb.sp drives CK from a 20 ps edge pulse through a 4-fin kit inverter and RSTB from a PWL source through a 2-fin inverter, loads FB with 1 fF plus 0.15 fF, and releases RSTB twice at set phases of the clock with RSTB low for several cycles between. It was run at tt (300, 500 and 720 MHz), ss (800 and 1200 MHz) and ff (1200 MHz) at every ratio, with trap and a 2 ps step limit, in 43 to 141 s of CPU a run. divider_cin.sp drives the divider and a dummy (divider_ckin followed by divider_clkbuf) from identical inverters at 500 MHz, tt. Both decks write waveforms only. The ratio, release count, delays, edges, power and the release window were read from them by analysis scripts that were not kept, so those figures are no longer given here.
 
 What they showed, and what the design relies on: FB has exactly N CK periods at every ratio and corner, the first FB edge comes on the second CK edge after the release, no FB edge appears while reset is held, and the divider's power is far below its budget. The dummy of divider_ckin and divider_clkbuf loads the driver as the divider does, so that pair is the dummy used on the other ring nodes.
 

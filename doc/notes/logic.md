@@ -122,15 +122,15 @@ From the first LOCK on, CTR is stepped up when VHI has held for 64 REF cycles an
 
 ## Testbench
 
-tb/ecpll_tb.sv closes the loops around the real-number models in rnm/ (ring with its bias filter, CTR and drift, divider, PFD with PERR and RSTB, pump and filter, window comparator, output duty and detector), whose figures and sources are listed in rnm/README.md. tb/ecpll_reset_tb.sv holds RSTN low with every input known and counts the output bits that are X or Z, on every REG_RDATA address, with RSTN low and 2 and 40 REF cycles after release. benches/rtl.py compiles and runs both in Icarus and prints the figures:
+tb/ecpll_tb.sv closes the loops around the real-number models in rnm/ (ring with its bias filter, CTR and drift, divider, PFD with PERR and RSTB, pump and filter, window comparator, output duty and detector), whose figures and sources are listed in rnm/README.md. tb/ecpll_reset_tb.sv holds RSTN low with every input known and counts the output bits that are X or Z, on every REG_RDATA address, with RSTN low and 2 and 40 REF cycles after release. benches/rtl/rtl.py compiles and runs both in Icarus and prints the figures:
 
 ```
-python3 benches/rtl.py      # work folder build/runs/rtl, or $SIGNOFF_DIR under sign-off
+python3 benches/rtl/rtl.py      # work folder build/runs/rtl, or $SIGNOFF_DIR under sign-off
 ```
 
 A case that is known to miss for a reason outside the logic is kept and printed with MISS instead of FAIL, and counted as listed_misses apart from failures.
 
-The figures below are from the models (not transistors), printed by `make rtl` (benches/rtl.py; the logic bench has no transistor corner, and the models' corner is given by each case): failures = 0, cases = 33, listed_misses = 0, reset_unknowns = 0, cpu_s = 78.8 for the compiles and both runs, on a machine loaded with other runs (load average about 7 on 8 cores). The ring and detector figures of the models are those of the reworked ring and window chain (rnm/README.md), with the pump code 12 for every ratio. Lock times are from the start (reset or ratio write).
+The figures below are from the models (not transistors), printed by `make rtl` (benches/rtl/rtl.py; the logic bench has no transistor corner, and the models' corner is given by each case): failures = 0, cases = 33, listed_misses = 0, reset_unknowns = 0, cpu_s = 78.8 for the compiles and both runs, on a machine loaded with other runs (load average about 7 on 8 cores). The ring and detector figures of the models are those of the reworked ring and window chain (rnm/README.md), with the pump code 12 for every ratio. Lock times are from the start (reset or ratio write).
 
 Every case starts from power-up, with the ring's bias filter empty. Four rules are watched in every case, and a breach fails the case: no TRIM step while CLKEN is low, no LOL before the first LOCK unless LOCK_TIMEOUT is set with it, no UP or DN while RSTB is low, and the first FB edge after each release within one ring period after the next REF edge (with 0.7 ns of slack for the ring's frequency error at release).
 

@@ -1,20 +1,20 @@
 # Closed loop
 
-The loop bench (benches/loop.py) proves the loop at one ratio, N = 5, where the output is 4.5 GHz and the ring runs at 500 MHz. It works in three steps at each corner, tt, ss and ff.
+The loop bench (benches/loop/loop.py) proves the loop at one ratio, N = 5, where the output is 4.5 GHz and the ring runs at 500 MHz. It works in three steps at each corner, tt, ss and ff.
 
 ## Block runs
 
-The bias, ring and divider are run together on transistors with VCTRL forced through the filter's shunt capacitor (benches/loop_ring.sp). The end codes 0 and 31 are run at VMID first. A ring's period grows about linearly with its bank capacitance, so 1/f is interpolated to the code nearest 500 MHz, and that code and its two neighbours are each run at VCTRL = 0.20, 0.35 and 0.50 V. The band whose frequency at VMID is nearest 500 MHz is kept, with a quadratic fit of f(VCTRL) through its three points. The fit gives the lock voltage and Kvco there. None of this is fixed in the bench, so it follows the ring as it is redesigned. A last run at the lock voltage gives the time of the first feedback edge after the divider's reset is released, and the reference of the ten-cycle runs is placed on it.
+The bias, ring and divider are run together on transistors with VCTRL forced through the filter's shunt capacitor (benches/loop/loop_ring.sp). The end codes 0 and 31 are run at VMID first. A ring's period grows about linearly with its bank capacitance, so 1/f is interpolated to the code nearest 500 MHz, and that code and its two neighbours are each run at VCTRL = 0.20, 0.35 and 0.50 V. The band whose frequency at VMID is nearest 500 MHz is kept, with a quadratic fit of f(VCTRL) through its three points. The fit gives the lock voltage and Kvco there. None of this is fixed in the bench, so it follows the ring as it is redesigned. A last run at the lock voltage gives the time of the first feedback edge after the divider's reset is released, and the reference of the ten-cycle runs is placed on it.
 
 The pump code is the register block's reset code for the ratio (ICP_CODE in model/registers.py, 20 at N = 5, 50 µA), at every corner. The chip does not know its corner, so the bench must not pick a code for it. The bench prints the loop gain that this code gives against the nominal 40 µA · 11 kΩ · 150 MHz/V / 4 as `loop_gain_ratio`, from the code's nominal current and the Kvco of the fit. The architecture asks for 0.8 to 1.25.
 
 ## Settling run
 
-The detector, pump, filter and bias are transistors (benches/loop_settle.sp). The ring and divider are a phase integrator driven by the fitted f(VCTRL), with the feedback edge made by a tanh of the divided phase and buffered by two kit inverters. VCTRL and the filter capacitor start at the lock voltage and the reference comes 1 ns late. The loop is judged locked when each of the last 20 reference cycles has exactly one feedback edge and a phase error under 50 ps.
+The detector, pump, filter and bias are transistors (benches/loop/loop_settle.sp). The ring and divider are a phase integrator driven by the fitted f(VCTRL), with the feedback edge made by a tanh of the divided phase and buffered by two kit inverters. VCTRL and the filter capacitor start at the lock voltage and the reference comes 1 ns late. The loop is judged locked when each of the last 20 reference cycles has exactly one feedback edge and a phase error under 50 ps.
 
 ## Ten-cycle runs
 
-Every analog block is transistors (blocks/ecpll_analog.sp with benches/loop_ten.sp), from the same band, codes and VCTRL, with the clock enabled and TRIM at zero. One run has the reference 1 ns late from its first cycle on, the other has no step. Each holds seven reference cycles after the first (the runs keep the name ten-cycle), and the reference source ramps over 200 ps into the bench's two-inverter driver. Both must show five ring cycles in every feedback period, and the run without the step five ring cycles in every reference period. The difference of the two runs must be a correction of the right sign: a late reference has to lower VCTRL and move the feedback edges later. Supply power is read from the run without the step, averaged over its last five reference cycles, block by block from separate supply sources.
+Every analog block is transistors (blocks/ecpll_analog.sp with benches/loop/loop_ten.sp), from the same band, codes and VCTRL, with the clock enabled and TRIM at zero. One run has the reference 1 ns late from its first cycle on, the other has no step. Each holds seven reference cycles after the first (the runs keep the name ten-cycle), and the reference source ramps over 200 ps into the bench's two-inverter driver. Both must show five ring cycles in every feedback period, and the run without the step five ring cycles in every reference period. The difference of the two runs must be a correction of the right sign: a late reference has to lower VCTRL and move the feedback edges later. Supply power is read from the run without the step, averaged over its last five reference cycles, block by block from separate supply sources.
 
 `locked` is 1 only when the settling run is locked and both ten-cycle checks hold.
 
@@ -40,7 +40,7 @@ The architecture compares the settling run over 2 µs. The run lasts 1.2 µs, an
 
 The figures in this section were made with the first ring and pump code 20, before the ring was reworked. The sign-off run gives the figures of the reworked ring with the register block's code 12, and the README quotes them.
 
-Schematic transistors, runs of `ECPLL_CORNER=CORNER ECPLL_JOBS=3 python3 benches/loop.py` outside sign-off, one corner at a time on a shared 8-core machine, ff first, then ss and tt. The ff run was made before the sign check moved to the mean VCTRL difference and was judged again with `--report` from its own waveforms. It also ran with the first PERR window chain of the detector, whose UP and DN paths are those of the present one (doc/notes/pfd.md). No run could compare with the loop model, which was not in the tree, so each exited non-zero after its other figures.
+Schematic transistors, runs of `ECPLL_CORNER=CORNER ECPLL_JOBS=3 python3 benches/loop/loop.py` outside sign-off, one corner at a time on a shared 8-core machine, ff first, then ss and tt. The ff run was made before the sign check moved to the mean VCTRL difference and was judged again with `--report` from its own waveforms. It also ran with the first PERR window chain of the detector, whose UP and DN paths are those of the present one (doc/notes/pfd.md). No run could compare with the loop model, which was not in the tree, so each exited non-zero after its other figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -73,13 +73,13 @@ At ff the register code gives a loop gain of 1.68 against the nominal, outside t
 
 `signoff run` starts as many bench-corners at once as its -j, in the order of the rows: the ring's three, the model's three, then the loop's. With -j 8 the ff loop bench waited for a model bench to end, 26 minutes in the clean-clone run of af509eb, so `make test` gives -j 9 and the three loop corners start at once. The ff ten-cycle runs are the longest chain of CI, so at ff they start as soon as the pre-run has given the feedback edge, each in its own process at normal priority. At ff the block runs and the settling run share a pool at normal priority too, because they lie on the same chain. Every run at tt and ss runs in a pool at nice 10. The pool holds at most 3 processes at each corner (ECPLL_JOBS overrides it), so the three corners use at most 9 processes at once. At tt and ss the two ten-cycle runs and the settling run start together. At ff the settling run starts beside the pre-run.
 
-The pool held 2 processes at tt and ss until the clean-clone sign-off run of aabbdf8. There the settling run waited for a ten-cycle run to end, and the tt and ss benches ended last, after 90 and 87 minutes of wall time, 17 minutes after the ff bench: the ring benches with the CTR DAC run at nice 5 and held most of the machine for the first hour. That run took 107 minutes in all. With 3 processes the settling run overlaps the ten-cycle runs. A loop bench run at tt alone checked the change (`ECPLL_CORNER=tt build/venv/bin/python benches/loop.py`, with the machine shared with five ring_kvco.py runs for its first 17 minutes): the two ten-cycle runs and the settling run started together, the bench took 35 minutes of wall time and 5118 s of CPU, and its figures equal those of the sign-off run (locked, model_error_pct 15.35). The whole of CI has not been run again with it.
+The pool held 2 processes at tt and ss until the clean-clone sign-off run of aabbdf8. There the settling run waited for a ten-cycle run to end, and the tt and ss benches ended last, after 90 and 87 minutes of wall time, 17 minutes after the ff bench: the ring benches with the CTR DAC run at nice 5 and held most of the machine for the first hour. That run took 107 minutes in all. With 3 processes the settling run overlaps the ten-cycle runs. A loop bench run at tt alone checked the change (`ECPLL_CORNER=tt build/venv/bin/python benches/loop/loop.py`, with the machine shared with five ring_kvco.py runs for its first 17 minutes): the two ten-cycle runs and the settling run started together, the bench took 35 minutes of wall time and 5118 s of CPU, and its figures equal those of the sign-off run (locked, model_error_pct 15.35). The whole of CI has not been run again with it.
 
 ### Short runs, step and CPU
 
 The ten-cycle runs now hold seven REF cycles, at a 2 ps step limit at every corner. A ring block run or ten-cycle run that stops at its step is run once more at 1 ps, and the bench counts the CPU time of both. Every deck saves only the vectors it writes.
 
-The loop bench at ff with ten cycles at 2 ps (`ECPLL_CORNER=ff ECPLL_JOBS=3 build/venv/bin/python benches/loop.py`, schematic transistors, on the shared machine with a load average near 7) gave the figures of the sign-off run: locked 1, five ring cycles in every REF and feedback period, mean VCTRL difference −17.17 mV, last feedback edge +1021.8 ps, settling run worst error 20.40 ps, model_error_pct 16.00 (ten-cycle 16.00, settling 14.65), 6.50 mW, band 12 at 0.3403 V. Neither ten-cycle run needed the 1 ps retry. Judged on their first N cycles alone (the runs are causal, so this is what an N-cycle run gives), the same two runs give:
+The loop bench at ff with ten cycles at 2 ps (`ECPLL_CORNER=ff ECPLL_JOBS=3 build/venv/bin/python benches/loop/loop.py`, schematic transistors, on the shared machine with a load average near 7) gave the figures of the sign-off run: locked 1, five ring cycles in every REF and feedback period, mean VCTRL difference −17.17 mV, last feedback edge +1021.8 ps, settling run worst error 20.40 ps, model_error_pct 16.00 (ten-cycle 16.00, settling 14.65), 6.50 mW, band 12 at 0.3403 V. Neither ten-cycle run needed the 1 ps retry. Judged on their first N cycles alone (the runs are causal, so this is what an N-cycle run gives), the same two runs give:
 
 | Cycles | locked, count, sign | Mean VCTRL difference | Last feedback edge | model_error_ten_pct |
 |---|---|---|---|---|
@@ -106,7 +106,7 @@ Every run prints its start and end, with its CPU time, on stderr, so `make demo`
 
 ### CPU by run at ff
 
-The loop bench at ff after the ring's bias went to four times its current (`ECPLL_CORNER=ff ECPLL_JOBS=3 build/venv/bin/python benches/loop.py`, schematic transistors, on the shared machine with a load of 4 to 8) took 8545 CPU-s and 63 minutes of wall time, against 8992 CPU-s in the clean-clone sign-off run of 8608d07. That run had reltol 1e-3 in the settling and seven-cycle decks, which was dropped afterwards because it cut the settling run's Newton iterations by only 1.8 % (simulator notes). Its figures equal those of the sign-off run to the README's digits: locked 1, settling run's worst error 20.66 ps, mean VCTRL difference −21.36 mV, last feedback edge +877.9 ps, model_error_pct 15.92 (settling 14.70, seven-cycle 15.92), 8.396 mW, band 12 at 0.331 V.
+The loop bench at ff after the ring's bias went to four times its current (`ECPLL_CORNER=ff ECPLL_JOBS=3 build/venv/bin/python benches/loop/loop.py`, schematic transistors, on the shared machine with a load of 4 to 8) took 8545 CPU-s and 63 minutes of wall time, against 8992 CPU-s in the clean-clone sign-off run of 8608d07. That run had reltol 1e-3 in the settling and seven-cycle decks, which was dropped afterwards because it cut the settling run's Newton iterations by only 1.8 % (simulator notes). Its figures equal those of the sign-off run to the README's digits: locked 1, settling run's worst error 20.66 ps, mean VCTRL difference −21.36 mV, last feedback edge +877.9 ps, model_error_pct 15.92 (settling 14.70, seven-cycle 15.92), 8.396 mW, band 12 at 0.331 V.
 
 | Run | CPU-s | Wall time |
 |---|---|---|
@@ -124,7 +124,7 @@ The ring block runs hold 2 ps at tt and ss, where the ring bench takes 3 ps. A f
 
 The settling run now takes a 10 ps limit at every corner with chgtol 1e-16 in its deck (simulator notes), and the ring block runs and the seven-cycle runs take 3 ps at tt and ss. A run that stops is run once more: the settling run at 3 ps, a ring or seven-cycle run at 2 ps at tt and ss and at 1 ps at ff.
 
-Three loop bench runs were made on the self-cascode pump, each at one corner with three processes (`ECPLL_CORNER=C ECPLL_JOBS=3 build/venv/bin/python benches/loop.py`, schematic transistors, on the shared machine with a load of 3 to 9). The tt run had the former steps (settling run at 5 ps, the rest at 2 ps); the ss and ff runs had the settling run at 10 ps with chgtol and the rest at 2 ps.
+Three loop bench runs were made on the self-cascode pump, each at one corner with three processes (`ECPLL_CORNER=C ECPLL_JOBS=3 build/venv/bin/python benches/loop/loop.py`, schematic transistors, on the shared machine with a load of 3 to 9). The tt run had the former steps (settling run at 5 ps, the rest at 2 ps); the ss and ff runs had the settling run at 10 ps with chgtol and the rest at 2 ps.
 
 | Figure | tt (former steps) | ss | ff |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Loop model and noise budget
 
-The loop model is a short Python package in model/ (numpy and scipy) that takes its parameters from block runs at the same corner. The model bench, benches/model_bench.py, makes those runs through the sign-off header and netlist and prints the model's figures. Every figure in this note comes from the model, with its oscillator gain, pump current and noise taken from the schematic transistors, unless it says otherwise.
+The loop model is a short Python package in model/ (numpy and scipy) that takes its parameters from block runs at the same corner. The model bench, benches/model/model_bench.py, makes those runs through the sign-off header and netlist and prints the model's figures. Every figure in this note comes from the model, with its oscillator gain, pump current and noise taken from the schematic transistors, unless it says otherwise.
 
 ## Linear loop (model/pll.py)
 
@@ -19,13 +19,13 @@ The loop gain is written against nominal as Icp·R·Kvco/N over 40 µA·11 kΩ·
 
 | Run | Deck | What it gives |
 |---|---|---|
-| Ring ends | benches/model_ring.sp, codes 0 and 31 at VMID, 6.5 and 18 ns | 1/f interpolation of the band code for each target |
-| Ring fits | benches/model_ring.sp, VCTRL 0.28, 0.35, 0.42 V in one transient, each level 1.5 ns of settling and 3.2 target periods | f(VCTRL), Kvco/f and the lock voltage at the band nearest 300, 400 and 500 MHz |
-| Pump | benches/model_pump.sp, bias block and pump at the register code | Icp (source and sink) at the three VCTRL levels, 20 mismatch seeds, pump current noise up to 100 GHz |
-| Detector | benches/pfd_tb.sp at zero offset | UP and DN reset pulse |
-| ISF and pushing (tt) | benches/model_isf.sp | 16 charge kicks of 40 fC on ring node R0, then the supply of the bias and the ring stepped down by 10 mV |
-| Ring noise (tt) | benches/model_ringnoise.sp, then benches/model_stage.sp | bias noise of both lines as one output referred to VCTRL; one stage's short-circuit current noise at 16 points of the cycle, its bias lines held at the ring's operating point |
-| Filter noise (tt) | benches/model_filter.sp | Norton current noise of the filter at VCTRL |
+| Ring ends | benches/model/model_ring.sp, codes 0 and 31 at VMID, 6.5 and 18 ns | 1/f interpolation of the band code for each target |
+| Ring fits | benches/model/model_ring.sp, VCTRL 0.28, 0.35, 0.42 V in one transient, each level 1.5 ns of settling and 3.2 target periods | f(VCTRL), Kvco/f and the lock voltage at the band nearest 300, 400 and 500 MHz |
+| Pump | benches/model/model_pump.sp, bias block and pump at the register code | Icp (source and sink) at the three VCTRL levels, 20 mismatch seeds, pump current noise up to 100 GHz |
+| Detector | benches/model/pfd_tb.sp at zero offset | UP and DN reset pulse |
+| ISF and pushing (tt) | benches/model/model_isf.sp | 16 charge kicks of 40 fC on ring node R0, then the supply of the bias and the ring stepped down by 10 mV |
+| Ring noise (tt) | benches/model/model_ringnoise.sp, then benches/model/model_stage.sp | bias noise of both lines as one output referred to VCTRL; one stage's short-circuit current noise at 16 points of the cycle, its bias lines held at the ring's operating point |
+| Filter noise (tt) | benches/model/model_filter.sp | Norton current noise of the filter at VCTRL |
 
 The band code is first interpolated between codes 0 and 31 (a ring's period grows about linearly with its bank), then the code that the measured period points to is run as well, at most twice, and the code nearest the target at VMID is kept. The band step used for the lock time comes from the same interpolation. The ring is measured at run time, so a reworked ring with the same ports needs no change here. CKR drives the divider's clock input and the band counter's 0.5 fF as in the loop, but the rest of the divider is left out of these decks. The ISF and ring noise decks bring the ring's inner nodes R0, R8, VBP and VBN out as ports by renaming a copy of blocks/ring.sp at run time. No deck of the model bench names a node inside the ring's bias: the ISF deck guesses only IRING, VBP and VBN, and the ring runs take the loop bench's guesses (loop.ring_ic), which ngspice ignores with a warning where a node is missing.
 
@@ -34,7 +34,7 @@ At most two runs go at once, at normal priority (see the time-out below), and th
 **A time-out under sign-off.** Sign-off gave the bench 45 minutes of wall time, and it ran at nice 10 beside the ring and loop benches. In the clean-clone sign-off run of 0bfb18a the tt bench ended 38 minutes after its start for 16 CPU-minutes, and ss and ff after 23 and 33 minutes. In a later CI run on another machine the tt bench had not ended after 45 minutes, was stopped, and the spec check failed with the rows that the model bench gives at tt unmeasured. Its wall time is set by its share of the cores while every bench runs, since its runs form a chain of four steps (ring ends, fits, pump and ISF, ring noise). The bench now runs at normal priority, and the sign-off configuration gives it 90 minutes, as it gives the ring and loop benches 110. Neither change alters a deck. In the clean-clone sign-off run of 00348f3 the three model benches ended 10 to 16 minutes after their start (tt 1170 CPU-s, on a machine where every bench took 1.2 to 1.4 times the CPU of the run of 0bfb18a), and jitter_ps was 3.6782 ps, as before.
 
 ```
-ECPLL_CORNER=tt python3 benches/model_bench.py
+ECPLL_CORNER=tt python3 benches/model/model_bench.py
 signoff sim signoff/ecpll.toml model --corner tt
 ```
 
@@ -88,7 +88,7 @@ In lock UP and DN overlap for the reset pulse. A mismatch ΔI between them is ca
 
 ## Results with the corrected noise budget
 
-From two development runs of `ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py` with the bench of 4976447, schematic transistors: one on the cells and blocks of 68e2cf9 (first bias current, the cells of the sign-off run of aabbdf8), one on the cells and blocks of 4976447, which has the ring bias redesign merged (the bias chain after IRING's diode at four times its current, its filters bypassed while PRESET is on). Jitter is an estimate from the loop model, as above.
+From two development runs of `ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model/model_bench.py` with the bench of 4976447, schematic transistors: one on the cells and blocks of 68e2cf9 (first bias current, the cells of the sign-off run of aabbdf8), one on the cells and blocks of 4976447, which has the ring bias redesign merged (the bias chain after IRING's diode at four times its current, its filters bypassed while PRESET is on). Jitter is an estimate from the loop model, as above.
 
 | Figure | First bias current | Four times the bias current | Limit |
 |---|---|---|---|
@@ -120,7 +120,7 @@ ss and ff were not run with these changes, so their CPU time is not measured. Th
 
 ## Results with the CTR DAC
 
-From one development run of the model bench at each corner with the ring's CTR DAC and its unscaled part, before the ring's dummy loads became copies of the divider's input (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, two workers at ff; 1147, 648 and 1029 s of CPU at tt, ss and ff). The pump code is the register block's 12 at every ratio. The figures come from the loop model with its parameters from transistor block runs at the corner; jitter is an estimate, taken by the earlier method that overstated the ring bias and the pump (see the design failures below). The sign-off run's figures are in the README.
+From one development run of the model bench at each corner with the ring's CTR DAC and its unscaled part, before the ring's dummy loads became copies of the divider's input (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/model/model_bench.py`, two workers at ff; 1147, 648 and 1029 s of CPU at tt, ss and ff). The pump code is the register block's 12 at every ratio. The figures come from the loop model with its parameters from transistor block runs at the corner; jitter is an estimate, taken by the earlier method that overstated the ring bias and the pump (see the design failures below). The sign-off run's figures are in the README.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -138,7 +138,7 @@ The low end of the loop gain at ss (0.75) is below the planned 0.8. It comes fro
 
 ## Results of the first ring
 
-From `ECPLL_CORNER=tt python3 benches/model_bench.py` and the same at ss (one worker each, 979 s and 514 s of CPU; the tt run was made before the end-code runs were lengthened, which picked the same bands), with the register block's code 16 at every ratio. The noise budget runs at tt only. ff was not run.
+From `ECPLL_CORNER=tt python3 benches/model/model_bench.py` and the same at ss (one worker each, 979 s and 514 s of CPU; the tt run was made before the end-code runs were lengthened, which picked the same bands), with the register block's code 16 at every ratio. The noise budget runs at tt only. ff was not run.
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
@@ -203,4 +203,4 @@ The row misses 5 ps at tt in attempts 1 to 5 and is met in attempt 6. Attempts 1
 
 ## Planted fault
 
-tests/faults/bias_icp3_leg_weight.patch draws the ICP3 leg of the bias mirror with m=4, as if the ICP2 leg had been copied without its multiplier raised. The reset code 12 then gives 8 units (20 µA) instead of 12 (30 µA), so the loop gain falls to two thirds. The row bandwidth_low is meant to catch it, and the sign-off run's fault check applies it to a copy at every corner. An earlier version of the fault, on the ICP4 leg, was checked by hand with the first ring and code 16 (bw_min_mhz 0.74 against 2.60 clean at tt), but code 12 does not use that leg, so it was moved to ICP3. The ICP3 version, applied to a copy of the reworked ring's tree and run at tt (`ECPLL_CORNER=tt ECPLL_JOBS=2 python3 benches/model_bench.py`, schematic transistors), gave bw_min_mhz 2.18 against 3.47 clean and the loop gain 0.58 to 0.93 of nominal, so bandwidth_low catches it at tt.
+tests/faults/bias_icp3_leg_weight.patch draws the ICP3 leg of the bias mirror with m=4, as if the ICP2 leg had been copied without its multiplier raised. The reset code 12 then gives 8 units (20 µA) instead of 12 (30 µA), so the loop gain falls to two thirds. The row bandwidth_low is meant to catch it, and the sign-off run's fault check applies it to a copy at every corner. An earlier version of the fault, on the ICP4 leg, was checked by hand with the first ring and code 16 (bw_min_mhz 0.74 against 2.60 clean at tt), but code 12 does not use that leg, so it was moved to ICP3. The ICP3 version, applied to a copy of the reworked ring's tree and run at tt (`ECPLL_CORNER=tt ECPLL_JOBS=2 python3 benches/model/model_bench.py`, schematic transistors), gave bw_min_mhz 2.18 against 3.47 clean and the loop gain 0.58 to 0.93 of nominal, so bandwidth_low catches it at tt.

@@ -70,19 +70,19 @@ The logic averages the two codes found with CHOP = 0 and CHOP = 1, which removes
 
 ## Results
 
-All figures come from transient runs of the schematic transistors with benches/outbuf_tb.sp, CKC from a 20 ps PWL through a 6-fin inverter, 50 fF on CLKOUT, a maximum step of 0.5 ps (1 ps in the detector runs) and the duty taken at the 50 % crossings over the last seven periods. Each run is one `benches/devrun.py` run of the deck, and each figure is printed by `benches/devmeasure.py` from the deck's wrdata file. The CPU time is that of the one ngspice run, single-threaded. A run of code 0 at tt with half the step (STEP=0.25p, 147 s of CPU) gives 49.97 % and edges of 13.7 and 13.5 ps, the same as at 0.5 ps. The step check given here before was run before the driver was enlarged, and its figure was removed because its script was not kept.
+All figures come from transient runs of the schematic transistors with design/outbuf_tb.sp, CKC from a 20 ps PWL through a 6-fin inverter, 50 fF on CLKOUT, a maximum step of 0.5 ps (1 ps in the detector runs) and the duty taken at the 50 % crossings over the last seven periods. Each run is one `design/devrun.py` run of the deck, and each figure is printed by `design/devmeasure.py` from the deck's wrdata file. The CPU time is that of the one ngspice run, single-threaded. A run of code 0 at tt with half the step (STEP=0.25p, 147 s of CPU) gives 49.97 % and edges of 13.7 and 13.5 ps, the same as at 0.5 ps. The step check given here before was run before the driver was enlarged, and its figure was removed because its script was not kept.
 
 The deck takes its settings through `--set`: DUTY (the CKC duty parameter), TON and TOFF (CLKEN edges), TREF (first REF rising edge), TSTOP, STEP, CHOP, T0 to T5 (the TRIM bits) and PRESET_T and PRESET_C (the filter start values as fractions of VDD, 0 and 1 for a gated start).
 
 The trim runs last 6 ns with CLKEN raised at 0.3 ns, CKC at 49.6 % (duty parameter 0.5) and REF held low (its first edge at 20 ns, after the run). Code +16 at tt, for example, is run and measured with:
 
 ```
-build/venv/bin/python benches/devrun.py benches/outbuf_tb.sp --corner tt --cells 'outbuf_*' \
+build/venv/bin/python design/devrun.py design/outbuf_tb.sp --corner tt --cells 'outbuf_*' \
     --set DUTY=0.5 --set TON=0.3n --set TOFF=10n --set TREF=20n --set TSTOP=6n --set STEP=0.5p \
     --set CHOP=0 --set PRESET_T=0 --set PRESET_C=1 \
     --set T5=1 --set T4=1 --set T3=0 --set T2=0 --set T1=0 --set T0=0 --folder build/runs/outbuf-tt-p16
 F=build/runs/outbuf-tt-p16/outbuf_tb.txt
-M="build/venv/bin/python benches/devmeasure.py --corner tt --until 6n"
+M="build/venv/bin/python design/devmeasure.py --corner tt --until 6n"
 $M duty $F --signal clkout --periods 7                  # duty_pct, CLKOUT
 $M duty $F --signal ckc --periods 7                     # duty_pct, CKC
 $M edges $F --signal clkout --periods 7                 # rise_ps, fall_ps (20 to 80 %)
@@ -115,12 +115,12 @@ The range and step rows are differences of the duty rows. The CPU times are thos
 The enable run raises CLKEN at 0.570 ns, 9 ps before a falling edge of CKC, and lowers it at 1.842 ns (TRIM 0, 2.5 ns, 35 s of CPU). The times are the 50 % crossings of CLKEN at the block, which come 31 and 29 ps after the TON and TOFF of the bench's source. The run and its figures are:
 
 ```
-build/venv/bin/python benches/devrun.py benches/outbuf_tb.sp --corner tt --cells 'outbuf_*' \
+build/venv/bin/python design/devrun.py design/outbuf_tb.sp --corner tt --cells 'outbuf_*' \
     --set DUTY=0.5 --set TON=0.539n --set TOFF=1.813n --set TREF=20n --set TSTOP=2.5n --set STEP=0.5p \
     --set CHOP=0 --set PRESET_T=0 --set PRESET_C=1 \
     --set T5=0 --set T4=0 --set T3=0 --set T2=0 --set T1=0 --set T0=0 --folder build/runs/outbuf-enable
 F=build/runs/outbuf-enable/outbuf_tb.txt
-M="build/venv/bin/python benches/devmeasure.py --corner tt --until 2.5n"
+M="build/venv/bin/python design/devmeasure.py --corner tt --until 2.5n"
 $M pulses $F --signal clken                             # first_rise_ns, last_fall_ns of CLKEN
 $M pulses $F --signal ckc --start 0.4n --stop 0.7n      # CKC edges around CLKEN
 $M pulses $F --signal clkout                            # first_rise_ns, pulses, full_swing, widths_ps
@@ -141,12 +141,12 @@ These agree with the figures given before, except the CLKEN edge, which was give
 The detector runs last 36.5 ns with CLKEN high from the start, REF rising at 5, 15, 25 and 35 ns, a 1 ps step and the filters preset by `.ic` near their settled values (FT at 0.489 and FC at 0.505 of VDD for 49 %, FT at 0.509 and FC at 0.485 for 51 %). The first decision is not counted (see the design failures). The CKC duty parameter was 0.4928 and 0.5074. The filter difference is given at each REF edge, and DHI 0.5 ns after it. The first run of the table is run and measured as below, and the others change DUTY, PRESET_T, PRESET_C and CHOP.
 
 ```
-build/venv/bin/python benches/devrun.py benches/outbuf_tb.sp --corner tt --cells 'outbuf_*' \
+build/venv/bin/python design/devrun.py design/outbuf_tb.sp --corner tt --cells 'outbuf_*' \
     --set DUTY=0.4928 --set TON=1p --set TOFF=40n --set TREF=5n --set TSTOP=36.5n --set STEP=1p \
     --set CHOP=0 --set PRESET_T=0.489 --set PRESET_C=0.505 \
     --set T5=0 --set T4=0 --set T3=0 --set T2=0 --set T1=0 --set T0=0 --folder build/runs/outbuf-det49-chop0
 F=build/runs/outbuf-det49-chop0/outbuf_tb.txt
-M="build/venv/bin/python benches/devmeasure.py --corner tt --until 36.5n"
+M="build/venv/bin/python design/devmeasure.py --corner tt --until 36.5n"
 $M duty $F --signal clkout --periods 7                          # duty_pct
 $M sample $F --signal dhi --at 15.5n,25.5n,35.5n                # DHI (mV)
 $M sample $F --signal ft --minus fc --at 5n,15n,25n,35n         # FT - FC (mV)

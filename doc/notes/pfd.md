@@ -64,7 +64,7 @@ Because UP or DN lasts the reset width (about 75 ps) longer than the phase offse
 
 These runs were made with the first window chain of nine plain stages. The UP and DN figures hold for the present detector, whose UP and DN paths are unchanged (see the window bench below), but the PERR columns and thresholds are those of the first chain.
 
-All figures come from schematic transistors in benches/pfd_tb.sp, with REF at 100 MHz, FB offset by a fixed time, 20 ps source ramps into kit inverters, 1.15 fF on each of UP, UPB, DN and DNB, and 0.65 fF on PERR. The deck runs one transient per offset (OFFSETS), three REF cycles each (STOP=32.2n) with a 2 ps maximum step (STEP=2p). Widths are means over the second and later cycles, measured at VDD/2, and PERR is read 2 ps before the third and later REF rising edges. Power is the mean over the second REF period and includes charging the output loads. Rerun at tt with a 1 ps step (runs half-0 and half-300, 123 s and 116 s), the widths at 0 and +300 ps moved by 0.1 ps at most.
+All figures come from schematic transistors in benches/model/pfd_tb.sp, with REF at 100 MHz, FB offset by a fixed time, 20 ps source ramps into kit inverters, 1.15 fF on each of UP, UPB, DN and DNB, and 0.65 fF on PERR. The deck runs one transient per offset (OFFSETS), three REF cycles each (STOP=32.2n) with a 2 ps maximum step (STEP=2p). Widths are means over the second and later cycles, measured at VDD/2, and PERR is read 2 ps before the third and later REF rising edges. Power is the mean over the second REF period and includes charging the output loads. Rerun at tt with a 1 ps step (runs half-0 and half-300, 123 s and 116 s), the widths at 0 and +300 ps moved by 0.1 ps at most.
 
 | Run | Corner | Offsets | CPU time |
 |---|---|---|---|
@@ -103,7 +103,7 @@ The transfer has unit gain with no dead zone. Every nonzero offset reads larger 
 
 ## PERR window
 
-The window bench (benches/pfd_window.py with benches/pfd_window.sp) steps the FB offset by 10 ps in each REF cycle, from 20 to 260 ps in one run (UP long) and from −20 to −260 ps in the other (DN long), and reads PERR 2 ps before the next REF rising edge. The window is the midpoint between the longest UP or DN pulse that left PERR clear and the shortest that set it, so it is known to ±5 ps. The runs used a 5 ps maximum step (2 ps at ff, where 5 ps aborts on the REF falling edge), with the command `ECPLL_CORNER=CORNER ECPLL_JOBS=1 ECPLL_CELLS='pfd_*' python3 benches/pfd_window.py`, schematic transistors.
+The window bench (design/pfd_window.py with design/pfd_window.sp) steps the FB offset by 10 ps in each REF cycle, from 20 to 260 ps in one run (UP long) and from −20 to −260 ps in the other (DN long), and reads PERR 2 ps before the next REF rising edge. The window is the midpoint between the longest UP or DN pulse that left PERR clear and the shortest that set it, so it is known to ±5 ps. The runs used a 5 ps maximum step (2 ps at ff, where 5 ps aborts on the REF falling edge), with the command `ECPLL_CORNER=CORNER ECPLL_JOBS=1 ECPLL_CELLS='pfd_*' python3 design/pfd_window.py`, schematic transistors.
 
 | Corner | UP window | DN window | CPU time (UP run, DN run) |
 |---|---|---|---|
@@ -111,13 +111,13 @@ The window bench (benches/pfd_window.py with benches/pfd_window.sp) steps the FB
 | ss | 183.5 ps | 183.2 ps | 115 s, 105 s |
 | ff | 191.7 ps | 191.5 ps | 319 s, 275 s |
 
-Every corner is within 150 to 250 ps, with at least 33 ps to spare. With the hold in the reset path (pfd_dlyrst) the window bench gave 188.5 ps (UP) and 188.2 ps (DN) at tt, with a resolution of ±5 ps (`ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/pfd_window.py`, schematic transistors, 463 s of CPU on a shared machine); ss and ff have not been rerun since the change. The plain-gate chain gave 187 to 207 ps at tt, 259 to 309 ps at ss and 137 to 157 ps at ff (transfer bench, below). The tt and ss runs were made with the FB source's ramp starting at the nominal edge rather than centred on it, which moves every offset by 10 ps but not the pulse widths that the window is read from.
+Every corner is within 150 to 250 ps, with at least 33 ps to spare. With the hold in the reset path (pfd_dlyrst) the window bench gave 188.5 ps (UP) and 188.2 ps (DN) at tt, with a resolution of ±5 ps (`ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python design/pfd_window.py`, schematic transistors, 463 s of CPU on a shared machine); ss and ff have not been rerun since the change. The plain-gate chain gave 187 to 207 ps at tt, 259 to 309 ps at ss and 137 to 157 ps at ff (transfer bench, below). The tt and ss runs were made with the FB source's ramp starting at the nominal edge rather than centred on it, which moves every offset by 10 ps but not the pulse widths that the window is read from.
 
 The reset pulse and the transfer did not change, because the UP and DN paths and the loads on refn and fbn are as before. The same runs give the short pulse (the reset width) as 73.4 to 75.6 ps at tt, 103.5 to 106.7 ps at ss and 54.4 to 55.5 ps at ff, against 74.2 to 76.3, 104.4 to 107.5 and 54.9 to 56.3 ps before, and UP or DN width less the offset stays flat within 2 ps over the sweep.
 
 ## Preset and release
 
-The bias bench (benches/bias.py, deck benches/bias_release.sp) runs detector, pump, filter and bias on transistors through the preset and the release as the logic runs them: PRESET on and RSTB low from the start, then PRESET off and RSTB high 30 ps after a REF rising edge, with FB from a bench driver whose first edge comes on the next REF edge. Its figure release_step_mv is the largest VCTRL move from the release to that FB edge. Run with `signoff sim signoff/ecpll.toml bias --corner tt`, it gives 0.019 mV at tt (schematic transistors). The same deck with RSTB of the detector tied high, as before the hold, gave UP on from the first REF edge, VCTRL 13 mV above VMID at the release and then a rise of 157 mV in the 10 ns before the first FB edge (a development run at tt, not kept as a bench).
+The bias bench (benches/bias/bias.py, deck benches/bias/bias_release.sp) runs detector, pump, filter and bias on transistors through the preset and the release as the logic runs them: PRESET on and RSTB low from the start, then PRESET off and RSTB high 30 ps after a REF rising edge, with FB from a bench driver whose first edge comes on the next REF edge. Its figure release_step_mv is the largest VCTRL move from the release to that FB edge. Run with `signoff sim signoff/ecpll.toml bias --corner tt`, it gives 0.019 mV at tt (schematic transistors). The same deck with RSTB of the detector tied high, as before the hold, gave UP on from the first REF edge, VCTRL 13 mV above VMID at the release and then a rise of 157 mV in the 10 ns before the first FB edge (a development run at tt, not kept as a bench).
 
 ## Design failures
 

@@ -58,13 +58,13 @@ The filter has a transmission gate across its resistor (N2 and N3 of `ring_ctrda
 
 When PRESET falls the gate opens and the current moves by at most 0.009 % at ss (32 fins), 0.007 % at tt and 0.005 % at ff (8 fins) in the next 0.45 us. The preset runs at tt and ff were made with the 8-fin gate and before the legs' RCs; the repeat on the final cells stopped at tt at the restart's CTR change, on the IRING node, as the carries runs do (see the failures below). The bias bench's settling figures below are from the final cells at all three corners.
 
-These figures are from schematic transistors, in design runs of the bias alone (benches/ring_bias.sp, IRING from a current source, the nine stages' starve devices as load, drains at VDD/2) made by benches/ring_bias_design.py:
+These figures are from schematic transistors, in design runs of the bias alone (design/ring_bias.sp, IRING from a current source, the nine stages' starve devices as load, drains at VDD/2) made by design/ring_bias_design.py:
 
 ```
-build/venv/bin/python benches/ring_bias_design.py dc --csv new.csv
-ECPLL_NETLIST=FOLDER build/venv/bin/python benches/ring_bias_design.py dc --csv old.csv
-build/venv/bin/python benches/ring_bias_design.py compare old.csv new.csv
-build/venv/bin/python benches/ring_bias_design.py preset
+build/venv/bin/python design/ring_bias_design.py dc --csv new.csv
+ECPLL_NETLIST=FOLDER build/venv/bin/python design/ring_bias_design.py dc --csv old.csv
+build/venv/bin/python design/ring_bias_design.py compare old.csv new.csv
+build/venv/bin/python design/ring_bias_design.py preset
 ```
 
 The second command runs the former bias from a folder holding its netlists and its blocks/ring.sp as ring.sp (here the tree of b750812). The dc runs take VCTRL 0.28, 0.35 and 0.42 V and CTR 0, 128 and 255 at tt, ss and ff with PRESET off and on. The preset run is a transient from power-up with an empty filter and PRESET on (CTR 128), PRESET falling at 1 us, a restart to CTR 78 at 1.5 us, PRESET falling at 3 us, a restart to CTR 128 at 4 us and PRESET falling at 5 us.
@@ -98,7 +98,7 @@ RU1 and RU2 add a part that CTR does not scale. It acts on the largest relative 
 The carries design run steps each worst carry up and back from the lower code settled, each code held 25 us, through the real filter, with VCTRL held at 0.28, 0.35 and 0.42 V:
 
 ```
-ECPLL_JOBS=2 build/venv/bin/python benches/ring_bias_design.py carries --vctrl 0.28,0.35,0.42 --hold 25e-6
+ECPLL_JOBS=2 build/venv/bin/python design/ring_bias_design.py carries --vctrl 0.28,0.35,0.42 --hold 25e-6
 ```
 
 For each change it reads the largest excursion of the starve current beyond the change's two end values (in percent of the final value), the share of the change that has arrived 50 ns after it (the fine part and any kick) and the time for the rest to cover 63 % of the way. The figures below are the worst over the carries and over the NMOS and PMOS starve devices (schematic transistors, one run of the command, read from its waveform files because the command itself stopped).
@@ -115,7 +115,7 @@ Every run of this command stopped with "timestep too small" on the IRING node in
 
 R1 and C1 give 6.6 us at tt, 8.35 us at ss and 5.05 us at ff by arithmetic. The runs read 6.36 us at tt and 7.66 us at ss, 4 and 8 % short, which we have not traced (the off bypass gate and N4's gate leakage both load R1). The same shortfall at ff would leave about 4.8 us, under the 5 us of the plan; ff has not been read. The share at once is the code's step times the net fine current, as expected: nearly zero at VMID and 6 to 8 % of the step at the window edges, negative at 0.28 V where the falling half is the larger.
 
-The bias bench runs the same carries at VMID from its own IREF mirror with 20 ps code edges, and runs the measured trajectory through the loop model at loop gain 0.8 (`ECPLL_CORNER=C ECPLL_JOBS=2 build/venv/bin/python benches/bias.py`, one run at each corner, schematic transistors and the loop model):
+The bias bench runs the same carries at VMID from its own IREF mirror with 20 ps code edges, and runs the measured trajectory through the loop model at loop gain 0.8 (`ECPLL_CORNER=C ECPLL_JOBS=2 build/venv/bin/python benches/bias/bias.py`, one run at each corner, schematic transistors and the loop model):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -131,13 +131,13 @@ The release and pump figures of the bench are those of the bias block and did no
 
 ## Bias noise
 
-Every starve device mirrors the same two bias lines, so any noise current in the bias moves all nine stages at once, and in the model bench it is the largest source of jitter by far. The model bench forms one output from both lines, the mean relative change of a stage's PMOS and NMOS currents with each line weighed by its own gain, and refers it to VCTRL (benches/model_ringnoise.sp).
+Every starve device mirrors the same two bias lines, so any noise current in the bias moves all nine stages at once, and in the model bench it is the largest source of jitter by far. The model bench forms one output from both lines, the mean relative change of a stage's PMOS and NMOS currents with each line weighed by its own gain, and refers it to VCTRL (benches/model/model_ringnoise.sp).
 
 The DAC's filter (R1 and C1 of `ring_ctrdac`, 6.6 us) removes the noise of IREF, the bias block's mirrors, N1, N2, R3, VBS and the static legs above about 25 kHz. R4 and C5, which filtered N2's gate in the former bias, are therefore gone, and with them the 1.65 Mohm node that made the operating point hard to find at -40 C. What is left is the noise of everything after the filter: R1 through N4, N4 itself, the converters and the fine legs, VBM and its copies, the VBP, VBQ and VBN diodes and the VBN copy. Before, N2, R3, the master and every DAC leg were after the filters as well. The fine legs carry the same currents at the same gm/I as the former 1:1 copies at l = 40 nm, so their thermal noise is the same, with eight times the gate area for less flicker noise. N4 is l = 80 nm, the longest its gate leakage across R1 allows (see the failures below). R1 is 330 kohm with 20 pF rather than a larger resistor with a smaller capacitor, because its noise at N4's gate above the corner falls with the square root of R1 at a given time constant.
 
-With N2, R3, the master and every static leg now behind the filter the bias term fell from 3.59 to 3.46 ps at tt, and the jitter from 3.82 to 3.68 ps, in a model bench run of the present bias (`ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, schematic transistors and the loop model, last column below). R1's noise through N4 and the DAC's own contribution were not broken out. The last column also has the self-cascode pump, whose term is smaller (pump notes). The model bench was not run at ss and ff outside the sign-off run.
+With N2, R3, the master and every static leg now behind the filter the bias term fell from 3.59 to 3.46 ps at tt, and the jitter from 3.82 to 3.68 ps, in a model bench run of the present bias (`ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model/model_bench.py`, schematic transistors and the loop model, last column below). R1's noise through N4 and the DAC's own contribution were not broken out. The last column also has the self-cascode pump, whose term is smaller (pump notes). The model bench was not run at ss and ff outside the sign-off run.
 
-The four times the current of the chain after N1 cut the bias term from 6.31 to 3.59 ps for about 1.4 mW more in the bias block, in development runs of the model bench at tt (`ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model_bench.py`, schematic transistors, model estimates by the corrected method of Loop model and noise budget, "Results with the corrected noise budget"):
+The four times the current of the chain after N1 cut the bias term from 6.31 to 3.59 ps for about 1.4 mW more in the bias block, in development runs of the model bench at tt (`ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model/model_bench.py`, schematic transistors, model estimates by the corrected method of Loop model and noise budget, "Results with the corrected noise budget"):
 
 | Figure at tt | Former current | Four times the current, per-bit filters | Present bias, one filter on the static part |
 |---|---|---|---|
@@ -157,7 +157,7 @@ The earlier attempts were run by the bench's first method, which added the VBN a
 | 3 | attempt 2 with the VBP and VBN diodes at three times the former current (1:16), master 172 fins, R3 7 kohm | 8.00 | 7.81 | about 0.09 mW more than attempt 2 |
 | 4 | attempt 2 with an unscaled part (8 kohm from VBP and VBQ to VSS), fixed legs of 320 LSB, master 272 fins, converters at 19 kohm | 7.59 | 7.36 | 4.44 mW (ring bench) |
 
-The attempts used `ECPLL_CORNER=tt ECPLL_JOBS=4 python3 benches/model_bench.py`. Attempt 3 was a model-bench run only, from a copy of the cells with the three changes. It also moved the loop (bandwidth 2.86 to 4.85 MHz against 3.28 to 5.06 MHz for attempt 2), so it was not taken. Attempt 4 with the chain after N1 at four times its current and the bypass gates gave 3.82 ps by the corrected method. An earlier breakdown of the bias noise by device came from runs whose scripts were not kept, and was removed for that reason.
+The attempts used `ECPLL_CORNER=tt ECPLL_JOBS=4 python3 benches/model/model_bench.py`. Attempt 3 was a model-bench run only, from a copy of the cells with the three changes. It also moved the loop (bandwidth 2.86 to 4.85 MHz against 3.28 to 5.06 MHz for attempt 2), so it was not taken. Attempt 4 with the chain after N1 at four times its current and the bypass gates gave 3.82 ps by the corrected method. An earlier breakdown of the bias noise by device came from runs whose scripts were not kept, and was removed for that reason.
 
 ## Stage sizes
 
@@ -169,14 +169,14 @@ The tap buffer is a 200-fin inverter followed by a 32-fin inverter. The first in
 
 ## Oscillator gain
 
-Kvco/f is taken from two levels 80 mV apart around 0.28 V (0.24 and 0.32 V) and around 0.42 V (0.38 and 0.46 V), in the bands nearest 300, 400 and 500 MHz at VMID, and is the slope over the geometric mean of the two frequencies. The present ring's figures, with CTR at mid-scale and at both ends, are in the results table under Bands. The table below is from the ring before the DAC, kept for its crossings, which have not been run again. The crossings were run with benches/ring_kvco.py, which runs the ring bench's deck and levels at a corner's process and passives with the other temperature or supply:
+Kvco/f is taken from two levels 80 mV apart around 0.28 V (0.24 and 0.32 V) and around 0.42 V (0.38 and 0.46 V), in the bands nearest 300, 400 and 500 MHz at VMID, and is the slope over the geometric mean of the two frequencies. The present ring's figures, with CTR at mid-scale and at both ends, are in the results table under Bands. The table below is from the ring before the DAC, kept for its crossings, which have not been run again. The crossings were run with design/ring_kvco.py, which runs the ring bench's deck and levels at a corner's process and passives with the other temperature or supply:
 
 ```
-ECPLL_CORNER=ss python3 benches/ring.py
-python3 benches/ring_kvco.py ss_cold 2 6 12
-python3 benches/ring_kvco.py ff_hot_low 12 18 29
-python3 benches/ring_kvco.py ss 0 31
-python3 benches/ring_kvco.py ff 0 31
+ECPLL_CORNER=ss python3 benches/ring/ring.py
+python3 design/ring_kvco.py ss_cold 2 6 12
+python3 design/ring_kvco.py ff_hot_low 12 18 29
+python3 design/ring_kvco.py ss 0 31
+python3 design/ring_kvco.py ff 0 31
 ```
 
 All figures are from schematic transistors. The bench picks the bands nearest 300, 400 and 500 MHz at VMID from its own table. At the crossings the bands named in the command are those nearest the targets there (for example band 12 runs at about 494 MHz at VMID at ff, 125 C, 0.665 V), and the last two rows are the fastest and slowest bands.
@@ -195,10 +195,10 @@ Over all of these Kvco/f ran from 0.438 to 0.575 /V, 1.31 to 1, against at least
 
 ## Mismatch
 
-benches/ring_mismatch.py runs benches/ring_mismatch.sp. It builds 21 chains in one run, each a shaping stage, the stage under test, a next stage and a tap buffer under test, all from the leaf netlists. The driver copies `ring_stage` and `ring_tap` with a delvtrand parameter on every device and draws offsets of 25 mV/sqrt(fins) (sigma) from the named seeds 1001 to 1020, one chain per seed plus a nominal chain. Stage edge delay is taken from the input crossing to the output crossing at VDD/2, and tap delay from the ring node to the tap output. Each tap output carries the combiner's measured input (6.3 fF) and 1 fF of wire.
+design/ring_mismatch.py runs design/ring_mismatch.sp. It builds 21 chains in one run, each a shaping stage, the stage under test, a next stage and a tap buffer under test, all from the leaf netlists. The driver copies `ring_stage` and `ring_tap` with a delvtrand parameter on every device and draws offsets of 25 mV/sqrt(fins) (sigma) from the named seeds 1001 to 1020, one chain per seed plus a nominal chain. Stage edge delay is taken from the input crossing to the output crossing at VDD/2, and tap delay from the ring node to the tap output. Each tap output carries the combiner's measured input (6.3 fF) and 1 fF of wire.
 
 ```
-ECPLL_CORNER=ss ECPLL_CELLS='ring_*' python3 benches/ring_mismatch.py --code 1
+ECPLL_CORNER=ss ECPLL_CELLS='ring_*' python3 design/ring_mismatch.py --code 1
 ```
 
 The figures below are from schematic transistors at ss (SS models, 0.665 V, 125 C), band code 1 (the band that holds 500 MHz at ss), VCTRL 0.35 V, one run of 92 s CPU.
@@ -216,18 +216,18 @@ With the DAC the same command (one run, 86 s CPU) gives 106.5 ps and 0.850 ps (f
 
 ## Bands
 
-benches/ring.py measures every band at VCTRL 0.20, 0.35 and 0.50 V, and then the bands nearest 300, 400 and 500 MHz at VMID at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f. How the levels are grouped into runs is described under "Runs, steps and CPU" below. After a VCTRL step the frequency settles with a time constant near 1.5 ns (the VCTRL filter, then VBM, then VBP or VBQ and VBN), so a band level waits 4.5 ns (about 5 % of a 150 mV step left, 0.2 % of f) and a Kvco level 7 ns (about 1 %). The second set of DAC legs doubled the leg capacitance on VBM, which lowered the bias pole, so these waits were 2.5 and 4 ns before. The first level of a run waits 5.5 ns, or 6.5 ns for the Kvco runs, because it also holds the ring's start from its metastable point. After that a level holds 1.25 expected periods with a margin of 1.3 on the expected frequency (1.15 in the runs at the corner's own temperature and supply). The frequency is the mean of every whole period of every tap inside that time, so a whole period fits in little more than one period. A band that stops, or shows no whole period, is run once more with 1.6 times longer levels and a smaller node shunt. Each tap is loaded with the combiner's measured input (6.3 fF) and 1 fF of wire.
+benches/ring/ring.py measures every band at VCTRL 0.20, 0.35 and 0.50 V, and then the bands nearest 300, 400 and 500 MHz at VMID at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f. How the levels are grouped into runs is described under "Runs, steps and CPU" below. After a VCTRL step the frequency settles with a time constant near 1.5 ns (the VCTRL filter, then VBM, then VBP or VBQ and VBN), so a band level waits 4.5 ns (about 5 % of a 150 mV step left, 0.2 % of f) and a Kvco level 7 ns (about 1 %). The second set of DAC legs doubled the leg capacitance on VBM, which lowered the bias pole, so these waits were 2.5 and 4 ns before. The first level of a run waits 5.5 ns, or 6.5 ns for the Kvco runs, because it also holds the ring's start from its metastable point. After that a level holds 1.25 expected periods with a margin of 1.3 on the expected frequency (1.15 in the runs at the corner's own temperature and supply). The frequency is the mean of every whole period of every tap inside that time, so a whole period fits in little more than one period. A band that stops, or shows no whole period, is run once more with 1.6 times longer levels and a smaller node shunt. Each tap is loaded with the combiner's measured input (6.3 fF) and 1 fF of wire.
 
 The expected frequency at VMID is F_CODE0 / (1 + 2.15 code / 31) with F_CODE0 of 660, 540 and 830 MHz at tt, ss and ff. The loop and model benches can use the same table for their first guess of a band.
 
 Under sign-off the pool has 2 workers at each corner (read from SIGNOFF_CORNER), and outside it ECPLL_JOBS workers (2 by default). The runs are at nice 5. The bench prints its CPU time (cpu_s, ngspice and Python together) and writes ring_bands.csv and ring_kvco.csv in its work folder, build/runs/ring-CORNER outside sign-off.
 
-The bench also runs the CTR ends and the drift check (below) and sweeps the bias alone over every CTR code in DC (benches/ring_ctr.sp). CTR cannot step inside a transient, because of its 6.6 us filter, so each run holds one code. The ends run once each, with the three picked bands at VMID and at the four Kvco levels in one transient, the band code stepping at each VCTRL level. The DAC's steps come from the DC sweep as the current of one NMOS and one PMOS starve device on the bias lines (their geometric mean), turned into frequency by the ring's own response to its current between the two ends, d ln f / d ln I (ctr_response, the largest of the three bands). A run that finds no operating point is retried with longer levels and a smaller node shunt, and then with the second bias guess.
+The bench also runs the CTR ends and the drift check (below) and sweeps the bias alone over every CTR code in DC (benches/ring/ring_ctr.sp). CTR cannot step inside a transient, because of its 6.6 us filter, so each run holds one code. The ends run once each, with the three picked bands at VMID and at the four Kvco levels in one transient, the band code stepping at each VCTRL level. The DAC's steps come from the DC sweep as the current of one NMOS and one PMOS starve device on the bias lines (their geometric mean), turned into frequency by the ring's own response to its current between the two ends, d ln f / d ln I (ctr_response, the largest of the three bands). A run that finds no operating point is retried with longer levels and a smaller node shunt, and then with the second bias guess.
 
 The figures below are from schematic transistors with CTR at mid-scale unless named, one development run of the bench at each corner of the present ring, with the cells cut to the bench's sign-off list (tt and ss with 2 workers, ff with 3):
 
 ```
-ECPLL_CELLS=divider_ckin,ring_ctrdac,ring_ctrdec,ring_ctrlpf,ring_stage,ring_tap,ring_vi ECPLL_CORNER=tt ECPLL_JOBS=2 python3 benches/ring.py   # the DAC with per-bit filters
+ECPLL_CELLS=divider_ckin,ring_ctrdac,ring_ctrdec,ring_ctrlpf,ring_stage,ring_tap,ring_vi ECPLL_CORNER=tt ECPLL_JOBS=2 python3 benches/ring/ring.py   # the DAC with per-bit filters
 ```
 
 The clean-clone sign-off run of aabbdf8 (README) gave the same figures to the printed digits, with 3481, 3724 and 5133 s of CPU at tt, ss and ff. "Before the unscaled part" is the DAC with the VBN legs and a 392-LSB fixed leg (attempt 4 of the Kvco/f rows below), from the same bench at ss and ff and, at tt, from the bench's functions applied to that run's log.
@@ -254,7 +254,7 @@ The clean-clone sign-off run of aabbdf8 (README) gave the same figures to the pr
 | Span of the 32 bands (code 31 at 0.20 V to code 0 at 0.50 V) | 202.5 to 744.6 MHz | 154.9 to 581.5 MHz | 270.0 to 940.8 MHz | |
 | cpu_s | 3195 s | 3507 s | 4741 s | 140 min for the three |
 
-The ring bench was run once at ss on the present DAC (`ECPLL_CORNER=ss ECPLL_JOBS=3 build/venv/bin/python benches/ring.py`, schematic transistors). It was stopped after its DAC sweep and before its drift runs, because the DC sweep of the DAC alone took about 25 minutes (see "CTR sweep slow" under the failures), so it printed no figures. The figures below were computed from the frequencies its log printed (band table, mid-scale and CTR-end runs) and from the sweep's output file, with the bench's own functions in benches/bands.py. The drift rows were not reached.
+The ring bench was run once at ss on the present DAC (`ECPLL_CORNER=ss ECPLL_JOBS=3 build/venv/bin/python benches/ring/ring.py`, schematic transistors). It was stopped after its DAC sweep and before its drift runs, because the DC sweep of the DAC alone took about 25 minutes (see "CTR sweep slow" under the failures), so it printed no figures. The figures below were computed from the frequencies its log printed (band table, mid-scale and CTR-end runs) and from the sweep's output file, with the bench's own functions in benches/lib/bands.py. The drift rows were not reached.
 
 | Figure at ss | Present DAC | Per-bit filters (README, sign-off run of 8608d07) |
 |---|---|---|
@@ -277,7 +277,7 @@ The floor and the spread of Kvco/f still hold at ss, but the spread rose from 1.
 
 Over both CTR ends, both VCTRL levels and the three bands, Kvco/f runs from 0.487 to 0.577 /V at tt, 0.412 to 0.503 /V at ss and 0.502 to 0.594 /V at ff, so the floor and the spread are met at every corner. The unscaled part turns the ring's own fall of Kvco/f at a large current into a small rise at tt and ff (+1 to +3 % at CTR 255 against mid-scale, -5 to -7 % at CTR 0) and leaves a small fall at ss (-1 to -5 % at CTR 255, -2 to -4 % at CTR 0). Before it, Kvco/f at ss fell by 9 to 13 % at CTR 255 and rose by 8 to 12 % at CTR 0.
 
-Kvco/f at the crossings with the DAC, from benches/ring_kvco.py with the corner's picked bands (`python3 benches/ring_kvco.py ss_cold 12 6 2 --ctr C` and `ff_hot_low 30 19 12 --ctr C` for C = 0, 128 and 255, one worker each, 517 to 636 s of CPU a run), at 0.28 V and 0.42 V:
+Kvco/f at the crossings with the DAC, from design/ring_kvco.py with the corner's picked bands (`python3 design/ring_kvco.py ss_cold 12 6 2 --ctr C` and `ff_hot_low 30 19 12 --ctr C` for C = 0, 128 and 255, one worker each, 517 to 636 s of CPU a run), at 0.28 V and 0.42 V:
 
 | Crossing | CTR 0 | CTR 128 | CTR 255 | All, and largest over smallest |
 |---|---|---|---|---|
@@ -340,15 +340,15 @@ The band is chosen once, at start-up, with CTR at mid-scale, and is not searched
 
 **Steering pairs open at the crossing.** In the former leg, each fine leg had its own steering pair. A pair's switches have their sources at about VBM (0.38 V), so with gates that cross near VDD/2 both switches were nearly off at the crossing. BBS followed BS through the inverter and lagged it, so an NMOS pair turning on was made before it was broken but one turning off was broken before it was made, and a PMOS pair the other way round. In every carry some pairs therefore opened for a few hundred picoseconds, their mirror drains swung, and their part of the fine current left VBM. At VMID the two halves nearly cancel and the bump stays under 0.04 %, but at the window edges one half is much the larger, and at ss the 64-LSB carries bump the starve current by up to 0.52 % for about 3 ns (carries design run, 63 to 64 at 0.28 V). A fix considered was to drive each pair make-before-break in both directions. The present leg instead joins the two fine legs into one tail on one pair of switches, so that what leaves VBM at the crossing is only the net fine current. In the carries design run at ss it gave 0.36 % at 0.28 V and 0.47 % at 0.42 V for the worst first change, against 0.45 and 0.37 % before, so the bump at the window edges remains (see "Simulation cost of the steered DAC").
 
-**Design carry runs stop on IRING.** The carries design run stops with "timestep too small" on the IRING node (a current source and 5 fF in benches/ring_bias.sp) a nanosecond into one of its changes, with trap and with gear, in most runs. The figures above come from the changes that finished. On the present leg the runs at ss and 0.28 and 0.42 V finished every change. A run that starts at each code settled and makes one change would avoid the second change, and a deck that takes IRING from the bias block, as the bias bench does, may avoid the stop; neither has been tried.
+**Design carry runs stop on IRING.** The carries design run stops with "timestep too small" on the IRING node (a current source and 5 fF in design/ring_bias.sp) a nanosecond into one of its changes, with trap and with gear, in most runs. The figures above come from the changes that finished. On the present leg the runs at ss and 0.28 and 0.42 V finished every change. A run that starts at each code settled and makes one change would avoid the second change, and a deck that takes IRING from the bias block, as the bias bench does, may avoid the stop; neither has been tried.
 
-**CTR sweep slow.** The DC sweep of the DAC (benches/ring_ctr.sp) needed gmin stepping at every code with the former leg, about 35 codes in four minutes at each corner, so the sweep alone took about half an hour of CPU a corner (about 25 minutes in the ring bench run at ss). Newton from the previous code's solution failed where the legs' inverters flipped. The present leg has no inverter, and the sweep at tt takes about 1 CPU-s a code (see "Simulation cost of the steered DAC").
+**CTR sweep slow.** The DC sweep of the DAC (benches/ring/ring_ctr.sp) needed gmin stepping at every code with the former leg, about 35 codes in four minutes at each corner, so the sweep alone took about half an hour of CPU a corner (about 25 minutes in the ring bench run at ss). Newton from the previous code's solution failed where the legs' inverters flipped. The present leg has no inverter, and the sweep at tt takes about 1 CPU-s a code (see "Simulation cost of the steered DAC").
 
 **Summing diode and static copy.** The first summing diode and copy were l = 1 um, like the master. At 160 uA the diode needed a VSG of 0.61 V at tt and left the static legs in triode (SUM at 0.09 V). At l = 500 nm and l = 150 nm the gate leakage of the large copy across the filter resistor (660 kohm, then 440 kohm) dropped 6 mV and then 1.3 mV at ss, a change of up to 0.6 % of the starve current when PRESET falls. The copy is now l = 80 nm with R1 = 330 kohm and C1 = 20 pF, which leaves 0.15 % at ss. The copy ratio also fell by 4 % from CTR 0 to CTR 255, because N4's VSD falls as VBM rises with the current while the diode's VSD rises with its VSG. R2 (750 ohm) in the diode's drain now holds the diode's VSD near N4's, and the ratio moves by under 1 % over the code at tt. At ss the static path still gives up a few percent at CTR 255 (the range in the dc runs is -17.96 / +15.60 % against -18.84 / +17.24 % with the per-bit filters).
 
 **Bypass too slow at ss.** With 8 fins in each half of the bypass gate, the 20 pF filter capacitor left the current 0.65 % short 0.3 us after power-up at ss (preset design run). 32 fins each bring it within 0.005 %.
 
-**Bias bench carry runs stop with trap.** With the present DAC, carry runs of the bias bench at tt stopped with "timestep too small" at the bench's IREF diode (a node with no capacitor of its own, in benches/stimulus.sp) a few hundred picoseconds into a CTR edge, each time in another carry as the cells changed. The same deck finishes with gear. The bench now runs a stopped carry run once more with gear, as it does for the release run, and says so on its log. Adding a 0.15 fF wire load to that diode node made the run stop at its first time point instead, so the node was left as it is.
+**Bias bench carry runs stop with trap.** With the present DAC, carry runs of the bias bench at tt stopped with "timestep too small" at the bench's IREF diode (a node with no capacitor of its own, in benches/lib/stimulus.sp) a few hundred picoseconds into a CTR edge, each time in another carry as the cells changed. The same deck finishes with gear. The bench now runs a stopped carry run once more with gear, as it does for the release run, and says so on its log. Adding a 0.15 fF wire load to that diode node made the run stop at its first time point instead, so the node was left as it is.
 
 ## Attempts at the ring's rows
 
@@ -379,7 +379,7 @@ The figures of the DC design runs that chose attempt 5's sizes, of the DC runs o
 
 **Bias transients stopped at the CTR decoder.** The first transients of the bias alone stopped with "timestep too small" at 30 % of a CTR6 or CTR7 edge, at ff and then at tt, with every solver option tried. The decoder alone did the same. Its two stack nodes had no wire load, against the rule for every local net, and with those added the decoder alone ran at ff. The whole bias still stopped at tt while the run took 5 ns steps across a single-segment edge of 1 ns. The design deck now writes each edge in ten segments and a few points after it, which are breakpoints, and runs at every corner.
 
-**Node shunts in DC runs of the bias.** The ring bench's DC sweep of the DAC (benches/ring_ctr.sp) puts 100 Mohm from every node to ground, which it needs to keep its operating point. Across the former 3.3 Mohm line filters and R4 those shunts dropped a voltage on each switch gate and on N2's gate that was far larger than the gates' own leakage, so a DC run with them hid that leakage. Across the present filter resistor (330 kohm) the shunt on N4's gate drops about 1 mV, common to every code. The design runs of the bias alone (benches/ring_bias.sp) have no shunts.
+**Node shunts in DC runs of the bias.** The ring bench's DC sweep of the DAC (benches/ring/ring_ctr.sp) puts 100 Mohm from every node to ground, which it needs to keep its operating point. Across the former 3.3 Mohm line filters and R4 those shunts dropped a voltage on each switch gate and on N2's gate that was far larger than the gates' own leakage, so a DC run with them hid that leakage. Across the present filter resistor (330 kohm) the shunt on N4's gate drops about 1 mV, common to every code. The design runs of the bias alone (design/ring_bias.sp) have no shunts.
 
 ## Runs, steps and CPU
 
@@ -391,12 +391,12 @@ The ring bench has 110 CPU-minutes for its three corners. It cuts cost by steppi
 | Near the targets | at 0.35 V, for each target the band whose estimated VMID frequency (the geometric mean of its two limits) is nearest and its two neighbours, and the band that covers 500 MHz best; a neighbour of a pick outside these runs in a second such run | 1 (2 if needed) |
 | Mid-scale | the three picked bands at 0.24, 0.32 and 0.35 V, at 0.35 V with VDD less 20 mV, then at 0.38 and 0.46 V | 1 |
 | CTR ends | the three picked bands at 0.24, 0.32, 0.35, 0.38 and 0.46 V, at CTR 0 and at CTR 255 | 2 |
-| DAC sweep | the bias alone over every CTR code, in DC (benches/ring_ctr.sp) | 1 |
+| DAC sweep | the bias alone over every CTR code, in DC (benches/ring/ring_ctr.sp) | 1 |
 | Extremes | the bands nearest the targets by the estimate at each extreme, the search's candidates there, and the found bands at the other extreme at both CTR ends | 8 |
 
-The band table held VMID in every band until the change below. The plan's bench runs every band at both limits and VMID only near the targets (ecpll architecture, Benches and run time), and so does this one now. VMID of a band far from the targets served only the step in the overlap figure, which is now the mean of the steps at the two limits; the picks, the reach, the lock point, the CTR range and the 500 MHz power take VMID from the run near the targets, and the drift search takes the estimate where a band has not run at VMID. In the clean-clone sign-off run of e7be30b the estimate lay within 0.37, 0.47 and 0.27 % of the measured VMID over the 32 bands at tt, ss and ff, against steps of 2.2 to 5.6 % between adjacent bands, and the overlap over the mean of the limit steps came to 167.8, 129.5 and 190.9 % against 170.9, 132.3 and 194.7 % over the VMID step (the run's ring_bands.csv through the functions of benches/bands.py). The table's one VCTRL step is now 300 mV and waits 5.5 ns, which leaves about the millivolts that 4.5 ns left of a 150 mV step. The DAC sweep runs beside the table.
+The band table held VMID in every band until the change below. The plan's bench runs every band at both limits and VMID only near the targets (ecpll architecture, Benches and run time), and so does this one now. VMID of a band far from the targets served only the step in the overlap figure, which is now the mean of the steps at the two limits; the picks, the reach, the lock point, the CTR range and the 500 MHz power take VMID from the run near the targets, and the drift search takes the estimate where a band has not run at VMID. In the clean-clone sign-off run of e7be30b the estimate lay within 0.37, 0.47 and 0.27 % of the measured VMID over the 32 bands at tt, ss and ff, against steps of 2.2 to 5.6 % between adjacent bands, and the overlap over the mean of the limit steps came to 167.8, 129.5 and 190.9 % against 170.9, 132.3 and 194.7 % over the VMID step (the run's ring_bands.csv through the functions of benches/lib/bands.py). The table's one VCTRL step is now 300 mV and waits 5.5 ns, which leaves about the millivolts that 4.5 ns left of a 150 mV step. The DAC sweep runs beside the table.
 
-The bench at tt with the table at the limits (`ECPLL_CORNER=tt ECPLL_JOBS=3 build/venv/bin/python benches/ring.py`, schematic transistors, the present DAC, on the shared machine with a load near 9) took 2337 CPU-s. It simulated 1147 ns in all against 1278 ns in the clean-clone sign-off run of e7be30b: the table 419 ns against 619, the run near the targets 54 ns and a second of 10 ns for band 13, the neighbour of the 400 MHz pick (band 12, whose estimate had put band 11 nearest). Against the run of the bench before the change on the same DAC (section "The present leg" below) every figure but two came out the same to the printed digits: the overlap 171.2 against 171.0 %, over the other step, and the reach at 3.6 GHz 4.35 against 4.38 %, from VMID of the neighbours measured in another run. That run took 3318 CPU-s on a machine whose load was not recorded, so the two CPU figures do not compare; the simulated time fell by 10 %.
+The bench at tt with the table at the limits (`ECPLL_CORNER=tt ECPLL_JOBS=3 build/venv/bin/python benches/ring/ring.py`, schematic transistors, the present DAC, on the shared machine with a load near 9) took 2337 CPU-s. It simulated 1147 ns in all against 1278 ns in the clean-clone sign-off run of e7be30b: the table 419 ns against 619, the run near the targets 54 ns and a second of 10 ns for band 13, the neighbour of the 400 MHz pick (band 12, whose estimate had put band 11 nearest). Against the run of the bench before the change on the same DAC (section "The present leg" below) every figure but two came out the same to the printed digits: the overlap 171.2 against 171.0 %, over the other step, and the reach at 3.6 GHz 4.35 against 4.38 %, from VMID of the neighbours measured in another run. That run took 3318 CPU-s on a machine whose load was not recorded, so the two CPU figures do not compare; the simulated time fell by 10 %.
 
 A level waits 4.5 ns after a VCTRL step in the band table and 7 ns in the Kvco runs, as before. A band switch at a held VCTRL leaves the bias where it was. In a design run at tt (VCTRL 0.32 V, bands 11, 12, 6 and 12 with long holds, `ring.run_levels`, schematic transistors) a period that began 1.5 ns after a band switch was within 0.012 % of the settled frequency, and one that began 2.5 ns after within 0.005 %. The band table therefore waits 1.5 ns after a band switch, the Kvco runs 2.5 ns (an error of 0.012 % of f would be 0.3 % of Kvco/f) and the extreme runs 2.5 ns as before. The same run showed that the first level of a run still carries a little of the ring's start, +0.04 % of f after 5.5 ns in band 11, fading over about 20 ns, and a run of band 6 alone read VMID 0.12 % above the band table's figure after its 6.5 ns start. VMID therefore comes in the middle of the mid-scale and CTR-end runs, after the two lower Kvco levels.
 
@@ -406,7 +406,7 @@ The hold of each level is 1.25 expected periods with a margin of 1.15 on the exp
 
 Step limits: 3 ps at tt and ss for every band, 2 ps at ff and at the cold extreme for runs whose bands are all expected below 600 MHz, and 1.5 ps otherwise. A run that stops is retried with longer levels and a 100 Mohm node shunt at 1.5 ps, and then with the second bias guess. The design runs behind these limits are in the simulator notes. Every deck saves only the vectors it writes.
 
-The bench at tt after these changes (`ECPLL_CORNER=tt ECPLL_JOBS=2 build/venv/bin/python benches/ring.py`, schematic transistors, one run on the shared machine with a load average near 7, no retry) gave, against the sign-off run of aabbdf8 (README):
+The bench at tt after these changes (`ECPLL_CORNER=tt ECPLL_JOBS=2 build/venv/bin/python benches/ring/ring.py`, schematic transistors, one run on the shared machine with a load average near 7, no retry) gave, against the sign-off run of aabbdf8 (README):
 
 | Figure | This run | Sign-off run of aabbdf8 |
 |---|---|---|
@@ -431,7 +431,7 @@ The CPU time cannot be compared directly with the sign-off run. On the same mach
 
 ### CPU by run
 
-The bench logs the CPU time, simulated length, step and point count of every run. One run at tt on the present ring (`ECPLL_CORNER=tt ECPLL_JOBS=2 build/venv/bin/python benches/ring.py`, schematic transistors, on the shared machine with a load of 4 to 8, with the CTR sweep as it was before the change below) took 4370 CPU-s:
+The bench logs the CPU time, simulated length, step and point count of every run. One run at tt on the present ring (`ECPLL_CORNER=tt ECPLL_JOBS=2 build/venv/bin/python benches/ring/ring.py`, schematic transistors, on the shared machine with a load of 4 to 8, with the CTR sweep as it was before the change below) took 4370 CPU-s:
 
 | Runs | Simulated time | Step | CPU-s | Share |
 |---|---|---|---|---|
@@ -451,7 +451,7 @@ With the steered DAC as first drawn (branch ctrdac, 9ad19ab) the ring deck held 
 
 ### How it was measured
 
-Each run is the ring bench's deck for the band run bands07_00 at tt (benches/ring_osc.sp as `ring.run_levels` fills it: bands 7 to 0 at 0.20, 0.35 and 0.50 V, CTR 128, 111.2 ns at a 3 ps limit), with `rusage all` added to the control block before the end marker. Main's cells were netlisted from `git archive main cells blocks benches` into a folder under build/ with the xschem command of the Makefile, and its deck used its own blocks/ring.sp and ring_osc.sp. The short runs are the same deck with band 6 at VMID for 8 ns. The DC runs are benches/ring_ctr.sp over codes 120 to 135 with `rusage all`. The small scripts that filled and ran these decks were kept under build/ and are not part of the tree. CPU seconds on this machine move by a quarter or more with the load, so every comparison below is between runs made at the same time, and the counts of points and iterations are given as well. All runs are schematic transistors at tt.
+Each run is the ring bench's deck for the band run bands07_00 at tt (benches/ring/ring_osc.sp as `ring.run_levels` fills it: bands 7 to 0 at 0.20, 0.35 and 0.50 V, CTR 128, 111.2 ns at a 3 ps limit), with `rusage all` added to the control block before the end marker. Main's cells were netlisted from `git archive main cells blocks benches` into a folder under build/ with the xschem command of the Makefile, and its deck used its own blocks/ring.sp and ring_osc.sp. The short runs are the same deck with band 6 at VMID for 8 ns. The DC runs are benches/ring/ring_ctr.sp over codes 120 to 135 with `rusage all`. The small scripts that filled and ran these decks were kept under build/ and are not part of the tree. CPU seconds on this machine move by a quarter or more with the load, so every comparison below is between runs made at the same time, and the counts of points and iterations are given as well. All runs are schematic transistors at tt.
 
 ### Band run
 
@@ -492,7 +492,7 @@ With the deck's own itl2 = 1000 the same 16 codes took 116006 iterations and 92.
 
 The PMOS and NMOS fine legs of each `ring_ctrleg` now share one tail, and a single pair of switches steers it: an NMOS switch to VBM and a PMOS switch to DUMP, both driven by BS. A leg needs no complement, so its inverter, the second RC and the second steering pair are gone, and a leg has 6 transistors in place of 10. `ring_bias` has 92 transistors (85 with the per-bit DAC). The tail carries only the difference of the two fine currents, so at VMID the moment at the crossing when both switches are nearly off hardly moves it. The static legs, the filter and every size are as before.
 
-The bias bench was run once at each corner on the present leg (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/bias.py` at tt, ECPLL_JOBS=2 at ss and ff, schematic transistors and the loop model). The former leg's figures are those of the bias bench under "Code changes".
+The bias bench was run once at each corner on the present leg (`ECPLL_CORNER=C ECPLL_JOBS=1 build/venv/bin/python benches/bias/bias.py` at tt, ECPLL_JOBS=2 at ss and ff, schematic transistors and the loop model). The former leg's figures are those of the bias bench under "Code changes".
 
 | Bias bench | tt | ss | ff | Former leg, tt / ss / ff | Limit |
 |---|---|---|---|---|---|
@@ -517,11 +517,11 @@ At ff the release run (which has no DAC change in it) stopped once and finished 
 | Carries design run at ss, VCTRL 0.42 V, first change | 0.352, 0.469, 0.340, 0.186, 0.084 % | 0.374 % for 63 to 64 (earlier run, above) |
 | The same, second change | 0.186, 0.059, 0.122, 0.013, 0.001 % | |
 
-The dc design run is `ECPLL_JOBS=1 build/venv/bin/python benches/ring_bias_design.py dc --csv new.csv`, against the former leg's netlists through ECPLL_NETLIST, and compared by the design script's compare mode. The relative gain is the slope of the log of the geometric mean of the two stage currents. The steps come from the sweep's currents through `bands.ctr_steps_pct`, with the ring's response to its current taken from the ring bench run at tt on the former leg, because the stage currents are the same within 0.005 %. The carries runs are `ECPLL_JOBS=2 build/venv/bin/python benches/ring_bias_design.py carries --corners ss --vctrl 0.28 --hold 25e-6` and the same at 0.42 V, and for the former leg the first with ECPLL_NETLIST and ECPLL_TAG. The present leg finished every change at both levels. Every run of the former leg stopped on IRING, four of them in their second change and 15 to 16 in its first, so its figures were read from the waveform files with the design script's own excursion function. The DAC sweep was also run through the bench's own function (`ring.dac_sweep` alone, at tt), in 239 CPU-s, with the same steps.
+The dc design run is `ECPLL_JOBS=1 build/venv/bin/python design/ring_bias_design.py dc --csv new.csv`, against the former leg's netlists through ECPLL_NETLIST, and compared by the design script's compare mode. The relative gain is the slope of the log of the geometric mean of the two stage currents. The steps come from the sweep's currents through `bands.ctr_steps_pct`, with the ring's response to its current taken from the ring bench run at tt on the former leg, because the stage currents are the same within 0.005 %. The carries runs are `ECPLL_JOBS=2 build/venv/bin/python design/ring_bias_design.py carries --corners ss --vctrl 0.28 --hold 25e-6` and the same at 0.42 V, and for the former leg the first with ECPLL_NETLIST and ECPLL_TAG. The present leg finished every change at both levels. Every run of the former leg stopped on IRING, four of them in their second change and 15 to 16 in its first, so its figures were read from the waveform files with the design script's own excursion function. The DAC sweep was also run through the bench's own function (`ring.dac_sweep` alone, at tt), in 239 CPU-s, with the same steps.
 
 At the window edges the 64-LSB carries still move the current by 0.3 to 0.47 % at ss for a few nanoseconds, above the 0.25 % that the row sets at VMID. The trace of 63 to 64 at 0.42 V shows a dip, -0.18 % at 1 ns, -0.46 % at 3 ns and back by 10 ns, on a step of +0.15 %. We read it as follows. The NMOS switch to VBM has its source near 0.38 V, so it conducts only while BS is well above that, say above 0.55 V (an estimate, not measured). A falling BS passes 0.55 V about 0.24 time constants after the change and a rising BS about 1.5, so for about a nanosecond neither the legs turning off nor the legs turning on feed VBM, and VBM misses their net fine current. At VMID that current is near zero (ctr_glitch 0.100 % at tt). Switches of the slvt flavour for the pair, tried in a copy of the netlists, gave 0.445 % in place of 0.469 % at 0.42 V, too little to take. Both edges would have to cross the switch's threshold at the same moment, for example with a falling edge about six times slower than the rising one, which is not built.
 
-The ring bench at tt on the present leg (`ECPLL_CORNER=tt ECPLL_JOBS=3 build/venv/bin/python benches/ring.py`, one run, schematic transistors, no retry) gave:
+The ring bench at tt on the present leg (`ECPLL_CORNER=tt ECPLL_JOBS=3 build/venv/bin/python benches/ring/ring.py`, one run, schematic transistors, no retry) gave:
 
 | Figure at tt | Present leg |
 |---|---|
@@ -541,7 +541,7 @@ Its CPU time was not compared with a run of the former leg made at the same time
 
 ### Supply pushing with the filtered static part
 
-The bench's pushing is the ring's frequency 5 ns after a 20 mV sag. The DAC's filter capacitor C1 goes to VDD, as the static copy N4's source does, so through a fast sag N4 keeps its gate-source voltage, and the static part, which is most of VBM's current near VMID and carries the supply part of R3, moves only with N4's drain voltage until the filter has followed (6.6 us). With the per-bit DAC the whole current followed the supply at once. The sag mode of the bias design runs shows it on the bias alone (`ECPLL_JOBS=3 build/venv/bin/python benches/ring_bias_design.py sag`, CTR 128, VCTRL 0.35 V, both supplies and the starve devices' drain level stepped by -20 mV in 200 ps; the per-bit DAC from the netlists of 8fc0e9e through ECPLL_NETLIST; schematic transistors):
+The bench's pushing is the ring's frequency 5 ns after a 20 mV sag. The DAC's filter capacitor C1 goes to VDD, as the static copy N4's source does, so through a fast sag N4 keeps its gate-source voltage, and the static part, which is most of VBM's current near VMID and carries the supply part of R3, moves only with N4's drain voltage until the filter has followed (6.6 us). With the per-bit DAC the whole current followed the supply at once. The sag mode of the bias design runs shows it on the bias alone (`ECPLL_JOBS=3 build/venv/bin/python design/ring_bias_design.py sag`, CTR 128, VCTRL 0.35 V, both supplies and the starve devices' drain level stepped by -20 mV in 200 ps; the per-bit DAC from the netlists of 8fc0e9e through ECPLL_NETLIST; schematic transistors):
 
 | Stage current, NMOS / PMOS starve device, for -20 mV | tt | ss | ff |
 |---|---|---|---|

@@ -4,7 +4,7 @@ These are the ngspice 45 and OSDI BSIM-CMG behaviours that shaped the benches. E
 
 ## Aborted runs reported as finished
 
-ngspice stops a transient on "timestep too small" and then goes on through the control block, so a deck's end marker was echoed after an aborted analysis. The run helper (benches/spice.py) now voids any run whose log holds "simulation(s) aborted", "Timestep too small", "Error:" or "no simulations run", besides a missing end marker or a non-zero exit. The ring bench also checks that its waveforms reach the stop time.
+ngspice stops a transient on "timestep too small" and then goes on through the control block, so a deck's end marker was echoed after an aborted analysis. The run helper (benches/lib/spice.py) now voids any run whose log holds "simulation(s) aborted", "Timestep too small", "Error:" or "no simulations run", besides a missing end marker or a non-zero exit. The ring bench also checks that its waveforms reach the stop time.
 
 ## Time step limit
 

@@ -34,7 +34,7 @@ The bias (also in vwin_bias) is a PMOS diode of 4 fins at 500n with 700 kohm to 
 
 ## Sampling and timing
 
-The flip-flops are the six-NAND edge-triggered type (vwin_nand2, vwin_nand3), clocked by REF through two one-fin inverters. At tt, VHI and VLO change 32 to 44 ps after the REF rising edge (50 % crossings in the transient of the tt run of the results table, read with `build/venv/bin/python benches/devmeasure.py delay build/runs/vwin-tt/tran/vwin_tb.txt --corner tt --signal ref --to vlo --to-edge any --within 1n`, and the same with `--to vhi`). The centring logic registers VHI and VLO on the same edge, so it sees the decision of the previous edge, one REF cycle later than the sample. That cycle is small against the 64 cycles that VCTRL must stay out before a CTR step.
+The flip-flops are the six-NAND edge-triggered type (vwin_nand2, vwin_nand3), clocked by REF through two one-fin inverters. At tt, VHI and VLO change 32 to 44 ps after the REF rising edge (50 % crossings in the transient of the tt run of the results table, read with `build/venv/bin/python design/devmeasure.py delay build/runs/vwin-tt/tran/vwin_tb.txt --corner tt --signal ref --to vlo --to-edge any --within 1n`, and the same with `--to vhi`). The centring logic registers VHI and VLO on the same edge, so it sees the decision of the previous edge, one REF cycle later than the sample. That cycle is small against the 64 cycles that VCTRL must stay out before a CTR step.
 
 The comparators are continuous in time. At 4 mV of overdrive the output may need more than one REF cycle, because the first stage has about 0.25 uA to charge the 32-fin second-stage gate. In the transient bench the first REF edge after a 4 mV step (9 ns after it) is right at some corners and wrong at others, and every later edge is right. VCTRL moves far more slowly than this in lock, and near a threshold a late or uncertain decision only restarts the 64-cycle count.
 
@@ -44,9 +44,9 @@ Nothing clocked reaches VCTRL. The REF edges drive only the flip-flops, which si
 
 ## Results
 
-All figures come from schematic transistors (ASAP7 models, ideal R and C, wire loads of 0.15 fF on every local net), run with `ECPLL_CORNER=C build/venv/bin/python benches/vwin.py` for C = tt, ss, ff and the two crossings ss_cold (ss models, 0.665 V, -40 C, slow passives) and ff_hot (ff models, 0.665 V, 125 C, fast passives), which the script defines for runs outside sign-off. Thresholds are taken from a DC sweep of VCTRL in 0.5 mV steps, with the decision read at the squaring inverter (benches/vwin_dc.sp). The random offset is the sample sigma over 20 named seeds (7101 to 7120), each a copy of the block with delvtrand on every one of its 75 devices at 25 mV/sqrt(fins), swept in its own deck. The transient (benches/vwin_tb.sp) drives REF through a two-fin inverter with 20 ps edges, loads VHI and VLO with a two-fin inverter input and 0.15 fF each, and steps VCTRL through the filter to 4 mV on each side of the two thresholds found by the sweep, three REF cycles a level.
+All figures come from schematic transistors (ASAP7 models, ideal R and C, wire loads of 0.15 fF on every local net), run with `ECPLL_CORNER=C build/venv/bin/python benches/vwin/vwin.py` for C = tt, ss, ff and the two crossings ss_cold (ss models, 0.665 V, -40 C, slow passives) and ff_hot (ff models, 0.665 V, 125 C, fast passives), which the script defines for runs outside sign-off. Thresholds are taken from a DC sweep of VCTRL in 0.5 mV steps, with the decision read at the squaring inverter (benches/vwin/vwin_dc.sp). The random offset is the sample sigma over 20 named seeds (7101 to 7120), each a copy of the block with delvtrand on every one of its 75 devices at 25 mV/sqrt(fins), swept in its own deck. The transient (benches/vwin/vwin_tb.sp) drives REF through a two-fin inverter with 20 ps edges, loads VHI and VLO with a two-fin inverter input and 0.15 fF each, and steps VCTRL through the filter to 4 mV on each side of the two thresholds found by the sweep, three REF cycles a level.
 
-Every column was run again for these notes (`ECPLL_CORNER=C build/venv/bin/python benches/vwin.py`, one corner after another on one core), and every figure the bench prints agrees with its column as given before within its last digit. The CPU times of these runs are 1.5 to 1.9 times those given before, because the machine was shared with other runs, and the table gives the new ones. Each row is one figure the bench prints by name (thl_v, thh_v, the two ratios and errors, thl_sigma_mv, thh_sigma_mv, the worst seeds, window_min_mv, the decision counts, outputs_held, kick_rise_fc, kick_fall_fc, input_current_na and power_uw), and the charge and current rows are those figures in zC and pA.
+Every column was run again for these notes (`ECPLL_CORNER=C build/venv/bin/python benches/vwin/vwin.py`, one corner after another on one core), and every figure the bench prints agrees with its column as given before within its last digit. The CPU times of these runs are 1.5 to 1.9 times those given before, because the machine was shared with other runs, and the table gives the new ones. Each row is one figure the bench prints by name (thl_v, thh_v, the two ratios and errors, thl_sigma_mv, thh_sigma_mv, the worst seeds, window_min_mv, the decision counts, outputs_held, kick_rise_fc, kick_fall_fc, input_current_na and power_uw), and the charge and current rows are those figures in zC and pA.
 
 | Figure | tt, 0.70 V, 25 C | ss, 0.665 V, 125 C | ff, 0.735 V, -40 C | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
 |---|---|---|---|---|---|
@@ -98,11 +98,11 @@ The figures measured on earlier versions of the block were removed from this sec
 
 **Threshold spread of the first sizing.** With a 16-fin input pair and a 4-fin mirror, both thresholds spread well beyond the present figures over the same 20 seeds at tt, because in subthreshold the mirror's offset counts as much as the pair's. Going to 32 fins for the pair, the mirror and the second stage brought this to 11.3 and 7.9 mV (results table).
 
-**DC sweeps that lost convergence.** A DC sweep that held the nominal block and ten mismatch copies side by side failed where one of the comparators flipped (gmin and source stepping both gave up, at a 0.25 mV step). Each copy now has its own deck. At ff (-40 C) one copy also failed its first operating point at the bias node, as the bias block's decks do without a shunt. Every sweep therefore has `.options rshunt=1e10`, and a sweep that still fails at 0.5 mV is run again with `itl1=1000 itl2=1000` added, then at 0.2 and 0.1 mV with the same options. A copy that fails all four tries fails the bench. The long iteration limits, not the shunt, made a sweep seven times slower: for seed 7103 at ff the sweep with the shunt alone took 3.8 s of CPU and the one with the limits 26.8 s, with the same thresholds, and without either it failed after 26.9 s. Until the shunt went into the first try, 8 of the 21 sweeps at ff failed first and were run again with both, and the failed tries took 278 of the bench's 772 CPU-s. With the shunt in every sweep 2 of 21 needed the retry and the bench took 374 CPU-s (two runs of `ECPLL_CORNER=ff build/venv/bin/python benches/vwin.py` one after the other on the shared machine). The shunt moves a threshold a little at -40 C, where the comparators' currents are smallest: the nominal block's lower threshold at ff went from 294.21 to 293.78 mV, and window_min_mv from 114.51 to 114.52 mV, while the seeds' sigma moved by 0.002 mV. At tt the lower threshold of seed 7101 moved by 0.014 mV (design runs of that seed's deck).
+**DC sweeps that lost convergence.** A DC sweep that held the nominal block and ten mismatch copies side by side failed where one of the comparators flipped (gmin and source stepping both gave up, at a 0.25 mV step). Each copy now has its own deck. At ff (-40 C) one copy also failed its first operating point at the bias node, as the bias block's decks do without a shunt. Every sweep therefore has `.options rshunt=1e10`, and a sweep that still fails at 0.5 mV is run again with `itl1=1000 itl2=1000` added, then at 0.2 and 0.1 mV with the same options. A copy that fails all four tries fails the bench. The long iteration limits, not the shunt, made a sweep seven times slower: for seed 7103 at ff the sweep with the shunt alone took 3.8 s of CPU and the one with the limits 26.8 s, with the same thresholds, and without either it failed after 26.9 s. Until the shunt went into the first try, 8 of the 21 sweeps at ff failed first and were run again with both, and the failed tries took 278 of the bench's 772 CPU-s. With the shunt in every sweep 2 of 21 needed the retry and the bench took 374 CPU-s (two runs of `ECPLL_CORNER=ff build/venv/bin/python benches/vwin/vwin.py` one after the other on the shared machine). The shunt moves a threshold a little at -40 C, where the comparators' currents are smallest: the nominal block's lower threshold at ff went from 294.21 to 293.78 mV, and window_min_mv from 114.51 to 114.52 mV, while the seeds' sigma moved by 0.002 mV. At tt the lower threshold of seed 7101 moved by 0.014 mV (design runs of that seed's deck).
 
 **Time step.** As with the other blocks, the transient aborts at the first REF edge with any largest step above 2 ps, so the transient is kept to 15 REF cycles. The output flip-flops start undefined and are given a state by .ic in the bench, because an operating point with both sides of the flip-flop at mid-supply stalls the first step.
 
-**A time-out under sign-off.** Sign-off gives the bench 15 minutes, and starts it only when a model bench ends, with the machine full. At nice 10 and one sweep at a time, the ff bench of the clean-clone sign-off run of af509eb wrote its last line 12.7 minutes after its start, with seven of its 21 sweeps (seeds 7114 to 7120, the first of them on its second try) and the transient still to run, and never printed its cpu_s. The bench now runs at normal priority. The nominal sweep runs first, then its transient and the 20 seeds' sweeps run three at a time (ECPLL_JOBS sets the count), each seed with the same deck and retries as before. Run alone at ff (`ECPLL_CORNER=ff build/venv/bin/python benches/vwin.py`, schematic transistors) it gave window_min_mv 114.52, a lower threshold of 293.78 mV and power_uw 2.4981, as in the bench's last run at ff before the change, and thl_sigma_mv 11.317, in 328 CPU-s and about 2.5 minutes. In the clean-clone sign-off run of e7be30b the three corners took 1.6, 1.8 and 2.0 minutes of wall time.
+**A time-out under sign-off.** Sign-off gives the bench 15 minutes, and starts it only when a model bench ends, with the machine full. At nice 10 and one sweep at a time, the ff bench of the clean-clone sign-off run of af509eb wrote its last line 12.7 minutes after its start, with seven of its 21 sweeps (seeds 7114 to 7120, the first of them on its second try) and the transient still to run, and never printed its cpu_s. The bench now runs at normal priority. The nominal sweep runs first, then its transient and the 20 seeds' sweeps run three at a time (ECPLL_JOBS sets the count), each seed with the same deck and retries as before. Run alone at ff (`ECPLL_CORNER=ff build/venv/bin/python benches/vwin/vwin.py`, schematic transistors) it gave window_min_mv 114.52, a lower threshold of 293.78 mV and power_uw 2.4981, as in the bench's last run at ff before the change, and thl_sigma_mv 11.317, in 328 CPU-s and about 2.5 minutes. In the clean-clone sign-off run of e7be30b the three corners took 1.6, 1.8 and 2.0 minutes of wall time.
 
 ## Open items
 
