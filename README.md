@@ -160,7 +160,7 @@ The analog top is blocks/ecpll_analog.sp and the logic is rtl/ecpll_logic.sv. Th
 | IREF | in | 10 µA bias current from the SoC reference |
 | BAND[4:0], NSEL[1:0], ICP[4:0] | in | ring band, feedback ratio (0, 1, 2 for 3, 4, 5), pump current in IREF/4 steps |
 | TRIM[5:0], CHOP, CLKEN | in | duty trim (TRIM5 sign), detector chop, clock enable |
-| CTR[7:0] | in | ring centring code, mid-scale 128; each bit reaches the ring's DAC through a 6.6 µs low-pass |
+| CTR[7:0] | in | ring centring code, mid-scale 128; the DAC's legs switch at logic speed and one 6.6 µs low-pass on the static legs' summed current makes each change a ramp |
 | PRESET, PRESETB | in | tie VCTRL and the filter capacitor to VMID, and bypass the ring's bias filters so the bias settles before the band search |
 | CLKOUT | out | core clock into 50 fF |
 | FB, CKR, PERR, DHI | out | divider output, ring clock for the band counter, phase-error flag, duty decision |
@@ -201,7 +201,8 @@ A write to a missing address, a read-only register or an out-of-range value chan
 |---|---|
 | cells/ | xschem leaf cells and the project's ASAP7 device symbols (cells/asap7) |
 | blocks/ | hand-written SPICE of the blocks above the leaf cells, and the analog top |
-| benches/ | ngspice decks, the sign-off bench commands (ring.py, bias.py, loop.py, model_bench.py, vwin.py, rtl.py), the measurement code, and devrun.py with devmeasure.py for the development decks |
+| benches/ | one folder for each sign-off bench with its command and decks (ring, loop, model, bias, vwin, rtl, duty, spacing), and lib/ with the measurement code, deck helpers and stimuli that they share |
+| design/ | block design runs that sign-off does not run (mismatch, sensitivity and trial decks), devrun.py to run one deck at one corner and devmeasure.py to read it |
 | model/ | the Python loop model, lock sequence and noise budget, and the register block's reset codes |
 | rtl/ | the logic in SystemVerilog |
 | rnm/ | real-number SystemVerilog models of the ring, pump and filter, detector, divider, window comparator and duty detector |
