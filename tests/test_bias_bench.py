@@ -220,3 +220,147 @@ def test_with_method_needs_one_trap_line():
     assert "method=gear" in bias.with_method(deck, "gear")
     with pytest.raises(spice.SimError):
         bias.with_method(deck.replace("method=trap", "method=gear"), "gear")
+
+
+# Supply steps
+
+def test_supply_steps_stay_inside_the_range():
+    assert bias.supply_steps(0.70) == pytest.approx([0.010, 0.035, -0.010, -0.035])
+    assert bias.supply_steps(0.665) == pytest.approx([0.010, 0.070])
+    assert bias.supply_steps(0.735) == pytest.approx([-0.010, -0.070])
+    assert bias.supply_steps(0.73) == pytest.approx([0.005, -0.010, -0.065])
+    for vdd in (0.66, 0.74):
+        with pytest.raises(measure.MeasureError):
+            bias.supply_steps(vdd)
+
+
+def test_supply_deck_steps_from_the_old_level_and_holds_the_new():
+    deck = bias.supply_deck(0.735, -0.07)
+    source = next(line for line in deck.splitlines() if line.startswith("vdd "))
+    assert source.startswith("vdd vdd 0 dc 0.665 pwl(0.000000e+00 0.735 1.000000e-07 0.735 1.001000e-07 0.665")
+    assert "1.050000e-07 0.665" in source
+    assert "vvctrl vctrl 0 0.35" in deck and "method=trap" in deck
+    assert bias.supply_deck(0.735, -0.07, "gear") == deck.replace("method=trap", "method=gear")
+    assert bias.supply_name(-0.07) == "supply_down_70mv" and bias.supply_name(0.01) == "supply_up_10mv"
+
+
+def supply_case(fast, slow, at=0.1e-6, run=40e-6, tau=6.6e-6):
+    """A current of 1.0 moving by fast within about 1 ns of a step at `at` and by slow more
+    through a first-order filter of tau."""
+    t = np.concatenate((np.arange(0, at, 10e-9), at + np.arange(0, 20e-9, 0.1e-9),
+                        at + 20e-9 + np.arange(0, run, 20e-9)))
+    after = np.clip(t - at, 0, None)
+    current = 1.0 + fast * (1 - np.exp(-after / 0.3e-9)) + slow * (1 - np.exp(-after / tau))
+    return t, current
+
+
+def test_step_change_fast_and_settled():
+    t, current = supply_case(-0.011, -0.012)
+    fast = bias.step_change(t, current, 0.1e-6, 5e-9)
+    assert fast == pytest.approx(-0.011 - 0.012 * (1 - np.exp(-5e-9 / 6.6e-6)), rel=1e-3)
+    assert bias.step_change(t, current, 0.1e-6, 0.0, 0.977) == pytest.approx(-0.023)
+    # a fall of 10 mV that lowers the current reads positive per 10 mV more VDD, twice the step half
+    assert bias.per_10mv(-0.023, -0.010) == pytest.approx(2.3)
+    assert bias.per_10mv(-0.023, -0.020) == pytest.approx(1.15)
+    assert bias.per_10mv(0.0161, 0.070) == pytest.approx(0.23)
+    with pytest.raises(measure.MeasureError):
+        bias.per_10mv(0.01, 0.0)
+
+
+def test_step_change_checks_its_inputs():
+    t, current = supply_case(-0.011, -0.012)
+    with pytest.raises(measure.MeasureError):
+        bias.step_change(t, current, 0.1e-6, 50e-6)
+    with pytest.raises(measure.MeasureError):
+        bias.step_change(t, -current, 0.1e-6, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        bias.step_change(t, current, 0.1e-6, 0.0, -0.97)
+    with pytest.raises(measure.MeasureError):
+        bias.step_change(t[:2], current[:2], 0.1e-6, 5e-9)
+
+
+def test_slow_part_removes_the_fast_step():
+    t, current = supply_case(-0.011, -0.012)
+    times, relative = bias.deviation(t, current, 0.1e-6, 60e-6)
+    slow = bias.slow_part(times, relative, 5e-9)
+    assert slow[0] == 0.0 and slow[1] == pytest.approx(0.0, abs=1e-12)
+    assert slow[-1] == pytest.approx(-0.012 * np.exp(-5e-9 / 6.6e-6), rel=1e-2)
+    loop = bias.kick_loop(0.85, 0.9)
+    # the slow part alone is a ramp of 6.6 us, the whole adds an abrupt step of 1.1 %
+    expected = np.max(np.abs(pll.ramp_response(times, -0.012, 6.6e-6, loop)))
+    assert bias.kick_s(times, slow, loop) == pytest.approx(expected, rel=2e-2)
+    assert bias.kick_s(times, relative, loop) > 5 * bias.kick_s(times, slow, loop)
+    with pytest.raises(measure.MeasureError):
+        bias.slow_part(times, relative, 70e-6)
+
+
+def test_no_perr_step_known_answers():
+    points = [(0.010, 50e-12), (0.070, 350e-12)]
+    assert bias.no_perr_step(points, 44.5e-12) == pytest.approx(0.0089)
+    assert bias.no_perr_step(points, 98.9e-12) == pytest.approx(0.010 + 48.9 / 300 * 0.060)
+    # the same steps in the other order
+    assert bias.no_perr_step(points[::-1], 44.5e-12) == pytest.approx(0.0089)
+    # no step reaches the threshold: the largest step run
+    assert bias.no_perr_step(points, 400e-12) == pytest.approx(0.070)
+
+
+@pytest.mark.parametrize("points, threshold", [
+    ([], 44.5e-12), ([(0.01, 50e-12)], 0.0), ([(0.0, 50e-12)], 44.5e-12),
+    ([(0.01, 50e-12), (0.01, 60e-12)], 44.5e-12), ([(0.01, float("nan"))], 44.5e-12),
+    ([(0.01, -5e-12)], 44.5e-12)])
+def test_no_perr_step_garbled_input_fails(points, threshold):
+    with pytest.raises(measure.MeasureError):
+        bias.no_perr_step(points, threshold)
+
+
+def supply_responses(steps, fast, settled, full, slow):
+    """Responses keyed as the bench keys them, the same for both kinds but for a smaller NMOS."""
+    out = ({}, {}, {})
+    for step in steps:
+        for kind, scale in (("pmos", 1.0), ("nmos", 0.9)):
+            out[0][(step, kind)] = fast[step] * scale
+            out[1][(step, kind)] = settled[step] * scale
+            out[2][(step, kind, "")] = full[step] * scale
+            out[2][(step, kind, "_slow")] = slow[step] * scale
+    return out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_figures_take_the_worst_way(order):
+    steps = [0.010, 0.035, -0.010, -0.035]
+    # the worse way is up in one order and down in the other
+    up, down = (1.0, 0.5)[::order]
+    fast = {0.010: 0.9 * up, 0.035: 0.9 * up, -0.010: -0.9 * down, -0.035: -0.9 * down}
+    settled = {step: 2.0 * value for step, value in fast.items()}
+    full = {0.010: 600e-12 * up, 0.035: 2100e-12 * up, -0.010: 600e-12 * down, -0.035: 2100e-12 * down}
+    slow = {step: value / 12 for step, value in full.items()}
+    figures = bias.supply_figures(steps, *supply_responses(steps, fast, settled, full, slow))
+    assert figures["supply_fast_pct_per_10mv"] == pytest.approx(0.9 * order)
+    assert figures["supply_settled_pct_per_10mv"] == pytest.approx(1.8 * order)
+    assert figures["supply_10mv_phase_ps"] == pytest.approx(600)
+    assert figures["supply_10mv_slow_phase_ps"] == pytest.approx(50)
+    assert figures["supply_up_mv"] == pytest.approx(35) and figures["supply_down_mv"] == pytest.approx(35)
+    assert figures["supply_up_phase_ps"] == pytest.approx(2100 * up)
+    assert figures["supply_down_slow_phase_ps"] == pytest.approx(175 * down)
+    # the worse way sets the largest step without PERR: 50 ps for 10 mV, 175 ps for 35 mV
+    assert figures["supply_no_perr_slow_mv"] == pytest.approx(10 * 44.5 / 50)
+    assert figures["supply_no_perr_slow_window_mv"] == pytest.approx(10 + 48.9 / 125 * 25)
+    assert figures["supply_no_perr_mv"] == pytest.approx(10 * 44.5 / 600)
+
+
+def test_supply_figures_of_one_way_and_without_a_small_step():
+    steps = [-0.010, -0.070]
+    fast = {-0.010: 0.94, -0.070: 0.99}
+    full = {-0.010: 610e-12, -0.070: 4480e-12}
+    slow = {-0.010: 52e-12, -0.070: 359e-12}
+    figures = bias.supply_figures(steps, *supply_responses(steps, fast, fast, full, slow))
+    assert "supply_up_mv" not in figures and figures["supply_down_mv"] == pytest.approx(70)
+    assert figures["supply_down_slow_phase_ps"] == pytest.approx(359)
+    assert figures["supply_no_perr_slow_mv"] == pytest.approx(10 * 44.5 / 52)
+    with pytest.raises(measure.MeasureError):
+        bias.supply_figures([-0.070], *supply_responses([-0.070], fast, fast, full, slow))
+
+
+def test_carries_hold_both_ends_of_the_code():
+    pairs = {frozenset(pair) for pair in bias.CARRIES}
+    assert {frozenset((0, 1)), frozenset((254, 255)), frozenset((127, 128))} <= pairs

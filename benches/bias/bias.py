@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Bias bench: pump code weights, the release, and the ring bias through CTR carries and restarts."""
+"""Bias bench: pump code weights, the release, and the ring bias through CTR carries, restarts
+and supply steps."""
 
 import os
 import sys
@@ -33,8 +34,8 @@ RELEASE_STEP = "5p"
 # (and with gear), and finishes at 1 ps, so a stopped run is run once more at that step
 RELEASE_FALLBACK = "1p"
 
-# worst carries, each run both ways
-CARRIES = ((127, 128), (63, 64), (191, 192), (31, 32), (15, 16))
+# worst carries, each run both ways; 0 and 1 carry the largest relative step
+CARRIES = ((127, 128), (63, 64), (191, 192), (31, 32), (15, 16), (0, 1), (254, 255))
 CTR_CHANGE_S = 0.5e-6
 CTR_RUN_S = 40e-6
 BIAS_STEP = "20n"
@@ -48,6 +49,21 @@ SEARCH_DELAY_S = 0.3e-6
 SUPPLY_RAMP_S = 0.1e-6
 RESTART_FROM = 78
 RESTART_AT_S = 0.5e-6
+
+# supply steps inside the specification's range (0.7 V within 5 %), with VCTRL at the middle
+# of the centring window
+SUPPLY_RANGE_V = (0.665, 0.735)
+SUPPLY_SMALL_V = 0.010
+SUPPLY_AT_S = 0.1e-6
+SUPPLY_EDGE_S = 100e-12
+SUPPLY_FAST_S = 5e-9
+SUPPLY_VCTRL = 0.35
+# PERR sets for a phase offset of about its window less the reset pulse. The narrowest window
+# measured is 98.9 ps (fast and hot crossing) and the shortest reset pulse 54.4 ps (ff), both
+# from the detector notes ("PERR window"). The reset pulse at that crossing was not measured,
+# and a longer one lowers the threshold, so the offset threshold is an upper bound.
+PERR_WINDOW_S = 98.9e-12
+RESET_PULSE_S = 54.4e-12
 
 KICK_GAIN = 0.8
 KICK_GRID_S = 5e-9
@@ -272,6 +288,129 @@ def kick_loop(rspread, cspread):
     return pll.scaled(nominal, KICK_GAIN)
 
 
+# Supply steps
+
+def supply_steps(vdd, low=SUPPLY_RANGE_V[0], high=SUPPLY_RANGE_V[1]):
+    """Signed supply steps from vdd: SUPPLY_SMALL_V and the largest inside the range, each way
+    the range leaves room for."""
+    if not low <= vdd <= high:
+        raise measure.MeasureError(f"supply {vdd:g} V lies outside {low:g} to {high:g} V")
+    steps = []
+    for sign, room in ((1, high - vdd), (-1, vdd - low)):
+        room = round(room, 4)
+        if room < 1e-3:
+            continue
+        steps += sorted({sign * min(SUPPLY_SMALL_V, room), sign * room}, key=abs)
+    return steps
+
+
+def supply_name(step):
+    return f"supply_{'up' if step > 0 else 'down'}_{abs(step) * 1e3:.0f}mv"
+
+
+def supply_deck(vdd, step, method="trap"):
+    at, new = SUPPLY_AT_S, vdd + step
+    # the points after the edge are breakpoints, so the run has a time point at each
+    wave = [(0.0, vdd), (at, vdd), (at + SUPPLY_EDGE_S, new), (at + SUPPLY_FAST_S, new),
+            (at + 10 * SUPPLY_FAST_S, new)]
+    source = f"vdd vdd 0 dc {new:g} pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in wave) + ")"
+    ctr = []
+    for k in range(8):
+        ctr += [f"ectr{k} ctr{k}s 0 vdd 0 {bit(registers.CTR_MID, k)}", f"rctr{k} ctr{k}s ctr{k} {{1k*rspread}}"]
+    wires = [f"cw_ctr{k} ctr{k} 0 {{0.15f*wire*cspread}}" for k in range(8)]
+    deck = spice.fill((BENCH / "bias_supply.sp").read_text(), dict(
+        SUPPLY=source, CTR_SOURCES="\n".join(ctr), CTR_WIRES="\n".join(wires), VCTRL=SUPPLY_VCTRL,
+        TSTOP=f"{at + CTR_RUN_S:.6e}", TMAX=BIAS_STEP))
+    return with_method(deck, method)
+
+
+def step_change(t, current, at, delay, settled=None):
+    """Relative change of a current from its value at a step at `at`: `delay` after it, or to
+    the settled value when one is given."""
+    t, current = measure._check(t, current)
+    if not (t[0] <= at and at + delay <= t[-1]):
+        raise measure.MeasureError(f"{delay:.3e} s after the step at {at:.3e} s lies outside the run")
+    start = float(np.interp(at, t, current))
+    later = float(np.interp(at + delay, t, current)) if settled is None else settled
+    if not (start > 0 and later > 0):
+        raise measure.MeasureError(f"currents must be positive, not {start:g} and {later:g}")
+    return later / start - 1
+
+
+def per_10mv(change, step):
+    """A relative change for a supply step (V), as % for 10 mV more VDD."""
+    if not abs(step) >= 1e-3:
+        raise measure.MeasureError(f"a supply step of {step:g} V is too small to scale")
+    return change * 100 * SUPPLY_SMALL_V / step
+
+
+def no_perr_step(points, threshold):
+    """Largest step whose peak phase error stays below threshold, from (step, peak error) of one
+    sign, taken as linear between the steps run and from zero. With no step reaching the
+    threshold, the largest step run."""
+    if not threshold > 0:
+        raise measure.MeasureError(f"threshold must be positive, not {threshold!r}")
+    if not points:
+        raise measure.MeasureError("no supply steps to judge")
+    points = sorted(points)
+    sizes = [size for size, _ in points]
+    if sizes[0] <= 0 or len(set(sizes)) != len(sizes):
+        raise measure.MeasureError(f"step sizes must be positive and distinct, not {sizes}")
+    if not all(np.isfinite(error) and error >= 0 for _, error in points):
+        raise measure.MeasureError("peak errors must be finite and not negative")
+    size_before, error_before = 0.0, 0.0
+    for size, error in points:
+        if error >= threshold:
+            return size_before + (threshold - error_before) * (size - size_before) / (error - error_before)
+        size_before, error_before = size, error
+    return size_before
+
+
+def slow_part(times, relative, after):
+    """A trajectory less its value at `after`, and zero before it: the part of a supply step's
+    response that the DAC's filter brings."""
+    times, relative = measure._check(times, relative)
+    if not times[0] <= after <= times[-1]:
+        raise measure.MeasureError(f"{after:.3e} s lies outside the trajectory")
+    out = relative - float(np.interp(after, times, relative))
+    return np.where(times >= after, out, 0.0)
+
+
+def supply_figures(steps, fast, settled, phases):
+    """Figures of the supply steps from the responses keyed by (step, kind), with phases keyed
+    by (step, kind, part) for the whole trajectory ("") and its slow part ("_slow"): the worst
+    10 mV responses and phase errors, the phase errors of the largest step each way, and the
+    largest step without PERR against the offset threshold and the bare window."""
+    small = [step for step in steps if abs(abs(step) - SUPPLY_SMALL_V) < 1e-6]
+    if not small:
+        raise measure.MeasureError(f"no {SUPPLY_SMALL_V * 1e3:g} mV step among {steps}")
+
+    def pick(values, chosen, part=None):
+        return worst({key: value for key, value in values.items()
+                      if key[0] in chosen and (part is None or key[2] == part)})[1]
+
+    figures = {"supply_fast_pct_per_10mv": pick(fast, small),
+               "supply_settled_pct_per_10mv": pick(settled, small)}
+    parts = ("", "_slow")
+    for part in parts:
+        figures[f"supply_10mv{part}_phase_ps"] = pick(phases, small, part) * 1e12
+    thresholds = {"": PERR_WINDOW_S - RESET_PULSE_S, "_window": PERR_WINDOW_S}
+    reach = {(part, suffix): [] for part in parts for suffix in thresholds}
+    for way, sign in (("up", 1), ("down", -1)):
+        ours = [step for step in steps if step * sign > 0]
+        if not ours:
+            continue
+        figures[f"supply_{way}_mv"] = max(abs(step) for step in ours) * 1e3
+        for part in parts:
+            peaks = [(abs(step), pick(phases, [step], part)) for step in ours]
+            figures[f"supply_{way}{part}_phase_ps"] = max(peaks)[1] * 1e12
+            for suffix, threshold in thresholds.items():
+                reach[(part, suffix)].append(no_perr_step(peaks, threshold))
+    for (part, suffix), found in reach.items():
+        figures[f"supply_no_perr{part}{suffix}_mv"] = min(found) * 1e3
+    return figures
+
+
 def settle_error(t, current, at, final):
     """Error of a current from its settled value at time at, as a fraction."""
     t, current = measure._check(t, current)
@@ -319,6 +458,10 @@ def main():
         for start, end in ((low, high), (high, low)):
             jobs.append((f"ctr_{start}_{end}", carry_deck(start, end, vdd), corner, folder, "ctr.txt",
                          ["pmos", "nmos"], carry_deck(start, end, vdd, CARRY_FALLBACK)))
+    steps = supply_steps(vdd)
+    for step in steps:
+        jobs.append((supply_name(step), supply_deck(vdd, step), corner, folder, "supply.txt",
+                     ["pmos", "nmos"], supply_deck(vdd, step, CARRY_FALLBACK)))
 
     workers = max(1, min(2, int(os.environ.get("ECPLL_JOBS", "2"))))
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -367,6 +510,25 @@ def main():
             figures[f"bias_settle_{case}_{kind}_pct"] = settles[(case, kind)] * 100
     (case, kind), error = worst(settles)
     figures["bias_settle_pct"] = abs(error) * 100
+
+    # supply steps, as % for 10 mV more VDD and as phase error through the same loop, of the
+    # whole trajectory and of its slow part
+    fast, settled, phases = {}, {}, {}
+    for step in steps:
+        name = supply_name(step)
+        text, data, _ = results[name]
+        ends = end_currents(text)
+        for kind, sign, end in (("pmos", 1, ends[0]), ("nmos", -1, ends[1])):
+            current = sign * data[kind]
+            fast[(step, kind)] = per_10mv(step_change(data["time"], current, SUPPLY_AT_S, SUPPLY_FAST_S), step)
+            settled[(step, kind)] = per_10mv(step_change(data["time"], current, SUPPLY_AT_S, 0.0, end), step)
+            times, relative = deviation(data["time"], current, SUPPLY_AT_S, CTR_RUN_S + KICK_TAIL_S)
+            phases[(step, kind, "")] = kick_s(times, relative, loop)
+            phases[(step, kind, "_slow")] = kick_s(times, slow_part(times, relative, SUPPLY_FAST_S), loop)
+            log(f"{name} {kind}: {fast[(step, kind)]:+.3f} % per 10 mV at 5 ns, "
+                f"{settled[(step, kind)]:+.3f} % settled, {phases[(step, kind, '')] * 1e12:.1f} ps, "
+                f"slow part {phases[(step, kind, '_slow')] * 1e12:.1f} ps")
+    figures.update(supply_figures(steps, fast, settled, phases))
 
     for name, (_, _, cpu) in results.items():
         figures[f"cpu_{name}_s"] = cpu
