@@ -125,7 +125,7 @@ Design review P2 gave −1.1 % at 5 ns, −2.3 % settled and 55 ps for a 10 mV f
 
 The end carries were added as design review P6 asks. CTR 0 to 1 carries the largest relative step, and it is now the worst kick at every corner: 9.23, 8.39 and 9.68 ps at tt, ss and ff (the review saw 9.7 ps at ff), against 8.93, 8.10 and 9.43 ps from the former carries (the same command on 44efd8a). The worst excursion is still 128 to 127, at 0.100, 0.100 and 0.095 %, so ctr_glitch does not move.
 
-The four new carry runs and the supply runs took 33.2, 20.4 and 21.9 CPU-s at tt, ss and ff, and the bench's cpu_s went from 83.1 to 111.7, 68.3 to 81.0 and 117.6 to 138.0 s (same commands, run one after the other on a shared machine). The CTR smoothing fault (tests/faults/ctr_filter_cap.patch, applied to a clone of 27cecd0 with `make netlists`) still fails ctr_kick at tt, with 116.3 ps at CTR 0 to 1.
+The four new carry runs and the supply runs took 33.2, 20.4 and 21.9 CPU-s at tt, ss and ff, and the bench's cpu_s went from 83.1 to 111.7, 68.3 to 81.0 and 117.6 to 138.0 s (same commands, run one after the other on a shared machine). The CTR smoothing fault (tests/faults/ctr_filter_cap.patch, applied to a clone of 27cecd0 with `make netlists`) still fails ctr_kick at tt, with 116.3 ps at CTR 0 to 1, and the pump-leg fault (tests/faults/bias_icp3_leg_weight.patch, the same way) fails icp_weight at tt with −50.27 % at code 8 (UP).
 
 ## Design failures
 
