@@ -121,7 +121,7 @@ The whole trajectory overstates the ring's phase error and the slow part underst
 Design review P2 gave −1.1 % at 5 ns, −2.3 % settled and 55 ps for a 10 mV fall at ff. The current's change is of the same size, and the two differences have plain causes:
 
 - The review held VCTRL at VMID, as the bench's carry decks do, so VCTRL fell with the supply. With VCTRL at VMID the same deck gives +1.06 / +1.22 % at 5 ns and +2.19 / +2.32 % settled (PMOS / NMOS), with VCTRL at 0.28, 0.35 and 0.42 V +0.78 to +0.96 % and +1.88 to +2.10 % (`ECPLL_CORNER=ff build/venv/bin/python design/bias_supply.py vctrl`, 16 CPU-s). In the loop the filter holds VCTRL, so the bench holds it too.
-- The 55 ps matches the phase error of the slow part alone (1.2 % of current over 6.6 us). The bench gives 52.7 ps for the slow part of 1.1 %, and 611 ps when the current's whole trajectory drives the loop. For 70 mV down at ff the slow part gives 359 ps, against the review's 390 ps by linear extrapolation.
+- The 55 ps matches the phase error of the slow part alone (1.2 % of current over 6.6 us). The bench gives 52.7 ps for the slow part of 1.1 %, and 611 ps when the current's whole trajectory drives the loop. For 70 mV down at ff the slow part gives 359 ps, against the review's 390 ps by linear extrapolation. The 18 mV at which design review Q4 reaches the 99 ps window is likewise the slow part against the bare window (17.1 to 19.0 mV here).
 
 The end carries were added as design review P6 asks. CTR 0 to 1 carries the largest relative step, and it is now the worst kick at every corner: 9.23, 8.39 and 9.68 ps at tt, ss and ff (the review saw 9.7 ps at ff), against 8.93, 8.10 and 9.43 ps from the former carries (the same command on 44efd8a). The worst excursion is still 128 to 127, at 0.100, 0.100 and 0.095 %, so ctr_glitch does not move.
 
