@@ -31,3 +31,7 @@ The bias block together with the ring or the divider did not reach an operating 
 ## Repeated time points
 
 wrdata writes a time point twice at some breakpoints. The waveform reader keeps the later copy and still refuses time that goes backwards.
+
+## Looking at a schematic
+
+xschem writes an SVG of a cell with `xschem -q -x --rcfile xschemrc --svg --plotfile OUT.svg cells/NAME.sch`. ImageMagick's `convert` drops many wires when it turns that SVG into a PNG (outbuf_nand2 and outbuf_dff came out with devices and pins but no wires), which makes a correct drawing look broken. `rsvg-convert -b black OUT.svg -o OUT.png` (Debian's librsvg2-bin) draws every wire.
