@@ -4,106 +4,149 @@ K {}
 V {}
 S {}
 E {}
-T {Merge of three edge gates, NMOS stack in three rotations} -200 -400 0 0 0.3 0.3 {}
-C {ipin.sym} -300 -300 0 0 {name=p1 lab=A}
-C {ipin.sym} -300 -270 0 0 {name=p2 lab=B}
-C {ipin.sym} -300 -240 0 0 {name=p3 lab=C}
-C {opin.sym} -300 -210 0 0 {name=p4 lab=Y}
-C {iopin.sym} -300 -180 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -300 -150 0 0 {name=p6 lab=VSS}
-C {asap7/pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt l=20n nfin=4 nf=8 m=1
-comment="32 fins, one per input, carries the matched edge"}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=Y}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=A}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-C {asap7/pfet.sym} 160 0 0 0 {name=N2 model=pmos_lvt l=20n nfin=4 nf=8 m=1
-comment="same as N1"}
-C {lab_pin.sym} 180 -30 0 0 {name=l5 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 140 0 0 0 {name=l6 sig_type=std_logic lab=B}
-C {lab_pin.sym} 180 30 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 180 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {asap7/pfet.sym} 320 0 0 0 {name=N3 model=pmos_lvt l=20n nfin=4 nf=8 m=1
-comment="same as N1"}
-C {lab_pin.sym} 340 -30 0 0 {name=l9 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 300 0 0 0 {name=l10 sig_type=std_logic lab=C}
-C {lab_pin.sym} 340 30 0 0 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 340 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {asap7/nfet.sym} 480 0 0 0 {name=N4 model=nmos_lvt l=20n nfin=4 nf=2 m=1
-comment="8 fins, one of three rotations, a third of the series drive"}
-C {lab_pin.sym} 500 -30 0 0 {name=l13 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 460 0 0 0 {name=l14 sig_type=std_logic lab=A}
-C {lab_pin.sym} 500 30 0 0 {name=l15 sig_type=std_logic lab=S0A}
-C {lab_pin.sym} 500 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {asap7/nfet.sym} 640 0 0 0 {name=N5 model=nmos_lvt l=20n nfin=4 nf=2 m=1
-comment="same as N4"}
-C {lab_pin.sym} 660 -30 0 0 {name=l17 sig_type=std_logic lab=S0A}
-C {lab_pin.sym} 620 0 0 0 {name=l18 sig_type=std_logic lab=B}
-C {lab_pin.sym} 660 30 0 0 {name=l19 sig_type=std_logic lab=S0B}
-C {lab_pin.sym} 660 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {asap7/nfet.sym} 800 0 0 0 {name=N6 model=nmos_lvt l=20n nfin=4 nf=2 m=1
-comment="same as N4"}
-C {lab_pin.sym} 820 -30 0 0 {name=l21 sig_type=std_logic lab=S0B}
-C {lab_pin.sym} 780 0 0 0 {name=l22 sig_type=std_logic lab=C}
-C {lab_pin.sym} 820 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {capa.sym} 960 300 0 0 {name=C1 value="\{0.15f*wire*cspread\}" m=1 footprint=1206 device=capacitor
-comment="stack node"}
-C {lab_pin.sym} 960 270 0 0 {name=l25 sig_type=std_logic lab=S0A}
-C {lab_pin.sym} 960 330 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {capa.sym} 1060 300 0 0 {name=C2 value="\{0.15f*wire*cspread\}" m=1 footprint=1206 device=capacitor
-comment="stack node"}
-C {lab_pin.sym} 1060 270 0 0 {name=l27 sig_type=std_logic lab=S0B}
-C {lab_pin.sym} 1060 330 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {asap7/nfet.sym} 1160 0 0 0 {name=N7 model=nmos_lvt l=20n nfin=4 nf=2 m=1
-comment="same as N4"}
-C {lab_pin.sym} 1180 -30 0 0 {name=l29 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1140 0 0 0 {name=l30 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1180 30 0 0 {name=l31 sig_type=std_logic lab=S1A}
-C {lab_pin.sym} 1180 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {asap7/nfet.sym} 1320 0 0 0 {name=N8 model=nmos_lvt l=20n nfin=4 nf=2 m=1
-comment="same as N4"}
-C {lab_pin.sym} 1340 -30 0 0 {name=l33 sig_type=std_logic lab=S1A}
-C {lab_pin.sym} 1300 0 0 0 {name=l34 sig_type=std_logic lab=C}
-C {lab_pin.sym} 1340 30 0 0 {name=l35 sig_type=std_logic lab=S1B}
-C {lab_pin.sym} 1340 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {asap7/nfet.sym} 1480 0 0 0 {name=N9 model=nmos_lvt l=20n nfin=4 nf=2 m=1
-comment="same as N4"}
-C {lab_pin.sym} 1500 -30 0 0 {name=l37 sig_type=std_logic lab=S1B}
-C {lab_pin.sym} 1460 0 0 0 {name=l38 sig_type=std_logic lab=A}
-C {lab_pin.sym} 1500 30 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1500 0 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {capa.sym} 1640 300 0 0 {name=C3 value="\{0.15f*wire*cspread\}" m=1 footprint=1206 device=capacitor
-comment="stack node"}
-C {lab_pin.sym} 1640 270 0 0 {name=l41 sig_type=std_logic lab=S1A}
-C {lab_pin.sym} 1640 330 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {capa.sym} 1740 300 0 0 {name=C4 value="\{0.15f*wire*cspread\}" m=1 footprint=1206 device=capacitor
-comment="stack node"}
-C {lab_pin.sym} 1740 270 0 0 {name=l43 sig_type=std_logic lab=S1B}
-C {lab_pin.sym} 1740 330 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {asap7/nfet.sym} 1840 0 0 0 {name=N10 model=nmos_lvt l=20n nfin=4 nf=2 m=1
-comment="same as N4"}
-C {lab_pin.sym} 1860 -30 0 0 {name=l45 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1820 0 0 0 {name=l46 sig_type=std_logic lab=C}
-C {lab_pin.sym} 1860 30 0 0 {name=l47 sig_type=std_logic lab=S2A}
-C {lab_pin.sym} 1860 0 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {asap7/nfet.sym} 2000 0 0 0 {name=N11 model=nmos_lvt l=20n nfin=4 nf=2 m=1
-comment="same as N4"}
-C {lab_pin.sym} 2020 -30 0 0 {name=l49 sig_type=std_logic lab=S2A}
-C {lab_pin.sym} 1980 0 0 0 {name=l50 sig_type=std_logic lab=A}
-C {lab_pin.sym} 2020 30 0 0 {name=l51 sig_type=std_logic lab=S2B}
-C {lab_pin.sym} 2020 0 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {asap7/nfet.sym} 2160 0 0 0 {name=N12 model=nmos_lvt l=20n nfin=4 nf=2 m=1
-comment="same as N4"}
-C {lab_pin.sym} 2180 -30 0 0 {name=l53 sig_type=std_logic lab=S2B}
-C {lab_pin.sym} 2140 0 0 0 {name=l54 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2180 30 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 0 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {capa.sym} 2320 300 0 0 {name=C5 value="\{0.15f*wire*cspread\}" m=1 footprint=1206 device=capacitor
-comment="stack node"}
-C {lab_pin.sym} 2320 270 0 0 {name=l57 sig_type=std_logic lab=S2A}
-C {lab_pin.sym} 2320 330 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {capa.sym} 2420 300 0 0 {name=C6 value="\{0.15f*wire*cspread\}" m=1 footprint=1206 device=capacitor
-comment="stack node"}
-C {lab_pin.sym} 2420 270 0 0 {name=l59 sig_type=std_logic lab=S2B}
-C {lab_pin.sym} 2420 330 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {Merge of three edge gates: parallel PMOS for the matched rising edge, the NMOS stack in three rotations} -400 -480 0 0 0.3 0.3 {}
+T {The rotations give every input the same set of stack positions. C1 to C6 are the wires of the stack nodes.} -400 -420 0 0 0.25 0.25 {}
+N -400 -340 20 -340 {lab=VDD}
+N 20 -340 520 -340 {lab=VDD}
+N 520 -340 1020 -340 {lab=VDD}
+N 20 -340 20 -290 {lab=VDD}
+N 520 -340 520 -290 {lab=VDD}
+N 1020 -340 1020 -290 {lab=VDD}
+N 20 -230 20 -180 {lab=Y}
+N 520 -230 520 -180 {lab=Y}
+N 1020 -230 1020 -180 {lab=Y}
+N 20 -180 320 -180 {lab=Y}
+N 320 -180 520 -180 {lab=Y}
+N 520 -180 870 -180 {lab=Y}
+N 870 -180 1020 -180 {lab=Y}
+N 1020 -180 1420 -180 {lab=Y}
+N 1420 -180 1800 -180 {lab=Y}
+N 320 -180 320 -30 {lab=Y}
+N 870 -180 870 -30 {lab=Y}
+N 1420 -180 1420 -30 {lab=Y}
+N -400 -140 -60 -140 {lab=A}
+N -60 -140 260 -140 {lab=A}
+N 260 -140 770 -140 {lab=A}
+N 770 -140 1340 -140 {lab=A}
+N -400 -100 240 -100 {lab=B}
+N 240 -100 460 -100 {lab=B}
+N 460 -100 810 -100 {lab=B}
+N 810 -100 1320 -100 {lab=B}
+N -400 -60 220 -60 {lab=C}
+N 220 -60 790 -60 {lab=C}
+N 790 -60 960 -60 {lab=C}
+N 960 -60 1360 -60 {lab=C}
+N -60 -260 -60 -140 {lab=A}
+N -60 -260 -20 -260 {lab=A}
+N 460 -260 460 -100 {lab=B}
+N 460 -260 480 -260 {lab=B}
+N 960 -260 960 -60 {lab=C}
+N 960 -260 980 -260 {lab=C}
+N 260 -140 260 0 {lab=A}
+N 260 0 280 0 {lab=A}
+N 240 -100 240 100 {lab=B}
+N 240 100 280 100 {lab=B}
+N 220 -60 220 200 {lab=C}
+N 220 200 280 200 {lab=C}
+N 810 -100 810 0 {lab=B}
+N 810 0 830 0 {lab=B}
+N 790 -60 790 100 {lab=C}
+N 790 100 830 100 {lab=C}
+N 770 -140 770 200 {lab=A}
+N 770 200 830 200 {lab=A}
+N 1360 -60 1360 0 {lab=C}
+N 1360 0 1380 0 {lab=C}
+N 1340 -140 1340 100 {lab=A}
+N 1340 100 1380 100 {lab=A}
+N 1320 -100 1320 200 {lab=B}
+N 1320 200 1380 200 {lab=B}
+N 320 30 320 50 {lab=S0A}
+N 320 50 320 70 {lab=S0A}
+N 320 50 620 50 {lab=S0A}
+N 320 130 320 150 {lab=S0B}
+N 320 150 320 170 {lab=S0B}
+N 320 150 560 150 {lab=S0B}
+N 870 30 870 50 {lab=S1A}
+N 870 50 870 70 {lab=S1A}
+N 870 50 1170 50 {lab=S1A}
+N 870 130 870 150 {lab=S1B}
+N 870 150 870 170 {lab=S1B}
+N 870 150 1110 150 {lab=S1B}
+N 1420 30 1420 50 {lab=S2A}
+N 1420 50 1420 70 {lab=S2A}
+N 1420 50 1720 50 {lab=S2A}
+N 1420 130 1420 150 {lab=S2B}
+N 1420 150 1420 170 {lab=S2B}
+N 1420 150 1660 150 {lab=S2B}
+N 320 230 320 300 {lab=VSS}
+N 870 230 870 300 {lab=VSS}
+N 1420 230 1420 300 {lab=VSS}
+N 620 110 620 300 {lab=VSS}
+N 560 210 560 300 {lab=VSS}
+N 1170 110 1170 300 {lab=VSS}
+N 1110 210 1110 300 {lab=VSS}
+N 1720 110 1720 300 {lab=VSS}
+N 1660 210 1660 300 {lab=VSS}
+N -400 300 320 300 {lab=VSS}
+N 320 300 560 300 {lab=VSS}
+N 560 300 620 300 {lab=VSS}
+N 620 300 870 300 {lab=VSS}
+N 870 300 1110 300 {lab=VSS}
+N 1110 300 1170 300 {lab=VSS}
+N 1170 300 1420 300 {lab=VSS}
+N 1420 300 1660 300 {lab=VSS}
+N 1660 300 1720 300 {lab=VSS}
+C {ipin.sym} -400 -140 0 0 {name=p1 lab=A}
+C {ipin.sym} -400 -100 0 0 {name=p2 lab=B}
+C {ipin.sym} -400 -60 0 0 {name=p3 lab=C}
+C {opin.sym} 1800 -180 0 0 {name=p4 lab=Y}
+C {iopin.sym} -400 -340 2 0 {name=p5 lab=VDD}
+C {iopin.sym} -400 300 2 0 {name=p6 lab=VSS}
+C {asap7/pfet.sym} 0 -260 2 1 {name=N1 model=pmos_lvt l=20n nfin=4 nf=8 m=1}
+C {lab_pin.sym} 20 -260 2 0 {name=l1 sig_type=std_logic lab=VDD}
+T {32 fins: one per input, carries the matched rising edge} 140 -285 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 500 -260 2 1 {name=N2 model=pmos_lvt l=20n nfin=4 nf=8 m=1}
+C {lab_pin.sym} 520 -260 2 0 {name=l2 sig_type=std_logic lab=VDD}
+T {32 fins, as N1} 640 -285 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1000 -260 2 1 {name=N3 model=pmos_lvt l=20n nfin=4 nf=8 m=1}
+C {lab_pin.sym} 1020 -260 2 0 {name=l3 sig_type=std_logic lab=VDD}
+T {32 fins, as N1} 1140 -285 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 300 0 0 0 {name=N4 model=nmos_lvt l=20n nfin=4 nf=2 m=1}
+C {lab_pin.sym} 320 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
+T {8 fins: a third of the pull-down, falling edge only} 450 -10 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 300 100 0 0 {name=N5 model=nmos_lvt l=20n nfin=4 nf=2 m=1}
+C {lab_pin.sym} 320 100 2 0 {name=l5 sig_type=std_logic lab=VSS}
+T {8 fins, as N4} 450 90 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 300 200 0 0 {name=N6 model=nmos_lvt l=20n nfin=4 nf=2 m=1}
+C {lab_pin.sym} 320 200 2 0 {name=l6 sig_type=std_logic lab=VSS}
+T {8 fins, as N4} 450 190 0 0 0.2 0.2 {}
+C {lab_wire.sym} 420 50 0 0 {name=l7 sig_type=std_logic lab=S0A}
+C {lab_wire.sym} 420 150 0 0 {name=l8 sig_type=std_logic lab=S0B}
+C {capa.sym} 620 80 0 0 {name=C1 value=\{0.15f*wire*cspread\} m=1}
+C {capa.sym} 560 180 0 0 {name=C2 value=\{0.15f*wire*cspread\} m=1}
+C {asap7/nfet.sym} 850 0 0 0 {name=N7 model=nmos_lvt l=20n nfin=4 nf=2 m=1}
+C {lab_pin.sym} 870 0 2 0 {name=l9 sig_type=std_logic lab=VSS}
+T {8 fins, as N4} 1000 -10 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 850 100 0 0 {name=N8 model=nmos_lvt l=20n nfin=4 nf=2 m=1}
+C {lab_pin.sym} 870 100 2 0 {name=l10 sig_type=std_logic lab=VSS}
+T {8 fins, as N4} 1000 90 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 850 200 0 0 {name=N9 model=nmos_lvt l=20n nfin=4 nf=2 m=1}
+C {lab_pin.sym} 870 200 2 0 {name=l11 sig_type=std_logic lab=VSS}
+T {8 fins, as N4} 1000 190 0 0 0.2 0.2 {}
+C {lab_wire.sym} 970 50 0 0 {name=l12 sig_type=std_logic lab=S1A}
+C {lab_wire.sym} 970 150 0 0 {name=l13 sig_type=std_logic lab=S1B}
+C {capa.sym} 1170 80 0 0 {name=C3 value=\{0.15f*wire*cspread\} m=1}
+C {capa.sym} 1110 180 0 0 {name=C4 value=\{0.15f*wire*cspread\} m=1}
+C {asap7/nfet.sym} 1400 0 0 0 {name=N10 model=nmos_lvt l=20n nfin=4 nf=2 m=1}
+C {lab_pin.sym} 1420 0 2 0 {name=l14 sig_type=std_logic lab=VSS}
+T {8 fins, as N4} 1550 -10 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1400 100 0 0 {name=N11 model=nmos_lvt l=20n nfin=4 nf=2 m=1}
+C {lab_pin.sym} 1420 100 2 0 {name=l15 sig_type=std_logic lab=VSS}
+T {8 fins, as N4} 1550 90 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1400 200 0 0 {name=N12 model=nmos_lvt l=20n nfin=4 nf=2 m=1}
+C {lab_pin.sym} 1420 200 2 0 {name=l16 sig_type=std_logic lab=VSS}
+T {8 fins, as N4} 1550 190 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1520 50 0 0 {name=l17 sig_type=std_logic lab=S2A}
+C {lab_wire.sym} 1520 150 0 0 {name=l18 sig_type=std_logic lab=S2B}
+C {capa.sym} 1720 80 0 0 {name=C5 value=\{0.15f*wire*cspread\} m=1}
+C {capa.sym} 1660 180 0 0 {name=C6 value=\{0.15f*wire*cspread\} m=1}
