@@ -48,6 +48,10 @@ SPARE_PERIODS = 1.5
 # the window, or the window is taken as unsettled.
 DRIFT_LIMIT = 1e-3
 
+# A run that stops is run once more with a 100 Mohm shunt on every node in place of 1 Gohm,
+# which has rescued the ring's operating point in the ring bench.
+RSHUNT = ("1e9", "1e8")
+
 # CKC rising edge at most a third of a spacing after its tap's rising edge
 LABEL_WINDOW = 1 / (3 * 9 * TARGET_HZ)
 NAMES = ([f"r{k}" for k in range(9)] + [f"t{k}" for k in range(9)] + ["ckc", "ivddc"])
@@ -88,7 +92,7 @@ def stop_time(settle, periods, frequency):
     return float(f"{settle + (periods + SPARE_PERIODS) / frequency:.4e}")
 
 
-def run_job(job):
+def run_job(job, rshunt=RSHUNT[0]):
     """One transient: (label, waveforms, CPU seconds)."""
     label, corner, folder, vctrl, tstop, alters = job
     vdd = corner["vdd"]
@@ -97,7 +101,7 @@ def run_job(job):
     values.update({f"C{k}": (CTR_MID >> k) & 1 for k in range(8)})
     vectors = [f"v(xring.r{k})" for k in range(9)] + [f"v(t{k})" for k in range(9)] + ["v(ckc)"]
     values.update(VCTRL_PWL=f"0 {vctrl:.5f} {tstop:.4e} {vctrl:.5f}", TSTOP=f"{tstop:.4e}", STEP=STEP,
-                  RING_IC=decks.ring_ic("xring", vdd), ALTERS=alters,
+                  RING_IC=decks.ring_ic("xring", vdd), ALTERS=alters, RSHUNT=rshunt,
                   SAVES=" ".join(vectors + ["vddc#branch"]),
                   VECTORS=" ".join(vectors + ["i(vddc)"]))
     deck = spice.fill((BENCH / "spacing.sp").read_text(), values)
@@ -114,6 +118,12 @@ def run_job(job):
 def run_safe(job):
     try:
         return run_job(job)
+    except spice.SimError as exc:
+        log(f"{job[0]} run again with the smaller shunt: {str(exc).splitlines()[-1]}")
+    except measure.MeasureError as exc:
+        return job[0], f"{job[0]} failed: {exc}", 0.0
+    try:
+        return run_job(job, RSHUNT[1])
     except (spice.SimError, measure.MeasureError) as exc:
         return job[0], f"{job[0]} failed: {exc}", 0.0
 

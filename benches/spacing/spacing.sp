@@ -77,8 +77,11 @@ Cwb ckcb 0 {0.15f*wire*cspread}
 Cff ckcb 0 {1f*cspread}
 Cwg ckg 0 {0.15f*wire*cspread}
 
+* The bias guesses of ring_ic alone left the operating point at the bench's IREF diode for
+* some seeds, so the reference, the DAC's summing node and the V-to-I are guessed too.
 @RING_IC@
-.options rshunt=1e9 itl1=1000 itl2=1000
+.nodeset v(bref)=0.3 v(iring)=0.32 v(xring.xbias.sum)=0.36 v(xring.xbias.vbs)=0.40 v(xring.xbias.vfp)=0.47 v(xring.xbias.vfn)=0.29 v(xring.xbias.dump)=0.38
+.options rshunt=@RSHUNT@ itl1=1000 itl2=1000
 .control
 option method=trap
 @ALTERS@
