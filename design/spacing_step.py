@@ -29,7 +29,7 @@ def main():
     alters = ""
     if args.seed is not None:
         found = spacing.mismatch_devices(text)
-        alters = mismatch.alters([n for n, _ in found], mismatch.offsets(args.seed, [f for _, f in found]))
+        alters = mismatch.alters(*mismatch.draw(args.seed, found))
     tstop = spacing.stop_time(spacing.SETTLE_S, spacing.PERIODS, 0.98 * spacing.TARGET_HZ)
 
     for step in args.steps.split(","):

@@ -237,6 +237,16 @@ def test_mismatch_offsets_scale_with_fins_and_repeat_by_seed():
         mismatch.offsets(2601, [4, 0])
 
 
+def test_mismatch_draw_does_not_depend_on_the_netlist_order():
+    found = mismatch.devices(NETLIST, "outer", ["xdut"])
+    names, values = mismatch.draw(2601, found)
+    again, values_again = mismatch.draw(2601, found[::-1])
+    assert names == again == sorted(name for name, _ in found)
+    assert np.array_equal(values, values_again)
+    with pytest.raises(measure.MeasureError):
+        mismatch.draw(2601, found + found[:1])
+
+
 def test_mismatch_alter_lines():
     text = mismatch.alters(["n.x.n1", "n.x.n2"], [1e-3, -2e-3])
     assert text.splitlines() == ["alter @n.x.n1[delvtrand] = 1.000000e-03",

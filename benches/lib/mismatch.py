@@ -49,6 +49,16 @@ def offsets(seed, fins, sigma=SIGMA_FIN):
     return np.random.default_rng(seed).standard_normal(fins.size) * sigma / np.sqrt(fins)
 
 
+def draw(seed, found, sigma=SIGMA_FIN):
+    """Device names in sorted order and their offsets for the seed, so a seed gives each
+    device the same offset whatever order the netlist lists the devices in."""
+    found = sorted(found)
+    if len({name for name, _ in found}) != len(found):
+        raise MeasureError("a device is listed twice")
+    names = [name for name, _ in found]
+    return names, offsets(seed, [fins for _, fins in found], sigma)
+
+
 def alters(names, values):
     """ngspice control lines setting delvtrand on each device."""
     if len(names) != len(values):

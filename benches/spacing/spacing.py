@@ -190,9 +190,7 @@ def main():
     except (spice.SimError, measure.MeasureError) as exc:
         log(str(exc))
         return 1
-    names = [name for name, _ in found]
-    fins = [count for _, count in found]
-    log(f"{corner['name']}, band {band}, {len(names)} devices with mismatch, {pool_size()} workers")
+    log(f"{corner['name']}, band {band}, {len(found)} devices with mismatch, {pool_size()} workers")
 
     pool = multiprocessing.Pool(pool_size())
     try:
@@ -213,7 +211,7 @@ def main():
         tstop = stop_time(SETTLE_S, PERIODS, 0.98 * TARGET_HZ)
         jobs = [("nominal", corner, work / "nominal", vctrl, tstop, "")]
         for seed in SEEDS:
-            alters = mismatch.alters(names, mismatch.offsets(seed, fins))
+            alters = mismatch.alters(*mismatch.draw(seed, found))
             jobs.append((f"seed{seed}", corner, work / f"seed{seed}", vctrl, tstop, alters))
         runs = run_pool(pool, jobs)
         results = {label: analyse(data, vdd, PERIODS) for label, data in runs.items()}
@@ -263,7 +261,7 @@ def main():
     figures["ckc_ghz"] = 9 * f_nominal / 1e9
     figures["ring_drift_pct"] = max(abs(r["drift"]) for r in results.values()) * 100
     figures["combiner_power_uw"] = nominal["power"] * 1e6
-    figures["mismatch_devices"] = len(names)
+    figures["mismatch_devices"] = len(found)
     figures["periods"] = PERIODS
     figures["cpu_s"] = cpu_seconds()
 
