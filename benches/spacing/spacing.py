@@ -37,7 +37,7 @@ SEEDS = (2601, 2602, 2603, 2604, 2605)
 
 # The ring starts at full swing from ring_ic. Its period is within 0.03 % of its final value
 # after 6 ns and the start's uneven spacing has decayed to about 0.05 ps after 8 ns at ss
-# (design run of the nominal deck, 30 ns). The figures are the means over PERIODS ring
+# (a 30 ns run of the nominal deck). The figures are the means over PERIODS ring
 # periods after SETTLE_S.
 SETTLE_S = 8e-9
 PERIODS = 5
