@@ -62,6 +62,10 @@ build/venv/bin/python design/devmeasure.py mismatch build/runs/combiner-mc-ss/mc
     --corner ss --until 6n --span 2.3n --taps t0,t1,t2,t3,t4,t5,t6,t7,t8 --to ckc --frequency 4.5e9
 ```
 
+The combiner in the ring, driven by the real tap buffers and with mismatch on the ring, the taps and the combiner, is run by the spacing bench (notes on edge spacing). There its tap-to-CKC delay spreads about 0.14 ps a path at ss, less than the 0.34 ps below, because the tap buffers give faster edges than the bench's kit inverters.
+
+The four cells are drawn in xschem with wires, the PMOS above the NMOS, each size's reason beside its device. Their netlists list the same devices, sizes and nets as the cells placed with net labels before them, in another order.
+
 ## Results
 
 All figures come from schematic transistors at 4.5 GHz (FRING = 500 MHz) unless stated, with a 0.5 ps step. Tap edges are 20 to 80 %. Every figure was recomputed by the commands above and agrees with the value these notes gave before within its last digit, except where a row says otherwise.
