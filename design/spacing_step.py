@@ -33,7 +33,7 @@ def main():
     tstop = spacing.stop_time(spacing.SETTLE_S, spacing.PERIODS, 0.98 * spacing.TARGET_HZ)
 
     for step in args.steps.split(","):
-        spacing.STEP = step
+        spacing.STEP, spacing.DEFAULT_STEP = {}, step
         label = f"step{step}"
         _, data, cpu = spacing.run_job((label, corner, Path(corner["folder"]) / label, args.vctrl, tstop, alters))
         result = spacing.analyse(data, corner["vdd"], spacing.PERIODS)

@@ -41,7 +41,10 @@ SEEDS = (2601, 2602, 2603, 2604, 2605)
 # periods after SETTLE_S.
 SETTLE_S = 8e-9
 PERIODS = 5
-STEP = "3p"
+# ff takes a finer limit, as in the ring bench: at 3 ps its runs stopped on the IREF diode
+# (bref) within 0.22 ns
+STEP = {"ff": "1.5p"}
+DEFAULT_STEP = "3p"
 # one extra period and a half, so the window holds PERIODS whole periods on a slower ring
 SPARE_PERIODS = 1.5
 # The ring's period may move by at most this much between the first and the last period of
@@ -100,7 +103,8 @@ def run_job(job, rshunt=RSHUNT[0]):
     values = {f"B{k}": (code >> k) & 1 for k in range(5)}
     values.update({f"C{k}": (CTR_MID >> k) & 1 for k in range(8)})
     vectors = [f"v(xring.r{k})" for k in range(9)] + [f"v(t{k})" for k in range(9)] + ["v(ckc)"]
-    values.update(VCTRL_PWL=f"0 {vctrl:.5f} {tstop:.4e} {vctrl:.5f}", TSTOP=f"{tstop:.4e}", STEP=STEP,
+    values.update(VCTRL_PWL=f"0 {vctrl:.5f} {tstop:.4e} {vctrl:.5f}", TSTOP=f"{tstop:.4e}",
+                  STEP=STEP.get(corner["name"], DEFAULT_STEP),
                   RING_IC=decks.ring_ic("xring", vdd), ALTERS=alters, RSHUNT=rshunt,
                   SAVES=" ".join(vectors + ["vddc#branch"]),
                   VECTORS=" ".join(vectors + ["i(vddc)"]))
