@@ -4,18 +4,27 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=A}
-C {opin.sym} -400 40 0 0 {name=p2 lab=Y}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=VDD}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=VSS}
-C {asap7/nfet.sym} 0 0 0 0 {name=NN model=nmos_lvt l=20n nfin=6 nf=1 m=1}
-C {lab_pin.sym} 20 -30 0 0 {name=l0_20_-30 lab=Y}
-C {lab_pin.sym} -20 0 0 0 {name=l0_-20_0 lab=A}
-C {lab_pin.sym} 20 30 0 0 {name=l0_20_30 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l0_20_0 lab=VSS}
-T {drives both flops and the gate} -60 40 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 200 0 0 0 {name=NP model=pmos_lvt l=20n nfin=6 nf=1 m=1}
-C {lab_pin.sym} 220 -30 0 0 {name=l1_20_-30 lab=Y}
-C {lab_pin.sym} 180 0 0 0 {name=l1_-20_0 lab=A}
-C {lab_pin.sym} 220 30 0 0 {name=l1_20_30 lab=VDD}
-C {lab_pin.sym} 220 0 0 0 {name=l1_20_0 lab=VDD}
+T {CKC input inverter} -200 -260 0 0 0.4 0.4 {}
+N -200 -140 20 -140 {lab=VDD}
+N 20 -140 20 -90 {lab=VDD}
+N -200 0 -60 0 {lab=A}
+N -60 -60 -60 0 {lab=A}
+N -60 0 -60 60 {lab=A}
+N -60 -60 -20 -60 {lab=A}
+N -60 60 -20 60 {lab=A}
+N 20 -30 20 0 {lab=Y}
+N 20 0 20 30 {lab=Y}
+N 20 0 200 0 {lab=Y}
+N 20 90 20 140 {lab=VSS}
+N -200 140 20 140 {lab=VSS}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=A}
+C {opin.sym} 200 0 0 0 {name=p2 lab=Y}
+C {iopin.sym} -200 -140 2 0 {name=p3 lab=VDD}
+C {iopin.sym} -200 140 2 0 {name=p4 lab=VSS}
+C {asap7/nfet.sym} 0 60 0 0 {name=NN model=nmos_lvt l=20n nfin=6 nf=1 m=1}
+C {lab_pin.sym} 20 60 2 0 {name=l1 lab=VSS}
+T {6 fins: drives both flops and the gate,
+one small load on the combiner} 180 80 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 -60 2 1 {name=NP model=pmos_lvt l=20n nfin=6 nf=1 m=1}
+C {lab_pin.sym} 20 -60 2 0 {name=l2 lab=VDD}
+T {matched} 180 -110 0 0 0.2 0.2 {}
