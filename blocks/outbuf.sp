@@ -11,18 +11,20 @@ Xenb EN2 ENB VDD VSS outbuf_inv
 Xgate CKCB ENB CKG VDD VSS outbuf_nor2       $ 4 fins NMOS, two stacked 8-fin PMOS
 
 * duty corrector
-Xdcc1 CKG X1 PUB1_0 PUB1_1 PUB1_2 PUB1_3 PUB1_4 PDN1_0 PDN1_1 PDN1_2 PDN1_3 PDN1_4 VDD VSS outbuf_dcc
-Xdcc2 X1 X2 PUB2_0 PUB2_1 PUB2_2 PUB2_3 PUB2_4 PDN2_0 PDN2_1 PDN2_2 PDN2_3 PDN2_4 VDD VSS outbuf_dcc
-Cx1 X1 VSS {28f*cspread}                     $ sets the trim range, a leg then moves the edge by about 0.8 ps
-Cx2 X2 VSS {28f*cspread}
+* Each stage rises fast and falls through an RC, and a trim unit adds MOS capacitance to that fall. A negative
+* code loads the first stage and delays the rising edge of CLKOUT, a positive code loads the second and delays
+* its falling edge. The first stage's offset units take out the high time that the combiner and the driver add.
+Xdcc1 CKG X1 CN0 CN1 CN2 CN3 CN4 VDD VDD VSS outbuf_dcc    $ offset units on
+Xdcc2 X1 X2 CP0 CP1 CP2 CP3 CP4 VSS VDD VSS outbuf_dcc     $ offset units off, so both stages carry the same load
 
 * trim decode
+* CP is TRIM(k) and TRIM5, CN is TRIM(k) and not TRIM5; PB and NB are their complements inside the decode.
 Xsign TRIM5 SB VDD VSS outbuf_inv
-Xbit0 TRIM0 TRIM5 SB PUB1_0 PDN1_0 PUB2_0 PDN2_0 VDD VSS outbuf_trimbit
-Xbit1 TRIM1 TRIM5 SB PUB1_1 PDN1_1 PUB2_1 PDN2_1 VDD VSS outbuf_trimbit
-Xbit2 TRIM2 TRIM5 SB PUB1_2 PDN1_2 PUB2_2 PDN2_2 VDD VSS outbuf_trimbit
-Xbit3 TRIM3 TRIM5 SB PUB1_3 PDN1_3 PUB2_3 PDN2_3 VDD VSS outbuf_trimbit
-Xbit4 TRIM4 TRIM5 SB PUB1_4 PDN1_4 PUB2_4 PDN2_4 VDD VSS outbuf_trimbit
+Xbit0 TRIM0 TRIM5 SB NB0 CP0 PB0 CN0 VDD VSS outbuf_trimbit
+Xbit1 TRIM1 TRIM5 SB NB1 CP1 PB1 CN1 VDD VSS outbuf_trimbit
+Xbit2 TRIM2 TRIM5 SB NB2 CP2 PB2 CN2 VDD VSS outbuf_trimbit
+Xbit3 TRIM3 TRIM5 SB NB3 CP3 PB3 CN3 VDD VSS outbuf_trimbit
+Xbit4 TRIM4 TRIM5 SB NB4 CP4 PB4 CN4 VDD VSS outbuf_trimbit
 
 * driver
 Xdrv1 X2 X3 VDD VSS outbuf_drv1              $ 9/12 fins, fanout of about 6 into the last stage
@@ -76,24 +78,24 @@ CwFT1 FT1 VSS {0.15f*wire*cspread}
 CwFC1 FC1 VSS {0.15f*wire*cspread}
 CwFT2 FT2 VSS {0.15f*wire*cspread}
 CwFC2 FC2 VSS {0.15f*wire*cspread}
-CwPUB1_0 PUB1_0 VSS {0.15f*wire*cspread}
-CwPDN1_0 PDN1_0 VSS {0.15f*wire*cspread}
-CwPUB2_0 PUB2_0 VSS {0.15f*wire*cspread}
-CwPDN2_0 PDN2_0 VSS {0.15f*wire*cspread}
-CwPUB1_1 PUB1_1 VSS {0.15f*wire*cspread}
-CwPDN1_1 PDN1_1 VSS {0.15f*wire*cspread}
-CwPUB2_1 PUB2_1 VSS {0.15f*wire*cspread}
-CwPDN2_1 PDN2_1 VSS {0.15f*wire*cspread}
-CwPUB1_2 PUB1_2 VSS {0.15f*wire*cspread}
-CwPDN1_2 PDN1_2 VSS {0.15f*wire*cspread}
-CwPUB2_2 PUB2_2 VSS {0.15f*wire*cspread}
-CwPDN2_2 PDN2_2 VSS {0.15f*wire*cspread}
-CwPUB1_3 PUB1_3 VSS {0.15f*wire*cspread}
-CwPDN1_3 PDN1_3 VSS {0.15f*wire*cspread}
-CwPUB2_3 PUB2_3 VSS {0.15f*wire*cspread}
-CwPDN2_3 PDN2_3 VSS {0.15f*wire*cspread}
-CwPUB1_4 PUB1_4 VSS {0.15f*wire*cspread}
-CwPDN1_4 PDN1_4 VSS {0.15f*wire*cspread}
-CwPUB2_4 PUB2_4 VSS {0.15f*wire*cspread}
-CwPDN2_4 PDN2_4 VSS {0.15f*wire*cspread}
+CwCP0 CP0 VSS {0.15f*wire*cspread}
+CwCN0 CN0 VSS {0.15f*wire*cspread}
+CwPB0 PB0 VSS {0.15f*wire*cspread}
+CwNB0 NB0 VSS {0.15f*wire*cspread}
+CwCP1 CP1 VSS {0.15f*wire*cspread}
+CwCN1 CN1 VSS {0.15f*wire*cspread}
+CwPB1 PB1 VSS {0.15f*wire*cspread}
+CwNB1 NB1 VSS {0.15f*wire*cspread}
+CwCP2 CP2 VSS {0.15f*wire*cspread}
+CwCN2 CN2 VSS {0.15f*wire*cspread}
+CwPB2 PB2 VSS {0.15f*wire*cspread}
+CwNB2 NB2 VSS {0.15f*wire*cspread}
+CwCP3 CP3 VSS {0.15f*wire*cspread}
+CwCN3 CN3 VSS {0.15f*wire*cspread}
+CwPB3 PB3 VSS {0.15f*wire*cspread}
+CwNB3 NB3 VSS {0.15f*wire*cspread}
+CwCP4 CP4 VSS {0.15f*wire*cspread}
+CwCN4 CN4 VSS {0.15f*wire*cspread}
+CwPB4 PB4 VSS {0.15f*wire*cspread}
+CwNB4 NB4 VSS {0.15f*wire*cspread}
 .ends outbuf

@@ -4,168 +4,199 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=A}
-C {opin.sym} -400 40 0 0 {name=p2 lab=Y}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=PUB0}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=PUB1}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=PUB2}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=PUB3}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=PUB4}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=PDN0}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=PDN1}
-C {ipin.sym} -400 360 0 0 {name=p10 lab=PDN2}
-C {ipin.sym} -400 400 0 0 {name=p11 lab=PDN3}
-C {ipin.sym} -400 440 0 0 {name=p12 lab=PDN4}
-C {iopin.sym} -400 480 0 0 {name=p13 lab=VDD}
-C {iopin.sym} -400 520 0 0 {name=p14 lab=VSS}
-C {asap7/nfet.sym} 0 0 0 0 {name=NN model=nmos_lvt l=20n nfin=12 nf=1 m=1}
-C {lab_pin.sym} 20 -30 0 0 {name=l0_20_-30 lab=Y}
-C {lab_pin.sym} -20 0 0 0 {name=l0_-20_0 lab=A}
-C {lab_pin.sym} 20 30 0 0 {name=l0_20_30 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l0_20_0 lab=VSS}
-T {sets the untrimmed edge} -60 40 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 200 0 0 0 {name=NP model=pmos_lvt l=20n nfin=12 nf=1 m=1}
-C {lab_pin.sym} 220 -30 0 0 {name=l1_20_-30 lab=Y}
-C {lab_pin.sym} 180 0 0 0 {name=l1_-20_0 lab=A}
-C {lab_pin.sym} 220 30 0 0 {name=l1_20_30 lab=VDD}
-C {lab_pin.sym} 220 0 0 0 {name=l1_20_0 lab=VDD}
-C {asap7/pfet.sym} 400 0 0 0 {name=NPI0 model=pmos_lvt l=20n nfin=1 nf=1 m=1}
-C {lab_pin.sym} 420 -30 0 0 {name=l2_20_-30 lab=Y}
-C {lab_pin.sym} 380 0 0 0 {name=l2_-20_0 lab=A}
-C {lab_pin.sym} 420 30 0 0 {name=l2_20_30 lab=UP0}
-C {lab_pin.sym} 420 0 0 0 {name=l2_20_0 lab=VDD}
-T {leg weight 1} 340 40 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 600 0 0 0 {name=NPS0 model=pmos_lvt l=1.25u nfin=1 nf=1 m=1}
-C {lab_pin.sym} 620 -30 0 0 {name=l3_20_-30 lab=UP0}
-C {lab_pin.sym} 580 0 0 0 {name=l3_-20_0 lab=PUB0}
-C {lab_pin.sym} 620 30 0 0 {name=l3_20_30 lab=VDD}
-C {lab_pin.sym} 620 0 0 0 {name=l3_20_0 lab=VDD}
-T {long switch sets the leg current} 540 40 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 800 0 0 0 {name=NNI0 model=nmos_lvt l=20n nfin=1 nf=1 m=1}
-C {lab_pin.sym} 820 -30 0 0 {name=l4_20_-30 lab=Y}
-C {lab_pin.sym} 780 0 0 0 {name=l4_-20_0 lab=A}
-C {lab_pin.sym} 820 30 0 0 {name=l4_20_30 lab=DN0}
-C {lab_pin.sym} 820 0 0 0 {name=l4_20_0 lab=VSS}
-C {asap7/nfet.sym} 1000 0 0 0 {name=NNS0 model=nmos_lvt l=2u nfin=1 nf=1 m=1}
-C {lab_pin.sym} 1020 -30 0 0 {name=l5_20_-30 lab=DN0}
-C {lab_pin.sym} 980 0 0 0 {name=l5_-20_0 lab=PDN0}
-C {lab_pin.sym} 1020 30 0 0 {name=l5_20_30 lab=VSS}
-C {lab_pin.sym} 1020 0 0 0 {name=l5_20_0 lab=VSS}
-C {asap7/pfet.sym} 0 160 0 0 {name=NPI1 model=pmos_lvt l=20n nfin=1 nf=1 m=2}
-C {lab_pin.sym} 20 130 0 0 {name=l6_20_-30 lab=Y}
-C {lab_pin.sym} -20 160 0 0 {name=l6_-20_0 lab=A}
-C {lab_pin.sym} 20 190 0 0 {name=l6_20_30 lab=UP1}
-C {lab_pin.sym} 20 160 0 0 {name=l6_20_0 lab=VDD}
-T {leg weight 2} -60 200 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 200 160 0 0 {name=NPS1 model=pmos_lvt l=1.25u nfin=1 nf=1 m=2}
-C {lab_pin.sym} 220 130 0 0 {name=l7_20_-30 lab=UP1}
-C {lab_pin.sym} 180 160 0 0 {name=l7_-20_0 lab=PUB1}
-C {lab_pin.sym} 220 190 0 0 {name=l7_20_30 lab=VDD}
-C {lab_pin.sym} 220 160 0 0 {name=l7_20_0 lab=VDD}
-T {long switch sets the leg current} 140 200 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 400 160 0 0 {name=NNI1 model=nmos_lvt l=20n nfin=1 nf=1 m=2}
-C {lab_pin.sym} 420 130 0 0 {name=l8_20_-30 lab=Y}
-C {lab_pin.sym} 380 160 0 0 {name=l8_-20_0 lab=A}
-C {lab_pin.sym} 420 190 0 0 {name=l8_20_30 lab=DN1}
-C {lab_pin.sym} 420 160 0 0 {name=l8_20_0 lab=VSS}
-C {asap7/nfet.sym} 600 160 0 0 {name=NNS1 model=nmos_lvt l=2u nfin=1 nf=1 m=2}
-C {lab_pin.sym} 620 130 0 0 {name=l9_20_-30 lab=DN1}
-C {lab_pin.sym} 580 160 0 0 {name=l9_-20_0 lab=PDN1}
-C {lab_pin.sym} 620 190 0 0 {name=l9_20_30 lab=VSS}
-C {lab_pin.sym} 620 160 0 0 {name=l9_20_0 lab=VSS}
-C {asap7/pfet.sym} 800 160 0 0 {name=NPI2 model=pmos_lvt l=20n nfin=1 nf=1 m=4}
-C {lab_pin.sym} 820 130 0 0 {name=l10_20_-30 lab=Y}
-C {lab_pin.sym} 780 160 0 0 {name=l10_-20_0 lab=A}
-C {lab_pin.sym} 820 190 0 0 {name=l10_20_30 lab=UP2}
-C {lab_pin.sym} 820 160 0 0 {name=l10_20_0 lab=VDD}
-T {leg weight 4} 740 200 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1000 160 0 0 {name=NPS2 model=pmos_lvt l=1.25u nfin=1 nf=1 m=4}
-C {lab_pin.sym} 1020 130 0 0 {name=l11_20_-30 lab=UP2}
-C {lab_pin.sym} 980 160 0 0 {name=l11_-20_0 lab=PUB2}
-C {lab_pin.sym} 1020 190 0 0 {name=l11_20_30 lab=VDD}
-C {lab_pin.sym} 1020 160 0 0 {name=l11_20_0 lab=VDD}
-T {long switch sets the leg current} 940 200 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 0 320 0 0 {name=NNI2 model=nmos_lvt l=20n nfin=1 nf=1 m=4}
-C {lab_pin.sym} 20 290 0 0 {name=l12_20_-30 lab=Y}
-C {lab_pin.sym} -20 320 0 0 {name=l12_-20_0 lab=A}
-C {lab_pin.sym} 20 350 0 0 {name=l12_20_30 lab=DN2}
-C {lab_pin.sym} 20 320 0 0 {name=l12_20_0 lab=VSS}
-C {asap7/nfet.sym} 200 320 0 0 {name=NNS2 model=nmos_lvt l=2u nfin=1 nf=1 m=4}
-C {lab_pin.sym} 220 290 0 0 {name=l13_20_-30 lab=DN2}
-C {lab_pin.sym} 180 320 0 0 {name=l13_-20_0 lab=PDN2}
-C {lab_pin.sym} 220 350 0 0 {name=l13_20_30 lab=VSS}
-C {lab_pin.sym} 220 320 0 0 {name=l13_20_0 lab=VSS}
-C {asap7/pfet.sym} 400 320 0 0 {name=NPI3 model=pmos_lvt l=20n nfin=1 nf=1 m=8}
-C {lab_pin.sym} 420 290 0 0 {name=l14_20_-30 lab=Y}
-C {lab_pin.sym} 380 320 0 0 {name=l14_-20_0 lab=A}
-C {lab_pin.sym} 420 350 0 0 {name=l14_20_30 lab=UP3}
-C {lab_pin.sym} 420 320 0 0 {name=l14_20_0 lab=VDD}
-T {leg weight 8} 340 360 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 600 320 0 0 {name=NPS3 model=pmos_lvt l=1.25u nfin=1 nf=1 m=8}
-C {lab_pin.sym} 620 290 0 0 {name=l15_20_-30 lab=UP3}
-C {lab_pin.sym} 580 320 0 0 {name=l15_-20_0 lab=PUB3}
-C {lab_pin.sym} 620 350 0 0 {name=l15_20_30 lab=VDD}
-C {lab_pin.sym} 620 320 0 0 {name=l15_20_0 lab=VDD}
-T {long switch sets the leg current} 540 360 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 800 320 0 0 {name=NNI3 model=nmos_lvt l=20n nfin=1 nf=1 m=8}
-C {lab_pin.sym} 820 290 0 0 {name=l16_20_-30 lab=Y}
-C {lab_pin.sym} 780 320 0 0 {name=l16_-20_0 lab=A}
-C {lab_pin.sym} 820 350 0 0 {name=l16_20_30 lab=DN3}
-C {lab_pin.sym} 820 320 0 0 {name=l16_20_0 lab=VSS}
-C {asap7/nfet.sym} 1000 320 0 0 {name=NNS3 model=nmos_lvt l=2u nfin=1 nf=1 m=8}
-C {lab_pin.sym} 1020 290 0 0 {name=l17_20_-30 lab=DN3}
-C {lab_pin.sym} 980 320 0 0 {name=l17_-20_0 lab=PDN3}
-C {lab_pin.sym} 1020 350 0 0 {name=l17_20_30 lab=VSS}
-C {lab_pin.sym} 1020 320 0 0 {name=l17_20_0 lab=VSS}
-C {asap7/pfet.sym} 0 480 0 0 {name=NPI4 model=pmos_lvt l=20n nfin=1 nf=1 m=16}
-C {lab_pin.sym} 20 450 0 0 {name=l18_20_-30 lab=Y}
-C {lab_pin.sym} -20 480 0 0 {name=l18_-20_0 lab=A}
-C {lab_pin.sym} 20 510 0 0 {name=l18_20_30 lab=UP4}
-C {lab_pin.sym} 20 480 0 0 {name=l18_20_0 lab=VDD}
-T {leg weight 16} -60 520 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 200 480 0 0 {name=NPS4 model=pmos_lvt l=1.25u nfin=1 nf=1 m=16}
-C {lab_pin.sym} 220 450 0 0 {name=l19_20_-30 lab=UP4}
-C {lab_pin.sym} 180 480 0 0 {name=l19_-20_0 lab=PUB4}
-C {lab_pin.sym} 220 510 0 0 {name=l19_20_30 lab=VDD}
-C {lab_pin.sym} 220 480 0 0 {name=l19_20_0 lab=VDD}
-T {long switch sets the leg current} 140 520 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 400 480 0 0 {name=NNI4 model=nmos_lvt l=20n nfin=1 nf=1 m=16}
-C {lab_pin.sym} 420 450 0 0 {name=l20_20_-30 lab=Y}
-C {lab_pin.sym} 380 480 0 0 {name=l20_-20_0 lab=A}
-C {lab_pin.sym} 420 510 0 0 {name=l20_20_30 lab=DN4}
-C {lab_pin.sym} 420 480 0 0 {name=l20_20_0 lab=VSS}
-C {asap7/nfet.sym} 600 480 0 0 {name=NNS4 model=nmos_lvt l=2u nfin=1 nf=1 m=16}
-C {lab_pin.sym} 620 450 0 0 {name=l21_20_-30 lab=DN4}
-C {lab_pin.sym} 580 480 0 0 {name=l21_-20_0 lab=PDN4}
-C {lab_pin.sym} 620 510 0 0 {name=l21_20_30 lab=VSS}
-C {lab_pin.sym} 620 480 0 0 {name=l21_20_0 lab=VSS}
-C {capa.sym} 1400 0 0 0 {name=C1 m=1 value="\{0.15f*wire*cspread\}"}
-C {lab_pin.sym} 1400 -30 0 0 {name=lc0p lab=UP0}
-C {lab_pin.sym} 1400 30 0 0 {name=lc0m lab=VSS}
-C {capa.sym} 1500 0 0 0 {name=C2 m=1 value="\{0.15f*wire*cspread\}"}
-C {lab_pin.sym} 1500 -30 0 0 {name=lc1p lab=DN0}
-C {lab_pin.sym} 1500 30 0 0 {name=lc1m lab=VSS}
-C {capa.sym} 1600 0 0 0 {name=C3 m=1 value="\{0.15f*wire*cspread\}"}
-C {lab_pin.sym} 1600 -30 0 0 {name=lc2p lab=UP1}
-C {lab_pin.sym} 1600 30 0 0 {name=lc2m lab=VSS}
-C {capa.sym} 1700 0 0 0 {name=C4 m=1 value="\{0.15f*wire*cspread\}"}
-C {lab_pin.sym} 1700 -30 0 0 {name=lc3p lab=DN1}
-C {lab_pin.sym} 1700 30 0 0 {name=lc3m lab=VSS}
-C {capa.sym} 1800 0 0 0 {name=C5 m=1 value="\{0.15f*wire*cspread\}"}
-C {lab_pin.sym} 1800 -30 0 0 {name=lc4p lab=UP2}
-C {lab_pin.sym} 1800 30 0 0 {name=lc4m lab=VSS}
-C {capa.sym} 1900 0 0 0 {name=C6 m=1 value="\{0.15f*wire*cspread\}"}
-C {lab_pin.sym} 1900 -30 0 0 {name=lc5p lab=DN2}
-C {lab_pin.sym} 1900 30 0 0 {name=lc5m lab=VSS}
-C {capa.sym} 1400 200 0 0 {name=C7 m=1 value="\{0.15f*wire*cspread\}"}
-C {lab_pin.sym} 1400 170 0 0 {name=lc6p lab=UP3}
-C {lab_pin.sym} 1400 230 0 0 {name=lc6m lab=VSS}
-C {capa.sym} 1500 200 0 0 {name=C8 m=1 value="\{0.15f*wire*cspread\}"}
-C {lab_pin.sym} 1500 170 0 0 {name=lc7p lab=DN3}
-C {lab_pin.sym} 1500 230 0 0 {name=lc7m lab=VSS}
-C {capa.sym} 1600 200 0 0 {name=C9 m=1 value="\{0.15f*wire*cspread\}"}
-C {lab_pin.sym} 1600 170 0 0 {name=lc8p lab=UP4}
-C {lab_pin.sym} 1600 230 0 0 {name=lc8m lab=VSS}
-C {capa.sym} 1700 200 0 0 {name=C10 m=1 value="\{0.15f*wire*cspread\}"}
-C {lab_pin.sym} 1700 170 0 0 {name=lc9p lab=DN4}
-C {lab_pin.sym} 1700 230 0 0 {name=lc9m lab=VSS}
+T {Duty corrector stage: fast rise, RC fall, switched MOS capacitors on Y} -500 -420 0 0 0.4 0.4 {}
+T {A unit loads Y when its C pin is high (source and drain pulled to VSS, channel inverted)
+and barely when low (source and drain at VDD). Every node is driven in either state.} -500 -380 0 0 0.2 0.2 {}
+N -500 -300 20 -300 {lab=VDD}
+N 20 -300 20 -150 {lab=VDD}
+N -500 -30 -60 -30 {lab=A}
+N -60 -120 -60 -30 {lab=A}
+N -60 -30 -60 60 {lab=A}
+N -60 -120 -20 -120 {lab=A}
+N -60 60 -20 60 {lab=A}
+N 20 -90 20 -30 {lab=Y}
+N 20 -30 20 30 {lab=Y}
+N 20 90 20 120 {lab=S}
+N 20 180 20 400 {lab=VSS}
+N -500 400 20 400 {lab=VSS}
+N 20 -30 220 -30 {lab=Y}
+N 220 -30 470 -30 {lab=Y}
+N 470 -30 720 -30 {lab=Y}
+N 720 -30 970 -30 {lab=Y}
+N 970 -30 1220 -30 {lab=Y}
+N 1220 -30 1470 -30 {lab=Y}
+N 1470 -30 1800 -30 {lab=Y}
+C {ipin.sym} -500 -30 0 0 {name=p1 lab=A}
+C {opin.sym} 1800 -30 0 0 {name=p2 lab=Y}
+C {asap7/pfet.sym} 0 -120 2 1 {name=NP model=pmos_lvt l=20n nfin=16 nf=1 m=1}
+C {lab_pin.sym} 20 -120 2 0 {name=l1 lab=VDD}
+T {16 fins: the rise stays short
+with every unit on} -240 -200 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 0 60 0 0 {name=NN model=nmos_lvt l=20n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 20 60 2 0 {name=l2 lab=VSS}
+T {2 fins: weak at ss where the
+units shrink, strong at ff where
+they grow, so a step holds over
+the corners} -260 70 0 0 0.2 0.2 {}
+C {res.sym} 20 150 0 0 {name=RD value="\{1.0k*rspread\}" m=1}
+T {adds a share of the fall
+that follows rspread} 60 170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 120 2 0 {name=l5 lab=S}
+C {capa.sym} -160 300 0 0 {name=CS m=1 value="\{0.15f*wire*cspread\}"}
+C {lab_pin.sym} -160 270 0 0 {name=l3 lab=S}
+C {lab_pin.sym} -160 330 0 0 {name=l4 lab=VSS}
+N 220 -30 220 60 {lab=Y}
+N 220 60 240 60 {lab=Y}
+C {asap7/nfet.sym} 260 60 0 0 {name=NC0 model=nmos_lvt l=20n nfin=4 nf=1 m=1}
+C {lab_pin.sym} 280 60 2 0 {name=l10 lab=VSS}
+N 280 30 310 30 {lab=P0}
+N 280 90 310 90 {lab=P0}
+N 310 30 310 90 {lab=P0}
+N 310 90 310 210 {lab=P0}
+N 310 210 380 210 {lab=P0}
+C {lab_pin.sym} 310 210 0 0 {name=l17 lab=P0}
+C {asap7/pfet.sym} 360 150 2 1 {name=NQ0 model=pmos_lvt l=20n nfin=1 nf=1 m=1}
+C {lab_pin.sym} 380 120 2 0 {name=l11 lab=VDD}
+C {lab_pin.sym} 380 150 2 0 {name=l12 lab=VDD}
+C {asap7/nfet.sym} 360 270 0 0 {name=NS0 model=nmos_lvt l=20n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 380 300 2 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 380 270 2 0 {name=l14 lab=VSS}
+N 380 180 380 210 {lab=P0}
+N 380 210 380 240 {lab=P0}
+N 340 150 340 270 {lab=C0}
+N 340 270 340 450 {lab=C0}
+C {ipin.sym} 340 450 3 0 {name=p5 lab=C0}
+C {capa.sym} 440 360 0 0 {name=CP0 m=1 value="\{0.15f*wire*cspread\}"}
+C {lab_pin.sym} 440 330 0 0 {name=l15 lab=P0}
+C {lab_pin.sym} 440 390 0 0 {name=l16 lab=VSS}
+T {unit: 4-fin MOS capacitor,\n0.36 % of duty at 4.5 GHz} 230 -20 0 0 0.2 0.2 {}
+T {switch pair,
+sized to the unit} 390 200 0 0 0.2 0.2 {}
+N 470 -30 470 60 {lab=Y}
+N 470 60 490 60 {lab=Y}
+C {asap7/nfet.sym} 510 60 0 0 {name=NC1 model=nmos_lvt l=20n nfin=4 nf=1 m=2}
+C {lab_pin.sym} 530 60 2 0 {name=l20 lab=VSS}
+N 530 30 560 30 {lab=P1}
+N 530 90 560 90 {lab=P1}
+N 560 30 560 90 {lab=P1}
+N 560 90 560 210 {lab=P1}
+N 560 210 630 210 {lab=P1}
+C {lab_pin.sym} 560 210 0 0 {name=l27 lab=P1}
+C {asap7/pfet.sym} 610 150 2 1 {name=NQ1 model=pmos_lvt l=20n nfin=1 nf=1 m=2}
+C {lab_pin.sym} 630 120 2 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 630 150 2 0 {name=l22 lab=VDD}
+C {asap7/nfet.sym} 610 270 0 0 {name=NS1 model=nmos_lvt l=20n nfin=2 nf=1 m=2}
+C {lab_pin.sym} 630 300 2 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 630 270 2 0 {name=l24 lab=VSS}
+N 630 180 630 210 {lab=P1}
+N 630 210 630 240 {lab=P1}
+N 590 150 590 270 {lab=C1}
+N 590 270 590 450 {lab=C1}
+C {ipin.sym} 590 450 3 0 {name=p6 lab=C1}
+C {capa.sym} 690 360 0 0 {name=CP1 m=1 value="\{0.15f*wire*cspread\}"}
+C {lab_pin.sym} 690 330 0 0 {name=l25 lab=P1}
+C {lab_pin.sym} 690 390 0 0 {name=l26 lab=VSS}
+T {weight 2} 500 -10 0 0 0.2 0.2 {}
+N 720 -30 720 60 {lab=Y}
+N 720 60 740 60 {lab=Y}
+C {asap7/nfet.sym} 760 60 0 0 {name=NC2 model=nmos_lvt l=20n nfin=4 nf=1 m=4}
+C {lab_pin.sym} 780 60 2 0 {name=l30 lab=VSS}
+N 780 30 810 30 {lab=P2}
+N 780 90 810 90 {lab=P2}
+N 810 30 810 90 {lab=P2}
+N 810 90 810 210 {lab=P2}
+N 810 210 880 210 {lab=P2}
+C {lab_pin.sym} 810 210 0 0 {name=l37 lab=P2}
+C {asap7/pfet.sym} 860 150 2 1 {name=NQ2 model=pmos_lvt l=20n nfin=1 nf=1 m=4}
+C {lab_pin.sym} 880 120 2 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 880 150 2 0 {name=l32 lab=VDD}
+C {asap7/nfet.sym} 860 270 0 0 {name=NS2 model=nmos_lvt l=20n nfin=2 nf=1 m=4}
+C {lab_pin.sym} 880 300 2 0 {name=l33 lab=VSS}
+C {lab_pin.sym} 880 270 2 0 {name=l34 lab=VSS}
+N 880 180 880 210 {lab=P2}
+N 880 210 880 240 {lab=P2}
+N 840 150 840 270 {lab=C2}
+N 840 270 840 450 {lab=C2}
+C {ipin.sym} 840 450 3 0 {name=p7 lab=C2}
+C {capa.sym} 940 360 0 0 {name=CP2 m=1 value="\{0.15f*wire*cspread\}"}
+C {lab_pin.sym} 940 330 0 0 {name=l35 lab=P2}
+C {lab_pin.sym} 940 390 0 0 {name=l36 lab=VSS}
+T {weight 4} 750 -10 0 0 0.2 0.2 {}
+N 970 -30 970 60 {lab=Y}
+N 970 60 990 60 {lab=Y}
+C {asap7/nfet.sym} 1010 60 0 0 {name=NC3 model=nmos_lvt l=20n nfin=4 nf=1 m=8}
+C {lab_pin.sym} 1030 60 2 0 {name=l40 lab=VSS}
+N 1030 30 1060 30 {lab=P3}
+N 1030 90 1060 90 {lab=P3}
+N 1060 30 1060 90 {lab=P3}
+N 1060 90 1060 210 {lab=P3}
+N 1060 210 1130 210 {lab=P3}
+C {lab_pin.sym} 1060 210 0 0 {name=l47 lab=P3}
+C {asap7/pfet.sym} 1110 150 2 1 {name=NQ3 model=pmos_lvt l=20n nfin=1 nf=1 m=8}
+C {lab_pin.sym} 1130 120 2 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 1130 150 2 0 {name=l42 lab=VDD}
+C {asap7/nfet.sym} 1110 270 0 0 {name=NS3 model=nmos_lvt l=20n nfin=2 nf=1 m=8}
+C {lab_pin.sym} 1130 300 2 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 1130 270 2 0 {name=l44 lab=VSS}
+N 1130 180 1130 210 {lab=P3}
+N 1130 210 1130 240 {lab=P3}
+N 1090 150 1090 270 {lab=C3}
+N 1090 270 1090 450 {lab=C3}
+C {ipin.sym} 1090 450 3 0 {name=p8 lab=C3}
+C {capa.sym} 1190 360 0 0 {name=CP3 m=1 value="\{0.15f*wire*cspread\}"}
+C {lab_pin.sym} 1190 330 0 0 {name=l45 lab=P3}
+C {lab_pin.sym} 1190 390 0 0 {name=l46 lab=VSS}
+T {weight 8} 1000 -10 0 0 0.2 0.2 {}
+N 1220 -30 1220 60 {lab=Y}
+N 1220 60 1240 60 {lab=Y}
+C {asap7/nfet.sym} 1260 60 0 0 {name=NC4 model=nmos_lvt l=20n nfin=4 nf=1 m=16}
+C {lab_pin.sym} 1280 60 2 0 {name=l50 lab=VSS}
+N 1280 30 1310 30 {lab=P4}
+N 1280 90 1310 90 {lab=P4}
+N 1310 30 1310 90 {lab=P4}
+N 1310 90 1310 210 {lab=P4}
+N 1310 210 1380 210 {lab=P4}
+C {lab_pin.sym} 1310 210 0 0 {name=l57 lab=P4}
+C {asap7/pfet.sym} 1360 150 2 1 {name=NQ4 model=pmos_lvt l=20n nfin=1 nf=1 m=16}
+C {lab_pin.sym} 1380 120 2 0 {name=l51 lab=VDD}
+C {lab_pin.sym} 1380 150 2 0 {name=l52 lab=VDD}
+C {asap7/nfet.sym} 1360 270 0 0 {name=NS4 model=nmos_lvt l=20n nfin=2 nf=1 m=16}
+C {lab_pin.sym} 1380 300 2 0 {name=l53 lab=VSS}
+C {lab_pin.sym} 1380 270 2 0 {name=l54 lab=VSS}
+N 1380 180 1380 210 {lab=P4}
+N 1380 210 1380 240 {lab=P4}
+N 1340 150 1340 270 {lab=C4}
+N 1340 270 1340 450 {lab=C4}
+C {ipin.sym} 1340 450 3 0 {name=p9 lab=C4}
+C {capa.sym} 1440 360 0 0 {name=CP4 m=1 value="\{0.15f*wire*cspread\}"}
+C {lab_pin.sym} 1440 330 0 0 {name=l55 lab=P4}
+C {lab_pin.sym} 1440 390 0 0 {name=l56 lab=VSS}
+T {weight 16} 1250 -10 0 0 0.2 0.2 {}
+N 1470 -30 1470 60 {lab=Y}
+N 1470 60 1490 60 {lab=Y}
+C {asap7/nfet.sym} 1510 60 0 0 {name=NC5 model=nmos_lvt l=20n nfin=4 nf=1 m=10}
+C {lab_pin.sym} 1530 60 2 0 {name=l60 lab=VSS}
+N 1530 30 1560 30 {lab=P5}
+N 1530 90 1560 90 {lab=P5}
+N 1560 30 1560 90 {lab=P5}
+N 1560 90 1560 210 {lab=P5}
+N 1560 210 1630 210 {lab=P5}
+C {lab_pin.sym} 1560 210 0 0 {name=l67 lab=P5}
+C {asap7/pfet.sym} 1610 150 2 1 {name=NQ5 model=pmos_lvt l=20n nfin=1 nf=1 m=10}
+C {lab_pin.sym} 1630 120 2 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 1630 150 2 0 {name=l62 lab=VDD}
+C {asap7/nfet.sym} 1610 270 0 0 {name=NS5 model=nmos_lvt l=20n nfin=2 nf=1 m=10}
+C {lab_pin.sym} 1630 300 2 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 1630 270 2 0 {name=l64 lab=VSS}
+N 1630 180 1630 210 {lab=P5}
+N 1630 210 1630 240 {lab=P5}
+N 1590 150 1590 270 {lab=OFS}
+N 1590 270 1590 450 {lab=OFS}
+C {ipin.sym} 1590 450 3 0 {name=p10 lab=OFS}
+C {capa.sym} 1690 360 0 0 {name=CP5 m=1 value="\{0.15f*wire*cspread\}"}
+C {lab_pin.sym} 1690 330 0 0 {name=l65 lab=P5}
+C {lab_pin.sym} 1690 390 0 0 {name=l66 lab=VSS}
+T {offset units, weight 10: on in the
+first stage, off in the second} 1490 -90 0 0 0.2 0.2 {}
+C {iopin.sym} -500 -300 2 0 {name=p11 lab=VDD}
+C {iopin.sym} -500 400 2 0 {name=p12 lab=VSS}

@@ -19,6 +19,7 @@ DECKS = {
     "combiner_tb": ["ckc", "ivddc", "t0", "t1", "e0", "m0", "j"],
     "combiner_mc": ["ckc"] + [f"t{k}" for k in range(9)],
     "outbuf_tb": ["ckc", "clkout", "clkoutb", "dhi", "clken", "ref", "ft", "fc", "ivdd"],
+    "outbuf_trim": ["ckc", "clkout", "clkoutb", "x1", "x2", "ivdd"],
     "vwin_tb": ["ref", "vctrl", "vhi", "vlo", "ivvw", "ikick"],
     "vwin_dc": ["hd", "ld"],
 }

@@ -40,13 +40,13 @@ Xdut CKC CLKEN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CHOP REF CLKOUT DHI VDD VSS o
 Cload CLKOUT 0 {50f*cspread}
 Cdhi DHI 0 {1f*cspread}
 
-* detector filters, at the gated values (0 V and VDD) or preset near their settled values
+* detector filters, at the gated values (0 V and VDD) or preset near their settled values, held through the
+* operating point
 .ic v(Xdut.FT1)={@PRESET_T@*vdd} v(Xdut.FT2)={@PRESET_T@*vdd} v(Xdut.FC1)={@PRESET_C@*vdd} v(Xdut.FC2)={@PRESET_C@*vdd}
 
 .control
 option method=trap
-* Start from zero with uic, because the operating point fails to converge for some trim codes.
-tran @STEP@ @TSTOP@ uic
+tran @STEP@ @TSTOP@
 wrdata outbuf_tb.txt v(CKC) v(CLKOUT) v(Xdut.CLKOUTB) v(DHI) v(CLKEN) v(REF) v(Xdut.FT2) v(Xdut.FC2) i(Vdd)
 echo ECPLL_RUN_FINISHED
 .endc
