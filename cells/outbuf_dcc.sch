@@ -38,7 +38,7 @@ T {2 fins: weak at ss where the
 units shrink, strong at ff where
 they grow, so a step holds over
 the corners} -260 70 0 0 0.2 0.2 {}
-C {res.sym} 20 150 0 0 {name=RD value="\{1.0k*rspread\}" m=1}
+C {res.sym} 20 150 0 0 {name=RD value="\{0.8k*rspread\}" m=1}
 T {adds a share of the fall
 that follows rspread} 60 170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 120 2 0 {name=l5 lab=S}

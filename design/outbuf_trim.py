@@ -137,18 +137,23 @@ def main():
     codes = parse_codes(args.codes)
     jobs = max(1, int(os.environ.get("ECPLL_JOBS", "2")))
 
+    # every code runs, and a failed one is listed and fails the table
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run_code, code, args, corner) for code in codes]
+        futures = {code: pool.submit(run_code, code, args, corner) for code in codes}
+    results, failed = [], []
+    for code, future in futures.items():
         try:
-            results = [f.result() for f in futures]
+            results.append(future.result())
         except (spice.SimError, MeasureError) as exc:
-            print(f"outbuf_trim: {exc}", file=sys.stderr)
-            return 1
+            failed.append(code)
+            print(f"outbuf_trim: code {code:+d}: {exc}", file=sys.stderr)
 
     for r in results:
         print(f"code {r['code']:+3d}: duty {r['duty']:.3f} %  ckc {r['ckc']:.3f} %  rise {r['rise']:.1f} ps  "
               f"fall {r['fall']:.1f} ps  power {r['power']:.1f} uW  detector {r['detector']:+.3f} % of VDD  "
               f"cpu {r['cpu']:.1f} s")
+    if not results:
+        return 1
     try:
         figures = summary({r["code"]: r["duty"] for r in results})
     except MeasureError as exc:
@@ -161,9 +166,10 @@ def main():
     figures["rise_worst_ps"] = max(r["rise"] for r in results)
     figures["fall_worst_ps"] = max(r["fall"] for r in results)
     figures["cpu_s"] = sum(r["cpu"] for r in results)
+    figures["failed_codes"] = len(failed)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
