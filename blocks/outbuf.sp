@@ -18,7 +18,7 @@ Xdcc1 CKG X1 CN0 CN1 CN2 CN3 CN4 VDD VDD VSS outbuf_dcc    $ offset units on
 Xdcc2 X1 X2 CP0 CP1 CP2 CP3 CP4 VSS VDD VSS outbuf_dcc     $ offset units off, so both stages carry the same load
 
 * trim decode
-* CP is TRIM(k) and TRIM5, CN is TRIM(k) and not TRIM5; PB and NB are their complements inside the decode.
+* CP is TRIM(k) AND TRIM5 and CN is TRIM(k) AND NOT TRIM5. PB and NB are their complements, used inside the decode.
 Xsign TRIM5 SB VDD VSS outbuf_inv
 Xbit0 TRIM0 TRIM5 SB NB0 CP0 PB0 CN0 VDD VSS outbuf_trimbit
 Xbit1 TRIM1 TRIM5 SB NB1 CP1 PB1 CN1 VDD VSS outbuf_trimbit
