@@ -4,52 +4,75 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=T}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=C}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=CHOP}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=CHOPB}
-C {opin.sym} -400 160 0 0 {name=p5 lab=INP}
-C {opin.sym} -400 200 0 0 {name=p6 lab=INN}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=VSS}
+T {Chopper: CHOP = 0 passes T to INP and C to INN, CHOP = 1 swaps them} -300 -340 0 0 0.4 0.4 {}
+T {2-fin transmission gates: the filters carry no DC current, so size sets only leakage and charge injection} -300 -290 0 0 0.2 0.2 {}
+N -300 60 20 60 {lab=T}
+N 20 60 120 60 {lab=T}
+N 120 60 320 60 {lab=T}
+N 320 60 420 60 {lab=T}
+N 20 30 20 60 {lab=T}
+N 120 30 120 60 {lab=T}
+N 320 30 320 60 {lab=T}
+N 420 30 420 60 {lab=T}
+N -300 360 20 360 {lab=C}
+N 20 360 120 360 {lab=C}
+N 120 360 320 360 {lab=C}
+N 320 360 420 360 {lab=C}
+N 20 330 20 360 {lab=C}
+N 120 330 120 360 {lab=C}
+N 320 330 320 360 {lab=C}
+N 420 330 420 360 {lab=C}
+N 20 -30 20 -60 {lab=INP}
+N 20 -60 120 -60 {lab=INP}
+N 120 -30 120 -60 {lab=INP}
+N 120 -60 200 -60 {lab=INP}
+N 200 -60 200 240 {lab=INP}
+N 20 270 20 240 {lab=INP}
+N 20 240 120 240 {lab=INP}
+N 120 270 120 240 {lab=INP}
+N 120 240 200 240 {lab=INP}
+N 200 -60 200 -150 {lab=INP}
+N 200 -150 650 -150 {lab=INP}
+N 320 -30 320 -60 {lab=INN}
+N 320 -60 420 -60 {lab=INN}
+N 420 -30 420 -60 {lab=INN}
+N 420 -60 500 -60 {lab=INN}
+N 500 -60 500 100 {lab=INN}
+N 500 100 500 240 {lab=INN}
+N 500 100 650 100 {lab=INN}
+N 320 270 320 240 {lab=INN}
+N 320 240 420 240 {lab=INN}
+N 420 270 420 240 {lab=INN}
+N 420 240 500 240 {lab=INN}
+C {ipin.sym} -300 60 0 0 {name=p1 lab=T}
+C {ipin.sym} -300 360 0 0 {name=p2 lab=C}
+C {ipin.sym} -300 -200 0 0 {name=p3 lab=CHOP}
+C {ipin.sym} -300 -150 0 0 {name=p4 lab=CHOPB}
+C {opin.sym} 650 -150 0 0 {name=p5 lab=INP}
+C {opin.sym} 650 100 0 0 {name=p6 lab=INN}
+C {iopin.sym} -300 480 2 0 {name=p7 lab=VDD}
+C {iopin.sym} -300 530 2 0 {name=p8 lab=VSS}
 C {asap7/nfet.sym} 0 0 0 0 {name=NN1 model=nmos_lvt l=20n nfin=2 nf=1 m=1}
-C {lab_pin.sym} 20 -30 0 0 {name=l0_20_-30 lab=INP}
-C {lab_pin.sym} -20 0 0 0 {name=l0_-20_0 lab=CHOPB}
-C {lab_pin.sym} 20 30 0 0 {name=l0_20_30 lab=T}
-C {lab_pin.sym} 20 0 0 0 {name=l0_20_0 lab=VSS}
-T {mid-rail transmission gates} -60 40 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 200 0 0 0 {name=NP1 model=pmos_lvt l=20n nfin=2 nf=1 m=1}
-C {lab_pin.sym} 220 -30 0 0 {name=l1_20_-30 lab=INP}
-C {lab_pin.sym} 180 0 0 0 {name=l1_-20_0 lab=CHOP}
-C {lab_pin.sym} 220 30 0 0 {name=l1_20_30 lab=T}
-C {lab_pin.sym} 220 0 0 0 {name=l1_20_0 lab=VDD}
-C {asap7/nfet.sym} 400 0 0 0 {name=NN2 model=nmos_lvt l=20n nfin=2 nf=1 m=1}
-C {lab_pin.sym} 420 -30 0 0 {name=l2_20_-30 lab=INN}
-C {lab_pin.sym} 380 0 0 0 {name=l2_-20_0 lab=CHOPB}
-C {lab_pin.sym} 420 30 0 0 {name=l2_20_30 lab=C}
-C {lab_pin.sym} 420 0 0 0 {name=l2_20_0 lab=VSS}
-C {asap7/pfet.sym} 600 0 0 0 {name=NP2 model=pmos_lvt l=20n nfin=2 nf=1 m=1}
-C {lab_pin.sym} 620 -30 0 0 {name=l3_20_-30 lab=INN}
-C {lab_pin.sym} 580 0 0 0 {name=l3_-20_0 lab=CHOP}
-C {lab_pin.sym} 620 30 0 0 {name=l3_20_30 lab=C}
-C {lab_pin.sym} 620 0 0 0 {name=l3_20_0 lab=VDD}
-C {asap7/nfet.sym} 800 0 0 0 {name=NN3 model=nmos_lvt l=20n nfin=2 nf=1 m=1}
-C {lab_pin.sym} 820 -30 0 0 {name=l4_20_-30 lab=INN}
-C {lab_pin.sym} 780 0 0 0 {name=l4_-20_0 lab=CHOP}
-C {lab_pin.sym} 820 30 0 0 {name=l4_20_30 lab=T}
-C {lab_pin.sym} 820 0 0 0 {name=l4_20_0 lab=VSS}
-C {asap7/pfet.sym} 1000 0 0 0 {name=NP3 model=pmos_lvt l=20n nfin=2 nf=1 m=1}
-C {lab_pin.sym} 1020 -30 0 0 {name=l5_20_-30 lab=INN}
-C {lab_pin.sym} 980 0 0 0 {name=l5_-20_0 lab=CHOPB}
-C {lab_pin.sym} 1020 30 0 0 {name=l5_20_30 lab=T}
-C {lab_pin.sym} 1020 0 0 0 {name=l5_20_0 lab=VDD}
-C {asap7/nfet.sym} 0 160 0 0 {name=NN4 model=nmos_lvt l=20n nfin=2 nf=1 m=1}
-C {lab_pin.sym} 20 130 0 0 {name=l6_20_-30 lab=INP}
-C {lab_pin.sym} -20 160 0 0 {name=l6_-20_0 lab=CHOP}
-C {lab_pin.sym} 20 190 0 0 {name=l6_20_30 lab=C}
-C {lab_pin.sym} 20 160 0 0 {name=l6_20_0 lab=VSS}
-C {asap7/pfet.sym} 200 160 0 0 {name=NP4 model=pmos_lvt l=20n nfin=2 nf=1 m=1}
-C {lab_pin.sym} 220 130 0 0 {name=l7_20_-30 lab=INP}
-C {lab_pin.sym} 180 160 0 0 {name=l7_-20_0 lab=CHOPB}
-C {lab_pin.sym} 220 190 0 0 {name=l7_20_30 lab=C}
-C {lab_pin.sym} 220 160 0 0 {name=l7_20_0 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=CHOPB}
+C {lab_pin.sym} 20 0 2 0 {name=l2 lab=VSS}
+C {asap7/pfet.sym} 100 0 0 0 {name=NP1 model=pmos_lvt l=20n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 80 0 0 0 {name=l3 lab=CHOP}
+C {lab_pin.sym} 120 0 2 0 {name=l4 lab=VDD}
+C {asap7/nfet.sym} 300 0 0 0 {name=NN3 model=nmos_lvt l=20n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 280 0 0 0 {name=l5 lab=CHOP}
+C {lab_pin.sym} 320 0 2 0 {name=l6 lab=VSS}
+C {asap7/pfet.sym} 400 0 0 0 {name=NP3 model=pmos_lvt l=20n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 380 0 0 0 {name=l7 lab=CHOPB}
+C {lab_pin.sym} 420 0 2 0 {name=l8 lab=VDD}
+C {asap7/nfet.sym} 0 300 0 0 {name=NN4 model=nmos_lvt l=20n nfin=2 nf=1 m=1}
+C {lab_pin.sym} -20 300 0 0 {name=l9 lab=CHOP}
+C {lab_pin.sym} 20 300 2 0 {name=l10 lab=VSS}
+C {asap7/pfet.sym} 100 300 0 0 {name=NP4 model=pmos_lvt l=20n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 80 300 0 0 {name=l11 lab=CHOPB}
+C {lab_pin.sym} 120 300 2 0 {name=l12 lab=VDD}
+C {asap7/nfet.sym} 300 300 0 0 {name=NN2 model=nmos_lvt l=20n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 280 300 0 0 {name=l13 lab=CHOPB}
+C {lab_pin.sym} 320 300 2 0 {name=l14 lab=VSS}
+C {asap7/pfet.sym} 400 300 0 0 {name=NP2 model=pmos_lvt l=20n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 380 300 0 0 {name=l15 lab=CHOP}
+C {lab_pin.sym} 420 300 2 0 {name=l16 lab=VDD}
