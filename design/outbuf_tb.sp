@@ -44,9 +44,9 @@ Cdhi DHI 0 {1f*cspread}
 * operating point
 .ic v(Xdut.FT1)={@PRESET_T@*vdd} v(Xdut.FT2)={@PRESET_T@*vdd} v(Xdut.FC1)={@PRESET_C@*vdd} v(Xdut.FC2)={@PRESET_C@*vdd}
 
-* A 1 pS leak on every node: nodes between two off devices get no other conductance from the OSDI
-* devices, and at -40 C the operating point of some trim codes fails without it.
-.options rshunt=1e12
+* A 1 nS leak on every node: nodes between two off devices get no other conductance from the OSDI
+* devices, and at -40 C the operating point of some trim codes fails with less.
+.options rshunt=1e9
 
 .control
 option method=trap

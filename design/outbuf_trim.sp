@@ -30,9 +30,9 @@ Xdut CKC CLKEN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CHOP REF CLKOUT DHI VDD VSS o
 Cload CLKOUT 0 {50f*cspread}
 Cdhi DHI 0 {1f*cspread}
 
-* A 1 pS leak on every node: nodes between two off devices get no other conductance from the OSDI
-* devices, and at -40 C the operating point of some trim codes fails without it.
-.options rshunt=1e12
+* A 1 nS leak on every node: nodes between two off devices get no other conductance from the OSDI
+* devices, and at -40 C the operating point of some trim codes fails with less.
+.options rshunt=1e9
 
 .control
 option method=trap
