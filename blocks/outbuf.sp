@@ -28,7 +28,7 @@ Xbit4 TRIM4 TRIM5 SB NB4 CP4 PB4 CN4 VDD VSS outbuf_trimbit
 
 * driver
 Xdrv1 X2 X3 VDD VSS outbuf_drv1              $ 9/12 fins, fanout of about 6 into the last stage
-Xdrv2 X3 CLKOUT VDD VSS outbuf_drv2          $ 56/72 fins, 22 ps edges into 52 fF at ss with code 0
+Xdrv2 X3 CLKOUT VDD VSS outbuf_drv2          $ 56/72 fins, 21 ps edges into 52 fF at ss
 
 * detector filters
 * The 100k first resistor keeps the filter current small against the complement inverter, and the second section takes out the ripple.

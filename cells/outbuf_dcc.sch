@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Duty corrector stage: fast rise, RC fall, switched MOS capacitors on Y} -500 -420 0 0 0.4 0.4 {}
+T {Duty corrector stage: fast rise, slow fall, switched MOS capacitors on Y} -500 -420 0 0 0.4 0.4 {}
 T {A unit loads Y when its C pin is high (source and drain pulled to VSS, channel inverted)
 and barely when low (source and drain at VDD). Every node is driven in either state.} -500 -380 0 0 0.2 0.2 {}
 N -500 -300 20 -300 {lab=VDD}
@@ -69,7 +69,8 @@ C {ipin.sym} 340 450 3 0 {name=p5 lab=C0}
 C {capa.sym} 440 360 0 0 {name=CP0 m=1 value="\{0.15f*wire*cspread\}"}
 C {lab_pin.sym} 440 330 0 0 {name=l15 lab=P0}
 C {lab_pin.sym} 440 390 0 0 {name=l16 lab=VSS}
-T {unit: 4-fin MOS capacitor,\n0.36 % of duty at 4.5 GHz} 230 -20 0 0 0.2 0.2 {}
+T {unit: 4-fin MOS capacitor,
+about 0.35 % of duty at 4.5 GHz} 230 -40 0 0 0.2 0.2 {}
 T {switch pair,
 sized to the unit} 390 200 0 0 0.2 0.2 {}
 N 470 -30 470 60 {lab=Y}
