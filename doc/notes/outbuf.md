@@ -90,7 +90,7 @@ build/venv/bin/python design/outbuf_trim.py --corner tt --tstop 2n --wire 2     
 | ss, wire = 2 | 38.63 | 44.15 | 44.50 | 49.72 | 55.11 | 55.47 | 61.05 | −11.09, +11.33 | 0.342 to 0.392 | 595 s |
 | ff, wire = 2 | 37.52 | 42.71 | 43.06 | 48.34 | 53.78 | 54.14 | 59.65 | −10.82, +11.31 | 0.345 to 0.369 | 566 s |
 
-Duties are CLKOUT in percent with CKC from the bench driver (50.33, 50.27 and 50.38 % at tt, ss and ff), so code 0 here is not the untrimmed duty of the chip (see below). The tt and ss rows come from the deck of commit ff59313, whose leak on every node was 1 pS, the ff row and the wire = 2 rows from the deck of commit b74b585 (1 nS). Rerun with the deck of commit b74b585, with the cells drawn since, the tt and ss tables agree with these rows within 0.005 % in every figure above (tt: −10.58 and +11.00 %, steps 0.340 to 0.362 %, 616 s of CPU; ss: −10.89 and +11.31 %, steps 0.340 to 0.378 %, detector balance 50.12 %, 590 s of CPU) and every code again found its operating point.
+Duties are CLKOUT in percent with CKC from the bench driver (50.33, 50.27 and 50.38 % at tt, ss and ff), so code 0 here is not the untrimmed duty of the chip (see below). The tt and ss rows come from the deck of commit ff59313, whose leak on every node was 1 pS, the ff row and the wire = 2 rows from the deck of commit b74b585 (1 nS). Rerun with the deck of commit b74b585, with the cells drawn since, the tt and ss tables agree with these rows within 0.01 % in every figure above (tt: −10.58 and +11.00 %, steps 0.340 to 0.362 %, 616 s of CPU; ss: −10.89 and +11.31 %, steps 0.340 to 0.378 %, detector balance 50.12 %, 590 s of CPU) and every code again found its operating point.
 
 The step is the difference between adjacent codes, over all 62 pairs. Every step is positive at every corner and wire load, so the trim is monotonic, and the MSB steps (−16 to −15 and +15 to +16) are 0.340 to 0.366 %, like the others. The range covers ±10 % at every corner and wire load, with 0.59 % to spare at the tightest (tt, negative side). The largest step is 0.378 % at wire = 1 (ss, +30 to +31) and 0.392 % with every wire load doubled (ss, −31 to −30), which leaves 2 % of margin to the 0.4 % of the plan. The steps grow slightly towards the ends of the range, because a fully loaded stage comes closer to the end of its half period before its fall is over, and more so with the extra wire load. Doubling the wire loads moves code 0 by at most 0.02 % and the detector balance by at most 0.05 %.
 
