@@ -122,6 +122,26 @@ These are the trim tables above (wire = 1), each interpolated between the two co
 
 A detector run on transistors with the comparator, made with the previous corrector at commit 44efd8a (the detector cells are unchanged), put DHI at 0 with CLKOUT at 48.99 % and at 1 with 50.99 % in both CHOP polarities, and gave a ripple of 0.11 mV on one filter and 0.21 mV on the difference at tt. Its command and figures are in the notes of that commit.
 
+The comparator was run with the new corrector at tt (`design/outbuf_tb.sp`, 36.5 ns, 1 ps step, REF rising at 5, 15, 25 and 35 ns, codes +5 and +6, CLKOUT at 49.91 and 50.26 %, 90 to 98 s of CPU each):
+
+```
+build/venv/bin/python design/devrun.py design/outbuf_tb.sp --corner tt --cells 'outbuf_*' \
+    --set DUTY=0.5 --set TON=1p --set TOFF=40n --set TREF=5n --set TSTOP=36.5n --set STEP=1p \
+    --set CHOP=0 --set PRESET_T=0.4985 --set PRESET_C=0.5015 \
+    --set T5=1 --set T4=0 --set T3=0 --set T2=1 --set T1=0 --set T0=1 --folder build/runs/outbuf-det-p5
+```
+
+(code +6 sets T1=1, T0=0, PRESET_T=0.5020 and PRESET_C=0.4980, and CHOP=1 gives the other polarity), measured with the `duty` and `sample` commands of the notes of commit 44efd8a.
+
+| CLKOUT duty | CHOP | DHI at 15, 25, 35 ns | FT − FC at 15, 25, 35 ns |
+|---|---|---|---|
+| 49.91 % | 0 | 0, 0, 0 | −5.9, +0.7, +2.6 mV |
+| 49.91 % | 1 | 1, 1, 1 | −5.9, +0.7, +2.6 mV |
+| 50.26 % | 0 | 0, 0, 1 | −1.1, +5.6, +7.5 mV |
+| 50.26 % | 1 | 1, 1, 0 | −1.1, +5.6, +7.5 mV |
+
+At the third decision DHI reads 49.91 % as below and 50.26 % as above 50 % in both polarities, so DHI changes between them. The first two decisions at 50.26 % are still wrong, because the start of the run disturbs the presets (FT − FC is −22.9 mV at 5 ns). Two things are left open. The decisions changed between +5.6 and +7.5 mV of filter difference in both polarities, while the averages of the trim runs give about +3.6 mV at 50.26 %, and FT − FC was still rising at 35 ns. The filters were not run to their settled values, so the comparator runs bound the detector's error only to 49.91 to 50.26 % at the third decision. A run long enough to settle is needed to tell whether the comparator's kickback on the filter nodes moves the balance by the 0.2 to 0.3 % that this gap suggests.
+
 ### Code change while running
 
 The trim code changes while the clock runs, because the logic writes TRIM on REF. Changing a unit's control moves its source and drain by the whole supply, which couples into the corrector node through the unit. `design/outbuf_step.sp` runs CKC from the bench driver and switches every TRIM bit at 1.5 ns through a bench driver (20 ps ramp at the source), for 3 ns with a 0.5 ps step. The high times of the nine CLKOUT pulses from 0.9 ns are measured with:
