@@ -118,7 +118,7 @@ The CLKOUT duty at which the detector's averages balance, from the same trim run
 | ss | 50.13 % | +0.13 % |
 | ff | 49.97 % | −0.03 % |
 
-These are the trim tables above (wire = 1), each interpolated between the two codes around the crossing. A difference of 1 % of VDD in the averages is 0.5 % of duty, and the averages differ by about 2 % of VDD for each 1 % of duty, as for an ideal detector. After the chopped search the trimmed duty is thus off 50 % by this error plus up to half a step (0.19 %), at most 0.32 %.
+These are the trim tables above (wire = 1), each interpolated between the two codes around the crossing. A difference of 1 % of VDD in the averages is 0.5 % of duty, and the averages differ by about 2 % of VDD for each 1 % of duty, as for an ideal detector. From the averages alone, the trimmed duty after the chopped search is off 50 % by this error plus up to half a step (0.19 %), at most 0.32 %. The comparator runs below leave open a further shift of up to about 0.3 %.
 
 A detector run on transistors with the comparator, made with the previous corrector at commit 44efd8a (the detector cells are unchanged), put DHI at 0 with CLKOUT at 48.99 % and at 1 with 50.99 % in both CHOP polarities, and gave a ripple of 0.11 mV on one filter and 0.21 mV on the difference at tt. Its command and figures are in the notes of that commit.
 
