@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: block runs at the corner, the settling run and two ten-cycle runs."""
+"""Closed-loop bench: block runs at the corner, the settling run and a transistor run of ten REF
+cycles after a phase step."""
 
 import json
 import os
@@ -63,26 +64,33 @@ SETTLE_STEP = "10p"
 SETTLE_FALLBACK = "3p"
 
 TEN_CYCLE_CORNERS = ("tt", "ss", "ff")
-STEP_CYCLE = 0
 STEP = 1e-9
 SETTLE_STOP = 1.2e-6
-# Seven REF cycles after the step. A loop-gain error shows in the difference of the two runs
-# as a deviation from the model that peaks 7 cycles after the step at tt and ff and 8 to 9 at
-# ss (loop model, gain 1.25 against 1); seven cycles hold at least 94 % of that peak at every
-# corner. At ff the count, the sign and model_error_ten_pct came out the same from five to ten
-# cycles, because the deviation peaked at the fourth. The power window needs five.
-TEN_CYCLES = 7
+
+# One transistor run: DRIFT_CYCLES REF cycles from the preset, on which the preset's own drift
+# is measured, then the 1 ns step and TEN_CYCLES cycles after it. Its folder and CPU figure
+# carry the cycle count (step10). Three cycles before the step are the fewest that leave the
+# drift fit (an offset and two free responses) a residual, and at tt they put the extrapolated
+# drift within 4.2 ps of a run without the step over the ten cycles (loop notes).
+DRIFT_CYCLES = 3
+TEN_CYCLES = 10
+STEP_CYCLE = DRIFT_CYCLES
+TEN_RUN = f"step{TEN_CYCLES}"
+# the run ends 2 ns after its last REF edge, which holds that edge's FB edge and pump pulse
+TEN_TAIL = 2e-9
+
+# The pre-run only has to hold the first feedback edge after the release (2.3 ns after it at tt).
+PRERUN_STOP = T_RELEASE + 1.5 * RATIO / FNOM
+
 # Model comparison windows. The settling run holds 1.2 us, not the 2 us planned, because a
-# longer run does not fit the bench's CPU budget with a ten-cycle pair at every corner.
+# longer run does not fit the bench's CPU budget.
 SETTLE_WINDOW = 1.2e-6
 TEN_WINDOW = TEN_CYCLES * REF_PERIOD
 
 
-# Processes at once by corner. The ff runs are the longest chain of CI, so at ff the
-# ten-cycle runs get their own processes and no run is niced; at tt and ss every run is.
-# Three at tt and ss as well, so the settling run starts beside the two ten-cycle runs: with
-# two, it waited for one of them and ended the clean-clone sign-off run of the CTR DAC
-# 17 minutes after the ff chain.
+# Processes at once by corner. The ff runs are the longest chain of CI, so at ff no run is
+# niced and the settling run starts beside the pre-run; at tt and ss every run is niced, and
+# the settling run starts beside the ten-cycle run.
 JOBS = {"tt": 3, "ss": 3, "ff": 3}
 OWN_PROCESS_CORNERS = ("ff",)
 NICE = 10
@@ -194,9 +202,10 @@ def ref_pwl(first_edge, cycles, step_at=None):
 
 
 def ten_values(band, icp, vlock, first_edge, step, vdd, corner_name):
-    stop = first_edge + (TEN_CYCLES + 0.5) * REF_PERIOD
+    cycles = DRIFT_CYCLES + TEN_CYCLES
+    stop = first_edge + cycles * REF_PERIOD + STEP + TEN_TAIL
     return dict(band_bits(band), **nsel_bits(RATIO), **icp_bits(icp), VLOCK=f"{vlock:.5f}",
-                REF_PWL=ref_pwl(first_edge, TEN_CYCLES, STEP_CYCLE if step else None),
+                REF_PWL=ref_pwl(first_edge, cycles, STEP_CYCLE if step else None),
                 T_RELEASE=T_RELEASE, TSTOP=f"{stop:.4e}", TMAX=TEN_STEP.get(corner_name, "2p"),
                 RING_IC=ring_ic("xa." + RING_PREFIX, vdd))
 
@@ -211,13 +220,25 @@ def ring_cycles_per_reference(ref_edges, ck_edges):
     return measure.count_per_cycle(np.asarray(ref_edges, dtype=float) + half, ck)
 
 
-def ten_cycle_verdict(counts_ref, counts_fb, dvctrl, fb_shift, ratio=RATIO):
-    """Count and correction sign of the two ten-cycle runs.
+def count_boundaries(ref_edges, step_cycle=STEP_CYCLE, step=STEP):
+    """REF edges for the ring count, those from the step on moved back by half the step.
 
-    counts_ref: ring cycles in each reference period of the run without the step;
-    counts_fb: ring cycles between successive feedback edges of both runs;
-    dvctrl, fb_shift: mean VCTRL and last feedback edge of the stepped run less those of the
-    other. A late reference must slow the ring, so VCTRL falls and the edges move later."""
+    After the step the ring's edges move from the unstepped REF edge toward the late one, so
+    boundaries half a ring period away from the middle of that path stay clear of them."""
+    ref = np.asarray(ref_edges, dtype=float)
+    if ref.ndim != 1 or not 0 < step_cycle < ref.size:
+        raise measure.MeasureError(f"{ref.size} REF edges, the step at edge {step_cycle}")
+    out = ref.copy()
+    out[step_cycle:] -= step / 2
+    return out
+
+
+def ten_cycle_verdict(counts_ref, counts_fb, dvctrl, fb_shift, ratio=RATIO):
+    """Count and correction sign of the ten-cycle run.
+
+    counts_ref: ring cycles in each REF period; counts_fb: ring cycles between successive FB
+    edges; dvctrl, fb_shift: mean VCTRL after the step and the last FB edge, each less the
+    preset's drift. A late REF must slow the ring, so VCTRL falls and the edges move later."""
     counts_ref = np.asarray(counts_ref)
     counts_fb = np.asarray(counts_fb)
     if counts_ref.size == 0 or counts_fb.size == 0:
@@ -242,7 +263,7 @@ def band_preset(corner, folder, pool):
 def prerun(job):
     """First feedback edge after the divider's release, at the lock voltage."""
     corner, folder, band, vlock = job
-    pre, cpu = ring_run(corner, folder, band, f"0 {vlock:.5f} 30n {vlock:.5f}", 30e-9)
+    pre, cpu = ring_run(corner, folder, band, f"0 {vlock:.5f} {PRERUN_STOP:.4g} {vlock:.5f}", PRERUN_STOP)
     fb_pre = edges(pre, "fb", corner["vdd"])
     if fb_pre.size < 1:
         raise measure.MeasureError("the divider gave no feedback edge in the pre-run")
@@ -277,39 +298,138 @@ def model_response(preset, rspread, cspread):
     return response
 
 
-def model_figures(corner, folder, preset, settle, ten, step):
-    """Settling run against the model, and the difference of the ten-cycle runs against it."""
-    vdd = corner["vdd"]
-    response = model_response(preset, *corner_spread(corner))
-    figures = {}
+def drift_shapes(preset, rspread, cspread):
+    """The loop model's free responses at the preset, as functions of the time from the first
+    REF edge: the detector error (REF less FB, s) after REF is moved 1 s late, and after the
+    ring runs fast by a unit fraction of f."""
+    import pll
 
-    ref = edges(settle, "ref", vdd)
-    error = measure.detector_errors(ref, edges(settle, "fb", vdd))
-    times, error = measure.step_response_at_edges(ref, error, SETTLE_WINDOW)
-    figures["model_error_settle_pct"] = model_deviation(times, error, response)
+    icp = preset["icp"] * ICP_STEP / rspread
+    loop = pll.Loop(icp, preset["kvco"], RATIO, rspread, cspread, 1 / REF_PERIOD)
 
-    if ten is not None:
-        ref_ten, ref_step = edges(ten, "ref", vdd), edges(step, "ref", vdd)
-        shared = min(ref_ten.size, ref_step.size)
-        ref_ten, ref_step = ref_ten[:shared], ref_step[:shared]
-        difference = (measure.detector_errors(ref_step, edges(step, "fb", vdd))
-                      - measure.detector_errors(ref_ten, edges(ten, "fb", vdd)))
-        times, difference = measure.step_response_at_edges(ref_step, difference, TEN_WINDOW)
-        figures["model_error_ten_pct"] = model_deviation(times, difference, response)
-        figures["model_error_pct"] = max(figures["model_error_settle_pct"],
-                                         figures["model_error_ten_pct"])
-    return figures
+    def kick(times):
+        out = pll.phase_step_response(np.asarray(times, dtype=float), 1.0, icp, preset["kvco"],
+                                      RATIO, rspread=rspread, cspread=cspread, fref_hz=1 / REF_PERIOD)
+        return np.asarray(out, dtype=float)
+
+    def offset(times):
+        return np.asarray(pll.ramp_response(np.asarray(times, dtype=float), 1.0, 0.0, loop), dtype=float)
+    return kick, offset
 
 
-def mean_difference(a, b, start):
-    """Time average of a["vctrl"] less b["vctrl"] from start to the end of a."""
-    t = a["time"]
+def fit_drift(times, errors, shapes):
+    """Least-squares fit of errors to a constant plus a multiple of each shape.
+
+    Returns the coefficients (constant first) and the rms residual. The fit needs one sample
+    more than it has coefficients, so that the residual says something."""
+    t = np.asarray(times, dtype=float)
+    y = np.asarray(errors, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape:
+        raise measure.MeasureError(f"{t.size} times and {y.size} errors for the drift fit")
+    columns = [np.ones_like(t)] + [np.asarray(shape(t), dtype=float) for shape in shapes]
+    if t.size <= len(columns):
+        raise measure.MeasureError(f"{t.size} samples before the step, at least {len(columns) + 1} needed")
+    x = np.column_stack(columns)
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise measure.MeasureError("the drift samples or shapes hold NaN or infinite values")
+    # the shapes differ in scale by orders of magnitude, so each column is scaled to 1 first
+    scale = np.max(np.abs(x), axis=0)
+    if np.any(scale == 0) or np.linalg.matrix_rank(x / scale) < len(columns):
+        raise measure.MeasureError("the drift shapes cannot be told apart over the samples")
+    coeff = np.linalg.lstsq(x / scale, y, rcond=None)[0] / scale
+    residual = float(np.sqrt(np.mean((x @ coeff - y) ** 2)))
+    return coeff, residual
+
+
+def remove_drift(ref_edges, fb_edges, shapes, step_cycle=STEP_CYCLE, step=STEP):
+    """Step response of a run that holds step_cycle REF cycles before the step.
+
+    The detector errors at REF edges 0 to step_cycle, taken against the unstepped edges, are the
+    preset's own drift: the FB edge of the step's cycle comes before the late REF edge, so the
+    step has not moved it yet. They are fitted with an offset and the loop's free responses
+    (shapes), and the fit, extrapolated over the run, is taken from every detector error."""
+    ref = np.asarray(ref_edges, dtype=float)
+    if ref.ndim != 1 or not 0 < step_cycle < ref.size - 2:
+        raise measure.MeasureError(f"{ref.size} REF edges, the step at edge {step_cycle}")
+    unstepped = ref.copy()
+    unstepped[step_cycle:] -= step
+    errors = measure.detector_errors(ref, fb_edges)
+    free = errors.copy()
+    free[step_cycle:] -= step
+    times = unstepped - unstepped[0]
+    coeff, residual = fit_drift(times[:step_cycle + 1], free[:step_cycle + 1], shapes)
+    drift = coeff[0] + sum(c * np.asarray(shape(times), dtype=float) for c, shape in zip(coeff[1:], shapes))
+    return dict(unstepped=unstepped, errors=errors, drift=drift, response=errors - drift,
+                coeff=coeff, residual=residual)
+
+
+def cycle_means(t, v, bounds):
+    """Time average of v between each pair of successive bounds."""
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.size < 2 or np.any(np.diff(bounds) <= 0) or bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise measure.MeasureError("cycle bounds are not increasing inside the run")
+    out = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = (t > start) & (t < stop)
+        tw = np.concatenate(([start], t[inside], [stop]))
+        vw = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+        out.append(np.trapezoid(vw, tw) / (stop - start))
+    return np.array(out)
+
+
+def vctrl_drift(t, vctrl, removal, kvco_per_v, step_cycle=STEP_CYCLE):
+    """VCTRL of the run as it would be without the step, one value for each unstepped REF cycle.
+
+    The drift's FB period gives the ring's frequency in each cycle, and Kvco the VCTRL change
+    that goes with it. The level is the mean VCTRL of the cycles before the step less that
+    change."""
+    if not (np.isfinite(kvco_per_v) and kvco_per_v > 0):
+        raise measure.MeasureError(f"Kvco must be positive, not {kvco_per_v}")
+    unstepped = removal["unstepped"]
+    fraction = np.diff(removal["drift"]) / np.diff(unstepped)
+    change = fraction / kvco_per_v
+    means = cycle_means(t, vctrl, unstepped[:step_cycle + 1])
+    return float(np.mean(means - change[:step_cycle])) + change
+
+
+def vctrl_difference(t, vctrl, removal, kvco_per_v, start, step_cycle=STEP_CYCLE):
+    """Mean and last value of VCTRL less its drift, from start to the end of the run."""
+    level = vctrl_drift(t, vctrl, removal, kvco_per_v, step_cycle)
     keep = t >= start
     if np.count_nonzero(keep) < 2:
         raise measure.MeasureError(f"no samples after {start:.3e} s")
-    t = t[keep]
-    difference = a["vctrl"][keep] - np.interp(t, b["time"], b["vctrl"])
-    return float(np.trapezoid(difference, t) / (t[-1] - t[0]))
+    tw = t[keep]
+    cycle = np.clip(np.searchsorted(removal["unstepped"], tw, side="right") - 1, 0, level.size - 1)
+    difference = vctrl[keep] - level[cycle]
+    return float(np.trapezoid(difference, tw) / (tw[-1] - tw[0])), float(difference[-1])
+
+
+def settle_model_error(corner, settle, response):
+    """Settling run against the model."""
+    ref = edges(settle, "ref", corner["vdd"])
+    error = measure.detector_errors(ref, edges(settle, "fb", corner["vdd"]))
+    times, error = measure.step_response_at_edges(ref, error, SETTLE_WINDOW)
+    return model_deviation(times, error, response)
+
+
+def ten_cycle_figures(run, vdd, preset, shapes, response):
+    """Drift removal, correction and model comparison of the ten-cycle run."""
+    ref, fb = edges(run, "ref", vdd), edges(run, "fb", vdd)
+    removal = remove_drift(ref, fb, shapes)
+    last = ref.size - 1
+    fb_shift = STEP - float(removal["response"][last])
+    dv, dv_end = vctrl_difference(run["time"], run["vctrl"], removal, preset["kvco"] / FNOM,
+                                  ref[STEP_CYCLE])
+    times, measured = measure.step_response_at_edges(ref[STEP_CYCLE:], removal["response"][STEP_CYCLE:],
+                                                     TEN_WINDOW)
+    drift = removal["drift"]
+    figures = dict(ten_dvctrl_mean_mv=dv * 1e3, ten_dvctrl_end_mv=dv_end * 1e3,
+                   ten_fb_shift_ps=fb_shift * 1e12,
+                   ten_drift_fit_rms_ps=removal["residual"] * 1e12,
+                   ten_drift_change_ps=(drift[last] - drift[STEP_CYCLE]) * 1e12,
+                   ten_drift_freq_ppm=removal["coeff"][2] * 1e6,
+                   model_error_ten_pct=model_deviation(times, measured, response))
+    return figures, removal, dv, fb_shift
 
 
 def _job(args):
@@ -338,7 +458,7 @@ def simulate(corner, folder):
         preset = band_preset(corner, folder, pool)
         cpu = dict(preset["cpu"])
 
-        # the settling run needs no feedback edge time, so it starts beside the pre-run
+        # the settling run needs no feedback edge time, so at ff it starts beside the pre-run
         settle = ("loop_settle.sp", settle_values(preset["coeff"], preset["vlock"], preset["icp"], name),
                   folder / "settle", corner, SETTLE_FALLBACK)
         pre = pool.submit(prerun, (corner, folder / "prerun", preset["band"], preset["vlock"]))
@@ -346,23 +466,16 @@ def simulate(corner, folder):
         first_edge, cpu["prerun"] = pre.result()
         preset["first_edge"] = first_edge
 
-        ten = []
+        runs = [] if own else [settle]
         if name in TEN_CYCLE_CORNERS:
-            ten = [("loop_ten.sp", ten_values(preset["band"], preset["icp"], preset["vlock"],
-                                              first_edge, step, vdd, name), folder / run, corner,
-                    retry_step(corner))
-                   for step, run in ((False, "ten"), (True, "ten_step"))]
-        if own:
-            # the ten-cycle runs, each in its own process
-            with ProcessPoolExecutor(max_workers=len(ten)) as alone:
-                for job, used in zip(ten, alone.map(_job, ten)):
-                    cpu[job[2].name] = used
-            cpu["settle"] = settle_run.result()
-        else:
             # longest first
-            long_runs = [settle] + ten
-            for job, used in zip(long_runs, pool.map(_job, long_runs)):
-                cpu[job[2].name] = used
+            runs.insert(0, ("loop_ten.sp", ten_values(preset["band"], preset["icp"], preset["vlock"],
+                                                      first_edge, True, vdd, name),
+                            folder / TEN_RUN, corner, retry_step(corner)))
+        for job, used in zip(runs, pool.map(_job, runs)):
+            cpu[job[2].name] = used
+        if own:
+            cpu["settle"] = settle_run.result()
 
     # kept for --report
     kept = {k: v for k, v in preset.items() if k not in ("searched", "cpu")}
@@ -383,45 +496,30 @@ def evaluate(corner, folder, preset):
     settle_locked, settle_worst = measure.lock_decision(ref_e, fb_e)
     first_error = measure.phase_errors(ref_e[:2], fb_e)[0]
     counts = []
-    ten = step = None
+    run = None
 
     if name in TEN_CYCLE_CORNERS:
-        # ten-cycle runs: count, correction sign and power
+        # ten-cycle run: ring count and power
         names = ["ref", "fb", "ckr", "vctrl", "clkout", "idda", "iddr", "iddd", "iddc", "iddo"]
-        ten = measure.read_wrdata(folder / "ten" / "ten.txt", names)
-        step = measure.read_wrdata(folder / "ten_step" / "ten.txt", names)
-        ck_ten = edges(ten, "ckr", vdd)
-        counts = ring_cycles_per_reference(edges(ten, "ref", vdd), ck_ten)
-        fb_ten, fb_step = edges(ten, "fb", vdd), edges(step, "fb", vdd)
-        per_fb = np.concatenate((measure.count_per_cycle(fb_ten, ck_ten),
-                                 measure.count_per_cycle(fb_step, edges(step, "ckr", vdd))))
-        # The loop can overshoot within the ten cycles (at ff the stepped run's VCTRL ends above
-        # the other's), so the sign is judged on the mean over the run after the step.
-        dv_end = float(step["vctrl"][-1] - np.interp(step["time"][-1], ten["time"], ten["vctrl"]))
-        dv = mean_difference(step, ten, edges(step, "ref", vdd)[0])
-        shared = min(fb_ten.size, fb_step.size)
-        fb_shift = float(fb_step[shared - 1] - fb_ten[shared - 1])
-        count_ok, sign_ok = ten_cycle_verdict(counts, per_fb, dv, fb_shift)
+        run = measure.read_wrdata(folder / TEN_RUN / "ten.txt", names)
+        ref, ck = edges(run, "ref", vdd), edges(run, "ckr", vdd)
+        counts = ring_cycles_per_reference(count_boundaries(ref), ck)
+        per_fb = measure.count_per_cycle(edges(run, "fb", vdd), ck)
 
-        stop = ten["time"][-1]
-        start = stop - 5 * REF_PERIOD
+        # power over the cycles before the step, with the loop at its preset
+        if ref.size <= STEP_CYCLE:
+            raise measure.MeasureError(f"{ref.size} REF edges, the step at edge {STEP_CYCLE}")
+        start, stop = ref[0], ref[STEP_CYCLE] - STEP
         power = {}
         for block, column in (("analog", "idda"), ("ring", "iddr"), ("divider", "iddd"),
                               ("combiner", "iddc"), ("outbuf", "iddo")):
             # ngspice gives the current into the source's positive node, so supply draw is negative
-            power[block] = measure.average_power(ten["time"], -ten[column], vdd, start, stop)
-
-        figures["locked"] = int(settle_locked and count_ok and sign_ok)
+            power[block] = measure.average_power(run["time"], -run[column], vdd, start, stop)
         figures["power_mw"] = sum(power.values()) * 1e3
         for block, value in power.items():
             figures[f"power_{block}_mw"] = value * 1e3
-        figures["ten_count_ok"] = int(count_ok)
-        figures["ten_sign_ok"] = int(sign_ok)
-        figures["ten_dvctrl_mean_mv"] = dv * 1e3
-        figures["ten_dvctrl_end_mv"] = dv_end * 1e3
-        figures["ten_fb_shift_ps"] = fb_shift * 1e12
     else:
-        print(f"no ten-cycle transistor runs at {name}, so no lock or power figure", file=sys.stderr)
+        print(f"no ten-cycle transistor run at {name}, so no lock or power figure", file=sys.stderr)
 
     figures["settle_locked"] = int(settle_locked)
     figures["settle_worst_error_ps"] = settle_worst * 1e12
@@ -433,10 +531,24 @@ def evaluate(corner, folder, preset):
     figures["kvco_mhz_per_v"] = preset["kvco"] / 1e6
     figures["kvco_per_v"] = preset["kvco"] / FNOM
 
-    # Any failure of the model or of its comparison is reported after the other figures and
-    # fails the bench, so a missing model never shows as agreement.
+    # The drift removal takes the loop model's free responses, so the sign, the lock verdict and
+    # the model comparison come together. Any failure there is reported after the other figures
+    # and fails the bench, so a missing model never shows as lock or as agreement.
+    removal = None
     try:
-        figures.update(model_figures(corner, folder, preset, settle, ten, step))
+        rspread, cspread = corner_spread(corner)
+        response = model_response(preset, rspread, cspread)
+        settle_error = settle_model_error(corner, settle, response)
+        if run is not None:
+            ten, removal, dv, fb_shift = ten_cycle_figures(run, vdd, preset,
+                                                           drift_shapes(preset, rspread, cspread), response)
+            count_ok, sign_ok = ten_cycle_verdict(counts, per_fb, dv, fb_shift)
+            figures["locked"] = int(settle_locked and count_ok and sign_ok)
+            figures["ten_count_ok"] = int(count_ok)
+            figures["ten_sign_ok"] = int(sign_ok)
+            figures.update(ten)
+            figures["model_error_pct"] = max(settle_error, ten["model_error_ten_pct"])
+        figures["model_error_settle_pct"] = settle_error
         model_failure = None
     except Exception as exc:
         model_failure = f"{type(exc).__name__}: {exc}"
@@ -445,6 +557,9 @@ def evaluate(corner, folder, preset):
         out.write(f"f at VMID by band {sorted(preset['searched'].items())}\n"
                   f"fit f(0.2,0.35,0.5) = {preset['freqs']}\n")
         out.write(f"ring cycles per REF cycle {list(counts)}\n")
+        if removal is not None:
+            for label in ("errors", "drift", "response"):
+                out.write(f"{label} at each REF edge (ps) {list(np.round(removal[label] * 1e12, 2))}\n")
     return figures, model_failure
 
 
@@ -471,8 +586,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if model_failure:
-        print(f"loop bench failed: no model_error_pct, the model comparison did not run ({model_failure})",
-              file=sys.stderr)
+        print(f"loop bench failed: no lock verdict or model_error_pct, the drift removal or the model "
+              f"comparison did not run ({model_failure})", file=sys.stderr)
         return 1
     return 0
 
