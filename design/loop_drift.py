@@ -66,12 +66,21 @@ def main():
     t = stepped["time"][keep]
     dv_two = np.trapezoid(stepped["vctrl"][keep] - np.interp(t, free["time"], free["vctrl"]), t) / (t[-1] - t[0])
 
+    # simpler extrapolations of the same four errors, for comparison
+    k = np.arange(shared)
+    before = errors_free[:first + 1]
+    linear = np.polyval(np.polyfit(k[:first + 1], before, 1), k) - errors_free
+    held = before[-1] - errors_free
+
     rows = [
         ("drift removal error, largest over the step's edge and the ten after it (ps)",
          np.max(np.abs(drift_error[first:])) * 1e12),
         ("drift removal error at each edge from the step's (ps)", np.round(drift_error[first:] * 1e12, 2)),
         ("drift of the run without the step, from the step's edge (ps)",
          np.round((errors_free[first:] - errors_free[first]) * 1e12, 2)),
+        ("error of a straight line through the errors before the step, largest (ps)",
+         np.max(np.abs(linear[first:])) * 1e12),
+        ("error of the last error before the step held, largest (ps)", np.max(np.abs(held[first:])) * 1e12),
         ("model_error_ten_pct, one run with its drift removed", figures["model_error_ten_pct"]),
         ("model_error_ten_pct, stepped run less the run without the step",
          loop.model_deviation(times, measured, response)),

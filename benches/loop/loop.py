@@ -71,7 +71,7 @@ SETTLE_STOP = 1.2e-6
 # is measured, then the 1 ns step and TEN_CYCLES cycles after it. Its folder and CPU figure
 # carry the cycle count (step10). Three cycles before the step are the fewest that leave the
 # drift fit (an offset and two free responses) a residual, and at tt they put the extrapolated
-# drift within 4.2 ps of a run without the step over the ten cycles (loop notes).
+# drift within 5.1 ps of a run without the step over the ten cycles (loop notes).
 DRIFT_CYCLES = 3
 TEN_CYCLES = 10
 STEP_CYCLE = DRIFT_CYCLES

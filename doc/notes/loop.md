@@ -4,7 +4,7 @@ The loop bench (benches/loop/loop.py) proves the loop at one ratio, N = 5, where
 
 ## Block runs
 
-The bias, ring and divider are run together on transistors with VCTRL forced through the filter's shunt capacitor (benches/loop/loop_ring.sp). The end codes 0 and 31 are run at VMID first. A ring's period grows about linearly with its bank capacitance, so 1/f is interpolated to the code nearest 500 MHz, and that code and its two neighbours are each run at VCTRL = 0.20, 0.35 and 0.50 V. The band whose frequency at VMID is nearest 500 MHz is kept, with a quadratic fit of f(VCTRL) through its three points. The fit gives the lock voltage and Kvco there. None of this is fixed in the bench, so it follows the ring as it is redesigned. A last run at the lock voltage gives the time of the first feedback edge after the divider's reset is released, and the reference of the ten-cycle runs is placed on it.
+The bias, ring and divider are run together on transistors with VCTRL forced through the filter's shunt capacitor (benches/loop/loop_ring.sp). The end codes 0 and 31 are run at VMID first. A ring's period grows about linearly with its bank capacitance, so 1/f is interpolated to the code nearest 500 MHz, and that code and its two neighbours are each run at VCTRL = 0.20, 0.35 and 0.50 V. The band whose frequency at VMID is nearest 500 MHz is kept, with a quadratic fit of f(VCTRL) through its three points. The fit gives the lock voltage and Kvco there. None of this is fixed in the bench, so it follows the ring as it is redesigned. A last run at the lock voltage gives the time of the first feedback edge after the divider's reset is released, and the first reference edge of the ten-cycle run is placed on it. The pre-run stops 1.5 feedback periods after the release (17 ns), since the edge comes 2.3 ns after it at tt.
 
 The pump code is the register block's reset code for the ratio (ICP_CODE in model/registers.py, 20 at N = 5, 50 µA), at every corner. The chip does not know its corner, so the bench must not pick a code for it. The bench prints the loop gain that this code gives against the nominal 40 µA · 11 kΩ · 150 MHz/V / 4 as `loop_gain_ratio`, from the code's nominal current and the Kvco of the fit. The architecture asks for 0.8 to 1.25.
 
@@ -12,11 +12,22 @@ The pump code is the register block's reset code for the ratio (ICP_CODE in mode
 
 The detector, pump, filter and bias are transistors (benches/loop/loop_settle.sp). The ring and divider are a phase integrator driven by the fitted f(VCTRL), with the feedback edge made by a tanh of the divided phase and buffered by two kit inverters. VCTRL and the filter capacitor start at the lock voltage and the reference comes 1 ns late. The loop is judged locked when each of the last 20 reference cycles has exactly one feedback edge and a phase error under 50 ps.
 
-## Ten-cycle runs
+## Ten-cycle run
 
-Every analog block is transistors (blocks/ecpll_analog.sp with benches/loop/loop_ten.sp), from the same band, codes and VCTRL, with the clock enabled and TRIM at zero. One run has the reference 1 ns late from its first cycle on, the other has no step. Each holds seven reference cycles after the first (the runs keep the name ten-cycle), and the reference source ramps over 200 ps into the bench's two-inverter driver. Both must show five ring cycles in every feedback period, and the run without the step five ring cycles in every reference period. The difference of the two runs must be a correction of the right sign: a late reference has to lower VCTRL and move the feedback edges later. Supply power is read from the run without the step, averaged over its last five reference cycles, block by block from separate supply sources.
+Every analog block is transistors (blocks/ecpll_analog.sp with benches/loop/loop_ten.sp), from the same band, codes and VCTRL, with the clock enabled and TRIM at zero. The run holds three reference cycles from the preset, then the reference moves 1 ns late and the run goes on for ten reference cycles after the step, as the specification asks. Its folder and CPU figure carry the count (step10, `cpu_step10_s`). The reference source ramps over 200 ps into the bench's two-inverter driver.
 
-`locked` is 1 only when the settling run is locked and both ten-cycle checks hold.
+The preset is close to lock but not in it. The first REF edge reaches the detector about 14 ps after the feedback edge that the pre-run gives (the driver's delay), the detector settles to a static offset of its own, and the fitted lock voltage leaves the ring a little off 500 MHz. The loop therefore moves without any step. At tt a run without the step went from +18 ps of detector error (REF less FB) at the first edge to −25 ps at the fourteenth, 29 ps of it in the ten cycles after the step's place. This drift has to come out of the step response, and the bench measures it in the same run:
+
+1. The detector errors at the first four REF edges (0 to 3), taken against the unstepped edges, are drift alone. The FB edge of the step's own cycle comes before the late REF edge, so the step has not moved it yet.
+2. They are fitted by least squares with a constant plus the loop model's two free responses at the preset: the response to a phase error at the first edge (the model's phase step response) and to the ring running fast by a fraction of f from the first edge (its ramp response). Four samples and three coefficients leave one degree of freedom, and the rms residual is printed (`ten_drift_fit_rms_ps`).
+3. The fit, extrapolated over the run, is the drift. The step response is the detector error less the drift, and the last FB edge less its drift gives the shift of the feedback.
+4. The drift's FB period gives the ring's frequency in each cycle, and through the fitted Kvco the VCTRL change that goes with it. Added to the mean VCTRL of the cycles before the step, less their own change, this is the VCTRL that the run would have had without the step.
+
+The run must then show five ring cycles in every reference period and in every feedback period, and a correction of the right sign: the mean VCTRL after the step, less its drift, must be negative, and the last feedback edge must move later. For the count, the reference edges from the step on are moved back by half the step and then by half a ring period. After the step the ring's edges move from the unstepped reference edge toward the late one, and boundaries half a ring period from the middle of that path stay clear of them. Supply power is averaged over the three cycles before the step, block by block from separate supply sources.
+
+`locked` is 1 only when the settling run is locked and both checks hold. The drift removal takes the loop model's free responses, so the sign check, `locked` and the model comparison come together. If the model cannot be imported or run, the bench prints its other figures and exits non-zero without them.
+
+The bench also prints the drift removed between the step's edge and the last edge (`ten_drift_change_ps`) and the fitted frequency offset of the preset (`ten_drift_freq_ppm`), so the size of the correction can be read with the figures it serves.
 
 Every static code of the loop decks (BAND, NSEL, ICP, TRIM, CHOP, CLKEN, PRESET and PRESETB) is driven through 1 kΩ·rspread, as the ring decks drive BAND, so no block input hangs on an ideal source.
 
@@ -29,12 +40,12 @@ The loop model (model/pll.py, `phase_step_response`) gives the phase error at th
 | Figure | Transistor response | Window |
 |---|---|---|
 | model_error_settle_pct | settling run, REF less FB at each REF edge | 1.2 µs |
-| model_error_ten_pct | stepped ten-cycle run less the other, REF less FB at each REF edge | 70 ns (seven cycles) |
+| model_error_ten_pct | ten-cycle run, REF less FB at each REF edge less the fitted drift | 100 ns (ten cycles) |
 | model_error_pct | the worse of the two | |
 
 Each figure is the largest deviation from the model in percent of the 1 ns step. Time zero is the first late reference edge, and that edge itself is left out because it carries the applied step alone. The model gets the corner's rspread and cspread (from sign-off, or the bench's own corner table outside it), the register code's pump current at the corner (IREF is 10 µA/rspread, so Icp is 2.5 µA · code / rspread), and the Kvco of the fit at the ring rate. The model is imported only when the figures are computed. If it cannot be imported or run, the bench prints its other figures, then the error, and exits non-zero.
 
-The architecture compares the settling run over 2 µs. The run lasts 1.2 µs, and a 2 µs run would add about 17 CPU-minutes at each of tt and ss (from the 26 minutes that 1.2 µs takes there) and more at ff, which the bench's 400 CPU-minute budget does not hold with a ten-cycle pair at every corner. We therefore compare over the 1.2 µs that the run holds. By then the loop's slow pole has taken most of the error out, so the part left out can move the figure only by what is left of the model's response at 1.2 µs.
+The architecture compares the settling run over 2 µs. The run lasts 1.2 µs, and a 2 µs run would add about 17 CPU-minutes at each of tt and ss (from the 26 minutes that 1.2 µs takes there) and more at ff, which the bench's budget does not hold. We therefore compare over the 1.2 µs that the run holds. By then the loop's slow pole has taken most of the error out, so the part left out can move the figure only by what is left of the model's response at 1.2 µs.
 
 ## Results
 
@@ -68,6 +79,58 @@ Schematic transistors, runs of `ECPLL_CORNER=CORNER ECPLL_JOBS=3 python3 benches
 The ff ten-cycle runs took about 40 CPU-minutes each at a 1 ps step, not the 70 estimated from tt, and the ff bench took 49 minutes of wall time with both of them in their own processes. The three corners took 240 CPU-minutes together, inside the 400 budgeted. Each corner ran alone on three cores, so under sign-off, with every bench at once, the wall times will be longer, most at tt and ss, whose runs are niced.
 
 At ff the register code gives a loop gain of 1.68 against the nominal, outside the 0.8 to 1.25 that the architecture asks for, because the ring's Kvco/f is 0.50 /V there against 0.27 /V at ss. The ring rework is to hold Kvco/f within 1.4 to 1 (design review V3), and this figure will follow it.
+
+## Ten cycles in one run
+
+The specification puts ten reference cycles on transistors beside the settling run (design review Q2). The bench ran seven after the step, in two runs, one with the step and one without, whose difference removed the preset's drift (design review R7). Ten cycles in both runs would have taken the bench past its share of 260 CPU-minutes, so the drift is now measured in the same run over the three cycles before the step (Ten-cycle run, above), and the bench makes one transistor run per corner.
+
+### Side by side at tt
+
+Both benches were run once at tt on the shared machine, one after the other, with the same preset (band 6, VLOCK 0.31930 V, Kvco 270.5 MHz/V, first REF edge at 4.2843 ns). The run without the step in the last column has the ten-cycle run's deck, preset and length with the reference left on time. All figures are schematic transistors, with the loop model where named.
+
+- Before: `ECPLL_CORNER=tt ECPLL_JOBS=2 build/venv/bin/python benches/loop/loop.py` on commit 44efd8a (two seven-cycle runs).
+- After: the same command on commit c76a436 (one run, three cycles before the step and ten after it).
+- Two runs at ten cycles: `ECPLL_CORNER=tt build/venv/bin/python design/loop_drift.py`, which runs the deck without the step from the bench's preset and compares the bench's stepped run with it and with its own drift removal.
+
+| Figure | Before (two runs, 7 cycles) | After (one run, drift fitted) | After's stepped run less a run without the step |
+|---|---|---|---|
+| locked, count, sign | 1, 1, 1 | 1, 1, 1 | |
+| Ring cycles per REF period and per FB period | 5 in all 7 and all 14 | 5 in all 13 and all 13 | |
+| Mean VCTRL difference after the step | −21.20 mV (70 ns) | −17.35 mV (100 ns) | −17.61 mV |
+| VCTRL difference at the end | −12.19 mV | −4.93 mV | |
+| Last FB edge, shift | +849.8 ps (7th edge) | +1002.3 ps (10th edge) | +1007.4 ps |
+| model_error_ten_pct | 14.26 | 13.98 | 14.32 |
+| model_error_settle_pct, model_error_pct | 14.50, 14.50 | 14.50, 14.50 | |
+| Power at 4.5 GHz | 6.981 mW (last 5 cycles of the run without the step) | 6.982 mW (3 cycles before the step) | |
+| Drift fit: rms residual, drift removed over the ten cycles, preset's frequency offset | | 0.086 ps, −34.0 ps, −188 ppm | |
+
+The verdicts are the same. The VCTRL and FB figures move because they are read over ten cycles, not seven: the VCTRL dip has decayed further by the tenth cycle, so its mean and end value are smaller, and the FB edges have moved the whole 1 ns by then (1002 ps, against 850 ps at the seventh). The settling run is unchanged. Power over the three cycles before the step is within 0.01 % of that over the last five cycles of the former run without the step. In the former stepped run power was 6.915 mW over its whole length, because the ring runs slow during the correction, so power is read before the step.
+
+The drift removal against the run without the step, over the step's edge and the ten after it (same command):
+
+| Drift estimate from the four errors before the step | Largest error over the ten cycles |
+|---|---|
+| Offset and the model's two free responses (the bench) | 5.1 ps |
+| Straight line through the four errors | 15.0 ps |
+| Last error before the step, held | 29.2 ps |
+
+The drift in that window is 29.2 ps. The bench's error grows from 0.2 ps at the step's edge to about 5 ps at the seventh cycle and then stays there, because the transistor loop pulls the first-edge phase error in faster than the model does (the same difference that model_error_ten_pct shows), and it enters model_error_ten_pct as 0.34 points of 14. Note that the step itself moves the FB edge of its own cycle by 0.14 ps against the run without the step, where the REF edge comes within 5 ps of it; through the fit that moves the extrapolated drift by about 1 ps at the tenth cycle. A straight line or a held value would be the simpler rule, but the loop pulls the drift in within the window, so neither follows it. The error of the bench's removal scales with the drift, which is set mostly by the REF driver's delay at the first edge and by the detector's own offset, both some tens of picoseconds at every corner.
+
+### CPU
+
+CPU seconds of the two tt runs above (schematic transistors, same machine, load 7 to 14, the bench's runs at nice 10):
+
+| Run | Before | After |
+|---|---|---|
+| band00, band31 | 37, 72 | 33, 58 |
+| fit1, fit2, fit3 | 66, 66, 56 | 68, 66, 60 |
+| prerun (30 ns before, 17 ns after) | 74 | 43 |
+| settle | 598 | 556 |
+| ten, ten_step (79.3 ns each) | 647, 591 | |
+| step10 (137.3 ns) | | 934 |
+| whole bench (cpu_s) | 2207 | 1818 |
+
+The run without the step of design/loop_drift.py, 137.3 ns like step10, took 1009 CPU-s. The ten-cycle decks cost about 7.3 CPU-s a simulated nanosecond at tt with little start-up, so the one run of 137 ns replaces 159 ns of the two runs. The bench at tt took 0.82 of its former CPU time. Applied to the 292 CPU-minutes that the former bench took in the clean-clone sign-off run of 00348f3, that ratio gives about 241 CPU-minutes, inside the share of 260, but the bench has not been run at every corner under sign-off.
 
 ## Processes and CPU
 
