@@ -16,7 +16,7 @@ The detector, pump, filter and bias are transistors (benches/loop/loop_settle.sp
 
 Every analog block is transistors (blocks/ecpll_analog.sp with benches/loop/loop_ten.sp), from the same band, codes and VCTRL, with the clock enabled and TRIM at zero. The run holds three reference cycles from the preset, then the reference moves 1 ns late and the run goes on for ten reference cycles after the step, as the specification asks. Its folder and CPU figure carry the count (step10, `cpu_step10_s`). The reference source ramps over 200 ps into the bench's two-inverter driver.
 
-The preset is close to lock but not in it. The first REF edge reaches the detector about 14 ps after the feedback edge that the pre-run gives (the driver's delay), the detector settles to a static offset of its own, and the fitted lock voltage leaves the ring a little off 500 MHz. The loop therefore moves without any step. At tt a run without the step went from +18 ps of detector error (REF less FB) at the first edge to −25 ps at the fourteenth, 29 ps of it in the ten cycles after the step's place. This drift has to come out of the step response, and the bench measures it in the same run:
+The preset is close to lock but not in it. The first REF edge reaches the detector a few picoseconds after the feedback edge that the pre-run gives (the REF driver's delay), the detector settles to a static offset of its own, and the fitted lock voltage leaves the ring a little off 500 MHz. The loop therefore moves without any step. At tt a run without the step went from +18.0 ps of detector error (REF less FB) at the first edge to −24.5 ps at the fourteenth, 29.2 ps of it in the ten cycles after the step's place (design/loop_drift.py, below). This drift has to come out of the step response, and the bench measures it in the same run:
 
 1. The detector errors at the first four REF edges (0 to 3), taken against the unstepped edges, are drift alone. The FB edge of the step's own cycle comes before the late REF edge, so the step has not moved it yet.
 2. They are fitted by least squares with a constant plus the loop model's two free responses at the preset: the response to a phase error at the first edge (the model's phase step response) and to the ring running fast by a fraction of f from the first edge (its ramp response). Four samples and three coefficients leave one degree of freedom, and the rms residual is printed (`ten_drift_fit_rms_ps`).
@@ -104,7 +104,7 @@ Both benches were run once at tt on the shared machine, one after the other, wit
 | Power at 4.5 GHz | 6.981 mW (last 5 cycles of the run without the step) | 6.982 mW (3 cycles before the step) | |
 | Drift fit: rms residual, drift removed over the ten cycles, preset's frequency offset | | 0.086 ps, −34.0 ps, −188 ppm | |
 
-The verdicts are the same. The VCTRL and FB figures move because they are read over ten cycles, not seven: the VCTRL dip has decayed further by the tenth cycle, so its mean and end value are smaller, and the FB edges have moved the whole 1 ns by then (1002 ps, against 850 ps at the seventh). The settling run is unchanged. Power over the three cycles before the step is within 0.01 % of that over the last five cycles of the former run without the step. In the former stepped run power was 6.915 mW over its whole length, because the ring runs slow during the correction, so power is read before the step.
+The verdicts are the same. The VCTRL and FB figures move because they are read over ten cycles, not seven: the VCTRL dip has decayed further by the tenth cycle, so its mean and end value are smaller, and the FB edges have moved the whole 1 ns by then (1002 ps, against 850 ps at the seventh). The settling run is unchanged. Power over the three cycles before the step is within 0.01 % of that over the last five cycles of the former run without the step. Power is read before the step because the ring runs slow during the correction.
 
 The drift removal against the run without the step, over the step's edge and the ten after it (same command):
 
