@@ -338,3 +338,22 @@ def test_model_drift_shapes_at_the_preset():
     ref, fb = synthetic_edges(drift, response)
     removal = loop.remove_drift(ref, fb, (kick_shape, offset_shape))
     assert removal["response"] == pytest.approx(response, abs=1e-15)
+
+
+@pytest.mark.parametrize("phase, fraction", [(35e-12, -2e-4), (-40e-12, 3e-4)])
+def test_drift_of_a_faster_loop_than_the_model(phase, fraction):
+    # The shapes come from the model, and the transistor loop pulls in faster than it. With
+    # 25 % more loop gain than the shapes, the removal keeps within a third of the drift over
+    # the ten cycles, where a straight line through the same four errors misses by half of it.
+    t = np.arange(14) * T
+    k = np.arange(14)
+    shapes = loop.drift_shapes(dict(icp=12, kvco=270e6), 1.0, 1.0)
+    faster = loop.drift_shapes(dict(icp=12, kvco=270e6 * 1.25), 1.0, 1.0)
+    drift = -20e-12 + phase * faster[0](t) + fraction * faster[1](t)
+    response = step_response(k)
+    ref, fb = synthetic_edges(drift, response)
+    error = np.max(np.abs((loop.remove_drift(ref, fb, shapes)["response"] - response)[P:]))
+    line = np.polyval(np.polyfit(k[:P + 1], drift[:P + 1], 1), k) - drift
+    span = np.ptp(drift[P:])
+    assert error < span / 3
+    assert np.max(np.abs(line[P:])) > span / 2
