@@ -134,7 +134,7 @@ The run without the step of design/loop_drift.py, 137.3 ns like step10, took 100
 
 ## Processes and CPU
 
-`signoff run` starts as many bench-corners at once as its -j, in the order of the rows: the ring's three, the model's three, then the loop's. With -j 8 the ff loop bench waited for a model bench to end, 26 minutes in the clean-clone run of af509eb, so `make test` gives -j 9 and the three loop corners start at once. The ff ten-cycle runs are the longest chain of CI, so at ff they start as soon as the pre-run has given the feedback edge, each in its own process at normal priority. At ff the block runs and the settling run share a pool at normal priority too, because they lie on the same chain. Every run at tt and ss runs in a pool at nice 10. The pool holds at most 3 processes at each corner (ECPLL_JOBS overrides it), so the three corners use at most 9 processes at once. At tt and ss the two ten-cycle runs and the settling run start together. At ff the settling run starts beside the pre-run.
+`signoff run` starts as many bench-corners at once as its -j, in the order of the rows: the ring's three, the model's three, then the loop's. With -j 8 the ff loop bench waited for a model bench to end, 26 minutes in the clean-clone run of af509eb, so `make test` gives -j 9 and the three loop corners start at once. The ff ten-cycle run is the longest chain of CI, so at ff it starts as soon as the pre-run has given the feedback edge, at normal priority, and the block runs and the settling run share its pool at normal priority too. Every run at tt and ss runs in a pool at nice 10. The pool holds at most 3 processes at each corner (ECPLL_JOBS overrides it), so the three corners use at most 9 processes at once. At tt and ss the ten-cycle run and the settling run start together. At ff the settling run starts beside the pre-run. (Until the one ten-cycle run, the two runs of the pair each had a process of their own at ff.)
 
 The pool held 2 processes at tt and ss until the clean-clone sign-off run of aabbdf8. There the settling run waited for a ten-cycle run to end, and the tt and ss benches ended last, after 90 and 87 minutes of wall time, 17 minutes after the ff bench: the ring benches with the CTR DAC run at nice 5 and held most of the machine for the first hour. That run took 107 minutes in all. With 3 processes the settling run overlaps the ten-cycle runs. A loop bench run at tt alone checked the change (`ECPLL_CORNER=tt build/venv/bin/python benches/loop/loop.py`, with the machine shared with five ring_kvco.py runs for its first 17 minutes): the two ten-cycle runs and the settling run started together, the bench took 35 minutes of wall time and 5118 s of CPU, and its figures equal those of the sign-off run (locked, model_error_pct 15.35). The whole of CI has not been run again with it.
 
