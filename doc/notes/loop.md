@@ -116,6 +116,22 @@ The drift removal against the run without the step, over the step's edge and the
 
 The drift in that window is 29.2 ps. The bench's error grows from 0.2 ps at the step's edge to about 5 ps at the seventh cycle and then stays there, because the transistor loop pulls the first-edge phase error in faster than the model does (the same difference that model_error_ten_pct shows), and it enters model_error_ten_pct as 0.34 points of 14. Note that the step itself moves the FB edge of its own cycle by 0.14 ps against the run without the step, where the REF edge comes within 5 ps of it; through the fit that moves the extrapolated drift by about 1 ps at the tenth cycle. A straight line or a held value would be the simpler rule, but the loop pulls the drift in within the window, so neither follows it. The error of the bench's removal scales with the drift, which is set mostly by the REF driver's delay at the first edge and by the detector's own offset, both some tens of picoseconds at every corner.
 
+### At ff
+
+The new bench's runs at ff were made on the same machine after the tt runs, with the bench's own decks and functions but one at a time outside the bench (the block runs, the pre-run and step10 in one process, the settling run in another), to stay within three ngspice processes beside the other work on the machine. They were then judged with `ECPLL_CORNER=ff build/venv/bin/python benches/loop/loop.py --report`, and compared with a run without the step by `ECPLL_CORNER=ff build/venv/bin/python design/loop_drift.py`. The former bench was not run at ff in this session, so the first column quotes the README's figures of the clean-clone sign-off run (two seven-cycle runs, the same decks otherwise). Preset: band 13, VLOCK 0.37059 V, Kvco 267.1 MHz/V, the same as in that run.
+
+| Figure | Sign-off run (two runs, 7 cycles) | One run, drift fitted | Stepped run less a run without the step |
+|---|---|---|---|
+| locked, count, sign | 1, 1, 1 | 1, 1, 1 | |
+| Settling run: worst error over the last 20 REF cycles | 22.1 ps | 22.07 ps | |
+| Mean VCTRL difference after the step | −21.5 mV (70 ns) | −17.60 mV (100 ns) | −17.70 mV |
+| Last FB edge, shift | +859 ps (7th edge) | +1004.8 ps (10th edge) | +1005.0 ps |
+| model_error_pct (settling, ten-cycle) | 15.0 | 15.04 (14.71, 15.04) | ten-cycle 15.09 |
+| Power at 4.5 GHz | 9.48 mW | 9.478 mW (3 cycles before the step) | |
+| Drift fit: rms residual, drift removed over the ten cycles, preset's frequency offset | | 0.007 ps, −2.1 ps, +595 ppm | |
+
+At ff the preset's ring runs fast (+595 ppm), which the first-edge phase error largely offsets, so the drift rises from +12.0 ps to +23.3 ps over the four edges before the step and then stays within 2.1 ps of that over the ten cycles. The bench's removal is within 0.56 ps of the run without the step there, a held last value within 2.1 ps, and a straight line through the four errors misses by 40.2 ps. At both corners a count with the late REF edges themselves as boundaries would read 6 and then 4 ring cycles in the step's two periods, because the ring's edges sit on those boundaries when REF moves. The moved boundaries count 5 in all 13 periods.
+
 ### CPU
 
 CPU seconds of the two tt runs above (schematic transistors, same machine, load 7 to 14, the bench's runs at nice 10):
@@ -130,7 +146,7 @@ CPU seconds of the two tt runs above (schematic transistors, same machine, load 
 | step10 (137.3 ns) | | 934 |
 | whole bench (cpu_s) | 2207 | 1818 |
 
-The run without the step of design/loop_drift.py, 137.3 ns like step10, took 1009 CPU-s. The ten-cycle decks cost about 7.3 CPU-s a simulated nanosecond at tt with little start-up, so the one run of 137 ns replaces 159 ns of the two runs. The bench at tt took 0.82 of its former CPU time. Applied to the 292 CPU-minutes that the former bench took in the clean-clone sign-off run of 00348f3, that ratio gives about 241 CPU-minutes, inside the share of 260, but the bench has not been run at every corner under sign-off.
+At ff the one run took 2313 CPU-s in all: band00 43, band31 78, fits 68, 68 and 70, prerun 54, settle 574 and step10 1359 (the parts above, not run as one bench). The former bench was not run at ff here. The run without the step of design/loop_drift.py, 137.3 ns like step10, took 1009 CPU-s at tt and 1321 CPU-s at ff. The ten-cycle decks cost about 7.3 CPU-s a simulated nanosecond at tt with little start-up, so the one run of 137 ns replaces 159 ns of the two runs. The bench at tt took 0.82 of its former CPU time. Applied to the 292 CPU-minutes that the former bench took in the clean-clone sign-off run of 00348f3, that ratio gives about 241 CPU-minutes, inside the share of 260, but the bench has not been run at every corner under sign-off.
 
 ## Processes and CPU
 
