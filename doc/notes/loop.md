@@ -82,7 +82,7 @@ At ff the register code gives a loop gain of 1.68 against the nominal, outside t
 
 ## Ten cycles in one run
 
-The specification puts ten reference cycles on transistors beside the settling run (design review Q2). The bench ran seven after the step, in two runs, one with the step and one without, whose difference removed the preset's drift (design review R7). Ten cycles in both runs would have taken the bench past its share of 260 CPU-minutes, so the drift is now measured in the same run over the three cycles before the step (Ten-cycle run, above), and the bench makes one transistor run per corner.
+The specification puts ten reference cycles on transistors beside the settling run (design review Q2). The bench ran seven after the step, in two runs, one with the step and one without, whose difference removed the preset's drift (design review R7). Ten cycles in both runs would have made the pair about 1.4 times as long, the bench at tt about 1.2 times as costly (from the cost a simulated nanosecond below), and the bench past its share of 260 CPU-minutes, so the drift is now measured in the same run over the three cycles before the step (Ten-cycle run, above), and the bench makes one transistor run per corner.
 
 ### Side by side at tt
 
@@ -114,7 +114,7 @@ The drift removal against the run without the step, over the step's edge and the
 | Straight line through the four errors | 15.0 ps |
 | Last error before the step, held | 29.2 ps |
 
-The drift in that window is 29.2 ps. The bench's error grows from 0.2 ps at the step's edge to about 5 ps at the seventh cycle and then stays there, because the transistor loop pulls the first-edge phase error in faster than the model does (the same difference that model_error_ten_pct shows), and it enters model_error_ten_pct as 0.34 points of 14. Note that the step itself moves the FB edge of its own cycle by 0.14 ps against the run without the step, where the REF edge comes within 5 ps of it; through the fit that moves the extrapolated drift by about 1 ps at the tenth cycle. A straight line or a held value would be the simpler rule, but the loop pulls the drift in within the window, so neither follows it. The error of the bench's removal scales with the drift, which is set mostly by the REF driver's delay at the first edge and by the detector's own offset, both some tens of picoseconds at every corner.
+The drift in that window is 29.2 ps. The bench's error grows from 0.2 ps at the step's edge to about 5 ps by the seventh cycle and then stays there, because the transistor loop pulls the first-edge phase error in faster than the model does (the same difference that model_error_ten_pct shows), and it enters model_error_ten_pct as 0.34 points of 14. Note that the step itself moves the FB edge of its own cycle by 0.14 ps against the run without the step, where the REF edge comes within 5 ps of it; through the fit that moves the extrapolated drift by about 1 ps at the tenth cycle. A straight line or a held value would be the simpler rule, but the loop pulls the drift in within the window, so neither follows it. The error of the bench's removal scales with the drift, which is set by the phase error at the first edge, the detector's own offset and the preset's frequency error. It spanned 29.2 ps over the ten cycles at tt and 4.1 ps at ff.
 
 ### At ff
 
@@ -146,7 +146,7 @@ CPU seconds of the two tt runs above (schematic transistors, same machine, load 
 | step10 (137.3 ns) | | 934 |
 | whole bench (cpu_s) | 2207 | 1818 |
 
-At ff the one run took 2313 CPU-s in all: band00 43, band31 78, fits 68, 68 and 70, prerun 54, settle 574 and step10 1359 (the parts above, not run as one bench). The former bench was not run at ff here. The run without the step of design/loop_drift.py, 137.3 ns like step10, took 1009 CPU-s at tt and 1321 CPU-s at ff. The ten-cycle decks cost about 7.3 CPU-s a simulated nanosecond at tt with little start-up, so the one run of 137 ns replaces 159 ns of the two runs. The bench at tt took 0.82 of its former CPU time. Applied to the 292 CPU-minutes that the former bench took in the clean-clone sign-off run of 00348f3, that ratio gives about 241 CPU-minutes, inside the share of 260, but the bench has not been run at every corner under sign-off.
+At ff the one run took 2313 CPU-s in all: band00 43, band31 78, fits 68, 68 and 70, prerun 54, settle 574 and step10 1359 (the parts above, not run as one bench). The former bench was not run at ff here. The run without the step of design/loop_drift.py, 137.3 ns like step10, took 1009 CPU-s at tt and 1321 CPU-s at ff. The ten-cycle decks cost 7.3 to 8.2 CPU-s a simulated nanosecond at tt (1009 s for 137.3 ns, 647 s for 79.3 ns), so the cost is set by the simulated time, and the one run of 137 ns replaces 159 ns of the two runs. The bench at tt took 0.82 of its former CPU time. Applied to the 292 CPU-minutes that the former bench took in the clean-clone sign-off run of 00348f3, that ratio gives about 241 CPU-minutes, inside the share of 260, but the bench has not been run at every corner under sign-off.
 
 ## Processes and CPU
 
