@@ -70,8 +70,9 @@ SETTLE_STOP = 1.2e-6
 # One transistor run: DRIFT_CYCLES REF cycles from the preset, on which the preset's own drift
 # is measured, then the 1 ns step and TEN_CYCLES cycles after it. Its folder and CPU figure
 # carry the cycle count (step10). Three cycles before the step are the fewest that leave the
-# drift fit (an offset and two free responses) a residual, and at tt they put the extrapolated
-# drift within 5.1 ps of a run without the step over the ten cycles (loop notes).
+# drift fit (an offset and two free responses) a residual. Against a run without the step the
+# extrapolated drift was within 5.1, 12.9 and 0.56 ps over the ten cycles at tt, ss and ff
+# (loop notes).
 DRIFT_CYCLES = 3
 TEN_CYCLES = 10
 STEP_CYCLE = DRIFT_CYCLES

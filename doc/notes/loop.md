@@ -114,7 +114,7 @@ The drift removal against the run without the step, over the step's edge and the
 | Straight line through the four errors | 15.0 ps |
 | Last error before the step, held | 29.2 ps |
 
-The drift in that window is 29.2 ps. The bench's error grows from 0.2 ps at the step's edge to about 5 ps by the seventh cycle and then stays there, because the transistor loop pulls the first-edge phase error in faster than the model does (the same difference that model_error_ten_pct shows), and it enters model_error_ten_pct as 0.34 points of 14. Note that the step itself moves the FB edge of its own cycle by 0.14 ps against the run without the step, where the REF edge comes within 5 ps of it; through the fit that moves the extrapolated drift by about 1 ps at the tenth cycle. A straight line or a held value would be the simpler rule, but the loop pulls the drift in within the window, so neither follows it. The error of the bench's removal scales with the drift, which is set by the phase error at the first edge, the detector's own offset and the preset's frequency error. It spanned 29.2 ps over the ten cycles at tt and 4.1 ps at ff.
+The drift in that window is 29.2 ps. The bench's error grows from 0.2 ps at the step's edge to about 5 ps by the seventh cycle and then stays there, because the transistor loop pulls the first-edge phase error in faster than the model does (the same difference that model_error_ten_pct shows), and it enters model_error_ten_pct as 0.34 points of 14. Note that the step itself moves the FB edge of its own cycle by 0.14 ps against the run without the step, where the REF edge comes within 5 ps of it; through the fit that moves the extrapolated drift by about 1 ps at the tenth cycle. A straight line or a held value would be the simpler rule, but the loop pulls the drift in within the window, so neither follows it. The error of the bench's removal scales with the drift, which is set by the phase error at the first edge, the detector's own offset and the preset's frequency error. It spanned 29.2 ps over the ten cycles at tt, 8.1 ps at ss and 4.1 ps at ff.
 
 ### At ff
 
@@ -130,7 +130,23 @@ The new bench's runs at ff were made on the same machine after the tt runs, with
 | Power at 4.5 GHz | 9.48 mW | 9.478 mW (3 cycles before the step) | |
 | Drift fit: rms residual, drift removed over the ten cycles, preset's frequency offset | | 0.007 ps, −2.1 ps, +595 ppm | |
 
-At ff the preset's ring runs fast (+595 ppm), which the first-edge phase error largely offsets, so the drift rises from +12.0 ps to +23.3 ps over the four edges before the step and then stays within 2.1 ps of that over the ten cycles. The bench's removal is within 0.56 ps of the run without the step there, a held last value within 2.1 ps, and a straight line through the four errors misses by 40.2 ps. At both corners a count with the late REF edges themselves as boundaries would read 6 and then 4 ring cycles in the step's two periods, because the ring's edges sit on those boundaries when REF moves. The moved boundaries count 5 in all 13 periods.
+At ff the preset's ring runs fast (+595 ppm), which the first-edge phase error largely offsets, so the drift rises from +12.0 ps to +23.3 ps over the four edges before the step and then stays within 2.1 ps of that over the ten cycles. The bench's removal is within 0.56 ps of the run without the step there, a held last value within 2.1 ps, and a straight line through the four errors misses by 40.2 ps. At tt and ff a count with the late REF edges themselves as boundaries would read 6 and then 4 ring cycles in the step's two periods (6, 5, 4 at ss), because the ring's edges sit on those boundaries when REF moves. The moved boundaries count 5 in all 13 periods.
+
+### At ss
+
+The ss runs were made and judged as those at ff (`ECPLL_CORNER=ss build/venv/bin/python benches/loop/loop.py --report`, `ECPLL_CORNER=ss build/venv/bin/python design/loop_drift.py`). Preset: band 2, VLOCK 0.39252 V, Kvco 228.9 MHz/V, as in the sign-off run.
+
+| Figure | Sign-off run (two runs, 7 cycles) | One run, drift fitted | Stepped run less a run without the step |
+|---|---|---|---|
+| locked, count, sign | 1, 1, 1 | 1, 1, 1 | |
+| Settling run: worst error over the last 20 REF cycles | 40.1 ps | 40.08 ps | |
+| Mean VCTRL difference after the step | −22.1 mV (70 ns) | −18.79 mV (100 ns) | −19.59 mV |
+| Last FB edge, shift | +733 ps (7th edge) | +928.5 ps (10th edge) | +941.3 ps |
+| model_error_pct (settling, ten-cycle) | 12.1 | 11.95 (11.95, 11.55) | ten-cycle 12.42 |
+| Power at 4.5 GHz | 5.57 mW | 5.576 mW (3 cycles before the step) | |
+| Drift fit: rms residual, drift removed over the ten cycles, preset's frequency offset | | 0.20 ps, −10.1 ps, +1440 ppm | |
+
+At ss the preset's ring runs fastest (+1440 ppm), and the drift rises from +26.0 ps to +54.8 ps over the four edges before the step, then to +62.8 ps and back to +57.4 ps over the ten cycles. The bench's fit brings the drift back sooner than the transistor loop does, and its error grows steadily to 12.9 ps (1.3 % of the step) at the tenth cycle. Here a held last value (8.1 ps) would have done better, and a straight line (94.5 ps) far worse. The error makes model_error_ten_pct read 0.86 points low (11.55 against 12.42 from the two runs), so model_error_pct, which the settling run sets at 11.95, would be 12.42 with a run without the step. The mean VCTRL difference and the FB shift differ by 0.80 mV and 12.9 ps, and the verdicts are the same. The error scales with the preset's frequency error, which is largest at ss, so a better preset there (a fit nearer the lock voltage) would shrink it more than any other change to the removal.
 
 ### CPU
 
@@ -146,7 +162,7 @@ CPU seconds of the two tt runs above (schematic transistors, same machine, load 
 | step10 (137.3 ns) | | 934 |
 | whole bench (cpu_s) | 2207 | 1818 |
 
-At ff the one run took 2313 CPU-s in all: band00 43, band31 78, fits 68, 68 and 70, prerun 54, settle 574 and step10 1359 (the parts above, not run as one bench). The former bench was not run at ff here. The run without the step of design/loop_drift.py, 137.3 ns like step10, took 1009 CPU-s at tt and 1321 CPU-s at ff. The ten-cycle decks cost 7.3 to 8.2 CPU-s a simulated nanosecond at tt (1009 s for 137.3 ns, 647 s for 79.3 ns), so the cost is set by the simulated time, and the one run of 137 ns replaces 159 ns of the two runs. The bench at tt took 0.82 of its former CPU time. Applied to the 292 CPU-minutes that the former bench took in the clean-clone sign-off run of 00348f3, that ratio gives about 241 CPU-minutes, inside the share of 260, but the bench has not been run at every corner under sign-off.
+At ff the one run took 2313 CPU-s in all: band00 43, band31 78, fits 68, 68 and 70, prerun 54, settle 574 and step10 1359 (the parts above, not run as one bench). At ss it took 1746 CPU-s: band00 30, band31 60, fits 56, 50 and 48, prerun 35, settle 543 and step10 924. The former bench was not run at ss or ff here. The runs without the step of design/loop_drift.py, 137.3 ns like step10, took 1009, 918 and 1321 CPU-s at tt, ss and ff. The three corners of the new bench took 5877 CPU-s (98 CPU-minutes) on this machine in this session. The ten-cycle decks cost 7.3 to 8.2 CPU-s a simulated nanosecond at tt (1009 s for 137.3 ns, 647 s for 79.3 ns), so the cost is set by the simulated time, and the one run of 137 ns replaces 159 ns of the two runs. The bench at tt took 0.82 of its former CPU time. Applied to the 292 CPU-minutes that the former bench took in the clean-clone sign-off run of 00348f3, that ratio gives about 241 CPU-minutes, inside the share of 260, but the bench has not been run at every corner under sign-off.
 
 ## Processes and CPU
 
