@@ -245,3 +245,5 @@ The ff figures equal those of the bench's run before the pump change (CPU by run
 - With the reworked ring, holding two ring nodes apart with .ic stops the operating point of the block-run deck at ff (every node NaN after gmin and source stepping), so the loop bench and the model bench stop in their ring runs at ff. Guessing the ring's bias lines stopped it at tt instead. Guessing every ring node at the metastable level (0.34 V) and starting the ring with a kick of 1 mA for about 50 ps into node 0 found the operating point of the block runs at tt, ss and ff (ring at code 0 and VMID: 678, 545 and 839 MHz), and the model bench then ran at ff (bandwidth 3.40 to 6.62 MHz, peaking 1.25 dB, lock 3.13 us). But the same start moved the Kvco fits of the slow bands at ss by up to 30 % (Kvco/f 0.68 /V at 0.28 V in band 12, against 0.54 /V with .ic and 0.52 /V in the ring bench), which pushed bandwidth_high at ss to 7.07 MHz, so it was taken out again. The whole ten-cycle deck at ff found no operating point with either start, nor without one, with the REF driver's node guessed, or with transient operating-point options (optran with and without the first iteration, gmin and source stepping, steps of 10 ps and 100 ps). The first ring with the first window chain found it at ff.
 - The fix was to hold all nine ring nodes in the operating point, at alternate rails with the one front between nodes 8 and 0, a state the running ring passes through. The solver then has only the stage internals, taps, bias and divider left to find, and it finds them at tt, ss and ff, the whole ten-cycle deck at ff included (a 1.5 ns run of it, with vwin in the top, took 170 CPU-s). The ring starts at full swing, so the fits do not move: at ss, band 12 gave 286.754, 297.588 and 308.506 MHz at 0.28, 0.35 and 0.42 V with both starts (`model_blocks.fit_job`, schematic transistors). The model's impulse-sensitivity deck holds its ring the same way.
 - With the CTR DAC in the ring (its master diode, two leg sets, the VBQ diode and the 8 kohm unscaled part), the held ring nodes were not enough any more. The model bench's ring run of band 30 at ff stopped in its operating point (timestep too small at the bench's IREF diode), and the impulse-sensitivity deck at tt converged to a wrong point with VBP at -1.01 V and 0.93 MA from VDDR, then stopped at its first time step. Design runs of both decks, cut to 0.3 ns, pass with .nodeset guesses of the bias nodes (the V-to-I's filtered gate, VBM, VBP, VBQ and VBN) beside the held ring nodes, and the block-run deck with the guesses passes at tt, ss and ff in bands 0, 30 and 31, as does the ten-cycle deck at the three corners. loop.ring_ic now writes the guesses with the .ic line, and the impulse-sensitivity deck holds its own.
+- In the one ten-cycle run, counting ring cycles with the REF edges themselves as boundaries read 6 and then 4 cycles in the two periods at the step at tt and ff (6, 5, 4 at ss), since the late REF edge puts the boundary on a ring edge. The boundaries from the step on are now moved back by half the step, which counts 5 in every period at all three corners (Ten-cycle run).
+- A straight line through the four detector errors before the step missed the drift of a run without the step by 15.0, 94.5 and 40.2 ps over the ten cycles at tt, ss and ff, because the loop pulls the drift in within the window. The bench fits the loop model's free responses instead, which missed by 5.1, 12.9 and 0.56 ps. The ss error is not removed; it comes with the preset's frequency error of +1440 ppm there, and it makes model_error_ten_pct read 0.86 points low at ss (At ss).
