@@ -261,3 +261,38 @@ def test_best_cover_band_known_answer_in_either_order():
     assert bands.best_cover_band(LOW[::-1], HIGH[::-1], 507.0) == (1, pytest.approx(7.0))
     # 700 MHz lies 60 above the fastest band
     assert bands.best_cover_band(LOW, HIGH, 700.0) == (0, pytest.approx(-60.0))
+
+
+def test_log_parabola_is_exact_for_a_quadratic_log():
+    volts = [0.21, 0.35, 0.49]
+
+    def f(v):
+        return 400e6 * np.exp(0.55 * (v - 0.35) - 0.2 * (v - 0.35) ** 2)
+
+    freqs = [f(v) for v in volts]
+    for v in (0.28, 0.42, 0.0, 0.7):
+        assert bands.log_parabola(volts, freqs, v) == pytest.approx(f(v), rel=1e-9)
+    # the order of the points does not matter
+    assert bands.log_parabola(volts[::-1], freqs[::-1], 0.28) == pytest.approx(f(0.28), rel=1e-9)
+
+
+def test_log_parabola_garbled_input_fails():
+    with pytest.raises(bands.BandError):
+        bands.log_parabola([0.21, 0.35], [1.0, 2.0], 0.28)
+    with pytest.raises(bands.BandError):
+        bands.log_parabola([0.21, 0.21, 0.49], [1.0, 2.0, 3.0], 0.28)
+    with pytest.raises(bands.BandError):
+        bands.log_parabola([0.21, 0.35, 0.49], [1.0, -2.0, 3.0], 0.28)
+    with pytest.raises(bands.BandError):
+        bands.log_parabola([0.21, 0.35, 0.49], [1.0, float("nan"), 3.0], 0.28)
+
+
+def test_bound_known_answer_and_direction():
+    # 4.5 GHz at 0.28 V, the ring 10 % faster at VDD: 4.95 GHz; 20 % slower at VSS: 3.6 GHz
+    assert bands.bound_hz(4.5e9, 550e6, 500e6) == pytest.approx(4.95e9)
+    assert bands.bound_hz(4.5e9, 400e6, 500e6) == pytest.approx(3.6e9)
+    # rail and edge swapped give the reciprocal ratio, not the same figure
+    assert bands.bound_hz(4.5e9, 500e6, 550e6) == pytest.approx(4.5e9 / 1.1)
+    for args in ((4.5e9, 0.0, 500e6), (4.5e9, 550e6, float("nan")), (-1.0, 550e6, 500e6)):
+        with pytest.raises(bands.BandError):
+            bands.bound_hz(*args)

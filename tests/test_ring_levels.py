@@ -27,9 +27,23 @@ def test_level_holds_enough_periods_of_a_slower_ring():
     for code in (0, 31):
         windows, _, _ = ring.level_windows(ring.BAND_PLAN, code, "ss")
         hold = windows[0][2] - windows[0][1]
-        # one whole period plus a ninth must fit even if the ring runs MARGIN times slow
-        slowest = ring.expected_frequency(code, "ss") / ring.MARGIN
+        # one whole period plus a ninth must fit even if the ring runs TABLE_MARGIN times slow
+        slowest = ring.expected_frequency(code, "ss", ring.bands.VLOW) / ring.TABLE_MARGIN
         assert hold * slowest >= 1 + 1 / 9
+
+
+def test_level_holds_follow_the_plans_own_expectation():
+    plan = dict(ring.NEAR_PLAN, levels=(0.35, 0.35), codes=[12, 6], expected=[400e6, 500e6])
+    windows, _, _ = ring.level_windows(plan, None, "tt")
+    holds = [stop - settled for _, settled, stop in windows]
+    assert holds == pytest.approx([ring.WHOLE * ring.MEASURED_MARGIN / f for f in (400e6, 500e6)])
+    # a slower expectation holds longer, by the same factor
+    slower = dict(plan, expected=[200e6, 500e6])
+    windows, _, _ = ring.level_windows(slower, None, "tt")
+    assert windows[0][2] - windows[0][1] == pytest.approx(2 * holds[0])
+    for garbled in ([400e6], [400e6, float("nan")], [400e6, 0.0]):
+        with pytest.raises(ring.bands.BandError):
+            ring.level_windows(dict(plan, expected=garbled), None, "tt")
 
 
 def test_slow_codes_and_corners_hold_longer():
@@ -129,16 +143,16 @@ def test_stepped_plan_waits_by_what_changed():
 
 
 def test_sag_level_waits_and_moves_the_supply():
-    job = ring.kvco_job([19, 11, 6], ring.CTR_MID, dict(name="tt"), None)
+    job = ring.kvco_job([19, 11, 6], ring.CTR_MID, dict(name="tt", vdd=0.7), None)
     plan = job[1]
     assert job[0] == "ctr128"
-    # 0.24 and 0.32 V, VMID with VDD and less SAG, then 0.38 and 0.46 V, the band kept at each step
-    assert plan["levels"] == (0.24,) * 3 + (0.32,) * 3 + (0.35,) * 6 + (0.38,) * 3 + (0.46,) * 3
+    # VSS, 0.21 V, VMID with VDD and less SAG, 0.49 V and VDD, the band kept at each step
+    assert plan["levels"] == (0.0,) * 3 + (0.21,) * 3 + (0.35,) * 6 + (0.49,) * 3 + (0.7,) * 3
     assert plan["codes"][6:12] == [19, 11, 6, 6, 11, 19]
     assert plan["sags"] == [0.0] * 9 + [ring.SAG] * 3 + [0.0] * 6
     windows, _, _ = ring.level_windows(plan, None, "tt")
     assert windows[9][1] - windows[9][0] == pytest.approx(ring.SAG_SETTLE)
-    # the supply and VCTRL move together into 0.38 V, which waits the longer
+    # the supply and VCTRL move together into 0.49 V, which waits the longer
     assert windows[12][1] - windows[12][0] == pytest.approx(max(ring.SAG_SETTLE, plan["settle"]))
     text = ring.supply_source(plan, windows)
     assert text.startswith("pwl(") and text.count("{vdd-0.0200}") == 2
@@ -146,10 +160,71 @@ def test_sag_level_waits_and_moves_the_supply():
     assert times == pytest.approx([0.0, windows[9][0], windows[9][0] + ring.RAMP, windows[12][0],
                                    windows[12][0] + ring.RAMP, windows[-1][2]], rel=1e-4)
     # the CTR ends hold the supply
-    ends = ring.kvco_job([19, 11, 6], 0, dict(name="tt"), None)[1]
+    ends = ring.kvco_job([19, 11, 6], 0, dict(name="tt", vdd=0.7), None)[1]
     assert not any(ends["sags"])
-    assert sorted(set(ends["levels"])) == sorted(ring.ENDS_LEVELS)
+    assert sorted(set(ends["levels"])) == sorted(ring.ends_levels(0.7))
     assert ring.supply_source(ends, ring.level_windows(ends, None, "tt")[0]) == "{vdd}"
+
+
+def test_rail_levels_start_the_run_and_end_it():
+    plan = ring.kvco_job([12], 0, dict(name="ss", vdd=0.665), None)[1]
+    assert plan["levels"] == (0.0, 0.21, 0.35, 0.49, 0.665)
+    windows, _, _ = ring.level_windows(plan, None, "ss")
+    waits = [settled - start for start, settled, _ in windows]
+    assert waits == pytest.approx([plan["start"]] + [plan["settle"]] * 4)
+
+
+def test_kvco_run_expects_each_level_from_the_callback():
+    seen = []
+
+    def expect(code, vctrl, ctr):
+        seen.append((code, vctrl, ctr))
+        return 100e6 * (1 + code)
+
+    plan = ring.kvco_job([6, 2], 255, dict(name="tt", vdd=0.7), None, expect)[1]
+    assert plan["expected"] == [100e6 * (1 + c) for c in plan["codes"]]
+    assert seen == [(c, v, 255) for c, v in zip(plan["codes"], plan["levels"])]
+
+
+def test_extra_bands_run_at_vmid_after_its_last_level():
+    plan = ring.kvco_job([12, 6], 0, dict(name="tt", vdd=0.7), None, extra=[13, 6, 13])[1]
+    keys = list(zip(plan["codes"], plan["levels"]))
+    # 13 once, after 6 and 12 at VMID; 6 is there already
+    assert keys[4:7] == [(12, 0.35), (6, 0.35), (13, 0.35)]
+    assert keys.count((13, 0.35)) == 1 and keys.count((6, 0.35)) == 1
+    assert len(plan["sags"]) == len(plan["codes"]) == len(plan["levels"]) == 11
+    # a level the plan does not hold cannot take bands
+    with pytest.raises(ring.bands.BandError):
+        ring.with_bands_at(plan, [20], 0.30)
+    assert ring.with_bands_at(plan, [12, 13], 0.35) is plan
+    assert ring.with_bands_at(plan, [], 0.30) is plan
+
+
+def test_table_frequency_known_answers():
+    import numpy as np
+    f020, f050 = np.array([400e6, 200e6]), np.array([576e6, 300e6])
+    # ln f linear in VCTRL: VMID is the geometric mean of the limits
+    assert ring.table_frequency(f020, f050, 0, 0.35) == pytest.approx(480e6)
+    assert ring.table_frequency(f020, f050, 1, 0.20) == pytest.approx(200e6)
+    # above the upper limit the ring is taken to gain nothing
+    assert ring.table_frequency(f020, f050, 1, 0.7) == pytest.approx(300e6)
+    # below the lower limit the gain is LOW_RAIL_GAIN times the table's: band 1 gains ln 1.5 in 0.3 V
+    gain = np.log(1.5) / 0.3 * ring.LOW_RAIL_GAIN
+    assert ring.table_frequency(f020, f050, 1, 0.0) == pytest.approx(200e6 * np.exp(-0.2 * gain))
+    with pytest.raises(ring.bands.BandError):
+        ring.table_frequency(f050, f020, 0, 0.35)
+    with pytest.raises(ring.bands.BandError):
+        ring.table_frequency(np.array([float("nan"), 1.0]), f050, 0, 0.35)
+
+
+def test_table_groups_are_even_and_keep_the_fast_bands_apart():
+    assert [len(g) for g in ring.split(list(range(32)), 11)] == [10, 11, 11]
+    assert [len(g) for g in ring.split(list(range(26)), 11)] == [8, 9, 9]
+    assert ring.split(list(range(6)), 11) == [list(range(6))]
+    from pathlib import Path
+    jobs = ring.table_jobs(dict(name="ff", temp=-40.0), Path("unused"))
+    fast = [job for _, job in jobs if ring.step_limit(dict(name="ff", temp=-40.0), job[1]["codes"]) == "1.5p"]
+    assert len(fast) == 1 and sorted(set(fast[0][1]["codes"])) == list(range(6))
 
 
 def test_by_level_keys_and_garbled_runs():
@@ -206,3 +281,61 @@ def test_missing_neighbours_of_picks():
 def test_merged_mid_takes_measured_values_over_the_estimate():
     merged = ring.merged_mid([3.0, 2.0, 1.0], {1: 2.5})
     assert list(merged) == [3.0, 2.5, 1.0]
+
+
+def test_bracket_takes_the_bands_either_side_of_the_target():
+    freqs = [520.0, 500.0, 480.0, 460.0]
+    assert ring.bracket(freqs, 490.0) == [1, 2]
+    assert ring.bracket(freqs, 500.0) == [1, 2]
+    assert ring.bracket(freqs, 470.0) == [2, 3]
+    # beyond either end only the end band
+    assert ring.bracket(freqs, 530.0) == [0]
+    assert ring.bracket(freqs, 450.0) == [3]
+    with pytest.raises(ring.bands.BandError):
+        ring.bracket([520.0, float("nan")], 500.0)
+
+
+def test_bracketed_needs_adjacent_bands_either_side():
+    assert ring.bracketed({4: 505.0, 5: 495.0}, 500.0, 32)
+    assert ring.bracketed({5: 495.0, 4: 505.0}, 500.0, 32)
+    # both on one side, or not adjacent
+    assert not ring.bracketed({4: 505.0, 3: 515.0}, 500.0, 32)
+    assert not ring.bracketed({3: 515.0, 5: 495.0}, 500.0, 32)
+    # beyond the fastest or the slowest band
+    assert ring.bracketed({0: 480.0}, 500.0, 32)
+    assert ring.bracketed({31: 520.0}, 500.0, 32)
+    assert not ring.bracketed({0: 520.0}, 500.0, 32)
+
+
+def test_same_point_of_corner_and_extreme():
+    assert ring.same_point(dict(temp=125.0, vdd=0.665), dict(temp=125.0, vdd=0.665))
+    assert not ring.same_point(dict(temp=125.0, vdd=0.665), dict(temp=125.0, vdd=0.735))
+    assert not ring.same_point(dict(temp=25.0, vdd=0.7), dict(temp=-40.0, vdd=0.7))
+    assert not ring.same_point(dict(temp=None, vdd=None), dict(temp=125.0, vdd=0.665))
+
+
+def test_retry_after_a_level_without_a_period_keeps_the_step(monkeypatch):
+    calls = []
+
+    def fake(job, stretch=1.0, rshunt=ring.RSHUNT[0], guess=0, step=None):
+        calls.append((stretch, rshunt, guess, step))
+        if len(calls) == 1:
+            raise ring.bands.BandError("no whole period between 1e-9 and 2e-9 s")
+        return job[0], [1.0], [1.0]
+
+    monkeypatch.setattr(ring, "run_levels", fake)
+    assert ring.run_safe(("near", None, None, None)) == ("near", [1.0], [1.0])
+    assert calls == [(1.0, ring.RSHUNT[0], 0, None), (ring.RETRY_STRETCH, ring.RSHUNT[0], 0, None)]
+
+    # a stop takes the fallback step and the smaller shunt, and then the second guess
+    calls.clear()
+
+    def stops(job, stretch=1.0, rshunt=ring.RSHUNT[0], guess=0, step=None):
+        calls.append((stretch, rshunt, guess, step))
+        raise ring.spice.SimError("Timestep too small")
+
+    monkeypatch.setattr(ring, "run_levels", stops)
+    assert isinstance(ring.run_safe(("near", None, None, None)), str)
+    assert calls == [(1.0, ring.RSHUNT[0], 0, None),
+                     (ring.RETRY_STRETCH, ring.RSHUNT[1], 0, ring.FALLBACK_STEP),
+                     (ring.RETRY_STRETCH, ring.RSHUNT[1], 1, ring.FALLBACK_STEP)]

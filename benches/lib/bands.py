@@ -194,6 +194,29 @@ def drift_margin_pct(f_ctr_low, f_ctr_high, target):
     return float(min(f_ctr_high - target, target - f_ctr_low) / target * 100)
 
 
+def log_parabola(volts, freqs, v):
+    """Frequency at v from the parabola of ln f through three points."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.shape != (3,) or freqs.shape != (3,):
+        raise BandError("need three voltages and three frequencies")
+    if not np.all(np.isfinite(volts)) or np.unique(volts).size != 3:
+        raise BandError("the three voltages must be finite and distinct")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise BandError("frequencies must be finite and positive")
+    coeffs = np.polyfit(volts, np.log(freqs), 2)
+    return float(np.exp(np.polyval(coeffs, v)))
+
+
+def bound_hz(target, f_rail, f_edge):
+    """Frequency reached from target when VCTRL runs from a window edge to a rail: target
+    times f(rail) / f(edge)."""
+    values = np.array([target, f_rail, f_edge], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BandError("frequencies must be finite and positive")
+    return float(target * f_rail / f_edge)
+
+
 def pushing_pct(f_nominal, f_moved, dv):
     """Supply pushing in percent of f for 10 mV more VDD, from the frequency at VDD and at VDD
     moved by dv volts (negative for a sag)."""

@@ -5,9 +5,10 @@ under a supply sag for the pushing, the same Kvco levels at both CTR ends, the C
 and the drift of a band found at one temperature and supply extreme to the other."""
 
 import csv
-import re
+import math
 import multiprocessing
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -22,52 +23,71 @@ import spice  # noqa: E402
 CODES = range(32)
 TARGETS = {"2g7": (300e6, 3), "3g6": (400e6, 4), "4g5": (500e6, 5)}
 TAPS = [f"t{k}" for k in range(9)]
+# CLKOUT runs at nine times the ring
+CLKOUT_RATIO = 9
 
 # Largest step. tt and ss take 3 ps: bands 0, 6 and 20 gave the same level frequencies within
-# 0.02 % at 2 and 3 ps. At ff and at the cold extreme a run takes 2 ps while every band in it
-# is expected below FAST_HZ; band 0 at ff stopped on "timestep too small" at the bench's IREF
-# diode at 2 ps, and band 30 at 3 ps, so the fastest bands keep 1.5 ps there. A retry always
-# takes the fallback step.
+# 0.02 % at 2 and 3 ps. At ff and at the cold extreme a run takes 2 ps unless it holds one of
+# the fastest bands; band 0 at ff stopped on "timestep too small" at the bench's IREF diode at
+# 2 ps, and band 30 at 3 ps, so the bands below FAST_CODES keep 1.5 ps there. These are the
+# bands that were expected above 600 MHz at VMID when the rule was set. A retry after a stop
+# always takes the fallback step.
 STEP = {"tt": "3p", "ss": "3p"}
 COLD_STEP = "2p"
 FALLBACK_STEP = "1.5p"
-FAST_HZ = 600e6
+FAST_CODES = {"tt": 2, "ss": 0, "ff": 6}
 
-# Expected frequency of a code at VMID is F_CODE0 / (1 + SPREAD * code / 31), and it moves
-# by GAIN_GUESS of itself a volt of VCTRL. A level holds WHOLE expected periods after its
-# settling time, enough for one whole period of some tap even if the ring runs MARGIN times
-# slower than expected. Runs at the corner's own temperature and supply, where the table
-# holds within a few percent, take CORNER_MARGIN; the extremes keep MARGIN.
-F_CODE0 = {"tt": 660e6, "ss": 540e6, "ff": 830e6}
-SPREAD = 2.15
-GAIN_GUESS = 0.45
-WHOLE = 1.25
-MARGIN = 1.3
-CORNER_MARGIN = 1.15
+# Expected frequency of a band in the band table: F_CODE0 / (1 + SPREAD * code / 31) at VMID,
+# times exp(GAIN_GUESS * (VCTRL - VMID)). At tt it is fitted to the table of a run of the bench
+# at 44efd8a, whose bands lay within -4.2 to +0.9 % of it; at ss and ff it takes the same shape
+# through the slowest and fastest band of that corner's last sign-off run. Later runs at the
+# corner expect the frequencies that the table measured, the CTR ends scaled by the DAC's
+# current, and the runs at an extreme scale them by the drift once the picks have run there.
+F_CODE0 = {"tt": 730e6, "ss": 569e6, "ff": 922e6}
+SPREAD = {"tt": 2.28, "ss": 2.35, "ff": 2.08}
+GAIN_GUESS = 0.53
+
+# A level holds WHOLE expected periods after its wait: one whole period of some tap fits in
+# 1 + 1/9 periods, because the nine taps' rising edges lie a ninth of a period apart. The
+# expectation is divided by a margin: TABLE_MARGIN for the formula, MEASURED_MARGIN for the
+# table's own frequencies at the corner, EXTREME_MARGIN at an extreme before its drift is known
+# and DRIFT_MARGIN after.
+WHOLE = 1.12
+TABLE_MARGIN = 1.07
+MEASURED_MARGIN = 1.04
+EXTREME_MARGIN = 1.3
+DRIFT_MARGIN = 1.08
 
 # Each level waits for the ring to settle before its periods count. The first level also
 # holds the ring's start from its metastable point (about 2 ns). After a VCTRL step the
-# frequency settles with a time constant near 1.5 ns (VCTRL filter, then VBM, then VBP and
-# VBQ): 4.5 ns leaves about 5 % of a 150 mV step (0.2 % of f), which the band rows can carry,
-# and the band table's one step of 300 mV waits 5.5 ns for about the same millivolts. The Kvco
-# levels, 80 mV apart, wait 7 ns for about 1 %. A band switch at a held VCTRL leaves the bias
-# where it was, so it waits only SWITCH.
-SWITCH = 2.5e-9
+# frequency settles through the VCTRL filter, VBM, VBP and VBQ; the band table's one step of
+# 300 mV waits 5.5 ns. In settling runs of the present bias (ring notes, "Cutting the bench") a
+# step of 140 to 210 mV, to or from a rail as well, left at most 0.014 % of f after 5 ns and
+# 0.003 % after 6 ns at ss and CTR 0, so the Kvco and rail levels wait 5.5 ns (about 0.1 % of
+# Kvco/f). A band switch at a held VCTRL that flips two bits left up to 0.03 % after 1.5 ns and
+# 0.003 % after 2 ns, so the table and the drift runs wait TABLE_SWITCH and the Kvco runs SWITCH.
+SWITCH = 2.0e-9
 TABLE_SWITCH = 1.5e-9
 # The band table holds every band at the two VCTRL limits, as the plan's bench does (ecpll
 # architecture, Benches and run time); VMID runs only in the bands near the targets, in a run of
 # its own with the same waits (NEAR_PLAN).
 BAND_PLAN = dict(levels=(bands.VLOW, bands.VHIGH), start=5.5e-9, settle=5.5e-9,
-                 switch=TABLE_SWITCH, margin=CORNER_MARGIN)
-NEAR_PLAN = dict(start=5.5e-9, settle=4.5e-9, switch=TABLE_SWITCH, margin=CORNER_MARGIN)
-KVCO_PLAN = dict(levels=(0.24, 0.32, 0.38, 0.46), start=6.5e-9, settle=7.0e-9, switch=SWITCH,
-                 margin=CORNER_MARGIN)
-KVCO_POINTS = {"lo": (0, 1), "hi": (2, 3)}
+                 switch=TABLE_SWITCH, margin=TABLE_MARGIN)
+NEAR_PLAN = dict(start=5.5e-9, settle=4.5e-9, switch=TABLE_SWITCH, margin=MEASURED_MARGIN)
+# Kvco/f at the window edges from secants centred on them, VMID and 70 mV either side, and the
+# frequency there from the parabola of ln f through the three levels. The rails give the
+# frequency bound (design review P4, Q5), VSS first, where the run starts anyway.
+KVCO_PLAN = dict(levels=(0.21, bands.VMID, 0.49), start=6.5e-9, settle=5.5e-9, switch=SWITCH,
+                 margin=MEASURED_MARGIN)
+KVCO_POINTS = {"lo": (0, 1), "hi": (1, 2)}
+WINDOW = (0.28, 0.42)
+VSS = 0.0
+LOW_RAIL_GAIN = 0.6
 RAMP = 0.2e-9
 
 # Bands of the table stepped inside one transient, VCTRL level by level, so that each run
 # pays the ring's start and two VCTRL waits once. Bands that need the fallback step run apart.
-TABLE_GROUP = 8
+TABLE_GROUP = 11
 
 # Supply pushing: the picked bands at VMID with VDD and then with VDD less SAG, in the
 # mid-scale Kvco run. A sag moves the starving current within about 5 ns (design review M4).
@@ -75,8 +95,8 @@ SAG = 0.02
 SAG_SETTLE = 5.0e-9
 
 # CTR is held in each run, because its 6.6 us low-pass is far too slow to step in a transient.
-# The ends are run for Kvco/f and range, and the DAC's steps come from a DC sweep of the bias
-# alone, turned into frequency by the ring's own response to its current between the ends.
+# The ends are run for Kvco/f, range and bound, and the DAC's steps come from a DC sweep of the
+# bias alone, turned into frequency by the ring's own response to its current between the ends.
 CTR_MID = 128
 CTR_ENDS = (0, 255)
 
@@ -84,11 +104,11 @@ CTR_ENDS = (0, 255)
 # sweep at tt took half the CPU of 1000 and gave every code's current within 0.007 %; a sweep
 # that stops is run again with 1000.
 DAC_ITL2 = (50, 1000)
-ENDS_LEVELS = (bands.VMID,) + KVCO_PLAN["levels"]
 
-# Temperature and supply extremes for the drift rows, at the corner's process and passives
+# Temperature and supply extremes for the drift rows, at the corner's process and passives. An
+# extreme that is the corner itself (hot at ss, cold at ff) takes the corner's own runs.
 EXTREMES = {"cold": (-40.0, 0.735), "hot": (125.0, 0.665)}
-DRIFT_SETTLE = dict(start=5.5e-9, settle=2.5e-9)
+DRIFT_SETTLE = dict(start=5.5e-9, settle=TABLE_SWITCH)
 
 
 # A band that stops on a time-step error, or shows no whole period, is run once more with
@@ -114,8 +134,26 @@ def log(text):
 
 
 def expected_frequency(code, corner_name, vctrl=bands.VMID):
-    f_mid = F_CODE0.get(corner_name, min(F_CODE0.values())) / (1 + SPREAD * code / 31)
-    return f_mid * (1 + GAIN_GUESS * (vctrl - bands.VMID))
+    # a corner the table does not know takes the slowest one's
+    known = corner_name if corner_name in F_CODE0 else "ss"
+    f_mid = F_CODE0[known] / (1 + SPREAD[known] * code / 31)
+    return f_mid * float(np.exp(GAIN_GUESS * (vctrl - bands.VMID)))
+
+
+def table_frequency(f020, f050, code, vctrl):
+    """Expected frequency of a band from the band table: ln f linear in VCTRL through its two
+    limits, the upper limit's frequency above it, and below the lower limit LOW_RAIL_GAIN times
+    the table's gain. The ring's gain falls towards either rail: from 0.21 V to VSS it was 0.22
+    to 0.27 /V in the settling runs, against about 0.53 /V between the limits."""
+    low, high = float(f020[code]), float(f050[code])
+    if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
+        raise bands.BandError(f"band {code} has no usable limits")
+    gain = np.log(high / low) / (bands.VHIGH - bands.VLOW)
+    if vctrl >= bands.VHIGH:
+        return high
+    if vctrl < bands.VLOW:
+        gain *= LOW_RAIL_GAIN
+    return low * float(np.exp(gain * (vctrl - bands.VLOW)))
 
 
 def level_codes(plan, code):
@@ -151,8 +189,14 @@ def level_windows(plan, code, corner_name, stretch=1.0):
     windows, points, code_points = [], [], []
     t = 0.0
     inputs = list(zip(plan["levels"], level_codes(plan, code), level_sags(plan)))
+    expected = plan.get("expected")
+    if expected is not None and len(expected) != len(inputs):
+        raise bands.BandError("a plan needs one expected frequency a level")
     for k, (level, level_code, _) in enumerate(inputs):
-        hold = stretch * plan.get("margin", MARGIN) * WHOLE / expected_frequency(level_code, corner_name, level)
+        f = expected[k] if expected is not None else expected_frequency(level_code, corner_name, level)
+        if not (np.isfinite(f) and f > 0):
+            raise bands.BandError(f"level {k} expects no usable frequency")
+        hold = stretch * plan.get("margin", TABLE_MARGIN) * WHOLE / f
         settle = plan["start"] if k == 0 else level_settle(plan, inputs[k - 1], inputs[k])
         stop = t + settle + hold
         windows.append((t, t + settle, stop))
@@ -197,7 +241,7 @@ def step_limit(corner, codes=()):
     if corner["name"] in STEP and not cold:
         return STEP[corner["name"]]
     # ff, the cold extreme and corners the table does not know
-    if codes and max(expected_frequency(code, corner["name"]) for code in codes) < FAST_HZ:
+    if codes and min(codes) >= FAST_CODES.get(corner["name"], 0):
         return COLD_STEP
     return FALLBACK_STEP
 
@@ -238,12 +282,17 @@ def run_safe(job):
     """Run one job and report a failure as text, so one bad band does not hide the others."""
     try:
         return run_levels(job)
-    except (spice.SimError, bands.BandError) as exc:
+    except bands.BandError as exc:
+        # a level without a whole period ran slower than expected, which a longer level mends
+        log(f"band {job[0]} run again with longer levels: {str(exc).splitlines()[-1]}")
+        retry = dict(stretch=RETRY_STRETCH)
+    except spice.SimError as exc:
         log(f"band {job[0]} run again: {str(exc).splitlines()[-1]}")
+        retry = dict(stretch=RETRY_STRETCH, rshunt=RSHUNT[1], step=FALLBACK_STEP)
     except measure.MeasureError as exc:
         return f"band {job[0]} failed: {exc}"
     try:
-        return run_levels(job, RETRY_STRETCH, RSHUNT[1], step=FALLBACK_STEP)
+        return run_levels(job, **retry)
     except (spice.SimError, bands.BandError) as exc:
         log(f"band {job[0]} run with the second bias guess: {str(exc).splitlines()[-1]}")
     except measure.MeasureError as exc:
@@ -298,12 +347,18 @@ def stepped_plan(base, codes, steps, ctr=CTR_MID):
     return dict(base, levels=tuple(levels), codes=level_codes_, sags=sags, ctr=ctr)
 
 
+def split(codes, size):
+    """Codes in order, in the fewest groups of at most size, of near equal length."""
+    count = -(-len(codes) // size)
+    return [codes[k * len(codes) // count:(k + 1) * len(codes) // count] for k in range(count)]
+
+
 def table_jobs(corner, folder):
-    """Band table runs, TABLE_GROUP bands a run at VLOW and VHIGH, slowest first."""
+    """Band table runs, up to TABLE_GROUP bands a run at VLOW and VHIGH, slowest first."""
     codes = sorted(CODES, reverse=True)
     fast = [code for code in codes if step_limit(corner, [code]) == FALLBACK_STEP]
     slow = [code for code in codes if code not in fast]
-    groups = [part[k:k + TABLE_GROUP] for part in (slow, fast) for k in range(0, len(part), TABLE_GROUP)]
+    groups = [group for part in (slow, fast) if part for group in split(part, TABLE_GROUP)]
     steps = [(level, 0.0) for level in BAND_PLAN["levels"]]
     jobs = []
     for group in groups:
@@ -312,18 +367,43 @@ def table_jobs(corner, folder):
     return jobs
 
 
-def kvco_job(picks, ctr, corner, folder):
-    """One run of the picked bands at the Kvco levels and at VMID, CTR held. At mid-scale VMID
-    is run with VDD and then with VDD less SAG, for the pushing. VMID comes in the middle,
-    because the first levels of a run still carry a little of the ring's start (up to about
-    0.1 % of f at tt)."""
-    low, high = KVCO_PLAN["levels"][:2], KVCO_PLAN["levels"][2:]
-    steps = [(level, 0.0) for level in low] + [(bands.VMID, 0.0)]
+def ends_levels(vdd):
+    """VCTRL levels of the CTR runs: VSS, the Kvco levels and VDD."""
+    return (VSS,) + KVCO_PLAN["levels"] + (vdd,)
+
+
+def kvco_job(picks, ctr, corner, folder, expect=None, extra=()):
+    """One run of the picked bands at VSS, the Kvco levels and VDD, CTR held. At mid-scale VMID
+    is run with VDD and then with VDD less SAG, for the pushing. The Kvco levels come after VSS,
+    because the first level of a run still carries a little of the ring's start (up to about
+    0.1 % of f at tt). The bands in extra run at VMID as well. expect(code, VCTRL, ctr) gives
+    each level's expected frequency."""
+    low, mid, high = KVCO_PLAN["levels"]
+    steps = [(VSS, 0.0), (low, 0.0), (mid, 0.0)]
     if ctr == CTR_MID:
-        steps.append((bands.VMID, SAG))
-    steps += [(level, 0.0) for level in high]
+        steps.append((mid, SAG))
+    steps += [(high, 0.0), (corner["vdd"], 0.0)]
     plan = stepped_plan(dict(KVCO_PLAN, sag_settle=SAG_SETTLE), picks, steps, ctr)
+    plan = with_bands_at(plan, extra, mid)
+    if expect is not None:
+        plan["expected"] = [expect(code, level, ctr) for code, level in zip(plan["codes"], plan["levels"])]
     return f"ctr{ctr}", plan, corner, folder
+
+
+def with_bands_at(plan, codes, level):
+    """The plan with the codes it does not yet hold at level (no sag) added after its last
+    level there, so that they cost band switches only."""
+    keys = list(zip(plan["codes"], plan["levels"], level_sags(plan)))
+    at_level = [k for k, (_, v, sag) in enumerate(keys) if v == level and sag == 0.0]
+    new = [code for code in dict.fromkeys(codes) if (code, level, 0.0) not in keys]
+    if not new:
+        return plan
+    if not at_level:
+        raise bands.BandError(f"the plan holds no level at {level} V")
+    k = at_level[-1] + 1
+    levels, codes_, sags = list(plan["levels"]), list(plan["codes"]), level_sags(plan)
+    return dict(plan, levels=tuple(levels[:k] + [level] * len(new) + levels[k:]),
+                codes=codes_[:k] + new + codes_[k:], sags=sags[:k] + [0.0] * len(new) + sags[k:])
 
 
 def by_level(plan, values):
@@ -336,9 +416,13 @@ def by_level(plan, values):
     return dict(zip(keys, values))
 
 
-def vmid_job(label, codes, ctr, corner, folder, waits=DRIFT_SETTLE):
+def vmid_job(label, codes, ctr, corner, folder, waits=DRIFT_SETTLE, expected=None, margin=None):
     """One run at VMID stepping through band codes, CTR held."""
     plan = dict(waits, levels=(bands.VMID,) * len(codes), codes=list(codes), ctr=ctr)
+    if expected is not None:
+        plan["expected"] = [float(f) for f in expected]
+    if margin is not None:
+        plan["margin"] = margin
     return label, plan, corner, folder
 
 
@@ -364,6 +448,30 @@ def missing_neighbours(picks, measured, size=len(CODES)):
     to both neighbours."""
     wanted = {c for code in picks for c in (code - 1, code + 1) if 0 <= c < size}
     return sorted(wanted - set(measured), reverse=True)
+
+
+def bracket(freqs, target):
+    """The two adjacent bands whose frequencies lie either side of target, or the end band
+    when target lies beyond it. Bands run slower as the code rises."""
+    f = np.asarray(freqs, dtype=float)
+    if f.ndim != 1 or f.size < 2 or not np.all(np.isfinite(f)):
+        raise bands.BandError("need a finite frequency for every band")
+    faster = np.nonzero(f >= target)[0]
+    if faster.size == 0:
+        return [0]
+    code = int(faster.max())
+    return [code] if code == f.size - 1 else [code, code + 1]
+
+
+def bracketed(measured, target, size=len(CODES)):
+    """Whether the measured bands (code to frequency) settle which band is nearest target:
+    two adjacent bands either side of it, or an end band with target beyond it."""
+    if 0 in measured and measured[0] < target:
+        return True
+    if size - 1 in measured and measured[size - 1] > target:
+        return True
+    return any(code + 1 in measured and measured[code] >= target >= measured[code + 1]
+               for code in measured)
 
 
 def merged_mid(estimate, measured):
@@ -430,6 +538,13 @@ def pick_at(freqs, codes, targets):
     return {name: bands.nearest_code(codes, freqs, target) for name, (target, _) in targets.items()}
 
 
+def same_point(corner, extreme):
+    """Whether an extreme lies at the corner's own temperature and supply."""
+    if corner.get("temp") is None or corner.get("vdd") is None:
+        return False
+    return math.isclose(corner["temp"], extreme["temp"]) and math.isclose(corner["vdd"], extreme["vdd"])
+
+
 def main():
     # the bands yield to the ff loop runs, the longest chain of sign-off, as the loop's tt and ss runs do
     os.nice(10)
@@ -443,6 +558,11 @@ def main():
     except spice.SimError as exc:
         log(str(exc))
         return 1
+    apart = [name for name in EXTREMES if not same_point(corner, extremes[name])]
+    other = {"cold": "hot", "hot": "cold"}
+    for name in EXTREMES:
+        if name not in apart:
+            log(f"the {name} extreme is the corner itself and takes the corner's runs")
 
     table_runs = table_jobs(corner, work)
     pool = multiprocessing.Pool(workers)
@@ -458,16 +578,23 @@ def main():
                 table[code] = [freqs[(code, level, 0.0)] for level in BAND_PLAN["levels"]]
         f020, f050 = (np.array([table[code][k] for code in CODES]) for k in range(2))
         estimate = bands.mid_estimate(f020, f050)
+        current = first["dac"]
         guessed = sorted({bands.nearest_band(estimate, target) for target, _ in TARGETS.values()},
                          reverse=True)
 
+        def expect(code, vctrl, ctr=CTR_MID):
+            return table_frequency(f020, f050, code, vctrl) * current[ctr] / current[CTR_MID]
+
         # VMID in the bands near the targets, and the bands nearest them by the estimate at
-        # each extreme, for the drift there
+        # each extreme apart from the corner, for the drift there
         near = near_codes(f020, f050)
-        jobs = [("near", vmid_job("near", near, CTR_MID, corner, work / "near", NEAR_PLAN))]
+        jobs = [("near", vmid_job("near", near, CTR_MID, corner, work / "near", NEAR_PLAN,
+                                  [expect(code, bands.VMID) for code in near]))]
         jobs += [(f"{name}_picks", vmid_job(f"{name}_picks", guessed, CTR_MID, extremes[name],
-                                            work / f"{name}_picks"))
-                 for name in EXTREMES]
+                                            work / f"{name}_picks",
+                                            expected=[expect(code, bands.VMID) for code in guessed],
+                                            margin=EXTREME_MARGIN))
+                 for name in apart]
         second, failed = run_mixed(pool, jobs)
         if failed:
             return 1
@@ -476,50 +603,111 @@ def main():
         picks = pick_at(second["near"][0], near, TARGETS)
         chosen = sorted(set(picks.values()), reverse=True)
         more = missing_neighbours(chosen, measured)
-
-        # Kvco/f and pushing at mid-scale, Kvco/f and range at both CTR ends, the band a search
-        # would find at each extreme (the nearest of the band predicted from the drift of the
-        # guessed bands and its two neighbours), and any neighbour of a pick not yet at VMID
-        kvco_runs = {ctr: kvco_job(chosen, ctr, corner, work / f"ctr{ctr}") for ctr in (CTR_MID,) + CTR_ENDS}
-        jobs = [(f"ctr{ctr}", job) for ctr, job in kvco_runs.items()]
-        if more:
-            log(f"neighbours of the picks run at VMID as well: {more}")
-            jobs.append(("more", vmid_job("more", more, CTR_MID, corner, work / "more", NEAR_PLAN)))
         mid_now = merged_mid(estimate, measured)
+        # VMID at each extreme apart, code to frequency
+        seen = {name: dict(zip(guessed, second[f"{name}_picks"][0])) for name in apart}
+
+        def predicted(name):
+            """VMID of every band at an extreme apart: the corner's scaled by the drift of the
+            bands run there, and those bands' own."""
+            codes = sorted(seen[name])
+            scale = np.interp(np.arange(len(CODES)), codes, [seen[name][c] / mid_now[c] for c in codes])
+            mid = mid_now * scale
+            for code, freq in seen[name].items():
+                mid[code] = freq
+            return mid
+
+        def search_jobs(round_):
+            """At each extreme apart, the bands either side of each target that have not run
+            there, as the search's last two counts compare them."""
+            jobs = []
+            for name in apart:
+                mid = predicted(name)
+                wanted = set()
+                for target, _ in TARGETS.values():
+                    if not bracketed(seen[name], target):
+                        wanted |= set(bracket(mid, target))
+                codes = sorted(wanted - set(seen[name]), reverse=True)
+                if codes:
+                    label = f"{name}_search{round_}"
+                    jobs.append((label, vmid_job(label, codes, CTR_MID, extremes[name], work / label,
+                                                 expected=mid[codes], margin=DRIFT_MARGIN)))
+            return jobs
+
+        def take_search(results, jobs):
+            for label, job in jobs:
+                seen[label.split("_")[0]].update(zip(job[1]["codes"], results[label][0]))
+
+        # Kvco/f, bound and pushing at mid-scale, with any neighbour of a pick not yet at VMID,
+        # and the first search at each extreme apart
+        if more:
+            log(f"neighbours of the picks run at VMID in the mid-scale run: {more}")
+        kvco_runs = {CTR_MID: kvco_job(chosen, CTR_MID, corner, work / "ctr128", expect, more)}
+        searches = search_jobs(0)
+        third, failed = run_mixed(pool, [("ctr128", kvco_runs[CTR_MID])] + searches)
+        if failed:
+            return 1
+        take_search(third, searches)
+        mid_run = kvco_runs[CTR_MID][1]
+        mid_levels = by_level(mid_run, list(zip(third["ctr128"][0], third["ctr128"][1])))
+        for code in more:
+            measured[code], mid_power[code] = mid_levels[(code, bands.VMID, 0.0)]
+        for round_ in (1, 2):
+            searches = search_jobs(round_)
+            if not searches:
+                break
+            log(f"search round {round_}: " + ", ".join(label for label, _ in searches))
+            results, failed = run_mixed(pool, searches)
+            if failed:
+                return 1
+            take_search(results, searches)
+        f035 = merged_mid(estimate, measured)
         found = {}
         for name in EXTREMES:
-            drift = np.array(second[f"{name}_picks"][0]) / mid_now[guessed]
-            scale = np.interp(np.arange(len(CODES)), guessed[::-1], drift[::-1])
-            candidates = set()
-            for target, _ in TARGETS.values():
-                candidates |= around(bands.nearest_band(mid_now * scale, target))
-            codes = sorted(candidates, reverse=True)
-            label = f"{name}_search"
-            jobs.append((label, vmid_job(label, codes, CTR_MID, extremes[name], work / label)))
-            found[name] = codes
-        third, failed = run_mixed(pool, jobs)
-        if failed:
-            return 1
-        if more:
-            measured.update(zip(more, third["more"][0]))
-            mid_power.update(zip(more, third["more"][1]))
-        f035 = merged_mid(estimate, measured)
-        ctr_runs = {ctr: by_level(job[1], third[f"ctr{ctr}"][0]) for ctr, job in kvco_runs.items()}
-        for name in EXTREMES:
-            found[name] = pick_at(third[f"{name}_search"][0], found[name], TARGETS)
+            if name in apart:
+                if not all(bracketed(seen[name], target) for target, _ in TARGETS.values()):
+                    log(f"the search at the {name} extreme did not close on every target")
+                    return 1
+                codes = sorted(seen[name], reverse=True)
+                found[name] = pick_at([seen[name][c] for c in codes], codes, TARGETS)
+            else:
+                found[name] = dict(picks)
             log(f"bands found at the {name} extreme: {found[name]}")
 
-        # each found band at the other extreme with CTR at both ends
-        other = {"cold": "hot", "hot": "cold"}
-        end_jobs = []
-        for name, picked in found.items():
-            codes = [picked[target] for target in TARGETS]
-            for ctr in CTR_ENDS:
-                label = f"{name}_to_{other[name]}_ctr{ctr}"
-                end_jobs.append((label, vmid_job(label, codes, ctr, extremes[other[name]], work / label)))
-        fourth, failed = run_mixed(pool, end_jobs)
+        # Each found band at the other extreme with CTR at both ends: at an extreme that is the
+        # corner, at VMID in the corner's CTR-end runs, else in runs of their own
+        extra = [found[name][t] for name in EXTREMES if other[name] not in apart for t in TARGETS]
+        for ctr in CTR_ENDS:
+            kvco_runs[ctr] = kvco_job(chosen, ctr, corner, work / f"ctr{ctr}", expect, extra)
+        jobs = [(f"ctr{ctr}", kvco_runs[ctr]) for ctr in CTR_ENDS]
+        end_codes = {}
+        for name in EXTREMES:
+            if other[name] in apart:
+                codes = sorted(set(found[name].values()), reverse=True)
+                mid = predicted(other[name])
+                for ctr in CTR_ENDS:
+                    label = f"{name}_to_{other[name]}_ctr{ctr}"
+                    end_codes[label] = (name, ctr, codes)
+                    jobs.append((label, vmid_job(label, codes, ctr, extremes[other[name]], work / label,
+                                                 expected=mid[codes] * current[ctr] / current[CTR_MID],
+                                                 margin=DRIFT_MARGIN)))
+        fourth, failed = run_mixed(pool, jobs)
         if failed:
             return 1
+        ctr_runs = {ctr: by_level(job[1], (third if ctr == CTR_MID else fourth)[f"ctr{ctr}"][0])
+                    for ctr, job in kvco_runs.items()}
+
+        # each found band's frequency at the other extreme, by CTR end
+        at_ends = {(name, t): {} for name in EXTREMES for t in TARGETS}
+        for name in EXTREMES:
+            if other[name] not in apart:
+                for t, code in found[name].items():
+                    for ctr in CTR_ENDS:
+                        at_ends[(name, t)][ctr] = ctr_runs[ctr][(code, bands.VMID, 0.0)]
+        for label, (name, ctr, codes) in end_codes.items():
+            values = dict(zip(codes, fourth[label][0]))
+            for t, code in found[name].items():
+                at_ends[(name, t)][ctr] = values[code]
     finally:
         pool.close()
         pool.join()
@@ -531,12 +719,13 @@ def main():
         for code in CODES:
             mid = [f"{measured[code]:.6e}", f"{mid_power[code]:.6e}"] if code in measured else ["nan", "nan"]
             writer.writerow([code, f"{f020[code]:.6e}", mid[0], f"{f050[code]:.6e}", mid[1]])
+    rails = ends_levels(corner["vdd"])
     with open(work / "ring_kvco.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["ctr", "code"] + [f"f{round(v * 100):03d}_hz" for v in ENDS_LEVELS])
+        writer.writerow(["ctr", "code"] + [f"f{round(v * 100):03d}_hz" for v in rails])
         for ctr, freqs in ctr_runs.items():
             for code in chosen:
-                writer.writerow([ctr, code] + [f"{freqs[(code, v, 0.0)]:.6e}" for v in ENDS_LEVELS])
+                writer.writerow([ctr, code] + [f"{freqs[(code, v, 0.0)]:.6e}" for v in rails])
     np.savetxt(work / "ring_ctr.csv", np.column_stack([np.arange(256), first["dac"]]),
                fmt=["%d", "%.6e"], delimiter=",", header="ctr,starve_current_a", comments="")
 
@@ -575,9 +764,20 @@ def main():
             figures[f"pushing_{name}_pct_per_10mv"] = bands.pushing_pct(
                 freqs[(code, bands.VMID, 0.0)], freqs[(code, bands.VMID, SAG)], -SAG)
 
+        # frequency bound in GHz of CLKOUT: from the target at a window edge to a rail, VDD from
+        # 0.28 V and VSS from 0.42 V
+        for name, code in picks.items():
+            target = TARGETS[name][0] * CLKOUT_RATIO
+            for ctr, freqs in ctr_runs.items():
+                kvco_levels = [freqs[(code, v, 0.0)] for v in levels]
+                edges = [bands.log_parabola(levels, kvco_levels, v) for v in WINDOW]
+                figures[f"bound_fast_{name}_ctr{ctr}_ghz"] = bands.bound_hz(
+                    target, freqs[(code, corner["vdd"], 0.0)], edges[0]) / 1e9
+                figures[f"bound_slow_{name}_ctr{ctr}_ghz"] = bands.bound_hz(
+                    target, freqs[(code, VSS, 0.0)], edges[1]) / 1e9
+
         # CTR range at VMID, the worst of the three picked bands each way
         lows, highs, responses = [], [], []
-        current = first["dac"]
         for code in chosen:
             f_low = ctr_runs[CTR_ENDS[0]][(code, bands.VMID, 0.0)]
             f_high = ctr_runs[CTR_ENDS[1]][(code, bands.VMID, 0.0)]
@@ -593,8 +793,7 @@ def main():
         for target_name, (target, _) in TARGETS.items():
             margins = []
             for name, picked in found.items():
-                k = list(TARGETS).index(target_name)
-                runs = [fourth[f"{name}_to_{other[name]}_ctr{ctr}"][0][k] for ctr in CTR_ENDS]
+                runs = [at_ends[(name, target_name)][ctr] for ctr in CTR_ENDS]
                 margins.append(bands.drift_margin_pct(runs[0], runs[1], target))
                 log(f"drift {target_name}, band {picked[target_name]} from the {name} extreme: "
                     f"{runs[0] / 1e6:.1f} to {runs[1] / 1e6:.1f} MHz over CTR at the other")
