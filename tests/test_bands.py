@@ -263,28 +263,33 @@ def test_best_cover_band_known_answer_in_either_order():
     assert bands.best_cover_band(LOW, HIGH, 700.0) == (0, pytest.approx(-60.0))
 
 
-def test_log_parabola_is_exact_for_a_quadratic_log():
-    volts = [0.21, 0.35, 0.49]
+def test_log_interp_is_exact_for_a_cubic_log():
+    volts = [0.24, 0.32, 0.38, 0.46]
 
     def f(v):
-        return 400e6 * np.exp(0.55 * (v - 0.35) - 0.2 * (v - 0.35) ** 2)
+        x = v - 0.35
+        return 400e6 * np.exp(0.55 * x - 0.2 * x ** 2 - 1.5 * x ** 3)
 
     freqs = [f(v) for v in volts]
-    for v in (0.28, 0.42, 0.0, 0.7):
-        assert bands.log_parabola(volts, freqs, v) == pytest.approx(f(v), rel=1e-9)
+    for v in (0.28, 0.35, 0.42, 0.21):
+        assert bands.log_interp(volts, freqs, v) == pytest.approx(f(v), rel=1e-9)
     # the order of the points does not matter
-    assert bands.log_parabola(volts[::-1], freqs[::-1], 0.28) == pytest.approx(f(0.28), rel=1e-9)
+    assert bands.log_interp(volts[::-1], freqs[::-1], 0.35) == pytest.approx(f(0.35), rel=1e-9)
+    # two points: ln f linear, so the middle is the geometric mean
+    assert bands.log_interp([0.2, 0.5], [400.0, 900.0], 0.35) == pytest.approx(600.0)
 
 
-def test_log_parabola_garbled_input_fails():
+def test_log_interp_garbled_input_fails():
     with pytest.raises(bands.BandError):
-        bands.log_parabola([0.21, 0.35], [1.0, 2.0], 0.28)
+        bands.log_interp([0.24], [1.0], 0.28)
     with pytest.raises(bands.BandError):
-        bands.log_parabola([0.21, 0.21, 0.49], [1.0, 2.0, 3.0], 0.28)
+        bands.log_interp([0.24, 0.32, 0.38], [1.0, 2.0], 0.28)
     with pytest.raises(bands.BandError):
-        bands.log_parabola([0.21, 0.35, 0.49], [1.0, -2.0, 3.0], 0.28)
+        bands.log_interp([0.24, 0.24, 0.38], [1.0, 2.0, 3.0], 0.28)
     with pytest.raises(bands.BandError):
-        bands.log_parabola([0.21, 0.35, 0.49], [1.0, float("nan"), 3.0], 0.28)
+        bands.log_interp([0.24, 0.32, 0.38], [1.0, -2.0, 3.0], 0.28)
+    with pytest.raises(bands.BandError):
+        bands.log_interp([0.24, 0.32, 0.38], [1.0, float("nan"), 3.0], 0.28)
 
 
 def test_bound_known_answer_and_direction():

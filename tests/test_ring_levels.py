@@ -146,32 +146,35 @@ def test_sag_level_waits_and_moves_the_supply():
     job = ring.kvco_job([19, 11, 6], ring.CTR_MID, dict(name="tt", vdd=0.7), None)
     plan = job[1]
     assert job[0] == "ctr128"
-    # VSS, 0.21 V, VMID with VDD and less SAG, 0.49 V and VDD, the band kept at each step
-    assert plan["levels"] == (0.0,) * 3 + (0.21,) * 3 + (0.35,) * 6 + (0.49,) * 3 + (0.7,) * 3
-    assert plan["codes"][6:12] == [19, 11, 6, 6, 11, 19]
-    assert plan["sags"] == [0.0] * 9 + [ring.SAG] * 3 + [0.0] * 6
+    # VSS, 0.24, 0.32 V, VMID with VDD and less SAG, 0.38, 0.46 V and VDD, the band kept at each step
+    assert plan["levels"] == ((0.0,) * 3 + (0.24,) * 3 + (0.32,) * 3 + (0.35,) * 6 + (0.38,) * 3
+                              + (0.46,) * 3 + (0.7,) * 3)
+    assert plan["codes"][9:15] == [6, 11, 19, 19, 11, 6]
+    assert plan["sags"] == [0.0] * 12 + [ring.SAG] * 3 + [0.0] * 9
     windows, _, _ = ring.level_windows(plan, None, "tt")
-    assert windows[9][1] - windows[9][0] == pytest.approx(ring.SAG_SETTLE)
-    # the supply and VCTRL move together into 0.49 V, which waits the longer
-    assert windows[12][1] - windows[12][0] == pytest.approx(max(ring.SAG_SETTLE, plan["settle"]))
+    assert windows[12][1] - windows[12][0] == pytest.approx(ring.SAG_SETTLE)
+    # the supply and VCTRL move together into 0.38 V, which waits the longer
+    assert windows[15][1] - windows[15][0] == pytest.approx(max(ring.SAG_SETTLE, plan["settle"]))
     text = ring.supply_source(plan, windows)
     assert text.startswith("pwl(") and text.count("{vdd-0.0200}") == 2
     times = [float(x) for x in text[4:-1].split()[0::2]]
-    assert times == pytest.approx([0.0, windows[9][0], windows[9][0] + ring.RAMP, windows[12][0],
-                                   windows[12][0] + ring.RAMP, windows[-1][2]], rel=1e-4)
-    # the CTR ends hold the supply
+    assert times == pytest.approx([0.0, windows[12][0], windows[12][0] + ring.RAMP, windows[15][0],
+                                   windows[15][0] + ring.RAMP, windows[-1][2]], rel=1e-4)
+    # the CTR ends hold the supply and have no VMID
     ends = ring.kvco_job([19, 11, 6], 0, dict(name="tt", vdd=0.7), None)[1]
     assert not any(ends["sags"])
-    assert sorted(set(ends["levels"])) == sorted(ring.ends_levels(0.7))
+    assert sorted(set(ends["levels"])) == [0.0, 0.24, 0.32, 0.38, 0.46, 0.7]
+    assert ring.ends_levels(0.7, 0) == (0.0, 0.24, 0.32, 0.38, 0.46, 0.7)
+    assert ring.ends_levels(0.665, 128) == (0.0, 0.24, 0.32, 0.35, 0.38, 0.46, 0.665)
     assert ring.supply_source(ends, ring.level_windows(ends, None, "tt")[0]) == "{vdd}"
 
 
 def test_rail_levels_start_the_run_and_end_it():
     plan = ring.kvco_job([12], 0, dict(name="ss", vdd=0.665), None)[1]
-    assert plan["levels"] == (0.0, 0.21, 0.35, 0.49, 0.665)
+    assert plan["levels"] == (0.0, 0.24, 0.32, 0.38, 0.46, 0.665)
     windows, _, _ = ring.level_windows(plan, None, "ss")
     waits = [settled - start for start, settled, _ in windows]
-    assert waits == pytest.approx([plan["start"]] + [plan["settle"]] * 4)
+    assert waits == pytest.approx([plan["start"]] + [plan["settle"]] * 5)
 
 
 def test_kvco_run_expects_each_level_from_the_callback():
@@ -186,18 +189,16 @@ def test_kvco_run_expects_each_level_from_the_callback():
     assert seen == [(c, v, 255) for c, v in zip(plan["codes"], plan["levels"])]
 
 
-def test_extra_bands_run_at_vmid_after_its_last_level():
-    plan = ring.kvco_job([12, 6], 0, dict(name="tt", vdd=0.7), None, extra=[13, 6, 13])[1]
-    keys = list(zip(plan["codes"], plan["levels"]))
-    # 13 once, after 6 and 12 at VMID; 6 is there already
-    assert keys[4:7] == [(12, 0.35), (6, 0.35), (13, 0.35)]
-    assert keys.count((13, 0.35)) == 1 and keys.count((6, 0.35)) == 1
-    assert len(plan["sags"]) == len(plan["codes"]) == len(plan["levels"]) == 11
-    # a level the plan does not hold cannot take bands
+def test_neighbours_run_at_vmid_in_the_mid_scale_run_only():
+    plan = ring.kvco_job([12, 6], ring.CTR_MID, dict(name="tt", vdd=0.7), None, more=[13])[1]
+    keys = list(zip(plan["codes"], plan["levels"], plan["sags"]))
+    # 13 once, after 12 and 6 at VMID with VDD and before the sag
+    k = keys.index((13, 0.35, 0.0))
+    assert keys[k - 2:k + 2] == [(6, 0.35, 0.0), (12, 0.35, 0.0), (13, 0.35, 0.0), (12, 0.35, ring.SAG)]
+    assert keys.count((13, 0.35, 0.0)) == 1
+    assert len(plan["sags"]) == len(plan["codes"]) == len(plan["levels"]) == 17
     with pytest.raises(ring.bands.BandError):
-        ring.with_bands_at(plan, [20], 0.30)
-    assert ring.with_bands_at(plan, [12, 13], 0.35) is plan
-    assert ring.with_bands_at(plan, [], 0.30) is plan
+        ring.kvco_job([12, 6], 0, dict(name="tt", vdd=0.7), None, more=[13])
 
 
 def test_table_frequency_known_answers():

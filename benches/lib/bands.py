@@ -194,17 +194,18 @@ def drift_margin_pct(f_ctr_low, f_ctr_high, target):
     return float(min(f_ctr_high - target, target - f_ctr_low) / target * 100)
 
 
-def log_parabola(volts, freqs, v):
-    """Frequency at v from the parabola of ln f through three points."""
+def log_interp(volts, freqs, v):
+    """Frequency at v from the polynomial of ln f through the points, of degree one less than
+    their number (a cubic through four)."""
     volts = np.asarray(volts, dtype=float)
     freqs = np.asarray(freqs, dtype=float)
-    if volts.shape != (3,) or freqs.shape != (3,):
-        raise BandError("need three voltages and three frequencies")
-    if not np.all(np.isfinite(volts)) or np.unique(volts).size != 3:
-        raise BandError("the three voltages must be finite and distinct")
+    if volts.ndim != 1 or volts.size < 2 or freqs.shape != volts.shape:
+        raise BandError("need at least two voltages and one frequency for each")
+    if not np.all(np.isfinite(volts)) or np.unique(volts).size != volts.size:
+        raise BandError("the voltages must be finite and distinct")
     if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
         raise BandError("frequencies must be finite and positive")
-    coeffs = np.polyfit(volts, np.log(freqs), 2)
+    coeffs = np.polyfit(volts, np.log(freqs), volts.size - 1)
     return float(np.exp(np.polyval(coeffs, v)))
 
 

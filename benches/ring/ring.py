@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Ring sign-off bench: every band at VCTRL 0.20 and 0.50 V, the bands near 300, 400 and 500 MHz
-at VMID, the bands nearest those targets at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f and at VMID
-under a supply sag for the pushing, the same Kvco levels at both CTR ends, the CTR DAC's steps,
-and the drift of a band found at one temperature and supply extreme to the other."""
+at VMID, the bands nearest those targets at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f and at VSS and
+VDD for the frequency bound, at mid-scale (with VMID, and VMID under a supply sag for the
+pushing) and at both CTR ends, the CTR DAC's steps, and the drift of a band found at one
+temperature and supply extreme to the other."""
 
 import csv
 import math
@@ -59,7 +60,11 @@ EXTREME_MARGIN = 1.3
 DRIFT_MARGIN = 1.08
 
 # Each level waits for the ring to settle before its periods count. The first level also
-# holds the ring's start from its metastable point (about 2 ns). After a VCTRL step the
+# holds the ring's start from its metastable point: it oscillates fully 2 ns after the start and
+# then runs fast by 0.04 % at 2 ns, fading over about 20 ns (0.12 % at 5 ns at ss). The CTR
+# runs, whose first level (VSS) serves only the bound, and the drift runs, whose margins are
+# several percent, measure after RAIL_START; the table and the run near the targets after
+# 5.5 ns. After a VCTRL step the
 # frequency settles through the VCTRL filter, VBM, VBP and VBQ; the band table's one step of
 # 300 mV waits 5.5 ns. In settling runs of the present bias (ring notes, "Cutting the bench") a
 # step of 140 to 210 mV, to or from a rail as well, left at most 0.014 % of f after 5 ns and
@@ -68,18 +73,22 @@ DRIFT_MARGIN = 1.08
 # 0.003 % after 2 ns, so the table and the drift runs wait TABLE_SWITCH and the Kvco runs SWITCH.
 SWITCH = 2.0e-9
 TABLE_SWITCH = 1.5e-9
+RAIL_START = 4.0e-9
 # The band table holds every band at the two VCTRL limits, as the plan's bench does (ecpll
 # architecture, Benches and run time); VMID runs only in the bands near the targets, in a run of
 # its own with the same waits (NEAR_PLAN).
 BAND_PLAN = dict(levels=(bands.VLOW, bands.VHIGH), start=5.5e-9, settle=5.5e-9,
                  switch=TABLE_SWITCH, margin=TABLE_MARGIN)
 NEAR_PLAN = dict(start=5.5e-9, settle=4.5e-9, switch=TABLE_SWITCH, margin=MEASURED_MARGIN)
-# Kvco/f at the window edges from secants centred on them, VMID and 70 mV either side, and the
-# frequency there from the parabola of ln f through the three levels. The rails give the
-# frequency bound (design review P4, Q5), VSS first, where the run starts anyway.
-KVCO_PLAN = dict(levels=(0.21, bands.VMID, 0.49), start=6.5e-9, settle=5.5e-9, switch=SWITCH,
+# Kvco/f at the window edges from secants of 80 mV centred on them. The frequency at the window
+# edges, and at VMID in the CTR-end runs, comes from the cubic of ln f through the four levels:
+# in the tt run of the bench at 44efd8a that cubic put 0.21 and 0.49 V within 0.1 % of the
+# frequencies measured there. Secants of 140 mV about the same centres read up to 1.4 % lower
+# at the CTR ends, from the curve's third-order term. The rails give the frequency bound (design
+# review P4, Q5), VSS first, where the run starts anyway.
+KVCO_PLAN = dict(levels=(0.24, 0.32, 0.38, 0.46), start=RAIL_START, settle=5.5e-9, switch=SWITCH,
                  margin=MEASURED_MARGIN)
-KVCO_POINTS = {"lo": (0, 1), "hi": (1, 2)}
+KVCO_POINTS = {"lo": (0, 1), "hi": (2, 3)}
 WINDOW = (0.28, 0.42)
 VSS = 0.0
 LOW_RAIL_GAIN = 0.6
@@ -87,7 +96,7 @@ RAMP = 0.2e-9
 
 # Bands of the table stepped inside one transient, VCTRL level by level, so that each run
 # pays the ring's start and two VCTRL waits once. Bands that need the fallback step run apart.
-TABLE_GROUP = 11
+TABLE_GROUP = 16
 
 # Supply pushing: the picked bands at VMID with VDD and then with VDD less SAG, in the
 # mid-scale Kvco run. A sag moves the starving current within about 5 ns (design review M4).
@@ -105,15 +114,17 @@ CTR_ENDS = (0, 255)
 # that stops is run again with 1000.
 DAC_ITL2 = (50, 1000)
 
-# Temperature and supply extremes for the drift rows, at the corner's process and passives. An
-# extreme that is the corner itself (hot at ss, cold at ff) takes the corner's own runs.
+# Temperature and supply extremes for the drift rows, at the corner's process and passives. At
+# an extreme that is the corner itself (hot at ss, cold at ff) the run near the targets stands
+# for the picks and the search there.
 EXTREMES = {"cold": (-40.0, 0.735), "hot": (125.0, 0.665)}
-DRIFT_SETTLE = dict(start=5.5e-9, settle=TABLE_SWITCH)
+DRIFT_SETTLE = dict(start=RAIL_START, settle=TABLE_SWITCH)
 
 
-# A band that stops on a time-step error, or shows no whole period, is run once more with
-# longer levels, which also moves the source breakpoints off the ring edges, and with a
-# smaller shunt on every node, which has rescued operating points at -40 C.
+# A run with a level that shows no whole period is run once more with longer levels. One that
+# stops on a time-step error is run once more with longer levels, which also moves the source
+# breakpoints off the ring edges, at the fallback step and with a smaller shunt on every node,
+# which has rescued operating points at -40 C.
 RETRY_STRETCH = 1.6
 RSHUNT = ("1e9", "1e8")
 
@@ -367,43 +378,34 @@ def table_jobs(corner, folder):
     return jobs
 
 
-def ends_levels(vdd):
-    """VCTRL levels of the CTR runs: VSS, the Kvco levels and VDD."""
-    return (VSS,) + KVCO_PLAN["levels"] + (vdd,)
+def ends_levels(vdd, ctr):
+    """VCTRL levels of a CTR run: VSS, the Kvco levels, VMID at mid-scale, and VDD."""
+    middle = (bands.VMID,) if ctr == CTR_MID else ()
+    return (VSS,) + tuple(sorted(KVCO_PLAN["levels"] + middle)) + (vdd,)
 
 
-def kvco_job(picks, ctr, corner, folder, expect=None, extra=()):
+def kvco_job(picks, ctr, corner, folder, expect=None, more=()):
     """One run of the picked bands at VSS, the Kvco levels and VDD, CTR held. At mid-scale VMID
-    is run with VDD and then with VDD less SAG, for the pushing. The Kvco levels come after VSS,
-    because the first level of a run still carries a little of the ring's start (up to about
-    0.1 % of f at tt). The bands in extra run at VMID as well. expect(code, VCTRL, ctr) gives
-    each level's expected frequency."""
-    low, mid, high = KVCO_PLAN["levels"]
-    steps = [(VSS, 0.0), (low, 0.0), (mid, 0.0)]
+    is run in the middle with VDD and then with VDD less SAG, for the pushing, and the bands in
+    more at VMID as well. The Kvco levels come after VSS, because the first level of a run still
+    carries a little of the ring's start (up to about 0.1 % of f at tt). expect(code, VCTRL, ctr)
+    gives each level's expected frequency."""
+    steps = [(level, 0.0) for level in ends_levels(corner["vdd"], ctr)]
     if ctr == CTR_MID:
-        steps.append((mid, SAG))
-    steps += [(high, 0.0), (corner["vdd"], 0.0)]
+        steps.insert(steps.index((bands.VMID, 0.0)) + 1, (bands.VMID, SAG))
     plan = stepped_plan(dict(KVCO_PLAN, sag_settle=SAG_SETTLE), picks, steps, ctr)
-    plan = with_bands_at(plan, extra, mid)
+    if more:
+        if ctr != CTR_MID:
+            raise bands.BandError("only the mid-scale run holds VMID")
+        # after the picks at VMID with VDD, so that they cost band switches only
+        k = max(n for n, (v, sag) in enumerate(zip(plan["levels"], plan["sags"]))
+                if v == bands.VMID and sag == 0.0) + 1
+        plan["levels"] = plan["levels"][:k] + (bands.VMID,) * len(more) + plan["levels"][k:]
+        plan["codes"] = plan["codes"][:k] + list(more) + plan["codes"][k:]
+        plan["sags"] = plan["sags"][:k] + [0.0] * len(more) + plan["sags"][k:]
     if expect is not None:
         plan["expected"] = [expect(code, level, ctr) for code, level in zip(plan["codes"], plan["levels"])]
     return f"ctr{ctr}", plan, corner, folder
-
-
-def with_bands_at(plan, codes, level):
-    """The plan with the codes it does not yet hold at level (no sag) added after its last
-    level there, so that they cost band switches only."""
-    keys = list(zip(plan["codes"], plan["levels"], level_sags(plan)))
-    at_level = [k for k, (_, v, sag) in enumerate(keys) if v == level and sag == 0.0]
-    new = [code for code in dict.fromkeys(codes) if (code, level, 0.0) not in keys]
-    if not new:
-        return plan
-    if not at_level:
-        raise bands.BandError(f"the plan holds no level at {level} V")
-    k = at_level[-1] + 1
-    levels, codes_, sags = list(plan["levels"]), list(plan["codes"]), level_sags(plan)
-    return dict(plan, levels=tuple(levels[:k] + [level] * len(new) + levels[k:]),
-                codes=codes_[:k] + new + codes_[k:], sags=sags[:k] + [0.0] * len(new) + sags[k:])
 
 
 def by_level(plan, values):
@@ -608,8 +610,10 @@ def main():
         seen = {name: dict(zip(guessed, second[f"{name}_picks"][0])) for name in apart}
 
         def predicted(name):
-            """VMID of every band at an extreme apart: the corner's scaled by the drift of the
-            bands run there, and those bands' own."""
+            """VMID of every band at an extreme: at an extreme apart the corner's scaled by the
+            drift of the bands run there, and those bands' own."""
+            if name not in apart:
+                return mid_now
             codes = sorted(seen[name])
             scale = np.interp(np.arange(len(CODES)), codes, [seen[name][c] / mid_now[c] for c in codes])
             mid = mid_now * scale
@@ -674,23 +678,22 @@ def main():
                 found[name] = dict(picks)
             log(f"bands found at the {name} extreme: {found[name]}")
 
-        # Each found band at the other extreme with CTR at both ends: at an extreme that is the
-        # corner, at VMID in the corner's CTR-end runs, else in runs of their own
-        extra = [found[name][t] for name in EXTREMES if other[name] not in apart for t in TARGETS]
+        # Kvco/f, range and bound at both CTR ends, and each found band at the other extreme
+        # with CTR at both ends
         for ctr in CTR_ENDS:
-            kvco_runs[ctr] = kvco_job(chosen, ctr, corner, work / f"ctr{ctr}", expect, extra)
+            kvco_runs[ctr] = kvco_job(chosen, ctr, corner, work / f"ctr{ctr}", expect)
         jobs = [(f"ctr{ctr}", kvco_runs[ctr]) for ctr in CTR_ENDS]
         end_codes = {}
         for name in EXTREMES:
-            if other[name] in apart:
-                codes = sorted(set(found[name].values()), reverse=True)
-                mid = predicted(other[name])
-                for ctr in CTR_ENDS:
-                    label = f"{name}_to_{other[name]}_ctr{ctr}"
-                    end_codes[label] = (name, ctr, codes)
-                    jobs.append((label, vmid_job(label, codes, ctr, extremes[other[name]], work / label,
-                                                 expected=mid[codes] * current[ctr] / current[CTR_MID],
-                                                 margin=DRIFT_MARGIN)))
+            codes = sorted(set(found[name].values()), reverse=True)
+            mid = predicted(other[name])
+            margin = DRIFT_MARGIN if other[name] in apart else MEASURED_MARGIN
+            for ctr in CTR_ENDS:
+                label = f"{name}_to_{other[name]}_ctr{ctr}"
+                end_codes[label] = (name, ctr, codes)
+                jobs.append((label, vmid_job(label, codes, ctr, extremes[other[name]], work / label,
+                                             expected=mid[codes] * current[ctr] / current[CTR_MID],
+                                             margin=margin)))
         fourth, failed = run_mixed(pool, jobs)
         if failed:
             return 1
@@ -699,11 +702,6 @@ def main():
 
         # each found band's frequency at the other extreme, by CTR end
         at_ends = {(name, t): {} for name in EXTREMES for t in TARGETS}
-        for name in EXTREMES:
-            if other[name] not in apart:
-                for t, code in found[name].items():
-                    for ctr in CTR_ENDS:
-                        at_ends[(name, t)][ctr] = ctr_runs[ctr][(code, bands.VMID, 0.0)]
         for label, (name, ctr, codes) in end_codes.items():
             values = dict(zip(codes, fourth[label][0]))
             for t, code in found[name].items():
@@ -719,13 +717,15 @@ def main():
         for code in CODES:
             mid = [f"{measured[code]:.6e}", f"{mid_power[code]:.6e}"] if code in measured else ["nan", "nan"]
             writer.writerow([code, f"{f020[code]:.6e}", mid[0], f"{f050[code]:.6e}", mid[1]])
-    rails = ends_levels(corner["vdd"])
+    # the CTR ends have no VMID of their own
+    columns = ends_levels(corner["vdd"], CTR_MID)
     with open(work / "ring_kvco.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["ctr", "code"] + [f"f{round(v * 100):03d}_hz" for v in rails])
+        writer.writerow(["ctr", "code"] + [f"f{round(v * 100):03d}_hz" for v in columns])
         for ctr, freqs in ctr_runs.items():
             for code in chosen:
-                writer.writerow([ctr, code] + [f"{freqs[(code, v, 0.0)]:.6e}" for v in rails])
+                writer.writerow([ctr, code] + [f"{freqs[(code, v, 0.0)]:.6e}" if (code, v, 0.0) in freqs
+                                               else "nan" for v in columns])
     np.savetxt(work / "ring_ctr.csv", np.column_stack([np.arange(256), first["dac"]]),
                fmt=["%d", "%.6e"], delimiter=",", header="ctr,starve_current_a", comments="")
 
@@ -764,13 +764,22 @@ def main():
             figures[f"pushing_{name}_pct_per_10mv"] = bands.pushing_pct(
                 freqs[(code, bands.VMID, 0.0)], freqs[(code, bands.VMID, SAG)], -SAG)
 
+        def at_vmid(ctr, code):
+            freqs = ctr_runs[ctr]
+            return bands.log_interp(levels, [freqs[(code, v, 0.0)] for v in levels], bands.VMID)
+
+        # the cubic against the measured VMID at mid-scale, the check on VMID at the CTR ends
+        figures["vmid_fit_err_pct"] = max(
+            abs(at_vmid(CTR_MID, code) / ctr_runs[CTR_MID][(code, bands.VMID, 0.0)] - 1) * 100
+            for code in chosen)
+
         # frequency bound in GHz of CLKOUT: from the target at a window edge to a rail, VDD from
         # 0.28 V and VSS from 0.42 V
         for name, code in picks.items():
             target = TARGETS[name][0] * CLKOUT_RATIO
             for ctr, freqs in ctr_runs.items():
                 kvco_levels = [freqs[(code, v, 0.0)] for v in levels]
-                edges = [bands.log_parabola(levels, kvco_levels, v) for v in WINDOW]
+                edges = [bands.log_interp(levels, kvco_levels, v) for v in WINDOW]
                 figures[f"bound_fast_{name}_ctr{ctr}_ghz"] = bands.bound_hz(
                     target, freqs[(code, corner["vdd"], 0.0)], edges[0]) / 1e9
                 figures[f"bound_slow_{name}_ctr{ctr}_ghz"] = bands.bound_hz(
@@ -779,8 +788,7 @@ def main():
         # CTR range at VMID, the worst of the three picked bands each way
         lows, highs, responses = [], [], []
         for code in chosen:
-            f_low = ctr_runs[CTR_ENDS[0]][(code, bands.VMID, 0.0)]
-            f_high = ctr_runs[CTR_ENDS[1]][(code, bands.VMID, 0.0)]
+            f_low, f_high = (at_vmid(ctr, code) for ctr in CTR_ENDS)
             lows.append(bands.ctr_range_pct(f_low, f035[code]))
             highs.append(bands.ctr_range_pct(f_high, f035[code]))
             responses.append(bands.ctr_response(f_low, f_high, current[0], current[-1]))
