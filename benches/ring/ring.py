@@ -96,7 +96,9 @@ RAMP = 0.2e-9
 
 # Bands of the table stepped inside one transient, VCTRL level by level, so that each run
 # pays the ring's start and two VCTRL waits once. Bands that need the fallback step run apart.
-TABLE_GROUP = 16
+# A stop reruns the whole run at the fallback step, so the runs are kept to about a third of
+# the table: a run of bands 18 to 6 at ff stopped at 67 ns on the IREF diode at 2 ps.
+TABLE_GROUP = 11
 
 # Supply pushing: the picked bands at VMID with VDD and then with VDD less SAG, in the
 # mid-scale Kvco run. A sag moves the starving current within about 5 ns (design review M4).
@@ -564,7 +566,8 @@ def main():
     other = {"cold": "hot", "hot": "cold"}
     for name in EXTREMES:
         if name not in apart:
-            log(f"the {name} extreme is the corner itself and takes the corner's runs")
+            log(f"the {name} extreme is the corner itself, so the run near the targets stands for "
+                f"its picks and search")
 
     table_runs = table_jobs(corner, work)
     pool = multiprocessing.Pool(workers)

@@ -216,11 +216,11 @@ With the DAC the same command (one run, 86 s CPU) gives 106.5 ps and 0.850 ps (f
 
 ## Bands
 
-benches/ring/ring.py measures every band at VCTRL 0.20, 0.35 and 0.50 V, and then the bands nearest 300, 400 and 500 MHz at VMID at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f. How the levels are grouped into runs is described under "Runs, steps and CPU" below. After a VCTRL step the frequency settles with a time constant near 1.5 ns (the VCTRL filter, then VBM, then VBP or VBQ and VBN), so a band level waits 4.5 ns (about 5 % of a 150 mV step left, 0.2 % of f) and a Kvco level 7 ns (about 1 %). The second set of DAC legs doubled the leg capacitance on VBM, which lowered the bias pole, so these waits were 2.5 and 4 ns before. The first level of a run waits 5.5 ns, or 6.5 ns for the Kvco runs, because it also holds the ring's start from its metastable point. After that a level holds 1.25 expected periods with a margin of 1.3 on the expected frequency (1.15 in the runs at the corner's own temperature and supply). The frequency is the mean of every whole period of every tap inside that time, so a whole period fits in little more than one period. A band that stops, or shows no whole period, is run once more with 1.6 times longer levels and a smaller node shunt. Each tap is loaded with the combiner's measured input (6.3 fF) and 1 fF of wire.
+benches/ring/ring.py measures every band at VCTRL 0.20 and 0.50 V, the bands near the targets at VMID, and the bands nearest 300, 400 and 500 MHz at 0.24, 0.32, 0.38 and 0.46 V for Kvco/f and at VSS and VDD for the frequency bound. How the levels are grouped into runs is described under "Runs, steps and CPU" below. A level waits 5.5 ns after a VCTRL step, and 1.5 ns after a band switch at a held VCTRL (2 ns in the CTR runs); the settling runs under "Cutting the bench" give what each wait leaves. The first level of a run waits 5.5 ns, or 4 ns in the CTR and drift runs, because it also holds the ring's start from its metastable point. After that a level holds 1.12 expected periods, with a margin on the expected frequency: 1.07 on the band formula below in the band table, 1.04 on the table's own frequencies in the later runs at the corner, 1.3 at an extreme before its drift is known and 1.08 after. The frequency is the mean of every whole period of every tap inside that time, and a whole period of some tap fits in 1 + 1/9 periods, because the nine taps' rising edges lie a ninth of a period apart. A run with a level that shows no whole period is run once more with 1.6 times longer levels at the same step, and one that stops with 1.6 times longer levels, the fallback step and a smaller node shunt. Each tap is loaded with the combiner's measured input (6.3 fF) and 1 fF of wire.
 
-The expected frequency at VMID is F_CODE0 / (1 + 2.15 code / 31) with F_CODE0 of 660, 540 and 830 MHz at tt, ss and ff. The loop and model benches can use the same table for their first guess of a band.
+The expected frequency in the band table is F_CODE0 / (1 + SPREAD code / 31) times exp(0.53 (VCTRL - 0.35 V)), with F_CODE0 of 730, 569 and 922 MHz and SPREAD of 2.28, 2.35 and 2.08 at tt, ss and ff. The loop and model benches can use the same formula for their first guess of a band.
 
-Under sign-off the pool has 2 workers at each corner (read from SIGNOFF_CORNER), and outside it ECPLL_JOBS workers (2 by default). The runs are at nice 5. The bench prints its CPU time (cpu_s, ngspice and Python together) and writes ring_bands.csv and ring_kvco.csv in its work folder, build/runs/ring-CORNER outside sign-off.
+Under sign-off the pool has 3 workers at each corner (read from SIGNOFF_CORNER), and outside it ECPLL_JOBS workers (2 by default). The runs are at nice 10. The bench prints its CPU time (cpu_s, ngspice and Python together) and writes ring_bands.csv and ring_kvco.csv in its work folder, build/runs/ring-CORNER outside sign-off.
 
 The bench also runs the CTR ends and the drift check (below) and sweeps the bias alone over every CTR code in DC (benches/ring/ring_ctr.sp). CTR cannot step inside a transient, because of its 6.6 us filter, so each run holds one code. The ends run once each, with the three picked bands at VMID and at the four Kvco levels in one transient, the band code stepping at each VCTRL level. The DAC's steps come from the DC sweep as the current of one NMOS and one PMOS starve device on the bias lines (their geometric mean), turned into frequency by the ring's own response to its current between the two ends, d ln f / d ln I (ctr_response, the largest of the three bands). A run that finds no operating point is retried with longer levels and a smaller node shunt, and then with the second bias guess.
 
@@ -387,12 +387,12 @@ The ring bench has 110 CPU-minutes for its three corners. It cuts cost by steppi
 
 | Runs | What each run holds | Runs a corner |
 |---|---|---|
-| Band table | up to eight bands at 0.20 V, then 0.50 V, the band stepping at each level and kept across the VCTRL step; at ff the six fastest bands run apart at 1.5 ps | 4 (5 at ff) |
-| Near the targets | at 0.35 V, for each target the band whose estimated VMID frequency (the geometric mean of its two limits) is nearest and its two neighbours, and the band that covers 500 MHz best; a neighbour of a pick outside these runs in a second such run | 1 (2 if needed) |
-| Mid-scale | the three picked bands at 0.24, 0.32 and 0.35 V, at 0.35 V with VDD less 20 mV, then at 0.38 and 0.46 V | 1 |
-| CTR ends | the three picked bands at 0.24, 0.32, 0.35, 0.38 and 0.46 V, at CTR 0 and at CTR 255 | 2 |
+| Band table | up to eleven bands at 0.20 V, then 0.50 V, the band stepping at each level and kept across the VCTRL step; at ff the six fastest bands run apart at 1.5 ps | 3 (4 at ff) |
+| Near the targets | at 0.35 V, for each target the band whose estimated VMID frequency (the geometric mean of its two limits) is nearest and its two neighbours, and the band that covers 500 MHz best | 1 |
+| Mid-scale | the three picked bands at VSS, 0.24, 0.32 and 0.35 V, at 0.35 V with VDD less 20 mV, then at 0.38, 0.46 V and VDD; a neighbour of a pick not yet at VMID runs at 0.35 V here | 1 |
+| CTR ends | the three picked bands at VSS, 0.24, 0.32, 0.38 and 0.46 V and VDD, at CTR 0 and at CTR 255 | 2 |
 | DAC sweep | the bias alone over every CTR code, in DC (benches/ring/ring_ctr.sp) | 1 |
-| Extremes | the bands nearest the targets by the estimate at each extreme, the search's candidates there, and the found bands at the other extreme at both CTR ends | 8 |
+| Extremes | at each extreme apart from the corner the bands nearest the targets by the estimate, then the bands either side of each target not yet run there; the found bands at the other extreme at both CTR ends | 8 at tt, 5 at ss and ff |
 
 The band table held VMID in every band until the change below. The plan's bench runs every band at both limits and VMID only near the targets (ecpll architecture, Benches and run time), and so does this one now. VMID of a band far from the targets served only the step in the overlap figure, which is now the mean of the steps at the two limits; the picks, the reach, the lock point, the CTR range and the 500 MHz power take VMID from the run near the targets, and the drift search takes the estimate where a band has not run at VMID. In the clean-clone sign-off run of e7be30b the estimate lay within 0.37, 0.47 and 0.27 % of the measured VMID over the 32 bands at tt, ss and ff, against steps of 2.2 to 5.6 % between adjacent bands, and the overlap over the mean of the limit steps came to 167.8, 129.5 and 190.9 % against 170.9, 132.3 and 194.7 % over the VMID step (the run's ring_bands.csv through the functions of benches/lib/bands.py). The table's one VCTRL step is now 300 mV and waits 5.5 ns, which leaves about the millivolts that 4.5 ns left of a 150 mV step. The DAC sweep runs beside the table.
 
