@@ -72,7 +72,7 @@ def main():
     starts, freqs = period_track(t, [data[name] for name in ring.TAPS], vdd / 2)
 
     print(f"CTR {args.ctr}, {args.corner}, step {values['STEP']}, {cpu:.0f} CPU-s")
-    print("level_v  band  f_settled_mhz  " + "  ".join(f"err_{w * 1e9:.0f}ns_pct" for w in WAITS))
+    print("level_v  band  f_settled_mhz  " + "  ".join(f"err_{w * 1e9:g}ns_pct" for w in WAITS))
     for k, level in enumerate(levels):
         begin = 0.0 if k == 0 else stops[k - 1]
         inside = (starts >= begin) & (starts + 1 / freqs <= stops[k])

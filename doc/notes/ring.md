@@ -350,6 +350,10 @@ The band is chosen once, at start-up, with CTR at mid-scale, and is not searched
 
 **Bias bench carry runs stop with trap.** With the present DAC, carry runs of the bias bench at tt stopped with "timestep too small" at the bench's IREF diode (a node with no capacitor of its own, in benches/lib/stimulus.sp) a few hundred picoseconds into a CTR edge, each time in another carry as the cells changed. The same deck finishes with gear. The bench now runs a stopped carry run once more with gear, as it does for the release run, and says so on its log. Adding a 0.15 fF wire load to that diode node made the run stop at its first time point instead, so the node was left as it is.
 
+**Table run stopped at ff with sixteen bands.** With table runs of up to sixteen bands, the run of bands 18 to 6 at ff stopped with "timestep too small" on the bench's IREF diode (node bref) at 67 ns, at 2 ps. The bench reruns a stopped run whole at the fallback step and 1.6 times longer, about 600 CPU-s for that run. The table runs now hold up to eleven bands, and the ff run after the cut had no stop (see "Cutting the bench").
+
+**Wider Kvco secants read low.** Secants of 140 mV about 0.28 and 0.42 V (levels 0.21, 0.35 and 0.49 V) read Kvco/f up to 1.4 % below the 80 mV secants at the CTR ends at tt, because ln f has a third-order term there. The 80 mV secants were kept.
+
 ## Attempts at the ring's rows
 
 The rows cover_2g7, band_overlap and reach_2g7, reach_3g6 and reach_4g5 missed on the first ring.
@@ -445,6 +449,86 @@ Every transient took its largest step throughout, one point every 3 ps (or 2 ps)
 The CTR sweep spent most of its time in points that took 1000 Newton iterations before going to gmin stepping, which about half of the codes do. With ngspice's limit of 50 iterations a point (a sweep that stops is run again with 1000) `ring.dac_sweep` run alone at tt took 94 CPU-s against the 226 of the run above, and every code's current came within 0.007 % of that run's: ctr_step_pct went from 0.1996 to 0.1994 % and ctr_step_min_pct from 0.1227 to 0.1230 %. At ss and ff the sweep with the limit of 50 ran through on its first try in 67 and 104 CPU-s.
 
 This cut leaves the ring at about 4240 CPU-s at tt, against an average of 2200 s a corner for its share of 110 CPU-minutes. The share needs about half of the simulated time, and what is left to cut without giving up a measurement is small: eight bands more to a run of the band table saves a start and two VCTRL waits (about 30 ns, 2 %), and the Kvco runs' 2.5 ns band-switch wait at 1.5 ns would save about 35 ns (3 %) at 0.3 % of Kvco/f (see the waits above). Neither was made.
+## Cutting the bench
+
+The ring bench took 3824, 3987 and 5103 CPU-s at tt, ss and ff in the clean-clone sign-off run of 00348f3, 215 CPU-minutes against its share of 110 (design review P1). Its runs are bound by their edges, so the cut is in simulated time. The time step rules above did not change, and no circuit changed.
+
+What was cut:
+
+- Each level now holds 1.12 expected periods. One whole period of some tap fits in 1 + 1/9 periods, and the expectation carries its own margin (1.07 on the band formula in the table, 1.04 on the table's frequencies at the corner, 1.3 at an extreme before its drift is known, 1.08 after). Before, a level held 1.25 periods with a margin of 1.15 (1.3 at the extremes) on a formula that lay 5.5 to 9.1 % below the ring at tt, so a level held about 1.55 periods.
+- The band formula was refitted to the tt table of the run below (within -4.2 to +0.9 % of each band's geometric mean), and at ss and ff its shape was put through the slowest and fastest bands of the last sign-off run. At ff it then lay within -4.2 to +0.6 % of the table of the ff run below. Every run after the table expects the table's own frequencies, the CTR ends scaled by the DAC's current and the runs at an extreme by the drift of the picks there.
+- The waits come from the settling runs below: 5.5 ns after a VCTRL step in the Kvco runs (7 ns before), 2 ns after a band switch there (2.5 ns), and 4 ns for the start of the CTR and drift runs (6.5 and 5.5 ns).
+- The table runs hold up to eleven bands (eight before). Sixteen were tried, and a run of bands 18 to 6 at ff then stopped at 67 ns on the IREF diode at 2 ps, and its rerun at the fallback step would have cost about 600 CPU-s.
+- At an extreme that is the corner itself (hot at ss, cold at ff) the run near the targets stands for the picks and the search there.
+- The search at an extreme runs only the bands either side of each target that have not run there, as the last two counts of the band search compare them, in place of the estimated nearest band and both its neighbours. It runs again, for at most two more rounds, until every target lies between two adjacent measured bands or beyond an end band.
+- A neighbour of a pick that the run near the targets left out runs at VMID in the mid-scale run, not in a run of its own.
+- The CTR-end runs no longer hold VMID. Their VMID comes from the cubic of ln f through the four Kvco levels, and the bench prints the check of that cubic against the measured VMID at mid-scale (vmid_fit_err_pct).
+
+Added: VSS and VDD in each of the three CTR runs, for the frequency bound (below). VSS comes first, so it takes the ring's start.
+
+The settling runs are `build/venv/bin/python design/ring_settle.py tt --ctr 128 --levels 0:12,0.21:12,0.21:6,0.35:6,0.49:6,vdd:6,vdd:12 --hold 25e-9`, the same at ss with CTR 0 and bands 6 and 2, and at ff with CTR 0 and bands 20 and 13 (schematic transistors, the bench's deck with 25 ns levels). They print the error of the first whole period that starts a given time after each step, against the mean of the level's last third:
+
+| Step | tt, CTR 128 | ss, CTR 0 | ff, CTR 0 |
+|---|---|---|---|
+| Start at VSS, after 4 / 5 / 6 ns | +0.043 / +0.033 / +0.029 % | +0.150 / +0.119 / +0.085 % | +0.009 / +0.007 / +0.006 % |
+| VSS to 0.21 V, after 4 / 5 / 6 ns | -0.028 / -0.002 / +0.002 % | -0.071 / -0.012 / +0.002 % | -0.025 / -0.004 / -0.001 % |
+| 0.21 to 0.35 V, after 4 / 5 / 6 ns | -0.022 / -0.005 / -0.001 % | -0.043 / -0.014 / -0.003 % | -0.015 / -0.003 / 0.000 % |
+| 0.49 V to VDD, after 4 / 5 / 6 ns | -0.030 / -0.016 / -0.010 % | -0.029 / -0.009 / -0.002 % | -0.024 / -0.014 / -0.011 % |
+| Band switch at 0.21 V, after 2 / 3 / 4 ns | +0.013 / +0.012 / +0.008 % | +0.020 / +0.015 / +0.014 % | +0.012 / +0.008 / +0.008 % |
+
+Adjacent band switches at 0.20 and 0.50 V (`design/ring_settle.py tt --ctr 128 --levels 0.2:20,0.2:21,0.2:22,0.2:23,0.5:23,0.5:22,0.5:21 --hold 14e-9`, and at ss) left up to -0.13 % after 1 ns, -0.03 % after 1.5 ns and 0.003 % after 2 ns where two bits flip, and almost nothing where one flips, so the table's 1.5 ns was kept.
+
+A first cut took Kvco/f from secants of 140 mV about 0.28 and 0.42 V (levels 0.21, 0.35 and 0.49 V), one VCTRL level fewer in each CTR run. It read up to 1.4 % lower than the 80 mV secants at the CTR ends (kvco_f_3g6_hi_ctr0 0.4918 against 0.4983 /V at tt), because ln f has a third-order term there: the cubic through the four Kvco levels of the run before the cut put 0.21 and 0.49 V within 0.1 % of the frequencies that run measured. That is a change of the figure, not of the ring, so the four levels stayed.
+
+### Side by side
+
+Each corner was run before the cut (the bench of 44efd8a, exported to build/) and after it, one after the other on this machine with three workers and no other run of ours beside it, while other work shared the machine (load 7 to 10): `ECPLL_CORNER=C ECPLL_JOBS=3 build/venv/bin/python benches/ring/ring.py`, schematic transistors.
+
+| Runs (simulated ns / CPU-s) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Band table | 418.6 / 540 | 337.6 / 373 | 483.2 / 535 | 414.1 / 477 | 367.0 / 654 | 298.3 / 521 |
+| Near the targets and their neighbours | 63.5 / 83 | 44.8 / 60 | 52.5 / 62 | 45.1 / 50 | 58.5 / 109 | 39.4 / 66 |
+| CTR runs (after the cut with VSS and VDD) | 385.0 / 466 | 381.4 / 420 | 375.6 / 434 | 375.3 / 433 | 394.9 / 711 | 381.9 / 649 |
+| Picks and searches at the extremes | 182.6 / 268 | 69.9 / 108 | 179.5 / 248 | 40.8 / 70 | 178.6 / 318 | 34.8 / 59 |
+| Found bands at the other extreme, both CTR ends | 97.4 / 143 | 67.6 / 97 | 103.9 / 193 | 73.7 / 140 | 99.8 / 172 | 67.0 / 124 |
+| DAC sweep | 44 | 43 | 46 | 44 | 51 | 50 |
+| All, and cpu_s | 1147.1 / 1546 | 901.3 / 1101 | 1194.7 / 1553 | 949.0 / 1244 | 1098.8 / 2018 | 821.4 / 1471 |
+| Wall time | 12.1 min | 10.1 min | 12.4 min | 10.4 min | 17.9 min | 14.3 min |
+
+cpu_s holds ngspice and Python, and a run that stopped and was run again counts only in cpu_s: at ss, before and after the cut alike, the CTR 0 run of the bands found at the hot extreme, taken to the cold extreme, stopped in its first try and finished at the fallback step, as in earlier runs (see the operating point at -40 C under "Failures and fixes"). The tt run after the cut had table runs of sixteen bands (two runs); the bench now holds eleven, which adds about 11 ns of starts and waits at tt. The three corners took 85.3 CPU-minutes before the cut and 63.6 after it, on this machine with nothing of ours beside them.
+
+Every row's figure agrees to within what the runs repeat to. The frequencies of the same band and level agree within 0.1 MHz as printed (0.03 %), and the figures built on them agree as follows (after minus before):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| cover, reach | within 0.02 points | within 0.008 points | within 0.003 points |
+| overlap_pct | +0.26 points (171.2 %) | +0.01 points (138.9 %) | -0.07 points (189.0 %) |
+| Kvco/f, 18 figures | -0.0025 to +0.0061 /V | -0.0011 to +0.0090 /V | -0.0002 to +0.0032 /V |
+| kvco_f_ratio | 1.1627 to 1.1737 | 1.2788 to 1.2949 | 1.1669 to 1.1732 |
+| kvco_f_min | 0.4931 to 0.4935 /V | 0.4063 to 0.4072 /V | 0.4970 to 0.4968 /V |
+| ctr_range_lo / hi | -0.004 / -0.002 points | -0.010 / -0.008 points | -0.003 / -0.004 points |
+| ctr_step, ctr_step_min, ctr_response | the same to 0.0001 | the same to 0.0001 | the same to 0.0001 |
+| drift_2g7 / 3g6 / 4g5 | +0.02 / +0.04 / +0.03 points | +0.05 / +0.05 / +0.04 points | 0.00 / +0.01 / +0.03 points |
+| pushing, %/10 mV | +0.003 / -0.027 / -0.020 | +0.002 / -0.030 / -0.020 | -0.004 / -0.002 / -0.010 |
+| power_500_mw, f_500_mhz, fmin, fmax | within 0.01 mW and 0.015 MHz | within 0.001 mW and 0.024 MHz | within 0.002 mW and 0.013 MHz |
+| vmid_fit_err_pct (new) | 0.0095 % | 0.0125 % | 0.0050 % |
+
+Kvco/f over an 80 mV secant turns an error of 0.03 % in each frequency into about 1.3 % of the figure, and the pushing, a 0.2 to 0.5 % move over a 20 mV sag, into 0.015 %/10 mV, so most of the differences above are the runs' own spread: the levels are now measured over shorter holds, after shorter waits and in another order. One shift is systematic. Kvco/f at 0.28 V rose at every CTR code, by 1.0 to 1.8 % at ss, 0.8 to 1.1 % in the 3.6 and 4.5 GHz bands at tt and 0.6 % in the 4.5 GHz band at ff, while Kvco/f at 0.42 V at the CTR ends moved by under 0.3 %. Before the cut 0.24 V was the first level of each CTR run, and the ring still runs fast after its start (+0.12 % at 5 ns and +0.04 % at 10 ns at ss in the settling runs, a tenth of that at ff), which read f(0.24 V) high and Kvco/f at 0.28 V low. VSS now takes the start. Kvco/f at 0.42 V at mid-scale rose as well, by 1.0 to 1.6 % in the 3.6 and 4.5 GHz bands at tt and ss. Its 0.38 V level is the first after the 20 mV sag returns, and it now waits 5.5 ns in place of 7 ns, so part of that rise may be the residue of the supply step, reading f(0.38 V) low; this was not checked, and a longer wait after the sag, or the sag at the end of the run, is the change to try. kvco_f_ratio rose from 1.279 to 1.295 at ss, against a limit of 1.4, and by under 0.011 at tt and ff. At tt the band found at the hot extreme for 3.6 GHz changed from 11 to 12: bands 11 and 12 lie 8.0 MHz either side of 400 MHz there, a tie within 0.05 %, so the search can end on either; the drift figures take the worse direction, which did not change.
+
+What was not cut: the bench still simulates about 0.79 of its former time at tt and ss and 0.75 at ff, against the half that 110 CPU-minutes would need in a sign-off run like that of 00348f3. Scaled by that run's CPU over this machine's runs before the cut (2.47 at tt, 2.57 at ss, 2.53 at ff), the bench would take about 2720, 3190 and 3720 CPU-s, about 160 CPU-minutes. What is left to cut changes a figure's meaning: the 140 mV secants (about 65 ns at tt), the bound at mid-scale only (about 60 ns), or only the CTR end that bounds each drift (about 35 ns). The rest is the periods themselves: the band table's 64 levels hold about 1.2 ring periods each.
+
+## Frequency bound
+
+The bound of what a disturbance can do to the cores' clock before LOL (design review P4, Q5) is the target times f(VDD)/f(0.28 V) on the fast side and times f(VSS)/f(0.42 V) on the slow side, because centring leaves VCTRL at whichever window edge it re-entered. The bench measures f(VSS) and f(VDD) in each picked band in the three CTR runs, takes f(0.28 V) and f(0.42 V) from the cubic of ln f through the four Kvco levels, and prints bound_fast_NAME_ctrC_ghz and bound_slow_NAME_ctrC_ghz in GHz of CLKOUT (nine times the ring), as figures without a row. From the runs after the cut above (schematic transistors), fast / slow in GHz:
+
+| CLKOUT | CTR | tt | ff | ss |
+|---|---|---|---|---|
+| 2.7 GHz | 0 / 128 / 255 | 3.137 / 3.158 / 3.154 and 2.296 / 2.274 / 2.269 | 3.155 / 3.180 / 3.187 and 2.290 / 2.265 / 2.256 | 3.110 / 3.107 / 3.065 and 2.322 / 2.313 / 2.331 |
+| 3.6 GHz | 0 / 128 / 255 | 4.184 / 4.212 / 4.209 and 3.061 / 3.030 / 3.023 | 4.209 / 4.245 / 4.255 and 3.051 / 3.017 / 3.004 | 4.142 / 4.137 / 4.082 and 3.097 / 3.085 / 3.110 |
+| 4.5 GHz | 0 / 128 / 255 | 5.224 / 5.259 / 5.253 and 3.829 / 3.791 / 3.783 | 5.262 / 5.308 / 5.322 and 3.814 / 3.771 / 3.753 | 5.160 / 5.149 / 5.079 and 3.885 / 3.873 / 3.906 |
+
+So a disturbance can take CLKOUT up to 16 to 18 % above its target at tt and ff (13 to 15 % at ss) before LOL is set, and 15 to 17 % below it (about 14 % at ss). The ring's gain falls towards either rail (0.22 to 0.27 /V from 0.21 V to VSS in the settling runs, against about 0.53 /V between the limits), so the bound from VMID, which design review Q5 found 8 % short, is not used. The ratio depends little on the band, and CTR moves it by under 1 %.
+
 ## Simulation cost of the steered DAC
 
 With the steered DAC as first drawn (branch ctrdac, 9ad19ab) the ring deck held 305 transistors against 258 with the per-bit DAC on main (e7be30b), 132 against 85 in `ring_bias`, and the band table of the ring bench took about 40 % more CPU on the same number of time points. Its DC sweep of the DAC needed gmin stepping at every code. We measured where the time goes with ngspice's own statistics, found the cause of each part and redrew the leg.
