@@ -497,7 +497,7 @@ Each corner was run before the cut (the bench of 44efd8a, exported to build/) an
 
 cpu_s holds ngspice and Python, and a run that stopped and was run again counts only in cpu_s: at ss, before and after the cut alike, the CTR 0 run of the bands found at the hot extreme, taken to the cold extreme, stopped in its first try and finished at the fallback step, as in earlier runs (see the operating point at -40 C under "Failures and fixes"). The tt run after the cut had table runs of sixteen bands (two runs); the bench now holds eleven, which adds about 11 ns of starts and waits at tt. The three corners took 85.3 CPU-minutes before the cut and 63.6 after it, on this machine with nothing of ours beside them.
 
-Every row's figure agrees to within what the runs repeat to. The frequencies of the same band and level agree within 0.1 MHz as printed (0.03 %), and the figures built on them agree as follows (after minus before):
+Every row's figure agrees with the run before the cut within what the runs repeat to, but for the shifts of Kvco/f below. The frequencies of the same band and level agree within 0.1 MHz as printed (0.03 %), and the figures built on them agree as follows (after minus before):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -521,13 +521,13 @@ What was not cut: the bench still simulates about 0.79 of its former time at tt 
 
 The bound of what a disturbance can do to the cores' clock before LOL (design review P4, Q5) is the target times f(VDD)/f(0.28 V) on the fast side and times f(VSS)/f(0.42 V) on the slow side, because centring leaves VCTRL at whichever window edge it re-entered. The bench measures f(VSS) and f(VDD) in each picked band in the three CTR runs, takes f(0.28 V) and f(0.42 V) from the cubic of ln f through the four Kvco levels, and prints bound_fast_NAME_ctrC_ghz and bound_slow_NAME_ctrC_ghz in GHz of CLKOUT (nine times the ring), as figures without a row. From the runs after the cut above (schematic transistors), fast / slow in GHz:
 
-| CLKOUT | CTR | tt | ff | ss |
+| CLKOUT | CTR | tt | ss | ff |
 |---|---|---|---|---|
-| 2.7 GHz | 0 / 128 / 255 | 3.137 / 3.158 / 3.154 and 2.296 / 2.274 / 2.269 | 3.155 / 3.180 / 3.187 and 2.290 / 2.265 / 2.256 | 3.110 / 3.107 / 3.065 and 2.322 / 2.313 / 2.331 |
-| 3.6 GHz | 0 / 128 / 255 | 4.184 / 4.212 / 4.209 and 3.061 / 3.030 / 3.023 | 4.209 / 4.245 / 4.255 and 3.051 / 3.017 / 3.004 | 4.142 / 4.137 / 4.082 and 3.097 / 3.085 / 3.110 |
-| 4.5 GHz | 0 / 128 / 255 | 5.224 / 5.259 / 5.253 and 3.829 / 3.791 / 3.783 | 5.262 / 5.308 / 5.322 and 3.814 / 3.771 / 3.753 | 5.160 / 5.149 / 5.079 and 3.885 / 3.873 / 3.906 |
+| 2.7 GHz | 0 / 128 / 255 | 3.137 / 3.158 / 3.154 and 2.296 / 2.274 / 2.269 | 3.110 / 3.107 / 3.065 and 2.322 / 2.313 / 2.331 | 3.155 / 3.180 / 3.187 and 2.290 / 2.265 / 2.256 |
+| 3.6 GHz | 0 / 128 / 255 | 4.184 / 4.212 / 4.209 and 3.061 / 3.030 / 3.023 | 4.142 / 4.137 / 4.082 and 3.097 / 3.085 / 3.110 | 4.209 / 4.245 / 4.255 and 3.051 / 3.017 / 3.004 |
+| 4.5 GHz | 0 / 128 / 255 | 5.224 / 5.259 / 5.253 and 3.829 / 3.791 / 3.783 | 5.160 / 5.149 / 5.079 and 3.885 / 3.873 / 3.906 | 5.262 / 5.308 / 5.322 and 3.814 / 3.771 / 3.753 |
 
-So a disturbance can take CLKOUT up to 16 to 18 % above its target at tt and ff (13 to 15 % at ss) before LOL is set, and 15 to 17 % below it (about 14 % at ss). The ring's gain falls towards either rail (0.22 to 0.27 /V from 0.21 V to VSS in the settling runs, against about 0.53 /V between the limits), so the bound from VMID, which design review Q5 found 8 % short, is not used. The ratio depends little on the band, and CTR moves it by under 1 %.
+So a disturbance can take CLKOUT up to 16 to 18 % above its target at tt and ff (13 to 15 % at ss) before LOL is set, and 15 to 17 % below it (about 14 % at ss). The ring's gain falls towards either rail (0.22 to 0.27 /V from 0.21 V to VSS in the settling runs, against about 0.53 /V between the limits), so the bound from VMID, which design review Q5 found 8 % short, is not used. The ratio depends little on the band, and CTR moves it by under 2 %.
 
 ## Simulation cost of the steered DAC
 
