@@ -486,40 +486,40 @@ Each corner was run before the cut (the bench of 44efd8a, exported to build/) an
 
 | Runs (simulated ns / CPU-s) | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
-| Band table | 418.6 / 540 | 337.6 / 373 | 483.2 / 535 | 414.1 / 477 | 367.0 / 654 | 298.3 / 521 |
-| Near the targets and their neighbours | 63.5 / 83 | 44.8 / 60 | 52.5 / 62 | 45.1 / 50 | 58.5 / 109 | 39.4 / 66 |
-| CTR runs (after the cut with VSS and VDD) | 385.0 / 466 | 381.4 / 420 | 375.6 / 434 | 375.3 / 433 | 394.9 / 711 | 381.9 / 649 |
-| Picks and searches at the extremes | 182.6 / 268 | 69.9 / 108 | 179.5 / 248 | 40.8 / 70 | 178.6 / 318 | 34.8 / 59 |
-| Found bands at the other extreme, both CTR ends | 97.4 / 143 | 67.6 / 97 | 103.9 / 193 | 73.7 / 140 | 99.8 / 172 | 67.0 / 124 |
-| DAC sweep | 44 | 43 | 46 | 44 | 51 | 50 |
-| All, and cpu_s | 1147.1 / 1546 | 901.3 / 1101 | 1194.7 / 1553 | 949.0 / 1244 | 1098.8 / 2018 | 821.4 / 1471 |
-| Wall time | 12.1 min | 10.1 min | 12.4 min | 10.4 min | 17.9 min | 14.3 min |
+| Band table | 418.6 / 540 | 345.6 / 406 | 483.2 / 535 | 414.1 / 477 | 367.0 / 654 | 298.3 / 521 |
+| Near the targets and their neighbours | 63.5 / 83 | 44.8 / 54 | 52.5 / 62 | 45.1 / 50 | 58.5 / 109 | 39.4 / 66 |
+| CTR runs (after the cut with VSS and VDD) | 385.0 / 466 | 381.4 / 475 | 375.6 / 434 | 375.3 / 433 | 394.9 / 711 | 381.9 / 649 |
+| Picks and searches at the extremes | 182.6 / 268 | 69.9 / 101 | 179.5 / 248 | 40.8 / 70 | 178.6 / 318 | 34.8 / 59 |
+| Found bands at the other extreme, both CTR ends | 97.4 / 143 | 67.6 / 113 | 103.9 / 193 | 73.7 / 140 | 99.8 / 172 | 67.0 / 124 |
+| DAC sweep | 44 | 46 | 46 | 44 | 51 | 50 |
+| All, and cpu_s | 1147.1 / 1546 | 909.3 / 1197 | 1194.7 / 1553 | 949.0 / 1244 | 1098.8 / 2018 | 821.4 / 1471 |
+| Wall time | 12.1 min | 9.2 min | 12.4 min | 10.4 min | 17.9 min | 14.3 min |
 
-cpu_s holds ngspice and Python, and a run that stopped and was run again counts only in cpu_s: at ss, before and after the cut alike, the CTR 0 run of the bands found at the hot extreme, taken to the cold extreme, stopped in its first try and finished at the fallback step, as in earlier runs (see the operating point at -40 C under "Failures and fixes"). The tt run after the cut had table runs of sixteen bands (two runs); the bench now holds eleven, which adds about 11 ns of starts and waits at tt. The three corners took 85.3 CPU-minutes before the cut and 63.6 after it, on this machine with nothing of ours beside them.
+cpu_s holds ngspice and Python, and a run that stopped and was run again counts only in cpu_s: at ss, before and after the cut alike, the CTR 0 run of the bands found at the hot extreme, taken to the cold extreme, stopped in its first try and finished at the fallback step, as in earlier runs (see the operating point at -40 C under "Failures and fixes"). An earlier tt run after the cut, with table runs of sixteen bands, simulated 901.3 ns in 1101 CPU-s and gave the same figures within 0.07 points of overlap and 0.0008 /V of Kvco/f, so the CPU-s of one length of run moved by about 9 % with the machine's load. The three corners took 85.3 CPU-minutes before the cut and 65.2 after it, on this machine with nothing of ours beside them.
 
 Every row's figure agrees with the run before the cut within what the runs repeat to, but for the shifts of Kvco/f below. The frequencies of the same band and level agree within 0.1 MHz as printed (0.03 %), and the figures built on them agree as follows (after minus before):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cover, reach | within 0.02 points | within 0.008 points | within 0.003 points |
-| overlap_pct | +0.26 points (171.2 %) | +0.01 points (138.9 %) | -0.07 points (189.0 %) |
-| Kvco/f, 18 figures | -0.0025 to +0.0061 /V | -0.0011 to +0.0090 /V | -0.0002 to +0.0032 /V |
-| kvco_f_ratio | 1.1627 to 1.1737 | 1.2788 to 1.2949 | 1.1669 to 1.1732 |
+| cover, reach | within 0.01 points | within 0.008 points | within 0.003 points |
+| overlap_pct | +0.33 points (171.2 %) | +0.01 points (138.9 %) | -0.07 points (189.0 %) |
+| Kvco/f, 18 figures | -0.0023 to +0.0061 /V | -0.0011 to +0.0090 /V | -0.0002 to +0.0032 /V |
+| kvco_f_ratio | 1.1627 to 1.1735 | 1.2788 to 1.2949 | 1.1669 to 1.1732 |
 | kvco_f_min | 0.4931 to 0.4935 /V | 0.4063 to 0.4072 /V | 0.4970 to 0.4968 /V |
-| ctr_range_lo / hi | -0.004 / -0.002 points | -0.010 / -0.008 points | -0.003 / -0.004 points |
+| ctr_range_lo / hi | -0.010 / -0.008 points | -0.010 / -0.008 points | -0.003 / -0.004 points |
 | ctr_step, ctr_step_min, ctr_response | the same to 0.0001 | the same to 0.0001 | the same to 0.0001 |
 | drift_2g7 / 3g6 / 4g5 | +0.02 / +0.04 / +0.03 points | +0.05 / +0.05 / +0.04 points | 0.00 / +0.01 / +0.03 points |
 | pushing, %/10 mV | +0.003 / -0.027 / -0.020 | +0.002 / -0.030 / -0.020 | -0.004 / -0.002 / -0.010 |
-| power_500_mw, f_500_mhz, fmin, fmax | within 0.01 mW and 0.015 MHz | within 0.001 mW and 0.024 MHz | within 0.002 mW and 0.013 MHz |
-| vmid_fit_err_pct (new) | 0.0095 % | 0.0125 % | 0.0050 % |
+| power_500_mw, f_500_mhz, fmin, fmax | within 0.01 mW and 0.03 MHz | within 0.001 mW and 0.024 MHz | within 0.002 mW and 0.013 MHz |
+| vmid_fit_err_pct (new) | 0.0096 % | 0.0125 % | 0.0050 % |
 
 Kvco/f over an 80 mV secant turns an error of 0.03 % in each frequency into about 1.3 % of the figure, and the pushing, a 0.2 to 0.5 % move over a 20 mV sag, into 0.015 %/10 mV, so most of the differences above are the runs' own spread: the levels are now measured over shorter holds, after shorter waits and in another order. One shift is systematic. Kvco/f at 0.28 V rose at every CTR code, by 1.0 to 1.8 % at ss, 0.8 to 1.1 % in the 3.6 and 4.5 GHz bands at tt and 0.6 % in the 4.5 GHz band at ff, while Kvco/f at 0.42 V at the CTR ends moved by under 0.3 %. Before the cut 0.24 V was the first level of each CTR run, and the ring still runs fast after its start (+0.12 % at 5 ns and +0.04 % at 10 ns at ss in the settling runs, a tenth of that at ff), which read f(0.24 V) high and Kvco/f at 0.28 V low. VSS now takes the start. Kvco/f at 0.42 V at mid-scale rose as well, by 1.0 to 1.6 % in the 3.6 and 4.5 GHz bands at tt and ss. Its 0.38 V level is the first after the 20 mV sag returns, and it now waits 5.5 ns in place of 7 ns, so part of that rise may be the residue of the supply step, reading f(0.38 V) low; this was not checked, and a longer wait after the sag, or the sag at the end of the run, is the change to try. kvco_f_ratio rose from 1.279 to 1.295 at ss, against a limit of 1.4, and by under 0.011 at tt and ff. At tt the band found at the hot extreme for 3.6 GHz changed from 11 to 12: bands 11 and 12 lie 8.0 MHz either side of 400 MHz there, a tie within 0.05 %, so the search can end on either; the drift figures take the worse direction, which did not change.
 
-What was not cut: the bench still simulates about 0.79 of its former time at tt and ss and 0.75 at ff, against the half that 110 CPU-minutes would need in a sign-off run like that of 00348f3. Scaled by that run's CPU over this machine's runs before the cut (2.47 at tt, 2.57 at ss, 2.53 at ff), the bench would take about 2720, 3190 and 3720 CPU-s, about 160 CPU-minutes. What is left to cut changes a figure's meaning: the 140 mV secants (about 65 ns at tt), the bound at mid-scale only (about 60 ns), or only the CTR end that bounds each drift (about 35 ns). The rest is the periods themselves: the band table's 64 levels hold about 1.2 ring periods each.
+What was not cut: the bench still simulates about 0.79 of its former time at tt and ss and 0.75 at ff, against the half that 110 CPU-minutes would need in a sign-off run like that of 00348f3. Scaled by that run's CPU over this machine's runs before the cut (2.47 at tt, 2.57 at ss, 2.53 at ff), the bench would take about 2960, 3190 and 3720 CPU-s, about 165 CPU-minutes. What is left to cut changes a figure's meaning: the 140 mV secants (about 65 ns at tt), the bound at mid-scale only (about 60 ns), or only the CTR end that bounds each drift (about 35 ns). The rest is the periods themselves: the band table's 64 levels hold about 1.2 ring periods each.
 
 ## Frequency bound
 
-The bound of what a disturbance can do to the cores' clock before LOL (design review P4, Q5) is the target times f(VDD)/f(0.28 V) on the fast side and times f(VSS)/f(0.42 V) on the slow side, because centring leaves VCTRL at whichever window edge it re-entered. The bench measures f(VSS) and f(VDD) in each picked band in the three CTR runs, takes f(0.28 V) and f(0.42 V) from the cubic of ln f through the four Kvco levels, and prints bound_fast_NAME_ctrC_ghz and bound_slow_NAME_ctrC_ghz in GHz of CLKOUT (nine times the ring), as figures without a row. From the runs after the cut above (schematic transistors), fast / slow in GHz:
+The bound of what a disturbance can do to the cores' clock before LOL (design review P4, Q5) is the target times f(VDD)/f(0.28 V) on the fast side and times f(VSS)/f(0.42 V) on the slow side, because centring leaves VCTRL at whichever window edge it re-entered. The bench measures f(VSS) and f(VDD) in each picked band in the three CTR runs, takes f(0.28 V) and f(0.42 V) from the cubic of ln f through the four Kvco levels, and prints bound_fast_NAME_ctrC_ghz and bound_slow_NAME_ctrC_ghz in GHz of CLKOUT (nine times the ring), as figures without a row. From the runs after the cut above (schematic transistors; at tt the earlier run, which the last one matched within 0.0002 GHz), fast / slow in GHz:
 
 | CLKOUT | CTR | tt | ss | ff |
 |---|---|---|---|---|
