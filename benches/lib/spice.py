@@ -88,15 +88,17 @@ def prepare(deck, folder, corner):
     return folder
 
 
-def run(deck, folder, corner):
+def run(deck, folder, corner, niceness=0):
     """Run one deck in its own folder and return (log text, CPU seconds).
 
     The run fails unless ngspice reached the end of its control block, because
     ngspice can stop on a time-step error with exit code 0."""
     folder = prepare(deck, folder, corner)
+    lower = (lambda: os.nice(niceness)) if niceness else None
     with open(folder / "ngspice.log", "w") as log:
         proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                preexec_fn=lower)
         _, status, usage = os.wait4(proc.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
