@@ -3,7 +3,7 @@ import struct
 import numpy as np
 import pytest
 
-import duty
+import dutytrim
 import mismatch
 
 
@@ -24,12 +24,12 @@ def clock(freq, stop, duty_cycle, step=0.5e-12, edge=20e-12, delay=0.0, vdd=0.7)
 @pytest.mark.parametrize("wanted", [0.45, 0.5, 0.58])
 def test_duty_known_clock(wanted):
     t, v = clock(4.5e9, 4e-9, wanted)
-    assert duty.duty_cycle(t, v, 0.35, 4e-9, 9) == pytest.approx(wanted, abs=2e-4)
+    assert dutytrim.duty_cycle(t, v, 0.35, 4e-9, 9) == pytest.approx(wanted, abs=2e-4)
 
 
 def test_duty_of_the_complement_is_the_rest():
     t, v = clock(4.5e9, 4e-9, 0.4)
-    assert duty.duty_cycle(t, 0.7 - v, 0.35, 4e-9, 9) == pytest.approx(0.6, abs=2e-4)
+    assert dutytrim.duty_cycle(t, 0.7 - v, 0.35, 4e-9, 9) == pytest.approx(0.6, abs=2e-4)
 
 
 def test_duty_averages_unequal_pulses_over_whole_periods():
@@ -41,26 +41,26 @@ def test_duty_averages_unequal_pulses_over_whole_periods():
     for k in range(13):
         v[(t >= k * period) & (t < k * period + widths[k % 9])] = 0.7
     stop = 10 * period + 1e-13
-    assert duty.duty_cycle(t, v, 0.35, stop, 9) == pytest.approx(widths.sum() / (9 * period), abs=1e-4)
+    assert dutytrim.duty_cycle(t, v, 0.35, stop, 9) == pytest.approx(widths.sum() / (9 * period), abs=1e-4)
 
 
 def test_duty_needs_enough_periods():
     t, v = clock(4.5e9, 1e-9, 0.5)
-    with pytest.raises(duty.DutyError):
-        duty.duty_cycle(t, v, 0.35, 1e-9, 9)
+    with pytest.raises(dutytrim.DutyError):
+        dutytrim.duty_cycle(t, v, 0.35, 1e-9, 9)
 
 
 def test_duty_of_a_stopped_clock_fails():
     t = np.linspace(0, 2e-9, 1000)
-    with pytest.raises(duty.DutyError):
-        duty.duty_cycle(t, np.zeros_like(t), 0.35, 2e-9, 9)
+    with pytest.raises(dutytrim.DutyError):
+        dutytrim.duty_cycle(t, np.zeros_like(t), 0.35, 2e-9, 9)
 
 
 def test_duty_garbled_input_fails():
     t, v = clock(4.5e9, 4e-9, 0.5)
     v[100] = np.nan
     with pytest.raises(ValueError):
-        duty.duty_cycle(t, v, 0.35, 4e-9, 9)
+        dutytrim.duty_cycle(t, v, 0.35, 4e-9, 9)
 
 
 def test_edges_rise_and_fall_not_swapped():
@@ -69,23 +69,23 @@ def test_edges_rise_and_fall_not_swapped():
     t = np.arange(0.0, 2e-9, 0.1e-12)
     phase = t % period
     v = np.interp(phase, [0, 20e-12, 100e-12, 140e-12, period], [0, 1, 1, 0, 0]) * 0.7
-    rise, fall = duty.edge_times(t, v, 0.14, 0.56, 0.2e-9, 1.9e-9)
+    rise, fall = dutytrim.edge_times(t, v, 0.14, 0.56, 0.2e-9, 1.9e-9)
     assert rise == pytest.approx(12e-12, abs=0.2e-12)
     assert fall == pytest.approx(24e-12, abs=0.2e-12)
 
 
 def test_mean_and_delay_known():
     t, v = clock(4.5e9, 4e-9, 0.3, edge=1e-12)
-    assert duty.mean_value(t, v, 2e-9, 2e-9 + 9 / 4.5e9 - 1e-15) == pytest.approx(0.21, abs=1e-3)
+    assert dutytrim.mean_value(t, v, 2e-9, 2e-9 + 9 / 4.5e9 - 1e-15) == pytest.approx(0.21, abs=1e-3)
     t2, v2 = clock(4.5e9, 4e-9, 0.3, delay=37e-12)
-    assert duty.delay(t, v, v2, 0.35, 1e-9, 3e-9) == pytest.approx(37e-12, abs=0.5e-12)
-    assert duty.delay(t, v2, v, 0.35, 1e-9, 3e-9) == pytest.approx(1 / 4.5e9 - 37e-12, abs=0.5e-12)
+    assert dutytrim.delay(t, v, v2, 0.35, 1e-9, 3e-9) == pytest.approx(37e-12, abs=0.5e-12)
+    assert dutytrim.delay(t, v2, v, 0.35, 1e-9, 3e-9) == pytest.approx(1 / 4.5e9 - 37e-12, abs=0.5e-12)
 
 
 def test_window_outside_run_fails():
     t, v = clock(4.5e9, 2e-9, 0.5)
-    with pytest.raises(duty.DutyError):
-        duty.mean_value(t, v, 1e-9, 3e-9)
+    with pytest.raises(dutytrim.DutyError):
+        dutytrim.mean_value(t, v, 1e-9, 3e-9)
 
 
 # Raw files
@@ -102,63 +102,63 @@ def write_raw(path, names, rows, points=None):
 def test_raw_reads_vectors(tmp_path):
     path = tmp_path / "out.raw"
     write_raw(path, ["time", "v(clkout)", "xo.ft2"], [(0, 0.1, 0.3), (1e-12, 0.2, 0.31), (2e-12, 0.3, 0.32)])
-    data = duty.read_raw(path)
+    data = dutytrim.read_raw(path)
     assert np.allclose(data["clkout"], [0.1, 0.2, 0.3])
     assert np.allclose(data["xo.ft2"], [0.3, 0.31, 0.32])
 
 
 def test_raw_missing_or_short_fails(tmp_path):
-    with pytest.raises(duty.DutyError):
-        duty.read_raw(tmp_path / "none.raw")
+    with pytest.raises(dutytrim.DutyError):
+        dutytrim.read_raw(tmp_path / "none.raw")
     path = tmp_path / "short.raw"
     write_raw(path, ["time", "v(a)"], [(0, 0.1), (1e-12, 0.2), (2e-12, 0.3)], points=5)
-    with pytest.raises(duty.DutyError):
-        duty.read_raw(path)
+    with pytest.raises(dutytrim.DutyError):
+        dutytrim.read_raw(path)
     path.write_bytes(b"Title: x\nNo. Variables: 2\n")
-    with pytest.raises(duty.DutyError):
-        duty.read_raw(path)
+    with pytest.raises(dutytrim.DutyError):
+        dutytrim.read_raw(path)
 
 
 # Codes and the search, against the logic's rules
 
 def test_pins_sign_and_magnitude():
-    assert duty.pins(32) == 0b100000
-    assert duty.pins(33) == 0b100001
-    assert duty.pins(63) == 0b111111
-    assert duty.pins(31) == 0b000001
-    assert duty.pins(1) == 0b011111
-    assert duty.signed(1) == -31 and duty.signed(63) == 31 and duty.signed(32) == 0
-    with pytest.raises(duty.DutyError):
-        duty.pins(64)
+    assert dutytrim.pins(32) == 0b100000
+    assert dutytrim.pins(33) == 0b100001
+    assert dutytrim.pins(63) == 0b111111
+    assert dutytrim.pins(31) == 0b000001
+    assert dutytrim.pins(1) == 0b011111
+    assert dutytrim.signed(1) == -31 and dutytrim.signed(63) == 31 and dutytrim.signed(32) == 0
+    with pytest.raises(dutytrim.DutyError):
+        dutytrim.pins(64)
 
 
 def run_search(duty_of, offset=0.0, chop=0):
     """Search a monotonic duty(code) with a comparator offset in duty, as DHI would give it."""
-    search = duty.Search()
+    search = dutytrim.Search()
     while not search.done:
         seen = duty_of(search.applied) + (offset if chop == 0 else -offset)
         dhi = int(seen > 0.5) ^ chop
-        search.decide(duty.above_from_dhi(dhi, chop))
+        search.decide(dutytrim.above_from_dhi(dhi, chop))
     return search.end
 
 
 def linear(zero_code_duty, step=0.003):
-    return lambda code: zero_code_duty + step * duty.signed(code)
+    return lambda code: zero_code_duty + step * dutytrim.signed(code)
 
 
 def test_search_finds_the_crossing():
     # duty 51 % at code 0 and 0.3 % a code: 50 % lies between codes -4 and -3
     end = run_search(linear(0.51))
-    assert duty.signed(end) == -4
-    assert duty.signed(run_search(linear(0.49))) == 3
+    assert dutytrim.signed(end) == -4
+    assert dutytrim.signed(run_search(linear(0.49))) == 3
 
 
 def test_search_first_trial_is_mid_scale_and_above_rejects_the_bit():
-    search = duty.Search()
+    search = dutytrim.Search()
     assert search.applied == 32
     assert search.decide(True) == 16
     assert search.decide(False) == 24
-    with pytest.raises(duty.DutyError):
+    with pytest.raises(dutytrim.DutyError):
         _ = search.end
 
 
@@ -169,37 +169,37 @@ def test_chop_cancels_the_offset_in_either_order():
         first = run_search(law, offset, chop=0)
         second = run_search(law, offset, chop=1)
         assert first != second
-        final, fail = duty.final_code(first, second)
+        final, fail = dutytrim.final_code(first, second)
         assert not fail
         assert abs(final - plain) <= 1
 
 
 def test_average_rounds_half_up():
-    assert duty.final_code(20, 23) == (22, False)
-    assert duty.final_code(23, 20) == (22, False)
-    assert duty.final_code(20, 24) == (22, False)
+    assert dutytrim.final_code(20, 23) == (22, False)
+    assert dutytrim.final_code(23, 20) == (22, False)
+    assert dutytrim.final_code(20, 24) == (22, False)
 
 
 def test_saturated_search_keeps_its_end_and_fails():
     # duty far above 50 % at every code: every decision is above, end code 0
     high = run_search(linear(0.62))
     assert high == 0
-    assert duty.final_code(high, 30) == (1, True)
-    assert duty.final_code(30, high) == (1, True)
+    assert dutytrim.final_code(high, 30) == (1, True)
+    assert dutytrim.final_code(30, high) == (1, True)
     low = run_search(linear(0.38))
     assert low == 63
-    assert duty.final_code(low, 40) == (63, True)
-    assert duty.final_code(40, low) == (63, True)
+    assert dutytrim.final_code(low, 40) == (63, True)
+    assert dutytrim.final_code(40, low) == (63, True)
     # the first polarity's end is taken when both saturate
-    assert duty.final_code(0, 63) == (1, True)
-    assert duty.final_code(63, 0) == (63, True)
+    assert dutytrim.final_code(0, 63) == (1, True)
+    assert dutytrim.final_code(63, 0) == (63, True)
 
 
 def test_range_left():
-    assert duty.range_left(32) == 31
-    assert duty.range_left(1) == 0
-    assert duty.range_left(63) == 0
-    assert duty.range_left(40) == 23
+    assert dutytrim.range_left(32) == 31
+    assert dutytrim.range_left(1) == 0
+    assert dutytrim.range_left(63) == 0
+    assert dutytrim.range_left(40) == 23
 
 
 # Mismatch

@@ -13,7 +13,7 @@ import numpy as np
 BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
-import duty  # noqa: E402
+import dutytrim  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 import spice  # noqa: E402
@@ -125,7 +125,7 @@ class Seed:
         text, cpu = spice.run(spice.fill(self.template, values), folder, self.corner, NICE)
         self.cpu += cpu
         self.runs += 1
-        data = duty.read_raw(folder / "out.raw")
+        data = dutytrim.read_raw(folder / "out.raw")
         (folder / "out.raw").unlink()
         return data, cpu
 
@@ -142,15 +142,15 @@ class Seed:
         if not self.waves:
             # stopped clock, CLKEN rising through the enable
             initial = self.initial({node: vdd / 2 for node in FILTERS})
-            values = self.values(duty.pins(code), 0, initial, "save all", f"{stop:.6e}",
+            values = self.values(dutytrim.pins(code), 0, initial, "save all", f"{stop:.6e}",
                                  f"{stop - 1.6 * PERIOD:.6e}", "uic")
             values["CLKEN_SOURCE"] = (f"PWL(0 0 {CLKEN_RISE:.3e} 0 {CLKEN_RISE + LOGIC_EDGE:.3e} "
                                       f"{vdd:g})")
         else:
             start = min(self.waves, key=lambda visited: abs(visited - code))
-            values = self.values(duty.pins(code), 0, self.initial(self.waves[start]["state"]),
+            values = self.values(dutytrim.pins(code), 0, self.initial(self.waves[start]["state"]),
                                  save_lines(self.nodes + list(SUPPLIES.values())), f"{stop:.6e}",
-                                 f"{stop - 1.6 * PERIOD:.6e}", "", pins_old=duty.pins(start))
+                                 f"{stop - 1.6 * PERIOD:.6e}", "", pins_old=dutytrim.pins(start))
         data, cpu = self.run(f"code{code:02d}", values)
         self.check_end(data, stop, code)
         if self.nodes is None:
@@ -158,18 +158,18 @@ class Seed:
                                 and not name.startswith("i(") and name not in self.sources)
             missing = [node for node in (*FILTERS, *FREE, "clkout", "ckc") if node not in self.nodes]
             if missing:
-                raise duty.DutyError(f"the output buffer has no node {missing[0]}")
+                raise dutytrim.DutyError(f"the output buffer has no node {missing[0]}")
         figures = self.clock_figures(data, stop)
 
         # carry on at the same code until the duty has settled
         extended = 0
         while figures["settle"] > SETTLE_LIMIT:
             if extended == MAX_EXTEND:
-                raise duty.DutyError(f"seed {self.seed} code {duty.signed(code)}: duty still moves "
+                raise dutytrim.DutyError(f"seed {self.seed} code {dutytrim.signed(code)}: duty still moves "
                                      f"{figures['settle'] * 100:.3f} % after {extended} more ring periods")
             extended += 1
             state = {node: float(data[node][-1]) for node in self.nodes}
-            values = self.values(duty.pins(code), 0, self.initial(state),
+            values = self.values(dutytrim.pins(code), 0, self.initial(state),
                                  save_lines(self.nodes + list(SUPPLIES.values())), f"{EXTEND_STOP:.6e}",
                                  "0", "")
             more, used = self.run(f"code{code:02d}_more{extended}", values)
@@ -189,32 +189,32 @@ class Seed:
         window = t >= stop - PERIOD
         settled = {}
         for node, source in FILTERS.items():
-            mean = duty.mean_value(t, data[source], stop - PERIOD, stop)
+            mean = dutytrim.mean_value(t, data[source], stop - PERIOD, stop)
             slope, offset = np.polyfit(t[window] - stop, data[node][window], 1)
             settled[node] = mean + (state[node] - offset)
-        figures["means"] = {source: duty.mean_value(t, data[source], stop - PERIOD, stop)
+        figures["means"] = {source: dutytrim.mean_value(t, data[source], stop - PERIOD, stop)
                             for source in set(FILTERS.values())}
         self.waves[code] = dict(figures, state=state, settled=settled, cpu=cpu, extended=extended)
-        progress("duty", f"seed {self.seed} code {duty.signed(code):+d}: "
+        progress("duty", f"seed {self.seed} code {dutytrim.signed(code):+d}: "
                  f"{figures['duty'] * 100:.3f} %, settled to {figures['settle'] * 100:.4f} % "
                  f"after {extended} more periods, {cpu:.0f} CPU-s")
         return self.waves[code]
 
     def check_end(self, data, stop, code):
         if abs(data["time"][-1] - stop) > 1e-15:
-            raise duty.DutyError(f"seed {self.seed} code {code}: run ended at {data['time'][-1]:.4e} s")
+            raise dutytrim.DutyError(f"seed {self.seed} code {code}: run ended at {data['time'][-1]:.4e} s")
 
     def clock_figures(self, data, stop):
         t, vdd = data["time"], self.vdd
-        now = duty.duty_cycle(t, data["clkout"], vdd / 2, stop, CKC_PER_RING)
+        now = dutytrim.duty_cycle(t, data["clkout"], vdd / 2, stop, CKC_PER_RING)
         # the same nine pulses half a ring period earlier; any difference is settling
-        earlier = duty.duty_cycle(t, data["clkout"], vdd / 2, stop - PERIOD / 2, CKC_PER_RING)
-        rise, fall = duty.edge_times(t, data["clkout"], 0.2 * vdd, 0.8 * vdd, stop - PERIOD, stop)
+        earlier = dutytrim.duty_cycle(t, data["clkout"], vdd / 2, stop - PERIOD / 2, CKC_PER_RING)
+        rise, fall = dutytrim.edge_times(t, data["clkout"], 0.2 * vdd, 0.8 * vdd, stop - PERIOD, stop)
         out = dict(duty=now, settle=abs(now - earlier), rise=rise, fall=fall,
-                   ckc_duty=duty.duty_cycle(t, data["ckc"], vdd / 2, stop, CKC_PER_RING),
-                   delay=duty.delay(t, data["ckc"], data["clkout"], vdd / 2, stop - PERIOD, stop))
+                   ckc_duty=dutytrim.duty_cycle(t, data["ckc"], vdd / 2, stop, CKC_PER_RING),
+                   delay=dutytrim.delay(t, data["ckc"], data["clkout"], vdd / 2, stop - PERIOD, stop))
         for block, vector in SUPPLIES.items():
-            out[f"power_{block}"] = -vdd * duty.mean_value(t, data[vector], stop - PERIOD, stop)
+            out[f"power_{block}"] = -vdd * dutytrim.mean_value(t, data[vector], stop - PERIOD, stop)
         return out
 
     def decide(self, code, chop):
@@ -225,7 +225,7 @@ class Seed:
         state = {node: value for node, value in wave["state"].items() if node not in FREE}
         state.update(wave["settled"])
         ref = f"PWL(0 0 {REF_RISE:.3e} 0 {REF_RISE + LOGIC_EDGE:.3e} {vdd:g})"
-        values = self.values(duty.pins(code), chop, self.initial(state),
+        values = self.values(dutytrim.pins(code), chop, self.initial(state),
                              save_lines(["ref", "dhi", *COMPARED]), f"{DECIDE_STOP:.6e}", "0", "",
                              ref=ref)
         data, cpu = self.run(f"code{code:02d}_chop{chop}", values)
@@ -233,14 +233,14 @@ class Seed:
         t = data["time"]
         edge = measure.crossings(t, data["ref"], vdd / 2, "rise")
         if edge.size != 1:
-            raise duty.DutyError(f"seed {self.seed} code {code}: {edge.size} REF edges in the decision run")
+            raise dutytrim.DutyError(f"seed {self.seed} code {code}: {edge.size} REF edges in the decision run")
         held = data["dhi"][t >= DECIDE_STOP - DECIDE_HOLD]
         if np.all(held > 0.9 * vdd):
             dhi = 1
         elif np.all(held < 0.1 * vdd):
             dhi = 0
         else:
-            raise duty.DutyError(f"seed {self.seed} code {code} chop {chop}: DHI undecided "
+            raise dutytrim.DutyError(f"seed {self.seed} code {code} chop {chop}: DHI undecided "
                                  f"({held.min():.3f} to {held.max():.3f} V)")
         seen = [float(np.interp(edge[0], t, data[node])) for node in COMPARED]
         wanted = [wave["settled"][node] for node in COMPARED]
@@ -250,13 +250,13 @@ class Seed:
 
     def search(self):
         """Both polarities, decision by decision, then the logic's final code."""
-        searches = {0: duty.Search(), 1: duty.Search()}
-        for _ in range(duty.BITS):
+        searches = {0: dutytrim.Search(), 1: dutytrim.Search()}
+        for _ in range(dutytrim.BITS):
             for chop, search in searches.items():
                 dhi = self.decide(search.applied, chop)
-                search.decide(duty.above_from_dhi(dhi, chop))
+                search.decide(dutytrim.above_from_dhi(dhi, chop))
         ends = {chop: search.end for chop, search in searches.items()}
-        final, fail = duty.final_code(ends[0], ends[1])
+        final, fail = dutytrim.final_code(ends[0], ends[1])
         self.wave(final)
         return ends, final, fail
 
@@ -303,22 +303,22 @@ def main():
     after, before, lefts, fails, balances = {}, {}, {}, {}, {}
     for item, ends, final, fail in results:
         s = item.seed
-        untrimmed = item.waves[duty.MID]
+        untrimmed = item.waves[dutytrim.MID]
         trimmed = item.waves[final]
         before[s] = untrimmed["duty"] * 100
         after[s] = trimmed["duty"] * 100
-        lefts[s] = duty.range_left(final)
+        lefts[s] = dutytrim.range_left(final)
         fails[s] = int(fail)
         balances[s] = balance_point(item.waves)
         figures += [(f"duty_before_pct_s{s}", before[s]), (f"duty_after_pct_s{s}", after[s]),
                     (f"ckc_duty_pct_s{s}", untrimmed["ckc_duty"] * 100),
-                    (f"code_chop0_s{s}", duty.signed(ends[0])), (f"code_chop1_s{s}", duty.signed(ends[1])),
-                    (f"code_final_s{s}", duty.signed(final)), (f"trim_fail_s{s}", fails[s]),
+                    (f"code_chop0_s{s}", dutytrim.signed(ends[0])), (f"code_chop1_s{s}", dutytrim.signed(ends[1])),
+                    (f"code_final_s{s}", dutytrim.signed(final)), (f"trim_fail_s{s}", fails[s]),
                     (f"range_left_codes_s{s}", lefts[s]), (f"codes_run_s{s}", len(item.waves)),
                     (f"cpu_s{s}_s", item.cpu)]
         if balances[s] is not None:
             figures.append((f"detector_balance_pct_s{s}", balances[s] * 100))
-        log = " ".join(f"{duty.signed(d['code']):+d}/{d['chop']}:{d['dhi']}" for d in item.decisions)
+        log = " ".join(f"{dutytrim.signed(d['code']):+d}/{d['chop']}:{d['dhi']}" for d in item.decisions)
         progress("duty", f"seed {s}: decisions (code/CHOP:DHI) {log}")
 
     def worst(values):
@@ -358,6 +358,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimError, measure.MeasureError, duty.DutyError, mismatch.MismatchError, OSError) as exc:
+    except (spice.SimError, measure.MeasureError, dutytrim.DutyError, mismatch.MismatchError, OSError) as exc:
         print(f"duty bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
