@@ -236,3 +236,22 @@ def test_mismatch_seed_is_fixed_and_named():
 def test_mismatch_unknown_cell_fails():
     with pytest.raises(mismatch.MismatchError):
         mismatch.offsets(mismatch.subckt_bodies(NETLIST), [("nokit_cell", "xp")], 1)
+
+
+# Worst seed and detector balance
+
+def test_worst_error_either_order_and_sign():
+    assert dutytrim.worst_error({1: 50.4, 2: 48.9, 3: 50.8}) == (2, pytest.approx(1.1))
+    assert dutytrim.worst_error({3: 50.8, 2: 48.9, 1: 50.4}) == (2, pytest.approx(1.1))
+    assert dutytrim.worst_error({1: 51.2, 2: 49.5}) == (1, pytest.approx(1.2))
+    assert dutytrim.worst_error({2: 49.5, 1: 51.2}) == (1, pytest.approx(1.2))
+    with pytest.raises(dutytrim.DutyError):
+        dutytrim.worst_error({})
+
+
+def test_balance_point_known_and_unbracketed():
+    # difference of the averages in V against duty: zero at 49.7 %
+    points = [(0.02, 0.51), (-0.004, 0.495), (0.002, 0.498), (-0.03, 0.475)]
+    assert dutytrim.balance_point(points) == pytest.approx(0.497)
+    assert dutytrim.balance_point(points[::-1]) == pytest.approx(0.497)
+    assert dutytrim.balance_point([(0.01, 0.5), (0.02, 0.51)]) is None

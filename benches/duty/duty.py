@@ -261,16 +261,6 @@ class Seed:
         return ends, final, fail
 
 
-def balance_point(waves):
-    """Duty at which the detector's two averages are equal, interpolated between the two
-    visited codes nearest to it on either side; None when no pair brackets it."""
-    points = sorted((w["means"]["clkout"] - w["means"]["xo.clkoutb"], w["duty"]) for w in waves.values())
-    for (low_diff, low_duty), (high_diff, high_duty) in zip(points, points[1:]):
-        if low_diff <= 0 <= high_diff and high_diff > low_diff:
-            return low_duty + (high_duty - low_duty) * (0 - low_diff) / (high_diff - low_diff)
-    return None
-
-
 def run_seed(args):
     seed, corner, folder, bodies = args
     item = Seed(seed, corner, folder, bodies)
@@ -309,7 +299,8 @@ def main():
         after[s] = trimmed["duty"] * 100
         lefts[s] = dutytrim.range_left(final)
         fails[s] = int(fail)
-        balances[s] = balance_point(item.waves)
+        balances[s] = dutytrim.balance_point(
+            [(w["means"]["clkout"] - w["means"]["xo.clkoutb"], w["duty"]) for w in item.waves.values()])
         figures += [(f"duty_before_pct_s{s}", before[s]), (f"duty_after_pct_s{s}", after[s]),
                     (f"ckc_duty_pct_s{s}", untrimmed["ckc_duty"] * 100),
                     (f"code_chop0_s{s}", dutytrim.signed(ends[0])), (f"code_chop1_s{s}", dutytrim.signed(ends[1])),
@@ -321,19 +312,15 @@ def main():
         log = " ".join(f"{dutytrim.signed(d['code']):+d}/{d['chop']}:{d['dhi']}" for d in item.decisions)
         progress("duty", f"seed {s}: decisions (code/CHOP:DHI) {log}")
 
-    def worst(values):
-        key = max(values, key=lambda k: abs(values[k] - 50))
-        return key, abs(values[key] - 50)
-
-    seed, error = worst(after)
+    seed, error = dutytrim.worst_error(after)
     figures.insert(0, ("duty_error_pct", error))
     figures.insert(1, ("duty_error_seed", seed))
-    seed, error = worst(before)
+    seed, error = dutytrim.worst_error(before)
     figures += [("duty_before_error_pct", error), ("duty_before_error_seed", seed),
                 ("trim_fail", max(fails.values())), ("range_left_codes", min(lefts.values()))]
     bracketed = {s: b * 100 for s, b in balances.items() if b is not None}
     if bracketed:
-        seed, error = worst(bracketed)
+        seed, error = dutytrim.worst_error(bracketed)
         figures += [("detector_error_pct", bracketed[seed] - 50), ("detector_error_seed", seed)]
     finals = [item.waves[final] for item, _, final, _ in results]
     every = [w for item, *_ in results for w in item.waves.values()]

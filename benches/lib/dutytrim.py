@@ -217,3 +217,21 @@ def range_left(code):
     """Codes left to the end of the trim range from an applied code."""
     value = signed(code)
     return (TOP - MID) - abs(value)
+
+
+def worst_error(values, target=50.0):
+    """Key and size of the value furthest from target, for a dict of duty figures in %."""
+    if not values:
+        raise DutyError("no values to pick the worst of")
+    key = max(values, key=lambda k: abs(values[k] - target))
+    return key, abs(values[key] - target)
+
+
+def balance_point(points):
+    """Duty at which the detector's input difference crosses zero, interpolated between the
+    two nearest (difference, duty) points on either side; None when no pair brackets it."""
+    ordered = sorted(points)
+    for (low_diff, low_duty), (high_diff, high_duty) in zip(ordered, ordered[1:]):
+        if low_diff <= 0 <= high_diff and high_diff > low_diff:
+            return low_duty + (high_duty - low_duty) * (0 - low_diff) / (high_diff - low_diff)
+    return None
