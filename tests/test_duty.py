@@ -128,6 +128,7 @@ def test_pins_sign_and_magnitude():
     assert dutytrim.pins(31) == 0b000001
     assert dutytrim.pins(1) == 0b011111
     assert dutytrim.signed(1) == -31 and dutytrim.signed(63) == 31 and dutytrim.signed(32) == 0
+    assert dutytrim.signed(0) == -32
     with pytest.raises(dutytrim.DutyError):
         dutytrim.pins(64)
 

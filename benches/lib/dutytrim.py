@@ -144,10 +144,11 @@ def delay(t, source, target, level, start, stop):
 # Trim codes
 
 def signed(code):
-    """Signed trim value of an offset-binary code 0 to 63; code 0 is applied as 0."""
+    """Signed trim value of an offset-binary code 0 to 63. An end code of 0 reads -32: the
+    search saturated below -31, a code that cannot be applied."""
     if not 0 <= code <= TOP:
         raise DutyError(f"code {code} outside 0 to {TOP}")
-    return code - MID if code else 0
+    return code - MID
 
 
 def pins(code):
