@@ -1,0 +1,103 @@
+# Duty bench
+
+The duty bench (benches/duty/duty.py with its deck duty_tb.sp) holds the duty-cycle rows duty_cycle, duty_cycle_stretch and duty_cycle_wire2x. It runs the nine tap buffers, the combiner and the output buffer on schematic transistors at 4.5 GHz, with CLKOUT into its 50 fF, over three mismatch seeds. For each seed it runs the logic's trim search (offset-binary successive approximation, once with CHOP low and once with CHOP high, the two end codes averaged) with one comparator decision per code, and then measures the duty of CLKOUT at the code the logic would apply. Sign-off runs it at tt, ss and ff, and once more at each corner with every wire load doubled (wire = 2).
+
+## Circuit
+
+Nine pulse sources at 500 MHz feed the nine `ring_tap` buffers through `bench_drv` (two kit inverters), so each tap buffer sees a real edge from a real source impedance. Tap k rises k/18 of a ring period after tap 0 for even k and (k+9)/18 for odd k, as the nodes of the inverting ring do. Each tap output carries its 1 fF wire, CKC its 0.15 fF, CLKOUT the 50 fF load and DHI one logic input (1 fF). The combiner, the output buffer and the tap buffers each have their own supply, so that their power is read apart. CLKEN rises through a bench driver 0.1 ns into the first run, so the clock starts through the enable as it does on the chip. TRIM and CHOP are static inputs, and TRIM changes through a 20 ps edge.
+
+The taps are fed from ideal phases rather than from the ring itself. A ring would have to be brought to 500 MHz at each corner (a band and a VCTRL picked by a search of its own) and would add its bias and nine stages to every run: the ring with its taps alone costs 1.3 to 3 CPU-s a nanosecond (kit notes), against about 3 for these runs. The ideal phases cost nothing and keep the runs periodic from t = 0, which the restarts below rely on. What they leave out is the ring's own share of the duty error: the falling and rising stage delays differ (109.7 ps and 115.9 ps on the one-stage mismatch bench at ss, ring notes), and with equal phases the tap buffers see no such difference. The ring's stage edges are also slower than the driver's. The ring's share is therefore not in these figures, and the range left after trim (below) must cover it.
+
+## Mismatch
+
+Every transistor under the tap buffers, the combiner and the output buffer (313 devices) gets a threshold offset, as delvtrand, of 25 mV/sqrt(fins) sigma. The offsets are drawn in netlist order from the named seeds 4501, 4502 and 4503 (numpy's default generator, benches/lib/mismatch.py) and applied with `alter` before each run, the same for every run of a seed. The bench drivers carry no mismatch.
+
+## Search and decisions
+
+Devices are silent in transient, so the 16 comparator samples that the logic takes for each decision would all be equal, and one comparator decision per code gives the same search. Each decision needs the detector's averaging nodes at the value they settle to at that code, 60 ns or more after the code change on the chip. The bench gets there in two steps for every code.
+
+1. **Code run.** CLKOUT runs at the code for two ring periods, and until its duty has settled (below). The first code of a seed (code 0) starts from a stopped clock. Every other code starts from the settled end state of the nearest code already run, with TRIM changed at the start through the real decoder, so each run also shows the code change. The settled average of each filter node is the mean of the waveform that drives it (CLKOUT or its complement) over the last ring period, because the RC filter has no DC load. The ripple of each node at the last point is taken from the run itself, as its difference from a straight line fitted over that period.
+2. **Decision run.** The circuit is restarted at the end state of the code run (every circuit node held by .ic at its value at a whole ring period, so the phase sources line up), with the four filter nodes set to their settled values and the nodes behind the chopper (INP, INN, CHOPB) left to the operating point, so that they follow the preset and the CHOP of the decision. REF rises 50 ps later through a bench driver, the comparator decides, and DHI is read over the last 0.1 ns of the 0.5 ns run. A DHI that is not within 10 % of a rail fails the bench.
+
+The code run ends when its duty over the last nine CKC periods (one ring period, one pulse from each tap pair) differs by less than 0.02 % from the same nine pulses half a ring period earlier. Otherwise it runs one more ring period from its end state, at most four times. A change of 16 codes at tt took one more period (0.12 % between the two windows at 4 ns, 0.005 % at 6 ns), and changes of one or two codes none. The worst remaining difference is printed as settle_pct. The difference between the filter nodes seen at the REF edge and their preset is printed as preset_error_mv, which checks that the restart holds the preset (0.07 to 0.27 mV, against about 14 mV for 1 % of duty).
+
+The search follows rtl/ecpll_trim.sv. The first trial is code 0 (offset-binary 32); a decision that the duty is above 50 % (DHI high with CHOP low, DHI low with CHOP high) rejects the trial bit, and after six decisions the result is the end code. A polarity that ends at 0 or 63 is saturated: the logic then applies code −31 or +31 (the first polarity's end first) and sets TRIM_FAIL, and the bench does the same and prints trim_fail. Otherwise the applied code is the mean of the two end codes, rounded half up. The duty after trim is measured at that code. These rules are tested against known duty laws in tests/test_duty.py.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| duty_error_pct | \|duty − 50 %\| after trim, worst seed (rows duty_cycle and duty_cycle_wire2x) |
+| duty_before_pct_sSEED, duty_before_error_pct | duty at code 0 for each seed, and the worst error |
+| duty_after_pct_sSEED | duty at the applied code |
+| code_chop0_sSEED, code_chop1_sSEED, code_final_sSEED | signed end codes of the two polarities and the applied code |
+| trim_fail_sSEED, trim_fail | 1 where a polarity saturated |
+| range_left_codes_sSEED, range_left_codes | codes from the applied code to the end of the range |
+| ckc_duty_pct_sSEED | duty of CKC at code 0 |
+| detector_balance_pct_sSEED, detector_error_pct | CLKOUT duty at which the averages of CLKOUT and its complement are equal, interpolated between the two nearest codes run, and its worst offset from 50 % |
+| rise_ps, fall_ps | CLKOUT 20 to 80 % edges at the applied code, worst seed |
+| delay_ps | CKC to CLKOUT, rising edges at VDD/2, mean of the seeds |
+| power_combiner_uw, power_outbuf_uw, power_taps_uw | supply power at the applied code over one ring period, mean of the seeds (the output buffer's includes the 50 fF load) |
+| settle_pct, preset_error_mv | checks of the code runs and decision runs (above) |
+| cpu_s, cpu_sSEED_s, runs, extended_runs | CPU of every ngspice run, and the count of runs |
+
+Every figure is printed as `name = number`, and the bench exits non-zero on any run that does not finish, a missing node, an unreadable output or an undecided comparator.
+
+## Results
+
+All figures are from schematic transistors. They were made by the bench as committed in 8321862 (the later commits move code and change how a saturated end code is printed, not the runs; ff run again at e797a52 gave every figure the same, 488.6 CPU-s), outside sign-off with `ECPLL_CORNER=C ECPLL_JOBS=2 build/venv/bin/python benches/duty/duty.py` for tt, ss and ff, and with `ECPLL_CORNER=C ECPLL_WIRE=2 ECPLL_JOBS=1 build/venv/bin/python benches/duty/duty.py` for ss and ff at wire 2. The tt rows at wire 1 and 2 come from `signoff sim signoff/ecpll.toml duty --corner tt`, which ran both, and whose tt figures equal those of the run outside sign-off to the last digit printed.
+
+| Corner | Seed | Duty at code 0 | CKC at code 0 | CHOP 0 end | CHOP 1 end | Applied | TRIM_FAIL | Duty after trim | Detector balance | Range left |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4501 | 53.11 % | 50.33 % | −21 | −5 | −13 | 0 | 49.32 % | 49.67 % | 18 |
+| tt | 4502 | 51.78 % | 50.10 % | −10 | −5 | −7 | 0 | 49.48 % | 49.69 % | 24 |
+| tt | 4503 | 52.88 % | 50.36 % | −18 | −6 | −12 | 0 | 49.37 % | 49.52 % | 19 |
+| ss | 4501 | 53.01 % | 46.82 % | −7 | −2 | −4 | 0 | 49.61 % | 49.63 % | 27 |
+| ss | 4502 | 46.21 % | 46.45 % | +3 | +5 | +4 | 0 | 49.35 % | 49.67 % | 27 |
+| ss | 4503 | 54.25 % | 46.86 % | −7 | −4 | −5 | 0 | 49.38 % | 49.37 % | 26 |
+| ff | 4501 | 53.86 % | 52.45 % | saturated (−32) | −9 | −31 | 1 | 47.66 % | 49.74 % | 0 |
+| ff | 4502 | 53.10 % | 52.24 % | −21 | −11 | −16 | 0 | 49.75 % | 49.73 % | 15 |
+| ff | 4503 | 53.65 % | 52.47 % | −29 | −10 | −19 | 0 | 49.53 % | 49.64 % | 12 |
+| tt, wire 2 | 4501 | 53.68 % | 50.57 % | −22 | −7 | −14 | 0 | 49.56 % | 49.65 % | 17 |
+| tt, wire 2 | 4502 | 52.25 % | 50.31 % | −11 | −7 | −9 | 0 | 49.49 % | 49.65 % | 22 |
+| tt, wire 2 | 4503 | 53.46 % | 50.60 % | −20 | −9 | −14 | 0 | 49.22 % | 49.48 % | 17 |
+| ss, wire 2 | 4501 | 55.94 % | 47.20 % | −10 | −5 | −7 | 0 | 49.22 % | 49.59 % | 24 |
+| ss, wire 2 | 4502 | 48.57 % | 46.85 % | 0 | +1 | +1 | 0 | 49.42 % | 49.62 % | 30 |
+| ss, wire 2 | 4503 | 57.46 % | 47.24 % | −10 | −7 | −8 | 0 | 49.70 % | 49.30 % | 23 |
+| ff, wire 2 | 4501 | 54.03 % | 52.61 % | saturated (−32) | −11 | −31 | 1 | 47.81 % | 49.71 % | 0 |
+| ff, wire 2 | 4502 | 53.24 % | 52.41 % | −20 | −13 | −16 | 0 | 49.88 % | 49.72 % | 15 |
+| ff, wire 2 | 4503 | 53.82 % | 52.64 % | −29 | −11 | −20 | 0 | 49.60 % | 49.62 % | 11 |
+
+| Corner | duty_error_pct | Worst before trim | Rise / fall | CKC to CLKOUT | Combiner | Output buffer | Taps | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.683 % (4501) | 3.11 % | 13.9 / 13.7 ps | 118.0 ps | 55.2 µW | 308.9 µW | 278.3 µW | 514 s |
+| ss | 0.653 % (4502) | 4.25 % | 22.7 / 21.1 ps | 156.1 ps | 49.1 µW | 270.5 µW | 323.8 µW | 456 s |
+| ff | 2.340 % (4501) | 3.86 % | 9.1 / 9.3 ps | 83.9 ps | 68.4 µW | 333.5 µW | 308.3 µW | 520 s |
+| tt, wire 2 | 0.780 % (4503) | 3.68 % | 14.3 / 14.1 ps | 119.0 ps | 58.4 µW | 315.5 µW | 280.6 µW | 530 s |
+| ss, wire 2 | 0.775 % (4501) | 7.46 % | 23.4 / 21.8 ps | 157.9 ps | 52.5 µW | 276.3 µW | 325.9 µW | 444 s |
+| ff, wire 2 | 2.187 % (4501) | 4.03 % | 9.3 / 9.6 ps | 84.8 ps | 71.9 µW | 340.6 µW | 310.6 µW | 498 s |
+
+The detector's systematic error (detector_error_pct) is −0.36 to −0.70 % at every corner and wire load: the detector balances at a CLKOUT duty of 49.3 to 49.7 %, and the search can only bring the clock there. That offset, with the code step (about 0.26 % at tt and 0.7 % at ss), sets most of the error after trim at tt and ss. The comparator's offset shows as the distance between the two polarities' end codes, up to 16 codes at tt (about 2 % of duty).
+
+At ff the corrector reaches about −6.2 % from code 0 (code −31 gives 47.66 % against 53.86 % at code 0 for seed 4501), while the untrimmed error of 3.9 % and a comparator offset of more than 2 % need more. The CHOP-low search of seed 4501 therefore saturates at both wire loads. The logic then applies code −31, TRIM_FAIL is set and the clock runs at 47.66 % (47.81 % at wire 2), 2.34 % and 2.19 % from 50 % against the 2 % rows. This is the case of design review V2: the range must cover the untrimmed error, the comparator's offset and the mismatch with margin (at least ±10 %), and the present corrector's does not at ff. The untrimmed duty also spreads widely over the seeds at ss (46.2 to 54.2 %, and 48.6 to 57.5 % at wire 2, with CKC within 0.5 % over the same seeds), so the corrector and driver turn small device offsets into large duty errors at the slow corner.
+
+## CPU
+
+One corner-run makes 79 to 83 ngspice runs: 8 to 11 code runs and 12 decision runs for each seed. A code run costs about 12 CPU-s at tt for two ring periods (3 CPU-s a nanosecond at a 2 ps step) and 18 to 20 CPU-s when it runs a third period; a decision run costs about 2 CPU-s. The whole corner-run took 444 to 530 CPU-s (7.4 to 8.8 CPU-minutes), two runs at a time at nice 10, about 5 to 6 minutes of wall time on a machine shared with other work (8 minutes with one run at a time), and 10 minutes of wall time under `signoff sim` with tt and tt at wire 2 running side by side. The six corner-runs of sign-off came to 2962 CPU-s (49.4 CPU-minutes), at the duty bench's share of 50, on this machine; on the slower machine of the design review (P1) they would take about 2.4 times as much.
+
+## What the bench does not cover
+
+- The ring's share of the duty error, as described under the circuit.
+- The charge that the comparator kicks back into the filters on every REF edge adds up over the 16 samples of a decision on the chip. A decision run holds only the kick of its own edge (a few millivolts on both filters, nearly common-mode).
+- The search at the REF rate with the real waits from a stopped clock. A run of the chopped search from CLKEN rising (8 + 2 × 6 × (6 + 16) = 272 REF cycles, 2.7 µs at 4.5 GHz) would cost about 8,000 CPU-s at tt at the bench's 3 CPU-s a nanosecond, and needs the trim logic in the transistor run. That make target is not built.
+- Three seeds. The ff failure above came from one seed in three, so more seeds would show how often the range runs out.
+
+## Design failures of the bench
+
+**Runs stopped at a 4 ps step.** A code run at tt with a 4 ps limit stopped with "timestep too small" on the middle node of a phase driver 1.3 ns into the run. The bench keeps 2 ps.
+
+**Duty read before a large code change had settled.** With every code run fixed at two ring periods, the duty of a 16-code change at tt read 49.03 % against 48.87 % settled, which moved one decision of seed 4501. The code runs now start from the nearest code already run, and a run that has not settled goes on by one ring period at a time (above).
+
+**Saturated end printed as code 0.** The run of 8321862 printed the CHOP-low end of seed 4501 at ff as 0, because the end code 0 (below −31) was read like the applied code 0. The bench now prints it as −32, and the tables give it so.
+
+**Duty over eight pulses.** A first reading of the duty between the rising edges inside a window of one ring period took eight periods, not nine, so one tap pair's pulse was left out of every figure. The duty is now taken over exactly nine whole CKC periods ending at the stop time.
