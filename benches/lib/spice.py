@@ -94,11 +94,12 @@ def run(deck, folder, corner, niceness=0):
     The run fails unless ngspice reached the end of its control block, because
     ngspice can stop on a time-step error with exit code 0."""
     folder = prepare(deck, folder, corner)
-    lower = (lambda: os.nice(niceness)) if niceness else None
+    # nice execs ngspice in the same process, so wait4 still reads its CPU time; preexec_fn
+    # is not safe in the benches' thread pools
+    command = (["nice", "-n", str(niceness)] if niceness else []) + ["ngspice", "-b", "deck.sp"]
     with open(folder / "ngspice.log", "w") as log:
-        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                preexec_fn=lower)
+        proc = subprocess.Popen(command, cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(proc.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
