@@ -29,12 +29,6 @@ CKC_PER_RING = 9
 SOURCE_EDGE = 30e-12
 FIRST_RISE = 20e-12
 TMAX = "2p"
-# At 2 ps the duty reads about 0.13 % low against 1 ps and 0.5 ps (tt, seed 4501, codes 0 and
-# -13), while the detector's averages move by 0.2 mV, so the search runs at 2 ps and the duty
-# after trim is read at 0.5 ps. A 0.5 ps run from a 2 ps state read within 0.001 % of a whole
-# 0.5 ps run.
-FINE_TMAX = "0.5p"
-FINE_STOP = PERIOD + 0.25e-9
 
 # Each code runs for two ring periods, from a stopped clock for the first code and otherwise
 # from the settled state of the nearest code already run, with TRIM changed at the start. A run
@@ -110,7 +104,6 @@ class Seed:
         self.nodes = None
         self.waves = {}
         self.decisions = []
-        self.trimmed = None
         self.cpu = 0.0
         self.runs = 0
 
@@ -211,35 +204,18 @@ class Seed:
         if abs(data["time"][-1] - stop) > 1e-15:
             raise dutytrim.DutyError(f"seed {self.seed} code {code}: run ended at {data['time'][-1]:.4e} s")
 
-    def clock_figures(self, data, stop, settle=True):
+    def clock_figures(self, data, stop):
         t, vdd = data["time"], self.vdd
         now = dutytrim.duty_cycle(t, data["clkout"], vdd / 2, stop, CKC_PER_RING)
+        # the same nine pulses half a ring period earlier; any difference is settling
+        earlier = dutytrim.duty_cycle(t, data["clkout"], vdd / 2, stop - PERIOD / 2, CKC_PER_RING)
         rise, fall = dutytrim.edge_times(t, data["clkout"], 0.2 * vdd, 0.8 * vdd, stop - PERIOD, stop)
-        out = dict(duty=now, rise=rise, fall=fall,
+        out = dict(duty=now, settle=abs(now - earlier), rise=rise, fall=fall,
                    ckc_duty=dutytrim.duty_cycle(t, data["ckc"], vdd / 2, stop, CKC_PER_RING),
                    delay=dutytrim.delay(t, data["ckc"], data["clkout"], vdd / 2, stop - PERIOD, stop))
         for block, vector in SUPPLIES.items():
             out[f"power_{block}"] = -vdd * dutytrim.mean_value(t, data[vector], stop - PERIOD, stop)
-        if settle:
-            # the same nine pulses half a ring period earlier; any difference is settling
-            earlier = dutytrim.duty_cycle(t, data["clkout"], vdd / 2, stop - PERIOD / 2, CKC_PER_RING)
-            out["settle"] = abs(now - earlier)
         return out
-
-    def fine(self, code):
-        """The clock figures of a code at FINE_TMAX, run on from its settled state for one ring
-        period and the start of the next."""
-        wave = self.wave(code)
-        stop = FINE_STOP
-        values = self.values(dutytrim.pins(code), 0, self.initial(wave["state"]),
-                             save_lines(self.nodes + list(SUPPLIES.values())), f"{stop:.6e}", "0", "")
-        values["TMAX"] = FINE_TMAX
-        data, cpu = self.run(f"code{code:02d}_fine", values)
-        self.check_end(data, stop, code)
-        figures = self.clock_figures(data, stop, settle=False)
-        progress("duty", f"seed {self.seed} code {dutytrim.signed(code):+d} at {FINE_TMAX}: "
-                 f"{figures['duty'] * 100:.3f} %, {cpu:.0f} CPU-s")
-        return dict(figures, cpu=cpu)
 
     def decide(self, code, chop):
         """One comparator decision at one code, the averaging nodes preset to their settled
@@ -281,7 +257,7 @@ class Seed:
                 search.decide(dutytrim.above_from_dhi(dhi, chop))
         ends = {chop: search.end for chop, search in searches.items()}
         final, fail = dutytrim.final_code(ends[0], ends[1])
-        self.trimmed = self.fine(final)
+        self.wave(final)
         return ends, final, fail
 
 
@@ -318,7 +294,7 @@ def main():
     for item, ends, final, fail in results:
         s = item.seed
         untrimmed = item.waves[dutytrim.MID]
-        trimmed = item.trimmed
+        trimmed = item.waves[final]
         before[s] = untrimmed["duty"] * 100
         after[s] = trimmed["duty"] * 100
         lefts[s] = dutytrim.range_left(final)
@@ -326,7 +302,6 @@ def main():
         balances[s] = dutytrim.balance_point(
             [(w["means"]["clkout"] - w["means"]["xo.clkoutb"], w["duty"]) for w in item.waves.values()])
         figures += [(f"duty_before_pct_s{s}", before[s]), (f"duty_after_pct_s{s}", after[s]),
-                    (f"duty_after_coarse_pct_s{s}", item.waves[final]["duty"] * 100),
                     (f"ckc_duty_pct_s{s}", untrimmed["ckc_duty"] * 100),
                     (f"code_chop0_s{s}", dutytrim.signed(ends[0])), (f"code_chop1_s{s}", dutytrim.signed(ends[1])),
                     (f"code_final_s{s}", dutytrim.signed(final)), (f"trim_fail_s{s}", fails[s]),
@@ -347,7 +322,7 @@ def main():
     if bracketed:
         seed, error = dutytrim.worst_error(bracketed)
         figures += [("detector_error_pct", bracketed[seed] - 50), ("detector_error_seed", seed)]
-    finals = [item.trimmed for item, *_ in results]
+    finals = [item.waves[final] for item, _, final, _ in results]
     every = [w for item, *_ in results for w in item.waves.values()]
     decisions = [d for item, *_ in results for d in item.decisions]
     figures += [("rise_ps", max(w["rise"] for w in finals) * 1e12),
