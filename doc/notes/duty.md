@@ -23,6 +23,8 @@ The code run ends when its duty over the last nine CKC periods (one ring period,
 
 The search follows rtl/ecpll_trim.sv. The first trial is code 0 (offset-binary 32); a decision that the duty is above 50 % (DHI high with CHOP low, DHI low with CHOP high) rejects the trial bit, and after six decisions the result is the end code. A polarity that ends at 0 or 63 is saturated: the logic then applies code −31 or +31 (the first polarity's end first) and sets TRIM_FAIL, and the bench does the same and prints trim_fail. Otherwise the applied code is the mean of the two end codes, rounded half up. The duty after trim is measured at that code. These rules are tested against known duty laws in tests/test_duty.py.
 
+The code and decision runs take a 2 ps step. At tt the duty of a code reads about 0.13 % lower at 2 ps than at 0.5 ps (seed 4501: code 0 at 53.107, 53.227 and 53.244 % at 2, 1 and 0.5 ps, code −13 at 49.317, 49.441 and 49.456 %), and the difference of the detector's two averages moves with it (48.12, 49.51 and 49.66 mV at code 0, −5.06, −3.35 and −3.15 mV at code −13), which is about 0.12 % of duty at 14 mV a percent. Both the decisions and the duty are therefore read on the same waveform, and the search at 2 ps should end within a few hundredths of a percent of where a 0.5 ps search would, besides the quantization. A 0.5 ps reading of the code found at 2 ps is not consistent with that search: it gave 0.543 % at tt against 0.683 % (run of fe774b3), and the bench does not use it. A whole search at 0.5 ps was not run, because it costs about three times the CPU. At ss and ff the 2 ps and 0.5 ps readings of the applied code differed by 0.05 % or less in that run. These step checks were runs of the bench's own code and decks from a scratch script that is not kept.
+
 ## Figures
 
 | Figure | Meaning |
@@ -45,7 +47,7 @@ Every figure is printed as `name = number`, and the bench exits non-zero on any 
 
 ## Results
 
-All figures are from schematic transistors. They were made by the bench as committed in 8321862 (the later commits move code and change how a saturated end code is printed, not the runs; ff run again at e797a52 gave every figure the same, 488.6 CPU-s), outside sign-off with `ECPLL_CORNER=C ECPLL_JOBS=2 build/venv/bin/python benches/duty/duty.py` for tt, ss and ff, and with `ECPLL_CORNER=C ECPLL_WIRE=2 ECPLL_JOBS=1 build/venv/bin/python benches/duty/duty.py` for ss and ff at wire 2. The tt rows at wire 1 and 2 come from `signoff sim signoff/ecpll.toml duty --corner tt`, which ran both, and whose tt figures equal those of the run outside sign-off to the last digit printed.
+All figures are from schematic transistors. They were made by the bench as committed in 8321862 (the later commits move code, change how a saturated end code is printed and how ngspice is niced, not the runs; ff run again at e797a52 gave every figure the same in 488.6 CPU-s, and the six corner-runs of fe774b3 printed the same 2 ps duty after trim at every seed), outside sign-off with `ECPLL_CORNER=C ECPLL_JOBS=2 build/venv/bin/python benches/duty/duty.py` for tt, ss and ff, and with `ECPLL_CORNER=C ECPLL_WIRE=2 ECPLL_JOBS=1 build/venv/bin/python benches/duty/duty.py` for ss and ff at wire 2. The tt rows at wire 1 and 2 come from `signoff sim signoff/ecpll.toml duty --corner tt`, which ran both, and whose tt figures equal those of the run outside sign-off to the last digit printed.
 
 | Corner | Seed | Duty at code 0 | CKC at code 0 | CHOP 0 end | CHOP 1 end | Applied | TRIM_FAIL | Duty after trim | Detector balance | Range left |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -97,6 +99,8 @@ One corner-run makes 79 to 83 ngspice runs: 8 to 11 code runs and 12 decision ru
 **Runs stopped at a 4 ps step.** A code run at tt with a 4 ps limit stopped with "timestep too small" on the middle node of a phase driver 1.3 ns into the run. The bench keeps 2 ps.
 
 **Duty read before a large code change had settled.** With every code run fixed at two ring periods, the duty of a 16-code change at tt read 49.03 % against 48.87 % settled, which moved one decision of seed 4501. The code runs now start from the nearest code already run, and a run that has not settled goes on by one ring period at a time (above).
+
+**Duty after trim read at another step than the search.** One version of the bench (fe774b3) read the duty after trim from a 0.5 ps run of the applied code, because the 2 ps runs read the duty 0.13 % low at tt. The detector's averages at 2 ps are off by the same amount, so the search had already placed the code for the 2 ps waveform, and the 0.5 ps reading made the error after trim look 0.14 % smaller at tt (0.543 % against 0.683 %). The bench went back to reading the duty from the 2 ps run that the search used.
 
 **Saturated end printed as code 0.** The run of 8321862 printed the CHOP-low end of seed 4501 at ff as 0, because the end code 0 (below −31) was read like the applied code 0. The bench now prints it as −32, and the tables give it so.
 
