@@ -47,7 +47,7 @@ Every figure is printed as `name = number`, and the bench exits non-zero on any 
 
 ## Results
 
-All figures are from schematic transistors. They were made by the bench as committed in 8321862 (the later commits move code, change how a saturated end code is printed and how ngspice is niced, not the runs; ff run again at e797a52 gave every figure the same in 488.6 CPU-s, and the six corner-runs of fe774b3 printed the same 2 ps duty after trim at every seed), outside sign-off with `ECPLL_CORNER=C ECPLL_JOBS=2 build/venv/bin/python benches/duty/duty.py` for tt, ss and ff, and with `ECPLL_CORNER=C ECPLL_WIRE=2 ECPLL_JOBS=1 build/venv/bin/python benches/duty/duty.py` for ss and ff at wire 2. The tt rows at wire 1 and 2 come from `signoff sim signoff/ecpll.toml duty --corner tt`, which ran both, and whose tt figures equal those of the run outside sign-off to the last digit printed.
+All figures are from schematic transistors. They were made by the bench as committed in 8321862 (the later commits move code, change how a saturated end code is printed and how ngspice is niced, not the runs; ff run again at e797a52 gave every figure the same in 488.6 CPU-s, and the six corner-runs of fe774b3 printed the same 2 ps duty after trim at every seed), outside sign-off with `ECPLL_CORNER=C ECPLL_JOBS=2 build/venv/bin/python benches/duty/duty.py` for tt, ss and ff, and with `ECPLL_CORNER=C ECPLL_WIRE=2 ECPLL_JOBS=1 build/venv/bin/python benches/duty/duty.py` for ss and ff at wire 2. The tt rows at wire 1 and 2 come from `signoff sim signoff/ecpll.toml duty --corner tt`, which ran both, and whose tt figures equal those of the run outside sign-off to the last digit printed. The same command on 5a70a2b with ECPLL_JOBS=1 gave the same figures again (0.683 % and 0.780 %, 531 and 522 CPU-s).
 
 | Corner | Seed | Duty at code 0 | CKC at code 0 | CHOP 0 end | CHOP 1 end | Applied | TRIM_FAIL | Duty after trim | Detector balance | Range left |
 |---|---|---|---|---|---|---|---|---|---|---|
