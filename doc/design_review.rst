@@ -7,7 +7,8 @@ severity, the fix taken into the plan, and the test or run that covers it with t
 test's state. A second reading of the plan and the specification, with no simulation,
 added the cases S1 to S3. The review of the first closed loop added L1 to L7, the review
 of the revised plan V1 to V4, the review of the landing of logic, model and corners M1 to
-M8, and the review of its repairs N1 to N5.
+M8, the review of its repairs N1 to N5, the review of the landing of the repairs P1 to P7,
+and the review of the repairs to the plan Q1 to Q5.
 
 Findings of the first review
 ----------------------------
@@ -48,8 +49,11 @@ Findings of the first review
      - high
      - One comparator decision per trim code with the averaging capacitors preset,
        CHOP polarities as separate runs, the REF-rate search in the logic bench.
-     - Every bench prints the CPU time of its runs (built for the ring and loop
-       benches, figures cpu_s and cpu_*_s). The duty bench itself: pending.
+     - Every bench prints the CPU time of its runs (cpu_s). The duty bench: built,
+       one comparator decision per code from a settled restart, the CHOP polarities
+       as separate runs, three seeds, 2962 CPU-s for its six corner-runs in the
+       design runs (duty notes). The REF-rate search on transistors from a stopped
+       clock (a make target): not built.
    * - R4
      - With loop gain 0.7 to 1.4 the bandwidth and peaking rows fail at the ends of
        the window.
@@ -80,7 +84,9 @@ Findings of the first review
      - One-stage mismatch bench at ss, with its result in the ring's notes: built.
        The reworked ring gives 0.79 ps (0.85 ps scaled to 500 MHz) on the falling
        stage edge against 0.8 ps, still open (tap_path_mismatch). Spacing bench over
-       five seeds: pending.
+       five seeds at ss: built, met (3.94 ps, 3.91 ps at wire 2, spacing notes); the
+       falling edge's part of the worst spacing is 1.77 ps, so the 0.8 ps budget is
+       not what the row needs.
    * - R7
      - A ten-cycle transistor run from a fitted preset mostly measures the preset,
        not the response to the 1 ns step.
@@ -414,3 +420,138 @@ Findings on the repairs
      - Legs at logic speed, the filter on the summed current; ctr_kick held to 50 ps.
      - ctr_glitch and ctr_kick on the bias bench at every corner: built, met
        (M1).
+
+Findings of the review of the landing of the repairs
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - P1
+     - The same decks took 32.8 minutes and 248.7 CPU-minutes on one machine and
+       80.1 minutes and 609.2 CPU-minutes on the machine of the last landing, which
+       leaves no room for the duty, spacing and flow benches.
+     - high for delivery
+     - Shares held as CPU-minutes of the machine that runs CI (spec check 520, faults
+       40); the ring and loop benches cut in simulated time before the duty and
+       spacing benches land.
+     - Every bench prints cpu_s, and cpu_budget.py sums the clean-clone run
+       recorded in the README. The ring bench simulates 909, 949 and 821 ns at tt,
+       ss and ff against 1147, 1195 and 1099 (side-by-side runs, ring notes) and the
+       loop bench makes one transistor run per corner (0.82 of its CPU at tt): built.
+       Whether CI holds the shares: the clean-clone run in the README, and ci_cost on
+       the pending list while a share is missed.
+   * - P2
+     - A 10 mV supply step at ff moves the starving current by -1.1 % within 5 ns
+       and by -2.3 % once the DAC's filter has followed, and only the first was
+       printed.
+     - high for a product, outside the rows
+     - The bias bench prints the fast and the settled response and the phase error
+       of a supply step through its loop model at every corner.
+     - Bias bench figures at every corner (supply_fast_pct_per_10mv,
+       supply_settled_pct_per_10mv, the phase error of a 10 mV step): built. The
+       review's 55 ps is the slow part alone; with the ring's fast pushing the
+       estimate is 68, 190 and 161 ps per 10 mV at tt, ss and ff (bias notes). The
+       ring whose two responses are small and equal is not built.
+   * - P3
+     - IREF arriving 5 us after VDD: the band search runs on a current 38.7 % low,
+       and nothing restarts the sequence.
+     - medium
+     - Automatic restart after LOCK_TIMEOUT or BAND_FAIL, IREF valid before RSTN in
+       the datasheet.
+     - Logic-bench case with the late current: not built yet (the logic repairs
+       that follow the combined clock).
+   * - P4
+     - One missing or extra REF edge slips a cycle, and nothing bounds the clock
+       the cores see meanwhile.
+     - medium
+     - The ring bench prints the frequency bound with VCTRL at either rail; the
+       logic bench runs one missing and one extra REF edge.
+     - Ring bench bound figures at every corner (bound_fast_* and bound_slow_*):
+       built, 5.15 to 5.31 GHz and 3.77 to 3.87 GHz at 4.5 GHz, CTR 128 (ring
+       notes). The two logic-bench cases: not built yet (the logic repairs).
+   * - P5
+     - NSEL takes a written ratio one REF cycle before the restart, with LOCK,
+       CLKEN and RSTB still high.
+     - low
+     - NSEL changes in the cycle in which PRESET rises and RSTB falls, and READY
+       falls with LOCK.
+     - Logic-bench assertions on every write case: not built yet (the logic
+       repairs).
+   * - P6
+     - CTR 0 to 1 kicks 9.7 ps at ff, above the 9.4 ps printed, because the carry
+       list left out the ends.
+     - low
+     - The bias bench adds 0 and 1, and 254 and 255, both ways.
+     - ctr_glitch and ctr_kick with the carries 0 and 1, 254 and 255, both
+       ways: built, met; CTR 0 to 1 is now the worst kick at every corner (9.2, 8.4
+       and 9.7 ps at tt, ss and ff, bias notes).
+   * - P7
+     - The README's port table described a filter on each CTR bit, the former DAC.
+     - low
+     - The table describes one filter on the static legs' summed current.
+     - Reading: done.
+
+Findings on the repairs to the plan
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - Q1
+     - N = 3 at tt with IREF valid 10 us after RSTN: LOCK rises on the short bias,
+       is lost when the current arrives, and nothing restarts; a restart that clears
+       the timers also hides a chip that never locks.
+     - medium
+     - Restart also when LOCK has stayed low for 8 us after it was up; LOCK_TIMEOUT
+       counts from RSTN or a ratio write only.
+     - Late-IREF logic cases at every ratio and a case no band reaches: not built
+       yet (the logic repairs).
+   * - Q2
+     - The loop bench's short transistor runs held seven REF cycles, below the
+       specification's ten.
+     - high
+     - Ten REF cycles after the step at every corner, the preset's drift measured
+       before the step in the same run.
+     - The loop bench's step10 run at every corner: three REF cycles from the
+       preset and ten after the 1 ns step, the drift fitted on the three before it:
+       built, locked at tt, ss and ff in the design runs (loop notes). At ss the drift
+       removal is 12.9 ps off a run without the step, so the ten-cycle model error
+       reads 11.55 against 12.42 % (loop notes).
+   * - Q3
+     - A combiner fault would be a fifth planted fault, past the faults' share.
+     - medium for delivery
+     - Four faults: logic, pump leg, CTR smoothing and the flow's; no combiner
+       fault.
+     - The faults check: three built and caught, the flow's with the flow.
+   * - Q4
+     - A step inside the supply range can be 70 mV, about 390 ps at ff, twice the
+       PERR window.
+     - high for a product, outside the rows
+     - The bias bench prints the phase error of the largest step each way the range
+       allows, and the largest step that sets no PERR.
+     - Bias bench figures of the largest steps (70 mV down at ff, 70 mV up at
+       ss, 35 mV each way at tt) and the largest step that sets no PERR: built. Each
+       is printed for the whole current trajectory and for the slow part alone; a
+       few millivolts set PERR by the estimate of the bias notes. The ring that holds
+       a 70 mV step is not built.
+   * - Q5
+     - The frequency bound from VMID understates the fast side by 8 %, because
+       centring can leave the loop at VCTRL 0.28 V.
+     - medium
+     - The bound is the target times f(VDD)/f(0.28 V), and f(VSS)/f(0.42 V), in each
+       picked band at CTR 0, mid-scale and 255.
+     - The ring bench's bound at 0.28 and 0.42 V in each picked band at CTR 0,
+       128 and 255, every corner: built (P4).
