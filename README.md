@@ -14,26 +14,26 @@ The logic (rtl/) runs on REF. It searches the band by counting ring cycles, rele
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from schematic transistors (ASAP7 models, ideal R and C, stated wire loads), the loop model (model/, with its parameters from transistor block runs at the same corner) or the real-number models of the logic bench. "The sign-off run" is the clean-clone run of .ci/run on commit 0bfb18a described under "CPU time and CI time", and its figures are read from that run's bench logs.
+Every figure below names the run that made it and whether it comes from schematic transistors (ASAP7 models, ideal R and C, stated wire loads), the loop model (model/, with its parameters from transistor block runs at the same corner) or the real-number models of the logic bench. "The sign-off run" is the clean-clone run of .ci/run on commit 3d26f4d described under "CPU time and CI time", and its figures are read from that run's bench logs.
 
 ### Closed loop at 4.5 GHz (N = 5), loop bench
 
-From the loop bench (benches/loop/loop.py) of the sign-off run, on schematic transistors. The settling run has transistor PFD, pump, filter and bias, with the ring and divider as a phase integrator fitted to block runs at the same corner. The short runs hold seven REF cycles with every analog block on transistors, the ring with its CTR DAC at mid-scale. The pump code is the register block's (12) at every corner. Sign-off judged lock_typical, lock_corners, model_agreement and power met at every corner of their rows.
+From the loop bench (benches/loop/loop.py) of the sign-off run, on schematic transistors. The settling run has transistor PFD, pump, filter and bias, with the ring and divider as a phase integrator fitted to block runs at the same corner. The ten-cycle run (step10) holds every analog block on transistors, the ring with its CTR DAC at mid-scale, for three REF cycles from the preset and ten after a 1 ns REF step. The preset's own drift is fitted on the three cycles before the step (an offset and the loop model's free responses to a phase and a frequency error) and taken off the step response (loop notes). The pump code is the register block's (12) at every corner. Sign-off judged lock_typical, lock_corners, model_agreement and power met at every corner of their rows.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| locked (settling run locked, 5 ring cycles per REF cycle, correction of the right sign) | 1 | 1 | 1 | at least 1 |
+| locked (settling run locked, 5 ring cycles in each of 13 REF and FB periods, correction of the right sign) | 1 | 1 | 1 | at least 1 |
 | Settling run: worst phase error over the last 20 REF cycles, from 1 ns | 32.3 ps | 40.1 ps | 22.1 ps | under 50 ps |
-| Short runs: mean VCTRL and last feedback edge, stepped run less the other | −21.2 mV, +850 ps | −22.1 mV, +733 ps | −21.5 mV, +859 ps | negative, positive |
-| Model against transistors, worst of the settling run and the short-run difference | 14.5 % | 12.1 % | 15.0 % | at most 20 % |
-| Supply power at 4.5 GHz, run without the step | 6.98 mW | 5.57 mW | 9.48 mW | at most 12 mW at tt |
+| Ten-cycle run: mean VCTRL after the step and last FB edge, each less the fitted drift | −17.4 mV, +1003 ps | −18.8 mV, +929 ps | −17.6 mV, +1006 ps | negative, positive |
+| Model against transistors, worst of the settling run and the ten-cycle step response | 14.5 % | 12.0 % | 15.1 % | at most 20 % |
+| Supply power at 4.5 GHz, three REF cycles before the step | 6.86 mW | 5.63 mW | 9.34 mW | at most 12 mW at tt |
 | Band, lock VCTRL, Kvco at lock (ring rate) | 6, 0.319 V, 270.5 MHz/V | 2, 0.393 V, 228.9 MHz/V | 13, 0.371 V, 267.1 MHz/V | |
 
-Power by block at tt: ring with its bias, CTR DAC, banks and taps 6.45 mW, output buffer with the 50 fF load 0.31 mW, bias, detector and pump 0.17 mW, combiner 0.055 mW, divider 0.001 mW. The ring's part rose by 0.62 mW over the per-bit DAC (5.83 mW in the clean-clone run of e7be30b), about the 0.66 mW of the static DAC's summing diode and DUMP branch (ring notes).
+Power by block at tt: ring with its bias, CTR DAC, banks and taps 6.45 mW, output buffer with the 50 fF load 0.19 mW (0.31 mW with the former corrector), bias, detector and pump 0.17 mW, combiner 0.056 mW, divider 0.001 mW. Side by side at tt before the sign-off run, the two-run method of the former bench gave −17.6 mV and +1007 ps over the same ten cycles, and the drift removal is within 5.1, 12.9 and 0.6 ps of a run without the step at tt, ss and ff (design/loop_drift.py, loop notes); at ss that makes the ten-cycle model error read 11.55 % against 12.42 % from two runs.
 
 ### Loop model, model bench
 
-From the model bench (benches/model/model_bench.py) of the sign-off run, with the self-cascode pump and the CTR DAC with one filter on its static part. The figures come from the loop model, with Kvco, Icp and its spread, the detector's reset pulse and the noise sources taken from transistor block runs at the corner. Jitter is an estimate from simulated sensitivities and device noise from .noise, because ngspice devices are silent in transient.
+From the model bench (benches/model/model_bench.py) of the sign-off run. The figures come from the loop model, with Kvco, Icp and its spread, the detector's reset pulse and the noise sources taken from transistor block runs at the corner. Jitter is an estimate from simulated sensitivities and device noise from .noise, because ngspice devices are silent in transient.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ From the model bench (benches/model/model_bench.py) of the sign-off run, with th
 | Reset to LOCK, worst ratio and release | 3.66 µs | 4.57 µs | 3.13 µs | at most 5 µs |
 | Loop gain against nominal, code 12, Icp ±3 sigma | 0.91 to 1.30 | 0.80 to 1.16 | 0.90 to 1.35 | 0.8 to 1.25 planned |
 | Integrated jitter, 100 kHz to 25 MHz at 4.5 GHz (estimate) | 3.68 ps | | | at most 5 ps at tt (stretch 4 ps) |
-| UP/DN mismatch (1 sigma), static phase offset (3 sigma), reference spur | 5.82 %, 14.5 ps, −87.9 dBc | 4.56 %, 15.9 ps, −88.0 dBc | 7.20 %, 13.3 ps, −88.6 dBc | |
+| UP/DN mismatch (1 sigma), static phase offset (3 sigma), reference spur | 5.82 %, 14.5 ps, −87.9 dBc | 4.56 %, 16.0 ps, −88.0 dBc | 7.20 %, 13.3 ps, −88.6 dBc | |
 
 Jitter budget by source at tt (same run; the sources add in power):
 
@@ -56,43 +56,64 @@ Jitter budget by source at tt (same run; the sources add in power):
 | In all | 3.68 ps |
 | Outside the figure: supply pushing at the 500 MHz lock point, and the jitter per nV/√Hz of white supply noise | −0.175 % per 10 mV, 0.024 ps |
 
-The bias term is the largest. The supply figures are the ring's response within a few nanoseconds, with the DAC's static part held by its 6.6 µs filter (model and ring notes).
+The bias term is the largest. The combiner and the output buffer are not in the figure, because no .noise run covers them yet. The supply figures are the ring's response within a few nanoseconds, with the DAC's static part held by its 6.6 µs filter (model and ring notes).
 
-### Ring bench, every band at VCTRL 0.20 and 0.50 V, VMID near the targets, the CTR ends and the drift
+### Combined clock: duty bench and spacing bench
 
-From the ring bench (benches/ring/ring.py) of the sign-off run, on schematic transistors, with each tap loaded by the combiner's measured input and every second buffer by a copy of the divider's clock input and the band counter's 0.5 fF. Every band runs at the two VCTRL limits, VMID runs in the bands near the targets, and up to eight bands run in one transient. CTR is at mid-scale unless named.
+From the duty bench (benches/duty/duty.py) and the spacing bench (benches/spacing/spacing.py) of the sign-off run, on schematic transistors with threshold mismatch of 25 mV/√(fins) (delvtrand) on every device of the blocks named. The duty bench feeds the nine tap buffers from ideal 500 MHz phases through bench drivers, runs the combiner and the output buffer into 50 fF over seeds 4501 to 4503, and runs the logic's chopped trim search with one comparator decision per code, each from a restart with the detector's filters preset to that code's settled averages (duty notes). The spacing bench runs the ring and the combiner at 500 MHz at ss, untrimmed, over seeds 2601 to 2605, with mismatch on the stages, taps and combiner (spacing notes). Sign-off runs both again with every wire load doubled.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Cover 2.7 / 3.6 / 4.5 GHz (margin) | 6.91 / 6.21 / 6.17 % | 6.76 / 6.42 / 5.40 % | 7.41 / 6.76 / 7.24 % | at least 0 |
-| Overlap of adjacent bands (share of the mean of the steps at the two limits) | 171.2 % | 138.9 % | 189.0 % | at least 30 % |
-| Reach from VMID, margin (design review R2) | 4.28 / 4.35 / 4.14 % | 2.90 / 2.86 / 2.65 % | 4.72 / 4.93 / 4.90 % | at least 0 |
-| Kvco/f over mid-scale and both CTR ends, VCTRL 0.28 and 0.42 V, three targets | 0.493 to 0.573 /V | 0.406 to 0.520 /V | 0.497 to 0.580 /V | at least 0.35 /V (own rows) |
-| Largest over smallest of those | 1.16 | 1.28 | 1.17 | at most 1.4 (own row) |
+| Duty error after trim, worst seed | 0.66 % | 0.61 % | 0.46 % | at most 2 % (stretch 1 %) |
+| Same with every wire load doubled | 0.59 % | 0.85 % | 0.55 % | at most 2 % |
+| Duty error before trim, worst seed | 1.69 % | 4.62 % | 1.31 % | |
+| Applied trim codes (seeds 4501 / 4502 / 4503), codes left, TRIM_FAIL | +4 / +2 / −2, 27, 0 | +12 / +9 / +4, 19, 0 | −1 / −2 / −5, 26, 0 | |
+| Detector's balance point against 50 %, worst seed | −0.39 % | −0.45 % | −0.31 % | |
+| CLKOUT 20 to 80 % rise / fall, CKC to CLKOUT | 13.1 / 13.9 ps, 82 ps | 21.1 / 21.1 ps, 104 ps | 8.6 / 9.4 ps, 67 ps | 25 ps planned |
+| Edge spacing against a ninth of the ring period, worst of five seeds (wire 1 / wire 2) | | 3.94 / 3.91 ps | | at most 6 ps at ss |
+
+The rebuilt corrector gives each of its two stages one slow edge loaded by binary groups of switched MOS capacitor units, so the trim is linear and monotonic: −10.6 to +11.3 % in steps of 0.340 to 0.392 % at every corner and both wire loads (design runs of design/outbuf_trim.py, output buffer notes). The error after trim is set mostly by the detector's own balance point and the step. The spacing's worst seed owes 1.77 ps to the ring's falling stage edges, 1.27 ps to the rising ones and 1.06 ps to the taps (spacing notes). doc/wire2x.md compares every margin of the two blocks at wire 1 and 2 at every corner.
+
+### Ring bench, every band at VCTRL 0.20 and 0.50 V, VMID near the targets, the CTR ends and the drift
+
+From the ring bench (benches/ring/ring.py) of the sign-off run, on schematic transistors, with each tap loaded by the combiner's measured input and every second buffer by a copy of the divider's clock input and the band counter's 0.5 fF. Every band runs at the two VCTRL limits, VMID runs in the bands near the targets, and up to eleven bands run in one transient. CTR is at mid-scale unless named.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Cover 2.7 / 3.6 / 4.5 GHz (margin) | 6.91 / 6.21 / 6.18 % | 6.76 / 6.42 / 5.40 % | 7.41 / 6.76 / 7.24 % | at least 0 |
+| Overlap of adjacent bands (share of the mean of the steps at the two limits) | 171.5 % | 138.9 % | 188.9 % | at least 30 % |
+| Reach from VMID, margin (design review R2) | 4.28 / 4.35 / 4.13 % | 2.89 / 2.86 / 2.64 % | 4.72 / 4.92 / 4.90 % | at least 0 |
+| Kvco/f over mid-scale and both CTR ends, VCTRL 0.28 and 0.42 V, three targets | 0.494 to 0.579 /V | 0.407 to 0.527 /V | 0.497 to 0.583 /V | at least 0.35 /V (own rows) |
+| Largest over smallest of those | 1.17 | 1.30 | 1.17 | at most 1.4 (own row) |
 | CTR range at VMID, CTR 0 / CTR 255 | **−19.5 / +18.3 %** | **−17.2 / +14.3 %** | **−20.4 / +19.7 %** | −25 / +25 % (own rows) |
 | Largest and smallest CTR step | 0.196 / 0.107 % | 0.180 / 0.093 % | 0.205 / 0.129 % | at most 0.25 %, above 0 (own rows) |
-| Drift margin, band picked at one temperature and supply extreme, 2.7 / 3.6 / 4.5 GHz | 15.0 / 13.8 / 12.6 % | 11.3 / 8.7 / 6.8 % | 15.4 / 14.7 / 15.2 % | at least 0 (own rows) |
-| Supply pushing at 2.7 / 3.6 / 4.5 GHz, % of f per 10 mV, 5 ns after a 20 mV sag | −0.066 / −0.085 / −0.118 | 0.258 / 0.245 / 0.215 | −0.206 / −0.245 / −0.275 | figure only |
-| Kvco at the 500 MHz lock point | 272.4 MHz/V | 229.0 MHz/V | 267.1 MHz/V | |
+| Drift margin, band picked at one temperature and supply extreme, 2.7 / 3.6 / 4.5 GHz | 15.0 / 13.8 / 12.7 % | 11.4 / 8.7 / 6.85 % | 15.4 / 14.8 / 15.3 % | at least 0 (own rows) |
+| Supply pushing at 2.7 / 3.6 / 4.5 GHz, % of f per 10 mV, 5 ns after a 20 mV sag | −0.063 / −0.112 / −0.138 | 0.260 / 0.215 / 0.195 | −0.210 / −0.247 / −0.285 | figure only |
+| Frequency bound at 4.5 GHz, VCTRL at VDD from 0.28 V / at VSS from 0.42 V, CTR 0 to 255 | 5.22 to 5.26 / 3.78 to 3.83 GHz | 5.08 to 5.16 / 3.87 to 3.91 GHz | 5.26 to 5.32 / 3.75 to 3.81 GHz | figure only |
+| Kvco at the 500 MHz lock point | 272.7 MHz/V | 229.0 MHz/V | 267.1 MHz/V | |
 | Bands nearest 300 / 400 / 500 MHz | 20 / 12 / 6 | 12 / 6 / 2 | 31 / 20 / 13 | |
 | Span of the 32 bands | 204 to 754 MHz | 156 to 590 MHz | 275 to 956 MHz | 300 to 500 MHz covered |
 | Ring block power in the 500 MHz band at VMID | 6.56 mW | 5.23 mW | 8.78 mW | |
 
-The CTR range misses ±25 %: with every step at most 0.25 %, a linear DAC reaches at most −24.2 and +24.1 % of its current, and this one gives part of that up to hold Kvco/f over CTR (doc/notes/ring.md, with the headroom of each way to the range). At ss the static legs and the static copy lose some of their current at the ends, so the range there is a point or two smaller than with the per-bit DAC (−18.2 / +16.0 % in the clean-clone run of e7be30b). The drift rows that the range serves are met at every corner. The pushing is the ring's fast response to a 20 mV sag with its bias on the same supply (design review M4). Through a fast sag the DAC's filter holds its static part, most of the current, so the pushing is smaller than with the per-bit DAC (0.590 / 0.574 / 0.542 % per 10 mV at tt in the run of e7be30b) and at tt and ff of the other sign, because the ring's smaller swing then speeds it more than its current slows it (ring notes). It is stated here and is not reduced further.
+The CTR range misses ±25 %: with every step at most 0.25 %, a linear DAC reaches at most −24.2 and +24.1 % of its current, and this one gives part of that up to hold Kvco/f over CTR (doc/notes/ring.md, with the headroom of each way to the range). The drift rows that the range serves are met at every corner. The frequency bound is what a disturbance can do to the cores' clock before LOL: the target times f(VDD)/f(0.28 V) and f(VSS)/f(0.42 V) in the picked band, so CLKOUT can run 13 to 18 % above or 13 to 17 % below its target (design review P4, Q5; the bounds at 2.7 and 3.6 GHz are in the bench log). The pushing is the ring's fast response to a 20 mV sag with its bias on the same supply (design review M4); its slow part is in the bias bench below. The bench now simulates 909, 949 and 821 ns at tt, ss and ff against 1147, 1195 and 1099 before its cut, and with the same figures but Kvco/f at 0.28 V, which rose by up to 1.8 % at ss because 0.24 V no longer carries the ring's start (ring notes).
 
-### Bias bench: CTR changes, settling, release and pump weights
+### Bias bench: CTR changes, settling, release, pump weights and supply steps
 
-From the bias bench (benches/bias/bias.py) of the sign-off run, on schematic transistors, the bias cells alone; ctr_kick runs the measured trajectory through the loop model at loop gain 0.8.
+From the bias bench (benches/bias/bias.py) of the sign-off run, on schematic transistors, the bias cells alone; ctr_kick and the supply steps run the measured trajectory through the loop model at loop gain 0.8.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| CTR carries: largest excursion beyond a change's end values | 0.100 % | 0.100 % | 0.095 % | at most 0.25 % (own row) |
-| CTR kick: peak phase error of the worst change, gain 0.8 | 8.9 ps | 8.1 ps | 9.4 ps | at most 50 ps (own row) |
+| CTR carries, 0 and 1 and 254 and 255 among them: largest excursion beyond a change's end values | 0.100 % | 0.100 % | 0.095 % | at most 0.25 % (own row) |
+| CTR kick: peak phase error of the worst change (CTR 0 to 1), gain 0.8 | 9.2 ps | 8.4 ps | 9.7 ps | at most 50 ps (own row) |
 | Starving current's error when the band search starts, worst of power-up and a restart from CTR 78 | 0.0007 % | 0.0013 % | 0.0024 % | at most 0.5 % (own row) |
 | VCTRL move from the release to the first FB edge | 0.020 mV | 0.023 mV | 0.052 mV | at most 10 mV (own row) |
 | Pump current against code × IREF/4, worst code | 1.37 % | 3.47 % | 0.68 % | at most 5 % (own row) |
+| Starving current per 10 mV of supply, 5 ns after the step / settled | +1.08 / +2.23 % | +1.44 / +2.65 % | +0.94 / +2.05 % | figure only |
+| Phase error of a 10 mV step, slow part alone | 54.5 ps | 56.5 ps | 52.7 ps | figure only |
+| Largest step in the supply range and its slow part's phase error | 35 mV up / down: 193 / 185 ps | 70 mV up: 415 ps | 70 mV down: 359 ps | figure only |
+| Largest step whose slow part sets no PERR (window less reset pulse, 44.5 ps / bare window, 98.9 ps) | 8.2 / 18.0 mV | 7.9 / 17.1 mV | 8.4 / 19.0 mV | figure only |
 
-The CTR DAC filters its static part once, on the summed current of its static legs (330 kΩ and 20 pF, 6.6 µs), so a code change reaches the ring as a first-order ramp between the two codes' currents whatever the legs do as they switch, and it scales the fine part at once through legs whose PMOS and NMOS halves share one tail and one steering pair. The worst carry excursion is the short bump at the steering pairs' crossing (128 to 127 at tt and ss). The DAC with per-bit gate filters gave 8.05 %, 7.61 % and 9.01 % and 1359, 1136 and 1729 ps (clean-clone run of e7be30b), and a split-master DAC tried in design runs kicked the lines by up to 3.9 % (ring notes, design review M1). The CTR smoothing fault (the filter capacitor at a hundredth) gave kicks of 112.6, 104.3 and 114.1 ps at tt, ss and ff in the sign-off run's fault check, which counts it caught. The pump's error at the lowest codes came from its 1:1 source mirror, whose diode and output sat at different drain voltages; the source, reference and replica devices are now self-cascode pairs, sized up for a smaller random spread (doc/notes/cpump.md).
+The CTR DAC filters its static part once, on the summed current of its static legs (330 kΩ and 20 pF, 6.6 µs), so a code change reaches the ring as a first-order ramp between the two codes' currents whatever the legs do as they switch. The CTR smoothing fault (the filter capacitor at a hundredth) gave a kick of 116.3 ps at tt in the sign-off run's fault check, which counts it caught. A supply step moves the ring twice (design review P2, Q4): at once through the stages' swing and the unfiltered part of the bias, and again over some 20 µs as the DAC's filter follows the supply part of its static current. The bench prints the phase error of the whole current trajectory too (610 to 1010 ps for 10 mV), which overstates it, because the ring's own swing cancels most of the current's fast change. With the ring bench's fast pushing added to the slow part, the estimate is 68, 190 and 161 ps per 10 mV at tt, ss and ff (design/bias_supply.py, bias notes), so a few millivolts of supply step set PERR. A ring whose fast and settled responses are small and equal is the first step after the specification.
 
 ### Logic, window comparator and detector
 
@@ -106,9 +127,11 @@ The CTR DAC filters its static part once, on the summed current of its static le
 | PERR window at tt | 188.5 ps (150 to 250 ps planned) | window bench (design/pfd_window.py) with the detector held by RSTB, before the sign-off run (doc/notes/pfd.md) |
 | PERR window at the crossings | 99 ps at ff and 125 C, above 343 ps at ss and −40 C | same bench with the former detector, on the pending list |
 
+The logic bench's duty model still holds the former corrector's untrimmed duty and step, and is on the pending list until the logic repairs.
+
 ### Block benches during design
 
-These were run once from each block's own bench and are recorded in the block's notes, each figure with its command. One-stage mismatch of the ring at ss (design review R6, design/ring_mismatch.py, 20 seeds), with the present bias and CTR DAC: 0.923 and 0.426 ps per stage edge at 109.7 ps (0.93 ps scaled to 500 MHz, against 0.8 ps, on the pending list) and 0.32 to 0.46 ps per tap (doc/notes/ring.md). Combiner path mismatch at ss (design/combiner_mc.sp through design/devmeasure.py, 5 seeds): 0.34 ps. The whole transistor loop over 4 µs (`make loop-full`) reached 96.7 ns with the first ring before it was stopped (doc/loop_full.md), and it has not been run with the reworked ring.
+These were run once from each block's own bench and are recorded in the block's notes, each figure with its command. One-stage mismatch of the ring at ss (design review R6, design/ring_mismatch.py, 20 seeds), with the present bias and CTR DAC: 0.923 and 0.426 ps per stage edge at 109.7 ps (0.93 ps scaled to 500 MHz, against 0.8 ps, on the pending list, which the spacing row does not need) and 0.32 to 0.46 ps per tap (doc/notes/ring.md). Output buffer trim tables at every corner and wire load, the code change while the clock runs and the enable run (design/outbuf_trim.py and design/outbuf_step.sp, doc/notes/outbuf.md). The whole transistor loop over 4 µs (`make loop-full`) reached 96.7 ns with the first ring before it was stopped (doc/loop_full.md), and it has not been run with the reworked ring. The trim search at the REF rate on transistors from a stopped clock, about 2.7 µs at 4.5 GHz, is not built as a make target yet.
 
 The plots in doc/plots were generated from the bench folders of the sign-off run (tuning_*.png by `doc/plots/tuning.py C --run build/signoff/ecpll/spec/ring/C`, lock_tt.png by `doc/plots/make_plots.py --loop build/signoff/ecpll/spec/loop/tt`, phase_noise_tt.png and lock_model_tt.png by `doc/plots/make_model_plots.py --run build/signoff/ecpll/spec/model/tt`). The lock plot is the settling run, with the ring and divider as the fitted phase integrator, and the phase noise is the model's estimate by source.
 
@@ -116,25 +139,19 @@ The plots in doc/plots were generated from the bench folders of the sign-off run
 
 | Bench (CPU seconds) | tt | ss | ff | CPU-minutes, share |
 |---|---|---|---|---|
-| Ring bench: 32 bands at the two limits in grouped runs, VMID near the targets, Kvco levels and pushing, CTR ends, DAC sweep, drift runs | 3824 | 3987 | 5103 | 215.2, 110 |
-| Loop bench: block runs, pre-run, settling run, two seven-cycle runs | 5450 | 5200 | 6872 | 292.0, 200 |
-| Model bench: ring ends and fits, pump, detector, noise (tt) | 1170 | 882 | 1219 | 54.5, 35 |
-| Bias bench | 196 | 176 | 340 | 11.9, 10 |
-| Window comparator bench | 268 | 222 | 377 | 14.4, 8 |
-| Logic bench and reset test (no corner) | 80 | | | 1.3, 2 |
-| Faults: the pump-leg and CTR-smoothing faults' bias benches at three corners each, the logic fault's logic bench | 413 | 290 | 519 | 19.7, 70 |
+| Ring bench: 32 bands at the two limits in grouped runs, VMID near the targets, Kvco levels, VSS and VDD and pushing, CTR ends, DAC sweep, drift runs | 1337 | 1409 | 1736 | 74.7, 110 |
+| Loop bench: block runs, pre-run, settling run, one ten-cycle run (step10) | 2139 | 1980 | 2595 | 111.9, 260 |
+| Model bench: ring ends and fits, pump, detector, noise (tt) | 520 | 401 | 547 | 24.5, 35 |
+| Duty bench, wire 1 and wire 2 | 444, 489 | 408, 450 | 566, 526 | 48.1, 50 |
+| Spacing bench, wire 1 and wire 2 | | 410, 410 | | 13.7, 25 |
+| Bias bench | 119 | 92 | 149 | 6.0, 10 |
+| Window comparator bench | 126 | 87 | 162 | 6.3, 8 |
+| Logic bench and reset test (no corner) | 28 | | | 0.5, 2 |
+| Faults: the pump-leg and CTR-smoothing faults' bias benches at three corners each, the logic fault's logic bench | | | | 13.1, 40 |
 
-These are the cpu_s figures of the clean-clone run of .ci/run on commit 00348f3 (8 cores, empty HOME, ../shared beside the clone, nothing else running on the machine), summed by ../shared/tools/cpu_budget.py; the faults' row sums the faults' benches at each corner, the logic fault's 80 s under tt. That run took 80.1 minutes of wall time (4807 s). Its spec check took 76.0 minutes and passed 39 of 48 items, every other item being on the pending list, and its faults check took 3.2 minutes and caught all three planted faults, so it ended SIGNOFF OPEN. The spec check used 589.5 CPU-minutes against the plan's 480, and CI 609.2 in all against 550. Its decks are those of the run of 0bfb18a; it differs only in the model bench's priority and time-out (model notes). The figures quoted from the run of 0bfb18a in this README (jitter, power, model error, Kvco/f, CTR step and range, drift, the bias bench rows) were compared with its table and are the same at the precision quoted; the other rows were not compared, since the folder of that run was not kept. Yet every bench took more CPU: the ring 1.21 times, the loop 1.26, the model 1.25, the bias 1.38 and the window bench 1.41 times that run's, and the loop's block fits 164 to 172 CPU-s at tt against 87 to 111. So the machine ran slower in this run, and the run of 0bfb18a (64.7 minutes, 492.6 CPU-minutes, spec check 471.8) is the nearer measure of the benches' cost. In both, the ring, loop, model and window benches are over their shares, so the 115 CPU-minutes that the plan keeps for the duty, spacing and flow benches are not free (pending list, ci_cost).
+These are the cpu_s figures of the clean-clone run of .ci/run on commit 3d26f4d (8 cores, empty HOME, ../shared beside the clone, nothing else running on the machine), summed by ../shared/tools/cpu_budget.py. That run took 43.7 minutes of wall time. Its spec check took 41.4 minutes and passed 43 of 48 items, every other item being on the pending list (the three flow rows and the CTR range), and its faults check took 1.9 minutes and caught all three planted faults, so it ended SIGNOFF OPEN. The spec check used 285.5 CPU-minutes against its 520 and CI 298.6 against 560, every bench inside its share. The loop benches at tt and ss, at nice 10, ended last, 41 and 40 minutes after the spec check started.
 
-Sign-off ran nine bench corners at a time (`-j 9` in `make test`). The model benches, now at normal priority, ended 10 to 16 minutes after the start of CI; the window and bias benches, which start as they end, after 14 to 21 minutes; the ff loop bench, whose seven-cycle runs take their own processes at normal priority, after 48 minutes; the tt and ss loop benches, at nice 10, after 75 and 74 minutes; and the ring benches after 67, 68 and 76 minutes. In the run of 0bfb18a, with the model bench at nice 10, the model benches ended after 24 to 38 minutes and the last bench after 61.
-
-| Change since the clean-clone run of e7be30b (75.4 minutes, 542 CPU-minutes) | Where it shows |
-|---|---|
-| The band table at the two VCTRL limits, VMID only in the bands near the targets, as the plan's ring bench | ring bench 177.5 CPU-minutes against 213, with the steered CTR DAC's larger bias netlist in every run (ring notes) |
-| The CTR DAC with one filter on its static part and steered fine legs of one tail each, in place of the per-bit filters | ctr_glitch and ctr_kick met at every corner; about 9 % more CPU a time point in a ring band run (ring notes) |
-| The CTR-smoothing fault on the bias bench | 7.9 CPU-minutes in the faults check |
-
-The load moves CPU seconds by up to a quarter from run to run, so a cut is judged from runs made side by side or from the simulated time and step. The ring's runs are bound by their edges: a ring band run at ff wrote 6403 points in 12 ns at a 10 ps limit with chgtol and 6106 at 2 ps, so a larger limit saves nothing there (simulator notes). The ring bench at tt now simulates 1147 ns against 1278 ns in the run of e7be30b.
+The machine that runs CI has given very different figures for the same work. The clean-clone run of 00348f3, with the decks before the cuts, took 80.1 minutes and 609.2 CPU-minutes, while the ring bench of that commit's decks, run alone at tt on 44efd8a, took 1546 CPU-s against 3824 in that run (ring notes). The cause is not known. At the 2.5 times of that run, the spec check of 3d26f4d would take about 710 CPU-minutes and CI about 110 minutes, inside the hard limit of 120 but not the 90 planned, so the shares hold on this run's figure and not on the slower one (pending list, ci_cost). The cuts that remain in the ring bench change a figure's meaning (ring notes).
 
 ## Getting started
 
@@ -142,7 +159,7 @@ Two commands do all the set-up on a fresh machine (they build a Python environme
 
 | Command | What it does |
 |---|---|
-| `make demo` | the main job: the closed loop at the typical corner (block runs, the settling run and the two ten-cycle transistor runs, each shown as it starts and ends with its CPU time), printing its figures |
+| `make demo` | the main job: the closed loop at the typical corner (block runs, the settling run and the ten-cycle transistor run, each shown as it starts and ends with its CPU time), printing its figures |
 | `make test` | the unit tests of the measurement scripts, then `signoff run -j 9 signoff/ecpll.toml` |
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45 with OSDI, xschem, Icarus Verilog, GNU make and Python 3.11. The last line of `signoff run` gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. While rows are still open the run ends with `SIGNOFF OPEN`, and every open row is listed with its reason in signoff/pending, which CI prints.

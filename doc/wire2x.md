@@ -10,7 +10,7 @@ All figures come from schematic transistors (ASAP7 models, ideal R and C, the st
 | Edge spacing and combiner power at tt and ff | `ECPLL_CORNER=C ECPLL_WIRE=W ECPLL_JOBS=1 build/venv/bin/python benches/spacing/spacing.py` | 841bf9c (tt), a7da001 (ff) |
 | Edge spacing and combiner power at ss | `ECPLL_JOBS=1 signoff sim signoff/ecpll.toml spacing --corner ss` (runs wire 1 and 2) | 69b67a1 (spacing notes) |
 
-The duty bench feeds the nine taps from ideal 500 MHz phases through bench drivers and the ring's tap buffers, with mismatch on every tap buffer, combiner and output-buffer device over seeds 4501 to 4503, and runs the logic's chopped trim search with one comparator decision per code (duty notes). The spacing bench runs the ring and the combiner at 500 MHz with mismatch on the stages, taps and combiner over seeds 2601 to 2605, untrimmed (spacing notes). The spacing rows are judged at ss only. The tt and ff figures are design runs for this comparison.
+The duty bench feeds the nine taps from ideal 500 MHz phases through bench drivers and the ring's tap buffers, with mismatch on every tap buffer, combiner and output-buffer device over seeds 4501 to 4503, and runs the logic's chopped trim search with one comparator decision per code (duty notes). The spacing bench runs the ring and the combiner at 500 MHz with mismatch on the stages, taps and combiner over seeds 2601 to 2605, untrimmed (spacing notes). The spacing rows are judged at ss only. The tt and ff figures are design runs for this comparison. The clean-clone sign-off run of 3d26f4d gave the same duty figures at every corner and wire load, and the same spacing at ss (3.94 and 3.91 ps), to the digits printed here.
 
 ## Duty cycle
 
