@@ -244,8 +244,13 @@ Findings of the revised plan
      - high
      - Trim range of at least +-10 % in steps of at most 0.4 %; a saturated search
        keeps its end code and sets TRIM_FAIL.
-     - Logic-bench case trim_fail: built, passing. The output buffer's trim range
-       and the duty bench: pending (outbuf_trim, duty rows).
+     - Logic-bench case trim_fail: built, passing. The rebuilt corrector reaches
+       -10.6 to +11.3 % in monotonic steps of at most 0.392 % at every corner and
+       wire load (output buffer notes), and the duty bench applies the logic's
+       saturation rule: built, duty_cycle and duty_cycle_wire2x met at every corner
+       with no search saturated (0.46 to 0.85 %, clean-clone run of 3d26f4d). Open
+       on the pending list (outbuf_trim): a 1 nS leak on every node for the
+       operating point at ff, and the comparator's balance with settled filters.
    * - V3
      - One pump code per ratio cannot hold the loop gain when Kvco/f spreads 1.57
        to 1; the benches hid it by picking the code at each corner.
@@ -445,8 +450,9 @@ Findings of the review of the landing of the repairs
        recorded in the README. The ring bench simulates 909, 949 and 821 ns at tt,
        ss and ff against 1147, 1195 and 1099 (side-by-side runs, ring notes) and the
        loop bench makes one transistor run per corner (0.82 of its CPU at tt): built.
-       Whether CI holds the shares: the clean-clone run in the README, and ci_cost on
-       the pending list while a share is missed.
+       The clean-clone run of 3d26f4d held every share (spec check 285.5 of 520
+       CPU-minutes, 43.7 minutes); at the slower figure of the run of 00348f3 it
+       would not, so ci_cost stays on the pending list.
    * - P2
      - A 10 mV supply step at ff moves the starving current by -1.1 % within 5 ns
        and by -2.3 % once the DAC's filter has followed, and only the first was
