@@ -10,7 +10,7 @@ The taps are fed from ideal phases rather than from the ring itself. A ring woul
 
 ## Mismatch
 
-Every transistor under the tap buffers, the combiner and the output buffer (313 devices) gets a threshold offset, as delvtrand, of 25 mV/sqrt(fins) sigma. The offsets are drawn in netlist order from the named seeds 4501, 4502 and 4503 (numpy's default generator, benches/lib/mismatch.py) and applied with `alter` before each run, the same for every run of a seed. The bench drivers carry no mismatch.
+Every transistor under the tap buffers, the combiner and the output buffer (313 devices) gets a threshold offset, as delvtrand, of 25 mV/sqrt(fins) sigma. The offsets are drawn in sorted device order from the named seeds 4501, 4502 and 4503 (numpy's default generator, benches/lib/mismatch.py, shared with the spacing bench), so a redrawn cell that lists its devices in another order keeps each device's offset and applied with `alter` before each run, the same for every run of a seed. The bench drivers carry no mismatch.
 
 ## Search and decisions
 
@@ -47,41 +47,22 @@ Every figure is printed as `name = number`, and the bench exits non-zero on any 
 
 ## Results
 
-All figures are from schematic transistors. They were made by the bench as committed in 8321862 (the later commits move code, change how a saturated end code is printed and how ngspice is niced, not the runs; ff run again at e797a52 gave every figure the same in 488.6 CPU-s, and the six corner-runs of fe774b3 printed the same 2 ps duty after trim at every seed), outside sign-off with `ECPLL_CORNER=C ECPLL_JOBS=2 build/venv/bin/python benches/duty/duty.py` for tt, ss and ff, and with `ECPLL_CORNER=C ECPLL_WIRE=2 ECPLL_JOBS=1 build/venv/bin/python benches/duty/duty.py` for ss and ff at wire 2. The tt rows at wire 1 and 2 come from `signoff sim signoff/ecpll.toml duty --corner tt`, which ran both, and whose tt figures equal those of the run outside sign-off to the last digit printed. The same command on 5a70a2b with ECPLL_JOBS=1 gave the same figures again (0.683 % and 0.780 %, 531 and 522 CPU-s).
+All figures are from schematic transistors, with the rebuilt corrector (output buffer notes), from the clean-clone sign-off run of 3d26f4d. The same figures came from runs of `ECPLL_CORNER=C [ECPLL_WIRE=2] ECPLL_JOBS=2 build/venv/bin/python benches/duty/duty.py` on b7f0994 before it.
 
-| Corner | Seed | Duty at code 0 | CKC at code 0 | CHOP 0 end | CHOP 1 end | Applied | TRIM_FAIL | Duty after trim | Detector balance | Range left |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4501 | 53.11 % | 50.33 % | −21 | −5 | −13 | 0 | 49.32 % | 49.67 % | 18 |
-| tt | 4502 | 51.78 % | 50.10 % | −10 | −5 | −7 | 0 | 49.48 % | 49.69 % | 24 |
-| tt | 4503 | 52.88 % | 50.36 % | −18 | −6 | −12 | 0 | 49.37 % | 49.52 % | 19 |
-| ss | 4501 | 53.01 % | 46.82 % | −7 | −2 | −4 | 0 | 49.61 % | 49.63 % | 27 |
-| ss | 4502 | 46.21 % | 46.45 % | +3 | +5 | +4 | 0 | 49.35 % | 49.67 % | 27 |
-| ss | 4503 | 54.25 % | 46.86 % | −7 | −4 | −5 | 0 | 49.38 % | 49.37 % | 26 |
-| ff | 4501 | 53.86 % | 52.45 % | saturated (−32) | −9 | −31 | 1 | 47.66 % | 49.74 % | 0 |
-| ff | 4502 | 53.10 % | 52.24 % | −21 | −11 | −16 | 0 | 49.75 % | 49.73 % | 15 |
-| ff | 4503 | 53.65 % | 52.47 % | −29 | −10 | −19 | 0 | 49.53 % | 49.64 % | 12 |
-| tt, wire 2 | 4501 | 53.68 % | 50.57 % | −22 | −7 | −14 | 0 | 49.56 % | 49.65 % | 17 |
-| tt, wire 2 | 4502 | 52.25 % | 50.31 % | −11 | −7 | −9 | 0 | 49.49 % | 49.65 % | 22 |
-| tt, wire 2 | 4503 | 53.46 % | 50.60 % | −20 | −9 | −14 | 0 | 49.22 % | 49.48 % | 17 |
-| ss, wire 2 | 4501 | 55.94 % | 47.20 % | −10 | −5 | −7 | 0 | 49.22 % | 49.59 % | 24 |
-| ss, wire 2 | 4502 | 48.57 % | 46.85 % | 0 | +1 | +1 | 0 | 49.42 % | 49.62 % | 30 |
-| ss, wire 2 | 4503 | 57.46 % | 47.24 % | −10 | −7 | −8 | 0 | 49.70 % | 49.30 % | 23 |
-| ff, wire 2 | 4501 | 54.03 % | 52.61 % | saturated (−32) | −11 | −31 | 1 | 47.81 % | 49.71 % | 0 |
-| ff, wire 2 | 4502 | 53.24 % | 52.41 % | −20 | −13 | −16 | 0 | 49.88 % | 49.72 % | 15 |
-| ff, wire 2 | 4503 | 53.82 % | 52.64 % | −29 | −11 | −20 | 0 | 49.60 % | 49.62 % | 11 |
+| Corner | wire | Duty at code 0, 4501 / 4502 / 4503 | CKC at code 0 | CHOP 0 ends | CHOP 1 ends | Applied | Duty after trim | duty_error_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 48.31 / 48.79 / 50.05 % | 50.12 to 50.33 % | +1 / +7 / −1 | +6 / −3 / −3 | +4 / +2 / −2 | 49.70 / 49.52 / 49.34 % | 0.657 % | 444 s |
+| ss | 1 | 45.38 / 46.13 / 47.90 % | 46.47 to 46.80 % | +9 / +14 / +7 | +14 / +4 / +1 | +12 / +9 / +4 | 49.59 / 49.46 / 49.39 % | 0.610 % | 408 s |
+| ff | 1 | 50.03 / 50.40 / 51.31 % | 52.26 to 52.46 % | −3 / +2 / −1 | +1 / −7 / −9 | −1 / −2 / −5 | 49.66 / 49.65 / 49.54 % | 0.456 % | 566 s |
+| tt | 2 | 48.63 / 49.16 / 50.47 % | 50.33 to 50.57 % | −1 / +6 / −1 | +6 / −5 / −5 | +3 / +1 / −3 | 49.68 / 49.52 / 49.41 % | 0.589 % | 489 s |
+| ss | 2 | 45.77 / 46.54 / 48.40 % | 46.87 to 47.19 % | +7 / +13 / +5 | +14 / +2 / −1 | +11 / +8 / +2 | 49.63 / 49.51 / 49.15 % | 0.853 % | 450 s |
+| ff | 2 | 50.19 / 50.58 / 51.48 % | 52.42 to 52.62 % | −5 / +2 / −2 | +1 / −8 / −9 | −2 / −3 / −5 | 49.47 / 49.45 / 49.73 % | 0.553 % | 526 s |
 
-| Corner | duty_error_pct | Worst before trim | Rise / fall | CKC to CLKOUT | Combiner | Output buffer | Taps | CPU |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.683 % (4501) | 3.11 % | 13.9 / 13.7 ps | 118.0 ps | 55.2 µW | 308.9 µW | 278.3 µW | 514 s |
-| ss | 0.653 % (4502) | 4.25 % | 22.7 / 21.1 ps | 156.1 ps | 49.1 µW | 270.5 µW | 323.8 µW | 456 s |
-| ff | 2.340 % (4501) | 3.86 % | 9.1 / 9.3 ps | 83.9 ps | 68.4 µW | 333.5 µW | 308.3 µW | 520 s |
-| tt, wire 2 | 0.780 % (4503) | 3.68 % | 14.3 / 14.1 ps | 119.0 ps | 58.4 µW | 315.5 µW | 280.6 µW | 530 s |
-| ss, wire 2 | 0.775 % (4501) | 7.46 % | 23.4 / 21.8 ps | 157.9 ps | 52.5 µW | 276.3 µW | 325.9 µW | 444 s |
-| ff, wire 2 | 2.187 % (4501) | 4.03 % | 9.3 / 9.6 ps | 84.8 ps | 71.9 µW | 340.6 µW | 310.6 µW | 498 s |
+No search saturated, so TRIM_FAIL stays clear, and at least 19 codes are left to the end of the range. The detector balances at a CLKOUT duty of 49.50 to 49.69 % (detector_error_pct −0.31 to −0.50 %), and the search can only bring the clock there, so that offset and the step of about 0.35 % set the error after trim. The distance between the two polarities' end codes, up to 11 codes, is the comparator's offset, which the average of the two takes out. At ss the combiner's output itself runs at 46.5 to 47.2 % with these tap buffers, and the corrector takes out up to 12 codes of it. Edges, delay and power at every corner and wire load are in doc/wire2x.md.
 
-The detector's systematic error (detector_error_pct) is −0.36 to −0.70 % at every corner and wire load: the detector balances at a CLKOUT duty of 49.3 to 49.7 %, and the search can only bring the clock there. That offset, with the code step (about 0.26 % at tt and 0.7 % at ss), sets most of the error after trim at tt and ss. The comparator's offset shows as the distance between the two polarities' end codes, up to 16 codes at tt (about 2 % of duty).
+### With the former corrector
 
-At ff the corrector reaches about −6.2 % from code 0 (code −31 gives 47.66 % against 53.86 % at code 0 for seed 4501), while the untrimmed error of 3.9 % and a comparator offset of more than 2 % need more. The CHOP-low search of seed 4501 therefore saturates at both wire loads. The logic then applies code −31, TRIM_FAIL is set and the clock runs at 47.66 % (47.81 % at wire 2), 2.34 % and 2.19 % from 50 % against the 2 % rows. This is the case of design review V2: the range must cover the untrimmed error, the comparator's offset and the mismatch with margin (at least ±10 %), and the present corrector's does not at ff. The untrimmed duty also spreads widely over the seeds at ss (46.2 to 54.2 %, and 48.6 to 57.5 % at wire 2, with CKC within 0.5 % over the same seeds), so the corrector and driver turn small device offsets into large duty errors at the slow corner.
+The bench as first committed (8321862) ran on the former corrector, whose range at ff was about −6.2 % from code 0. Seed 4501's CHOP-low search saturated there at both wire loads, the logic's rule applied code −31 with TRIM_FAIL, and the clock ran at 47.66 % (47.81 % at wire 2), 2.34 % and 2.19 % from 50 % against the 2 % rows, the case of design review V2. tt and ss gave 0.68 and 0.65 % (0.78 and 0.78 % at wire 2), and the untrimmed duty spread over 46.2 to 57.5 % at ss. Those runs drew the offsets in netlist order and started the first code from uic.
 
 ## CPU
 
@@ -92,9 +73,11 @@ One corner-run makes 79 to 83 ngspice runs: 8 to 11 code runs and 12 decision ru
 - The ring's share of the duty error, as described under the circuit.
 - The charge that the comparator kicks back into the filters on every REF edge adds up over the 16 samples of a decision on the chip. A decision run holds only the kick of its own edge (a few millivolts on both filters, nearly common-mode).
 - The search at the REF rate with the real waits from a stopped clock. A run of the chopped search from CLKEN rising (8 + 2 × 6 × (6 + 16) = 272 REF cycles, 2.7 µs at 4.5 GHz) would cost about 8,000 CPU-s at tt at the bench's 3 CPU-s a nanosecond, and needs the trim logic in the transistor run. That make target is not built.
-- Three seeds. The ff failure above came from one seed in three, so more seeds would show how often the range runs out.
+- Three seeds. The former corrector's ff failure came from one seed in three, so more seeds would show how often the range runs short.
 
 ## Design failures of the bench
+
+**First code from uic.** The first code run of each seed started from uic with only the filter nodes set, because the former corrector had codes with no operating point. With the rebuilt corrector it starts from the operating point with the filters held at mid-supply by .ic, and the deck carries a 1 nS leak on every node (rshunt), as the loop decks do, because at ff some codes of the output buffer find no operating point without it.
 
 **Runs stopped at a 4 ps step.** A code run at tt with a 4 ps limit stopped with "timestep too small" on the middle node of a phase driver 1.3 ns into the run. The bench keeps 2 ps.
 
