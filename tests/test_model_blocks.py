@@ -5,6 +5,7 @@ import pytest
 
 import measure
 import blocks
+import mismatch
 import spice
 
 
@@ -46,11 +47,11 @@ Xa A b VSS leaf $ a comment with words
 N2 A A VSS VSS nmos_lvt l=40n nfin=16 nf=1 m=1
 .ends
 """
-    assert blocks.devices(text, "top", ["xdut"]) == [("n.xdut.xa.n1", 24), ("n.xdut.n2", 16)]
+    assert mismatch.devices(text, "top", ["xdut"]) == [("n.xdut.xa.n1", 24), ("n.xdut.n2", 16)]
     alters = blocks.mismatch_alters(text, [("top", "xdut")]).splitlines()
     assert alters[0].strip() == f"alter @n.xdut.xa.n1[delvtrand] = {0.025 / np.sqrt(24):.6g} * sgauss(0)"
-    with pytest.raises(spice.SimError):
-        blocks.devices(text, "missing", ["x"])
+    with pytest.raises(measure.MeasureError):
+        mismatch.devices(text, "missing", ["x"])
 
 
 def test_kick_pwl_carries_the_charge():

@@ -8,6 +8,7 @@ import numpy as np
 
 import decks
 import measure
+import mismatch
 import spice
 
 BENCHES = Path(__file__).resolve().parent
@@ -153,38 +154,13 @@ def lock_voltage(freqs, target, levels=VCTRL_LEVELS):
     return float(roots[np.argmin(np.abs(roots - VMID))])
 
 
-# Netlist walking for the mismatch seeds
-
-def subckt_body(text, name):
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise spice.SimError(f"subckt {name} not found")
-    return match.group(0).splitlines()[1:-1]
-
-
-def devices(text, name, path):
-    """(flattened name, fins) of every transistor under subckt name, instance path path."""
-    out = []
-    for line in subckt_body(text, name):
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith(("*", ".")):
-            continue
-        head = words[0].lower()
-        if head.startswith("x"):
-            cell = [w for w in words[1:] if "=" not in w][-1]
-            out += devices(text, cell, path + [head])
-        elif head.startswith("n"):
-            size = dict(w.lower().split("=", 1) for w in words if "=" in w)
-            fins = int(size.get("nfin", 1)) * int(size.get("nf", 1)) * int(size.get("m", 1))
-            out.append(("n." + ".".join(path + [head]), fins))
-    return out
-
+# Mismatch seeds
 
 def mismatch_alters(text, instances):
     """ngspice alters giving every device a threshold offset of 25 mV/sqrt(fins) sigma."""
     lines = []
     for cell, instance in instances:
-        for device, fins in devices(text, cell, [instance]):
+        for device, fins in mismatch.devices(text, cell, [instance]):
             lines.append(f"  alter @{device}[delvtrand] = {0.025 / np.sqrt(fins):.6g} * sgauss(0)")
     return "\n".join(lines)
 
