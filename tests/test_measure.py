@@ -214,3 +214,20 @@ def test_window_threshold_brackets():
 def test_window_threshold_fails_unless_bracketed(flags):
     with pytest.raises(measure.MeasureError):
         measure.window_threshold([100e-12, 150e-12, 200e-12], np.array(flags, dtype=bool))
+
+
+def test_figure_lines_format_and_order():
+    lines = measure.figure_lines({"cover_2g7_pct": 6.9081, "cpu_s": 1337.45}, ".4f")
+    assert lines == ["cover_2g7_pct = 6.9081", "cpu_s = 1337.4500"]
+    assert measure.figure_lines({"jitter_ps": 3.678153}, ".6g") == ["jitter_ps = 3.67815"]
+
+
+@pytest.mark.parametrize("figures", [{"a": float("nan"), "b": 1.0}, {"a": 1.0, "b": float("inf")}])
+def test_figure_lines_refuse_a_figure_that_is_not_finite(figures):
+    with pytest.raises(measure.MeasureError, match="is not finite"):
+        measure.figure_lines(figures)
+
+
+def test_figure_lines_refuse_a_figure_that_is_not_a_number():
+    with pytest.raises(TypeError):
+        measure.figure_lines({"a": "garbled"})

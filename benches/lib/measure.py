@@ -213,3 +213,11 @@ def window_threshold(widths, flags):
         raise MeasureError(f"the flag is not monotonic in width: clear at {clear.max():.4e} s, "
                            f"set at {set_.min():.4e} s")
     return float(clear.max()), float(set_.min())
+
+
+def figure_lines(figures, spec=".4f"):
+    """The bench's output lines, `name = value`, once every figure is a finite number."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    return [f"{name} = {value:{spec}}" for name, value in figures.items()]

@@ -155,12 +155,11 @@ def main():
         figures[f"cpu_{run}_s"] = value
     figures["cpu_s"] = sum(cpu.values())
 
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            log(f"{name} is not finite")
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    try:
+        print("\n".join(measure.figure_lines(figures, ".6g")))
+    except measure.MeasureError as exc:
+        log(str(exc))
+        return 1
     return 0
 
 

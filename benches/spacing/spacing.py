@@ -269,12 +269,11 @@ def main():
     figures["periods"] = PERIODS
     figures["cpu_s"] = cpu_seconds()
 
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            log(f"{name} is not finite")
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    try:
+        print("\n".join(measure.figure_lines(figures, ".4f")))
+    except measure.MeasureError as exc:
+        log(str(exc))
+        return 1
     return 0
 
 
