@@ -112,15 +112,10 @@ def edge_times(t, v, low, high, start, stop):
     for first_level, second_level, edge in ((low, high, "rise"), (high, low, "fall")):
         firsts = measure.crossings(t, v, first_level, edge)
         seconds = measure.crossings(t, v, second_level, edge)
-        firsts = firsts[(firsts >= start) & (firsts <= stop)]
-        spans = []
-        for time in firsts:
-            after = seconds[seconds > time]
-            if after.size and after[0] <= stop:
-                spans.append(after[0] - time)
-        if not spans:
+        span = _mean_span(firsts[(firsts >= start) & (firsts <= stop)], seconds, stop)
+        if span is None:
             raise DutyError(f"no whole {edge} edge in the window")
-        out.append(float(np.mean(spans)))
+        out.append(span)
     return tuple(out)
 
 
@@ -130,15 +125,21 @@ def delay(t, source, target, level, start, stop):
     _, target = measure._check(t, target)
     begins = measure.crossings(t, source, level, "rise")
     ends = measure.crossings(t, target, level, "rise")
-    begins = begins[(begins >= start) & (begins <= stop)]
+    span = _mean_span(begins[(begins >= start) & (begins <= stop)], ends, stop)
+    if span is None:
+        raise DutyError("no source edge followed by a target edge in the window")
+    return span
+
+
+def _mean_span(begins, ends, stop):
+    """Mean time from each begin to the first end after it, over the begins whose end comes
+    no later than stop; None when there is none."""
     spans = []
     for time in begins:
         after = ends[ends > time]
         if after.size and after[0] <= stop:
             spans.append(after[0] - time)
-    if not spans:
-        raise DutyError("no source edge followed by a target edge in the window")
-    return float(np.mean(spans))
+    return float(np.mean(spans)) if spans else None
 
 
 # Trim codes
