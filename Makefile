@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlists demo test unit rtl signoff loop-full plots clean
+.PHONY: all setup netlists demo test unit rtl sw-test signoff loop-full plots clean
 
 all: netlists
 
@@ -38,12 +38,31 @@ unit: setup
 rtl: setup
 	$(PY) benches/rtl/rtl.py
 
+# bring-up driver against the logic and the real-number models under Verilator
+SW_RUN := build/sw-test
+SW_CFLAGS := -std=c11 -Wall -Wextra -Werror -pedantic -O2
+SW_MODELS := rnm/ecpll_corners.sv rnm/ecpll_ring_rnm.sv rnm/ecpll_pump_filter_rnm.sv \
+	rnm/ecpll_pfd_rnm.sv rnm/ecpll_divider_rnm.sv rnm/ecpll_vwin_rnm.sv rnm/ecpll_duty_rnm.sv
+SW_VERILATOR := --cc --exe --build --timing --timescale 1ns/1fs \
+	-Wno-TIMESCALEMOD -Wno-WIDTHEXPAND -Wno-ZERODLY -fno-localize --build-jobs 1 --verilate-jobs 1 --top-module ecpll_sw_top
+
+sw-test:
+	rm -rf $(SW_RUN)
+	mkdir -p $(SW_RUN)
+	gcc $(SW_CFLAGS) -Isw -c sw/ecpll.c -o $(SW_RUN)/ecpll.o
+	verilator $(SW_VERILATOR) --Mdir $(SW_RUN)/obj -o ecpll_sw_test \
+		-CFLAGS "-I$(abspath sw)" $(SW_MODELS) $(wildcard rtl/*.sv) sw/test/ecpll_sw_top.sv \
+		$(abspath sw/test/ecpll_sw_test.cpp) $(abspath $(SW_RUN)/ecpll.o) >$(SW_RUN)/build.log 2>&1 \
+		|| { tail -20 $(SW_RUN)/build.log; exit 1; }
+	$(SW_RUN)/obj/ecpll_sw_test >$(SW_RUN)/test.log 2>&1; status=$$?; cat $(SW_RUN)/test.log; exit $$status
+
 # Sign-off starts as many bench-corners as its -j; each bench runs its own pool and nice
 # level. With 8 the ff loop bench, the longest chain and the ninth in the rows' order, waited
 # 26 minutes for a model bench to end in the clean-clone run of af509eb; with 9 it starts with
 # the ring, model and other loop benches.
+# A miss of the driver test fails the target only after sign-off has run.
 test: netlists unit
-	signoff run -j 9 signoff/ecpll.toml
+	status=0; $(MAKE) sw-test || status=1; signoff run -j 9 signoff/ecpll.toml || status=1; exit $$status
 
 # whole transistor loop settling at tt, outside CI
 loop-full: setup netlists
