@@ -15,8 +15,8 @@ module ecpll_ring_rnm (
   real period0_ns, period_step_ns, kvf, kt, kv, step_ctr, tau_ctr_ns, tau_bypass_ns;
   real vctrl_mid;
 
-  // bench settings
-  real temp, supply, scale, kick;
+  // bench settings; current scales the starving current ahead of its filter (a late IREF)
+  real temp, supply, scale, kick, current;
 
   // state; bias is the filtered starving current, 1 at CTR 128
   real bias, last_ns, freq_mhz, vctrl_used;
@@ -37,6 +37,7 @@ module ecpll_ring_rnm (
     supply         = 0.70;
     scale          = 1.0;
     kick           = 1.0;
+    current        = 1.0;
     bias           = 0.0;
     last_ns        = $realtime;
   endtask
@@ -54,7 +55,7 @@ module ecpll_ring_rnm (
   function automatic real frequency_now();
     real now_ns, target;
     now_ns = $realtime;
-    target = 1.0 + step_ctr * (real'(ctr) - 128.0);
+    target = current * (1.0 + step_ctr * (real'(ctr) - 128.0));
     bias = bias + (target - bias) *
            (1.0 - $exp(-(now_ns - last_ns) / (preset ? tau_bypass_ns : tau_ctr_ns)));
     last_ns = now_ns;

@@ -3,7 +3,8 @@
 // which run on CKR. The sequencer finds the band with PRESET on, releases the loop with the
 // divider reset and raises LOCK; CLKEN follows the first LOCK, the trim then runs on the enabled
 // clock, and centring keeps VCTRL in its window. A stopped REF drops LOCK and READY through the
-// CKR side, since no REF flop can act without REF.
+// CKR side, since no REF flop can act without REF. A ratio write restarts everything and clears
+// the flags; the sequencer's own restarts keep them.
 module ecpll_logic (
   input  logic       REF,
   input  logic       RSTN,
@@ -38,20 +39,20 @@ module ecpll_logic (
   output logic       RSTB
 );
 
-  logic       ratio_write, restart, lol_clear;
+  logic       ratio_write, restart, lol_clear, auto_restart, restart_any;
   logic       count_clear, count_gate;
   logic [9:0] count;
   logic       ctr_fault, locked_once;
   logic       band_fail, lock_timeout;
-  logic       trim_done, trim_fail;
-  logic       lock_q, lol_q, ready_q, release_ref;
+  logic       trim_done, trim_fail, trim_fail_flag;
+  logic       lock_q, lock_next, lol_q, ready_q, release_ref;
   logic       ref_lost, ref_lost_meta, ref_lost_sync, ref_seen;
 
   ecpll_regs regs (
     .ref_clk(REF), .rstn(RSTN),
     .reg_addr(REG_ADDR), .reg_wdata(REG_WDATA), .reg_we(REG_WE), .reg_rdata(REG_RDATA),
     .lock(LOCK), .lol(LOL), .ready(READY), .band_fail(band_fail),
-    .lock_timeout(lock_timeout), .trim_fail(trim_fail),
+    .lock_timeout(lock_timeout), .trim_fail(trim_fail_flag),
     .band(BAND), .ctr(CTR), .trim(TRIM),
     .nsel(NSEL), .icp(ICP), .ratio_write(ratio_write), .restart(restart),
     .lol_clear(lol_clear)
@@ -66,8 +67,8 @@ module ecpll_logic (
     .count_clear(count_clear), .count_gate(count_gate), .count(count),
     .perr(PERR), .ctr_fault(ctr_fault), .ref_lost(ref_lost_sync), .ratio_write(ratio_write),
     .lol_clear(lol_clear),
-    .band(BAND), .preset(PRESET), .div_rstb(release_ref), .lock(lock_q),
-    .locked_once(locked_once), .lol(lol_q), .band_fail(band_fail), .lock_timeout(lock_timeout)
+    .band(BAND), .preset(PRESET), .div_rstb(release_ref), .lock(lock_q), .lock_next(lock_next),
+    .locked_once(locked_once), .auto_restart(auto_restart), .lol(lol_q), .band_fail(band_fail), .lock_timeout(lock_timeout)
   );
 
   ecpll_div_release div_release (
@@ -79,22 +80,30 @@ module ecpll_logic (
   );
 
   ecpll_trim trim_search (
-    .ref_clk(REF), .rstn(RSTN), .restart(restart), .clken(CLKEN), .dhi(DHI),
+    .ref_clk(REF), .rstn(RSTN), .restart(restart_any), .clken(CLKEN), .dhi(DHI),
     .trim(TRIM), .chop(CHOP), .done(trim_done), .fail(trim_fail)
   );
 
   ecpll_centring centring (
-    .ref_clk(REF), .rstn(RSTN), .restart(restart), .enable(locked_once),
+    .ref_clk(REF), .rstn(RSTN), .restart(restart_any), .enable(locked_once),
     .vhi(VHI), .vlo(VLO), .ctr(CTR), .ctr_fault(ctr_fault)
   );
 
   // the analog enable is glitch-free, so CLKEN only has to rise at the first LOCK
-  assign CLKEN   = locked_once;
-  assign PRESETB = ~PRESET;
+  assign CLKEN       = locked_once;
+  assign PRESETB     = ~PRESET;
+  assign restart_any = restart | auto_restart;
 
+  // READY takes LOCK's next value, so it never outlasts LOCK by a cycle
   always_ff @(posedge REF or negedge RSTN)
     if (!RSTN) ready_q <= 1'b0;
-    else       ready_q <= trim_done && !trim_fail && lock_q && !restart && !ref_lost_sync;
+    else       ready_q <= trim_done && !trim_fail && lock_next;
+
+  // TRIM_FAIL is kept over an automatic restart, like the sequencer's flags
+  always_ff @(posedge REF or negedge RSTN)
+    if (!RSTN)          trim_fail_flag <= 1'b0;
+    else if (restart)   trim_fail_flag <= 1'b0;
+    else if (trim_fail) trim_fail_flag <= 1'b1;
 
   // REF loss seen on the REF side once REF runs again; ref_seen rises on the edge at which
   // lock_q and ready_q fall and lol_q is set

@@ -1,8 +1,9 @@
 // Register block on REF.
 // Writes are checked before they take effect: an address that does not exist, a read-only
 // register or a value out of range changes nothing and sets the sticky BAD_WRITE bit. A write of
-// the ratio, even of the same value, asks the sequencer to restart. Status bits LOL and BAD_WRITE
-// are cleared by writing a one to them.
+// the ratio, even of the same value, asks the sequencer to restart, and NSEL takes the written
+// ratio on the edge at which that restart acts, so the divider never runs at the new ratio with
+// the loop still released. Status bits LOL and BAD_WRITE are cleared by writing a one to them.
 module ecpll_regs (
   input  logic       ref_clk,
   input  logic       rstn,
@@ -46,6 +47,7 @@ module ecpll_regs (
 
   localparam logic [7:0] STATUS_CLEARABLE = 8'b0100_0010;
 
+  logic [1:0] ratio;
   logic [4:0] icp_n3, icp_n4, icp_n5;
   logic       bad_write;
   logic [7:0] status;
@@ -66,6 +68,7 @@ module ecpll_regs (
 
   always_ff @(posedge ref_clk or negedge rstn)
     if (!rstn) begin
+      ratio     <= NSEL_RESET;
       nsel      <= NSEL_RESET;
       icp_n3    <= ICP_RESET_N3;
       icp_n4    <= ICP_RESET_N4;
@@ -78,7 +81,9 @@ module ecpll_regs (
       lol_clear <= write_status && reg_wdata[1];
 
       if (write_ratio)
-        nsel <= reg_wdata[1:0];
+        ratio <= reg_wdata[1:0];
+      if (restart)
+        nsel <= ratio;
 
       if (write_icp)
         case (reg_addr)
@@ -106,7 +111,7 @@ module ecpll_regs (
   // read back
   always_comb
     case (reg_addr)
-      ADDR_RATIO:  reg_rdata = {6'd0, nsel};
+      ADDR_RATIO:  reg_rdata = {6'd0, ratio};
       ADDR_ICP_N3: reg_rdata = {3'd0, icp_n3};
       ADDR_ICP_N4: reg_rdata = {3'd0, icp_n4};
       ADDR_ICP_N5: reg_rdata = {3'd0, icp_n5};

@@ -6,14 +6,17 @@
 // 32 clear cycles once a count window has come within two counts. The PERR, count and REF-loss
 // conditions are armed at the first LOCK after a restart and then hold LOL set for as long as they
 // last, so a clearing write cannot hide them; before that only the lock timer acts, because every
-// acquisition runs through PERR and bad windows.
+// acquisition runs through PERR and bad windows. After BAND_FAIL, LOCK_TIMEOUT or 8 us of LOCK low
+// the sequence restarts by itself and keeps the flags, while the lock timer runs from RSTN or a
+// ratio write only.
 module ecpll_sequencer #(
   parameter int BIAS_WAIT      = 30,   // REF cycles of bias settling and VCTRL preset
   parameter int LOCK_CYCLES    = 32,   // PERR clear before LOCK
   parameter int LOL_PERR_RUN   = 4,    // consecutive PERR cycles that lose lock
   parameter int WINDOW_SLACK   = 2,    // counts a window may be off once locked
   parameter int REACH_EIGHTHS  = 14,   // reach of a band, eighths of a count per unit of N (5.5 %)
-  parameter int TIMEOUT_CYCLES = 800   // LOCK_TIMEOUT after 8 us
+  parameter int TIMEOUT_CYCLES = 800,  // LOCK_TIMEOUT after 8 us
+  parameter int RETRY_CYCLES   = 800   // automatic restart after 8 us of LOCK low
 ) (
   input  logic       ref_clk,
   input  logic       rstn,
@@ -35,7 +38,9 @@ module ecpll_sequencer #(
   output logic       preset,
   output logic       div_rstb,
   output logic       lock,
+  output logic       lock_next,
   output logic       locked_once,
+  output logic       auto_restart,
   output logic       lol,
   output logic       band_fail,
   output logic       lock_timeout
@@ -60,6 +65,9 @@ module ecpll_sequencer #(
   logic [5:0] clear_cycles;
   logic [2:0] perr_run;
   logic [9:0] timer;
+  logic [9:0] low_cycles;
+  logic       ever_locked;
+  logic       restart_any;
   logic       perr_q;
   logic       window_good;
 
@@ -85,19 +93,28 @@ module ecpll_sequencer #(
 
 
   // loss of lock; each condition is a level that lasts as long as its cause
-  logic window_bad, perr_loss, count_loss, phase_loss, lol_set, timeout_set, lock_due;
+  logic window_bad, perr_loss, count_loss, phase_loss, lol_set, timeout_set, lock_due, retry_due;
 
   assign window_bad  = state == ST_TRACK && window_done && count_error > 10'(WINDOW_SLACK);
   assign perr_loss   = perr_q && perr_run >= 3'(LOL_PERR_RUN - 1);
   assign count_loss  = window_done ? window_bad : !window_good;
   assign phase_loss  = locked_once && (perr_loss || count_loss || ref_lost);
   assign lol_set     = phase_loss || ctr_fault || timeout_set;
-  assign timeout_set = !locked_once && !lock_timeout && timer == 10'(TIMEOUT_CYCLES - 1);
+  assign timeout_set = !ever_locked && !lock_timeout && timer == 10'(TIMEOUT_CYCLES - 1);
 
   // LOCK rises at the next edge unless a ratio write is taken on it
   assign lock_due = state == ST_TRACK && !lock && !perr_q && !ref_lost &&
                     clear_cycles == 6'(LOCK_CYCLES - 1) && (window_good || window_done) &&
                     !window_bad;
+
+  // READY is made from lock_next so that it falls on the same edge as LOCK
+  assign restart_any = restart || auto_restart;
+  assign lock_next   = !restart_any && state == ST_TRACK && !phase_loss &&
+                       (lock || (lock_due && !ratio_write));
+
+  // automatic restart
+  assign retry_due = state == ST_FAIL || timeout_set ||
+                     (!lock && low_cycles == 10'(RETRY_CYCLES - 1));
 
   always_ff @(posedge ref_clk or negedge rstn)
     if (!rstn) perr_q <= 1'b1;
@@ -118,16 +135,11 @@ module ecpll_sequencer #(
       last_count    <= '0;
       preset        <= 1'b1;
       div_rstb      <= 1'b0;
-      lock          <= 1'b0;
       locked_once   <= 1'b0;
-      lol           <= 1'b0;
-      band_fail     <= 1'b0;
-      lock_timeout  <= 1'b0;
       clear_cycles  <= '0;
       window_good   <= 1'b0;
       perr_run      <= '0;
-      timer         <= '0;
-    end else if (restart) begin
+    end else if (restart_any) begin
       state         <= ST_SETTLE;
       window        <= WIN_IDLE;
       window_cycles <= '0;
@@ -141,15 +153,10 @@ module ecpll_sequencer #(
       last_count    <= '0;
       preset        <= 1'b1;
       div_rstb      <= 1'b0;
-      lock          <= 1'b0;
       locked_once   <= 1'b0;
-      lol           <= 1'b0;
-      band_fail     <= 1'b0;
-      lock_timeout  <= 1'b0;
       clear_cycles  <= '0;
       window_good   <= 1'b0;
       perr_run      <= '0;
-      timer         <= '0;
     end else begin
 
       // count window
@@ -173,12 +180,6 @@ module ecpll_sequencer #(
         default: ;
       endcase
 
-      // lock timeout
-      if (timeout_set)
-        lock_timeout <= 1'b1;
-      else if (!locked_once && !lock_timeout)
-        timer <= timer + 10'd1;
-
       case (state)
         ST_SETTLE:
           if (settle_cycles == 5'(BIAS_WAIT - 1)) begin
@@ -199,7 +200,6 @@ module ecpll_sequencer #(
                 // no slower neighbour, judge the last count alone
                 if (count_error > reach) begin
                   state     <= ST_FAIL;
-                  band_fail <= 1'b1;
                 end else begin
                   state       <= ST_TRACK;
                   preset      <= 1'b0;
@@ -228,7 +228,6 @@ module ecpll_sequencer #(
             if (count_error < last_error) begin
               if (count_error > reach) begin
                 state     <= ST_FAIL;
-                band_fail <= 1'b1;
               end else begin
                 state    <= ST_TRACK;
                 preset   <= 1'b0;
@@ -240,7 +239,6 @@ module ecpll_sequencer #(
               band <= last_code;
               if (last_error > reach) begin
                 state     <= ST_FAIL;
-                band_fail <= 1'b1;
               end else begin
                 state    <= ST_TRACK;
                 preset   <= 1'b0;
@@ -270,24 +268,61 @@ module ecpll_sequencer #(
             window_good <= !window_bad;
 
           // LOCK also needs the last count window within the slack
-          if (phase_loss) begin
-            lock         <= 1'b0;
+          if (phase_loss || window_bad)
             clear_cycles <= '0;
-          end else if (window_bad)
-            clear_cycles <= '0;
-          else if (lock_due && !ratio_write) begin
-            lock        <= 1'b1;
+          if (lock_next)
             locked_once <= 1'b1;
-          end
         end
 
-        // BAND_FAIL: the loop stays preset and LOCK never rises
+        // BAND_FAIL: the loop stays preset until the automatic restart
         default: ;
       endcase
+    end
 
-      // LOL is sticky, and a clearing write loses to a new event
-      if (lol_set || timeout_set) lol <= 1'b1;
-      else if (lol_clear)         lol <= 1'b0;
+  always_ff @(posedge ref_clk or negedge rstn)
+    if (!rstn) lock <= 1'b0;
+    else       lock <= lock_next;
+
+  // Sticky flags and the lock timer are cleared by RSTN and a ratio write only, so a chip that
+  // never locks still reaches LOCK_TIMEOUT through its automatic restarts.
+  always_ff @(posedge ref_clk or negedge rstn)
+    if (!rstn) begin
+      lol          <= 1'b0;
+      band_fail    <= 1'b0;
+      lock_timeout <= 1'b0;
+      ever_locked  <= 1'b0;
+      timer        <= '0;
+    end else if (restart) begin
+      lol          <= 1'b0;
+      band_fail    <= 1'b0;
+      lock_timeout <= 1'b0;
+      ever_locked  <= 1'b0;
+      timer        <= '0;
+    end else begin
+      if (state == ST_FAIL) band_fail <= 1'b1;
+      if (lock_next)        ever_locked <= 1'b1;
+
+      if (timeout_set)
+        lock_timeout <= 1'b1;
+      else if (!ever_locked && !lock_timeout)
+        timer <= timer + 10'd1;
+
+      // a clearing write loses to a cause that still holds
+      if (lol_set)        lol <= 1'b1;
+      else if (lol_clear) lol <= 1'b0;
+    end
+
+  // LOCK low for 8 us, counted from every restart and from every fall of LOCK
+  always_ff @(posedge ref_clk or negedge rstn)
+    if (!rstn) begin
+      low_cycles   <= '0;
+      auto_restart <= 1'b0;
+    end else begin
+      auto_restart <= !restart_any && retry_due;
+      if (restart_any || lock)
+        low_cycles <= '0;
+      else if (low_cycles != 10'(RETRY_CYCLES - 1))
+        low_cycles <= low_cycles + 10'd1;
     end
 
 endmodule

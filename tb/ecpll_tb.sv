@@ -22,8 +22,13 @@ module ecpll_tb;
   logic up, dn, fb;
   real  vctrl;
 
+  // REF as the logic and the models see it; ref_extra adds an edge of its own (design review P4)
+  logic ref_pin;
+  logic ref_extra = 1'b0;
+  assign ref_pin = ref_clk | ref_extra;
+
   ecpll_logic dut (
-    .REF(ref_clk), .RSTN(rstn),
+    .REF(ref_pin), .RSTN(rstn),
     .REG_ADDR(reg_addr), .REG_WDATA(reg_wdata), .REG_WE(reg_we), .REG_RDATA(reg_rdata),
     .LOCK(lock), .LOL(lol), .READY(ready),
     .CKR(ckr), .PERR(perr), .DHI(dhi), .VHI(vhi), .VLO(vlo),
@@ -33,10 +38,10 @@ module ecpll_tb;
 
   ecpll_ring_rnm        ring     (.band(band), .ctr(ctr), .preset(preset), .vctrl(vctrl), .ckr(ckr));
   ecpll_divider_rnm     divider  (.ck(ckr), .rstb(rstb), .nsel(nsel), .fb(fb));
-  ecpll_pfd_rnm         pfd      (.ref_clk(ref_clk), .fb(fb), .rstb(rstb), .up(up), .dn(dn), .perr(perr));
+  ecpll_pfd_rnm         pfd      (.ref_clk(ref_pin), .fb(fb), .rstb(rstb), .up(up), .dn(dn), .perr(perr));
   ecpll_pump_filter_rnm pump     (.up(up), .dn(dn), .preset(preset), .icp(icp), .vctrl(vctrl));
-  ecpll_vwin_rnm        vwin     (.ref_clk(ref_clk), .vctrl(vctrl), .vhi(vhi), .vlo(vlo));
-  ecpll_duty_rnm        detector (.ref_clk(ref_clk), .clken(clken), .trim(trim), .chop(chop), .dhi(dhi));
+  ecpll_vwin_rnm        vwin     (.ref_clk(ref_pin), .vctrl(vctrl), .vhi(vhi), .vlo(vlo));
+  ecpll_duty_rnm        detector (.ref_clk(ref_pin), .clken(clken), .trim(trim), .chop(chop), .dhi(dhi));
 
   // REF stops low while ref_run is clear, and restarts on its own 5 ns grid
   bit ref_run = 1'b1;
@@ -173,6 +178,59 @@ module ecpll_tb;
       end
     end
 
+  // NSEL may change only with RSTB, LOCK and CLKEN low, so the divider never runs at a new ratio
+  // with the loop released, and READY is never high with LOCK low (design review P5); watched in
+  // every case
+  logic [1:0] running_nsel = 2'd2;
+  int         nsel_breaches = 0, ready_breaches = 0;
+
+  always @(posedge rstb) running_nsel = nsel;
+
+  always @(nsel) begin
+    #0.001;
+    if (rstn === 1'b1 && (rstb !== 1'b0 || lock !== 1'b0 || clken !== 1'b0)) begin
+      nsel_breaches++;
+      check(1'b0, $sformatf("NSEL changed to %0d with RSTB %b, LOCK %b, CLKEN %b",
+                            nsel, rstb, lock, clken));
+    end
+  end
+
+  always @(posedge ref_clk) begin
+    #1;
+    if ((rstb === 1'b1 || lock === 1'b1 || clken === 1'b1) && nsel !== running_nsel) begin
+      nsel_breaches++;
+      check(1'b0, $sformatf("NSEL %0d while the divider runs at %0d", nsel, running_nsel));
+    end
+  end
+
+  always @(ready or lock) begin
+    #0.001;
+    if (ready === 1'b1 && lock !== 1'b1) begin
+      ready_breaches++;
+      check(1'b0, "READY high with LOCK low");
+    end
+  end
+
+  // band at which a search ended in BAND_FAIL, and the sequencer's own restarts
+  logic [4:0] fail_band;
+  int         auto_restarts = 0;
+
+  always @(posedge ref_clk) begin
+    #1;
+    if (dut.sequencer.state == 3'd4) fail_band = band;
+    if (dut.auto_restart === 1'b1) auto_restarts++;
+  end
+
+  // the ring's largest frequency excursion while slip_watch is set
+  bit  slip_watch = 0;
+  real ring_high_mhz, ring_low_mhz;
+
+  always @(posedge ckr)
+    if (slip_watch) begin
+      if (ring.freq_mhz > ring_high_mhz) ring_high_mhz = ring.freq_mhz;
+      if (ring.freq_mhz < ring_low_mhz) ring_low_mhz = ring.freq_mhz;
+    end
+
   // every change of LOCK, READY and LOL, zero-width glitches included
   int lock_edges = 0, ready_edges = 0, lol_edges = 0;
   always @(lock)  lock_edges++;
@@ -222,6 +280,8 @@ module ecpll_tb;
     case_lol_rises = 0;
     acquiring_perr = 0;
     acquiring_bad_windows = 0;
+    auto_restarts = 0;
+    fail_band = 5'bx;
     $display("case %s", name);
   endtask
 
@@ -446,7 +506,7 @@ module ecpll_tb;
     ring.scale = 1.6;
     wait_ns(4000.0);
     check(dut.band_fail === 1'b1, "BAND_FAIL not set for a target below the lowest band");
-    check(band == 5'd31, $sformatf("band %0d, expected the slowest (31)", band));
+    check(fail_band == 5'd31, $sformatf("search ended on band %0d, expected the slowest (31)", fail_band));
     check(preset === 1'b1 && clken === 1'b0, "loop released or clock enabled after BAND_FAIL");
     t_write = $realtime;
     write_reg(4'h0, 8'd0);
@@ -467,7 +527,7 @@ module ecpll_tb;
     ring.scale = 0.5;
     wait_ns(8200.0);
     check(dut.band_fail === 1'b1, "BAND_FAIL not set for a target above the highest band");
-    check(band == 5'd0, $sformatf("band %0d, expected the fastest (0)", band));
+    check(fail_band == 5'd0, $sformatf("search ended on band %0d, expected the fastest (0)", fail_band));
     check(lock === 1'b0 && clken === 1'b0, "LOCK or CLKEN rose");
     check(dut.lock_timeout === 1'b1 && lol === 1'b1, "LOCK_TIMEOUT and LOL not set at 8 us");
     end_case();
@@ -503,9 +563,13 @@ module ecpll_tb;
     check(band == code || band == code + 1, "band is neither of the two around the target");
     end_case();
 
-    // a trim that cannot succeed (design review V2)
+    // a trim that cannot succeed (design review V2): CLKOUT 13 % above the model's untrimmed duty,
+    // beyond the corrector's reach of 31 steps, as a broken corrector leg or a combiner far out of
+    // balance would give
     start_case("trim_fail", TT);
-    detector.duty0 = 0.63;
+    detector.duty0 = detector.duty0 + 0.13;
+    $display("  untrimmed duty %0.2f %%, reach of the trim %0.2f %%", 100.0 * detector.duty0,
+             3100.0 * detector.trim_step);
     lock_and_trim(5, case_start, lock_us);
     check(dut.trim_search.fail === 1'b1, "TRIM_FAIL not set");
     check(trim == 6'b011111, $sformatf("TRIM %b, expected the end code -31", trim));
@@ -866,6 +930,168 @@ module ecpll_tb;
                  ratio, release_error_ns, release_period_ns);
       end
       check(releases == releases_before + 3, "a release was not timed");
+    end
+    end_case();
+
+    // reference current 38.7 % short after reset until a time before the first LOCK (during the
+    // first band search) or after it (design review P3, Q1); every case must come to LOCK without
+    // a register write. N = 5 reaches no band on the short current at tt, so its late case runs
+    // at ff, where band 0 still does.
+    for (int k = 0; k < 6; k++) begin
+      int    ratio;
+      bit    late;
+      real   arrive_ns;
+      string when;
+      ratio = 3 + k % 3;
+      late = k >= 3;
+      when = late ? "after" : "before";
+      start_case($sformatf("iref_%s_lock_n%0d", when, ratio), late && ratio == 5 ? FF : TT);
+      ring.current = 0.613;
+      if (ratio != 5) write_reg(4'h0, 8'(ratio - 3));
+      if (late) begin
+        wait_lock(case_start, 8.0, lock_us);
+        $display("  first LOCK on the short current after %0.2f us, band %0d, VCTRL %0.3f V",
+                 lock_us, band, vctrl);
+        check(lock_us > 0.0, "no LOCK on the short current");
+        wait_ns(2000.0);
+      end else
+        wait_ns(1000.0);
+      check(lock === 1'b0 || late, "LOCK before the current arrived");
+      ring.current = 1.0;
+      arrive_ns = $realtime;
+      if (late) begin
+        start_watch();
+        while (lock === 1'b1 && $realtime - arrive_ns < 20000.0) @(posedge ref_clk);
+        $display("  LOCK fell %0.2f us after the current arrived, LOL %b", ($realtime - arrive_ns) / 1000.0, lol);
+        check(lock === 1'b0 && lol === 1'b1, "LOCK held or LOL clear after the current arrived");
+      end
+      wait_lock(arrive_ns, 20.0, lock_us);
+      $display("  LOCK %0.2f us after the current arrived (%0.2f us after reset), %0d automatic restarts, BAND_FAIL %b, LOCK_TIMEOUT %b, LOL %b",
+               lock_us, ($realtime - case_start) / 1000.0, auto_restarts, dut.band_fail,
+               dut.lock_timeout, lol);
+      check(lock_us > 0.0, "no LOCK within 20 us of the current");
+      check(!late || dut.lock_timeout === 1'b0, "LOCK_TIMEOUT after a LOCK");
+      check(dut.lock_timeout === lol || late, "LOL and LOCK_TIMEOUT differ before the first LOCK");
+      if (lock_us > 0.0) begin
+        check_band(ratio);
+        #2;
+        check(clken === 1'b1, "CLKEN is not high at LOCK");
+        start_watch();
+        wait_ready(8.0, ready_us);
+        check(ready === 1'b1, "READY did not follow the relock");
+        wait_ns(2000.0);
+        check(lock_drops == 0 && lock === 1'b1, "lock lost after the relock");
+      end
+      end_case();
+    end
+
+    // a target no band reaches: the sequencer restarts by itself and the lock timer still runs
+    // from reset, so BAND_FAIL, LOCK_TIMEOUT and LOL are set and stay set (design review Q1)
+    start_case("never_locks", TT);
+    begin
+      int flag_falls;
+      bit band_before, timeout_before, lol_flag_before;
+      ring.scale = 0.5;
+      flag_falls = 0;
+      band_before = 0;
+      timeout_before = 0;
+      lol_flag_before = 0;
+      while ($realtime - case_start < 20000.0) begin
+        @(posedge ref_clk);
+        #1;
+        if ((band_before && !dut.band_fail) || (timeout_before && !dut.lock_timeout) ||
+            (lol_flag_before && !lol)) flag_falls++;
+        band_before = dut.band_fail;
+        timeout_before = dut.lock_timeout;
+        lol_flag_before = lol;
+        if ($realtime - case_start > 7900.0 && $realtime - case_start < 7910.0)
+          check(dut.lock_timeout === 1'b0, "LOCK_TIMEOUT before 8 us");
+        if (lock === 1'b1 || clken === 1'b1 || preset !== 1'b1) begin
+          check(1'b0, "LOCK, CLKEN or a release with no band in reach");
+          break;
+        end
+      end
+      $display("  %0d automatic restarts in 20 us, last search ended on band %0d", auto_restarts, fail_band);
+      check(dut.band_fail === 1'b1 && dut.lock_timeout === 1'b1 && lol === 1'b1,
+            "BAND_FAIL, LOCK_TIMEOUT and LOL not all set");
+      check(flag_falls == 0, "a flag was cleared by an automatic restart");
+      check(auto_restarts >= 8, "the sequencer did not keep restarting");
+      read_reg(4'h4, value);
+      check(value[4:0] == 5'b11010, $sformatf("status reads %b", value));
+    end
+    end_case();
+
+    // one REF edge left out and one added while locked: a cycle slip, LOL by the PERR rule, and a
+    // relock without a write (design review P4); the ring's excursion is a datasheet figure
+    for (int extra = 0; extra <= 1; extra++) begin
+      real slip_ns;
+      start_case(extra ? "ref_extra_edge" : "ref_missing_edge", TT);
+      lock_and_trim(5, case_start, lock_us);
+      check(ready === 1'b1, "not READY before the slip");
+      wait_ns(2000.0);
+      start_watch();
+      ring_high_mhz = ring.freq_mhz;
+      ring_low_mhz = ring.freq_mhz;
+      slip_watch = 1;
+      @(negedge ref_clk);
+      slip_ns = $realtime;
+      if (extra) begin
+        #1.5 ref_extra = 1'b1;
+        #2 ref_extra = 1'b0;
+      end else begin
+        #1 ref_run = 1'b0;
+        #11 ref_run = 1'b1;
+      end
+      while (lock === 1'b1 && $realtime - slip_ns < 1000.0) @(posedge ref_clk);
+      #2;
+      $display("  LOCK fell %0.2f us after the slip", ($realtime - slip_ns) / 1000.0);
+      check(lol === 1'b1 && lock === 1'b0 && ready === 1'b0, "LOL clear, or LOCK or READY held after the slip");
+      wait_lock(slip_ns, 8.0, lock_us);
+      check(lock_us > 0.0, "no relock within 8 us");
+      wait_ready(2.0, ready_us);
+      wait_ns(2000.0);
+      slip_watch = 0;
+      $display("  LOCK again %0.2f us after the slip, %0d PERR cycles, ring %+0.2f %% to %+0.2f %% of 500 MHz, %0d automatic restarts",
+               lock_us, perr_after_lock, 100.0 * (ring_high_mhz / 500.0 - 1.0),
+               100.0 * (ring_low_mhz / 500.0 - 1.0), auto_restarts);
+      check(lol === 1'b1 && lol_rises == 1 && dut.lock_timeout === 1'b0, "LOL not set once by the slip");
+      check(lock_drops == 1 && ready_drops == 1, "LOCK or READY did not drop exactly once");
+      check(lock === 1'b1 && ready === 1'b1 && auto_restarts == 0, "no relock of its own, or a restart");
+      end_case();
+    end
+
+    // CTR following a temperature ramp from -40 to 125 C while locked, logged for the tracking plot;
+    // the target sits between two bands, the lock point furthest from VMID (design review R2)
+    start_case("ctr_tracking", TT);
+    begin
+      int log_file, steps_up, steps_down;
+      logic [7:0] ctr_last;
+      ring.temp = -40.0;
+      code = band_above(500.0);
+      ring.scale = scale_between(code, 500.0);
+      lock_and_trim(5, case_start, lock_us);
+      log_file = $fopen("ctr_tracking.log", "w");
+      $fdisplay(log_file, "# logic bench ctr_tracking: tt models, N = 5, -40 to 125 C over 400 us at 0.70 V");
+      $fdisplay(log_file, "# time_us temp_c ctr vctrl_v lock");
+      start_watch();
+      ctr_last = ctr;
+      steps_up = 0;
+      steps_down = 0;
+      for (int point = 0; point <= 4400; point++) begin
+        if (point % 10 == 0)
+          $fdisplay(log_file, "%0.1f %0.2f %0d %0.4f %0d", ($realtime - case_start) / 1000.0,
+                    ring.temp, ctr, vctrl, lock);
+        if (point < 4000) ring.temp = -40.0 + 165.0 * (point + 1) / 4000.0;
+        #100;
+        if (ctr > ctr_last) steps_up++;
+        if (ctr < ctr_last) steps_down++;
+        ctr_last = ctr;
+      end
+      $fclose(log_file);
+      $display("  CTR %0d after the ramp, %0d steps down and %0d up, VCTRL %0.3f V, %0d PERR cycles",
+               ctr, steps_down, steps_up, vctrl, perr_after_lock);
+      check(lock === 1'b1 && lock_drops == 0 && lol === 1'b0, "lock lost or LOL set during the ramp");
+      check(vctrl > vwin.low_v && vctrl < vwin.high_v, "VCTRL not inside the window after the ramp");
     end
     end_case();
 
