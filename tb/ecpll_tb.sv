@@ -195,12 +195,19 @@ module ecpll_tb;
     end
   end
 
+  // a mismatch is reported when it begins, not at every edge it lasts
+  bit nsel_mismatch = 1'b0;
+
   always @(posedge ref_clk) begin
     #1;
     if ((rstb === 1'b1 || lock === 1'b1 || clken === 1'b1) && nsel !== running_nsel) begin
-      nsel_breaches++;
-      check(1'b0, $sformatf("NSEL %0d while the divider runs at %0d", nsel, running_nsel));
-    end
+      if (!nsel_mismatch) begin
+        nsel_breaches++;
+        check(1'b0, $sformatf("NSEL %0d while the divider runs at %0d", nsel, running_nsel));
+      end
+      nsel_mismatch = 1'b1;
+    end else
+      nsel_mismatch = 1'b0;
   end
 
   always @(ready or lock) begin
