@@ -130,12 +130,24 @@ package ecpll_corners;
     endcase
   endfunction
 
-  // output buffer: untrimmed CLKOUT duty, output buffer runs
+  // output buffer: untrimmed CLKOUT duty at code 0 with CKC from the combiner, schematic runs of
+  // the rebuilt corrector (design/outbuf_trim.py --source comb --codes=-1:1 --tstop 4n --periods 9,
+  // output buffer notes of 2be6dc8)
   function automatic real duty_untrimmed(input int corner);
     case (corner)
-      SS:      return 0.5899;
-      FF:      return 0.4969;
-      default: return 0.4997;
+      SS:      return 0.5081;
+      FF:      return 0.4933;
+      default: return 0.4992;
+    endcase
+  endfunction
+
+  // trim step, the mean over codes -31 to +31 of the same notes' trim tables
+  // (design/outbuf_trim.py --tstop 2n, wire 1, CKC from the bench driver)
+  function automatic real duty_trim_step(input int corner);
+    case (corner)
+      SS:      return 0.00358;
+      FF:      return 0.00357;
+      default: return 0.00348;
     endcase
   endfunction
 

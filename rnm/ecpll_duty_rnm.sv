@@ -28,7 +28,7 @@ module ecpll_duty_rnm (
     c2        = 20.0e-15 * cspread(corner);
     supply    = vdd(corner);
     duty0     = duty_untrimmed(corner);
-    trim_step = 0.0033;
+    trim_step = duty_trim_step(corner);
     offset_v  = 0.003;
     enable_ns = 0.5;
     // stopped clock

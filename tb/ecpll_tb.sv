@@ -687,6 +687,11 @@ module ecpll_tb;
     // the detector from a stopped clock at the ss passives (second reading, S3)
     start_case("detector_ss_stopped_clock", TT);
     detector.load(SS);
+
+    // The nominal ss duty is within a few codes of 50 %, so the case takes the worst untrimmed duty
+    // of the duty bench at ss (seed 4501 at code 0, schematic with mismatch, sign-off run of
+    // 3d26f4d), which makes the search walk a dozen codes on the slow filters.
+    detector.duty0 = 0.4538;
     $display("  detector at ss: untrimmed duty %0.2f %%, slow filters start at 0 V and %0.3f V",
              100.0 * detector.duty0, detector.supply);
     lock_and_trim(5, case_start, lock_us);

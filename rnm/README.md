@@ -9,7 +9,7 @@ These models surround the logic in its testbench (tb/). They are plain SystemVer
 | ecpll_pfd_rnm | PFD and PERR, held in reset while RSTB is low | shortest UP or DN pulse (76, 108, 56 ps) at tt, ss, ff from the PFD bench, and the PERR window (192, 183, 192 ps) from the window bench (design/pfd_window.py), both schematic |
 | ecpll_divider_rnm | divider | the transistor divider's shift counter and RSTB retiming, as logic: the first FB edge comes on the second ring edge after RSTB rises (divider notes) |
 | ecpll_vwin_rnm | VCTRL window comparator | thresholds of the built comparator with nominal devices at the corner, from the vwin bench (schematic): 0.2802 and 0.4202 V at tt, 0.2662 and 0.3988 V at ss, 0.2942 and 0.4412 V at ff |
-| ecpll_duty_rnm | output buffer duty and detector | untrimmed duty 49.97, 58.99 and 49.69 % at tt, ss, ff from the output buffer runs (schematic); detector RC 100 kOhm, 20 fF, 250 kOhm, 20 fF from the output buffer, scaled by the spreads, solved exactly between events; trim step 0.33 % a code (at least +-10 % over 31 codes) and an enable delay of 0.5 ns from the architecture, because the built corrector is not monotonic and spans only about +-7.5 % at tt; a comparator offset of 3 mV is assumed, since the detector's mismatch has not been run |
+| ecpll_duty_rnm | output buffer duty and detector | untrimmed duty 49.92, 50.81 and 49.33 % at tt, ss, ff, the rebuilt corrector at code 0 with CKC from the combiner, and trim steps of 0.348, 0.358 and 0.357 % a code, the mean over codes -31 to +31 of its trim tables (output buffer notes, schematic runs of design/outbuf_trim.py at commit 2be6dc8); detector RC 100 kOhm, 20 fF, 250 kOhm, 20 fF from the output buffer, scaled by the spreads, solved exactly between events; an enable delay of 0.5 ns from the architecture; a comparator offset of 3 mV is assumed, since the detector's mismatch has not been run |
 | ecpll_corners | the table | as above |
 
 VMID (0.342, 0.333, 0.354 V) is from the bias block's runs. Every figure is an input taken from the runs named above or from the architecture, and none of them was measured on these models.
