@@ -20,8 +20,8 @@ constexpr int TT = 0;
 constexpr uint32_t REF_PER_US = 100;
 constexpr uint64_t NEVER = UINT64_MAX;
 
-// ring speed on a bias current 38.7 % short (design review P3, Q1)
-constexpr double SHORT_CURRENT_SCALE = 0.613;
+// bias current 38.7 % short while IREF is late (design review P3, Q1)
+constexpr double SHORT_CURRENT = 0.613;
 
 // REF, the register bus and the pins, as the SoC sees them
 class Bench {
@@ -57,10 +57,10 @@ public:
     int lol_rises = 0;
     int writes = 0;
 
-    // REF pulses to leave out, and a change of the ring's speed at a REF cycle
+    // REF pulses to leave out, and a change of the ring's bias current at a REF cycle
     int pulses_to_drop = 0;
-    uint64_t scale_at = NEVER;
-    double scale_value = 1.0;
+    uint64_t current_at = NEVER;
+    double current_value = 1.0;
 
     void mark()
     {
@@ -86,7 +86,7 @@ public:
         top->eval();
         bench_load(corner);
         pulses_to_drop = 0;
-        scale_at = NEVER;
+        current_at = NEVER;
         run(3);
         top->RSTN = 1;
         top->eval();
@@ -151,9 +151,9 @@ private:
     // one REF period, rising edge in the middle; we sit just after the falling edge between calls
     void cycle()
     {
-        if (cycles >= scale_at) {
-            bench_ring_scale(scale_value);
-            scale_at = NEVER;
+        if (cycles >= current_at) {
+            bench_ring_current(current_value);
+            current_at = NEVER;
         }
 
         bool lock_before = top->LOCK;
@@ -449,9 +449,9 @@ private:
         constexpr uint32_t RECOVERY_LIMIT_REF = 3000;
 
         begin(format("late_current_n%u_%uus", ratio, arrival_us), TT);
-        bench_ring_scale(SHORT_CURRENT_SCALE);
-        bench.scale_at = bench.cycles + arrival_us * REF_PER_US;
-        bench.scale_value = 1.0;
+        bench_ring_current(SHORT_CURRENT);
+        bench.current_at = bench.cycles + arrival_us * REF_PER_US;
+        bench.current_value = 1.0;
 
         // N = 5 is the reset ratio and needs no write at all
         if (ratio != 5)

@@ -41,6 +41,7 @@ module ecpll_sw_top (
   export "DPI-C" task bench_load;
   export "DPI-C" function bench_ring_scale;
   export "DPI-C" function bench_ring_kick;
+  export "DPI-C" function bench_ring_current;
   export "DPI-C" function bench_vctrl;
   export "DPI-C" function bench_ring_mhz;
 
@@ -59,6 +60,11 @@ module ecpll_sw_top (
 
   function automatic void bench_ring_kick(input real value);
     ring.kick = value;
+  endfunction
+
+  // starving current ahead of the ring's bias filter, 1 when IREF is valid
+  function automatic void bench_ring_current(input real value);
+    ring.current = value;
   endfunction
 
   function automatic real bench_vctrl();
