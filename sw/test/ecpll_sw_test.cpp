@@ -2,7 +2,6 @@
 #include <cstdarg>
 #include <cstdint>
 #include <cstdio>
-#include <cstdlib>
 #include <memory>
 #include <stdexcept>
 #include <string>
@@ -235,6 +234,7 @@ public:
         never_locks();
         illegal_writes();
 
+        std::printf("simulated_us = %.1f\n", (double)bench.cycles / REF_PER_US);
         std::printf("cases = %d\n", passed + failed);
         std::printf("misses = %d\n", failed);
         std::printf("%d passed, %d failed\n", passed, failed);
@@ -469,6 +469,8 @@ private:
             if (bench.cycles < arrival + REF_PER_US)
                 bench.run((uint32_t)(arrival + REF_PER_US - bench.cycles));
             lock_result = ecpll_wait_lock(&pll, RECOVERY_LIMIT_REF, &report);
+            note(format("LOCK lost after the current arrived and read again %.2f us after the start",
+                        bench.us_since(bench.marked)));
         }
         int ready_result = lock_result == ECPLL_OK
                                ? ecpll_wait_ready(&pll, ECPLL_READY_LIMIT_REF, &report)
