@@ -29,7 +29,7 @@ Every case starts from reset at tt with the models at power-up. The late-current
 
 ## Results
 
-From `make sw-test` on branch sw with the logic branch merged (restarting sequencer of 5780932), real-number models at tt. All 17 cases pass.
+From `make sw-test` on branch sw at commit af1148a, with the logic branch merged (restarting sequencer of 5780932), real-number models at tt. All 17 cases pass.
 
 | Case | Result |
 |---|---|
