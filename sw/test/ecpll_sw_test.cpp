@@ -16,6 +16,8 @@
 namespace {
 
 constexpr int TT = 0;
+constexpr int SS = 1;
+constexpr int FF = 2;
 constexpr uint32_t REF_PER_US = 100;
 constexpr uint64_t NEVER = UINT64_MAX;
 
@@ -56,8 +58,9 @@ public:
     int lol_rises = 0;
     int writes = 0;
 
-    // REF pulses to leave out, and a change of the ring's bias current at a REF cycle
+    // REF pulses to leave out or add, and a change of the ring's bias current at a REF cycle
     int pulses_to_drop = 0;
+    int pulses_to_add = 0;
     uint64_t current_at = NEVER;
     double current_value = 1.0;
 
@@ -85,6 +88,7 @@ public:
         top->eval();
         bench_load(corner);
         pulses_to_drop = 0;
+        pulses_to_add = 0;
         current_at = NEVER;
         run(3);
         top->RSTN = 1;
@@ -160,6 +164,15 @@ private:
         bool ready_before = top->READY;
         uint64_t start = context->time();
 
+        // an added pulse sits in the low half, 1.5 to 3.5 ns after the falling edge
+        if (pulses_to_add > 0) {
+            pulses_to_add--;
+            settle(start + 3 * half_period / 10);
+            top->REF = 1;
+            settle(start + 7 * half_period / 10);
+            top->REF = 0;
+        }
+
         settle(start + half_period);
         if (pulses_to_drop > 0)
             pulses_to_drop--;
@@ -223,10 +236,12 @@ public:
 
     int run_all()
     {
-        for (unsigned ratio = 3; ratio <= 5; ratio++)
-            startup(ratio);
+        for (int corner : {TT, SS, FF})
+            for (unsigned ratio = 3; ratio <= 5; ratio++)
+                startup(ratio, corner);
         ratio_change();
-        ref_pulse_missing();
+        ref_pulse(false);
+        ref_pulse(true);
         lol_out_of_reach();
         for (unsigned ratio = 3; ratio <= 5; ratio++)
             for (unsigned arrival_us : {1u, 5u, 10u})
@@ -318,12 +333,13 @@ private:
                      status_text(status).c_str()));
     }
 
-    void startup(unsigned ratio)
+    void startup(unsigned ratio, int corner)
     {
+        static const char *const corner_names[] = {"", "ss_", "ff_"};
         struct ecpll_report report;
         struct ecpll_codes codes;
 
-        begin(format("startup_n%u", ratio), TT);
+        begin(format("startup_%sn%u", corner_names[corner], ratio), corner);
         int result = ecpll_start(&pll, ratio, &report);
         expect(result, ECPLL_OK, "ecpll_start");
         note(format("LOCK pin %.2f us, READY pin %.2f us after the start; driver waited %u and %u "
@@ -340,8 +356,10 @@ private:
         check(codes.ctr >= ECPLL_CTR_RESET - 2 && codes.ctr <= ECPLL_CTR_RESET + 2,
               format("CTR %u far from its reset code just after the start", codes.ctr));
         check(codes.trim > -31 && codes.trim < 31, format("TRIM %+d at an end", codes.trim));
-        band_found[ratio] = codes.band;
-        band_known[ratio] = result == ECPLL_OK;
+        if (corner == TT) {
+            band_found[ratio] = codes.band;
+            band_known[ratio] = result == ECPLL_OK;
+        }
 
         hold(3 * REF_PER_US);
         end();
@@ -375,16 +393,20 @@ private:
         end();
     }
 
-    // one REF pulse left out while locked is a cycle slip (design review P4)
-    void ref_pulse_missing()
+    // one REF pulse left out or added while locked is a cycle slip (design review P4)
+    void ref_pulse(bool added)
     {
         struct ecpll_report report;
+        const char *what = added ? "added" : "missing";
 
-        begin("ref_pulse_missing", TT);
+        begin(format("ref_pulse_%s", what), TT);
         expect(ecpll_start(&pll, 5, &report), ECPLL_OK, "ecpll_start");
         bench.run(REF_PER_US);
         bench.mark();
-        bench.pulses_to_drop = 1;
+        if (added)
+            bench.pulses_to_add = 1;
+        else
+            bench.pulses_to_drop = 1;
 
         uint8_t status = 0;
         uint32_t waited = 0;
@@ -393,9 +415,9 @@ private:
             waited += ECPLL_POLL_REF;
             status = ecpll_status(&pll);
         }
-        note(format("LOL read %u REF cycles after the missing pulse: %s", waited,
+        note(format("LOL read %u REF cycles after the %s pulse: %s", waited, what,
                     status_text(status).c_str()));
-        check(status & ECPLL_STATUS_LOL, "LOL not read within 4 us of the missing pulse");
+        check(status & ECPLL_STATUS_LOL, format("LOL not read within 4 us of the %s pulse", what));
 
         struct ecpll_report relock = {};
         expect(ecpll_wait_lock(&pll, ECPLL_LOCK_LIMIT_REF, &relock), ECPLL_OK, "ecpll_wait_lock");

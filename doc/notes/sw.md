@@ -4,7 +4,7 @@ The bring-up driver in sw/ is C11 for the SoC's firmware. It talks to the regist
 
 ## Harness
 
-ecpll_sw_top.sv instantiates ecpll_logic and the ring, divider, PFD, pump and filter, window comparator and duty models, with the IP's pins as its ports. The harness in ecpll_sw_test.cpp drives REF (5 ns half periods), RSTN and the register pins, and watches LOCK, LOL and READY at every REF cycle, apart from what the driver reads. A few exported functions set what a bench sets in the models: the corner (every model loaded from power-up), the ring's scale and kick, and the ring's bias current ahead of its filter. REF pulses can be left out. A register access takes one REF cycle, with the address set between the falling and the rising edge.
+ecpll_sw_top.sv instantiates ecpll_logic and the ring, divider, PFD, pump and filter, window comparator and duty models, with the IP's pins as its ports. The harness in ecpll_sw_test.cpp drives REF (5 ns half periods), RSTN and the register pins, and watches LOCK, LOL and READY at every REF cycle, apart from what the driver reads. A few exported functions set what a bench sets in the models: the corner (every model loaded from power-up), the ring's scale and kick, and the ring's bias current ahead of its filter. A REF pulse can be left out, or one of 2 ns added in the low half of a period. A register access takes one REF cycle, with the address set between the falling and the rising edge.
 
 | Command | Builds and runs |
 |---|---|
@@ -15,13 +15,13 @@ Each case prints its result as `NAME: pass` or `NAME: miss, N checks`, with a `M
 
 ## Cases
 
-Every case starts from reset at tt with the models at power-up. The late-current cases hold the ring's starving current at 0.613 of its value ahead of the bias filter from reset, the figure of design review P3, and restore it at 1 µs (during the first band search), 5 µs (P3) or 10 µs (Q1). The driver makes no register write after the ratio write at the start, and none at all at N = 5.
+Every case starts from reset with the models at power-up, at tt unless its name gives ss or ff. The late-current cases hold the ring's starving current at 0.613 of its value ahead of the bias filter from reset, the figure of design review P3, and restore it at 1 µs (during the first band search), 5 µs (P3) or 10 µs (Q1). The driver makes no register write after the ratio write at the start, and none at all at N = 5.
 
 | Case | What the driver does and what is checked |
 |---|---|
-| startup_n3, _n4, _n5 | `ecpll_start` returns OK with LOCK and READY and no other flag; the LOCK pin rises within 5 µs; RATIO reads back; CTR within 2 of 128 and TRIM off its ends; lock held 3 µs |
+| startup_n3 to _n5, startup_ss_n3 to _n5, startup_ff_n3 to _n5 | `ecpll_start` returns OK with LOCK and READY and no other flag; the LOCK pin rises within 5 µs; RATIO reads back; CTR within 2 of 128 and TRIM off its ends; lock held 3 µs |
 | ratio_change_n4_to_n5 | `ecpll_change_ratio` from a locked N = 4; the driver sees LOCK low, the pin falls exactly once and is back within 5 µs; BAND within 1 of the N = 5 start-up |
-| ref_pulse_missing | one REF pulse left out while locked (design review P4); the driver reads LOL within 4 µs, waits for LOCK and READY, finds LOL still set, clears it, and lock holds 2 µs |
+| ref_pulse_missing, ref_pulse_added | one REF pulse left out or added while locked (design review P4); the driver reads LOL within 4 µs, waits for LOCK and READY, finds LOL still set, clears it, and lock holds 2 µs |
 | lol_ring_out_of_reach | ring 12 % slow after LOCK; LOL set and LOCK low, a clear returns LOL_HELD (M3 a); ring restored, LOCK and READY return, a clear then returns OK |
 | late_current_n3 to _n5, 1, 5 and 10 µs | LOCK and READY within 30 µs of waiting with no register write; a loop that locked on the short current keeps LOL, and a short current of 5 µs or more that did not lock leaves LOCK_TIMEOUT or BAND_FAIL set; BAND within 1 of the start-up at that ratio; lock held 2 µs |
 | never_locks_n3 | ring scale 1.6, so no band reaches 300 MHz (Q1); `ecpll_start` returns NO_LOCK, the LOCK pin never rises, BAND_FAIL was read, and LOCK_TIMEOUT and LOL are set at the end |
@@ -29,13 +29,15 @@ Every case starts from reset at tt with the models at power-up. The late-current
 
 ## Results
 
-From `make sw-test` on branch sw at commit af1148a, with the logic branch merged (restarting sequencer of 5780932), real-number models at tt. All 17 cases pass.
+From `make sw-test` on branch sw at commit af1148a, with the logic branch merged (restarting sequencer of 5780932), real-number models. All 24 cases pass.
 
 | Case | Result |
 |---|---|
-| startup_n3, _n4, _n5 | LOCK pin 2.50, 3.28, 3.38 µs and READY 5.18, 5.96, 6.06 µs after the start; bands 19, 10, 5; TRIM 0 |
+| startup_n3, _n4, _n5 (tt) | LOCK pin 2.50, 3.28, 3.38 µs and READY 5.18, 5.96, 6.06 µs after the start; bands 19, 10, 5; TRIM 0 |
+| startup_ss_n3, _n4, _n5 | LOCK 2.55, 3.38, 3.64 µs, READY 5.23, 6.06, 6.32 µs; bands 11, 5, 1; TRIM −2 |
+| startup_ff_n3, _n4, _n5 | LOCK 2.72, 2.53, 2.54 µs, READY 5.40, 5.21, 5.22 µs; bands 30, 19, 12; TRIM +2 |
 | ratio_change_n4_to_n5 | LOCK 3.40 µs after the write, band 5 |
-| ref_pulse_missing | LOL read at the first poll, 10 REF cycles after the missing pulse; LOCK read again after 160 REF cycles of waiting |
+| ref_pulse_missing, ref_pulse_added | LOL read at the first poll, 10 REF cycles after the pulse; LOCK read again after 160 and 60 REF cycles of waiting |
 | lol_ring_out_of_reach | LOCK read again after 210 REF cycles of waiting once the ring was restored |
 | late_current, 1 µs | the first search ends in BAND_FAIL, the sequencer restarts, LOCK at 4.45, 5.21, 5.29 µs at N = 3, 4, 5 |
 | late_current, 5 µs | N = 3 and 4 lock on the short current (2.82 and 3.17 µs), lose lock when it arrives and lock again at 15.68 and 16.45 µs with LOL kept; N = 5 reaches no band on the short current, sets BAND_FAIL and LOCK_TIMEOUT and locks at 11.41 µs |
@@ -43,10 +45,10 @@ From `make sw-test` on branch sw at commit af1148a, with the logic branch merged
 | never_locks_n3 | NO_LOCK after 22 µs with BAND_FAIL, LOCK_TIMEOUT and LOL |
 | illegal_writes | pass |
 
-The same run took 9.8 CPU-seconds and 11.9 s of wall time for the driver compile, the Verilator build and the test, on a machine with a load average of about 15 on 8 cores. The test binary alone takes 0.2 CPU-seconds for 250.5 µs of simulated time.
+The same run took 10.5 CPU-seconds and 11.7 s of wall time for the driver compile, the Verilator build and the test, on a machine with a load average of about 15 on 8 cores. The test binary alone takes about 0.2 CPU-seconds for 312.9 µs of simulated time.
 
-On the sequencer before the automatic restart (commit a8d835b, logic of 55ccb47), with the late current set as the ring's scale because the ring model had no current setting yet, all nine late-current cases missed and the eight others passed. Without the restart, a search on the short current either ended in BAND_FAIL and stayed there, or locked on a wrong band (6 in place of 19 at N = 3, 1 in place of 10 at N = 4) that lost lock when the current arrived, with VCTRL at 0 V and no way back short of a ratio write. The ring's scale steps the speed at once, while the current setting passes the bias filter as a real IREF would. On the restarting sequencer both settings give 17 passes.
+On the sequencer before the automatic restart (commit a8d835b, logic of 55ccb47), with the late current set as the ring's scale because the ring model had no current setting yet, all nine late-current cases missed and the eight others of that time passed (the corner start-ups and the added pulse came later). Without the restart, a search on the short current either ended in BAND_FAIL and stayed there, or locked on a wrong band (6 in place of 19 at N = 3, 1 in place of 10 at N = 4) that lost lock when the current arrived, with VCTRL at 0 V and no way back short of a ratio write. The ring's scale steps the speed at once, while the current setting passes the bias filter as a real IREF would. On the restarting sequencer both settings gave 17 passes of the 17 cases of that time.
 
 ## Failures met
 
-Verilator 5.032 (Debian's package) turned the ring model's bench settings into local variables of the functions that write them, so a setting written from the harness was lost: the ring ran at its nominal speed, and the out-of-reach, late-current and never-locks cases missed. Verilator 5.046 kept them. The build now passes `-fno-localize`, and with it both versions print the same test log, line for line, on the merged logic. `--no-sched-zero-delay` is not used, because 5.032 does not have it, so the ZERODLY warning is waived and Verilator keeps scheduling for delays that could be zero.
+Verilator 5.032 (Debian's package) turned the ring model's bench settings into local variables of the functions that write them, so a setting written from the harness was lost: the ring ran at its nominal speed, and the out-of-reach, late-current and never-locks cases missed. Verilator 5.046 kept them. The build now passes `-fno-localize`, and with it both versions print the same test log, line for line, for the 24 cases on the merged logic. `--no-sched-zero-delay` is not used, because 5.032 does not have it, so the ZERODLY warning is waived and Verilator keeps scheduling for delays that could be zero.
