@@ -43,6 +43,8 @@ SW_RUN := build/sw-test
 SW_CFLAGS := -std=c11 -Wall -Wextra -Werror -pedantic -O2
 SW_MODELS := rnm/ecpll_corners.sv rnm/ecpll_ring_rnm.sv rnm/ecpll_pump_filter_rnm.sv \
 	rnm/ecpll_pfd_rnm.sv rnm/ecpll_divider_rnm.sv rnm/ecpll_vwin_rnm.sv rnm/ecpll_duty_rnm.sv
+# -fno-localize: Verilator 5.032 made the ring model's bench settings locals of the functions that
+# write them, so the harness's settings were lost.
 SW_VERILATOR := --cc --exe --build --timing --timescale 1ns/1fs \
 	-Wno-TIMESCALEMOD -Wno-WIDTHEXPAND -Wno-ZERODLY -fno-localize --build-jobs 1 --verilate-jobs 1 --top-module ecpll_sw_top
 
@@ -59,8 +61,8 @@ sw-test:
 # Sign-off starts as many bench-corners as its -j; each bench runs its own pool and nice
 # level. With 8 the ff loop bench, the longest chain and the ninth in the rows' order, waited
 # 26 minutes for a model bench to end in the clean-clone run of af509eb; with 9 it starts with
-# the ring, model and other loop benches.
-# A miss of the driver test fails the target only after sign-off has run.
+# the ring, model and other loop benches. A miss of the driver test fails the target only
+# after sign-off has run.
 test: netlists unit
 	status=0; $(MAKE) sw-test || status=1; signoff run -j 9 signoff/ecpll.toml || status=1; exit $$status
 
