@@ -9,7 +9,7 @@ The logic is synthesisable SystemVerilog in rtl/, clocked by REF at 100 MHz, wit
 | ecpll_band_counter | ring-cycle counter on CKR with its synchronised gate |
 | ecpll_div_release | RSTB, released on CKR so that the first FB edge comes with the next REF edge |
 | ecpll_ref_loss | REF-loss detector on CKR |
-| ecpll_sequencer | start-up, band search, neighbour check, release, LOCK, LOL, BAND_FAIL, LOCK_TIMEOUT |
+| ecpll_sequencer | start-up, band search, neighbour check, release, LOCK, LOL, BAND_FAIL, LOCK_TIMEOUT, automatic restarts |
 | ecpll_trim | chopped duty-trim search, TRIM_FAIL |
 | ecpll_centring | CTR steps from VHI and VLO |
 
@@ -28,17 +28,17 @@ The logic is synthesisable SystemVerilog in rtl/, clocked by REF at 100 MHz, wit
 | VHI, VLO | in | VCTRL above 0.42 V or below 0.28 V, sampled on REF |
 | BAND[4:0] | out | ring band, code 0 is the fastest |
 | CTR[7:0] | out | centring DAC, 128 at mid-scale |
-| NSEL[1:0], ICP[4:0] | out | feedback ratio (0, 1, 2 for N = 3, 4, 5) and the pump code of that ratio |
+| NSEL[1:0], ICP[4:0] | out | feedback ratio (0, 1, 2 for N = 3, 4, 5) and the pump code of that ratio; both take a written ratio on the edge at which the restart acts |
 | TRIM[5:0], CHOP | out | duty trim (TRIM5 is the sign, 1 lengthens the high time) and detector chop |
 | PRESET, PRESETB | out | VCTRL and C1 tied to VMID, and the ring's bias filters bypassed |
-| CLKEN | out | clock enable, high from the first LOCK until a restart |
+| CLKEN | out | clock enable, high from the first LOCK after a restart until the next restart |
 | RSTB | out | divider and detector reset, active low; falls with PRESET and rises N - 1 CKR edges after the REF edge that turns PRESET off |
 
 ## Register map
 
 | Address | Name | Access | Bits | Reset | Legal writes |
 |---|---|---|---|---|---|
-| 0x0 | RATIO | read, write | [1:0] NSEL: 0, 1, 2 for N = 3, 4, 5 | 2 (N = 5) | 0 to 2; every legal write restarts the whole sequence |
+| 0x0 | RATIO | read, write | [1:0] ratio: 0, 1, 2 for N = 3, 4, 5; reads the last written value, which NSEL takes at the restart | 2 (N = 5) | 0 to 2; every legal write restarts the whole sequence |
 | 0x1 | ICP_N3 | read, write | [4:0] pump code at N = 3, Icp = code x IREF/4 | 12 | 1 to 31 |
 | 0x2 | ICP_N4 | read, write | [4:0] pump code at N = 4 | 12 | 1 to 31 |
 | 0x3 | ICP_N5 | read, write | [4:0] pump code at N = 5 | 12 | 1 to 31 |
@@ -48,11 +48,27 @@ The logic is synthesisable SystemVerilog in rtl/, clocked by REF at 100 MHz, wit
 | 0x7 | TRIM | read | [5:0] trim code on the pins | 0x20 (code 0) | none |
 | 0x8 to 0xF | | | read as 0 | | none |
 
-A write to an address that does not exist, to a read-only register or of a value outside the legal range changes nothing and sets BAD_WRITE, which stays set until a one is written to it. LOL is cleared the same way, and a clearing write loses to any cause of LOL that still holds in that cycle, so LOL stays set. A restart clears LOCK, LOL, READY, BAND_FAIL, LOCK_TIMEOUT and TRIM_FAIL, but not BAD_WRITE. The pump codes are the ones in the loop model's register table (model/registers.py), and tests/test_rtl_registers.py checks that both hold the same values.
+A write to an address that does not exist, to a read-only register or of a value outside the legal range changes nothing and sets BAD_WRITE, which stays set until a one is written to it. LOL is cleared the same way, and a clearing write loses to any cause of LOL that still holds in that cycle, so LOL stays set. A ratio write clears LOCK, LOL, READY, BAND_FAIL, LOCK_TIMEOUT and TRIM_FAIL, but not BAD_WRITE. An automatic restart (below) clears only LOCK and READY and keeps the other flags, so software still sees why the sequencer started again. The pump codes are the ones in the loop model's register table (model/registers.py), and tests/test_rtl_registers.py checks that both hold the same values.
 
 ## Sequence
 
 After reset, or after a write of the ratio, the sequencer starts again from the top with CLKEN low, PRESET on, RSTB low, CTR at 128, TRIM at code 0 and the lock timer at zero. A ratio write in the middle of the search or after LOCK is handled the same way. PRESET also bypasses the ring's bias filters, so the step of CTR back to 128 and the empty filters after power-up settle during the bias wait (design review M2 and N1). A ratio write taken on the edge at which LOCK would rise keeps LOCK and CLKEN low, and the restart follows one cycle later.
+
+The restart strobe is a flop, so a write acts on the edge after the one that takes it. NSEL (and with it ICP) takes the written ratio on that same edge, together with PRESET rising, RSTB falling and LOCK, CLKEN and READY falling, so the divider never runs at the new ratio while the loop is still released (design review P5). For example a write of N = 4 taken at edge k leaves NSEL at 2 until edge k + 1, when RSTB is already low.
+
+### Automatic restarts
+
+The sequencer also restarts by itself, with the same effect as a ratio write on the loop (CLKEN low, PRESET on, CTR 128, TRIM at code 0, a new band search) but without touching the flags:
+
+| Cause | Restart |
+|---|---|
+| BAND_FAIL | two REF cycles after the search ends in BAND_FAIL |
+| LOCK_TIMEOUT | on the edge after LOCK_TIMEOUT is set |
+| LOCK low for 8 us | 800 REF cycles of LOCK low, counted from every restart and from every fall of LOCK |
+
+The lock timer that sets LOCK_TIMEOUT runs from RSTN or a ratio write to the first LOCK after it, and an automatic restart neither clears nor restarts it. A chip that never locks (a target that no band reaches, for example) therefore restarts every 2 us on BAND_FAIL and still gets LOCK_TIMEOUT and LOL 8 us after reset (design review Q1). Once LOCK has risen after a reset or a write, LOCK_TIMEOUT cannot be set again until the next one.
+
+The 8 us rule covers two things. A loss of lock that the loop does not recover from, such as a reference current that arrives after LOCK and speeds the ring up by 1.63, is restarted 8 us after LOCK fell, while a cycle slip relocks in under 2 us and is left alone. A start that has not reached LOCK 8 us after an automatic restart is also run again, because the lock timer no longer acts then. LOL, BAND_FAIL, LOCK_TIMEOUT and TRIM_FAIL stay as they were through an automatic restart, and the PERR and count conditions are disarmed until the next LOCK, as after any restart, so the new acquisition does not set LOL. IREF must still be valid before RSTN rises, because a search on a bias 38.7 % short ends on a wrong band (design review P3), and the retry only limits the damage to a few microseconds.
 
 | Step | Rule | REF cycles | Time |
 |---|---|---|---|
@@ -71,7 +87,7 @@ Each count window is one cycle of clear, the gate open for 16 or 32 REF cycles, 
 
 Code 0 is the fastest band. A decision keeps its trial bit when the count is above the target (the ring is still too fast). The search therefore ends on a code c at which the ring is above the target while c + 1 is at or below it. The neighbour check counts the one of c and c + 1 that the last decision did not count, so both counts are 32-cycle counts and code 0 is counted when the target is above every band. When the last trial is code 31 and it is still too fast, there is no slower neighbour and the last count is judged alone.
 
-BAND_FAIL is set when the kept count is further from 32 N than the reach of a band, 14/8 of a count per unit of N (5, 7 and 8 counts at N = 3, 4 and 5, about 5.5 % of 32 N). That is the reach from VMID that the ring must have at the fast end (design review, R2). After BAND_FAIL the loop stays preset, the clock stays off and LOCK never rises, and the lock timer then also sets LOCK_TIMEOUT and LOL 8 us after the start.
+BAND_FAIL is set when the kept count is further from 32 N than the reach of a band, 14/8 of a count per unit of N (5, 7 and 8 counts at N = 3, 4 and 5, about 5.5 % of 32 N). That is the reach from VMID that the ring must have at the fast end (design review, R2). After BAND_FAIL the loop stays preset and the clock stays off, and the sequencer restarts the search two cycles later. If no search succeeds, the lock timer sets LOCK_TIMEOUT and LOL 8 us after reset or the last ratio write.
 
 ### Band counter
 
@@ -90,9 +106,11 @@ PERR, VHI, VLO and DHI are all made on REF edges, so they are sampled without sy
 | REF loss | no REF edge for 64 ring cycles, seen on CKR | from the first LOCK after a restart | drop at once, without a REF edge |
 | CTR end | a CTR step due with CTR at that end, until VCTRL is back inside the window | while centring runs | unchanged |
 
-Each cause is a level that lasts as long as the condition, not a pulse. LOL is set while any cause holds, so a clearing write made while the ring is still out of reach is taken back at once. The lock timer adds a fifth cause: LOL and LOCK_TIMEOUT are set when LOCK has not risen 8 us after the start.
+Each cause is a level that lasts as long as the condition, not a pulse. LOL is set while any cause holds, so a clearing write made while the ring is still out of reach is taken back at once. The lock timer adds a fifth cause: LOL and LOCK_TIMEOUT are set when LOCK has not risen 8 us after reset or a ratio write.
 
-The PERR, count and REF-loss conditions are armed at the first LOCK after a reset or a ratio write and stay armed, with LOCK high or low, until the next restart. Before that first LOCK only the lock timer acts, because every acquisition runs through PERR and count errors. At ss, N = 5 and loop gain 0.8, for example, PERR is set in 144 REF cycles before LOCK (case no_lol_through_restarts below). Once armed, a loss drops LOCK and holds it low until the loop is back, and LOCK then rises again after 32 clear cycles with a good count window, while LOL stays set until it is cleared. The loop keeps running through a loss, and CLKEN stays high.
+READY is a flop whose input includes the next value of LOCK, so it falls on the same REF edge as LOCK, and READY is never high while LOCK is low.
+
+The PERR, count and REF-loss conditions are armed at the first LOCK after a reset or a ratio write and stay armed, with LOCK high or low, until the next restart. Before that first LOCK only the lock timer acts, because every acquisition runs through PERR and count errors. At ss, N = 5 and loop gain 0.8, for example, PERR is set in 144 REF cycles before LOCK (case no_lol_through_restarts below). Once armed, a loss drops LOCK and holds it low until the loop is back, and LOCK then rises again after 32 clear cycles with a good count window, while LOL stays set until it is cleared. If LOCK stays low for 8 us, the sequencer restarts (see Automatic restarts). The loop keeps running through a loss, and CLKEN stays high.
 
 The CTR-end condition only tells software that the drift has outrun the centring range. The loop is still locked, with VCTRL above the window but inside the pump's range, so LOCK and READY are left alone.
 
@@ -130,26 +148,40 @@ python3 benches/rtl/rtl.py      # work folder build/runs/rtl, or $SIGNOFF_DIR un
 
 A case that is known to miss for a reason outside the logic is kept and printed with MISS instead of FAIL, and counted as listed_misses apart from failures.
 
-The figures below are from the models (not transistors), printed by `make rtl` (benches/rtl/rtl.py; the logic bench has no transistor corner, and the models' corner is given by each case): failures = 0, cases = 33, listed_misses = 0, reset_unknowns = 0, cpu_s = 78.8 for the compiles and both runs, on a machine loaded with other runs (load average about 7 on 8 cores). The ring and detector figures of the models are those of the reworked ring and window chain (rnm/README.md), with the pump code 12 for every ratio. Lock times are from the start (reset or ratio write).
+Some disturbances are set by the bench on the models, never by a switch in the logic. The ring model's `current` scales its starving current ahead of the bias filter, which is how a late IREF reaches the ring. The bench drives the logic and the models from `ref_pin`, so one REF edge can be added (`ref_extra`) or left out (`ref_run`). The trim_fail case puts CLKOUT 13 % above the model's untrimmed duty, beyond the 31 steps of the trim, as a broken corrector leg or a combiner far out of balance would. The ctr_tracking case writes ctr_tracking.log into the work folder, and the plot is drawn from it:
 
-Every case starts from power-up, with the ring's bias filter empty. Four rules are watched in every case, and a breach fails the case: no TRIM step while CLKEN is low, no LOL before the first LOCK unless LOCK_TIMEOUT is set with it, no UP or DN while RSTB is low, and the first FB edge after each release within one ring period after the next REF edge (with 0.7 ns of slack for the ring's frequency error at release).
+```
+python3 benches/rtl/rtl.py
+build/venv/bin/python doc/plots/ctr_tracking.py      # reads build/runs/rtl/ctr_tracking.log
+```
+
+The figures below are from the models (not transistors), printed by `make rtl` (benches/rtl/rtl.py; the logic bench has no transistor corner, and the models' corner is given by each case) on branch logic: failures = 0, cases = 43, listed_misses = 0, reset_unknowns = 0, cpu_s = 37.0 for the compiles and both runs. The ring and detector figures of the models are those of the reworked ring and window chain, and the duty figures those of the rebuilt corrector (rnm/README.md), with the pump code 12 for every ratio. Lock times are from the start (reset or ratio write).
+
+Every case starts from power-up, with the ring's bias filter empty. Six rules are watched in every case, and a breach fails the case:
+
+- no TRIM step while CLKEN is low,
+- no LOL before the first LOCK unless LOCK_TIMEOUT is set with it,
+- no UP or DN while RSTB is low,
+- the first FB edge after each release within one ring period after the next REF edge (with 0.7 ns of slack for the ring's frequency error at release),
+- NSEL changes only with RSTB, LOCK and CLKEN low, and it equals the ratio at which the divider was last released whenever one of them is high,
+- READY is never high with LOCK low, checked 1 ps after every change of either.
 
 | Case | Corner of the models | What is checked | Result |
 |---|---|---|---|
-| startup_n3, _n4, _n5 | tt | band within half a step plus two counts of the target, LOCK within 5 us, CLKEN at LOCK, trim within 6 us, duty within a step of the best code, lock held 3 us | LOCK 2.50, 3.33, 3.38 us; worst phase error after LOCK 49.5 ps, no PERR |
-| startup_ss_n3 to _n5 | ss | as above, with 59 % untrimmed duty | LOCK 2.52, 3.44, 3.54 us; trimmed |
+| startup_n3, _n4, _n5 | tt | band within half a step plus two counts of the target, LOCK within 5 us, CLKEN at LOCK, trim within 6 us, duty within a step of the best code, lock held 3 us | LOCK 2.50, 3.33, 3.38 us; worst phase error after LOCK 49.5 ps, no PERR; duty 49.92 % at code 0 |
+| startup_ss_n3 to _n5 | ss | as above, with the ss untrimmed duty (50.81 %) | LOCK 2.52, 3.44, 3.54 us; trimmed |
 | startup_ff_n3 to _n5 | ff | as above, or BAND_FAIL where no band is within the reach | LOCK 2.73, 2.67, 2.46 us |
-| below_lowest_band | tt, ring x 1.6 | BAND_FAIL, band 31, loop preset, no CLKEN; a ratio write clears the timers (no LOCK_TIMEOUT 8 us after reset), LOCK_TIMEOUT and LOL 8 us after the write | pass |
-| above_highest_band | tt, ring x 0.5 | BAND_FAIL, band 0, LOCK_TIMEOUT and LOL at 8 us | pass |
+| below_lowest_band | tt, ring x 1.6 | BAND_FAIL, search ended on band 31, loop preset, no CLKEN; a ratio write clears the timers (no LOCK_TIMEOUT 8 us after reset), LOCK_TIMEOUT and LOL 8 us after the write | pass |
+| above_highest_band | tt, ring x 0.5 | BAND_FAIL, search ended on band 0, LOCK_TIMEOUT and LOL at 8 us | pass |
 | band_edge_n3, _n5 | tt, gain 0.8 | target at the geometric mean of the two bands of the largest step near it, LOCK within 5 us | LOCK 3.21 and 3.52 us, VCTRL 0.371 and 0.295 V at LOCK |
 | band_edge_ss_n5 | ss, gain 0.8 | as above | LOCK 4.20 us, VCTRL 0.411 V at LOCK |
-| trim_fail | tt, untrimmed duty 63 % | TRIM_FAIL, TRIM at -31, READY low, CLKEN and LOCK high 2 us later | pass |
+| trim_fail | tt, untrimmed duty 62.92 % | TRIM_FAIL, TRIM at -31, READY low, CLKEN and LOCK high 2 us later | pass |
 | loss_of_lock | tt, N = 4 | a 3 % frequency kick for 0.5 us sets LOL once and drops LOCK; LOCK returns, LOL stays until the status write clears it | pass |
 | lol_from_count_window | tt, PERR held low | the ring made 12 % slower for 2 us, beyond the reach of VCTRL: the count windows alone set LOL and drop LOCK; LOCK returns once the ring is restored | pass |
 | ratio_after_lock | tt, N = 4 then 5 | CLKEN low, PRESET on, RSTB low, CTR 128, TRIM and BAND at mid-scale, flags and timer cleared; new band, LOCK within 5 us of the write | LOCK 3.40 us after the write |
 | ratio_during_search | tt, N = 5 then 3 | search restarted at 1 us, band for 300 MHz, LOCK within 5 us of the write | LOCK 2.50 us after the write |
 | illegal_writes | tt | addresses 8 to 15, ratio 3, pump codes 0 and 32, read-only registers, a status write of bit 0: each sets BAD_WRITE and changes no register and no state; a legal pump-code write of another ratio | pass |
-| detector_ss_stopped_clock | tt loop, ss detector and duty | trim from a stopped clock at the ss RC with 59 % untrimmed duty | TRIM -27, 50.08 % |
+| detector_ss_stopped_clock | tt loop, ss detector, untrimmed duty 45.38 % | trim from a stopped clock at the ss RC | TRIM +13, 50.03 % |
 | no_trim_while_gated | tt | ratio write in the middle of the trim: TRIM back at code 0 and CHOP low as CLKEN falls, no trim step while CLKEN is low | pass (the same rule is watched in every case) |
 | ctr_step_gain_0p8 | tt, gain 0.8, PERR window 150 ps, CTR step 0.25 % | the ring slowed by 8 % over 80 us after LOCK takes VCTRL above the window; at least one CTR step, no PERR and no LOL after LOCK | 11 steps, no PERR, worst phase error 38.2 ps |
 | drift_ramp | tt ring from -40 C and 0.735 V | ramp to 125 C and 0.665 V over 400 us and back: LOCK stays up, LOL stays clear, VCTRL back in the window | VCTRL 0.361 to 0.420 V with no CTR step, then back to 0.361 V; pass |
@@ -161,7 +193,25 @@ Every case starts from power-up, with the ring's bias filter empty. Four rules a
 | ref_stop | tt | REF stopped low for 2 us after READY: LOCK and READY low and LOL set 1 us into the stop, each of them changed exactly once during it; REF back: LOCK rises once with no glitch before it, READY follows, LOL stays set (M3 d) | VCTRL 0 V and ring 472 MHz at the end of the stop; LOCK again 2.34 us after REF returned |
 | ratio_after_centring | tt, ring made 8.5 % faster over 100 us after LOCK, N = 5 then 4 | centring takes CTR to 80; the write sets CTR to 128 while the ring's filter still holds code 83; PRESET on, RSTB low and CTR 128 at every edge up to the release; bias within 0.5 % when the search starts; band within reach, LOCK within 5 us (N1, M2) | bias at 1.0000 of its final value 0.32 us after the write; band 13 for 400 MHz; LOCK 3.23 us after the write |
 | powerup_empty_filters | ss, N = 5 | from the empty filter at power-up: the same checks from reset (M2) | bias at 0.9998 at 0.30 us; band 1; LOCK 3.54 us |
-| release_timing | tt, N = 5, 4, 3 | first FB edge after each release against the next REF edge, detector held while RSTB is low (M6) | 1.05, 2.32 and 0.47 ns after the REF edge, ring periods 1.93, 2.50 and 3.36 ns |
+| release_timing | tt, N = 5, 4, 3 | first FB edge after each release against the next REF edge, detector held while RSTB is low (M6) | 1.05, 2.31 and 0.14 ns after the REF edge, ring periods 1.93, 2.50 and 3.36 ns |
+| iref_before_lock_n3, _n4, _n5 | tt, ring current 38.7 % low until 1 us after the start (during the first search) | LOCK without a register write within 20 us of the current, band within reach, CLKEN, READY, lock held 2 us; LOL only with LOCK_TIMEOUT (P3) | first search ends in BAND_FAIL at every ratio, one automatic restart; LOCK 3.66, 4.21, 4.29 us after the current (4.68, 5.24, 5.29 us after reset); LOL and LOCK_TIMEOUT clear |
+| iref_after_lock_n3, _n4 | tt, ring current 38.7 % low until 2 us after the first LOCK | LOCK on the short current; when the current arrives LOCK falls and LOL is set; LOCK again without a write within 20 us, no LOCK_TIMEOUT, band within reach, READY (Q1) | first LOCK on band 6 and 1; LOCK fell 0.12 us after the current; LOCK again 10.92 and 11.37 us after it, after one automatic restart |
+| iref_after_lock_n5 | ff, as above | as above; at tt no band reaches 500 MHz on the short current, at ff band 0 does | first LOCK on band 1; LOCK again 10.80 us after the current |
+| never_locks | tt, ring x 0.5, no write | LOCK, CLKEN and the release never come; no LOCK_TIMEOUT at 7.9 us; BAND_FAIL, LOCK_TIMEOUT and LOL set after 20 us and never cleared by the restarts; at least 8 restarts (Q1) | 11 automatic restarts in 20 us, the last search ended on band 0 |
+| ref_missing_edge | tt, N = 5 | one REF rising edge left out 2 us after READY: LOL set once by the PERR rule, LOCK and READY each drop once, relock and READY without a write or restart (P4) | 142 PERR cycles; LOCK fell 0.08 us after the slip and was back after 1.77 us; ring +0.94 % to -5.54 % of 500 MHz |
+| ref_extra_edge | tt, N = 5 | one REF rising edge added in the low half of a cycle, same checks (P4) | 12 PERR cycles; LOCK fell 0.06 us after the slip and was back after 0.80 us; ring +3.60 % to -0.74 % of 500 MHz |
+| ctr_tracking | tt, N = 5, target between bands 5 and 6 at 25 C | ring temperature from -40 to 125 C over 400 us at 0.70 V after LOCK, logged every 1 us to ctr_tracking.log: LOCK held, no LOL, VCTRL inside the window at the end | CTR 128 to 120 in 8 steps down, VCTRL 0.319 to 0.283 V, no PERR (doc/plots/ctr_tracking.png) |
+
+### Cycle slips
+
+One REF edge left out or added while locked makes the detector slip a cycle, which is its nature, and LOL is right by the rule (design review P4). The two slip cases give the ring's largest frequency excursion from the slip to 2 us after READY returns, which the datasheet states beside the ring bench's bound with VCTRL at either rail. These are real-number model figures at tt and N = 5, from `python3 benches/rtl/rtl.py` on branch logic (cases ref_missing_edge and ref_extra_edge):
+
+| REF disturbance | PERR cycles | LOCK back after | Ring (and CLKOUT) excursion, % of 500 MHz |
+|---|---|---|---|
+| one rising edge left out | 142 | 1.77 us | +0.94 to -5.54 |
+| one rising edge added | 12 | 0.80 us | +3.60 to -0.74 |
+
+A missing edge pulls the loop slow, as VCTRL falls towards the pump's rail (the model holds the ring at its 0.20 V value below that). An added edge drives it fast, the direction that matters for the cores' timing, but the detector catches up within a few cycles. The model's excursion depends on the loop filter and the ring's Kvco/f at the lock point (0.301 V here), not on the logic.
 
 The ss band-edge case is the design review's worst release (R5) with the slow corner's ring table. With the first ring (Kvco/f 0.265 /V at ss, band step 8.3 %) VCTRL settled at 0.49 V and LOCK came at 5.46 us, so the case was listed as a miss (attempt 1). With the reworked ring (Kvco/f 0.461 /V at ss) the same case locked in 4.29 us with VCTRL at 0.262 V, and it is no longer listed. With the release timed on CKR and the ring's bias filter from empty, the search keeps the other band of the two around the target, and the case locks in 4.20 us with VCTRL at 0.411 V.
 
@@ -171,7 +221,7 @@ With the models refitted to the ring with the CTR DAC (drift 1.94e-4 per C and 0
 
 ## Lint and synthesis
 
-`verilator --lint-only -Wall --top-module ecpll_logic rtl/*.sv` gives no warning. `yosys -p "read_slang rtl/*.sv --top ecpll_logic; synth -top ecpll_logic; stat"` builds with no error or latch, and the only warning is ABC's note that one network is combinational: 1355 generic cells, of which 194 are flip-flops with asynchronous reset or set. The flow has not been run on the logic yet.
+`verilator --lint-only -Wall --top-module ecpll_logic rtl/*.sv` gives no warning. `yosys -p "read_slang rtl/*.sv --top ecpll_logic; synth -top ecpll_logic; stat"` builds with no error or latch, and the only warning is ABC's note that one network is combinational: 1411 generic cells, of which 210 are flip-flops with asynchronous reset or set (run on branch logic). The flow has not been run on the logic yet.
 
 ## Failures met
 
@@ -198,5 +248,11 @@ With the models refitted to the ring with the CTR DAC (drift 1.94e-4 per C and 0
 **First FB edge far ahead of REF (M6).** With RSTB released on the REF edge, the first FB edge came one to two ring periods later, 3.3 to 8 ns ahead of the next REF edge depending on N, and the detector, never reset, held UP through the preset. The detector model now follows RSTB, and RSTB is released on CKR (see Divider release). A trial build with RSTB taken straight from the REF flop put the first FB edge 7.4 to 7.8 ns before the next REF edge at N = 5 and failed the release check in every case.
 
 **Models started with a settled bias (M2).** The ring model's CTR filter started settled at code 128 and moved with its 6.6 us time constant during the search, so the bench could not see a search on an unsettled bias. It now starts empty and is bypassed while PRESET is on. A trial run with the bypass removed from the model leaves the bias at 0.038 of its final value when the search starts, and powerup_empty_filters fails with no LOCK.
+
+**No retry after a late reference current (design review P3, Q1).** With IREF 38.7 % short after reset, the first search either ended in BAND_FAIL or locked on a wrong band that was lost when the current arrived, and nothing but a ratio write started the sequence again. The sequencer now restarts by itself after BAND_FAIL, LOCK_TIMEOUT or 8 us of LOCK low, and the lock timer is kept through these restarts so that a chip that never locks still sets LOCK_TIMEOUT. A trial build with the automatic restart tied off fails all six iref cases (no LOCK within 20 us) and never_locks, and one whose restarts also clear the flags and the timer fails never_locks, below_lowest_band and above_highest_band (9 checks).
+
+**Divider at the new ratio before the restart (design review P5).** NSEL took a written ratio on the write edge, and the restart strobe is a flop, so for one REF cycle the divider ran at the new ratio with RSTB, LOCK and CLKEN high, and READY fell one cycle after LOCK. The register block now keeps the written ratio apart and hands it to NSEL on the restart edge, and READY is made from LOCK's next value. A trial build with the former register block and READY flop fails 19 checks of the two new rules, in every case with a ratio write after a release and in both slip cases.
+
+**Slip check read after the relock.** The first extra-edge case looked at LOCK 1 us after the slip and found it high, because the loop had already relocked at 0.80 us. The slip cases now wait for LOCK to fall and check LOL, LOCK and READY at that moment.
 
 **Count-window case at the edge of reach.** lol_from_count_window made the ring 10 % slow, but at the tt lock point (VCTRL 0.301 V) the ring at the 0.50 V rail is only about 0.3 % slow then, so the windows came back within 2 counts. With the level rules LOCK rose again during the kick, and the case failed its single-drop check. The ring is now made 12 % slow, which is beyond the reach as the case intends.
