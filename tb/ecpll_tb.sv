@@ -984,6 +984,8 @@ module ecpll_tb;
       check(lock_us > 0.0, "no LOCK within 20 us of the current");
       check(!late || dut.lock_timeout === 1'b0, "LOCK_TIMEOUT after a LOCK");
       check(dut.lock_timeout === lol || late, "LOL and LOCK_TIMEOUT differ before the first LOCK");
+      check(late || dut.band_fail === 1'b1 || dut.lock_timeout === 1'b1,
+            "neither BAND_FAIL nor LOCK_TIMEOUT left set by the search on the short current");
       if (lock_us > 0.0) begin
         check_band(ratio);
         #2;

@@ -194,7 +194,7 @@ Every case starts from power-up, with the ring's bias filter empty. Six rules ar
 | ratio_after_centring | tt, ring made 8.5 % faster over 100 us after LOCK, N = 5 then 4 | centring takes CTR to 80; the write sets CTR to 128 while the ring's filter still holds code 83; PRESET on, RSTB low and CTR 128 at every edge up to the release; bias within 0.5 % when the search starts; band within reach, LOCK within 5 us (N1, M2) | bias at 1.0000 of its final value 0.32 us after the write; band 13 for 400 MHz; LOCK 3.23 us after the write |
 | powerup_empty_filters | ss, N = 5 | from the empty filter at power-up: the same checks from reset (M2) | bias at 0.9998 at 0.30 us; band 1; LOCK 3.54 us |
 | release_timing | tt, N = 5, 4, 3 | first FB edge after each release against the next REF edge, detector held while RSTB is low (M6) | 1.05, 2.31 and 0.14 ns after the REF edge, ring periods 1.93, 2.50 and 3.36 ns |
-| iref_before_lock_n3, _n4, _n5 | tt, ring current 38.7 % low until 1 us after the start (during the first search) | LOCK without a register write within 20 us of the current, band within reach, CLKEN, READY, lock held 2 us; LOL only with LOCK_TIMEOUT (P3) | first search ends in BAND_FAIL at every ratio, one automatic restart; LOCK 3.66, 4.21, 4.29 us after the current (4.68, 5.24, 5.29 us after reset); LOL and LOCK_TIMEOUT clear |
+| iref_before_lock_n3, _n4, _n5 | tt, ring current 38.7 % low until 1 us after the start (during the first search) | LOCK without a register write within 20 us of the current, band within reach, CLKEN, READY, lock held 2 us; BAND_FAIL or LOCK_TIMEOUT left set; LOL only with LOCK_TIMEOUT (P3) | first search ends in BAND_FAIL at every ratio, one automatic restart; LOCK 3.66, 4.21, 4.29 us after the current (4.68, 5.24, 5.29 us after reset); LOL and LOCK_TIMEOUT clear |
 | iref_after_lock_n3, _n4 | tt, ring current 38.7 % low until 2 us after the first LOCK | LOCK on the short current; when the current arrives LOCK falls and LOL is set; LOCK again without a write within 20 us, no LOCK_TIMEOUT, band within reach, READY (Q1) | first LOCK on band 6 and 1; LOCK fell 0.12 us after the current; LOCK again 10.92 and 11.37 us after it, after one automatic restart |
 | iref_after_lock_n5 | ff, as above | as above; at tt no band reaches 500 MHz on the short current, at ff band 0 does | first LOCK on band 1; LOCK again 10.80 us after the current |
 | never_locks | tt, ring x 0.5, no write | LOCK, CLKEN and the release never come; no LOCK_TIMEOUT at 7.9 us; BAND_FAIL, LOCK_TIMEOUT and LOL set after 20 us and never cleared by the restarts; at least 8 restarts (Q1) | 11 automatic restarts in 20 us, the last search ended on band 0 |
@@ -212,6 +212,8 @@ One REF edge left out or added while locked makes the detector slip a cycle, whi
 | one rising edge added | 12 | 0.80 us | +3.60 to -0.74 |
 
 A missing edge pulls the loop slow, as VCTRL falls towards the pump's rail (the model holds the ring at its 0.20 V value below that). An added edge drives it fast, the direction that matters for the cores' timing, but the detector catches up within a few cycles. The model's excursion depends on the loop filter and the ring's Kvco/f at the lock point (0.301 V here), not on the logic.
+
+The design review's late current lasts 5 us (P3). At N = 3 and 4 the search on the short current already locks at 2.56 and 3.02 us, so 5 us falls after the first LOCK there, and the bench covers both sides with the current arriving 1 us after the start and 2 us after the first LOCK.
 
 The ss band-edge case is the design review's worst release (R5) with the slow corner's ring table. With the first ring (Kvco/f 0.265 /V at ss, band step 8.3 %) VCTRL settled at 0.49 V and LOCK came at 5.46 us, so the case was listed as a miss (attempt 1). With the reworked ring (Kvco/f 0.461 /V at ss) the same case locked in 4.29 us with VCTRL at 0.262 V, and it is no longer listed. With the release timed on CKR and the ring's bias filter from empty, the search keeps the other band of the two around the target, and the case locks in 4.20 us with VCTRL at 0.411 V.
 
