@@ -1038,8 +1038,10 @@ module ecpll_tb;
     // one REF edge left out and one added while locked: a cycle slip, LOL by the PERR rule, and a
     // relock without a write (design review P4); the ring's excursion is a datasheet figure
     for (int extra = 0; extra <= 1; extra++) begin
-      real slip_ns;
-      start_case(extra ? "ref_extra_edge" : "ref_missing_edge", TT);
+      real   slip_ns;
+      string slip_name;
+      slip_name = extra ? "extra" : "missing";
+      start_case($sformatf("ref_%s_edge", slip_name), TT);
       lock_and_trim(5, case_start, lock_us);
       check(ready === 1'b1, "not READY before the slip");
       wait_ns(2000.0);
@@ -1068,6 +1070,8 @@ module ecpll_tb;
       $display("  LOCK again %0.2f us after the slip, %0d PERR cycles, ring %+0.2f %% to %+0.2f %% of 500 MHz, %0d automatic restarts",
                lock_us, perr_after_lock, 100.0 * (ring_high_mhz / 500.0 - 1.0),
                100.0 * (ring_low_mhz / 500.0 - 1.0), auto_restarts);
+      $display("slip_%s_high_pct = %0.2f", slip_name, 100.0 * (ring_high_mhz / 500.0 - 1.0));
+      $display("slip_%s_low_pct = %0.2f", slip_name, 100.0 * (ring_low_mhz / 500.0 - 1.0));
       check(lol === 1'b1 && lol_rises == 1 && dut.lock_timeout === 1'b0, "LOL not set once by the slip");
       check(lock_drops == 1 && ready_drops == 1, "LOCK or READY did not drop exactly once");
       check(lock === 1'b1 && ready === 1'b1 && auto_restarts == 0, "no relock of its own, or a restart");

@@ -92,3 +92,27 @@ def test_failed_tool_run_fails(tmp_path):
     with pytest.raises(rtl.BenchError, match="exited with 3"):
         rtl.run([sys.executable, "-c", "raise SystemExit(3)"], tmp_path, "tool.log")
     assert rtl.run([sys.executable, "-c", "print('ok')"], tmp_path, "tool.log").strip() == "ok"
+
+
+SLIPS = """case ref_missing_edge
+slip_missing_high_pct = 0.94
+slip_missing_low_pct = -5.54
+case ref_extra_edge
+slip_extra_high_pct = 3.60
+slip_extra_low_pct = -0.74
+"""
+
+
+def test_slip_figures():
+    assert rtl.slip_figures(SLIPS) == {"slip_missing_high_pct": 0.94, "slip_missing_low_pct": -5.54,
+                                       "slip_extra_high_pct": 3.60, "slip_extra_low_pct": -0.74}
+
+
+@pytest.mark.parametrize("broken", [SLIPS.replace("slip_extra_low_pct = -0.74\n", ""),
+                                    SLIPS + "slip_extra_low_pct = -0.74\n",
+                                    SLIPS.replace("-5.54", "nan"),
+                                    SLIPS.replace("-5.54", "-5.54 %"),
+                                    SLIPS.replace("3.60", "")])
+def test_slip_figures_missing_or_garbled_fail(broken):
+    with pytest.raises(rtl.BenchError):
+        rtl.slip_figures(broken)

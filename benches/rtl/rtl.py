@@ -60,6 +60,24 @@ def bench_figures(text):
     return figures
 
 
+SLIP_FIGURES = ["slip_missing_high_pct", "slip_missing_low_pct", "slip_extra_high_pct",
+                "slip_extra_low_pct"]
+
+
+def slip_figures(text):
+    """The ring's excursion in the two cycle-slip cases, in % of the target, printed once each."""
+    figures = {}
+    for name in SLIP_FIGURES:
+        lines = [line for line in text.splitlines() if re.match(rf"{name}\s*=", line)]
+        if len(lines) != 1:
+            raise BenchError(f"'{name} = x' printed {len(lines)} times, once expected")
+        match = re.fullmatch(rf"{name}\s*=\s*(-?\d+\.\d+)\s*", lines[0])
+        if not match:
+            raise BenchError(f"figure line garbled: {lines[0]!r}")
+        figures[name] = float(match.group(1))
+    return figures
+
+
 def reset_figures(text):
     figures = summary(text, ["reset_checks", "reset_unknowns"])
     if figures["reset_checks"] == 0:
@@ -106,7 +124,9 @@ def main():
         folder, "tb_compile.log")
     run(["iverilog", "-g2012", "-o", str(folder / "reset.vvp")] + [str(ROOT / f) for f in RESET],
         folder, "reset_compile.log")
-    bench = bench_figures(run(["vvp", "-n", "tb.vvp"], folder, "tb.log"))
+    bench_log = run(["vvp", "-n", "tb.vvp"], folder, "tb.log")
+    bench = bench_figures(bench_log)
+    slips = slip_figures(bench_log)
     reset = reset_figures(run(["vvp", "-n", "reset.vvp"], folder, "reset.log"))
     end = os.times()
     cpu = (end.children_user - start.children_user) + (end.children_system - start.children_system)
@@ -115,6 +135,8 @@ def main():
     print(f"cases = {bench['cases']}")
     print(f"listed_misses = {bench['listed_misses']}")
     print(f"reset_unknowns = {reset['reset_unknowns']}")
+    for name, value in slips.items():
+        print(f"{name} = {value:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

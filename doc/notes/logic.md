@@ -204,7 +204,7 @@ Every case starts from power-up, with the ring's bias filter empty. Six rules ar
 
 ### Cycle slips
 
-One REF edge left out or added while locked makes the detector slip a cycle, which is its nature, and LOL is right by the rule (design review P4). The two slip cases give the ring's largest frequency excursion from the slip to 2 us after READY returns, which the datasheet states beside the ring bench's bound with VCTRL at either rail. These are real-number model figures at tt and N = 5, from `python3 benches/rtl/rtl.py` on branch logic (cases ref_missing_edge and ref_extra_edge):
+One REF edge left out or added while locked makes the detector slip a cycle, which is its nature, and LOL is right by the rule (design review P4). The two slip cases give the ring's largest frequency excursion from the slip to 2 us after READY returns, which the datasheet states beside the ring bench's bound with VCTRL at either rail. These are real-number model figures at tt and N = 5, from `python3 benches/rtl/rtl.py` on branch logic (cases ref_missing_edge and ref_extra_edge), which prints the excursions as slip_missing_high_pct, slip_missing_low_pct, slip_extra_high_pct and slip_extra_low_pct and fails if any of them is missing:
 
 | REF disturbance | PERR cycles | LOCK back after | Ring (and CLKOUT) excursion, % of 500 MHz |
 |---|---|---|---|
