@@ -356,6 +356,8 @@ private:
         check(codes.ctr >= ECPLL_CTR_RESET - 2 && codes.ctr <= ECPLL_CTR_RESET + 2,
               format("CTR %u far from its reset code just after the start", codes.ctr));
         check(codes.trim > -31 && codes.trim < 31, format("TRIM %+d at an end", codes.trim));
+        check(codes.trim == bench_trim_code(),
+              format("TRIM read as %+d, the duty model applies %+d", codes.trim, bench_trim_code()));
         if (corner == TT) {
             band_found[ratio] = codes.band;
             band_known[ratio] = result == ECPLL_OK;

@@ -44,6 +44,7 @@ module ecpll_sw_top (
   export "DPI-C" function bench_ring_current;
   export "DPI-C" function bench_vctrl;
   export "DPI-C" function bench_ring_mhz;
+  export "DPI-C" function bench_trim_code;
 
   // every model from power-up at one corner (0 tt, 1 ss, 2 ff)
   task automatic bench_load(input int corner);
@@ -73,6 +74,11 @@ module ecpll_sw_top (
 
   function automatic real bench_ring_mhz();
     return ring.freq_mhz;
+  endfunction
+
+  // the code on the TRIM pins as the duty model applies it
+  function automatic int bench_trim_code();
+    return $rtoi(detector.code_of(trim));
   endfunction
 
 endmodule

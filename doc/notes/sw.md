@@ -19,7 +19,7 @@ Every case starts from reset with the models at power-up, at tt unless its name 
 
 | Case | What the driver does and what is checked |
 |---|---|
-| startup_n3 to _n5, startup_ss_n3 to _n5, startup_ff_n3 to _n5 | `ecpll_start` returns OK with LOCK and READY and no other flag; the LOCK pin rises within 5 µs; RATIO reads back; CTR within 2 of 128 and TRIM off its ends; lock held 3 µs |
+| startup_n3 to _n5, startup_ss_n3 to _n5, startup_ff_n3 to _n5 | `ecpll_start` returns OK with LOCK and READY and no other flag; the LOCK pin rises within 5 µs; RATIO reads back; CTR within 2 of 128; TRIM off its ends and equal to the code that the duty model applies from the pins; lock held 3 µs |
 | ratio_change_n4_to_n5 | `ecpll_change_ratio` from a locked N = 4; the driver sees LOCK low, the pin falls exactly once and is back within 5 µs; BAND within 1 of the N = 5 start-up |
 | ref_pulse_missing, ref_pulse_added | one REF pulse left out or added while locked (design review P4); the driver reads LOL within 4 µs, waits for LOCK and READY, finds LOL still set, clears it, and lock holds 2 µs |
 | lol_ring_out_of_reach | ring 12 % slow after LOCK; LOL set and LOCK low, a clear returns LOL_HELD (M3 a); ring restored, LOCK and READY return, a clear then returns OK |
@@ -45,7 +45,9 @@ From `make sw-test` on branch sw at commit a972fe5, with the logic branch merged
 | never_locks_n3 | NO_LOCK after 22 µs with BAND_FAIL, LOCK_TIMEOUT and LOL |
 | illegal_writes | pass |
 
-The same run took 10.5 CPU-seconds and 11.7 s of wall time for the driver compile, the Verilator build and the test, on a machine with a load average of about 15 on 8 cores. The test binary alone takes about 0.2 CPU-seconds for 312.9 µs of simulated time.
+Two faults were planted in the driver, each in a scratch build that was then reverted. A TRIM sign read the wrong way round missed the six ss and ff start-ups (at tt the trim is 0), and a read-back of LOL without the two-cycle wait after the clearing write missed ref_pulse_missing, ref_pulse_added and lol_ring_out_of_reach, because the clear then returned LOL_HELD.
+
+The same run took 11.9 CPU-seconds (10.7 user and 1.2 system) and 12.0 s of wall time for the driver compile, the Verilator build and the test, on a machine with a load average of about 8 on 8 cores. The test binary alone takes about 0.2 CPU-seconds for 312.9 µs of simulated time.
 
 On the sequencer before the automatic restart (commit a8d835b, logic of 55ccb47), with the late current set as the ring's scale because the ring model had no current setting yet, all nine late-current cases missed and the eight others of that time passed (the corner start-ups and the added pulse came later). Without the restart, a search on the short current either ended in BAND_FAIL and stayed there, or locked on a wrong band (6 in place of 19 at N = 3, 1 in place of 10 at N = 4) that lost lock when the current arrived, with VCTRL at 0 V and no way back short of a ratio write. The ring's scale steps the speed at once, while the current setting passes the bias filter as a real IREF would. On the restarting sequencer both settings gave 17 passes of the 17 cases of that time.
 
