@@ -29,7 +29,7 @@ Every case starts from reset with the models at power-up, at tt unless its name 
 
 ## Results
 
-From `make sw-test` on branch sw at commit a972fe5, with the logic branch merged (restarting sequencer of 5780932), real-number models. All 24 cases pass.
+From `make sw-test` on branch sw at commit 72ce45e, with the logic branch merged (restarting sequencer of 5780932), real-number models. All 24 cases pass.
 
 | Case | Result |
 |---|---|
