@@ -29,7 +29,7 @@ Every case starts from reset with the models at power-up, at tt unless its name 
 
 ## Results
 
-From `make sw-test` on branch sw at commit 72ce45e, with the logic branch merged (restarting sequencer of 5780932), real-number models. All 24 cases pass.
+From `make sw-test` on branch sw at commit 72ce45e, with the logic branch merged up to 3627b72 (restarting sequencer of 5780932), real-number models. All 24 cases pass.
 
 | Case | Result |
 |---|---|
@@ -39,7 +39,7 @@ From `make sw-test` on branch sw at commit 72ce45e, with the logic branch merged
 | ratio_change_n4_to_n5 | LOCK 3.40 µs after the write, band 5 |
 | ref_pulse_missing, ref_pulse_added | LOL read at the first poll, 10 REF cycles after the pulse; LOCK read again after 160 and 60 REF cycles of waiting |
 | lol_ring_out_of_reach | LOCK read again after 210 REF cycles of waiting once the ring was restored |
-| late_current, 1 µs | the first search ends in BAND_FAIL, the sequencer restarts, LOCK at 4.45, 5.21, 5.29 µs at N = 3, 4, 5 |
+| late_current, 1 µs | BAND_FAIL set and kept, and LOCK after the automatic restart at 4.45, 5.21, 5.29 µs at N = 3, 4, 5 |
 | late_current, 5 µs | N = 3 and 4 lock on the short current (2.82 and 3.17 µs), lose lock when it arrives and lock again at 15.68 and 16.45 µs with LOL kept; N = 5 reaches no band on the short current, sets BAND_FAIL and LOCK_TIMEOUT and locks at 11.41 µs |
 | late_current, 10 µs | as at 5 µs, LOCK again at 20.68 and 21.45 µs at N = 3 and 4, and at 13.30 µs at N = 5 |
 | never_locks_n3 | NO_LOCK after 22 µs with BAND_FAIL, LOCK_TIMEOUT and LOL |
