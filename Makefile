@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlists demo test unit rtl signoff loop-full plots clean
+.PHONY: all setup netlists demo test unit rtl flow signoff loop-full plots clean
 
 all: netlists
 
@@ -37,6 +37,10 @@ unit: setup
 # logic bench around the real-number models, and the reset test
 rtl: setup
 	$(PY) benches/rtl/rtl.py
+
+# stock OpenROAD flow on the logic, then the routed logic timed at each corner alone
+flow:
+	sh flow/run.sh
 
 # Sign-off starts as many bench-corners as its -j; each bench runs its own pool and nice
 # level. With 8 the ff loop bench, the longest chain and the ninth in the rows' order, waited
