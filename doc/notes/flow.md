@@ -20,16 +20,16 @@ Times are in ps and capacitances in fF, the units of the ASAP7 Liberty. A 5 % de
 
 The flow's own session holds both corners and so takes the 720 ps period at both. The slow session alone takes 1600 ps.
 
-| Port | Clock | Treatment |
-|---|---|---|
-| REG_ADDR, REG_WDATA, REG_WE | REF | 4000 max, 0 min |
-| REG_RDATA, LOCK, LOL, READY | REF | 4000 max, 0 min |
-| PERR | REF falling | 100 max, 15 min. The PFD retimes it on the REF falling edge (21 to 42 ps clock to output), and the logic samples it directly on the next rising edge. |
-| DHI | REF | 150 max, 15 min. The duty detector decides on the REF rising edge (valid about 70 ps after it), and the trim search samples it directly. |
-| VHI, VLO | REF | 150 max, 15 min. The window comparator's flops sample on REF (32 to 44 ps at tt), and the centring samples them directly. |
-| BAND, CTR, NSEL, ICP, TRIM, PRESET, PRESETB, CHOP, CLKEN | REF | 2000 max, 0 min, so the analog top has most of the cycle to settle |
-| RSTB | CKR | 200 max, 0 min. The divider's own retiming flop samples it on the next ring edge. |
-| RSTN | REF | 0 input delay, at most 600 to every flop, no removal check |
+| Port | Clock | Delay max, min (ps) | Note |
+|---|---|---|---|
+| REG_ADDR, REG_WDATA, REG_WE | REF | 4000, 0 | register writes |
+| REG_RDATA, LOCK, LOL, READY | REF | 4000, 0 | |
+| PERR | REF falling | 100, 15 | retimed in the PFD on the REF falling edge (21 to 42 ps clock to output) and sampled directly on the next rising edge |
+| DHI | REF | 150, 15 | the duty detector decides on the REF rising edge (valid about 70 ps after it), and the trim search samples it directly |
+| VHI, VLO | REF | 150, 15 | the window comparator's flops sample on REF (32 to 44 ps at tt), and the centring samples them directly |
+| BAND, CTR, NSEL, ICP, TRIM, PRESET, PRESETB, CHOP, CLKEN | REF | 2000, 0 | the analog top has most of the cycle to settle |
+| RSTB | CKR | 200, 0 | the divider's own retiming flop samples it on the next ring edge |
+| RSTN | REF | 0 | at most 600 to every flop, no removal check |
 
 None of the analog inputs goes through a synchroniser in the logic, because each is made on a REF edge in the analog top and holds for a whole REF cycle. FB is not a port of the logic. It runs from the divider to the PFD inside the analog top, and the logic sees the loop only through PERR and the ring clock CKR.
 
@@ -39,7 +39,7 @@ The logic has no reset synchroniser, so RSTN is timed as a release on a REF edge
 
 ## Results
 
-From `python3 benches/flow/flow.py` on commit cadb884 (the flow as committed there; the files it runs have not changed since), the routed layout with extracted parasitics, 2 OpenROAD threads on a shared machine:
+From `signoff sim signoff/ecpll.toml flow` on commit df7bfc8 (the bench has no corner; sign-off lists it under tt), the routed layout with extracted parasitics, 2 OpenROAD threads on a shared machine. A bench run outside sign-off on the same files gave the same figures and 400.5 CPU-seconds.
 
 | Figure | Value |
 |---|---|
@@ -48,19 +48,19 @@ From `python3 benches/flow/flow.py` on commit cadb884 (the flow as committed the
 | slack_fast_ps (hold; setup 341.66) | 19.56 |
 | area_um2 | 227.03 |
 | cells | 2028 |
-| cpu_s | 400.5 |
+| cpu_s | 416 |
 
-The violations are the detailed router's DRC markers after its last iteration (detailedroute__route__drc_errors), the nets that break the antenna rule after routing (detailedroute__antenna__violating__nets), the placement faults of the detailed placer, and the max slew and max capacitance violations of each corner session. The area and the cell count are the flow's own (finish__design__instance__area and __count). The count includes 160 tap cells and 195 tie cells but no fill. The cell holds 194 flip-flops, 269 repair buffers and a clock tree of 24 buffers and 16 inverters, on a die of 666.6 um2 at 48 % utilisation.
+The violations are the detailed router's DRC markers after its last iteration (detailedroute__route__drc_errors), the nets that break the antenna rule after routing (detailedroute__antenna__violating__nets), the placement faults of the detailed placer, and the max slew and max capacitance violations of each corner session. The area and the cell count are the flow's own (finish__design__instance__area and __count). The count includes 160 tap cells and 195 tie cells but no fill. The block holds 194 flip-flops, 269 repair buffers and a clock tree of 24 buffers and 16 inverters, on a die of 666.6 um2 at 48 % utilisation.
 
-The worst setup path at slow is RSTN to a centring flop against its 600 ps bound. At fast it is the crossing from the band counter to BAND in the sequencer against the 720 ps bound. The worst hold path at both corners is the count gate's synchroniser pair (counter.gate_meta to gate_sync), repaired to the 20 ps margin at fast.
+check_setup -verbose reports nothing at the fast corner on the routed layout, so no endpoint is unconstrained and no clock is missing. The worst setup path at slow is RSTN to a centring flop against its 600 ps bound. At fast it is the crossing from the band counter to BAND in the sequencer against the 720 ps bound. The worst hold path at both corners is the count gate's synchroniser pair (counter.gate_meta to gate_sync), repaired to the 20 ps margin at fast.
 
-The whole run took 400.5 CPU-seconds, summed over the flow's processes and both corner sessions, and about 5 minutes of wall time, within the 20 CPU-minutes of the flow bench. Detailed routing is the largest step. The flow's own power report, with its default switching activity and CKR at 720 ps, gives 0.14 mW at slow and 0.22 mW at fast. That is an estimate, not a simulation.
+The whole run took 416 CPU-seconds, summed over the flow's processes and both corner sessions, and about 5 minutes of wall time, within the 20 CPU-minutes of the flow bench. Detailed routing is the largest step. The flow's own power report, with its default switching activity and CKR at 720 ps, gives 0.14 mW at slow and 0.22 mW at fast. That is an estimate, not a simulation.
 
 Note that the flow's own logs still end with a setup slack of -78 ps and warn that not every setup violation was repaired. That is the band counter at the slow Liberty against the fast corner's 720 ps period, a combination that no chip sees. The slow session alone times it against 1600 ps.
 
 ## Planted fault
 
-tests/faults/flow_hold_repair_skipped.patch leaves HOLD_SLACK_MARGIN at -1000 ps, the value that skips hold repair in a quick trial run, so no hold buffer is inserted. The flow bench catches it on row slack_fast. Run in a scratch copy of the working tree (commit cadb884 with this note and the patch) with the patch applied, `python3 benches/flow/flow.py` gave:
+tests/faults/flow_hold_repair_skipped.patch leaves HOLD_SLACK_MARGIN at -1000 ps, the value that skips hold repair in a quick trial run, so no hold buffer is inserted. The flow bench catches it on row slack_fast. Run in a scratch copy of the files of commit df7bfc8 with the patch applied, `python3 benches/flow/flow.py` gave:
 
 | Figure | Planted fault | Design |
 |---|---|---|
@@ -68,9 +68,9 @@ tests/faults/flow_hold_repair_skipped.patch leaves HOLD_SLACK_MARGIN at -1000 ps
 | slack_fast_ps (hold) | -65.88 | 19.56 |
 | violations | 0 | 0 |
 | cells | 1915 | 2028 |
-| cpu_s | 429.0 | 400.5 |
+| cpu_s | 429.0 | 400.5 (same run outside sign-off) |
 
-Both slack rows fail, and the bench fails the fault by 66 ps at fast, far beyond the few picoseconds that a change of the logic moves the repaired slack.
+Both slack rows fail, the fast one by 66 ps, where the dropped fast corner below missed by less than a picosecond.
 
 ## Failures met
 
