@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlists demo test unit rtl sw-test signoff loop-full plots clean
+.PHONY: all setup netlists demo test unit rtl sw-test flow signoff loop-full plots clean
 
 all: netlists
 
@@ -57,6 +57,10 @@ sw-test:
 		$(abspath sw/test/ecpll_sw_test.cpp) $(abspath $(SW_RUN)/ecpll.o) >$(SW_RUN)/build.log 2>&1 \
 		|| { tail -20 $(SW_RUN)/build.log; exit 1; }
 	$(SW_RUN)/obj/ecpll_sw_test >$(SW_RUN)/test.log 2>&1; status=$$?; cat $(SW_RUN)/test.log; exit $$status
+
+# stock OpenROAD flow on the logic, then the routed logic timed at each corner alone
+flow:
+	sh flow/run.sh
 
 # Sign-off starts as many bench-corners as its -j; each bench runs its own pool and nice
 # level. With 8 the ff loop bench, the longest chain and the ninth in the rows' order, waited
