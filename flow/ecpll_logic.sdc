@@ -51,11 +51,9 @@ set_output_delay -clock REF -min 0 $analog_outputs
 set_output_delay -clock CKR -max 200 [get_ports RSTB]
 set_output_delay -clock CKR -min 0 [get_ports RSTB]
 
-# RSTN has no synchroniser in the logic, so its release is bounded to well inside a ring
-# period and removal is not checked.
-set_input_delay -clock REF 0 [get_ports RSTN]
-set_max_delay -ignore_clock_latency 600 -from [get_ports RSTN]
-set_false_path -hold -from [get_ports RSTN]
+# RSTN reaches only the reset synchroniser's asynchronous clears; its released output is
+# timed on REF like any other path, recovery and removal included
+set_false_path -from [get_ports RSTN]
 
 # REF and CKR are asynchronous. Every crossing goes through a two-flop synchroniser, a
 # count read two REF cycles after its gate closed, or an asynchronous clear that is released

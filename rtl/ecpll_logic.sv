@@ -47,9 +47,14 @@ module ecpll_logic (
   logic       trim_done, trim_fail, trim_fail_flag;
   logic       lock_q, lock_next, lol_q, ready_q, release_ref;
   logic       ref_lost, ref_lost_meta, ref_lost_sync, ref_seen;
+  logic       rstn_ref;
+
+  // The CKR side is released from rstn_ref too: its counters hold while the REF side keeps
+  // their gates shut, so a release that lands near a ring edge changes no state.
+  ecpll_reset_sync reset_sync (.ref_clk(REF), .rstn_in(RSTN), .rstn_out(rstn_ref));
 
   ecpll_regs regs (
-    .ref_clk(REF), .rstn(RSTN),
+    .ref_clk(REF), .rstn(rstn_ref),
     .reg_addr(REG_ADDR), .reg_wdata(REG_WDATA), .reg_we(REG_WE), .reg_rdata(REG_RDATA),
     .lock(LOCK), .lol(LOL), .ready(READY), .band_fail(band_fail),
     .lock_timeout(lock_timeout), .trim_fail(trim_fail_flag),
@@ -59,11 +64,11 @@ module ecpll_logic (
   );
 
   ecpll_band_counter counter (
-    .ckr(CKR), .rstn(RSTN), .clear(count_clear), .gate(count_gate), .count(count)
+    .ckr(CKR), .rstn(rstn_ref), .clear(count_clear), .gate(count_gate), .count(count)
   );
 
   ecpll_sequencer sequencer (
-    .ref_clk(REF), .rstn(RSTN), .restart(restart), .nsel(NSEL),
+    .ref_clk(REF), .rstn(rstn_ref), .restart(restart), .nsel(NSEL),
     .count_clear(count_clear), .count_gate(count_gate), .count(count),
     .perr(PERR), .ctr_fault(ctr_fault), .ref_lost(ref_lost_sync), .ratio_write(ratio_write),
     .lol_clear(lol_clear),
@@ -72,20 +77,20 @@ module ecpll_logic (
   );
 
   ecpll_div_release div_release (
-    .ckr(CKR), .rstn(RSTN), .release_ref(release_ref), .nsel(NSEL), .rstb(RSTB)
+    .ckr(CKR), .rstn(rstn_ref), .release_ref(release_ref), .nsel(NSEL), .rstb(RSTB)
   );
 
   ecpll_ref_loss ref_loss (
-    .ref_clk(REF), .ckr(CKR), .rstn(RSTN), .ref_seen(ref_seen), .ref_lost(ref_lost)
+    .ref_clk(REF), .ckr(CKR), .rstn(rstn_ref), .ref_seen(ref_seen), .ref_lost(ref_lost)
   );
 
   ecpll_trim trim_search (
-    .ref_clk(REF), .rstn(RSTN), .restart(restart_any), .clken(CLKEN), .dhi(DHI),
+    .ref_clk(REF), .rstn(rstn_ref), .restart(restart_any), .clken(CLKEN), .dhi(DHI),
     .trim(TRIM), .chop(CHOP), .done(trim_done), .fail(trim_fail)
   );
 
   ecpll_centring centring (
-    .ref_clk(REF), .rstn(RSTN), .restart(restart_any), .enable(locked_once),
+    .ref_clk(REF), .rstn(rstn_ref), .restart(restart_any), .enable(locked_once),
     .vhi(VHI), .vlo(VLO), .ctr(CTR), .ctr_fault(ctr_fault)
   );
 
@@ -95,20 +100,20 @@ module ecpll_logic (
   assign restart_any = restart | auto_restart;
 
   // READY takes LOCK's next value, so it never outlasts LOCK by a cycle
-  always_ff @(posedge REF or negedge RSTN)
-    if (!RSTN) ready_q <= 1'b0;
+  always_ff @(posedge REF or negedge rstn_ref)
+    if (!rstn_ref) ready_q <= 1'b0;
     else       ready_q <= trim_done && !trim_fail && lock_next;
 
   // TRIM_FAIL is kept over an automatic restart, like the sequencer's flags
-  always_ff @(posedge REF or negedge RSTN)
-    if (!RSTN)          trim_fail_flag <= 1'b0;
+  always_ff @(posedge REF or negedge rstn_ref)
+    if (!rstn_ref)          trim_fail_flag <= 1'b0;
     else if (restart)   trim_fail_flag <= 1'b0;
     else if (trim_fail) trim_fail_flag <= 1'b1;
 
   // REF loss seen on the REF side once REF runs again; ref_seen rises on the edge at which
   // lock_q and ready_q fall and lol_q is set
-  always_ff @(posedge REF or negedge RSTN)
-    if (!RSTN) begin
+  always_ff @(posedge REF or negedge rstn_ref)
+    if (!rstn_ref) begin
       ref_lost_meta <= 1'b0;
       ref_lost_sync <= 1'b0;
       ref_seen      <= 1'b0;

@@ -290,6 +290,10 @@ module ecpll_tb;
     auto_restarts = 0;
     fail_band = 5'bx;
     $display("case %s", name);
+
+    // the reset synchroniser releases the logic on the second REF edge
+    repeat (2) @(posedge ref_clk);
+    @(negedge ref_clk);
   endtask
 
   // a case that goes on from the state the previous case left

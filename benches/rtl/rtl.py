@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 
 RTL = ["rtl/ecpll_band_counter.sv", "rtl/ecpll_div_release.sv", "rtl/ecpll_ref_loss.sv",
        "rtl/ecpll_regs.sv", "rtl/ecpll_sequencer.sv", "rtl/ecpll_trim.sv",
-       "rtl/ecpll_centring.sv", "rtl/ecpll_logic.sv"]
+       "rtl/ecpll_centring.sv", "rtl/ecpll_reset_sync.sv", "rtl/ecpll_logic.sv"]
 MODELS = ["rnm/ecpll_corners.sv", "rnm/ecpll_ring_rnm.sv", "rnm/ecpll_pump_filter_rnm.sv",
           "rnm/ecpll_pfd_rnm.sv", "rnm/ecpll_divider_rnm.sv", "rnm/ecpll_vwin_rnm.sv",
           "rnm/ecpll_duty_rnm.sv"]

@@ -95,6 +95,9 @@ public:
         top->eval();
         writes = 0;
         mark();
+
+        // the reset synchroniser releases the logic on the second REF edge
+        run(2);
     }
 
     void run(uint32_t count)
