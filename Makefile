@@ -27,9 +27,13 @@ build/netlist/%.spice: cells/%.sch xschemrc $(wildcard cells/asap7/*.sym)
 	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/netlist $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
-# main job: the closed loop at the typical corner
+# main job: the closed loop at the typical corner, its figures, a plain summary and the lock plot.
+# The bench's figures are kept in a file before they are shown, so that its exit status stops make.
 demo: setup netlists
-	ECPLL_CORNER=tt $(PY) benches/loop/loop.py
+	@mkdir -p build/demo
+	@ECPLL_CORNER=tt $(PY) benches/loop/loop.py > build/demo/loop_tt.txt; status=$$?; \
+		cat build/demo/loop_tt.txt; exit $$status
+	@$(PY) benches/loop/demo.py build/demo/loop_tt.txt build/runs/loop-tt build/demo/lock_tt.png
 
 unit: setup
 	$(PY) -m pytest -q tests
