@@ -21,8 +21,8 @@ No layout has been drawn, so every circuit figure comes from schematic transisto
 | Label | Run | What it holds |
 |---|---|---|
 | S | the clean-clone sign-off run of .ci/run on commit 3d26f4d (43.7 minutes, SIGNOFF OPEN, 43 of 48 items) | every sign-off bench at tt, ss and ff, and the duty and spacing benches again with every wire load doubled |
-| M | `ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model/model_bench.py` on commit 55ccb47 | the model bench at tt once more, for the phase-noise plot; it gave the figures of S at tt to the digits quoted here (jitter 3.678 ps) |
-| D | `make demo` on the branch of this datasheet (the loop bench at tt) | see "Trying it" |
+| M | `ECPLL_CORNER=tt ECPLL_JOBS=1 build/venv/bin/python benches/model/model_bench.py` on commit 55ccb47 | the model bench at tt once more, for the phase-noise plot. It gave the figures of S at tt to the digits quoted here (jitter 3.678 ps) |
+| D | `ECPLL_JOBS=1 make demo` on commit dcaf5af (the loop bench at tt, 1880 CPU-s) | the loop bench at tt once more, which gave the figures of S at tt to the digits quoted here (see "Trying it") |
 | notes | the design runs recorded in the block notes (doc/notes), each with its command | named in each row |
 
 The corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C, resistors ×1.15, capacitors ×1.10) and ff (0.735 V, −40 C, resistors ×0.85, capacitors ×0.90). Every local net carries 0.15 fF of wire, each tap-to-combiner net 1 fF and the CLKOUT net 2 fF. "Wire 2" means every one of these doubled. Mismatch is a threshold offset of 25 mV/√fins (1 sigma) per device over fixed, named seeds.
@@ -34,7 +34,7 @@ The corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C, resistors ×1.15, capacit
 | Supply VDD | 0.665 V | 0.70 V | 0.735 V | one supply for every block |
 | Junction temperature | −40 C | | 125 C | |
 | REF frequency | | 100 MHz | | duty cycle near 50 %, because PERR is retimed on the falling edge of REF |
-| IREF | | 10 µA | | into the pin, from a bandgap voltage across a resistor of the same kind as the loop filter's; it must be valid before RSTN rises |
+| IREF | | 10 µA | | into the pin, from a bandgap voltage across a resistor of the same kind as the loop filter's, valid before RSTN rises |
 | CLKOUT load | | 50 fF | | plus 2 fF of wire |
 | Ratio N | 3 | | 5 | CLKOUT = 9 × N × f(REF) |
 
@@ -61,7 +61,7 @@ Inside the macro the analog top and the logic exchange BAND[4:0], CTR[7:0], NSEL
 
 | Address | Name | Access | Bits | Reset | Legal writes |
 |---|---|---|---|---|---|
-| 0x0 | RATIO | read, write | [1:0] NSEL: 0, 1, 2 for N = 3, 4, 5 | 2 (N = 5) | 0 to 2; every legal write restarts the whole sequence |
+| 0x0 | RATIO | read, write | [1:0] NSEL: 0, 1, 2 for N = 3, 4, 5 | 2 (N = 5) | 0 to 2, and every legal write restarts the whole sequence |
 | 0x1 | ICP_N3 | read, write | [4:0] pump code at N = 3, Icp = code × IREF/4 | 12 | 1 to 31 |
 | 0x2 | ICP_N4 | read, write | [4:0] pump code at N = 4 | 12 | 1 to 31 |
 | 0x3 | ICP_N5 | read, write | [4:0] pump code at N = 5 | 12 | 1 to 31 |
@@ -81,10 +81,10 @@ After RSTN rises, or after a write of RATIO, the logic runs the sequence below. 
 |---|---|---|---|
 | Bias wait | PRESET ties VCTRL to VMID and bypasses the ring's bias filters, CTR is at 128, BAND at 16 | 30 | 0.30 µs |
 | Band search | five binary decisions on BAND, counting ring cycles over 16 REF cycles against 16·N for the first three and over 32 against 32·N for the last two | 127 | 1.27 µs |
-| Neighbour check | one more 32-cycle count on the adjacent band; the nearer of the two to 32·N is kept | 35 | 0.35 µs |
+| Neighbour check | one more 32-cycle count on the adjacent band, and the nearer of the two to 32·N is kept | 35 | 0.35 µs |
 | Release | PRESET falls on a REF edge, and the divider is released on the ring clock so that its first FB edge comes with the next REF edge | 1 | |
-| Lock | PERR clear for 32 REF cycles in a row, and the last count window within 2 counts of 32·N; LOCK rises and the clock is enabled (CLKEN) | 32 or more | 0.32 µs or more |
-| Duty trim | 8 cycles of wait, then a chopped binary search on TRIM, 6 decisions in each polarity, each the majority of 16 samples after 6 cycles of wait; READY rises | 268 | 2.68 µs after LOCK |
+| Lock | PERR clear for 32 REF cycles in a row, and the last count window within 2 counts of 32·N, then LOCK rises and the clock is enabled (CLKEN) | 32 or more | 0.32 µs or more |
+| Duty trim | 8 cycles of wait, then a chopped binary search on TRIM, 6 decisions in each polarity, each the majority of 16 samples after 6 cycles of wait, then READY rises | 268 | 2.68 µs after LOCK |
 | Centring | CTR steps by one code when VHI or VLO has held for 64 REF cycles, at most once every 128 cycles | continuous | |
 
 | Lock time, reset to LOCK | tt | ss | ff | Limit | Run, source |
@@ -156,7 +156,7 @@ The pump's reset pulse is 83 ps at tt (M), so PERR fires for a phase offset of a
 
 ### Jitter and phase noise
 
-Integrated jitter from 100 kHz to 25 MHz at 4.5 GHz, estimated by the loop model from ngspice .noise of the blocks and the ring's impulse sensitivity at tt (S, model bench; M gives the same figures). The sources add in power, and each is given beside its share of the architecture's budget.
+Integrated jitter from 100 kHz to 25 MHz at 4.5 GHz, estimated by the loop model from ngspice .noise of the blocks and the ring's impulse sensitivity at tt (S, model bench, and M gives the same figures). The sources add in power, and each is given beside its share of the architecture's budget.
 
 | Source | Jitter | Budget |
 |---|---|---|
@@ -309,13 +309,13 @@ These items stand on the pending list of sign-off, and no release is cut while o
 
 | Item | State and best figure |
 |---|---|
-| Flow: violations, slack at ss and ff | the OpenROAD flow of the logic is not built on the branch of this datasheet; its figures go under "Logic" |
+| Flow: violations, slack at ss and ff | the OpenROAD flow of the logic is not built on the branch of this datasheet, and its figures go under "Logic" |
 | CTR range, −25 and +25 % | −19.5 / +18.3 % at tt, −17.2 / +14.3 % at ss, −20.4 / +19.7 % at ff (S). With every step at most 0.25 % a linear DAC reaches about ±24 % of its current, so ±25 % needs steps that grow with the code. Four attempts are recorded in the ring notes. The drift rows it serves are met. |
-| Faults | three of the four planted faults are built and caught in S; the layout fault is not built |
-| Crossings | run for the window comparator, the ring's Kvco/f and the PERR window; the rest are in the crossings table |
+| Faults | three of the four planted faults are built and caught in S, and the layout fault is not built |
+| Crossings | run for the window comparator, the ring's Kvco/f and the PERR window, and the others are still to run (crossings table) |
 | PERR window at the crossings | 183 to 192 ps at the corners, but 99 ps at ff hot and above 343 ps at ss cold, against 150 to 250 ps planned |
-| Stage edge mismatch | 0.93 ps per falling stage edge at ss (1 sigma, scaled to 500 MHz) against 0.8 ps planned; the spacing row it serves is met at 3.94 ps |
-| Output buffer trim | the range and steps meet the plan; at ff some codes find their operating point only with a 1 nS leak on every node (a simulator setting) |
+| Stage edge mismatch | 0.93 ps per falling stage edge at ss (1 sigma, scaled to 500 MHz) against 0.8 ps planned, while the spacing row it serves is met at 3.94 ps |
+| Output buffer trim | the range and steps meet the plan, but at ff some codes find their operating point only with a 1 nS leak on every node (a simulator setting) |
 | Pump mismatch | 5.8, 4.6 and 7.2 % (1 sigma) at tt, ss and ff, giving the static offsets and spurs above |
 | CI cost | S took 43.7 minutes, but the same machine once gave 2.5 times the CPU for the same decks |
 | Logic bench's duty model | still holds the former corrector's figures, to be brought to the present corrector with the logic repairs |
@@ -333,7 +333,12 @@ These items stand on the pending list of sign-off, and no release is cut while o
 
 ## Trying it
 
-`make demo` runs the loop bench at tt (about 36 CPU-minutes), prints its figures as `name = value` lines, then a short summary, and writes the settling run's lock transient to build/demo/lock_tt.png. Its summary on the branch of this datasheet (D) read:
+`make demo` runs the loop bench at tt (31 CPU-minutes in D, 36 in S), prints its figures as `name = value` lines, then a short summary, and writes the settling run's lock transient to build/demo/lock_tt.png. ECPLL_JOBS sets how many simulations run at once (3 by default). The summary of D read:
 
 ```
+Locked at tt: yes. The settling run settled from a 1 ns REF step, and the ten-cycle transistor run counted 5 ring cycles in every REF period and corrected the step the right way (VCTRL -17.4 mV, last FB edge +1003 ps, less the preset's drift).
+Band 6, VCTRL 0.319 V at lock, Kvco 270.5 MHz/V and pump code 12, from the loop bench's ring block runs on transistors.
+Phase error 32.3 ps at worst over the last 20 REF cycles of the settling run (transistor detector, pump, filter and bias, with the ring and divider fitted to their block runs). The loop model follows both runs within 14.5 % of the step.
+Supply power 6.86 mW at 4.5 GHz in the ten-cycle run, every analog block on transistors: ring 6.45, output buffer 0.187, detector, pump, bias and window comparator 0.166, combiner 0.056, divider 0.0012 mW.
+Lock transient of the settling run: build/demo/lock_tt.png (31 CPU-minutes for the bench).
 ```
