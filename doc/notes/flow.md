@@ -29,32 +29,34 @@ The flow's own session holds both corners and so takes the 720 ps period at both
 | VHI, VLO | REF | 150, 15 | the window comparator's flops sample on REF (32 to 44 ps at tt), and the centring samples them directly |
 | BAND, CTR, NSEL, ICP, TRIM, PRESET, PRESETB, CHOP, CLKEN | REF | 2000, 0 | the analog top has most of the cycle to settle |
 | RSTB | CKR | 200, 0 | the divider's own retiming flop samples it on the next ring edge |
-| RSTN | REF | 0 | at most 600 to every flop, no removal check |
+| RSTN | none | | false path into the reset synchroniser; its output is timed on REF with recovery and removal checks |
 
 None of the analog inputs goes through a synchroniser in the logic, because each is made on a REF edge in the analog top and holds for a whole REF cycle. FB is not a port of the logic. It runs from the divider to the PFD inside the analog top, and the logic sees the loop only through PERR and the ring clock CKR.
 
 REF and CKR are asynchronous. Every crossing is a two-flop synchroniser (the count gate, the REF toggle of the REF-loss detector, ref_seen, ref_lost), a count that is read two REF cycles after its gate closed, or an asynchronous clear released while nothing counts (count_clear and the divider release). Each crossing keeps a bound of one CKR period with set_max_delay -ignore_clock_latency and has no hold check. The paths from the CKR flop ref_lost to LOCK, LOL, READY and the status bits of REG_RDATA are false paths, because ref_lost gates those outputs as a level when REF stops and no REF edge is there to time them against.
 
-The logic has no reset synchroniser, so RSTN is timed as a release on a REF edge with a 600 ps bound to every flop and no removal check. That holds only if the chip releases RSTN synchronously to REF.
+RSTN goes only to a two-flop reset synchroniser on REF, which clears at once and releases the logic on the second REF edge after RSTN rises. The synchroniser's output reaches every flop's asynchronous clear, and the flow times it as a REF path with recovery and removal checks. The CKR flops are released from it too, as a crossing under the bound above, which is safe because their counters hold while the REF side keeps the count gate shut.
+
+**RSTN released straight into every flop.** The first constraints of this flow bounded RSTN at 600 ps to every flop with no removal check, because the logic had no reset synchroniser, and that held only if the chip released RSTN in step with REF. The synchroniser was added to the logic (commit 6fab0c8), the logic bench and the driver test now wait its two REF edges before their first register write, and the SDC false-paths RSTN into it.
 
 ## Results
 
-From `signoff sim signoff/ecpll.toml flow` on commit df7bfc8 (the bench has no corner; sign-off lists it under tt), the routed layout with extracted parasitics, 2 OpenROAD threads on a shared machine. A bench run outside sign-off on the same files gave the same figures and 400.5 CPU-seconds.
+From `build/venv/bin/python benches/flow/flow.py` on commit 6fab0c8 (the logic with the automatic restart and the reset synchroniser), the routed layout with extracted parasitics, 2 OpenROAD threads on a machine shared with other runs. The first figures, from `signoff sim signoff/ecpll.toml flow` on commit df7bfc8 (the logic before both), are beside them.
 
-| Figure | Value |
-|---|---|
-| violations | 0 |
-| slack_slow_ps (hold; setup 366.57) | 54.30 |
-| slack_fast_ps (hold; setup 341.66) | 19.56 |
-| area_um2 | 227.03 |
-| cells | 2028 |
-| cpu_s | 416 |
+| Figure | 6fab0c8 | df7bfc8 |
+|---|---|---|
+| violations | 0 | 0 |
+| slack_slow_ps (hold; setup) | 54.96 (826.32) | 54.30 (366.57) |
+| slack_fast_ps (hold; setup) | 19.82 (350.32) | 19.56 (341.66) |
+| area_um2 | 241.68 | 227.03 |
+| cells | 2152 | 2028 |
+| cpu_s | 648.6 | 416 |
 
 The violations are the detailed router's DRC markers after its last iteration (detailedroute__route__drc_errors), the nets that break the antenna rule after routing (detailedroute__antenna__violating__nets), the placement faults of the detailed placer, and the max slew and max capacitance violations of each corner session. The area and the cell count are the flow's own (finish__design__instance__area and __count). The count includes 160 tap cells and 195 tie cells but no fill. The block holds 194 flip-flops, 269 repair buffers and a clock tree of 24 buffers and 16 inverters, on a die of 666.6 um2 at 48 % utilisation.
 
-check_setup -verbose reports nothing at the fast corner on the routed layout, so no endpoint is unconstrained and no clock is missing. The worst setup path at slow is RSTN to a centring flop against its 600 ps bound. At fast it is the crossing from the band counter to BAND in the sequencer against the 720 ps bound. The worst hold path at both corners is the count gate's synchroniser pair (counter.gate_meta to gate_sync), repaired to the 20 ps margin at fast.
+check_setup -verbose reports nothing at the fast corner on the routed layout, so no endpoint is unconstrained and no clock is missing. On df7bfc8 the worst setup path at slow was RSTN to a centring flop against its 600 ps bound, which the synchroniser removed. At fast it is the crossing from the band counter to BAND in the sequencer against the 720 ps bound. The worst hold path at both corners is the count gate's synchroniser pair (counter.gate_meta to gate_sync), repaired to the 20 ps margin at fast.
 
-The whole run took 416 CPU-seconds, summed over the flow's processes and both corner sessions, and about 5 minutes of wall time, within the 20 CPU-minutes of the flow bench. Detailed routing is the largest step. The flow's own power report, with its default switching activity and CKR at 720 ps, gives 0.14 mW at slow and 0.22 mW at fast. That is an estimate, not a simulation.
+The run on df7bfc8 took 416 CPU-seconds, summed over the flow's processes and both corner sessions, and about 5 minutes of wall time, within the 20 CPU-minutes of the flow bench. Detailed routing is the largest step. The flow's own power report, with its default switching activity and CKR at 720 ps, gives 0.14 mW at slow and 0.22 mW at fast. That is an estimate, not a simulation.
 
 Note that the flow's own logs still end with a setup slack of -78 ps and warn that not every setup violation was repaired. That is the band counter at the slow Liberty against the fast corner's 720 ps period, a combination that no chip sees. The slow session alone times it against 1600 ps.
 
