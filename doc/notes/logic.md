@@ -52,6 +52,8 @@ A write to an address that does not exist, to a read-only register or of a value
 
 ## Sequence
 
+RSTN reaches only a two-flop reset synchroniser on REF (rtl/ecpll_reset_sync.sv). It clears every flop at once and releases the logic on the second REF edge after RSTN rises, so a register write counts from the third edge. The CKR flops are released from the same synchronised reset while the count gate is shut, so their release lands on no counting edge.
+
 After reset, or after a write of the ratio, the sequencer starts again from the top with CLKEN low, PRESET on, RSTB low, CTR at 128, TRIM at code 0 and the lock timer at zero. A ratio write in the middle of the search or after LOCK is handled the same way. PRESET also bypasses the ring's bias filters, so the step of CTR back to 128 and the empty filters after power-up settle during the bias wait (design review M2 and N1). A ratio write taken on the edge at which LOCK would rise keeps LOCK and CLKEN low, and the restart follows one cycle later.
 
 The restart strobe is a flop, so a write acts on the edge after the one that takes it. NSEL (and with it ICP) takes the written ratio on that same edge, together with PRESET rising, RSTB falling and LOCK, CLKEN and READY falling, so the divider never runs at the new ratio while the loop is still released (design review P5). For example a write of N = 4 taken at edge k leaves NSEL at 2 until edge k + 1, when RSTB is already low.
@@ -223,9 +225,11 @@ With the models refitted to the ring with the CTR DAC (drift 1.94e-4 per C and 0
 
 ## Lint and synthesis
 
-`verilator --lint-only -Wall --top-module ecpll_logic rtl/*.sv` gives no warning. `yosys -p "read_slang rtl/*.sv --top ecpll_logic; synth -top ecpll_logic; stat"` builds with no error or latch, and the only warning is ABC's note that one network is combinational: 1411 generic cells, of which 210 are flip-flops with asynchronous reset or set (run on branch logic). The flow has not been run on the logic yet.
+`verilator --lint-only -Wall --top-module ecpll_logic rtl/*.sv` gives no warning. `yosys -p "read_slang rtl/*.sv --top ecpll_logic; synth -top ecpll_logic; stat"` builds with no error or latch, and the only warning is ABC's note that one network is combinational: 1411 generic cells, of which 210 are flip-flops with asynchronous reset or set (run on branch logic). The stock flow's figures are in the flow notes.
 
 ## Failures met
+
+**RSTN released straight into every flop.** Until commit 6fab0c8 RSTN went to every asynchronous clear, so its release raced the REF edge at every flop and the flow could time it only as a 600 ps bound without a removal check (flow notes). A reset synchroniser now releases the logic, and the logic bench and the driver test wait its two REF edges before their first write. The bench gave failures = 0 over 43 cases with it (`build/venv/bin/python benches/rtl/rtl.py`, 35.3 CPU-s) and the driver test 24 cases with no miss (`make sw-test`).
 
 **Register writes checked one cycle early.** The first bench read the state straight after the write cycle and found no restart and LOL not cleared. The restart and LOL-clear strobes are registered, so a write acts on the REF edge after the one that takes it. The bench's write task now returns after that edge.
 
