@@ -16,7 +16,7 @@ Every time limit is counted in REF cycles through `wait_ref`, never in seconds o
 
 ## Bring-up
 
-IREF must be valid before RSTN rises. The sequencer then starts by itself at N = 5, and the firmware does the following:
+IREF must be valid before RSTN rises. The logic is released on the second REF edge after RSTN rises, so the first register access must come from the third edge on. The sequencer then starts by itself at N = 5, and the firmware does the following:
 
 1. Leave the pump codes at their reset value (12 at every ratio) unless a characterised table says otherwise. `ecpll_set_pump_code` writes one.
 2. Call `ecpll_start(&pll, ratio, &report)` with N = 3, 4 or 5. It clears LOL and BAD_WRITE, writes RATIO (which restarts the sequence with the timers cleared), waits for LOCK and then for READY.
