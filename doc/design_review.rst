@@ -471,8 +471,12 @@ Findings of the review of the landing of the repairs
      - medium
      - Automatic restart after LOCK_TIMEOUT or BAND_FAIL, IREF valid before RSTN in
        the datasheet.
-     - Logic-bench case with the late current: not built yet (the logic repairs
-       that follow the combined clock).
+     - Logic-bench cases iref_before_lock_n3, _n4 and _n5 (the ring model's current
+       38.7 % low for the first microsecond): built, passing; each search ends in
+       BAND_FAIL, one automatic restart follows and LOCK rises 3.4 to 4.3 us after the
+       current arrives, with no register write. The driver test under Verilator runs
+       the same at 1, 5 and 10 us: passing. The datasheet states that IREF must be
+       valid before RSTN rises.
    * - P4
      - One missing or extra REF edge slips a cycle, and nothing bounds the clock
        the cores see meanwhile.
@@ -481,15 +485,19 @@ Findings of the review of the landing of the repairs
        logic bench runs one missing and one extra REF edge.
      - Ring bench bound figures at every corner (bound_fast_* and bound_slow_*):
        built, 5.15 to 5.31 GHz and 3.77 to 3.87 GHz at 4.5 GHz, CTR 128 (ring
-       notes). The two logic-bench cases: not built yet (the logic repairs).
+       notes). Logic-bench cases ref_missing_edge and ref_extra_edge: built,
+       passing; LOL is set, LOCK and READY drop and the loop relocks without a write
+       after 1.77 and 0.80 us, and the model ring moves +0.94 to -5.54 % and +3.60 to
+       -0.74 % of its target (logic notes, datasheet).
    * - P5
      - NSEL takes a written ratio one REF cycle before the restart, with LOCK,
        CLKEN and RSTB still high.
      - low
      - NSEL changes in the cycle in which PRESET rises and RSTB falls, and READY
        falls with LOCK.
-     - Logic-bench assertions on every write case: not built yet (the logic
-       repairs).
+     - Logic-bench watches in every case that NSEL never differs from the running
+       ratio while RSTB, LOCK or CLKEN is high, and that READY is never high with LOCK
+       low: built, passing (43 cases, rtl bench).
    * - P6
      - CTR 0 to 1 kicks 9.7 ps at ff, above the 9.4 ps printed, because the carry
        list left out the ends.
@@ -523,8 +531,11 @@ Findings on the repairs to the plan
      - medium
      - Restart also when LOCK has stayed low for 8 us after it was up; LOCK_TIMEOUT
        counts from RSTN or a ratio write only.
-     - Late-IREF logic cases at every ratio and a case no band reaches: not built
-       yet (the logic repairs).
+     - Logic-bench cases iref_after_lock_n3, _n4 and _n5 (the current arrives 2 us
+       after the first LOCK): LOCK falls, LOL is set and LOCK returns 10.8 to 11.4 us
+       later through the 8 us restart, with no LOCK_TIMEOUT; never_locks: 11
+       automatic restarts in 20 us with BAND_FAIL, LOCK_TIMEOUT and LOL set and kept:
+       built, passing.
    * - Q2
      - The loop bench's short transistor runs held seven REF cycles, below the
        specification's ten.
@@ -541,7 +552,9 @@ Findings on the repairs to the plan
      - medium for delivery
      - Four faults: logic, pump leg, CTR smoothing and the flow's; no combiner
        fault.
-     - The faults check: three built and caught, the flow's with the flow.
+     - The faults check: four built (the flow's leaves hold repair out, and the
+       flow bench's slack_fast gave -65.9 ps with it in a scratch copy); caught in
+       the clean-clone run at the end (README).
    * - Q4
      - A step inside the supply range can be 70 mV, about 390 ps at ff, twice the
        PERR window.
