@@ -45,7 +45,7 @@ IREF must be valid before RSTN is released. The band search starts 0.3 µs after
 | Port | Direction | Function |
 |---|---|---|
 | REF | in | 100 MHz reference |
-| RSTN | in | asynchronous reset, active low |
+| RSTN | in | asynchronous reset, active low; the logic is released on the second REF rising edge after RSTN rises, so the first register access must come from the third |
 | IREF | in | 10 µA bias current |
 | REG_ADDR[3:0], REG_WDATA[7:0], REG_WE | in | register writes, synchronous to REF |
 | REG_RDATA[7:0] | out | read data of REG_ADDR, combinational |
@@ -119,9 +119,12 @@ A write of RATIO restarts the whole sequence with CLKEN low, PRESET on, CTR at 1
 | REF stopped for 2 µs after READY | ref_stop | LOCK and READY low and LOL set during the stop, LOCK again 2.34 µs after REF returns | notes (logic), `make rtl` |
 | Ring 12 % slow after LOCK, beyond the reach of VCTRL | lol_from_count_window | the count windows set LOL and drop LOCK, LOCK returns once the ring is restored | notes (logic), `make rtl` |
 | Target below the lowest band and above the highest | below_lowest_band, above_highest_band | BAND_FAIL, LOCK_TIMEOUT and LOL at 8 µs | notes (logic), `make rtl` |
-| IREF valid 5 µs and 10 µs after RSTN, every ratio (P3, Q1) | | | |
-| One REF edge missing while locked (P4): LOL, relock time, largest CLKOUT frequency excursion | | | |
-| One extra REF edge while locked (P4): LOL, relock time, largest CLKOUT frequency excursion | | | |
+| IREF 38.7 % low until 1 µs after RSTN, N = 3, 4, 5 (P3) | iref_before_lock_n3, _n4, _n5 | the first search ends in BAND_FAIL, one automatic restart, LOCK 3.40, 4.27 and 4.29 µs after the current arrives, no register write | logic bench on 6fab0c8, `make rtl`, real-number models |
+| IREF arriving 2 µs after the first LOCK, N = 3, 4, 5 (Q1) | iref_after_lock_n3, _n4, _n5 (N = 5 at ff) | LOCK falls and LOL is set when the current arrives, LOCK returns 10.92, 11.37 and 10.80 µs later through the 8 µs restart, no LOCK_TIMEOUT | logic bench on 6fab0c8 |
+| Target that no band reaches | never_locks | 11 automatic restarts in 20 µs, BAND_FAIL, LOCK_TIMEOUT and LOL set and kept | logic bench on 6fab0c8 |
+| The same cases driven by the C driver (sw/), IREF at 1, 5 and 10 µs | driver test under Verilator | all pass, LOCK without a register write | `make sw-test` on 6fab0c8, real-number models |
+| One REF edge missing while locked (P4) | ref_missing_edge | PERR for 142 REF cycles, LOL set, LOCK and READY dropped once, LOCK back after 1.77 µs without a write, ring (and CLKOUT) from +0.94 to −5.54 % of its target | logic bench on 6fab0c8, N = 5, tt |
+| One extra REF edge while locked (P4) | ref_extra_edge | PERR for 12 REF cycles, LOL set, LOCK and READY dropped once, LOCK back after 0.80 µs without a write, ring (and CLKOUT) from +3.60 to −0.74 % of its target | logic bench on 6fab0c8, N = 5, tt |
 
 One missing or extra REF edge is a cycle slip for a phase-frequency detector. PERR holds for many REF cycles, LOL is set and the loop relocks by itself. Meanwhile CLKOUT stays inside the frequency bound given under "Supply and disturbances", which is what the cores' timing must allow for until software has seen LOL.
 
@@ -214,7 +217,7 @@ Supply power at 4.5 GHz (N = 5) in lock, averaged over the three REF cycles befo
 | Detector, pump, filter, bias and window comparator | 0.17 mW | 0.3 mW |
 | Combiner | 0.056 mW | 0.2 mW |
 | Divider | 0.001 mW | 0.05 mW |
-| Logic (flow) | | 0.5 mW |
+| Logic, the flow's estimate with its default switching activity, slow / fast Liberty | 0.14 / 0.22 mW (flow notes, on df7bfc8, not a simulation) | 0.5 mW |
 | Analog total | 6.86 mW | at most 12 mW at tt |
 
 The analog total is 5.63 mW at ss and 9.34 mW at ff in the same run. The ring block draws 6.56, 5.23 and 8.78 mW at tt, ss and ff at VMID in the 500 MHz band (S, ring bench). The window comparator draws 1.97, 1.70 and 2.50 µW at tt, ss and ff (notes (vwin), vwin bench, transistors).
@@ -293,13 +296,14 @@ Each block's shortest bench is run once at the crossings of the specification's 
 
 | Figure | Result | Limit | Run, source |
 |---|---|---|---|
-| Logic bench: failed checks, cases, listed misses | 0, 33, 0 | 0 failures, at least 6 cases | S, rtl bench, real-number models |
-| Outputs unknown after reset | 0 | 0 | S, Icarus reset test |
-| Cell area as reported by the flow | | | flow |
-| Standard cells after the flow | | | flow |
-| Routing and design-rule violations | | 0 | flow |
-| Worst setup and hold slack, ss with 5 % derate | | at least 0 | flow |
-| Worst setup and hold slack, ff with 5 % derate | | at least 0 | flow |
+| Logic bench: failed checks, cases, listed misses | 0, 43, 0 | 0 failures, at least 6 cases | logic bench on 6fab0c8 (`benches/rtl/rtl.py`), real-number models |
+| Driver test (C driver against the logic and real-number models under Verilator): cases, misses | 24, 0 | | `make sw-test` on 6fab0c8 |
+| Outputs unknown after reset | 0 | 0 | Icarus reset test in the logic bench on 6fab0c8 |
+| Cell area as reported by the flow | 241.68 µm² | | flow bench on 6fab0c8 (`benches/flow/flow.py`), routed layout with extracted parasitics |
+| Standard cells after the flow | 2152, with tap and tie cells and no fill | | flow bench on 6fab0c8 (`benches/flow/flow.py`), routed layout with extracted parasitics |
+| Routing and design-rule violations | 0 (router DRC, antenna, placement, slew and capacitance) | 0 | flow bench on 6fab0c8 (`benches/flow/flow.py`), routed layout with extracted parasitics |
+| Worst setup and hold slack, slow Liberty with 5 % derate | 826.32 ps setup, 54.96 ps hold | at least 0 | flow bench on 6fab0c8 (`benches/flow/flow.py`), routed layout with extracted parasitics |
+| Worst setup and hold slack, fast Liberty with 5 % derate | 350.32 ps setup, 19.82 ps hold | at least 0 | flow bench on 6fab0c8 (`benches/flow/flow.py`), routed layout with extracted parasitics |
 
 REF clocks everything but the band counter, the divider release and the REF-loss detector, which run on the ring clock (up to 754 MHz at tt, 590 MHz at ss and 956 MHz at ff in the fastest band, S, ring bench). The count is read two REF cycles after its window closes, and that read is a false path for timing.
 
