@@ -119,15 +119,19 @@ The CTR DAC filters its static part once, on the summed current of its static le
 
 | Figure | Result | Run, source |
 |---|---|---|
-| Logic bench: failed checks, cases, listed misses | 0, 33, 0 | rtl bench (benches/rtl/rtl.py) of the sign-off run, real-number models |
+| Logic bench: failed checks, cases, listed misses | 0, 43, 0 | `build/venv/bin/python benches/rtl/rtl.py` on 6fab0c8 (35.3 CPU-s), real-number models |
 | Reset test: outputs unknown after reset | 0 | same run, Icarus |
+| Late reference current (P3, Q1): LOCK without a register write, current 38.7 % low until 1 µs / until 2 µs after the first LOCK | 3.40 to 4.29 µs / 10.80 to 11.37 µs after it arrives | same run (logic notes) |
+| One REF edge missing / extra while locked (P4): relock, ring excursion | 1.77 µs, +0.94 to −5.54 % / 0.80 µs, +3.60 to −0.74 % | same run |
+| C driver against the logic under Verilator: cases, misses | 24, 0 | `make sw-test` on 6fab0c8 (12 CPU-s) |
+| Flow: violations, worst slack slow / fast Liberty with 5 % derate, area, cells | 0, 54.96 / 19.82 ps (hold), 241.68 µm², 2152 | `benches/flow/flow.py` on 6fab0c8 (648.6 CPU-s), stock OpenROAD flow for asap7 |
 | Lock time in the logic bench, worst lock case | 4.20 µs (ss, N = 5, target at the band edge) | `make rtl` before the sign-off run, real-number models (doc/notes/logic.md) |
 | VCTRL window thresholds at tt | 0.280 and 0.420 V (0.4 and 0.6 of VDD) | vwin bench (benches/vwin/vwin.py) of the sign-off run, schematic transistors |
 | Window comparator: random offset (1 sigma, 20 seeds), narrowest window at tt | 11.3 and 7.9 mV, 107.5 mV | same run |
 | PERR window at tt | 188.5 ps (150 to 250 ps planned) | window bench (design/pfd_window.py) with the detector held by RSTB, before the sign-off run (doc/notes/pfd.md) |
 | PERR window at the crossings | 99 ps at ff and 125 C, above 343 ps at ss and −40 C | same bench with the former detector, on the pending list |
 
-The logic bench's duty model still holds the former corrector's untrimmed duty and step, and is on the pending list until the logic repairs.
+The logic restarts itself after LOCK_TIMEOUT or BAND_FAIL, and when LOCK has stayed low for 8 µs after it was up, keeping the sticky flags, and NSEL takes a written ratio on the restart edge (design review P3, Q1, P5). RSTN reaches the logic through a reset synchroniser on REF. The duty model holds the rebuilt corrector's untrimmed duty and step (logic notes).
 
 ### Block benches during design
 
@@ -159,12 +163,14 @@ Two commands do all the set-up on a fresh machine (they build a Python environme
 
 | Command | What it does |
 |---|---|
-| `make demo` | the main job: the closed loop at the typical corner (block runs, the settling run and the ten-cycle transistor run, each shown as it starts and ends with its CPU time), printing its figures |
-| `make test` | the unit tests of the measurement scripts, then `signoff run -j 9 signoff/ecpll.toml` |
+| `make demo` | the main job: the closed loop at the typical corner (block runs, the settling run and the ten-cycle transistor run, each shown as it starts and ends with its CPU time), printing its figures and then a few plain lines (locked or not, band, phase error, power, each with its run), and writing the lock transient to build/demo/lock_tt.png |
+| `make test` | the unit tests of the measurement scripts, the C driver test under Verilator (`make sw-test`), then `signoff run -j 9 signoff/ecpll.toml` |
 
-The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45 with OSDI, xschem, Icarus Verilog, GNU make and Python 3.11. The last line of `signoff run` gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. While rows are still open the run ends with `SIGNOFF OPEN`, and every open row is listed with its reason in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45 with OSDI, xschem, Icarus Verilog, Verilator 5, gcc and g++, Yosys and the OpenROAD flow scripts for ASAP7 (in $FLOW_HOME), GNU make and Python 3.11. The benches run under `python3`, so a `signoff run` started by hand needs build/venv/bin first on PATH, as the Makefile sets it; a first try of `signoff run --release` without it failed every bench that imports scipy. The last line of `signoff run` gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. While rows are still open the run ends with `SIGNOFF OPEN`, and every open row is listed with its reason in signoff/pending, which CI prints.
 
-Other targets: `make netlists` (xschem to SPICE), `make unit` (tests only), `make rtl` (the logic bench and the reset test), `make plots` (the plots in doc/plots from runs in build/runs), `make loop-full` (the whole transistor loop at tt, outside CI, see doc/loop_full.md).
+Other targets: `make netlists` (xschem to SPICE), `make unit` (tests only), `make rtl` (the logic bench and the reset test), `make sw-test` (the C driver against the logic and the real-number models under Verilator), `make flow` (the stock OpenROAD flow on the logic, doc/notes/flow.md), `make plots` (the plots in doc/plots from runs in build/runs), `make loop-full` (the whole transistor loop over 0.6 µs at tt, outside CI, doc/loop_full.md), `make duty-ref` (the trim search at the REF rate on transistors from a stopped clock at tt, outside CI, doc/notes/duty.md).
+
+The datasheet for users of the IP is doc/datasheet.md, and the crossings of the specification's ranges are in doc/crossings.md.
 
 ## Ports
 
@@ -224,6 +230,8 @@ A write to a missing address, a read-only register or an out-of-range value chan
 | rtl/ | the logic in SystemVerilog |
 | rnm/ | real-number SystemVerilog models of the ring, pump and filter, detector, divider, window comparator and duty detector |
 | tb/ | the self-checking logic bench and the reset test |
+| flow/ | the OpenROAD flow configuration, SDC and script for the logic |
+| sw/ | the C bring-up driver for the registers, and its Verilator test (sw/test) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, with cases/ and faults/ |
-| doc/ | design review table, design notes by block, plots |
+| doc/ | datasheet, design review table, design notes by block, crossings, plots |
