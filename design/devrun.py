@@ -13,7 +13,7 @@ import spice  # noqa: E402
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted([*spice.CORNERS, *spice.CROSSINGS]))
     parser.add_argument("--wire", type=float, default=1.0)
     parser.add_argument("--cells", default="*", help="comma-separated name patterns of leaf cells to include")
     parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")

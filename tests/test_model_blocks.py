@@ -242,3 +242,8 @@ def test_missing_or_extra_stage_operating_points_fail():
         blocks.false_operating_points(stage_log(["1e-3", "2e-3", "3e-3"]), 2)
     with pytest.raises(measure.MeasureError):
         blocks.false_operating_points("ngspice aborted\n", 1)
+
+
+def test_step_limit_of_a_crossing_takes_its_process_corner():
+    assert blocks.step_limit(dict(name="ff_hot", process="ff")) == "1.5p"
+    assert blocks.step_limit(dict(name="ss_cold", process="ss"), slow=True) == "3p"

@@ -340,3 +340,10 @@ def test_retry_after_a_level_without_a_period_keeps_the_step(monkeypatch):
     assert calls == [(1.0, ring.RSHUNT[0], 0, None),
                      (ring.RETRY_STRETCH, ring.RSHUNT[1], 0, ring.FALLBACK_STEP),
                      (ring.RETRY_STRETCH, ring.RSHUNT[1], 1, ring.FALLBACK_STEP)]
+
+
+def test_step_limit_of_a_crossing_takes_its_process_corner():
+    assert ring.step_limit(dict(name="ff_hot", process="ff", temp=125.0), [31, 6]) == "2p"
+    assert ring.step_limit(dict(name="ff_hot", process="ff", temp=125.0), [5]) == "1.5p"
+    # ss and cold: the cold rule, with the ss table's fast codes (none)
+    assert ring.step_limit(dict(name="ss_cold", process="ss", temp=-40.0), [0]) == "2p"

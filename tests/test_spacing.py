@@ -253,3 +253,10 @@ def test_mismatch_alter_lines():
                                  "alter @n.x.n2[delvtrand] = -2.000000e-03"]
     with pytest.raises(measure.MeasureError):
         mismatch.alters(["n.x.n1"], [1e-3, 2e-3])
+
+
+def test_band_of_a_crossing_is_its_process_corner_band():
+    assert bench.band_for(dict(name="ss_cold", process="ss")) == bench.BAND["ss"] == 2
+    assert bench.band_for(dict(name="ff_hot", process="ff")) == 12
+    with pytest.raises(bench.spice.SimError):
+        bench.band_for(dict(name="nokit"))

@@ -18,15 +18,33 @@ CORNERS = {
     "ff": dict(model="FF", vdd=0.735, temp=-40, rspread=0.85, cspread=0.90),
 }
 
+# Crossings of the specification's ranges, for runs outside sign-off. A bench that keys a
+# table by corner name takes the entry of the crossing's process corner (process_name).
+CROSSINGS = {
+    "ss_cold": dict(model="SS", vdd=0.665, temp=-40, rspread=1.15, cspread=1.10, process="ss"),
+    "ff_hot": dict(model="FF", vdd=0.665, temp=125, rspread=0.85, cspread=0.90, process="ff"),
+}
+
 
 class SimError(RuntimeError):
     pass
 
 
+def corner_table(name):
+    if name in CORNERS:
+        return dict(CORNERS[name], process=name)
+    if name in CROSSINGS:
+        return dict(CROSSINGS[name])
+    raise SimError(f"unknown corner '{name}' (known: {', '.join([*CORNERS, *CROSSINGS])})")
+
+
+def process_name(corner):
+    """The process corner (tt, ss or ff) of a corner or crossing."""
+    return corner.get("process", corner["name"])
+
+
 def corner_header(name, wire=1.0):
-    if name not in CORNERS:
-        raise SimError(f"unknown corner '{name}' (known: {', '.join(CORNERS)})")
-    c = CORNERS[name]
+    c = corner_table(name)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     return (f"* {name}\n.include {pdk}/asap7/models/ngspice/7nm_{c['model']}.pm\n"
             f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param rspread={c['rspread']}\n"
@@ -51,11 +69,11 @@ def corner_from_env(bench="dev"):
                     temp=float(os.environ["SIGNOFF_TEMP"]),
                     header=Path(os.environ["SIGNOFF_HEADER"]).read_text(),
                     netlist=Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-                    folder=Path(os.environ["SIGNOFF_DIR"]))
+                    folder=Path(os.environ["SIGNOFF_DIR"]), process=os.environ["SIGNOFF_CORNER"])
     name = os.environ.get("ECPLL_CORNER", "tt")
     wire = float(os.environ.get("ECPLL_WIRE", "1"))
-    return dict(name=name, vdd=CORNERS.get(name, {}).get("vdd"),
-                temp=CORNERS.get(name, {}).get("temp"),
+    table = corner_table(name)
+    return dict(name=name, vdd=table["vdd"], temp=table["temp"], process=table["process"],
                 header=corner_header(name, wire),
                 netlist=cell_netlist(os.environ.get("ECPLL_CELLS", "*").split(",")),
                 folder=ROOT / "build" / "runs" / f"{bench}-{name}")

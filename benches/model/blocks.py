@@ -40,8 +40,9 @@ SUPPLY_RAMP = 100e-12
 
 def step_limit(corner, slow=False):
     """Largest time step of a ring run at the corner, for a band below SLOW_HZ if slow."""
-    if corner["name"] in RING_STEP:
-        return RING_STEP[corner["name"]]
+    # a crossing takes its process corner's limit
+    if spice.process_name(corner) in RING_STEP:
+        return RING_STEP[spice.process_name(corner)]
     return "3p" if slow else "2p"
 
 
@@ -219,7 +220,7 @@ def read_pump(folder):
 def reset_pulse(corner, folder):
     """UP and DN widths at zero offset, from the detector's own deck."""
     deck = spice.fill((BENCHES / "pfd_tb.sp").read_text(),
-                      dict(OFFSETS="0", STOP=PFD_STOP, STEP=PFD_STEP.get(corner["name"], "2p")))
+                      dict(OFFSETS="0", STOP=PFD_STOP, STEP=PFD_STEP.get(spice.process_name(corner), "2p")))
     _, cpu = spice.run(deck, folder, corner)
     return read_reset_pulse(folder, corner["vdd"]), cpu
 

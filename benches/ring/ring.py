@@ -33,6 +33,7 @@ CLKOUT_RATIO = 9
 # 2 ps, and band 30 at 3 ps, so the bands below FAST_CODES keep 1.5 ps there. These are the
 # bands that were expected above 600 MHz at VMID when the rule was set. A retry after a stop
 # always takes the fallback step.
+# A crossing takes its process corner's entries here and in the frequency guesses below.
 STEP = {"tt": "3p", "ss": "3p"}
 COLD_STEP = "2p"
 FALLBACK_STEP = "1.5p"
@@ -251,17 +252,18 @@ def band_sources(code_points, vdd):
 def step_limit(corner, codes=()):
     """Largest time step of a run at the corner through the given band codes."""
     cold = corner.get("temp") is not None and corner["temp"] < 0
-    if corner["name"] in STEP and not cold:
-        return STEP[corner["name"]]
+    process = spice.process_name(corner)
+    if process in STEP and not cold:
+        return STEP[process]
     # ff, the cold extreme and corners the table does not know
-    if codes and min(codes) >= FAST_CODES.get(corner["name"], 0):
+    if codes and min(codes) >= FAST_CODES.get(process, 0):
         return COLD_STEP
     return FALLBACK_STEP
 
 
 def run_levels(job, stretch=1.0, rshunt=RSHUNT[0], guess=0, step=None):
     code, plan, corner, folder = job
-    windows, points, code_points = level_windows(plan, code, corner["name"], stretch)
+    windows, points, code_points = level_windows(plan, code, spice.process_name(corner), stretch)
     values = band_sources(code_points, corner["vdd"])
     ctr = plan.get("ctr", CTR_MID)
     values.update({f"C{k}": (ctr >> k) & 1 for k in range(8)})
@@ -556,7 +558,7 @@ def main():
     work = Path(corner["folder"])
     work.mkdir(parents=True, exist_ok=True)
     workers = pool_size()
-    log(f"ring bench at {corner['name']}, {workers} workers")
+    log(f"ring bench at {corner['name']} (tables of {spice.process_name(corner)}), {workers} workers")
     try:
         extremes = {name: at_extreme(corner, name) for name in EXTREMES}
     except spice.SimError as exc:

@@ -69,9 +69,11 @@ def pool_size():
 
 
 def band_for(corner):
-    if corner["name"] not in BAND:
+    # a crossing takes its process corner's band, which the bench's window check then judges
+    process = spice.process_name(corner)
+    if process not in BAND:
         raise spice.SimError(f"no band is known for corner {corner['name']}")
-    return BAND[corner["name"]]
+    return BAND[process]
 
 
 def mismatch_devices(text):
@@ -104,7 +106,7 @@ def run_job(job, rshunt=RSHUNT[0]):
     values.update({f"C{k}": (CTR_MID >> k) & 1 for k in range(8)})
     vectors = [f"v(xring.r{k})" for k in range(9)] + [f"v(t{k})" for k in range(9)] + ["v(ckc)"]
     values.update(VCTRL_PWL=f"0 {vctrl:.5f} {tstop:.4e} {vctrl:.5f}", TSTOP=f"{tstop:.4e}",
-                  STEP=STEP.get(corner["name"], DEFAULT_STEP),
+                  STEP=STEP.get(spice.process_name(corner), DEFAULT_STEP),
                   RING_IC=decks.ring_ic("xring", vdd), ALTERS=alters, RSHUNT=rshunt,
                   SAVES=" ".join(vectors + ["vddc#branch"]),
                   VECTORS=" ".join(vectors + ["i(vddc)"]))
