@@ -22,6 +22,7 @@ DECKS = {
     "outbuf_trim": ["ckc", "clkout", "clkoutb", "x1", "x2", "ivdd"],
     "vwin_tb": ["ref", "vctrl", "vhi", "vlo", "ivvw", "ikick"],
     "vwin_dc": ["hd", "ld"],
+    "divider_tb": ["ck", "rstb", "fb", "idiv"],
 }
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -252,6 +253,40 @@ def pulses(t, v, vdd, start, stop):
                 widths_ps=np.array(widths) * 1e12)
 
 
+def division(t, ck, rstb, fb, vdd, start, stop):
+    """CK rising edges from each release (RSTB rising) to the first FB rising edge, CK edges in
+    each FB period while RSTB is high, and FB rising edges while RSTB is held low after its
+    first two CK edges, counted in the window."""
+    level = vdd / 2
+    ck_up = measure.crossings(t, ck, level, "rise")
+    fb_up = measure.crossings(t, fb, level, "rise")
+    releases = measure.crossings(t, rstb, level, "rise")
+    holds = measure.crossings(t, rstb, level, "fall")
+    releases = releases[(releases >= start) & (releases <= stop)]
+    if releases.size == 0:
+        raise MeasureError("no release in the window")
+    firsts, periods, delays_ = [], [], []
+    for k, release in enumerate(releases):
+        end = min([stop] + [h for h in holds if h > release])
+        edges = fb_up[(fb_up > release) & (fb_up <= end)]
+        if edges.size < 2:
+            raise MeasureError(f"fewer than two FB edges after the release at {release:.4e} s")
+        firsts.append(np.count_nonzero((ck_up > release) & (ck_up <= edges[0])))
+        periods += [np.count_nonzero((ck_up > a) & (ck_up <= b)) for a, b in zip(edges[:-1], edges[1:])]
+        delays_ += [edge - ck_up[ck_up < edge][-1] for edge in edges]
+    held = 0
+    for hold in holds[(holds >= start) & (holds <= stop)]:
+        following = releases[releases > hold]
+        after = ck_up[ck_up > hold]
+        if after.size < 2:
+            raise MeasureError(f"the reset at {hold:.4e} s holds fewer than two CK edges")
+        end = following[0] if following.size else stop
+        held += np.count_nonzero((fb_up > after[1]) & (fb_up < end))
+    return dict(releases=releases.size, first_edges_min=min(firsts), first_edges_max=max(firsts),
+                ratio_min=min(periods), ratio_max=max(periods), fb_periods=len(periods),
+                fb_during_reset=held, fb_delay_max_ps=max(delays_) * 1e12)
+
+
 def report(figures):
     for name, value in figures.items():
         if isinstance(value, np.ndarray):
@@ -263,11 +298,12 @@ def report(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("measure", choices=["duty", "delay", "edges", "power", "spacing", "mismatch",
-                                            "sample", "ripple", "mean", "peak", "pulses"])
+                                            "sample", "ripple", "mean", "peak", "pulses", "divide"])
     parser.add_argument("files", nargs="+", help="wrdata files (several only for mismatch, one per seed)")
     parser.add_argument("--deck", choices=sorted(DECKS), help="deck that wrote the files (default: from the name)")
     level = parser.add_mutually_exclusive_group(required=True)
-    level.add_argument("--corner", choices=sorted(spice.CORNERS), help="supply from the corner table")
+    level.add_argument("--corner", choices=sorted([*spice.CORNERS, *spice.CROSSINGS]),
+                       help="supply from the corner table")
     level.add_argument("--vdd", type=number)
     parser.add_argument("--signal", help="vector measured (for delay, the source)")
     parser.add_argument("--minus", help="vector subtracted from the signal")
@@ -286,7 +322,7 @@ def main(argv=None):
     parser.add_argument("--until", type=number, help="time the run must reach")
     args = parser.parse_args(argv)
 
-    vdd = args.vdd if args.vdd is not None else spice.CORNERS[args.corner]["vdd"]
+    vdd = args.vdd if args.vdd is not None else spice.corner_table(args.corner)["vdd"]
     try:
         if args.measure != "mismatch" and len(args.files) != 1:
             raise MeasureError(f"{args.measure} takes one file")
@@ -324,6 +360,8 @@ def measure_one(args, runs, vdd, start, stop):
                              vdd / 2, start, stop) for run in runs]
         spacings = [spacing_errors(run["time"], signal(run, out), vdd / 2, frequency, start, stop) for run in runs]
         return mismatch(paths, spacings)
+    if name == "divide":
+        return division(t, signal(data, "ck"), signal(data, "rstb"), signal(data, "fb"), vdd, start, stop)
     v = signal(data, need(args.signal, "--signal"), args.minus)
     if name == "duty":
         return duty(t, v, vdd / 2, start, stop)

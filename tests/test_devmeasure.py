@@ -302,3 +302,58 @@ def test_number_takes_spice_scale_letters():
     assert devmeasure.number("4.5e9") == pytest.approx(4.5e9)
     with pytest.raises(Exception):
         devmeasure.number("2.5x")
+
+
+# divider count
+
+def divider_run(ratio, first=2, extra_fb=(), stop=60e-9, period=1e-9):
+    """CK every period from 0.5 ns, RSTB high from 3.2 to 30.2 ns and from 40.2 ns on, FB
+    rising 40 ps after the CK edge that the count gives."""
+    ck_edges = 0.5e-9 + np.arange(int(stop / period)) * period
+    t, ck = clock(ck_edges, stop, period / 2)
+    _, rstb = clock([3.2e-9, 40.2e-9], stop, 27e-9)
+    fb_edges = []
+    for release, hold in ((3.2e-9, 30.2e-9), (40.2e-9, stop)):
+        after = ck_edges[ck_edges > release]
+        k = first - 1
+        while k < after.size and after[k] < hold:
+            fb_edges.append(after[k] + 40e-12)
+            k += ratio
+    _, fb = clock(sorted(fb_edges + list(extra_fb)), stop, 2 * period * 0.9)
+    return t, ck, rstb, fb
+
+
+@pytest.mark.parametrize("ratio", [3, 4, 5])
+def test_division_of_a_right_divider(ratio):
+    t, ck, rstb, fb = divider_run(ratio)
+    found = devmeasure.division(t, ck, rstb, fb, VDD, 0.0, t[-1])
+    assert (found["ratio_min"], found["ratio_max"]) == (ratio, ratio)
+    assert (found["first_edges_min"], found["first_edges_max"]) == (2, 2)
+    assert found["releases"] == 2
+    assert found["fb_during_reset"] == 0
+    assert found["fb_delay_max_ps"] == pytest.approx(40, abs=0.5)
+
+
+def test_division_catches_a_late_first_edge_and_an_edge_in_reset():
+    t, ck, rstb, fb = divider_run(4, first=3, extra_fb=[35.54e-9])
+    found = devmeasure.division(t, ck, rstb, fb, VDD, 0.0, t[-1])
+    assert found["first_edges_max"] == 3
+    assert found["fb_during_reset"] == 1
+    assert found["ratio_min"] == 4
+
+
+def test_division_without_release_or_feedback_fails():
+    t, ck, rstb, fb = divider_run(4)
+    with pytest.raises(MeasureError):
+        devmeasure.division(t, ck, np.zeros_like(t), fb, VDD, 0.0, t[-1])
+    with pytest.raises(MeasureError):
+        devmeasure.division(t, ck, rstb, np.zeros_like(t), VDD, 0.0, t[-1])
+
+
+def test_divide_from_a_file(tmp_path):
+    t, ck, rstb, fb = divider_run(5)
+    path = write_wrdata(tmp_path / "divider_tb.txt", t, [ck, rstb, fb, np.zeros_like(t)])
+    assert devmeasure.main(["divide", str(path), "--corner", "ss_cold"]) == 0
+    (tmp_path / "short" ).mkdir()
+    short = write_wrdata(tmp_path / "short" / "divider_tb.txt", t, [ck, rstb, fb])
+    assert devmeasure.main(["divide", str(short), "--corner", "ss_cold"]) == 1
