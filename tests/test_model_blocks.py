@@ -247,3 +247,30 @@ def test_missing_or_extra_stage_operating_points_fail():
 def test_step_limit_of_a_crossing_takes_its_process_corner():
     assert blocks.step_limit(dict(name="ff_hot", process="ff")) == "1.5p"
     assert blocks.step_limit(dict(name="ss_cold", process="ss"), slow=True) == "3p"
+
+
+def test_reset_pulse_retries_once_with_the_window_deck_options(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, corner):
+        decks.append(deck)
+        if len(decks) == 1:
+            error = blocks.spice.SimError("op failed")
+            error.cpu = 3.0
+            raise error
+        return "", 5.0
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    monkeypatch.setattr(blocks, "read_reset_pulse", lambda folder, vdd: [80e-12, 81e-12])
+    widths, cpu = blocks.reset_pulse(dict(name="ss_cold", process="ss", vdd=0.665), tmp_path)
+    assert cpu == 8.0
+    assert "rshunt=1e9" not in decks[0] and "itl1=1000 itl2=1000 rshunt=1e9" in decks[1]
+
+
+def test_reset_pulse_fails_when_the_retry_fails(monkeypatch, tmp_path):
+    def run(deck, folder, corner):
+        raise blocks.spice.SimError("op failed")
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    with pytest.raises(blocks.spice.SimError):
+        blocks.reset_pulse(dict(name="ss_cold", process="ss", vdd=0.665), tmp_path)

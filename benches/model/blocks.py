@@ -21,6 +21,7 @@ SETTLE = 1.5e-9
 RING_STEP = {"ff": "1.5p"}
 SLOW_HZ = 450e6
 PFD_STEP = {"ff": "1p"}
+PFD_OPTIONS = (".options method=trap\n", ".options method=trap itl1=1000 itl2=1000 rshunt=1e9\n")
 # the detector run ends after the second cycle's reset pulse, which starts near 12 ns
 PFD_STOP = "13n"
 # Each VCTRL level of a fit run holds SETTLE, then LEVEL_PERIODS target periods read from the
@@ -221,7 +222,15 @@ def reset_pulse(corner, folder):
     """UP and DN widths at zero offset, from the detector's own deck."""
     deck = spice.fill((BENCHES / "pfd_tb.sp").read_text(),
                       dict(OFFSETS="0", STOP=PFD_STOP, STEP=PFD_STEP.get(spice.process_name(corner), "2p")))
-    _, cpu = spice.run(deck, folder, corner)
+    try:
+        _, cpu = spice.run(deck, folder, corner)
+    except spice.SimError as exc:
+        # At ss and -40 C the operating point fails on REF, as it did in the window deck, so
+        # the run is made once more with that deck's iteration limits and node shunt.
+        if PFD_OPTIONS[0] not in deck:
+            raise spice.SimError("pfd_tb.sp no longer holds its .options line") from exc
+        _, cpu = spice.run(deck.replace(PFD_OPTIONS[0], PFD_OPTIONS[1]), folder, corner)
+        cpu += getattr(exc, "cpu", 0.0)
     return read_reset_pulse(folder, corner["vdd"]), cpu
 
 
