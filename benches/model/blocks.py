@@ -192,7 +192,7 @@ def pump_job(job):
     alters = mismatch_alters(cells, [("cpump", "xpump"), ("bias", "xbias")])
     step = VCTRL_LEVELS[1] - VCTRL_LEVELS[0]
     deck = spice.fill(text, dict(code_bits(code), VLOW=VCTRL_LEVELS[0], VHIGH=VCTRL_LEVELS[-1],
-                                 VSTEP=f"{step:.4f}", VNOISE=f"{vnoise:.4f}", SEEDS=SEEDS,
+                                 VSTEP=f"{step:.4f}", VNOISE=f"{vnoise:.4f}", SEEDS=SEEDS, VDD=corner["vdd"],
                                  ALTERS=alters))
     _, cpu = spice.run(deck, folder, corner)
     return dict(read_pump(folder), code=code, cpu=cpu)

@@ -56,6 +56,9 @@ Nringd iring iring vdd vdd pmos_lvt l=40n nfin=4 nf=1 m=4
 
 * The bias block's off legs need the shunt for an operating point at ff (bias notes).
 .options rshunt=1e10 itl1=1000 itl2=1000
+* At ss and -40 C the operating point otherwise settles with PRESETB near 0 V, which turns
+* the preset gates on and draws VCTRL towards VMID, so the preset drivers' outputs are guessed.
+.nodeset v(preset)=0 v(presetb)=@VDD@
 .control
 set appendwrite
 
