@@ -260,3 +260,12 @@ def test_band_of_a_crossing_is_its_process_corner_band():
     assert bench.band_for(dict(name="ff_hot", process="ff")) == 12
     with pytest.raises(bench.spice.SimError):
         bench.band_for(dict(name="nokit"))
+
+
+def test_band_named_outside_sign_off(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("ECPLL_BAND", "1")
+    assert bench.band_for(dict(name="ss_cold", process="ss")) == 1
+    # sign-off keeps the corner's band
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert bench.band_for(dict(name="ss", process="ss")) == 2

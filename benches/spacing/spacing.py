@@ -69,7 +69,10 @@ def pool_size():
 
 
 def band_for(corner):
-    # a crossing takes its process corner's band, which the bench's window check then judges
+    # A crossing takes its process corner's band, which the bench's window check then judges.
+    # Outside sign-off ECPLL_BAND names another, such as the band the ring bench picks there.
+    if os.environ.get("ECPLL_BAND") and not os.environ.get("SIGNOFF_CORNER"):
+        return int(os.environ["ECPLL_BAND"])
     process = spice.process_name(corner)
     if process not in BAND:
         raise spice.SimError(f"no band is known for corner {corner['name']}")
