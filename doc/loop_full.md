@@ -1,25 +1,33 @@
 # Whole transistor loop at tt
 
-`make loop-full` (which runs `ECPLL_CORNER=tt python3 benches/loop/loop_full.py`) settles the whole loop with every analog block on transistors at tt, N = 5, from the band and VCTRL that the loop bench's block runs give and the register block's pump code, with the reference 1 ns late. It is a make target outside CI because of its length.
+`make loop-full` runs `ECPLL_CORNER=tt python3 benches/loop/loop_full.py`. It takes the loop bench's preset at tt (the band, the lock VCTRL and the first feedback edge from the ring block runs and the pre-run, and the register block's pump code), runs the whole loop with every analog block on transistors for 0.6 µs with the reference 1 ns late from the first edge, and compares its phase error with the settling run's. The settling run is the loop bench's own deck (transistor detector, pump, filter and bias, with the fitted behavioural ring and divider), run from the same preset beside the pre-run, so the two runs differ only in the ring and divider (design review L7). It is a make target outside CI because of its length.
 
-## Record of the run made so far
+The comparison takes the detector error (REF less FB) at each REF edge of both runs, edge by edge from the first, and prints the largest difference in percent of the 1 ns step and both errors at the last edge both runs hold. The script exits non-zero if either run stopped short or an edge has no partner. While the run goes, `python3 benches/loop/loop_full.py --report` reads the raw file as far as it is written and gives the same figures over the edges reached, with the CPU time of the running ngspice. `--stop NS` makes a short trial in a folder of its own.
 
-The target was started once, in the background, while the blocks were being brought together. It was stopped by hand after 53 minutes of wall time, with the transient at 96.7 ns of the 4 µs planned.
+## Result
 
-| Item | Value |
+One run on branch `cross` at commit db87e08 (schematic transistors, tt, one ngspice thread, started at the same time as other designers' runs and at first beside the last part of a sign-off run). The command was the make target's own line, `ECPLL_CORNER=tt build/venv/bin/python benches/loop/loop_full.py`. The run reached its end of 600 ns with exit code 0.
+
+| Figure | Value |
 |---|---|
-| Command | `ECPLL_CORNER=tt python3 benches/loop/loop_full.py` (the code of the commit that added the loop bench's predictive band pick) |
-| Simulated time reached | 96.7 ns of 4 µs (about 9 reference cycles) |
-| CPU time | 2502 s in all, of which about 1850 s for the transient and the rest for the band runs, fit and pre-run |
-| Machine load | 8 cores shared with CI and other runs, load average about 30 |
-| Verdict | none: the run is far too short for the lock decision, which needs the last 20 of at least 21 cycles |
+| REF edges compared | 59 (0 to 580 ns after the first) |
+| Largest difference, whole loop less settling run | −2.85 % of the step, at the edge 90 ns after the first |
+| Error at the last edge (580 ns), whole loop / settling run | −62.5 ps / −61.3 ps |
+| Difference at the last edge | −0.12 % of the step |
+| CPU time of the whole-loop transient | 4082 s (68 minutes of wall time, about 6.8 CPU-s per simulated ns) |
+| CPU time in all (ring block runs 285 s, pre-run 62 s, settling run 339 s, whole loop) | 4768 s |
 
-Phase error at the detector inputs (feedback minus reference) in the reached part, as `python3 benches/loop/loop_full.py --report` computes it from the raw file:
+The detector error at selected edges, from build/loop_full/tt/phase_error.txt of that run:
 
-| Reference edge (ns) | 25.3 | 35.3 | 45.3 | 55.3 | 65.3 | 75.3 | 85.3 |
-|---|---|---|---|---|---|---|---|
-| Error (ns) | 0.74 | 1.16 | 1.25 | 1.21 | 1.11 | 0.99 | 0.86 |
+| Time after the first REF edge (ns) | 0 | 20 | 50 | 90 | 150 | 200 | 300 | 400 | 500 | 580 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Whole loop (ps) | 1018 | 799 | 345 | 10.8 | −115.0 | −124.2 | −107.0 | −87.6 | −72.5 | −62.5 |
+| Settling run (ps) | 996 | 778 | 354 | 39.3 | −96.4 | −114.8 | −103.9 | −86.2 | −71.1 | −61.3 |
 
-Note that this run was started with the reference aligned to the second feedback edge of the pre-run rather than the first, so the first feedback edge met no reference edge and the detector pulled VCTRL down for most of a reference period before the intended 1 ns error took over. The same fault was found in the ten-cycle runs and fixed in the loop bench (doc/notes/loop.md), so the next run of this target starts from the 1 ns error alone. From 45 ns on, the error falls by about 0.1 ns a cycle, which is a correction of the right sign.
+The two runs agree within 3 % of the step at every edge. The whole loop starts 22 ps further from lock (the REF driver's edge and the pre-run's first FB edge against the settling run's preset phase), falls through zero about 7 ns earlier (near 93 ns against 100 ns) and runs up to 28.5 ps below the settling run between 90 and 140 ns. From 250 ns on the two errors stay within 5 ps of each other. The behavioural ring of the settling run therefore stands for the transistor ring and divider over the step response at tt, and the model agreement row, which is judged against the settling run, holds for the whole loop as well to within these few percent.
 
-At the rate seen here (about 19 CPU-seconds per nanosecond under that load, roughly half that on an idle core), the 4 µs run would take some 10 to 20 CPU-hours. It was not run to the end.
+Note that neither run is locked at 0.6 µs by the bench's rule (each of the last 20 cycles under 50 ps). They undershoot to −124.6 and −115.1 ps (at 190 and 210 ns) and return through the filter zero slowly, still at −62 ps after 580 ns, as the loop model's phase-step response does at this gain. The lock decision of the loop bench comes from its 1.2 µs settling run and is not repeated here.
+
+## Earlier attempt
+
+The first start of this target, with the first ring and a 4 µs run, was stopped by hand after 53 minutes with the transient at 96.7 ns and 2502 CPU-s spent. It was started with the reference aligned to the second feedback edge of the pre-run, so its early error held a detector pull of most of a reference period. That fault was fixed in the loop bench before this run (doc/notes/loop.md). The target now runs 0.6 µs, which fits in about 70 minutes of one core.
