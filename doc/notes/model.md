@@ -200,6 +200,8 @@ The row misses 5 ps at tt in attempts 1 to 5 and is met in attempt 6. Attempts 1
 - **Negative bias points.** ngspice's compose reads "0.002 -0.0005" as one difference, so a point a fraction of a millivolt below ground dropped one noise run. The bias points are clipped at 0 V and the run checks its row count.
 - **False operating points of the stage noise deck.** In the clean-clone sign-off run of af509eb the ring term came out as 1141.6 ps at tt. Two of the sixteen cycle points of the stage deck (R8 at 0 V with R0 at 0.700 V, and R8 at 0.180 V with R0 at 0.144 V) reached an operating point that ngspice accepted after gmin stepping with 1e9 to 1e10 A through the held output, and their noise came out flat at 8.4e-8 A/√Hz against 2e-11 to 5e-10 A/√Hz at the points beside them. The same points 0.3 mV away, and the same points with VBP 0.2 mV lower in the model bench of the pump branch, converge to the true operating point. The deck now runs an operating point before each noise run and prints the sensed current; a point whose current is beyond 1 A or not a number is run again 0.1 mV higher at both held nodes, twice at most, and the bench fails if it still is. With that, the stage noise at the two points is 2.3e-11 and 5.0e-10 A/√Hz, as at the points beside them (the sign-off run's stage deck run again with the check, 0.4 CPU-s).
 - **Release loop that did not end.** A feedback edge found by root search left the phase a hair below the next integer, and the event loop found the same edge again. The phase is now set exactly to the edge's count.
+- **Wrong pump operating point at slow and cold.** At ss models, −40 C and 0.665 V (`ECPLL_CORNER=ss_cold ECPLL_JOBS=1 python3 benches/model/model_bench.py`, commit 730da19) the pump deck's operating point put PRESETB at 0.05 V in place of VDD, so the preset gates conducted and VCTRL leaked towards VMID. The pump read 16.7 to 77.9 µA of sink over the window while the sink device carried 25.2 µA, and the bench gave loop gain up to 2.53 and bandwidth up to 9.92 MHz. The deck now sets `.nodeset` on PRESET and PRESETB. The sink then reads 25.29 to 25.20 µA there, and at tt, ss and ff the pump currents and seeds are unchanged within 1e-6 (pump deck run alone before and after at each corner, commit fa6624f).
+- **Detector deck without an operating point at slow and cold.** In the first run there (commit be477d1) the detector deck stopped on REF in its operating point. A detector run that stops is now run once more with the window deck's `itl1=1000 itl2=1000 rshunt=1e9` (commit 730da19). The corners pass at the first try, so their figures do not move.
 
 ## Planted fault
 
