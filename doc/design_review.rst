@@ -215,7 +215,11 @@ Findings of the first closed loop
      - The whole transistor loop has never settled.
      - low
      - make loop-full runs 0.6 us at tt and compares with the settling run.
-     - Pending: not run in this round.
+     - make loop-full on db87e08: ran to 600 ns, every analog block on transistors;
+       the phase error stays within 2.85 % of the step of the settling run's at all
+       59 REF edges, and reads -62.5 ps against -61.3 ps at 580 ns (4082 CPU-s). Neither
+       run has met the 50 ps lock rule by 0.6 us; the lock verdict stays with the
+       1.2 us settling run (doc/loop_full.md).
 
 Findings of the revised plan
 ----------------------------

@@ -141,7 +141,7 @@ The loop bench locks the loop at N = 5 at every corner from the band and VCTRL t
 | Ten-cycle run, mean VCTRL after the step and shift of the last FB edge, less the drift | −17.4 mV, +1003 ps | −18.8 mV, +929 ps | −17.6 mV, +1006 ps | negative, positive | S, loop bench, transistors |
 | Model against transistors on the phase step response, worst of both runs | 14.5 % | 12.0 % | 15.1 % | at most 20 % | S, loop bench, transistors and loop model |
 | Band, VCTRL and Kvco at lock (ring rate) | 6, 0.319 V, 270.5 MHz/V | 2, 0.393 V, 228.9 MHz/V | 13, 0.371 V, 267.1 MHz/V | | S, loop bench, transistors |
-| Whole loop on transistors over 0.6 µs at tt: phase error at the end, and against the settling run | | | | | `make loop-full` |
+| Whole loop on transistors over 0.6 µs at tt: phase error at 580 ns, and the largest difference from the settling run over 59 REF edges | −62.5 ps (settling run −61.3 ps), 2.85 % of the step | | | | `make loop-full` on db87e08 (doc/loop_full.md), 4082 CPU-s for the transient |
 
 ### Loop dynamics
 
@@ -278,19 +278,21 @@ So CLKOUT can run up to 18 % above or 17 % below its target before LOL is set. T
 
 ### Crossings
 
-Each block's shortest bench is run once at the crossings of the specification's ranges that the corners do not hold: slow models and passives at −40 C (ss cold), fast models and passives at 125 C and 0.665 V (ff hot, low supply), and the passives' spread against the transistors' corner. The table holds the runs made so far.
+Each block's shortest bench is run once at the crossings of the specification's ranges that the corners do not hold: slow models and passives at −40 C (ss cold), fast models and passives at 125 C and 0.665 V (ff hot, low supply), and the passives' spread against the transistors' corner. Every block holds its rows there except the PERR window and the CTR range, which miss as they do at the corners. Over the corners and both crossings together Kvco/f spans 0.407 to 0.614 /V (1.51 to 1, against 1.4 planned), and the loop gain reaches 0.84 to 1.39 at ss cold against the planned 0.8 to 1.25, while bandwidth, peaking and lock time still hold. Jitter at the crossings, the doubled wire loads there and other crossings were not run (doc/crossings.md).
 
 | Block, figure | ss cold | ff hot, low supply | Passives against transistors | Run, source |
 |---|---|---|---|---|
-| Window comparator, narrowest window over 20 seeds | 101.0 mV | 99.3 mV | | notes (vwin), vwin bench, transistors |
-| Ring, Kvco/f over CTR 0, 128, 255 in the corner's picked bands, and largest over smallest | 0.456 to 0.589 /V, 1.29 | 0.457 to 0.534 /V, 1.17 | | notes (ring), design/ring_kvco.py, transistors |
-| PERR window | above 343 ps | 99 ps | | notes (pfd), window bench, transistors (pending) |
-| Bias | | | | |
-| Pump and filter | | | | |
-| Divider | | | | |
-| Combiner | | | | |
-| Output buffer and duty detector | | | | |
-| Loop bandwidth and peaking | | | | |
+| Window comparator, narrowest window over 20 seeds | 101.0 mV | 99.3 mV | not affected | notes (vwin), vwin bench, transistors |
+| Ring, Kvco/f over CTR 0, 128, 255 in the corner's picked bands, and largest over smallest | 0.456 to 0.589 /V, 1.29 | 0.457 to 0.534 /V, 1.17 | not affected |
+| Ring bench: cover margin, overlap, reach margin, CTR step, drift margin | 6.93 to 8.04 %, 150.9 %, at least 2.88 %, 0.191 %, at least 6.8 % | at least 5.69 %, 173.7 %, at least 3.85 %, 0.191 %, at least 14.8 % | | doc/crossings.md, on 89c6536, transistors, ring bench |
+| Ring bench: CTR range at CTR 0 / 255 | −18.3 / +16.7 % (missed, as at the corners) | −19.0 / +16.9 % (missed) | | doc/crossings.md, on 89c6536, transistors, ring bench | notes (ring), design/ring_kvco.py, transistors |
+| PERR window | above 343 ps | 99 ps | not affected | notes (pfd), window bench, transistors (pending) |
+| Bias: icp_weight, release step, ctr_glitch, ctr_kick, settling error | 3.56 %, 0.022 mV, 0.162 %, 9.3 ps, 0.0011 % | 3.89 %, 0.026 mV, 0.061 %, 9.0 ps, 0.0026 % | | doc/crossings.md, on 89c6536, transistors, bias bench | |
+| Pump, detector and loop model: bandwidth, peaking, lock time, loop gain | 3.30 to 5.82 MHz, 0.89 dB, 4.30 µs, 0.84 to 1.39 | 3.26 to 4.78 MHz, 1.28 dB, 3.24 µs, 0.85 to 1.19 | | doc/crossings.md, on 89c6536, transistors and loop model, model bench | |
+| Divider at 720 MHz, N = 3, 4, 5 | exact count, first FB edge on the second CK edge | the same | | doc/crossings.md, on 89c6536, transistors, design/divider_tb.sp | |
+| Combiner, edge spacing worst of five seeds | 4.83 ps (band 1) | 4.55 ps (band 12) | | doc/crossings.md, on 89c6536, transistors, spacing bench | |
+| Output buffer and duty detector, duty error after trim, worst of three seeds | 0.77 % | 0.54 % | | doc/crossings.md, on 89c6536, transistors, duty bench | |
+| Loop bandwidth, peaking and lock time with R ±15 % and C1 ±10 % at the lowest (0.799) and highest (1.392) measured loop gain | | | 3.06 to 5.86 MHz, 1.34 dB, 4.51 µs | doc/crossings.md, on 89c6536, transistors, design/passives_crossing.py, loop model | |
 
 ### Logic
 
