@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlists demo test unit rtl signoff loop-full plots clean
+.PHONY: all setup netlists demo test unit rtl signoff loop-full duty-ref plots clean
 
 all: netlists
 
@@ -48,6 +48,10 @@ test: netlists unit
 # whole transistor loop settling at tt, outside CI
 loop-full: setup netlists
 	ECPLL_CORNER=tt $(PY) benches/loop/loop_full.py
+
+# chopped duty trim at the REF rate on transistors, seed 4501 at tt, outside CI
+duty-ref: setup netlists
+	ECPLL_CORNER=tt $(PY) benches/duty/duty_ref.py
 
 plots: setup netlists
 	for corner in tt ss ff; do $(PY) doc/plots/tuning.py $$corner || exit 1; done
