@@ -68,11 +68,56 @@ The bench as first committed (8321862) ran on the former corrector, whose range 
 
 One corner-run makes 79 to 83 ngspice runs: 8 to 11 code runs and 12 decision runs for each seed. A code run costs about 12 CPU-s at tt for two ring periods (3 CPU-s a nanosecond at a 2 ps step) and 18 to 20 CPU-s when it runs a third period; a decision run costs about 2 CPU-s. The whole corner-run took 444 to 530 CPU-s (7.4 to 8.8 CPU-minutes), two runs at a time at nice 10, about 5 to 6 minutes of wall time on a machine shared with other work (8 minutes with one run at a time), and 10 minutes of wall time under `signoff sim` with tt and tt at wire 2 running side by side. The six corner-runs of sign-off came to 2962 CPU-s (49.4 CPU-minutes), at the duty bench's share of 50, on this machine; on the slower machine of the design review (P1) they would take about 2.4 times as much.
 
+## Search at the REF rate
+
+`make duty-ref` runs the whole chopped search once, at the REF rate, on the circuit of the duty bench. It is a make target outside CI and sign-off, at tt and with seed 4501 only, so its codes can be set beside the duty bench's for that seed. The script is benches/duty/duty_ref.py and its deck is duty_ref.sp.
+
+The tap buffers, combiner, output buffer, phases, mismatch (309 devices on the current netlists) and loads are those of the duty bench, and the step is the same 2 ps. REF runs at 100 MHz through a bench driver from 5 ns, and CLKEN rises through a bench driver at 3 ns. The run starts from the operating point with CLKOUT gated (no .ic, no uic), so the detector's filters start at 0 V and VDD, as on the chip (design review, R1), and must settle within the logic's 8 REF cycles of wait.
+
+The logic is rtl/ecpll_trim.sv itself, compiled by Icarus and run inside ngspice by the d_cosim model (simulation "ivlng"). A small wrapper (duty_ref_logic.sv) only splits TRIM into single-bit ports and writes one line to the log on every REF edge. REF, CLKEN and DHI reach the logic through an adc_bridge (thresholds at 0.45 and 0.55 VDD). TRIM and CHOP leave it through a dac_bridge with 20 ps edges and reach the output buffer's pins through a bench driver each, so the corrector sees real gates and a real source impedance. The bridges and d_cosim take 1 ps in place of their 1 ns default, so the logic samples DHI on the REF edge, and the sample it takes is the comparator's decision of the edge before, as on the chip.
+
+The script reads the decisions from the waveforms. The logic's schedule (one edge to leave idle, 8 of wait, 16 samples, then 6 of wait and 16 samples for each further decision) gives the REF edges of each decision. At each sample edge DHI must sit within 10 % of a rail, and the code and CHOP on the pins must not change inside a decision. The majority of the 16 samples is replayed through the search of benches/lib/dutytrim.py, and every code that the logic puts on the pins must be the one the search expects. The DHI samples in the logic's own log must match those read from DHI, DONE must rise once on the last decision, and the code on the pins after DONE must be the one the search and the saturation rule give. Any of these failing, or a run that stops short, makes the script exit non-zero. The duty is read over the 45 CLKOUT periods of one REF cycle: before trim on the cycle that ends at the first decision, at each code on the cycle that ends at its decision, and after trim on the last cycle of the run.
+
+The run writes its raw file every 250 ns, and `benches/duty/duty_ref.py --report` reads the decisions that the last write holds, with the CPU time so far.
+
+### Result
+
+One run at tt with seed 4501, on schematic transistors, on fe32367 (branch trimref): `ECPLL_CORNER=tt build/venv/bin/python benches/duty/duty_ref.py`, the command of `make duty-ref`. It reached 2.7 µs on 1.51 M time points in 8,727 CPU-s (2 h 30 min of wall time at nice 5), about 3.2 CPU-s a nanosecond, and every check above passed. The difference of the detector's averages (FT2 − FC2) moved by less than 0.2 mV between the first and the last sample of every decision, so the filters had settled from the gated start within the first wait.
+
+| Decision | REF edge | CHOP | Code | Duty at the code | FT2 − FC2 | Samples above | Decided | Duty bench |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 245 ns | 0 | 0 | 48.31 % | −19.0 mV | 0 of 16 | below | below |
+| 2 | 465 ns | 0 | +16 | 53.91 % | +59.5 mV | 16 | above | above |
+| 3 | 685 ns | 0 | +8 | 51.09 % | +20.1 mV | 16 | above | above |
+| 4 | 905 ns | 0 | +4 | 49.70 % | +0.6 mV | 16 | above | above |
+| 5 | 1125 ns | 0 | +2 | 49.01 % | −9.1 mV | 16 | above | above |
+| 6 | 1345 ns | 0 | +1 | 48.65 % | −14.2 mV | 16 | above | below |
+| 7 | 1565 ns | 1 | 0 | 48.31 % | −19.2 mV | 0 | below | below |
+| 8 | 1785 ns | 1 | +16 | 53.91 % | +59.4 mV | 16 | above | above |
+| 9 | 2005 ns | 1 | +8 | 51.09 % | +19.9 mV | 16 | above | above |
+| 10 | 2225 ns | 1 | +4 | 49.70 % | +0.4 mV | 0 | below | below |
+| 11 | 2445 ns | 1 | +6 | 50.40 % | +10.3 mV | 0 | below | below |
+| 12 | 2665 ns | 1 | +7 | 50.75 % | +15.2 mV | 0 | below | above |
+
+The duty bench's decisions in the last column follow from its end codes for seed 4501 at tt (+1 and +6), because each end code fixes every decision of its search. Every one of the 192 samples agreed with the other 15 of its decision.
+
+| Figure | REF-rate run | Duty bench, seed 4501, tt |
+|---|---|---|
+| Duty at code 0 | 48.31 % | 48.31 % |
+| CHOP 0 end code | 0 | +1 |
+| CHOP 1 end code | +7 | +6 |
+| Applied code | +4 | +4 |
+| DONE | at 2665.02 ns | |
+| TRIM_FAIL | 0 | 0 |
+| Duty after trim (last REF cycle) | 49.70 % | 49.70 % |
+
+Ten of the twelve decisions agree with the duty bench. The two that differ are the last of each polarity, and both move the end code outwards by one code: with CHOP low the comparator already calls 48.65 % (−14.2 mV) above, and with CHOP high it still calls 50.75 % (+15.2 mV) below. Each switching point has moved by up to one code (about 5 mV of FT2 − FC2) from where the single-decision runs put it, in opposite directions in the two polarities. That is an offset that turns with CHOP, so the average of the two end codes takes it out and the applied code and the duty after trim are the same as the duty bench's. We have not isolated the cause. The filters do not drift over the 16 samples, so it is more likely the comparator's own state after 10 ns of REF-rate operation (the duty bench restarts the nodes behind the chopper from the operating point for each decision) than kick-back charge building up on the filters. A search with one decision per code can therefore be one code off at each end, and the applied code holds as long as the shift is the same in both polarities.
+
 ## What the bench does not cover
 
 - The ring's share of the duty error, as described under the circuit.
 - The charge that the comparator kicks back into the filters on every REF edge adds up over the 16 samples of a decision on the chip. A decision run holds only the kick of its own edge (a few millivolts on both filters, nearly common-mode).
-- The search at the REF rate with the real waits from a stopped clock. A run of the chopped search from CLKEN rising (8 + 2 × 6 × (6 + 16) = 272 REF cycles, 2.7 µs at 4.5 GHz) would cost about 8,000 CPU-s at tt at the bench's 3 CPU-s a nanosecond, and needs the trim logic in the transistor run. That make target is not built.
+- The search at the REF rate, which is run once on transistors by `make duty-ref` (above), at tt with one seed.
 - Three seeds. The former corrector's ff failure came from one seed in three, so more seeds would show how often the range runs short.
 
 ## Design failures of the bench
@@ -88,3 +133,7 @@ One corner-run makes 79 to 83 ngspice runs: 8 to 11 code runs and 12 decision ru
 **Saturated end printed as code 0.** The run of 8321862 printed the CHOP-low end of seed 4501 at ff as 0, because the end code 0 (below −31) was read like the applied code 0. The bench now prints it as −32, and the tables give it so.
 
 **Duty over eight pulses.** A first reading of the duty between the rising edges inside a window of one ring period took eight periods, not nine, so one tap pair's pulse was left out of every figure. The duty is now taken over exactly nine whole CKC periods ending at the stop time.
+
+**Logic outputs 1 ns late and never reset.** In the first trials of the REF-rate deck the d_cosim outputs moved 1 ns after their inputs, the model's default delay, and the logic's registers stayed X, because Icarus starts with its inputs at 0 and saw no falling edge on the reset. The deck sets 1 ps on d_cosim and on both bridges, and pulses the logic's reset low from 0.1 to 1 ns. Before the reset the logic's X outputs read 0 (out_undef), which differs from the reset state only in TRIM5, with the corrector at code 0 either way.
+
+**Checkpoint stops met again.** A `stop when time > T` condition stays true once met, so a run resumed after its first checkpoint stopped again on the next step and ended there. Each stop is now deleted before the next is set. The first stop of a run prints "Too many iterations without convergence" beside "tran simulation interrupted", and the run goes on. The time step, the CLKOUT periods and the filter nodes are continuous over that stop at 250 ns.
