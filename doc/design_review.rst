@@ -53,7 +53,9 @@ Findings of the first review
        one comparator decision per code from a settled restart, the CHOP polarities
        as separate runs, three seeds, 2962 CPU-s for its six corner-runs in the
        design runs (duty notes). The REF-rate search on transistors from a stopped
-       clock (a make target): not built.
+       clock: make duty-ref, run once at tt on fe32367 (seed 4501, the trim RTL in the
+       run through d_cosim, 8727 CPU-s): applied code +4 and 49.70 %, as the duty bench;
+       each polarity's last decision fell one code further out (duty notes).
    * - R4
      - With loop gain 0.7 to 1.4 the bandwidth and peaking rows fail at the ends of
        the window.

@@ -135,7 +135,7 @@ The logic restarts itself after LOCK_TIMEOUT or BAND_FAIL, and when LOCK has sta
 
 ### Block benches during design
 
-These were run once from each block's own bench and are recorded in the block's notes, each figure with its command. One-stage mismatch of the ring at ss (design review R6, design/ring_mismatch.py, 20 seeds), with the present bias and CTR DAC: 0.923 and 0.426 ps per stage edge at 109.7 ps (0.93 ps scaled to 500 MHz, against 0.8 ps, on the pending list, which the spacing row does not need) and 0.32 to 0.46 ps per tap (doc/notes/ring.md). Output buffer trim tables at every corner and wire load, the code change while the clock runs and the enable run (design/outbuf_trim.py and design/outbuf_step.sp, doc/notes/outbuf.md). The whole transistor loop over 4 µs (`make loop-full`) reached 96.7 ns with the first ring before it was stopped (doc/loop_full.md), and it has not been run with the reworked ring. The trim search at the REF rate on transistors from a stopped clock, about 2.7 µs at 4.5 GHz, is not built as a make target yet.
+These were run once from each block's own bench and are recorded in the block's notes, each figure with its command. One-stage mismatch of the ring at ss (design review R6, design/ring_mismatch.py, 20 seeds), with the present bias and CTR DAC: 0.923 and 0.426 ps per stage edge at 109.7 ps (0.93 ps scaled to 500 MHz, against 0.8 ps, on the pending list, which the spacing row does not need) and 0.32 to 0.46 ps per tap (doc/notes/ring.md). Output buffer trim tables at every corner and wire load, the code change while the clock runs and the enable run (design/outbuf_trim.py and design/outbuf_step.sp, doc/notes/outbuf.md). The whole transistor loop over 0.6 µs at tt (`make loop-full` on db87e08, 4082 CPU-s for the transient) stays within 2.85 % of the step of the settling run's phase error at all 59 REF edges, and reads −62.5 ps against −61.3 ps at 580 ns (doc/loop_full.md). The crossings of the specification's ranges are in doc/crossings.md. The trim search at the REF rate on transistors from a stopped clock (`make duty-ref`, 2.7 µs at tt, seed 4501, the trim RTL in the run through d_cosim) applied code +4 and gave 49.70 %, the duty bench's code and duty for that seed, in 8727 CPU-s on fe32367 (duty notes).
 
 The plots in doc/plots were generated from the bench folders of the sign-off run (tuning_*.png by `doc/plots/tuning.py C --run build/signoff/ecpll/spec/ring/C`, lock_tt.png by `doc/plots/make_plots.py --loop build/signoff/ecpll/spec/loop/tt`, phase_noise_tt.png and lock_model_tt.png by `doc/plots/make_model_plots.py --run build/signoff/ecpll/spec/model/tt`). The lock plot is the settling run, with the ring and divider as the fitted phase integrator, and the phase noise is the model's estimate by source.
 

@@ -191,9 +191,11 @@ The limit is 50 ± 2 % after trim at every corner and both wire loads (stretch �
 
 Note that the ring's own difference between rising and falling stage delays is not in these figures, because the bench feeds the taps from ideal phases. The 19 or more codes left at every corner are the margin for it.
 
+The whole chopped search was also run once at the REF rate on transistors, from a stopped clock, with the logic's own trim search in the run. It applied the same code and gave the same duty as the duty bench for that seed. Its last decision in each polarity fell one code further out than the duty bench's, which the average of the two polarities takes out.
+
 | Trim search at the REF rate on transistors, from a stopped clock at tt | Result | Run |
 |---|---|---|
-| Applied code, duty after trim, time from CLKEN to READY | | |
+| End codes CHOP low / high, applied code, TRIM_FAIL, duty after trim (last REF cycle), DONE after CLKEN | 0 / +7, +4, 0, 49.70 % (48.31 % at code 0), 2.662 µs | `make duty-ref` on fe32367 (doc/notes/duty.md), seed 4501, tt, transistors with the trim logic in the run, 8727 CPU-s |
 
 ### Output clock
 
