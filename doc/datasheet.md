@@ -313,21 +313,17 @@ REF clocks everything but the band counter, the divider release and the REF-loss
 
 ## Open items
 
-These items stand on the pending list of sign-off, and no release is cut while one does. Each is given with its best figure.
+These items stand on the pending list of sign-off, and no release is cut while one does. The CTR range alone has the three recorded attempts that would let it stand at a release as out of reach. Each is given with its best figure.
 
 | Item | State and best figure |
 |---|---|
-| Flow: violations, slack at ss and ff | the OpenROAD flow of the logic is not built on the branch of this datasheet, and its figures go under "Logic" |
 | CTR range, −25 and +25 % | −19.5 / +18.3 % at tt, −17.2 / +14.3 % at ss, −20.4 / +19.7 % at ff (S). With every step at most 0.25 % a linear DAC reaches about ±24 % of its current, so ±25 % needs steps that grow with the code. Four attempts are recorded in the ring notes. The drift rows it serves are met. |
-| Faults | three of the four planted faults are built and caught in S, and the layout fault is not built |
-| Crossings | run for the window comparator, the ring's Kvco/f and the PERR window, and the others are still to run (crossings table) |
 | PERR window at the crossings | 183 to 192 ps at the corners, but 99 ps at ff hot and above 343 ps at ss cold, against 150 to 250 ps planned |
 | Stage edge mismatch | 0.93 ps per falling stage edge at ss (1 sigma, scaled to 500 MHz) against 0.8 ps planned, while the spacing row it serves is met at 3.94 ps |
 | Output buffer trim | the range and steps meet the plan, but at ff some codes find their operating point only with a 1 nS leak on every node (a simulator setting) |
 | Pump mismatch | 5.8, 4.6 and 7.2 % (1 sigma) at tt, ss and ff, giving the static offsets and spurs above |
 | CI cost | S took 43.7 minutes, but the same machine once gave 2.5 times the CPU for the same decks |
-| Logic bench's duty model | still holds the former corrector's figures, to be brought to the present corrector with the logic repairs |
-| C bring-up code under Verilator | not built |
+| Kvco/f and loop gain over the corners and crossings together | Kvco/f 0.407 to 0.614 /V (1.51 to 1, against 1.4 planned), loop gain 0.84 to 1.39 at ss cold (0.8 to 1.25 planned), while bandwidth, peaking and lock time hold (crossings table) |
 
 ## Plots
 
