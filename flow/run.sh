@@ -1,7 +1,9 @@
 #!/bin/sh
 # Stock OpenROAD flow on the logic, then the routed design timed at each corner alone.
 set -eu
-: "${FLOW_HOME:?is not set}"
+# the machine's OpenROAD flow scripts, where the environment does not name them
+export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+[ -f "$FLOW_HOME/Makefile" ] || { echo "no OpenROAD flow scripts in $FLOW_HOME: set FLOW_HOME" >&2; exit 1; }
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work="$root/build/flow"
