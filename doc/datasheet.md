@@ -333,7 +333,7 @@ These items stand on the pending list of sign-off, and no release is cut while o
 | doc/plots/lock_tt.png | phase error at each REF edge and VCTRL over the settling run, 4.5 GHz | doc/plots/make_plots.py | S, loop bench at tt, transistor detector, pump, filter and bias with the fitted ring |
 | doc/plots/lock_model_tt.png | detector pulses through the release at the lowest loop gain, 4.5 GHz | doc/plots/make_model_plots.py | M (identical to the plot of S), loop model |
 | doc/plots/phase_noise_tt.png | L(f) at 4.5 GHz by source and in all, with each source's jitter | doc/plots/make_model_plots.py | M, loop model estimate |
-| doc/plots/ctr_tracking.png | CTR and VCTRL while the logic tracks a slow drift | made with the logic bench | logic bench, real-number models |
+| doc/plots/ctr_tracking.png | CTR, VCTRL and LOCK while the ring model's temperature ramps from −40 to 125 C over 400 µs at N = 5 (CTR 128 to 120 in 8 steps, no PERR, no LOL) | doc/plots/ctr_tracking.py, from the ctr_tracking case's log | logic bench on 8a3c5f3, real-number models |
 
 ## Trying it
 
