@@ -157,6 +157,12 @@ These are the cpu_s figures of the clean-clone run of .ci/run on commit 3d26f4d 
 
 The machine that runs CI has given very different figures for the same work. The clean-clone run of 00348f3, with the decks before the cuts, took 80.1 minutes and 609.2 CPU-minutes, while the ring bench of that commit's decks, run alone at tt on 44efd8a, took 1546 CPU-s against 3824 in that run (ring notes). The cause is not known. At the 2.5 times of that run, the spec check of 3d26f4d would take about 710 CPU-minutes and CI about 110 minutes, inside the hard limit of 120 but not the 90 planned, so the shares hold on this run's figure and not on the slower one (pending list, ci_cost). The cuts that remain in the ring bench change a figure's meaning (ring notes).
 
+### Release
+
+`signoff run --release` was tried once on commit 1241603, in a clone with ../shared beside it and build/venv/bin first on PATH (19:40 to 20:34 on a machine shared with other runs). It ended SIGNOFF FAIL. Its faults check caught all four planted faults. Its spec check passed 46 of 51 items, and the five that failed were ctr_range_lo and ctr_range_hi, which a release does not let stand on the pending list until the locked limits mark them out of reach, and the three flow rows, whose pending rows had nothing failing under them any more and have since been removed. A try before it, on 55ccb47, started `signoff run` by hand without the venv on PATH, so every bench that imports scipy failed, and it says nothing about the design.
+
+So what stands between the project and a release is, first, the CTR range (−17.2 to −20.4 % and +14.3 to +19.7 % against ±25 %), whose four recorded attempts and analysis (pending list, ring notes) can take it to out_of_reach at a review, and then the project's own items on the pending list: the ring's falling stage edge mismatch against its 0.8 ps budget, the leak that some trim codes need at ff, the pump's UP/DN mismatch, the PERR window at the crossings, the spread of Kvco/f and loop gain over the corners and crossings together, and the CI cost on the slower figure of this machine. None of these is a row of the specification, and each is stated with its best figure on the pending list.
+
 ## Getting started
 
 Two commands do all the set-up on a fresh machine (they build a Python environment in build/venv and the netlists from the xschem schematics):
