@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-The sign-off corners move process, temperature and supply together (ss is hot at 0.665 V, ff is cold at 0.735 V). The specification's ranges also allow the crossings, and each block's shortest bench was run once at two of them, outside CI, on branch `cross`:
+The sign-off corners move process, temperature and supply together (ss is hot at 0.665 V, ff is cold at 0.735 V). The specification's ranges also allow the crossings, and each block's shortest bench was run once at two of them, outside CI, on the commits named in each row:
 
 | Crossing | Models | Temperature | VDD | rspread, cspread | Corner name |
 |---|---|---|---|---|---|

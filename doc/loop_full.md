@@ -6,7 +6,7 @@ The comparison takes the detector error (REF less FB) at each REF edge of both r
 
 ## Result
 
-One run on branch `cross` at commit db87e08 (schematic transistors, tt, one ngspice thread, started at the same time as other designers' runs and at first beside the last part of a sign-off run). The command was the make target's own line, `ECPLL_CORNER=tt build/venv/bin/python benches/loop/loop_full.py`. The run reached its end of 600 ns with exit code 0.
+One run at commit db87e08 (schematic transistors, tt, one ngspice thread, started at the same time as other designers' runs and at first beside the last part of a sign-off run). The command was the make target's own line, `ECPLL_CORNER=tt build/venv/bin/python benches/loop/loop_full.py`. The run reached its end of 600 ns with exit code 0.
 
 | Figure | Value |
 |---|---|

@@ -82,7 +82,7 @@ The run writes its raw file every 250 ns, and `benches/duty/duty_ref.py --report
 
 ### Result
 
-One run at tt with seed 4501, on schematic transistors, on fe32367 (branch trimref): `ECPLL_CORNER=tt build/venv/bin/python benches/duty/duty_ref.py`, the command of `make duty-ref`. It reached 2.7 µs on 1.51 M time points in 8,727 CPU-s (2 h 30 min of wall time at nice 5), about 3.2 CPU-s a nanosecond, and every check above passed. The difference of the detector's averages (FT2 − FC2) moved by less than 0.2 mV between the first and the last sample of every decision, so the filters had settled from the gated start within the first wait.
+One run at tt with seed 4501, on schematic transistors, on fe32367: `ECPLL_CORNER=tt build/venv/bin/python benches/duty/duty_ref.py`, the command of `make duty-ref`. It reached 2.7 µs on 1.51 M time points in 8,727 CPU-s (2 h 30 min of wall time at nice 5), about 3.2 CPU-s a nanosecond, and every check above passed. The difference of the detector's averages (FT2 − FC2) moved by less than 0.2 mV between the first and the last sample of every decision, so the filters had settled from the gated start within the first wait.
 
 | Decision | REF edge | CHOP | Code | Duty at the code | FT2 − FC2 | Samples above | Decided | Duty bench |
 |---|---|---|---|---|---|---|---|---|

@@ -157,7 +157,7 @@ python3 benches/rtl/rtl.py
 build/venv/bin/python doc/plots/ctr_tracking.py      # reads build/runs/rtl/ctr_tracking.log
 ```
 
-The figures below are from the models (not transistors), printed by `make rtl` (benches/rtl/rtl.py; the logic bench has no transistor corner, and the models' corner is given by each case) on branch logic: failures = 0, cases = 43, listed_misses = 0, reset_unknowns = 0, cpu_s = 37.0 for the compiles and both runs. The ring and detector figures of the models are those of the reworked ring and window chain, and the duty figures those of the rebuilt corrector (rnm/README.md), with the pump code 12 for every ratio. Lock times are from the start (reset or ratio write).
+The figures below are from the models (not transistors), printed by `make rtl` (benches/rtl/rtl.py; the logic bench has no transistor corner, and the models' corner is given by each case) on commit 3627b72: failures = 0, cases = 43, listed_misses = 0, reset_unknowns = 0, cpu_s = 37.0 for the compiles and both runs. The ring and detector figures of the models are those of the reworked ring and window chain, and the duty figures those of the rebuilt corrector (rnm/README.md), with the pump code 12 for every ratio. Lock times are from the start (reset or ratio write).
 
 Every case starts from power-up, with the ring's bias filter empty. Six rules are watched in every case, and a breach fails the case:
 
@@ -206,7 +206,7 @@ Every case starts from power-up, with the ring's bias filter empty. Six rules ar
 
 ### Cycle slips
 
-One REF edge left out or added while locked makes the detector slip a cycle, which is its nature, and LOL is right by the rule (design review P4). The two slip cases give the ring's largest frequency excursion from the slip to 2 us after READY returns, which the datasheet states beside the ring bench's bound with VCTRL at either rail. These are real-number model figures at tt and N = 5, from `python3 benches/rtl/rtl.py` on branch logic (cases ref_missing_edge and ref_extra_edge), which prints the excursions as slip_missing_high_pct, slip_missing_low_pct, slip_extra_high_pct and slip_extra_low_pct and fails if any of them is missing:
+One REF edge left out or added while locked makes the detector slip a cycle, which is its nature, and LOL is right by the rule (design review P4). The two slip cases give the ring's largest frequency excursion from the slip to 2 us after READY returns, which the datasheet states beside the ring bench's bound with VCTRL at either rail. These are real-number model figures at tt and N = 5, from `python3 benches/rtl/rtl.py` on commit 3627b72 (cases ref_missing_edge and ref_extra_edge), which prints the excursions as slip_missing_high_pct, slip_missing_low_pct, slip_extra_high_pct and slip_extra_low_pct and fails if any of them is missing:
 
 | REF disturbance | PERR cycles | LOCK back after | Ring (and CLKOUT) excursion, % of 500 MHz |
 |---|---|---|---|
@@ -225,7 +225,7 @@ With the models refitted to the ring with the CTR DAC (drift 1.94e-4 per C and 0
 
 ## Lint and synthesis
 
-`verilator --lint-only -Wall --top-module ecpll_logic rtl/*.sv` gives no warning. `yosys -p "read_slang rtl/*.sv --top ecpll_logic; synth -top ecpll_logic; stat"` builds with no error or latch, and the only warning is ABC's note that one network is combinational: 1411 generic cells, of which 210 are flip-flops with asynchronous reset or set (run on branch logic). The stock flow's figures are in the flow notes.
+`verilator --lint-only -Wall --top-module ecpll_logic rtl/*.sv` gives no warning. `yosys -p "read_slang rtl/*.sv --top ecpll_logic; synth -top ecpll_logic; stat"` builds with no error or latch, and the only warning is ABC's note that one network is combinational: 1411 generic cells, of which 210 are flip-flops with asynchronous reset or set (run on commit 3627b72). The stock flow's figures are in the flow notes.
 
 ## Failures met
 
