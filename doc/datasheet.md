@@ -322,7 +322,7 @@ These items stand on the pending list of sign-off, and no release is cut while o
 | Stage edge mismatch | 0.93 ps per falling stage edge at ss (1 sigma, scaled to 500 MHz) against 0.8 ps planned, while the spacing row it serves is met at 3.94 ps |
 | Output buffer trim | the range and steps meet the plan, but at ff some codes find their operating point only with a 1 nS leak on every node (a simulator setting) |
 | Pump mismatch | 5.8, 4.6 and 7.2 % (1 sigma) at tt, ss and ff, giving the static offsets and spurs above |
-| CI cost | S took 43.7 minutes, but the same machine once gave 2.5 times the CPU for the same decks |
+| CI cost | the clean-clone run of f8952f9 took 52.0 minutes and 340.5 CPU-minutes, with the duty bench at 52.4 CPU-minutes against its share of 50, and the same machine once gave 2.5 times the CPU for the same decks |
 | Kvco/f and loop gain over the corners and crossings together | Kvco/f 0.407 to 0.614 /V (1.51 to 1, against 1.4 planned), loop gain 0.84 to 1.39 at ss cold (0.8 to 1.25 planned), while bandwidth, peaking and lock time hold (crossings table) |
 
 ## Plots
