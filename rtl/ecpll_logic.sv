@@ -102,11 +102,11 @@ module ecpll_logic (
   // READY takes LOCK's next value, so it never outlasts LOCK by a cycle
   always_ff @(posedge REF or negedge rstn_ref)
     if (!rstn_ref) ready_q <= 1'b0;
-    else       ready_q <= trim_done && !trim_fail && lock_next;
+    else           ready_q <= trim_done && !trim_fail && lock_next;
 
   // TRIM_FAIL is kept over an automatic restart, like the sequencer's flags
   always_ff @(posedge REF or negedge rstn_ref)
-    if (!rstn_ref)          trim_fail_flag <= 1'b0;
+    if (!rstn_ref)      trim_fail_flag <= 1'b0;
     else if (restart)   trim_fail_flag <= 1'b0;
     else if (trim_fail) trim_fail_flag <= 1'b1;
 
