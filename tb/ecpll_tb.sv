@@ -823,6 +823,37 @@ module ecpll_tb;
     check(case_lol_rises == 0 && lol === 1'b0, "LOL set through a start-up or a ratio write");
     end_case();
 
+    // slow and cold with the PERR window the detector gives there (no PERR up to 343 ps, detector
+    // notes), N = 5, and a band that meets 500 MHz at VMID: an acquisition may then keep PERR
+    // clear from the release on, and LOCK must still rise once the count window is good, within
+    // 5 us and with no LOL or LOCK_TIMEOUT; the release phase is swept by the ring rate in steps
+    // of 0.01 %
+    start_case("perr_clear_ss_cold_n5", SS);
+    begin
+      int clear_releases, late_locks;
+      clear_releases = 0;
+      late_locks = 0;
+      for (int k = 0; k < 9; k++) begin
+        if (k > 0) start_case($sformatf("perr_clear_ss_cold_n5_%0d", k), SS);
+        ring.temp = -40.0;
+        pfd.window_ns = 0.343;
+        ring.scale = (1.0 + 1.0e-4 * k) * 500.0 / band_vmid_mhz(nearest_band(500.0));
+        wait_lock(case_start, 12.0, lock_us);
+        if (lock_us < 0.0 || lock_us > 5.0) late_locks++;
+        if (acquiring_perr == 0) clear_releases++;
+        $display("  ring rate %+0.2f %%: LOCK after %0.2f us, %0d PERR cycles before LOCK, LOL %b, LOCK_TIMEOUT %b",
+                 0.01 * k, lock_us, acquiring_perr, lol, dut.lock_timeout);
+        check(lock_us > 0.0 && lock_us <= 5.0, $sformatf("LOCK after %0.2f us, over 5 us", lock_us));
+        check(lol === 1'b0 && dut.lock_timeout === 1'b0 && auto_restarts == 0,
+              "LOL, LOCK_TIMEOUT or an automatic restart on the way to LOCK");
+        if (k < 8) end_case();
+      end
+      $display("  %0d of 9 releases kept PERR clear until LOCK, %0d over 5 us", clear_releases,
+               late_locks);
+      check(clear_releases > 0, "no release kept PERR clear, so the case did not test its condition");
+    end
+    end_case();
+
     // a clear of LOL while the ring is out of reach is taken back at once (design review M3 a)
     start_case("lol_clear_out_of_reach", TT);
     lock_and_trim(5, case_start, lock_us);
