@@ -2,13 +2,13 @@
 // After the bias wait the band is searched by successive approximation with PRESET on, counting
 // ring cycles against 16*N (first three decisions) or 32*N (last two), then one more 32-cycle
 // count on the neighbouring band keeps the nearer of the two. The loop is then released together
-// with the divider reset, and count windows keep running while PERR is watched: LOCK rises after
-// 32 clear cycles once a count window has come within two counts. The PERR, count and REF-loss
-// conditions are armed at the first LOCK after a restart and then hold LOL set for as long as they
-// last, so a clearing write cannot hide them; before that only the lock timer acts, because every
-// acquisition runs through PERR and bad windows. After BAND_FAIL, LOCK_TIMEOUT or 8 us of LOCK low
-// the sequence restarts by itself and keeps the flags, while the lock timer runs from RSTN or a
-// ratio write only.
+// with the divider reset, and count windows keep running while PERR is watched: LOCK rises once
+// PERR has been clear for 32 cycles and the last count window came within two counts, in either
+// order. The PERR, count and REF-loss conditions are armed at the first LOCK after a restart and
+// then hold LOL set for as long as they last, so a clearing write cannot hide them; before that
+// only the lock timer acts, because an acquisition may run through PERR and bad windows. After
+// BAND_FAIL, LOCK_TIMEOUT or 8 us of LOCK low the sequence restarts by itself and keeps the
+// flags, while the lock timer runs from RSTN or a ratio write only.
 module ecpll_sequencer #(
   parameter int BIAS_WAIT      = 30,   // REF cycles of bias settling and VCTRL preset
   parameter int LOCK_CYCLES    = 32,   // PERR clear before LOCK
@@ -102,9 +102,10 @@ module ecpll_sequencer #(
   assign lol_set     = phase_loss || ctr_fault || timeout_set;
   assign timeout_set = !ever_locked && !lock_timeout && timer == 10'(TIMEOUT_CYCLES - 1);
 
-  // LOCK rises at the next edge unless a ratio write is taken on it
+  // LOCK rises at the next edge unless a ratio write is taken on it: PERR clear for 32 cycles
+  // and the last count window good, in whichever order the two come (clear_cycles holds at 32)
   assign lock_due = state == ST_TRACK && !lock && !perr_q && !ref_lost &&
-                    clear_cycles == 6'(LOCK_CYCLES - 1) && (window_good || window_done) &&
+                    clear_cycles >= 6'(LOCK_CYCLES - 1) && (window_good || window_done) &&
                     !window_bad;
 
   // READY is made from lock_next so that it falls on the same edge as LOCK
