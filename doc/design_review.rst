@@ -8,7 +8,7 @@ test's state. A second reading of the plan and the specification, with no simula
 added the cases S1 to S3. The review of the first closed loop added L1 to L7, the review
 of the revised plan V1 to V4, the review of the landing of logic, model and corners M1 to
 M8, the review of its repairs N1 to N5, the review of the landing of the repairs P1 to P7,
-and the review of the repairs to the plan Q1 to Q5.
+and the review of the repairs to the plan Q1 to Q6.
 
 Findings of the first review
 ----------------------------
@@ -493,7 +493,7 @@ Findings of the review of the landing of the repairs
        built, 5.15 to 5.31 GHz and 3.77 to 3.87 GHz at 4.5 GHz, CTR 128 (ring
        notes). Logic-bench cases ref_missing_edge and ref_extra_edge: built,
        passing; LOL is set, LOCK and READY drop and the loop relocks without a write
-       after 1.77 and 0.80 us, and the model ring moves +0.94 to -5.54 % and +3.60 to
+       after 1.77 and 0.84 us, and the model ring moves +0.94 to -5.54 % and +3.60 to
        -0.74 % of its target (logic notes, datasheet).
    * - P5
      - NSEL takes a written ratio one REF cycle before the restart, with LOCK,
@@ -503,7 +503,7 @@ Findings of the review of the landing of the repairs
        falls with LOCK.
      - Logic-bench watches in every case that NSEL never differs from the running
        ratio while RSTB, LOCK or CLKEN is high, and that READY is never high with LOCK
-       low: built, passing (43 cases, rtl bench).
+       low: built, passing (52 cases, rtl bench).
    * - P6
      - CTR 0 to 1 kicks 9.7 ps at ff, above the 9.4 ps printed, because the carry
        list left out the ends.
@@ -580,3 +580,9 @@ Findings on the repairs to the plan
        picked band at CTR 0, mid-scale and 255.
      - The ring bench's bound at 0.28 and 0.42 V in each picked band at CTR 0,
        128 and 255, every corner: built (P4).
+   * - Q6
+     - ss at -40 C, PERR clear from the release: LOCK never rises, as the clear
+       count had to be exactly 31.
+     - high
+     - LOCK once PERR is clear 32 cycles and a window is good, either order.
+     - perr_clear_ss_cold_n5: built, passing.

@@ -119,13 +119,13 @@ The CTR DAC filters its static part once, on the summed current of its static le
 
 | Figure | Result | Run, source |
 |---|---|---|
-| Logic bench: failed checks, cases, listed misses | 0, 43, 0 | `build/venv/bin/python benches/rtl/rtl.py` on 6fab0c8 (35.3 CPU-s), real-number models |
+| Logic bench: failed checks, cases, listed misses | 0, 52, 0 | `build/venv/bin/python benches/rtl/rtl.py` on 64a9b1a (36.0 CPU-s), real-number models |
 | Reset test: outputs unknown after reset | 0 | same run, Icarus |
 | Late reference current (P3, Q1): LOCK without a register write, current 38.7 % low until 1 µs / until 2 µs after the first LOCK | 3.40 to 4.29 µs / 10.80 to 11.37 µs after it arrives | same run (logic notes) |
-| One REF edge missing / extra while locked (P4): relock, ring excursion | 1.77 µs, +0.94 to −5.54 % / 0.80 µs, +3.60 to −0.74 % | same run |
-| C driver against the logic under Verilator: cases, misses | 24, 0 | `make sw-test` on 6fab0c8 (12 CPU-s) |
+| One REF edge missing / extra while locked (P4): relock, ring excursion | 1.77 µs, +0.94 to −5.54 % / 0.84 µs, +3.60 to −0.74 % | same run |
+| C driver against the logic under Verilator: cases, misses | 24, 0 | `make sw-test` on 64a9b1a |
 | Flow: violations, worst slack slow / fast Liberty with 5 % derate, area, cells | 0, 54.96 / 19.82 ps (hold), 241.68 µm², 2152 | `benches/flow/flow.py` on 6fab0c8 (648.6 CPU-s), stock OpenROAD flow for asap7 |
-| Lock time in the logic bench, worst lock case | 4.20 µs (ss, N = 5, target at the band edge) | `make rtl` before the sign-off run, real-number models (doc/notes/logic.md) |
+| Lock time in the logic bench, worst lock case | 4.16 µs (ss, N = 5, target at the band edge); 2.29 to 2.40 µs at slow and cold with PERR clear from the release | logic bench on 64a9b1a, real-number models (doc/notes/logic.md) |
 | VCTRL window thresholds at tt | 0.280 and 0.420 V (0.4 and 0.6 of VDD) | vwin bench (benches/vwin/vwin.py) of the sign-off run, schematic transistors |
 | Window comparator: random offset (1 sigma, 20 seeds), narrowest window at tt | 11.3 and 7.9 mV, 107.5 mV | same run |
 | PERR window at tt | 188.5 ps (150 to 250 ps planned) | window bench (design/pfd_window.py) with the detector held by RSTB, before the sign-off run (doc/notes/pfd.md) |

@@ -83,14 +83,14 @@ After RSTN rises, or after a write of RATIO, the logic runs the sequence below. 
 | Band search | five binary decisions on BAND, counting ring cycles over 16 REF cycles against 16·N for the first three and over 32 against 32·N for the last two | 127 | 1.27 µs |
 | Neighbour check | one more 32-cycle count on the adjacent band, and the nearer of the two to 32·N is kept | 35 | 0.35 µs |
 | Release | PRESET falls on a REF edge, and the divider is released on the ring clock so that its first FB edge comes with the next REF edge | 1 | |
-| Lock | PERR clear for 32 REF cycles in a row, and the last count window within 2 counts of 32·N, then LOCK rises and the clock is enabled (CLKEN) | 32 or more | 0.32 µs or more |
+| Lock | PERR clear for 32 REF cycles in a row and the last count window within 2 counts of 32·N, in either order, then LOCK rises and the clock is enabled (CLKEN) | 32 or more | 0.32 µs or more |
 | Duty trim | 8 cycles of wait, then a chopped binary search on TRIM, 6 decisions in each polarity, each the majority of 16 samples after 6 cycles of wait, then READY rises | 268 | 2.68 µs after LOCK |
 | Centring | CTR steps by one code when VHI or VLO has held for 64 REF cycles, at most once every 128 cycles | continuous | |
 
 | Lock time, reset to LOCK | tt | ss | ff | Limit | Run, source |
 |---|---|---|---|---|---|
 | Worst ratio, worst release (target at the edge of the largest band step, lowest loop gain) | 3.66 µs | 4.57 µs | 3.13 µs | at most 5 µs | S, model bench, loop model |
-| Logic bench, every lock case from reset | 2.50 to 3.52 µs | 2.52 to 4.20 µs | 2.46 to 2.73 µs | at most 5 µs | notes (logic), `make rtl`, real-number models |
+| Logic bench, every lock case from reset or a ratio write | 2.81 to 3.60 µs | 2.29 to 4.16 µs (ss cold included) | 2.52 to 2.71 µs | at most 5 µs | logic bench on 64a9b1a, notes (logic), `make rtl`, real-number models |
 
 The search leaves the ring within half a band step plus two counts of its target at VMID, and the ring reaches that far from VMID with margin at every corner (reach rows below). At tt and N = 5 the loop is then released with up to 3.2 % of frequency error and pulls in within 1.5 µs (M, loop model). The first count windows are short, and the count windows run while PERR is watched, which keeps the worst case inside 5 µs.
 
@@ -119,12 +119,13 @@ A write of RATIO restarts the whole sequence with CLKEN low, PRESET on, CTR at 1
 | REF stopped for 2 µs after READY | ref_stop | LOCK and READY low and LOL set during the stop, LOCK again 2.34 µs after REF returns | notes (logic), `make rtl` |
 | Ring 12 % slow after LOCK, beyond the reach of VCTRL | lol_from_count_window | the count windows set LOL and drop LOCK, LOCK returns once the ring is restored | notes (logic), `make rtl` |
 | Target below the lowest band and above the highest | below_lowest_band, above_highest_band | BAND_FAIL, LOCK_TIMEOUT and LOL at 8 µs | notes (logic), `make rtl` |
-| IREF 38.7 % low until 1 µs after RSTN, N = 3, 4, 5 (P3) | iref_before_lock_n3, _n4, _n5 | the first search ends in BAND_FAIL, one automatic restart, LOCK 3.40, 4.27 and 4.29 µs after the current arrives, no register write | logic bench on 6fab0c8, `make rtl`, real-number models |
-| IREF arriving 2 µs after the first LOCK, N = 3, 4, 5 (Q1) | iref_after_lock_n3, _n4, _n5 (N = 5 at ff) | LOCK falls and LOL is set when the current arrives, LOCK returns 10.92, 11.37 and 10.80 µs later through the 8 µs restart, no LOCK_TIMEOUT | logic bench on 6fab0c8 |
-| Target that no band reaches | never_locks | 11 automatic restarts in 20 µs, BAND_FAIL, LOCK_TIMEOUT and LOL set and kept | logic bench on 6fab0c8 |
-| The same cases driven by the C driver (sw/), IREF at 1, 5 and 10 µs | driver test under Verilator | all pass, LOCK without a register write | `make sw-test` on 6fab0c8, real-number models |
-| One REF edge missing while locked (P4) | ref_missing_edge | PERR for 142 REF cycles, LOL set, LOCK and READY dropped once, LOCK back after 1.77 µs without a write, ring (and CLKOUT) from +0.94 to −5.54 % of its target | logic bench on 6fab0c8, N = 5, tt |
-| One extra REF edge while locked (P4) | ref_extra_edge | PERR for 12 REF cycles, LOL set, LOCK and READY dropped once, LOCK back after 0.80 µs without a write, ring (and CLKOUT) from +3.60 to −0.74 % of its target | logic bench on 6fab0c8, N = 5, tt |
+| IREF 38.7 % low until 1 µs after RSTN, N = 3, 4, 5 (P3) | iref_before_lock_n3, _n4, _n5 | the first search ends in BAND_FAIL, one automatic restart, LOCK 3.40, 4.27 and 4.29 µs after the current arrives, no register write | logic bench on 64a9b1a, `make rtl`, real-number models |
+| IREF arriving 2 µs after the first LOCK, N = 3, 4, 5 (Q1) | iref_after_lock_n3, _n4, _n5 (N = 5 at ff) | LOCK falls and LOL is set when the current arrives, LOCK returns 10.92, 11.37 and 10.80 µs later through the 8 µs restart, no LOCK_TIMEOUT | logic bench on 64a9b1a |
+| Slow and cold (ss, ring at −40 C), PERR window 343 ps, N = 5, nine release phases with the ring rate stepped by 0.01 % | perr_clear_ss_cold_n5 | LOCK 2.29 to 2.40 µs, no LOL, LOCK_TIMEOUT or restart; 2 of the 9 releases keep PERR clear until LOCK | logic bench on 64a9b1a |
+| Target that no band reaches | never_locks | 11 automatic restarts in 20 µs, BAND_FAIL, LOCK_TIMEOUT and LOL set and kept | logic bench on 64a9b1a |
+| The same cases driven by the C driver (sw/), IREF at 1, 5 and 10 µs | driver test under Verilator | all pass, LOCK without a register write | `make sw-test` on 64a9b1a, real-number models |
+| One REF edge missing while locked (P4) | ref_missing_edge | PERR for 142 REF cycles, LOL set, LOCK and READY dropped once, LOCK back after 1.77 µs without a write, ring (and CLKOUT) from +0.94 to −5.54 % of its target | logic bench on 64a9b1a, N = 5, tt |
+| One extra REF edge while locked (P4) | ref_extra_edge | PERR for 12 REF cycles, LOL set, LOCK and READY dropped once, LOCK back after 0.84 µs without a write, ring (and CLKOUT) from +3.60 to −0.74 % of its target | logic bench on 64a9b1a, N = 5, tt |
 
 One missing or extra REF edge is a cycle slip for a phase-frequency detector. PERR holds for many REF cycles, LOL is set and the loop relocks by itself. Meanwhile CLKOUT stays inside the frequency bound given under "Supply and disturbances", which is what the cores' timing must allow for until software has seen LOL.
 
@@ -300,9 +301,9 @@ Each block's shortest bench is run once at the crossings of the specification's 
 
 | Figure | Result | Limit | Run, source |
 |---|---|---|---|
-| Logic bench: failed checks, cases, listed misses | 0, 43, 0 | 0 failures, at least 6 cases | logic bench on 6fab0c8 (`benches/rtl/rtl.py`), real-number models |
-| Driver test (C driver against the logic and real-number models under Verilator): cases, misses | 24, 0 | | `make sw-test` on 6fab0c8 |
-| Outputs unknown after reset | 0 | 0 | Icarus reset test in the logic bench on 6fab0c8 |
+| Logic bench: failed checks, cases, listed misses | 0, 52, 0 | 0 failures, at least 6 cases | logic bench on 64a9b1a (`benches/rtl/rtl.py`), real-number models |
+| Driver test (C driver against the logic and real-number models under Verilator): cases, misses | 24, 0 | | `make sw-test` on 64a9b1a |
+| Outputs unknown after reset | 0 | 0 | Icarus reset test in the logic bench on 64a9b1a |
 | Cell area as reported by the flow | 241.68 µm² | | flow bench on 6fab0c8 (`benches/flow/flow.py`), routed layout with extracted parasitics |
 | Standard cells after the flow | 2152, with tap and tie cells and no fill | | flow bench on 6fab0c8 (`benches/flow/flow.py`), routed layout with extracted parasitics |
 | Routing and design-rule violations | 0 (router DRC, antenna, placement, slew and capacitance) | 0 | flow bench on 6fab0c8 (`benches/flow/flow.py`), routed layout with extracted parasitics |

@@ -99,7 +99,7 @@ The clear is released on the same REF edge that opens the gate. The first CKR ed
 
 ### Lock and loss of lock
 
-PERR, VHI, VLO and DHI are all made on REF edges, so they are sampled without synchronisers. LOCK rises after 32 PERR-free REF cycles once the last 32-cycle count window is within 2 counts of 32 N. LOL has four causes:
+PERR, VHI, VLO and DHI are all made on REF edges, so they are sampled without synchronisers. LOCK rises once PERR has been clear for 32 REF cycles in a row and the last 32-cycle count window is within 2 counts of 32 N, in whichever order the two come. The clear count holds at 32, so a window read good after the 32 clear cycles still raises LOCK. LOL has four causes:
 
 | Cause | Condition | Armed | LOCK and READY |
 |---|---|---|---|
@@ -112,7 +112,7 @@ Each cause is a level that lasts as long as the condition, not a pulse. LOL is s
 
 READY is a flop whose input includes the next value of LOCK, so it falls on the same REF edge as LOCK, and READY is never high while LOCK is low.
 
-The PERR, count and REF-loss conditions are armed at the first LOCK after a reset or a ratio write and stay armed, with LOCK high or low, until the next restart. Before that first LOCK only the lock timer acts, because every acquisition runs through PERR and count errors. At ss, N = 5 and loop gain 0.8, for example, PERR is set in 144 REF cycles before LOCK (case no_lol_through_restarts below). Once armed, a loss drops LOCK and holds it low until the loop is back, and LOCK then rises again after 32 clear cycles with a good count window, while LOL stays set until it is cleared. If LOCK stays low for 8 us, the sequencer restarts (see Automatic restarts). The loop keeps running through a loss, and CLKEN stays high.
+The PERR, count and REF-loss conditions are armed at the first LOCK after a reset or a ratio write and stay armed, with LOCK high or low, until the next restart. Before that first LOCK only the lock timer acts, because an acquisition may run through PERR and count errors. At ss, N = 5 and loop gain 0.8, for example, PERR is set in 145 REF cycles before LOCK (case no_lol_through_restarts below), while at slow and cold a release of small phase error can keep PERR clear to the end (case perr_clear_ss_cold_n5). Once armed, a loss drops LOCK and holds it low until the loop is back, and LOCK then rises again after 32 clear cycles with a good count window, while LOL stays set until it is cleared. If LOCK stays low for 8 us, the sequencer restarts (see Automatic restarts). The loop keeps running through a loss, and CLKEN stays high.
 
 The CTR-end condition only tells software that the drift has outrun the centring range. The loop is still locked, with VCTRL above the window but inside the pump's range, so LOCK and READY are left alone.
 
@@ -157,7 +157,7 @@ python3 benches/rtl/rtl.py
 build/venv/bin/python doc/plots/ctr_tracking.py      # reads build/runs/rtl/ctr_tracking.log
 ```
 
-The figures below are from the models (not transistors), printed by `make rtl` (benches/rtl/rtl.py; the logic bench has no transistor corner, and the models' corner is given by each case) on commit 3627b72: failures = 0, cases = 43, listed_misses = 0, reset_unknowns = 0, cpu_s = 37.0 for the compiles and both runs. The ring and detector figures of the models are those of the reworked ring and window chain, and the duty figures those of the rebuilt corrector (rnm/README.md), with the pump code 12 for every ratio. Lock times are from the start (reset or ratio write).
+The figures below are from the models (not transistors), printed by `make rtl` (benches/rtl/rtl.py; the logic bench has no transistor corner, and the models' corner is given by each case) on commit 64a9b1a: failures = 0, cases = 52, listed_misses = 0, reset_unknowns = 0, cpu_s = 36.0 for the compiles and both runs. The ring and detector figures of the models are those of the reworked ring and window chain, and the duty figures those of the rebuilt corrector (rnm/README.md), with the pump code 12 for every ratio. Lock times are from the start (reset or ratio write).
 
 Every case starts from power-up, with the ring's bias filter empty. Six rules are watched in every case, and a breach fails the case:
 
@@ -170,18 +170,18 @@ Every case starts from power-up, with the ring's bias filter empty. Six rules ar
 
 | Case | Corner of the models | What is checked | Result |
 |---|---|---|---|
-| startup_n3, _n4, _n5 | tt | band within half a step plus two counts of the target, LOCK within 5 us, CLKEN at LOCK, trim within 6 us, duty within a step of the best code, lock held 3 us | LOCK 2.50, 3.33, 3.38 us; worst phase error after LOCK 49.5 ps, no PERR; duty 49.92 % at code 0 |
-| startup_ss_n3 to _n5 | ss | as above, with the ss untrimmed duty (50.81 %) | LOCK 2.52, 3.44, 3.54 us; trimmed |
-| startup_ff_n3 to _n5 | ff | as above, or BAND_FAIL where no band is within the reach | LOCK 2.73, 2.67, 2.46 us |
+| startup_n3, _n4, _n5 | tt | band within half a step plus two counts of the target, LOCK within 5 us, CLKEN at LOCK, trim within 6 us, duty within a step of the best code, lock held 3 us | LOCK 2.81, 3.38, 3.35 us; worst phase error after LOCK 48.6 ps, no PERR; duty 49.92 % at code 0 |
+| startup_ss_n3 to _n5 | ss | as above, with the ss untrimmed duty (50.81 %) | LOCK 2.52, 3.42, 3.54 us; trimmed |
+| startup_ff_n3 to _n5 | ff | as above, or BAND_FAIL where no band is within the reach | LOCK 2.71, 2.52, 2.67 us |
 | below_lowest_band | tt, ring x 1.6 | BAND_FAIL, search ended on band 31, loop preset, no CLKEN; a ratio write clears the timers (no LOCK_TIMEOUT 8 us after reset), LOCK_TIMEOUT and LOL 8 us after the write | pass |
 | above_highest_band | tt, ring x 0.5 | BAND_FAIL, search ended on band 0, LOCK_TIMEOUT and LOL at 8 us | pass |
-| band_edge_n3, _n5 | tt, gain 0.8 | target at the geometric mean of the two bands of the largest step near it, LOCK within 5 us | LOCK 3.21 and 3.52 us, VCTRL 0.371 and 0.295 V at LOCK |
-| band_edge_ss_n5 | ss, gain 0.8 | as above | LOCK 4.20 us, VCTRL 0.411 V at LOCK |
+| band_edge_n3, _n5 | tt, gain 0.8 | target at the geometric mean of the two bands of the largest step near it, LOCK within 5 us | LOCK 3.23 and 3.42 us, VCTRL 0.371 and 0.390 V at LOCK |
+| band_edge_ss_n5 | ss, gain 0.8 | as above | LOCK 4.16 us, VCTRL 0.411 V at LOCK |
 | trim_fail | tt, untrimmed duty 62.92 % | TRIM_FAIL, TRIM at -31, READY low, CLKEN and LOCK high 2 us later | pass |
 | loss_of_lock | tt, N = 4 | a 3 % frequency kick for 0.5 us sets LOL once and drops LOCK; LOCK returns, LOL stays until the status write clears it | pass |
 | lol_from_count_window | tt, PERR held low | the ring made 12 % slower for 2 us, beyond the reach of VCTRL: the count windows alone set LOL and drop LOCK; LOCK returns once the ring is restored | pass |
 | ratio_after_lock | tt, N = 4 then 5 | CLKEN low, PRESET on, RSTB low, CTR 128, TRIM and BAND at mid-scale, flags and timer cleared; new band, LOCK within 5 us of the write | LOCK 3.40 us after the write |
-| ratio_during_search | tt, N = 5 then 3 | search restarted at 1 us, band for 300 MHz, LOCK within 5 us of the write | LOCK 2.50 us after the write |
+| ratio_during_search | tt, N = 5 then 3 | search restarted at 1 us, band for 300 MHz, LOCK within 5 us of the write | LOCK 2.83 us after the write |
 | illegal_writes | tt | addresses 8 to 15, ratio 3, pump codes 0 and 32, read-only registers, a status write of bit 0: each sets BAD_WRITE and changes no register and no state; a legal pump-code write of another ratio | pass |
 | detector_ss_stopped_clock | tt loop, ss detector, untrimmed duty 45.38 % | trim from a stopped clock at the ss RC | TRIM +13, 50.03 % |
 | no_trim_while_gated | tt | ratio write in the middle of the trim: TRIM back at code 0 and CHOP low as CLKEN falls, no trim step while CLKEN is low | pass (the same rule is watched in every case) |
@@ -189,35 +189,36 @@ Every case starts from power-up, with the ring's bias filter empty. Six rules ar
 | drift_ramp | tt ring from -40 C and 0.735 V | ramp to 125 C and 0.665 V over 400 us and back: LOCK stays up, LOL stays clear, VCTRL back in the window | VCTRL 0.361 to 0.420 V with no CTR step, then back to 0.361 V; pass |
 | ctr_at_end | tt | ring slowed by up to 30 % over 1 ms after LOCK: LOL when CTR is at 255 with VHI held, before VCTRL reaches 0.50 V | LOL at CTR 255, VCTRL 0.420 V, ring scale 0.790 |
 | ctr_past_end | tt, from where ctr_at_end ends | the drift goes on by 2 % over 40 us with CTR at 255: LOL set exactly once, LOCK and READY never fall, a clearing write loses to the held CTR-end condition (M3 a, b) | VCTRL 0.468 V, ring scale 0.770, no LOCK or READY drop |
-| no_lol_through_restarts | ss, gain 0.8 | start-up at N = 5, then ratio writes to N = 3 and 4 after each LOCK: LOL never rises, and each start-up runs through PERR before LOCK (N3) | LOCK 3.71, 2.61, 3.62 us; 144, 32 and 133 PERR cycles before LOCK |
+| no_lol_through_restarts | ss, gain 0.8 | start-up at N = 5, then ratio writes to N = 3 and 4 after each LOCK: LOL never rises, and each start-up runs through PERR before LOCK (N3) | LOCK 3.75, 2.62, 3.62 us; 145, 33 and 133 PERR cycles before LOCK |
+| perr_clear_ss_cold_n5, _1 to _8 | ss, ring at -40 C, PERR window 343 ps (the detector at slow and cold), band meeting 500 MHz at VMID, N = 5 | nine releases with the ring rate stepped by 0.01 %: LOCK within 5 us, no LOL, no LOCK_TIMEOUT, no automatic restart; at least one release keeps PERR clear until LOCK | LOCK 2.29 to 2.40 us; 2 of 9 releases with no PERR before LOCK (both 2.29 us), the others 8 to 11 PERR cycles |
 | lol_clear_out_of_reach | tt | ring 12 % slow after LOCK; a clearing write leaves LOL set and it is still set 1 us later; ring restored, LOCK returns, a clear then holds (M3 a) | LOCK again 2.49 us after the ring was restored |
 | ratio_write_at_lock_edge | tt, N = 5 then 4 | a ratio write driven on the REF edge at which LOCK is due: LOCK and CLKEN stay low on that edge and the next, the restart follows, LOCK at the new ratio (M3 c) | LOCK 3.26 us after the write |
 | ref_stop | tt | REF stopped low for 2 us after READY: LOCK and READY low and LOL set 1 us into the stop, each of them changed exactly once during it; REF back: LOCK rises once with no glitch before it, READY follows, LOL stays set (M3 d) | VCTRL 0 V and ring 472 MHz at the end of the stop; LOCK again 2.34 us after REF returned |
 | ratio_after_centring | tt, ring made 8.5 % faster over 100 us after LOCK, N = 5 then 4 | centring takes CTR to 80; the write sets CTR to 128 while the ring's filter still holds code 83; PRESET on, RSTB low and CTR 128 at every edge up to the release; bias within 0.5 % when the search starts; band within reach, LOCK within 5 us (N1, M2) | bias at 1.0000 of its final value 0.32 us after the write; band 13 for 400 MHz; LOCK 3.23 us after the write |
-| powerup_empty_filters | ss, N = 5 | from the empty filter at power-up: the same checks from reset (M2) | bias at 0.9998 at 0.30 us; band 1; LOCK 3.54 us |
-| release_timing | tt, N = 5, 4, 3 | first FB edge after each release against the next REF edge, detector held while RSTB is low (M6) | 1.05, 2.31 and 0.14 ns after the REF edge, ring periods 1.93, 2.50 and 3.36 ns |
-| iref_before_lock_n3, _n4, _n5 | tt, ring current 38.7 % low until 1 us after the start (during the first search) | LOCK without a register write within 20 us of the current, band within reach, CLKEN, READY, lock held 2 us; BAND_FAIL or LOCK_TIMEOUT left set; LOL only with LOCK_TIMEOUT (P3) | first search ends in BAND_FAIL at every ratio, one automatic restart; LOCK 3.66, 4.21, 4.29 us after the current (4.68, 5.24, 5.29 us after reset); LOL and LOCK_TIMEOUT clear |
+| powerup_empty_filters | ss, N = 5 | from the empty filter at power-up: the same checks from reset (M2) | bias at 0.9999 at 0.32 us; band 1; LOCK 3.56 us |
+| release_timing | tt, N = 5, 4, 3 | first FB edge after each release against the next REF edge, detector held while RSTB is low (M6) | -0.03, 2.31 and 0.14 ns after the REF edge, ring periods 1.96, 2.50 and 3.36 ns |
+| iref_before_lock_n3, _n4, _n5 | tt, ring current 38.7 % low until 1 us after the start (during the first search) | LOCK without a register write within 20 us of the current, band within reach, CLKEN, READY, lock held 2 us; BAND_FAIL or LOCK_TIMEOUT left set; LOL only with LOCK_TIMEOUT (P3) | first search ends in BAND_FAIL at every ratio, one automatic restart; LOCK 3.40, 4.27, 4.29 us after the current (4.45, 5.32, 5.32 us after reset); LOL and LOCK_TIMEOUT clear |
 | iref_after_lock_n3, _n4 | tt, ring current 38.7 % low until 2 us after the first LOCK | LOCK on the short current; when the current arrives LOCK falls and LOL is set; LOCK again without a write within 20 us, no LOCK_TIMEOUT, band within reach, READY (Q1) | first LOCK on band 6 and 1; LOCK fell 0.12 us after the current; LOCK again 10.92 and 11.37 us after it, after one automatic restart |
 | iref_after_lock_n5 | ff, as above | as above; at tt no band reaches 500 MHz on the short current, at ff band 0 does | first LOCK on band 1; LOCK again 10.80 us after the current |
 | never_locks | tt, ring x 0.5, no write | LOCK, CLKEN and the release never come; no LOCK_TIMEOUT at 7.9 us; BAND_FAIL, LOCK_TIMEOUT and LOL set after 20 us and never cleared by the restarts; at least 8 restarts (Q1) | 11 automatic restarts in 20 us, the last search ended on band 0 |
 | ref_missing_edge | tt, N = 5 | one REF rising edge left out 2 us after READY: LOL set once by the PERR rule, LOCK and READY each drop once, relock and READY without a write or restart (P4) | 142 PERR cycles; LOCK fell 0.08 us after the slip and was back after 1.77 us; ring +0.94 % to -5.54 % of 500 MHz |
-| ref_extra_edge | tt, N = 5 | one REF rising edge added in the low half of a cycle, same checks (P4) | 12 PERR cycles; LOCK fell 0.06 us after the slip and was back after 0.80 us; ring +3.60 % to -0.74 % of 500 MHz |
+| ref_extra_edge | tt, N = 5 | one REF rising edge added in the low half of a cycle, same checks (P4) | 12 PERR cycles; LOCK fell 0.06 us after the slip and was back after 0.84 us; ring +3.60 % to -0.74 % of 500 MHz |
 | ctr_tracking | tt, N = 5, target between bands 5 and 6 at 25 C | ring temperature from -40 to 125 C over 400 us at 0.70 V after LOCK, logged every 1 us to ctr_tracking.log: LOCK held, no LOL, VCTRL inside the window at the end | CTR 128 to 120 in 8 steps down, VCTRL 0.319 to 0.283 V, no PERR (doc/plots/ctr_tracking.png) |
 
 ### Cycle slips
 
-One REF edge left out or added while locked makes the detector slip a cycle, which is its nature, and LOL is right by the rule (design review P4). The two slip cases give the ring's largest frequency excursion from the slip to 2 us after READY returns, which the datasheet states beside the ring bench's bound with VCTRL at either rail. These are real-number model figures at tt and N = 5, from `python3 benches/rtl/rtl.py` on commit 3627b72 (cases ref_missing_edge and ref_extra_edge), which prints the excursions as slip_missing_high_pct, slip_missing_low_pct, slip_extra_high_pct and slip_extra_low_pct and fails if any of them is missing:
+One REF edge left out or added while locked makes the detector slip a cycle, which is its nature, and LOL is right by the rule (design review P4). The two slip cases give the ring's largest frequency excursion from the slip to 2 us after READY returns, which the datasheet states beside the ring bench's bound with VCTRL at either rail. These are real-number model figures at tt and N = 5, from `python3 benches/rtl/rtl.py` on commit 64a9b1a (cases ref_missing_edge and ref_extra_edge), which prints the excursions as slip_missing_high_pct, slip_missing_low_pct, slip_extra_high_pct and slip_extra_low_pct and fails if any of them is missing:
 
 | REF disturbance | PERR cycles | LOCK back after | Ring (and CLKOUT) excursion, % of 500 MHz |
 |---|---|---|---|
 | one rising edge left out | 142 | 1.77 us | +0.94 to -5.54 |
-| one rising edge added | 12 | 0.80 us | +3.60 to -0.74 |
+| one rising edge added | 12 | 0.84 us | +3.60 to -0.74 |
 
 A missing edge pulls the loop slow, as VCTRL falls towards the pump's rail (the model holds the ring at its 0.20 V value below that). An added edge drives it fast, the direction that matters for the cores' timing, but the detector catches up within a few cycles. The model's excursion depends on the loop filter and the ring's Kvco/f at the lock point (0.301 V here), not on the logic.
 
 The design review's late current lasts 5 us (P3). At N = 3 and 4 the search on the short current already locks at 2.56 and 3.02 us, so 5 us falls after the first LOCK there, and the bench covers both sides with the current arriving 1 us after the start and 2 us after the first LOCK.
 
-The ss band-edge case is the design review's worst release (R5) with the slow corner's ring table. With the first ring (Kvco/f 0.265 /V at ss, band step 8.3 %) VCTRL settled at 0.49 V and LOCK came at 5.46 us, so the case was listed as a miss (attempt 1). With the reworked ring (Kvco/f 0.461 /V at ss) the same case locked in 4.29 us with VCTRL at 0.262 V, and it is no longer listed. With the release timed on CKR and the ring's bias filter from empty, the search keeps the other band of the two around the target, and the case locks in 4.20 us with VCTRL at 0.411 V.
+The ss band-edge case is the design review's worst release (R5) with the slow corner's ring table. With the first ring (Kvco/f 0.265 /V at ss, band step 8.3 %) VCTRL settled at 0.49 V and LOCK came at 5.46 us, so the case was listed as a miss (attempt 1). With the reworked ring (Kvco/f 0.461 /V at ss) the same case locked in 4.29 us with VCTRL at 0.262 V, and it is no longer listed. With the release timed on CKR and the ring's bias filter from empty, the search keeps the other band of the two around the target, and the case locks in 4.16 us with VCTRL at 0.411 V (commit 64a9b1a).
 
 The CTR-step case first placed the lock point just above the window by choosing the target inside a band. With the reworked ring the neighbour check always keeps a band whose lock point is well inside the window, so no CTR step came and the case failed. The case now reaches the window the way a chip does, by a slow supply sag after LOCK. A faster sag of the same 16 mV over 20 us set PERR in about 1950 cycles at gain 0.8 with the 150 ps window (worst phase error 108 ps), which comes from the ring's supply sensitivity in the model (3.54 per volt, the first ring's fit), not from the CTR step.
 
@@ -225,7 +226,7 @@ With the models refitted to the ring with the CTR DAC (drift 1.94e-4 per C and 0
 
 ## Lint and synthesis
 
-`verilator --lint-only -Wall --top-module ecpll_logic rtl/*.sv` gives no warning. `yosys -p "read_slang rtl/*.sv --top ecpll_logic; synth -top ecpll_logic; stat"` builds with no error or latch, and the only warning is ABC's note that one network is combinational: 1411 generic cells, of which 210 are flip-flops with asynchronous reset or set (run on commit 3627b72). The stock flow's figures are in the flow notes.
+`verilator --lint-only -Wall --top-module ecpll_logic rtl/*.sv` gives no warning. `yosys -p "read_slang rtl/*.sv --top ecpll_logic; synth -top ecpll_logic; stat"` builds with no error or latch, and the only warning is ABC's note that one network is combinational: 1410 generic cells, of which 212 are flip-flops with asynchronous reset or set (run on commit 64a9b1a). The stock flow's figures are in the flow notes.
 
 ## Failures met
 
@@ -238,6 +239,8 @@ With the models refitted to the ring with the CTR DAC (drift 1.94e-4 per C and 0
 **Counter held in clear.** When count_clear became a flop, one assignment in the tracking state lost its begin and end, so count_clear was set every cycle and every window counted zero after release (29 failed checks, LOCK never rose). Verilator's MISINDENT warning pointed at the line, and the block was fixed.
 
 **LOCK back inside a bad window.** The case with PERR held low and the ring pushed beyond the reach showed LOL set but LOCK high again 32 cycles later, because a window is 35 cycles long and LOCK only watched PERR. LOCK now also needs the last count window within two counts.
+
+**LOCK never rose when PERR stayed clear from the release.** The lock rule asked for the clear count to be exactly 31 while it holds at 32. A count window in tracking takes 35 REF cycles, so from the release the count reached 31 three cycles before the first window was read, with the window flag still at its reset value, and then sat at 32 until a PERR started it again. Every case then had a PERR late in the acquisition, and none kept PERR clear from the release, which the 183 to 192 ps window at tt, ss and ff rarely allows. At slow and cold the detector keeps PERR clear up to 343 ps. perr_clear_ss_cold_n5 at commit 57e8bbb gave 4 failures: at ring rate +0.00 % no LOCK in 12 us, with LOL and LOCK_TIMEOUT at 8 us, and at +0.01 % LOCK at 10.36 us after the automatic restart. The rule now takes a clear count of 31 or more (commit 64a9b1a), and both releases lock at 2.29 us with no other line of the bench log changed.
 
 **CTR step case counted from the wrong time.** The V1 case first restarted its counters after the trim and missed the step, which comes about 64 REF cycles after LOCK. It now counts from LOCK.
 
@@ -259,6 +262,6 @@ With the models refitted to the ring with the CTR DAC (drift 1.94e-4 per C and 0
 
 **Divider at the new ratio before the restart (design review P5).** NSEL took a written ratio on the write edge, and the restart strobe is a flop, so for one REF cycle the divider ran at the new ratio with RSTB, LOCK and CLKEN high, and READY fell one cycle after LOCK. The register block now keeps the written ratio apart and hands it to NSEL on the restart edge, and READY is made from LOCK's next value. A trial build with the former register block and READY flop fails 19 checks of the two new rules, in every case with a ratio write after a release and in both slip cases.
 
-**Slip check read after the relock.** The first extra-edge case looked at LOCK 1 us after the slip and found it high, because the loop had already relocked at 0.80 us. The slip cases now wait for LOCK to fall and check LOL, LOCK and READY at that moment.
+**Slip check read after the relock.** The first extra-edge case looked at LOCK 1 us after the slip and found it high, because the loop had already relocked in under 1 us. The slip cases now wait for LOCK to fall and check LOL, LOCK and READY at that moment.
 
 **Count-window case at the edge of reach.** lol_from_count_window made the ring 10 % slow, but at the tt lock point (VCTRL 0.301 V) the ring at the 0.50 V rail is only about 0.3 % slow then, so the windows came back within 2 counts. With the level rules LOCK rose again during the kick, and the case failed its single-drop check. The ring is now made 12 % slow, which is beyond the reach as the case intends.

@@ -29,25 +29,25 @@ Every case starts from reset with the models at power-up, at tt unless its name 
 
 ## Results
 
-From `make sw-test` on branch sw at commit 72ce45e, with the logic branch merged up to 3627b72 (restarting sequencer of 5780932), real-number models. All 24 cases pass.
+From `make sw-test` on commit 64a9b1a, real-number models. All 24 cases pass (simulated_us = 315.3, cases = 24, misses = 0).
 
 | Case | Result |
 |---|---|
-| startup_n3, _n4, _n5 (tt) | LOCK pin 2.50, 3.28, 3.38 µs and READY 5.18, 5.96, 6.06 µs after the start; bands 19, 10, 5; TRIM 0 |
-| startup_ss_n3, _n4, _n5 | LOCK 2.55, 3.38, 3.64 µs, READY 5.23, 6.06, 6.32 µs; bands 11, 5, 1; TRIM −2 |
-| startup_ff_n3, _n4, _n5 | LOCK 2.72, 2.53, 2.54 µs, READY 5.40, 5.21, 5.22 µs; bands 30, 19, 12; TRIM +2 |
+| startup_n3, _n4, _n5 (tt) | LOCK pin 2.83, 3.36, 3.44 µs and READY 5.51, 6.04, 6.12 µs after the start; bands 19, 10, 5; TRIM 0 |
+| startup_ss_n3, _n4, _n5 | LOCK 2.83, 3.36, 3.66 µs, READY 5.51, 6.04, 6.34 µs; bands 11, 5, 1; TRIM −2 |
+| startup_ff_n3, _n4, _n5 | LOCK 2.96, 2.80, 2.76 µs, READY 5.64, 5.48, 5.44 µs; bands 30, 19, 12; TRIM +2 |
 | ratio_change_n4_to_n5 | LOCK 3.40 µs after the write, band 5 |
 | ref_pulse_missing, ref_pulse_added | LOL read at the first poll, 10 REF cycles after the pulse; LOCK read again after 160 and 60 REF cycles of waiting |
 | lol_ring_out_of_reach | LOCK read again after 210 REF cycles of waiting once the ring was restored |
-| late_current, 1 µs | BAND_FAIL set and kept, and LOCK after the automatic restart at 4.45, 5.21, 5.29 µs at N = 3, 4, 5 |
-| late_current, 5 µs | N = 3 and 4 lock on the short current (2.82 and 3.17 µs), lose lock when it arrives and lock again at 15.68 and 16.45 µs with LOL kept; N = 5 reaches no band on the short current, sets BAND_FAIL and LOCK_TIMEOUT and locks at 11.41 µs |
-| late_current, 10 µs | as at 5 µs, LOCK again at 20.68 and 21.45 µs at N = 3 and 4, and at 13.30 µs at N = 5 |
+| late_current, 1 µs | BAND_FAIL set and kept, and LOCK after the automatic restart at 4.85, 5.30, 5.35 µs at N = 3, 4, 5 |
+| late_current, 5 µs | N = 3 and 4 lock on the short current (2.50 and 3.11 µs), lose lock when it arrives and lock again at 15.68 and 16.45 µs with LOL kept; N = 5 reaches no band on the short current, sets BAND_FAIL and LOCK_TIMEOUT and locks at 11.38 µs |
+| late_current, 10 µs | as at 5 µs, LOCK again at 20.68 and 21.45 µs at N = 3 and 4, and at 13.36 µs at N = 5 |
 | never_locks_n3 | NO_LOCK after 22 µs with BAND_FAIL, LOCK_TIMEOUT and LOL |
 | illegal_writes | pass |
 
 Two faults were planted in the driver, each in a scratch build that was then reverted. A TRIM sign read the wrong way round missed the six ss and ff start-ups (at tt the trim is 0), and a read-back of LOL without the two-cycle wait after the clearing write missed ref_pulse_missing, ref_pulse_added and lol_ring_out_of_reach, because the clear then returned LOL_HELD.
 
-The same run took 11.9 CPU-seconds (10.7 user and 1.2 system) and 12.0 s of wall time for the driver compile, the Verilator build and the test, on a machine with a load average of about 8 on 8 cores. The test binary alone takes about 0.2 CPU-seconds for 312.9 µs of simulated time.
+The run of commit 72ce45e (24 cases then too) took 11.9 CPU-seconds (10.7 user and 1.2 system) and 12.0 s of wall time for the driver compile, the Verilator build and the test, on a machine with a load average of about 8 on 8 cores. The test binary alone takes about 0.2 CPU-seconds for 312.9 µs of simulated time.
 
 On the sequencer before the automatic restart (commit a8d835b, logic of 55ccb47), with the late current set as the ring's scale because the ring model had no current setting yet, all nine late-current cases missed and the eight others of that time passed (the corner start-ups and the added pulse came later). Without the restart, a search on the short current either ended in BAND_FAIL and stayed there, or locked on a wrong band (6 in place of 19 at N = 3, 1 in place of 10 at N = 4) that lost lock when the current arrived, with VCTRL at 0 V and no way back short of a ratio write. The ring's scale steps the speed at once, while the current setting passes the bias filter as a real IREF would. On the restarting sequencer both settings gave 17 passes of the 17 cases of that time.
 
