@@ -8,7 +8,7 @@ test's state. A second reading of the plan and the specification, with no simula
 added the cases S1 to S3. The review of the first closed loop added L1 to L7, the review
 of the revised plan V1 to V4, the review of the landing of logic, model and corners M1 to
 M8, the review of its repairs N1 to N5, the review of the landing of the repairs P1 to P7,
-and the review of the repairs to the plan Q1 to Q6.
+and the review of the repairs to the plan Q1 to Q7.
 
 Findings of the first review
 ----------------------------
@@ -586,3 +586,9 @@ Findings on the repairs to the plan
      - high
      - LOCK once PERR is clear 32 cycles and a window is good, either order.
      - perr_clear_ss_cold_n5: built, passing.
+   * - Q7
+     - The datasheet counted the codes left after trim as margin for the ring's own
+       edges, which the ideal-phase duty bench never ran.
+     - medium
+     - Claim withdrawn; the before-trim duty named as with ideal tap phases.
+     - Open: ring_duty_share, pending list.

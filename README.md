@@ -66,7 +66,7 @@ From the duty bench (benches/duty/duty.py) and the spacing bench (benches/spacin
 |---|---|---|---|---|
 | Duty error after trim, worst seed | 0.66 % | 0.61 % | 0.46 % | at most 2 % (stretch 1 %) |
 | Same with every wire load doubled | 0.59 % | 0.85 % | 0.55 % | at most 2 % |
-| Duty error before trim, worst seed | 1.69 % | 4.62 % | 1.31 % | |
+| Duty error before trim with ideal tap phases, worst seed | 1.69 % | 4.62 % | 1.31 % | |
 | Applied trim codes (seeds 4501 / 4502 / 4503), codes left, TRIM_FAIL | +4 / +2 / −2, 27, 0 | +12 / +9 / +4, 19, 0 | −1 / −2 / −5, 26, 0 | |
 | Detector's balance point against 50 %, worst seed | −0.39 % | −0.45 % | −0.31 % | |
 | CLKOUT 20 to 80 % rise / fall, CKC to CLKOUT | 13.1 / 13.9 ps, 82 ps | 21.1 / 21.1 ps, 104 ps | 8.6 / 9.4 ps, 67 ps | 25 ps planned |
@@ -163,7 +163,7 @@ The machine that runs CI has given very different figures for the same work. The
 
 `signoff run --release` was tried once on commit 1241603, in a clone with ../shared beside it and build/venv/bin first on PATH (19:40 to 20:34 on a machine shared with other runs). It ended SIGNOFF FAIL. Its faults check caught all four planted faults. Its spec check passed 46 of 51 items, and the five that failed were ctr_range_lo and ctr_range_hi, which a release does not let stand on the pending list until the locked limits mark them out of reach, and the three flow rows, whose pending rows had nothing failing under them any more and have since been removed. A try before it, on 55ccb47, started `signoff run` by hand without the venv on PATH, so every bench that imports scipy failed, and it says nothing about the design.
 
-So what stands between the project and a release is, first, the CTR range (−17.2 to −20.4 % and +14.3 to +19.7 % against ±25 %), whose four recorded attempts and analysis (pending list, ring notes) can take it to out_of_reach at a review, and then the project's own items on the pending list: the ring's falling stage edge mismatch against its 0.8 ps budget, the leak that some trim codes need at ff, the pump's UP/DN mismatch, the PERR window at the crossings, the spread of Kvco/f and loop gain over the corners and crossings together, and the CI cost on the slower figure of this machine. None of these is a row of the specification, and each is stated with its best figure on the pending list.
+So what stands between the project and a release is, first, the CTR range (−17.2 to −20.4 % and +14.3 to +19.7 % against ±25 %), whose four recorded attempts and analysis (pending list, ring notes) can take it to out_of_reach at a review, and then the project's own items on the pending list: the ring's falling stage edge mismatch against its 0.8 ps budget, the leak that some trim codes need at ff, the pump's UP/DN mismatch, the PERR window at the crossings, the spread of Kvco/f and loop gain over the corners and crossings together, the trim codes that the ring's own edges take (not measured), and the CI cost on the slower figure of this machine. None of these is a row of the specification, and each is stated with its best figure on the pending list.
 
 ## Getting started
 

@@ -31,7 +31,7 @@ The spacing bench was first run with the ss band (band 2, `ECPLL_CORNER=ss_cold 
 | Ring | `ECPLL_CORNER=ff_hot ECPLL_JOBS=1 python3 benches/ring/ring.py` (commit be477d1) | cover 6.55 / 6.61 / 5.69 %; overlap 173.7 %; reach 3.85 / 4.05 / 4.05 %; Kvco/f 0.434 to 0.532 /V, ratio 1.23; CTR step 0.191 %, smallest 0.110 %; CTR range −19.0 / +16.9 % (missed as at every corner); drift 15.4 / 14.8 / 15.3 %; bands 30 / 19 / 13 | yes, CTR range as at the corners | 1511 |
 | Bias and pump | `ECPLL_CORNER=ff_hot ECPLL_JOBS=1 python3 benches/bias/bias.py` (commit fdb29f4) | icp_weight 3.89 %; release_step 0.026 mV; ctr_glitch 0.061 %; ctr_kick 9.0 ps; bias_settle 0.0026 % | yes | 83 |
 | Combiner | `ECPLL_CORNER=ff_hot ECPLL_JOBS=1 python3 benches/spacing/spacing.py` (band 12, the ff band, commit 730da19) | spacing 4.55 ps (≤ 6), ring 499.9 MHz at 0.311 V | yes | 604 |
-| Output buffer | `ECPLL_CORNER=ff_hot ECPLL_JOBS=1 python3 benches/duty/duty.py` (wire 1, commit 730da19) | duty error after trim 0.54 %; before trim 1.55 %; no trim failure, 28 codes left; edges 11.7 / 12.5 ps | yes | 526 |
+| Output buffer | `ECPLL_CORNER=ff_hot ECPLL_JOBS=1 python3 benches/duty/duty.py` (wire 1, commit 730da19) | duty error after trim 0.54 %; before trim with ideal tap phases 1.55 %; no trim failure, 28 codes left; edges 11.7 / 12.5 ps | yes | 526 |
 | Divider | as above with `--corner ff_hot` | exactly N, first edge on the second CK edge, none in reset, FB 40 ps after CK | yes | 25, 30, 38 |
 | Detector and pump, loop model | `ECPLL_CORNER=ff_hot ECPLL_JOBS=1 python3 benches/model/model_bench.py` (commit be477d1, before either model bench mend, neither of which it needed) | reset pulse 88.7 ps; Icp 35.3 / 35.1 µA; bandwidth 3.26 to 4.78 MHz; peaking 1.28 dB; lock 3.24 µs; loop gain 0.85 to 1.19 | yes | 369 |
 | Window comparator | already run (vwin notes) | narrowest window 99.3 mV, power 2.36 µW | yes | 221 |

@@ -179,7 +179,7 @@ The combiner's and the output buffer's jitter are not simulated. Their devices a
 
 The duty bench runs the nine tap buffers, the combiner and the output buffer into 50 fF on transistors with mismatch on all 313 devices, over seeds 4501, 4502 and 4503. It feeds the taps from ideal 500 MHz phases through real bench drivers and runs the logic's chopped trim search with one comparator decision per code, each from a restart with the detector's filters preset to that code's settled values (S, duty bench, transistors).
 
-| Corner, wire | Duty before trim, 4501 / 4502 / 4503 | End codes CHOP low, CHOP high | Applied code | Duty after trim | Worst error after trim | Codes left |
+| Corner, wire | Duty before trim with ideal tap phases, 4501 / 4502 / 4503 | End codes CHOP low, CHOP high | Applied code | Duty after trim | Worst error after trim | Codes left |
 |---|---|---|---|---|---|---|
 | tt, 1 | 48.31 / 48.79 / 50.05 % | +1 / +7 / −1, +6 / −3 / −3 | +4 / +2 / −2 | 49.70 / 49.52 / 49.34 % | 0.66 % | 27 |
 | tt, 2 | 48.63 / 49.16 / 50.47 % | −1 / +6 / −1, +6 / −5 / −5 | +3 / +1 / −3 | 49.68 / 49.52 / 49.41 % | 0.59 % | 28 |
@@ -190,13 +190,13 @@ The duty bench runs the nine tap buffers, the combiner and the output buffer int
 
 The limit is 50 ± 2 % after trim at every corner and both wire loads (stretch ±1 %), and every case meets the stretch figure. No search saturated, so TRIM_FAIL stayed clear. The two polarities' end codes lie up to 11 codes apart, which is twice the comparator's own offset, and their mean cancels it. What remains after trim is the detector's balance point and the step. The detector balances at a CLKOUT duty 0.39, 0.45 and 0.31 % below 50 % at tt, ss and ff at wire 1, and within 0.31 to 0.50 % below it over all six corner-runs. The trim spans −10.6 to +11.3 % in monotonic steps of 0.340 to 0.392 % at every corner and both wire loads (notes (outbuf), design/outbuf_trim.py, transistors).
 
-Note that the ring's own difference between rising and falling stage delays is not in these figures, because the bench feeds the taps from ideal phases. The 19 or more codes left at every corner are the margin for it.
+Note that the ring's own difference between rising and falling stage delays is not in these figures, because the bench feeds the taps from ideal phases. The before-trim column is therefore not the chip's untrimmed duty, and how many trim codes the ring's own edges take has not been measured.
 
 The whole chopped search was also run once at the REF rate on transistors, from a stopped clock, with the logic's own trim search in the run. It applied the same code and gave the same duty as the duty bench for that seed. Its last decision in each polarity fell one code further out than the duty bench's, which the average of the two polarities takes out.
 
 | Trim search at the REF rate on transistors, from a stopped clock at tt | Result | Run |
 |---|---|---|
-| End codes CHOP low / high, applied code, TRIM_FAIL, duty after trim (last REF cycle), DONE after CLKEN | 0 / +7, +4, 0, 49.70 % (48.31 % at code 0), 2.662 µs | `make duty-ref` on fe32367 (doc/notes/duty.md), seed 4501, tt, transistors with the trim logic in the run, 8727 CPU-s |
+| End codes CHOP low / high, applied code, TRIM_FAIL, duty after trim (last REF cycle), DONE after CLKEN | 0 / +7, +4, 0, 49.70 % (48.31 % at code 0 with ideal tap phases), 2.662 µs | `make duty-ref` on fe32367 (doc/notes/duty.md), seed 4501, tt, transistors with the trim logic in the run, 8727 CPU-s |
 
 ### Output clock
 
@@ -323,6 +323,7 @@ These items stand on the pending list of sign-off, and no release is cut while o
 | Stage edge mismatch | 0.93 ps per falling stage edge at ss (1 sigma, scaled to 500 MHz) against 0.8 ps planned, while the spacing row it serves is met at 3.94 ps |
 | Output buffer trim | the range and steps meet the plan, but at ff some codes find their operating point only with a 1 nS leak on every node (a simulator setting) |
 | Pump mismatch | 5.8, 4.6 and 7.2 % (1 sigma) at tt, ss and ff, giving the static offsets and spurs above |
+| Trim codes taken by the ring's own edges | not measured (see Duty cycle and offsets) |
 | CI cost | the clean-clone run of f8952f9 took 52.0 minutes and 340.5 CPU-minutes, with the duty bench at 52.4 CPU-minutes against its share of 50, and the same machine once gave 2.5 times the CPU for the same decks |
 | Kvco/f and loop gain over the corners and crossings together | Kvco/f 0.407 to 0.614 /V (1.51 to 1, against 1.4 planned), loop gain 0.84 to 1.39 at ss cold (0.8 to 1.25 planned), while bandwidth, peaking and lock time hold (crossings table) |
 

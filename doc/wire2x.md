@@ -14,9 +14,9 @@ The duty bench feeds the nine taps from ideal 500 MHz phases through bench drive
 
 ## Duty cycle
 
-Duty of CLKOUT at 4.5 GHz before trim (code 0) and after the trim search, for each seed, with the applied code and the codes left to the end of the range (31 either way).
+Duty of CLKOUT at 4.5 GHz before trim (code 0, with ideal tap phases) and after the trim search, for each seed, with the applied code and the codes left to the end of the range (31 either way).
 
-| Corner | wire | Before trim, 4501 / 4502 / 4503 | After trim, 4501 / 4502 / 4503 | Applied code | Codes left, least | Worst error after trim |
+| Corner | wire | Before trim with ideal tap phases, 4501 / 4502 / 4503 | After trim, 4501 / 4502 / 4503 | Applied code | Codes left, least | Worst error after trim |
 |---|---|---|---|---|---|---|
 | tt | 1 | 48.31 / 48.79 / 50.05 % | 49.70 / 49.52 / 49.34 % | +4 / +2 / −2 | 27 | 0.66 % |
 | tt | 2 | 48.63 / 49.16 / 50.47 % | 49.68 / 49.52 / 49.41 % | +3 / +1 / −3 | 28 | 0.59 % |

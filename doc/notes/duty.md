@@ -6,7 +6,7 @@ The duty bench (benches/duty/duty.py with its deck duty_tb.sp) holds the duty-cy
 
 Nine pulse sources at 500 MHz feed the nine `ring_tap` buffers through `bench_drv` (two kit inverters), so each tap buffer sees a real edge from a real source impedance. Tap k rises k/18 of a ring period after tap 0 for even k and (k+9)/18 for odd k, as the nodes of the inverting ring do. Each tap output carries its 1 fF wire, CKC its 0.15 fF, CLKOUT the 50 fF load and DHI one logic input (1 fF). The combiner, the output buffer and the tap buffers each have their own supply, so that their power is read apart. CLKEN rises through a bench driver 0.1 ns into the first run, so the clock starts through the enable as it does on the chip. TRIM and CHOP are static inputs, and TRIM changes through a 20 ps edge.
 
-The taps are fed from ideal phases rather than from the ring itself. A ring would have to be brought to 500 MHz at each corner (a band and a VCTRL picked by a search of its own) and would add its bias and nine stages to every run: the ring with its taps alone costs 1.3 to 3 CPU-s a nanosecond (kit notes), against about 3 for these runs. The ideal phases cost nothing and keep the runs periodic from t = 0, which the restarts below rely on. What they leave out is the ring's own share of the duty error: the falling and rising stage delays differ (109.7 ps and 115.9 ps on the one-stage mismatch bench at ss, ring notes), and with equal phases the tap buffers see no such difference. The ring's stage edges are also slower than the driver's. The ring's share is therefore not in these figures, and the range left after trim (below) must cover it.
+The taps are fed from ideal phases rather than from the ring itself. A ring would have to be brought to 500 MHz at each corner (a band and a VCTRL picked by a search of its own) and would add its bias and nine stages to every run: the ring with its taps alone costs 1.3 to 3 CPU-s a nanosecond (kit notes), against about 3 for these runs. The ideal phases cost nothing and keep the runs periodic from t = 0, which the restarts below rely on. What they leave out is the ring's own share of the duty error: the falling and rising stage delays differ (109.7 ps and 115.9 ps on the one-stage mismatch bench at ss, ring notes), and with equal phases the tap buffers see no such difference. The ring's stage edges are also slower than the driver's. The ring's share is therefore not in these figures, and how many codes of the range left after trim (below) it takes has not been measured.
 
 ## Mismatch
 

@@ -98,7 +98,7 @@ CLKOUT edges (20 to 80 %, worst over the 63 codes) are 13.1 and 13.8 ps at tt, 2
 
 ### Untrimmed duty
 
-With CKC from the combiner (`--source comb --codes=-1:1 --tstop 4n --periods 9`, one ring period):
+With CKC from the combiner, its nine taps fed from ideal 500 MHz phases through kit inverters (`--source comb --codes=-1:1 --tstop 4n --periods 9`, one ring period):
 
 | Corner | CKC | CLKOUT, code −1 | code 0 | code +1 | CPU |
 |---|---|---|---|---|---|
@@ -106,7 +106,7 @@ With CKC from the combiner (`--source comb --codes=-1:1 --tstop 4n --periods 9`,
 | ss | 50.98 % | 50.46 % | 50.81 % | 51.16 % | 82 s |
 | ff | 51.29 % | 48.98 % | 49.33 % | 49.69 % | 83 s |
 
-The untrimmed duty is therefore within 0.81 % of 50 % at every corner. The corrector passes a change of the CKC duty with a gain of about 1.2 (CKC 50.33 % and 51.24 % at tt give 48.83 % and 49.92 %). What is left over the corners is the driver's own asymmetry, which moves with the ratio of PMOS to NMOS strength (49.33 % at ff against 50.81 % at ss). The trim reaches at least 10.1 % below and 10.6 % above 50 % at every corner (code 0 here plus the ranges of the table above), which leaves about 9.3 % each way for mismatch. The mismatch of the combiner and buffer was not run here, and the duty bench holds it.
+With ideal tap phases and nominal devices the untrimmed duty is therefore within 0.81 % of 50 % at every corner. The corrector passes a change of the CKC duty with a gain of about 1.2 (CKC 50.33 % and 51.24 % at tt give 48.83 % and 49.92 %). What is left over the corners is the driver's own asymmetry, which moves with the ratio of PMOS to NMOS strength (49.33 % at ff against 50.81 % at ss). The trim reaches at least 10.1 % below and 10.6 % above 50 % at every corner (code 0 here plus the ranges of the table above), which leaves about 9.3 % each way for mismatch and for the ring's own difference of rising and falling stage delays. The mismatch of the combiner and buffer was not run here, and the duty bench holds it. How much of the range the ring's own edges take has not been measured.
 
 ### Detector systematic error
 
