@@ -124,7 +124,7 @@ The CTR DAC filters its static part once, on the summed current of its static le
 | Late reference current (P3, Q1): LOCK without a register write, current 38.7 % low until 1 µs / until 2 µs after the first LOCK | 3.40 to 4.29 µs / 10.80 to 11.37 µs after it arrives | same run (logic notes) |
 | One REF edge missing / extra while locked (P4): relock, ring excursion | 1.77 µs, +0.94 to −5.54 % / 0.84 µs, +3.60 to −0.74 % | same run |
 | C driver against the logic under Verilator: cases, misses | 24, 0 | `make sw-test` on 64a9b1a |
-| Flow: violations, worst slack slow / fast Liberty with 5 % derate, area, cells | 0, 54.96 / 19.82 ps (hold), 241.68 µm², 2152 | `benches/flow/flow.py` on 6fab0c8 (648.6 CPU-s), stock OpenROAD flow for asap7 |
+| Flow: violations, worst slack slow / fast Liberty with 5 % derate, area, cells | 0, 49.84 / 20.04 ps (hold), 244.38 µm², 2160 | `benches/flow/flow.py` on 64a9b1a (552.8 CPU-s), stock OpenROAD flow for asap7 |
 | Lock time in the logic bench, worst lock case | 4.16 µs (ss, N = 5, target at the band edge); 2.29 to 2.40 µs at slow and cold with PERR clear from the release | logic bench on 64a9b1a, real-number models (doc/notes/logic.md) |
 | VCTRL window thresholds at tt | 0.280 and 0.420 V (0.4 and 0.6 of VDD) | vwin bench (benches/vwin/vwin.py) of the sign-off run, schematic transistors |
 | Window comparator: random offset (1 sigma, 20 seeds), narrowest window at tt | 11.3 and 7.9 mV, 107.5 mV | same run |

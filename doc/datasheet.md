@@ -304,11 +304,11 @@ Each block's shortest bench is run once at the crossings of the specification's 
 | Logic bench: failed checks, cases, listed misses | 0, 52, 0 | 0 failures, at least 6 cases | logic bench on 64a9b1a (`benches/rtl/rtl.py`), real-number models |
 | Driver test (C driver against the logic and real-number models under Verilator): cases, misses | 24, 0 | | `make sw-test` on 64a9b1a |
 | Outputs unknown after reset | 0 | 0 | Icarus reset test in the logic bench on 64a9b1a |
-| Cell area as reported by the flow | 241.68 µm² | | flow bench on 6fab0c8 (`benches/flow/flow.py`), routed layout with extracted parasitics |
-| Standard cells after the flow | 2152, with tap and tie cells and no fill | | flow bench on 6fab0c8 (`benches/flow/flow.py`), routed layout with extracted parasitics |
-| Routing and design-rule violations | 0 (router DRC, antenna, placement, slew and capacitance) | 0 | flow bench on 6fab0c8 (`benches/flow/flow.py`), routed layout with extracted parasitics |
-| Worst setup and hold slack, slow Liberty with 5 % derate | 826.32 ps setup, 54.96 ps hold | at least 0 | flow bench on 6fab0c8 (`benches/flow/flow.py`), routed layout with extracted parasitics |
-| Worst setup and hold slack, fast Liberty with 5 % derate | 350.32 ps setup, 19.82 ps hold | at least 0 | flow bench on 6fab0c8 (`benches/flow/flow.py`), routed layout with extracted parasitics |
+| Cell area as reported by the flow | 244.38 µm² | | flow bench on 64a9b1a (`benches/flow/flow.py`), routed layout with extracted parasitics |
+| Standard cells after the flow | 2160, with tap and tie cells and no fill | | flow bench on 64a9b1a (`benches/flow/flow.py`), routed layout with extracted parasitics |
+| Routing and design-rule violations | 0 (router DRC, antenna, placement, slew and capacitance) | 0 | flow bench on 64a9b1a (`benches/flow/flow.py`), routed layout with extracted parasitics |
+| Worst setup and hold slack, slow Liberty with 5 % derate | 809.74 ps setup, 49.84 ps hold | at least 0 | flow bench on 64a9b1a (`benches/flow/flow.py`), routed layout with extracted parasitics |
+| Worst setup and hold slack, fast Liberty with 5 % derate | 344.21 ps setup, 20.04 ps hold | at least 0 | flow bench on 64a9b1a (`benches/flow/flow.py`), routed layout with extracted parasitics |
 
 REF clocks everything but the band counter, the divider release and the REF-loss detector, which run on the ring clock (up to 754 MHz at tt, 590 MHz at ss and 956 MHz at ff in the fastest band, S, ring bench). The count is read two REF cycles after its window closes, and that read is a false path for timing.
 

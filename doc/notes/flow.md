@@ -41,24 +41,24 @@ RSTN goes only to a two-flop reset synchroniser on REF, which clears at once and
 
 ## Results
 
-From `build/venv/bin/python benches/flow/flow.py` on commit 6fab0c8 (the logic with the automatic restart and the reset synchroniser), the routed layout with extracted parasitics, 2 OpenROAD threads on a machine shared with other runs. The first figures, from `signoff sim signoff/ecpll.toml flow` on commit df7bfc8 (the logic before both), are beside them.
+From `build/venv/bin/python benches/flow/flow.py` on commit 64a9b1a (the logic with the automatic restart, the reset synchroniser and the lock rule in either order), the routed layout with extracted parasitics, 2 OpenROAD threads. The first figures, from `signoff sim signoff/ecpll.toml flow` on commit df7bfc8 (the logic before both), are beside them.
 
-| Figure | 6fab0c8 | df7bfc8 |
+| Figure | 64a9b1a | df7bfc8 |
 |---|---|---|
 | violations | 0 | 0 |
-| slack_slow_ps (hold; setup) | 54.96 (826.32) | 54.30 (366.57) |
-| slack_fast_ps (hold; setup) | 19.82 (350.32) | 19.56 (341.66) |
-| area_um2 | 241.68 | 227.03 |
-| cells | 2152 | 2028 |
-| cpu_s | 648.6 | 416 |
+| slack_slow_ps (hold; setup) | 49.84 (809.74) | 54.30 (366.57) |
+| slack_fast_ps (hold; setup) | 20.04 (344.21) | 19.56 (341.66) |
+| area_um2 | 244.38 | 227.03 |
+| cells | 2160 | 2028 |
+| cpu_s | 552.8 | 416 |
 
-The violations are the detailed router's DRC markers after its last iteration (detailedroute__route__drc_errors), the nets that break the antenna rule after routing (detailedroute__antenna__violating__nets), the placement faults of the detailed placer, and the max slew and max capacitance violations of each corner session. The area and the cell count are the flow's own (finish__design__instance__area and __count). The count includes 160 tap cells and 195 tie cells but no fill. The block holds 194 flip-flops, 269 repair buffers and a clock tree of 24 buffers and 16 inverters, on a die of 666.6 um2 at 48 % utilisation.
+The violations are the detailed router's DRC markers after its last iteration (detailedroute__route__drc_errors), the nets that break the antenna rule after routing (detailedroute__antenna__violating__nets), the placement faults of the detailed placer, and the max slew and max capacitance violations of each corner session. The area and the cell count are the flow's own (finish__design__instance__area and __count). On 64a9b1a the count includes 166 tap cells and 214 tie cells but no fill, and the block holds 212 flip-flops, 275 repair buffers and a clock tree of 25 buffers and 14 inverters, on a die of 717.8 um2 at 48 % utilisation (the flow's 6_report.json).
 
 check_setup -verbose reports nothing at the fast corner on the routed layout, so no endpoint is unconstrained and no clock is missing. On df7bfc8 the worst setup path at slow was RSTN to a centring flop against its 600 ps bound, which the synchroniser removed. At fast it is the crossing from the band counter to BAND in the sequencer against the 720 ps bound. The worst hold path at both corners is the count gate's synchroniser pair (counter.gate_meta to gate_sync), repaired to the 20 ps margin at fast.
 
 The run on df7bfc8 took 416 CPU-seconds, summed over the flow's processes and both corner sessions, and about 5 minutes of wall time, within the 20 CPU-minutes of the flow bench. Detailed routing is the largest step. The flow's own power report, with its default switching activity and CKR at 720 ps, gives 0.14 mW at slow and 0.22 mW at fast. That is an estimate, not a simulation.
 
-Note that the flow's own logs still end with a setup slack of -78 ps and warn that not every setup violation was repaired. That is the band counter at the slow Liberty against the fast corner's 720 ps period, a combination that no chip sees. The slow session alone times it against 1600 ps.
+Note that the flow's own logs still end with a setup slack of -70 ps on 64a9b1a (23 endpoints) and warn that not every setup violation was repaired. That is the band counter at the slow Liberty against the fast corner's 720 ps period, a combination that no chip sees. The slow session alone times it against 1600 ps.
 
 ## Planted fault
 
