@@ -143,21 +143,21 @@ The plots in doc/plots were generated from the bench folders of the sign-off run
 
 | Bench (CPU seconds) | tt | ss | ff | CPU-minutes, share |
 |---|---|---|---|---|
-| Ring bench: 32 bands at the two limits in grouped runs, VMID near the targets, Kvco levels, VSS and VDD and pushing, CTR ends, DAC sweep, drift runs | 1468 | 1530 | 1870 | 81.1, 110 |
-| Loop bench: block runs, pre-run, settling run, one ten-cycle run (step10) | 2313 | 2130 | 2772 | 120.2, 260 |
-| Model bench: ring ends and fits, pump, detector, noise (tt) | 582 | 444 | 609 | 27.3, 35 |
-| Duty bench, wire 1 and wire 2 | 470, 568 | 440, 490 | 617, 560 | **52.4, 50** |
-| Spacing bench, wire 1 and wire 2 | | 484, 420 | | 15.1, 25 |
-| Bias bench | 123 | 90 | 163 | 6.3, 10 |
-| Window comparator bench | 128 | 103 | 174 | 6.8, 8 |
-| Logic bench and reset test (no corner) | 38 | | | 0.6, 2 |
-| Flow bench: the stock OpenROAD flow and both corner sessions (no corner) | 561 | | | 9.3, 20 |
-| Faults: the pump-leg and CTR-smoothing faults' bias benches at three corners each, the logic fault's logic bench, the flow fault's flow bench | | | | 21.4, 40 |
+| Ring bench: 32 bands at the two limits in grouped runs, VMID near the targets, Kvco levels, VSS and VDD and pushing, CTR ends, DAC sweep, drift runs | 1250 | 1314 | 1598 | 69.4, 110 |
+| Loop bench: block runs, pre-run, settling run, one ten-cycle run (step10) | 1989 | 1838 | 2373 | 103.3, 260 |
+| Model bench: ring ends and fits, pump, detector, noise (tt) | 475 | 338 | 490 | 21.7, 35 |
+| Duty bench, wire 1 and wire 2 | 414, 456 | 383, 425 | 512, 487 | 44.6, 50 |
+| Spacing bench, wire 1 and wire 2 | | 377, 369 | | 12.4, 25 |
+| Bias bench | 111 | 86 | 138 | 5.6, 10 |
+| Window comparator bench | 113 | 85 | 142 | 5.7, 8 |
+| Logic bench and reset test (no corner) | 37 | | | 0.6, 2 |
+| Flow bench: the stock OpenROAD flow and both corner sessions (no corner) | 550 | | | 9.2, 20 |
+| Faults: the pump-leg and CTR-smoothing faults' bias benches at three corners each, the logic fault's logic bench, the flow fault's flow bench | | | | 18.4, 40 |
 | Driver test under Verilator (`make sw-test`, before sign-off) | 12 | | | 0.2, not shared out |
 
-These are the cpu_s figures of the clean-clone run of .ci/run on commit f8952f9 (8 cores, empty HOME, ../shared beside the clone, nothing else running on the machine), summed by ../shared/tools/cpu_budget.py. That run took 52.0 minutes of wall time from set-up to the pending list. Its spec check took 45.7 minutes and passed 46 of 48 items, the other two being ctr_range_lo and ctr_range_hi on the pending list, and its faults check took 5.5 minutes and caught all four planted faults, so it ended SIGNOFF OPEN with exit code 0. The unit tests (542) and the driver test (24 cases) passed before it. The spec check used 319.1 CPU-minutes against its 520 and CI 340.5 against 560. Every figure of the benches that ran in the clean-clone run of 3d26f4d came out the same, but each bench took 5 to 15 % more CPU than there, and the duty bench took 52.4 CPU-minutes against its share of 50 (pending list, ci_cost). The flow bench ran beside the others this time.
+These are the cpu_s figures of the clean-clone run of .ci/run on commit 7506dd3 (8 cores, empty HOME, ../shared beside the clone, nothing else running on the machine), summed by ../shared/tools/cpu_budget.py. That run took 45.1 minutes of wall time from set-up to the pending list. Its spec check took 39.7 minutes and passed 46 of 48 items, the other two being ctr_range_lo and ctr_range_hi on the pending list, and its faults check took 4.7 minutes and caught all four planted faults, so it ended SIGNOFF OPEN with exit code 0. The unit tests (542) and the driver test (24 cases) passed before it. The spec check used 272.5 CPU-minutes against its 520 and CI 290.9 against 560, with every bench inside its share. The driver-test figure is the time of `make sw-test` in the working tree. Each bench took 10 to 20 % less CPU than in the clean-clone run of f8952f9, where the duty bench took 52.4 CPU-minutes against its share of 50, although no bench, deck or cell changed between the two (the logic, the flow script's fallback for FLOW_HOME and documents did).
 
-The machine that runs CI has given very different figures for the same work. The clean-clone run of 00348f3, with the decks before the cuts, took 80.1 minutes and 609.2 CPU-minutes, while the ring bench of that commit's decks, run alone at tt on 44efd8a, took 1546 CPU-s against 3824 in that run (ring notes). The cause is not known. At the 2.5 times of that run, the spec check of f8952f9 would take about 800 CPU-minutes and CI about 125 minutes, past the hard limit of 120, so the shares hold on this run's figure and not on the slower one (pending list, ci_cost). The cuts that remain in the ring bench change a figure's meaning (ring notes).
+The machine that runs CI has given very different figures for the same work. The clean-clone run of 00348f3, with the decks before the cuts, took 80.1 minutes and 609.2 CPU-minutes, while the ring bench of that commit's decks, run alone at tt on 44efd8a, took 1546 CPU-s against 3824 in that run (ring notes). The cause is not known. At the 2.5 times of that run, the spec check of 7506dd3 would take about 680 CPU-minutes, past its 520, and CI about 113 minutes, past the 90 planned though inside the hard limit of 120, so the shares hold on this run's figure and not on the slower one (pending list, ci_cost). The cuts that remain in the ring bench change a figure's meaning (ring notes).
 
 ### Release
 

@@ -324,7 +324,7 @@ These items stand on the pending list of sign-off, and no release is cut while o
 | Output buffer trim | the range and steps meet the plan, but at ff some codes find their operating point only with a 1 nS leak on every node (a simulator setting) |
 | Pump mismatch | 5.8, 4.6 and 7.2 % (1 sigma) at tt, ss and ff, giving the static offsets and spurs above |
 | Trim codes taken by the ring's own edges | not measured (see Duty cycle and offsets) |
-| CI cost | the clean-clone run of f8952f9 took 52.0 minutes and 340.5 CPU-minutes, with the duty bench at 52.4 CPU-minutes against its share of 50, and the same machine once gave 2.5 times the CPU for the same decks |
+| CI cost | the clean-clone run of 7506dd3 took 45.1 minutes and 290.9 CPU-minutes with every bench inside its share, the run of f8952f9 put the duty bench at 52.4 CPU-minutes against its share of 50 with the same decks, and the same machine once gave 2.5 times the CPU for the same decks |
 | Kvco/f and loop gain over the corners and crossings together | Kvco/f 0.407 to 0.614 /V (1.51 to 1, against 1.4 planned), loop gain 0.84 to 1.39 at ss cold (0.8 to 1.25 planned), while bandwidth, peaking and lock time hold (crossings table) |
 
 ## Plots
